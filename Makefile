@@ -1,0 +1,77 @@
+PROFILE ?= ci
+PYTHON ?= python3
+VENV := .venv
+EGRET := $(VENV)/bin/egret
+RUN := $(EGRET) --profile $(PROFILE)
+CONFIG_ci := signoff/egret_ci.toml
+CONFIG_release := signoff/egret.toml
+CONFIG := $(CONFIG_$(PROFILE))
+
+export OMP_NUM_THREADS := 1
+export OPENBLAS_NUM_THREADS := 1
+export MKL_NUM_THREADS := 1
+export PDK_ROOT ?= /opt/pdk
+export PDK := ihp-sg13g2
+
+.PHONY: all library test unit extract sweeps fit arcs speeds train-runs heldout-runs models liberty check \
+        signoff bench clean
+
+all: library
+
+$(VENV)/stamp: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --upgrade pip
+	$(VENV)/bin/pip install --quiet -e .
+	touch $@
+
+# FLOW STEPS
+extract: $(VENV)/stamp
+	signoff extract $(CONFIG)
+
+sweeps: extract
+	$(RUN) sweeps
+
+fit: sweeps
+	$(RUN) fit
+
+arcs: extract
+	$(RUN) arcs
+
+speeds: extract
+	$(RUN) speeds
+
+train-runs: fit arcs speeds
+	$(RUN) train-runs
+
+heldout-runs: arcs speeds
+	$(RUN) heldout-runs
+
+models: train-runs
+	$(RUN) models
+
+liberty: models heldout-runs
+	$(RUN) liberty
+
+check: liberty
+	$(RUN) check
+
+library: check
+
+# TESTS AND SIGN-OFF
+unit: $(VENV)/stamp extract
+	$(VENV)/bin/python -m pytest -q tests
+
+signoff: library
+	signoff run $(CONFIG)
+
+test: unit library
+	@echo "== signoff/pending"; cat signoff/pending
+	signoff run $(CONFIG)
+
+bench: $(VENV)/stamp
+	rm -rf build/runs build/bench
+	$(MAKE) library
+	$(RUN) bench
+
+clean:
+	rm -rf build

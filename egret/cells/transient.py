@@ -1,0 +1,231 @@
+import csv
+import math
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from egret.cells.edges import ArcEdge
+from egret.cells.netlist import read_subckt
+from egret.devices.process import ProcessPoint
+from egret.spice.deck import render
+from egret.spice.run import Run, run_many
+
+INV8_WIDTH = {"nmos": 8 * 0.74e-6, "pmos": 8 * 1.12e-6}
+REFERENCE_LOAD = 10e-15                  # about one sg13g2_inv_8 input
+SETTLE_GUESSES = 8.0
+RETRY_STRETCH = 4.0
+
+
+@dataclass
+class Point:
+    condition: str
+    vdd: float
+    temp: float
+    process: str
+    edge: ArcEdge
+    slew: float                          # 20-80 input transition, s
+    load: float                          # F
+    tau: float
+    round: int = 0
+    index: int = 0
+
+    @property
+    def key(self) -> tuple:
+        return (self.condition, self.edge.key, self.process, self.round, self.index)
+
+
+@dataclass
+class Measured:
+    point: Point
+    delay: float = math.nan
+    transition: float = math.nan
+    energy: float = math.nan             # internal, J
+    supply_energy: float = math.nan
+    leak_start: float = math.nan         # W
+    leak_end: float = math.nan
+    window: float = math.nan
+    deck: str = ""
+    failure: str = ""
+    fields: dict = field(default_factory=dict)
+
+
+def guess_time(point: Point) -> float:
+    kind, width, _ = point.edge.on_device
+    drive = point.edge.stack * INV8_WIDTH[kind] / (width * point.edge.fingers)
+    return point.tau * drive * (1.0 + point.load / REFERENCE_LOAD)
+
+
+def timing(point: Point, stretch: float) -> tuple[float, float, float]:
+    start = point.tau
+    ramp = point.slew / 0.6
+    stop = start + ramp + SETTLE_GUESSES * stretch * guess_time(point)
+    return start, ramp, stop
+
+
+def source_lines(inputs: list[str]) -> str:
+    return "\n".join(f"Vin_{pin} {pin} 0 pwl(0 0 1 0)" for pin in inputs)
+
+
+def point_lines(number: int, point: Point, inputs: list[str], steps: int, stretch: float) -> list[str]:
+    vdd = point.vdd
+    start, ramp, stop = timing(point, stretch)
+    side = dict(point.edge.side)
+    rising_in = point.edge.input_edge == "rise"
+    lines = []
+    for pin in inputs:
+        if pin == point.edge.pin:
+            low, high = (0.0, vdd) if rising_in else (vdd, 0.0)
+            wave = f"0 {low:.6g} {start:.6e} {low:.6g} {start + ramp:.6e} {high:.6g}"
+        else:
+            level = vdd * side[pin]
+            wave = f"0 {level:.6g} 1 {level:.6g}"
+        lines.append(f"alter @vin_{pin.lower()}[pwl] = [ {wave} ]")
+    lines.append(f"alter @cload[capacitance] = {point.load:.6e}")
+    lines.append(f"tran {stop / steps:.6e} {stop:.6e} 0 {stop / steps:.6e}")
+    half, low20, high80 = 0.5 * vdd, 0.2 * vdd, 0.8 * vdd
+    out = point.edge.output.lower()
+    in_dir = "rise" if rising_in else "fall"
+    out_dir = point.edge.edge
+    first, second = (low20, high80) if out_dir == "rise" else (high80, low20)
+    k = number
+    lines += [
+        f"meas tran tin_{k} when v({point.edge.pin.lower()})={half:.6g} {in_dir}=1",
+        f"meas tran tout_{k} when v({out})={half:.6g} {out_dir}=1",
+        f"meas tran ta_{k} when v({out})={first:.6g} {out_dir}=1",
+        f"meas tran tb_{k} when v({out})={second:.6g} {out_dir}=1",
+        f"meas tran q_{k} integ i(vvdd) from=0 to={stop:.6e}",
+        f"let steps_{k} = length(time)",
+        f"let reached_{k} = time[steps_{k} - 1]",
+        f"let i0_{k} = i(vvdd)[0]",
+        f"let iend_{k} = i(vvdd)[steps_{k} - 1]",
+        f"let vend_{k} = v({out})[steps_{k} - 1]",
+        f'echo "EGRET point={k} stop={stop:.6e} reached=$&reached_{k} tin=$&tin_{k} tout=$&tout_{k} '
+        f'ta=$&ta_{k} tb=$&tb_{k} q=$&q_{k} i0=$&i0_{k} iend=$&iend_{k} vend=$&vend_{k}"',
+    ]
+    return lines
+
+
+def deck_text(cell: str, netlist: Path, ports: list[str], inputs: list[str], output: str,
+              process: ProcessPoint, points: list[Point], steps: int, stretch: float) -> str:
+    body = []
+    for number, point in enumerate(points):
+        body += point_lines(number, point, inputs, steps, stretch)
+    first = points[0]
+    return render("cell_arc.sp", cell=cell, vdd=f"{first.vdd:.6g}", temp=f"{first.temp:g}",
+                  point=process.name, models=process.model_lines(), netlist=netlist,
+                  sources=source_lines(inputs), ports=" ".join(ports), output=output, points="\n".join(body))
+
+
+def judge(record: dict | None, point: Point, deck: Path) -> Measured:
+    result = Measured(point, deck=str(deck))
+    if record is None:
+        result.failure = "no completion line"
+        return result
+    result.fields = record
+    result.window = record.get("stop", math.nan)
+    needed = ("reached", "tin", "tout", "ta", "tb", "q", "i0", "iend", "vend")
+    missing = [name for name in needed if not np.isfinite(record.get(name, math.nan))]
+    if missing:
+        result.failure = "measure failed: " + ",".join(missing)
+        return result
+    if record["reached"] < record["stop"] * (1 - 1e-4):
+        result.failure = f"transient stopped at {record['reached']:.4e} s of {record['stop']:.4e} s"
+        return result
+    target = point.vdd if point.edge.edge == "rise" else 0.0
+    if abs(record["vend"] - target) > 0.1 * point.vdd:
+        result.failure = f"output at {record['vend']:.4g} V at the window end"
+        return result
+    vdd = point.vdd
+    result.delay = record["tout"] - record["tin"]
+    result.transition = abs(record["tb"] - record["ta"])
+    supply = -vdd * record["q"]
+    leak_start, leak_end = -vdd * record["i0"], -vdd * record["iend"]
+    result.supply_energy = supply
+    result.leak_start, result.leak_end = leak_start, leak_end
+    result.energy = internal_energy(supply, leak_start, leak_end, record["tin"], record["stop"],
+                                    point.load if point.edge.edge == "rise" else 0.0, vdd)
+    return result
+
+
+def internal_energy(supply: float, leak_start: float, leak_end: float, switch: float, stop: float,
+                    charged_load: float, vdd: float) -> float:
+    return supply - leak_start * switch - leak_end * (stop - switch) - charged_load * vdd * vdd
+
+
+def run_points(flow, points: list[Point], step: str, process_points: dict, extracted: Path) -> list[Measured]:
+    settings = flow.section("train")
+    steps = int(settings["steps_per_run"])
+    retries = int(settings["window_retries"])
+    netlists = {}
+    results: list[Measured] = []
+    pending = list(points)
+    for attempt in range(retries + 1):
+        stretch = RETRY_STRETCH ** attempt
+        groups: dict[tuple, list[Point]] = {}
+        for point in sorted(pending, key=lambda item: item.key):
+            groups.setdefault((point.condition, point.edge.cell, point.process, point.round), []).append(point)
+        runs, plans = [], {}
+        for (condition, cell, process, round_), members in sorted(groups.items()):
+            if cell not in netlists:
+                netlists[cell] = read_subckt(extracted / f"{cell}.spice")
+            subckt = netlists[cell]
+            key = f"{condition}/{cell}/{process}/r{round_}" + (f"/retry{attempt}" if attempt else "")
+            runs.append(Run(key, deck_text(cell, extracted / f"{cell}.spice", subckt.ports, subckt.inputs,
+                                           members[0].edge.output, process_points[process], members, steps, stretch)))
+            plans[key] = members
+        still = []
+        for result in run_many(runs, flow.kit, flow.build / "runs" / step, flow.jobs):
+            records = {int(record["point"]): record for record in result.records if "point" in record}
+            for number, point in enumerate(plans[result.key]):
+                measured = judge(records.get(number), point, result.folder / "deck.sp")
+                if measured.failure and attempt < retries:
+                    still.append(point)
+                else:
+                    results.append(measured)
+        pending = still
+        if not pending:
+            break
+    return sorted(results, key=lambda item: item.point.key)
+
+
+COLUMNS = ["condition", "vdd", "temp", "process", "cell", "arc", "edge", "round", "index", "slew", "load", "tau",
+           "delay", "transition", "energy", "supply_energy", "leak_start", "leak_end", "window"]
+
+
+def write_measured(path: Path, measured: list[Measured]) -> None:
+    path.parent.mkdir(parents=True, exist_ok=True)
+    with path.open("w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(COLUMNS)
+        for item in measured:
+            if item.failure:
+                continue
+            point = item.point
+            writer.writerow([point.condition, point.vdd, point.temp, point.process, point.edge.cell, point.edge.arc,
+                             point.edge.edge, point.round, point.index, f"{point.slew:.6e}", f"{point.load:.6e}",
+                             f"{point.tau:.6e}", f"{item.delay:.6e}", f"{item.transition:.6e}",
+                             f"{item.energy:.6e}", f"{item.supply_energy:.6e}", f"{item.leak_start:.6e}",
+                             f"{item.leak_end:.6e}", f"{item.window:.6e}"])
+
+
+def write_failed(path: Path, measured: list[Measured], step: str) -> int:
+    failed = [item for item in measured if item.failure]
+    exists = path.exists()
+    rows = []
+    if exists:
+        with path.open() as handle:
+            rows = [row for row in csv.DictReader(handle) if row["step"] != step]
+    for item in failed:
+        point = item.point
+        rows.append({"step": step, "condition": point.condition, "process": point.process, "cell": point.edge.cell,
+                     "arc": point.edge.arc, "edge": point.edge.edge, "round": point.round, "index": point.index,
+                     "slew": f"{point.slew:.6e}", "load": f"{point.load:.6e}", "deck": item.deck,
+                     "failure": item.failure})
+    path.parent.mkdir(parents=True, exist_ok=True)
+    with path.open("w", newline="") as handle:
+        writer = csv.DictWriter(handle, fieldnames=["step", "condition", "process", "cell", "arc", "edge", "round",
+                                                    "index", "slew", "load", "deck", "failure"])
+        writer.writeheader()
+        writer.writerows(rows)
+    return len(failed)

@@ -1,0 +1,85 @@
+import argparse
+import sys
+import time
+
+from egret.config import load_flow
+
+
+def step_sweeps(flow, args):
+    from egret.devices.sweep import run_sweeps
+    return run_sweeps(flow)
+
+
+def step_fit(flow, args):
+    from egret.devices.sweep import fit_all
+    from egret.devices.playback import run_playback
+    fit_all(flow)
+    return run_playback(flow)
+
+
+def step_speeds(flow, args):
+    from egret.cells.speeds import run_speeds
+    return run_speeds(flow)
+
+
+def step_arcs(flow, args):
+    from egret.cells.arcs import write_arcs
+    reference = flow.corner(flow.settings["arcs_corner"]) if "arcs_corner" in flow.settings else None
+    vdd, temp = (reference.vdd, reference.temp) if reference else (1.2, 25.0)
+    write_arcs(flow.cells, flow.build / "extracted", vdd, temp, flow.kit, flow.build, flow.jobs)
+    return flow.build / "cells" / "arcs.json"
+
+
+def step_train(flow, args):
+    from egret.cells.train import run_training
+    return run_training(flow)
+
+
+def step_heldout(flow, args):
+    from egret.cells.train import run_heldout
+    return run_heldout(flow)
+
+
+def step_models(flow, args):
+    from egret.model.build import build_models
+    return build_models(flow)
+
+
+def step_liberty(flow, args):
+    from egret.liberty.build import build_liberty
+    return build_liberty(flow)
+
+
+def step_check(flow, args):
+    from egret.report.check import run_check
+    return run_check(flow)
+
+
+STEPS = {
+    "check": step_check,
+    "liberty": step_liberty,
+    "models": step_models,
+    "arcs": step_arcs,
+    "train-runs": step_train,
+    "heldout-runs": step_heldout,
+    "sweeps": step_sweeps,
+    "fit": step_fit,
+    "speeds": step_speeds,
+}
+
+
+def main(argv=None) -> int:
+    parser = argparse.ArgumentParser(prog="egret")
+    parser.add_argument("step", choices=sorted(STEPS))
+    parser.add_argument("--profile", default=None)
+    parser.add_argument("--root", default=".")
+    args = parser.parse_args(argv)
+    flow = load_flow(args.root, args.profile)
+    start = time.perf_counter()
+    out = STEPS[args.step](flow, args)
+    print(f"egret {args.step} ({flow.profile}): {out} in {time.perf_counter() - start:.1f} s")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

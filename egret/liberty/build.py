@@ -1,0 +1,176 @@
+import csv
+import json
+import re
+from pathlib import Path
+
+import numpy as np
+import pandas as pd
+
+from egret.cells.edges import ArcEdge
+from egret.cells.speeds import load_speeds
+from egret.cells.train import edges_of, process_map
+from egret.config import Flow
+from egret.devices.sweep import load_fits
+from egret.liberty import grid
+from egret.liberty.header import read_header
+from egret.liberty.static import mean_leakage, run_static, when_of
+from egret.liberty.writer import Arc, Cell, Leakage, Pin, Table, write_library
+from egret.model import features as feat
+from egret.model.regress import EdgeModel, model_path
+
+TABLES = {"delay": ("cell_rise", "cell_fall"), "transition": ("rise_transition", "fall_transition"),
+          "energy": ("rise_power", "fall_power")}
+FLOORS = {"delay": 1e-13, "transition": 1e-13, "energy": 1e-19}
+
+
+def lef_areas(path: Path) -> dict:
+    if not path.exists():
+        raise FileNotFoundError(f"{path}: LEF missing")
+    areas, macro = {}, None
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if words[:1] == ["MACRO"]:
+            macro = words[1]
+        elif words[:1] == ["SIZE"] and macro:
+            areas[macro] = float(words[1]) * float(words[3])
+    return areas
+
+
+def axes(flow: Flow, tau: float) -> tuple[np.ndarray, np.ndarray]:
+    train = flow.section("train")
+    count = int(flow.section("liberty")["index_points"])
+    slews = grid.geometric(float(train["slew_min_tau"]) * tau, float(train["slew_max_tau"]) * tau, count)
+    loads = grid.geometric(float(train["load_min_ff"]) * 1e-15, float(train["load_max_ff"]) * 1e-15, count)
+    return slews, loads
+
+
+def edge_tables(flow, model: EdgeModel, devices, process: str, edge: ArcEdge, tau: float) -> dict:
+    settings = flow.section("liberty")
+    slews, loads = axes(flow, tau)
+    tables = {}
+    for figure in feat.FIGURES:
+        def func(x, y, figure=figure):
+            shape = np.shape(x)
+            value = model.predict(devices, process, edge, np.ravel(x), np.ravel(y), figures=(figure,))[figure]
+            return np.reshape(value, shape)
+        xs, ys, values, worst = grid.refine(func, slews, loads, pct=float(settings["refine_pct"]),
+                                            floor=FLOORS[figure], max_points=int(settings["max_index_points"]))
+        tables[figure] = Table(list(xs), list(ys), values)
+    return tables
+
+
+def table_error(table: Table, slew, load, measured) -> np.ndarray:
+    return grid.bilinear(np.array(table.index_1), np.array(table.index_2), table.values, slew, load) - measured
+
+
+def judge_arc(flow, corner, edges: list[ArcEdge], tables: dict, heldout: pd.DataFrame) -> list[dict]:
+    check = flow.section("check")
+    rows = []
+    for edge in edges:
+        points = heldout[(heldout.edge_key == edge.key) & (heldout.condition == corner.condition.name)
+                         & (heldout.process == corner.process)]
+        if len(points) != int(flow.section("heldout")["points"]):
+            raise ValueError(f"{corner.name}/{edge.key}: {len(points)} held-out points")
+        for figure in ("delay", "transition"):
+            measured = points[figure].to_numpy()
+            error = table_error(tables[edge.key][figure], points.slew.to_numpy(), points["load"].to_numpy(), measured)
+            bound = np.maximum(float(check["unseen_pct"]) / 100 * np.abs(measured), float(check["unseen_ps"]) * 1e-12)
+            worst = int(np.argmax(np.abs(error) / bound))
+            rows.append({"corner": corner.name, "cell": edge.cell, "arc": edge.arc, "edge": edge.edge,
+                         "figure": figure, "worst_pct": 100 * abs(error[worst]) / abs(measured[worst]),
+                         "worst_ps": 1e12 * abs(error[worst]), "ratio": float(abs(error[worst]) / bound[worst]),
+                         "passed": bool(np.all(np.abs(error) <= bound))})
+    return rows
+
+
+def build_corner(flow: Flow, corner, header: dict, areas: dict, heldout: pd.DataFrame, devices, speeds,
+                 arcs_data: dict) -> tuple[list[dict], list[dict], Path | None]:
+    tau = speeds[(corner.condition.name, corner.process)]
+    edges = edges_of(flow)
+    by_arc: dict[tuple, list[ArcEdge]] = {}
+    for edge in edges:
+        by_arc.setdefault((edge.cell, edge.arc), []).append(edge)
+    tables, judged = {}, []
+    for (cell, arc), members in sorted(by_arc.items()):
+        for edge in members:
+            model = EdgeModel.load(model_path(flow.build, corner.condition.name, edge.key))
+            tables[edge.key] = edge_tables(flow, model, devices, corner.process, edge, tau)
+        judged += judge_arc(flow, corner, members, tables, heldout)
+    frame = pd.DataFrame(judged)
+    excluded, cells = [], []
+    sides = {cell: {arc["pin"]: arc["side"] for arc in arcs_data[cell]["arcs"]} for cell in flow.cells}
+    statics = run_static(flow, corner, flow.cells, process_map(flow)[corner.process], tau, sides)
+    for cell in flow.cells:
+        info = arcs_data[cell]
+        written_arcs = []
+        for (arc_cell, arc), members in sorted(by_arc.items()):
+            if arc_cell != cell:
+                continue
+            rows = frame[(frame.cell == cell) & (frame.arc == arc)]
+            if not rows.passed.all():
+                miss = rows.loc[rows.ratio.idxmax()]
+                excluded.append({"corner": corner.name, "cell": cell, "arc": arc, "scope": "arc",
+                                 "figure": f"{miss.edge} {miss.figure}", "worst_pct": round(float(miss.worst_pct), 2),
+                                 "worst_ps": round(float(miss.worst_ps), 1)})
+                continue
+            written_arcs.append((arc, members))
+        if not written_arcs:
+            excluded.append({"corner": corner.name, "cell": cell, "arc": "*", "scope": "cell",
+                             "figure": "every arc out", "worst_pct": "", "worst_ps": ""})
+            continue
+        cells.append(liberty_cell(cell, info, written_arcs, tables, statics[cell], areas))
+    path = None
+    if cells:
+        path = flow.build / "lib" / f"egret_sg13g2_{corner.name}.lib"
+        path.parent.mkdir(parents=True, exist_ok=True)
+        train = flow.section("train")
+        note = (f"Corner {corner.name}: process {corner.process}, {corner.vdd:g} V, {corner.temp:g} C.\n"
+                f"Tables from the egret regression of condition {corner.condition.name}, profile {flow.profile}.")
+        write_library(path, f"egret_sg13g2_{corner.name}", header, corner.name, corner.vdd, corner.temp,
+                      float(train["slew_max_tau"]) * tau, cells, note)
+    return judged, excluded, path
+
+
+def liberty_cell(cell: str, info: dict, written_arcs, tables, static, areas) -> Cell:
+    output = info["outputs"][0]
+    arcs = []
+    for arc_name, members in written_arcs:
+        by_edge = {edge.edge: edge for edge in members}
+        first = members[0]
+        rise, fall = tables[by_edge["rise"].key], tables[by_edge["fall"].key]
+        arcs.append(Arc(related_pin=first.pin, timing_sense=first.sense, when=first.when,
+                        cell_rise=rise["delay"], cell_fall=fall["delay"],
+                        rise_transition=rise["transition"], fall_transition=fall["transition"],
+                        rise_power=rise["energy"], fall_power=fall["energy"]))
+    pins = []
+    for pin in info["inputs"]:
+        rise, fall = static.rise_capacitance[pin], static.fall_capacitance[pin]
+        pins.append(Pin(pin, "input", (rise + fall) / 2, rise, fall, None, None, None))
+    pins.append(Pin(output, "output", None, None, None, info["function"][output], 300e-15, 1e-15))
+    if cell not in areas:
+        raise KeyError(f"{cell}: no SIZE in the kit's LEF")
+    leakage = [Leakage(when_of(vector), power) for vector, power in static.leakage]
+    return Cell(cell, areas[cell], pins, {output: arcs}, leakage, mean_leakage(static.leakage))
+
+
+def build_liberty(flow: Flow) -> Path:
+    header = read_header(flow.kit.shipped_lib(flow.section("liberty")["header_corner"]))
+    areas = lef_areas(flow.kit.lef)
+    heldout = pd.read_csv(flow.build / "cells" / "heldout.csv")
+    heldout["edge_key"] = heldout.cell + "/" + heldout.arc + "/" + heldout.edge
+    devices = feat.DeviceTable(load_fits(flow.build / "devices" / "ekv.csv"))
+    speeds = load_speeds(flow.build / "cells" / "speeds.csv")
+    arcs_data = json.loads((flow.build / "cells" / "arcs.json").read_text())["cells"]
+    judged, excluded = [], []
+    for corner in flow.corners:
+        rows, out, path = build_corner(flow, corner, header, areas, heldout, devices, speeds, arcs_data)
+        judged += rows
+        excluded += out
+        print(f"liberty {corner.name}: {path if path else 'no cell written'}")
+    (flow.build / "lib").mkdir(parents=True, exist_ok=True)
+    pd.DataFrame(judged).to_csv(flow.build / "lib" / "heldout_errors.csv", index=False, float_format="%.4g")
+    with (flow.build / "lib" / "excluded.csv").open("w", newline="") as handle:
+        writer = csv.DictWriter(handle, fieldnames=["corner", "cell", "arc", "scope", "figure", "worst_pct", "worst_ps"])
+        writer.writeheader()
+        writer.writerows(excluded)
+    return flow.build / "lib"

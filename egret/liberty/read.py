@@ -1,0 +1,56 @@
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+from liberty.parser import parse_liberty
+
+from egret.liberty.header import LibertyError, read_header, unit_scale
+
+KINDS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+
+
+@dataclass
+class ReadArc:
+    cell: str
+    pin: str
+    related_pin: str
+    when: str | None
+    tables: dict                          # kind -> (index_1 s, index_2 F, values s)
+
+
+def unquote(value) -> str:
+    return str(value).strip().strip('"')
+
+
+def read_arcs(path: Path) -> list[ReadArc]:
+    path = Path(path)
+    if not path.exists():
+        raise LibertyError(f"{path}: Liberty file missing")
+    try:
+        library = parse_liberty(path.read_text())
+    except Exception as error:
+        raise LibertyError(f"{path}: does not parse: {error}") from error
+    try:
+        scale = unit_scale(read_header(path))
+    except LibertyError as error:
+        raise LibertyError(f"{path}: units unreadable: {error}") from error
+    arcs = []
+    for cell in library.get_groups("cell"):
+        for pin in cell.get_groups("pin"):
+            for timing in pin.get_groups("timing"):
+                tables = {}
+                for kind in KINDS:
+                    groups = timing.get_groups(kind)
+                    if len(groups) != 1:
+                        raise LibertyError(f"{path}: {cell.args[0]}/{pin.args[0]} has {len(groups)} {kind} tables")
+                    table = groups[0]
+                    values = np.atleast_2d(table.get_array("values"))
+                    index_1 = np.ravel(table.get_array("index_1")) * scale["time"]
+                    index_2 = np.ravel(table.get_array("index_2")) * scale["capacitance"]
+                    if values.shape != (len(index_1), len(index_2)):
+                        raise LibertyError(f"{path}: {cell.args[0]}/{pin.args[0]} {kind} shape {values.shape}")
+                    tables[kind] = (index_1, index_2, values * scale["time"])
+                when = timing.get("when")
+                arcs.append(ReadArc(unquote(cell.args[0]), unquote(pin.args[0]), unquote(timing["related_pin"]),
+                                    unquote(when) if when is not None else None, tables))
+    return arcs

@@ -1,0 +1,94 @@
+import json
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from egret.cells.edges import ArcEdge
+from egret.model import features as feat
+from egret.model.gp import GPModel
+
+
+@dataclass
+class EdgeModel:
+    condition: str
+    edge: str
+    vdd: float
+    c_int: float
+    slew_a: float
+    slew_b: float
+    slew_p: float
+    models: dict = field(default_factory=dict)
+
+    def estimates(self, current: float, slew, load) -> dict:
+        return {
+            "delay": feat.delay_estimate(current, self.c_int, self.vdd, slew, load),
+            "transition": feat.slew_estimate(self.slew_a, self.slew_b, self.slew_p, current, self.c_int, self.vdd, slew, load),
+            "energy": self.c_int * self.vdd ** 2,
+        }
+
+    def predict(self, devices: feat.DeviceTable, point: str, edge: ArcEdge, slew, load,
+                figures=feat.FIGURES, return_std: bool = False) -> dict:
+        X = feat.features(devices, self.condition, point, edge, slew, load)
+        current = feat.on_current(devices, self.condition, point, edge)
+        estimates = self.estimates(current, slew, load)
+        out = {}
+        for figure in figures:
+            if return_std:
+                mean, std = self.models[figure].predict(X, return_std=True)
+                out[figure] = (feat.from_target(figure, mean, estimates[figure], slew, estimates["energy"]), std)
+            else:
+                mean = self.models[figure].predict(X)
+                out[figure] = feat.from_target(figure, mean, estimates[figure], slew, estimates["energy"])
+        return out
+
+    def to_dict(self) -> dict:
+        return {"condition": self.condition, "edge": self.edge, "vdd": self.vdd, "c_int": self.c_int,
+                "slew_a": self.slew_a, "slew_b": self.slew_b, "slew_p": self.slew_p,
+                "models": {figure: model.to_dict() for figure, model in self.models.items()}}
+
+    @classmethod
+    def from_dict(cls, data: dict) -> "EdgeModel":
+        models = {figure: GPModel.from_dict(value) for figure, value in data["models"].items()}
+        return cls(data["condition"], data["edge"], data["vdd"], data["c_int"], data["slew_a"], data["slew_b"], data["slew_p"], models)
+
+    def save(self, path: Path) -> None:
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(json.dumps(self.to_dict()))
+
+    @classmethod
+    def load(cls, path: Path) -> "EdgeModel":
+        if not path.exists():
+            raise FileNotFoundError(f"{path}: model missing, run 'make models'")
+        return cls.from_dict(json.loads(path.read_text()))
+
+
+def fit_edge(rows, devices: feat.DeviceTable, edge: ArcEdge, condition: str, vdd: float, settings: dict,
+             figures=feat.FIGURES) -> EdgeModel:
+    rows = rows.sort_values(["process", "round", "index"]).reset_index(drop=True)
+    if len(rows) < 12:
+        raise ValueError(f"{condition}/{edge.key}: {len(rows)} training points")
+    slew = rows.slew.to_numpy()
+    load = rows["load"].to_numpy()
+    X = np.vstack([feat.features(devices, condition, point, edge, s, l)
+                   for point, s, l in zip(rows.process, slew, load)])
+    currents = np.array([feat.on_current(devices, condition, point, edge) for point in rows.process])
+    rc = feat.rc_time(currents, edge.c_int, vdd, load)
+    slew_a, slew_b, slew_p = feat.fit_slew_estimate(rc, slew, rows.transition.to_numpy())
+    model = EdgeModel(condition, edge.key, vdd, edge.c_int, slew_a, slew_b, slew_p)
+    estimates = {
+        "delay": feat.delay_estimate(currents, edge.c_int, vdd, slew, load),
+        "transition": feat.slew_estimate(slew_a, slew_b, slew_p, currents, edge.c_int, vdd, slew, load),
+    }
+    scale = edge.c_int * vdd ** 2
+    for figure in figures:
+        target = feat.to_target(figure, rows[figure].to_numpy(), estimates.get(figure), slew, scale)
+        model.models[figure] = GPModel.fit(X, target, random_state=int(settings["random_state"]),
+                                           restarts=int(settings["restarts"]),
+                                           min_length_scale=float(settings["min_length_scale"]),
+                                           max_noise_share=float(settings["max_noise_share"]))
+    return model
+
+
+def model_path(build: Path, condition: str, edge_key: str) -> Path:
+    return build / "models" / condition / (edge_key.replace("/", "__") + ".json")

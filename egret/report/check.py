@@ -1,0 +1,201 @@
+import csv
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+import pandas as pd
+
+from egret.liberty.grid import bilinear
+from egret.liberty.read import read_arcs
+
+FIGURE_TABLES = {("rise", "delay"): "cell_rise", ("fall", "delay"): "cell_fall",
+                 ("rise", "transition"): "rise_transition", ("fall", "transition"): "fall_transition"}
+MEASURED_ERROR = re.compile(r"(-?[0-9]+(?:\.[0-9]+)?) ?%")
+LEFT_OUT = "left out"
+
+
+class CheckError(RuntimeError):
+    pass
+
+
+@dataclass
+class Verdict:
+    name: str
+    passed: bool
+    lines: list
+
+
+# PENDING LIST
+
+def read_pending(path: Path) -> list[tuple[str, str]]:
+    if not path.exists():
+        raise CheckError(f"{path}: pending list missing")
+    rows = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        text = line.strip()
+        if not text or text.startswith("#"):
+            continue
+        parts = text.split(None, 1)
+        if len(parts) != 2 or ":" not in parts[0]:
+            raise CheckError(f"{path}:{number}: row without key and reason: {text!r}")
+        rows.append((parts[0], parts[1].strip()))
+    return rows
+
+
+def exclusion_keys(row: dict, profile: str, config: str) -> list[str]:
+    if row["scope"] == "cell":
+        return [f"{config}:liberty:{row['cell']}/{row['corner']}/present"]
+    if row["scope"] == "arc":
+        return [f"flow:arc:{profile}/{row['cell']}/{row['arc']}/{row['corner']}"]
+    raise CheckError(f"excluded.csv: unknown scope '{row['scope']}'")
+
+
+def own_row(key: str, profile: str, config: str) -> bool:
+    first, _, rest = key.partition(":")
+    if first == "flow":
+        return rest.startswith(f"arc:{profile}/")
+    return first == config
+
+
+def judge_exclusions(excluded: Path, pending: Path, profile: str, config: str) -> Verdict:
+    if not excluded.exists():
+        raise CheckError(f"{excluded}: missing, run 'make liberty'")
+    with excluded.open() as handle:
+        rows = list(csv.DictReader(handle))
+    listed = {key: reason for key, reason in read_pending(pending)}
+    lines, passed = [], True
+    wanted = {}
+    for row in rows:
+        for key in exclusion_keys(row, profile, config):
+            wanted[key] = row
+    for key, row in sorted(wanted.items()):
+        reason = listed.get(key)
+        if reason is None:
+            passed = False
+            lines.append(f"FAIL {key} is left out of the library but has no pending row")
+            continue
+        if not reason.startswith(LEFT_OUT):
+            passed = False
+            lines.append(f"FAIL {key}: pending reason must start with '{LEFT_OUT}': {reason!r}")
+            continue
+        if row["worst_pct"] not in ("", None):
+            found = MEASURED_ERROR.search(reason)
+            if found is None or abs(float(found.group(1)) - float(row["worst_pct"])) > 0.1:
+                passed = False
+                lines.append(f"FAIL {key}: pending row does not give the measured {row['worst_pct']} %: {reason!r}")
+                continue
+        lines.append(f"pass {key} left out and listed")
+    for key, reason in sorted(listed.items()):
+        if own_row(key, profile, config) and reason.startswith(LEFT_OUT) and key not in wanted:
+            passed = False
+            lines.append(f"FAIL {key}: pending row claims a part left out that the library holds")
+    return Verdict("exclusions", passed, lines)
+
+
+# UNSEEN POINTS
+
+def judge_unseen(libraries: dict, heldout: pd.DataFrame, edges: list, corners: list, excluded: pd.DataFrame,
+                 points: int, bound_pct: float, bound_ps: float) -> tuple[Verdict, pd.DataFrame]:
+    lines, passed, records = [], True, []
+    for corner in corners:
+        path = libraries.get(corner.name)
+        arcs = {}
+        if path is not None:
+            for arc in read_arcs(path):
+                arcs[(arc.cell, arc.related_pin, arc.when)] = arc
+        for edge in edges:
+            left_out = excluded[(excluded.corner == corner.name) & (excluded.cell == edge.cell)
+                                & excluded.arc.isin([edge.arc, "*"])]
+            written = arcs.get((edge.cell, edge.pin, edge.when))
+            if written is None:
+                if left_out.empty:
+                    passed = False
+                    lines.append(f"FAIL {corner.name} {edge.key}: neither written nor left out")
+                continue
+            if not left_out.empty:
+                passed = False
+                lines.append(f"FAIL {corner.name} {edge.key}: written although excluded.csv leaves it out")
+                continue
+            rows = heldout[(heldout.condition == corner.condition.name) & (heldout.process == corner.process)
+                           & (heldout.cell == edge.cell) & (heldout.arc == edge.arc) & (heldout.edge == edge.edge)]
+            if len(rows) != points:
+                passed = False
+                lines.append(f"FAIL {corner.name} {edge.key}: {len(rows)} unseen points, {points} needed")
+                continue
+            for figure in ("delay", "transition"):
+                index_1, index_2, values = written.tables[FIGURE_TABLES[(edge.edge, figure)]]
+                measured = rows[figure].to_numpy()
+                table = bilinear(index_1, index_2, values, rows.slew.to_numpy(), rows["load"].to_numpy())
+                worst, ratio = worst_error(table, measured, bound_pct, bound_ps)
+                ok = ratio <= 1.0
+                passed &= ok
+                records.append({"corner": corner.name, "edge": edge.key, "figure": figure,
+                                "worst_pct": 100 * abs(table[worst] - measured[worst]) / abs(measured[worst]),
+                                "worst_ps": 1e12 * abs(table[worst] - measured[worst]), "ratio": ratio,
+                                "median_pct": float(np.median(100 * np.abs(table - measured) / np.abs(measured)))})
+                lines.append(f"{'pass' if ok else 'FAIL'} {corner.name} {edge.key} {figure}: worst "
+                             f"{records[-1]['worst_pct']:.2f} % ({records[-1]['worst_ps']:.1f} ps), "
+                             f"bound {bound_pct:g} % or {bound_ps:g} ps")
+    return Verdict("unseen points", passed, lines), pd.DataFrame(records)
+
+
+def worst_error(table: np.ndarray, measured: np.ndarray, bound_pct: float, bound_ps: float) -> tuple[int, float]:
+    table, measured = np.asarray(table, dtype=float), np.asarray(measured, dtype=float)
+    if table.shape != measured.shape or table.size == 0:
+        raise CheckError("table and measured values differ in shape or are empty")
+    if not (np.all(np.isfinite(table)) and np.all(np.isfinite(measured))):
+        raise CheckError("a table or measured value is not finite")
+    bound = np.maximum(bound_pct / 100 * np.abs(measured), bound_ps * 1e-12)
+    ratios = np.abs(table - measured) / bound
+    worst = int(np.argmax(ratios))
+    return worst, float(ratios[worst])
+
+
+# ALL CHECKS
+
+def run_check(flow) -> Path:
+    from egret.cells.train import edges_of
+    from egret.devices.playback import judge_playback
+
+    reports = flow.build / "reports"
+    reports.mkdir(parents=True, exist_ok=True)
+    verdicts = []
+
+    playback = flow.section("playback")
+    ok, lines = judge_playback(reports / "playback.csv", float(playback["bound_pct"]),
+                               float(playback["ic_min"]), float(playback["ic_max"]))
+    verdicts.append(Verdict("EKV playback", ok, lines))
+
+    check = flow.section("check")
+    heldout_path = flow.build / "cells" / "heldout.csv"
+    excluded_path = flow.build / "lib" / "excluded.csv"
+    for path in (heldout_path, excluded_path):
+        if not path.exists():
+            raise CheckError(f"{path}: missing")
+    heldout = pd.read_csv(heldout_path)
+    excluded = pd.read_csv(excluded_path, dtype=str).fillna("")
+    libraries = {}
+    for corner in flow.corners:
+        path = flow.build / "lib" / f"egret_sg13g2_{corner.name}.lib"
+        libraries[corner.name] = path if path.exists() else None
+    verdict, table = judge_unseen(libraries, heldout, edges_of(flow), flow.corners, excluded,
+                                  int(flow.section("heldout")["points"]), float(check["unseen_pct"]),
+                                  float(check["unseen_ps"]))
+    verdicts.append(verdict)
+    table.to_csv(reports / "unseen.csv", index=False, float_format="%.4g")
+
+    config_name = flow.signoff_config.stem
+    verdicts.append(judge_exclusions(excluded_path, flow.root / "signoff" / "pending", flow.profile, config_name))
+
+    text = []
+    for verdict in verdicts:
+        text.append(f"{'PASS' if verdict.passed else 'FAIL'} {verdict.name}")
+        text += [f"    {line}" for line in verdict.lines]
+    summary = "\n".join(text) + "\n"
+    (reports / "check.txt").write_text(summary)
+    print(summary, end="")
+    failed = [verdict.name for verdict in verdicts if not verdict.passed]
+    if failed:
+        raise CheckError(f"egret check failed: {', '.join(failed)}")
+    return reports / "check.txt"
