@@ -55,7 +55,14 @@ def step_check(flow, args):
     return run_check(flow)
 
 
+def step_bench(flow, args):
+    from egret.bench import summary
+    print(summary(flow.build))
+    return flow.build / "bench" / "ledger.csv"
+
+
 STEPS = {
+    "bench": step_bench,
     "check": step_check,
     "liberty": step_liberty,
     "models": step_models,

@@ -1,12 +1,13 @@
 import csv
 import math
-import os
+import time
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 import numpy as np
 import pandas as pd
 
+from egret import bench
 from egret.cells.edges import ArcEdge, load_edges
 from egret.cells.speeds import load_speeds
 from egret.cells.transient import Point, run_points, write_failed, write_measured
@@ -72,6 +73,7 @@ def frame_of(measured) -> pd.DataFrame:
 
 
 def pick_task(args):
+    start = time.process_time()
     rows, fits, edge, condition, settings, pool, count, taken = args
     devices = feat.DeviceTable(fits)
     model = fit_edge(rows, devices, edge, condition.name, condition.vdd, settings, figures=("delay", "transition"))
@@ -81,7 +83,7 @@ def pick_task(args):
     X_pool = np.vstack([feat.features(devices, condition.name, pool[index][0], edge, pool[index][1], pool[index][2])
                         for index in free])
     chosen = pick_greedy([model.models["delay"], model.models["transition"]], X_train, X_pool, count)
-    return [free[index] for index in chosen]
+    return [free[index] for index in chosen], time.process_time() - start
 
 
 def run_training(flow: Flow) -> Path:
@@ -109,8 +111,10 @@ def run_training(flow: Flow) -> Path:
                 owners.append((condition, edge))
         with ProcessPoolExecutor(max_workers=flow.jobs) as pool:
             picks = list(pool.map(pick_task, tasks))
+        bench.record(flow.build, "train", "fit", [(f"r{round_}/{condition.name}/{edge.key}", seconds, False)
+                                                  for (condition, edge), (_, seconds) in zip(owners, picks)])
         new = []
-        for (condition, edge), chosen in zip(owners, picks):
+        for (condition, edge), (chosen, _) in zip(owners, picks):
             taken[(condition.name, edge.key)].update(chosen)
             for index in chosen:
                 name, slew, load, tau = pools[condition.name][index]

@@ -1,8 +1,10 @@
+import time
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 import pandas as pd
 
+from egret import bench
 from egret.cells.train import edges_of
 from egret.config import Flow
 from egret.devices.sweep import load_fits
@@ -20,9 +22,10 @@ def load_training(path: Path) -> pd.DataFrame:
 
 def fit_task(args):
     rows, fits, edge, condition, vdd, settings, path = args
+    start = time.process_time()
     model = fit_edge(rows, feat.DeviceTable(fits), edge, condition, vdd, settings)
     model.save(path)
-    return str(path)
+    return f"{condition}/{edge.key}", time.process_time() - start
 
 
 def build_models(flow: Flow) -> Path:
@@ -39,5 +42,6 @@ def build_models(flow: Flow) -> Path:
                           model_path(flow.build, condition.name, edge.key)))
     with ProcessPoolExecutor(max_workers=flow.jobs) as pool:
         written = list(pool.map(fit_task, tasks))
+    bench.record(flow.build, "models", "fit", [(key, seconds, False) for key, seconds in written])
     print(f"models: {len(written)} arc edges fitted")
     return flow.build / "models"

@@ -9,6 +9,7 @@ from dataclasses import dataclass, field
 from functools import lru_cache
 from pathlib import Path
 
+from egret import bench
 from egret.kit import Kit
 
 FATAL = re.compile(
@@ -132,4 +133,7 @@ def run_many(runs: list[Run], kit: Kit, base: Path, jobs: int) -> list[Result]:
     ngspice_version()
     with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
         results = list(pool.map(lambda run: run_one(run, kit, base), runs))
+    if base.parent.name == "runs":
+        bench.record(base.parent.parent, base.name, "ngspice",
+                     [(result.key, result.seconds, result.cached) for result in results])
     return sorted(results, key=lambda result: result.key)
