@@ -1,5 +1,4 @@
 import csv
-import math
 import time
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path

@@ -15,6 +15,7 @@ INV8_WIDTH = {"nmos": 8 * 0.74e-6, "pmos": 8 * 1.12e-6}
 REFERENCE_LOAD = 10e-15                  # about one sg13g2_inv_8 input
 SETTLE_GUESSES = 8.0
 RETRY_STRETCH = 4.0
+TAIL = 0.1                               # share of the window averaged for the final state's leakage
 
 
 @dataclass
@@ -98,10 +99,11 @@ def point_lines(number: int, point: Point, inputs: list[str], steps: int, stretc
         f"let steps_{k} = length(time)",
         f"let reached_{k} = time[steps_{k} - 1]",
         f"let i0_{k} = i(vvdd)[0]",
-        f"let iend_{k} = i(vvdd)[steps_{k} - 1]",
+        f"meas tran iend_{k} avg i(vvdd) from={stop * (1 - TAIL):.6e} to={stop:.6e}",
         f"let vend_{k} = v({out})[steps_{k} - 1]",
         f'echo "EGRET point={k} stop={stop:.6e} reached=$&reached_{k} tin=$&tin_{k} tout=$&tout_{k} '
         f'ta=$&ta_{k} tb=$&tb_{k} q=$&q_{k} i0=$&i0_{k} iend=$&iend_{k} vend=$&vend_{k}"',
+        "destroy all",
     ]
     return lines
 

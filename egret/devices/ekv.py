@@ -82,8 +82,9 @@ def fit_sweep(vgs, ids, vdd: float, temp_c: float, w: float, l: float, min_point
     ut = thermal_voltage(temp_c)
 
     # SLOPE FACTOR
-    gm = np.gradient(ids, vgs)
-    gm_id = gm / ids
+    # d(ln ID)/dVGS keeps the central difference exact on an exponential, where gm/ID from gm lags by
+    # (step/(n UT))^2/6 and biased IS by over 1 % at -40 C
+    gm_id = np.gradient(np.log(ids), vgs)
     inner = slice(1, len(vgs) - 1)
     plateau = running_median(gm_id, PLATEAU_SPAN)
     peak = 1 + int(np.argmax(plateau[inner]))

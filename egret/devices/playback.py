@@ -76,7 +76,13 @@ def judge_playback(path: Path, bound_pct: float, ic_min: float, ic_max: float) -
     import pandas as pd
     if not path.exists():
         raise FileNotFoundError(f"{path}: playback report missing")
-    frame = pd.read_csv(path)
+    try:
+        frame = pd.read_csv(path)
+    except (pd.errors.EmptyDataError, pd.errors.ParserError) as error:
+        raise ValueError(f"{path}: playback report unreadable: {error}") from error
+    missing = {"condition", "point", "geometry", "ic", "error_pct"} - set(frame.columns)
+    if missing:
+        raise ValueError(f"{path}: playback report lacks {', '.join(sorted(missing))}")
     if frame.empty:
         raise ValueError(f"{path}: playback report is empty")
     inside = frame[(frame.ic > ic_min) & (frame.ic < ic_max)]

@@ -86,8 +86,8 @@ def fit_slew_estimate(rc, slew, transition) -> tuple[float, float, float]:
     """Least squares in log space for transition = ((a rc)^p + (b slew)^p)^(1/p)."""
     from scipy.optimize import least_squares
     rc, slew, transition = (np.asarray(values, dtype=float) for values in (rc, slew, transition))
-    if len(rc) < 4 or not (np.all(np.isfinite(rc)) and np.all(np.isfinite(transition))):
-        raise ValueError("slew estimate needs at least four finite points")
+    if len(rc) < 4 or not all(np.all(np.isfinite(values)) for values in (rc, slew, transition)):
+        raise ValueError("slew estimate needs at least four points with finite rc, slew and transition")
 
     def residual(params):
         a, b = np.exp(params[:2])

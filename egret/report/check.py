@@ -140,6 +140,33 @@ def judge_unseen(libraries: dict, heldout: pd.DataFrame, edges: list, corners: l
     return Verdict("unseen points", passed, lines), pd.DataFrame(records)
 
 
+def region(ic: float) -> str:
+    if not ic > 0:
+        raise CheckError(f"inversion coefficient {ic} is not positive")
+    if ic < 0.1:
+        return "weak"
+    return "moderate" if ic <= 10.0 else "strong"
+
+
+def label_regions(table: pd.DataFrame, flow, edges) -> pd.DataFrame:
+    from egret.cells.edges import geometry_name
+    from egret.devices.sweep import load_fits
+    from egret.model.features import DeviceTable
+
+    devices = DeviceTable(load_fits(flow.build / "devices" / "ekv.csv"))
+    by_key = {edge.key: edge for edge in edges}
+    corners = {corner.name: corner for corner in flow.corners}
+    coefficients = []
+    for row in table.itertuples(index=False):
+        corner = corners[row.corner]
+        edge = by_key[row.edge]
+        coefficients.append(devices.get(corner.condition.name, corner.process, geometry_name(edge.on_device)).ic_on)
+    table = table.copy()
+    table["ic"] = coefficients
+    table["region"] = [region(value) for value in coefficients]
+    return table
+
+
 def worst_error(table: np.ndarray, measured: np.ndarray, bound_pct: float, bound_ps: float) -> tuple[int, float]:
     table, measured = np.asarray(table, dtype=float), np.asarray(measured, dtype=float)
     if table.shape != measured.shape or table.size == 0:
@@ -179,10 +206,13 @@ def run_check(flow) -> Path:
     for corner in flow.corners:
         path = flow.build / "lib" / f"egret_sg13g2_{corner.name}.lib"
         libraries[corner.name] = path if path.exists() else None
-    verdict, table = judge_unseen(libraries, heldout, edges_of(flow), flow.corners, excluded,
+    edges = edges_of(flow)
+    verdict, table = judge_unseen(libraries, heldout, edges, flow.corners, excluded,
                                   int(flow.section("heldout")["points"]), float(check["unseen_pct"]),
                                   float(check["unseen_ps"]))
     verdicts.append(verdict)
+    if not table.empty:
+        table = label_regions(table, flow, edges)
     table.to_csv(reports / "unseen.csv", index=False, float_format="%.4g")
 
     config_name = flow.signoff_config.stem

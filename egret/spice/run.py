@@ -17,6 +17,9 @@ FATAL = re.compile(
     r"no such file|not found|Could not find|unable to find|syntax error)",
     re.IGNORECASE,
 )
+# a failed measure or an aborted transient belongs to one point, and the point's completion line judges it
+POINT_ERROR = re.compile(r"^(Error: measure|Error: &\w+: no such variable|meas \w+ .* failed|"
+                         r"Error: .*simulation\(s\) aborted|doAnalyses:|Error: .*[Tt]imestep too small)")
 RECORD = re.compile(r"^EGRET\s+(.*)$")
 
 
@@ -94,8 +97,11 @@ def to_float(text: str) -> float:
 
 def check_fatal(lines: list[str], folder: Path) -> None:
     for line in lines:
-        if FATAL.search(line) and "measure" not in line and not line.lstrip().startswith("meas"):
-            raise SpiceError(f"{folder / 'deck.sp'}: ngspice error: {line.strip()}")
+        text = line.strip()
+        if POINT_ERROR.match(text):
+            continue
+        if FATAL.search(text) or text.startswith("Error"):
+            raise SpiceError(f"{folder / 'deck.sp'}: ngspice error: {text}")
 
 
 def run_one(run: Run, kit: Kit, base: Path) -> Result:

@@ -1,0 +1,291 @@
+import csv
+import math
+from dataclasses import replace
+
+import numpy as np
+import pandas as pd
+import pytest
+
+from egret.cells.edges import ArcEdge
+from egret.corners import Corner
+from egret.kit import open_kit
+from egret.liberty.grid import bilinear
+from egret.liberty.header import LibertyError, read_header
+from egret.liberty.writer import Arc, Cell, Leakage, Pin, Table, write_library
+from egret.report.check import (CheckError, exclusion_keys, judge_exclusions, judge_unseen, read_pending,
+                                worst_error)
+
+SF = "sf_0p40V_m40C"
+EXCLUDED_FIELDS = ["corner", "cell", "arc", "scope", "figure", "worst_pct", "worst_ps"]
+ARC_ROW = {"corner": SF, "cell": "sg13g2_nand3_1", "arc": "B@A1C1", "scope": "arc", "figure": "rise transition",
+           "worst_pct": "5.28", "worst_ps": "412.5"}
+CELL_ROW = {"corner": SF, "cell": "sg13g2_inv_8", "arc": "*", "scope": "cell", "figure": "every arc out",
+            "worst_pct": "", "worst_ps": ""}
+ARC_KEY = f"flow:arc:ci/sg13g2_nand3_1/B@A1C1/{SF}"
+CELL_KEY = f"egret_ci:liberty:sg13g2_inv_8/{SF}/present"
+
+
+def left_out(pct):
+    return f"left out: rise transition off by {pct} % at unseen points (bound 5 % or 2 ps)"
+
+
+def judge(tmp_path, rows, pending, profile="ci", config="egret_ci"):
+    excluded = tmp_path / "excluded.csv"
+    with excluded.open("w", newline="") as handle:
+        writer = csv.DictWriter(handle, fieldnames=EXCLUDED_FIELDS)
+        writer.writeheader()
+        writer.writerows(rows)
+    path = tmp_path / "pending"
+    path.write_text("# LEFT OUT\n" + "".join(f"{key}  {reason}\n" for key, reason in pending))
+    return judge_exclusions(excluded, path, profile, config)
+
+
+# EXCLUSIONS AGAINST THE PENDING LIST
+
+def test_exclusion_with_its_row_passes(tmp_path):
+    verdict = judge(tmp_path, [ARC_ROW], [(ARC_KEY, left_out("5.28"))])
+    assert verdict.passed
+    assert verdict.lines == [f"pass {ARC_KEY} left out and listed"]
+
+
+def test_exclusion_without_a_row_fails(tmp_path):
+    verdict = judge(tmp_path, [ARC_ROW], [])
+    assert not verdict.passed
+    assert verdict.lines == [f"FAIL {ARC_KEY} is left out of the library but has no pending row"]
+
+
+@pytest.mark.parametrize("extra", [f"flow:arc:ci/sg13g2_nand3_1/C@A1B1/{SF}", CELL_KEY])
+def test_extra_row_of_the_own_profile_fails(tmp_path, extra):
+    verdict = judge(tmp_path, [ARC_ROW], [(ARC_KEY, left_out("5.28")), (extra, left_out("5.98"))])
+    assert not verdict.passed
+    assert f"FAIL {extra}: pending row claims a part left out that the library holds" in verdict.lines
+
+
+@pytest.mark.parametrize("profile, config, other", [
+    ("ci", "egret_ci", f"flow:arc:release/sg13g2_nand3_1/B@A1C1/{SF}"),
+    ("ci", "egret_ci", f"egret:liberty:sg13g2_inv_8/{SF}/present"),
+    ("release", "egret", ARC_KEY),
+    ("release", "egret", CELL_KEY)])
+def test_rows_of_the_other_profile_are_ignored(tmp_path, profile, config, other):
+    extra = judge(tmp_path, [], [(other, left_out("5.28"))], profile, config)
+    assert extra.passed and extra.lines == []
+
+    # nor does the other profile's row answer for an own exclusion
+    row = CELL_ROW if ":liberty:" in other else ARC_ROW
+    own = exclusion_keys(row, profile, config)[0]
+    assert own != other
+    missing = judge(tmp_path, [row], [(other, left_out("5.28"))], profile, config)
+    assert not missing.passed
+    assert missing.lines == [f"FAIL {own} is left out of the library but has no pending row"]
+
+
+@pytest.mark.parametrize("pct, passed", [("5.39", False), ("5.37", True), ("5.17", False), ("5.19", True)])
+def test_measured_error_in_the_reason(tmp_path, pct, passed):
+    verdict = judge(tmp_path, [ARC_ROW], [(ARC_KEY, left_out(pct))])
+    assert verdict.passed == passed
+    if not passed:
+        assert verdict.lines[0].startswith(f"FAIL {ARC_KEY}: pending row does not give the measured 5.28 %")
+
+
+def test_reason_without_the_error_fails(tmp_path):
+    verdict = judge(tmp_path, [ARC_ROW], [(ARC_KEY, "left out: rise transition off at unseen points")])
+    assert not verdict.passed
+
+
+def test_reason_must_start_with_left_out(tmp_path):
+    verdict = judge(tmp_path, [ARC_ROW], [(ARC_KEY, "not built yet: rise transition off by 5.28 %")])
+    assert not verdict.passed
+    assert verdict.lines[0].startswith(f"FAIL {ARC_KEY}: pending reason must start with 'left out'")
+
+
+def test_cell_scope_key(tmp_path):
+    assert exclusion_keys(CELL_ROW, "ci", "egret_ci") == [CELL_KEY]
+    assert exclusion_keys(ARC_ROW, "ci", "egret_ci") == [ARC_KEY]
+    verdict = judge(tmp_path, [CELL_ROW], [(CELL_KEY, "left out: every arc of sg13g2_inv_8 missed at sf")])
+    assert verdict.passed
+
+
+def test_unknown_scope_raises():
+    with pytest.raises(CheckError, match="excluded.csv: unknown scope 'pin'"):
+        exclusion_keys(dict(ARC_ROW, scope="pin"), "ci", "egret_ci")
+
+
+def test_missing_excluded_file_raises(tmp_path):
+    (tmp_path / "pending").write_text("")
+    with pytest.raises(CheckError, match="excluded.csv: missing"):
+        judge_exclusions(tmp_path / "excluded.csv", tmp_path / "pending", "ci", "egret_ci")
+
+
+# PENDING LIST
+
+def test_read_pending_skips_comments_and_blank_lines(tmp_path):
+    path = tmp_path / "pending"
+    path.write_text(f"# CI SAMPLE\n\n   \n{ARC_KEY}  {left_out('5.28')}  \n  # indented note\n"
+                    f"{CELL_KEY}\tnot built yet: with the six-cell slice\n")
+    assert read_pending(path) == [(ARC_KEY, left_out("5.28")), (CELL_KEY, "not built yet: with the six-cell slice")]
+
+
+@pytest.mark.parametrize("line", [ARC_KEY, f"{ARC_KEY}   ", "nokey left out: no check name"])
+def test_read_pending_garbled_row(tmp_path, line):
+    path = tmp_path / "pending"
+    path.write_text(f"# CI SAMPLE\n{line}\n")
+    with pytest.raises(CheckError, match=r"pending:2: row without key and reason"):
+        read_pending(path)
+
+
+def test_read_pending_missing_file(tmp_path):
+    with pytest.raises(CheckError, match="pending: pending list missing"):
+        read_pending(tmp_path / "pending")
+
+
+# WORST ERROR
+
+def test_worst_error_percent_bound():
+    measured = np.array([1e-9])
+    assert worst_error(measured * 1.0499, measured, 5.0, 2.0)[1] < 1.0
+    assert worst_error(measured * 1.0501, measured, 5.0, 2.0)[1] > 1.0
+    assert worst_error(measured * 0.9501, measured, 5.0, 2.0)[1] < 1.0
+    assert worst_error(measured * 0.9499, measured, 5.0, 2.0)[1] > 1.0
+
+
+def test_worst_error_picosecond_floor():
+    measured = np.array([10e-12])
+    assert worst_error(measured + 1.99e-12, measured, 5.0, 2.0)[1] < 1.0
+    assert worst_error(measured + 2.01e-12, measured, 5.0, 2.0)[1] > 1.0
+    assert worst_error(measured - 2.01e-12, measured, 5.0, 2.0)[1] > 1.0
+
+
+def test_worst_error_in_both_orders():
+    measured = np.array([1e-9, 20e-12, 400e-12])
+    table = measured + np.array([30e-12, 1.5e-12, 14e-12])
+    assert worst_error(table, measured, 5.0, 2.0) == (1, pytest.approx(0.75))
+    assert worst_error(table[::-1], measured[::-1], 5.0, 2.0) == (1, pytest.approx(0.75))
+    table[0] = measured[0] + 40e-12
+    assert worst_error(table, measured, 5.0, 2.0) == (0, pytest.approx(0.8))
+    assert worst_error(table[::-1], measured[::-1], 5.0, 2.0) == (2, pytest.approx(0.8))
+
+
+@pytest.mark.parametrize("table, measured, match", [
+    ([1e-9, math.nan], [1e-9, 1e-9], "not finite"),
+    ([1e-9, 1e-9], [math.nan, 1e-9], "not finite"),
+    ([1e-9, 1e-9], [1e-9], "differ in shape"),
+    ([], [], "empty")])
+def test_worst_error_refuses_bad_input(table, measured, match):
+    with pytest.raises(CheckError, match=match):
+        worst_error(table, measured, 5.0, 2.0)
+
+
+# UNSEEN POINTS AGAINST A WRITTEN LIBRARY
+
+CORNER = Corner("typ_1p20V_25C", "tt", 1.2, 25.0)
+SLEWS = [20e-12, 400e-12]
+LOADS = [1e-15, 100e-15]
+FIGURES = {"cell_rise": [[30e-12, 90e-12], [70e-12, 150e-12]], "cell_fall": [[20e-12, 60e-12], [50e-12, 110e-12]],
+           "rise_transition": [[25e-12, 170e-12], [60e-12, 210e-12]],
+           "fall_transition": [[15e-12, 120e-12], [45e-12, 160e-12]],
+           "rise_power": [[1e-15, 2e-15], [3e-15, 5e-15]], "fall_power": [[0.5e-15, 1.5e-15], [2.5e-15, 4e-15]]}
+INV_RISE = ArcEdge("egret_inv", "A", "Y", (), "rise", "negative_unate", None, ("pmos", 1.12e-6, 1.3e-7),
+                   ("nmos", 0.74e-6, 1.3e-7), 1, 1, "X1", 2e-15)
+INV_FALL = replace(INV_RISE, edge="fall", on_device=INV_RISE.off_device, off_device=INV_RISE.on_device, nearest="X0")
+POINTS = [(35e-12, 2e-15), (150e-12, 40e-15), (390e-12, 90e-15)]
+
+
+@pytest.fixture(scope="module")
+def header():
+    return read_header(open_kit("ihp-sg13g2").shipped_lib("typ_1p20V_25C"))
+
+
+@pytest.fixture
+def library(header, tmp_path):
+    tables = {name: Table(SLEWS, LOADS, np.array(values)) for name, values in FIGURES.items()}
+    inverter = Cell("egret_inv", 5.4432, [Pin("A", "input", 2e-15, 1.9e-15, 2.1e-15, None, None, None),
+                                          Pin("Y", "output", None, None, None, "!A", 1e-13, 1e-15)],
+                    {"Y": [Arc("A", "negative_unate", None, **tables)]}, [Leakage("A", 1e-11), Leakage("!A", 2e-11)],
+                    1.5e-11)
+    path = tmp_path / "egret.lib"
+    write_library(path, "egret_typ", header, CORNER.name, 1.2, 25.0, 1e-9, [inverter], "Unseen-point check.")
+    return path
+
+
+def expected(name, slew, load):
+    return bilinear(SLEWS, LOADS, FIGURES[name], slew, load)
+
+
+def heldout(stretch=1.0):
+    rows = []
+    for edge in ("rise", "fall"):
+        for slew, load in POINTS:
+            rows.append({"condition": "1p20V_25C", "process": "tt", "cell": "egret_inv", "arc": "A@-", "edge": edge,
+                         "slew": slew, "load": load, "delay": stretch * expected(f"cell_{edge}", slew, load),
+                         "transition": expected(f"{edge}_transition", slew, load)})
+    return pd.DataFrame(rows)
+
+
+def excluded(*rows):
+    return pd.DataFrame(list(rows), columns=EXCLUDED_FIELDS, dtype=str)
+
+
+def unseen(libraries, frame, exclusions):
+    return judge_unseen(libraries, frame, [INV_FALL, INV_RISE], [CORNER], exclusions, len(POINTS), 5.0, 2.0)
+
+
+def test_unseen_points_met(library):
+    verdict, table = unseen({CORNER.name: library}, heldout(), excluded())
+    assert verdict.passed
+    assert len(table) == 4
+    assert table.ratio.max() < 1e-3
+
+
+def test_unseen_points_missed(library):
+    verdict, table = unseen({CORNER.name: library}, heldout(stretch=1 / 1.06), excluded())
+    assert not verdict.passed
+    delay = table[table.figure == "delay"]
+    assert list(delay.ratio > 1) == [True, True]
+    assert delay.worst_pct.max() == pytest.approx(6.0, rel=1e-3)
+
+
+def test_wrong_number_of_points(library):
+    frame = heldout()
+    frame = frame.drop(index=frame.index[frame.edge == "rise"][0])
+    verdict, _ = unseen({CORNER.name: library}, frame, excluded())
+    assert not verdict.passed
+    assert f"FAIL {CORNER.name} egret_inv/A@-/rise: 2 unseen points, 3 needed" in verdict.lines
+
+
+def test_edge_neither_written_nor_left_out():
+    verdict, table = unseen({CORNER.name: None}, heldout(), excluded())
+    assert not verdict.passed
+    assert verdict.lines == [f"FAIL {CORNER.name} egret_inv/A@-/{edge}: neither written nor left out"
+                             for edge in ("fall", "rise")]
+    assert table.empty
+
+
+def test_edge_left_out_and_not_written():
+    row = {"corner": CORNER.name, "cell": "egret_inv", "arc": "*", "scope": "cell", "figure": "every arc out",
+           "worst_pct": "", "worst_ps": ""}
+    verdict, _ = unseen({CORNER.name: None}, heldout(), excluded(row))
+    assert verdict.passed
+
+
+def test_edge_written_and_left_out(library):
+    row = {"corner": CORNER.name, "cell": "egret_inv", "arc": "A@-", "scope": "arc", "figure": "rise delay",
+           "worst_pct": "6.1", "worst_ps": "3.2"}
+    verdict, _ = unseen({CORNER.name: library}, heldout(), excluded(row))
+    assert not verdict.passed
+    assert f"FAIL {CORNER.name} egret_inv/A@-/rise: written although excluded.csv leaves it out" in verdict.lines
+
+
+def test_missing_library_raises(tmp_path):
+    with pytest.raises(LibertyError, match="egret.lib: Liberty file missing"):
+        unseen({CORNER.name: tmp_path / "egret.lib"}, heldout(), excluded())
+
+
+# INTERPOLATION
+
+def test_bilinear_in_the_last_interval():
+    xs, ys = [1.0, 2.0, 4.0], [10.0, 20.0, 50.0]
+    table = [[1.0, 2.0, 3.0], [4.0, 5.0, 11.0], [7.0, 9.0, 21.0]]
+    # u = (3 - 2)/(4 - 2) = 1/2, v = (40 - 20)/(50 - 20) = 2/3
+    worked = 0.5 * (1 / 3) * 5.0 + 0.5 * (1 / 3) * 9.0 + 0.5 * (2 / 3) * 11.0 + 0.5 * (2 / 3) * 21.0
+    assert worked == pytest.approx(13.0)
+    assert bilinear(xs, ys, table, 3.0, 40.0) == pytest.approx(13.0, rel=1e-12)

@@ -1,0 +1,61 @@
+import re
+import subprocess
+from pathlib import Path
+
+import pytest
+
+SCRIPT = Path(__file__).resolve().parent / "cases" / "cond_arcs.tcl"
+REPORT = re.compile(r"^COND_ARCS side_b=(\S+) cond_default_arcs=(\S+) delay=(\S+)$", re.MULTILINE)
+
+# A->Y delays in cond_arcs.lib (ns)
+WHEN_B = 0.08
+WHEN_NOT_B = 0.12
+UNCONDITIONAL = 0.10
+
+
+def run_sta(folder, settings):
+    wrapper = folder / "run.tcl"
+    lines = [f"set {name} {value}" for name, value in settings.items()]
+    wrapper.write_text("\n".join(lines + [f"source {SCRIPT}", ""]))
+    result = subprocess.run(["sta", "-no_init", "-exit", str(wrapper)], capture_output=True, text=True, timeout=60)
+    return result.returncode, result.stdout + result.stderr
+
+
+def a_to_y_delay(folder, side_b, cond_default_arcs):
+    returncode, output = run_sta(folder, {"side_b": side_b, "cond_default_arcs": cond_default_arcs})
+    assert returncode == 0, output
+    assert "Warning" not in output
+    assert "Error" not in output
+    reports = REPORT.findall(output)
+    assert len(reports) == 1, output
+    assert reports[0][:2] == (str(side_b), str(cond_default_arcs)), output
+    return float(reports[0][2])
+
+
+# ACTIVE CONDITIONAL ARC
+
+@pytest.mark.spice
+@pytest.mark.parametrize("side_b, delay", [(1, WHEN_B), (0, WHEN_NOT_B)])
+def test_disabled_default_arcs_time_the_active_condition(tmp_path, side_b, delay):
+    assert a_to_y_delay(tmp_path, side_b, 0) == pytest.approx(delay, abs=1e-6)
+
+
+# The unconditional arc lies between the two conditional ones, so a latest-of-active answer
+# would give 0.10 ns with B high. OpenSTA 3.1 drops the unconditional arc under case analysis
+# even with sta_cond_default_arcs_enabled left at 1.
+@pytest.mark.spice
+@pytest.mark.parametrize("side_b, delay", [(1, WHEN_B), (0, WHEN_NOT_B)])
+def test_enabled_default_arcs_also_time_the_active_condition(tmp_path, side_b, delay):
+    measured = a_to_y_delay(tmp_path, side_b, 1)
+    assert measured == pytest.approx(delay, abs=1e-6)
+    assert measured != pytest.approx(UNCONDITIONAL, abs=1e-6)
+
+
+# REJECTED INPUT
+
+@pytest.mark.spice
+def test_missing_side_state_stops_sta(tmp_path):
+    returncode, output = run_sta(tmp_path, {"cond_default_arcs": 0})
+    assert returncode != 0
+    assert 'can\'t read "side_b": no such variable' in output
+    assert "COND_ARCS" not in output

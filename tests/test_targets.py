@@ -1,0 +1,126 @@
+import math
+import subprocess
+
+import numpy as np
+import pandas as pd
+import pytest
+
+import egret.cells.arcs
+import egret.cells.speeds
+import egret.cells.transient
+import egret.liberty.static
+import egret.spice.run
+from egret.cells.edges import ArcEdge, geometry_name
+from egret.model import features as feat
+from egret.model.regress import fit_edge
+
+INV8_RISE = ArcEdge("sg13g2_inv_8", "A", "Y", (), "rise", "negative_unate", None, ("pmos", 1.12e-6, 1.3e-7),
+                    ("nmos", 0.74e-6, 1.3e-7), 1, 8, "X1", 17.7e-15)
+SETTINGS = {"restarts": 2, "random_state": 0, "min_length_scale": 0.05, "max_noise_share": 0.01}
+
+
+# DELAY TARGET
+
+def test_negative_delay_round_trips():
+    slew, load, scale = 476e-9, 1e-15, INV8_RISE.c_int * 0.4 ** 2
+    estimate = feat.delay_estimate(2e-7, INV8_RISE.c_int, 0.4, slew, load)
+    target = feat.to_target("delay", -36.4e-9, estimate, slew, scale)
+    assert np.isfinite(target)
+    assert feat.from_target("delay", target, estimate, slew, scale) == pytest.approx(-36.4e-9, rel=1e-12)
+
+
+# SLEW ESTIMATE
+
+def test_knee_with_two():
+    assert feat.knee(3.0, 4.0, 2.0) == pytest.approx(5.0, rel=1e-12)
+    first, second = np.array([1e-12, 2e-10, 7e-9]), np.array([5e-11, 3e-11, 7e-9])
+    assert np.allclose(feat.knee(first, second, 2.0), np.hypot(first, second), rtol=1e-12)
+
+
+def test_knee_approaches_the_larger():
+    values = [feat.knee(3.0, 4.0, p) for p in (2.0, 4.0, feat.KNEE_MAX, 50.0, 400.0)]
+    assert np.all(np.diff(values) < 0)
+    assert values[-1] == pytest.approx(4.0, rel=1e-12)
+    assert values[2] == pytest.approx(4.0, rel=5e-3)
+
+
+@pytest.mark.parametrize("p", [1.0, 2.0, 7.5, 400.0])
+def test_knee_in_both_orders(p):
+    assert feat.knee(3e-11, 8e-10, p) == feat.knee(8e-10, 3e-11, p)
+
+
+def synthetic_slews(a, b, p):
+    rc, slew = np.meshgrid(np.geomspace(2e-12, 2e-9, 7), np.geomspace(2e-12, 5e-9, 7), indexing="ij")
+    rc, slew = rc.ravel(), slew.ravel()
+    return rc, slew, feat.knee(a * rc, b * slew, p)
+
+
+def test_fit_slew_estimate_recovers_the_knee():
+    a, b, p = feat.fit_slew_estimate(*synthetic_slews(0.7, 0.45, 3.0))
+    assert (a, b, p) == (pytest.approx(0.7, rel=1e-4), pytest.approx(0.45, rel=1e-4), pytest.approx(3.0, rel=1e-4))
+
+
+def test_fit_slew_estimate_needs_four_points():
+    rc, slew, transition = synthetic_slews(0.7, 0.45, 3.0)
+    with pytest.raises(ValueError, match="at least four points"):
+        feat.fit_slew_estimate(rc[:3], slew[:3], transition[:3])
+
+
+@pytest.mark.parametrize("column", [0, 1, 2])
+def test_fit_slew_estimate_refuses_nan(column):
+    data = [np.array(values) for values in synthetic_slews(0.7, 0.45, 3.0)]
+    data[column][5] = math.nan
+    with pytest.raises(ValueError, match="at least four points"):
+        feat.fit_slew_estimate(*data)
+
+
+# REFIT WITHOUT SIMULATION
+
+def device_frame():
+    rows = []
+    for point, shift in (("tt", 1.0), ("ss", 0.6), ("ff", 1.5)):
+        for kind, width, vt0 in (("nmos", 0.74e-6, 0.33), ("pmos", 1.12e-6, 0.36)):
+            rows.append({"condition": "1p20V_25C", "point": point, "geometry": geometry_name((kind, width, 1.3e-7)),
+                         "ic_on": 40.0 * shift, "n_ut": 0.034 + 0.002 * shift, "vt0": vt0 / shift,
+                         "is": 2e-6 * shift, "id_half": 3e-4 * shift})
+    return pd.DataFrame(rows)
+
+
+def training_frame(devices):
+    generator = np.random.default_rng(5)
+    rows = []
+    for point in ("tt", "ss", "ff"):
+        current = feat.on_current(devices, "1p20V_25C", point, INV8_RISE)
+        for index in range(8):
+            slew = 22e-12 * 0.5 * 120 ** generator.random()
+            load = 1e-15 * 300 ** generator.random()
+            rc = feat.rc_time(current, INV8_RISE.c_int, 1.2, load)
+            rows.append({"process": point, "round": 0, "index": index, "slew": slew, "load": load,
+                         "delay": 0.9 * float(feat.delay_estimate(current, INV8_RISE.c_int, 1.2, slew, load)) - slew / 3,
+                         "transition": float(feat.knee(0.8 * rc, 0.5 * slew, 2.5)),
+                         "energy": (0.3 + 0.01 * index) * INV8_RISE.c_int * 1.44})
+    return pd.DataFrame(rows)
+
+
+def test_refit_starts_no_simulation(monkeypatch):
+    calls = []
+
+    def refuse(*args, **kwargs):
+        calls.append(args)
+        raise AssertionError("a refit started a simulation")
+
+    for module in (egret.spice.run, egret.cells.transient, egret.cells.speeds, egret.cells.arcs,
+                   egret.liberty.static):
+        monkeypatch.setattr(module, "run_many", refuse)
+    monkeypatch.setattr(egret.spice.run, "run_one", refuse)
+    monkeypatch.setattr(subprocess, "run", refuse)
+    monkeypatch.setattr(subprocess, "Popen", refuse)
+
+    devices = feat.DeviceTable(device_frame())
+    rows = training_frame(devices)
+    model = fit_edge(rows, devices, INV8_RISE, "1p20V_25C", 1.2, SETTINGS)
+    assert calls == []
+    assert sorted(model.models) == sorted(feat.FIGURES)
+    assert model.slew_a == pytest.approx(0.8, rel=1e-3) and model.slew_b == pytest.approx(0.5, rel=1e-3)
+    predicted = model.predict(devices, "ss", INV8_RISE, rows.slew[:4], rows["load"][:4])
+    assert all(np.all(np.isfinite(values)) for values in predicted.values())
