@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any part was built, first by three reviewers and then, after the feasibility runs, once more on the revised plan. Every finding below was fixed in the plan. This table keeps each finding with the test or run that covers it in the repository. Findings whose part is not built yet say so, and the part stands on ``signoff/pending``.
+The design review of the plan found the failing cases below, in a first round before any part was built and in a second round on the plan as revised after the feasibility runs. Every finding was fixed in the plan. This table keeps each finding with the test or run that covers it in the repository. Findings whose part is not built yet say so, and the part stands on ``signoff/pending``.
 
 First round
 -----------

@@ -31,7 +31,10 @@ def lef_areas(path: Path) -> dict:
         if words[:1] == ["MACRO"]:
             macro = words[1]
         elif words[:1] == ["SIZE"] and macro:
-            areas[macro] = float(words[1]) * float(words[3])
+            try:
+                areas[macro] = float(words[1]) * float(words[3])
+            except (IndexError, ValueError):
+                raise ValueError(f"{path}: unreadable SIZE of {macro}: {line.strip()}") from None
     return areas
 
 
@@ -55,6 +58,7 @@ def edge_tables(flow, model: EdgeModel, devices, process: str, edge: ArcEdge, ta
         xs, ys, values, worst = grid.refine(func, slews, loads, pct=float(settings["refine_pct"]),
                                             floor=FLOORS[figure], max_points=int(settings["max_index_points"]))
         tables[figure] = Table(list(xs), list(ys), values)
+        tables[figure].worst = worst
     return tables
 
 
@@ -89,11 +93,15 @@ def build_corner(flow: Flow, corner, header: dict, areas: dict, heldout: pd.Data
     by_arc: dict[tuple, list[ArcEdge]] = {}
     for edge in edges:
         by_arc.setdefault((edge.cell, edge.arc), []).append(edge)
-    tables, judged = {}, []
+    tables, judged, grids = {}, [], []
     for (cell, arc), members in sorted(by_arc.items()):
         for edge in members:
             model = EdgeModel.load(model_path(flow.build, corner.condition.name, edge.key))
             tables[edge.key] = edge_tables(flow, model, devices, corner.process, edge, tau)
+            for figure, table in tables[edge.key].items():
+                grids.append({"corner": corner.name, "edge": edge.key, "figure": figure,
+                              "slews": len(table.index_1), "loads": len(table.index_2),
+                              "worst_miss_over_tolerance": table.worst})
         judged += judge_arc(flow, corner, members, tables, heldout)
     frame = pd.DataFrame(judged)
     excluded, cells = [], []
@@ -127,7 +135,7 @@ def build_corner(flow: Flow, corner, header: dict, areas: dict, heldout: pd.Data
                 f"Tables from the egret regression of condition {corner.condition.name}, profile {flow.profile}.")
         write_library(path, f"egret_sg13g2_{corner.name}", header, corner.name, corner.vdd, corner.temp,
                       float(train["slew_max_tau"]) * tau, cells, note)
-    return judged, excluded, path
+    return judged, excluded, grids, path
 
 
 def liberty_cell(cell: str, info: dict, written_arcs, tables, static, areas) -> Cell:
@@ -160,14 +168,16 @@ def build_liberty(flow: Flow) -> Path:
     devices = feat.DeviceTable(load_fits(flow.build / "devices" / "ekv.csv"))
     speeds = load_speeds(flow.build / "cells" / "speeds.csv")
     arcs_data = json.loads((flow.build / "cells" / "arcs.json").read_text())["cells"]
-    judged, excluded = [], []
+    judged, excluded, grids = [], [], []
     for corner in flow.corners:
-        rows, out, path = build_corner(flow, corner, header, areas, heldout, devices, speeds, arcs_data)
+        rows, out, sizes, path = build_corner(flow, corner, header, areas, heldout, devices, speeds, arcs_data)
         judged += rows
         excluded += out
+        grids += sizes
         print(f"liberty {corner.name}: {path if path else 'no cell written'}")
     (flow.build / "lib").mkdir(parents=True, exist_ok=True)
     pd.DataFrame(judged).to_csv(flow.build / "lib" / "heldout_errors.csv", index=False, float_format="%.4g")
+    pd.DataFrame(grids).to_csv(flow.build / "lib" / "grids.csv", index=False, float_format="%.4g")
     with (flow.build / "lib" / "excluded.csv").open("w", newline="") as handle:
         writer = csv.DictWriter(handle, fieldnames=["corner", "cell", "arc", "scope", "figure", "worst_pct", "worst_ps"])
         writer.writeheader()

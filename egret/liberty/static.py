@@ -73,7 +73,7 @@ def read_static(result, inputs, vdd) -> Static:
     leakage = []
     for number, bits in enumerate(itertools.product((0, 1), repeat=len(inputs))):
         record = leaks.get(number)
-        if record is None or not math.isfinite(record["i"]):
+        if record is None or not math.isfinite(record.get("i", math.nan)):
             raise SpiceError(f"{deck}: no leakage for vector {number}")
         power = -vdd * record["i"]
         if power <= 0:
@@ -82,7 +82,8 @@ def read_static(result, inputs, vdd) -> Static:
     rise, fall = {}, {}
     for number, pin in enumerate(inputs):
         record = caps.get(number)
-        if record is None or any(not math.isfinite(record.get(name, math.nan)) for name in ("qr", "qf", "reached")):
+        if record is None or any(not math.isfinite(record.get(name, math.nan))
+                                 for name in ("qr", "qf", "reached", "stop")):
             raise SpiceError(f"{deck}: no capacitance measure for pin {pin}")
         if record["reached"] < record["stop"] * (1 - 1e-4):
             raise SpiceError(f"{deck}: capacitance transient of pin {pin} stopped early")

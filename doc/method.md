@@ -70,7 +70,9 @@ The plan names the drain current at VDS = VDD/2 as the first feature to try agai
 
 ## Liberty
 
-The header (units, thresholds, `slew_derate_from_library`, `default_max_capacitance`) is read from the kit's `sg13g2_stdcell_typ_1p20V_25C.lib` with liberty-parser and written unchanged. No table of a shipped library is read. Each table starts on 8 × 8 geometric points (0.5 τ to 60 τ of the corner, 1 fF to 300 fF). At every cell midpoint the regression is compared with bilinear interpolation, and an index point is inserted where they differ by more than 1 % (or 0.1 ps for times), up to 16 points an axis. Pin capacitance is the charge drawn from the input source over each edge divided by VDD, with the pin's side state on the other inputs and 1 fF on the output. Leakage is the supply power of each input state at DC, at the corner itself.
+The header (units, thresholds, `slew_derate_from_library`, `default_max_capacitance`) is read from the kit's `sg13g2_stdcell_typ_1p20V_25C.lib` with liberty-parser and written unchanged. No table of a shipped library is read. Each table starts on 8 × 8 geometric points (0.5 τ to 60 τ of the corner, 1 fF to 300 fF). At every cell midpoint the regression is compared with bilinear interpolation, and an index point is inserted where they differ by more than 1 % (or 0.1 ps for times), up to 16 points an axis. `build/lib/grids.csv` records each table's size and its worst remaining miss. In the CI build the rising slews at 0.40 V, whose knee is sharp, reach 16 points on an axis and still miss the regression by up to 3.4 times the tolerance at a cell midpoint, and energy tables at typ_1p20V_25C, whose values cross zero, miss the 0.1 aJ floor by up to 41 times. The unseen-point gate judges the written tables, so the first is inside the figures below. Energy is judged only by sign-off's factor of 1.35 on each pin's rise plus fall energy.
+
+Pin capacitance is the charge drawn from the input source over each edge divided by VDD, with the pin's side state on the other inputs and 1 fF on the output. Leakage is the supply power of each input state at DC, at the corner itself.
 
 ## Unseen points and left-out arcs
 
