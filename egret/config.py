@@ -48,7 +48,7 @@ class Flow:
 
     @property
     def jobs(self) -> int:
-        return int(os.environ.get("EGRET_JOBS") or os.cpu_count() or 1)
+        return int(os.environ.get("EGRET_JOBS") or len(os.sched_getaffinity(0)) or 1)
 
 
 def load_flow(root: Path | str = ".", profile: str | None = None) -> Flow:

@@ -45,6 +45,6 @@ Each step is a make target that reads the files of the step before. Results are 
 | `check` | `reports/check.txt`, `reports/unseen.csv` |
 | `bench` | `bench/ledger.csv`, and prints runs and core-seconds per stage |
 
-`PROFILE=ci` (the default) builds the CI sample of the locked `egret_ci` limits. Seeds and counts are in `flow.toml`. `EGRET_JOBS` sets the number of parallel ngspice runs and fits (default: the core count), and each ngspice run uses one thread.
+`PROFILE=ci` (the default) builds the CI sample of the locked `egret_ci` limits. Seeds and counts are in `flow.toml`. `EGRET_JOBS` sets the number of parallel ngspice runs and fits (default: the cores this process may use), and each ngspice run uses one thread.
 
 The method and its measured figures are in `doc/method.md`, the run costs in `doc/budget.md` and the design review with the tests that cover it in `doc/design_review.rst`.
