@@ -126,7 +126,7 @@ def judge(record: dict | None, point: Point, deck: Path) -> Measured:
         return result
     result.fields = record
     result.window = record.get("stop", math.nan)
-    needed = ("reached", "tin", "tout", "ta", "tb", "q", "i0", "iend", "vend")
+    needed = ("stop", "reached", "tin", "tout", "ta", "tb", "q", "i0", "iend", "vend")
     missing = [name for name in needed if not np.isfinite(record.get(name, math.nan))]
     if missing:
         result.failure = "measure failed: " + ",".join(missing)

@@ -16,6 +16,7 @@ from egret.liberty.static import mean_leakage, run_static, when_of
 from egret.liberty.writer import Arc, Cell, Leakage, Pin, Table, write_library
 from egret.model import features as feat
 from egret.model.regress import EdgeModel, model_path
+from egret.report.check import worst_error
 
 TABLES = {"delay": ("cell_rise", "cell_fall"), "transition": ("rise_transition", "fall_transition"),
           "energy": ("rise_power", "fall_power")}
@@ -77,13 +78,18 @@ def judge_arc(flow, corner, edges: list[ArcEdge], tables: dict, heldout: pd.Data
         for figure in ("delay", "transition"):
             measured = points[figure].to_numpy()
             error = table_error(tables[edge.key][figure], points.slew.to_numpy(), points["load"].to_numpy(), measured)
-            bound = np.maximum(float(check["unseen_pct"]) / 100 * np.abs(measured), float(check["unseen_ps"]) * 1e-12)
-            worst = int(np.argmax(np.abs(error) / bound))
+            worst, ratio = worst_error(measured + error, measured, float(check["unseen_pct"]),
+                                       float(check["unseen_ps"]))
             rows.append({"corner": corner.name, "cell": edge.cell, "arc": edge.arc, "edge": edge.edge,
                          "figure": figure, "worst_pct": 100 * abs(error[worst]) / abs(measured[worst]),
-                         "worst_ps": 1e12 * abs(error[worst]), "ratio": float(abs(error[worst]) / bound[worst]),
-                         "passed": bool(np.all(np.abs(error) <= bound))})
+                         "worst_ps": 1e12 * abs(error[worst]), "ratio": ratio, "passed": ratio <= 1.0})
     return rows
+
+
+def worst_row(rows: pd.DataFrame) -> pd.Series:
+    if rows.empty or rows.ratio.isna().any():
+        raise ValueError("no judged figure, or one without a ratio")
+    return rows.loc[rows.ratio.idxmax()]
 
 
 def build_corner(flow: Flow, corner, header: dict, areas: dict, heldout: pd.DataFrame, devices, speeds,
@@ -115,7 +121,7 @@ def build_corner(flow: Flow, corner, header: dict, areas: dict, heldout: pd.Data
                 continue
             rows = frame[(frame.cell == cell) & (frame.arc == arc)]
             if not rows.passed.all():
-                miss = rows.loc[rows.ratio.idxmax()]
+                miss = worst_row(rows)
                 excluded.append({"corner": corner.name, "cell": cell, "arc": arc, "scope": "arc",
                                  "figure": f"{miss.edge} {miss.figure}", "worst_pct": round(float(miss.worst_pct), 2),
                                  "worst_ps": round(float(miss.worst_ps), 1)})
