@@ -28,7 +28,7 @@ The 246 training decks hold 2304 transients (8 arc edges, 2 conditions, 144 poin
 | training runs | 33 | 6.3 | 5.6 |
 | held-out runs | 4 | 0.8 | 0.3 |
 | regression, with active learning | 18 | 3.4 | 7.9 |
-| Liberty, leakage and capacitance | 3 | 3 | 0.1 (ngspice only; writing the three libraries took 5.4 s of wall time) |
+| Liberty, leakage and capacitance | 3 | 3 | 0.1 (ngspice only, as writing the three libraries took 5.4 s of wall time) |
 
 Regression costs more than planned. One fit of the three figures of an arc edge takes about 13 core-seconds here against the plan's 2.25 s a model, and active learning refits the delay and slew models in each of three rounds. Scaled to 42 arc edges the two fit lines come to about 41 core-minutes against the plan's 18. That is the first line to cut by count when the six-cell profile is built, before any cell of the CI sample.
 
