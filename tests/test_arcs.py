@@ -8,17 +8,11 @@ import pytest
 from egret.cells.arcs import (ArcError, find_arcs, function_of, logic_level, read_table, shortest_path,
                               truth_table, vectors, verilog_ports, verilog_table, write_arcs)
 from egret.cells.netlist import Device, NetlistError, Subckt, read_subckt
-from egret.kit import open_kit
 from egret.spice.run import Result
 
 EXTRACTED = Path(__file__).resolve().parents[1] / "build" / "extracted"
 VDD = 1.2
 TEMP = 25.0
-
-
-@pytest.fixture(scope="module")
-def kit():
-    return open_kit("ihp-sg13g2")
 
 
 @pytest.fixture(scope="module")

@@ -2,17 +2,11 @@ import math
 
 import pytest
 
-from egret.kit import open_kit
 from egret.spice.deck import DeckError, render
 from egret.spice.run import Run, SpiceError, parse_records, run_many
 
 SWEEP_VALUES = dict(models=".lib cornerMOSlv.lib mos_tt", temp="25", reltol="1e-6", devices="",
                     vgmax="1.4", step="0.005", currents="i(Vg)")
-
-
-@pytest.fixture(scope="module")
-def kit():
-    return open_kit("ihp-sg13g2")
 
 
 def divider(control: str, netlist: str = "") -> str:

@@ -1,19 +1,17 @@
 import math
 import re
-from dataclasses import replace
 from pathlib import Path
 
 import pytest
 
-from egret.cells.edges import ArcEdge
 from egret.cells.netlist import read_subckt
 from egret.cells.speeds import chain_deck, chain_delays
 from egret.cells.transient import Point, deck_text, judge
 from egret.corners import Condition
 from egret.devices.process import corner_point
-from egret.kit import open_kit
 from egret.liberty.build import lef_areas
 from egret.liberty.static import read_static, static_deck
+from inv8_edges import INV8_FALL, INV8_RISE
 from egret.spice.run import Result, Run, SpiceError, run_many
 
 EXTRACTED = Path(__file__).resolve().parents[1] / "build" / "extracted"
@@ -26,15 +24,6 @@ STEP_AT = 100e-12
 FALL_AT = 2e-9
 STEP_EDGE = 1e-12
 CHAIN_WINDOW = 2e-9
-INV8_RISE = ArcEdge("sg13g2_inv_8", "A", "Y", (), "rise", "negative_unate", None, ("pmos", 1.12e-6, 1.3e-7),
-                    ("nmos", 0.74e-6, 1.3e-7), 1, 8, "X1", 17.7e-15)
-INV8_FALL = replace(INV8_RISE, edge="fall", on_device=INV8_RISE.off_device, off_device=INV8_RISE.on_device,
-                    nearest="X0")
-
-
-@pytest.fixture(scope="module")
-def kit():
-    return open_kit("ihp-sg13g2")
 
 
 @pytest.fixture(scope="module")

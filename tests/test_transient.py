@@ -7,14 +7,14 @@ import numpy as np
 import pytest
 
 from egret.cells.arcs import write_arcs
-from egret.cells.edges import ArcEdge, load_edges
+from egret.cells.edges import load_edges
 from egret.cells.netlist import read_subckt
 from egret.cells.transient import (REFERENCE_LOAD, SETTLE_GUESSES, Point, deck_text, guess_time, internal_energy,
                                    judge, run_points, timing, write_failed, write_measured)
 from egret.config import Flow
 from egret.devices.process import corner_point
-from egret.kit import open_kit
 from egret.model import features as feat
+from inv8_edges import INV8_FALL, INV8_RISE
 from egret.spice.run import Run, run_many
 
 EXTRACTED = Path(__file__).resolve().parents[1] / "build" / "extracted"
@@ -24,15 +24,6 @@ VDD = 1.2
 TEMP = 25.0
 TAU = 22e-12                             # inv_8 FO1 delay at tt, 1.20 V, 25 C
 SHORT_TAU = 0.43e-12                     # window ends between the output's 80 % and 90 % points
-INV8_RISE = ArcEdge("sg13g2_inv_8", "A", "Y", (), "rise", "negative_unate", None, ("pmos", 1.12e-6, 1.3e-7),
-                    ("nmos", 0.74e-6, 1.3e-7), 1, 8, "X1", 17.7e-15)
-INV8_FALL = replace(INV8_RISE, edge="fall", on_device=INV8_RISE.off_device, off_device=INV8_RISE.on_device,
-                    nearest="X0")
-
-
-@pytest.fixture(scope="module")
-def kit():
-    return open_kit("ihp-sg13g2")
 
 
 @pytest.fixture(scope="module")
