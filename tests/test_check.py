@@ -1,5 +1,6 @@
 import csv
 import math
+from collections import Counter
 from dataclasses import replace
 
 import numpy as np
@@ -12,17 +13,20 @@ from egret.kit import open_kit
 from egret.liberty.grid import bilinear
 from egret.liberty.header import LibertyError, read_header
 from egret.liberty.writer import Arc, Cell, Leakage, Pin, Table, write_library
-from egret.report.check import (CheckError, exclusion_keys, judge_exclusions, judge_unseen, read_pending,
-                                worst_error)
+from egret.report.check import (CheckError, exclusion_keys, judge_exclusions, judge_signoff_corners, judge_unseen,
+                                read_pending, worst_error)
 
 SF = "sf_0p40V_m40C"
-EXCLUDED_FIELDS = ["corner", "cell", "arc", "scope", "figure", "worst_pct", "worst_ps"]
-ARC_ROW = {"corner": SF, "cell": "sg13g2_nand3_1", "arc": "B@A1C1", "scope": "arc", "figure": "rise transition",
-           "worst_pct": "5.28", "worst_ps": "412.5"}
-CELL_ROW = {"corner": SF, "cell": "sg13g2_inv_8", "arc": "*", "scope": "cell", "figure": "every arc out",
-            "worst_pct": "", "worst_ps": ""}
-ARC_KEY = f"flow:arc:ci/sg13g2_nand3_1/B@A1C1/{SF}"
-CELL_KEY = f"egret_ci:liberty:sg13g2_inv_8/{SF}/present"
+EXCLUDED_FIELDS = ["corner", "cell", "arc", "edge", "scope", "figure", "worst_pct", "worst_ps"]
+ARC_ROW = {"corner": SF, "cell": "sg13g2_nand3_1", "arc": "B@A1C1", "edge": "rise", "scope": "edge",
+           "figure": "rise transition at a random point", "worst_pct": "5.28", "worst_ps": "412.5"}
+SECOND_ROW = dict(ARC_ROW, arc="C@A1B1", worst_pct="5.12", worst_ps="398.0")
+CELL_ROW = {"corner": SF, "cell": "*", "arc": "*", "edge": "*", "scope": "corner",
+            "figure": "1 arc edges missed, worst sg13g2_nand3_1 B@A1C1 rise transition", "worst_pct": "5.28",
+            "worst_ps": "412.5"}
+ARC_KEY = f"flow:arc:ci/sg13g2_nand3_1/B@A1C1/rise/{SF}"
+SECOND_KEY = f"flow:arc:ci/sg13g2_nand3_1/C@A1B1/rise/{SF}"
+CELL_KEY = f"egret_ci:liberty:{SF}/present"
 
 
 def left_out(pct):
@@ -54,7 +58,7 @@ def test_exclusion_without_a_row_fails(tmp_path):
     assert verdict.lines == [f"FAIL {ARC_KEY} is left out of the library but has no pending row"]
 
 
-@pytest.mark.parametrize("extra", [f"flow:arc:ci/sg13g2_nand3_1/C@A1B1/{SF}", CELL_KEY])
+@pytest.mark.parametrize("extra", [SECOND_KEY, CELL_KEY])
 def test_extra_row_of_the_own_profile_fails(tmp_path, extra):
     verdict = judge(tmp_path, [ARC_ROW], [(ARC_KEY, left_out("5.28")), (extra, left_out("5.98"))])
     assert not verdict.passed
@@ -62,8 +66,8 @@ def test_extra_row_of_the_own_profile_fails(tmp_path, extra):
 
 
 @pytest.mark.parametrize("profile, config, other", [
-    ("ci", "egret_ci", f"flow:arc:release/sg13g2_nand3_1/B@A1C1/{SF}"),
-    ("ci", "egret_ci", f"egret:liberty:sg13g2_inv_8/{SF}/present"),
+    ("ci", "egret_ci", f"flow:arc:release/sg13g2_nand3_1/B@A1C1/rise/{SF}"),
+    ("ci", "egret_ci", f"egret:liberty:{SF}/present"),
     ("release", "egret", ARC_KEY),
     ("release", "egret", CELL_KEY)])
 def test_rows_of_the_other_profile_are_ignored(tmp_path, profile, config, other):
@@ -98,14 +102,33 @@ def test_reason_must_start_with_left_out(tmp_path):
     assert verdict.lines[0].startswith(f"FAIL {ARC_KEY}: pending reason must start with 'left out'")
 
 
-def test_cell_scope_key(tmp_path):
+def test_corner_and_edge_keys(tmp_path):
     assert exclusion_keys(CELL_ROW, "ci", "egret_ci") == [CELL_KEY]
+    assert exclusion_keys(CELL_ROW, "release", "egret") == [f"egret:liberty:{SF}/present"]
     assert exclusion_keys(ARC_ROW, "ci", "egret_ci") == [ARC_KEY]
-    verdict = judge(tmp_path, [CELL_ROW], [(CELL_KEY, "left out: every arc of sg13g2_inv_8 missed at sf")])
+    verdict = judge(tmp_path, [CELL_ROW, ARC_ROW], [(CELL_KEY, left_out("5.28")), (ARC_KEY, left_out("5.28"))])
     assert verdict.passed
 
 
+# A fault that adds a miss where the corner is already out must still show by name
+def test_second_miss_at_a_corner_already_out_fails(tmp_path):
+    rows = [CELL_ROW, ARC_ROW, SECOND_ROW]
+    listed = [(CELL_KEY, left_out("5.28")), (ARC_KEY, left_out("5.28"))]
+    verdict = judge(tmp_path, rows, listed)
+    assert not verdict.passed
+    assert verdict.lines[-1] == f"FAIL {SECOND_KEY} is left out of the library but has no pending row"
+    assert judge(tmp_path, rows, listed + [(SECOND_KEY, left_out("5.12"))]).passed
+
+
+def test_corner_row_alone_does_not_answer_for_its_edges(tmp_path):
+    verdict = judge(tmp_path, [CELL_ROW, ARC_ROW], [(CELL_KEY, left_out("5.28"))])
+    assert not verdict.passed
+    assert f"FAIL {ARC_KEY} is left out of the library but has no pending row" in verdict.lines
+
+
 def test_unknown_scope_raises():
+    with pytest.raises(CheckError, match="excluded.csv: unknown scope 'cell'"):
+        exclusion_keys(dict(ARC_ROW, scope="cell"), "ci", "egret_ci")
     with pytest.raises(CheckError, match="excluded.csv: unknown scope 'pin'"):
         exclusion_keys(dict(ARC_ROW, scope="pin"), "ci", "egret_ci")
 
@@ -187,7 +210,10 @@ FIGURES = {"cell_rise": [[30e-12, 90e-12], [70e-12, 150e-12]], "cell_fall": [[20
 INV_RISE = ArcEdge("egret_inv", "A", "Y", (), "rise", "negative_unate", None, ("pmos", 1.12e-6, 1.3e-7),
                    ("nmos", 0.74e-6, 1.3e-7), 1, 1, "X1", 2e-15)
 INV_FALL = replace(INV_RISE, edge="fall", on_device=INV_RISE.off_device, off_device=INV_RISE.on_device, nearest="X0")
-POINTS = [(35e-12, 2e-15), (150e-12, 40e-15), (390e-12, 90e-15)]
+RANDOM = [(35e-12, 2e-15), (150e-12, 40e-15), (390e-12, 90e-15)]
+RANGE = [(SLEWS[0], LOADS[0]), (SLEWS[0], LOADS[1]), (SLEWS[1], LOADS[0]), (SLEWS[1], LOADS[1])]
+REVIEW = [(210e-12, 7e-15)]
+GATES = [(0, RANDOM), (1, RANGE), (2, REVIEW)]
 
 
 @pytest.fixture(scope="module")
@@ -211,13 +237,15 @@ def expected(name, slew, load):
     return bilinear(SLEWS, LOADS, FIGURES[name], slew, load)
 
 
-def heldout(stretch=1.0):
+def heldout(stretch=1.0, gates=GATES):
     rows = []
     for edge in ("rise", "fall"):
-        for slew, load in POINTS:
-            rows.append({"condition": "1p20V_25C", "process": "tt", "cell": "egret_inv", "arc": "A@-", "edge": edge,
-                         "slew": slew, "load": load, "delay": stretch * expected(f"cell_{edge}", slew, load),
-                         "transition": expected(f"{edge}_transition", slew, load)})
+        for gate, points in gates:
+            for index, (slew, load) in enumerate(points):
+                rows.append({"condition": "1p20V_25C", "process": "tt", "cell": "egret_inv", "arc": "A@-",
+                             "edge": edge, "round": gate, "index": index, "slew": slew, "load": load,
+                             "delay": stretch * expected(f"cell_{edge}", slew, load),
+                             "transition": expected(f"{edge}_transition", slew, load)})
     return pd.DataFrame(rows)
 
 
@@ -225,14 +253,19 @@ def excluded(*rows):
     return pd.DataFrame(list(rows), columns=EXCLUDED_FIELDS, dtype=str)
 
 
-def unseen(libraries, frame, exclusions):
-    return judge_unseen(libraries, frame, [INV_FALL, INV_RISE], [CORNER], exclusions, len(POINTS), 5.0, 2.0)
+def planned(count=len(RANDOM) + len(RANGE) + len(REVIEW)):
+    return Counter({("1p20V_25C", "tt", edge.key): count for edge in (INV_FALL, INV_RISE)})
+
+
+def unseen(libraries, frame, exclusions, plan=None):
+    return judge_unseen(libraries, frame, [INV_FALL, INV_RISE], [CORNER], exclusions, plan or planned(), 5.0, 2.0)
 
 
 def test_unseen_points_met(library):
     verdict, table = unseen({CORNER.name: library}, heldout(), excluded())
     assert verdict.passed
-    assert len(table) == 4
+    assert len(table) == 12
+    assert sorted(set(table.gate)) == ["random", "range", "review"]
     assert table.ratio.max() < 1e-3
 
 
@@ -240,8 +273,21 @@ def test_unseen_points_missed(library):
     verdict, table = unseen({CORNER.name: library}, heldout(stretch=1 / 1.06), excluded())
     assert not verdict.passed
     delay = table[table.figure == "delay"]
-    assert list(delay.ratio > 1) == [True, True]
+    assert list(delay.ratio > 1) == [True] * 6
     assert delay.worst_pct.max() == pytest.approx(6.0, rel=1e-3)
+
+
+# The range corners are grid points, so the table is read exactly there
+@pytest.mark.parametrize("stretch, passed", [(1.051, False), (1.049, True), (0.949, False), (0.951, True)])
+def test_range_corner_just_past_and_just_inside_the_bound(library, stretch, passed):
+    frame = heldout()
+    corner = (frame["round"] == 1) & (frame.edge == "rise") & (frame["index"] == 2)
+    frame.loc[corner, "delay"] /= stretch
+    verdict, table = unseen({CORNER.name: library}, frame, excluded())
+    assert verdict.passed == passed
+    row = table[(table.gate == "range") & (table.edge == INV_RISE.key) & (table.figure == "delay")].iloc[0]
+    assert (row.slew, row.load) == (SLEWS[1], LOADS[0])
+    assert row.worst_pct == pytest.approx(100 * abs(stretch - 1), rel=1e-6)
 
 
 def test_wrong_number_of_points(library):
@@ -249,30 +295,45 @@ def test_wrong_number_of_points(library):
     frame = frame.drop(index=frame.index[frame.edge == "rise"][0])
     verdict, _ = unseen({CORNER.name: library}, frame, excluded())
     assert not verdict.passed
-    assert f"FAIL {CORNER.name} egret_inv/A@-/rise: 2 unseen points, 3 needed" in verdict.lines
+    assert f"FAIL {CORNER.name} egret_inv/A@-/rise: 7 unseen points, 8 planned" in verdict.lines
 
 
-def test_edge_neither_written_nor_left_out():
+def test_corner_neither_written_nor_left_out():
     verdict, table = unseen({CORNER.name: None}, heldout(), excluded())
     assert not verdict.passed
-    assert verdict.lines == [f"FAIL {CORNER.name} egret_inv/A@-/{edge}: neither written nor left out"
-                             for edge in ("fall", "rise")]
+    assert verdict.lines == [f"FAIL {CORNER.name}: neither written nor left out"]
     assert table.empty
 
 
-def test_edge_left_out_and_not_written():
-    row = {"corner": CORNER.name, "cell": "egret_inv", "arc": "*", "scope": "cell", "figure": "every arc out",
-           "worst_pct": "", "worst_ps": ""}
-    verdict, _ = unseen({CORNER.name: None}, heldout(), excluded(row))
+CORNER_OUT = {"corner": CORNER.name, "cell": "*", "arc": "*", "edge": "*", "scope": "corner",
+              "figure": "1 arc edges missed", "worst_pct": "6.1", "worst_ps": "3.2"}
+EDGE_OUT = {"corner": CORNER.name, "cell": "egret_inv", "arc": "A@-", "edge": "rise", "scope": "edge",
+            "figure": "rise delay at a review point", "worst_pct": "6.1", "worst_ps": "3.2"}
+
+
+# A review point at a corner that is out is reported as left out, never as passed
+def test_review_point_at_a_corner_left_out():
+    verdict, table = unseen({CORNER.name: None}, heldout(), excluded(CORNER_OUT, EDGE_OUT))
     assert verdict.passed
+    assert verdict.lines == [f"left out {CORNER.name}: 1 arc edges missed, no library written"]
+    review = table[table.gate == "review"]
+    assert len(review) == 4 and set(review.status) == {"left out"}
+    assert review.worst_pct.isna().all()
 
 
-def test_edge_written_and_left_out(library):
-    row = {"corner": CORNER.name, "cell": "egret_inv", "arc": "A@-", "scope": "arc", "figure": "rise delay",
-           "worst_pct": "6.1", "worst_ps": "3.2"}
-    verdict, _ = unseen({CORNER.name: library}, heldout(), excluded(row))
+def test_corner_written_and_left_out(library):
+    verdict, _ = unseen({CORNER.name: library}, heldout(), excluded(CORNER_OUT, EDGE_OUT))
     assert not verdict.passed
-    assert f"FAIL {CORNER.name} egret_inv/A@-/rise: written although excluded.csv leaves it out" in verdict.lines
+    assert verdict.lines == [f"FAIL {CORNER.name}: written although excluded.csv leaves it out"]
+
+
+def test_edge_missing_from_a_written_library(library):
+    other = replace(INV_RISE, pin="B")
+    verdict, _ = judge_unseen({CORNER.name: library}, heldout(), [INV_FALL, other], [CORNER], excluded(),
+                              Counter({("1p20V_25C", "tt", INV_FALL.key): 8, ("1p20V_25C", "tt", other.key): 8}),
+                              5.0, 2.0)
+    assert not verdict.passed
+    assert f"FAIL {CORNER.name} {other.key}: no arc in the written library" in verdict.lines
 
 
 def test_missing_library_raises(tmp_path):
@@ -289,3 +350,59 @@ def test_bilinear_in_the_last_interval():
     worked = 0.5 * (1 / 3) * 5.0 + 0.5 * (1 / 3) * 9.0 + 0.5 * (2 / 3) * 11.0 + 0.5 * (2 / 3) * 21.0
     assert worked == pytest.approx(13.0)
     assert bilinear(xs, ys, table, 3.0, 40.0) == pytest.approx(13.0, rel=1e-12)
+
+
+# SIGN-OFF CONFIGURATION AGAINST THE WRITTEN LIBRARIES
+
+CONFIG = """include = "signoff/egret_ci.limits.toml"
+
+[[corner]]
+name = "typ_1p20V_25C"
+lib = ["build/lib/egret_sg13g2_typ_1p20V_25C.lib"]
+
+[[corner]]
+name = "sf_0p40V_m40C"
+"""
+
+
+def corners_config(tmp_path, text=CONFIG):
+    path = tmp_path / "egret_ci.toml"
+    path.write_text(text)
+    return path
+
+
+def test_config_matches_written_and_left_out(tmp_path):
+    libraries = {"typ_1p20V_25C": tmp_path / "typ.lib", SF: None}
+    verdict = judge_signoff_corners(corners_config(tmp_path), libraries, "build")
+    assert verdict.passed
+    assert verdict.lines == [f"pass {SF}: no lib, left out",
+                             "pass typ_1p20V_25C: lib build/lib/egret_sg13g2_typ_1p20V_25C.lib"]
+
+
+def test_corner_written_but_without_lib_fails(tmp_path):
+    libraries = {"typ_1p20V_25C": tmp_path / "typ.lib", SF: tmp_path / "sf.lib"}
+    verdict = judge_signoff_corners(corners_config(tmp_path), libraries, "build")
+    assert not verdict.passed
+    assert verdict.lines[0] == f"FAIL {SF}: written, but egret_ci.toml gives lib = None"
+
+
+def test_corner_left_out_but_with_lib_fails(tmp_path):
+    verdict = judge_signoff_corners(corners_config(tmp_path), {"typ_1p20V_25C": None, SF: None}, "build")
+    assert not verdict.passed
+    assert verdict.lines[1] == ("FAIL typ_1p20V_25C: left out, but egret_ci.toml gives lib = "
+                                "['build/lib/egret_sg13g2_typ_1p20V_25C.lib']")
+
+
+def test_config_without_the_corner_fails(tmp_path):
+    verdict = judge_signoff_corners(corners_config(tmp_path), {"ss_0p40V_m40C": None}, "build")
+    assert not verdict.passed
+    assert verdict.lines == ["FAIL ss_0p40V_m40C: no [[corner]] in egret_ci.toml"]
+
+
+@pytest.mark.parametrize("text, match", [(None, "sign-off configuration missing"),
+                                         ("[[corner]]\nlib = 3\n", "'name'"),
+                                         ("[[corner\n", "egret_ci.toml")])
+def test_config_missing_or_garbled(tmp_path, text, match):
+    path = tmp_path / "egret_ci.toml" if text is None else corners_config(tmp_path, text)
+    with pytest.raises(CheckError, match=match):
+        judge_signoff_corners(path, {SF: None}, "build")

@@ -1,11 +1,14 @@
 import csv
+import itertools
 import json
+from collections import Counter
 from pathlib import Path
 
 import numpy as np
 import pandas as pd
 
 from egret.cells.edges import ArcEdge
+from egret.cells.gate import GATE_SETS, gate_plan, read_review_points, table_range
 from egret.cells.speeds import load_speeds
 from egret.cells.train import edges_of, process_map
 from egret.config import Flow
@@ -21,6 +24,7 @@ from egret.report.check import worst_error
 TABLES = {"delay": ("cell_rise", "cell_fall"), "transition": ("rise_transition", "fall_transition"),
           "energy": ("rise_power", "fall_power")}
 FLOORS = {"delay": 1e-13, "transition": 1e-13, "energy": 1e-19}
+EXCLUDED_FIELDS = ["corner", "cell", "arc", "edge", "scope", "figure", "worst_pct", "worst_ps"]
 
 
 def lef_areas(path: Path) -> dict:
@@ -40,11 +44,9 @@ def lef_areas(path: Path) -> dict:
 
 
 def axes(flow: Flow, tau: float) -> tuple[np.ndarray, np.ndarray]:
-    train = flow.section("train")
     count = int(flow.section("liberty")["index_points"])
-    slews = grid.geometric(float(train["slew_min_tau"]) * tau, float(train["slew_max_tau"]) * tau, count)
-    loads = grid.geometric(float(train["load_min_ff"]) * 1e-15, float(train["load_max_ff"]) * 1e-15, count)
-    return slews, loads
+    slew_low, slew_high, load_low, load_high = table_range(flow, tau)
+    return grid.geometric(slew_low, slew_high, count), grid.geometric(load_low, load_high, count)
 
 
 def edge_tables(flow, model: EdgeModel, devices, process: str, edge: ArcEdge, tau: float) -> dict:
@@ -67,21 +69,24 @@ def table_error(table: Table, slew, load, measured) -> np.ndarray:
     return grid.bilinear(np.array(table.index_1), np.array(table.index_2), table.values, slew, load) - measured
 
 
-def judge_arc(flow, corner, edges: list[ArcEdge], tables: dict, heldout: pd.DataFrame) -> list[dict]:
+def judge_arc(flow, corner, edges: list[ArcEdge], tables: dict, heldout: pd.DataFrame, planned: Counter) -> list[dict]:
     check = flow.section("check")
     rows = []
     for edge in edges:
         points = heldout[(heldout.edge_key == edge.key) & (heldout.condition == corner.condition.name)
                          & (heldout.process == corner.process)]
-        if len(points) != int(flow.section("heldout")["points"]):
-            raise ValueError(f"{corner.name}/{edge.key}: {len(points)} held-out points")
-        for figure in ("delay", "transition"):
-            measured = points[figure].to_numpy()
-            error = table_error(tables[edge.key][figure], points.slew.to_numpy(), points["load"].to_numpy(), measured)
+        wanted = planned[(corner.condition.name, corner.process, edge.key)]
+        if len(points) != wanted:
+            raise ValueError(f"{corner.name}/{edge.key}: {len(points)} gate points, {wanted} planned")
+        for (gate, group), figure in itertools.product(points.groupby("round"), ("delay", "transition")):
+            measured = group[figure].to_numpy()
+            error = table_error(tables[edge.key][figure], group.slew.to_numpy(), group["load"].to_numpy(), measured)
             worst, ratio = worst_error(measured + error, measured, float(check["unseen_pct"]),
                                        float(check["unseen_ps"]))
             rows.append({"corner": corner.name, "cell": edge.cell, "arc": edge.arc, "edge": edge.edge,
-                         "figure": figure, "worst_pct": 100 * abs(error[worst]) / abs(measured[worst]),
+                         "edge_key": edge.key, "gate": GATE_SETS[int(gate)], "figure": figure,
+                         "slew": float(group.slew.iloc[worst]), "load": float(group["load"].iloc[worst]),
+                         "worst_pct": 100 * abs(error[worst]) / abs(measured[worst]),
                          "worst_ps": 1e12 * abs(error[worst]), "ratio": ratio, "passed": ratio <= 1.0})
     return rows
 
@@ -92,55 +97,64 @@ def worst_row(rows: pd.DataFrame) -> pd.Series:
     return rows.loc[rows.ratio.idxmax()]
 
 
+def corner_misses(corner: str, judged: pd.DataFrame, edges: list[ArcEdge]) -> list[dict]:
+    """The excluded.csv rows of one corner: none when every arc edge passed, else the corner and each miss."""
+    misses = []
+    for edge in edges:
+        rows = judged[judged.edge_key == edge.key]
+        if rows.empty:
+            raise ValueError(f"{corner}/{edge.key}: not judged")
+        if rows.passed.all():
+            continue
+        miss = worst_row(rows)
+        misses.append({"corner": corner, "cell": edge.cell, "arc": edge.arc, "edge": edge.edge, "scope": "edge",
+                       "figure": f"{miss.edge} {miss.figure} at a {miss.gate} point",
+                       "worst_pct": round(float(miss.worst_pct), 2), "worst_ps": round(float(miss.worst_ps), 1),
+                       "ratio": float(miss.ratio)})
+    if not misses:
+        return []
+    worst = max(misses, key=lambda row: row["ratio"])
+    whole = {"corner": corner, "cell": "*", "arc": "*", "edge": "*", "scope": "corner",
+             "figure": f"{len(misses)} arc edges missed, worst {worst['cell']} {worst['arc']} {worst['figure']}",
+             "worst_pct": worst["worst_pct"], "worst_ps": worst["worst_ps"], "ratio": worst["ratio"]}
+    return [{key: value for key, value in row.items() if key != "ratio"} for row in [whole] + misses]
+
+
 def build_corner(flow: Flow, corner, header: dict, areas: dict, heldout: pd.DataFrame, devices, speeds,
-                 arcs_data: dict) -> tuple[list[dict], list[dict], Path | None]:
+                 arcs_data: dict, planned: Counter) -> tuple[list[dict], list[dict], list[dict], Path | None]:
     tau = speeds[(corner.condition.name, corner.process)]
     edges = edges_of(flow)
+    tables, judged, grids = {}, [], []
+    for edge in edges:
+        model = EdgeModel.load(model_path(flow.build, corner.condition.name, edge.key))
+        tables[edge.key] = edge_tables(flow, model, devices, corner.process, edge, tau)
+        for figure, table in tables[edge.key].items():
+            grids.append({"corner": corner.name, "edge": edge.key, "figure": figure,
+                          "slews": len(table.index_1), "loads": len(table.index_2),
+                          "worst_miss_over_tolerance": table.worst})
+    judged = judge_arc(flow, corner, edges, tables, heldout, planned)
+
+    # A corner is written whole or not at all, because OpenSTA 3.1 drops every
+    # path through a pin without an arc and says nothing.
+    excluded = corner_misses(corner.name, pd.DataFrame(judged), edges)
+    if excluded:
+        return judged, excluded, grids, None
+
     by_arc: dict[tuple, list[ArcEdge]] = {}
     for edge in edges:
         by_arc.setdefault((edge.cell, edge.arc), []).append(edge)
-    tables, judged, grids = {}, [], []
-    for (cell, arc), members in sorted(by_arc.items()):
-        for edge in members:
-            model = EdgeModel.load(model_path(flow.build, corner.condition.name, edge.key))
-            tables[edge.key] = edge_tables(flow, model, devices, corner.process, edge, tau)
-            for figure, table in tables[edge.key].items():
-                grids.append({"corner": corner.name, "edge": edge.key, "figure": figure,
-                              "slews": len(table.index_1), "loads": len(table.index_2),
-                              "worst_miss_over_tolerance": table.worst})
-        judged += judge_arc(flow, corner, members, tables, heldout)
-    frame = pd.DataFrame(judged)
-    excluded, cells = [], []
     sides = {cell: {arc["pin"]: arc["side"] for arc in arcs_data[cell]["arcs"]} for cell in flow.cells}
     statics = run_static(flow, corner, flow.cells, process_map(flow)[corner.process], tau, sides)
+    cells = []
     for cell in flow.cells:
-        info = arcs_data[cell]
-        written_arcs = []
-        for (arc_cell, arc), members in sorted(by_arc.items()):
-            if arc_cell != cell:
-                continue
-            rows = frame[(frame.cell == cell) & (frame.arc == arc)]
-            if not rows.passed.all():
-                miss = worst_row(rows)
-                excluded.append({"corner": corner.name, "cell": cell, "arc": arc, "scope": "arc",
-                                 "figure": f"{miss.edge} {miss.figure}", "worst_pct": round(float(miss.worst_pct), 2),
-                                 "worst_ps": round(float(miss.worst_ps), 1)})
-                continue
-            written_arcs.append((arc, members))
-        if not written_arcs:
-            excluded.append({"corner": corner.name, "cell": cell, "arc": "*", "scope": "cell",
-                             "figure": "every arc out", "worst_pct": "", "worst_ps": ""})
-            continue
-        cells.append(liberty_cell(cell, info, written_arcs, tables, statics[cell], areas))
-    path = None
-    if cells:
-        path = flow.build / "lib" / f"egret_sg13g2_{corner.name}.lib"
-        path.parent.mkdir(parents=True, exist_ok=True)
-        train = flow.section("train")
-        note = (f"Corner {corner.name}: process {corner.process}, {corner.vdd:g} V, {corner.temp:g} C.\n"
-                f"Tables from the egret regression of condition {corner.condition.name}, profile {flow.profile}.")
-        write_library(path, f"egret_sg13g2_{corner.name}", header, corner.name, corner.vdd, corner.temp,
-                      float(train["slew_max_tau"]) * tau, cells, note)
+        written_arcs = [(arc, members) for (arc_cell, arc), members in sorted(by_arc.items()) if arc_cell == cell]
+        cells.append(liberty_cell(cell, arcs_data[cell], written_arcs, tables, statics[cell], areas))
+    path = flow.build / "lib" / f"egret_sg13g2_{corner.name}.lib"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    note = (f"Corner {corner.name}: process {corner.process}, {corner.vdd:g} V, {corner.temp:g} C.\n"
+            f"Tables from the egret regression of condition {corner.condition.name}, profile {flow.profile}.")
+    write_library(path, f"egret_sg13g2_{corner.name}", header, corner.name, corner.vdd, corner.temp,
+                  table_range(flow, tau)[1], cells, note)
     return judged, excluded, grids, path
 
 
@@ -174,18 +188,26 @@ def build_liberty(flow: Flow) -> Path:
     devices = feat.DeviceTable(load_fits(flow.build / "devices" / "ekv.csv"))
     speeds = load_speeds(flow.build / "cells" / "speeds.csv")
     arcs_data = json.loads((flow.build / "cells" / "arcs.json").read_text())["cells"]
+    review = read_review_points(flow.root / flow.section("heldout")["review_points"])
+    planned = Counter((point.condition, point.process, point.edge.key)
+                      for point in gate_plan(flow, edges_of(flow), speeds, review))
     judged, excluded, grids = [], [], []
+    lib = flow.build / "lib"
+    lib.mkdir(parents=True, exist_ok=True)
     for corner in flow.corners:
-        rows, out, sizes, path = build_corner(flow, corner, header, areas, heldout, devices, speeds, arcs_data)
+        rows, out, sizes, path = build_corner(flow, corner, header, areas, heldout, devices, speeds, arcs_data,
+                                              planned)
+        stale = lib / f"egret_sg13g2_{corner.name}.lib"
+        if path is None and stale.exists():
+            stale.unlink()
         judged += rows
         excluded += out
         grids += sizes
-        print(f"liberty {corner.name}: {path if path else 'no cell written'}")
-    (flow.build / "lib").mkdir(parents=True, exist_ok=True)
-    pd.DataFrame(judged).to_csv(flow.build / "lib" / "heldout_errors.csv", index=False, float_format="%.4g")
-    pd.DataFrame(grids).to_csv(flow.build / "lib" / "grids.csv", index=False, float_format="%.4g")
-    with (flow.build / "lib" / "excluded.csv").open("w", newline="") as handle:
-        writer = csv.DictWriter(handle, fieldnames=["corner", "cell", "arc", "scope", "figure", "worst_pct", "worst_ps"])
+        print(f"liberty {corner.name}: {path if path else 'left out, ' + out[0]['figure']}")
+    pd.DataFrame(judged).to_csv(lib / "heldout_errors.csv", index=False, float_format="%.4g")
+    pd.DataFrame(grids).to_csv(lib / "grids.csv", index=False, float_format="%.4g")
+    with (lib / "excluded.csv").open("w", newline="") as handle:
+        writer = csv.DictWriter(handle, fieldnames=EXCLUDED_FIELDS)
         writer.writeheader()
         writer.writerows(excluded)
-    return flow.build / "lib"
+    return lib

@@ -1,11 +1,15 @@
 import csv
+import itertools
 import re
+import tomllib
+from collections import Counter
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 import pandas as pd
 
+from egret.cells.gate import GATE_SETS, too_close
 from egret.liberty.grid import bilinear
 from egret.liberty.read import read_arcs
 
@@ -13,6 +17,8 @@ FIGURE_TABLES = {("rise", "delay"): "cell_rise", ("fall", "delay"): "cell_fall",
                  ("rise", "transition"): "rise_transition", ("fall", "transition"): "fall_transition"}
 MEASURED_ERROR = re.compile(r"(-?[0-9]+(?:\.[0-9]+)?) ?%")
 LEFT_OUT = "left out"
+UNSEEN_COLUMNS = ["corner", "edge", "gate", "figure", "points", "status", "slew", "load", "worst_pct", "worst_ps",
+                  "ratio", "median_pct"]
 
 
 class CheckError(RuntimeError):
@@ -44,10 +50,10 @@ def read_pending(path: Path) -> list[tuple[str, str]]:
 
 
 def exclusion_keys(row: dict, profile: str, config: str) -> list[str]:
-    if row["scope"] == "cell":
-        return [f"{config}:liberty:{row['cell']}/{row['corner']}/present"]
-    if row["scope"] == "arc":
-        return [f"flow:arc:{profile}/{row['cell']}/{row['arc']}/{row['corner']}"]
+    if row["scope"] == "corner":
+        return [f"{config}:liberty:{row['corner']}/present"]
+    if row["scope"] == "edge":
+        return [f"flow:arc:{profile}/{row['cell']}/{row['arc']}/{row['edge']}/{row['corner']}"]
     raise CheckError(f"excluded.csv: unknown scope '{row['scope']}'")
 
 
@@ -96,48 +102,96 @@ def judge_exclusions(excluded: Path, pending: Path, profile: str, config: str) -
 # UNSEEN POINTS
 
 def judge_unseen(libraries: dict, heldout: pd.DataFrame, edges: list, corners: list, excluded: pd.DataFrame,
-                 points: int, bound_pct: float, bound_ps: float) -> tuple[Verdict, pd.DataFrame]:
+                 planned: Counter, bound_pct: float, bound_ps: float) -> tuple[Verdict, pd.DataFrame]:
     lines, passed, records = [], True, []
     for corner in corners:
         path = libraries.get(corner.name)
-        arcs = {}
-        if path is not None:
-            for arc in read_arcs(path):
-                arcs[(arc.cell, arc.related_pin, arc.when)] = arc
+        out = excluded[excluded.corner == corner.name]
+        if path is None:
+            if (out.scope == "corner").any():
+                lines.append(f"left out {corner.name}: {len(out) - 1} arc edges missed, no library written")
+                rows = heldout[(heldout.condition == corner.condition.name) & (heldout.process == corner.process)]
+                for (edge_key, gate), group in rows.groupby([rows.cell + "/" + rows.arc + "/" + rows.edge,
+                                                             "round"]):
+                    for figure in ("delay", "transition"):
+                        records.append({"corner": corner.name, "edge": edge_key, "gate": GATE_SETS[int(gate)],
+                                        "figure": figure, "points": len(group), "status": LEFT_OUT})
+            else:
+                passed = False
+                lines.append(f"FAIL {corner.name}: neither written nor left out")
+            continue
+        if not out.empty:
+            passed = False
+            lines.append(f"FAIL {corner.name}: written although excluded.csv leaves it out")
+            continue
+        arcs = {(arc.cell, arc.related_pin, arc.when): arc for arc in read_arcs(path)}
         for edge in edges:
-            left_out = excluded[(excluded.corner == corner.name) & (excluded.cell == edge.cell)
-                                & excluded.arc.isin([edge.arc, "*"])]
             written = arcs.get((edge.cell, edge.pin, edge.when))
             if written is None:
-                if left_out.empty:
-                    passed = False
-                    lines.append(f"FAIL {corner.name} {edge.key}: neither written nor left out")
-                continue
-            if not left_out.empty:
                 passed = False
-                lines.append(f"FAIL {corner.name} {edge.key}: written although excluded.csv leaves it out")
+                lines.append(f"FAIL {corner.name} {edge.key}: no arc in the written library")
                 continue
             rows = heldout[(heldout.condition == corner.condition.name) & (heldout.process == corner.process)
                            & (heldout.cell == edge.cell) & (heldout.arc == edge.arc) & (heldout.edge == edge.edge)]
-            if len(rows) != points:
+            wanted = planned[(corner.condition.name, corner.process, edge.key)]
+            if len(rows) != wanted or wanted == 0:
                 passed = False
-                lines.append(f"FAIL {corner.name} {edge.key}: {len(rows)} unseen points, {points} needed")
+                lines.append(f"FAIL {corner.name} {edge.key}: {len(rows)} unseen points, {wanted} planned")
                 continue
-            for figure in ("delay", "transition"):
+            for (gate, group), figure in itertools.product(rows.groupby("round"), ("delay", "transition")):
                 index_1, index_2, values = written.tables[FIGURE_TABLES[(edge.edge, figure)]]
-                measured = rows[figure].to_numpy()
-                table = bilinear(index_1, index_2, values, rows.slew.to_numpy(), rows["load"].to_numpy())
+                measured = group[figure].to_numpy()
+                table = bilinear(index_1, index_2, values, group.slew.to_numpy(), group["load"].to_numpy())
                 worst, ratio = worst_error(table, measured, bound_pct, bound_ps)
                 ok = ratio <= 1.0
                 passed &= ok
-                records.append({"corner": corner.name, "edge": edge.key, "figure": figure,
+                name = GATE_SETS[int(gate)]
+                records.append({"corner": corner.name, "edge": edge.key, "gate": name, "figure": figure,
+                                "points": len(group), "status": "pass" if ok else "miss",
+                                "slew": float(group.slew.iloc[worst]),
+                                "load": float(group["load"].iloc[worst]),
                                 "worst_pct": 100 * abs(table[worst] - measured[worst]) / abs(measured[worst]),
                                 "worst_ps": 1e12 * abs(table[worst] - measured[worst]), "ratio": ratio,
                                 "median_pct": float(np.median(100 * np.abs(table - measured) / np.abs(measured)))})
-                lines.append(f"{'pass' if ok else 'FAIL'} {corner.name} {edge.key} {figure}: worst "
+                lines.append(f"{'pass' if ok else 'FAIL'} {corner.name} {edge.key} {name} {figure}: worst "
                              f"{records[-1]['worst_pct']:.2f} % ({records[-1]['worst_ps']:.1f} ps), "
                              f"bound {bound_pct:g} % or {bound_ps:g} ps")
-    return Verdict("unseen points", passed, lines), pd.DataFrame(records)
+    return Verdict("unseen points", passed, lines), pd.DataFrame(records, columns=UNSEEN_COLUMNS)
+
+
+def judge_signoff_corners(config: Path, libraries: dict, build: str) -> Verdict:
+    """A corner of the sign-off configuration names its library exactly when that library is written."""
+    if not config.exists():
+        raise CheckError(f"{config}: sign-off configuration missing")
+    try:
+        entries = {entry["name"]: entry for entry in tomllib.loads(config.read_text()).get("corner", [])}
+    except (tomllib.TOMLDecodeError, KeyError, TypeError) as error:
+        raise CheckError(f"{config}: {error}") from None
+    lines, passed = [], True
+    for corner, path in sorted(libraries.items()):
+        entry = entries.get(corner)
+        wanted = [f"{build}/lib/egret_sg13g2_{corner}.lib"] if path is not None else None
+        named = entry.get("lib") if entry is not None else None
+        if entry is None:
+            passed = False
+            lines.append(f"FAIL {corner}: no [[corner]] in {config.name}")
+        elif named != wanted:
+            passed = False
+            state = "written" if path is not None else "left out"
+            lines.append(f"FAIL {corner}: {state}, but {config.name} gives lib = {named}")
+        else:
+            lines.append(f"pass {corner}: {'lib ' + wanted[0] if wanted else 'no lib, left out'}")
+    return Verdict("sign-off corners", passed, lines)
+
+
+def judge_gate_distance(gate: pd.DataFrame, training: pd.DataFrame, taus: dict, flow, distance: float) -> Verdict:
+    near = too_close(gate, training, taus, flow, distance)
+    lines = [f"FAIL {row.condition} {row.process} {row.edge_key} {row.gate} point {row.index}: "
+             f"{row.distance:.2g} from a training point, least {distance:g}" for row in near.itertuples()]
+    checked = gate.groupby(["condition", "process", "edge_key"]).ngroups
+    if near.empty:
+        lines.append(f"pass {len(gate)} gate points in {checked} groups, none within {distance:g} of a training point")
+    return Verdict("gate points unseen", near.empty, lines)
 
 
 def region(ic: float) -> str:
@@ -182,8 +236,11 @@ def worst_error(table: np.ndarray, measured: np.ndarray, bound_pct: float, bound
 # ALL CHECKS
 
 def run_check(flow) -> Path:
+    from egret.cells.gate import gate_plan, read_review_points
+    from egret.cells.speeds import load_speeds
     from egret.cells.train import edges_of
     from egret.devices.playback import judge_playback
+    from egret.model.build import load_training
 
     reports = flow.build / "reports"
     reports.mkdir(parents=True, exist_ok=True)
@@ -207,13 +264,22 @@ def run_check(flow) -> Path:
         path = flow.build / "lib" / f"egret_sg13g2_{corner.name}.lib"
         libraries[corner.name] = path if path.exists() else None
     edges = edges_of(flow)
-    verdict, table = judge_unseen(libraries, heldout, edges, flow.corners, excluded,
-                                  int(flow.section("heldout")["points"]), float(check["unseen_pct"]),
-                                  float(check["unseen_ps"]))
+    speeds = load_speeds(flow.build / "cells" / "speeds.csv")
+    review = read_review_points(flow.root / flow.section("heldout")["review_points"])
+    planned = Counter((point.condition, point.process, point.edge.key)
+                      for point in gate_plan(flow, edges, speeds, review))
+    verdict, table = judge_unseen(libraries, heldout, edges, flow.corners, excluded, planned,
+                                  float(check["unseen_pct"]), float(check["unseen_ps"]))
     verdicts.append(verdict)
     if not table.empty:
         table = label_regions(table, flow, edges)
     table.to_csv(reports / "unseen.csv", index=False, float_format="%.4g")
+
+    training = load_training(flow.build / "cells" / "points.csv")
+    heldout["edge_key"] = heldout.cell + "/" + heldout.arc + "/" + heldout.edge
+    verdicts.append(judge_gate_distance(heldout, training, speeds, flow, float(check["gate_distance"])))
+
+    verdicts.append(judge_signoff_corners(flow.signoff_config, libraries, flow.settings["build"]))
 
     config_name = flow.signoff_config.stem
     verdicts.append(judge_exclusions(excluded_path, flow.root / "signoff" / "pending", flow.profile, config_name))

@@ -1,0 +1,119 @@
+import math
+from pathlib import Path
+
+import numpy as np
+import pandas as pd
+
+from egret.cells.edges import ArcEdge
+from egret.cells.transient import Point
+
+GATE_SETS = ("random", "range", "review")           # heldout.csv round 0, 1, 2
+REVIEW_COLUMNS = ["corner", "cell", "pin", "edge", "figure", "slew_ns", "load_pf"]
+
+
+class GateError(ValueError):
+    pass
+
+
+def table_range(flow, tau: float) -> tuple[float, float, float, float]:
+    settings = flow.section("liberty")
+    return (float(settings["slew_min_tau"]) * tau, float(settings["slew_max_tau"]) * tau,
+            float(settings["load_min_ff"]) * 1e-15, float(settings["load_max_ff"]) * 1e-15)
+
+
+def read_review_points(path: Path) -> pd.DataFrame:
+    if not path.exists():
+        raise GateError(f"{path}: review points missing")
+    try:
+        frame = pd.read_csv(path, dtype=str, keep_default_na=False)
+    except (pd.errors.ParserError, pd.errors.EmptyDataError, UnicodeDecodeError) as error:
+        raise GateError(f"{path}: {error}") from None
+    absent = [column for column in REVIEW_COLUMNS if column not in frame.columns]
+    if absent:
+        raise GateError(f"{path}: no column {', '.join(absent)}")
+    if frame.empty:
+        raise GateError(f"{path}: no review point")
+    for number, row in enumerate(frame.to_dict("records"), 2):
+        if row["edge"] not in ("rise", "fall") or row["figure"] not in ("delay", "transition"):
+            raise GateError(f"{path}:{number}: edge must be rise or fall and figure delay or transition")
+        for column in ("slew_ns", "load_pf"):
+            try:
+                value = float(row[column])
+            except ValueError:
+                raise GateError(f"{path}:{number}: {column} '{row[column]}' is not a number") from None
+            if not (math.isfinite(value) and value > 0):
+                raise GateError(f"{path}:{number}: {column} {value} is not positive")
+        if not all(row[column].strip() for column in ("corner", "cell", "pin")):
+            raise GateError(f"{path}:{number}: empty corner, cell or pin")
+    frame["slew"] = frame.slew_ns.astype(float) * 1e-9
+    frame["load"] = frame.load_pf.astype(float) * 1e-12
+    return frame
+
+
+def review_edges(review: pd.DataFrame, edges: list[ArcEdge], corners: list) -> list[tuple[int, ArcEdge, dict]]:
+    """Every arc edge a review point names, by cell, pin and output edge, at a corner and cell of the profile."""
+    names = {corner.name for corner in corners}
+    cells = {edge.cell for edge in edges}
+    matched = []
+    for number, row in zip(review.index, review.to_dict("records")):
+        if row["corner"] not in names or row["cell"] not in cells:
+            continue
+        found = [edge for edge in edges
+                 if (edge.cell, edge.pin, edge.edge) == (row["cell"], row["pin"], row["edge"])]
+        if not found:
+            raise GateError(f"review point {number + 1}: no arc edge {row['cell']} {row['pin']} {row['edge']}")
+        matched += [(int(number), edge, row) for edge in found]
+    return matched
+
+
+def gate_plan(flow, edges: list[ArcEdge], speeds: dict, review: pd.DataFrame) -> list[Point]:
+    settings = flow.section("heldout")
+    count = int(settings["points"])
+    reviewed = review_edges(review, edges, flow.corners)
+    points = []
+    for corner_index, corner in enumerate(flow.corners):
+        tau = speeds[(corner.condition.name, corner.process)]
+        slew_low, slew_high, load_low, load_high = table_range(flow, tau)
+
+        def point(edge, slew, load, gate, index):
+            return Point(corner.condition.name, corner.vdd, corner.temp, corner.process, edge, slew, load, tau,
+                         gate, index)
+
+        for edge_index, edge in enumerate(edges):
+            generator = np.random.default_rng([int(settings["seed"]), corner_index, edge_index])
+            for index, (u_slew, u_load) in enumerate(generator.random((count, 2))):
+                points.append(point(edge, slew_low * (slew_high / slew_low) ** u_slew,
+                                    load_low * (load_high / load_low) ** u_load, 0, index))
+            for index, (slew, load) in enumerate([(slew_low, load_low), (slew_low, load_high),
+                                                  (slew_high, load_low), (slew_high, load_high)]):
+                points.append(point(edge, slew, load, 1, index))
+        for number, edge, row in reviewed:
+            if row["corner"] == corner.name:
+                points.append(point(edge, row["slew"], row["load"], 2, number))
+    return points
+
+
+def scaled(slew, load, tau: float, flow) -> np.ndarray:
+    slew_low, slew_high, load_low, load_high = table_range(flow, tau)
+    return np.column_stack([np.log(np.asarray(slew, dtype=float) / slew_low) / math.log(slew_high / slew_low),
+                            np.log(np.asarray(load, dtype=float) / load_low) / math.log(load_high / load_low)])
+
+
+def too_close(gate: pd.DataFrame, training: pd.DataFrame, taus: dict, flow, distance: float) -> pd.DataFrame:
+    """Gate points within the scaled distance of a training point of the same condition, process and arc edge."""
+    rows = []
+    for (condition, process, edge_key), points in gate.groupby(["condition", "process", "edge_key"], sort=True):
+        trained = training[(training.condition == condition) & (training.process == process)
+                           & (training.edge_key == edge_key)]
+        if trained.empty:
+            continue
+        tau = taus[(condition, process)]
+        near = scaled(trained.slew, trained["load"], tau, flow)
+        for row, position in zip(points.to_dict("records"), scaled(points.slew, points["load"], tau, flow)):
+            gap = float(np.min(np.hypot(*(near - position).T)))
+            if gap < distance:
+                rows.append({"condition": condition, "process": process, "edge_key": edge_key,
+                             "gate": GATE_SETS[int(row["round"])], "index": int(row["index"]), "slew": row["slew"],
+                             "load": row["load"], "distance": gap})
+    return pd.DataFrame(rows, columns=["condition", "process", "edge_key", "gate", "index", "slew", "load",
+                                       "distance"])

@@ -1,0 +1,144 @@
+from dataclasses import replace
+from pathlib import Path
+
+import numpy as np
+import pandas as pd
+import pytest
+from inv8_edges import INV8_FALL, INV8_RISE
+
+from egret.cells.gate import GateError, gate_plan, read_review_points, review_edges, too_close
+from egret.corners import Corner
+
+REVIEW = Path(__file__).resolve().parent / "cases" / "review_points.csv"
+SS = Corner("ss_0p40V_m40C", "ss", 0.40, -40.0)
+SF = Corner("sf_0p40V_m40C", "sf", 0.40, -40.0)
+TAU = {("0p40V_m40C", "ss"): 347e-9, ("0p40V_m40C", "sf"): 53.5e-9}
+HEADER = "corner,cell,pin,edge,figure,slew_ns,load_pf\n"
+
+
+class Flow:
+    corners = [SS, SF]
+    settings = {"heldout": {"points": 8, "seed": 7331},
+                "liberty": {"slew_min_tau": 0.5, "slew_max_tau": 60.0, "load_min_ff": 1.0, "load_max_ff": 300.0}}
+
+    def section(self, name):
+        return self.settings[name]
+
+
+def review_file(tmp_path, text):
+    path = tmp_path / "review_points.csv"
+    path.write_text(text)
+    return path
+
+
+# REVIEW POINTS
+
+def test_committed_review_points_in_seconds_and_farads():
+    review = read_review_points(REVIEW)
+    assert len(review) == 7
+    first = review.iloc[0]
+    assert (first.corner, first.cell, first.pin, first.edge) == ("ss_0p40V_m40C", "sg13g2_inv_8", "A", "fall")
+    assert first.slew == pytest.approx(4235.15e-9, rel=1e-12)
+    assert first.load == pytest.approx(0.1078e-12, rel=1e-12)
+
+
+def test_missing_review_points_fail(tmp_path):
+    with pytest.raises(GateError, match="review_points.csv: review points missing"):
+        read_review_points(tmp_path / "review_points.csv")
+
+
+@pytest.mark.parametrize("text, match", [
+    ("", "No columns|no review point"),
+    (HEADER, "no review point"),
+    ("corner,cell,pin,edge,figure,slew_ns\nss_0p40V_m40C,sg13g2_inv_8,A,fall,delay,4.0\n", "no column load_pf"),
+    (HEADER + "ss_0p40V_m40C,sg13g2_inv_8,A,fall,delay,4.0,ten\n", "load_pf 'ten' is not a number"),
+    (HEADER + "ss_0p40V_m40C,sg13g2_inv_8,A,fall,delay,-4.0,0.1\n", "slew_ns -4.0 is not positive"),
+    (HEADER + "ss_0p40V_m40C,sg13g2_inv_8,A,down,delay,4.0,0.1\n", "edge must be rise or fall"),
+    (HEADER + "ss_0p40V_m40C,,A,fall,delay,4.0,0.1\n", "empty corner, cell or pin")])
+def test_garbled_review_points_fail(tmp_path, text, match):
+    with pytest.raises(GateError, match=match):
+        read_review_points(review_file(tmp_path, text))
+
+
+def test_review_point_without_an_arc_edge_fails(tmp_path):
+    review = read_review_points(review_file(tmp_path, HEADER + "sf_0p40V_m40C,sg13g2_inv_8,B,rise,delay,80,0.2\n"))
+    with pytest.raises(GateError, match="review point 1: no arc edge sg13g2_inv_8 B rise"):
+        review_edges(review, [INV8_FALL, INV8_RISE], [SS, SF])
+
+
+# GATE PLAN
+
+def plan():
+    review = read_review_points(REVIEW)
+    return gate_plan(Flow(), [INV8_FALL, INV8_RISE], TAU, review)
+
+
+def test_range_corners_are_the_table_corners():
+    corners = [point for point in plan() if point.round == 1]
+    assert len(corners) == 2 * 2 * 4
+    sf_rise = sorted((point.slew, point.load) for point in corners
+                     if point.process == "sf" and point.edge == INV8_RISE)
+    wanted = [(0.5 * 53.5e-9, 1e-15), (0.5 * 53.5e-9, 300e-15), (60 * 53.5e-9, 1e-15), (60 * 53.5e-9, 300e-15)]
+    assert np.ravel(sf_rise) == pytest.approx(np.ravel(wanted), rel=1e-12)
+
+
+def test_random_points_inside_the_range_and_seeded():
+    first, second = plan(), plan()
+    random = [point for point in first if point.round == 0]
+    assert len(random) == 2 * 2 * 8
+    for point in random:
+        assert 0.5 * point.tau < point.slew < 60 * point.tau
+        assert 1e-15 < point.load < 300e-15
+    assert [(point.slew, point.load) for point in first] == [(point.slew, point.load) for point in second]
+
+
+def test_review_points_go_to_their_own_corner_and_edge():
+    review = [point for point in plan() if point.round == 2]
+    assert sorted((point.process, point.edge.edge, point.index) for point in review) == [
+        ("sf", "rise", 3), ("ss", "fall", 0), ("ss", "fall", 1)]
+    sf = next(point for point in review if point.process == "sf")
+    assert (sf.slew, sf.load) == pytest.approx((79.1184e-9, 0.1938e-12), rel=1e-12)
+
+
+# GATE POINTS AGAINST TRAINING POINTS
+
+def scaled_flow():
+    return Flow()
+
+
+@pytest.mark.parametrize("offset, near", [(0.0019, True), (0.0021, False), (-0.0019, True), (-0.0021, False)])
+def test_gate_point_near_a_training_point(offset, near):
+    tau = TAU[("0p40V_m40C", "ss")]
+    span = np.log(120.0)
+    gate_slew = 60 * tau
+    trained_slew = gate_slew * np.exp(offset * span)
+    gate = pd.DataFrame([{"condition": "0p40V_m40C", "process": "ss", "edge_key": INV8_RISE.key, "round": 1,
+                          "index": 2, "slew": gate_slew, "load": 1e-15}])
+    training = pd.DataFrame([
+        {"condition": "0p40V_m40C", "process": "ss", "edge_key": INV8_RISE.key, "slew": trained_slew, "load": 1e-15},
+        {"condition": "0p40V_m40C", "process": "ss", "edge_key": INV8_RISE.key, "slew": tau, "load": 30e-15}])
+    found = too_close(gate, training, TAU, scaled_flow(), 0.002)
+    assert len(found) == int(near)
+    if near:
+        row = found.iloc[0]
+        assert (row.gate, row["index"]) == ("range", 2)
+        assert row.distance == pytest.approx(abs(offset), rel=1e-6)
+
+
+def test_training_point_of_another_process_or_edge_is_not_near():
+    tau = TAU[("0p40V_m40C", "ss")]
+    gate = pd.DataFrame([{"condition": "0p40V_m40C", "process": "ss", "edge_key": INV8_RISE.key, "round": 1,
+                          "index": 0, "slew": 0.5 * tau, "load": 1e-15}])
+    training = pd.DataFrame([
+        {"condition": "0p40V_m40C", "process": "tt", "edge_key": INV8_RISE.key, "slew": 0.5 * tau, "load": 1e-15},
+        {"condition": "0p40V_m40C", "process": "ss", "edge_key": INV8_FALL.key, "slew": 0.5 * tau, "load": 1e-15}])
+    assert too_close(gate, training, TAU, scaled_flow(), 0.002).empty
+    same = pd.concat([training, pd.DataFrame([dict(training.iloc[1], edge_key=INV8_RISE.key)])])
+    assert len(too_close(gate, same, TAU, scaled_flow(), 0.002)) == 1
+
+
+def test_other_cell_edge_is_matched_by_cell_pin_and_edge():
+    other = replace(INV8_RISE, cell="sg13g2_nand3_1", pin="B")
+    review = read_review_points(REVIEW)
+    matched = review_edges(review[review.cell == "sg13g2_inv_8"], [INV8_FALL, INV8_RISE, other], [SS, SF])
+    assert sorted(number for number, _, _ in matched) == [0, 1, 3]
