@@ -14,7 +14,7 @@ export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
 .PHONY: all library test unit extract sweeps fit arcs speeds train-runs heldout-runs models liberty check \
-        signoff bench clean
+        cause signoff bench clean
 
 all: library
 
@@ -56,6 +56,10 @@ check: liberty
 	$(RUN) check
 
 library: check
+
+# Error at the gate points split into its parts, for one condition (CONDITION=0p40V_m40C)
+cause: liberty
+	$(RUN) cause --condition $(CONDITION)
 
 # TESTS AND SIGN-OFF
 unit: $(VENV)/stamp extract

@@ -55,6 +55,13 @@ def step_check(flow, args):
     return run_check(flow)
 
 
+def step_cause(flow, args):
+    from egret.report.cause import explain
+    if not args.condition:
+        raise SystemExit("egret cause needs --condition, for example 0p40V_m40C")
+    return explain(flow, args.condition)
+
+
 def step_bench(flow, args):
     from egret.bench import summary
     print(summary(flow.build))
@@ -63,6 +70,7 @@ def step_bench(flow, args):
 
 STEPS = {
     "bench": step_bench,
+    "cause": step_cause,
     "check": step_check,
     "liberty": step_liberty,
     "models": step_models,
@@ -80,6 +88,7 @@ def main(argv=None) -> int:
     parser.add_argument("step", choices=sorted(STEPS))
     parser.add_argument("--profile", default=None)
     parser.add_argument("--root", default=".")
+    parser.add_argument("--condition", default=None)
     args = parser.parse_args(argv)
     flow = load_flow(args.root, args.profile)
     start = time.perf_counter()

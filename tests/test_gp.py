@@ -47,6 +47,33 @@ def test_hyperparameters_within_bounds(smooth_model):
     assert params["k2__noise_level"] <= 0.01
 
 
+# WARM START
+
+def test_fixed_hyperparameters_are_kept(smooth_model):
+    X = spread(80, 4)
+    start = {"length_scale": [0.7, 0.3, 2.0], "constant": 1.7, "noise": 1e-4}
+    fixed = GPModel.fit(X, smooth(X), random_state=0, start=start, optimize=False)
+    kept = fixed.hyperparameters()
+    assert kept["length_scale"] == pytest.approx(start["length_scale"], rel=1e-12)
+    assert (kept["constant"], kept["noise"]) == (pytest.approx(1.7, rel=1e-12), pytest.approx(1e-4, rel=1e-12))
+    assert fixed.settings["restarts"] == 0
+
+
+def test_warm_start_at_the_optimum_stays_there(smooth_model):
+    X = spread(64, 1)
+    warm = GPModel.fit(X, smooth(X), random_state=0, restarts=0, start=smooth_model.hyperparameters())
+    assert warm.regressor.log_marginal_likelihood_value_ == pytest.approx(
+        smooth_model.regressor.log_marginal_likelihood_value_, abs=1e-6)
+    assert np.allclose(warm.length_scale, smooth_model.length_scale, rtol=1e-3)
+
+
+def test_warm_start_refits_on_more_points(smooth_model):
+    X = spread(96, 1)
+    warm = GPModel.fit(X, smooth(X), random_state=0, restarts=0, start=smooth_model.hyperparameters())
+    error = warm.predict(spread(200, 2)) - smooth(spread(200, 2))
+    assert np.max(np.abs(error)) < 0.03
+
+
 def test_length_scale_held_at_lower_bound():
     X = sobol(64, 2, 3)
     y = np.sin(2.0 * np.pi * X[:, 0] / 0.06)

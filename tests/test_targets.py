@@ -15,15 +15,19 @@ from egret.model import features as feat
 from egret.model.regress import fit_edge
 
 INV8_RISE = ArcEdge("sg13g2_inv_8", "A", "Y", (), "rise", "negative_unate", None, ("pmos", 1.12e-6, 1.3e-7),
-                    ("nmos", 0.74e-6, 1.3e-7), 1, 8, "X1", 17.7e-15)
-SETTINGS = {"restarts": 2, "random_state": 0, "min_length_scale": 0.05, "max_noise_share": 0.01}
+                    ("nmos", 0.74e-6, 1.3e-7), 1, 8, "X1", 17.7e-15, 1, 8)
+SETTINGS = {"restarts": 2, "warm_restarts": 0, "random_state": 0, "min_length_scale": 0.05,
+            "max_noise_share": 0.01}
 
 
 # DELAY TARGET
 
 def test_negative_delay_round_trips():
     slew, load, scale = 476e-9, 1e-15, INV8_RISE.c_int * 0.4 ** 2
-    estimate = feat.delay_estimate(2e-7, INV8_RISE.c_int, 0.4, slew, load)
+    share = np.linspace(0.0, 1.0, 1001)
+    ramp = feat.Ramp(share, 2e-7 * np.maximum(share - 0.3, 0.0), 2e-7)
+    estimate = feat.delay_estimate(ramp, INV8_RISE.c_int, 0.4, slew, load)
+    assert estimate < slew / 1.2
     target = feat.to_target("delay", -36.4e-9, estimate, slew, scale)
     assert np.isfinite(target)
     assert feat.from_target("delay", target, estimate, slew, scale) == pytest.approx(-36.4e-9, rel=1e-12)
@@ -90,14 +94,14 @@ def training_frame(devices):
     generator = np.random.default_rng(5)
     rows = []
     for point in ("tt", "ss", "ff"):
-        current = feat.on_current(devices, "1p20V_25C", point, INV8_RISE)
+        ramp = feat.ramp_of(devices, "1p20V_25C", point, INV8_RISE, 1.2)
         for index in range(8):
             slew = 22e-12 * 0.5 * 120 ** generator.random()
             load = 1e-15 * 300 ** generator.random()
-            rc = feat.rc_time(current, INV8_RISE.c_int, 1.2, load)
+            ramp_slew = feat.ramp_slew(ramp, INV8_RISE.c_int, 1.2, slew, load)
             rows.append({"process": point, "round": 0, "index": index, "slew": slew, "load": load,
-                         "delay": 0.9 * float(feat.delay_estimate(current, INV8_RISE.c_int, 1.2, slew, load)) - slew / 3,
-                         "transition": float(feat.knee(0.8 * rc, 0.5 * slew, 2.5)),
+                         "delay": 0.9 * float(feat.delay_estimate(ramp, INV8_RISE.c_int, 1.2, slew, load)) - slew / 3,
+                         "transition": float(feat.knee(0.8 * ramp_slew, 0.5 * slew, 2.5)),
                          "energy": (0.3 + 0.01 * index) * INV8_RISE.c_int * 1.44})
     return pd.DataFrame(rows)
 
@@ -124,3 +128,25 @@ def test_refit_starts_no_simulation(monkeypatch):
     assert model.slew_a == pytest.approx(0.8, rel=1e-3) and model.slew_b == pytest.approx(0.5, rel=1e-3)
     predicted = model.predict(devices, "ss", INV8_RISE, rows.slew[:4], rows["load"][:4])
     assert all(np.all(np.isfinite(values)) for values in predicted.values())
+
+
+# WARM-START FILE
+
+def test_warm_start_file_round_trip(tmp_path):
+    from egret.cells.train import read_warm, write_warm
+    hyper = {"delay": {"length_scale": [0.5] * 12, "constant": 1.2, "noise": 1e-4}}
+    write_warm(tmp_path / "warm.json", {("0p40V_m40C", "sg13g2_inv_8/A@-/rise"): hyper,
+                                        ("1p20V_25C", "sg13g2_inv_8/A@-/rise"): None})
+    assert read_warm(tmp_path / "warm.json", "0p40V_m40C", "sg13g2_inv_8/A@-/rise") == hyper
+
+
+def test_warm_start_file_missing_or_without_the_edge(tmp_path):
+    from egret.cells.train import read_warm, write_warm
+    with pytest.raises(FileNotFoundError, match="warm.json: missing"):
+        read_warm(tmp_path / "warm.json", "0p40V_m40C", "sg13g2_inv_8/A@-/rise")
+    write_warm(tmp_path / "warm.json", {("0p40V_m40C", "sg13g2_inv_8/A@-/fall"): {}})
+    with pytest.raises(ValueError, match="no hyperparameters for 0p40V_m40C/sg13g2_inv_8/A@-/rise"):
+        read_warm(tmp_path / "warm.json", "0p40V_m40C", "sg13g2_inv_8/A@-/rise")
+    (tmp_path / "warm.json").write_text("{garbled")
+    with pytest.raises(ValueError, match="no hyperparameters"):
+        read_warm(tmp_path / "warm.json", "0p40V_m40C", "sg13g2_inv_8/A@-/rise")

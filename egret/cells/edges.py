@@ -22,6 +22,8 @@ class ArcEdge:
     fingers: int
     nearest: str
     c_int: float                         # output capacitance estimate, F
+    off_stack: int = 1                   # stack and fingers of the device turned off,
+    off_fingers: int = 1                 # taken from the other edge of the arc
 
     @property
     def arc(self) -> str:
@@ -57,17 +59,20 @@ def load_edges(arcs_path: Path, extracted: Path, cells: list[str]) -> list[ArcEd
             output = arc["output"]
             c_wire = subckt.wire_cap(output)
             junction = sum(device.w for device in subckt.devices if output in (device.drain, device.source))
-            for edge, info in sorted(arc["edges"].items()):
+            drive = {}
+            for edge, info in arc["edges"].items():
                 kind = info["on_device"][0]
                 driven = info["through"] or arc["pin"]
                 fingers = sum(1 for device in subckt.devices if device.kind == kind and device.gate == driven
                               and output in (device.drain, device.source))
-                if fingers == 0:
-                    fingers = 1
+                drive[edge] = (int(info["stack"]), max(fingers, 1))
+            for edge, info in sorted(arc["edges"].items()):
+                other = "fall" if edge == "rise" else "rise"
+                off_stack, off_fingers = drive.get(other, (1, 1))
                 edges.append(ArcEdge(
                     cell=cell, pin=arc["pin"], output=output, side=tuple(sorted(arc["side"].items())),
                     edge=edge, sense=arc["sense"], when=arc["when"],
                     on_device=tuple(info["on_device"]), off_device=tuple(info["off_device"]),
-                    stack=int(info["stack"]), fingers=fingers, nearest=info["nearest"],
-                    c_int=c_wire + JUNCTION_F_PER_M * junction))
+                    stack=drive[edge][0], fingers=drive[edge][1], nearest=info["nearest"],
+                    c_int=c_wire + JUNCTION_F_PER_M * junction, off_stack=off_stack, off_fingers=off_fingers))
     return sorted(edges, key=lambda item: item.key)

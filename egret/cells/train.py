@@ -1,4 +1,5 @@
 import csv
+import json
 import time
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
@@ -8,6 +9,7 @@ import pandas as pd
 
 from egret import bench
 from egret.cells.edges import ArcEdge, load_edges
+from egret.cells.gate import gate_plan, read_review_points
 from egret.cells.speeds import load_speeds
 from egret.cells.transient import Point, run_points, write_failed, write_measured
 from egret.config import Flow
@@ -16,6 +18,9 @@ from egret.devices.sweep import load_fits
 from egret.model import features as feat
 from egret.model.gp import pick_greedy, sobol
 from egret.model.regress import fit_edge
+
+
+PICK_FIGURES = ("delay", "transition")
 
 
 def edges_of(flow: Flow) -> list[ArcEdge]:
@@ -73,16 +78,21 @@ def frame_of(measured) -> pd.DataFrame:
 
 def pick_task(args):
     start = time.process_time()
-    rows, fits, edge, condition, settings, pool, count, taken = args
+    rows, fits, edge, condition, settings, pool, count, taken, warm = args
     devices = feat.DeviceTable(fits)
-    model = fit_edge(rows, devices, edge, condition.name, condition.vdd, settings, figures=("delay", "transition"))
+
+    # Later rounds keep the first round's hyperparameters, because the picks
+    # only need the posterior spread and a refit costs most of the budget
+    model = fit_edge(rows, devices, edge, condition.name, condition.vdd, settings, figures=PICK_FIGURES,
+                     starts=warm, optimize=warm is None)
     X_train = np.vstack([feat.features(devices, condition.name, point, edge, slew, load)
                          for point, slew, load in zip(rows.process, rows.slew, rows["load"])])
     free = [index for index in range(len(pool)) if index not in taken]
     X_pool = np.vstack([feat.features(devices, condition.name, pool[index][0], edge, pool[index][1], pool[index][2])
                         for index in free])
-    chosen = pick_greedy([model.models["delay"], model.models["transition"]], X_train, X_pool, count)
-    return [free[index] for index in chosen], time.process_time() - start
+    chosen = pick_greedy([model.models[figure] for figure in PICK_FIGURES], X_train, X_pool, count)
+    hyper = {figure: model.models[figure].hyperparameters() for figure in PICK_FIGURES}
+    return [free[index] for index in chosen], hyper, time.process_time() - start
 
 
 def run_training(flow: Flow) -> Path:
@@ -97,6 +107,7 @@ def run_training(flow: Flow) -> Path:
     pools = {condition.name: map_unit(sobol(int(settings["pool_points"]), 3, int(settings["pool_seed"])), flow,
                                       condition, speeds) for condition in flow.conditions}
     taken = {(condition.name, edge.key): set() for condition in flow.conditions for edge in edges}
+    warm = {(condition.name, edge.key): None for condition in flow.conditions for edge in edges}
     regression = flow.section("regression")
     for round_ in range(1, int(settings["active_rounds"]) + 1):
         frame = frame_of(measured)
@@ -106,15 +117,17 @@ def run_training(flow: Flow) -> Path:
                 rows = frame[(frame.condition == condition.name) & (frame.edge_key == edge.key)]
                 key = (condition.name, edge.key)
                 tasks.append((rows, fits, edge, condition, regression, pools[condition.name],
-                              int(settings["active_per_round"]), taken[key]))
+                              int(settings["active_per_round"]), taken[key], warm[key]))
                 owners.append((condition, edge))
         with ProcessPoolExecutor(max_workers=flow.jobs) as pool:
             picks = list(pool.map(pick_task, tasks))
         bench.record(flow.build, "train", "fit", [(f"r{round_}/{condition.name}/{edge.key}", seconds, False)
-                                                  for (condition, edge), (_, seconds) in zip(owners, picks)])
+                                                  for (condition, edge), (_, _, seconds) in zip(owners, picks)])
         new = []
-        for (condition, edge), (chosen, _) in zip(owners, picks):
+        for (condition, edge), (chosen, hyper, _) in zip(owners, picks):
             taken[(condition.name, edge.key)].update(chosen)
+            if warm[(condition.name, edge.key)] is None:
+                warm[(condition.name, edge.key)] = hyper
             for index in chosen:
                 name, slew, load, tau = pools[condition.name][index]
                 new.append(Point(condition.name, condition.vdd, condition.temp, name, edge, slew, load, tau,
@@ -122,10 +135,27 @@ def run_training(flow: Flow) -> Path:
         measured += run_points(flow, new, "train", processes, extracted)
     measured.sort(key=lambda item: item.point.key)
     write_points(flow.build / "cells" / "points.csv", [item.point for item in measured])
+    write_warm(flow.build / "cells" / "warm.json", warm)
     write_measured(flow.build / "cells" / "train.csv", measured)
     failed = write_failed(flow.build / "cells" / "failed.csv", measured, "train")
     print(f"train: {len(measured) - failed} points measured, {failed} failed")
     return flow.build / "cells" / "train.csv"
+
+
+def write_warm(path: Path, warm: dict) -> None:
+    data = {condition: {} for condition, _ in warm}
+    for (condition, edge_key), hyper in sorted(warm.items()):
+        data[condition][edge_key] = hyper
+    path.write_text(json.dumps(data, indent=1, sort_keys=True) + "\n")
+
+
+def read_warm(path: Path, condition: str, edge_key: str) -> dict:
+    if not path.exists():
+        raise FileNotFoundError(f"{path}: missing, run 'make train-runs'")
+    try:
+        return json.loads(path.read_text())[condition][edge_key]
+    except (json.JSONDecodeError, KeyError) as error:
+        raise ValueError(f"{path}: no hyperparameters for {condition}/{edge_key} ({error})") from None
 
 
 def write_points(path: Path, points: list[Point]) -> None:
@@ -138,30 +168,11 @@ def write_points(path: Path, points: list[Point]) -> None:
                              point.index, point.process, f"{point.slew:.6e}", f"{point.load:.6e}", f"{point.tau:.6e}"])
 
 
-def heldout_plan(flow: Flow, edges: list[ArcEdge], speeds: dict) -> list[Point]:
-    settings = flow.section("heldout")
-    train = flow.section("train")
-    count = int(settings["points"])
-    slew_low, slew_high = float(train["slew_min_tau"]), float(train["slew_max_tau"])
-    load_low, load_high = float(train["load_min_ff"]) * 1e-15, float(train["load_max_ff"]) * 1e-15
-    points = []
-    for corner_index, corner in enumerate(flow.corners):
-        tau = speeds[(corner.condition.name, corner.process)]
-        for edge_index, edge in enumerate(edges):
-            generator = np.random.default_rng([int(settings["seed"]), corner_index, edge_index])
-            unit = generator.random((count, 2))
-            for index, (u_slew, u_load) in enumerate(unit):
-                slew = tau * slew_low * (slew_high / slew_low) ** u_slew
-                load = load_low * (load_high / load_low) ** u_load
-                points.append(Point(corner.condition.name, corner.vdd, corner.temp, corner.process, edge,
-                                    slew, load, tau, 0, index))
-    return points
-
-
 def run_heldout(flow: Flow) -> Path:
     speeds = load_speeds(flow.build / "cells" / "speeds.csv")
     edges = edges_of(flow)
-    points = heldout_plan(flow, edges, speeds)
+    review = read_review_points(flow.root / flow.section("heldout")["review_points"])
+    points = gate_plan(flow, edges, speeds, review)
     measured = run_points(flow, points, "heldout", process_map(flow), flow.build / "extracted")
     failed = write_failed(flow.build / "cells" / "failed.csv", measured, "heldout")
     write_measured(flow.build / "cells" / "heldout.csv", measured)

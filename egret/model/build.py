@@ -5,7 +5,7 @@ from pathlib import Path
 import pandas as pd
 
 from egret import bench
-from egret.cells.train import edges_of
+from egret.cells.train import edges_of, read_warm
 from egret.config import Flow
 from egret.devices.sweep import load_fits
 from egret.model import features as feat
@@ -21,9 +21,9 @@ def load_training(path: Path) -> pd.DataFrame:
 
 
 def fit_task(args):
-    rows, fits, edge, condition, vdd, settings, path = args
+    rows, fits, edge, condition, vdd, settings, warm, path = args
     start = time.process_time()
-    model = fit_edge(rows, feat.DeviceTable(fits), edge, condition, vdd, settings)
+    model = fit_edge(rows, feat.DeviceTable(fits), edge, condition, vdd, settings, starts=warm)
     model.save(path)
     return f"{condition}/{edge.key}", time.process_time() - start
 
@@ -38,7 +38,8 @@ def build_models(flow: Flow) -> Path:
             rows = frame[(frame.condition == condition.name) & (frame.edge_key == edge.key)]
             if rows.empty:
                 raise ValueError(f"train.csv holds no point for {condition.name}/{edge.key}")
-            tasks.append((rows, fits, edge, condition.name, condition.vdd, settings,
+            warm = read_warm(flow.build / "cells" / "warm.json", condition.name, edge.key)
+            tasks.append((rows, fits, edge, condition.name, condition.vdd, settings, warm,
                           model_path(flow.build, condition.name, edge.key)))
     with ProcessPoolExecutor(max_workers=flow.jobs) as pool:
         written = list(pool.map(fit_task, tasks))

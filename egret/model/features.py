@@ -2,14 +2,17 @@ import math
 from dataclasses import dataclass
 
 import numpy as np
+from scipy.special import lambertw
 
 from egret.cells.edges import ArcEdge, geometry_name
 
 FEATURES = ["on_log_ic", "on_n_ut", "on_vt0", "on_log_is", "on_log_id_half",
-            "off_log_ic", "off_n_ut", "off_vt0", "off_log_is", "off_log_id_half", "log_slew", "log_load"]
+            "off_log_ic", "off_n_ut", "off_vt0", "off_log_is", "off_log_id_half", "log_slew_over_rc", "log_load"]
 DEVICE_FEATURES = 5
 FIGURES = ("delay", "transition", "energy")
 KNEE_MAX = 12.0
+DRIVE_MAX = 600.0
+RAMP_STEPS = 1000
 
 
 class FeatureError(KeyError):
@@ -53,7 +56,10 @@ def features(table: DeviceTable, condition: str, point: str, edge: ArcEdge, slew
     fixed = device_features(on) + device_features(off)
     rows = np.empty((len(slew), len(FEATURES)))
     rows[:, :2 * DEVICE_FEATURES] = fixed
-    rows[:, -2] = np.log(slew)
+
+    # Input slew over the output's RC time, so a slow process point and a fast one
+    # meet at equal ratios. VDD is constant within a condition and is left out.
+    rows[:, -2] = np.log(slew) + math.log(on_current(table, condition, point, edge)) - np.log(load + edge.c_int)
     rows[:, -1] = np.log(load)
     return rows
 
@@ -63,18 +69,60 @@ def on_current(table: DeviceTable, condition: str, point: str, edge: ArcEdge) ->
     return on.specific_current * on.ic_on * edge.fingers / edge.stack
 
 
+def inversion_coefficient(device: Device, gate) -> np.ndarray:
+    """Forward IC against gate voltage by the charge-based EKV law, source grounded."""
+    drive = np.minimum((np.asarray(gate, dtype=float) - device.vt0) / device.n_ut, DRIVE_MAX)
+    charge = np.real(lambertw(2 * np.exp(drive))) / 2
+
+    # The law has no mobility reduction, so strong inversion is capped at the IC measured at VDD
+    return np.minimum(charge * charge + charge, device.ic_on)
+
+
+@dataclass(frozen=True)
+class Ramp:
+    """Charge an arc edge delivers to its output while the input ramps, per unit of ramp time."""
+    share: np.ndarray                    # share of the input ramp elapsed
+    charge: np.ndarray                   # C, integral of the net current over the share
+    final: float                         # A, net current once the ramp has ended
+
+
+def ramp_of(table: DeviceTable, condition: str, point: str, edge: ArcEdge, vdd: float) -> Ramp:
+    on = table.get(condition, point, geometry_name(edge.on_device))
+    off = table.get(condition, point, geometry_name(edge.off_device))
+    pull = on.specific_current * edge.fingers / edge.stack
+    hold = off.specific_current * edge.off_fingers / edge.off_stack
+    share = np.linspace(0.0, 1.0, RAMP_STEPS + 1)
+    net = np.maximum(pull * inversion_coefficient(on, share * vdd)
+                     - hold * inversion_coefficient(off, (1 - share) * vdd), 0.0)
+    charge = np.concatenate([[0.0], np.cumsum((net[1:] + net[:-1]) / (2 * RAMP_STEPS))])
+    final = float(pull * inversion_coefficient(on, vdd) - hold * inversion_coefficient(off, 0.0))
+    if not final > 0:
+        raise FeatureError(f"{condition}/{point}/{edge.key}: the device turned on never wins")
+    return Ramp(share, charge, final)
+
+
+def ramp_time(ramp: Ramp, c_int: float, vdd: float, slew, load, level: float = 0.5):
+    """Time from the start of the input ramp until the output has moved by level of its swing."""
+    duration = np.asarray(slew, dtype=float) / 0.6
+    needed = level * (np.asarray(load, dtype=float) + c_int) * vdd
+    during = needed / duration
+    inside = np.interp(during, ramp.charge, ramp.share) * duration
+    after = duration + (needed - ramp.charge[-1] * duration) / ramp.final
+    return np.where(during <= ramp.charge[-1], inside, after)
+
+
 # PHYSICS ESTIMATES
 
-def delay_estimate(current: float, c_int: float, vdd: float, slew, load):
-    return 0.5 * (np.asarray(load) + c_int) * vdd / current + np.asarray(slew) / 1.2
+def delay_estimate(ramp: Ramp, c_int: float, vdd: float, slew, load):
+    return ramp_time(ramp, c_int, vdd, slew, load)
 
 
-def rc_time(current: float, c_int: float, vdd: float, load):
-    return (np.asarray(load) + c_int) * vdd / current
+def ramp_slew(ramp: Ramp, c_int: float, vdd: float, slew, load):
+    return ramp_time(ramp, c_int, vdd, slew, load, 0.8) - ramp_time(ramp, c_int, vdd, slew, load, 0.2)
 
 
-def slew_estimate(a: float, b: float, p: float, current: float, c_int: float, vdd: float, slew, load):
-    return knee(a * rc_time(current, c_int, vdd, load), b * np.asarray(slew), p)
+def slew_estimate(a: float, b: float, p: float, ramp: Ramp, c_int: float, vdd: float, slew, load):
+    return knee(a * ramp_slew(ramp, c_int, vdd, slew, load), b * np.asarray(slew), p)
 
 
 def knee(first, second, p: float):
@@ -82,16 +130,16 @@ def knee(first, second, p: float):
     return np.exp(np.logaddexp(p * np.log(first), p * np.log(second)) / p)
 
 
-def fit_slew_estimate(rc, slew, transition) -> tuple[float, float, float]:
-    """Least squares in log space for transition = ((a rc)^p + (b slew)^p)^(1/p)."""
+def fit_slew_estimate(ramp_slews, slew, transition) -> tuple[float, float, float]:
+    """Least squares in log space for transition = ((a ramp_slew)^p + (b slew)^p)^(1/p)."""
     from scipy.optimize import least_squares
-    rc, slew, transition = (np.asarray(values, dtype=float) for values in (rc, slew, transition))
-    if len(rc) < 4 or not all(np.all(np.isfinite(values)) for values in (rc, slew, transition)):
-        raise ValueError("slew estimate needs at least four points with finite rc, slew and transition")
+    ramp_slews, slew, transition = (np.asarray(values, dtype=float) for values in (ramp_slews, slew, transition))
+    if len(ramp_slews) < 4 or not all(np.all(np.isfinite(values)) for values in (ramp_slews, slew, transition)):
+        raise ValueError("slew estimate needs at least four points with finite ramp slew, slew and transition")
 
     def residual(params):
         a, b = np.exp(params[:2])
-        return np.log(knee(a * rc, b * slew, params[2])) - np.log(transition)
+        return np.log(knee(a * ramp_slews, b * slew, params[2])) - np.log(transition)
 
     best = least_squares(residual, x0=[0.0, -1.0, 2.0], bounds=([-10, -10, 1.0], [10, 10, KNEE_MAX]))
     if not best.success:

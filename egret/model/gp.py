@@ -99,14 +99,21 @@ class GPModel:
 
     @classmethod
     def fit(cls, X, y, random_state: int, restarts: int = 2, min_length_scale: float = 0.05,
-            max_noise_share: float = 0.01, bounds: np.ndarray | None = None) -> "GPModel":
+            max_noise_share: float = 0.01, bounds: np.ndarray | None = None, start: dict | None = None,
+            optimize: bool = True) -> "GPModel":
         features, targets = _training_set(X, y)
         low, span = _scaling(bounds, features)
         dims = features.shape[1]
+        if start is None:
+            kernel = _kernel(np.ones(dims), 1.0, 1e-5, min_length_scale, max_noise_share)
+        else:
+            kernel = _kernel(start["length_scale"], start["constant"], start["noise"], min_length_scale,
+                             max_noise_share)
         regressor = GaussianProcessRegressor(
-            kernel=_kernel(np.ones(dims), 1.0, 1e-5, min_length_scale, max_noise_share),
+            kernel=kernel,
             normalize_y=True,
-            n_restarts_optimizer=restarts,
+            n_restarts_optimizer=restarts if optimize else 0,
+            optimizer="fmin_l_bfgs_b" if optimize else None,
             random_state=random_state,
         )
         with warnings.catch_warnings():
@@ -114,11 +121,14 @@ class GPModel:
             regressor.fit((features - low) / span, targets)
         settings = {
             "random_state": random_state,
-            "restarts": restarts,
+            "restarts": restarts if optimize else 0,
             "min_length_scale": min_length_scale,
             "max_noise_share": max_noise_share,
         }
         return cls(regressor, low, span, features, targets, settings)
+
+    def hyperparameters(self) -> dict:
+        return {"length_scale": self.length_scale.tolist(), "constant": self.constant, "noise": self.noise}
 
     def predict(self, X, return_std: bool = False):
         return self.regressor.predict(self.scale(X), return_std=return_std)

@@ -20,18 +20,18 @@ class EdgeModel:
     slew_p: float
     models: dict = field(default_factory=dict)
 
-    def estimates(self, current: float, slew, load) -> dict:
+    def estimates(self, ramp: feat.Ramp, slew, load) -> dict:
         return {
-            "delay": feat.delay_estimate(current, self.c_int, self.vdd, slew, load),
-            "transition": feat.slew_estimate(self.slew_a, self.slew_b, self.slew_p, current, self.c_int, self.vdd, slew, load),
+            "delay": feat.delay_estimate(ramp, self.c_int, self.vdd, slew, load),
+            "transition": feat.slew_estimate(self.slew_a, self.slew_b, self.slew_p, ramp, self.c_int, self.vdd,
+                                             slew, load),
             "energy": self.c_int * self.vdd ** 2,
         }
 
     def predict(self, devices: feat.DeviceTable, point: str, edge: ArcEdge, slew, load,
                 figures=feat.FIGURES, return_std: bool = False) -> dict:
         X = feat.features(devices, self.condition, point, edge, slew, load)
-        current = feat.on_current(devices, self.condition, point, edge)
-        estimates = self.estimates(current, slew, load)
+        estimates = self.estimates(feat.ramp_of(devices, self.condition, point, edge, self.vdd), slew, load)
         out = {}
         for figure in figures:
             if return_std:
@@ -50,7 +50,8 @@ class EdgeModel:
     @classmethod
     def from_dict(cls, data: dict) -> "EdgeModel":
         models = {figure: GPModel.from_dict(value) for figure, value in data["models"].items()}
-        return cls(data["condition"], data["edge"], data["vdd"], data["c_int"], data["slew_a"], data["slew_b"], data["slew_p"], models)
+        return cls(data["condition"], data["edge"], data["vdd"], data["c_int"], data["slew_a"], data["slew_b"],
+                   data["slew_p"], models)
 
     def save(self, path: Path) -> None:
         path.parent.mkdir(parents=True, exist_ok=True)
@@ -64,7 +65,7 @@ class EdgeModel:
 
 
 def fit_edge(rows, devices: feat.DeviceTable, edge: ArcEdge, condition: str, vdd: float, settings: dict,
-             figures=feat.FIGURES) -> EdgeModel:
+             figures=feat.FIGURES, starts: dict | None = None, optimize: bool = True) -> EdgeModel:
     rows = rows.sort_values(["process", "round", "index"]).reset_index(drop=True)
     if len(rows) < 12:
         raise ValueError(f"{condition}/{edge.key}: {len(rows)} training points")
@@ -72,21 +73,27 @@ def fit_edge(rows, devices: feat.DeviceTable, edge: ArcEdge, condition: str, vdd
     load = rows["load"].to_numpy()
     X = np.vstack([feat.features(devices, condition, point, edge, s, l)
                    for point, s, l in zip(rows.process, slew, load)])
-    currents = np.array([feat.on_current(devices, condition, point, edge) for point in rows.process])
-    rc = feat.rc_time(currents, edge.c_int, vdd, load)
-    slew_a, slew_b, slew_p = feat.fit_slew_estimate(rc, slew, rows.transition.to_numpy())
+    ramps = {point: feat.ramp_of(devices, condition, point, edge, vdd) for point in sorted(set(rows.process))}
+    delays = np.array([float(feat.delay_estimate(ramps[point], edge.c_int, vdd, s, l))
+                       for point, s, l in zip(rows.process, slew, load)])
+    ramp_slews = np.array([float(feat.ramp_slew(ramps[point], edge.c_int, vdd, s, l))
+                           for point, s, l in zip(rows.process, slew, load)])
+    slew_a, slew_b, slew_p = feat.fit_slew_estimate(ramp_slews, slew, rows.transition.to_numpy())
     model = EdgeModel(condition, edge.key, vdd, edge.c_int, slew_a, slew_b, slew_p)
-    estimates = {
-        "delay": feat.delay_estimate(currents, edge.c_int, vdd, slew, load),
-        "transition": feat.slew_estimate(slew_a, slew_b, slew_p, currents, edge.c_int, vdd, slew, load),
-    }
+    estimates = {"delay": delays, "transition": feat.knee(slew_a * ramp_slews, slew_b * slew, slew_p)}
     scale = edge.c_int * vdd ** 2
+    starts = starts or {}
     for figure in figures:
         target = feat.to_target(figure, rows[figure].to_numpy(), estimates.get(figure), slew, scale)
+        start = starts.get(figure)
+
+        # A figure that starts from an earlier optimum needs no restarts
+        restarts = int(settings["restarts"] if start is None else settings["warm_restarts"])
         model.models[figure] = GPModel.fit(X, target, random_state=int(settings["random_state"]),
-                                           restarts=int(settings["restarts"]),
+                                           restarts=restarts,
                                            min_length_scale=float(settings["min_length_scale"]),
-                                           max_noise_share=float(settings["max_noise_share"]))
+                                           max_noise_share=float(settings["max_noise_share"]),
+                                           start=start, optimize=optimize)
     return model
 
 

@@ -1,0 +1,97 @@
+import math
+
+import numpy as np
+import pandas as pd
+import pytest
+from inv8_edges import INV8_FALL, INV8_RISE
+
+from egret.cells.edges import geometry_name
+from egret.model import features as feat
+
+VDD = 0.40
+N_UT = 0.03
+
+
+def device(vt0=0.33, ic_on=0.05, specific=2e-6, n_ut=N_UT):
+    return feat.Device(ic_on, n_ut, vt0, specific, 1e-8)
+
+
+def table(on, off):
+    rows = []
+    for geometry, part in ((geometry_name(INV8_RISE.on_device), on), (geometry_name(INV8_RISE.off_device), off)):
+        rows.append({"condition": "0p40V_m40C", "point": "tt", "geometry": geometry, "ic_on": part.ic_on,
+                     "n_ut": part.n_ut, "vt0": part.vt0, "is": part.specific_current, "id_half": part.id_half})
+    return feat.DeviceTable(pd.DataFrame(rows))
+
+
+# EKV LAW
+
+def test_threshold_sits_at_ic_of_0p61():
+    # 2q + ln q = 0 at VG = VT0, so q = 0.4263 and IC = q^2 + q = 0.6080
+    assert feat.inversion_coefficient(device(ic_on=100.0), 0.33) == pytest.approx(0.6080, rel=1e-3)
+
+
+def test_weak_inversion_grows_by_e_per_n_ut():
+    low, high = feat.inversion_coefficient(device(ic_on=1.0), [0.10, 0.10 + N_UT])
+    assert high / low == pytest.approx(math.e, rel=2e-3)
+
+
+def test_strong_inversion_is_capped_at_the_measured_ic():
+    assert feat.inversion_coefficient(device(ic_on=40.0), 1.2) == pytest.approx(40.0)
+
+
+# RAMP ESTIMATE
+
+def test_slow_ramp_against_the_weak_inversion_integral():
+    # The device turned on stays below IC 0.002, where IC = exp((VG - VT0)/nUT) to 0.2 %, and the
+    # device turned off is too weak to matter. The charge C VDD/2 is then reached at
+    # u = VT0/VDD + (nUT/VDD) ln(C VDD^2 / (2 A nUT T) + exp(-VT0/nUT)), T the full ramp time.
+    on, off = device(vt0=0.58, ic_on=1.0, specific=4e-6), device(vt0=0.9, specific=1e-12)
+    ramp = feat.ramp_of(table(on, off), "0p40V_m40C", "tt", INV8_RISE, VDD)
+    slew, load = 2e-6, 20e-15
+    duration = slew / 0.6
+    pull = 4e-6 * INV8_RISE.fingers
+    charge = (load + INV8_RISE.c_int) * VDD
+    share = 0.58 / VDD + N_UT / VDD * math.log(charge * VDD / (2 * pull * N_UT * duration) + math.exp(-0.58 / N_UT))
+    assert 0 < share < 1
+    assert feat.ramp_time(ramp, INV8_RISE.c_int, VDD, slew, load) == pytest.approx(share * duration, rel=2e-3)
+
+
+def test_fast_ramp_is_half_the_charge_over_the_final_current():
+    on, off = device(vt0=0.2, ic_on=0.5), device(vt0=0.3)
+    ramp = feat.ramp_of(table(on, off), "0p40V_m40C", "tt", INV8_RISE, VDD)
+    load = 100e-15
+    worked = 0.5 * (load + INV8_RISE.c_int) * VDD / ramp.final
+    assert feat.ramp_time(ramp, INV8_RISE.c_int, VDD, 1e-15, load) == pytest.approx(worked, rel=1e-6)
+
+
+def test_balanced_devices_switch_at_midswing():
+    both = feat.DeviceTable(pd.DataFrame([
+        {"condition": "0p40V_m40C", "point": "tt", "geometry": geometry_name(edge.on_device), "ic_on": 0.5,
+         "n_ut": N_UT, "vt0": 0.3, "is": 2e-6, "id_half": 1e-8} for edge in (INV8_RISE, INV8_FALL)]))
+    ramp = feat.ramp_of(both, "0p40V_m40C", "tt", INV8_RISE, VDD)
+    start = ramp.share[int(np.argmax(ramp.charge > 0))]
+    assert start == pytest.approx(0.5, abs=2e-3)
+
+
+@pytest.mark.parametrize("level", [0.2, 0.5, 0.8])
+def test_ramp_time_is_continuous_at_the_ramp_end(level):
+    on, off = device(vt0=0.25, ic_on=0.3), device(vt0=0.35)
+    ramp = feat.ramp_of(table(on, off), "0p40V_m40C", "tt", INV8_RISE, VDD)
+    load = 50e-15
+    duration = level * (load + INV8_RISE.c_int) * VDD / ramp.charge[-1]
+    slew = 0.6 * duration
+    inside, after = feat.ramp_time(ramp, INV8_RISE.c_int, VDD, [slew * 1.0001, slew * 0.9999], load, level)
+    assert inside == pytest.approx(after, rel=1e-3)
+
+
+def test_output_edges_come_in_order():
+    ramp = feat.ramp_of(table(device(vt0=0.25, ic_on=0.3), device(vt0=0.35)), "0p40V_m40C", "tt", INV8_RISE, VDD)
+    times = [float(feat.ramp_time(ramp, INV8_RISE.c_int, VDD, 80e-9, 30e-15, level)) for level in (0.2, 0.5, 0.8)]
+    assert times[0] < times[1] < times[2]
+
+
+def test_device_that_never_wins_is_refused():
+    on, off = device(vt0=0.9, ic_on=1e-9, specific=1e-15), device(vt0=0.1, ic_on=5.0, specific=1e-3)
+    with pytest.raises(feat.FeatureError, match="never wins"):
+        feat.ramp_of(table(on, off), "0p40V_m40C", "tt", INV8_RISE, VDD)
