@@ -142,3 +142,128 @@ Cases from a second review
      - Release sigma at the three strong-inversion corners is neither trained nor held out.
      - not built yet
      - Rule for the release profile: train at tt, 1.20 V, 25 °C and hold out slow_1p08V_125C under the 20 % bound. Listed as ``flow:case:8.3``.
+
+Review after the first slice
+----------------------------
+
+An independent check of the first slice's libraries found misses that its own gate of eight random points did not see, worst at the corners of the tables' (slew, load) range, and OpenSTA 3.1 was found to drop every path through a pin that has no arc without a warning. The plan then made the corner the unit left out and added the range corners and fixed review points to the gate. One reviewer read that change.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 7 27 28
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - C1
+     - With a cell left out, every planned path loses a cell at every CI corner, so the path gate compares nothing and passes.
+     - high
+     - The corner is the unit left out, and at a written corner every path must be timed.
+     - ``test_one_miss_leaves_the_corner_out_and_names_the_edge``, ``test_edge_just_inside_the_bound_is_written``, ``test_corner_written_and_left_out``, ``test_edge_missing_from_a_written_library``. The path gate itself is not built yet (``flow:path:ci/*``).
+   * - C2
+     - A library without nor2b_1 or an inverter cannot map the small design.
+     - high
+     - Every written library holds all six cells of the profile.
+     - ``build_corner`` writes every cell of the profile or no library. The mapping gate is not built yet (``flow:mapping:ci/*``).
+   * - C3
+     - A training point on a fixed range corner or review point turns the gate into a check of the fit's own residual.
+     - high
+     - Training covers 0.4 τ to 75 τ and 0.8 fF to 375 fF around tables of 0.5 τ to 60 τ and 1 fF to 300 fF, and ``egret check`` fails on a gate point within 0.002 (scaled) of a training point of the same condition, process point and arc edge.
+     - ``test_gate_point_near_a_training_point`` (0.0019 and 0.0021 on both sides), ``test_training_point_of_another_process_or_edge_is_not_near``; the check ``gate points unseen`` in ``make test``.
+   * - C4
+     - With whole exclusion, a new miss under the slope-factor fault inside a corner already out adds no row, so the fault is caught only by the playback.
+     - medium
+     - ``excluded.csv`` and the pending list name every arc edge that missed, compared edge by edge in both directions.
+     - ``test_second_miss_at_a_corner_already_out_fails``, ``test_corner_row_alone_does_not_answer_for_its_edges``, ``test_extra_row_of_the_own_profile_fails``. The fault is not built yet (``flow:fault:ci/drop_slope_factor``), and it must be measured on the method below before its entry is written.
+   * - C5
+     - The budget's cut order could only cut cells that every path needs.
+     - medium
+     - A stage over its line is first brought back by its own means, then the lines are rebalanced within the total, and a cell that a path or the small design uses is cut last.
+     - ``make bench`` and ``doc/budget.md``. The fits came back from 29.7 to 19.3 core-seconds per arc edge and condition with warm-started refits.
+
+Cases from the issues
+---------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 7 27 28
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 10
+     - The worst error at the range corners of sf_0p40V_m40C was 11.1 % (inv_8 A rising delay at 60 τ and 1 fF), outside the eight random points the gate drew.
+     - high
+     - The gate holds the four range corners and ``tests/cases/review_points.csv``. The training box is wider than the tables, the delay estimate integrates the EKV currents over the input ramp, the slew estimate's fast term comes from the same integral and the slew feature is divided by the RC time (``doc/method.md``, Tries). typ_1p20V_25C and ss_0p40V_m40C now pass the whole gate set, worst 2.82 %. sf_0p40V_m40C still misses (9.15 %) and is left out and listed.
+     - ``test_range_corner_just_past_and_just_inside_the_bound``, ``test_range_corners_are_the_table_corners``, ``test_review_points_go_to_their_own_corner_and_edge``, ``test_garbled_review_points_fail``, ``test_missing_review_points_fail``, ``test_review_point_at_a_corner_left_out``, ``test_slow_ramp_against_the_weak_inversion_integral``, ``test_fast_ramp_is_half_the_charge_over_the_final_current``; ``egret check`` in ``make test``.
+   * - 11
+     - With nand3_1 A left out at sf_0p40V_m40C, OpenSTA times no path through A and prints nothing. A cell left out instead leaves no planned path timed and the small design unmapped.
+     - high
+     - The corner is the unit left out, the sign-off configuration drops its ``lib``, and ``egret check`` ties the configuration to the libraries written.
+     - ``tests/test_sta_missing_arc.py`` keeps the OpenSTA behaviour on record ("No paths found." from the pin without an arc, nothing from ``check_setup -verbose``). ``test_config_matches_written_and_left_out``, ``test_corner_written_but_without_lib_fails``, ``test_corner_left_out_but_with_lib_fails``, ``test_config_missing_or_garbled``.
+
+Review of the wider gate and the ramp estimates
+-----------------------------------------------
+
+One reviewer who had no part in the change read issues 10 and 11, the plan and the change, and probed it with runs on copies of the CI build, release-condition EKV fits and a refit with the slope factor forced to 1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 7 27 28
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - G1
+     - At the range corner (60 τ, 1 fF) the delay is a small difference of two large times, so 5 % of it is a few tenths of a percent of the switching time (delay + slew/1.2). The reviewer measured tt_0p40V_125C inv_8 A rising at 0.843 ns against 50.9 ns (60 times), ff_0p40V_125C at −0.904 ns against 18.5 ns, sf_0p60V_125C nand3_1 A rising at 24 times and sf_0p40V_25C at 17 times. The sign flips between ff and tt at 0.40 V, 125 °C. The 9.15 % miss at sf_0p40V_m40C (23 times) is this case.
+     - high (release)
+     - None here. The bound is the specification's and sign-off's, so such corners are left out and listed until a method reaches them.
+     - Open for the release profile, listed as ``flow:case:10.1`` (switching time over delay at the range corners, per corner and arc edge).
+   * - G2
+     - The distance rule can trip by chance, because training was drawn without regard to the gate plan (about 0.1 expected coincidences in a six-cell CI build and 1.1 to 1.4 in the release).
+     - medium
+     - Training keeps twice the check's distance from every planned gate point of its group. Sobol points that close are dropped for that arc edge and pool points that close are never picked.
+     - ``test_candidate_on_a_range_corner_is_near_and_one_away_is_not``; the CI build prints the points kept away (0 Sobol, 1 pool).
+   * - G3
+     - The rule compares only training points of the gate point's own process point, while the regression sees EKV features. At typ_1p20V_25C the nearest training point of 79 % of the gate points, in the delay model's metric, is a statistical sample.
+     - medium
+     - Not adopted. The rule guards against a gate point that is itself a training point, which the plan defines by condition and process point. A statistical sample near tt is a neighbour that the regression interpolates from, and measuring that interpolation is what the gate is for.
+     - Named as an open disagreement in this table.
+   * - G4
+     - At a left-out corner ``egret check`` took ``excluded.csv`` on trust, so a corner row alone, or an edge row naming an edge that passed, went through.
+     - medium
+     - ``egret check`` compares ``excluded.csv`` with the judged figures of ``build/lib/heldout_errors.csv``, edge by edge, and requires the corner row to carry the worst miss.
+     - ``test_excluded_that_differs_from_the_judged_figures_fails``, ``test_corner_row_without_a_miss_fails``, ``test_corner_row_must_carry_the_worst_miss_in_both_orders``, ``test_ratio_that_does_not_follow_from_the_error_fails``.
+   * - G5
+     - A review point with a misspelt corner or cell was skipped without a word.
+     - medium
+     - ``egret check`` refuses a corner outside the profiles' limits files and a cell outside the profiles' cells.
+     - ``test_misspelt_review_point_fails``, ``test_committed_review_points_name_known_corners_and_cells``.
+   * - G6
+     - The fits are still over their line (about 20 core-seconds per arc edge and condition against 12.9). Energy's two restarts take most of each final fit.
+     - medium
+     - The lines are rebalanced within the total in ``doc/budget.md``. Energy keeps its two restarts, because one restart collapsed fits to noise in the plan's feasibility run.
+     - ``make bench`` and ``doc/budget.md``.
+   * - G7
+     - The warm start decides the sf figures, and with the slope factor forced to 1 a warm refit from the clean build's ``warm.json`` and a cold refit lost different arc edges at sf (5 and 3). Both failed ``egret check`` on the playback (82 % to 91 %) and on the exclusions, while typ and ss stayed written.
+     - medium
+     - ``doc/method.md`` says that the warm start moved the sf delay. ``warm.json`` carries the SHA-256 of ``train.csv`` and the models step refuses a mismatch. The fault entry is not built yet and must name the ``warm.json`` it refits from.
+     - ``test_warm_start_file_of_other_training_runs_is_refused``; ``flow:fault:ci/drop_slope_factor``.
+   * - G8
+     - The distance check read ``points.csv`` while the models are fitted from ``train.csv``, and skipped groups without training silently.
+     - low
+     - The check reads ``train.csv`` and prints the groups that have no training at their process point.
+     - ``egret check`` output (``note: 8 groups have no training at their process point: 0p40V_m40C sf``).
+   * - G9
+     - Nothing checked that a review point lies inside its corner's table range, where bilinear interpolation would extrapolate.
+     - low
+     - The gate plan stops on a review point outside its corner's range.
+     - ``test_review_point_outside_the_table_range_fails`` (just past each of the four limits).
+
+The reviewer found sound: the ramp integral at all nine release conditions and 29 process points (no error, NaN or device that never wins, and the 1000-step integral within 0.002 % on delay and 0.09 % on the 20 % to 80 % time of a 200,000-step reference), a corner flipped out and back (the stale library deleted, the mismatches reported), and the 16-point slew tables at ss where they miss the regression most (within 2.4 % of ngspice).

@@ -13,8 +13,8 @@ from egret.kit import open_kit
 from egret.liberty.grid import bilinear
 from egret.liberty.header import LibertyError, read_header
 from egret.liberty.writer import Arc, Cell, Leakage, Pin, Table, write_library
-from egret.report.check import (CheckError, exclusion_keys, judge_exclusions, judge_signoff_corners, judge_unseen,
-                                read_pending, worst_error)
+from egret.report.check import (CheckError, exclusion_keys, judge_exclusions, judge_misses, judge_signoff_corners,
+                                judge_unseen, read_pending, worst_error)
 
 SF = "sf_0p40V_m40C"
 EXCLUDED_FIELDS = ["corner", "cell", "arc", "edge", "scope", "figure", "worst_pct", "worst_ps"]
@@ -406,3 +406,67 @@ def test_config_missing_or_garbled(tmp_path, text, match):
     path = tmp_path / "egret_ci.toml" if text is None else corners_config(tmp_path, text)
     with pytest.raises(CheckError, match=match):
         judge_signoff_corners(path, {SF: None}, "build")
+
+
+# EXCLUDED.CSV AGAINST THE JUDGED FIGURES
+
+def judged_figure(arc, edge, worst_pct, measured_ps=10000.0):
+    worst_ps = worst_pct / 100 * measured_ps
+    return {"corner": SF, "cell": "sg13g2_nand3_1", "arc": arc, "edge": edge, "figure": "transition",
+            "worst_pct": worst_pct, "worst_ps": worst_ps, "ratio": worst_ps / max(0.05 * measured_ps, 2.0)}
+
+
+def misses(judged, rows):
+    return judge_misses(excluded(*rows), pd.DataFrame(judged), [SF], 5.0, 2.0)
+
+
+JUDGED = [judged_figure("B@A1C1", "rise", 5.28), judged_figure("B@A1C1", "fall", 1.8), judged_figure("C@A1B1", "rise", 3.0)]
+
+
+def test_misses_as_excluded_says():
+    verdict = misses(JUDGED, [CELL_ROW, ARC_ROW])
+    assert verdict.passed
+    assert verdict.lines == [f"pass {SF}: 1 arc edges missed, as excluded.csv says"]
+
+
+def test_no_miss_and_no_row_passes():
+    assert misses(JUDGED[1:], []).passed
+
+
+@pytest.mark.parametrize("rows, line", [
+    ([CELL_ROW], "sg13g2_nand3_1/B@A1C1/rise missed but not in excluded.csv"),
+    ([CELL_ROW, ARC_ROW, dict(ARC_ROW, edge="fall")], "sg13g2_nand3_1/B@A1C1/fall in excluded.csv but every figure passed"),
+    ([ARC_ROW], "1 arc edges missed but 0 corner rows")])
+def test_excluded_that_differs_from_the_judged_figures_fails(rows, line):
+    verdict = misses(JUDGED, rows)
+    assert not verdict.passed
+    assert f"FAIL {SF}: {line}" in verdict.lines
+
+
+def test_corner_row_without_a_miss_fails():
+    verdict = misses(JUDGED[1:], [dict(CELL_ROW, worst_pct="1.8")])
+    assert not verdict.passed
+    assert verdict.lines == [f"FAIL {SF}: 0 arc edges missed but 1 corner rows"]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_corner_row_must_carry_the_worst_miss_in_both_orders(order):
+    judged = [judged_figure("B@A1C1", "rise", 5.28), judged_figure("C@A1B1", "rise", 6.10)][::order]
+    second = dict(ARC_ROW, arc="C@A1B1", worst_pct="6.1")
+    assert misses(judged, [dict(CELL_ROW, worst_pct="6.1"), ARC_ROW, second]).passed
+    verdict = misses(judged, [CELL_ROW, ARC_ROW, second])
+    assert not verdict.passed
+    assert verdict.lines == [f"FAIL {SF}: corner row gives 5.28 %, the worst miss is 6.10 %"]
+
+
+def test_ratio_that_does_not_follow_from_the_error_fails():
+    judged = [dict(JUDGED[0], ratio=0.5)] + JUDGED[1:]
+    verdict = misses(judged, [])
+    assert not verdict.passed
+    assert f"FAIL {SF}: a ratio in heldout_errors.csv does not follow from its error" in verdict.lines
+
+
+def test_corner_without_judged_figures_fails():
+    verdict = judge_misses(excluded(), pd.DataFrame(JUDGED), ["typ_1p20V_25C"], 5.0, 2.0)
+    assert not verdict.passed
+    assert verdict.lines == ["FAIL typ_1p20V_25C: no judged figure in heldout_errors.csv"]

@@ -6,7 +6,8 @@ import pandas as pd
 import pytest
 from inv8_edges import INV8_FALL, INV8_RISE
 
-from egret.cells.gate import GateError, gate_plan, read_review_points, review_edges, too_close
+from egret.cells.gate import (GateError, check_review_names, gate_plan, near_gate, read_review_points, review_edges,
+                              too_close)
 from egret.corners import Corner
 
 REVIEW = Path(__file__).resolve().parent / "cases" / "review_points.csv"
@@ -142,3 +143,42 @@ def test_other_cell_edge_is_matched_by_cell_pin_and_edge():
     review = read_review_points(REVIEW)
     matched = review_edges(review[review.cell == "sg13g2_inv_8"], [INV8_FALL, INV8_RISE, other], [SS, SF])
     assert sorted(number for number, _, _ in matched) == [0, 1, 3]
+
+
+# MISSPELT OR MISPLACED REVIEW POINTS
+
+CORNERS = {"typ_1p20V_25C", "ss_0p40V_m40C", "sf_0p40V_m40C"}
+CELLS = {"sg13g2_inv_8", "sg13g2_nand3_1"}
+
+
+def test_committed_review_points_name_known_corners_and_cells():
+    check_review_names(read_review_points(REVIEW), CORNERS, CELLS)
+
+
+@pytest.mark.parametrize("corner, cell, match", [("ss_0p40V_m40c", "sg13g2_inv_8", "unknown corner 'ss_0p40V_m40c'"),
+                                                 ("ss_0p40V_m40C", "sg13g2_inv_8_", "unknown cell 'sg13g2_inv_8_'")])
+def test_misspelt_review_point_fails(tmp_path, corner, cell, match):
+    review = read_review_points(review_file(tmp_path, HEADER + f"{corner},{cell},A,fall,delay,4000,0.1\n"))
+    with pytest.raises(GateError, match=f"review point 1: {match}"):
+        check_review_names(review, CORNERS, CELLS)
+
+
+@pytest.mark.parametrize("slew_ns, load_pf", [(60 * 347 * 1.001, 0.1), (0.5 * 347 * 0.999, 0.1), (4000, 0.301),
+                                              (4000, 0.000999)])
+def test_review_point_outside_the_table_range_fails(tmp_path, slew_ns, load_pf):
+    review = read_review_points(review_file(tmp_path, HEADER + f"ss_0p40V_m40C,sg13g2_inv_8,A,fall,delay,"
+                                                               f"{slew_ns},{load_pf}\n"))
+    with pytest.raises(GateError, match="review point 1: .* lies outside the table range of ss_0p40V_m40C"):
+        gate_plan(Flow(), [INV8_FALL, INV8_RISE], TAU, review)
+
+
+# TRAINING KEPT AWAY FROM GATE POINTS
+
+def test_candidate_on_a_range_corner_is_near_and_one_away_is_not():
+    points = plan()
+    near = near_gate(points, Flow(), 0.004)
+    tau = TAU[("0p40V_m40C", "ss")]
+    assert near("0p40V_m40C", "ss", INV8_RISE.key, 60 * tau, 300e-15, tau)
+    assert near("0p40V_m40C", "ss", INV8_RISE.key, 60 * tau * np.exp(0.0039 * np.log(120)), 300e-15, tau)
+    assert not near("0p40V_m40C", "ss", INV8_RISE.key, 60 * tau * np.exp(0.0041 * np.log(120)), 300e-15, tau)
+    assert not near("0p40V_m40C", "tt", INV8_RISE.key, 60 * tau, 300e-15, tau)

@@ -50,6 +50,15 @@ def read_review_points(path: Path) -> pd.DataFrame:
     return frame
 
 
+def check_review_names(review: pd.DataFrame, corners: set, cells: set) -> None:
+    """A review point names one of the specification's corners and one of the flow's cells."""
+    for number, row in zip(review.index, review.to_dict("records")):
+        if row["corner"] not in corners:
+            raise GateError(f"review point {number + 1}: unknown corner '{row['corner']}'")
+        if row["cell"] not in cells:
+            raise GateError(f"review point {number + 1}: unknown cell '{row['cell']}'")
+
+
 def review_edges(review: pd.DataFrame, edges: list[ArcEdge], corners: list) -> list[tuple[int, ArcEdge, dict]]:
     """Every arc edge a review point names, by cell, pin and output edge, at a corner and cell of the profile."""
     names = {corner.name for corner in corners}
@@ -88,8 +97,12 @@ def gate_plan(flow, edges: list[ArcEdge], speeds: dict, review: pd.DataFrame) ->
                                                   (slew_high, load_low), (slew_high, load_high)]):
                 points.append(point(edge, slew, load, 1, index))
         for number, edge, row in reviewed:
-            if row["corner"] == corner.name:
-                points.append(point(edge, row["slew"], row["load"], 2, number))
+            if row["corner"] != corner.name:
+                continue
+            if not (slew_low <= row["slew"] <= slew_high and load_low <= row["load"] <= load_high):
+                raise GateError(f"review point {number + 1}: {row['slew_ns']} ns, {row['load_pf']} pF lies outside "
+                                f"the table range of {corner.name}")
+            points.append(point(edge, row["slew"], row["load"], 2, number))
     return points
 
 
@@ -99,6 +112,23 @@ def scaled(slew, load, tau: float, flow) -> np.ndarray:
                             np.log(np.asarray(load, dtype=float) / load_low) / math.log(load_high / load_low)])
 
 
+def near_gate(plan: list[Point], flow, distance: float):
+    """A test of whether a candidate training point lies within distance of a gate point of its group."""
+    positions = {}
+    for point in plan:
+        key = (point.condition, point.process, point.edge.key)
+        positions.setdefault(key, []).append(scaled(point.slew, point.load, point.tau, flow)[0])
+
+    def near(condition: str, process: str, edge_key: str, slew: float, load: float, tau: float) -> bool:
+        gates = positions.get((condition, process, edge_key))
+        if not gates:
+            return False
+        gap = np.hypot(*(np.array(gates) - scaled(slew, load, tau, flow)[0]).T)
+        return bool(np.min(gap) < distance)
+
+    return near
+
+
 def too_close(gate: pd.DataFrame, training: pd.DataFrame, taus: dict, flow, distance: float) -> pd.DataFrame:
     """Gate points within the scaled distance of a training point of the same condition, process and arc edge."""
     rows = []
@@ -106,7 +136,7 @@ def too_close(gate: pd.DataFrame, training: pd.DataFrame, taus: dict, flow, dist
         trained = training[(training.condition == condition) & (training.process == process)
                            & (training.edge_key == edge_key)]
         if trained.empty:
-            continue
+            continue                     # a process point that is never trained, sf and fs
         tau = taus[(condition, process)]
         near = scaled(trained.slew, trained["load"], tau, flow)
         for row, position in zip(points.to_dict("records"), scaled(points.slew, points["load"], tau, flow)):

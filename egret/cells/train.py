@@ -1,4 +1,5 @@
 import csv
+import hashlib
 import json
 import time
 from concurrent.futures import ProcessPoolExecutor
@@ -9,7 +10,7 @@ import pandas as pd
 
 from egret import bench
 from egret.cells.edges import ArcEdge, load_edges
-from egret.cells.gate import gate_plan, read_review_points
+from egret.cells.gate import gate_plan, near_gate, read_review_points
 from egret.cells.speeds import load_speeds
 from egret.cells.transient import Point, run_points, write_failed, write_measured
 from egret.config import Flow
@@ -52,7 +53,7 @@ def map_unit(unit: np.ndarray, flow: Flow, condition, speeds: dict) -> list[tupl
     return mapped
 
 
-def sobol_plan(flow: Flow, edges: list[ArcEdge], speeds: dict) -> list[Point]:
+def sobol_plan(flow: Flow, edges: list[ArcEdge], speeds: dict, near=None) -> list[Point]:
     settings = flow.section("train")
     unit = sobol(int(settings["sobol_points"]), 3, int(settings["sobol_seed"]))
     points = []
@@ -60,8 +61,17 @@ def sobol_plan(flow: Flow, edges: list[ArcEdge], speeds: dict) -> list[Point]:
         mapped = map_unit(unit, flow, condition, speeds)
         for edge in edges:
             for index, (name, slew, load, tau) in enumerate(mapped):
+                if near is not None and near(condition.name, name, edge.key, slew, load, tau):
+                    continue
                 points.append(Point(condition.name, condition.vdd, condition.temp, name, edge, slew, load, tau, 0, index))
     return points
+
+
+def gate_guard(flow: Flow, edges: list[ArcEdge], speeds: dict):
+    """Training keeps twice the check's distance from every gate point, so the check never trips by chance."""
+    review = read_review_points(flow.root / flow.section("heldout")["review_points"])
+    plan = gate_plan(flow, edges, speeds, review)
+    return near_gate(plan, flow, 2 * float(flow.section("check")["gate_distance"]))
 
 
 def frame_of(measured) -> pd.DataFrame:
@@ -102,11 +112,18 @@ def run_training(flow: Flow) -> Path:
     edges = edges_of(flow)
     processes = process_map(flow)
     extracted = flow.build / "extracted"
-    points = sobol_plan(flow, edges, speeds)
+    near = gate_guard(flow, edges, speeds)
+    points = sobol_plan(flow, edges, speeds, near)
     measured = run_points(flow, points, "train", processes, extracted)
     pools = {condition.name: map_unit(sobol(int(settings["pool_points"]), 3, int(settings["pool_seed"])), flow,
                                       condition, speeds) for condition in flow.conditions}
-    taken = {(condition.name, edge.key): set() for condition in flow.conditions for edge in edges}
+
+    # Pool points next to a gate point count as taken, so no pick lands there
+    taken = {(condition.name, edge.key): {index for index, (name, slew, load, tau) in enumerate(pools[condition.name])
+                                          if near(condition.name, name, edge.key, slew, load, tau)}
+             for condition in flow.conditions for edge in edges}
+    skipped = len(sobol_plan(flow, edges, speeds)) - len(points)
+    print(f"train: {skipped} Sobol points and {sum(map(len, taken.values()))} pool points kept away from gate points")
     warm = {(condition.name, edge.key): None for condition in flow.conditions for edge in edges}
     regression = flow.section("regression")
     for round_ in range(1, int(settings["active_rounds"]) + 1):
@@ -135,27 +152,36 @@ def run_training(flow: Flow) -> Path:
         measured += run_points(flow, new, "train", processes, extracted)
     measured.sort(key=lambda item: item.point.key)
     write_points(flow.build / "cells" / "points.csv", [item.point for item in measured])
-    write_warm(flow.build / "cells" / "warm.json", warm)
     write_measured(flow.build / "cells" / "train.csv", measured)
+    write_warm(flow.build / "cells" / "warm.json", warm, flow.build / "cells" / "train.csv")
     failed = write_failed(flow.build / "cells" / "failed.csv", measured, "train")
     print(f"train: {len(measured) - failed} points measured, {failed} failed")
     return flow.build / "cells" / "train.csv"
 
 
-def write_warm(path: Path, warm: dict) -> None:
-    data = {condition: {} for condition, _ in warm}
+def digest(path: Path) -> str:
+    return hashlib.sha256(path.read_bytes()).hexdigest()
+
+
+def write_warm(path: Path, warm: dict, training: Path) -> None:
+    data = {"train_sha256": digest(training), "edges": {condition: {} for condition, _ in warm}}
     for (condition, edge_key), hyper in sorted(warm.items()):
-        data[condition][edge_key] = hyper
+        data["edges"][condition][edge_key] = hyper
     path.write_text(json.dumps(data, indent=1, sort_keys=True) + "\n")
 
 
-def read_warm(path: Path, condition: str, edge_key: str) -> dict:
+def read_warm(path: Path, condition: str, edge_key: str, training: Path) -> dict:
+    """First-round hyperparameters of an arc edge, from the training runs that train.csv holds now."""
     if not path.exists():
         raise FileNotFoundError(f"{path}: missing, run 'make train-runs'")
     try:
-        return json.loads(path.read_text())[condition][edge_key]
-    except (json.JSONDecodeError, KeyError) as error:
+        data = json.loads(path.read_text())
+        stored, hyper = data["train_sha256"], data["edges"][condition][edge_key]
+    except (json.JSONDecodeError, KeyError, TypeError) as error:
         raise ValueError(f"{path}: no hyperparameters for {condition}/{edge_key} ({error})") from None
+    if stored != digest(training):
+        raise ValueError(f"{path}: written for another {training.name}, run 'make train-runs'")
+    return hyper
 
 
 def write_points(path: Path, points: list[Point]) -> None:

@@ -38,7 +38,8 @@ def build_models(flow: Flow) -> Path:
             rows = frame[(frame.condition == condition.name) & (frame.edge_key == edge.key)]
             if rows.empty:
                 raise ValueError(f"train.csv holds no point for {condition.name}/{edge.key}")
-            warm = read_warm(flow.build / "cells" / "warm.json", condition.name, edge.key)
+            warm = read_warm(flow.build / "cells" / "warm.json", condition.name, edge.key,
+                             flow.build / "cells" / "train.csv")
             tasks.append((rows, fits, edge, condition.name, condition.vdd, settings, warm,
                           model_path(flow.build, condition.name, edge.key)))
     with ProcessPoolExecutor(max_workers=flow.jobs) as pool:

@@ -184,13 +184,55 @@ def judge_signoff_corners(config: Path, libraries: dict, build: str) -> Verdict:
     return Verdict("sign-off corners", passed, lines)
 
 
+def judge_misses(excluded: pd.DataFrame, judged: pd.DataFrame, corners: list, bound_pct: float,
+                 bound_ps: float) -> Verdict:
+    """excluded.csv names exactly the arc edges whose judged figures missed, and each corner row its worst."""
+    lines, passed = [], True
+    for corner in corners:
+        rows = judged[judged.corner == corner]
+        if rows.empty:
+            passed = False
+            lines.append(f"FAIL {corner}: no judged figure in heldout_errors.csv")
+            continue
+        faults = []
+        measured_ps = rows.worst_ps * 100 / np.maximum(rows.worst_pct, 1e-12)
+        ratio = rows.worst_ps / np.maximum(bound_pct / 100 * measured_ps, bound_ps)
+        if not np.allclose(ratio, rows.ratio, rtol=1e-2, atol=1e-3):
+            faults.append("a ratio in heldout_errors.csv does not follow from its error")
+        missed = rows[rows.ratio > 1.0]
+        want = set(missed.cell + "/" + missed.arc + "/" + missed.edge)
+        out = excluded[excluded.corner == corner]
+        edges = out[out.scope == "edge"]
+        have = set(edges.cell + "/" + edges.arc + "/" + edges.edge)
+        whole = out[out.scope == "corner"]
+        faults += [f"{key} missed but not in excluded.csv" for key in sorted(want - have)]
+        faults += [f"{key} in excluded.csv but every figure passed" for key in sorted(have - want)]
+        if bool(want) != (len(whole) == 1):
+            faults.append(f"{len(want)} arc edges missed but {len(whole)} corner rows")
+        elif want:
+            worst = float(missed.loc[missed.ratio.idxmax(), "worst_pct"])
+            if abs(float(whole.worst_pct.iloc[0]) - worst) > 0.01:
+                faults.append(f"corner row gives {whole.worst_pct.iloc[0]} %, the worst miss is {worst:.2f} %")
+        passed &= not faults
+        lines += [f"FAIL {corner}: {fault}" for fault in faults]
+        if not faults:
+            lines.append(f"pass {corner}: {len(want)} arc edges missed, as excluded.csv says")
+    return Verdict("misses", passed, lines)
+
+
 def judge_gate_distance(gate: pd.DataFrame, training: pd.DataFrame, taus: dict, flow, distance: float) -> Verdict:
     near = too_close(gate, training, taus, flow, distance)
-    lines = [f"FAIL {row.condition} {row.process} {row.edge_key} {row.gate} point {row.index}: "
-             f"{row.distance:.2g} from a training point, least {distance:g}" for row in near.itertuples()]
-    checked = gate.groupby(["condition", "process", "edge_key"]).ngroups
+    lines = [f"FAIL {row['condition']} {row['process']} {row['edge_key']} {row['gate']} point {row['index']}: "
+             f"{row['distance']:.2g} from a training point, least {distance:g}" for row in near.to_dict("records")]
+    groups = gate.groupby(["condition", "process", "edge_key"]).size()
+    trained = set(zip(training.condition, training.process, training.edge_key))
+    untrained = [key for key in groups.index if key not in trained]
     if near.empty:
-        lines.append(f"pass {len(gate)} gate points in {checked} groups, none within {distance:g} of a training point")
+        lines.append(f"pass {len(gate)} gate points in {len(groups)} groups, none within {distance:g} of a "
+                     f"training point")
+    if untrained:
+        lines.append(f"note: {len(untrained)} groups have no training at their process point: "
+                     + ", ".join(sorted({f"{condition} {process}" for condition, process, _ in untrained})))
     return Verdict("gate points unseen", near.empty, lines)
 
 
@@ -235,8 +277,18 @@ def worst_error(table: np.ndarray, measured: np.ndarray, bound_pct: float, bound
 
 # ALL CHECKS
 
+def known_corners(flow) -> set:
+    from egret.corners import read_corners
+    return {corner.name for profile in flow.settings["profile"].values()
+            for corner in read_corners(flow.root / profile["limits"])}
+
+
+def known_cells(flow) -> set:
+    return {cell for profile in flow.settings["profile"].values() for cell in profile["cells"]}
+
+
 def run_check(flow) -> Path:
-    from egret.cells.gate import gate_plan, read_review_points
+    from egret.cells.gate import check_review_names, gate_plan, read_review_points
     from egret.cells.speeds import load_speeds
     from egret.cells.train import edges_of
     from egret.devices.playback import judge_playback
@@ -266,6 +318,7 @@ def run_check(flow) -> Path:
     edges = edges_of(flow)
     speeds = load_speeds(flow.build / "cells" / "speeds.csv")
     review = read_review_points(flow.root / flow.section("heldout")["review_points"])
+    check_review_names(review, known_corners(flow), known_cells(flow))
     planned = Counter((point.condition, point.process, point.edge.key)
                       for point in gate_plan(flow, edges, speeds, review))
     verdict, table = judge_unseen(libraries, heldout, edges, flow.corners, excluded, planned,
@@ -275,9 +328,15 @@ def run_check(flow) -> Path:
         table = label_regions(table, flow, edges)
     table.to_csv(reports / "unseen.csv", index=False, float_format="%.4g")
 
-    training = load_training(flow.build / "cells" / "points.csv")
+    training = load_training(flow.build / "cells" / "train.csv")
     heldout["edge_key"] = heldout.cell + "/" + heldout.arc + "/" + heldout.edge
     verdicts.append(judge_gate_distance(heldout, training, speeds, flow, float(check["gate_distance"])))
+
+    judged_path = flow.build / "lib" / "heldout_errors.csv"
+    if not judged_path.exists():
+        raise CheckError(f"{judged_path}: missing, run 'make liberty'")
+    verdicts.append(judge_misses(excluded, pd.read_csv(judged_path), [corner.name for corner in flow.corners],
+                                 float(check["unseen_pct"]), float(check["unseen_ps"])))
 
     verdicts.append(judge_signoff_corners(flow.signoff_config, libraries, flow.settings["build"]))
 

@@ -1,6 +1,6 @@
 # Method
 
-The figures on this page come from the CI-profile build (`make library`, `PROFILE=ci`) of 2026-12-20 on the development machine, unless a line names another run. The CI profile covers sg13g2_inv_8 and sg13g2_nand3_1 at the conditions 0.40 V, −40 °C and 1.20 V, 25 °C, and writes the corners typ_1p20V_25C, ss_0p40V_m40C and sf_0p40V_m40C.
+The figures on this page come from the CI-profile build (`make library`, `PROFILE=ci`) of commit 8474be5 on the development machine, 2026-12-20, unless a line names another run. The CI profile covers sg13g2_inv_8 and sg13g2_nand3_1 at the conditions 0.40 V, −40 °C and 1.20 V, 25 °C, and judges the corners typ_1p20V_25C, ss_0p40V_m40C and sf_0p40V_m40C. It writes the first two and leaves sf_0p40V_m40C out.
 
 ## Netlists and process points
 
@@ -48,7 +48,7 @@ The playback (`decks/device_playback.sp`) runs 20 seeded gate voltages off the s
 
 ## Training runs
 
-Per condition, a scrambled Sobol sequence (seed 5107) draws 96 points over the process point (tt, ss and ff take the first third of the unit range), the input slew (0.5 τ to 60 τ of that process point, log scale) and the load (1 fF to 300 fF, log scale). Every arc edge of the condition uses the same 96 points. Three rounds of active learning then add 16 points per arc edge and condition from a 1024-point Sobol pool (seed 5209), picked greedily by the larger of the delay and slew models' predictive standard deviations, with each pick conditioning the models before the next. The CI build ran 2304 transients (8 arc edges, 2 conditions, 144 points) and none failed. Active learning put 44 % of its picks on ss and ff, which lie outside the statistical cloud.
+Per condition, a scrambled Sobol sequence (seed 5107) draws 96 points over the process point (tt, ss and ff take the first third of the unit range), the input slew and the load. The training box is wider than every written table, 0.4 τ to 75 τ of the process point's own τ and 0.8 fF to 375 fF, both on log scales, so that no training point lies on a range corner of a table and the corners are interpolated rather than extrapolated. Every arc edge of the condition uses the same 96 points. Three rounds of active learning then add 16 points per arc edge and condition from a 1024-point Sobol pool (seed 5209) over the same box, picked greedily by the larger of the delay and slew models' predictive standard deviations, with each pick conditioning the models before the next. The first round fits its models with two optimiser restarts, and the later rounds keep those hyperparameters, because the picks need only the posterior spread. The CI build ran 2304 transients (8 arc edges, 2 conditions, 144 points) and none failed.
 
 One deck (`decks/cell_arc.sp`) holds one cell at one condition and process point and runs its points with `alter`. The input is a straight ramp whose 20 % to 80 % time is the slew. Each point prints one completion line with the time its transient reached and its measures, with names unique to the point, because a failed `meas` leaves an older vector of the same name in place. A point whose line is missing, whose measure failed, whose transient stopped short or whose output is not within 10 % of the far rail at the window end is rerun with a window four times as long, up to three times, and is then written to `build/cells/failed.csv` with no value.
 
@@ -56,32 +56,86 @@ Energy is the supply charge over the window times VDD. Internal energy subtracts
 
 ## Regression
 
-One Gaussian process per condition, arc edge and figure, with scikit-learn's anisotropic Matern kernel (ν = 2.5) plus white noise, features scaled to unit range, two optimiser restarts, `random_state` 0, length scales of at least 0.05 and noise of at most 1 % of the target variance. The ten features are ln IC, n·UT, VT0 and ln IS of the device the edge turns on and of the one it turns off, and ln slew and ln load.
+One Gaussian process per condition, arc edge and figure, with scikit-learn's anisotropic Matern kernel (ν = 2.5) plus white noise, features scaled to unit range, `random_state` 0, length scales of at least 0.05 and noise of at most 1 % of the target variance. The twelve features are ln IC, n·UT, VT0, ln IS and the log of the drain current at VDS = VDD/2 of the device the edge turns on and of the one it turns off, the log of the input slew over the edge's RC time, ln(slew·I_on/(C_L + C_int)), and ln C_L. Dividing the slew by the RC time puts a slow process point and a fast one at the same feature value when the input is equally slow for both. The energy model is fitted with two restarts. The final delay and slew models start from the first active-learning round's optimum (`build/cells/warm.json`) with no restart, so a refit needs `points.csv`, `train.csv` and `warm.json`.
 
 The targets are what a physical estimate misses:
 
-- delay: ln((delay + slew/1.2)/t_est), with t_est = 0.5·(C_L + C_int)·VDD/I_on + slew/1.2 and I_on = IS·IC(VDD) times the parallel fingers over the stack depth,
-- slew: ln(slew_out/s_est), with s_est = ((a·t_RC)^p + (b·slew)^p)^(1/p) and t_RC = (C_L + C_int)·VDD/I_on,
+- delay: ln((delay + slew/1.2)/t_ramp), where t_ramp is the time from the start of the input ramp until the output has moved half its swing in the ramp model below,
+- slew: ln(slew_out/s_est), with s_est = ((a·s_ramp)^p + (b·slew)^p)^(1/p), where s_ramp is the 20 % to 80 % time of the ramp model and a, b and p are fitted per condition and arc edge,
 - energy: internal energy over C_int·VDD², signed and linear.
 
-C_int is the extracted wire capacitance on the output net plus 1 fF per µm of device width on it. The slew estimate differs from the plan's, which fixes p = 2. At 0.40 V the rising output's slew stays flat up to about 4 τ of input slew and then turns sharply into 0.17 times the input slew (sg13g2_nand3_1 A to Y at ss_0p40V_m40C, 11.5 fF). With p = 2 the regression rounded that knee, and sign-off's arcs check found the table 5.8 % off at 11.5 τ. Fitting p per condition and edge (p is 3.2 to 7.5 at 0.40 V and 1.0 to 1.6 at 1.20 V) brought every ss slew at unseen points within 2.6 %.
+The ramp model integrates the net current into the output while the input ramps. The device turned on carries IS·IC(u·VDD) and the device turned off IS·IC((1 − u)·VDD), where u is the share of the ramp elapsed and IC follows the charge-based EKV law (2q + ln q = (VG − VT0)/(n·UT), IC = q² + q) with the fitted IS, n·UT and VT0. Each is scaled by its parallel fingers over its stack depth, and the device turned off takes these from the arc's other edge. The law has no mobility reduction, so IC is capped at the value measured at VDD. The net current is counted where it is positive, and after the ramp it stays at its final value. The output reaches level x of its swing when the integrated charge reaches x·(C_L + C_int)·VDD. For a fast input this reduces to 0.5·(C_L + C_int)·VDD/I_on, the estimate of the first slice. For a slow input it places the switching point where the two devices balance, plus the lag that the weak-inversion current needs to move the charge. At 0.40 V that balance point moves far from mid-swing. It lies at 0.36 of the falling input swing for sg13g2_inv_8 rising at sf and at 0.47 at tt, and at 60 τ and 1 fF the output's 50 % point follows after about 2·n·UT more of input swing.
 
-The plan names the drain current at VDS = VDD/2 as the first feature to try against the sf and fs bias. We tried it in a development run with the p = 2 slew estimate (ln ID at VDS = VDD/2 of both devices, twelve features), and the worst rising slew at sf stayed near 10 % (9.5 % against 10.7 %), so it is not used. The sweep still records that current in `build/devices/ekv.csv`.
+C_int is the extracted wire capacitance on the output net plus 1 fF per µm of device width on it. The drain current at VDS = VDD/2 has been a feature since the first slice. An earlier version of this page said it was tried and not used, which was wrong.
 
 ## Liberty
 
-The header (units, thresholds, `slew_derate_from_library`, `default_max_capacitance`) is read from the kit's `sg13g2_stdcell_typ_1p20V_25C.lib` with liberty-parser and written unchanged. No table of a shipped library is read. Each table starts on 8 × 8 geometric points (0.5 τ to 60 τ of the corner, 1 fF to 300 fF). At every cell midpoint the regression is compared with bilinear interpolation, and an index point is inserted where they differ by more than 1 % (or 0.1 ps for times), up to 16 points an axis. `build/lib/grids.csv` records each table's size and its worst remaining miss. In the CI build the rising slews at 0.40 V, whose knee is sharp, reach 16 points on an axis and still miss the regression by up to 3.4 times the tolerance at a cell midpoint, and energy tables at typ_1p20V_25C, whose values cross zero, miss the 0.1 aJ floor by up to 41 times. The unseen-point gate judges the written tables, so the first is inside the figures below. Energy is judged only by sign-off's factor of 1.35 on each pin's rise plus fall energy.
+The header (units, thresholds, `slew_derate_from_library`, `default_max_capacitance`) is read from the kit's `sg13g2_stdcell_typ_1p20V_25C.lib` with liberty-parser and written unchanged. No table of a shipped library is read. Each table starts on 8 × 8 geometric points over the table range, 0.5 τ to 60 τ of the corner and 1 fF to 300 fF. At every cell midpoint the regression is compared with bilinear interpolation, and an index point is inserted where they differ by more than 1 % (or 0.1 ps for times), up to 16 points an axis. `build/lib/grids.csv` records each table's size and its worst remaining miss. Energy is judged only by sign-off's factor of 1.35 on each pin's rise plus fall energy.
 
 Pin capacitance is the charge drawn from the input source over each edge divided by VDD, with the pin's side state on the other inputs and 1 fF on the output. Leakage is the supply power of each input state at DC, at the corner itself.
 
-## Unseen points and left-out arcs
+## Unseen points and the corner left out
 
-Eight points per arc edge and corner are drawn apart from training (a NumPy generator seeded with 7331, the corner and the edge), at the corner's own process and with slew and load uniform on the log scales. `egret check` reads the written Liberty back, interpolates each table bilinearly at those points and requires every delay and slew within 5 % or 2 ps, whichever is larger. An arc with an edge that misses is left out at that corner, and the pending list names it with its error.
+The gate judges three sets of points per arc edge and corner, none of which enters a fit:
 
-| corner | region of the turned-on device | worst delay | worst slew | left out |
+| set | points | placed |
+| --- | --- | --- |
+| random | 8 | a NumPy generator seeded with 7331, the corner and the edge, uniform on the log scales of the table range |
+| range | 4 | the corners of the table range, (0.5 τ, 1 fF), (0.5 τ, 300 fF), (60 τ, 1 fF) and (60 τ, 300 fF) |
+| review | as listed | `tests/cases/review_points.csv`, matched by corner, cell, pin and output edge |
+
+The Liberty writer and `egret check` interpolate each table bilinearly at these points and require every delay and slew within 5 % or 2 ps of ngspice, whichever is larger. `egret check` reads the written Liberty back for this, and it also fails when a gate point lies within 0.002 of a training point of the same condition, process point and arc edge, measured on the table range with both log axes scaled to 1. The gate plan is known before training, because it depends only on the corner speeds, the seeds and the review points, so training keeps twice that distance from every gate point of its group. A Sobol point that close is dropped for that arc edge, and a pool point that close is never picked (the CI build kept one pool point away). Review points must name a corner of the specification and a cell of the flow and lie inside their corner's table range, or the check stops. `egret check` also compares `excluded.csv` with the judged figures in `build/lib/heldout_errors.csv`, so an arc edge that missed and is not listed, or one listed that did not miss, fails it.
+
+A corner is written whole or not at all. OpenSTA 3.1 drops every path through a pin that has no timing arc and prints no warning (`tests/test_sta_missing_arc.py` keeps this on record), so a library with one arc left out would time a netlist cleanly with paths missing. A library with a cell left out cannot time any of the planned paths or map the small design, because each needs five of the six cells. When any arc edge misses, `build/lib/excluded.csv` names the corner with its worst miss and every arc edge that missed with its own, no library is written, and the sign-off configuration lists the corner without a `lib`. `egret check` compares these rows with `signoff/pending` edge by edge in both directions, so a new miss at a corner that is already out still fails it, and it requires the configuration's libraries to be exactly the ones written.
+
+| corner | region of the turned-on device | written | worst delay | worst slew | arc edges that missed |
+| --- | --- | --- | --- | --- | --- |
+| typ_1p20V_25C | strong | yes | 1.35 % | 1.04 % | none |
+| ss_0p40V_m40C | weak | yes | 0.94 % | 2.82 % | none |
+| sf_0p40V_m40C | weak (fall), moderate (rise) | no | 9.15 % | 5.72 % | inv_8 A rise delay 9.15 % (60 τ, 1 fF); nand3_1 C rise slew 5.72 % (0.5 τ, 1 fF); nand3_1 C fall slew 5.27 % (60 τ, 1 fF) |
+
+The worst figures are over all three sets. A draw of the random points with seed 7919, which no other run used, gave 1.00 % and 1.85 % at typ_1p20V_25C and 1.03 % and 2.82 % at ss_0p40V_m40C, and left sf_0p40V_m40C out with one more miss (nand3_1 B rise slew 6.34 % at a random point).
+
+## Where the error came from
+
+`egret cause --condition 0p40V_m40C` splits the error at every gate point into the regression's error against ngspice, the physical estimate's own error on the fitted quantity (for delay the time from the start of the ramp to the output's 50 % point), the point's distance from the nearest training point in the model's unit-scaled features, and z, the regression's miss over its own predictive sigma. We ran it on the first slice's method with the new gate points (training box equal to the table range), at 0.40 V, −40 °C:
+
+| corner | set | figure | worst error | estimate's error there | z there | distance there | median distance |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| ss_0p40V_m40C | random | delay | +1.5 % | −38 % | −0.4 | 0.14 | 0.09 |
+| ss_0p40V_m40C | range | delay | −3.1 % | −21 % | +3.3 | 0.10 | 0.10 |
+| ss_0p40V_m40C | range | slew | +11.0 % | +26 % | −2.7 | 0.11 | 0.10 |
+| ss_0p40V_m40C | review | slew | −6.8 % | −14 % | +4.3 | 0.08 | 0.06 |
+| sf_0p40V_m40C | random | slew | +6.1 % | −4.7 % | −3.4 | 0.54 | 0.52 |
+| sf_0p40V_m40C | range | delay | −11.1 % | −4.2 % | +0.8 | 0.54 | 0.52 |
+| sf_0p40V_m40C | review | delay | −4.7 % | −20 % | +1.1 | 0.53 | 0.51 |
+
+Two causes show. At ss, which is trained, the points lie inside the training cloud, but the misses at the range corners and review points are confident (|z| of 2.7 to 4.3). The range corners sat on the edge of the training box, where the fit has data on one side only. At sf every point is about 0.5 from the nearest training point, because no trained process point pairs a slow NMOS with a fast PMOS. The delay misses there are honest uncertainty (|z| ≈ 1) on top of a poor estimate, and the slew misses are confident bias. The midpoint-of-ramp delay estimate was up to 43 % off at these points, because at 0.40 V the output switches where the two devices balance and not at mid-swing.
+
+## Tries
+
+Each try was measured on the whole gate set with the same seeds. T1 to T8, T10 to T12 and T13 refit the same training runs (T1's, or T12w's for T13), and the others ran their own. A figure with a star missed the bound, and a corner with a miss is left out. Figures are the worst delay and the worst slew error over the gate set.
+
+| try | change | typ_1p20V_25C | ss_0p40V_m40C | sf_0p40V_m40C |
 | --- | --- | --- | --- | --- |
-| typ_1p20V_25C | strong | 2.3 % | 2.0 % | none |
-| ss_0p40V_m40C | weak | 1.6 % | 2.6 % | none |
-| sf_0p40V_m40C | weak (fall), moderate (rise) | 4.0 % | 4.7 % | nand3_1 A (rise slew 6.05 %) |
+| T0 | first slice's method | 6.35* / 3.33 | 3.11 / 10.95* | 11.06* / 6.05* |
+| T1 | training box 0.4 τ to 75 τ, 0.8 fF to 375 fF | 2.49 / 2.23 | 1.67 / 5.93* | 11.34* / 5.68* |
+| T2 | T1, delay estimate from the DC balance point alone | written | out, 5.93* slew | out, 25.1* delay |
+| T3 | T1, ramp-model delay estimate | 1.61 / 2.23 | 1.69 / 5.93* | 2.38 / 5.68* |
+| T4 | T3, ramp-model slew as the slew estimate | 1.61 / 2.09 | 1.69 / 7.21* | 2.38 / 9.11* |
+| T5 | T3, slew knee of a·t_RC and b·s_ramp | 1.61 / 2.13 | 1.69 / 7.54* | 2.38 / 7.35* |
+| T6 | T3, slew over RC time as the slew feature | 1.03 / 0.81 | 1.04 / 3.51 | 3.54 / 6.38* |
+| T7 | T6, device turned off by its current at VDD/2 alone | written | written | out, 13.6* delay |
+| T8 | T6, balance point as a feature | 1.03 / 0.81 | 1.04 / 3.36 | 8.82* / 5.23* |
+| T10 | T6 with T5's slew knee | 1.03 / 1.04 | 1.04 / 4.40 | 3.54 / 6.30* |
+| T11 | T6, length scales of the device features at least 0.5 | as T6 | as T6 | as T6 |
+| T12 | T6, slew knee of a·s_ramp and b·slew | 1.03 / 1.32 | 1.04 / 1.86 | 3.57 / 5.03* |
+| T6w | T6, warm-started active learning | 1.23 / 1.39 | 0.83 / 3.07 | 10.91* / 6.14* |
+| T12w | T12, warm-started active learning (the method above) | 1.35 / 1.04 | 0.94 / 2.82 | 9.15* / 5.72* |
+| T13 | T12w, delay target linear over the ramp model's switching time | written | written | out, 12.4* delay |
+| T9 | T6w, trained at all five corners (corner share 0.5) | 1.16 / 0.92 | 0.88 / 3.20 | 0.92 / 6.41* |
+| T14 | T12w, trained at all five corners (corner share 0.5) | 0.99 / 1.45 | 0.88 / 4.83 | 0.89 / 8.07* |
 
-The worst figures at sf are on the arcs still written. The sf miss is the transfer bias that the plan's third feasibility run found. ss, which is trained, is well inside the bound, and sf, which is reached through the EKV features alone, is not.
+The ramp model fixed the delay at every trained corner and the slew-over-RC feature fixed the slew at ss. T11 gave T6's figures to the last digit, so that bound never acted. sf did not pass in any try. Its delay at the range corner (60 τ, 1 fF) is a small difference of two large times (120 ns against a 2.8 µs switching time for inv_8 rising), so an error of 0.4 % in the modelled switching time is 9 % of the delay. That one figure was 3.5 % with the picks of fully refitted active learning (T6, T12) and 9 % to 11 % with the picks of warm-started active learning (T6w, T12w), so the budget change moved it, and the transfer there rests on which points were trained. Training at sf and fs (T9, T14) brought the sf delay within 1 % but not the slew at the range corners, so the remaining sf misses are not transfer alone. We keep sf and fs untrained, as the plan has it, and sf_0p40V_m40C stands on the pending list with its misses.
+
+The transfer to sf costs, at the gate set of this build, a worst delay error of 9.15 % against 0.89 % when sf is trained (T14), and a worst slew error of 5.72 % against 8.07 %, while ss, which is trained in both, stays at 0.94 % and 2.82 %.
