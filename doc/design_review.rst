@@ -181,7 +181,7 @@ An independent check of the first slice's libraries found misses that its own ga
      - The budget's cut order could only cut cells that every path needs.
      - medium
      - A stage over its line is first brought back by its own means, then the lines are rebalanced within the total, and a cell that a path or the small design uses is cut last.
-     - ``make bench`` and ``doc/budget.md``. The fits came back from 29.7 to 19.3 core-seconds per arc edge and condition with warm-started refits.
+     - ``make bench`` and ``doc/budget.md``. The fits came back from 29.6 to 15.3 core-seconds per arc edge and condition with warm-started refits (two-core benchmark of commit 82ca1c6). They and the training runs are still over their lines, and the projected total is about 109 core-minutes against the 100 planned.
 
 Cases from the issues
 ---------------------
@@ -246,9 +246,9 @@ One reviewer who had no part in the change read issues 10 and 11, the plan and t
      - ``egret check`` refuses a corner outside the profiles' limits files and a cell outside the profiles' cells.
      - ``test_misspelt_review_point_fails``, ``test_committed_review_points_name_known_corners_and_cells``.
    * - G6
-     - The fits are still over their line (about 20 core-seconds per arc edge and condition against 12.9). Energy's two restarts take most of each final fit.
+     - The fits are still over their line (the reviewer measured about 20 core-seconds per arc edge and condition on a loaded machine, against 12.9). Energy's two restarts take most of each final fit.
      - medium
-     - The lines are rebalanced within the total in ``doc/budget.md``. Energy keeps its two restarts, because one restart collapsed fits to noise in the plan's feasibility run.
+     - Partly. The fits went from 29.6 to 15.3 core-seconds in the two-core benchmark, and ``doc/budget.md`` records the two lines still over and a projected total of about 109 core-minutes, within the 120 that CI allows. Energy keeps its two restarts, because one restart collapsed fits to noise in the plan's feasibility run.
      - ``make bench`` and ``doc/budget.md``.
    * - G7
      - The warm start decides the sf figures, and with the slope factor forced to 1 a warm refit from the clean build's ``warm.json`` and a cold refit lost different arc edges at sf (5 and 3). Both failed ``egret check`` on the playback (82 % to 91 %) and on the exclusions, while typ and ss stayed written.

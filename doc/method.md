@@ -98,7 +98,7 @@ The worst figures are over all three sets. A draw of the random points with seed
 
 ## Where the error came from
 
-`egret cause --condition 0p40V_m40C` splits the error at every gate point into the regression's error against ngspice, the physical estimate's own error on the fitted quantity (for delay the time from the start of the ramp to the output's 50 % point), the point's distance from the nearest training point in the model's unit-scaled features, and z, the regression's miss over its own predictive sigma. We ran it on the first slice's method with the new gate points (training box equal to the table range), at 0.40 V, −40 °C:
+`egret cause --condition 0p40V_m40C` splits the error at every gate point into the regression's error against ngspice, the physical estimate's own error on the fitted quantity (for delay the time from the start of the ramp to the output's 50 % point), the point's distance from the nearest training point in the model's unit-scaled features, and z, the regression's miss over its own predictive sigma. We ran it on a CI build of the first slice's method (commit 690b670, training box equal to the table range) judged on the new gate set, at 0.40 V, −40 °C:
 
 | corner | set | figure | worst error | estimate's error there | z there | distance there | median distance |
 | --- | --- | --- | --- | --- | --- | --- | --- |
