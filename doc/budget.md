@@ -38,4 +38,4 @@ Two lines are over. The training runs grew by 42 % against the first slice's 338
 
 ## Whole CI run
 
-`.ci/run` on a fresh clone of commit 8474be5 with an empty `HOME`, pinned to six cores with `taskset -c 0-5` while the first benchmark run ran beside it, ended with SIGNOFF OPEN and exit 0. It wrote libraries byte for byte equal to those of an eight-core build of the same commit.
+`.ci/run` on a fresh clone of commit 9e62f30 with an empty `HOME`, pinned to two cores with `taskset -c 0,1` and nothing else running, took 726 s of wall time: installing the Python environment, 385 unit tests in 24 s, the CI sample, `egret check` and `signoff run signoff/egret_ci.toml`, which ended SIGNOFF OPEN. It wrote libraries byte for byte equal to those of an eight-core build of the same method.
