@@ -243,7 +243,7 @@ One reviewer who had no part in the change read issues 10 and 11, the plan and t
    * - G5
      - A review point with a misspelt corner or cell was skipped without a word.
      - medium
-     - ``egret check`` refuses a corner outside the profiles' limits files and a cell outside the profiles' cells.
+     - Every step that reads the gate plan (training, unseen-point runs, Liberty, ``egret check``) refuses a corner outside the profiles' limits files and a cell outside the profiles' cells.
      - ``test_misspelt_review_point_fails``, ``test_committed_review_points_name_known_corners_and_cells``.
    * - G6
      - The fits are still over their line (the reviewer measured about 20 core-seconds per arc edge and condition on a loaded machine, against 12.9). Energy's two restarts take most of each final fit.

@@ -1,4 +1,5 @@
 import math
+from collections import Counter
 from pathlib import Path
 
 import numpy as np
@@ -6,6 +7,7 @@ import pandas as pd
 
 from egret.cells.edges import ArcEdge
 from egret.cells.transient import Point
+from egret.corners import read_corners
 
 GATE_SETS = ("random", "range", "review")           # heldout.csv round 0, 1, 2
 REVIEW_COLUMNS = ["corner", "cell", "pin", "edge", "figure", "slew_ns", "load_pf"]
@@ -104,6 +106,19 @@ def gate_plan(flow, edges: list[ArcEdge], speeds: dict, review: pd.DataFrame) ->
                                 f"the table range of {corner.name}")
             points.append(point(edge, row["slew"], row["load"], 2, number))
     return points
+
+
+def flow_gate_plan(flow, edges: list[ArcEdge], speeds: dict) -> list[Point]:
+    """The gate plan of a flow, with review points that name a corner and cell of any profile."""
+    review = read_review_points(flow.root / flow.section("heldout")["review_points"])
+    profiles = flow.settings["profile"].values()
+    corners = {corner.name for profile in profiles for corner in read_corners(flow.root / profile["limits"])}
+    check_review_names(review, corners, {cell for profile in profiles for cell in profile["cells"]})
+    return gate_plan(flow, edges, speeds, review)
+
+
+def planned_counts(plan: list[Point]) -> Counter:
+    return Counter((point.condition, point.process, point.edge.key) for point in plan)
 
 
 def scaled(slew, load, tau: float, flow) -> np.ndarray:

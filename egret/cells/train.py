@@ -10,7 +10,7 @@ import pandas as pd
 
 from egret import bench
 from egret.cells.edges import ArcEdge, load_edges
-from egret.cells.gate import gate_plan, near_gate, read_review_points
+from egret.cells.gate import flow_gate_plan, near_gate
 from egret.cells.speeds import load_speeds
 from egret.cells.transient import Point, run_points, write_failed, write_measured
 from egret.config import Flow
@@ -53,7 +53,7 @@ def map_unit(unit: np.ndarray, flow: Flow, condition, speeds: dict) -> list[tupl
     return mapped
 
 
-def sobol_plan(flow: Flow, edges: list[ArcEdge], speeds: dict, near=None) -> list[Point]:
+def sobol_plan(flow: Flow, edges: list[ArcEdge], speeds: dict) -> list[Point]:
     settings = flow.section("train")
     unit = sobol(int(settings["sobol_points"]), 3, int(settings["sobol_seed"]))
     points = []
@@ -61,17 +61,13 @@ def sobol_plan(flow: Flow, edges: list[ArcEdge], speeds: dict, near=None) -> lis
         mapped = map_unit(unit, flow, condition, speeds)
         for edge in edges:
             for index, (name, slew, load, tau) in enumerate(mapped):
-                if near is not None and near(condition.name, name, edge.key, slew, load, tau):
-                    continue
                 points.append(Point(condition.name, condition.vdd, condition.temp, name, edge, slew, load, tau, 0, index))
     return points
 
 
 def gate_guard(flow: Flow, edges: list[ArcEdge], speeds: dict):
     """Training keeps twice the check's distance from every gate point, so the check never trips by chance."""
-    review = read_review_points(flow.root / flow.section("heldout")["review_points"])
-    plan = gate_plan(flow, edges, speeds, review)
-    return near_gate(plan, flow, 2 * float(flow.section("check")["gate_distance"]))
+    return near_gate(flow_gate_plan(flow, edges, speeds), flow, 2 * float(flow.section("check")["gate_distance"]))
 
 
 def frame_of(measured) -> pd.DataFrame:
@@ -113,7 +109,9 @@ def run_training(flow: Flow) -> Path:
     processes = process_map(flow)
     extracted = flow.build / "extracted"
     near = gate_guard(flow, edges, speeds)
-    points = sobol_plan(flow, edges, speeds, near)
+    plan = sobol_plan(flow, edges, speeds)
+    points = [point for point in plan
+              if not near(point.condition, point.process, point.edge.key, point.slew, point.load, point.tau)]
     measured = run_points(flow, points, "train", processes, extracted)
     pools = {condition.name: map_unit(sobol(int(settings["pool_points"]), 3, int(settings["pool_seed"])), flow,
                                       condition, speeds) for condition in flow.conditions}
@@ -122,8 +120,7 @@ def run_training(flow: Flow) -> Path:
     taken = {(condition.name, edge.key): {index for index, (name, slew, load, tau) in enumerate(pools[condition.name])
                                           if near(condition.name, name, edge.key, slew, load, tau)}
              for condition in flow.conditions for edge in edges}
-    skipped = len(sobol_plan(flow, edges, speeds)) - len(points)
-    print(f"train: {skipped} Sobol points and {sum(map(len, taken.values()))} pool points kept away from gate points")
+    print(f"train: {len(plan) - len(points)} Sobol points and {sum(map(len, taken.values()))} pool points kept away from gate points")
     warm = {(condition.name, edge.key): None for condition in flow.conditions for edge in edges}
     regression = flow.section("regression")
     for round_ in range(1, int(settings["active_rounds"]) + 1):
@@ -197,8 +194,7 @@ def write_points(path: Path, points: list[Point]) -> None:
 def run_heldout(flow: Flow) -> Path:
     speeds = load_speeds(flow.build / "cells" / "speeds.csv")
     edges = edges_of(flow)
-    review = read_review_points(flow.root / flow.section("heldout")["review_points"])
-    points = gate_plan(flow, edges, speeds, review)
+    points = flow_gate_plan(flow, edges, speeds)
     measured = run_points(flow, points, "heldout", process_map(flow), flow.build / "extracted")
     failed = write_failed(flow.build / "cells" / "failed.csv", measured, "heldout")
     write_measured(flow.build / "cells" / "heldout.csv", measured)

@@ -8,7 +8,7 @@ import numpy as np
 import pandas as pd
 
 from egret.cells.edges import ArcEdge
-from egret.cells.gate import GATE_SETS, gate_plan, read_review_points, table_range
+from egret.cells.gate import GATE_SETS, flow_gate_plan, planned_counts, table_range
 from egret.cells.speeds import load_speeds
 from egret.cells.train import edges_of, process_map
 from egret.config import Flow
@@ -188,9 +188,7 @@ def build_liberty(flow: Flow) -> Path:
     devices = feat.DeviceTable(load_fits(flow.build / "devices" / "ekv.csv"))
     speeds = load_speeds(flow.build / "cells" / "speeds.csv")
     arcs_data = json.loads((flow.build / "cells" / "arcs.json").read_text())["cells"]
-    review = read_review_points(flow.root / flow.section("heldout")["review_points"])
-    planned = Counter((point.condition, point.process, point.edge.key)
-                      for point in gate_plan(flow, edges_of(flow), speeds, review))
+    planned = planned_counts(flow_gate_plan(flow, edges_of(flow), speeds))
     judged, excluded, grids = [], [], []
     lib = flow.build / "lib"
     lib.mkdir(parents=True, exist_ok=True)

@@ -277,18 +277,8 @@ def worst_error(table: np.ndarray, measured: np.ndarray, bound_pct: float, bound
 
 # ALL CHECKS
 
-def known_corners(flow) -> set:
-    from egret.corners import read_corners
-    return {corner.name for profile in flow.settings["profile"].values()
-            for corner in read_corners(flow.root / profile["limits"])}
-
-
-def known_cells(flow) -> set:
-    return {cell for profile in flow.settings["profile"].values() for cell in profile["cells"]}
-
-
 def run_check(flow) -> Path:
-    from egret.cells.gate import check_review_names, gate_plan, read_review_points
+    from egret.cells.gate import flow_gate_plan, planned_counts
     from egret.cells.speeds import load_speeds
     from egret.cells.train import edges_of
     from egret.devices.playback import judge_playback
@@ -317,10 +307,7 @@ def run_check(flow) -> Path:
         libraries[corner.name] = path if path.exists() else None
     edges = edges_of(flow)
     speeds = load_speeds(flow.build / "cells" / "speeds.csv")
-    review = read_review_points(flow.root / flow.section("heldout")["review_points"])
-    check_review_names(review, known_corners(flow), known_cells(flow))
-    planned = Counter((point.condition, point.process, point.edge.key)
-                      for point in gate_plan(flow, edges, speeds, review))
+    planned = planned_counts(flow_gate_plan(flow, edges, speeds))
     verdict, table = judge_unseen(libraries, heldout, edges, flow.corners, excluded, planned,
                                   float(check["unseen_pct"]), float(check["unseen_ps"]))
     verdicts.append(verdict)
