@@ -1,8 +1,9 @@
 PROFILE ?= ci
 PYTHON ?= python3
 VENV := .venv
-EGRET := $(VENV)/bin/egret
-RUN := $(EGRET) --profile $(PROFILE)
+# The package is run from this folder, not from the editable install, so that a
+# patched copy of the project (a fault's build) runs its own sources.
+RUN := $(VENV)/bin/python -m egret.cli --profile $(PROFILE)
 CONFIG_ci := signoff/egret_ci.toml
 CONFIG_release := signoff/egret.toml
 CONFIG := $(CONFIG_$(PROFILE))
@@ -14,7 +15,7 @@ export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
 .PHONY: all library test unit extract sweeps fit arcs speeds train-runs heldout-runs models liberty check \
-        cause signoff bench clean
+        cause refit samples signoff bench clean
 
 all: library
 
@@ -56,6 +57,18 @@ check: liberty
 	$(RUN) check
 
 library: check
+
+# Refit of one condition from train.csv and points.csv, then the Liberty; starts no training run
+refit: $(VENV)/stamp
+	$(RUN) fit --condition $(CONDITION)
+	$(RUN) models --condition $(CONDITION)
+	$(RUN) liberty
+
+# Committed sample libraries, which sign-off holds to the rebuilt ones
+SAMPLES := typ_1p20V_25C
+samples: library
+	mkdir -p lib
+	for corner in $(SAMPLES); do cp build/lib/egret_sg13g2_$$corner.lib lib/; done
 
 # Error at the gate points split into its parts, for one condition (CONDITION=0p40V_m40C)
 cause: liberty

@@ -34,7 +34,7 @@ First round
      - One deck per point paid a model load each, an 80 ns window could not hold a 52 µs fall, and the arc count was short.
      - medium
      - One deck per cell, condition and process point with ``alter``, windows sized from τ and the arc, 42 conditional arc edges.
-     - ``test_guess_time_grows_with_load_and_stack``, ``test_timing_stops_after_the_ramp``, ``test_mux2_select_and_xor2_states_match_verilog``; the CI build ran 2304 points with none failed. We hold each condition in its own deck, so no ``option temp`` is used and its test is not needed.
+     - ``test_guess_time_grows_with_load_and_stack``, ``test_timing_stops_after_the_ramp``, ``test_mux2_select_and_xor2_states_match_verilog``, ``test_mux2_select_reaches_the_output_through_two_stages``; the six-cell CI build ran 12096 points over the 42 conditional arc edges with none failed. We hold each condition in its own deck, so no ``option temp`` is used and its test is not needed.
    * - 5
      - Regression fits were outside the budget, and a fault build would start new runs.
      - medium
@@ -49,7 +49,7 @@ First round
      - The slope-factor fault was argued, not shown.
      - high
      - Measure the fault before writing its entry.
-     - Not built yet (the fault comes with the six-cell slice), listed as ``flow:fault:ci/drop_slope_factor``.
+     - ``tests/faults/drop_slope_factor.patch`` and its ``[[fault]]`` entry in ``signoff/egret_ci.toml``, which refits 0.40 V, −40 °C from the stored runs (``make refit``, no training deck added) and requires ``egret check`` to fail on the playback. Measured on copies of the six-cell CI build, without and with the patch (table figures from ``heldout_errors.csv``, medians of the regression over every gate point): ss_0p40V_m40C worst delay 3.61 % and 6.10 %, worst slew 5.89 % and 29.57 %, median 0.23 % and 0.40 %, arc edges within the bound 37 and 26 of 42; sf_0p40V_m40C worst delay 9.15 % and 30.95 %, worst slew 16.78 % and 36.22 %, median 0.73 % and 3.20 %, arc edges within the bound 21 and 7 of 42; playback worst 17.3 % and 91.1 %. With the patch ``egret check`` fails the playback (all five geometries at 0.40 V) and the exclusions (26 arc edges missed with no pending row), so the fault is caught both ways. The sign-off run of the CI configuration passes its ``faults`` item.
    * - 8
      - The EKV 2.0 threshold mixed with the charge-based gm/ID law gave 22 to 34 % playback error.
      - medium
@@ -64,7 +64,7 @@ First round
      - Yosys's default ABC script crashes on a library with no 2-input gate or buffer.
      - high
      - ``synth/map.abc`` with the classic mapper.
-     - Not built yet, listed as ``flow:mapping:ci/*``.
+     - The ``yosys mapping`` verdict of ``egret check``, which maps and proves ``synth/small_design.v`` with every written library; ``tests/test_mapping.py`` (``test_six_cell_library_maps_and_proves``, ``test_library_without_nor2b_fails_to_map``, ``test_wrong_function_fails_the_proof``, ``test_one_failing_library_fails_the_verdict`` and the missing and garbled inputs). ABC also crashed reading our own first six-cell library, on table templates without an index, and ``test_abc_reads_library`` keeps that fixed.
    * - 11
      - Internal energy without the leakage term doubles at a slow ramp at a leaky corner.
      - medium
@@ -97,7 +97,7 @@ Revised plan
      - The budget did not add up by its own unit costs.
      - high
      - Only the 42 conditional arc edges are fitted, the fault refits one condition.
-     - ``make bench`` and ``doc/budget.md``.
+     - ``make bench`` and ``doc/budget.md`` (two-core run of the six-cell CI profile). The 12 unconditional arc edges are written as the pointwise greatest of their states' regressions (``test_slowest_table_is_the_pointwise_greatest_state``), and ``make refit`` refits one condition (``test_refit_of_one_condition_keeps_the_other_rows``).
    * - R3
      - A left-out arc keyed under the configuration's name fails sign-off, and an unknown check name ends in SIGNOFF ERROR.
      - high
@@ -117,7 +117,7 @@ Revised plan
 Feasibility runs
 ----------------
 
-F1 to F3 measured the method on nand3_1 A to Y before any building and set the per-condition regression, the statistical process points, the physics estimates and active learning. The CI build repeats their central measurement on two cells: at unseen points the worst delay error is 2.3 % at typ_1p20V_25C, 1.6 % at ss_0p40V_m40C and 4.0 % at sf_0p40V_m40C, and the nand3_1 A arc at sf misses the 5 % bound on rising slew (6.05 %), as F3's transfer bias predicted (``doc/method.md``).
+F1 to F3 measured the method on nand3_1 A to Y before any building and set the per-condition regression, the statistical process points, the physics estimates and active learning. The six-cell CI build repeats their central measurement on all 42 conditional arc edges, over the whole gate set: the worst delay and slew errors are 1.78 % and 2.51 % at typ_1p20V_25C, 3.61 % and 5.89 % at ss_0p40V_m40C and 9.15 % and 16.78 % at sf_0p40V_m40C. ss misses the 5 % bound on five rising slews of mux2_1 and xor2_1 and sf on 21 arc edges, so both are left out and listed (``doc/method.md``).
 
 Cases from a second review
 --------------------------
@@ -166,7 +166,7 @@ An independent check of the first slice's libraries found misses that its own ga
      - A library without nor2b_1 or an inverter cannot map the small design.
      - high
      - Every written library holds all six cells of the profile.
-     - ``build_corner`` writes every cell of the profile or no library. The mapping gate is not built yet (``flow:mapping:ci/*``).
+     - ``build_corner`` writes every cell of the profile or no library, and the ``yosys mapping`` verdict of ``egret check`` maps and proves the small design with every written library (typ_1p20V_25C in the CI build).
    * - C3
      - A training point on a fixed range corner or review point turns the gate into a check of the fit's own residual.
      - high
@@ -176,12 +176,12 @@ An independent check of the first slice's libraries found misses that its own ga
      - With whole exclusion, a new miss under the slope-factor fault inside a corner already out adds no row, so the fault is caught only by the playback.
      - medium
      - ``excluded.csv`` and the pending list name every arc edge that missed, compared edge by edge in both directions.
-     - ``test_second_miss_at_a_corner_already_out_fails``, ``test_corner_row_alone_does_not_answer_for_its_edges``, ``test_extra_row_of_the_own_profile_fails``. The fault is not built yet (``flow:fault:ci/drop_slope_factor``), and it must be measured on the method below before its entry is written.
+     - ``test_second_miss_at_a_corner_already_out_fails``, ``test_corner_row_alone_does_not_answer_for_its_edges``, ``test_extra_row_of_the_own_profile_fails``. The fault's build misses on 12 more arc edges at ss (while one that missed before passes) and 14 more at sf, and the exclusions verdict names each (finding 7).
    * - C5
      - The budget's cut order could only cut cells that every path needs.
      - medium
      - A stage over its line is first brought back by its own means, then the lines are rebalanced within the total, and a cell that a path or the small design uses is cut last.
-     - ``make bench`` and ``doc/budget.md``. The fits came back from 29.6 to 15.3 core-seconds per arc edge and condition with warm-started refits (two-core benchmark of commit 82ca1c6). They and the training runs are still over their lines, and the projected total is about 109 core-minutes against the 100 planned.
+     - ``make bench`` and ``doc/budget.md``, which now measure the six-cell profile on two cores.
 
 Cases from the issues
 ---------------------
@@ -205,6 +205,16 @@ Cases from the issues
      - high
      - The corner is the unit left out, the sign-off configuration drops its ``lib``, and ``egret check`` ties the configuration to the libraries written.
      - ``tests/test_sta_missing_arc.py`` keeps the OpenSTA behaviour on record ("No paths found." from the pin without an arc, nothing from ``check_setup -verbose``). ``test_config_matches_written_and_left_out``, ``test_corner_written_but_without_lib_fails``, ``test_corner_left_out_but_with_lib_fails``, ``test_config_missing_or_garbled``.
+   * - 3a
+     - On six cells the delay and slew estimates took every input as driving the output stage, but mux2_1, the xor2_1 arcs under the other input low and nor2b_1 B_N pass an internal stage. At ss_0p40V_m40C the estimate was off by up to 87 % on delay and 949 % on slew there, and 16 arc edges missed (22.6 %).
+     - high
+     - The arc finder records the stage that drives each internal net, the ramp model runs through the stages, and the first stage's slew over its RC time is a feature. ss then misses on five rising slews (up to 5.89 %) and stays left out and listed (``doc/method.md``, six-cell tries).
+     - ``test_mux2_select_reaches_the_output_through_two_stages``, ``test_nor2b_inverted_input_goes_through_its_inverter``, ``test_inner_stages_run_from_the_input``, ``test_chain_without_inner_stages_is_the_output_stage_alone``, ``test_an_instant_inner_stage_hands_on_a_step_at_the_input_midpoint``, ``test_inner_stage_delays_and_softens_the_output``, ``test_first_stage_feature_uses_the_stage_the_input_drives``.
+   * - 3b
+     - ABC's Liberty reader stopped with a segmentation fault on our first six-cell library, so Yosys could not map the small design with it, because its table templates had no index.
+     - high
+     - Each template carries the index of the first table of its size.
+     - ``test_templates_carry_an_index_of_their_size``, ``test_abc_reads_library``; the ``yosys mapping`` verdict of ``egret check``.
 
 Review of the wider gate and the ramp estimates
 -----------------------------------------------
@@ -253,8 +263,8 @@ One reviewer who had no part in the change read issues 10 and 11, the plan and t
    * - G7
      - The warm start decides the sf figures, and with the slope factor forced to 1 a warm refit from the clean build's ``warm.json`` and a cold refit lost different arc edges at sf (5 and 3). Both failed ``egret check`` on the playback (82 % to 91 %) and on the exclusions, while typ and ss stayed written.
      - medium
-     - ``doc/method.md`` says that the warm start moved the sf delay. ``warm.json`` carries the SHA-256 of ``train.csv`` and the models step refuses a mismatch. The fault entry is not built yet and must name the ``warm.json`` it refits from.
-     - ``test_warm_start_file_of_other_training_runs_is_refused``; ``flow:fault:ci/drop_slope_factor``.
+     - ``doc/method.md`` says that the warm start moved the sf delay. ``warm.json`` carries the SHA-256 of ``train.csv`` and the models step refuses a mismatch. The fault's build refits from the clean build's ``warm.json``, which matches its ``train.csv``.
+     - ``test_warm_start_file_of_other_training_runs_is_refused``; the ``[[fault]]`` entry (finding 7).
    * - G8
      - The distance check read ``points.csv`` while the models are fitted from ``train.csv``, and skipped groups without training silently.
      - low

@@ -3,6 +3,7 @@ import sys
 import time
 
 from egret.config import load_flow
+from egret.report.check import CheckError
 
 
 def step_sweeps(flow, args):
@@ -10,11 +11,19 @@ def step_sweeps(flow, args):
     return run_sweeps(flow)
 
 
+def one_condition(flow, args) -> str | None:
+    names = [condition.name for condition in flow.conditions]
+    if args.condition is not None and args.condition not in names:
+        raise SystemExit(f"egret: condition {args.condition} is not in profile {flow.profile} ({', '.join(names)})")
+    return args.condition
+
+
 def step_fit(flow, args):
     from egret.devices.sweep import fit_all
     from egret.devices.playback import run_playback
-    fit_all(flow)
-    return run_playback(flow)
+    only = one_condition(flow, args)
+    fit_all(flow, only)
+    return run_playback(flow, only)
 
 
 def step_speeds(flow, args):
@@ -42,7 +51,7 @@ def step_heldout(flow, args):
 
 def step_models(flow, args):
     from egret.model.build import build_models
-    return build_models(flow)
+    return build_models(flow, one_condition(flow, args))
 
 
 def step_liberty(flow, args):
@@ -59,7 +68,7 @@ def step_cause(flow, args):
     from egret.report.cause import explain
     if not args.condition:
         raise SystemExit("egret cause needs --condition, for example 0p40V_m40C")
-    return explain(flow, args.condition)
+    return explain(flow, one_condition(flow, args))
 
 
 def step_bench(flow, args):
@@ -92,7 +101,11 @@ def main(argv=None) -> int:
     args = parser.parse_args(argv)
     flow = load_flow(args.root, args.profile)
     start = time.perf_counter()
-    out = STEPS[args.step](flow, args)
+    try:
+        out = STEPS[args.step](flow, args)
+    except CheckError as error:
+        print(f"egret {args.step} ({flow.profile}): {error}", file=sys.stderr)
+        return 1
     print(f"egret {args.step} ({flow.profile}): {out} in {time.perf_counter() - start:.1f} s")
     return 0
 

@@ -1,4 +1,5 @@
 import json
+from dataclasses import asdict
 import math
 import re
 from pathlib import Path
@@ -157,6 +158,47 @@ def test_nor2b_inverted_input_goes_through_its_inverter():
     assert (rise.through, rise.stack, rise.nearest, rise.on_device) == ("b", 2, "X5", ("pmos", 1.12e-6, 0.13e-6))
     assert (fall.through, fall.stack, fall.nearest, fall.on_device) == ("b", 1, "X2", ("nmos", 0.74e-6, 0.13e-6))
     assert arcs["A"].edges["rise"].through is None
+
+    # the inverter that drives b, pulled down when the output rises
+    assert (rise.inner.on_device, rise.inner.stack, rise.inner.through) == (("nmos", 0.55e-6, 0.13e-6), 1, None)
+    assert (fall.inner.on_device, fall.inner.through) == (("pmos", 0.84e-6, 0.13e-6), None)
+    assert arcs["A"].edges["rise"].inner is None
+
+
+@pytest.mark.spice
+def test_mux2_select_reaches_the_output_through_two_stages(dc_tables):
+    mux = find_arcs(read_subckt(EXTRACTED / "sg13g2_mux2_1.spice"), dc_tables["sg13g2_mux2_1"])
+    by_state = {arc.when: arc.edges for arc in mux if arc.pin == "S"}
+
+    def chain(edge):
+        nets = []
+        while edge is not None:
+            nets.append((edge.through, edge.on_device[0], edge.stack))
+            edge = edge.inner
+        return nets
+
+    # S rising with A0=1, A1=0: sb falls, net6 rises through the sb-gated pmos, X falls
+    assert chain(by_state["A0&!A1"]["fall"]) == [("net6", "nmos", 1), ("sb", "pmos", 2), (None, "nmos", 1)]
+    assert chain(by_state["!A0&A1"]["rise"]) == [("net6", "pmos", 1), (None, "nmos", 2)]
+
+
+def test_inner_stages_run_from_the_input(tmp_path):
+    from egret.cells.edges import load_edges
+    subckt = read_subckt(EXTRACTED / "sg13g2_nor2b_1.spice")
+    table = [(vector, {"Y": int(not vector["A"] and vector["B_N"])}) for vector in vectors(subckt.inputs)]
+    arcs = [asdict(arc) for arc in find_arcs(subckt, table)]
+    path = tmp_path / "arcs.json"
+    path.write_text(json.dumps({"cells": {"sg13g2_nor2b_1": {"arcs": arcs}}}))
+    edges = {edge.key: edge for edge in load_edges(path, EXTRACTED, ["sg13g2_nor2b_1"])}
+    rise = edges["sg13g2_nor2b_1/B_N@A0/rise"]
+    assert [stage.net for stage in rise.inner] == ["b"]
+    stage = rise.inner[0]
+    assert (stage.on_device[0], stage.off_device[0], stage.stack, stage.fingers) == ("nmos", "pmos", 1, 1)
+
+    # b drives the gates of one nmos and one pmos of the output stage, so its load holds both
+    gates = sum(device.w for device in subckt.devices if device.gate == "b")
+    assert stage.c_load > 1.6e-9 * gates
+    assert edges["sg13g2_nor2b_1/A@B_N1/rise"].inner == ()
 
 
 # BROKEN TABLES

@@ -62,7 +62,7 @@ def test_exclusion_without_a_row_fails(tmp_path):
 def test_extra_row_of_the_own_profile_fails(tmp_path, extra):
     verdict = judge(tmp_path, [ARC_ROW], [(ARC_KEY, left_out("5.28")), (extra, left_out("5.98"))])
     assert not verdict.passed
-    assert f"FAIL {extra}: pending row claims a part left out that the library holds" in verdict.lines
+    assert f"FAIL {extra}: pending row claims a miss that this build did not make" in verdict.lines
 
 
 @pytest.mark.parametrize("profile, config, other", [

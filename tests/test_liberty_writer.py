@@ -130,6 +130,28 @@ def test_yosys_reads_library(library):
     assert "Imported 2 cell types" in output
 
 
+def test_templates_carry_an_index_of_their_size(library):
+    parsed = parse_liberty(library.read_text())
+    templates = parsed.get_groups("lu_table_template") + parsed.get_groups("power_lut_template")
+    assert {str(group.args[0]) for group in templates} == {"egret_delay_3x4", "egret_delay_2x4",
+                                                           "egret_power_3x4", "egret_power_2x4"}
+    for group in templates:
+        rows, columns = map(int, str(group.args[0]).rsplit("_", 1)[1].split("x"))
+        assert np.ravel(group.get_array("index_1")).size == rows
+        assert np.ravel(group.get_array("index_2")).size == columns
+
+
+@pytest.mark.spice
+def test_abc_reads_library(library, tmp_path):
+    # ABC's Liberty reader crashed (signal 11) on templates without an index
+    result = subprocess.run(["yosys-abc", "-c", f"read_lib -v {library}"], capture_output=True, text=True,
+                            cwd=tmp_path, timeout=60)
+    output = result.stdout + result.stderr
+    assert result.returncode == 0, output
+    assert "only 2 cell classes" in output           # read whole, then refused as too small to map
+    assert "cannot be found" not in output
+
+
 # REJECTED INPUT
 
 def broken_inverter(**changes):

@@ -1,11 +1,12 @@
 import math
+from dataclasses import replace
 
 import numpy as np
 import pandas as pd
 import pytest
 from inv8_edges import INV8_FALL, INV8_RISE
 
-from egret.cells.edges import geometry_name
+from egret.cells.edges import Stage, geometry_name
 from egret.model import features as feat
 
 VDD = 0.40
@@ -95,3 +96,68 @@ def test_device_that_never_wins_is_refused():
     on, off = device(vt0=0.9, ic_on=1e-9, specific=1e-15), device(vt0=0.1, ic_on=5.0, specific=1e-3)
     with pytest.raises(feat.FeatureError, match="never wins"):
         feat.ramp_of(table(on, off), "0p40V_m40C", "tt", INV8_RISE, VDD)
+
+
+# STAGES IN A CHAIN
+
+def inner_stage(c_load=5e-15):
+    return Stage("net6", INV8_RISE.off_device, INV8_RISE.on_device, 1, 1, 1, 1, c_load)
+
+
+def test_chain_without_inner_stages_is_the_output_stage_alone():
+    devices = table(device(vt0=0.25, ic_on=0.3), device(vt0=0.35))
+    chain = feat.chain_of(devices, "0p40V_m40C", "tt", INV8_RISE, VDD)
+    ramp = feat.ramp_of(devices, "0p40V_m40C", "tt", INV8_RISE, VDD)
+    slew, load = np.array([2e-9, 80e-9]), 30e-15
+    assert np.array_equal(feat.delay_estimate(chain, INV8_RISE.c_int, VDD, slew, load),
+                          feat.ramp_time(ramp, INV8_RISE.c_int, VDD, slew, load))
+    assert np.array_equal(feat.output_stage_input(chain, VDD, slew)[1], slew)
+
+
+def test_an_instant_inner_stage_hands_on_a_step_at_the_input_midpoint():
+    # The inner stage's devices are the output stage's in swapped roles, so one table serves both.
+    # With equal devices its currents balance at half the input swing, and scaled up a million
+    # times it turns the input ramp into a near step there, slew/1.2 after the ramp starts.
+    on = off = device(vt0=0.3, ic_on=0.3)
+    edge = replace(INV8_RISE, inner=(inner_stage(),))
+    chain = feat.chain_of(table(on, off), "0p40V_m40C", "tt", edge, VDD)
+    fast = feat.Chain(((feat.Ramp(chain.inner[0][0].share, chain.inner[0][0].charge * 1e6,
+                                  chain.inner[0][0].final * 1e6), 5e-15),), chain.output)
+    slew, load = 60e-9, 30e-15
+    start, gate_slew = feat.output_stage_input(fast, VDD, slew)
+    assert gate_slew < 1e-3 * slew
+    assert start == pytest.approx(slew / 1.2, rel=2e-3)
+    step = feat.ramp_time(chain.output, INV8_RISE.c_int, VDD, 1e-15, load)
+    assert feat.delay_estimate(fast, INV8_RISE.c_int, VDD, slew, load) == pytest.approx(slew / 1.2 + step, rel=2e-3)
+
+
+def test_inner_stage_delays_and_softens_the_output():
+    on, off = device(vt0=0.25, ic_on=0.3), device(vt0=0.35)
+    devices = table(on, off)
+    direct = feat.chain_of(devices, "0p40V_m40C", "tt", INV8_RISE, VDD)
+    staged = feat.chain_of(devices, "0p40V_m40C", "tt", replace(INV8_RISE, inner=(inner_stage(20e-15),)), VDD)
+    slew, load = 1e-10, 10e-15
+    first = feat.delay_estimate(direct, INV8_RISE.c_int, VDD, slew, load)
+    second = feat.delay_estimate(staged, INV8_RISE.c_int, VDD, slew, load)
+    inner_delay = feat.ramp_time(staged.inner[0][0], 20e-15, VDD, slew, 0.0)
+    assert second > first + 0.5 * inner_delay
+    assert feat.output_stage_input(staged, VDD, slew)[1] > 10 * slew
+
+
+# SLEW FEATURES
+
+def test_first_stage_feature_uses_the_stage_the_input_drives():
+    on, off = device(vt0=0.25, ic_on=0.3, specific=3e-6), device(vt0=0.35, ic_on=0.02, specific=1e-6)
+    devices = table(on, off)
+    slew, load = 4e-9, 20e-15
+    single = feat.features(devices, "0p40V_m40C", "tt", INV8_RISE, slew, load)[0]
+    names = feat.FEATURES
+    assert single[names.index("log_first_slew_over_rc")] == single[names.index("log_slew_over_rc")]
+
+    # the inner stage is pulled by the nmos (the output stage's device turned off) into 5 fF
+    staged = feat.features(devices, "0p40V_m40C", "tt", replace(INV8_RISE, inner=(inner_stage(),)), slew, load)[0]
+    by_hand = math.log(slew * 1e-6 * 0.02 / 5e-15)
+    assert staged[names.index("log_first_slew_over_rc")] == pytest.approx(by_hand, rel=1e-12)
+    assert staged[names.index("log_slew_over_rc")] == single[names.index("log_slew_over_rc")]
+    output = math.log(slew * 3e-6 * 0.3 * INV8_RISE.fingers / (load + INV8_RISE.c_int))
+    assert single[names.index("log_slew_over_rc")] == pytest.approx(output, rel=1e-12)

@@ -26,7 +26,7 @@ def test_negative_delay_round_trips():
     slew, load, scale = 476e-9, 1e-15, INV8_RISE.c_int * 0.4 ** 2
     share = np.linspace(0.0, 1.0, 1001)
     ramp = feat.Ramp(share, 2e-7 * np.maximum(share - 0.3, 0.0), 2e-7)
-    estimate = feat.delay_estimate(ramp, INV8_RISE.c_int, 0.4, slew, load)
+    estimate = feat.delay_estimate(feat.Chain((), ramp), INV8_RISE.c_int, 0.4, slew, load)
     assert estimate < slew / 1.2
     target = feat.to_target("delay", -36.4e-9, estimate, slew, scale)
     assert np.isfinite(target)
@@ -94,7 +94,7 @@ def training_frame(devices):
     generator = np.random.default_rng(5)
     rows = []
     for point in ("tt", "ss", "ff"):
-        ramp = feat.ramp_of(devices, "1p20V_25C", point, INV8_RISE, 1.2)
+        ramp = feat.chain_of(devices, "1p20V_25C", point, INV8_RISE, 1.2)
         for index in range(8):
             slew = 22e-12 * 0.5 * 120 ** generator.random()
             load = 1e-15 * 300 ** generator.random()

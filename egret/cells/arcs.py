@@ -31,6 +31,7 @@ class Edge:
     stack: int
     nearest: str
     through: str | None  # internal net of the stage that drives the output
+    inner: "Edge | None" = None  # the edge of the stage that drives through
 
 
 @dataclass
@@ -323,10 +324,18 @@ def edge_data(subckt: Subckt, stage: list[Device], arc: ArcState, edge: str) -> 
     if path is None:
         raise ArcError(f"{cell}: no conducting path from {arc.output} to {rail} "
                        f"after {arc.pin} {edge} at {describe(arc.side)}")
+
+    # the stage that drives the internal net, as an arc of its own
+    inner = None
+    if through is not None:
+        inner_edge = "rise" if after[through] == 1 else "fall"
+        inner_sense = "positive_unate" if after[through] == pin_final else "negative_unate"
+        inner_arc = ArcState(arc.pin, through, arc.side, inner_sense, None, {})
+        inner = edge_data(subckt, output_stage(subckt, through), inner_arc, inner_edge)
     return Edge(geometry_of(on, cell, f"{driver} {needed} in the {arc.output} stage"),
                 geometry_of(off, cell, f"{driver} {'pmos' if needed == 'nmos' else 'nmos'} "
                                        f"in the {arc.output} stage"),
-                len(path), path[0].name, through)
+                len(path), path[0].name, through, inner)
 
 
 def condition(side: dict[str, int], inputs: list[str]) -> str:

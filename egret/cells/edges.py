@@ -5,6 +5,19 @@ from pathlib import Path
 from egret.cells.netlist import read_subckt
 
 JUNCTION_F_PER_M = 1.0e-9                # drain junction and overlap estimate, 1 fF/um
+GATE_F_PER_M = 1.6e-9                    # sg13g2_inv_8 input capacitance at typ_1p20V_25C over its gate width
+
+
+@dataclass(frozen=True)
+class Stage:
+    net: str                             # internal net this stage drives
+    on_device: tuple[str, float, float]
+    off_device: tuple[str, float, float]
+    stack: int
+    fingers: int
+    off_stack: int
+    off_fingers: int
+    c_load: float                        # F, wire, junctions and the gates the net drives
 
 
 @dataclass(frozen=True)
@@ -24,6 +37,7 @@ class ArcEdge:
     c_int: float                         # output capacitance estimate, F
     off_stack: int = 1                   # stack and fingers of the device turned off,
     off_fingers: int = 1                 # taken from the other edge of the arc
+    inner: tuple[Stage, ...] = ()        # stages between the input and the output stage, input first
 
     @property
     def arc(self) -> str:
@@ -44,6 +58,46 @@ class ArcEdge:
 def geometry_name(device) -> str:
     kind, w, l = device
     return f"{kind}_w{w * 1e6:.2f}_l{l * 1e6:.2f}".replace(".", "p")
+
+
+def net_load(subckt, net: str) -> float:
+    junction = sum(device.w for device in subckt.devices if net in (device.drain, device.source))
+    gates = sum(device.w for device in subckt.devices if device.gate == net)
+    return subckt.wire_cap(net) + JUNCTION_F_PER_M * junction + GATE_F_PER_M * gates
+
+
+def drive_of(subckt, kind: str, driver: str, net: str, stack: int) -> tuple[int, int]:
+    fingers = sum(1 for device in subckt.devices if device.kind == kind and device.gate == driver
+                  and net in (device.drain, device.source))
+    return int(stack), max(fingers, 1)
+
+
+def inner_chain(subckt, pin: str, info: dict) -> list[tuple[str, dict]]:
+    """(net, stage edge) pairs from the output stage's input back to the pin."""
+    chain = []
+    net, inner = info["through"], info.get("inner")
+    while net is not None:
+        if inner is None:
+            raise ValueError(f"{subckt.name}: arc from {pin} passes {net}, but arcs.json gives no stage for it")
+        chain.append((net, inner))
+        net, inner = inner["through"], inner.get("inner")
+    return chain
+
+
+def inner_stages(subckt, pin: str, info: dict, other: dict | None) -> tuple[Stage, ...]:
+    others = {net: stage for net, stage in inner_chain(subckt, pin, other)} if other else {}
+    stages = []
+    for net, stage in inner_chain(subckt, pin, info):
+        driver = stage["through"] or pin
+        stack, fingers = drive_of(subckt, stage["on_device"][0], driver, net, stage["stack"])
+        off_stack, off_fingers = 1, 1
+        if net in others:
+            mirror = others[net]
+            off_stack, off_fingers = drive_of(subckt, mirror["on_device"][0], mirror["through"] or pin, net,
+                                              mirror["stack"])
+        stages.append(Stage(net, tuple(stage["on_device"]), tuple(stage["off_device"]), stack, fingers,
+                            off_stack, off_fingers, net_load(subckt, net)))
+    return tuple(reversed(stages))
 
 
 def load_edges(arcs_path: Path, extracted: Path, cells: list[str]) -> list[ArcEdge]:
@@ -74,5 +128,6 @@ def load_edges(arcs_path: Path, extracted: Path, cells: list[str]) -> list[ArcEd
                     edge=edge, sense=arc["sense"], when=arc["when"],
                     on_device=tuple(info["on_device"]), off_device=tuple(info["off_device"]),
                     stack=drive[edge][0], fingers=drive[edge][1], nearest=info["nearest"],
-                    c_int=c_wire + JUNCTION_F_PER_M * junction, off_stack=off_stack, off_fingers=off_fingers))
+                    c_int=c_wire + JUNCTION_F_PER_M * junction, off_stack=off_stack, off_fingers=off_fingers,
+                    inner=inner_stages(subckt, arc["pin"], info, arc["edges"].get(other))))
     return sorted(edges, key=lambda item: item.key)

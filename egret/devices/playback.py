@@ -6,7 +6,7 @@ import numpy as np
 from egret.config import Flow
 from egret.devices import ekv
 from egret.devices.process import all_points
-from egret.devices.sweep import DRAINS, all_cells, device_lines, fit_from_row, geometries, load_fits, \
+from egret.devices.sweep import DRAINS, all_cells, device_lines, fit_from_row, geometries, kept_rows, load_fits, \
     playback_voltages
 from egret.spice.deck import render
 from egret.spice.run import Run, SpiceError, run_many
@@ -24,7 +24,7 @@ def playback_deck(point, condition, shapes, voltages: dict, settings: dict) -> s
                   reltol=settings["reltol"], devices=devices, points="\n".join(lines))
 
 
-def run_playback(flow: Flow) -> Path:
+def run_playback(flow: Flow, only: str | None = None) -> Path:
     sweep_settings = flow.section("sweep")
     settings = flow.section("playback")
     shapes = geometries(flow.build / "extracted", all_cells(flow))
@@ -32,6 +32,8 @@ def run_playback(flow: Flow) -> Path:
     points = all_points(flow.section("process"))
     runs, plans = [], {}
     for condition_index, condition in enumerate(flow.conditions):
+        if only is not None and condition.name != only:
+            continue
         for point_index, point in enumerate(points):
             voltages, models = {}, {}
             for shape_index, shape in enumerate(shapes):
@@ -64,11 +66,15 @@ def run_playback(flow: Flow) -> Path:
                              "id_ekv": model, "error_pct": 100.0 * (model - measured) / measured})
     out = flow.build / "reports" / "playback.csv"
     out.parent.mkdir(parents=True, exist_ok=True)
+    kept = kept_rows(out, only)
+    rows = [{name: (f"{value:.6g}" if isinstance(value, float) else value) for name, value in row.items()}
+            for row in rows]
+    order = {condition.name: index for index, condition in enumerate(flow.conditions)}
+    rows = sorted(kept + rows, key=lambda row: order[row["condition"]])
     with out.open("w", newline="") as handle:
         writer = csv.DictWriter(handle, fieldnames=list(rows[0]))
         writer.writeheader()
-        for row in rows:
-            writer.writerow({name: (f"{value:.6g}" if isinstance(value, float) else value) for name, value in row.items()})
+        writer.writerows(rows)
     return out
 
 

@@ -116,12 +116,29 @@ def load_sweeps(path: Path):
     return pd.read_csv(path)
 
 
-def fit_all(flow: Flow) -> Path:
+def kept_rows(path: Path, only: str | None) -> list[dict]:
+    """Rows of an earlier report that a refit of one condition leaves as they are."""
+    if only is None:
+        return []
+    import pandas as pd
+    if not path.exists():
+        raise FileNotFoundError(f"{path}: a refit of {only} needs the full report, run the whole step first")
+    frame = pd.read_csv(path, dtype=str, keep_default_na=False)
+    if only not in set(frame.condition):
+        raise ValueError(f"{path}: holds no row of {only}")
+    return frame[frame.condition != only].to_dict("records")
+
+
+def fit_all(flow: Flow, only: str | None = None) -> Path:
     settings = flow.section("sweep")
     frame = load_sweeps(flow.build / "devices" / "sweeps.csv")
+    out = flow.build / "devices" / "ekv.csv"
+    kept = kept_rows(out, only)
     rows = []
     for (condition, point, geometry), group in frame[frame.drain == "full"].groupby(
             ["condition", "point", "geometry"], sort=True):
+        if only is not None and condition != only:
+            continue
         vdd, temp, w, l = (float(group[name].iloc[0]) for name in ("vdd", "temp", "w", "l"))
         try:
             fit = ekv.fit_sweep(group.vgs.to_numpy(), group.id.to_numpy(), vdd, temp, w, l,
@@ -138,13 +155,15 @@ def fit_all(flow: Flow) -> Path:
         for ic, value in zip(ekv.IC_GRID, fit.gm_id_curve):
             row[f"gmid_ic_{ic:.3g}"] = value
         rows.append(row)
-    out = flow.build / "devices" / "ekv.csv"
+    if not rows:
+        raise ValueError(f"{flow.build / 'devices' / 'sweeps.csv'}: no sweep of condition {only}")
+    rows = [{name: (f"{value:.9g}" if isinstance(value, float) else value) for name, value in row.items()}
+            for row in rows]
+    rows = sorted(kept + rows, key=lambda row: (row["condition"], row["point"], row["geometry"]))
     with out.open("w", newline="") as handle:
         writer = csv.DictWriter(handle, fieldnames=list(rows[0]))
         writer.writeheader()
-        for row in rows:
-            writer.writerow({name: (f"{value:.9g}" if isinstance(value, float) else value)
-                             for name, value in row.items()})
+        writer.writerows(rows)
     return out
 
 

@@ -50,14 +50,20 @@ def axes(flow: Flow, tau: float) -> tuple[np.ndarray, np.ndarray]:
 
 
 def edge_tables(flow, model: EdgeModel, devices, process: str, edge: ArcEdge, tau: float) -> dict:
+    return slowest_tables(flow, [(model, edge)], devices, process, tau)
+
+
+def slowest_tables(flow, states: list[tuple[EdgeModel, ArcEdge]], devices, process: str, tau: float) -> dict:
+    """Tables of one output edge, pointwise the greatest over the side states given."""
     settings = flow.section("liberty")
     slews, loads = axes(flow, tau)
     tables = {}
     for figure in feat.FIGURES:
         def func(x, y, figure=figure):
             shape = np.shape(x)
-            value = model.predict(devices, process, edge, np.ravel(x), np.ravel(y), figures=(figure,))[figure]
-            return np.reshape(value, shape)
+            values = [model.predict(devices, process, edge, np.ravel(x), np.ravel(y), figures=(figure,))[figure]
+                      for model, edge in states]
+            return np.reshape(np.max(values, axis=0), shape)
         xs, ys, values, worst = grid.refine(func, slews, loads, pct=float(settings["refine_pct"]),
                                             floor=FLOORS[figure], max_points=int(settings["max_index_points"]))
         tables[figure] = Table(list(xs), list(ys), values)
@@ -124,14 +130,10 @@ def build_corner(flow: Flow, corner, header: dict, areas: dict, heldout: pd.Data
                  arcs_data: dict, planned: Counter) -> tuple[list[dict], list[dict], list[dict], Path | None]:
     tau = speeds[(corner.condition.name, corner.process)]
     edges = edges_of(flow)
-    tables, judged, grids = {}, [], []
+    tables, judged, grids, models = {}, [], [], {}
     for edge in edges:
-        model = EdgeModel.load(model_path(flow.build, corner.condition.name, edge.key))
-        tables[edge.key] = edge_tables(flow, model, devices, corner.process, edge, tau)
-        for figure, table in tables[edge.key].items():
-            grids.append({"corner": corner.name, "edge": edge.key, "figure": figure,
-                          "slews": len(table.index_1), "loads": len(table.index_2),
-                          "worst_miss_over_tolerance": table.worst})
+        models[edge.key] = EdgeModel.load(model_path(flow.build, corner.condition.name, edge.key))
+        tables[edge.key] = edge_tables(flow, models[edge.key], devices, corner.process, edge, tau)
     judged = judge_arc(flow, corner, edges, tables, heldout, planned)
 
     # A corner is written whole or not at all, because OpenSTA 3.1 drops every
@@ -143,6 +145,13 @@ def build_corner(flow: Flow, corner, header: dict, areas: dict, heldout: pd.Data
     by_arc: dict[tuple, list[ArcEdge]] = {}
     for edge in edges:
         by_arc.setdefault((edge.cell, edge.arc), []).append(edge)
+    for key, table_set in unconditional_tables(flow, edges, models, devices, corner.process, tau).items():
+        tables[key] = table_set
+    for key, table_set in sorted(tables.items()):
+        for figure, table in table_set.items():
+            grids.append({"corner": corner.name, "edge": key, "figure": figure,
+                          "slews": len(table.index_1), "loads": len(table.index_2),
+                          "worst_miss_over_tolerance": table.worst})
     sides = {cell: {arc["pin"]: arc["side"] for arc in arcs_data[cell]["arcs"]} for cell in flow.cells}
     statics = run_static(flow, corner, flow.cells, process_map(flow)[corner.process], tau, sides)
     cells = []
@@ -158,6 +167,32 @@ def build_corner(flow: Flow, corner, header: dict, areas: dict, heldout: pd.Data
     return judged, excluded, grids, path
 
 
+def conditional_pins(edges: list[ArcEdge]) -> dict[tuple[str, str], list[ArcEdge]]:
+    """Pins with more than one sensitising side state, with the arc edges of all their states."""
+    by_pin: dict[tuple[str, str], list[ArcEdge]] = {}
+    for edge in edges:
+        by_pin.setdefault((edge.cell, edge.pin), []).append(edge)
+    return {pin: members for pin, members in by_pin.items() if len({edge.arc for edge in members}) > 1}
+
+
+def unconditional_key(cell: str, pin: str, edge: str) -> str:
+    return f"{cell}/{pin}@*/{edge}"
+
+
+def unconditional_sense(members: list[ArcEdge]) -> str:
+    senses = {edge.sense for edge in members}
+    return senses.pop() if len(senses) == 1 else "non_unate"
+
+
+def unconditional_tables(flow, edges: list[ArcEdge], models: dict, devices, process: str, tau: float) -> dict:
+    tables = {}
+    for (cell, pin), members in sorted(conditional_pins(edges).items()):
+        for output_edge in ("rise", "fall"):
+            states = [(models[edge.key], edge) for edge in members if edge.edge == output_edge]
+            tables[unconditional_key(cell, pin, output_edge)] = slowest_tables(flow, states, devices, process, tau)
+    return tables
+
+
 def liberty_cell(cell: str, info: dict, written_arcs, tables, static, areas) -> Cell:
     output = info["outputs"][0]
     arcs = []
@@ -166,6 +201,15 @@ def liberty_cell(cell: str, info: dict, written_arcs, tables, static, areas) -> 
         first = members[0]
         rise, fall = tables[by_edge["rise"].key], tables[by_edge["fall"].key]
         arcs.append(Arc(related_pin=first.pin, timing_sense=first.sense, when=first.when,
+                        cell_rise=rise["delay"], cell_fall=fall["delay"],
+                        rise_transition=rise["transition"], fall_transition=fall["transition"],
+                        rise_power=rise["energy"], fall_power=fall["energy"]))
+
+    # No when: OpenSTA takes this arc where no state is known, so it holds the slowest state.
+    members = [edge for _, group in written_arcs for edge in group]
+    for (_, pin), group in sorted(conditional_pins(members).items()):
+        rise, fall = tables[unconditional_key(cell, pin, "rise")], tables[unconditional_key(cell, pin, "fall")]
+        arcs.append(Arc(related_pin=pin, timing_sense=unconditional_sense(group), when=None,
                         cell_rise=rise["delay"], cell_fall=fall["delay"],
                         rise_transition=rise["transition"], fall_transition=fall["transition"],
                         rise_power=rise["energy"], fall_power=fall["energy"]))

@@ -221,12 +221,13 @@ def write_library(path: Path, name: str, header: dict, corner_name: str, vdd: fl
     for cell in cells:
         check_cell(cell)
 
-    # template sizes
-    delay_sizes, power_sizes = set(), set()
+    # Each template carries the index of the first table of its size. Every table
+    # gives its own index, but ABC's Liberty reader crashes on a template without one.
+    delay_sizes, power_sizes = {}, {}
     for cell in cells:
         for _, kind, table in cell_tables(cell):
             size = (len(table.index_1), len(table.index_2))
-            (power_sizes if kind.endswith("_power") else delay_sizes).add(size)
+            (power_sizes if kind.endswith("_power") else delay_sizes).setdefault(size, table)
 
     out = Writer(scale)
     out.line("/*")
@@ -252,15 +253,19 @@ def write_library(path: Path, name: str, header: dict, corner_name: str, vdd: fl
     out.attribute("default_operating_conditions", corner_name)
     out.attribute("default_max_transition", number(default_max_transition / scale["time"]))
 
-    for rows, columns in sorted(delay_sizes):
+    for (rows, columns), table in sorted(delay_sizes.items()):
         out.open(f"lu_table_template (egret_delay_{rows}x{columns})")
         out.attribute("variable_1", "input_net_transition")
         out.attribute("variable_2", "total_output_net_capacitance")
+        out.line(f"index_1 ({out.row(table.index_1, scale['time'])});")
+        out.line(f"index_2 ({out.row(table.index_2, scale['capacitance'])});")
         out.close()
-    for rows, columns in sorted(power_sizes):
+    for (rows, columns), table in sorted(power_sizes.items()):
         out.open(f"power_lut_template (egret_power_{rows}x{columns})")
         out.attribute("variable_1", "input_transition_time")
         out.attribute("variable_2", "total_output_net_capacitance")
+        out.line(f"index_1 ({out.row(table.index_1, scale['time'])});")
+        out.line(f"index_2 ({out.row(table.index_2, scale['capacitance'])});")
         out.close()
 
     for cell in cells:

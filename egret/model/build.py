@@ -28,12 +28,14 @@ def fit_task(args):
     return f"{condition}/{edge.key}", time.process_time() - start
 
 
-def build_models(flow: Flow) -> Path:
+def build_models(flow: Flow, only: str | None = None) -> Path:
     frame = load_training(flow.build / "cells" / "train.csv")
     fits = load_fits(flow.build / "devices" / "ekv.csv")
     settings = flow.section("regression")
     tasks = []
     for condition in flow.conditions:
+        if only is not None and condition.name != only:
+            continue
         for edge in edges_of(flow):
             rows = frame[(frame.condition == condition.name) & (frame.edge_key == edge.key)]
             if rows.empty:

@@ -7,7 +7,8 @@ from scipy.special import lambertw
 from egret.cells.edges import ArcEdge, geometry_name
 
 FEATURES = ["on_log_ic", "on_n_ut", "on_vt0", "on_log_is", "on_log_id_half",
-            "off_log_ic", "off_n_ut", "off_vt0", "off_log_is", "off_log_id_half", "log_slew_over_rc", "log_load"]
+            "off_log_ic", "off_n_ut", "off_vt0", "off_log_is", "off_log_id_half", "log_slew_over_rc",
+            "log_first_slew_over_rc", "log_load"]
 DEVICE_FEATURES = 5
 FIGURES = ("delay", "transition", "energy")
 KNEE_MAX = 12.0
@@ -57,9 +58,17 @@ def features(table: DeviceTable, condition: str, point: str, edge: ArcEdge, slew
     rows = np.empty((len(slew), len(FEATURES)))
     rows[:, :2 * DEVICE_FEATURES] = fixed
 
-    # Input slew over the output's RC time, so a slow process point and a fast one
-    # meet at equal ratios. VDD is constant within a condition and is left out.
-    rows[:, -2] = np.log(slew) + math.log(on_current(table, condition, point, edge)) - np.log(load + edge.c_int)
+    # Input slew over the RC time of the output and of the first stage the input drives, so a
+    # slow process point and a fast one meet at equal ratios. The first stage of a single-stage
+    # arc is its output stage. VDD is constant within a condition and is left out.
+    rows[:, -3] = np.log(slew) + math.log(on_current(table, condition, point, edge)) - np.log(load + edge.c_int)
+    if edge.inner:
+        first = edge.inner[0]
+        device = table.get(condition, point, geometry_name(first.on_device))
+        current = device.specific_current * device.ic_on * first.fingers / first.stack
+        rows[:, -2] = np.log(slew) + math.log(current) - math.log(first.c_load)
+    else:
+        rows[:, -2] = rows[:, -3]
     rows[:, -1] = np.log(load)
     return rows
 
@@ -86,19 +95,36 @@ class Ramp:
     final: float                         # A, net current once the ramp has ended
 
 
-def ramp_of(table: DeviceTable, condition: str, point: str, edge: ArcEdge, vdd: float) -> Ramp:
-    on = table.get(condition, point, geometry_name(edge.on_device))
-    off = table.get(condition, point, geometry_name(edge.off_device))
-    pull = on.specific_current * edge.fingers / edge.stack
-    hold = off.specific_current * edge.off_fingers / edge.off_stack
+@dataclass(frozen=True)
+class Chain:
+    """Ramps of the stages an arc edge passes, the output stage last."""
+    inner: tuple[tuple[Ramp, float], ...]    # ramp and load of each internal stage, input first
+    output: Ramp
+
+
+def stage_ramp(table: DeviceTable, condition: str, point: str, stage, vdd: float, what: str) -> Ramp:
+    on = table.get(condition, point, geometry_name(stage.on_device))
+    off = table.get(condition, point, geometry_name(stage.off_device))
+    pull = on.specific_current * stage.fingers / stage.stack
+    hold = off.specific_current * stage.off_fingers / stage.off_stack
     share = np.linspace(0.0, 1.0, RAMP_STEPS + 1)
     net = np.maximum(pull * inversion_coefficient(on, share * vdd)
                      - hold * inversion_coefficient(off, (1 - share) * vdd), 0.0)
     charge = np.concatenate([[0.0], np.cumsum((net[1:] + net[:-1]) / (2 * RAMP_STEPS))])
     final = float(pull * inversion_coefficient(on, vdd) - hold * inversion_coefficient(off, 0.0))
     if not final > 0:
-        raise FeatureError(f"{condition}/{point}/{edge.key}: the device turned on never wins")
+        raise FeatureError(f"{condition}/{point}/{what}: the device turned on never wins")
     return Ramp(share, charge, final)
+
+
+def ramp_of(table: DeviceTable, condition: str, point: str, edge: ArcEdge, vdd: float) -> Ramp:
+    return stage_ramp(table, condition, point, edge, vdd, edge.key)
+
+
+def chain_of(table: DeviceTable, condition: str, point: str, edge: ArcEdge, vdd: float) -> Chain:
+    inner = tuple((stage_ramp(table, condition, point, stage, vdd, f"{edge.key} at {stage.net}"), stage.c_load)
+                  for stage in edge.inner)
+    return Chain(inner, ramp_of(table, condition, point, edge, vdd))
 
 
 def ramp_time(ramp: Ramp, c_int: float, vdd: float, slew, load, level: float = 0.5):
@@ -111,18 +137,37 @@ def ramp_time(ramp: Ramp, c_int: float, vdd: float, slew, load, level: float = 0
     return np.where(during <= ramp.charge[-1], inside, after)
 
 
+def stage_slew(ramp: Ramp, c_load: float, vdd: float, slew, load):
+    return ramp_time(ramp, c_load, vdd, slew, load, 0.8) - ramp_time(ramp, c_load, vdd, slew, load, 0.2)
+
+
+def output_stage_input(chain: Chain, vdd: float, slew) -> tuple[np.ndarray, np.ndarray]:
+    """Start and 20-80 time of the ramp at the output stage's gate, from the start of the input ramp.
+
+    Each internal net is taken as a straight ramp of its own 20-80 time, centred on its 50 % point."""
+    start = np.zeros(np.shape(slew))
+    slew = np.asarray(slew, dtype=float)
+    for ramp, c_load in chain.inner:
+        middle = ramp_time(ramp, c_load, vdd, slew, 0.0)
+        slew = stage_slew(ramp, c_load, vdd, slew, 0.0)
+        start = start + middle - slew / 1.2
+    return start, slew
+
+
 # PHYSICS ESTIMATES
 
-def delay_estimate(ramp: Ramp, c_int: float, vdd: float, slew, load):
-    return ramp_time(ramp, c_int, vdd, slew, load)
+def delay_estimate(chain: Chain, c_int: float, vdd: float, slew, load):
+    start, gate_slew = output_stage_input(chain, vdd, slew)
+    return start + ramp_time(chain.output, c_int, vdd, gate_slew, load)
 
 
-def ramp_slew(ramp: Ramp, c_int: float, vdd: float, slew, load):
-    return ramp_time(ramp, c_int, vdd, slew, load, 0.8) - ramp_time(ramp, c_int, vdd, slew, load, 0.2)
+def ramp_slew(chain: Chain, c_int: float, vdd: float, slew, load):
+    return stage_slew(chain.output, c_int, vdd, output_stage_input(chain, vdd, slew)[1], load)
 
 
-def slew_estimate(a: float, b: float, p: float, ramp: Ramp, c_int: float, vdd: float, slew, load):
-    return knee(a * ramp_slew(ramp, c_int, vdd, slew, load), b * np.asarray(slew), p)
+def slew_estimate(a: float, b: float, p: float, chain: Chain, c_int: float, vdd: float, slew, load):
+    gate_slew = output_stage_input(chain, vdd, slew)[1]
+    return knee(a * stage_slew(chain.output, c_int, vdd, gate_slew, load), b * gate_slew, p)
 
 
 def knee(first, second, p: float):

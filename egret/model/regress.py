@@ -20,10 +20,10 @@ class EdgeModel:
     slew_p: float
     models: dict = field(default_factory=dict)
 
-    def estimates(self, ramp: feat.Ramp, slew, load) -> dict:
+    def estimates(self, chain: feat.Chain, slew, load) -> dict:
         return {
-            "delay": feat.delay_estimate(ramp, self.c_int, self.vdd, slew, load),
-            "transition": feat.slew_estimate(self.slew_a, self.slew_b, self.slew_p, ramp, self.c_int, self.vdd,
+            "delay": feat.delay_estimate(chain, self.c_int, self.vdd, slew, load),
+            "transition": feat.slew_estimate(self.slew_a, self.slew_b, self.slew_p, chain, self.c_int, self.vdd,
                                              slew, load),
             "energy": self.c_int * self.vdd ** 2,
         }
@@ -31,7 +31,7 @@ class EdgeModel:
     def predict(self, devices: feat.DeviceTable, point: str, edge: ArcEdge, slew, load,
                 figures=feat.FIGURES, return_std: bool = False) -> dict:
         X = feat.features(devices, self.condition, point, edge, slew, load)
-        estimates = self.estimates(feat.ramp_of(devices, self.condition, point, edge, self.vdd), slew, load)
+        estimates = self.estimates(feat.chain_of(devices, self.condition, point, edge, self.vdd), slew, load)
         out = {}
         for figure in figures:
             if return_std:
@@ -73,14 +73,16 @@ def fit_edge(rows, devices: feat.DeviceTable, edge: ArcEdge, condition: str, vdd
     load = rows["load"].to_numpy()
     X = np.vstack([feat.features(devices, condition, point, edge, s, l)
                    for point, s, l in zip(rows.process, slew, load)])
-    ramps = {point: feat.ramp_of(devices, condition, point, edge, vdd) for point in sorted(set(rows.process))}
-    delays = np.array([float(feat.delay_estimate(ramps[point], edge.c_int, vdd, s, l))
+    chains = {point: feat.chain_of(devices, condition, point, edge, vdd) for point in sorted(set(rows.process))}
+    delays = np.array([float(feat.delay_estimate(chains[point], edge.c_int, vdd, s, l))
                        for point, s, l in zip(rows.process, slew, load)])
-    ramp_slews = np.array([float(feat.ramp_slew(ramps[point], edge.c_int, vdd, s, l))
+    ramp_slews = np.array([float(feat.ramp_slew(chains[point], edge.c_int, vdd, s, l))
                            for point, s, l in zip(rows.process, slew, load)])
-    slew_a, slew_b, slew_p = feat.fit_slew_estimate(ramp_slews, slew, rows.transition.to_numpy())
+    gate_slews = np.array([float(feat.output_stage_input(chains[point], vdd, s)[1])
+                           for point, s in zip(rows.process, slew)])
+    slew_a, slew_b, slew_p = feat.fit_slew_estimate(ramp_slews, gate_slews, rows.transition.to_numpy())
     model = EdgeModel(condition, edge.key, vdd, edge.c_int, slew_a, slew_b, slew_p)
-    estimates = {"delay": delays, "transition": feat.knee(slew_a * ramp_slews, slew_b * slew, slew_p)}
+    estimates = {"delay": delays, "transition": feat.knee(slew_a * ramp_slews, slew_b * gate_slews, slew_p)}
     scale = edge.c_int * vdd ** 2
     starts = starts or {}
     for figure in figures:

@@ -21,7 +21,7 @@ def nearest(model, X: np.ndarray) -> np.ndarray:
 
 def explain_point(model: EdgeModel, devices, edge, process: str, slew: float, load: float, measured: dict) -> dict:
     X = feat.features(devices, model.condition, process, edge, slew, load)
-    estimates = model.estimates(feat.ramp_of(devices, model.condition, process, edge, model.vdd), slew, load)
+    estimates = model.estimates(feat.chain_of(devices, model.condition, process, edge, model.vdd), slew, load)
     row = {}
     for figure in FIGURES:
         gp = model.models[figure]

@@ -95,7 +95,7 @@ def judge_exclusions(excluded: Path, pending: Path, profile: str, config: str) -
     for key, reason in sorted(listed.items()):
         if own_row(key, profile, config) and reason.startswith(LEFT_OUT) and key not in wanted:
             passed = False
-            lines.append(f"FAIL {key}: pending row claims a part left out that the library holds")
+            lines.append(f"FAIL {key}: pending row claims a miss that this build did not make")
     return Verdict("exclusions", passed, lines)
 
 
@@ -283,6 +283,7 @@ def run_check(flow) -> Path:
     from egret.cells.train import edges_of
     from egret.devices.playback import judge_playback
     from egret.model.build import load_training
+    from egret.report.mapping import judge_mapping
 
     reports = flow.build / "reports"
     reports.mkdir(parents=True, exist_ok=True)
@@ -326,6 +327,10 @@ def run_check(flow) -> Path:
                                  float(check["unseen_pct"]), float(check["unseen_ps"])))
 
     verdicts.append(judge_signoff_corners(flow.signoff_config, libraries, flow.settings["build"]))
+
+    synth = flow.root / "synth"
+    verdicts.append(judge_mapping(libraries, synth / "small_design.v", synth / "map.abc", reports / "mapping",
+                                  flow.kit.shipped_lib(flow.section("liberty")["header_corner"])))
 
     config_name = flow.signoff_config.stem
     verdicts.append(judge_exclusions(excluded_path, flow.root / "signoff" / "pending", flow.profile, config_name))

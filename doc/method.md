@@ -1,6 +1,6 @@
 # Method
 
-The figures on this page come from the CI-profile build (`make library`, `PROFILE=ci`) of commit 8474be5 on the development machine, 2026-12-20, unless a line names another run. The CI profile covers sg13g2_inv_8 and sg13g2_nand3_1 at the conditions 0.40 V, −40 °C and 1.20 V, 25 °C, and judges the corners typ_1p20V_25C, ss_0p40V_m40C and sf_0p40V_m40C. It writes the first two and leaves sf_0p40V_m40C out.
+The figures on this page come from the CI-profile build (`make library`, `PROFILE=ci`) of the six-cell slice on the development machine, 2026-12-20, unless a line names another run. The CI profile covers all six cells (sg13g2_inv_8, sg13g2_nand3_1, sg13g2_a21oi_2, sg13g2_mux2_1, sg13g2_xor2_1 and sg13g2_nor2b_1) at the conditions 0.40 V, −40 °C and 1.20 V, 25 °C, and judges the corners typ_1p20V_25C, ss_0p40V_m40C and sf_0p40V_m40C. It writes typ_1p20V_25C and leaves the two 0.40 V corners out. Sections that give two-cell figures name the earlier build that made them.
 
 ## Netlists and process points
 
@@ -35,7 +35,20 @@ The playback (`decks/device_playback.sp`) runs 20 seeded gate voltages off the s
 
 ## Arcs
 
-`egret/cells/arcs.py` runs one DC deck per cell over every input vector at tt, 1.20 V, 25 °C, reads each output as 0 below 10 % and 1 above 90 % of VDD (and stops on anything between), and compares the table with the kit's Verilog model simulated in Icarus Verilog. A pin controls the output under a side state when toggling it toggles the output. For each arc edge the device turned on and the one turned off, the stack depth of the pulling path and the device nearest the output are taken from the transistor netlist. sg13g2_inv_8 has one arc and sg13g2_nand3_1 three, none with a side-state condition, so the CI sample has 8 arc edges.
+`egret/cells/arcs.py` runs one DC deck per cell over every input vector at tt, 1.20 V, 25 °C, reads each output as 0 below 10 % and 1 above 90 % of VDD (and stops on anything between), and compares the table with the kit's Verilog model simulated in Icarus Verilog. A pin controls the output under a side state when toggling it toggles the output. A pin with more than one such state gets one conditional arc per state, with its `when`. The six cells have 21 conditional arcs, so 42 arc edges are simulated and fitted:
+
+| cell | arcs (pin and side state) |
+| --- | --- |
+| sg13g2_inv_8 | A |
+| sg13g2_nand3_1 | A, B, C |
+| sg13g2_a21oi_2 | A1, A2, B1 under !A1&!A2, !A1&A2 and A1&!A2 |
+| sg13g2_mux2_1 | A0 and A1 under either level of the other data input, S under !A0&A1 and A0&!A1 |
+| sg13g2_xor2_1 | A under !B and B, B under !A and A |
+| sg13g2_nor2b_1 | A, B_N |
+
+For each arc edge the switch-level states before and after the input edge give the device turned on and the one turned off in the stage that drives the output, the stack depth of the pulling path and the device nearest the output. When the input reaches that stage only through an internal net, the stage that drives the net is found the same way, down to the input. mux2_1 passes every arc through net6 (its S arc under A0&!A1 also through sb), xor2_1 passes A and B under the other input low through net1, and nor2b_1 passes B_N through b. These 18 arc edges have two or three stages, and the other 24 have one.
+
+The Liberty writer adds an unconditional arc for each pin with side states (a21oi_2 B1, mux2_1 A0, A1 and S, xor2_1 A and B, 12 arc edges), so the written libraries hold 54. Each of its tables is the pointwise greatest of its states' regressions, refined on its own index, and its sense is that of its states or `non_unate` where they differ. OpenSTA takes it only where no `when` is known.
 
 ## Corner speed
 
@@ -48,7 +61,7 @@ The playback (`decks/device_playback.sp`) runs 20 seeded gate voltages off the s
 
 ## Training runs
 
-Per condition, a scrambled Sobol sequence (seed 5107) draws 96 points over the process point (tt, ss and ff take the first third of the unit range), the input slew and the load. The training box is wider than every written table, 0.4 τ to 75 τ of the process point's own τ and 0.8 fF to 375 fF, both on log scales, so that no training point lies on a range corner of a table and the corners are interpolated rather than extrapolated. Every arc edge of the condition uses the same 96 points. Three rounds of active learning then add 16 points per arc edge and condition from a 1024-point Sobol pool (seed 5209) over the same box, picked greedily by the larger of the delay and slew models' predictive standard deviations, with each pick conditioning the models before the next. The first round fits its models with two optimiser restarts, and the later rounds keep those hyperparameters, because the picks need only the posterior spread. The CI build ran 2304 transients (8 arc edges, 2 conditions, 144 points) and none failed.
+Per condition, a scrambled Sobol sequence (seed 5107) draws 96 points over the process point (tt, ss and ff take the first third of the unit range), the input slew and the load. The training box is wider than every written table, 0.4 τ to 75 τ of the process point's own τ and 0.8 fF to 375 fF, both on log scales, so that no training point lies on a range corner of a table and the corners are interpolated rather than extrapolated. Every arc edge of the condition uses the same 96 points. Three rounds of active learning then add 16 points per arc edge and condition from a 1024-point Sobol pool (seed 5209) over the same box, picked greedily by the larger of the delay and slew models' predictive standard deviations, with each pick conditioning the models before the next. The first round fits its models with two optimiser restarts, and the later rounds keep those hyperparameters, because the picks need only the posterior spread. The CI build ran 12096 transients (42 arc edges, 2 conditions, 144 points) and none failed. A rerun of 48 unseen points at ss_0p40V_m40C with ten times the step count moved no slew by more than 0.18 % and no delay by more than 0.9 %.
 
 One deck (`decks/cell_arc.sp`) holds one cell at one condition and process point and runs its points with `alter`. The input is a straight ramp whose 20 % to 80 % time is the slew. Each point prints one completion line with the time its transient reached and its measures, with names unique to the point, because a failed `meas` leaves an older vector of the same name in place. A point whose line is missing, whose measure failed, whose transient stopped short or whose output is not within 10 % of the far rail at the window end is rerun with a window four times as long, up to three times, and is then written to `build/cells/failed.csv` with no value.
 
@@ -56,15 +69,17 @@ Energy is the supply charge over the window times VDD. Internal energy subtracts
 
 ## Regression
 
-One Gaussian process per condition, arc edge and figure, with scikit-learn's anisotropic Matern kernel (ν = 2.5) plus white noise, features scaled to unit range, `random_state` 0, length scales of at least 0.05 and noise of at most 1 % of the target variance. The twelve features are ln IC, n·UT, VT0, ln IS and the log of the drain current at VDS = VDD/2 of the device the edge turns on and of the one it turns off, the log of the input slew over the edge's RC time, ln(slew·I_on/(C_L + C_int)), and ln C_L. Dividing the slew by the RC time puts a slow process point and a fast one at the same feature value when the input is equally slow for both. The energy model is fitted with two restarts. The final delay and slew models start from the first active-learning round's optimum (`build/cells/warm.json`) with no restart, so a refit needs `points.csv`, `train.csv` and `warm.json`.
+One Gaussian process per condition, arc edge and figure, with scikit-learn's anisotropic Matern kernel (ν = 2.5) plus white noise, features scaled to unit range, `random_state` 0, length scales of at least 0.05 and noise of at most 1 % of the target variance. The thirteen features are ln IC, n·UT, VT0, ln IS and the log of the drain current at VDS = VDD/2 of the device the edge turns on and of the one it turns off in the output stage, the log of the input slew over the output's RC time, ln(slew·I_on/(C_L + C_int)), the log of the input slew over the RC time of the first stage the input drives, ln(slew·I_on,1/C_1), and ln C_L. Dividing the slew by an RC time puts a slow process point and a fast one at the same feature value when the input is equally slow for both. For a single-stage arc edge the first stage is the output stage, so the two slew features are equal. The energy model is fitted with two restarts. The final delay and slew models start from the first active-learning round's optimum (`build/cells/warm.json`) with no restart, so a refit needs `points.csv`, `train.csv` and `warm.json`.
 
 The targets are what a physical estimate misses:
 
 - delay: ln((delay + slew/1.2)/t_ramp), where t_ramp is the time from the start of the input ramp until the output has moved half its swing in the ramp model below,
-- slew: ln(slew_out/s_est), with s_est = ((a·s_ramp)^p + (b·slew)^p)^(1/p), where s_ramp is the 20 % to 80 % time of the ramp model and a, b and p are fitted per condition and arc edge,
+- slew: ln(slew_out/s_est), with s_est = ((a·s_ramp)^p + (b·s_gate)^p)^(1/p), where s_ramp is the 20 % to 80 % time of the ramp model, s_gate the 20 % to 80 % time at the output stage's gate (the input slew for a single-stage arc edge), and a, b and p are fitted per condition and arc edge,
 - energy: internal energy over C_int·VDD², signed and linear.
 
 The ramp model integrates the net current into the output while the input ramps. The device turned on carries IS·IC(u·VDD) and the device turned off IS·IC((1 − u)·VDD), where u is the share of the ramp elapsed and IC follows the charge-based EKV law (2q + ln q = (VG − VT0)/(n·UT), IC = q² + q) with the fitted IS, n·UT and VT0. Each is scaled by its parallel fingers over its stack depth, and the device turned off takes these from the arc's other edge. The law has no mobility reduction, so IC is capped at the value measured at VDD. The net current is counted where it is positive, and after the ramp it stays at its final value. The output reaches level x of its swing when the integrated charge reaches x·(C_L + C_int)·VDD. For a fast input this reduces to 0.5·(C_L + C_int)·VDD/I_on, the estimate of the first slice. For a slow input it places the switching point where the two devices balance, plus the lag that the weak-inversion current needs to move the charge. At 0.40 V that balance point moves far from mid-swing. It lies at 0.36 of the falling input swing for sg13g2_inv_8 rising at sf and at 0.47 at tt, and at 60 τ and 1 fF the output's 50 % point follows after about 2·n·UT more of input swing.
+
+An arc edge with internal stages runs the ramp model stage by stage. Each stage uses its own devices, stack and fingers, and its load C_1 is the wire capacitance of its net, 1 fF per µm of device width on the net and 1.6 fF per µm of gate width that the net drives (the sg13g2_inv_8 input capacitance at typ_1p20V_25C over its gate width). The internal net is then taken as a straight ramp of its own 20 % to 80 % time, centred on its 50 % point, and drives the next stage. Without this the estimate of mux2_1, xor2_1 and nor2b_1 assumed that the input drove the output stage directly. It was then off by up to 87 % on delay and up to 949 % on slew at ss_0p40V_m40C, and with the chain the spread of ln(figure/estimate) over the training runs at 0.40 V, −40 °C fell from 0.24–0.58 to 0.08–0.17 on delay and from 0.68–1.04 to 0.07–0.28 on slew for these arc edges, about what the single-stage arc edges show (0.02–0.25 and 0.11–0.36).
 
 C_int is the extracted wire capacitance on the output net plus 1 fF per µm of device width on it. The drain current at VDS = VDD/2 has been a feature since the first slice. An earlier version of this page said it was tried and not used, which was wrong.
 
@@ -72,7 +87,13 @@ C_int is the extracted wire capacitance on the output net plus 1 fF per µm of d
 
 The header (units, thresholds, `slew_derate_from_library`, `default_max_capacitance`) is read from the kit's `sg13g2_stdcell_typ_1p20V_25C.lib` with liberty-parser and written unchanged. No table of a shipped library is read. Each table starts on 8 × 8 geometric points over the table range, 0.5 τ to 60 τ of the corner and 1 fF to 300 fF. At every cell midpoint the regression is compared with bilinear interpolation, and an index point is inserted where they differ by more than 1 % (or 0.1 ps for times), up to 16 points an axis. `build/lib/grids.csv` records each table's size and its worst remaining miss. Energy is judged only by sign-off's factor of 1.35 on each pin's rise plus fall energy.
 
+Each table template carries the index of the first table of its size, although every table gives its own. ABC's Liberty reader (`read_lib` in Yosys's ABC) stops with a segmentation fault on a template without an index, which is how our first six-cell library failed to map.
+
 Pin capacitance is the charge drawn from the input source over each edge divided by VDD, with the pin's side state on the other inputs and 1 fF on the output. Leakage is the supply power of each input state at DC, at the corner itself.
+
+## Yosys mapping
+
+`egret check` maps `synth/small_design.v` (a 4-bit comparator with equal and greater outputs and a parity tree over both operands) onto every written library with `abc -liberty LIB -script synth/map.abc`, where the script runs ABC's classic mapper (`strash`, `map`, `topo`). Yosys's own script ends in `&nf`, which crashes on these six cells (ABC status B), because they hold no 2-input gate and no buffer. The mapped netlist is then proved equal to the source with `equiv_make`, `equiv_simple` and `equiv_status -assert`, with the cells modelled from the kit's own `sg13g2_stdcell_typ_1p20V_25C.lib` and not from the library under test, so that a wrong `function` in our library fails the proof instead of agreeing with itself. A library without sg13g2_nor2b_1 cannot map the design (ABC cannot match both phases of an AIG node). At typ_1p20V_25C the design maps onto 30 cells (a21oi_2 6, inv_8 9, nand3_1 1, nor2b_1 7, xor2_1 7) and is proved.
 
 ## Unseen points and the corner left out
 
@@ -90,11 +111,11 @@ A corner is written whole or not at all. OpenSTA 3.1 drops every path through a 
 
 | corner | region of the turned-on device | written | worst delay | worst slew | arc edges that missed |
 | --- | --- | --- | --- | --- | --- |
-| typ_1p20V_25C | strong | yes | 1.35 % | 1.04 % | none |
-| ss_0p40V_m40C | weak | yes | 0.94 % | 2.82 % | none |
-| sf_0p40V_m40C | weak (fall), moderate (rise) | no | 9.15 % | 5.72 % | inv_8 A rise delay 9.15 % (60 τ, 1 fF); nand3_1 C rise slew 5.72 % (0.5 τ, 1 fF); nand3_1 C fall slew 5.27 % (60 τ, 1 fF) |
+| typ_1p20V_25C | strong | yes | 1.78 % | 2.51 % | none |
+| ss_0p40V_m40C | weak | no | 3.61 % | 5.89 % | rising slew of mux2_1 A0@A11S0 (5.33 %), A1@A01S1 (5.89 %) and S@A01A10 (5.56 %), and of xor2_1 A@B1 (5.61 %) and B@A1 (5.20 %) |
+| sf_0p40V_m40C | weak (fall), moderate (rise) | no | 9.15 % | 16.78 % | 21 arc edges, 20 of them on slew, worst xor2_1 A@B1 rising slew (16.78 %), listed in `signoff/pending` |
 
-The worst figures are over all three sets. A draw of the random points with seed 7919, which no other run used, gave 1.00 % and 1.85 % at typ_1p20V_25C and 1.03 % and 2.82 % at ss_0p40V_m40C, and left sf_0p40V_m40C out with one more miss (nand3_1 B rise slew 6.34 % at a random point).
+The worst figures are over all three sets. Every delay at ss_0p40V_m40C passes, and every miss there is a rising slew, set by the PMOS of the ss corner at an inversion coefficient of 0.005.
 
 ## Where the error came from
 
@@ -111,6 +132,23 @@ The worst figures are over all three sets. A draw of the random points with seed
 | sf_0p40V_m40C | review | delay | −4.7 % | −20 % | +1.1 | 0.53 | 0.51 |
 
 Two causes show. At ss, which is trained, the points lie inside the training cloud, but the misses at the range corners and review points are confident (|z| of 2.7 to 4.3). The range corners sat on the edge of the training box, where the fit has data on one side only. At sf every point is about 0.5 from the nearest training point, because no trained process point pairs a slow NMOS with a fast PMOS. The delay misses there are honest uncertainty (|z| ≈ 1) on top of a poor estimate, and the slew misses are confident bias. The midpoint-of-ramp delay estimate was up to 43 % off at these points, because at 0.40 V the output switches where the two devices balance and not at mid-swing.
+
+### Six cells
+
+The same split on the six-cell build, first with the two-cell method (estimate from the output stage alone, S0 in the tries below) and then with the method above (S2), at 0.40 V, −40 °C:
+
+| try | corner | set | figure | worst error | estimate's error there | z there | distance there |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| S0 | ss_0p40V_m40C | random | delay | −10.1 % | −11.5 % | +2.3 | 0.13 |
+| S0 | ss_0p40V_m40C | random | slew | +22.7 % | +157 % | −2.6 | 0.12 |
+| S0 | ss_0p40V_m40C | range | slew | −19.2 % | +356 % | +2.4 | 0.05 |
+| S0 | sf_0p40V_m40C | random | slew | +97.0 % | +339 % | −6.0 | 0.56 |
+| S2 | ss_0p40V_m40C | random | slew | −7.5 % | −13.2 % | +2.8 | 0.21 |
+| S2 | ss_0p40V_m40C | range | slew | +5.6 % | +125 % | −1.2 | 0.06 |
+| S2 | sf_0p40V_m40C | random | slew | −16.5 % | −61.5 % | +4.9 | 0.57 |
+| S2 | sf_0p40V_m40C | range | delay | +9.2 % | +1.3 % | −1.5 | 0.59 |
+
+The worst errors here are the regression's own, so they differ a little from the table figures above. With S0 the misses were the arc edges with internal stages, where the estimate treated the input as driving the output stage and was off by up to 87 % on delay and 949 % on slew. The regression could not learn a correction that large from the 15 or so training points that the ss corner gets per arc edge, because ss lies outside the statistical cloud, and its misses carried |z| of about 2.5. The stage chain brought every ss delay within 3.6 %. The rising slews of mux2_1 and xor2_1 at ss remain, at up to 5.9 % with the regression's spread at about 0.1 in ln(slew) there. They sit at 15 τ to 60 τ and small loads, where the output slew leaves its flat, RC-limited part (about 1.3 τ) and starts to follow the input, and the estimate's knee cannot hold that bend (in the S1 build its fitted p fell to the bound of 1 for 11 of the 12 mux2_1 arc edges). sf stays untrained, as the plan has it, and its slew misses are confident (|z| up to 5), which is transfer bias as in the two-cell build.
 
 ## Tries
 
@@ -137,5 +175,25 @@ Each try was measured on the whole gate set with the same seeds. T1 to T8, T10 t
 | T14 | T12w, trained at all five corners (corner share 0.5) | 0.99 / 1.45 | 0.88 / 4.83 | 0.89 / 8.07* |
 
 The ramp model fixed the delay at every trained corner and the slew-over-RC feature fixed the slew at ss. T11 gave T6's figures to the last digit, so that bound never acted. sf did not pass in any try. Its delay at the range corner (60 τ, 1 fF) is a small difference of two large times (120 ns against a 2.8 µs switching time for inv_8 rising), so an error of 0.4 % in the modelled switching time is 9 % of the delay. That one figure was 3.5 % with the picks of fully refitted active learning (T6, T12) and 9 % to 11 % with the picks of warm-started active learning (T6w, T12w), so the budget change moved it, and the transfer there rests on which points were trained. Training at sf and fs (T9, T14) brought the sf delay within 1 % but not the slew at the range corners, so the remaining sf misses are not transfer alone. We keep sf and fs untrained, as the plan has it, and sf_0p40V_m40C stands on the pending list with its misses.
+
+### Six-cell tries
+
+Each try ran the whole six-cell CI build (own training runs where its picks or points differ) unless it says offline. Offline tries refit the S1 or S2 training runs at 0.40 V, −40 °C for the arc edges that missed and compare the regression with the unseen points.
+
+| try | change | typ_1p20V_25C | ss_0p40V_m40C | sf_0p40V_m40C |
+| --- | --- | --- | --- | --- |
+| S0 | T12w on six cells | written | out, 16 misses, 22.62 % slew | out, 26 misses, 96.95 % slew |
+| S1 | S0, estimate chained through internal stages | written | out, 10 misses, 17.59 % slew | out, 24 misses, 32.54 % slew |
+| S1a | S1, four active-learning rounds (160 points) | written | out, 11 misses, 14.23 % slew | out, 23 misses |
+| S1b | S1, corner share 0.5 | written | out, 12 misses, 10.14 % slew | out, 24 misses |
+| S1c | S1, slew at the output stage's gate in place of the input slew feature (offline) | | delay up to 80.7 % | delay up to 56.1 % |
+| S1d | S1, that slew as a thirteenth feature (offline) | | slew up to 23.4 % | slew up to 45.5 % |
+| S1e | S1, chain of stages integrated as EKV ODEs with the drain voltage in the current (offline, estimate alone) | | spread of ln(slew/estimate) 0.18 to 0.37 on five arc edges, no better than the knee's 0.18 to 0.36 | |
+| S1f | S1, knee exponent allowed below 1, or a third knee term in the input slew (offline, estimate alone) | | no change in spread or in the worst ss residual | |
+| S2 | S1, first-stage slew over RC as a thirteenth feature (adopted) | 1.78 / 2.51 | out, 5 misses, 3.61 / 5.89 | out, 21 misses, 9.15 / 16.78 |
+| S2a | S2, four active-learning rounds | 1.29 / 2.64 | out, 5 misses, 3.46 / 7.98 | out, 16 misses, 11.87 / 16.61 |
+| S2b | S2, corner share 0.5 | 2.06 / 2.72 | out, 3 misses, 2.15 / 9.06 | out, 22 misses, 9.36 / 28.90 |
+
+Figures with a slash are the worst delay and the worst slew. S1c lost the input slew, which the first stage's delay needs, where the internal stage flattens the slew at the output stage's gate. More points (S1a, S2a) and more corner points (S1b, S2b) moved the misses between arc edges without bringing ss in, so we keep the plan's counts. The two-cell figures below come from the build of commit 8474be5.
 
 The transfer to sf costs, at the gate set of this build, a worst delay error of 9.15 % against 0.89 % when sf is trained (T14), and a worst slew error of 5.72 % against 8.07 %, while ss, which is trained in both, stays at 0.94 % and 2.82 %.
