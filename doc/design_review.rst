@@ -49,7 +49,7 @@ First round
      - The slope-factor fault was argued, not shown.
      - high
      - Measure the fault before writing its entry.
-     - ``tests/faults/drop_slope_factor.patch`` and its ``[[fault]]`` entry in ``signoff/egret_ci.toml``, which refits 0.40 V, −40 °C from the stored runs (``make refit``, no training deck added) and requires ``egret check`` to fail on the playback. Measured on copies of the six-cell CI build, without and with the patch (table figures from ``heldout_errors.csv``, medians of the regression over every gate point): ss_0p40V_m40C worst delay 3.61 % and 6.10 %, worst slew 5.89 % and 29.57 %, median 0.23 % and 0.40 %, arc edges within the bound 37 and 26 of 42; sf_0p40V_m40C worst delay 9.15 % and 30.95 %, worst slew 16.78 % and 36.22 %, median 0.73 % and 3.20 %, arc edges within the bound 21 and 7 of 42; playback worst 17.3 % and 91.1 %. With the patch ``egret check`` fails the playback (all five geometries at 0.40 V) and the exclusions (26 arc edges missed with no pending row), so the fault is caught both ways. The sign-off run of the CI configuration passes its ``faults`` item.
+     - ``tests/faults/drop_slope_factor.patch`` and its ``[[fault]]`` entry in ``signoff/egret_ci.toml``, which refits 0.40 V, −40 °C from the stored runs (``make refit``, no training deck added) and requires ``egret check`` to fail on the playback. Measured on copies of the six-cell CI build, without and with the patch (table figures from ``heldout_errors.csv``, medians of the regression over every gate point): ss_0p40V_m40C worst delay 3.61 % and 6.10 %, worst slew 5.89 % and 29.57 %, median 0.22 % and 0.39 %, arc edges within the bound 37 and 26 of 42; sf_0p40V_m40C worst delay 9.15 % and 30.95 %, worst slew 16.78 % and 27.58 %, median 0.72 % and 3.05 %, arc edges within the bound 21 and 7 of 42; playback worst 17.3 % and 91.1 %. With the patch ``egret check`` fails the playback (all five geometries at 0.40 V) and the exclusions (26 arc edges missed with no pending row), so the fault is caught both ways. The sign-off run of the CI configuration passes its ``faults`` item.
    * - 8
      - The EKV 2.0 threshold mixed with the charge-based gm/ID law gave 22 to 34 % playback error.
      - medium
@@ -102,7 +102,7 @@ Revised plan
      - A left-out arc keyed under the configuration's name fails sign-off, and an unknown check name ends in SIGNOFF ERROR.
      - high
      - Cells and corners keyed as sign-off asks, arcs and other parts under ``flow:``.
-     - The CI sign-off run, which ends SIGNOFF OPEN with nand3_1 A left out at sf_0p40V_m40C under a ``flow:arc:ci/...`` row.
+     - The CI sign-off run, which ends SIGNOFF OPEN with ss_0p40V_m40C and sf_0p40V_m40C left out under ``egret_ci:liberty:CORNER/present`` rows and each missing arc edge under a ``flow:arc:ci/...`` row.
    * - R4
      - The exclusion check would fail on rows the plan needs, and a name prefix would let ``egret`` claim ``egret_ci`` rows.
      - medium
@@ -136,8 +136,8 @@ Cases from a second review
      - Rule for the Monte Carlo slice: model absolute sigma over slew and load, keep it positive, and hold out points away from the reference point, including 60 τ with 1 fF. Listed as ``flow:case:8.1``.
    * - 8.2
      - OpenSTA would time a path through the unconditional arc rather than the conditional arc whose ``when`` holds.
-     - wrong for OpenSTA 3.1
-     - ``tests/test_sta_conditional.py`` times a cell with conditional arcs of 0.08 ns and 0.12 ns and an unconditional arc of 0.10 ns. With ``set_case_analysis`` on the side input OpenSTA 3.1 reports 0.08 ns and 0.12 ns for the two states, with ``sta_cond_default_arcs_enabled`` at its default and at 0, because it disables the unconditional edge by constant when a sibling ``when`` holds. The timing script will still set the variable to 0, and the test stays.
+     - wrong for the delay, right for the slew
+     - ``tests/test_sta_conditional.py`` times a cell with conditional arcs of 0.08 ns and 0.12 ns and an unconditional arc of 0.10 ns. With ``set_case_analysis`` on the side input OpenSTA 3.1 reports 0.08 ns and 0.12 ns for the two states, with ``sta_cond_default_arcs_enabled`` at its default and at 0, because it disables the unconditional edge by constant when a sibling ``when`` holds. The output slew is another matter: it is the greatest of all the pin's arcs, the conditional arc whose ``when`` is false among them (``test_output_slew_is_the_greatest_of_all_arcs``, case 3c). The timing script will still set the variable to 0, and the tests stay.
    * - 8.3
      - Release sigma at the three strong-inversion corners is neither trained nor held out.
      - not built yet
@@ -198,7 +198,7 @@ Cases from the issues
    * - 10
      - The worst error at the range corners of sf_0p40V_m40C was 11.1 % (inv_8 A rising delay at 60 τ and 1 fF), outside the eight random points the gate drew.
      - high
-     - The gate holds the four range corners and ``tests/cases/review_points.csv``. The training box is wider than the tables, the delay estimate integrates the EKV currents over the input ramp, the slew estimate's fast term comes from the same integral and the slew feature is divided by the RC time (``doc/method.md``, Tries). typ_1p20V_25C and ss_0p40V_m40C now pass the whole gate set, worst 2.82 %. sf_0p40V_m40C still misses (9.15 %) and is left out and listed.
+     - The gate holds the four range corners and ``tests/cases/review_points.csv``. The training box is wider than the tables, the delay estimate integrates the EKV currents over the input ramp, the slew estimate's fast term comes from the same integral and the slew feature is divided by the RC time (``doc/method.md``, Tries). In the two-cell build typ_1p20V_25C and ss_0p40V_m40C passed the whole gate set, worst 2.82 %, and sf_0p40V_m40C missed (9.15 %). The six-cell build writes typ_1p20V_25C (worst 2.51 %) and leaves ss_0p40V_m40C (5.89 %) and sf_0p40V_m40C (16.78 %) out and listed.
      - ``test_range_corner_just_past_and_just_inside_the_bound``, ``test_range_corners_are_the_table_corners``, ``test_review_points_go_to_their_own_corner_and_edge``, ``test_garbled_review_points_fail``, ``test_missing_review_points_fail``, ``test_review_point_at_a_corner_left_out``, ``test_slow_ramp_against_the_weak_inversion_integral``, ``test_fast_ramp_is_half_the_charge_over_the_final_current``; ``egret check`` in ``make test``.
    * - 11
      - With nand3_1 A left out at sf_0p40V_m40C, OpenSTA times no path through A and prints nothing. A cell left out instead leaves no planned path timed and the small design unmapped.
@@ -215,6 +215,21 @@ Cases from the issues
      - high
      - Each template carries the index of the first table of its size.
      - ``test_templates_carry_an_index_of_their_size``, ``test_abc_reads_library``; the ``yosys mapping`` verdict of ``egret check``.
+   * - 3c
+     - With ``set_case_analysis`` on a side input OpenSTA 3.1 takes a pin's delay from the arc whose ``when`` holds but its output slew from the greatest of all the pin's arcs. A review probe on the typ_1p20V_25C library (xor2_1 with B low driving an inv_8) handed on 0.158 ns where the active arc gives 0.088 ns, and the inv_8 after it took 47.1 ps instead of 37.3 ps.
+     - medium
+     - None in the library, because every state needs its arc. The path slice must measure what this costs against ngspice downstream of xor2_1 and mux2_1, and the bound stays.
+     - ``test_output_slew_is_the_greatest_of_all_arcs`` keeps the behaviour on record. Listed as ``flow:case:3c``.
+   * - 3d
+     - The unconditional tables were refined from the greatest of the state regressions on their own index, so between points they fell up to 0.84 % below a written conditional table (xor2_1 B cell_fall).
+     - low
+     - Each unconditional table lies on the union of its states' indexes and holds the greatest written state table at every point, so its interpolation is at or above every state everywhere. Such a table can hold more than 16 points an axis.
+     - ``test_unconditional_table_lies_on_or_above_every_state`` (both orders, 200 off-grid points).
+   * - 3e
+     - A stage whose switching device does not touch the net it drives (the a21oi_2 A1 and A2 pull-up, the nand3_1 B and C pull-down, five inner stages) got one finger by default, which halved the a21oi_2 pull-up.
+     - low
+     - Fingers are counted among the stage's devices, and a count of zero, or an inner net that the arc's other edge does not pass, stops the step. The a21oi_2 A2 rising slew at sf_0p40V_m40C went from 16.02 % to 5.17 %.
+     - ``test_fingers_are_counted_in_the_stage_not_at_the_output``.
 
 Review of the wider gate and the ramp estimates
 -----------------------------------------------
@@ -269,7 +284,7 @@ One reviewer who had no part in the change read issues 10 and 11, the plan and t
      - The distance check read ``points.csv`` while the models are fitted from ``train.csv``, and skipped groups without training silently.
      - low
      - The check reads ``train.csv`` and prints the groups that have no training at their process point.
-     - ``egret check`` output (``note: 8 groups have no training at their process point: 0p40V_m40C sf``).
+     - ``egret check`` output (``note: 42 groups have no training at their process point: 0p40V_m40C sf`` in the six-cell build).
    * - G9
      - Nothing checked that a review point lies inside its corner's table range, where bilinear interpolation would extrapolate.
      - low

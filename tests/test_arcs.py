@@ -201,6 +201,23 @@ def test_inner_stages_run_from_the_input(tmp_path):
     assert edges["sg13g2_nor2b_1/A@B_N1/rise"].inner == ()
 
 
+def test_fingers_are_counted_in_the_stage_not_at_the_output():
+    from egret.cells.edges import drive_of
+    a21oi = read_subckt(EXTRACTED / "sg13g2_a21oi_2.spice")
+
+    # the A1 pmos of the 2x cell sits above the B1 pmos, away from Y, in two fingers
+    touching = [device for device in a21oi.devices if device.gate == "A1" and device.kind == "pmos"
+                and "Y" in device.channel]
+    assert touching == []
+    assert drive_of(a21oi, "pmos", "A1", "Y", 2) == (2, 2)
+
+    # sb gates no nmos of the output stage, which has only the inverter on net6
+    mux = read_subckt(EXTRACTED / "sg13g2_mux2_1.spice")
+    assert drive_of(mux, "nmos", "sb", "net6", 2) == (2, 1)
+    with pytest.raises(ValueError, match="no nmos gated by sb in the stage that drives X"):
+        drive_of(mux, "nmos", "sb", "X", 1)
+
+
 # BROKEN TABLES
 
 def test_table_that_disagrees_with_the_netlist():

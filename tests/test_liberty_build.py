@@ -5,8 +5,9 @@ import pandas as pd
 import pytest
 from inv8_edges import INV8_FALL, INV8_RISE
 
-from egret.liberty.build import conditional_pins, corner_misses, slowest_tables, unconditional_sense, worst_row
+from egret.liberty.build import conditional_pins, corner_misses, greatest_table, unconditional_sense, worst_row
 from egret.liberty.grid import bilinear
+from egret.liberty.writer import Table
 
 
 def judged(ratios):
@@ -74,24 +75,6 @@ XOR_A_B0 = replace(INV8_RISE, cell="sg13g2_xor2_1", side=(("B", 0),), sense="pos
 XOR_A_B1 = replace(INV8_RISE, cell="sg13g2_xor2_1", side=(("B", 1),), sense="negative_unate", when="B")
 
 
-class Settings:
-    def section(self, name):
-        assert name == "liberty"
-        return {"slew_min_tau": 0.5, "slew_max_tau": 60.0, "load_min_ff": 1.0, "load_max_ff": 300.0,
-                "index_points": 8, "max_index_points": 16, "refine_pct": 1.0}
-
-
-class Plane:
-    """A model whose figures are planes in slew and load, equal for delay, transition and energy."""
-
-    def __init__(self, offset, per_slew, per_load):
-        self.offset, self.per_slew, self.per_load = offset, per_slew, per_load
-
-    def predict(self, devices, process, edge, slew, load, figures):
-        value = self.offset + self.per_slew * np.asarray(slew) + self.per_load * np.asarray(load)
-        return {figure: value for figure in figures}
-
-
 def test_conditional_pins_keep_only_pins_with_two_states():
     fall = replace(XOR_A_B0, edge="fall")
     pins = conditional_pins([INV8_RISE, INV8_FALL, XOR_A_B0, XOR_A_B1, fall])
@@ -105,21 +88,37 @@ def test_unconditional_sense(order):
     assert unconditional_sense([order[0], order[0]]) == order[0].sense
 
 
-@pytest.mark.parametrize("swap", [False, True])
-def test_slowest_table_is_the_pointwise_greatest_state(swap):
-    tau = 10e-12
-    # slow at small slews for one state, slow at large slews for the other
-    first = Plane(100e-12, 0.2, 1e2)
-    second = Plane(80e-12, 0.6, 1e2)
-    states = [(first, XOR_A_B0), (second, XOR_A_B1)]
-    tables = slowest_tables(Settings(), states[::-1] if swap else states, None, "tt", tau)
-    table = tables["delay"]
-    slews, loads = np.array(table.index_1), np.array(table.index_2)
-    assert slews[0] == pytest.approx(5e-12) and slews[-1] == pytest.approx(600e-12)
-    crossing = 20e-12 / 0.4
-    assert slews[0] < crossing < slews[-1]
-    for slew in (slews[0], 30e-12, crossing * 1.7, slews[-1]):
-        for load in (loads[0], 37e-15, loads[-1]):
-            wanted = max(first.predict(None, "", None, slew, load, ("delay",))["delay"],
-                         second.predict(None, "", None, slew, load, ("delay",))["delay"])
-            assert bilinear(slews, loads, table.values, slew, load) == pytest.approx(wanted, rel=0.01)
+def state_table(index_1, index_2, corner_values):
+    """A bilinear plane with a twist on its grid, so that no two corners are equal."""
+    xs, ys = np.meshgrid(index_1, index_2, indexing="ij")
+    a, b, c, d = corner_values
+    u = (xs - index_1[0]) / (index_1[-1] - index_1[0])
+    v = (ys - index_2[0]) / (index_2[-1] - index_2[0])
+    values = a * (1 - u) * (1 - v) + b * u * (1 - v) + c * (1 - u) * v + d * u * v + 1e-12 * np.sin(7 * xs / xs.max())
+    return Table(list(index_1), list(index_2), values)
+
+
+FIRST = state_table([5e-12, 40e-12, 200e-12, 600e-12], [1e-15, 30e-15, 300e-15], (10e-12, 80e-12, 60e-12, 200e-12))
+SECOND = state_table([5e-12, 90e-12, 600e-12], [1e-15, 8e-15, 120e-15, 300e-15], (25e-12, 60e-12, 75e-12, 190e-12))
+
+
+@pytest.mark.parametrize("states", [(FIRST, SECOND), (SECOND, FIRST)])
+def test_unconditional_table_lies_on_or_above_every_state(states):
+    table = greatest_table(list(states))
+    assert table.index_1 == [5e-12, 40e-12, 90e-12, 200e-12, 600e-12]
+    assert table.index_2 == [1e-15, 8e-15, 30e-15, 120e-15, 300e-15]
+    generator = np.random.default_rng(3)
+    slews = np.concatenate([[5e-12, 600e-12, 450e-12], 5e-12 + 595e-12 * generator.random(200)])
+    loads = np.concatenate([[1e-15, 300e-15, 250e-15], 1e-15 + 299e-15 * generator.random(200)])
+    written = bilinear(table.index_1, table.index_2, table.values, slews, loads)
+    each = [bilinear(state.index_1, state.index_2, state.values, slews, loads) for state in states]
+
+    # at or above both states everywhere, and equal to the greater at every index point
+    assert np.all(written >= np.max(each, axis=0) * (1 - 1e-12))      # rounding of the weights only
+    nodes = np.meshgrid(table.index_1, table.index_2, indexing="ij")
+    greatest = np.max([bilinear(state.index_1, state.index_2, state.values, *nodes) for state in states], axis=0)
+    assert np.array_equal(table.values, greatest)
+
+    # FIRST is the greater at (600 ps, 300 fF) and SECOND at (5 ps, 1 fF)
+    assert written[1] == pytest.approx(FIRST.values[-1, -1], rel=1e-12, abs=0)
+    assert written[0] == pytest.approx(SECOND.values[0, 0], rel=1e-12, abs=0)

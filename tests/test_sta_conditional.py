@@ -51,6 +51,38 @@ def test_enabled_default_arcs_also_time_the_active_condition(tmp_path, side_b, d
     assert measured != pytest.approx(UNCONDITIONAL, abs=1e-6)
 
 
+# SLEW OF THE ACTIVE CONDITION
+
+SLEW_SCRIPT = Path(__file__).resolve().parent / "cases" / "cond_slews.tcl"
+SLEWS = re.compile(r"^COND_SLEWS side_b=(\S+) cond_default_arcs=(\S+) delay=(\S+) rise=(\S+) fall=(\S+)$",
+                   re.MULTILINE)
+SLEW_WHEN_B, SLEW_WHEN_NOT_B = 0.02, 0.06
+
+
+def a_to_y_slews(folder, side_b, cond_default_arcs):
+    wrapper = folder / "run.tcl"
+    wrapper.write_text(f"set side_b {side_b}\nset cond_default_arcs {cond_default_arcs}\nsource {SLEW_SCRIPT}\n")
+    result = subprocess.run(["sta", "-no_init", "-exit", str(wrapper)], capture_output=True, text=True, timeout=60)
+    output = result.stdout + result.stderr
+    assert result.returncode == 0, output
+    assert "Warning" not in output and "Error" not in output
+    reports = SLEWS.findall(output)
+    assert len(reports) == 1, output
+    return [float(value) for value in reports[0][2:]]
+
+
+# OpenSTA 3.1 takes the delay from the arc whose when holds, but the output slew from the
+# greatest of all the pin's arcs, the conditional one whose when is false among them. The
+# tests keep that on record: with B high Y should carry 0.02 ns and carries 0.06 ns.
+@pytest.mark.spice
+@pytest.mark.parametrize("cond_default_arcs", [0, 1])
+@pytest.mark.parametrize("side_b, delay", [(1, WHEN_B), (0, WHEN_NOT_B)])
+def test_output_slew_is_the_greatest_of_all_arcs(tmp_path, side_b, delay, cond_default_arcs):
+    measured, rise, fall = a_to_y_slews(tmp_path, side_b, cond_default_arcs)
+    assert measured == pytest.approx(delay, abs=1e-6)
+    assert rise == pytest.approx(SLEW_WHEN_NOT_B, abs=1e-6) and fall == pytest.approx(SLEW_WHEN_NOT_B, abs=1e-6)
+
+
 # REJECTED INPUT
 
 @pytest.mark.spice

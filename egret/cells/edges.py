@@ -2,6 +2,7 @@ import json
 from dataclasses import dataclass
 from pathlib import Path
 
+from egret.cells.arcs import output_stage
 from egret.cells.netlist import read_subckt
 
 JUNCTION_F_PER_M = 1.0e-9                # drain junction and overlap estimate, 1 fF/um
@@ -67,9 +68,11 @@ def net_load(subckt, net: str) -> float:
 
 
 def drive_of(subckt, kind: str, driver: str, net: str, stack: int) -> tuple[int, int]:
-    fingers = sum(1 for device in subckt.devices if device.kind == kind and device.gate == driver
-                  and net in (device.drain, device.source))
-    return int(stack), max(fingers, 1)
+    """Stack depth and parallel fingers of the devices that driver switches in the stage driving net."""
+    fingers = sum(1 for device in output_stage(subckt, net) if device.kind == kind and device.gate == driver)
+    if fingers == 0:
+        raise ValueError(f"{subckt.name}: no {kind} gated by {driver} in the stage that drives {net}")
+    return int(stack), fingers
 
 
 def inner_chain(subckt, pin: str, info: dict) -> list[tuple[str, dict]]:
@@ -84,17 +87,18 @@ def inner_chain(subckt, pin: str, info: dict) -> list[tuple[str, dict]]:
     return chain
 
 
-def inner_stages(subckt, pin: str, info: dict, other: dict | None) -> tuple[Stage, ...]:
-    others = {net: stage for net, stage in inner_chain(subckt, pin, other)} if other else {}
+def inner_stages(subckt, pin: str, info: dict, other: dict) -> tuple[Stage, ...]:
+    others = {net: stage for net, stage in inner_chain(subckt, pin, other)}
     stages = []
     for net, stage in inner_chain(subckt, pin, info):
         driver = stage["through"] or pin
         stack, fingers = drive_of(subckt, stage["on_device"][0], driver, net, stage["stack"])
-        off_stack, off_fingers = 1, 1
-        if net in others:
-            mirror = others[net]
-            off_stack, off_fingers = drive_of(subckt, mirror["on_device"][0], mirror["through"] or pin, net,
-                                              mirror["stack"])
+        if net not in others:
+            raise ValueError(f"{subckt.name}: the other edge of the arc from {pin} does not pass {net}, "
+                             f"so the device it turns off there has no drive")
+        mirror = others[net]
+        off_stack, off_fingers = drive_of(subckt, mirror["on_device"][0], mirror["through"] or pin, net,
+                                          mirror["stack"])
         stages.append(Stage(net, tuple(stage["on_device"]), tuple(stage["off_device"]), stack, fingers,
                             off_stack, off_fingers, net_load(subckt, net)))
     return tuple(reversed(stages))
@@ -113,21 +117,17 @@ def load_edges(arcs_path: Path, extracted: Path, cells: list[str]) -> list[ArcEd
             output = arc["output"]
             c_wire = subckt.wire_cap(output)
             junction = sum(device.w for device in subckt.devices if output in (device.drain, device.source))
-            drive = {}
-            for edge, info in arc["edges"].items():
-                kind = info["on_device"][0]
-                driven = info["through"] or arc["pin"]
-                fingers = sum(1 for device in subckt.devices if device.kind == kind and device.gate == driven
-                              and output in (device.drain, device.source))
-                drive[edge] = (int(info["stack"]), max(fingers, 1))
+            drive = {edge: drive_of(subckt, info["on_device"][0], info["through"] or arc["pin"], output,
+                                    info["stack"])
+                     for edge, info in arc["edges"].items()}
             for edge, info in sorted(arc["edges"].items()):
                 other = "fall" if edge == "rise" else "rise"
-                off_stack, off_fingers = drive.get(other, (1, 1))
+                off_stack, off_fingers = drive[other]
                 edges.append(ArcEdge(
                     cell=cell, pin=arc["pin"], output=output, side=tuple(sorted(arc["side"].items())),
                     edge=edge, sense=arc["sense"], when=arc["when"],
                     on_device=tuple(info["on_device"]), off_device=tuple(info["off_device"]),
                     stack=drive[edge][0], fingers=drive[edge][1], nearest=info["nearest"],
                     c_int=c_wire + JUNCTION_F_PER_M * junction, off_stack=off_stack, off_fingers=off_fingers,
-                    inner=inner_stages(subckt, arc["pin"], info, arc["edges"].get(other))))
+                    inner=inner_stages(subckt, arc["pin"], info, arc["edges"][other])))
     return sorted(edges, key=lambda item: item.key)

@@ -50,26 +50,34 @@ def axes(flow: Flow, tau: float) -> tuple[np.ndarray, np.ndarray]:
 
 
 def edge_tables(flow, model: EdgeModel, devices, process: str, edge: ArcEdge, tau: float) -> dict:
-    return slowest_tables(flow, [(model, edge)], devices, process, tau)
-
-
-def slowest_tables(flow, states: list[tuple[EdgeModel, ArcEdge]], devices, process: str, tau: float) -> dict:
-    """Tables of one output edge, pointwise the greatest over the side states given."""
     settings = flow.section("liberty")
     slews, loads = axes(flow, tau)
     tables = {}
     for figure in feat.FIGURES:
         def func(x, y, figure=figure):
             shape = np.shape(x)
-            values = [model.predict(devices, process, edge, np.ravel(x), np.ravel(y), figures=(figure,))[figure]
-                      for model, edge in states]
-            return np.reshape(np.max(values, axis=0), shape)
+            value = model.predict(devices, process, edge, np.ravel(x), np.ravel(y), figures=(figure,))[figure]
+            return np.reshape(value, shape)
         xs, ys, values, worst = grid.refine(func, slews, loads, pct=float(settings["refine_pct"]),
                                             floor=FLOORS[figure], max_points=int(settings["max_index_points"]))
         tables[figure] = Table(list(xs), list(ys), values)
         tables[figure].worst = worst
     return tables
 
+
+def greatest_table(states: list[Table]) -> Table:
+    """Table on the union of the states' indexes, holding the greatest state at every point.
+
+    Each state is bilinear within every cell of the union grid, so the bilinear
+    interpolation of this table lies at or above every state everywhere."""
+    xs = np.unique(np.concatenate([np.asarray(table.index_1, dtype=float) for table in states]))
+    ys = np.unique(np.concatenate([np.asarray(table.index_2, dtype=float) for table in states]))
+    grid_x, grid_y = np.meshgrid(xs, ys, indexing="ij")
+    values = np.max([grid.bilinear(table.index_1, table.index_2, table.values, grid_x, grid_y)
+                     for table in states], axis=0)
+    table = Table(list(xs), list(ys), values)
+    table.worst = max(getattr(state, "worst", 0.0) for state in states)
+    return table
 
 def table_error(table: Table, slew, load, measured) -> np.ndarray:
     return grid.bilinear(np.array(table.index_1), np.array(table.index_2), table.values, slew, load) - measured
@@ -130,10 +138,10 @@ def build_corner(flow: Flow, corner, header: dict, areas: dict, heldout: pd.Data
                  arcs_data: dict, planned: Counter) -> tuple[list[dict], list[dict], list[dict], Path | None]:
     tau = speeds[(corner.condition.name, corner.process)]
     edges = edges_of(flow)
-    tables, judged, grids, models = {}, [], [], {}
+    tables, judged, grids = {}, [], []
     for edge in edges:
-        models[edge.key] = EdgeModel.load(model_path(flow.build, corner.condition.name, edge.key))
-        tables[edge.key] = edge_tables(flow, models[edge.key], devices, corner.process, edge, tau)
+        model = EdgeModel.load(model_path(flow.build, corner.condition.name, edge.key))
+        tables[edge.key] = edge_tables(flow, model, devices, corner.process, edge, tau)
     judged = judge_arc(flow, corner, edges, tables, heldout, planned)
 
     # A corner is written whole or not at all, because OpenSTA 3.1 drops every
@@ -145,8 +153,7 @@ def build_corner(flow: Flow, corner, header: dict, areas: dict, heldout: pd.Data
     by_arc: dict[tuple, list[ArcEdge]] = {}
     for edge in edges:
         by_arc.setdefault((edge.cell, edge.arc), []).append(edge)
-    for key, table_set in unconditional_tables(flow, edges, models, devices, corner.process, tau).items():
-        tables[key] = table_set
+    tables.update(unconditional_tables(edges, tables))
     for key, table_set in sorted(tables.items()):
         for figure, table in table_set.items():
             grids.append({"corner": corner.name, "edge": key, "figure": figure,
@@ -184,13 +191,14 @@ def unconditional_sense(members: list[ArcEdge]) -> str:
     return senses.pop() if len(senses) == 1 else "non_unate"
 
 
-def unconditional_tables(flow, edges: list[ArcEdge], models: dict, devices, process: str, tau: float) -> dict:
-    tables = {}
+def unconditional_tables(edges: list[ArcEdge], tables: dict) -> dict:
+    out = {}
     for (cell, pin), members in sorted(conditional_pins(edges).items()):
         for output_edge in ("rise", "fall"):
-            states = [(models[edge.key], edge) for edge in members if edge.edge == output_edge]
-            tables[unconditional_key(cell, pin, output_edge)] = slowest_tables(flow, states, devices, process, tau)
-    return tables
+            states = [tables[edge.key] for edge in members if edge.edge == output_edge]
+            out[unconditional_key(cell, pin, output_edge)] = {
+                figure: greatest_table([state[figure] for state in states]) for figure in feat.FIGURES}
+    return out
 
 
 def liberty_cell(cell: str, info: dict, written_arcs, tables, static, areas) -> Cell:
