@@ -5,7 +5,8 @@ from pathlib import Path
 import pytest
 
 SCRIPT = Path(__file__).resolve().parent / "cases" / "cond_arcs.tcl"
-REPORT = re.compile(r"^COND_ARCS side_b=(\S+) cond_default_arcs=(\S+) delay=(\S+)$", re.MULTILINE)
+REPORT = re.compile(r"^COND_ARCS side_b=(\S+) cond_default_arcs=(\S+) delay=(\S+) +rise=(\S+) fall=(\S+)$",
+                    re.MULTILINE)
 
 # A->Y delays in cond_arcs.lib (ns)
 WHEN_B = 0.08
@@ -21,15 +22,20 @@ def run_sta(folder, settings):
     return result.returncode, result.stdout + result.stderr
 
 
-def a_to_y_delay(folder, side_b, cond_default_arcs):
-    returncode, output = run_sta(folder, {"side_b": side_b, "cond_default_arcs": cond_default_arcs})
+def a_to_y(folder, side_b, cond_default_arcs, library="cond_arcs.lib"):
+    returncode, output = run_sta(folder, {"library": library, "side_b": side_b,
+                                          "cond_default_arcs": cond_default_arcs})
     assert returncode == 0, output
     assert "Warning" not in output
     assert "Error" not in output
     reports = REPORT.findall(output)
     assert len(reports) == 1, output
     assert reports[0][:2] == (str(side_b), str(cond_default_arcs)), output
-    return float(reports[0][2])
+    return [float(value) for value in reports[0][2:]]
+
+
+def a_to_y_delay(folder, side_b, cond_default_arcs):
+    return a_to_y(folder, side_b, cond_default_arcs)[0]
 
 
 # ACTIVE CONDITIONAL ARC
@@ -53,22 +59,7 @@ def test_enabled_default_arcs_also_time_the_active_condition(tmp_path, side_b, d
 
 # SLEW OF THE ACTIVE CONDITION
 
-SLEW_SCRIPT = Path(__file__).resolve().parent / "cases" / "cond_slews.tcl"
-SLEWS = re.compile(r"^COND_SLEWS side_b=(\S+) cond_default_arcs=(\S+) delay=(\S+) rise=(\S+) fall=(\S+)$",
-                   re.MULTILINE)
-SLEW_WHEN_B, SLEW_WHEN_NOT_B = 0.02, 0.06
-
-
-def a_to_y_slews(folder, side_b, cond_default_arcs):
-    wrapper = folder / "run.tcl"
-    wrapper.write_text(f"set side_b {side_b}\nset cond_default_arcs {cond_default_arcs}\nsource {SLEW_SCRIPT}\n")
-    result = subprocess.run(["sta", "-no_init", "-exit", str(wrapper)], capture_output=True, text=True, timeout=60)
-    output = result.stdout + result.stderr
-    assert result.returncode == 0, output
-    assert "Warning" not in output and "Error" not in output
-    reports = SLEWS.findall(output)
-    assert len(reports) == 1, output
-    return [float(value) for value in reports[0][2:]]
+SLEW_WHEN_B, SLEW_WHEN_NOT_B = 0.02, 0.06     # A->Y transitions in cond_slews.lib (ns), 0.04 unconditional
 
 
 # OpenSTA 3.1 takes the delay from the arc whose when holds, but the output slew from the
@@ -78,7 +69,7 @@ def a_to_y_slews(folder, side_b, cond_default_arcs):
 @pytest.mark.parametrize("cond_default_arcs", [0, 1])
 @pytest.mark.parametrize("side_b, delay", [(1, WHEN_B), (0, WHEN_NOT_B)])
 def test_output_slew_is_the_greatest_of_all_arcs(tmp_path, side_b, delay, cond_default_arcs):
-    measured, rise, fall = a_to_y_slews(tmp_path, side_b, cond_default_arcs)
+    measured, rise, fall = a_to_y(tmp_path, side_b, cond_default_arcs, "cond_slews.lib")
     assert measured == pytest.approx(delay, abs=1e-6)
     assert rise == pytest.approx(SLEW_WHEN_NOT_B, abs=1e-6) and fall == pytest.approx(SLEW_WHEN_NOT_B, abs=1e-6)
 
@@ -87,7 +78,7 @@ def test_output_slew_is_the_greatest_of_all_arcs(tmp_path, side_b, delay, cond_d
 
 @pytest.mark.spice
 def test_missing_side_state_stops_sta(tmp_path):
-    returncode, output = run_sta(tmp_path, {"cond_default_arcs": 0})
+    returncode, output = run_sta(tmp_path, {"library": "cond_arcs.lib", "cond_default_arcs": 0})
     assert returncode != 0
     assert 'can\'t read "side_b": no such variable' in output
     assert "COND_ARCS" not in output

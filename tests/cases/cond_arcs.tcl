@@ -1,11 +1,12 @@
-# The caller sets side_b (0 or 1) and cond_default_arcs (0 or 1), then sources this file.
+# The caller sets library (cond_arcs.lib or cond_slews.lib), side_b (0 or 1) and
+# cond_default_arcs (0 or 1), then sources this file.
 set folder [file dirname [file normalize [info script]]]
 
 if {!$cond_default_arcs} {
   set sta_cond_default_arcs_enabled 0
 }
 
-read_liberty $folder/cond_arcs.lib
+read_liberty $folder/$library
 read_verilog $folder/cond_arcs.v
 link_design cond_arcs
 
@@ -14,7 +15,9 @@ set_input_delay 0 -clock virtual [get_ports A]
 set_output_delay 0 -clock virtual [get_ports Y]
 set_case_analysis $side_b [get_ports B]
 
-# A TO Y ARRIVAL
+# A TO Y ARRIVAL AND Y SLEW
 set path_end [lindex [find_timing_paths -from [get_ports A] -to [get_ports Y] -path_delay max] 0]
 set arrival [get_property [lindex [get_property $path_end points] end] arrival]
-puts "COND_ARCS side_b=$side_b cond_default_arcs=$::sta_cond_default_arcs_enabled delay=$arrival"
+set pin [get_pins u1/Y]
+puts "COND_ARCS side_b=$side_b cond_default_arcs=$::sta_cond_default_arcs_enabled delay=$arrival\
+  rise=[get_property $pin slew_max_rise] fall=[get_property $pin slew_max_fall]"
