@@ -46,7 +46,7 @@ The playback (`decks/device_playback.sp`) runs 20 seeded gate voltages off the s
 | sg13g2_xor2_1 | A under !B and B, B under !A and A |
 | sg13g2_nor2b_1 | A, B_N |
 
-For each arc edge the switch-level states before and after the input edge give the device turned on and the one turned off in the stage that drives the output, the stack depth of the pulling path and the device nearest the output. When the input reaches that stage only through an internal net, the stage that drives the net is found the same way, down to the input. mux2_1 passes every arc through net6 (its S arc under A0&!A1 also through sb), xor2_1 passes A and B under the other input low through net1, and nor2b_1 passes B_N through b. These 18 arc edges have two or three stages, and the other 24 have one.
+For each arc edge the switch-level states before and after the input edge give the device turned on and the one turned off in the stage that drives the output, the stack depth of the pulling path, the device nearest the output, and the parallel fingers of the switching device among the stage's devices (two for every device of a21oi_2, eight for inv_8). When the input reaches that stage only through an internal net, the stage that drives the net is found the same way, down to the input. mux2_1 passes every arc through net6 (its S arc under A0&!A1 also through sb), xor2_1 passes A and B under the other input low through net1, and nor2b_1 passes B_N through b. These 18 arc edges have two or three stages, and the other 24 have one.
 
 The Liberty writer adds an unconditional arc for each pin with side states (a21oi_2 B1, mux2_1 A0, A1 and S, xor2_1 A and B, 12 arc edges), so the written libraries hold 54. Each of its tables lies on the union of its states' indexes and holds the greatest written state table at every point, so its bilinear interpolation is at or above every state everywhere, and such a table can hold more than 16 points an axis. Its sense is that of its states or `non_unate` where they differ. Under case analysis OpenSTA 3.1 takes the delay from the arc whose `when` holds, but the output slew from the greatest of all the pin's arcs (`tests/test_sta_conditional.py`), which the path slice has to measure.
 
