@@ -79,6 +79,13 @@ def greatest_table(states: list[Table]) -> Table:
     table.worst = max(getattr(state, "worst", 0.0) for state in states)
     return table
 
+
+def grid_rows(corner: str, tables: dict) -> list[dict]:
+    return [{"corner": corner, "edge": key, "figure": figure, "slews": len(table.index_1),
+             "loads": len(table.index_2), "worst_miss_over_tolerance": table.worst}
+            for key, table_set in sorted(tables.items()) for figure, table in table_set.items()]
+
+
 def table_error(table: Table, slew, load, measured) -> np.ndarray:
     return grid.bilinear(np.array(table.index_1), np.array(table.index_2), table.values, slew, load) - measured
 
@@ -138,10 +145,11 @@ def build_corner(flow: Flow, corner, header: dict, areas: dict, heldout: pd.Data
                  arcs_data: dict, planned: Counter) -> tuple[list[dict], list[dict], list[dict], Path | None]:
     tau = speeds[(corner.condition.name, corner.process)]
     edges = edges_of(flow)
-    tables, judged, grids = {}, [], []
+    tables = {}
     for edge in edges:
         model = EdgeModel.load(model_path(flow.build, corner.condition.name, edge.key))
         tables[edge.key] = edge_tables(flow, model, devices, corner.process, edge, tau)
+    grids = grid_rows(corner.name, tables)
     judged = judge_arc(flow, corner, edges, tables, heldout, planned)
 
     # A corner is written whole or not at all, because OpenSTA 3.1 drops every
@@ -153,12 +161,9 @@ def build_corner(flow: Flow, corner, header: dict, areas: dict, heldout: pd.Data
     by_arc: dict[tuple, list[ArcEdge]] = {}
     for edge in edges:
         by_arc.setdefault((edge.cell, edge.arc), []).append(edge)
-    tables.update(unconditional_tables(edges, tables))
-    for key, table_set in sorted(tables.items()):
-        for figure, table in table_set.items():
-            grids.append({"corner": corner.name, "edge": key, "figure": figure,
-                          "slews": len(table.index_1), "loads": len(table.index_2),
-                          "worst_miss_over_tolerance": table.worst})
+    unconditional = unconditional_tables(edges, tables)
+    tables.update(unconditional)
+    grids += grid_rows(corner.name, unconditional)
     sides = {cell: {arc["pin"]: arc["side"] for arc in arcs_data[cell]["arcs"]} for cell in flow.cells}
     statics = run_static(flow, corner, flow.cells, process_map(flow)[corner.process], tau, sides)
     cells = []
