@@ -224,7 +224,7 @@ Cases from the issues
      - The unconditional tables were refined from the greatest of the state regressions on their own index, so between points they fell up to 0.84 % below a written conditional table (xor2_1 B cell_fall).
      - low
      - Each unconditional table lies on the union of its states' indexes and holds the greatest written state table at every point, so its interpolation is at or above every state everywhere. Such a table can hold more than 16 points an axis.
-     - ``test_unconditional_table_lies_on_or_above_every_state`` (both orders, 200 off-grid points).
+     - ``test_unconditional_table_lies_on_or_above_every_state`` (both orders, 200 off-grid points). ``egret check`` compares every written unconditional arc at the range corners with the slowest measured state (``test_slowest_state_in_both_orders``, ``test_unconditional_arc_just_past_and_just_inside_the_bound``, ``test_range_corner_without_every_state_raises``, ``test_missing_unconditional_arc_fails``).
    * - 3e
      - A stage whose switching device does not touch the net it drives (the a21oi_2 A1 and A2 pull-up, the nand3_1 B and C pull-down, five inner stages) got one finger by default, which halved the a21oi_2 pull-up.
      - low

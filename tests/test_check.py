@@ -12,9 +12,10 @@ from egret.corners import Corner
 from egret.kit import open_kit
 from egret.liberty.grid import bilinear
 from egret.liberty.header import LibertyError, read_header
+from egret.liberty.read import ReadArc
 from egret.liberty.writer import Arc, Cell, Leakage, Pin, Table, write_library
 from egret.report.check import (CheckError, exclusion_keys, judge_exclusions, judge_misses, judge_signoff_corners,
-                                judge_unseen, read_pending, worst_error)
+                                judge_slowest_states, judge_unseen, read_pending, slowest_states, worst_error)
 
 SF = "sf_0p40V_m40C"
 EXCLUDED_FIELDS = ["corner", "cell", "arc", "edge", "scope", "figure", "worst_pct", "worst_ps"]
@@ -470,3 +471,76 @@ def test_corner_without_judged_figures_fails():
     verdict = judge_misses(excluded(), pd.DataFrame(JUDGED), ["typ_1p20V_25C"], 5.0, 2.0)
     assert not verdict.passed
     assert verdict.lines == ["FAIL typ_1p20V_25C: no judged figure in heldout_errors.csv"]
+
+
+# UNCONDITIONAL ARC AGAINST THE SLOWEST STATE
+
+XOR_B0 = replace(INV_RISE, cell="egret_xor", side=(("B", 0),), sense="positive_unate", when="!B")
+XOR_B1 = replace(INV_RISE, cell="egret_xor", side=(("B", 1),), sense="negative_unate", when="B")
+
+# delay and slew of each state at the four range corners, in the order of RANGE; B0 is
+# the slower at the first two corners and B1 at the last two
+STATE_DELAYS = {"B@B0": [40e-12, 100e-12, 60e-12, 130e-12], "B@B1": [30e-12, 95e-12, 80e-12, 160e-12]}
+STATE_SLEWS = {"B@B0": [20e-12, 150e-12, 50e-12, 190e-12], "B@B1": [25e-12, 140e-12, 55e-12, 200e-12]}
+
+
+def state_rows(order):
+    rows = []
+    for state in order:
+        arc = "A@B0" if state == "B@B0" else "A@B1"
+        for index, (slew, load) in enumerate(RANGE):
+            rows.append({"cell": "egret_xor", "arc": arc, "edge": "rise", "round": 1, "index": index, "slew": slew,
+                         "load": load, "delay": STATE_DELAYS[state][index], "transition": STATE_SLEWS[state][index]})
+        rows.append({"cell": "egret_xor", "arc": arc, "edge": "rise", "round": 0, "index": 0, "slew": 99e-12,
+                     "load": 9e-15, "delay": 1.0, "transition": 1.0})
+    return pd.DataFrame(rows)
+
+
+def slowest_arc(scale=1.0):
+    delays = np.maximum(STATE_DELAYS["B@B0"], STATE_DELAYS["B@B1"]).reshape(2, 2)
+    slews = np.maximum(STATE_SLEWS["B@B0"], STATE_SLEWS["B@B1"]).reshape(2, 2)
+    delays = delays * np.array([[1.0, 1.0], [scale, 1.0]])
+    tables = {"cell_rise": (np.array(SLEWS), np.array(LOADS), delays),
+              "rise_transition": (np.array(SLEWS), np.array(LOADS), slews)}
+    return {("egret_xor", "A", None): ReadArc("egret_xor", "Y", "A", None, tables)}
+
+
+@pytest.mark.parametrize("order", [("B@B0", "B@B1"), ("B@B1", "B@B0")])
+def test_slowest_state_in_both_orders(order):
+    measured = slowest_states(state_rows(order), [XOR_B0, XOR_B1])
+    assert list(measured.delay) == [40e-12, 100e-12, 80e-12, 160e-12]
+    assert list(measured.transition) == [25e-12, 150e-12, 55e-12, 200e-12]
+    passed, records, lines = judge_slowest_states(CORNER.name, slowest_arc(), state_rows(order), [XOR_B0, XOR_B1],
+                                                  5.0, 2.0)
+    assert passed and len(records) == 2
+    assert records[0]["edge"] == "egret_xor/A@*/rise" and max(record["ratio"] for record in records) < 1e-9
+
+
+# The third range corner holds 80 ps, so 5 % is 4 ps, past the 2 ps floor
+@pytest.mark.parametrize("scale, passed", [(1.051, False), (1.049, True), (0.949, False), (0.951, True)])
+def test_unconditional_arc_just_past_and_just_inside_the_bound(scale, passed):
+    ok, records, lines = judge_slowest_states(CORNER.name, slowest_arc(scale), state_rows(("B@B0", "B@B1")),
+                                              [XOR_B0, XOR_B1], 5.0, 2.0)
+    assert ok == passed
+    delay = records[0]
+    assert (delay["slew"], delay["load"]) == RANGE[2]
+    assert delay["worst_pct"] == pytest.approx(100 * abs(scale - 1), rel=1e-6)
+
+
+def test_range_corner_without_every_state_raises():
+    rows = state_rows(("B@B0", "B@B1"))
+    rows = rows.drop(index=rows.index[(rows.arc == "A@B1") & (rows["round"] == 1)][0])
+    with pytest.raises(CheckError, match=r"holds 1 of the 2 states of egret_xor A rise"):
+        slowest_states(rows, [XOR_B0, XOR_B1])
+
+
+def test_missing_unconditional_arc_fails():
+    ok, records, lines = judge_slowest_states(CORNER.name, {}, state_rows(("B@B0", "B@B1")), [XOR_B0, XOR_B1],
+                                              5.0, 2.0)
+    assert not ok and records == []
+    assert lines == [f"FAIL {CORNER.name} egret_xor/A@*/rise: no unconditional arc in the written library"]
+
+
+def test_pins_with_one_state_are_not_judged_twice():
+    ok, records, lines = judge_slowest_states(CORNER.name, {}, heldout(), [INV_FALL, INV_RISE], 5.0, 2.0)
+    assert ok and records == [] and lines == []

@@ -156,7 +156,63 @@ def judge_unseen(libraries: dict, heldout: pd.DataFrame, edges: list, corners: l
                 lines.append(f"{'pass' if ok else 'FAIL'} {corner.name} {edge.key} {name} {figure}: worst "
                              f"{records[-1]['worst_pct']:.2f} % ({records[-1]['worst_ps']:.1f} ps), "
                              f"bound {bound_pct:g} % or {bound_ps:g} ps")
+        rows = heldout[(heldout.condition == corner.condition.name) & (heldout.process == corner.process)]
+        ok, found, text = judge_slowest_states(corner.name, arcs, rows, edges, bound_pct, bound_ps)
+        passed &= ok
+        records += found
+        lines += text
     return Verdict("unseen points", passed, lines), pd.DataFrame(records, columns=UNSEEN_COLUMNS)
+
+
+def slowest_states(rows: pd.DataFrame, states: list) -> pd.DataFrame:
+    """Greatest measured delay and slew over the states at the range corners, which every state shares."""
+    keys = {(edge.arc, edge.edge) for edge in states}
+    member = np.array([(arc, edge) in keys for arc, edge in zip(rows.arc, rows.edge)], dtype=bool)
+    mine = rows[member & (rows["round"] == GATE_SETS.index("range")).to_numpy()]
+    corners = []
+    for (slew, load), group in mine.groupby(["slew", "load"]):
+        if len(group) != len(keys) or set(zip(group.arc, group.edge)) != keys:
+            raise CheckError(f"range corner ({slew:.4g} s, {load:.4g} F) holds {len(group)} of the "
+                             f"{len(keys)} states of {states[0].cell} {states[0].pin} {states[0].edge}")
+        corners.append({"slew": slew, "load": load, "delay": group.delay.max(), "transition": group.transition.max()})
+    if len(corners) != 4:
+        raise CheckError(f"{states[0].cell} {states[0].pin} {states[0].edge}: {len(corners)} range corners, 4 planned")
+    return pd.DataFrame(corners)
+
+
+def judge_slowest_states(corner: str, arcs: dict, rows: pd.DataFrame, edges: list, bound_pct: float,
+                         bound_ps: float) -> tuple[bool, list, list]:
+    passed, records, lines = True, [], []
+    by_pin: dict[tuple, list] = {}
+    for edge in edges:
+        by_pin.setdefault((edge.cell, edge.pin, edge.edge), []).append(edge)
+    for (cell, pin, output_edge), states in sorted(by_pin.items()):
+        if len({edge.arc for edge in states}) < 2:
+            continue
+        written = arcs.get((cell, pin, None))
+        key = f"{cell}/{pin}@*/{output_edge}"
+        if written is None:
+            passed = False
+            lines.append(f"FAIL {corner} {key}: no unconditional arc in the written library")
+            continue
+        measured = slowest_states(rows, states)
+        for figure in ("delay", "transition"):
+            index_1, index_2, values = written.tables[FIGURE_TABLES[(output_edge, figure)]]
+            table = bilinear(index_1, index_2, values, measured.slew.to_numpy(), measured["load"].to_numpy())
+            truth = measured[figure].to_numpy()
+            worst, ratio = worst_error(table, truth, bound_pct, bound_ps)
+            ok = ratio <= 1.0
+            passed &= ok
+            records.append({"corner": corner, "edge": key, "gate": "range", "figure": figure, "points": len(truth),
+                            "status": "pass" if ok else "miss", "slew": float(measured.slew.iloc[worst]),
+                            "load": float(measured["load"].iloc[worst]),
+                            "worst_pct": 100 * abs(table[worst] - truth[worst]) / abs(truth[worst]),
+                            "worst_ps": 1e12 * abs(table[worst] - truth[worst]), "ratio": ratio,
+                            "median_pct": float(np.median(100 * np.abs(table - truth) / np.abs(truth)))})
+            lines.append(f"{'pass' if ok else 'FAIL'} {corner} {key} range {figure} against the slowest state: "
+                         f"worst {records[-1]['worst_pct']:.2f} % ({records[-1]['worst_ps']:.1f} ps), "
+                         f"bound {bound_pct:g} % or {bound_ps:g} ps")
+    return passed, records, lines
 
 
 def judge_signoff_corners(config: Path, libraries: dict, build: str) -> Verdict:
@@ -251,6 +307,9 @@ def label_regions(table: pd.DataFrame, flow, edges) -> pd.DataFrame:
 
     devices = DeviceTable(load_fits(flow.build / "devices" / "ekv.csv"))
     by_key = {edge.key: edge for edge in edges}
+    for edge in edges:
+        # an unconditional arc takes the region of its states' output stage, which they share
+        by_key.setdefault(f"{edge.cell}/{edge.pin}@*/{edge.edge}", edge)
     corners = {corner.name: corner for corner in flow.corners}
     coefficients = []
     for row in table.itertuples(index=False):

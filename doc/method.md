@@ -105,7 +105,7 @@ The gate judges three sets of points per arc edge and corner, none of which ente
 | range | 4 | the corners of the table range, (0.5 τ, 1 fF), (0.5 τ, 300 fF), (60 τ, 1 fF) and (60 τ, 300 fF) |
 | review | as listed | `tests/cases/review_points.csv`, matched by corner, cell, pin and output edge |
 
-The Liberty writer and `egret check` interpolate each table bilinearly at these points and require every delay and slew within 5 % or 2 ps of ngspice, whichever is larger. `egret check` reads the written Liberty back for this, and it also fails when a gate point lies within 0.002 of a training point of the same condition, process point and arc edge, measured on the table range with both log axes scaled to 1. The gate plan is known before training, because it depends only on the corner speeds, the seeds and the review points, so training keeps twice that distance from every gate point of its group. A Sobol point that close is dropped for that arc edge, and a pool point that close is never picked (the six-cell CI build kept two pool points away). Review points must name a corner of the specification and a cell of the flow and lie inside their corner's table range, or every step that reads them stops. `egret check` also compares `excluded.csv` with the judged figures in `build/lib/heldout_errors.csv`, so an arc edge that missed and is not listed, or one listed that did not miss, fails it.
+The Liberty writer and `egret check` interpolate each table bilinearly at these points and require every delay and slew within 5 % or 2 ps of ngspice, whichever is larger. `egret check` also compares each written unconditional arc at the four range corners, where every state of its pin is measured, with the greatest delay and the greatest slew over the states, so the gate covers all 54 arc edges written. `egret check` reads the written Liberty back for this, and it also fails when a gate point lies within 0.002 of a training point of the same condition, process point and arc edge, measured on the table range with both log axes scaled to 1. The gate plan is known before training, because it depends only on the corner speeds, the seeds and the review points, so training keeps twice that distance from every gate point of its group. A Sobol point that close is dropped for that arc edge, and a pool point that close is never picked (the six-cell CI build kept two pool points away). Review points must name a corner of the specification and a cell of the flow and lie inside their corner's table range, or every step that reads them stops. `egret check` also compares `excluded.csv` with the judged figures in `build/lib/heldout_errors.csv`, so an arc edge that missed and is not listed, or one listed that did not miss, fails it.
 
 A corner is written whole or not at all. OpenSTA 3.1 drops every path through a pin that has no timing arc and prints no warning (`tests/test_sta_missing_arc.py` keeps this on record), so a library with one arc left out would time a netlist cleanly with paths missing. A library with a cell left out cannot time any of the planned paths or map the small design, because each needs five of the six cells. When any arc edge misses, `build/lib/excluded.csv` names the corner with its worst miss and every arc edge that missed with its own, no library is written, and the sign-off configuration lists the corner without a `lib`. `egret check` compares these rows with `signoff/pending` edge by edge in both directions, so a new miss at a corner that is already out still fails it, and it requires the configuration's libraries to be exactly the ones written.
 
