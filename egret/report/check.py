@@ -139,23 +139,11 @@ def judge_unseen(libraries: dict, heldout: pd.DataFrame, edges: list, corners: l
                 lines.append(f"FAIL {corner.name} {edge.key}: {len(rows)} unseen points, {wanted} planned")
                 continue
             for (gate, group), figure in itertools.product(rows.groupby("round"), ("delay", "transition")):
-                index_1, index_2, values = written.tables[FIGURE_TABLES[(edge.edge, figure)]]
-                measured = group[figure].to_numpy()
-                table = bilinear(index_1, index_2, values, group.slew.to_numpy(), group["load"].to_numpy())
-                worst, ratio = worst_error(table, measured, bound_pct, bound_ps)
-                ok = ratio <= 1.0
-                passed &= ok
-                name = GATE_SETS[int(gate)]
-                records.append({"corner": corner.name, "edge": edge.key, "gate": name, "figure": figure,
-                                "points": len(group), "status": "pass" if ok else "miss",
-                                "slew": float(group.slew.iloc[worst]),
-                                "load": float(group["load"].iloc[worst]),
-                                "worst_pct": 100 * abs(table[worst] - measured[worst]) / abs(measured[worst]),
-                                "worst_ps": 1e12 * abs(table[worst] - measured[worst]), "ratio": ratio,
-                                "median_pct": float(np.median(100 * np.abs(table - measured) / np.abs(measured)))})
-                lines.append(f"{'pass' if ok else 'FAIL'} {corner.name} {edge.key} {name} {figure}: worst "
-                             f"{records[-1]['worst_pct']:.2f} % ({records[-1]['worst_ps']:.1f} ps), "
-                             f"bound {bound_pct:g} % or {bound_ps:g} ps")
+                record, line = judge_points(written, (edge.edge, figure), group, corner.name, edge.key,
+                                            GATE_SETS[int(gate)], bound_pct, bound_ps)
+                passed &= record["status"] == "pass"
+                records.append(record)
+                lines.append(line)
         rows = heldout[(heldout.condition == corner.condition.name) & (heldout.process == corner.process)]
         ok, found, text = judge_slowest_states(corner.name, arcs, rows, edges, bound_pct, bound_ps)
         passed &= ok
@@ -197,22 +185,32 @@ def judge_slowest_states(corner: str, arcs: dict, rows: pd.DataFrame, edges: lis
             continue
         measured = slowest_states(rows, states)
         for figure in ("delay", "transition"):
-            index_1, index_2, values = written.tables[FIGURE_TABLES[(output_edge, figure)]]
-            table = bilinear(index_1, index_2, values, measured.slew.to_numpy(), measured["load"].to_numpy())
-            truth = measured[figure].to_numpy()
-            worst, ratio = worst_error(table, truth, bound_pct, bound_ps)
-            ok = ratio <= 1.0
-            passed &= ok
-            records.append({"corner": corner, "edge": key, "gate": "range", "figure": figure, "points": len(truth),
-                            "status": "pass" if ok else "miss", "slew": float(measured.slew.iloc[worst]),
-                            "load": float(measured["load"].iloc[worst]),
-                            "worst_pct": 100 * abs(table[worst] - truth[worst]) / abs(truth[worst]),
-                            "worst_ps": 1e12 * abs(table[worst] - truth[worst]), "ratio": ratio,
-                            "median_pct": float(np.median(100 * np.abs(table - truth) / np.abs(truth)))})
-            lines.append(f"{'pass' if ok else 'FAIL'} {corner} {key} range {figure} against the slowest state: "
-                         f"worst {records[-1]['worst_pct']:.2f} % ({records[-1]['worst_ps']:.1f} ps), "
-                         f"bound {bound_pct:g} % or {bound_ps:g} ps")
+            record, line = judge_points(written, (output_edge, figure), measured, corner, key,
+                                        "range", bound_pct, bound_ps, " against the slowest state")
+            passed &= record["status"] == "pass"
+            records.append(record)
+            lines.append(line)
     return passed, records, lines
+
+
+def judge_points(written, figure_key: tuple, points: pd.DataFrame, corner: str, key: str, gate: str,
+                 bound_pct: float, bound_ps: float, against: str = "") -> tuple[dict, str]:
+    """One figure of one written arc against the measured points, as an unseen.csv record and a report line."""
+    index_1, index_2, values = written.tables[FIGURE_TABLES[figure_key]]
+    measured = points[figure_key[1]].to_numpy()
+    table = bilinear(index_1, index_2, values, points.slew.to_numpy(), points["load"].to_numpy())
+    worst, ratio = worst_error(table, measured, bound_pct, bound_ps)
+    ok = ratio <= 1.0
+    record = {"corner": corner, "edge": key, "gate": gate, "figure": figure_key[1], "points": len(points),
+              "status": "pass" if ok else "miss", "slew": float(points.slew.iloc[worst]),
+              "load": float(points["load"].iloc[worst]),
+              "worst_pct": 100 * abs(table[worst] - measured[worst]) / abs(measured[worst]),
+              "worst_ps": 1e12 * abs(table[worst] - measured[worst]), "ratio": ratio,
+              "median_pct": float(np.median(100 * np.abs(table - measured) / np.abs(measured)))}
+    line = (f"{'pass' if ok else 'FAIL'} {corner} {key} {gate} {figure_key[1]}{against}: "
+            f"worst {record['worst_pct']:.2f} % "
+            f"({record['worst_ps']:.1f} ps), bound {bound_pct:g} % or {bound_ps:g} ps")
+    return record, line
 
 
 def judge_signoff_corners(config: Path, libraries: dict, build: str) -> Verdict:
