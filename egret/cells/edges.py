@@ -61,10 +61,13 @@ def geometry_name(device) -> str:
     return f"{kind}_w{w * 1e6:.2f}_l{l * 1e6:.2f}".replace(".", "p")
 
 
-def net_load(subckt, net: str) -> float:
+def net_load(subckt, net: str, gates: bool = True) -> float:
+    """Wire capacitance of net, its junctions and, unless gates is false, the gates it drives."""
     junction = sum(device.w for device in subckt.devices if net in (device.drain, device.source))
-    gates = sum(device.w for device in subckt.devices if device.gate == net)
-    return subckt.wire_cap(net) + JUNCTION_F_PER_M * junction + GATE_F_PER_M * gates
+    load = subckt.wire_cap(net) + JUNCTION_F_PER_M * junction
+    if gates:
+        load += GATE_F_PER_M * sum(device.w for device in subckt.devices if device.gate == net)
+    return load
 
 
 def drive_of(subckt, kind: str, driver: str, net: str, stack: int) -> tuple[int, int]:
@@ -115,8 +118,6 @@ def load_edges(arcs_path: Path, extracted: Path, cells: list[str]) -> list[ArcEd
         subckt = read_subckt(extracted / f"{cell}.spice")
         for arc in data["cells"][cell]["arcs"]:
             output = arc["output"]
-            c_wire = subckt.wire_cap(output)
-            junction = sum(device.w for device in subckt.devices if output in (device.drain, device.source))
             drive = {edge: drive_of(subckt, info["on_device"][0], info["through"] or arc["pin"], output,
                                     info["stack"])
                      for edge, info in arc["edges"].items()}
@@ -128,6 +129,6 @@ def load_edges(arcs_path: Path, extracted: Path, cells: list[str]) -> list[ArcEd
                     edge=edge, sense=arc["sense"], when=arc["when"],
                     on_device=tuple(info["on_device"]), off_device=tuple(info["off_device"]),
                     stack=drive[edge][0], fingers=drive[edge][1], nearest=info["nearest"],
-                    c_int=c_wire + JUNCTION_F_PER_M * junction, off_stack=off_stack, off_fingers=off_fingers,
+                    c_int=net_load(subckt, output, gates=False), off_stack=off_stack, off_fingers=off_fingers,
                     inner=inner_stages(subckt, arc["pin"], info, arc["edges"][other])))
     return sorted(edges, key=lambda item: item.key)
