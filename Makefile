@@ -14,7 +14,7 @@ export MKL_NUM_THREADS := 1
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
-.PHONY: all library test unit extract sweeps fit arcs speeds train-runs heldout-runs models liberty check \
+.PHONY: all library test unit extract sweeps fit arcs speeds train-runs heldout-runs models liberty check paths \
         cause refit samples signoff bench clean
 
 all: library
@@ -56,7 +56,10 @@ liberty: models heldout-runs
 check: liberty
 	$(RUN) check
 
-library: check
+paths: check
+	$(RUN) paths
+
+library: check paths
 
 # Refit of one condition from train.csv and points.csv, then the Liberty; starts no training run
 refit: $(VENV)/stamp
@@ -69,6 +72,7 @@ SAMPLES := typ_1p20V_25C
 samples: library
 	mkdir -p lib
 	for corner in $(SAMPLES); do cp build/lib/egret_sg13g2_$$corner.lib lib/; done
+	cp build/reports/paths.md doc/paths.md
 
 # Error at the gate points split into its parts, for one condition (CONDITION=0p40V_m40C)
 cause: liberty

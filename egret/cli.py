@@ -3,6 +3,7 @@ import sys
 import time
 
 from egret.config import load_flow
+from egret.paths.design import PathError
 from egret.report.check import CheckError
 
 
@@ -64,6 +65,11 @@ def step_check(flow, args):
     return run_check(flow)
 
 
+def step_paths(flow, args):
+    from egret.paths.judge import run_paths
+    return run_paths(flow)
+
+
 def step_cause(flow, args):
     from egret.report.cause import explain
     if not args.condition:
@@ -83,6 +89,7 @@ STEPS = {
     "check": step_check,
     "liberty": step_liberty,
     "models": step_models,
+    "paths": step_paths,
     "arcs": step_arcs,
     "train-runs": step_train,
     "heldout-runs": step_heldout,
@@ -103,7 +110,7 @@ def main(argv=None) -> int:
     start = time.perf_counter()
     try:
         out = STEPS[args.step](flow, args)
-    except CheckError as error:
+    except (CheckError, PathError) as error:
         print(f"egret {args.step} ({flow.profile}): {error}", file=sys.stderr)
         return 1
     print(f"egret {args.step} ({flow.profile}): {out} in {time.perf_counter() - start:.1f} s")

@@ -7,7 +7,7 @@ from liberty.types import select_cell, select_pin, select_timing_group
 
 from egret.kit import open_kit
 from egret.liberty.header import LibertyError, read_header
-from egret.liberty.writer import Arc, Cell, Leakage, Pin, Table, write_library
+from egret.liberty.writer import Arc, Cell, Leakage, Pin, Table, sdf_cond, write_library
 
 TRANSITIONS = [1.5e-10, 3e-10, 6e-10]  # s
 LOADS = [2e-15, 8e-15, 3.2e-14, 1.28e-13]  # F
@@ -192,3 +192,20 @@ def test_arcs_on_input_pin_raise(header, tmp_path):
 def test_note_closing_comment_raises(header, tmp_path):
     with pytest.raises(LibertyError, match="note"):
         write(header, tmp_path / "bad.lib", note="ends early */")
+
+
+# SDF CONDITIONS
+
+@pytest.mark.parametrize("when, cond", [
+    ("!A1&A2", "A1 == 1'b0 && A2 == 1'b1"),
+    ("B", "B == 1'b1"),
+    ("A0&!A1&!S", "A0 == 1'b1 && A1 == 1'b0 && S == 1'b0"),
+])
+def test_sdf_cond_of_a_when(when, cond):
+    assert sdf_cond(when) == cond
+
+
+@pytest.mark.parametrize("when", ["A|B", "!!A", "A&", "(A&B)"])
+def test_sdf_cond_refuses_other_expressions(when):
+    with pytest.raises(LibertyError):
+        sdf_cond(when)

@@ -82,3 +82,20 @@ def test_missing_side_state_stops_sta(tmp_path):
     assert returncode != 0
     assert 'can\'t read "side_b": no such variable' in output
     assert "COND_ARCS" not in output
+
+
+# SLEW OF A HELD SIDE INPUT
+
+SLEW_FROM_B = 0.09                       # B->Y transition in side_slews.lib (ns)
+
+
+# OpenSTA 3.1 also counts the arcs from a pin held by case analysis, taken at its zero
+# slew, in the output slew, though it disables them for delay. sta/time_path.tcl leaves
+# sta_cond_default_arcs_enabled at 1. At 0 the held input's arc drops out as well.
+@pytest.mark.spice
+@pytest.mark.parametrize("cond_default_arcs, slew", [(1, SLEW_FROM_B), (0, SLEW_WHEN_NOT_B)])
+@pytest.mark.parametrize("side_b, delay", [(1, WHEN_B), (0, WHEN_NOT_B)])
+def test_output_slew_counts_the_held_input_arcs(tmp_path, side_b, delay, cond_default_arcs, slew):
+    measured, rise, fall = a_to_y(tmp_path, side_b, cond_default_arcs, "side_slews.lib")
+    assert measured == pytest.approx(delay, abs=1e-6)
+    assert rise == pytest.approx(slew, abs=1e-6) and fall == pytest.approx(slew, abs=1e-6)

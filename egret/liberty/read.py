@@ -54,3 +54,32 @@ def read_arcs(path: Path) -> list[ReadArc]:
                 arcs.append(ReadArc(unquote(cell.args[0]), unquote(pin.args[0]), unquote(timing["related_pin"]),
                                     unquote(when) if when is not None else None, tables))
     return arcs
+
+
+def read_pin_capacitance(path: Path) -> dict:
+    """(cell, pin) -> {"rise": F, "fall": F} of every input pin, from rise_ and fall_capacitance where given."""
+    path = Path(path)
+    if not path.exists():
+        raise LibertyError(f"{path}: Liberty file missing")
+    try:
+        library = parse_liberty(path.read_text())
+        scale = unit_scale(read_header(path))
+    except LibertyError:
+        raise
+    except Exception as error:
+        raise LibertyError(f"{path}: does not parse: {error}") from error
+    caps = {}
+    for cell in library.get_groups("cell"):
+        for pin in cell.get_groups("pin"):
+            if unquote(pin["direction"]) != "input":
+                continue
+            name = (unquote(cell.args[0]), unquote(pin.args[0]))
+            plain = pin.get("capacitance")
+            values = {}
+            for edge in ("rise", "fall"):
+                value = pin.get(f"{edge}_capacitance", plain)
+                if value is None:
+                    raise LibertyError(f"{path}: {name[0]}/{name[1]} has no capacitance")
+                values[edge] = float(value) * scale["capacitance"]
+            caps[name] = values
+    return caps

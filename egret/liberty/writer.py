@@ -187,6 +187,7 @@ def write_cell(out: Writer, cell: Cell) -> None:
             out.attribute("timing_type", "combinational")
             if arc.when is not None:
                 out.attribute("when", f'"{arc.when}"')
+                out.attribute("sdf_cond", f'"{sdf_cond(arc.when)}"')
             for name in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
                 table = getattr(arc, name)
                 if table is not None:
@@ -207,6 +208,18 @@ def write_cell(out: Writer, cell: Cell) -> None:
             out.close()
         out.close()
     out.close()
+
+
+def sdf_cond(when: str) -> str:
+    """The SDF condition of a when that is a conjunction of pins, "!A1&A2" as "A1 == 1'b0 && A2 == 1'b1"."""
+    terms = []
+    for literal in when.split("&"):
+        literal = literal.strip()
+        name = literal.lstrip("!")
+        if not name.isidentifier() or len(literal) - len(name) > 1:
+            raise LibertyError(f"when '{when}' is not a conjunction of pins")
+        terms.append(f"{name} == 1'b{0 if literal.startswith('!') else 1}")
+    return " && ".join(terms)
 
 
 def write_library(path: Path, name: str, header: dict, corner_name: str, vdd: float, temp: float,
