@@ -10,7 +10,7 @@ MODULE = re.compile(rf"^module\s+({IDENT})\s*\(([^)]*)\)\s*;$")
 DECLARATION = re.compile(rf"^(input|output|wire)\s+({IDENT}(?:\s*,\s*{IDENT})*)\s*;$")
 INSTANCE = re.compile(rf"^({IDENT})\s+({IDENT})\s*\((.*)\)\s*;$")
 CONNECTION = re.compile(rf"^\.({IDENT})\s*\(\s*({IDENT})?\s*\)$")
-CASE = re.compile(r"^set_case_analysis\s+([01])\s+\[get_ports\s+\{?\s*([^\]}]+?)\s*\}?\]$")
+CASE = re.compile(r"^set_case_analysis\s+([01])\s+\[get_ports\s+(?:\{\s*([^{}\]]+?)\s*\}|([^{}\]\s]+))\]$")
 
 
 class PathError(ValueError):
@@ -171,7 +171,7 @@ def read_constants(path: Path | str) -> dict[str, int]:
         found = CASE.match(text)
         if not found:
             raise PathError(f"{path}:{number}: unparsed case analysis: {text!r}")
-        for port in found.group(2).split():
+        for port in (found.group(2) or found.group(3)).split():
             if port in constants:
                 raise PathError(f"{path}:{number}: port {port} held twice")
             constants[port] = int(found.group(1))

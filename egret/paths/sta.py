@@ -50,23 +50,33 @@ class StaRun:
         return found[0]
 
 
+def number(text: str, line: str) -> float:
+    try:
+        return float(text)
+    except ValueError:
+        raise PathError(f"OpenSTA value {text!r} is no number: {line!r}") from None
+
+
 def parse_points(text: str) -> list[Point]:
     points = []
     for line in text.splitlines():
-        if not line.startswith("POINT"):
+        if not line.strip().startswith("POINT"):
             continue
         found = POINT.match(line.strip())
         if not found:
             raise PathError(f"unparsed OpenSTA line: {line!r}")
         launch, kind, name, arrival, rest = found.groups()
-        point = Point(launch, name, kind == "port", float(arrival))
-        extra = dict(FIELD.findall(rest))
+        point = Point(launch, name, kind == "port", number(arrival, line))
+        tokens = rest.split()
+        fields = dict(FIELD.fullmatch(token).groups() for token in tokens if FIELD.fullmatch(token))
+        if len(fields) != len(tokens):
+            raise PathError(f"unparsed words in OpenSTA line: {line!r}")
         if kind == "pin":
-            if sorted(extra) != sorted(PIN_FIELDS):
+            if sorted(fields) != sorted(PIN_FIELDS):
                 raise PathError(f"OpenSTA pin line without {', '.join(PIN_FIELDS)}: {line!r}")
-            for name_, value in extra.items():
-                setattr(point, name_, float(value))
-        elif extra:
+            for field, value in fields.items():
+                setattr(point, field, number(value, line))
+        elif fields:
             raise PathError(f"OpenSTA port line with pin fields: {line!r}")
         points.append(point)
     return points
