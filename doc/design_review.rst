@@ -59,7 +59,7 @@ First round
      - A cell left out at a corner makes OpenSTA warn on every path that holds it.
      - high
      - A path with a part left out is not timed there and names the pending row.
-     - Not built yet (paths), listed as ``flow:path:ci/*``.
+     - ``egret paths`` plans each path at each corner before timing it (``plan_path``). ``tests/test_path_sta.py``: ``test_opensta_warns_on_a_library_missing_a_cell`` keeps the warning on record, ``test_library_missing_a_cell_names_its_row``, ``test_corner_left_out_names_its_row`` and ``test_missing_conditional_arc_names_both_edges`` name the part, and ``test_path_with_a_part_out_and_both_rows_is_listed``, ``test_path_with_a_part_out_needs_both_rows`` (each row dropped in turn), ``test_path_row_must_name_the_part`` and ``test_row_for_a_timed_path_is_refused`` hold the pending list to it. In the CI build the three paths are timed at typ_1p20V_25C and listed at ss_0p40V_m40C and sf_0p40V_m40C, which are left out.
    * - 10
      - Yosys's default ABC script crashes on a library with no 2-input gate or buffer.
      - high
@@ -137,7 +137,7 @@ Cases from a second review
    * - 8.2
      - OpenSTA would time a path through the unconditional arc rather than the conditional arc whose ``when`` holds.
      - wrong for the delay, right for the slew
-     - ``tests/test_sta_conditional.py`` times a cell with conditional arcs of 0.08 ns and 0.12 ns and an unconditional arc of 0.10 ns. With ``set_case_analysis`` on the side input OpenSTA 3.1 reports 0.08 ns and 0.12 ns for the two states, with ``sta_cond_default_arcs_enabled`` at its default and at 0, because it disables the unconditional edge by constant when a sibling ``when`` holds. The output slew is another matter: it is the greatest of all the pin's arcs, the conditional arc whose ``when`` is false among them (``test_output_slew_is_the_greatest_of_all_arcs``, case 3c). The timing script will still set the variable to 0, and the tests stay.
+     - ``tests/test_sta_conditional.py`` times a cell with conditional arcs of 0.08 ns and 0.12 ns and an unconditional arc of 0.10 ns. With ``set_case_analysis`` on the side input OpenSTA 3.1 reports 0.08 ns and 0.12 ns for the two states, with ``sta_cond_default_arcs_enabled`` at its default and at 0, because it disables the unconditional edge by constant when a sibling ``when`` holds. The output slew is another matter: it is the greatest of all the pin's arcs, the conditional arc whose ``when`` is false among them (``test_output_slew_is_the_greatest_of_all_arcs``, case 3c). ``sta/time_path.tcl`` leaves the variable at 1, because at 0 OpenSTA 3.1 finds no path through p5 or p8 with our libraries (``test_default_arcs_off_loses_the_path``).
    * - 8.3
      - Release sigma at the three strong-inversion corners is neither trained nor held out.
      - not built yet
@@ -161,7 +161,7 @@ An independent check of the first slice's libraries found misses that its own ga
      - With a cell left out, every planned path loses a cell at every CI corner, so the path gate compares nothing and passes.
      - high
      - The corner is the unit left out, and at a written corner every path must be timed.
-     - ``test_one_miss_leaves_the_corner_out_and_names_the_edge``, ``test_edge_just_inside_the_bound_is_written``, ``test_corner_written_and_left_out``, ``test_edge_missing_from_a_written_library``. The path gate itself is not built yet (``flow:path:ci/*``).
+     - ``test_one_miss_leaves_the_corner_out_and_names_the_edge``, ``test_edge_just_inside_the_bound_is_written``, ``test_corner_written_and_left_out``, ``test_edge_missing_from_a_written_library``. The path gate of ``egret paths`` fails with no path timed (``test_no_timed_path_fails``) and when a path at a written corner cannot be timed.
    * - C2
      - A library without nor2b_1 or an inverter cannot map the small design.
      - high
@@ -218,8 +218,8 @@ Cases from the issues
    * - 3c
      - With ``set_case_analysis`` on a side input OpenSTA 3.1 takes a pin's delay from the arc whose ``when`` holds but its output slew from the greatest of all the pin's arcs. A review probe on the typ_1p20V_25C library (xor2_1 with B low driving an inv_8) handed on 0.158 ns where the active arc gives 0.088 ns, and the inv_8 after it took 47.1 ps instead of 37.3 ps.
      - medium
-     - None in the library, because every state needs its arc. The path slice must measure what this costs against ngspice downstream of xor2_1 and mux2_1, and the bound stays.
-     - ``test_output_slew_is_the_greatest_of_all_arcs`` keeps the behaviour on record. Listed as ``flow:case:3c``.
+     - None in the library, because every state needs its arc. The paths measure the cost against ngspice, and the bound stays. The arcs from the held side inputs count as well, taken at zero input slew. In the CI build (typ_1p20V_25C) the greatest slew cost the next stage at most 5.3 % of its delay (a21oi_2 B1 falling into mux2_1 A0, p6), and the paths stayed within 3 % (``doc/paths.md``). xor2_1 A under B low, the last stage of p5, carried a falling slew 71 % over ngspice's to the output port.
+     - ``test_output_slew_is_the_greatest_of_all_arcs`` and ``test_output_slew_counts_the_held_input_arcs`` keep the behaviour on record, and ``egret paths`` writes the cost of every stage to ``path_slew_costs.csv`` and ``doc/paths.md``.
    * - 3d
      - The unconditional tables were refined from the greatest of the state regressions on their own index, so between points they fell up to 0.84 % below a written conditional table (xor2_1 B cell_fall).
      - low

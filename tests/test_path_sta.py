@@ -22,9 +22,10 @@ def p5():
     return trace(read_verilog(ROOT / "paths" / "p5.v"), read_constants(ROOT / "paths" / "p5.sdc"), CELLS)
 
 
-def settings(tmp_path, library=TYP, spef="", sdf_out=""):
-    return {"library": library, "netlist": ROOT / "paths" / "p5.v", "top": "p5", "sdc": ROOT / "paths" / "p5.sdc",
-            "spef": spef, "sdf_out": sdf_out, "input_slew": INPUT_SLEW, "output_load": OUTPUT_LOAD}
+def settings(tmp_path, library=TYP, spef="", sdf_out="", top="p5"):
+    return {"library": library, "netlist": ROOT / "paths" / f"{top}.v", "top": top,
+            "sdc": ROOT / "paths" / f"{top}.sdc", "spef": spef, "sdf_out": sdf_out, "input_slew": INPUT_SLEW,
+            "output_load": OUTPUT_LOAD}
 
 
 # LOOKUP BY HAND
@@ -117,6 +118,17 @@ def test_sdf_read_back_gives_the_same_arrivals(tmp_path):
         assert back.pin(launch, "out").arrival == pytest.approx(timed.pin(launch, "out").arrival, abs=2e-5)
 
 
+# Without sdf_cond every conditional arc of a pin goes to SDF as a bare IOPATH, and on
+# reading back they overwrite one another.
+@pytest.mark.spice
+def test_sdf_without_conditions_moves_the_arrival(tmp_path):
+    library = tmp_path / "no_sdf_cond.lib"
+    library.write_text("".join(line for line in TYP.read_text().splitlines(keepends=True) if "sdf_cond" not in line))
+    values = settings(tmp_path, library=library, sdf_out=tmp_path / "p6.sdf", top="p6")
+    with pytest.raises(PathError, match="from the SDF"):
+        sdf_read_back(tmp_path, values, run_sta(tmp_path, values))
+
+
 @pytest.mark.spice
 def test_missing_sdf_fails(tmp_path):
     values = settings(tmp_path)
@@ -197,3 +209,14 @@ def test_path_row_must_name_the_part(no_nor2b):
 def test_row_for_a_timed_path_is_refused():
     _, problems = plan_path(p5(), TYP, CORNER, "ci", "egret_ci", {"flow:path:ci/p5/*": "not built yet"})
     assert len(problems) == 1 and "every part of p5 is written" in problems[0]
+
+
+# DEFAULT ARCS
+
+# sta/time_path.tcl leaves sta_cond_default_arcs_enabled at 1. At 0, OpenSTA 3.1 finds no
+# path through p5 with our libraries, so the variable stays as it is.
+@pytest.mark.spice
+def test_default_arcs_off_loses_the_path(tmp_path):
+    values = {"sta_cond_default_arcs_enabled": 0, **settings(tmp_path)}
+    with pytest.raises(PathError, match="0 paths from the rise launch"):
+        run_sta(tmp_path, values)

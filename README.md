@@ -16,7 +16,7 @@ Both create the Python environment in `.venv` on first use. The machine must pro
 | tool | used for |
 | --- | --- |
 | `ngspice` (ngspice-45, with the kit's OSDI models) | every simulation |
-| `sta` (OpenSTA 3.1) | reading the written Liberty in tests |
+| `sta` (OpenSTA 3.1) | timing the paths of `paths/` in `egret paths`, and reading the written Liberty in tests |
 | `yosys` (with `yosys-abc`) | mapping `synth/small_design.v` onto every written library in `egret check`, and reading the written Liberty in tests |
 | `iverilog`, `vvp` | simulating the kit's Verilog models against our DC truth tables |
 | `signoff` | the project's sign-off |
@@ -43,11 +43,12 @@ Each step is a make target that reads the files of the step before. Results are 
 | `models` | `models/CONDITION/*.json` |
 | `liberty` | `lib/egret_sg13g2_CORNER.lib` for each corner written, `lib/excluded.csv`, `lib/heldout_errors.csv` |
 | `check` | `reports/check.txt`, `reports/unseen.csv`, `reports/mapping/CORNER/` |
+| `paths` | `paths/CORNER/PATH.spef`, `.sdf` and OpenSTA logs, `reports/paths.txt`, `paths.csv`, `path_stages.csv`, `path_slew_costs.csv` and `paths.md` |
 | `cause` | `reports/cause_CONDITION.csv` (`make cause CONDITION=0p40V_m40C`) |
 | `refit` | refits one condition from `cells/train.csv` and rewrites the Liberty, with no training run (`make refit CONDITION=0p40V_m40C`, the planted fault's build) |
-| `samples` | copies the written sample libraries to `lib/`, which sign-off's `[[rebuilt]]` holds to the rebuilt ones |
+| `samples` | copies the written sample libraries to `lib/`, which sign-off's `[[rebuilt]]` holds to the rebuilt ones, and the path report to `doc/paths.md` |
 | `bench` | `bench/ledger.csv`, and prints runs and core-seconds per stage |
 
 `PROFILE=ci` (the default) builds the CI sample of the locked `egret_ci` limits. Seeds and counts are in `flow.toml`. `EGRET_JOBS` sets the number of parallel ngspice runs and fits (default: the cores this process may use), and each ngspice run uses one thread.
 
-The method and its measured figures are in `doc/method.md`, the run costs in `doc/budget.md` and the design review with the tests that cover it in `doc/design_review.rst`.
+The method and its measured figures are in `doc/method.md`, the timed paths in `doc/paths.md`, the run costs in `doc/budget.md` and the design review with the tests that cover it in `doc/design_review.rst`.

@@ -95,6 +95,24 @@ Pin capacitance is the charge drawn from the input source over each edge divided
 
 `egret check` maps `synth/small_design.v` (a 4-bit comparator with equal and greater outputs and a parity tree over both operands) onto every written library with `abc -liberty LIB -script synth/map.abc`, where the script runs ABC's classic mapper (`strash`, `map`, `topo`). Yosys's own script ends in `&nf`, which crashes on these six cells (ABC status B), because they hold no 2-input gate and no buffer. The mapped netlist is then proved equal to the source with `equiv_make`, `equiv_simple` and `equiv_status -assert`, with the cells modelled from the kit's own `sg13g2_stdcell_typ_1p20V_25C.lib` and not from the library under test, so that a wrong `function` in our library fails the proof instead of agreeing with itself. A library without sg13g2_nor2b_1 cannot map the design (ABC cannot match both phases of an AIG node). At typ_1p20V_25C the design maps onto 30 cells (a21oi_2 6, inv_8 9, nand3_1 1, nor2b_1 7, xor2_1 7) and is proved.
 
+## Timed paths
+
+Each path of `paths/` is a structural Verilog netlist with its SDC. The switching input is port `in`, the path ends at port `out`, and the side inputs sit on the ports `tie_hi` and `tie_lo`, which the SDC holds at 1 and 0 with `set_case_analysis`, so that OpenSTA takes the conditional arcs whose `when` holds.
+
+| path | stages, as pin and side state |
+| --- | --- |
+| p5 | inv_8 A, nand3_1 A@B1C1, nor2b_1 A@B_N1, a21oi_2 A1@A21B10, xor2_1 A@B0 |
+| p6 | nand3_1 B@A1C1, a21oi_2 B1@A10A21, mux2_1 A0@A11S0, xor2_1 B@A1, nor2b_1 B_N@A0, inv_8 A |
+| p8 | xor2_1 A@B1, mux2_1 S@A00A11, nand3_1 C@A1B1, inv_8 A, a21oi_2 A2@A11B10, nor2b_1 A@B_N1, mux2_1 A1@A00S1, xor2_1 B@A0 |
+
+In p8 the inv_8 output also drives a nand3_1 and an xor2_1 whose outputs go to the ports `side1` and `side2`. `egret paths` traces each netlist from `in` to `out` through the arcs of `arcs.json` and refuses a side input that no case analysis holds or a state that no arc sensitises. Every sink of a signal net is reached by its own 100 µm of Metal2, with 2.53519 Ω and 0.169121 fF a micron from the Metal2 row of the layer RC table of the ihp-sg13g2 platform in OpenROAD-flow-scripts (a copy is in `tests/fixtures/`). Each wire is four π sections, written as SPEF for OpenSTA and placed as the same resistors and capacitors in the ngspice top level, which is generated from the same netlist with the extracted cells of the libraries. The input is a straight ramp of 2 τ of the corner (20 to 80 %), and each output port carries 10 fF, both as the SDC states them.
+
+`sta/time_path.tcl` reads the Liberty, the netlist, the SDC and the SPEF, and prints the arrival at every pin of the rising and the falling launch with the pin's slews. It writes SDF, and a second OpenSTA run times the path from the SDF alone, which must give the same arrival at `out` within 20 fs. Any warning or error from OpenSTA fails the step. OpenSTA 3.1 writes every arc of a pin to SDF, and without a condition the conditional arcs overwrite one another on reading back, which moves the arrival of p6 (`test_sdf_without_conditions_moves_the_arrival`), so the writer gives each conditional arc an `sdf_cond` beside its `when`. ngspice runs both launches in one deck and measures the 50 % crossing and the 20 to 80 % slew at every pin of the path. The window is three OpenSTA path delays after the input ramp, stretched fourfold up to three times when a crossing is missing or the output has not settled.
+
+The gate is 10 % of the path delay, for each path, launch and written corner. A path whose cell or conditional arc is out of a corner's library is not timed there, and its pending row must name the part's row. A written corner where a path cannot be timed fails the step. Stage errors compare OpenSTA's arrival at each cell output with the ngspice crossing at the same node. They are reported and not gated.
+
+OpenSTA 3.1 takes a pin's delay from the arc whose `when` holds, but its output slew from the greatest of all arcs into the pin. The arcs whose `when` is false count, and so do the arcs from the held side inputs, at the zero slew of a held port. `egret paths` sets each stage's greatest slew against the active arc's, both looked up in our tables, and gives what the difference costs the next stage's delay (`doc/paths.md`). `sta/time_path.tcl` leaves `sta_cond_default_arcs_enabled` at 1, because at 0 OpenSTA finds no path through p5 or p8.
+
 ## Unseen points and the corner left out
 
 The gate judges three sets of points per arc edge and corner, none of which enters a fit:
