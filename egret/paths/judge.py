@@ -9,7 +9,7 @@ from egret.paths.design import INPUT_PORT, OUTPUT_PORT, PathError, TimedPath
 from egret.paths.sta import StaRun
 from egret.paths.timing import (INPUT_SLEW_TAU, PATHS, load_cells, load_path, missing_parts, probes_of, run_spice,
                                 time_corner)
-from egret.report.check import CheckError, Verdict, read_pending, region
+from egret.report.check import Verdict, read_pending, region, write_verdicts
 
 BOUND_PCT = 10.0
 PATH_COLUMNS = ["path", "corner", "launch", "output_edge", "sta_ns", "spice_ns", "error_pct", "slowest", "region",
@@ -258,7 +258,7 @@ def run_paths(flow) -> Path:
                 listed.append((path.name, corner.name, missing))
                 continue
             try:
-                nets, sta, sdf = time_corner(flow, path, cells, corner, library, slew)
+                nets, sta = time_corner(flow, path, cells, corner, library, slew)
             except PathError as error:
                 problems.append(f"{path.name} at {corner.name}: {error}")
                 continue
@@ -279,21 +279,9 @@ def run_paths(flow) -> Path:
     stages.to_csv(reports / "path_stages.csv", index=False, float_format="%.6g")
     costs.to_csv(reports / "path_slew_costs.csv", index=False, float_format="%.6g")
 
-    verdicts = [judge_paths(table, BOUND_PCT),
-                Verdict("paths listed", not problems,
-                        problems or [f"{len(listed)} path corners not timed, each with its pending row"])]
-    listed_lines = [f"{name} at {corner}: not timed, {', '.join(missing)}" for name, corner, missing in listed]
-    verdicts[1].lines += listed_lines if not problems else []
+    lines = problems or [f"{len(listed)} path corners not timed, each with its pending row"] + [
+        f"{name} at {corner}: not timed, {', '.join(missing)}" for name, corner, missing in listed]
+    verdicts = [judge_paths(table, BOUND_PCT), Verdict("paths listed", not problems, lines)]
     write_report(flow, reports / "paths.md", table, stages, costs, listed, started)
 
-    text = []
-    for verdict in verdicts:
-        text.append(f"{'PASS' if verdict.passed else 'FAIL'} {verdict.name}")
-        text += [f"    {line}" for line in verdict.lines]
-    summary = "\n".join(text) + "\n"
-    (reports / "paths.txt").write_text(summary)
-    print(summary, end="")
-    failed = [verdict.name for verdict in verdicts if not verdict.passed]
-    if failed:
-        raise CheckError(f"egret paths failed: {', '.join(failed)}")
-    return reports / "paths.txt"
+    return write_verdicts(verdicts, reports / "paths.txt", "egret paths")

@@ -235,8 +235,8 @@ def time_corner(flow, path: TimedPath, cells: dict, corner, library: Path, slew:
     spef.write_text(spef_text(path, nets, cells))
     settings = sta_settings(flow.root, path, library, spef, folder / f"{path.name}.sdf", slew)
     sta = run_sta(folder, settings, path.name, flow.build)
-    sdf = sdf_read_back(folder, settings, sta, flow.build)
-    return nets, sta, sdf
+    sdf_read_back(folder, settings, sta, flow.build)
+    return nets, sta
 
 
 def load_cells(flow) -> dict:

@@ -334,6 +334,21 @@ def worst_error(table: np.ndarray, measured: np.ndarray, bound_pct: float, bound
 
 # ALL CHECKS
 
+def write_verdicts(verdicts: list[Verdict], target: Path, step: str) -> Path:
+    """Writes and prints the verdicts, and raises when any failed."""
+    text = []
+    for verdict in verdicts:
+        text.append(f"{'PASS' if verdict.passed else 'FAIL'} {verdict.name}")
+        text += [f"    {line}" for line in verdict.lines]
+    summary = "\n".join(text) + "\n"
+    target.write_text(summary)
+    print(summary, end="")
+    failed = [verdict.name for verdict in verdicts if not verdict.passed]
+    if failed:
+        raise CheckError(f"{step} failed: {', '.join(failed)}")
+    return target
+
+
 def run_check(flow) -> Path:
     from egret.cells.gate import flow_gate_plan, planned_counts
     from egret.cells.speeds import load_speeds
@@ -392,14 +407,4 @@ def run_check(flow) -> Path:
     config_name = flow.signoff_config.stem
     verdicts.append(judge_exclusions(excluded_path, flow.root / "signoff" / "pending", flow.profile, config_name))
 
-    text = []
-    for verdict in verdicts:
-        text.append(f"{'PASS' if verdict.passed else 'FAIL'} {verdict.name}")
-        text += [f"    {line}" for line in verdict.lines]
-    summary = "\n".join(text) + "\n"
-    (reports / "check.txt").write_text(summary)
-    print(summary, end="")
-    failed = [verdict.name for verdict in verdicts if not verdict.passed]
-    if failed:
-        raise CheckError(f"egret check failed: {', '.join(failed)}")
-    return reports / "check.txt"
+    return write_verdicts(verdicts, reports / "check.txt", "egret check")
