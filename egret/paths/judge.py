@@ -7,8 +7,8 @@ import pandas as pd
 
 from egret.paths.design import INPUT_PORT, OUTPUT_PORT, PathError, TimedPath
 from egret.paths.sta import StaRun
-from egret.paths.timing import (INPUT_SLEW_TAU, PATHS, load_cells, load_path, missing_parts, probes_of, run_spice,
-                                time_corner)
+from egret.paths.timing import (INPUT_SLEW_TAU, OUTPUT_LOAD, PATHS, load_cells, load_path, missing_parts, probes_of,
+                                run_spice, time_corner)
 from egret.report.check import Verdict, read_pending, region, write_verdicts
 
 BOUND_PCT = 10.0
@@ -125,7 +125,6 @@ def table_of(arcs, cell: str, output: str, pin: str, when: str | None, kind: str
 
 def net_load(net, path: TimedPath, caps: dict, edge: str) -> float:
     """Total capacitance on a net: wire, sink pins and the port load, F."""
-    from egret.paths.timing import OUTPUT_LOAD
     load = net.total_ff * 1e-15
     for sink in net.sinks:
         if ":" in sink:

@@ -1,6 +1,6 @@
 import json
 import math
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 
 from egret.cells.netlist import read_subckt
@@ -28,26 +28,11 @@ class Probe:
     edges: dict                          # launch edge -> edge at this node
 
 
-@dataclass
-class Timed:
-    path: str
-    corner: str
-    sta: StaRun
-    sdf: StaRun
-    spice: dict                          # launch -> record
-    probes: list[Probe]
-    stages: list = field(default_factory=list)
-
-
 def load_path(root: Path, name: str, cells: dict) -> TimedPath:
     design = read_verilog(root / "paths" / f"{name}.v")
     if design.name != name:
         raise PathError(f"paths/{name}.v holds module {design.name}")
     return trace(design, read_constants(root / "paths" / f"{name}.sdc"), cells)
-
-
-def sta_name(node: str) -> str:
-    return node.replace(":", "/")
 
 
 def probes_of(path: TimedPath) -> list[Probe]:
