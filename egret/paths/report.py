@@ -69,7 +69,8 @@ def write_report(flow, target: Path, table: pd.DataFrame, stages: pd.DataFrame, 
 
     lines += ["", "## Paths not timed", ""]
     if listed:
-        lines += [f"- {name} at {corner}, because {', '.join(f'`{key}`' for key in missing)} is out."
+        lines += [f"- {name} at {corner} is not timed, because a part is out (pending "
+                  f"{'row' if len(missing) == 1 else 'rows'} {', '.join(f'`{key}`' for key in missing)})."
                   for name, corner, missing in listed]
     else:
         lines.append("Every path was timed at every corner of the profile.")
