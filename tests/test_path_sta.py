@@ -4,6 +4,7 @@ from pathlib import Path
 import pytest
 from liberty.parser import parse_liberty
 
+from egret.liberty.read import read_arcs
 from egret.paths.design import PathError, read_constants, read_verilog, trace
 from egret.paths.judge import plan_path
 from egret.paths.sta import run_sta
@@ -164,7 +165,7 @@ def test_opensta_warns_on_a_library_missing_a_cell(tmp_path, no_nor2b):
 
 
 def test_library_missing_a_cell_names_its_row(no_nor2b):
-    assert missing_parts(p5(), no_nor2b, CORNER, "ci", "egret_ci") == [CELL_ROW]
+    assert missing_parts(p5(), read_arcs(no_nor2b), CORNER, "ci", "egret_ci") == [CELL_ROW]
 
 
 def test_corner_left_out_names_its_row():
@@ -178,36 +179,36 @@ def test_missing_conditional_arc_names_both_edges(tmp_path):
     start = text.rindex("timing ()", 0, start)
     end = text.index("\n      }\n", start) + len("\n      }\n")
     path.write_text(text[:start] + text[end:])
-    assert missing_parts(p5(), path, CORNER, "ci", "egret_ci") == [
+    assert missing_parts(p5(), read_arcs(path), CORNER, "ci", "egret_ci") == [
         f"flow:arc:ci/sg13g2_xor2_1/A@B0/rise/{CORNER}", f"flow:arc:ci/sg13g2_xor2_1/A@B0/fall/{CORNER}"]
 
 
 def test_every_part_written_is_timed():
-    assert missing_parts(p5(), TYP, CORNER, "ci", "egret_ci") == []
-    assert plan_path(p5(), TYP, CORNER, "ci", "egret_ci", {}) == ([], [])
+    assert missing_parts(p5(), read_arcs(TYP), CORNER, "ci", "egret_ci") == []
+    assert plan_path(p5(), read_arcs(TYP), CORNER, "ci", "egret_ci", {}) == ([], [])
 
 
 def test_path_with_a_part_out_and_both_rows_is_listed(no_nor2b):
     pending = {CELL_ROW: "0.40 V misses", PATH_ROW: f"not timed, see {CELL_ROW}"}
-    assert plan_path(p5(), no_nor2b, CORNER, "ci", "egret_ci", pending) == ([CELL_ROW], [])
+    assert plan_path(p5(), read_arcs(no_nor2b), CORNER, "ci", "egret_ci", pending) == ([CELL_ROW], [])
 
 
 @pytest.mark.parametrize("dropped", [CELL_ROW, PATH_ROW])
 def test_path_with_a_part_out_needs_both_rows(no_nor2b, dropped):
     pending = {CELL_ROW: "0.40 V misses", PATH_ROW: f"not timed, see {CELL_ROW}"}
     pending.pop(dropped)
-    missing, problems = plan_path(p5(), no_nor2b, CORNER, "ci", "egret_ci", pending)
+    missing, problems = plan_path(p5(), read_arcs(no_nor2b), CORNER, "ci", "egret_ci", pending)
     assert missing == [CELL_ROW] and len(problems) == 1 and dropped in problems[0]
 
 
 def test_path_row_must_name_the_part(no_nor2b):
     pending = {CELL_ROW: "0.40 V misses", PATH_ROW: "not timed"}
-    assert plan_path(p5(), no_nor2b, CORNER, "ci", "egret_ci", pending)[1] == [
+    assert plan_path(p5(), read_arcs(no_nor2b), CORNER, "ci", "egret_ci", pending)[1] == [
         f"{PATH_ROW}: its reason names none of {CELL_ROW}"]
 
 
 def test_row_for_a_timed_path_is_refused():
-    _, problems = plan_path(p5(), TYP, CORNER, "ci", "egret_ci", {"flow:path:ci/p5/*": "not built yet"})
+    _, problems = plan_path(p5(), read_arcs(TYP), CORNER, "ci", "egret_ci", {"flow:path:ci/p5/*": "not built yet"})
     assert len(problems) == 1 and "every part of p5 is written" in problems[0]
 
 

@@ -22,7 +22,8 @@ def unquote(value) -> str:
     return str(value).strip().strip('"')
 
 
-def read_arcs(path: Path) -> list[ReadArc]:
+def parsed(path: Path):
+    """The parsed library and its unit scale."""
     path = Path(path)
     if not path.exists():
         raise LibertyError(f"{path}: Liberty file missing")
@@ -34,6 +35,12 @@ def read_arcs(path: Path) -> list[ReadArc]:
         scale = unit_scale(read_header(path))
     except LibertyError as error:
         raise LibertyError(f"{path}: units unreadable: {error}") from error
+    return library, scale
+
+
+def read_arcs(path: Path) -> list[ReadArc]:
+    path = Path(path)
+    library, scale = parsed(path)
     arcs = []
     for cell in library.get_groups("cell"):
         for pin in cell.get_groups("pin"):
@@ -59,15 +66,7 @@ def read_arcs(path: Path) -> list[ReadArc]:
 def read_pin_capacitance(path: Path) -> dict:
     """(cell, pin) -> {"rise": F, "fall": F} of every input pin, from rise_ and fall_capacitance where given."""
     path = Path(path)
-    if not path.exists():
-        raise LibertyError(f"{path}: Liberty file missing")
-    try:
-        library = parse_liberty(path.read_text())
-        scale = unit_scale(read_header(path))
-    except LibertyError:
-        raise
-    except Exception as error:
-        raise LibertyError(f"{path}: does not parse: {error}") from error
+    library, scale = parsed(path)
     caps = {}
     for cell in library.get_groups("cell"):
         for pin in cell.get_groups("pin"):

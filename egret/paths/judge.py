@@ -6,6 +6,7 @@ from pathlib import Path
 import pandas as pd
 
 from egret.paths.design import INPUT_PORT, OUTPUT_PORT, PathError, TimedPath
+from egret.liberty.read import read_arcs, read_pin_capacitance
 from egret.paths.sta import StaRun
 from egret.paths.timing import (INPUT_SLEW_TAU, OUTPUT_LOAD, PATHS, load_cells, load_path, missing_parts, probes_of,
                                 run_spice, time_corner)
@@ -135,7 +136,8 @@ def net_load(net, path: TimedPath, caps: dict, edge: str) -> float:
     return load
 
 
-def slew_costs(path: TimedPath, corner: str, sta: StaRun, stage_rows: list, library: Path, nets: list) -> list:
+def slew_costs(path: TimedPath, corner: str, sta: StaRun, stage_rows: list, arcs: list, caps: dict,
+               nets: list) -> list:
     """Each stage's output slew as the greatest of all arcs into the pin against the active arc's, and what the
     difference costs the next stage's delay.
 
@@ -143,9 +145,7 @@ def slew_costs(path: TimedPath, corner: str, sta: StaRun, stage_rows: list, libr
     next stage's delays are looked up in our own tables at the net's total capacitance, which stands in for
     OpenSTA's effective capacitance, so that its bias cancels in the difference."""
     from egret.liberty.grid import bilinear
-    from egret.liberty.read import read_arcs, read_pin_capacitance
 
-    arcs, caps = read_arcs(library), read_pin_capacitance(library)
     by_net = {net.name: net for net in nets}
     rows = []
     for launch in ("rise", "fall"):
@@ -208,7 +208,7 @@ def stage_regions(flow, paths: list[TimedPath]) -> dict:
 
 # ALL PATHS, ALL CORNERS
 
-def plan_path(path: TimedPath, library: Path | None, corner: str, profile: str, config: str,
+def plan_path(path: TimedPath, arcs: list | None, corner: str, profile: str, config: str,
               pending: dict) -> tuple[list, list]:
     """Parts of the path out at the corner, and what is wrong with the pending list about it.
 
@@ -216,7 +216,7 @@ def plan_path(path: TimedPath, library: Path | None, corner: str, profile: str, 
     naming the part. A path with every part written must have no row."""
     row = f"flow:path:{profile}/{path.name}/{corner}"
     reason = pending_match(pending, row)
-    missing = missing_parts(path, library, corner, profile, config)
+    missing = missing_parts(path, arcs, corner, profile, config)
     problems = []
     if missing:
         unlisted = [key for key in missing if pending_match(pending, key) is None]
@@ -245,19 +245,21 @@ def run_paths(flow) -> Path:
     speeds = load_speeds(flow.build / "cells" / "speeds.csv")
     regions = stage_regions(flow, paths)
 
-    problems, listed, timed = [], [], []
+    problems, listed, timed, libraries = [], [], [], {}
     for corner in flow.corners:
         library = flow.build / "lib" / f"egret_sg13g2_{corner.name}.lib"
-        library = library if library.exists() else None
+        if library.exists():
+            libraries[corner.name] = (library, read_arcs(library), read_pin_capacitance(library))
+        arcs = libraries[corner.name][1] if corner.name in libraries else None
         slew = INPUT_SLEW_TAU * speeds[(corner.condition.name, corner.process)]
         for path in paths:
-            missing, found = plan_path(path, library, corner.name, flow.profile, config, pending)
+            missing, found = plan_path(path, arcs, corner.name, flow.profile, config, pending)
             problems += found
             if missing:
                 listed.append((path.name, corner.name, missing))
                 continue
             try:
-                nets, sta = time_corner(flow, path, cells, corner, library, slew)
+                nets, sta = time_corner(flow, path, cells, corner, libraries[corner.name][0], slew)
             except PathError as error:
                 problems.append(f"{path.name} at {corner.name}: {error}")
                 continue
@@ -269,8 +271,8 @@ def run_paths(flow) -> Path:
         first, second = compare(path, corner.name, sta, records[(path.name, corner.name)], regions[corner.name])
         path_rows += first
         stage_rows += second
-        library = flow.build / "lib" / f"egret_sg13g2_{corner.name}.lib"
-        cost_rows += slew_costs(path, corner.name, sta, second, library, nets)
+        _, arcs, caps = libraries[corner.name]
+        cost_rows += slew_costs(path, corner.name, sta, second, arcs, caps, nets)
     table = pd.DataFrame(path_rows, columns=PATH_COLUMNS)
     stages = pd.DataFrame(stage_rows, columns=STAGE_COLUMNS)
     costs = pd.DataFrame(cost_rows, columns=COST_COLUMNS)

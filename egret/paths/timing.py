@@ -4,8 +4,8 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from egret.cells.netlist import read_subckt
+from egret.cells.transient import RETRY_STRETCH
 from egret.devices.process import corner_point
-from egret.liberty.read import read_arcs
 from egret.paths.design import INPUT_PORT, OUTPUT_PORT, PathError, TimedPath, read_constants, read_verilog, trace
 from egret.paths.sta import StaRun, run_sta
 from egret.paths.wires import nets_of, pin_node, spef_text, spice_lines, spice_node
@@ -16,7 +16,6 @@ PATHS = ("p5", "p6", "p8")
 INPUT_SLEW_TAU = 2.0                     # 20-80 input slew, in tau of the corner
 OUTPUT_LOAD = 10e-15                     # F on every output port
 WINDOW_ARRIVALS = 3.0                    # transient window after the input ramp, in OpenSTA path delays
-RETRY_STRETCH = 4.0
 STEPS = 4000
 SDF_TOLERANCE_NS = 2e-5                  # six SDF decimals, summed over the arcs of a path
 
@@ -51,11 +50,11 @@ def probes_of(path: TimedPath) -> list[Probe]:
 
 # PRESENCE AT A CORNER
 
-def missing_parts(path: TimedPath, library: Path | None, corner: str, profile: str, config: str) -> list[str]:
-    """Pending-list keys of the parts the path needs that the corner's library lacks."""
-    if library is None:
+def missing_parts(path: TimedPath, arcs: list | None, corner: str, profile: str, config: str) -> list[str]:
+    """Pending-list keys of the parts the path needs that the corner's library (its read arcs, None where no
+    library is written) lacks."""
+    if arcs is None:
         return [f"{config}:liberty:{corner}/present"]
-    arcs = read_arcs(library)
     cells = {arc.cell for arc in arcs}
     missing = []
     for stage in path.stages:
