@@ -84,12 +84,33 @@ def test_rows_of_the_other_profile_are_ignored(tmp_path, profile, config, other)
     assert missing.lines == [f"FAIL {own} is left out of the library but has no pending row"]
 
 
-@pytest.mark.parametrize("pct, passed", [("5.39", False), ("5.37", True), ("5.17", False), ("5.19", True)])
+# One last digit off passes and two fail, above and below the measured 5.28 %
+@pytest.mark.parametrize("pct, passed", [("5.28", True), ("5.29", True), ("5.27", True), ("5.30", False),
+                                         ("5.26", False)])
 def test_measured_error_in_the_reason(tmp_path, pct, passed):
     verdict = judge(tmp_path, [ARC_ROW], [(ARC_KEY, left_out(pct))])
     assert verdict.passed == passed
     if not passed:
         assert verdict.lines[0].startswith(f"FAIL {ARC_KEY}: pending row does not give the measured 5.28 %")
+
+
+@pytest.mark.parametrize("measured, pct, passed", [("5.3", "5.31", True), ("5.3", "5.32", False),
+                                                   ("5.3", "5.29", True), ("5.3", "5.28", False)])
+def test_measured_error_with_a_trailing_zero_dropped(tmp_path, measured, pct, passed):
+    verdict = judge(tmp_path, [dict(ARC_ROW, worst_pct=measured)], [(ARC_KEY, left_out(pct))])
+    assert verdict.passed == passed
+
+
+@pytest.mark.parametrize("pct", ["5.3", "5.280", "5"])
+def test_reason_error_to_other_than_two_decimals_fails(tmp_path, pct):
+    verdict = judge(tmp_path, [ARC_ROW], [(ARC_KEY, left_out(pct))])
+    assert not verdict.passed
+
+
+@pytest.mark.parametrize("measured", ["five", "nan", "inf"])
+def test_garbled_measured_error_raises(tmp_path, measured):
+    with pytest.raises(CheckError, match=f"measured error '{measured}' is not a number"):
+        judge(tmp_path, [dict(ARC_ROW, worst_pct=measured)], [(ARC_KEY, left_out("5.28"))])
 
 
 def test_reason_without_the_error_fails(tmp_path):

@@ -1,11 +1,14 @@
 import warnings
+from pathlib import Path
 
 import numpy as np
 import pytest
 from sklearn.exceptions import ConvergenceWarning
+from sklearn.gaussian_process import GaussianProcessRegressor
 from threadpoolctl import threadpool_limits
 
-from egret.model.gp import TIE, GPModel, pick_greedy, sobol
+from egret.model.features import FEATURES
+from egret.model.gp import GPModel, _kernel, _negative_log_likelihood, _optimum, _scaling, sobol
 
 LOW = np.array([0.0, -1.0, 10.0])
 HIGH = np.array([2.0, 1.0, 20.0])
@@ -45,33 +48,6 @@ def test_hyperparameters_within_bounds(smooth_model):
     params = smooth_model.regressor.kernel_.get_params()
     assert np.all(params["k1__k2__length_scale"] >= 0.05)
     assert params["k2__noise_level"] <= 0.01
-
-
-# WARM START
-
-def test_fixed_hyperparameters_are_kept(smooth_model):
-    X = spread(80, 4)
-    start = {"length_scale": [0.7, 0.3, 2.0], "constant": 1.7, "noise": 1e-4}
-    fixed = GPModel.fit(X, smooth(X), random_state=0, start=start, optimize=False)
-    kept = fixed.hyperparameters()
-    assert kept["length_scale"] == pytest.approx(start["length_scale"], rel=1e-12)
-    assert (kept["constant"], kept["noise"]) == (pytest.approx(1.7, rel=1e-12), pytest.approx(1e-4, rel=1e-12))
-    assert fixed.settings["restarts"] == 0
-
-
-def test_warm_start_at_the_optimum_stays_there(smooth_model):
-    X = spread(64, 1)
-    warm = GPModel.fit(X, smooth(X), random_state=0, restarts=0, start=smooth_model.hyperparameters())
-    assert warm.regressor.log_marginal_likelihood_value_ == pytest.approx(
-        smooth_model.regressor.log_marginal_likelihood_value_, abs=1e-6)
-    assert np.allclose(warm.length_scale, smooth_model.length_scale, rtol=1e-3)
-
-
-def test_warm_start_refits_on_more_points(smooth_model):
-    X = spread(96, 1)
-    warm = GPModel.fit(X, smooth(X), random_state=0, restarts=0, start=smooth_model.hyperparameters())
-    error = warm.predict(spread(200, 2)) - smooth(spread(200, 2))
-    assert np.max(np.abs(error)) < 0.03
 
 
 def test_length_scale_held_at_lower_bound():
@@ -212,138 +188,76 @@ def test_predict_garbled(smooth_model):
         smooth_model.predict(np.array([[1.0, 0.0]]))
 
 
-# ACTIVE LEARNING
-
-def gapped_points():
-    X = sobol(128, 2, 7)
-    keep = ~((X[:, 0] > 0.2) & (X[:, 0] < 0.3)) & ~((X[:, 1] > 0.55) & (X[:, 1] < 0.8))
-    return X[keep]
-
+# ROUNDING
 
 @pytest.fixture(scope="module")
-def gap_models():
-    X = gapped_points()
-    jitter = np.random.default_rng(1).normal(0.0, 3e-3, len(X))
-
-    # Model A follows x0 only and sees the narrow x0 gap, model B follows x1
-    # and sees the wide x1 gap. Normalised, B is the more uncertain one.
-    models = {}
-    for scale in (1.0, 10.0):
-        models["A", scale] = GPModel.fit(X, scale * (np.sin(6.0 * X[:, 0]) + jitter), random_state=0)
-        models["B", scale] = GPModel.fit(X, scale * (np.cos(5.0 * X[:, 1]) + jitter), random_state=0)
-    return X, models
+def stored_fit():
+    table = np.loadtxt(Path(__file__).parent / "cases" / "fit_xor2_rise_transition.csv", delimiter=",")
+    X, y = table[:, :-1], table[:, -1]
+    return X, y, np.vstack([X, (X[:-1] + X[1:]) / 2])
 
 
-def grid_pool():
-    steps = np.linspace(0.0, 1.0, 21)
-    return np.array([[first, second] for first in steps for second in steps])
+# Hyperparameters of the stored fit with two restarts, as this host wrote them. Any other host,
+# BLAS kernel or CPU must give the same bits, because the optimiser turns the least difference into
+# another local optimum and the tables follow it.
+STORED_OPTIMUM = ["0x1.1f89a0f235161p-1", "0x1.838411af73c3ep-1", "-0x1.7fde818dd3564p-2", "0x1.ba18a998fffa0p+2",
+                  "0x1.ba18a998fffa0p+2", "0x1.ba18a998fffa0p+2", "0x1.43b2d9db86c14p-1", "0x1.ba18a998fffa0p+2",
+                  "0x1.ba18a998fffa0p+2", "0x1.ba18a998fffa0p+2", "0x1.ba18a998fffa0p+2", "-0x1.66b55267ff5e7p+0",
+                  "0x1.0000000000000p-52", "0x1.8627b16031e48p-3", "-0x1.470f588da24c3p+4"]
 
 
-def test_first_pick_follows_larger_model(gap_models):
-    X, models = gap_models
-    pool = grid_pool()
-
-    large_a = [models["A", 10.0], models["B", 1.0]]
-    picks = pick_greedy(large_a, X, pool, 3)
-    assert pick_greedy(large_a[::-1], X, pool, 3) == picks
-    assert 0.2 < pool[picks[0], 0] < 0.3
-
-    large_b = [models["A", 1.0], models["B", 10.0]]
-    picks = pick_greedy(large_b, X, pool, 3)
-    assert pick_greedy(large_b[::-1], X, pool, 3) == picks
-    assert 0.55 < pool[picks[0], 1] < 0.8
+def scaled_case(stored_fit):
+    X, y, _ = stored_fit
+    low, span = _scaling(None, X)
+    return (X - low) / span, y
 
 
-@pytest.fixture(scope="module")
-def line_model():
-    # The gap is placed off centre so that no two pool points tie exactly
-    x = np.r_[np.linspace(0.0, 0.3, 8), np.linspace(0.72, 1.0, 6)]
-    y = np.sin(4.0 * x) + np.random.default_rng(2).normal(0.0, 1e-3, 14)
-    return x[:, None], GPModel.fit(x[:, None], y, random_state=0)
+def test_fit_gives_the_same_bits_on_every_host(stored_fit):
+    X, y = scaled_case(stored_fit)
+    kernel = _kernel(np.ones(X.shape[1]), 1.0, 1e-5, 0.05, 0.01)
+    theta = _optimum(kernel, X, y, random_state=0, restarts=2)
+    assert [value.hex() for value in theta.tolist()] == STORED_OPTIMUM
 
 
-def test_second_pick_away_from_first(line_model):
-    X, model = line_model
-    pool = np.linspace(0.0, 1.0, 101)[:, None]
-
-    # Unconditioned, the runner-up is a neighbour of the best point
-    ranking = np.argsort(-model.predict(pool, return_std=True)[1], kind="stable")
-    assert abs(int(ranking[1]) - int(ranking[0])) == 1
-
-    picks = pick_greedy([model], X, pool, 2)
-    assert picks[0] == ranking[0]
-    assert abs(picks[1] - picks[0]) > 5
-
-
-def direct_picks(models, X_train, pool, count):
-    picked = []
-    for _ in range(count):
-        scores = []
-        for model in models:
-            kernel = model.regressor.kernel_
-            conditioned = model.scale(np.vstack([X_train, pool[picked]]))
-            points = model.scale(pool)
-            covariance = kernel(conditioned) + model.regressor.alpha * np.eye(len(conditioned))
-            cross = kernel(conditioned, points)
-            variance = kernel.diag(points) - np.sum(cross * np.linalg.solve(covariance, cross), axis=0)
-            scores.append(np.sqrt(np.clip(variance, 0.0, None)) * model.regressor._y_train_std)
-        score = np.max(scores, axis=0)
-        score[picked] = -np.inf
-        picked.append(int(np.argmax(score >= np.max(score) * (1.0 - TIE))))
-    return picked
+@pytest.mark.parametrize("shift", [0, 1, 2])
+def test_likelihood_and_gradient_match_scikit_learn(stored_fit, shift):
+    X, y = scaled_case(stored_fit)
+    kernel = _kernel(np.ones(X.shape[1]), 1.0, 1e-5, 0.05, 0.01)
+    optimum = np.array([float.fromhex(value) for value in STORED_OPTIMUM])
+    theta = optimum + 0.5 * np.random.RandomState(shift).uniform(-1.0, 1.0, optimum.size) * (shift > 0)
+    reference = GaussianProcessRegressor(kernel=kernel, normalize_y=True, optimizer=None).fit(X, y)
+    value, gradient = reference.log_marginal_likelihood(theta, eval_gradient=True)
+    mine, slope = _negative_log_likelihood(theta, X, (y - y.mean()) / y.std())
+    assert -mine == pytest.approx(value, rel=1e-9)
+    np.testing.assert_allclose(-slope, gradient, rtol=1e-6, atol=1e-8)
 
 
-def test_picks_match_direct_solve(gap_models, line_model):
-    X, models = gap_models
-    pool = sobol(256, 2, 13)
-    pair = [models["A", 10.0], models["B", 1.0]]
-    assert pick_greedy(pair, X, pool, 8) == direct_picks(pair, X, pool, 8)
-
-    X, model = line_model
-    pool = np.linspace(0.0, 1.0, 101)[:, None]
-    assert pick_greedy([model], X, pool, 8) == direct_picks([model], X, pool, 8)
-
-
-def test_picks_never_repeat(line_model):
-    X, model = line_model
-    pool = np.linspace(0.0, 1.0, 21)[:, None]
-    picks = pick_greedy([model], X, pool, 21)
-    assert sorted(picks) == list(range(21))
-    with pytest.raises(ValueError, match="pool has 21 points, fewer than the 22"):
-        pick_greedy([model], X, pool, 22)
+def test_fit_reaches_the_optimum_of_scikit_learns_own_optimiser(stored_fit):
+    X, y = scaled_case(stored_fit)
+    kernel = _kernel(np.ones(X.shape[1]), 1.0, 1e-5, 0.05, 0.01)
+    own = GaussianProcessRegressor(kernel=kernel, normalize_y=True, n_restarts_optimizer=2, random_state=0)
+    with warnings.catch_warnings():
+        warnings.simplefilter("ignore", ConvergenceWarning)
+        own.fit(X, y)
+    ours = GPModel.fit(*stored_fit[:2], random_state=0, restarts=2)
+    assert ours.regressor.log_marginal_likelihood_value_ >= own.log_marginal_likelihood_value_ - 1e-6
 
 
-def test_tie_takes_lowest_index(line_model):
-    X, model = line_model
-    pool = np.array([[0.1], [0.5], [0.5], [0.5]])
-    assert pick_greedy([model], X, pool, 1) == [1]
-
-    # A later point wins only when it scores more than TIE higher
-    fine = np.linspace(0.4, 0.6, 2001)[:, None]
-    peak = fine[np.argmax(model.predict(fine, return_std=True)[1]), 0]
-
-    within = np.array([[peak + 1e-4], [peak]])
-    std = model.predict(within, return_std=True)[1]
-    assert 0.0 < 1.0 - std[0] / std[1] < TIE
-    assert pick_greedy([model], X, within, 1) == [0]
-
-    beyond = np.array([[peak + 3e-4], [peak]])
-    std = model.predict(beyond, return_std=True)[1]
-    assert TIE < 1.0 - std[0] / std[1] < 10.0 * TIE
-    assert pick_greedy([model], X, beyond, 1) == [1]
+def test_covariance_that_is_not_positive_definite_is_refused():
+    X = np.array([[0.0], [0.0], [1.0]])
+    theta = np.array([690.0, 0.0, np.log(1e-12)])
+    value, gradient = _negative_log_likelihood(theta, X, np.array([1.0, -1.0, 0.5]))
+    assert value == np.inf and not gradient.any()
 
 
-def test_pick_garbled(line_model):
-    X, model = line_model
-    pool = np.array([[0.1], [np.nan], [0.5]])
-    with pytest.raises(ValueError, match="pool contains NaN"):
-        pick_greedy([model], X, pool, 1)
-    with pytest.raises(ValueError, match="count must not be negative"):
-        pick_greedy([model], X, pool[[0, 2]], -1)
-    with pytest.raises(ValueError, match="pool 2"):
-        pick_greedy([model], X, np.zeros((4, 2)), 1)
-    with pytest.raises(ValueError, match="at least one model"):
-        pick_greedy([], X, pool[[0, 2]], 1)
+def test_constant_feature_is_inert(stored_fit):
+    X, y, probe = stored_fit
+    column = FEATURES.index("log_first_slew_over_rc")
+    assert np.all(X[:, column] == 0.0)
+    full = GPModel.fit(X, y, random_state=0, restarts=0)
+    reduced = GPModel.fit(np.delete(X, column, axis=1), y, random_state=0, restarts=0)
+    assert full.length_scale[column] == pytest.approx(1.0, abs=1e-12)
+    assert np.max(np.abs(full.predict(probe) - reduced.predict(np.delete(probe, column, axis=1)))) < 1e-5
 
 
 # SOBOL

@@ -152,7 +152,9 @@ def test_first_stage_feature_uses_the_stage_the_input_drives():
     slew, load = 4e-9, 20e-15
     single = feat.features(devices, "0p40V_m40C", "tt", INV8_RISE, slew, load)[0]
     names = feat.FEATURES
-    assert single[names.index("log_first_slew_over_rc")] == single[names.index("log_slew_over_rc")]
+    assert single[names.index("log_first_slew_over_rc")] == 0.0
+    wide = feat.features(devices, "0p40V_m40C", "tt", INV8_RISE, [slew, 100 * slew], [load, 10 * load])
+    assert np.all(wide[:, names.index("log_first_slew_over_rc")] == 0.0)
 
     # the inner stage is pulled by the nmos (the output stage's device turned off) into 5 fF
     staged = feat.features(devices, "0p40V_m40C", "tt", replace(INV8_RISE, inner=(inner_stage(),)), slew, load)[0]

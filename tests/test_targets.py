@@ -16,7 +16,7 @@ from egret.model.regress import fit_edge
 
 INV8_RISE = ArcEdge("sg13g2_inv_8", "A", "Y", (), "rise", "negative_unate", None, ("pmos", 1.12e-6, 1.3e-7),
                     ("nmos", 0.74e-6, 1.3e-7), 1, 8, "X1", 17.7e-15, 1, 8)
-SETTINGS = {"restarts": 2, "warm_restarts": 0, "random_state": 0, "min_length_scale": 0.05,
+SETTINGS = {"restarts": 2, "random_state": 0, "min_length_scale": 0.05,
             "max_noise_share": 0.01}
 
 
@@ -128,43 +128,3 @@ def test_refit_starts_no_simulation(monkeypatch):
     assert model.slew_a == pytest.approx(0.8, rel=1e-3) and model.slew_b == pytest.approx(0.5, rel=1e-3)
     predicted = model.predict(devices, "ss", INV8_RISE, rows.slew[:4], rows["load"][:4])
     assert all(np.all(np.isfinite(values)) for values in predicted.values())
-
-
-# WARM-START FILE
-
-EDGE = "sg13g2_inv_8/A@-/rise"
-HYPER = {"delay": {"length_scale": [0.5] * 12, "constant": 1.2, "noise": 1e-4}}
-
-
-def warm_file(tmp_path, warm):
-    from egret.cells.train import write_warm
-    (tmp_path / "train.csv").write_text("condition,slew\n0p40V_m40C,1e-9\n")
-    write_warm(tmp_path / "warm.json", warm, tmp_path / "train.csv")
-    return tmp_path / "warm.json", tmp_path / "train.csv"
-
-
-def test_warm_start_file_round_trip(tmp_path):
-    from egret.cells.train import read_warm
-    path, training = warm_file(tmp_path, {("0p40V_m40C", EDGE): HYPER, ("1p20V_25C", EDGE): None})
-    assert read_warm(path, "0p40V_m40C", EDGE, training) == HYPER
-    assert read_warm(path, "1p20V_25C", EDGE, training) is None
-
-
-def test_warm_start_file_missing_garbled_or_without_the_edge(tmp_path):
-    from egret.cells.train import read_warm
-    with pytest.raises(FileNotFoundError, match="warm.json: missing"):
-        read_warm(tmp_path / "warm.json", "0p40V_m40C", EDGE, tmp_path / "train.csv")
-    path, training = warm_file(tmp_path, {("0p40V_m40C", "sg13g2_inv_8/A@-/fall"): {}})
-    with pytest.raises(ValueError, match="no hyperparameters for 0p40V_m40C/sg13g2_inv_8/A@-/rise"):
-        read_warm(path, "0p40V_m40C", EDGE, training)
-    path.write_text("{garbled")
-    with pytest.raises(ValueError, match="no hyperparameters"):
-        read_warm(path, "0p40V_m40C", EDGE, training)
-
-
-def test_warm_start_file_of_other_training_runs_is_refused(tmp_path):
-    from egret.cells.train import read_warm
-    path, training = warm_file(tmp_path, {("0p40V_m40C", EDGE): HYPER})
-    training.write_text("condition,slew\n0p40V_m40C,2e-9\n")
-    with pytest.raises(ValueError, match="written for another train.csv"):
-        read_warm(path, "0p40V_m40C", EDGE, training)

@@ -8,6 +8,7 @@ import pandas as pd
 from egret.cells.edges import ArcEdge
 from egret.cells.transient import Point
 from egret.corners import read_corners
+from egret.model import portable
 
 GATE_SETS = ("random", "range", "review")           # heldout.csv round 0, 1, 2
 REVIEW_COLUMNS = ["corner", "cell", "pin", "edge", "figure", "slew_ns", "load_pf"]
@@ -123,8 +124,8 @@ def planned_counts(plan: list[Point]) -> Counter:
 
 def scaled(slew, load, tau: float, flow) -> np.ndarray:
     slew_low, slew_high, load_low, load_high = table_range(flow, tau)
-    return np.column_stack([np.log(np.asarray(slew, dtype=float) / slew_low) / math.log(slew_high / slew_low),
-                            np.log(np.asarray(load, dtype=float) / load_low) / math.log(load_high / load_low)])
+    return np.column_stack([portable.log(np.asarray(slew, dtype=float) / slew_low) / math.log(slew_high / slew_low),
+                            portable.log(np.asarray(load, dtype=float) / load_low) / math.log(load_high / load_low)])
 
 
 def near_gate(plan: list[Point], flow, distance: float):

@@ -58,10 +58,11 @@ def edge_tables(flow, model: EdgeModel, devices, process: str, edge: ArcEdge, ta
             shape = np.shape(x)
             value = model.predict(devices, process, edge, np.ravel(x), np.ravel(y), figures=(figure,))[figure]
             return np.reshape(value, shape)
-        xs, ys, values, worst = grid.refine(func, slews, loads, pct=float(settings["refine_pct"]),
-                                            floor=FLOORS[figure], max_points=int(settings["max_index_points"]))
-        tables[figure] = Table(list(xs), list(ys), values)
-        tables[figure].worst = worst
+        refined = grid.refine(func, slews, loads, pct=float(settings["refine_pct"]), floor=FLOORS[figure],
+                              max_points=int(settings["max_index_points"]))
+        tables[figure] = Table(list(refined.xs), list(refined.ys), refined.table)
+        tables[figure].worst = refined.worst
+        tables[figure].margin = refined.margin
     return tables
 
 
@@ -77,12 +78,14 @@ def greatest_table(states: list[Table]) -> Table:
                      for table in states], axis=0)
     table = Table(list(xs), list(ys), values)
     table.worst = max(getattr(state, "worst", 0.0) for state in states)
+    table.margin = min(getattr(state, "margin", 1.0) for state in states)
     return table
 
 
 def grid_rows(corner: str, tables: dict) -> list[dict]:
     return [{"corner": corner, "edge": key, "figure": figure, "slews": len(table.index_1),
-             "loads": len(table.index_2), "worst_miss_over_tolerance": table.worst}
+             "loads": len(table.index_2), "worst_miss_over_tolerance": table.worst,
+             "decision_margin": table.margin}
             for key, table_set in sorted(tables.items()) for figure, table in table_set.items()]
 
 

@@ -1,3 +1,5 @@
+from typing import NamedTuple
+
 import numpy as np
 
 
@@ -49,12 +51,31 @@ def evaluate(func, x, y) -> np.ndarray:
     return value
 
 
-def pick(candidates: dict, axis: np.ndarray, max_points: int) -> np.ndarray:
+class Refined(NamedTuple):
+    xs: np.ndarray
+    ys: np.ndarray
+    table: np.ndarray
+    worst: float                         # largest miss over tolerance left at a cell centre
+    margin: float                        # least relative gap of any decision from its threshold
+
+
+def gap(first, second) -> float:
+    """Relative gap between two non-negative figures, 1 where both are zero."""
+    first, second = np.asarray(first, dtype=float), np.asarray(second, dtype=float)
+    if first.size == 0:
+        return 1.0
+    larger = np.maximum(first, second)
+    return float(np.min(np.where(larger > 0, np.abs(first - second) / np.where(larger > 0, larger, 1.0), 1.0)))
+
+
+def pick(candidates: dict, axis: np.ndarray, max_points: int) -> tuple[np.ndarray, float]:
+    """The axis with the worst candidates added while there is room, and the gap at the cut."""
     room = max_points - axis.size
     if room <= 0 or not candidates:
-        return axis
+        return axis, 1.0
     worst_first = sorted(candidates, key=lambda point: (-candidates[point], point))
-    return np.unique(np.concatenate([axis, worst_first[:room]]))
+    cut = gap(candidates[worst_first[room - 1]], candidates[worst_first[room]]) if room < len(worst_first) else 1.0
+    return np.unique(np.concatenate([axis, worst_first[:room]])), cut
 
 
 def refine(func, xs, ys, pct: float = 1.0, floor: float = 1e-4, max_points: int = 16):
@@ -67,6 +88,9 @@ def refine(func, xs, ys, pct: float = 1.0, floor: float = 1e-4, max_points: int 
         value = evaluate(func, x, y)
         return np.abs(value - interpolated) / np.maximum(pct / 100 * np.abs(value), floor)
 
+    # Every comparison below is a decision on fitted values, so the least gap to its
+    # threshold is kept, to be set against how far the fit moves between hosts
+    margin = 1.0
     while True:
         grid_x, grid_y = np.meshgrid(xs, ys, indexing="ij")
         table = evaluate(func, grid_x, grid_y)
@@ -77,13 +101,15 @@ def refine(func, xs, ys, pct: float = 1.0, floor: float = 1e-4, max_points: int 
         centre = (table[:-1, :-1] + table[1:, :-1] + table[:-1, 1:] + table[1:, 1:]) / 4
         ratio = miss_ratio(x_mid, y_mid, centre)
         worst = float(ratio.max())
+        margin = min(margin, gap(ratio, 1.0))
         missed = ratio > 1
         if not missed.any():
-            return xs, ys, table, worst
+            return Refined(xs, ys, table, worst, margin)
 
         # edge midpoints of the missed cells
         x_edge = miss_ratio(x_mid[missed], y_low[missed], (table[:-1, :-1] + table[1:, :-1])[missed] / 2)
         y_edge = miss_ratio(x_low[missed], y_mid[missed], (table[:-1, :-1] + table[:-1, 1:])[missed] / 2)
+        margin = min(margin, gap(x_edge, 1.0), gap(y_edge, 1.0), gap(x_edge, y_edge))
 
         # The axis with the larger miss always takes a point, the other one
         # only when its own miss is past the tolerance too.
@@ -94,8 +120,9 @@ def refine(func, xs, ys, pct: float = 1.0, floor: float = 1e-4, max_points: int 
             if along_y > along_x or along_y > 1:
                 y_wanted[y] = max(y_wanted.get(y, 0.0), cell)
 
-        new_xs = pick(x_wanted, xs, max_points)
-        new_ys = pick(y_wanted, ys, max_points)
+        new_xs, x_cut = pick(x_wanted, xs, max_points)
+        new_ys, y_cut = pick(y_wanted, ys, max_points)
+        margin = min(margin, x_cut, y_cut)
         if new_xs.size == xs.size and new_ys.size == ys.size:
-            return xs, ys, table, worst
+            return Refined(xs, ys, table, worst, margin)
         xs, ys = new_xs, new_ys

@@ -5,7 +5,7 @@ from pathlib import Path
 import pandas as pd
 
 from egret import bench
-from egret.cells.train import edges_of, read_warm
+from egret.cells.train import edges_of
 from egret.config import Flow
 from egret.devices.sweep import load_fits
 from egret.model import features as feat
@@ -21,9 +21,9 @@ def load_training(path: Path) -> pd.DataFrame:
 
 
 def fit_task(args):
-    rows, fits, edge, condition, vdd, settings, warm, path = args
+    rows, fits, edge, condition, vdd, settings, path = args
     start = time.process_time()
-    model = fit_edge(rows, feat.DeviceTable(fits), edge, condition, vdd, settings, starts=warm)
+    model = fit_edge(rows, feat.DeviceTable(fits), edge, condition, vdd, settings)
     model.save(path)
     return f"{condition}/{edge.key}", time.process_time() - start
 
@@ -40,9 +40,7 @@ def build_models(flow: Flow, only: str | None = None) -> Path:
             rows = frame[(frame.condition == condition.name) & (frame.edge_key == edge.key)]
             if rows.empty:
                 raise ValueError(f"train.csv holds no point for {condition.name}/{edge.key}")
-            warm = read_warm(flow.build / "cells" / "warm.json", condition.name, edge.key,
-                             flow.build / "cells" / "train.csv")
-            tasks.append((rows, fits, edge, condition.name, condition.vdd, settings, warm,
+            tasks.append((rows, fits, edge, condition.name, condition.vdd, settings,
                           model_path(flow.build, condition.name, edge.key)))
     with ProcessPoolExecutor(max_workers=flow.jobs) as pool:
         written = list(pool.map(fit_task, tasks))

@@ -2,9 +2,11 @@ import math
 from dataclasses import dataclass
 
 import numpy as np
+from scipy.optimize import minimize
 from scipy.special import lambertw
 
 from egret.cells.edges import ArcEdge, geometry_name
+from egret.model import portable
 
 FEATURES = ["on_log_ic", "on_n_ut", "on_vt0", "on_log_is", "on_log_id_half",
             "off_log_ic", "off_n_ut", "off_vt0", "off_log_is", "off_log_id_half", "log_slew_over_rc",
@@ -14,6 +16,7 @@ FIGURES = ("delay", "transition", "energy")
 KNEE_MAX = 12.0
 DRIVE_MAX = 600.0
 RAMP_STEPS = 1000
+SLEW_FIT_EVALUATIONS = 2000
 
 
 class FeatureError(KeyError):
@@ -59,17 +62,20 @@ def features(table: DeviceTable, condition: str, point: str, edge: ArcEdge, slew
     rows[:, :2 * DEVICE_FEATURES] = fixed
 
     # Input slew over the RC time of the output and of the first stage the input drives, so a
-    # slow process point and a fast one meet at equal ratios. The first stage of a single-stage
-    # arc is its output stage. VDD is constant within a condition and is left out.
-    rows[:, -3] = np.log(slew) + math.log(on_current(table, condition, point, edge)) - np.log(load + edge.c_int)
+    # slow process point and a fast one meet at equal ratios. VDD is constant within a condition
+    # and is left out.
+    rows[:, -3] = portable.log(slew) + math.log(on_current(table, condition, point, edge)) - portable.log(load + edge.c_int)
     if edge.inner:
         first = edge.inner[0]
         device = table.get(condition, point, geometry_name(first.on_device))
         current = device.specific_current * device.ic_on * first.fingers / first.stack
-        rows[:, -2] = np.log(slew) + math.log(current) - math.log(first.c_load)
+        rows[:, -2] = portable.log(slew) + math.log(current) - math.log(first.c_load)
     else:
-        rows[:, -2] = rows[:, -3]
-    rows[:, -1] = np.log(load)
+        # A single-stage arc's first stage is its output stage. A copy of the output feature would
+        # leave the two length scales free along a ridge of equal likelihood, where the optimiser
+        # stops at a point that depends on BLAS rounding, so the feature is held constant instead.
+        rows[:, -2] = 0.0
+    rows[:, -1] = portable.log(load)
     return rows
 
 
@@ -81,7 +87,7 @@ def on_current(table: DeviceTable, condition: str, point: str, edge: ArcEdge) ->
 def inversion_coefficient(device: Device, gate) -> np.ndarray:
     """Forward IC against gate voltage by the charge-based EKV law, source grounded."""
     drive = np.minimum((np.asarray(gate, dtype=float) - device.vt0) / device.n_ut, DRIVE_MAX)
-    charge = np.real(lambertw(2 * np.exp(drive))) / 2
+    charge = np.real(lambertw(2 * portable.exp(drive))) / 2
 
     # The law has no mobility reduction, so strong inversion is capped at the IC measured at VDD
     return np.minimum(charge * charge + charge, device.ic_on)
@@ -172,38 +178,45 @@ def slew_estimate(a: float, b: float, p: float, chain: Chain, c_int: float, vdd:
 
 def knee(first, second, p: float):
     """(first^p + second^p)^(1/p), computed in log space to avoid overflow at large p."""
-    return np.exp(np.logaddexp(p * np.log(first), p * np.log(second)) / p)
+    return portable.exp(portable.logaddexp(p * portable.log(first), p * portable.log(second)) / p)
 
 
 def fit_slew_estimate(ramp_slews, slew, transition) -> tuple[float, float, float]:
     """Least squares in log space for transition = ((a ramp_slew)^p + (b slew)^p)^(1/p)."""
-    from scipy.optimize import least_squares
     ramp_slews, slew, transition = (np.asarray(values, dtype=float) for values in (ramp_slews, slew, transition))
     if len(ramp_slews) < 4 or not all(np.all(np.isfinite(values)) for values in (ramp_slews, slew, transition)):
         raise ValueError("slew estimate needs at least four points with finite ramp slew, slew and transition")
+    log_ramp, log_slew, log_transition = portable.log(ramp_slews), portable.log(slew), portable.log(transition)
 
-    def residual(params):
-        a, b = np.exp(params[:2])
-        return np.log(knee(a * ramp_slews, b * slew, params[2])) - np.log(transition)
+    def misfit(params):
+        first, second = params[0] + log_ramp, params[1] + log_slew
+        power = params[2]
+        combined = portable.logaddexp(power * first, power * second)
+        residual = combined / power - log_transition
+        share = portable.exp(power * first - combined)
+        gradient = 2.0 * np.array([(residual * share).sum(), (residual * (1.0 - share)).sum(),
+                                   (residual * (share * first + (1.0 - share) * second - combined / power)).sum()
+                                   / power])
+        return (residual * residual).sum(), gradient
 
-    best = least_squares(residual, x0=[0.0, -1.0, 2.0], bounds=([-10, -10, 1.0], [10, 10, KNEE_MAX]))
-    if not best.success:
+    best = minimize(misfit, np.array([0.0, -1.0, 2.0]), jac=True, method="TNC",
+                    bounds=[(-10.0, 10.0), (-10.0, 10.0), (1.0, KNEE_MAX)], options={"maxfun": SLEW_FIT_EVALUATIONS})
+    if not np.all(np.isfinite(best.x)) or not math.isfinite(best.fun):
         raise ValueError(f"slew estimate did not converge: {best.message}")
-    a, b = np.exp(best.x[:2])
-    return float(a), float(b), float(best.x[2])
+    return math.exp(best.x[0]), math.exp(best.x[1]), float(best.x[2])
 
 
 def to_target(figure: str, value, estimate, slew, scale):
     if figure == "delay":
-        return np.log((np.asarray(value) + np.asarray(slew) / 1.2) / estimate)
+        return portable.log((np.asarray(value) + np.asarray(slew) / 1.2) / estimate)
     if figure == "transition":
-        return np.log(np.asarray(value) / estimate)
+        return portable.log(np.asarray(value) / estimate)
     return np.asarray(value) / scale
 
 
 def from_target(figure: str, target, estimate, slew, scale):
     if figure == "delay":
-        return np.exp(target) * estimate - np.asarray(slew) / 1.2
+        return portable.exp(target) * estimate - np.asarray(slew) / 1.2
     if figure == "transition":
-        return np.exp(target) * estimate
+        return portable.exp(target) * estimate
     return np.asarray(target) * scale

@@ -1,19 +1,18 @@
 import json
-import warnings
+import math
 from pathlib import Path
 
 import numpy as np
-from scipy.linalg import cholesky, solve_triangular
+from scipy.optimize import minimize
 from scipy.stats import qmc
-from sklearn.exceptions import ConvergenceWarning
 from sklearn.gaussian_process import GaussianProcessRegressor
 from sklearn.gaussian_process.kernels import ConstantKernel, Matern, WhiteKernel
 
-# A length scale at its upper bound is normal for a feature that does not
-# matter, and the lower bounds are set on purpose, so only these are silenced.
-BOUND_WARNING = r"The optimal value found for dimension \d+ of parameter \S+ is close to the specified (lower|upper) bound"
+from egret.model import portable
 
-TIE = 1e-6  # relative, on the pick score
+JITTER = 1e-10                       # scikit-learn's alpha, added to the diagonal
+MAX_EVALUATIONS = 3000               # per optimiser start
+SQRT5 = math.sqrt(5.0)
 
 
 class ModelError(ValueError):
@@ -26,6 +25,64 @@ def _kernel(length_scale, constant: float, noise: float, min_length_scale: float
         length_scale_bounds=(min_length_scale, 1e3),
         nu=2.5,
     ) + WhiteKernel(noise_level=noise, noise_level_bounds=(1e-12, max_noise_share))
+
+
+def _negative_log_likelihood(theta: np.ndarray, X: np.ndarray, y: np.ndarray) -> tuple[float, np.ndarray]:
+    """-log p(y | X, theta) and its gradient for constant * Matern 5/2 + white noise, theta as scikit-learn's."""
+    size, dims = X.shape
+    constant, noise = math.exp(theta[0]), math.exp(theta[-1])
+    scaled = X / portable.exp(theta[1:1 + dims])
+    difference = scaled[:, None, :] - scaled[None, :, :]
+    parts = difference * difference
+    squared = parts.sum(axis=2)
+    distance = np.sqrt(squared)
+    decay = portable.exp(-SQRT5 * distance)
+    matern = constant * (1.0 + SQRT5 * distance + (5.0 / 3.0) * squared) * decay
+    covariance = matern.copy()
+    covariance[np.diag_indices(size)] += noise + JITTER
+    try:
+        lower = portable.cholesky(covariance)
+    except np.linalg.LinAlgError:
+        return math.inf, np.zeros_like(theta)
+    inverse = portable.lower_inverse(lower)
+    alpha = (inverse * (inverse * y).sum(axis=1)[:, None]).sum(axis=0)
+    log_det = 2.0 * portable.log(np.diag(lower)).sum()
+    likelihood = -0.5 * (y * alpha).sum() - 0.5 * log_det - 0.5 * size * math.log(2.0 * math.pi)
+
+    # d log p / d theta = 0.5 tr((alpha alpha' - K^-1) dK / d theta)
+    weight = alpha[:, None] * alpha[None, :] - (inverse[:, :, None] * inverse[:, None, :]).sum(axis=0)
+    gradient = np.empty(len(theta))
+    gradient[0] = 0.5 * (weight * matern).sum()
+    slope = (weight * (constant * (5.0 / 3.0) * (1.0 + SQRT5 * distance) * decay)).reshape(size * size, 1)
+    gradient[1:1 + dims] = 0.5 * (slope * parts.reshape(size * size, dims)).sum(axis=0)
+    gradient[-1] = 0.5 * noise * np.diag(weight).sum()
+    return -likelihood, -gradient
+
+
+def _optimum(kernel, X: np.ndarray, y: np.ndarray, random_state: int, restarts: int) -> np.ndarray:
+    """Hyperparameters of the best of 1 + restarts starts, drawn as scikit-learn draws them."""
+    spread = y.std()
+    normal = (y - y.mean()) / (spread if spread > 0.0 else 1.0)
+    bounds = kernel.bounds
+    generator = np.random.RandomState(random_state)
+    starts = [kernel.theta] + [generator.uniform(bounds[:, 0], bounds[:, 1]) for _ in range(restarts)]
+    best = None
+    for start in starts:
+        result = minimize(_negative_log_likelihood, start, args=(X, normal), jac=True, method="TNC",
+                          bounds=bounds, options={"maxfun": MAX_EVALUATIONS})
+        if not math.isfinite(result.fun):
+            continue
+        if best is None or result.fun < best.fun:
+            best = result
+    if best is None:
+        raise ModelError("no optimiser start found a positive definite covariance")
+    return best.x
+
+
+def _conditioned(kernel, X: np.ndarray, y: np.ndarray) -> GaussianProcessRegressor:
+    regressor = GaussianProcessRegressor(kernel=kernel, normalize_y=True, optimizer=None, alpha=JITTER)
+    regressor.fit(X, y)
+    return regressor
 
 
 def _features(X, name: str) -> np.ndarray:
@@ -99,36 +156,20 @@ class GPModel:
 
     @classmethod
     def fit(cls, X, y, random_state: int, restarts: int = 2, min_length_scale: float = 0.05,
-            max_noise_share: float = 0.01, bounds: np.ndarray | None = None, start: dict | None = None,
-            optimize: bool = True) -> "GPModel":
+            max_noise_share: float = 0.01, bounds: np.ndarray | None = None) -> "GPModel":
         features, targets = _training_set(X, y)
         low, span = _scaling(bounds, features)
-        dims = features.shape[1]
-        if start is None:
-            kernel = _kernel(np.ones(dims), 1.0, 1e-5, min_length_scale, max_noise_share)
-        else:
-            kernel = _kernel(start["length_scale"], start["constant"], start["noise"], min_length_scale,
-                             max_noise_share)
-        regressor = GaussianProcessRegressor(
-            kernel=kernel,
-            normalize_y=True,
-            n_restarts_optimizer=restarts if optimize else 0,
-            optimizer="fmin_l_bfgs_b" if optimize else None,
-            random_state=random_state,
-        )
-        with warnings.catch_warnings():
-            warnings.filterwarnings("ignore", message=BOUND_WARNING, category=ConvergenceWarning)
-            regressor.fit((features - low) / span, targets)
+        scaled = (features - low) / span
+        kernel = _kernel(np.ones(features.shape[1]), 1.0, 1e-5, min_length_scale, max_noise_share)
+        theta = _optimum(kernel, scaled, targets, random_state, restarts)
+        regressor = _conditioned(kernel.clone_with_theta(theta), scaled, targets)
         settings = {
             "random_state": random_state,
-            "restarts": restarts if optimize else 0,
+            "restarts": restarts,
             "min_length_scale": min_length_scale,
             "max_noise_share": max_noise_share,
         }
         return cls(regressor, low, span, features, targets, settings)
-
-    def hyperparameters(self) -> dict:
-        return {"length_scale": self.length_scale.tolist(), "constant": self.constant, "noise": self.noise}
 
     def predict(self, X, return_std: bool = False):
         return self.regressor.predict(self.scale(X), return_std=return_std)
@@ -191,14 +232,8 @@ class GPModel:
         if not np.all(span > 0.0):
             raise ModelError("model data has a span that is not positive")
 
-        # Without an optimizer the regressor keeps the stored hyperparameters
-        regressor = GaussianProcessRegressor(
-            kernel=_kernel(length_scale, constant, noise, settings["min_length_scale"], settings["max_noise_share"]),
-            normalize_y=True,
-            optimizer=None,
-        )
-        regressor.fit((features - low) / span, targets)
-        return cls(regressor, low, span, features, targets, settings)
+        kernel = _kernel(length_scale, constant, noise, settings["min_length_scale"], settings["max_noise_share"])
+        return cls(_conditioned(kernel, (features - low) / span, targets), low, span, features, targets, settings)
 
     def save(self, path) -> None:
         Path(path).write_text(json.dumps(self.to_dict(), allow_nan=False) + "\n")
@@ -229,67 +264,3 @@ def sobol(count: int, dims: int, seed: int) -> np.ndarray:
     # Draw a whole power of two so scipy does not warn about balance
     engine = qmc.Sobol(dims, scramble=True, seed=seed)
     return engine.random_base2((count - 1).bit_length())[:count]
-
-
-class _Posterior:
-    """Posterior variance of one model over a pool, updated one pick at a time."""
-
-    def __init__(self, model: GPModel, X_train: np.ndarray, pool: np.ndarray, count: int):
-        self.kernel = model.regressor.kernel_
-        self.alpha = model.regressor.alpha
-        self.target_std = model.regressor._y_train_std
-        self.pool = model.scale(pool)
-        conditioned = model.scale(X_train)
-
-        covariance = self.kernel(conditioned)
-        covariance[np.diag_indices_from(covariance)] += self.alpha
-        lower = cholesky(covariance, lower=True)
-        self.rows = np.empty((conditioned.shape[0] + count, self.pool.shape[0]))
-        self.used = conditioned.shape[0]
-        self.rows[:self.used] = solve_triangular(lower, self.kernel(conditioned, self.pool), lower=True)
-        self.variance = self.kernel.diag(self.pool) - np.sum(self.rows[:self.used] ** 2, axis=0)
-
-    def std(self) -> np.ndarray:
-        return np.sqrt(np.clip(self.variance, 0.0, None)) * self.target_std
-
-    def add(self, index: int) -> None:
-        # Extend the Cholesky factor by the picked point. Its diagonal term
-        # carries the noise and alpha, the cross terms are noise-free.
-        rows = self.rows[:self.used]
-        cross = self.kernel(self.pool, self.pool[index:index + 1])[:, 0] - rows.T @ rows[:, index]
-        pivot = max(self.variance[index], 0.0) + self.alpha
-        row = cross / np.sqrt(pivot)
-        self.rows[self.used] = row
-        self.used += 1
-        self.variance = self.variance - row**2
-
-
-def pick_greedy(models: list[GPModel], X_train: np.ndarray, pool: np.ndarray, count: int) -> list[int]:
-    if not models:
-        raise ModelError("pick_greedy needs at least one model")
-    conditioned = _features(X_train, "X_train")
-    candidates = _features(pool, "pool")
-    if count < 0:
-        raise ModelError(f"count must not be negative, got {count}")
-    if candidates.shape[0] < count:
-        raise ModelError(f"pool has {candidates.shape[0]} points, fewer than the {count} to pick")
-    for model in models:
-        if model.dims != candidates.shape[1] or model.dims != conditioned.shape[1]:
-            raise ModelError(f"model has {model.dims} features, X_train {conditioned.shape[1]} and pool {candidates.shape[1]}")
-
-    # The variance does not depend on the targets, so every pick is added to
-    # the conditioning set of every model with the hyperparameters held fixed
-    posteriors = [_Posterior(model, conditioned, candidates, count) for model in models]
-    picked: list[int] = []
-    for _ in range(count):
-        score = np.max([posterior.std() for posterior in posteriors], axis=0)
-        score[picked] = -np.inf
-
-        # Equal points can differ by rounding in the BLAS, so scores within
-        # TIE of the top are taken as a tie and go to the lowest index
-        top = np.max(score)
-        best = int(np.argmax(score >= top - TIE * abs(top)))
-        picked.append(best)
-        for posterior in posteriors:
-            posterior.add(best)
-    return picked

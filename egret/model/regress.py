@@ -65,7 +65,7 @@ class EdgeModel:
 
 
 def fit_edge(rows, devices: feat.DeviceTable, edge: ArcEdge, condition: str, vdd: float, settings: dict,
-             figures=feat.FIGURES, starts: dict | None = None, optimize: bool = True) -> EdgeModel:
+             figures=feat.FIGURES) -> EdgeModel:
     rows = rows.sort_values(["process", "round", "index"]).reset_index(drop=True)
     if len(rows) < 12:
         raise ValueError(f"{condition}/{edge.key}: {len(rows)} training points")
@@ -84,18 +84,12 @@ def fit_edge(rows, devices: feat.DeviceTable, edge: ArcEdge, condition: str, vdd
     model = EdgeModel(condition, edge.key, vdd, edge.c_int, slew_a, slew_b, slew_p)
     estimates = {"delay": delays, "transition": feat.knee(slew_a * ramp_slews, slew_b * gate_slews, slew_p)}
     scale = edge.c_int * vdd ** 2
-    starts = starts or {}
     for figure in figures:
         target = feat.to_target(figure, rows[figure].to_numpy(), estimates.get(figure), slew, scale)
-        start = starts.get(figure)
-
-        # A figure that starts from an earlier optimum needs no restarts
-        restarts = int(settings["restarts"] if start is None else settings["warm_restarts"])
         model.models[figure] = GPModel.fit(X, target, random_state=int(settings["random_state"]),
-                                           restarts=restarts,
+                                           restarts=int(settings["restarts"]),
                                            min_length_scale=float(settings["min_length_scale"]),
-                                           max_noise_share=float(settings["max_noise_share"]),
-                                           start=start, optimize=optimize)
+                                           max_noise_share=float(settings["max_noise_share"]))
     return model
 
 

@@ -3,6 +3,7 @@ import itertools
 import re
 import tomllib
 from collections import Counter
+from decimal import ROUND_HALF_EVEN, Decimal, InvalidOperation
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -17,6 +18,7 @@ FIGURE_TABLES = {("rise", "delay"): "cell_rise", ("fall", "delay"): "cell_fall",
                  ("rise", "transition"): "rise_transition", ("fall", "transition"): "fall_transition"}
 MEASURED_ERROR = re.compile(r"(-?[0-9]+(?:\.[0-9]+)?) ?%")
 LEFT_OUT = "left out"
+PENDING_DIGITS = 2                      # decimals of a pending row's error, as excluded.csv rounds it
 UNSEEN_COLUMNS = ["corner", "edge", "gate", "figure", "points", "status", "slew", "load", "worst_pct", "worst_ps",
                   "ratio", "median_pct"]
 
@@ -64,6 +66,28 @@ def own_row(key: str, profile: str, config: str) -> bool:
     return first == config
 
 
+def pending_figure_agrees(reason: str, measured: str) -> bool:
+    """The first error in a pending reason, printed to two decimals, is within one last digit of the measured one.
+
+    The measured figure moves in its last digit between hosts whose BLAS rounds differently, so one digit is
+    allowed and two are not."""
+    found = MEASURED_ERROR.search(reason)
+    if found is None:
+        return False
+    printed = found.group(1)
+    if len(printed.partition(".")[2]) != PENDING_DIGITS:
+        return False
+    unit = Decimal(1).scaleb(-PENDING_DIGITS)
+    try:
+        want = Decimal(str(measured).strip())
+    except InvalidOperation:
+        want = Decimal("NaN")
+    if not want.is_finite():
+        raise CheckError(f"excluded.csv: measured error '{measured}' is not a number")
+    have = Decimal(printed) / unit
+    return abs(have - (want / unit).to_integral_value(ROUND_HALF_EVEN)) <= 1
+
+
 def judge_exclusions(excluded: Path, pending: Path, profile: str, config: str) -> Verdict:
     if not excluded.exists():
         raise CheckError(f"{excluded}: missing, run 'make liberty'")
@@ -85,12 +109,10 @@ def judge_exclusions(excluded: Path, pending: Path, profile: str, config: str) -
             passed = False
             lines.append(f"FAIL {key}: pending reason must start with '{LEFT_OUT}': {reason!r}")
             continue
-        if row["worst_pct"] not in ("", None):
-            found = MEASURED_ERROR.search(reason)
-            if found is None or abs(float(found.group(1)) - float(row["worst_pct"])) > 0.1:
-                passed = False
-                lines.append(f"FAIL {key}: pending row does not give the measured {row['worst_pct']} %: {reason!r}")
-                continue
+        if row["worst_pct"] not in ("", None) and not pending_figure_agrees(reason, row["worst_pct"]):
+            passed = False
+            lines.append(f"FAIL {key}: pending row does not give the measured {row['worst_pct']} %: {reason!r}")
+            continue
         lines.append(f"pass {key} left out and listed")
     for key, reason in sorted(listed.items()):
         if own_row(key, profile, config) and reason.startswith(LEFT_OUT) and key not in wanted:

@@ -38,7 +38,7 @@ Each step is a make target that reads the files of the step before. Results are 
 | `fit` | `devices/ekv.csv`, `reports/playback.csv` |
 | `arcs` | `cells/arcs.json` |
 | `speeds` | `cells/speeds.csv` |
-| `train-runs` | `cells/points.csv`, `cells/train.csv`, `cells/warm.json`, `cells/failed.csv` |
+| `train-runs` | `cells/points.csv`, `cells/train.csv`, `cells/failed.csv` |
 | `heldout-runs` | `cells/heldout.csv` (random points, range corners and `tests/cases/review_points.csv`) |
 | `models` | `models/CONDITION/*.json` |
 | `liberty` | `lib/egret_sg13g2_CORNER.lib` for each corner written, `lib/excluded.csv`, `lib/heldout_errors.csv` |
