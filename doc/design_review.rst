@@ -49,7 +49,7 @@ First round
      - The slope-factor fault was argued, not shown.
      - high
      - Measure the fault before writing its entry.
-     - ``tests/faults/drop_slope_factor.patch`` and its ``[[fault]]`` entry in ``signoff/egret_ci.toml``, which refits 0.40 V, −40 °C from the stored runs (``make refit``, no training deck added) and requires ``egret check`` to fail on the playback. Measured on copies of the six-cell CI build, without and with the patch (table figures from ``heldout_errors.csv``, medians of the regression over every gate point): ss_0p40V_m40C worst delay 3.61 % and 6.10 %, worst slew 5.89 % and 29.57 %, median 0.22 % and 0.39 %, arc edges within the bound 37 and 26 of 42; sf_0p40V_m40C worst delay 9.15 % and 30.95 %, worst slew 16.78 % and 27.58 %, median 0.72 % and 3.05 %, arc edges within the bound 21 and 7 of 42; playback worst 17.3 % and 91.1 %. With the patch ``egret check`` fails the playback (all five geometries at 0.40 V) and the exclusions (26 arc edges missed with no pending row), so the fault is caught both ways. The sign-off run of the CI configuration passes its ``faults`` item.
+     - ``tests/faults/drop_slope_factor.patch`` and its ``[[fault]]`` entry in ``signoff/egret_ci.toml``, which refits 0.40 V, −40 °C from the stored runs (``make refit``, no training deck added) and requires ``egret check`` to fail on the playback. Measured on copies of the six-cell CI build with active learning (before finding H1), without and with the patch (table figures from ``heldout_errors.csv``, medians of the regression over every gate point): ss_0p40V_m40C worst delay 3.61 % and 6.10 %, worst slew 5.89 % and 29.57 %, median 0.22 % and 0.39 %, arc edges within the bound 37 and 26 of 42; sf_0p40V_m40C worst delay 9.15 % and 30.95 %, worst slew 16.78 % and 27.58 %, median 0.72 % and 3.05 %, arc edges within the bound 21 and 7 of 42; playback worst 17.3 % and 91.1 %. With the patch ``egret check`` fails the playback (all five geometries at 0.40 V) and the exclusions (26 arc edges missed with no pending row), so the fault is caught both ways. The sign-off run of the CI configuration passes its ``faults`` item.
    * - 8
      - The EKV 2.0 threshold mixed with the charge-based gm/ID law gave 22 to 34 % playback error.
      - medium
@@ -253,8 +253,8 @@ One reviewer who had no part in the change read issues 10 and 11, the plan and t
    * - G2
      - The distance rule can trip by chance, because training was drawn without regard to the gate plan (about 0.1 expected coincidences in a six-cell CI build and 1.1 to 1.4 in the release).
      - medium
-     - Training keeps twice the check's distance from every planned gate point of its group. Sobol points that close are dropped for that arc edge and pool points that close are never picked.
-     - ``test_candidate_on_a_range_corner_is_near_and_one_away_is_not``; the CI build prints the points kept away (0 Sobol, 1 pool).
+     - Training keeps twice the check's distance from every planned gate point of its group. Sobol points that close are dropped for that arc edge. Pool points that close were never picked while active learning ran (it was dropped with finding H1).
+     - ``test_candidate_on_a_range_corner_is_near_and_one_away_is_not``; the CI build prints the points kept away (0 with the fixed 64-point design).
    * - G3
      - The rule compares only training points of the gate point's own process point, while the regression sees EKV features. At typ_1p20V_25C the nearest training point of 79 % of the gate points, in the delay model's metric, is a statistical sample.
      - medium
@@ -278,8 +278,8 @@ One reviewer who had no part in the change read issues 10 and 11, the plan and t
    * - G7
      - The warm start decides the sf figures, and with the slope factor forced to 1 a warm refit from the clean build's ``warm.json`` and a cold refit lost different arc edges at sf (5 and 3). Both failed ``egret check`` on the playback (82 % to 91 %) and on the exclusions, while typ and ss stayed written.
      - medium
-     - ``doc/method.md`` says that the warm start moved the sf delay. ``warm.json`` carries the SHA-256 of ``train.csv`` and the models step refuses a mismatch. The fault's build refits from the clean build's ``warm.json``, which matches its ``train.csv``.
-     - ``test_warm_start_file_of_other_training_runs_is_refused``; the ``[[fault]]`` entry (finding 7).
+     - ``doc/method.md`` says that the warm start moved the sf delay. The warm start and ``warm.json`` went with active learning (finding H1), so every fit starts cold with two restarts and a refit reads only ``points.csv`` and ``train.csv``.
+     - ``test_refit_starts_no_simulation``; the ``[[fault]]`` entry (finding 7).
    * - G8
      - The distance check read ``points.csv`` while the models are fitted from ``train.csv``, and skipped groups without training silently.
      - low
@@ -292,3 +292,23 @@ One reviewer who had no part in the change read issues 10 and 11, the plan and t
      - ``test_review_point_outside_the_table_range_fails`` (just past each of the four limits).
 
 The reviewer found sound: the ramp integral at all nine release conditions and 29 process points (no error, NaN or device that never wins, and the 1000-step integral within 0.002 % on delay and 0.09 % on the 20 % to 80 % time of a 200,000-step reference), a corner flipped out and back (the stale library deleted, the mismatches reported), and the 16-point slew tables at ss where they miss the regression most (within 2.4 % of ngspice).
+
+CI on a host with other BLAS kernels
+------------------------------------
+
+A clean clone of main (c1ee5be), run as CI runs it, failed on an Intel Xeon at 2.00 GHz whose OpenBLAS picks its SkylakeX kernels, after passing on the AMD EPYC development host, where it picks Haswell.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 7 27 28
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - H1
+     - CI red on a host with other BLAS kernels. ``egret check`` failed on the exclusions (4 arc edges out at ss_0p40V_m40C where ``signoff/pending`` listed 5, 22 at sf_0p40V_m40C where it listed 21, and four figures moved), and sign-off's ``rebuilt`` failed on the index of an unconditional arc of typ_1p20V_25C. Active learning picked points by the posterior spread, which follows hyperparameters that move with BLAS rounding (one length scale came out 152, 184 and 853 under three kernels), so two hosts trained on different points.
+     - high
+     - Training points from a fixed Sobol plan of 64 points per condition, with nothing chosen from a fitted value. The likelihood, the optimiser (TNC) and the slew estimate's fit call no BLAS and take exp and log from the C library, because with fixed points the L-BFGS-B fit still reached another local optimum under another kernel in 15 of 252 fits. The second slew feature of a single-stage arc edge is held at zero instead of copying the first. The Liberty writer records how close each index-point decision came to its threshold, and a pending row's error must agree with the measured one to one last printed digit.
+     - The two-kernel build of ``doc/method.md`` (Reproducibility), ``test_fit_gives_the_same_bits_on_every_host``, ``test_likelihood_and_gradient_match_scikit_learn``, ``test_fit_reaches_the_optimum_of_scikit_learns_own_optimiser``, ``test_constant_feature_is_inert``, ``tests/test_portable.py``, ``test_refine_margin_is_the_gap_of_the_closest_ratio``, ``test_refine_margin_holds_a_close_call_at_the_cut`` and ``test_measured_error_in_the_reason``.

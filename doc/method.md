@@ -61,7 +61,7 @@ The Liberty writer adds an unconditional arc for each pin with side states (a21o
 
 ## Training runs
 
-Per condition, a scrambled Sobol sequence (seed 5107) draws 96 points over the process point (tt, ss and ff take the first third of the unit range), the input slew and the load. The training box is wider than every written table, 0.4 τ to 75 τ of the process point's own τ and 0.8 fF to 375 fF, both on log scales, so that no training point lies on a range corner of a table and the corners are interpolated rather than extrapolated. Every arc edge of the condition uses the same 96 points. Three rounds of active learning then add 16 points per arc edge and condition from a 1024-point Sobol pool (seed 5209) over the same box, picked greedily by the larger of the delay and slew models' predictive standard deviations, with each pick conditioning the models before the next. The first round fits its models with two optimiser restarts, and the later rounds keep those hyperparameters, because the picks need only the posterior spread. The CI build ran 12096 transients (42 arc edges, 2 conditions, 144 points) and none failed. A rerun of 48 unseen points at ss_0p40V_m40C with ten times the step count moved no slew by more than 0.18 % and no delay by more than 0.9 %.
+Per condition, a scrambled Sobol sequence (seed 5107) draws 64 points over the process point (tt, ss and ff take the first third of the unit range), the input slew and the load. The training box is wider than every written table, 0.4 τ to 75 τ of the process point's own τ and 0.8 fF to 375 fF, both on log scales, so that no training point lies on a range corner of a table and the corners are interpolated rather than extrapolated. Every arc edge of the condition uses the same 64 points, less any that lies within twice the gate distance of one of its gate points. No training point is chosen from a fitted value, so the points depend only on the seed, the count and τ. Until this change three rounds of active learning added 48 points per arc edge, picked by the models' predictive spread. That spread follows the fitted hyperparameters, which move with the BLAS kernel, so two hosts trained on different points (see Reproducibility). The CI build ran 5376 transients (42 arc edges, 2 conditions, 64 points) and none failed. A rerun of 48 unseen points at ss_0p40V_m40C with ten times the step count moved no slew by more than 0.18 % and no delay by more than 0.9 %.
 
 One deck (`decks/cell_arc.sp`) holds one cell at one condition and process point and runs its points with `alter`. The input is a straight ramp whose 20 % to 80 % time is the slew. Each point prints one completion line with the time its transient reached and its measures, with names unique to the point, because a failed `meas` leaves an older vector of the same name in place. A point whose line is missing, whose measure failed, whose transient stopped short or whose output is not within 10 % of the far rail at the window end is rerun with a window four times as long, up to three times, and is then written to `build/cells/failed.csv` with no value.
 
@@ -69,7 +69,7 @@ Energy is the supply charge over the window times VDD. Internal energy subtracts
 
 ## Regression
 
-One Gaussian process per condition, arc edge and figure, with scikit-learn's anisotropic Matern kernel (ν = 2.5) plus white noise, features scaled to unit range, `random_state` 0, length scales of at least 0.05 and noise of at most 1 % of the target variance. The thirteen features are ln IC, n·UT, VT0, ln IS and the log of the drain current at VDS = VDD/2 of the device the edge turns on and of the one it turns off in the output stage, the log of the input slew over the output's RC time, ln(slew·I_on/(C_L + C_int)), the log of the input slew over the RC time of the first stage the input drives, ln(slew·I_on,1/C_1), and ln C_L. Dividing the slew by an RC time puts a slow process point and a fast one at the same feature value when the input is equally slow for both. For a single-stage arc edge the first stage is the output stage, so the two slew features are equal. The energy model is fitted with two restarts. The final delay and slew models start from the first active-learning round's optimum (`build/cells/warm.json`) with no restart, so a refit needs `points.csv`, `train.csv` and `warm.json`.
+One Gaussian process per condition, arc edge and figure, with scikit-learn's anisotropic Matern kernel (ν = 2.5) plus white noise, features scaled to unit range, `random_state` 0, length scales of at least 0.05 and noise of at most 1 % of the target variance. The thirteen features are ln IC, n·UT, VT0, ln IS and the log of the drain current at VDS = VDD/2 of the device the edge turns on and of the one it turns off in the output stage, the log of the input slew over the output's RC time, ln(slew·I_on/(C_L + C_int)), the log of the input slew over the RC time of the first stage the input drives, ln(slew·I_on,1/C_1), and ln C_L. Dividing the slew by an RC time puts a slow process point and a fast one at the same feature value when the input is equally slow for both. For a single-stage arc edge the first stage is the output stage, and the second slew feature is held at zero. A copy of the first one would leave the two length scales free along a ridge of equal likelihood, where the optimiser stops at a point that depends on rounding. Each figure is fitted with two optimiser restarts, drawn as scikit-learn draws them. The likelihood and its gradient are our own (`egret/model/gp.py`), with scikit-learn's kernel, parameters and bounds, and the optimiser is SciPy's truncated Newton method (TNC) with at most 3000 evaluations a start. Neither calls BLAS, and every exp and log in the likelihood, the features, the physical estimates and the slew estimate's fit goes through the C library and not through NumPy's vectorised functions (`egret/model/portable.py`). Before this change the optimiser was L-BFGS-B, whose SciPy build calls BLAS, on scikit-learn's likelihood, which calls LAPACK, and the slew estimate was fitted by `least_squares`, which calls LAPACK too. A rounding difference in any of them sent some fits to another local optimum (see Reproducibility). scikit-learn still conditions the final model on the chosen hyperparameters and makes the predictions, which moves a prediction by rounding only. A refit needs only `points.csv` and `train.csv`.
 
 The targets are what a physical estimate misses:
 
@@ -123,7 +123,7 @@ The gate judges three sets of points per arc edge and corner, none of which ente
 | range | 4 | the corners of the table range, (0.5 τ, 1 fF), (0.5 τ, 300 fF), (60 τ, 1 fF) and (60 τ, 300 fF) |
 | review | as listed | `tests/cases/review_points.csv`, matched by corner, cell, pin and output edge |
 
-The Liberty writer and `egret check` interpolate each table bilinearly at these points and require every delay and slew within 5 % or 2 ps of ngspice, whichever is larger. `egret check` also compares each written unconditional arc at the four range corners, where every state of its pin is measured, with the greatest delay and the greatest slew over the states, so the gate covers all 54 arc edges written. `egret check` reads the written Liberty back for this, and it also fails when a gate point lies within 0.002 of a training point of the same condition, process point and arc edge, measured on the table range with both log axes scaled to 1. The gate plan is known before training, because it depends only on the corner speeds, the seeds and the review points, so training keeps twice that distance from every gate point of its group. A Sobol point that close is dropped for that arc edge, and a pool point that close is never picked (the six-cell CI build kept two pool points away). Review points must name a corner of the specification and a cell of the flow and lie inside their corner's table range, or every step that reads them stops. `egret check` also compares `excluded.csv` with the judged figures in `build/lib/heldout_errors.csv`, so an arc edge that missed and is not listed, or one listed that did not miss, fails it.
+The Liberty writer and `egret check` interpolate each table bilinearly at these points and require every delay and slew within 5 % or 2 ps of ngspice, whichever is larger. `egret check` also compares each written unconditional arc at the four range corners, where every state of its pin is measured, with the greatest delay and the greatest slew over the states, so the gate covers all 54 arc edges written. `egret check` reads the written Liberty back for this, and it also fails when a gate point lies within 0.002 of a training point of the same condition, process point and arc edge, measured on the table range with both log axes scaled to 1. The gate plan is known before training, because it depends only on the corner speeds, the seeds and the review points, so training keeps twice that distance from every gate point of its group. A Sobol point that close is dropped for that arc edge (the six-cell CI build dropped none). Review points must name a corner of the specification and a cell of the flow and lie inside their corner's table range, or every step that reads them stops. `egret check` also compares `excluded.csv` with the judged figures in `build/lib/heldout_errors.csv`, so an arc edge that missed and is not listed, or one listed that did not miss, fails it.
 
 A corner is written whole or not at all. OpenSTA 3.1 drops every path through a pin that has no timing arc and prints no warning (`tests/test_sta_missing_arc.py` keeps this on record), so a library with one arc left out would time a netlist cleanly with paths missing. A library with a cell left out cannot time any of the planned paths or map the small design, because each needs five of the six cells. When any arc edge misses, `build/lib/excluded.csv` names the corner with its worst miss and every arc edge that missed with its own, no library is written, and the sign-off configuration lists the corner without a `lib`. `egret check` compares these rows with `signoff/pending` edge by edge in both directions, so a new miss at a corner that is already out still fails it, and it requires the configuration's libraries to be exactly the ones written.
 
@@ -153,7 +153,7 @@ Two causes show. At ss, which is trained, the points lie inside the training clo
 
 ### Six cells
 
-The same split on the six-cell build, first with the two-cell method (estimate from the output stage alone, S0 in the tries below) and then with the method above (S2), at 0.40 V, −40 °C:
+The same split on the six-cell build, first with the two-cell method (estimate from the output stage alone, S0 in the tries below) and then with the chained estimate and active learning (S2), at 0.40 V, −40 °C:
 
 | try | corner | set | figure | worst error | estimate's error there | z there | distance there |
 | --- | --- | --- | --- | --- | --- | --- | --- |
@@ -187,7 +187,7 @@ Each try was measured on the whole gate set with the same seeds. T1 to T8, T10 t
 | T11 | T6, length scales of the device features at least 0.5 | as T6 | as T6 | as T6 |
 | T12 | T6, slew knee of a·s_ramp and b·slew | 1.03 / 1.32 | 1.04 / 1.86 | 3.57 / 5.03* |
 | T6w | T6, warm-started active learning | 1.23 / 1.39 | 0.83 / 3.07 | 10.91* / 6.14* |
-| T12w | T12, warm-started active learning (the method above) | 1.35 / 1.04 | 0.94 / 2.82 | 9.15* / 5.72* |
+| T12w | T12, warm-started active learning (the two-cell method until the fixed design) | 1.35 / 1.04 | 0.94 / 2.82 | 9.15* / 5.72* |
 | T13 | T12w, delay target linear over the ramp model's switching time | written | written | out, 12.4* delay |
 | T9 | T6w, trained at all five corners (corner share 0.5) | 1.16 / 0.92 | 0.88 / 3.20 | 0.92 / 6.41* |
 | T14 | T12w, trained at all five corners (corner share 0.5) | 0.99 / 1.45 | 0.88 / 4.83 | 0.89 / 8.07* |
