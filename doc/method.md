@@ -129,11 +129,36 @@ A corner is written whole or not at all. OpenSTA 3.1 drops every path through a 
 
 | corner | region of the turned-on device | written | worst delay | worst slew | arc edges that missed |
 | --- | --- | --- | --- | --- | --- |
-| typ_1p20V_25C | strong | yes | 1.78 % | 2.51 % | none |
-| ss_0p40V_m40C | weak | no | 3.61 % | 5.89 % | rising slew of mux2_1 A0@A11S0 (5.33 %), A1@A01S1 (5.89 %) and S@A01A10 (5.56 %), and of xor2_1 A@B1 (5.61 %) and B@A1 (5.20 %) |
-| sf_0p40V_m40C | weak (fall), moderate (rise) | no | 9.15 % | 16.78 % | 21 arc edges, 20 of them on slew, worst xor2_1 A@B1 rising slew (16.78 %), listed in `signoff/pending` |
+| typ_1p20V_25C | strong | yes | 4.35 % | 3.48 % | none |
+| ss_0p40V_m40C | weak | no | 13.02 % | 20.42 % | 19 arc edges (18 on slew, both edges), worst xor2_1 A@B1 rising slew at a range corner (20.42 %) |
+| sf_0p40V_m40C | weak (fall), moderate (rise) | no | 29.74 % | 53.79 % | 41 arc edges (36 on slew), worst xor2_1 A@B1 rising slew at a range corner (53.79 %) |
 
-The worst figures are over all three sets. Every delay at ss_0p40V_m40C passes, and every miss there is a rising slew, set by the PMOS of the ss corner at an inversion coefficient of 0.005.
+The worst figures are over all three sets, and every arc edge that missed is in `signoff/pending` with its error. They come from the 64-point fixed design without active learning, which trains ss with about 7 points of its own per arc edge and sf with none. The per-corner runs of the plan are meant to bring both corners in. With active learning (commit c1ee5be) the figures were 1.78 % and 2.51 % at typ, 3.61 % and 5.89 % at ss with 5 rising slews out, and 9.15 % and 16.78 % at sf with 21 arc edges out.
+
+## Reproducibility
+
+Two hosts must write the same libraries. The ngspice runs already agree, so every decision that the flow takes from a fitted value has to be kept off rounding, because BLAS kernels, and NumPy's exp and log on AVX-512 hosts, round differently from one CPU to the next.
+
+| decision | taken from | kept off rounding by |
+| --- | --- | --- |
+| training points | Sobol seed, count and τ | nothing fitted enters |
+| hyperparameters of each fit | TNC on our likelihood | no BLAS, exp and log from the C library, so the same bits under every kernel (`test_fit_gives_the_same_bits_on_every_host`) |
+| slew estimate a, b and p | TNC on our misfit | the same |
+| index points | the regression against bilinear interpolation at cell midpoints | a prediction moves by rounding only, and `grids.csv` keeps the least relative gap of any decision from its threshold (`decision_margin`) |
+| arc edges left out, corner written | judged ratio against 1 | the same predictions, read from the written tables |
+
+In the CI build below the least decision margin of any table is 5.2·10⁻⁵ (typ_1p20V_25C, xor2_1 A@B1 falling), and the judged ratio closest to the bound is 1.012 (sf_0p40V_m40C, mux2_1 S@A01A10 falling slew, 5.06 %). A prediction moves between hosts by the rounding of scikit-learn's conditioning and prediction, about 10⁻¹⁵ of its value, so no decision of this build is within reach of it.
+
+We built the CI profile twice on the AMD EPYC development host, 2026-12-20, from the sources of commit be51b38, each in its own clone with its own ngspice runs. The host's OpenBLAS picks its Haswell kernels itself, so a build forced to Haswell would equal the plain one, and the second build was forced to Sandybridge (`OPENBLAS_CORETYPE=Sandybridge` in that one command only). Both builds wrote byte for byte the same `points.csv`, `speeds.csv`, `sweeps.csv`, `ekv.csv`, `playback.csv`, `train.csv`, `heldout.csv`, `heldout_errors.csv`, `grids.csv`, `excluded.csv`, model files, typ_1p20V_25C library and path reports. No ngspice figure differed, and the largest difference in every file is zero.
+
+Two runs show what this replaced, each against the same kernel pair:
+
+- The active-learning flow of commit c1ee5be forced to Sandybridge picked other points in 98 rows of `points.csv`. Its `egret check` failed on the exclusions with the figures that the failing SkylakeX host had shown (ss_0p40V_m40C worst 5.99 % against the listed 5.89 %, nand3_1 C@A1B1 falling at sf 5.27 % against 6.04 %, xor2_1 A@B0 falling at sf 8.40 % against 7.94 %), and its typ library had three lines fewer.
+- The 64-point fixed design fitted by scikit-learn's L-BFGS-B, run to a projected gradient of 10⁻⁹ (D64a below), reached another local optimum in 15 of its 252 fits. The held-out errors moved by up to 1.11 points (ss_0p40V_m40C, a21oi_2 A1@A21B10 falling), tables gained or lost up to 3 index points, and the typ library had 4 lines more. A fixed design alone is therefore not enough, and the fit itself must not round differently.
+
+A pending row names the error that `egret check` measured, to two decimals as `excluded.csv` rounds it. The row must agree with the measured figure to one unit of the last printed digit (0.01 %), and `egret check` fails a row two units off or printed to other than two decimals.
+
+We had no AVX-512 host. There NumPy's vectorised exp and log take SVML, which we kept out of every value that a fit reads. scikit-learn's kernel still uses them in the final conditioning and the predictions, and that moves a table value by rounding only.
 
 ## Where the error came from
 
@@ -215,3 +240,17 @@ Each try ran the whole six-cell CI build (own training runs where its picks or p
 Figures with a slash are the worst delay and the worst slew. S1c lost the input slew, which the first stage's delay needs, where the internal stage flattens the slew at the output stage's gate. More points (S1a, S2a) and more corner points (S1b, S2b) moved the misses between arc edges without bringing ss in, so we keep the plan's counts. The two-cell figures below come from the build of commit 8474be5.
 
 The transfer to sf costs, at the gate set of this build, a worst delay error of 9.15 % against 0.89 % when sf is trained (T14), and a worst slew error of 5.72 % against 8.07 %, while ss, which is trained in both, stays at 0.94 % and 2.82 %.
+
+### Fixed designs
+
+These tries replace active learning with the first N points of the same Sobol sequence (seed 5107), so nothing is chosen from a fitted value. D144, D96 and D64a fitted with scikit-learn's optimiser run to a projected gradient of 10⁻⁹, D64 with the fit of the Regression section. Each ran the whole six-cell CI build on the AMD EPYC development host, 2026-12-20. Figures are the worst delay and slew over the gate set, and the fits' core-minutes with three or more builds sharing eight cores.
+
+| try | training points per arc edge and condition | typ_1p20V_25C | ss_0p40V_m40C | sf_0p40V_m40C | fits |
+| --- | --- | --- | --- | --- | --- |
+| S2 | 96 Sobol and 48 active-learning picks (commit c1ee5be) | 1.78 / 2.51 | out, 5 misses, 3.61 / 5.89 | out, 21 misses, 9.15 / 16.78 | 12.9 |
+| D144 | 144 Sobol | 1.61 / 1.48 | out, 5 misses, 4.41 / 6.16 | out, 25 misses, 10.02 / 16.66 | 37.4 |
+| D96 | 96 Sobol | 2.95 / 2.10 | out, 10 misses, 7.96 / 10.26 | out, 28 misses, 15.09 / 22.26 | 16.6 |
+| D64a | 64 Sobol | 4.35 / 3.48 | out, 19 misses, 13.02 / 20.42 | out, 41 misses, 29.74 / 53.79 | 7.4 |
+| D64 | 64 Sobol, the fit that gives the same bits on every host (adopted) | 4.35 / 3.48 | out, 19 misses, 13.02 / 20.42 | out, 41 misses, 29.74 / 53.79 | 11.9 to 14.5 |
+
+At the same count the fixed design comes close to active learning. It leaves 5 arc edges out at ss as active learning does, with a worst slew of 6.16 % against 5.89 %, does better at typ, and leaves 25 arc edges out at sf against 21. The count sets the cost, and 144 points no longer fit the CI budget on the slower host (their training runs and fits alone would take about 130 core-minutes there), so we take the plan's 64 global points, which leave room for the per-corner runs and the Monte Carlo. D64 and D64a give the same worst figures to the printed digit at every corner.
