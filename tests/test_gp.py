@@ -8,7 +8,7 @@ from sklearn.gaussian_process import GaussianProcessRegressor
 from threadpoolctl import threadpool_limits
 
 from egret.model.features import FEATURES
-from egret.model.gp import GPModel, _kernel, _negative_log_likelihood, _optimum, _scaling, sobol
+from egret.model.gp import GPModel, _bounds, _kernel, _negative_log_likelihood, _optimum, _scaling, _start, sobol
 
 LOW = np.array([0.0, -1.0, 10.0])
 HIGH = np.array([2.0, 1.0, 20.0])
@@ -214,9 +214,14 @@ def scaled_case(stored_fit):
 
 def test_fit_gives_the_same_bits_on_every_host(stored_fit):
     X, y = scaled_case(stored_fit)
-    kernel = _kernel(np.ones(X.shape[1]), 1.0, 1e-5, 0.05, 0.01)
-    theta = _optimum(kernel, X, y, random_state=0, restarts=2)
+    theta = _optimum(X, y, random_state=0, restarts=2, min_length_scale=0.05, max_noise_share=0.01)
     assert [value.hex() for value in theta.tolist()] == STORED_OPTIMUM
+
+
+def test_first_start_and_bounds_are_the_kernels():
+    kernel = _kernel(np.ones(3), 1.0, 1e-5, 0.05, 0.01)
+    np.testing.assert_allclose(_bounds(3, 0.05, 0.01), kernel.bounds, rtol=1e-15)
+    np.testing.assert_allclose(_start(3), kernel.theta, rtol=1e-15)
 
 
 @pytest.mark.parametrize("shift", [0, 1, 2])

@@ -59,13 +59,27 @@ def _negative_log_likelihood(theta: np.ndarray, X: np.ndarray, y: np.ndarray) ->
     return -likelihood, -gradient
 
 
-def _optimum(kernel, X: np.ndarray, y: np.ndarray, random_state: int, restarts: int) -> np.ndarray:
+# The first start and the bounds are the logs of _kernel's, taken here and not from the
+# kernel, which takes them with NumPy
+
+def _bounds(dims: int, min_length_scale: float, max_noise_share: float) -> np.ndarray:
+    return np.array([[math.log(1e-3), math.log(1e3)]] + [[math.log(min_length_scale), math.log(1e3)]] * dims
+                    + [[math.log(1e-12), math.log(max_noise_share)]])
+
+
+def _start(dims: int) -> np.ndarray:
+    return np.array([0.0] * (1 + dims) + [math.log(1e-5)])
+
+
+def _optimum(X: np.ndarray, y: np.ndarray, random_state: int, restarts: int, min_length_scale: float,
+             max_noise_share: float) -> np.ndarray:
     """Hyperparameters of the best of 1 + restarts starts, drawn as scikit-learn draws them."""
     spread = y.std()
     normal = (y - y.mean()) / (spread if spread > 0.0 else 1.0)
-    bounds = kernel.bounds
+
+    bounds = _bounds(X.shape[1], min_length_scale, max_noise_share)
     generator = np.random.RandomState(random_state)
-    starts = [kernel.theta] + [generator.uniform(bounds[:, 0], bounds[:, 1]) for _ in range(restarts)]
+    starts = [_start(X.shape[1])] + [generator.uniform(bounds[:, 0], bounds[:, 1]) for _ in range(restarts)]
     best = None
     for start in starts:
         result = minimize(_negative_log_likelihood, start, args=(X, normal), jac=True, method="TNC",
@@ -160,8 +174,8 @@ class GPModel:
         features, targets = _training_set(X, y)
         low, span = _scaling(bounds, features)
         scaled = (features - low) / span
+        theta = _optimum(scaled, targets, random_state, restarts, min_length_scale, max_noise_share)
         kernel = _kernel(np.ones(features.shape[1]), 1.0, 1e-5, min_length_scale, max_noise_share)
-        theta = _optimum(kernel, scaled, targets, random_state, restarts)
         regressor = _conditioned(kernel.clone_with_theta(theta), scaled, targets)
         settings = {
             "random_state": random_state,
