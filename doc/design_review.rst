@@ -49,7 +49,7 @@ First round
      - The slope-factor fault was argued, not shown.
      - high
      - Measure the fault before writing its entry.
-     - ``tests/faults/drop_slope_factor.patch`` and its ``[[fault]]`` entry in ``signoff/egret_ci.toml``, which refits 0.40 V, −40 °C from the stored runs (``make refit``, no training deck added) and requires ``egret check`` to fail on the playback. Measured on copies of the six-cell CI build with active learning (before finding H1), without and with the patch (table figures from ``heldout_errors.csv``, medians of the regression over every gate point): ss_0p40V_m40C worst delay 3.61 % and 6.10 %, worst slew 5.89 % and 29.57 %, median 0.22 % and 0.39 %, arc edges within the bound 37 and 26 of 42; sf_0p40V_m40C worst delay 9.15 % and 30.95 %, worst slew 16.78 % and 27.58 %, median 0.72 % and 3.05 %, arc edges within the bound 21 and 7 of 42; playback worst 17.3 % and 91.1 %. With the patch ``egret check`` fails the playback (all five geometries at 0.40 V) and the exclusions (26 arc edges missed with no pending row), so the fault is caught both ways. The sign-off run of the CI configuration passes its ``faults`` item.
+     - ``tests/faults/drop_slope_factor.patch`` and its ``[[fault]]`` entry in ``signoff/egret_ci.toml``, which refits 0.40 V, −40 °C from the stored runs (``make refit``, no training deck added) and requires ``egret check`` to fail on the playback. Measured on copies of the six-cell CI build with active learning (before finding H1), without and with the patch (table figures from ``heldout_errors.csv``, medians of the regression over every gate point): ss_0p40V_m40C worst delay 3.61 % and 6.10 %, worst slew 5.89 % and 29.57 %, median 0.22 % and 0.39 %, arc edges within the bound 37 and 26 of 42; sf_0p40V_m40C worst delay 9.15 % and 30.95 %, worst slew 16.78 % and 27.58 %, median 0.72 % and 3.05 %, arc edges within the bound 21 and 7 of 42; playback worst 17.3 % and 91.1 %. With the patch ``egret check`` fails the playback (all five geometries at 0.40 V) and the exclusions (26 arc edges missed with no pending row), so the fault is caught both ways. The sign-off run of the CI configuration passes its ``faults`` item. On a copy of the CI build of commit be51b38 (the fixed 64-point design of finding H1) the refit with the patch left 41 of 42 arc edges out at ss_0p40V_m40C (worst delay 22.62 %, worst slew 35.30 %) against 19 without it, and 42 at sf_0p40V_m40C (44.47 % and 56.73 %) against 41, with a playback worst of 91.1 %. ``egret check`` failed the playback and the exclusions (24 arc edges out with no pending row), and the CI sign-off passed its ``faults`` item.
    * - 8
      - The EKV 2.0 threshold mixed with the charge-based gm/ID law gave 22 to 34 % playback error.
      - medium
@@ -117,7 +117,7 @@ Revised plan
 Feasibility runs
 ----------------
 
-F1 to F3 measured the method on nand3_1 A to Y before any building and set the per-condition regression, the statistical process points, the physics estimates and active learning. The six-cell CI build repeats their central measurement on all 42 conditional arc edges, over the whole gate set: the worst delay and slew errors are 1.78 % and 2.51 % at typ_1p20V_25C, 3.61 % and 5.89 % at ss_0p40V_m40C and 9.15 % and 16.78 % at sf_0p40V_m40C. ss misses the 5 % bound on five rising slews of mux2_1 and xor2_1 and sf on 21 arc edges, so both are left out and listed (``doc/method.md``).
+F1 to F3 measured the method on nand3_1 A to Y before any building and set the per-condition regression, the statistical process points, the physics estimates and active learning. The six-cell CI build with active learning (commit c1ee5be) repeated their central measurement on all 42 conditional arc edges, over the whole gate set: the worst delay and slew errors were 1.78 % and 2.51 % at typ_1p20V_25C, 3.61 % and 5.89 % at ss_0p40V_m40C and 9.15 % and 16.78 % at sf_0p40V_m40C. With the fixed 64-point design of finding H1 they are 4.35 % and 3.48 %, 13.02 % and 20.42 %, and 29.74 % and 53.79 %. ss misses the 5 % bound on 19 arc edges and sf on 41, so both are left out and listed (``doc/method.md``).
 
 Cases from a second review
 --------------------------

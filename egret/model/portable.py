@@ -2,13 +2,10 @@ import math
 
 import numpy as np
 
-# Every value that a fit reads, and the fit itself, is computed here without BLAS and
-# without NumPy's vectorised exp and log. OpenBLAS picks its kernels by CPU, and NumPy
-# takes SVML's exp and log on AVX-512 hosts, so both round differently from host to host.
-# The optimiser turns such a difference into another local optimum, so these functions
-# use IEEE arithmetic, NumPy's own pairwise sums and the C library's exp and log only.
-
-
+# OpenBLAS picks its kernels by CPU and NumPy takes SVML's exp and log on AVX-512 hosts, so
+# both round differently from host to host, and an optimiser turns such a difference into
+# another local optimum. What a fit reads and computes therefore uses IEEE arithmetic,
+# NumPy's own sums and the C library's exp and log only.
 def _each(function, values) -> np.ndarray:
     array = np.asarray(values, dtype=float)
     return np.array([function(value) for value in array.ravel().tolist()], dtype=float).reshape(array.shape)
