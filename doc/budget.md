@@ -43,4 +43,4 @@ On the slower host the stages built so far project to 60.3 core-minutes against 
 
 ## Whole CI run
 
-The clean-clone `.ci/run` of commit 006db28 with an empty `HOME`, pinned to two cores of the development host, took 26.2 minutes of wall time (1574 s) while other work used the remaining six cores: installing the Python environment, 548 unit tests in 50 s, the CI sample (training runs 8.7 minutes, fits 6.8, unseen points 2.3, Liberty, `egret check` and `egret paths` 0.6), and `signoff run signoff/egret_ci.toml`, which ended SIGNOFF OPEN after 243 s for its fault item. Its typ_1p20V_25C library was byte for byte the committed sample. At the slower host's 1.64 for ngspice and 2.0 for fits, the same run would take about 45 minutes there.
+The clean-clone `.ci/run` of commit 006db28 with an empty `HOME`, pinned to two cores of the development host, took 26.2 minutes of wall time (1574 s) while other work used the remaining six cores: installing the Python environment, 548 unit tests in 50 s, the CI sample (training runs 8.7 minutes, fits 6.8, unseen points 2.3, Liberty, `egret check` and `egret paths` 0.6), and `signoff run signoff/egret_ci.toml`, which ended SIGNOFF OPEN after 243 s for its fault item. Its typ_1p20V_25C library was byte for byte the committed sample. At the slower host's 1.64 for ngspice and 2.0 for fits, with the sign-off's fault item scaled as fits, the same run would take about 47 minutes there.
