@@ -64,7 +64,8 @@ def features(table: DeviceTable, condition: str, point: str, edge: ArcEdge, slew
     # Input slew over the RC time of the output and of the first stage the input drives, so a
     # slow process point and a fast one meet at equal ratios. VDD is constant within a condition
     # and is left out.
-    rows[:, -3] = portable.log(slew) + math.log(on_current(table, condition, point, edge)) - portable.log(load + edge.c_int)
+    rows[:, -3] = (portable.log(slew) + math.log(on_current(table, condition, point, edge))
+                   - portable.log(load + edge.c_int))
     if edge.inner:
         first = edge.inner[0]
         device = table.get(condition, point, geometry_name(first.on_device))
@@ -73,7 +74,7 @@ def features(table: DeviceTable, condition: str, point: str, edge: ArcEdge, slew
     else:
         # A single-stage arc's first stage is its output stage. A copy of the output feature would
         # leave the two length scales free along a ridge of equal likelihood, where the optimiser
-        # stops at a point that depends on BLAS rounding, so the feature is held constant instead.
+        # stops anywhere, so the feature is held constant instead.
         rows[:, -2] = 0.0
     rows[:, -1] = portable.log(load)
     return rows
