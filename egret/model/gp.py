@@ -11,6 +11,10 @@ from sklearn.gaussian_process.kernels import ConstantKernel, Matern, WhiteKernel
 from egret.model import portable
 
 JITTER = 1e-10                       # scikit-learn's alpha, added to the diagonal
+CONSTANT_BOUNDS = (1e-3, 1e3)
+MAX_LENGTH_SCALE = 1e3
+MIN_NOISE = 1e-12
+START_NOISE = 1e-5
 MAX_EVALUATIONS = 3000               # per optimiser start
 SQRT5 = math.sqrt(5.0)
 
@@ -20,11 +24,11 @@ class ModelError(ValueError):
 
 
 def _kernel(length_scale, constant: float, noise: float, min_length_scale: float, max_noise_share: float):
-    return ConstantKernel(constant, (1e-3, 1e3)) * Matern(
+    return ConstantKernel(constant, CONSTANT_BOUNDS) * Matern(
         length_scale=np.asarray(length_scale, dtype=float),
-        length_scale_bounds=(min_length_scale, 1e3),
+        length_scale_bounds=(min_length_scale, MAX_LENGTH_SCALE),
         nu=2.5,
-    ) + WhiteKernel(noise_level=noise, noise_level_bounds=(1e-12, max_noise_share))
+    ) + WhiteKernel(noise_level=noise, noise_level_bounds=(MIN_NOISE, max_noise_share))
 
 
 def _negative_log_likelihood(theta: np.ndarray, X: np.ndarray, y: np.ndarray) -> tuple[float, np.ndarray]:
@@ -63,12 +67,13 @@ def _negative_log_likelihood(theta: np.ndarray, X: np.ndarray, y: np.ndarray) ->
 # kernel, which takes them with NumPy
 
 def _bounds(dims: int, min_length_scale: float, max_noise_share: float) -> np.ndarray:
-    return np.array([[math.log(1e-3), math.log(1e3)]] + [[math.log(min_length_scale), math.log(1e3)]] * dims
-                    + [[math.log(1e-12), math.log(max_noise_share)]])
+    return np.array([[math.log(value) for value in CONSTANT_BOUNDS]]
+                    + [[math.log(min_length_scale), math.log(MAX_LENGTH_SCALE)]] * dims
+                    + [[math.log(MIN_NOISE), math.log(max_noise_share)]])
 
 
 def _start(dims: int) -> np.ndarray:
-    return np.array([0.0] * (1 + dims) + [math.log(1e-5)])
+    return np.array([0.0] * (1 + dims) + [math.log(START_NOISE)])
 
 
 def _optimum(X: np.ndarray, y: np.ndarray, random_state: int, restarts: int, min_length_scale: float,
@@ -175,7 +180,7 @@ class GPModel:
         low, span = _scaling(bounds, features)
         scaled = (features - low) / span
         theta = _optimum(scaled, targets, random_state, restarts, min_length_scale, max_noise_share)
-        kernel = _kernel(np.ones(features.shape[1]), 1.0, 1e-5, min_length_scale, max_noise_share)
+        kernel = _kernel(np.ones(features.shape[1]), 1.0, START_NOISE, min_length_scale, max_noise_share)
         regressor = _conditioned(kernel.clone_with_theta(theta), scaled, targets)
         settings = {
             "random_state": random_state,

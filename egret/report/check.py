@@ -69,8 +69,8 @@ def own_row(key: str, profile: str, config: str) -> bool:
 def pending_figure_agrees(reason: str, measured: str) -> bool:
     """The first error in a pending reason, printed to two decimals, is within one last digit of the measured one.
 
-    The measured figure moves in its last digit between hosts whose BLAS rounds differently, so one digit is
-    allowed and two are not."""
+    excluded.csv rounds the measured figure to that digit, so a figure next to a rounding step may land on
+    either side of it. One digit is allowed and two are not."""
     found = MEASURED_ERROR.search(reason)
     if found is None:
         return False
