@@ -15,7 +15,7 @@ export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
 .PHONY: all library test unit extract sweeps fit arcs speeds train-runs heldout-runs models liberty check paths \
-        cause refit samples signoff bench clean
+        transfer score cause refit samples signoff bench clean
 
 all: library
 
@@ -59,7 +59,11 @@ check: liberty
 paths: check
 	$(RUN) paths
 
-library: check paths
+# Gate points judged on the global model alone, beside the corrected model and the written tables
+transfer: liberty
+	$(RUN) transfer
+
+library: check paths transfer
 
 # Refit of one condition from train.csv and points.csv, then the Liberty; starts no training run
 refit: $(VENV)/stamp
@@ -68,11 +72,16 @@ refit: $(VENV)/stamp
 	$(RUN) liberty
 
 # Committed sample libraries, which sign-off holds to the rebuilt ones
-SAMPLES := typ_1p20V_25C
+SAMPLES := typ_1p20V_25C ss_0p40V_m40C
 samples: library
 	mkdir -p lib
 	for corner in $(SAMPLES); do cp build/lib/egret_sg13g2_$$corner.lib lib/; done
 	cp build/reports/paths.md doc/paths.md
+
+# A fresh random draw over every corner's table range (SEED=N, POINTS=8 an arc edge), a score and no gate
+POINTS ?= 8
+score: library
+	$(RUN) score --seed $(SEED) --points $(POINTS)
 
 # Error at the gate points split into its parts, for one condition (CONDITION=0p40V_m40C)
 cause: liberty

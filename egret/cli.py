@@ -65,6 +65,11 @@ def step_check(flow, args):
     return run_check(flow)
 
 
+def step_check_arcs(flow, args):
+    from egret.report.check import run_check
+    return run_check(flow, arcs_only=True)
+
+
 def step_paths(flow, args):
     from egret.paths.judge import run_paths
     return run_paths(flow)
@@ -77,6 +82,18 @@ def step_cause(flow, args):
     return explain(flow, one_condition(flow, args))
 
 
+def step_transfer(flow, args):
+    from egret.report.transfer import run_transfer
+    return run_transfer(flow)
+
+
+def step_score(flow, args):
+    from egret.report.transfer import run_score
+    if args.seed is None:
+        raise SystemExit("egret score needs --seed, other than the gate's")
+    return run_score(flow, args.seed, args.points)
+
+
 def step_bench(flow, args):
     from egret.bench import summary
     print(summary(flow.build))
@@ -87,6 +104,7 @@ STEPS = {
     "bench": step_bench,
     "cause": step_cause,
     "check": step_check,
+    "check-arcs": step_check_arcs,
     "liberty": step_liberty,
     "models": step_models,
     "paths": step_paths,
@@ -96,6 +114,8 @@ STEPS = {
     "sweeps": step_sweeps,
     "fit": step_fit,
     "speeds": step_speeds,
+    "transfer": step_transfer,
+    "score": step_score,
 }
 
 
@@ -105,6 +125,8 @@ def main(argv=None) -> int:
     parser.add_argument("--profile", default=None)
     parser.add_argument("--root", default=".")
     parser.add_argument("--condition", default=None)
+    parser.add_argument("--seed", type=int, default=None)
+    parser.add_argument("--points", type=int, default=8)
     args = parser.parse_args(argv)
     flow = load_flow(args.root, args.profile)
     start = time.perf_counter()

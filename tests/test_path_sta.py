@@ -8,7 +8,7 @@ from egret.liberty.read import read_arcs
 from egret.paths.design import PathError, read_constants, read_verilog, trace
 from egret.paths.judge import plan_path
 from egret.paths.sta import run_sta
-from egret.paths.timing import missing_parts, sdf_read_back
+from egret.paths.timing import SDF_RELATIVE, SDF_TOLERANCE_NS, missing_parts, sdf_agrees, sdf_read_back
 from path_cells import CELLS
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -117,6 +117,16 @@ def test_sdf_read_back_gives_the_same_arrivals(tmp_path):
     back = sdf_read_back(tmp_path, values, timed)
     for launch in ("rise", "fall"):
         assert back.pin(launch, "out").arrival == pytest.approx(timed.pin(launch, "out").arrival, abs=2e-5)
+
+
+def test_sdf_tolerance_just_past_its_limit_in_both_orders():
+    # at 1 ns the six SDF decimals govern, at 15.9 us (p5 at ss_0p40V_m40C) single precision does
+    for arrival in (1.0, 15923.32):
+        limit = SDF_TOLERANCE_NS + SDF_RELATIVE * arrival
+        assert sdf_agrees(arrival, arrival + 0.99 * limit) and sdf_agrees(arrival + 0.99 * limit, arrival)
+        assert not sdf_agrees(arrival, arrival + 1.01 * limit) and not sdf_agrees(arrival + 1.01 * limit, arrival)
+    assert sdf_agrees(15923.324219, 15923.322266)
+    assert not sdf_agrees(0.9264, 0.9266)
 
 
 # Without sdf_cond every conditional arc of a pin goes to SDF as a bare IOPATH, and on

@@ -12,7 +12,7 @@ import egret.liberty.static
 import egret.spice.run
 from egret.cells.edges import ArcEdge, geometry_name
 from egret.model import features as feat
-from egret.model.regress import fit_edge
+from egret.model.regress import CorrectionError, EdgeModel, fit_correction, fit_edge
 
 INV8_RISE = ArcEdge("sg13g2_inv_8", "A", "Y", (), "rise", "negative_unate", None, ("pmos", 1.12e-6, 1.3e-7),
                     ("nmos", 0.74e-6, 1.3e-7), 1, 8, "X1", 17.7e-15, 1, 8)
@@ -128,3 +128,75 @@ def test_refit_starts_no_simulation(monkeypatch):
     assert model.slew_a == pytest.approx(0.8, rel=1e-3) and model.slew_b == pytest.approx(0.5, rel=1e-3)
     predicted = model.predict(devices, "ss", INV8_RISE, rows.slew[:4], rows["load"][:4])
     assert all(np.all(np.isfinite(values)) for values in predicted.values())
+
+
+# CORNER CORRECTION
+
+BOX = np.log([[0.4, 0.8e-15], [75.0, 375e-15]])
+
+
+def corner_frame(devices, tau: float):
+    """Corner runs at ss whose delay goes negative at large slews and whose internal energy changes sign
+    inside the box, passing the review's -0.08 fJ at 1 fF and a 20 ps slew."""
+    generator = np.random.default_rng(11)
+    chain = feat.chain_of(devices, "1p20V_25C", "ss", INV8_RISE, 1.2)
+    scale = INV8_RISE.c_int * 1.44
+    rows = []
+    for index in range(24):
+        slew = tau * 0.4 * (75 / 0.4) ** generator.random() if index else 20e-12
+        load = 0.8e-15 * (375 / 0.8) ** generator.random() if index else 1e-15
+        start = float(feat.delay_estimate(chain, INV8_RISE.c_int, 1.2, slew, load))
+        rows.append({"process": "ss", "round": 1, "index": index, "slew": slew, "load": load, "tau": tau,
+                     "delay": 0.6 * start - slew / 1.2,
+                     "transition": float(feat.knee(0.9 * feat.ramp_slew(chain, INV8_RISE.c_int, 1.2, slew, load),
+                                                   0.5 * slew, 2.5)),
+                     "energy": -0.08e-15 + scale * (0.02 * math.log(load / 1e-15) + 0.01 * math.log(slew / 20e-12))})
+    return pd.DataFrame(rows)
+
+
+def corrected_model(rows=None):
+    devices = feat.DeviceTable(device_frame())
+    model = fit_edge(training_frame(devices), devices, INV8_RISE, "1p20V_25C", 1.2, SETTINGS)
+    rows = corner_frame(devices, 22e-12) if rows is None else rows
+    model.corrections["ss_1p20V_25C"] = fit_correction(model, rows, devices, INV8_RISE, "ss", SETTINGS, BOX)
+    return devices, model, rows
+
+
+def test_correction_carries_a_negative_delay_and_energy():
+    devices, model, rows = corrected_model()
+    negative = rows[rows.delay < 0]
+    assert rows.energy[0] == pytest.approx(-0.08e-15) and len(negative) > 2 and (rows.energy > 0).sum() > 2
+    picked = pd.concat([rows.iloc[:1], negative.iloc[:1]])
+    predicted = model.predict(devices, "ss", INV8_RISE, picked.slew, picked["load"], corner="ss_1p20V_25C")
+    assert predicted["energy"][0] == pytest.approx(-0.08e-15, abs=0.01e-15)
+    assert predicted["delay"][1] == pytest.approx(picked.delay.iloc[1], rel=0.02)
+    uncorrected = model.predict(devices, "ss", INV8_RISE, picked.slew, picked["load"])
+    assert uncorrected["energy"][0] > 0 and uncorrected["delay"][1] > 0
+
+
+def test_correction_of_another_corner_is_refused():
+    devices, model, rows = corrected_model()
+    with pytest.raises(CorrectionError, match="no correction for corner ff_1p20V_25C"):
+        model.predict(devices, "ff", INV8_RISE, rows.slew[:1], rows["load"][:1], corner="ff_1p20V_25C")
+    with pytest.raises(CorrectionError, match="fitted at ss, not tt"):
+        model.predict(devices, "tt", INV8_RISE, rows.slew[:1], rows["load"][:1], corner="ss_1p20V_25C")
+
+
+def test_correction_refuses_rows_of_two_process_points():
+    devices = feat.DeviceTable(device_frame())
+    model = fit_edge(training_frame(devices), devices, INV8_RISE, "1p20V_25C", 1.2, SETTINGS)
+    rows = corner_frame(devices, 22e-12)
+    rows.loc[3, "process"] = "ff"
+    with pytest.raises(ValueError, match="more than one process point"):
+        fit_correction(model, rows, devices, INV8_RISE, "ss", SETTINGS, BOX)
+
+
+def test_corrected_model_round_trips(tmp_path):
+    devices, model, rows = corrected_model()
+    model.save(tmp_path / "model.json")
+    loaded = EdgeModel.load(tmp_path / "model.json")
+    picked = rows.iloc[:5]
+    before = model.predict(devices, "ss", INV8_RISE, picked.slew, picked["load"], corner="ss_1p20V_25C")
+    after = loaded.predict(devices, "ss", INV8_RISE, picked.slew, picked["load"], corner="ss_1p20V_25C")
+    for figure in feat.FIGURES:
+        assert np.array_equal(before[figure], after[figure])

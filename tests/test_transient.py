@@ -9,8 +9,8 @@ import pytest
 from egret.cells.arcs import write_arcs
 from egret.cells.edges import load_edges
 from egret.cells.netlist import read_subckt
-from egret.cells.transient import (REFERENCE_LOAD, SETTLE_GUESSES, Point, deck_text, guess_time, internal_energy,
-                                   judge, run_points, timing, write_failed, write_measured)
+from egret.cells.transient import (INV8_C_INT, REFERENCE_LOAD, SETTLE_GUESSES, Point, deck_text, guess_time,
+                                   internal_energy, judge, run_points, timing, write_failed, write_measured)
 from egret.config import Flow
 from egret.devices.process import corner_point
 from egret.model import features as feat
@@ -277,7 +277,11 @@ def test_guess_time_grows_with_load_and_stack():
     loads = [1e-15, 10e-15, 100e-15, 300e-15]
     guesses = [guess_time(point(INV8_RISE, 40e-12, load)) for load in loads]
     assert np.all(np.diff(guesses) > 0)
-    assert guesses[1] == pytest.approx(TAU * (1 + 10e-15 / REFERENCE_LOAD))
+    assert guesses[1] == pytest.approx(TAU * (10e-15 + INV8_RISE.c_int) / (REFERENCE_LOAD + INV8_C_INT))
+
+    # an inv_8 driving one inv_8 input is the stage tau is measured on
+    own = replace(INV8_RISE, c_int=INV8_C_INT)
+    assert guess_time(point(own, 40e-12, REFERENCE_LOAD)) == pytest.approx(TAU)
 
     stacked = replace(INV8_FALL, stack=3, fingers=1)
     single = replace(INV8_FALL, stack=1, fingers=1)

@@ -11,6 +11,9 @@ from egret.config import Flow
 from egret.devices.process import all_points, training_points
 from egret.model.gp import sobol
 
+GLOBAL_SET, CORNER_SET = 0, 1           # the round column of points.csv and train.csv
+BOX_CORNERS = ((0.0, 0.0), (0.0, 1.0), (1.0, 0.0), (1.0, 1.0))
+
 
 def edges_of(flow: Flow) -> list[ArcEdge]:
     return load_edges(flow.build / "cells" / "arcs.json", flow.build / "extracted", flow.cells)
@@ -49,7 +52,30 @@ def sobol_plan(flow: Flow, edges: list[ArcEdge], speeds: dict) -> list[Point]:
         mapped = map_unit(unit, flow, condition, speeds)
         for edge in edges:
             for index, (name, slew, load, tau) in enumerate(mapped):
-                points.append(Point(condition.name, condition.vdd, condition.temp, name, edge, slew, load, tau, 0, index))
+                points.append(Point(condition.name, condition.vdd, condition.temp, name, edge, slew, load, tau,
+                                    GLOBAL_SET, index))
+    return points
+
+
+def corner_unit(flow: Flow) -> np.ndarray:
+    """Unit (slew, load) design of every corner: the training box's corners, then the Sobol points."""
+    settings = flow.section("corner_runs")
+    return np.vstack([np.array(BOX_CORNERS), sobol(int(settings["sobol_points"]), 2, int(settings["sobol_seed"]))])
+
+
+def corner_plan(flow: Flow, edges: list[ArcEdge], speeds: dict) -> list[Point]:
+    settings = flow.section("train")
+    slew_low, slew_high = float(settings["slew_min_tau"]), float(settings["slew_max_tau"])
+    load_low, load_high = float(settings["load_min_ff"]) * 1e-15, float(settings["load_max_ff"]) * 1e-15
+    unit = corner_unit(flow)
+    points = []
+    for corner in flow.corners:
+        tau = speeds[(corner.condition.name, corner.process)]
+        for edge in edges:
+            for index, (u_slew, u_load) in enumerate(unit):
+                points.append(Point(corner.condition.name, corner.vdd, corner.temp, corner.process, edge,
+                                    tau * slew_low * (slew_high / slew_low) ** u_slew,
+                                    load_low * (load_high / load_low) ** u_load, tau, CORNER_SET, index))
     return points
 
 
@@ -62,11 +88,12 @@ def run_training(flow: Flow) -> Path:
     speeds = load_speeds(flow.build / "cells" / "speeds.csv")
     edges = edges_of(flow)
     near = gate_guard(flow, edges, speeds)
-    plan = sobol_plan(flow, edges, speeds)
-    points = [point for point in plan
-              if not near(point.condition, point.process, point.edge.key, point.slew, point.load, point.tau)]
-    print(f"train: {len(plan) - len(points)} Sobol points kept away from gate points")
-    measured = run_points(flow, points, "train", process_map(flow), flow.build / "extracted")
+    measured = []
+    for step, plan in (("train", sobol_plan(flow, edges, speeds)), ("corner", corner_plan(flow, edges, speeds))):
+        points = [point for point in plan
+                  if not near(point.condition, point.process, point.edge.key, point.slew, point.load, point.tau)]
+        print(f"{step}: {len(plan) - len(points)} Sobol points kept away from gate points")
+        measured += run_points(flow, points, step, process_map(flow), flow.build / "extracted")
     measured.sort(key=lambda item: item.point.key)
     write_points(flow.build / "cells" / "points.csv", [item.point for item in measured])
     write_measured(flow.build / "cells" / "train.csv", measured)

@@ -13,9 +13,11 @@ from egret.spice.run import Run, run_many
 
 INV8_WIDTH = {"nmos": 8 * 0.74e-6, "pmos": 8 * 1.12e-6}
 REFERENCE_LOAD = 10e-15                  # about one sg13g2_inv_8 input
+INV8_C_INT = 17.7e-15                    # inv_8's own output capacitance
 SETTLE_GUESSES = 8.0
 RETRY_STRETCH = 4.0
 TAIL = 0.1                               # share of the window averaged for the final state's leakage
+DECK_POINTS = 64                         # most points a deck, so that one cell's corner runs spread over workers
 
 
 @dataclass
@@ -52,9 +54,14 @@ class Measured:
 
 
 def guess_time(point: Point) -> float:
+    """Delay guess scaled from tau, which an inv_8 takes to charge one inv_8 input and its own output.
+
+    The cell's own output capacitance counts with the load. Without it, a small load's window was up to
+    180 times its delay, and a 20-80 % edge spanned one or two time steps (slews 6 to 13 % long at
+    sf_0p40V_m40C)."""
     kind, width, _ = point.edge.on_device
     drive = point.edge.stack * INV8_WIDTH[kind] / (width * point.edge.fingers)
-    return point.tau * drive * (1.0 + point.load / REFERENCE_LOAD)
+    return point.tau * drive * (point.load + point.edge.c_int) / (REFERENCE_LOAD + INV8_C_INT)
 
 
 def timing(point: Point, stretch: float) -> tuple[float, float, float]:
@@ -172,10 +179,14 @@ def run_points(flow, points: list[Point], step: str, process_points: dict, extra
             if cell not in netlists:
                 netlists[cell] = read_subckt(extracted / f"{cell}.spice")
             subckt = netlists[cell]
-            key = f"{condition}/{cell}/{process}/r{round_}" + (f"/retry{attempt}" if attempt else "")
-            runs.append(Run(key, deck_text(cell, extracted / f"{cell}.spice", subckt.ports, subckt.inputs,
-                                           members[0].edge.output, process_points[process], members, steps, stretch)))
-            plans[key] = members
+            for first in range(0, len(members), DECK_POINTS):
+                chunk = members[first:first + DECK_POINTS]
+                key = (f"{condition}/{cell}/{process}/r{round_}/d{first // DECK_POINTS}"
+                       + (f"/retry{attempt}" if attempt else ""))
+                runs.append(Run(key, deck_text(cell, extracted / f"{cell}.spice", subckt.ports, subckt.inputs,
+                                               chunk[0].edge.output, process_points[process], chunk, steps,
+                                               stretch)))
+                plans[key] = chunk
         still = []
         for result in run_many(runs, flow.kit, flow.build / "runs" / step, flow.jobs):
             records = {int(record["point"]): record for record in result.records if "point" in record}

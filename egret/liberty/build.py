@@ -49,14 +49,15 @@ def axes(flow: Flow, tau: float) -> tuple[np.ndarray, np.ndarray]:
     return grid.geometric(slew_low, slew_high, count), grid.geometric(load_low, load_high, count)
 
 
-def edge_tables(flow, model: EdgeModel, devices, process: str, edge: ArcEdge, tau: float) -> dict:
+def edge_tables(flow, model: EdgeModel, devices, corner, edge: ArcEdge, tau: float) -> dict:
     settings = flow.section("liberty")
     slews, loads = axes(flow, tau)
     tables = {}
     for figure in feat.FIGURES:
         def func(x, y, figure=figure):
             shape = np.shape(x)
-            value = model.predict(devices, process, edge, np.ravel(x), np.ravel(y), figures=(figure,))[figure]
+            value = model.predict(devices, corner.process, edge, np.ravel(x), np.ravel(y), figures=(figure,),
+                                  corner=corner.name)[figure]
             return np.reshape(value, shape)
         refined = grid.refine(func, slews, loads, pct=float(settings["refine_pct"]), floor=FLOORS[figure],
                               max_points=int(settings["max_index_points"]))
@@ -151,7 +152,7 @@ def build_corner(flow: Flow, corner, header: dict, areas: dict, heldout: pd.Data
     tables = {}
     for edge in edges:
         model = EdgeModel.load(model_path(flow.build, corner.condition.name, edge.key))
-        tables[edge.key] = edge_tables(flow, model, devices, corner.process, edge, tau)
+        tables[edge.key] = edge_tables(flow, model, devices, corner, edge, tau)
     grids = grid_rows(corner.name, tables)
     judged = judge_arc(flow, corner, edges, tables, heldout, planned)
 

@@ -2,14 +2,17 @@ import time
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
+import math
+
+import numpy as np
 import pandas as pd
 
 from egret import bench
-from egret.cells.train import edges_of
+from egret.cells.train import CORNER_SET, GLOBAL_SET, edges_of
 from egret.config import Flow
 from egret.devices.sweep import load_fits
 from egret.model import features as feat
-from egret.model.regress import fit_edge, model_path
+from egret.model.regress import fit_correction, fit_edge, model_path
 
 
 def load_training(path: Path) -> pd.DataFrame:
@@ -20,10 +23,20 @@ def load_training(path: Path) -> pd.DataFrame:
     return frame.sort_values(["condition", "edge_key", "process", "round", "index"]).reset_index(drop=True)
 
 
+def correction_box(flow: Flow) -> np.ndarray:
+    """The training box in the correction's inputs, ln(slew/tau) and ln load, low row first."""
+    settings = flow.section("train")
+    return np.array([[math.log(float(settings["slew_min_tau"])), math.log(float(settings["load_min_ff"]) * 1e-15)],
+                     [math.log(float(settings["slew_max_tau"])), math.log(float(settings["load_max_ff"]) * 1e-15)]])
+
+
 def fit_task(args):
-    rows, fits, edge, condition, vdd, settings, path = args
+    rows, corners, fits, edge, condition, vdd, settings, box, path = args
     start = time.process_time()
-    model = fit_edge(rows, feat.DeviceTable(fits), edge, condition, vdd, settings)
+    devices = feat.DeviceTable(fits)
+    model = fit_edge(rows, devices, edge, condition, vdd, settings)
+    for corner, process, corner_rows in corners:
+        model.corrections[corner] = fit_correction(model, corner_rows, devices, edge, process, settings, box)
     model.save(path)
     return f"{condition}/{edge.key}", time.process_time() - start
 
@@ -32,15 +45,27 @@ def build_models(flow: Flow, only: str | None = None) -> Path:
     frame = load_training(flow.build / "cells" / "train.csv")
     fits = load_fits(flow.build / "devices" / "ekv.csv")
     settings = flow.section("regression")
+    box = correction_box(flow)
+    least = int(flow.section("corner_runs")["least_points"])
     tasks = []
     for condition in flow.conditions:
         if only is not None and condition.name != only:
             continue
         for edge in edges_of(flow):
-            rows = frame[(frame.condition == condition.name) & (frame.edge_key == edge.key)]
+            mine = frame[(frame.condition == condition.name) & (frame.edge_key == edge.key)]
+            rows = mine[mine["round"] == GLOBAL_SET]
             if rows.empty:
                 raise ValueError(f"train.csv holds no point for {condition.name}/{edge.key}")
-            tasks.append((rows, fits, edge, condition.name, condition.vdd, settings,
+            corners = []
+            for corner in flow.corners:
+                if corner.condition != condition:
+                    continue
+                corner_rows = mine[(mine["round"] == CORNER_SET) & (mine.process == corner.process)]
+                if len(corner_rows) < least:
+                    raise ValueError(f"train.csv holds {len(corner_rows)} corner points for {corner.name}/{edge.key}, "
+                                     f"fewer than {least}")
+                corners.append((corner.name, corner.process, corner_rows))
+            tasks.append((rows, corners, fits, edge, condition.name, condition.vdd, settings, box,
                           model_path(flow.build, condition.name, edge.key)))
     with ProcessPoolExecutor(max_workers=flow.jobs) as pool:
         written = list(pool.map(fit_task, tasks))

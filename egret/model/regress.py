@@ -6,7 +6,34 @@ import numpy as np
 
 from egret.cells.edges import ArcEdge
 from egret.model import features as feat
+from egret.model import portable
 from egret.model.gp import GPModel
+
+
+class CorrectionError(KeyError):
+    pass
+
+
+def correction_inputs(slew, load, tau: float) -> np.ndarray:
+    return np.column_stack([portable.log(np.atleast_1d(np.asarray(slew, dtype=float)) / tau),
+                            portable.log(np.atleast_1d(np.asarray(load, dtype=float)))])
+
+
+@dataclass
+class Correction:
+    """What one corner's own runs show the global model missed, on the global model's own target."""
+    process: str
+    tau: float
+    models: dict = field(default_factory=dict)
+
+    def to_dict(self) -> dict:
+        return {"process": self.process, "tau": self.tau,
+                "models": {figure: model.to_dict() for figure, model in self.models.items()}}
+
+    @classmethod
+    def from_dict(cls, data: dict) -> "Correction":
+        return cls(data["process"], float(data["tau"]),
+                   {figure: GPModel.from_dict(value) for figure, value in data["models"].items()})
 
 
 @dataclass
@@ -19,6 +46,7 @@ class EdgeModel:
     slew_b: float
     slew_p: float
     models: dict = field(default_factory=dict)
+    corrections: dict = field(default_factory=dict)          # corner name to Correction
 
     def estimates(self, chain: feat.Chain, slew, load) -> dict:
         return {
@@ -28,30 +56,45 @@ class EdgeModel:
             "energy": self.c_int * self.vdd ** 2,
         }
 
-    def predict(self, devices: feat.DeviceTable, point: str, edge: ArcEdge, slew, load,
-                figures=feat.FIGURES, return_std: bool = False) -> dict:
+    def targets(self, devices: feat.DeviceTable, point: str, edge: ArcEdge, slew, load, figures=feat.FIGURES,
+                corner: str | None = None) -> tuple[dict, dict]:
+        """Predicted targets of the global model, with the corner's correction added when a corner is named."""
         X = feat.features(devices, self.condition, point, edge, slew, load)
         estimates = self.estimates(feat.chain_of(devices, self.condition, point, edge, self.vdd), slew, load)
-        out = {}
-        for figure in figures:
-            if return_std:
-                mean, std = self.models[figure].predict(X, return_std=True)
-                out[figure] = (feat.from_target(figure, mean, estimates[figure], slew, estimates["energy"]), std)
-            else:
-                mean = self.models[figure].predict(X)
-                out[figure] = feat.from_target(figure, mean, estimates[figure], slew, estimates["energy"])
-        return out
+        means = {figure: self.models[figure].predict(X) for figure in figures}
+        if corner is not None:
+            correction = self.correction(corner, point)
+            inputs = correction_inputs(slew, load, correction.tau)
+            means = {figure: mean + correction.models[figure].predict(inputs) for figure, mean in means.items()}
+        return means, estimates
+
+    def predict(self, devices: feat.DeviceTable, point: str, edge: ArcEdge, slew, load,
+                figures=feat.FIGURES, corner: str | None = None) -> dict:
+        means, estimates = self.targets(devices, point, edge, slew, load, figures, corner)
+        return {figure: feat.from_target(figure, mean, estimates[figure], slew, estimates["energy"])
+                for figure, mean in means.items()}
+
+    def correction(self, corner: str, point: str) -> Correction:
+        if corner not in self.corrections:
+            raise CorrectionError(f"{self.condition}/{self.edge}: no correction for corner {corner}")
+        correction = self.corrections[corner]
+        if correction.process != point:
+            raise CorrectionError(f"{self.condition}/{self.edge}: the correction of {corner} is fitted at "
+                                  f"{correction.process}, not {point}")
+        return correction
 
     def to_dict(self) -> dict:
         return {"condition": self.condition, "edge": self.edge, "vdd": self.vdd, "c_int": self.c_int,
                 "slew_a": self.slew_a, "slew_b": self.slew_b, "slew_p": self.slew_p,
-                "models": {figure: model.to_dict() for figure, model in self.models.items()}}
+                "models": {figure: model.to_dict() for figure, model in self.models.items()},
+                "corrections": {corner: correction.to_dict() for corner, correction in self.corrections.items()}}
 
     @classmethod
     def from_dict(cls, data: dict) -> "EdgeModel":
         models = {figure: GPModel.from_dict(value) for figure, value in data["models"].items()}
+        corrections = {corner: Correction.from_dict(value) for corner, value in data.get("corrections", {}).items()}
         return cls(data["condition"], data["edge"], data["vdd"], data["c_int"], data["slew_a"], data["slew_b"],
-                   data["slew_p"], models)
+                   data["slew_p"], models, corrections)
 
     def save(self, path: Path) -> None:
         path.parent.mkdir(parents=True, exist_ok=True)
@@ -91,6 +134,31 @@ def fit_edge(rows, devices: feat.DeviceTable, edge: ArcEdge, condition: str, vdd
                                            min_length_scale=float(settings["min_length_scale"]),
                                            max_noise_share=float(settings["max_noise_share"]))
     return model
+
+
+def fit_correction(model: EdgeModel, rows, devices: feat.DeviceTable, edge: ArcEdge, process: str,
+                   settings: dict, box: np.ndarray, figures=feat.FIGURES) -> Correction:
+    """Gaussian process in ln(slew/tau) and ln load on the residual of the global model's target.
+
+    The residual is taken on the global target and not on the figure, because delay and energy change
+    sign inside the training box and a ratio of figures has no log there."""
+    rows = rows.sort_values(["index"]).reset_index(drop=True)
+    taus = sorted(set(rows.tau))
+    if len(taus) != 1 or set(rows.process) != {process}:
+        raise ValueError(f"{model.condition}/{edge.key}: corner rows of more than one process point or tau")
+    tau = float(taus[0])
+    slew, load = rows.slew.to_numpy(), rows["load"].to_numpy()
+    means, estimates = model.targets(devices, process, edge, slew, load, figures)
+    inputs = correction_inputs(slew, load, tau)
+    correction = Correction(process, tau)
+    for figure in figures:
+        measured = feat.to_target(figure, rows[figure].to_numpy(), estimates.get(figure), slew, estimates["energy"])
+        correction.models[figure] = GPModel.fit(inputs, measured - means[figure],
+                                                random_state=int(settings["random_state"]),
+                                                restarts=int(settings["restarts"]),
+                                                min_length_scale=float(settings["min_length_scale"]),
+                                                max_noise_share=float(settings["max_noise_share"]), bounds=box)
+    return correction
 
 
 def model_path(build: Path, condition: str, edge_key: str) -> Path:

@@ -18,6 +18,9 @@ OUTPUT_LOAD = 10e-15                     # F on every output port
 WINDOW_ARRIVALS = 3.0                    # transient window after the input ramp, in OpenSTA path delays
 STEPS = 4000
 SDF_TOLERANCE_NS = 2e-5                  # six SDF decimals, summed over the arcs of a path
+# OpenSTA keeps delays in single precision, so an arrival of microseconds at 0.40 V rounds by a
+# picosecond or more between two timings. Sixteen single-precision roundings of the arrival are allowed.
+SDF_RELATIVE = 2.0 ** -20
 
 
 @dataclass
@@ -196,6 +199,10 @@ def sta_settings(root: Path, path: TimedPath, library: Path, spef: Path, sdf: Pa
             "input_slew": f"{slew * 1e9:.6g}", "output_load": f"{OUTPUT_LOAD * 1e12:.6g}"}
 
 
+def sdf_agrees(first: float, second: float) -> bool:
+    return abs(first - second) <= SDF_TOLERANCE_NS + SDF_RELATIVE * max(abs(first), abs(second))
+
+
 def sdf_read_back(folder: Path, settings: dict, timed: StaRun, build: Path | None = None) -> StaRun:
     """Times the path again from the SDF alone; the arrival at out must be the SPEF run's."""
     again = dict(settings)
@@ -205,7 +212,7 @@ def sdf_read_back(folder: Path, settings: dict, timed: StaRun, build: Path | Non
     back = run_sta(folder, again, f"{settings['top']}_read_sdf", build)
     for launch in ("rise", "fall"):
         first, second = timed.pin(launch, OUTPUT_PORT).arrival, back.pin(launch, OUTPUT_PORT).arrival
-        if abs(first - second) > SDF_TOLERANCE_NS:
+        if not sdf_agrees(first, second):
             raise PathError(f"{folder}: {launch} launch arrives at {second} ns from the SDF and {first} ns "
                             f"from the SPEF")
     return back

@@ -371,7 +371,9 @@ def write_verdicts(verdicts: list[Verdict], target: Path, step: str) -> Path:
     return target
 
 
-def run_check(flow) -> Path:
+def run_check(flow, arcs_only: bool = False) -> Path:
+    """Every verdict of the build, or with arcs_only the gate points and the tie of excluded parts to
+    pending rows alone, which is what a fault must reach without the EKV playback."""
     from egret.cells.gate import flow_gate_plan, planned_counts
     from egret.cells.speeds import load_speeds
     from egret.cells.train import edges_of
@@ -383,10 +385,11 @@ def run_check(flow) -> Path:
     reports.mkdir(parents=True, exist_ok=True)
     verdicts = []
 
-    playback = flow.section("playback")
-    ok, lines = judge_playback(reports / "playback.csv", float(playback["bound_pct"]),
-                               float(playback["ic_min"]), float(playback["ic_max"]))
-    verdicts.append(Verdict("EKV playback", ok, lines))
+    if not arcs_only:
+        playback = flow.section("playback")
+        ok, lines = judge_playback(reports / "playback.csv", float(playback["bound_pct"]),
+                                   float(playback["ic_min"]), float(playback["ic_max"]))
+        verdicts.append(Verdict("EKV playback", ok, lines))
 
     check = flow.section("check")
     heldout_path = flow.build / "cells" / "heldout.csv"
@@ -420,13 +423,15 @@ def run_check(flow) -> Path:
     verdicts.append(judge_misses(excluded, pd.read_csv(judged_path), [corner.name for corner in flow.corners],
                                  float(check["unseen_pct"]), float(check["unseen_ps"])))
 
-    verdicts.append(judge_signoff_corners(flow.signoff_config, libraries, flow.settings["build"]))
-
-    synth = flow.root / "synth"
-    verdicts.append(judge_mapping(libraries, synth / "small_design.v", synth / "map.abc", reports / "mapping",
-                                  flow.kit.shipped_lib(flow.section("liberty")["header_corner"])))
+    if not arcs_only:
+        verdicts.append(judge_signoff_corners(flow.signoff_config, libraries, flow.settings["build"]))
+        synth = flow.root / "synth"
+        verdicts.append(judge_mapping(libraries, synth / "small_design.v", synth / "map.abc", reports / "mapping",
+                                      flow.kit.shipped_lib(flow.section("liberty")["header_corner"])))
 
     config_name = flow.signoff_config.stem
     verdicts.append(judge_exclusions(excluded_path, flow.root / "signoff" / "pending", flow.profile, config_name))
 
+    if arcs_only:
+        return write_verdicts(verdicts, reports / "check_arcs.txt", "egret check-arcs")
     return write_verdicts(verdicts, reports / "check.txt", "egret check")

@@ -61,7 +61,11 @@ The Liberty writer adds an unconditional arc for each pin with side states (a21o
 
 ## Training runs
 
-Per condition, a scrambled Sobol sequence (seed 5107) draws 64 points over the process point (tt, ss and ff take the first third of the unit range), the input slew and the load. The training box is wider than every written table, 0.4 τ to 75 τ of the process point's own τ and 0.8 fF to 375 fF, both on log scales, so that no training point lies on a range corner of a table and the corners are interpolated rather than extrapolated. Every arc edge of the condition uses the same 64 points, less any that lies within twice the gate distance of one of its gate points. No training point is chosen from a fitted value, so the points depend only on the seed, the count and τ. Before commit be51b38 three rounds of active learning added 48 points per arc edge, picked by the models' predictive spread. That spread follows the fitted hyperparameters, which move with the BLAS kernel, so two hosts trained on different points (see Reproducibility). The CI build ran 5376 transients (42 arc edges, 2 conditions, 64 points) and none failed. A rerun of 48 unseen points at ss_0p40V_m40C with ten times the step count moved no slew by more than 0.18 % and no delay by more than 0.9 %.
+Per condition, a scrambled Sobol sequence (seed 5107) draws 32 global points over the process point (tt, ss and ff take the first third of the unit range), the input slew and the load. The training box is wider than every written table, 0.4 τ to 75 τ of the process point's own τ and 0.8 fF to 375 fF, both on log scales, so that no training point lies on a range corner of a table and the corners are interpolated rather than extrapolated. Every arc edge of the condition uses the same 32 points, less any that lies within twice the gate distance of one of its gate points. No training point is chosen from a fitted value, so the points depend only on the seeds, the counts and τ. Before commit be51b38 three rounds of active learning added 48 points per arc edge, picked by the models' predictive spread. That spread follows the fitted hyperparameters, which move with the BLAS kernel, so two hosts trained on different points (see Reproducibility).
+
+Every corner that the profile writes then gets its own corner runs at its own process point and condition, sf included: the four corners of the training box and the first 48 points of a second Sobol sequence (seed 6101) over the same box in slew and load, 52 per arc edge (`[corner_runs]` in `flow.toml`). The box corners lie outside the four range corners of the table, so those are bracketed. Corner runs keep the same distance from the gate points as the global points (the CI build dropped 3 of 6048 Sobol points). `points.csv` and `train.csv` carry the set in their `round` column, 0 for the global points and 1 for the corner runs. The CI build ran 9237 transients (42 arc edges, 2688 global and 6549 corner points) and none failed.
+
+The transient window is the input ramp plus eight delay guesses, and the step limit is a thousandth of the window. The guess scales τ by the drive of the device turned on against inv_8's and by the load plus the cell's own output capacitance against the 27.7 fF that an inv_8 stage of the τ chain drives. Up to commit b7a0e57 the guess scaled τ by (1 + C_L/10 fF) and left out the cell's own capacitance, so a window at a small load was up to 180 times the delay. At sf_0p40V_m40C 27 % of the corner runs then had a 20 % to 80 % edge of fewer than five time steps, some of about one, and those slews came out long. a21oi_2 B1@A10A20 rising at 0.4 τ and 0.8 fF measured 4.217 ns at 1000 steps, 3.754 ns at 10,000 and 3.746 ns at 50,000 (12.6 % long), and at the range corner (0.5 τ, 1 fF) 4.643 ns against 4.379 ns (6.0 %). With the new guess that range corner measures 4.407 ns (0.6 % long). Over the CI build's training and gate runs the fewest steps on an edge are 4.0 and the median 58, and the fewest are all sf rising edges at small loads, where the sf PMOS pulls up about three times faster than the guess. ss and tt had at least 4.3 and 5.8 steps an edge before, which is why an earlier rerun of 48 points at ss with ten times the step count moved no slew by more than 0.18 %. Decks hold at most 64 points, so that one cell's corner runs spread over the workers, and splitting them changed no measured figure.
 
 One deck (`decks/cell_arc.sp`) holds one cell at one condition and process point and runs its points with `alter`. The input is a straight ramp whose 20 % to 80 % time is the slew. Each point prints one completion line with the time its transient reached and its measures, with names unique to the point, because a failed `meas` leaves an older vector of the same name in place. A point whose line is missing, whose measure failed, whose transient stopped short or whose output is not within 10 % of the far rail at the window end is rerun with a window four times as long, up to three times, and is then written to `build/cells/failed.csv` with no value.
 
@@ -70,6 +74,8 @@ Energy is the supply charge over the window times VDD. Internal energy subtracts
 ## Regression
 
 One Gaussian process per condition, arc edge and figure, with scikit-learn's anisotropic Matern kernel (ν = 2.5) plus white noise, features scaled to unit range, `random_state` 0, length scales of at least 0.05 and noise of at most 1 % of the target variance. The thirteen features are ln IC, n·UT, VT0, ln IS and the log of the drain current at VDS = VDD/2 of the device the edge turns on and of the one it turns off in the output stage, the log of the input slew over the output's RC time, ln(slew·I_on/(C_L + C_int)), the log of the input slew over the RC time of the first stage the input drives, ln(slew·I_on,1/C_1), and ln C_L. Dividing the slew by an RC time puts a slow process point and a fast one at the same feature value when the input is equally slow for both. For a single-stage arc edge the first stage is the output stage, and the second slew feature is held at zero. A copy of the first one would leave the two length scales free along a ridge of equal likelihood, where the optimiser stops at a point that depends on rounding. Each figure is fitted with two optimiser restarts, drawn as scikit-learn draws them. The likelihood and its gradient are our own (`egret/model/gp.py`), with scikit-learn's kernel, parameters and bounds, and the optimiser is SciPy's truncated Newton method (TNC) with at most 3000 evaluations a start. Neither calls BLAS, and every exp and log in the likelihood, the features, the physical estimates and the slew estimate's fit goes through the C library and not through NumPy's vectorised functions (`egret/model/portable.py`). Before commit be51b38 the optimiser was L-BFGS-B, whose SciPy build calls BLAS, on scikit-learn's likelihood, which calls LAPACK, and the slew estimate was fitted by `least_squares`, which calls LAPACK too. A rounding difference in any of them sent some fits to another local optimum (see Reproducibility). scikit-learn still conditions the final model on the chosen hyperparameters and makes the predictions, which moves a prediction by rounding only. A refit needs only `points.csv` and `train.csv`.
+
+Each written corner then gets a correction per arc edge and figure, fitted on that corner's own runs alone. It is a Gaussian process of the same kind in two inputs, ln(slew/τ) and ln C_L, both scaled to the training box, and it fits the residual of the global model's own target, the measured target less the global prediction. The corrected prediction is the global one plus the correction, carried back through the same target. The residual is taken on the target and not on the figure, because delay and energy change sign inside the box, and a ratio of figures has no log there (`test_correction_carries_a_negative_delay_and_energy`). The global model carries the EKV physics, and the correction holds only what the corner's runs show that it missed. A correction is refused at any process point but the one it was fitted at.
 
 The targets are what a physical estimate misses:
 
