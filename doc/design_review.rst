@@ -49,7 +49,7 @@ First round
      - The slope-factor fault was argued, not shown.
      - high
      - Measure the fault before writing its entry.
-     - ``tests/faults/drop_slope_factor.patch`` and its ``[[fault]]`` entry in ``signoff/egret_ci.toml``, which refits 0.40 V, −40 °C from the stored runs (``make refit``, no training deck added) and requires ``egret check`` to fail on the playback. Measured on copies of the six-cell CI build with active learning (before finding H1), without and with the patch (table figures from ``heldout_errors.csv``, medians of the regression over every gate point): ss_0p40V_m40C worst delay 3.61 % and 6.10 %, worst slew 5.89 % and 29.57 %, median 0.22 % and 0.39 %, arc edges within the bound 37 and 26 of 42; sf_0p40V_m40C worst delay 9.15 % and 30.95 %, worst slew 16.78 % and 27.58 %, median 0.72 % and 3.05 %, arc edges within the bound 21 and 7 of 42; playback worst 17.3 % and 91.1 %. With the patch ``egret check`` fails the playback (all five geometries at 0.40 V) and the exclusions (26 arc edges missed with no pending row), so the fault is caught both ways. The sign-off run of the CI configuration passes its ``faults`` item. On a copy of the CI build of commit be51b38 (the fixed 64-point design of finding H1) the refit with the patch left 41 of 42 arc edges out at ss_0p40V_m40C (worst delay 22.62 %, worst slew 35.30 %) against 19 without it, and 42 at sf_0p40V_m40C (44.47 % and 56.73 %) against 41, with a playback worst of 91.1 %. ``egret check`` failed the playback and the exclusions (24 arc edges out with no pending row), and the CI sign-off passed its ``faults`` item.
+     - ``tests/faults/drop_slope_factor.patch`` and its ``[[fault]]`` entry in ``signoff/egret_ci.toml``, which refits 0.40 V, −40 °C from the stored runs (``make refit``, no training deck added) and requires ``egret check`` to fail on the playback. Measured on copies of the six-cell CI build with active learning (before finding H1), without and with the patch (table figures from ``heldout_errors.csv``, medians of the regression over every gate point): ss_0p40V_m40C worst delay 3.61 % and 6.10 %, worst slew 5.89 % and 29.57 %, median 0.22 % and 0.39 %, arc edges within the bound 37 and 26 of 42; sf_0p40V_m40C worst delay 9.15 % and 30.95 %, worst slew 16.78 % and 27.58 %, median 0.72 % and 3.05 %, arc edges within the bound 21 and 7 of 42; playback worst 17.3 % and 91.1 %. With the patch ``egret check`` fails the playback (all five geometries at 0.40 V) and the exclusions (26 arc edges missed with no pending row), so the fault is caught both ways. The sign-off run of the CI configuration passes its ``faults`` item. On a copy of the CI build of commit be51b38 (the fixed 64-point design of finding H1) the refit with the patch left 41 of 42 arc edges out at ss_0p40V_m40C (worst delay 22.62 %, worst slew 35.30 %) against 19 without it, and 42 at sf_0p40V_m40C (44.47 % and 56.73 %) against 41, with a playback worst of 91.1 %. ``egret check`` failed the playback and the exclusions (24 arc edges out with no pending row), and the CI sign-off passed its ``faults`` item. With the corner runs and corrections of 8d7dadd (32 global points, 4 + 48 corner points), measured on a copy of its CI build, the refit with the patch left 6 of 42 arc edges out at ss_0p40V_m40C (worst delay 1.31 %, worst slew 7.80 %, all rising slews of a21oi_2 and nand3_1) and 1 at sf_0p40V_m40C (a21oi_2 B1@A10A21 falling slew, 6.17 %), against 0 and 0 without it, with a playback worst of 91.1 %. Both corners were then left out, so ``egret check-arcs`` failed on the exclusions (7 arc edges out with no pending row), and the second entry, ``drop_slope_factor_arcs``, catches the fault on the arcs alone.
    * - 8
      - The EKV 2.0 threshold mixed with the charge-based gm/ID law gave 22 to 34 % playback error.
      - medium
@@ -312,3 +312,38 @@ A clean clone of main (c1ee5be), run as CI runs it, failed on an Intel Xeon at 2
      - high
      - Training points from a fixed Sobol plan of 64 points per condition, with nothing chosen from a fitted value. The likelihood, the optimiser (TNC) and the slew estimate's fit call no BLAS and take exp and log from the C library, because with fixed points the L-BFGS-B fit still reached another local optimum under another kernel in 15 of 252 fits. The second slew feature of a single-stage arc edge is held at zero instead of copying the first. The Liberty writer records how close each index-point decision came to its threshold, and a pending row's error must agree with the measured one to one last printed digit.
      - The two-kernel build of ``doc/method.md`` (Reproducibility), ``test_fit_gives_the_same_bits_on_every_host``, ``test_likelihood_and_gradient_match_scikit_learn``, ``test_fit_reaches_the_optimum_of_scikit_learns_own_optimiser``, ``test_constant_feature_is_inert``, ``tests/test_portable.py``, ``test_refine_margin_is_the_gap_of_the_closest_ratio``, ``test_refine_margin_holds_a_close_call_at_the_cut`` and ``test_measured_error_in_the_reason``.
+
+Review of the training change: corner runs
+------------------------------------------
+
+The plan's review of the change that trains every written corner on its own runs found D1 to D4 below. D5 (the held-out sigma check at a corner left out) belongs to the Monte Carlo, which is not built yet, and stands on ``signoff/pending`` under ``flow:sigma:ci/*``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 7 27 28
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - D1
+     - A correction fitted to ln(figure/global prediction) has no value where the figure changes sign (nand3_1 A to Y falling at typ_1p20V_25C draws −0.08 fJ at 1 fF and a 20 ps slew, and delay goes negative at a large slew and a small load), so the fit would stop on a NaN target.
+     - high
+     - The correction fits the residual of the global model's own target: ln((delay + slew/1.2)/t_ramp) for delay, the log ratio for slew and the signed linear energy target.
+     - ``test_correction_carries_a_negative_delay_and_energy`` (a corner set whose delay goes negative and whose energy passes through −0.08 fJ at 1 fF and 20 ps, predicted back within 0.01 fJ and 2 %), ``test_corrected_model_round_trips``, ``test_correction_of_another_corner_is_refused``, ``test_correction_refuses_rows_of_two_process_points``.
+   * - D2
+     - The ``[[fault]]`` entry passes on the EKV playback alone, so a correction that absorbs the fault on the arcs would leave CI green.
+     - high
+     - A second entry, ``drop_slope_factor_arcs``, plants the same patch, refits 0.40 V, −40 °C from the stored runs and runs ``egret check-arcs``, which judges the gate points and ties excluded parts to pending rows without the playback.
+     - The entry in ``signoff/egret_ci.toml``, and finding 7 for the counts.
+   * - D3
+     - The CI budget does not hold on the slower host once every written corner has its own runs.
+     - high
+     - The global points are cut from 64 to 32 per condition, since the corner runs now carry each corner, and the misses and the fault were measured again on that design.
+     - ``make bench`` and ``doc/budget.md``.
+   * - D4
+     - With Sobol points alone the range corners of a table are extrapolated, because the part of the unit box beyond (0.5 τ, 1 fF) holds 0.074 of 48 points on average.
+     - high
+     - Each corner's design holds the four corners of the training box besides its 48 Sobol points, so each range corner is bracketed.
+     - The range set of the CI gate: worst delay and slew over the four range corners 0.99 % and 1.13 % at typ_1p20V_25C, 0.41 % and 2.78 % at ss_0p40V_m40C and 1.15 % and 2.81 % at sf_0p40V_m40C. Without the box corners, on the 64-point build, the corrections left 3 arc edges out at ss and 4 at sf, against 0 and 3 with them (``doc/method.md``, Corner runs).

@@ -218,6 +218,18 @@ def test_fit_gives_the_same_bits_on_every_host(stored_fit):
     assert [value.hex() for value in theta.tolist()] == STORED_OPTIMUM
 
 
+# The portable mean of the stored fit at its first four midpoints, as this host wrote it
+STORED_MEAN = ["-0x1.72eb25a9a7ccep-5", "0x1.3aa27a2a4c52cp-3", "0x1.a2f42f860d7cfp-3", "-0x1.5db7edbc537b3p-2"]
+
+
+def test_portable_mean_is_scikit_learns_and_the_same_bits_on_every_host(stored_fit):
+    X, y, between = stored_fit
+    model = GPModel.fit(X, y, random_state=0, restarts=2, min_length_scale=0.05, max_noise_share=0.01)
+    mine, theirs = model.portable_mean(between), model.predict(between)
+    np.testing.assert_allclose(mine, theirs, rtol=0, atol=1e-12 * np.abs(theirs).max())
+    assert [value.hex() for value in mine[len(X):len(X) + 4].tolist()] == STORED_MEAN
+
+
 def test_first_start_and_bounds_are_the_kernels():
     kernel = _kernel(np.ones(3), 1.0, 1e-5, 0.05, 0.01)
     np.testing.assert_allclose(_bounds(3, 0.05, 0.01), kernel.bounds, rtol=1e-15)

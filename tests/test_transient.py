@@ -23,7 +23,7 @@ CONDITION = "1p20V_25C"
 VDD = 1.2
 TEMP = 25.0
 TAU = 22e-12                             # inv_8 FO1 delay at tt, 1.20 V, 25 C
-SHORT_TAU = 0.43e-12                     # window ends between the output's 80 % and 90 % points
+SHORT_TAU = 0.95e-12                     # window ends between the output's 80 % and 90 % points
 
 
 @pytest.fixture(scope="module")

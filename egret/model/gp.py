@@ -63,6 +63,13 @@ def _negative_log_likelihood(theta: np.ndarray, X: np.ndarray, y: np.ndarray) ->
     return -likelihood, -gradient
 
 
+def _matern(first: np.ndarray, second: np.ndarray, constant: float) -> np.ndarray:
+    """constant * Matern 5/2 between rows already divided by the length scales."""
+    difference = first[:, None, :] - second[None, :, :]
+    distance = np.sqrt((difference * difference).sum(axis=2))
+    return constant * (1.0 + SQRT5 * distance + (5.0 / 3.0) * distance * distance) * portable.exp(-SQRT5 * distance)
+
+
 # The first start and the bounds are the logs of _kernel's, taken here and not from the
 # kernel, which takes them with NumPy
 
@@ -180,8 +187,12 @@ class GPModel:
         low, span = _scaling(bounds, features)
         scaled = (features - low) / span
         theta = _optimum(scaled, targets, random_state, restarts, min_length_scale, max_noise_share)
-        kernel = _kernel(np.ones(features.shape[1]), 1.0, START_NOISE, min_length_scale, max_noise_share)
-        regressor = _conditioned(kernel.clone_with_theta(theta), scaled, targets)
+
+        # Hyperparameters from the C library's exp and not the kernel's own, which takes NumPy's, because
+        # a corner's correction reads this model's mean and must see the same bits on every host
+        values = [math.exp(value) for value in theta.tolist()]
+        kernel = _kernel(values[1:-1], values[0], values[-1], min_length_scale, max_noise_share)
+        regressor = _conditioned(kernel, scaled, targets)
         settings = {
             "random_state": random_state,
             "restarts": restarts,
@@ -192,6 +203,23 @@ class GPModel:
 
     def predict(self, X, return_std: bool = False):
         return self.regressor.predict(self.scale(X), return_std=return_std)
+
+    def portable_mean(self, X) -> np.ndarray:
+        """The predictive mean as scikit-learn forms it, without BLAS and with the C library's exp.
+
+        A fit that reads a prediction, such as a corner's correction, must see the same bits on every
+        host, and scikit-learn's predict rounds with the BLAS kernel."""
+        train = self.scale(self.X) / self.length_scale
+        test = self.scale(X) / self.length_scale
+        centre = self.y.mean()
+        spread = self.y.std()
+        spread = spread if spread > 0.0 else 1.0
+        covariance = _matern(train, train, self.constant)
+        covariance[np.diag_indices(len(train))] += self.noise + JITTER
+        inverse = portable.lower_inverse(portable.cholesky(covariance))
+        normal = (self.y - centre) / spread
+        alpha = (inverse * (inverse * normal).sum(axis=1)[:, None]).sum(axis=0)
+        return (_matern(test, train, self.constant) * alpha).sum(axis=1) * spread + centre
 
     # HYPERPARAMETERS
 

@@ -148,12 +148,14 @@ def fit_correction(model: EdgeModel, rows, devices: feat.DeviceTable, edge: ArcE
         raise ValueError(f"{model.condition}/{edge.key}: corner rows of more than one process point or tau")
     tau = float(taus[0])
     slew, load = rows.slew.to_numpy(), rows["load"].to_numpy()
-    means, estimates = model.targets(devices, process, edge, slew, load, figures)
+    X = feat.features(devices, model.condition, process, edge, slew, load)
+    estimates = model.estimates(feat.chain_of(devices, model.condition, process, edge, model.vdd), slew, load)
     inputs = correction_inputs(slew, load, tau)
     correction = Correction(process, tau)
     for figure in figures:
         measured = feat.to_target(figure, rows[figure].to_numpy(), estimates.get(figure), slew, estimates["energy"])
-        correction.models[figure] = GPModel.fit(inputs, measured - means[figure],
+        residual = measured - model.models[figure].portable_mean(X)
+        correction.models[figure] = GPModel.fit(inputs, residual,
                                                 random_state=int(settings["random_state"]),
                                                 restarts=int(settings["restarts"]),
                                                 min_length_scale=float(settings["min_length_scale"]),

@@ -1,6 +1,6 @@
 # Method
 
-The figures on this page come from the CI-profile build (`make library`, `PROFILE=ci`) of the six-cell slice on the development machine, 2026-12-20, unless a line names another run. The CI profile covers all six cells (sg13g2_inv_8, sg13g2_nand3_1, sg13g2_a21oi_2, sg13g2_mux2_1, sg13g2_xor2_1 and sg13g2_nor2b_1) at the conditions 0.40 V, −40 °C and 1.20 V, 25 °C, and judges the corners typ_1p20V_25C, ss_0p40V_m40C and sf_0p40V_m40C. It writes typ_1p20V_25C and leaves the two 0.40 V corners out. Sections that give two-cell figures name the earlier build that made them.
+The figures on this page come from the CI-profile build (`make library`, `PROFILE=ci`) of the six-cell slice on the development machine, 2026-12-20, unless a line names another run. The CI profile covers all six cells (sg13g2_inv_8, sg13g2_nand3_1, sg13g2_a21oi_2, sg13g2_mux2_1, sg13g2_xor2_1 and sg13g2_nor2b_1) at the conditions 0.40 V, −40 °C and 1.20 V, 25 °C, and judges the corners typ_1p20V_25C, ss_0p40V_m40C and sf_0p40V_m40C. It writes all three. Sections that give two-cell figures name the earlier build that made them.
 
 ## Netlists and process points
 
@@ -13,7 +13,7 @@ A process point is one set of device parameters:
 | tt, ss, ff, sf, fs | `mos_tt` … `mos_fs` | none |
 | stat00 … stat23 | `mos_tt_stat` | `.options seed=20260` … `20283` |
 
-Training runs visit tt, ss, ff and the 24 statistical points. sf and fs are simulated only for the device sweeps, the corner speed, the held-out points and the static runs at those corners, so the regression reaches them through the EKV features alone. The kit's `sg13g2_moslv_stat.lib` lacks the comma before `num_sigmas` in the PMOS `muew` line. We use the file as it is. The plan's feasibility run found that PMOS `muew` then stays nominal in every sample, and we have not measured this again.
+The global training runs visit tt, ss, ff and the 24 statistical points, and every written corner, sf among them, gets its own corner runs on top (Training runs). The global model alone reaches sf and fs through the EKV features, which What the EKV features carry measures. The kit's `sg13g2_moslv_stat.lib` lacks the comma before `num_sigmas` in the PMOS `muew` line. We use the file as it is. The plan's feasibility run found that PMOS `muew` then stays nominal in every sample, and we have not measured this again.
 
 ## Device sweeps and the EKV fit
 
@@ -119,6 +119,8 @@ The gate is 10 % of the path delay, for each path, launch and written corner. A 
 
 OpenSTA 3.1 takes a pin's delay from the arc whose `when` holds, but its output slew from the greatest of all arcs into the pin. The arcs whose `when` is false count, and so do the arcs from the held side inputs, at the zero slew of a held port. `egret paths` sets each stage's greatest slew against the active arc's, both looked up in our tables, and gives what the difference costs the next stage's delay (`doc/paths.md`). `sta/time_path.tcl` leaves `sta_cond_default_arcs_enabled` at 1, because at 0 OpenSTA finds no path through p5 or p8.
 
+With all three CI corners written, the paths are timed in weak and moderate inversion too. In the CI build of commit 8d7dadd every path and launch is within the 10 % gate at every corner: worst +2.97 % at typ_1p20V_25C (strong inversion), −8.26 % at ss_0p40V_m40C (p8 rising launch, weak) and +5.67 % at sf_0p40V_m40C (p6 falling launch, weak). Stage by stage the errors are larger, with medians of the cell delay error of 3.9 % at typ (strong), 5.3 % at ss (weak), and at sf 3.1 % on moderate and 5.6 % on weak stages, and worst cases of 11.1 %, 20.7 % and 32.7 %. The worst stage at both 0.40 V corners is the same one, and the greatest-slew rule causes it. In p6's falling launch the held side input of a21oi_2 B1@A10A21 gives OpenSTA a falling slew of 1732 ns at ss where the active arc gives 686 ns (ngspice 736 ns), and 475 ns against 179 ns at sf (ngspice 178 ns). The next stage, mux2_1 A0@A11S0, then comes out 20.7 % slow at ss and 32.7 % at sf, of which the slew difference alone accounts for 26.8 % and 36.9 % of its ngspice delay. At typ the same stage costs 5.4 %. The greatest slew into that pin is 1.56 times the active arc's at typ, 2.53 times at ss and 2.66 times at sf, so the rule costs more below 1 V. The path errors stay within the gate because the other stages of p6 run a little fast, so a path with two such stages in a row could miss.
+
 ## Unseen points and the corner left out
 
 The gate judges three sets of points per arc edge and corner, none of which enters a fit:
@@ -135,11 +137,23 @@ A corner is written whole or not at all. OpenSTA 3.1 drops every path through a 
 
 | corner | region of the turned-on device | written | worst delay | worst slew | arc edges that missed |
 | --- | --- | --- | --- | --- | --- |
-| typ_1p20V_25C | strong | yes | 4.35 % | 3.48 % | none |
-| ss_0p40V_m40C | weak | no | 13.02 % | 20.42 % | 19 arc edges (18 on slew, both edges), worst xor2_1 A@B1 rising slew at a range corner (20.42 %) |
-| sf_0p40V_m40C | weak (fall), moderate (rise) | no | 29.74 % | 53.79 % | 41 arc edges (36 on slew), worst xor2_1 A@B1 rising slew at a range corner (53.79 %) |
+| typ_1p20V_25C | strong | yes | 1.29 % | 2.47 % | none |
+| ss_0p40V_m40C | weak | yes | 1.07 % | 4.52 % | none |
+| sf_0p40V_m40C | weak (fall), moderate (rise) | yes | 1.20 % | 4.53 % | none |
 
-The worst figures are over all three sets, and every arc edge that missed is in `signoff/pending` with its error. They come from the 64-point fixed design without active learning, which trains ss with about 7 points of its own per arc edge and sf with none. The per-corner runs of the plan are meant to bring both corners in. With active learning (commit c1ee5be) the figures were 1.78 % and 2.51 % at typ, 3.61 % and 5.89 % at ss with 5 rising slews out, and 9.15 % and 16.78 % at sf with 21 arc edges out.
+The worst figures are over all three sets, from the CI build of commit 8d7dadd. The judged ratio closest to the bound is 0.905 (sf_0p40V_m40C, mux2_1 A0@A11S0 rising slew at a random point, 4.53 %), and ss has 0.903 (a21oi_2 A2@A11B10 falling slew, 4.52 %). With the 64-point design alone (D64) typ_1p20V_25C was written at 4.35 % and 3.48 %, and ss and sf were left out with 19 and 41 arc edges missed. With active learning (commit c1ee5be) the figures were 1.78 % and 2.51 % at typ, 3.61 % and 5.89 % at ss with 5 rising slews out, and 9.15 % and 16.78 % at sf with 21 arc edges out.
+
+## What the EKV features carry
+
+`egret transfer` judges the gate set of every corner three ways: the global model alone, the corrected model point by point, and the written tables (`build/reports/transfer.md`). The global model answers at every process point through the EKV features alone, and at sf it has seen no run of a slow NMOS paired with a fast PMOS. Figures from the CI build of commit 8d7dadd (32 global points, 4 + 48 corner points), worst delay and slew and the median over every delay and slew at the 504 to 508 gate points of a corner:
+
+| corner | trained globally | global model alone | written tables |
+| --- | --- | --- | --- |
+| typ_1p20V_25C | tt among 27 process points | 22 of 42 arc edges out, 33.37 / 19.49 %, median 0.55 % | 1.29 / 2.47 %, median 0.13 % |
+| ss_0p40V_m40C | ss among 27 process points | 36 of 42 out, 16.59 / 116.44 %, median 1.10 % | 1.07 / 4.52 %, median 0.11 % |
+| sf_0p40V_m40C | no | 40 of 42 out, 31.82 / 79.38 %, median 1.80 % | 1.20 / 4.53 %, median 0.17 % |
+
+With 32 global points the EKV features place most points well (medians of 0.6 % to 1.8 %), but every corner has arc edges whose worst points, mostly at the range corners, miss by tens of percent, trained process point or not. At 64 points (D64) the global model alone wrote typ_1p20V_25C (4.35 / 3.48 %) and missed 19 arc edges at ss and 41 at sf. The transfer to sf is therefore no worse than the interpolation to ss at the same count, and neither reaches the 5 % bound without the corner's own runs, which every written corner now has.
 
 ## Reproducibility
 
@@ -150,10 +164,13 @@ Two hosts must write the same libraries. The ngspice runs already agree, so ever
 | training points | Sobol seed, count and τ | nothing fitted enters |
 | hyperparameters of each fit | TNC on our likelihood | no BLAS, exp and log from the C library, so the same bits under every kernel (`test_fit_gives_the_same_bits_on_every_host`) |
 | slew estimate a, b and p | TNC on our misfit | the same |
+| hyperparameters of each correction | TNC on the residual of the global model's mean at the corner runs | that mean formed without BLAS and with the C library's exp (`portable_mean`), from hyperparameters taken with the C library's exp (`test_portable_mean_is_scikit_learns_and_the_same_bits_on_every_host`) |
 | index points | the regression against bilinear interpolation at cell midpoints | a prediction moves by rounding only, and `grids.csv` keeps the least relative gap of any decision from its threshold (`decision_margin`) |
 | arc edges left out, corner written | judged ratio against 1 | the same predictions, read from the written tables |
 
-In the CI build below the least decision margin of any table is 5.2·10⁻⁵ (typ_1p20V_25C, xor2_1 A@B1 falling), and the judged ratio closest to the bound is 1.012 (sf_0p40V_m40C, mux2_1 S@A01A10 falling slew, 5.06 %). A prediction moves between hosts by the rounding of scikit-learn's conditioning and prediction, about 10⁻¹⁵ of its value, so no decision of this build is within reach of it.
+In the CI build of the corner runs the least decision margin of any table is 7.5·10⁻⁶ (typ_1p20V_25C, xor2_1 A@B1 falling energy), and the judged ratio closest to the bound is 0.905 (sf_0p40V_m40C, mux2_1 A0@A11S0 rising slew, 4.53 %). A prediction moves between hosts by the rounding of scikit-learn's conditioning and prediction, about 10⁻¹⁵ of its value, so no decision of this build is within reach of it.
+
+A correction's fit reads the global model's prediction at the corner runs. With scikit-learn's own predict there, a refit of the same runs under the Sandybridge kernel moved the correction targets by up to 1.7·10⁻¹² and every one of the 378 corrections to another optimum (length scales by up to 24 %), and all three libraries differed. The targets now subtract the global mean formed without BLAS (`portable_mean`), and a refit of the models and Liberty from the same runs under Haswell and under Sandybridge, 2026-12-20, wrote byte for byte the same 84 model files, `grids.csv`, `heldout_errors.csv`, `excluded.csv` and three libraries. That check shared its ngspice runs, which the two-kernel build below had shown to agree.
 
 We built the CI profile twice on the AMD EPYC development host, 2026-12-20, from the sources of commit be51b38, each in its own clone with its own ngspice runs. The host's OpenBLAS picks its Haswell kernels itself, so a build forced to Haswell would equal the plain one, and the second build was forced to Sandybridge (`OPENBLAS_CORETYPE=Sandybridge` in that one command only). Both builds wrote byte for byte the same `points.csv`, `speeds.csv`, `sweeps.csv`, `ekv.csv`, `playback.csv`, `train.csv`, `heldout.csv`, `heldout_errors.csv`, `grids.csv`, `excluded.csv`, model files, typ_1p20V_25C library and path reports. No ngspice figure differed, and the largest difference in every file is zero.
 
@@ -260,3 +277,24 @@ These tries replace active learning with the first N points of the same Sobol se
 | D64 | 64 Sobol, the fit that gives the same bits on every host (adopted) | 4.35 / 3.48 | out, 19 misses, 13.02 / 20.42 | out, 41 misses, 29.74 / 53.79 | 11.9 to 14.5 |
 
 At the same count the fixed design comes close to active learning. It leaves 5 arc edges out at ss as active learning does, with a worst slew of 6.16 % against 5.89 %, does better at typ, and leaves 25 arc edges out at sf against 21. The count sets the cost, and 144 points no longer fit the CI budget on the slower host (their training runs and fits alone would take about 130 core-minutes there), so we take the plan's 64 global points, which leave room for the per-corner runs and the Monte Carlo. D64 and D64a give the same worst figures to the printed digit at every corner.
+
+### Corner runs
+
+These tries add the corner runs and corrections of the Regression section to the fixed design. Each ran the whole six-cell CI build on the AMD EPYC development host, 2026-12-20, and the figures are the worst delay and slew of the written tables over the gate set. The offline tries refit only the corrections on K1's runs and judge the corrected regression point by point at the same gate points, which the tables follow to within about 0.2 points.
+
+| try | design | typ_1p20V_25C | ss_0p40V_m40C | sf_0p40V_m40C |
+| --- | --- | --- | --- | --- |
+| D64 | 64 global points, no corner runs | 4.35 / 3.48 | out, 19 misses, 13.02 / 20.42 | out, 41 misses, 29.74 / 53.79 |
+| K1 | D64, 4 box corners and 48 Sobol corner points (seed 6101) | 1.15 / 1.29 | 1.38 / 3.95 | out, 3 misses, 2.67 / 7.27 |
+| K1a | K1 without the box corners (offline) | 2.74 / 2.20 | 3 misses, 1.43 / 6.70 | 4 misses, 3.88 / 8.84 |
+| K1b | K1 with 24 Sobol corner points (offline) | 1.88 / 3.62 | 1 miss, 1.42 / 9.59 | 7 misses, 1.96 / 7.85 |
+| K1c | K1 with 32 Sobol corner points (offline) | 1.60 / 3.65 | 2 misses, 1.41 / 8.35 | 3 misses, 1.38 / 5.97 |
+| K1d | K1, correction noise at most 10⁻³ or 10⁻⁴ of the variance (offline) | 0.81 / 2.87 | 1 miss, 1.43 / 5.33 to 5.46 | 4 misses, 2.69 / 7.40 |
+| K1e | K1, least length scale 0.1 or 0.02 (offline) | 0.68 to 1.25 / 2.83 to 2.87 | 1.43 / 4.19 | 3 misses, 2.58 / 7.40 |
+| K1f | K1, a third input, the log ratio of the slew estimate's two knee terms (offline) | 0.65 / 1.22 | 1.41 / 4.19 | 4 misses, 3.47 / 7.38 |
+| K2 | K1 with 32 global points | 1.29 / 2.38 | 1.15 / 4.52 | out, 1 miss, 2.31 / 5.19 |
+| K3 | K2 with the window guess of Training runs (adopted) | 1.29 / 2.47 | 1.07 / 4.52 | 1.20 / 4.53 |
+
+K1's pointwise figures are 0.81 / 2.87 at typ, 1.43 / 4.19 at ss and 2.58 / 7.40 with 3 misses at sf, the baseline of the offline rows. The box corners did what the plan meant them to: without them the range corners were extrapolated again (K1a's worst sf slew is at (0.5 τ, 1 fF)). Fewer corner points lost arc edges at both corners. The kernel bounds did not matter, and the knee input did not help. The sf misses that K1 and K2 left were rising slews at sf, measured too long by the window of the old guess (Training runs), so part of each residual that the corrections chased was the measurement's own error. With K3's window every written corner passes.
+
+Levers of the plan that we did not measure: a wider statistical cloud through `num_sigmas`, a gate-drain coupling term in the ramp model for the fast-input and small-load edge, and corner points placed just outside each range corner besides the box corners. A larger N was measured only downwards (K1b, K1c), because 48 already fills the corner-run line of the budget.
