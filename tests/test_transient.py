@@ -296,3 +296,30 @@ def test_timing_stops_after_the_ramp():
     assert stop > start + ramp
     assert stop - start - ramp == pytest.approx(SETTLE_GUESSES * guess_time(item))
     assert timing(item, 4.0)[2] > stop
+
+
+# DECKS OF AT MOST DECK_POINTS
+
+def test_long_plan_is_split_into_decks_in_order(kit, monkeypatch, tmp_path):
+    import egret.cells.transient as transient
+    from egret.spice.run import Result
+
+    decks = []
+
+    def fake_run_many(runs, kit, base, jobs):
+        results = []
+        for run in runs:
+            count = run.deck.count("EGRET point=")
+            decks.append((run.key, count))
+            records = [complete_record(point=float(number)) for number in range(count)]
+            results.append(Result(run.key, tmp_path / run.key, [], 0.0, False, records))
+        return results
+
+    monkeypatch.setattr(transient, "run_many", fake_run_many)
+    size = 2 * transient.DECK_POINTS + 2
+    points = [point(INV8_RISE, 40e-12, 5e-15, index=index) for index in range(size)]
+    measured = run_points(flow_for(kit, tmp_path, 0), points, "train", {"tt": corner_point("tt")}, EXTRACTED)
+    assert decks == [(f"1p20V_25C/sg13g2_inv_8/tt/r0/d{number}", count)
+                     for number, count in enumerate([transient.DECK_POINTS, transient.DECK_POINTS, 2])]
+    assert [item.point.index for item in measured] == list(range(size))
+    assert all(item.failure == "" for item in measured)

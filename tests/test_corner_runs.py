@@ -1,0 +1,86 @@
+import math
+from types import SimpleNamespace
+
+import numpy as np
+import pandas as pd
+import pytest
+from inv8_edges import INV8_FALL, INV8_RISE
+
+from egret.cells.train import BOX_CORNERS, CORNER_SET, corner_plan, corner_unit
+from egret.corners import Corner
+from egret.report.transfer import corner_summary, run_score
+
+TRAIN = {"slew_min_tau": 0.4, "slew_max_tau": 75.0, "load_min_ff": 0.8, "load_max_ff": 375.0}
+CORNERS = [Corner("ss_0p40V_m40C", "ss", 0.4, -40.0), Corner("sf_0p40V_m40C", "sf", 0.4, -40.0)]
+SPEEDS = {("0p40V_m40C", "ss"): 3.47e-7, ("0p40V_m40C", "sf"): 5.35e-8}
+
+
+def flow(points=8):
+    sections = {"train": TRAIN, "corner_runs": {"sobol_points": points, "sobol_seed": 6101},
+                "heldout": {"seed": 7331}}
+    return SimpleNamespace(section=sections.__getitem__, corners=CORNERS)
+
+
+# CORNER RUNS
+
+def test_corner_design_starts_with_the_box_corners():
+    unit = corner_unit(flow())
+    assert unit.shape == (4 + 8, 2)
+    assert [tuple(row) for row in unit[:4]] == list(BOX_CORNERS)
+    assert np.all((unit[4:] > 0.0) & (unit[4:] < 1.0))
+
+
+def test_corner_plan_places_the_box_at_each_corners_own_tau():
+    plan = corner_plan(flow(), [INV8_RISE, INV8_FALL], SPEEDS)
+    assert len(plan) == 2 * 2 * 12
+    assert {point.round for point in plan} == {CORNER_SET}
+    for corner in CORNERS:
+        tau = SPEEDS[(corner.condition.name, corner.process)]
+        mine = [point for point in plan if point.process == corner.process and point.edge is INV8_RISE]
+        assert [point.index for point in mine] == list(range(12))
+        box = {(round(point.slew / tau, 9), round(point.load * 1e15, 9)) for point in mine[:4]}
+        assert box == {(0.4, 0.8), (0.4, 375.0), (75.0, 0.8), (75.0, 375.0)}
+        assert all(0.4 * tau < point.slew < 75 * tau and 0.8e-15 < point.load < 375e-15 for point in mine[4:])
+
+
+def test_corner_design_is_a_prefix_of_the_longer_one():
+    assert np.array_equal(corner_unit(flow(8))[:12], corner_unit(flow(16))[:12])
+
+
+# TRANSFER AND SCORE REPORTS
+
+def errors(rows):
+    return pd.DataFrame(rows, columns=["corner", "edge_key", "kind", "figure", "gate", "slew_tau", "load",
+                                       "error_pct", "ratio"])
+
+
+def test_summary_by_hand():
+    # a delay 4 % fast at a 2 ns point passes, a slew 6 % slow fails, so one arc edge of two is out
+    frame = errors([
+        ("ss", "a", "global", "delay", 0, 1.0, 1e-15, -4.0, 0.8),
+        ("ss", "a", "global", "transition", 0, 1.0, 1e-15, 2.0, 0.4),
+        ("ss", "b", "global", "delay", 0, 2.0, 2e-15, 1.0, 0.2),
+        ("ss", "b", "global", "transition", 0, 2.0, 2e-15, 6.0, 1.2),
+    ])
+    row = corner_summary(frame).iloc[0]
+    assert (row.points, row.edges_out, row.edges) == (2, 1, 2)
+    assert row.worst_delay_pct == 4.0 and row.worst_slew_pct == 6.0 and row.median_pct == 3.0
+    assert row.worst_at.startswith("b transition 2.00 tau 2 fF")
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_summary_worst_in_both_orders(order):
+    rows = [("ss", "a", "table", "transition", 0, 1.0, 1e-15, 5.2, 1.04),
+            ("ss", "a", "table", "transition", 0, 3.0, 1e-15, -4.9, 0.98)][::order]
+    row = corner_summary(errors(rows)).iloc[0]
+    assert row.edges_out == 1 and row.worst_slew_pct == 5.2 and "1.00 tau" in row.worst_at
+
+
+def test_summary_just_inside_the_bound_is_not_out():
+    rows = [("ss", "a", "table", "delay", 0, 1.0, 1e-15, 4.99, 0.998)]
+    assert corner_summary(errors(rows)).iloc[0].edges_out == 0
+
+
+def test_score_refuses_the_gates_seed():
+    with pytest.raises(ValueError, match="seed 7331 is the gate's own"):
+        run_score(flow(), 7331, 4)
