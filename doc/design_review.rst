@@ -347,3 +347,70 @@ The plan's review of the change that trains every written corner on its own runs
      - high
      - Each corner's design holds the four corners of the training box besides its 48 Sobol points, so each range corner is bracketed.
      - The range set of the CI gate: worst delay and slew over the four range corners 0.99 % and 1.13 % at typ_1p20V_25C, 0.41 % and 2.78 % at ss_0p40V_m40C and 1.15 % and 2.81 % at sf_0p40V_m40C. Without the box corners, on the 64-point build, the corrections left 3 arc edges out at ss and 4 at sf, against 0 and 3 with them (``doc/method.md``, Corner runs).
+
+Review of the corner runs as built
+----------------------------------
+
+One reviewer who had no part in the change read the issue's requirements, the plan's sections on training, regression, budgets and faults, and the change, and probed it with runs on a copy of its CI build (two fresh random draws, a refit under another BLAS kernel, the fault build, reruns at longer windows and finer steps). Its findings and what became of them:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 7 27 28
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R17-1
+     - The gate set passes at the 0.40 V corners, but fresh random draws do not. With seed 9151 and 8 points an arc edge, 5 arc edges missed (ss xor2_1 B@A1 rising slew −9.4 % in the table at 46 to 52 τ and 35 to 39 fF, sf xor2_1 A@B1 falling slew +8.4 % at 57 to 60 τ and 7 fF), and seed 4243 repeated the sf miss. The global model alone leaves 36 of 42 arc edges out at ss and 40 at sf, so the corrections carry nearly all of the fit.
+     - high
+     - Not fixed. The misses are the same few slews of the cells with an internal stage in every draw, where the output slew bends from its RC floor into following the input and the bend moves with the load (a scan of ss xor2_1 B@A1 rising at 35 fF is flat to 20 τ and 36 % higher at 60 τ, and the correction is −10.9 % off at 52 τ). 64 global points passed both of our draws at ss but still missed mux2_1 rising slews at sf, and cost more than the budget holds. Each corner stays written, because its gate passes, and ``signoff/pending`` lists the draws' misses under ``flow:draw:ci/...`` until a method reaches them.
+     - ``make score`` with four seeds (``doc/method.md``, Corner runs), and the two ``flow:draw:ci`` rows.
+   * - R17-2
+     - The arc-only fault entry catches the fault on the gate set by the luck of its random points. On fresh draws the faulted build missed as many arc edges as the clean one (5 and 5 with seed 9151, 5 and 4 with seed 4243), because the correction absorbs what the fault does to the global model.
+     - high
+     - N is not lowered. The entry stays, because it fails on the gate set of the build that CI makes (finding 7), and the absorption is stated with its counts and stands on ``signoff/pending`` as ``flow:fault:ci/drop_slope_factor_arcs``.
+     - Finding 7, and the fault build scored on the same four draws as the clean one.
+   * - R17-3
+     - The first form of the new window guess left mux2_1's internal stage out, so 43 training points ended before the output settled. Delay and slew moved by at most 0.13 % when rerun with four times the settle time, but energy moved by a median of −58 % with 11 sign flips, and the sf library's mux2_1 rise_power tables held 53 negative entries.
+     - high
+     - The guess adds a term for each internal stage, by its drive and its net's load, and a point counts only when its output is within 2 % of the far rail at the window end (10 % before).
+     - ``test_guess_time_grows_with_load_and_stack`` (the internal stage's term), ``test_judge_rail_band`` (just past the 2 % band on both rails), and the rebuilt libraries, where no rise_power entry is negative.
+   * - R17-4
+     - sf slews are still biased by the time step. The rising edges of a21oi_2, nand3_1 and inv_8 at small slews span 4 to 5 steps, and rerun at 16,000 steps they come out 0.08 % to 1.67 % long. Training and gate points share the bias, so ``egret check`` cannot see it, while the paths are judged against 4000-step ngspice.
+     - medium
+     - Not fixed. A step limit set by the expected transition would raise the step count for every long window. The bias is stated in ``doc/method.md`` (Training runs), and sign-off's own ngspice runs pass every arc of the sf library.
+     - Sign-off ``arcs``.
+   * - R17-5
+     - ``least_points`` of 44 out of 52 let all four box corners go missing without a word. A refit without them moved the sf range-corner error from 2.58 % to 9.80 %.
+     - medium
+     - The models step stops when any box corner of a corner and arc edge is missing, and names ``failed.csv``.
+     - ``test_corner_runs_need_every_box_corner`` (each of the four missing in turn), ``test_corner_runs_just_short_of_the_least_count``.
+   * - R17-6
+     - The budget does not hold on the slower host: corner runs about 34 core-minutes against 30, the fits 14 against 5, and the two fault refits about 17.5 against 10 for all of sign-off.
+     - medium
+     - Measured in a two-core ``make bench`` and projected line by line in ``doc/budget.md``, and the budget row of ``signoff/pending`` carries the new figures.
+     - ``doc/budget.md``.
+   * - R17-7
+     - The arc-only entry's expected text, ``FAIL exclusions``, would also match a stale pending row that claims a miss the fault build no longer makes.
+     - low
+     - The entry expects ``is left out of the library but has no pending row``.
+     - The ``drop_slope_factor_arcs`` entry.
+   * - R17-8
+     - The ss sample was not committed, and the typ sample no longer matched the rebuilt library.
+     - low
+     - ``make samples`` writes both, and they are committed with the sources that built them.
+     - Sign-off ``rebuilt``.
+   * - R17-9
+     - The sign-change unit test predicted a point that the correction was fitted on.
+     - low
+     - The −0.08 fJ point and a point of negative delay are held out of the fit and predicted.
+     - ``test_correction_carries_a_negative_delay_and_energy``.
+   * - R17-10
+     - A score point could land on a corner run and flatter the fresh draw.
+     - low
+     - ``egret score`` drops points within twice the gate distance of a training point of their group and prints the count (4 of 1008 with seed 9001).
+     - ``test_score_point_on_a_training_point_is_near_and_one_away_is_not``.
+
+The reviewer found sound: ``check-arcs`` on a clean copy and in the fault build, the box corners at the range corners (at most 0.56 of the bound), no NaN or negative delay or slew entry, a refit under another BLAS kernel changing no index point or exclusion, the split decks reproducing the old figures exactly, and the SDF tolerance. It did not check the issue's other levers, the paths, Monte Carlo, the release profile or the slower host itself.

@@ -8,6 +8,7 @@ from inv8_edges import INV8_FALL, INV8_RISE
 
 from egret.cells.train import BOX_CORNERS, CORNER_SET, corner_plan, corner_unit
 from egret.corners import Corner
+from egret.model.build import corner_runs
 from egret.report.transfer import corner_summary, run_score
 
 TRAIN = {"slew_min_tau": 0.4, "slew_max_tau": 75.0, "load_min_ff": 0.8, "load_max_ff": 375.0}
@@ -84,3 +85,46 @@ def test_summary_just_inside_the_bound_is_not_out():
 def test_score_refuses_the_gates_seed():
     with pytest.raises(ValueError, match="seed 7331 is the gate's own"):
         run_score(flow(), 7331, 4)
+
+
+# CORNER RUNS OF A FIT
+
+def corner_rows(indices, process="ss"):
+    return pd.DataFrame({"round": [CORNER_SET] * len(indices), "process": [process] * len(indices),
+                         "index": list(indices)})
+
+
+def test_corner_runs_need_every_box_corner(tmp_path):
+    rows = corner_rows(range(12))
+    assert len(corner_runs(rows, CORNERS[0], "e", 12, tmp_path / "failed.csv")) == 12
+    for missing in range(4):
+        short = rows[rows["index"] != missing]
+        with pytest.raises(ValueError, match=f"lacks box corner {missing} of ss_0p40V_m40C/e, see .*failed.csv"):
+            corner_runs(short, CORNERS[0], "e", 4, tmp_path / "failed.csv")
+
+
+def test_corner_runs_just_short_of_the_least_count(tmp_path):
+    rows = pd.concat([corner_rows(range(12)), corner_rows(range(12), "sf"), corner_rows(range(12)).assign(round=0)])
+    assert len(corner_runs(rows, CORNERS[0], "e", 12, tmp_path / "failed.csv")) == 12
+    with pytest.raises(ValueError, match="holds 12 corner points for ss_0p40V_m40C/e, fewer than 13"):
+        corner_runs(rows, CORNERS[0], "e", 13, tmp_path / "failed.csv")
+
+
+def test_score_point_on_a_training_point_is_near_and_one_away_is_not(tmp_path):
+    from egret.cells.transient import Point
+    from egret.report.transfer import near_training
+
+    tau = SPEEDS[("0p40V_m40C", "ss")]
+    cells = tmp_path / "cells"
+    cells.mkdir()
+    pd.DataFrame([{"condition": "0p40V_m40C", "process": "ss", "cell": INV8_RISE.cell, "arc": INV8_RISE.arc,
+                   "edge": INV8_RISE.edge, "slew": 2 * tau, "load": 10e-15}]).to_csv(cells / "train.csv", index=False)
+    sections = {"liberty": {"slew_min_tau": 0.5, "slew_max_tau": 60.0, "load_min_ff": 1.0, "load_max_ff": 300.0}}
+    near = near_training(SimpleNamespace(build=tmp_path, section=sections.__getitem__), 0.004)
+
+    def at(slew, load, process="ss"):
+        return Point("0p40V_m40C", 0.4, -40.0, process, INV8_RISE, slew, load, tau)
+
+    step = math.exp(0.0039 * math.log(120.0))          # 0.0039 of the slew axis
+    assert near(at(2 * tau, 10e-15)) and near(at(2 * tau * step, 10e-15))
+    assert not near(at(2 * tau * step ** 1.1, 10e-15)) and not near(at(2 * tau, 10e-15, "sf"))

@@ -136,15 +136,16 @@ BOX = np.log([[0.4, 0.8e-15], [75.0, 375e-15]])
 
 
 def corner_frame(devices, tau: float):
-    """Corner runs at ss whose delay goes negative at large slews and whose internal energy changes sign
-    inside the box, passing the review's -0.08 fJ at 1 fF and a 20 ps slew."""
+    """Corner runs at ss, the box corners first, whose delay goes negative at large slews and whose internal
+    energy changes sign inside the box, passing the review's -0.08 fJ at 1 fF and a 20 ps slew (the last row)."""
     generator = np.random.default_rng(11)
     chain = feat.chain_of(devices, "1p20V_25C", "ss", INV8_RISE, 1.2)
     scale = INV8_RISE.c_int * 1.44
+    box = [(0.0, 0.0), (0.0, 1.0), (1.0, 0.0), (1.0, 1.0)]
+    unit = box + [tuple(pair) for pair in generator.random((20, 2))]
+    places = [(tau * 0.4 * (75 / 0.4) ** u_slew, 0.8e-15 * (375 / 0.8) ** u_load) for u_slew, u_load in unit]
     rows = []
-    for index in range(24):
-        slew = tau * 0.4 * (75 / 0.4) ** generator.random() if index else 20e-12
-        load = 0.8e-15 * (375 / 0.8) ** generator.random() if index else 1e-15
+    for index, (slew, load) in enumerate(places + [(20e-12, 1e-15)]):
         start = float(feat.delay_estimate(chain, INV8_RISE.c_int, 1.2, slew, load))
         rows.append({"process": "ss", "round": 1, "index": index, "slew": slew, "load": load, "tau": tau,
                      "delay": 0.6 * start - slew / 1.2,
@@ -154,22 +155,31 @@ def corner_frame(devices, tau: float):
     return pd.DataFrame(rows)
 
 
-def corrected_model(rows=None):
+def corrected_model(rows=None, held=()):
     devices = feat.DeviceTable(device_frame())
     model = fit_edge(training_frame(devices), devices, INV8_RISE, "1p20V_25C", 1.2, SETTINGS)
     rows = corner_frame(devices, 22e-12) if rows is None else rows
-    model.corrections["ss_1p20V_25C"] = fit_correction(model, rows, devices, INV8_RISE, "ss", SETTINGS, BOX)
+    fitted = rows.drop(index=list(held))
+    model.corrections["ss_1p20V_25C"] = fit_correction(model, fitted, devices, INV8_RISE, "ss", SETTINGS, BOX)
     return devices, model, rows
 
 
 def test_correction_carries_a_negative_delay_and_energy():
-    devices, model, rows = corrected_model()
+    # the -0.08 fJ point and the first point of negative delay are held out of the fit and predicted
+    devices = feat.DeviceTable(device_frame())
+    rows = corner_frame(devices, 22e-12)
     negative = rows[rows.delay < 0]
-    assert rows.energy[0] == pytest.approx(-0.08e-15) and len(negative) > 2 and (rows.energy > 0).sum() > 2
-    picked = pd.concat([rows.iloc[:1], negative.iloc[:1]])
+    review = rows.index[-1]
+    assert rows.energy[review] == pytest.approx(-0.08e-15) and len(negative) > 2 and (rows.energy > 0).sum() > 2
+    held = [review, negative.index[negative.index >= 4][0]]
+    devices, model, rows = corrected_model(rows, held)
+    picked = rows.loc[held]
     predicted = model.predict(devices, "ss", INV8_RISE, picked.slew, picked["load"], corner="ss_1p20V_25C")
-    assert predicted["energy"][0] == pytest.approx(-0.08e-15, abs=0.01e-15)
-    assert predicted["delay"][1] == pytest.approx(picked.delay.iloc[1], rel=0.02)
+    # held out, the sign must survive and the value come within 1 % of the scale C_int VDD^2 (25 fJ)
+    assert predicted["energy"][0] < 0
+    assert predicted["energy"][0] == pytest.approx(-0.08e-15, abs=0.01 * INV8_RISE.c_int * 1.44)
+    assert predicted["delay"][1] == pytest.approx(picked.delay.iloc[1], rel=0.05)
+    assert predicted["delay"][1] < 0
     uncorrected = model.predict(devices, "ss", INV8_RISE, picked.slew, picked["load"])
     assert uncorrected["energy"][0] > 0 and uncorrected["delay"][1] > 0
 

@@ -7,10 +7,10 @@ import numpy as np
 import pytest
 
 from egret.cells.arcs import write_arcs
-from egret.cells.edges import load_edges
+from egret.cells.edges import Stage, load_edges
 from egret.cells.netlist import read_subckt
-from egret.cells.transient import (INV8_C_INT, REFERENCE_LOAD, SETTLE_GUESSES, Point, deck_text, guess_time,
-                                   internal_energy, judge, run_points, timing, write_failed, write_measured)
+from egret.cells.transient import (INV8_C_INT, REFERENCE_LOAD, SETTLE_GUESSES, SETTLED, Point, deck_text,
+                                   guess_time, internal_energy, judge, run_points, timing, write_failed, write_measured)
 from egret.config import Flow
 from egret.devices.process import corner_point
 from egret.model import features as feat
@@ -178,10 +178,13 @@ def test_judge_reached_time(tmp_path):
     assert inside.failure == ""
 
 
+BAND = SETTLED * VDD
+
+
 @pytest.mark.parametrize("edge, vend, failed", [
-    (INV8_RISE, 1.2 - 0.12 - 1e-3, True), (INV8_RISE, 1.2 - 0.12 + 1e-3, False),
-    (INV8_RISE, 1.2 + 0.12 + 1e-3, True), (INV8_FALL, 0.12 + 1e-3, True), (INV8_FALL, 0.12 - 1e-3, False),
-    (INV8_FALL, -0.12 - 1e-3, True)])
+    (INV8_RISE, VDD - BAND - 1e-4, True), (INV8_RISE, VDD - BAND + 1e-4, False),
+    (INV8_RISE, VDD + BAND + 1e-4, True), (INV8_FALL, BAND + 1e-4, True), (INV8_FALL, BAND - 1e-4, False),
+    (INV8_FALL, -BAND - 1e-4, True)])
 def test_judge_rail_band(tmp_path, edge, vend, failed):
     item = judge(complete_record(vend=vend), point(edge, 40e-12, 5e-15), tmp_path / "deck.sp")
     if failed:
@@ -282,6 +285,12 @@ def test_guess_time_grows_with_load_and_stack():
     # an inv_8 driving one inv_8 input is the stage tau is measured on
     own = replace(INV8_RISE, c_int=INV8_C_INT)
     assert guess_time(point(own, 40e-12, REFERENCE_LOAD)) == pytest.approx(TAU)
+
+    # an internal stage adds its own guess, by its drive and the load of its net
+    stage = Stage("n1", ("nmos", 0.74e-6, 1.3e-7), ("pmos", 1.12e-6, 1.3e-7), 1, 1, 1, 1, 5e-15)
+    chained = replace(own, inner=(stage,))
+    extra = TAU * 8 * 5e-15 / (REFERENCE_LOAD + INV8_C_INT)
+    assert guess_time(point(chained, 40e-12, REFERENCE_LOAD)) == pytest.approx(TAU + extra)
 
     stacked = replace(INV8_FALL, stack=3, fingers=1)
     single = replace(INV8_FALL, stack=1, fingers=1)

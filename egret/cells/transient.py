@@ -17,6 +17,7 @@ INV8_C_INT = 17.7e-15                    # inv_8's own output capacitance
 SETTLE_GUESSES = 8.0
 RETRY_STRETCH = 4.0
 TAIL = 0.1                               # share of the window averaged for the final state's leakage
+SETTLED = 0.02                           # share of VDD from the far rail at the window end, so energy is complete
 DECK_POINTS = 64                         # most points a deck, so that one cell's corner runs spread over workers
 
 
@@ -53,15 +54,21 @@ class Measured:
     fields: dict = field(default_factory=dict)
 
 
+def stage_guess(tau: float, stage, load: float) -> float:
+    kind, width, _ = stage.on_device
+    drive = stage.stack * INV8_WIDTH[kind] / (width * stage.fingers)
+    return tau * drive * load / (REFERENCE_LOAD + INV8_C_INT)
+
+
 def guess_time(point: Point) -> float:
     """Delay guess scaled from tau, which an inv_8 takes to charge one inv_8 input and its own output.
 
-    The cell's own output capacitance counts with the load. Without it, a small load's window was up to
-    180 times its delay, and a 20-80 % edge spanned one or two time steps (slews 6 to 13 % long at
-    sf_0p40V_m40C)."""
-    kind, width, _ = point.edge.on_device
-    drive = point.edge.stack * INV8_WIDTH[kind] / (width * point.edge.fingers)
-    return point.tau * drive * (point.load + point.edge.c_int) / (REFERENCE_LOAD + INV8_C_INT)
+    Each stage counts with its own drive and load, the output stage with the load plus the cell's own
+    output capacitance. With (1 + C_L/10 fF) alone, a small load's window was up to 180 times its delay
+    and a 20-80 % edge spanned one or two time steps (slews 6 to 13 % long at sf_0p40V_m40C). Without
+    the internal stages, mux2_1's window ended before its output settled and its energy lost the rest."""
+    inner = sum(stage_guess(point.tau, stage, stage.c_load) for stage in point.edge.inner)
+    return inner + stage_guess(point.tau, point.edge, point.load + point.edge.c_int)
 
 
 def timing(point: Point, stretch: float) -> tuple[float, float, float]:
@@ -142,7 +149,7 @@ def judge(record: dict | None, point: Point, deck: Path) -> Measured:
         result.failure = f"transient stopped at {record['reached']:.4e} s of {record['stop']:.4e} s"
         return result
     target = point.vdd if point.edge.edge == "rise" else 0.0
-    if abs(record["vend"] - target) > 0.1 * point.vdd:
+    if abs(record["vend"] - target) > SETTLED * point.vdd:
         result.failure = f"output at {record['vend']:.4g} V at the window end"
         return result
     vdd = point.vdd

@@ -8,7 +8,7 @@ import numpy as np
 import pandas as pd
 
 from egret import bench
-from egret.cells.train import CORNER_SET, GLOBAL_SET, edges_of
+from egret.cells.train import BOX_CORNERS, CORNER_SET, GLOBAL_SET, edges_of
 from egret.config import Flow
 from egret.devices.sweep import load_fits
 from egret.model import features as feat
@@ -28,6 +28,19 @@ def correction_box(flow: Flow) -> np.ndarray:
     settings = flow.section("train")
     return np.array([[math.log(float(settings["slew_min_tau"])), math.log(float(settings["load_min_ff"]) * 1e-15)],
                      [math.log(float(settings["slew_max_tau"])), math.log(float(settings["load_max_ff"]) * 1e-15)]])
+
+
+def corner_runs(rows: pd.DataFrame, corner, edge_key: str, least: int, failed: Path) -> pd.DataFrame:
+    """A corner's own runs of one arc edge, which must hold the four box corners and at least least points."""
+    mine = rows[(rows["round"] == CORNER_SET) & (rows.process == corner.process)]
+    absent = sorted(set(range(len(BOX_CORNERS))) - set(mine["index"]))
+    if absent:
+        raise ValueError(f"train.csv lacks box corner {', '.join(map(str, absent))} of {corner.name}/{edge_key}, "
+                         f"see {failed}")
+    if len(mine) < least:
+        raise ValueError(f"train.csv holds {len(mine)} corner points for {corner.name}/{edge_key}, fewer than "
+                         f"{least}, see {failed}")
+    return mine
 
 
 def fit_task(args):
@@ -60,10 +73,7 @@ def build_models(flow: Flow, only: str | None = None) -> Path:
             for corner in flow.corners:
                 if corner.condition != condition:
                     continue
-                corner_rows = mine[(mine["round"] == CORNER_SET) & (mine.process == corner.process)]
-                if len(corner_rows) < least:
-                    raise ValueError(f"train.csv holds {len(corner_rows)} corner points for {corner.name}/{edge.key}, "
-                                     f"fewer than {least}")
+                corner_rows = corner_runs(mine, corner, edge.key, least, flow.build / "cells" / "failed.csv")
                 corners.append((corner.name, corner.process, corner_rows))
             tasks.append((rows, corners, fits, edge, condition.name, condition.vdd, settings, box,
                           model_path(flow.build, condition.name, edge.key)))

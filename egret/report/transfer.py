@@ -3,7 +3,7 @@ from pathlib import Path
 import numpy as np
 import pandas as pd
 
-from egret.cells.gate import GATE_SETS, table_range
+from egret.cells.gate import GATE_SETS, scaled, table_range
 from egret.cells.speeds import load_speeds
 from egret.cells.train import edges_of, process_map
 from egret.cells.transient import Point, run_points, write_measured
@@ -111,13 +111,32 @@ def score_plan(flow, edges, speeds: dict, seed: int, count: int) -> list[Point]:
     return points
 
 
+def near_training(flow, distance: float):
+    """A test of whether a point lies within distance of a training point of its group, as the gate keeps."""
+    training = pd.read_csv(flow.build / "cells" / "train.csv")
+    groups = {key: group for key, group in training.groupby(["condition", "process", "cell", "arc", "edge"])}
+
+    def near(point: Point) -> bool:
+        group = groups.get((point.condition, point.process, point.edge.cell, point.edge.arc, point.edge.edge))
+        if group is None:
+            return False
+        trained = scaled(group.slew, group["load"], point.tau, flow)
+        gap = np.hypot(*(trained - scaled(point.slew, point.load, point.tau, flow)[0]).T)
+        return bool(np.min(gap) < distance)
+
+    return near
+
+
 def run_score(flow, seed: int, count: int) -> Path:
     """A fresh random draw over the table range, judged like the gate set. A score, never a gate."""
     if seed == int(flow.section("heldout")["seed"]):
         raise ValueError(f"seed {seed} is the gate's own")
     speeds = load_speeds(flow.build / "cells" / "speeds.csv")
-    measured = run_points(flow, score_plan(flow, edges_of(flow), speeds, seed, count), f"score{seed}",
-                          process_map(flow), flow.build / "extracted")
+    plan = score_plan(flow, edges_of(flow), speeds, seed, count)
+    near = near_training(flow, 2 * float(flow.section("check")["gate_distance"]))
+    points = [point for point in plan if not near(point)]
+    print(f"score: {len(plan) - len(points)} points kept away from training points")
+    measured = run_points(flow, points, f"score{seed}", process_map(flow), flow.build / "extracted")
     failed = [item for item in measured if item.failure]
     if failed:
         raise RuntimeError(f"{len(failed)} score points failed, first {failed[0].deck}: {failed[0].failure}")
