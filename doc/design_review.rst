@@ -49,7 +49,7 @@ First round
      - The slope-factor fault was argued, not shown.
      - high
      - Measure the fault before writing its entry.
-     - ``tests/faults/drop_slope_factor.patch`` and its ``[[fault]]`` entry in ``signoff/egret_ci.toml``, which refits 0.40 V, −40 °C from the stored runs (``make refit``, no training deck added) and requires ``egret check`` to fail on the playback. Measured on copies of the six-cell CI build with active learning (before finding H1), without and with the patch (table figures from ``heldout_errors.csv``, medians of the regression over every gate point): ss_0p40V_m40C worst delay 3.61 % and 6.10 %, worst slew 5.89 % and 29.57 %, median 0.22 % and 0.39 %, arc edges within the bound 37 and 26 of 42; sf_0p40V_m40C worst delay 9.15 % and 30.95 %, worst slew 16.78 % and 27.58 %, median 0.72 % and 3.05 %, arc edges within the bound 21 and 7 of 42; playback worst 17.3 % and 91.1 %. With the patch ``egret check`` fails the playback (all five geometries at 0.40 V) and the exclusions (26 arc edges missed with no pending row), so the fault is caught both ways. The sign-off run of the CI configuration passes its ``faults`` item. On a copy of the CI build of commit be51b38 (the fixed 64-point design of finding H1) the refit with the patch left 41 of 42 arc edges out at ss_0p40V_m40C (worst delay 22.62 %, worst slew 35.30 %) against 19 without it, and 42 at sf_0p40V_m40C (44.47 % and 56.73 %) against 41, with a playback worst of 91.1 %. ``egret check`` failed the playback and the exclusions (24 arc edges out with no pending row), and the CI sign-off passed its ``faults`` item. With the corner runs and corrections of 8d7dadd (32 global points, 4 + 48 corner points), measured on a copy of its CI build, the refit with the patch left 6 of 42 arc edges out at ss_0p40V_m40C (worst delay 1.31 %, worst slew 7.80 %, all rising slews of a21oi_2 and nand3_1) and 1 at sf_0p40V_m40C (a21oi_2 B1@A10A21 falling slew, 6.17 %), against 0 and 0 without it, with a playback worst of 91.1 %. Both corners were then left out, so ``egret check-arcs`` failed on the exclusions (7 arc edges out with no pending row), and the second entry, ``drop_slope_factor_arcs``, catches the fault on the arcs alone.
+     - ``tests/faults/drop_slope_factor.patch`` and its ``[[fault]]`` entry in ``signoff/egret_ci.toml``, which refits 0.40 V, −40 °C from the stored runs (``make refit``, no training deck added) and requires ``egret check`` to fail on the playback. Measured on copies of the six-cell CI build with active learning (before finding H1), without and with the patch (table figures from ``heldout_errors.csv``, medians of the regression over every gate point): ss_0p40V_m40C worst delay 3.61 % and 6.10 %, worst slew 5.89 % and 29.57 %, median 0.22 % and 0.39 %, arc edges within the bound 37 and 26 of 42; sf_0p40V_m40C worst delay 9.15 % and 30.95 %, worst slew 16.78 % and 27.58 %, median 0.72 % and 3.05 %, arc edges within the bound 21 and 7 of 42; playback worst 17.3 % and 91.1 %. With the patch ``egret check`` fails the playback (all five geometries at 0.40 V) and the exclusions (26 arc edges missed with no pending row), so the fault is caught both ways. The sign-off run of the CI configuration passes its ``faults`` item. On a copy of the CI build of commit be51b38 (the fixed 64-point design of finding H1) the refit with the patch left 41 of 42 arc edges out at ss_0p40V_m40C (worst delay 22.62 %, worst slew 35.30 %) against 19 without it, and 42 at sf_0p40V_m40C (44.47 % and 56.73 %) against 41, with a playback worst of 91.1 %. ``egret check`` failed the playback and the exclusions (24 arc edges out with no pending row), and the CI sign-off passed its ``faults`` item. With the corner runs and corrections of 8d7dadd (32 global points, 4 + 48 corner points), measured on a copy of its CI build, the refit with the patch left 6 of 42 arc edges out at ss_0p40V_m40C (worst delay 1.31 %, worst slew 7.80 %, all rising slews of a21oi_2 and nand3_1) and 1 at sf_0p40V_m40C (a21oi_2 B1@A10A21 falling slew, 6.17 %), against 0 and 0 without it, with a playback worst of 91.1 %. Both corners were then left out, so ``egret check-arcs`` failed on the exclusions (7 arc edges out with no pending row), and the second entry, ``drop_slope_factor_arcs``, catches the fault on the arcs alone. The build of commit c6cfd0a gave the same counts. On four fresh random draws the corrected regression of the fault build missed 14, 10, 5 and 8 arc edges at the two 0.40 V corners together, against 6, 1, 5 and 6 without the fault, so on one draw in four the correction absorbed the fault (finding R17-2).
    * - 8
      - The EKV 2.0 threshold mixed with the charge-based gm/ID law gave 22 to 34 % playback error.
      - medium
@@ -368,10 +368,10 @@ One reviewer who had no part in the change read the issue's requirements, the pl
      - Not fixed. The misses are the same few slews of the cells with an internal stage in every draw, where the output slew bends from its RC floor into following the input and the bend moves with the load (a scan of ss xor2_1 B@A1 rising at 35 fF is flat to 20 τ and 36 % higher at 60 τ, and the correction is −10.9 % off at 52 τ). 64 global points passed both of our draws at ss but still missed mux2_1 rising slews at sf, and cost more than the budget holds. Each corner stays written, because its gate passes, and ``signoff/pending`` lists the draws' misses under ``flow:draw:ci/...`` until a method reaches them.
      - ``make score`` with four seeds (``doc/method.md``, Corner runs), and the two ``flow:draw:ci`` rows.
    * - R17-2
-     - The arc-only fault entry catches the fault on the gate set by the luck of its random points. On fresh draws the faulted build missed as many arc edges as the clean one (5 and 5 with seed 9151, 5 and 4 with seed 4243), because the correction absorbs what the fault does to the global model.
+     - The arc-only fault entry catches the fault on the gate set by the luck of its random points. On the reviewer's fresh draws of the build before R17-3's fix, the faulted build missed about as many arc edges as the clean one (5 and 5 with seed 9151, 5 and 4 with seed 4243), because the correction absorbs much of what the fault does to the global model.
      - high
-     - N is not lowered. The entry stays, because it fails on the gate set of the build that CI makes (finding 7), and the absorption is stated with its counts and stands on ``signoff/pending`` as ``flow:fault:ci/drop_slope_factor_arcs``.
-     - Finding 7, and the fault build scored on the same four draws as the clean one.
+     - N is not lowered. We scored the fault build of commit c6cfd0a on four fresh draws against the clean build (corrected regression, arc edges out at ss and sf together): 14 against 6 (seed 9001), 10 against 1 (9002), 5 against 5 (9151) and 8 against 6 (4243). The fault shows on three draws and is absorbed on one, so the entry's catch depends on which points are judged, as the reviewer found. The entry stays, because it fails on the gate set of the build that CI makes.
+     - Finding 7, and ``doc/method.md`` (Corner runs).
    * - R17-3
      - The first form of the new window guess left mux2_1's internal stage out, so 43 training points ended before the output settled. Delay and slew moved by at most 0.13 % when rerun with four times the settle time, but energy moved by a median of −58 % with 11 sign flips, and the sf library's mux2_1 rise_power tables held 53 negative entries.
      - high

@@ -119,7 +119,7 @@ The gate is 10 % of the path delay, for each path, launch and written corner. A 
 
 OpenSTA 3.1 takes a pin's delay from the arc whose `when` holds, but its output slew from the greatest of all arcs into the pin. The arcs whose `when` is false count, and so do the arcs from the held side inputs, at the zero slew of a held port. `egret paths` sets each stage's greatest slew against the active arc's, both looked up in our tables, and gives what the difference costs the next stage's delay (`doc/paths.md`). `sta/time_path.tcl` leaves `sta_cond_default_arcs_enabled` at 1, because at 0 OpenSTA finds no path through p5 or p8.
 
-With all three CI corners written, the paths are timed in weak and moderate inversion too. In the CI build of commit 8d7dadd every path and launch is within the 10 % gate at every corner: worst +2.97 % at typ_1p20V_25C (strong inversion), −8.26 % at ss_0p40V_m40C (p8 rising launch, weak) and +5.67 % at sf_0p40V_m40C (p6 falling launch, weak). Stage by stage the errors are larger, with medians of the cell delay error of 3.9 % at typ (strong), 5.3 % at ss (weak), and at sf 3.1 % on moderate and 5.6 % on weak stages, and worst cases of 11.1 %, 20.7 % and 32.7 %. The worst stage at both 0.40 V corners is the same one, and the greatest-slew rule causes it. In p6's falling launch the held side input of a21oi_2 B1@A10A21 gives OpenSTA a falling slew of 1732 ns at ss where the active arc gives 686 ns (ngspice 736 ns), and 475 ns against 179 ns at sf (ngspice 178 ns). The next stage, mux2_1 A0@A11S0, then comes out 20.7 % slow at ss and 32.7 % at sf, of which the slew difference alone accounts for 26.8 % and 36.9 % of its ngspice delay. At typ the same stage costs 5.4 %. The greatest slew into that pin is 1.56 times the active arc's at typ, 2.53 times at ss and 2.66 times at sf, so the rule costs more below 1 V. The path errors stay within the gate because the other stages of p6 run a little fast, so a path with two such stages in a row could miss.
+With all three CI corners written, the paths are timed in weak and moderate inversion too. In the CI build of commit c6cfd0a (`doc/paths.md`) every path and launch is within the 10 % gate at every corner: worst +2.97 % at typ_1p20V_25C (strong inversion), −8.25 % at ss_0p40V_m40C (p8 rising launch, weak) and +5.66 % at sf_0p40V_m40C (p6 falling launch, weak). Stage by stage the errors are larger, with medians of the cell delay error of 3.9 % at typ (strong), 5.3 % at ss (weak), and at sf 3.1 % on moderate and 5.6 % on weak stages, and worst cases of 11.1 %, 20.7 % and 32.7 %. The worst stage at both 0.40 V corners is the same one, and the greatest-slew rule causes it. In p6's falling launch the held side input of a21oi_2 B1@A10A21 gives OpenSTA a falling slew of 1732 ns at ss where the active arc gives 686 ns (ngspice 736 ns), and 475 ns against 179 ns at sf (ngspice 178 ns). The next stage, mux2_1 A0@A11S0, then comes out 20.7 % slow at ss and 32.7 % at sf, of which the slew difference alone accounts for 26.8 % and 37.0 % of its ngspice delay. At typ the same stage costs 5.4 %. The greatest slew into that pin is 1.56 times the active arc's at typ, 2.53 times at ss and 2.66 times at sf, so the rule costs more below 1 V. The path errors stay within the gate because the other stages of p6 run a little fast, so a path with two such stages in a row could miss.
 
 ## Unseen points and the corner left out
 
@@ -141,17 +141,17 @@ A corner is written whole or not at all. OpenSTA 3.1 drops every path through a 
 | ss_0p40V_m40C | weak | yes | 1.07 % | 4.52 % | none |
 | sf_0p40V_m40C | weak (fall), moderate (rise) | yes | 1.20 % | 4.53 % | none |
 
-The worst figures are over all three sets, from the CI build of commit 8d7dadd. The judged ratio closest to the bound is 0.905 (sf_0p40V_m40C, mux2_1 A0@A11S0 rising slew at a random point, 4.53 %), and ss has 0.903 (a21oi_2 A2@A11B10 falling slew, 4.52 %). With the 64-point design alone (D64) typ_1p20V_25C was written at 4.35 % and 3.48 %, and ss and sf were left out with 19 and 41 arc edges missed. With active learning (commit c1ee5be) the figures were 1.78 % and 2.51 % at typ, 3.61 % and 5.89 % at ss with 5 rising slews out, and 9.15 % and 16.78 % at sf with 21 arc edges out.
+The worst figures are over all three sets, from the CI build of commit c6cfd0a. The judged ratio closest to the bound is 0.906 (sf_0p40V_m40C, mux2_1 A0@A11S0 rising slew at a random point, 4.53 %), and ss has 0.903 (a21oi_2 A2@A11B10 falling slew, 4.52 %). With the 64-point design alone (D64) typ_1p20V_25C was written at 4.35 % and 3.48 %, and ss and sf were left out with 19 and 41 arc edges missed. With active learning (commit c1ee5be) the figures were 1.78 % and 2.51 % at typ, 3.61 % and 5.89 % at ss with 5 rising slews out, and 9.15 % and 16.78 % at sf with 21 arc edges out.
 
 ## What the EKV features carry
 
-`egret transfer` judges the gate set of every corner three ways: the global model alone, the corrected model point by point, and the written tables (`build/reports/transfer.md`). The global model answers at every process point through the EKV features alone, and at sf it has seen no run of a slow NMOS paired with a fast PMOS. Figures from the CI build of commit 8d7dadd (32 global points, 4 + 48 corner points), worst delay and slew and the median over every delay and slew at the 504 to 508 gate points of a corner:
+`egret transfer` judges the gate set of every corner three ways: the global model alone, the corrected model point by point, and the written tables (`build/reports/transfer.md`). The global model answers at every process point through the EKV features alone, and at sf it has seen no run of a slow NMOS paired with a fast PMOS. Figures from the CI build of commit c6cfd0a (32 global points, 4 + 48 corner points), worst delay and slew and the median over every delay and slew at the 504 to 508 gate points of a corner:
 
 | corner | trained globally | global model alone | written tables |
 | --- | --- | --- | --- |
-| typ_1p20V_25C | tt among 27 process points | 22 of 42 arc edges out, 33.37 / 19.49 %, median 0.55 % | 1.29 / 2.47 %, median 0.13 % |
-| ss_0p40V_m40C | ss among 27 process points | 36 of 42 out, 16.59 / 116.44 %, median 1.10 % | 1.07 / 4.52 %, median 0.11 % |
-| sf_0p40V_m40C | no | 40 of 42 out, 31.82 / 79.38 %, median 1.80 % | 1.20 / 4.53 %, median 0.17 % |
+| typ_1p20V_25C | tt among 27 process points | 21 of 42 arc edges out, 33.37 / 19.49 %, median 0.55 % | 1.29 / 2.47 %, median 0.13 % |
+| ss_0p40V_m40C | ss among 27 process points | 36 of 42 out, 16.60 / 116.60 %, median 1.11 % | 1.07 / 4.52 %, median 0.11 % |
+| sf_0p40V_m40C | no | 40 of 42 out, 31.82 / 79.29 %, median 1.79 % | 1.20 / 4.53 %, median 0.17 % |
 
 With 32 global points the EKV features place most points well (medians of 0.6 % to 1.8 %), but every corner has arc edges whose worst points, mostly at the range corners, miss by tens of percent, trained process point or not. At 64 points (D64) the global model alone wrote typ_1p20V_25C (4.35 / 3.48 %) and missed 19 arc edges at ss and 41 at sf. The transfer to sf is therefore no worse than the interpolation to ss at the same count, and neither reaches the 5 % bound without the corner's own runs, which every written corner now has.
 
@@ -168,7 +168,7 @@ Two hosts must write the same libraries. The ngspice runs already agree, so ever
 | index points | the regression against bilinear interpolation at cell midpoints | a prediction moves by rounding only, and `grids.csv` keeps the least relative gap of any decision from its threshold (`decision_margin`) |
 | arc edges left out, corner written | judged ratio against 1 | the same predictions, read from the written tables |
 
-In the CI build of the corner runs the least decision margin of any table is 7.5·10⁻⁶ (typ_1p20V_25C, xor2_1 A@B1 falling energy), and the judged ratio closest to the bound is 0.905 (sf_0p40V_m40C, mux2_1 A0@A11S0 rising slew, 4.53 %). A prediction moves between hosts by the rounding of scikit-learn's conditioning and prediction, about 10⁻¹⁵ of its value, so no decision of this build is within reach of it.
+In the CI build of commit c6cfd0a the least decision margin of any table is 7.5·10⁻⁶ (typ_1p20V_25C, xor2_1 A@B1 falling energy), and the judged ratio closest to the bound is 0.906 (sf_0p40V_m40C, mux2_1 A0@A11S0 rising slew, 4.53 %). A prediction moves between hosts by the rounding of scikit-learn's conditioning and prediction, about 10⁻¹⁵ of its value, so no decision of this build is within reach of it.
 
 A correction's fit reads the global model's prediction at the corner runs. With scikit-learn's own predict there, a refit of the same runs under the Sandybridge kernel moved the correction targets by up to 1.7·10⁻¹² and every one of the 378 corrections to another optimum (length scales by up to 24 %), and all three libraries differed. The targets now subtract the global mean formed without BLAS (`portable_mean`), and a refit of the models and Liberty from the same runs under Haswell and under Sandybridge, 2026-12-20, wrote byte for byte the same 84 model files, `grids.csv`, `heldout_errors.csv`, `excluded.csv` and three libraries. That check shared its ngspice runs, which the two-kernel build below had shown to agree.
 
@@ -293,8 +293,21 @@ These tries add the corner runs and corrections of the Regression section to the
 | K1e | K1, least length scale 0.1 or 0.02 (offline) | 0.68 to 1.25 / 2.83 to 2.87 | 1.43 / 4.19 | 3 misses, 2.58 / 7.40 |
 | K1f | K1, a third input, the log ratio of the slew estimate's two knee terms (offline) | 0.65 / 1.22 | 1.41 / 4.19 | 4 misses, 3.47 / 7.38 |
 | K2 | K1 with 32 global points | 1.29 / 2.38 | 1.15 / 4.52 | out, 1 miss, 2.31 / 5.19 |
-| K3 | K2 with the window guess of Training runs (adopted) | 1.29 / 2.47 | 1.07 / 4.52 | 1.20 / 4.53 |
+| K3 | K2 with the window guess scaled by each cell's own load | 1.29 / 2.47 | 1.07 / 4.52 | 1.20 / 4.53 |
+| K3a | K3 with 64 global points | 1.09 / 2.87 | 1.00 / 3.93 | out, 1 miss, 1.48 / 7.38 |
+| K4 | K3, internal stages in the guess and a 2 % settle band (adopted, commit c6cfd0a) | 1.29 / 2.47 | 1.07 / 4.52 | 1.20 / 4.53 |
 
 K1's pointwise figures are 0.81 / 2.87 at typ, 1.43 / 4.19 at ss and 2.58 / 7.40 with 3 misses at sf, the baseline of the offline rows. The box corners did what the plan meant them to: without them the range corners were extrapolated again (K1a's worst sf slew is at (0.5 τ, 1 fF)). Fewer corner points lost arc edges at both corners. The kernel bounds did not matter, and the knee input did not help. The sf misses that K1 and K2 left were rising slews at sf, measured too long by the window of the old guess (Training runs), so part of each residual that the corrections chased was the measurement's own error. With K3's window every written corner passes.
 
-Levers of the plan that we did not measure: a wider statistical cloud through `num_sigmas`, a gate-drain coupling term in the ramp model for the fast-input and small-load edge, and corner points placed just outside each range corner besides the box corners. A larger N was measured only downwards (K1b, K1c), because 48 already fills the corner-run line of the budget.
+The gate set is 8 random points an arc edge and corner besides the range corners and review points, so we also judged K4, K3a and the fault build on fresh random draws of 8 points an arc edge and corner (`make score`, seeds 9001, 9002, 9151 and 4243, 4 to 2 points of each draw dropped as too near a training point). Arc edges out in the written tables, or in the corrected regression where the corner is not written:
+
+| build | typ_1p20V_25C | ss_0p40V_m40C | sf_0p40V_m40C |
+| --- | --- | --- | --- |
+| K4, tables | 0, 0, 0, 0 | 2, 1, 3, 2 (worst 9.43 %) | 2, 0, 2, 3 (worst 8.33 %) |
+| K4, corrected regression | 0, 0, 0, 0 | 2, 1, 3, 2 | 4, 0, 2, 4 |
+| K3a, 64 global points (seeds 9001 and 9002 only) | 0, 0 | 0, 0 (worst 4.23 %) | 1, 1 (regression) |
+| K4 with the slope-factor fault, corrected regression | | 7, 5, 3, 5 | 7, 5, 2, 3 |
+
+Every arc edge that a draw found out in the tables is a slew of a cell with an internal stage, mux2_1 or xor2_1 rising or sf xor2_1 A@B1 falling at large slews, except two a21oi_2 rising slews at ss just past the bound (5.29 % and 5.05 %). The misses repeat from draw to draw. ss xor2_1 B@A1 rising is out in every draw (7.9 % to 9.4 % at 30 τ to 52 τ in three of them), and sf xor2_1 A@B1 falling is 8.33 % off in two. A scan of that arc edge at 35 fF found the output slew flat up to 20 τ and 36 % higher at 60 τ, and the corrected regression −10.9 % off at 52 τ, where the bend moves with the load faster than 52 corner points resolve. So the gate set understates the error of these arc edges, and `signoff/pending` lists the draws' misses (`flow:draw:ci/...`). 64 global points (K3a) carried ss through both of its draws but not sf, and they do not fit the budget. Samples drawn from a wider cloud, `.param num_sigmas=0.4` or `0.6` after the `mos_tt_stat` line, stopped the EKV fit at 0.40 V, −40 °C: a high-VT sample (stat02, NMOS 0.55 µm) reached only 6 and 18 sweep points in moderate inversion below VDD + 0.2 V, fewer than the 20 that the fit needs. A sweep that reaches further was not tried.
+
+Levers of the plan that we did not measure: a gate-drain coupling term in the ramp model for the fast-input and small-load edge, and corner points placed just outside each range corner besides the box corners. A larger N was measured only downwards (K1b, K1c), because 48 already fills the corner-run line of the budget.
