@@ -1,8 +1,7 @@
+import math
 import time
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
-
-import math
 
 import numpy as np
 import pandas as pd

@@ -299,7 +299,7 @@ These tries add the corner runs and corrections of the Regression section to the
 
 K1's pointwise figures are 0.81 / 2.87 at typ, 1.43 / 4.19 at ss and 2.58 / 7.40 with 3 misses at sf, the baseline of the offline rows. The box corners did what the plan meant them to: without them the range corners were extrapolated again (K1a's worst sf slew is at (0.5 τ, 1 fF)). Fewer corner points lost arc edges at both corners. The kernel bounds did not matter, and the knee input did not help. The sf misses that K1 and K2 left were rising slews at sf, measured too long by the window of the old guess (Training runs), so part of each residual that the corrections chased was the measurement's own error. With K3's window every written corner passes.
 
-The gate set is 8 random points an arc edge and corner besides the range corners and review points, so we also judged K4, K3a and the fault build on fresh random draws of 8 points an arc edge and corner (`make score`, seeds 9001, 9002, 9151 and 4243, 4 to 2 points of each draw dropped as too near a training point). Arc edges out in the written tables, or in the corrected regression where the corner is not written:
+The gate set is 8 random points an arc edge and corner besides the range corners and review points, so we also judged K4, K3a and the fault build on fresh random draws of 8 points an arc edge and corner (`make score`, seeds 9001, 9002, 9151 and 4243, 2 to 4 points of each draw dropped as too near a training point). Arc edges out in the written tables, or in the corrected regression where the corner is not written:
 
 | build | typ_1p20V_25C | ss_0p40V_m40C | sf_0p40V_m40C |
 | --- | --- | --- | --- |
@@ -308,6 +308,6 @@ The gate set is 8 random points an arc edge and corner besides the range corners
 | K3a, 64 global points (seeds 9001 and 9002 only) | 0, 0 | 0, 0 (worst 4.23 %) | 1, 1 (regression) |
 | K4 with the slope-factor fault, corrected regression | | 7, 5, 3, 5 | 7, 5, 2, 3 |
 
-Every arc edge that a draw found out in the tables is a slew of a cell with an internal stage, mux2_1 or xor2_1 rising or sf xor2_1 A@B1 falling at large slews, except two a21oi_2 rising slews at ss just past the bound (5.29 % and 5.05 %). The misses repeat from draw to draw. ss xor2_1 B@A1 rising is out in every draw (7.9 % to 9.4 % at 30 τ to 52 τ in three of them), and sf xor2_1 A@B1 falling is 8.33 % off in two. A scan of that arc edge at 35 fF found the output slew flat up to 20 τ and 36 % higher at 60 τ, and the corrected regression −10.9 % off at 52 τ, where the bend moves with the load faster than 52 corner points resolve. So the gate set understates the error of these arc edges, and `signoff/pending` lists the draws' misses (`flow:draw:ci/...`). 64 global points (K3a) carried ss through both of its draws but not sf, and they do not fit the budget. Samples drawn from a wider cloud, `.param num_sigmas=0.4` or `0.6` after the `mos_tt_stat` line, stopped the EKV fit at 0.40 V, −40 °C: a high-VT sample (stat02, NMOS 0.55 µm) reached only 6 and 18 sweep points in moderate inversion below VDD + 0.2 V, fewer than the 20 that the fit needs. A sweep that reaches further was not tried.
+Every arc edge that a draw found out in the tables is a slew of a cell with an internal stage, mux2_1 or xor2_1 rising or sf xor2_1 A@B1 falling at large slews, except two a21oi_2 rising slews at ss just past the bound (5.29 % and 5.05 %). The misses repeat from draw to draw. ss xor2_1 B@A1 rising is out in every draw (7.9 % to 9.4 % at 30 τ to 52 τ in three of them), and sf xor2_1 A@B1 falling is 8.33 % off in two. A scan of ss xor2_1 B@A1 rising at 35 fF found the output slew flat up to 20 τ and 36 % higher at 60 τ, and the corrected regression −10.9 % off at 52 τ, where the bend moves with the load faster than 52 corner points resolve. So the gate set understates the error of these arc edges, and `signoff/pending` lists the draws' misses (`flow:draw:ci/...`). 64 global points (K3a) carried ss through both of its draws but not sf, and they do not fit the budget. Samples drawn from a wider cloud, `.param num_sigmas=0.4` or `0.6` after the `mos_tt_stat` line, stopped the EKV fit at 0.40 V, −40 °C: a high-VT sample (stat02, NMOS 0.55 µm) reached only 6 and 18 sweep points in moderate inversion below VDD + 0.2 V, fewer than the 20 that the fit needs. A sweep that reaches further was not tried.
 
 Levers of the plan that we did not measure: a gate-drain coupling term in the ramp model for the fast-input and small-load edge, and corner points placed just outside each range corner besides the box corners. A larger N was measured only downwards (K1b, K1c), because 48 already fills the corner-run line of the budget.
