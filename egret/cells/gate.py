@@ -78,6 +78,13 @@ def review_edges(review: pd.DataFrame, edges: list[ArcEdge], corners: list) -> l
     return matched
 
 
+def range_draw(generator, count: int, limits: tuple[float, float, float, float]) -> list[tuple[float, float]]:
+    """count (slew, load) pairs uniform on the log scales of a table range."""
+    slew_low, slew_high, load_low, load_high = limits
+    return [(slew_low * (slew_high / slew_low) ** u_slew, load_low * (load_high / load_low) ** u_load)
+            for u_slew, u_load in generator.random((count, 2))]
+
+
 def gate_plan(flow, edges: list[ArcEdge], speeds: dict, review: pd.DataFrame) -> list[Point]:
     settings = flow.section("heldout")
     count = int(settings["points"])
@@ -93,9 +100,8 @@ def gate_plan(flow, edges: list[ArcEdge], speeds: dict, review: pd.DataFrame) ->
 
         for edge_index, edge in enumerate(edges):
             generator = np.random.default_rng([int(settings["seed"]), corner_index, edge_index])
-            for index, (u_slew, u_load) in enumerate(generator.random((count, 2))):
-                points.append(point(edge, slew_low * (slew_high / slew_low) ** u_slew,
-                                    load_low * (load_high / load_low) ** u_load, 0, index))
+            for index, (slew, load) in enumerate(range_draw(generator, count, table_range(flow, tau))):
+                points.append(point(edge, slew, load, 0, index))
             for index, (slew, load) in enumerate([(slew_low, load_low), (slew_low, load_high),
                                                   (slew_high, load_low), (slew_high, load_high)]):
                 points.append(point(edge, slew, load, 1, index))

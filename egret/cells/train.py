@@ -23,14 +23,19 @@ def process_map(flow: Flow) -> dict:
     return {point.name: point for point in all_points(flow.section("process"))}
 
 
+def box_point(settings: dict, tau: float, u_slew: float, u_load: float) -> tuple[float, float]:
+    """Slew and load of a unit-box point, on the log scales of the training box."""
+    slew_low, slew_high = float(settings["slew_min_tau"]), float(settings["slew_max_tau"])
+    load_low, load_high = float(settings["load_min_ff"]) * 1e-15, float(settings["load_max_ff"]) * 1e-15
+    return tau * slew_low * (slew_high / slew_low) ** u_slew, load_low * (load_high / load_low) ** u_load
+
+
 def map_unit(unit: np.ndarray, flow: Flow, condition, speeds: dict) -> list[tuple[str, float, float, float]]:
     settings = flow.section("train")
     process = flow.section("process")
     corners = list(process["training_corners"])
     stats = [point.name for point in training_points(process) if not point.is_corner]
     share = float(settings["corner_share"])
-    slew_low, slew_high = float(settings["slew_min_tau"]), float(settings["slew_max_tau"])
-    load_low, load_high = float(settings["load_min_ff"]) * 1e-15, float(settings["load_max_ff"]) * 1e-15
     mapped = []
     for u_process, u_slew, u_load in unit:
         if u_process < share:
@@ -38,9 +43,7 @@ def map_unit(unit: np.ndarray, flow: Flow, condition, speeds: dict) -> list[tupl
         else:
             name = stats[min(int((u_process - share) / (1 - share) * len(stats)), len(stats) - 1)]
         tau = speeds[(condition.name, name)]
-        slew = tau * slew_low * (slew_high / slew_low) ** u_slew
-        load = load_low * (load_high / load_low) ** u_load
-        mapped.append((name, slew, load, tau))
+        mapped.append((name, *box_point(settings, tau, u_slew, u_load), tau))
     return mapped
 
 
@@ -65,17 +68,15 @@ def corner_unit(flow: Flow) -> np.ndarray:
 
 def corner_plan(flow: Flow, edges: list[ArcEdge], speeds: dict) -> list[Point]:
     settings = flow.section("train")
-    slew_low, slew_high = float(settings["slew_min_tau"]), float(settings["slew_max_tau"])
-    load_low, load_high = float(settings["load_min_ff"]) * 1e-15, float(settings["load_max_ff"]) * 1e-15
     unit = corner_unit(flow)
     points = []
     for corner in flow.corners:
         tau = speeds[(corner.condition.name, corner.process)]
+        places = [box_point(settings, tau, u_slew, u_load) for u_slew, u_load in unit]
         for edge in edges:
-            for index, (u_slew, u_load) in enumerate(unit):
-                points.append(Point(corner.condition.name, corner.vdd, corner.temp, corner.process, edge,
-                                    tau * slew_low * (slew_high / slew_low) ** u_slew,
-                                    load_low * (load_high / load_low) ** u_load, tau, CORNER_SET, index))
+            for index, (slew, load) in enumerate(places):
+                points.append(Point(corner.condition.name, corner.vdd, corner.temp, corner.process, edge, slew, load,
+                                    tau, CORNER_SET, index))
     return points
 
 

@@ -342,14 +342,19 @@ def label_regions(table: pd.DataFrame, flow, edges) -> pd.DataFrame:
     return table
 
 
+def bound_ratios(table, measured, bound_pct: float, bound_ps: float) -> np.ndarray:
+    """Each error over its bound, bound_pct of the measured value or bound_ps, whichever is larger."""
+    table, measured = np.asarray(table, dtype=float), np.asarray(measured, dtype=float)
+    return np.abs(table - measured) / np.maximum(bound_pct / 100 * np.abs(measured), bound_ps * 1e-12)
+
+
 def worst_error(table: np.ndarray, measured: np.ndarray, bound_pct: float, bound_ps: float) -> tuple[int, float]:
     table, measured = np.asarray(table, dtype=float), np.asarray(measured, dtype=float)
     if table.shape != measured.shape or table.size == 0:
         raise CheckError("table and measured values differ in shape or are empty")
     if not (np.all(np.isfinite(table)) and np.all(np.isfinite(measured))):
         raise CheckError("a table or measured value is not finite")
-    bound = np.maximum(bound_pct / 100 * np.abs(measured), bound_ps * 1e-12)
-    ratios = np.abs(table - measured) / bound
+    ratios = bound_ratios(table, measured, bound_pct, bound_ps)
     worst = int(np.argmax(ratios))
     return worst, float(ratios[worst])
 

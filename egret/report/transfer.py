@@ -3,7 +3,7 @@ from pathlib import Path
 import numpy as np
 import pandas as pd
 
-from egret.cells.gate import GATE_SETS, scaled, table_range
+from egret.cells.gate import GATE_SETS, range_draw, scaled, table_range
 from egret.cells.speeds import load_speeds
 from egret.cells.train import edges_of, process_map
 from egret.cells.transient import Point, run_points, write_measured
@@ -12,7 +12,7 @@ from egret.liberty.grid import bilinear
 from egret.liberty.read import read_arcs
 from egret.model import features as feat
 from egret.model.regress import EdgeModel, model_path
-from egret.report.check import FIGURE_TABLES
+from egret.report.check import FIGURE_TABLES, bound_ratios
 
 FIGURES = ("delay", "transition")
 SCORE_SET = 3                           # round of a score draw, beside the gate sets
@@ -42,14 +42,16 @@ def point_errors(flow, points: pd.DataFrame) -> pd.DataFrame:
             for kind, predicted in kinds.items():
                 for figure in FIGURES:
                     measured = mine[figure].to_numpy()
+                    if not (np.all(np.isfinite(predicted[figure])) and np.all(np.isfinite(measured))):
+                        raise ValueError(f"{corner.name}/{edge.key} {kind} {figure}: a value is not finite")
                     error = np.asarray(predicted[figure]) - measured
-                    bound = np.maximum(float(check["unseen_pct"]) / 100 * np.abs(measured),
-                                       float(check["unseen_ps"]) * 1e-12)
+                    ratios = bound_ratios(predicted[figure], measured, float(check["unseen_pct"]),
+                                          float(check["unseen_ps"]))
                     for index in range(len(mine)):
                         rows.append({"corner": corner.name, "edge_key": edge.key, "kind": kind, "figure": figure,
                                      "gate": int(mine["round"].iloc[index]), "slew_tau": slew[index] / mine.tau.iloc[index],
                                      "load": load[index], "error_pct": 100 * error[index] / abs(measured[index]),
-                                     "ratio": abs(error[index]) / bound[index]})
+                                     "ratio": ratios[index]})
     return pd.DataFrame(rows)
 
 
@@ -101,13 +103,11 @@ def score_plan(flow, edges, speeds: dict, seed: int, count: int) -> list[Point]:
     points = []
     for corner_index, corner in enumerate(flow.corners):
         tau = speeds[(corner.condition.name, corner.process)]
-        slew_low, slew_high, load_low, load_high = table_range(flow, tau)
         for edge_index, edge in enumerate(edges):
             generator = np.random.default_rng([seed, corner_index, edge_index])
-            for index, (u_slew, u_load) in enumerate(generator.random((count, 2))):
-                points.append(Point(corner.condition.name, corner.vdd, corner.temp, corner.process, edge,
-                                    slew_low * (slew_high / slew_low) ** u_slew,
-                                    load_low * (load_high / load_low) ** u_load, tau, SCORE_SET, index))
+            for index, (slew, load) in enumerate(range_draw(generator, count, table_range(flow, tau))):
+                points.append(Point(corner.condition.name, corner.vdd, corner.temp, corner.process, edge, slew,
+                                    load, tau, SCORE_SET, index))
     return points
 
 
