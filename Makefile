@@ -14,7 +14,7 @@ export MKL_NUM_THREADS := 1
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
-.PHONY: all library test unit extract sweeps fit arcs speeds train-runs heldout-runs models liberty check paths \
+.PHONY: all library test unit extract sweeps fit arcs speeds train-runs heldout-runs mc-runs models liberty check paths \
         transfer score cause refit samples signoff bench clean
 
 all: library
@@ -47,7 +47,11 @@ train-runs: fit arcs speeds
 heldout-runs: arcs speeds
 	$(RUN) heldout-runs
 
-models: train-runs
+# Monte Carlo samples of the kit's mismatch at each set's reference point
+mc-runs: arcs speeds
+	$(RUN) mc-runs
+
+models: train-runs mc-runs
 	$(RUN) models
 
 liberty: models heldout-runs
@@ -77,6 +81,9 @@ samples: library
 	mkdir -p lib
 	for corner in $(SAMPLES); do cp build/lib/egret_sg13g2_$$corner.lib lib/; done
 	cp build/reports/paths.md doc/paths.md
+	mkdir -p doc/figures
+	cp build/reports/sigma.md doc/sigma.md
+	cp build/reports/figures/sigma_ic.png doc/figures/sigma_ic.png
 
 # A fresh random draw over every corner's table range (SEED=N, POINTS=8 an arc edge), a score and no gate
 POINTS ?= 8

@@ -50,6 +50,11 @@ def step_heldout(flow, args):
     return run_heldout(flow)
 
 
+def step_montecarlo(flow, args):
+    from egret.cells.montecarlo import run_montecarlo
+    return run_montecarlo(flow)
+
+
 def step_models(flow, args):
     from egret.model.build import build_models
     return build_models(flow, one_condition(flow, args))
@@ -111,6 +116,7 @@ STEPS = {
     "arcs": step_arcs,
     "train-runs": step_train,
     "heldout-runs": step_heldout,
+    "mc-runs": step_montecarlo,
     "sweeps": step_sweeps,
     "fit": step_fit,
     "speeds": step_speeds,

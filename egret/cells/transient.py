@@ -128,9 +128,13 @@ def deck_text(cell: str, netlist: Path, ports: list[str], inputs: list[str], out
     for number, point in enumerate(points):
         body += point_lines(number, point, inputs, steps, stretch)
     first = points[0]
-    return render("cell_arc.sp", cell=cell, vdd=f"{first.vdd:.6g}", temp=f"{first.temp:g}",
-                  point=process.name, models=process.model_lines(), netlist=netlist,
+    common = dict(cell=cell, vdd=f"{first.vdd:.6g}", temp=f"{first.temp:g}", netlist=netlist,
                   sources=source_lines(inputs), ports=" ".join(ports), output=output, points="\n".join(body))
+    if process.mismatch:
+        if process.seed is None:
+            raise ValueError(f"{process.name}: a mismatch sample needs a seed")
+        return render("cell_montecarlo.sp", section=process.section, seed=process.seed, **common)
+    return render("cell_arc.sp", point=process.name, models=process.model_lines(), **common)
 
 
 def judge(record: dict | None, point: Point, deck: Path) -> Measured:

@@ -13,6 +13,10 @@ class ProcessPoint:
     def is_corner(self) -> bool:
         return self.seed is None
 
+    @property
+    def mismatch(self) -> bool:
+        return self.section.endswith("_mismatch")
+
     def model_lines(self) -> str:
         lines = []
         if self.seed is not None:

@@ -19,6 +19,7 @@ from egret.liberty.static import mean_leakage, run_static, when_of
 from egret.liberty.writer import Arc, Cell, Leakage, Pin, Table, write_library
 from egret.model import features as feat
 from egret.model.regress import EdgeModel, model_path
+from egret.model.sigma import MISMATCH_FILE, SIGMA_FIGURES, SigmaModels, pelgrom_coefficients, reference_predictors
 from egret.report.check import worst_error
 
 TABLES = {"delay": ("cell_rise", "cell_fall"), "transition": ("rise_transition", "fall_transition"),
@@ -165,7 +166,9 @@ def build_corner(flow: Flow, corner, header: dict, areas: dict, heldout: pd.Data
     by_arc: dict[tuple, list[ArcEdge]] = {}
     for edge in edges:
         by_arc.setdefault((edge.cell, edge.arc), []).append(edge)
+    sigmas, ratios = sigma_tables(flow, corner, edges, tables, devices, speeds)
     unconditional = unconditional_tables(edges, tables)
+    sigmas.update(unconditional_tables(edges, sigmas, SIGMA_FIGURES))
     tables.update(unconditional)
     grids += grid_rows(corner.name, unconditional)
     sides = {cell: {arc["pin"]: arc["side"] for arc in arcs_data[cell]["arcs"]} for cell in flow.cells}
@@ -173,14 +176,33 @@ def build_corner(flow: Flow, corner, header: dict, areas: dict, heldout: pd.Data
     cells = []
     for cell in flow.cells:
         written_arcs = [(arc, members) for (arc_cell, arc), members in sorted(by_arc.items()) if arc_cell == cell]
-        cells.append(liberty_cell(cell, arcs_data[cell], written_arcs, tables, statics[cell], areas))
+        cells.append(liberty_cell(cell, arcs_data[cell], written_arcs, tables, sigmas, statics[cell], areas))
     path = flow.build / "lib" / f"egret_sg13g2_{corner.name}.lib"
     path.parent.mkdir(parents=True, exist_ok=True)
     note = (f"Corner {corner.name}: process {corner.process}, {corner.vdd:g} V, {corner.temp:g} C.\n"
             f"Tables from the egret regression of condition {corner.condition.name}, profile {flow.profile}.")
     write_library(path, f"egret_sg13g2_{corner.name}", header, corner.name, corner.vdd, corner.temp,
                   table_range(flow, tau)[1], cells, note)
+    pd.DataFrame(ratios).to_csv(flow.build / "lib" / f"sigma_{corner.name}.csv", index=False, float_format="%.6g")
     return judged, excluded, grids, path
+
+
+def sigma_tables(flow: Flow, corner, edges: list[ArcEdge], tables: dict, devices, speeds) -> tuple[dict, list]:
+    """LVF sigma of each arc edge, its sigma/mu at the reference point times the nominal table."""
+    models = SigmaModels.load(flow.build / "models" / "sigma.csv")
+    coefficients = pelgrom_coefficients(flow.kit.models / MISMATCH_FILE)
+    spreads = reference_predictors(flow, devices, coefficients, speeds, corner.condition, corner.process, edges)
+    sigmas, ratios = {}, []
+    for edge in edges:
+        sigmas[edge.key] = {}
+        for figure in SIGMA_FIGURES:
+            ratio = models.ratio(edge.key, figure, spreads[edge.key][figure])
+            nominal = tables[edge.key][figure]
+            sigmas[edge.key][figure] = Table(list(nominal.index_1), list(nominal.index_2),
+                                             ratio * np.asarray(nominal.values, dtype=float))
+            ratios.append({"corner": corner.name, "edge_key": edge.key, "figure": figure,
+                           "predictor": spreads[edge.key][figure], "sigma_over_mean": ratio})
+    return sigmas, ratios
 
 
 def conditional_pins(edges: list[ArcEdge]) -> dict[tuple[str, str], list[ArcEdge]]:
@@ -200,17 +222,24 @@ def unconditional_sense(members: list[ArcEdge]) -> str:
     return senses.pop() if len(senses) == 1 else "non_unate"
 
 
-def unconditional_tables(edges: list[ArcEdge], tables: dict) -> dict:
+def unconditional_tables(edges: list[ArcEdge], tables: dict, figures=feat.FIGURES) -> dict:
+    """Each unconditional arc's tables, the greatest state at every point. Its sigma is the greatest
+    state sigma there, which may belong to another state than the greatest delay."""
     out = {}
     for (cell, pin), members in sorted(conditional_pins(edges).items()):
         for output_edge in ("rise", "fall"):
             states = [tables[edge.key] for edge in members if edge.edge == output_edge]
             out[unconditional_key(cell, pin, output_edge)] = {
-                figure: greatest_table([state[figure] for state in states]) for figure in feat.FIGURES}
+                figure: greatest_table([state[figure] for state in states]) for figure in figures}
     return out
 
 
-def liberty_cell(cell: str, info: dict, written_arcs, tables, static, areas) -> Cell:
+def lvf(sigma_rise: dict, sigma_fall: dict) -> dict:
+    return {"ocv_sigma_cell_rise": sigma_rise["delay"], "ocv_sigma_rise_transition": sigma_rise["transition"],
+            "ocv_sigma_cell_fall": sigma_fall["delay"], "ocv_sigma_fall_transition": sigma_fall["transition"]}
+
+
+def liberty_cell(cell: str, info: dict, written_arcs, tables, sigmas, static, areas) -> Cell:
     output = info["outputs"][0]
     arcs = []
     for arc_name, members in written_arcs:
@@ -220,7 +249,8 @@ def liberty_cell(cell: str, info: dict, written_arcs, tables, static, areas) -> 
         arcs.append(Arc(related_pin=first.pin, timing_sense=first.sense, when=first.when,
                         cell_rise=rise["delay"], cell_fall=fall["delay"],
                         rise_transition=rise["transition"], fall_transition=fall["transition"],
-                        rise_power=rise["energy"], fall_power=fall["energy"]))
+                        rise_power=rise["energy"], fall_power=fall["energy"],
+                        sigma=lvf(sigmas[by_edge["rise"].key], sigmas[by_edge["fall"].key])))
 
     # No when: OpenSTA takes this arc where no state is known, so it holds the slowest state.
     members = [edge for _, group in written_arcs for edge in group]
@@ -229,7 +259,9 @@ def liberty_cell(cell: str, info: dict, written_arcs, tables, static, areas) -> 
         arcs.append(Arc(related_pin=pin, timing_sense=unconditional_sense(group), when=None,
                         cell_rise=rise["delay"], cell_fall=fall["delay"],
                         rise_transition=rise["transition"], fall_transition=fall["transition"],
-                        rise_power=rise["energy"], fall_power=fall["energy"]))
+                        rise_power=rise["energy"], fall_power=fall["energy"],
+                        sigma=lvf(sigmas[unconditional_key(cell, pin, "rise")],
+                                  sigmas[unconditional_key(cell, pin, "fall")])))
     pins = []
     for pin in info["inputs"]:
         rise, fall = static.rise_capacitance[pin], static.fall_capacitance[pin]

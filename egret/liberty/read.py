@@ -7,6 +7,7 @@ from liberty.parser import parse_liberty
 from egret.liberty.header import LibertyError, read_header, unit_scale
 
 KINDS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+SIGMA_KINDS = ("ocv_sigma_cell_rise", "ocv_sigma_cell_fall", "ocv_sigma_rise_transition", "ocv_sigma_fall_transition")
 
 
 @dataclass
@@ -16,6 +17,7 @@ class ReadArc:
     related_pin: str
     when: str | None
     tables: dict                          # kind -> (index_1 s, index_2 F, values s)
+    sigma: dict | None = None             # LVF kind -> (index_1 s, index_2 F, values s, sigma_type)
 
 
 def unquote(value) -> str:
@@ -50,17 +52,29 @@ def read_arcs(path: Path) -> list[ReadArc]:
                     groups = timing.get_groups(kind)
                     if len(groups) != 1:
                         raise LibertyError(f"{path}: {cell.args[0]}/{pin.args[0]} has {len(groups)} {kind} tables")
-                    table = groups[0]
-                    values = np.atleast_2d(table.get_array("values"))
-                    index_1 = np.ravel(table.get_array("index_1")) * scale["time"]
-                    index_2 = np.ravel(table.get_array("index_2")) * scale["capacitance"]
-                    if values.shape != (len(index_1), len(index_2)):
-                        raise LibertyError(f"{path}: {cell.args[0]}/{pin.args[0]} {kind} shape {values.shape}")
-                    tables[kind] = (index_1, index_2, values * scale["time"])
+                    tables[kind] = read_table(path, groups[0], scale, f"{cell.args[0]}/{pin.args[0]} {kind}")
+                sigma = {}
+                for kind in SIGMA_KINDS:
+                    for group in timing.get_groups(kind):
+                        where = f"{cell.args[0]}/{pin.args[0]} from {unquote(timing['related_pin'])} {kind}"
+                        sigma_type = group.get("sigma_type")
+                        if sigma_type is None or unquote(sigma_type) in [row[3] for row in sigma.get(kind, [])]:
+                            raise LibertyError(f"{path}: {where} has no sigma_type, or repeats one")
+                        sigma.setdefault(kind, []).append(read_table(path, group, scale, where)
+                                                          + (unquote(sigma_type),))
                 when = timing.get("when")
                 arcs.append(ReadArc(unquote(cell.args[0]), unquote(pin.args[0]), unquote(timing["related_pin"]),
-                                    unquote(when) if when is not None else None, tables))
+                                    unquote(when) if when is not None else None, tables, sigma))
     return arcs
+
+
+def read_table(path: Path, table, scale: dict, where: str) -> tuple:
+    values = np.atleast_2d(table.get_array("values"))
+    index_1 = np.ravel(table.get_array("index_1")) * scale["time"]
+    index_2 = np.ravel(table.get_array("index_2")) * scale["capacitance"]
+    if values.shape != (len(index_1), len(index_2)):
+        raise LibertyError(f"{path}: {where} shape {values.shape}")
+    return index_1, index_2, values * scale["time"]
 
 
 def read_pin_capacitance(path: Path) -> dict:

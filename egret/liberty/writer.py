@@ -10,6 +10,8 @@ from egret.liberty.header import LibertyError, unit_scale
 TIMING_SENSES = ("positive_unate", "negative_unate", "non_unate")
 DIRECTIONS = ("input", "output")
 BARE_WORD = re.compile(r"^[A-Za-z_][A-Za-z0-9_]*$")
+SIGMA_TABLES = {"ocv_sigma_cell_rise": "cell_rise", "ocv_sigma_rise_transition": "rise_transition",
+                "ocv_sigma_cell_fall": "cell_fall", "ocv_sigma_fall_transition": "fall_transition"}
 
 
 @dataclass
@@ -30,6 +32,7 @@ class Arc:
     fall_transition: Table | None
     rise_power: Table | None  # internal energy, J
     fall_power: Table | None
+    sigma: dict | None = None  # LVF, ocv_sigma_cell_rise and so on, s
 
 
 @dataclass
@@ -114,9 +117,11 @@ class Writer:
     def row(self, values, unit: float) -> str:
         return '"' + ", ".join(number(value / unit) for value in values) + '"'
 
-    def table(self, name: str, template: str, table: Table, unit: float) -> None:
+    def table(self, name: str, template: str, table: Table, unit: float, sigma_type: str | None = None) -> None:
         size = f"{len(table.index_1)}x{len(table.index_2)}"
         self.open(f"{name} ({template}_{size})")
+        if sigma_type is not None:
+            self.attribute("sigma_type", sigma_type)
         self.line(f"index_1 ({self.row(table.index_1, self.scale['time'])});")
         self.line(f"index_2 ({self.row(table.index_2, self.scale['capacitance'])});")
         rows = [self.row(values, unit) for values in np.asarray(table.values, dtype=float)]
@@ -134,6 +139,8 @@ def cell_tables(cell: Cell):
                 table = getattr(arc, name)
                 if table is not None:
                     yield f"cell {cell.name} pin {pin_name} arc from {arc.related_pin} {name}", name, table
+            for name, table in sorted((arc.sigma or {}).items()):
+                yield f"cell {cell.name} pin {pin_name} arc from {arc.related_pin} {name}", name, table
 
 
 def check_cell(cell: Cell) -> None:
@@ -157,6 +164,20 @@ def check_cell(cell: Cell) -> None:
 
     for where, _, table in cell_tables(cell):
         check_table(where, table)
+
+    # LVF sigma lies on its nominal table's index and is positive everywhere
+    for pin_name, arcs in cell.arcs.items():
+        for arc in arcs:
+            for name, table in (arc.sigma or {}).items():
+                where = f"cell {cell.name} pin {pin_name} arc from {arc.related_pin} {name}"
+                if name not in SIGMA_TABLES:
+                    raise LibertyError(f"{where}: not an LVF sigma table")
+                nominal = getattr(arc, SIGMA_TABLES[name])
+                if nominal is None or list(nominal.index_1) != list(table.index_1) \
+                        or list(nominal.index_2) != list(table.index_2):
+                    raise LibertyError(f"{where}: index differs from {SIGMA_TABLES[name]}")
+                if np.any(np.asarray(table.values, dtype=float) <= 0):
+                    raise LibertyError(f"{where}: sigma is not positive everywhere")
 
 
 def write_cell(out: Writer, cell: Cell) -> None:
@@ -192,6 +213,9 @@ def write_cell(out: Writer, cell: Cell) -> None:
                 table = getattr(arc, name)
                 if table is not None:
                     out.table(name, "egret_delay", table, scale["time"])
+            for name in SIGMA_TABLES:
+                if arc.sigma and name in arc.sigma:
+                    out.table(name, "egret_delay", arc.sigma[name], scale["time"], "early_and_late")
             out.close()
 
         for arc in cell.arcs.get(pin.name, []):

@@ -12,6 +12,7 @@ from egret.config import Flow
 from egret.devices.sweep import load_fits
 from egret.model import features as feat
 from egret.model.regress import fit_correction, fit_edge, model_path
+from egret.model.sigma import build_sigma
 
 
 def load_training(path: Path) -> pd.DataFrame:
@@ -80,4 +81,5 @@ def build_models(flow: Flow, only: str | None = None) -> Path:
         written = list(pool.map(fit_task, tasks))
     bench.record(flow.build, "models", "fit", [(key, seconds, False) for key, seconds in written])
     print(f"models: {len(written)} arc edges fitted")
+    build_sigma(flow)
     return flow.build / "models"

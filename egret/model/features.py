@@ -112,6 +112,10 @@ class Chain:
 def stage_ramp(table: DeviceTable, condition: str, point: str, stage, vdd: float, what: str) -> Ramp:
     on = table.get(condition, point, geometry_name(stage.on_device))
     off = table.get(condition, point, geometry_name(stage.off_device))
+    return ramp_between(on, off, stage, vdd, f"{condition}/{point}/{what}")
+
+
+def ramp_between(on: Device, off: Device, stage, vdd: float, what: str) -> Ramp:
     pull = on.specific_current * stage.fingers / stage.stack
     hold = off.specific_current * stage.off_fingers / stage.off_stack
     share = np.linspace(0.0, 1.0, RAMP_STEPS + 1)
@@ -120,7 +124,7 @@ def stage_ramp(table: DeviceTable, condition: str, point: str, stage, vdd: float
     charge = np.concatenate([[0.0], np.cumsum((net[1:] + net[:-1]) / (2 * RAMP_STEPS))])
     final = float(pull * inversion_coefficient(on, vdd) - hold * inversion_coefficient(off, 0.0))
     if not final > 0:
-        raise FeatureError(f"{condition}/{point}/{what}: the device turned on never wins")
+        raise FeatureError(f"{what}: the device turned on never wins")
     return Ramp(share, charge, final)
 
 

@@ -434,6 +434,10 @@ def run_check(flow, arcs_only: bool = False) -> Path:
         verdicts.append(judge_mapping(libraries, synth / "small_design.v", synth / "map.abc", reports / "mapping",
                                       flow.kit.shipped_lib(flow.section("liberty")["header_corner"])))
 
+    if not arcs_only:
+        from egret.report.sigma import run_sigma_checks
+        verdicts += run_sigma_checks(flow, libraries, reports)
+
     config_name = flow.signoff_config.stem
     verdicts.append(judge_exclusions(excluded_path, flow.root / "signoff" / "pending", flow.profile, config_name))
 

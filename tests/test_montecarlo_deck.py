@@ -1,0 +1,84 @@
+from pathlib import Path
+
+import pytest
+
+from egret.cells.netlist import read_subckt
+from egret.cells.transient import Point, deck_text, judge
+from egret.devices.process import ProcessPoint
+from egret.spice.run import Run, run_many
+from inv8_edges import INV8_FALL, INV8_RISE
+
+EXTRACTED = Path(__file__).resolve().parents[1] / "build" / "extracted"
+NETLIST = EXTRACTED / "sg13g2_inv_8.spice"
+TAU = 20e-9                              # inv_8 FO1 delay at tt, 0.40 V, -40 C
+
+
+def sample(seed: int) -> ProcessPoint:
+    return ProcessPoint(f"s{seed}", "mos_tt_mismatch", seed)
+
+
+def points(process, edges):
+    return [Point("0p40V_m40C", 0.4, -40.0, process.name, edge, 2 * TAU, 10e-15, TAU, 3, number)
+            for number, edge in enumerate(edges)]
+
+
+def deck(process, edges):
+    subckt = read_subckt(NETLIST)
+    return deck_text("sg13g2_inv_8", NETLIST, subckt.ports, subckt.inputs, "Y", process, points(process, edges),
+                     1000, 1.0)
+
+
+@pytest.fixture(scope="module")
+def runs(kit, tmp_path_factory):
+    folder = tmp_path_factory.mktemp("montecarlo")
+    plan = {"first": (41000, [INV8_RISE, INV8_FALL, INV8_RISE]),
+            "again": (41000, [INV8_RISE, INV8_FALL, INV8_RISE]),
+            "other": (41001, [INV8_RISE, INV8_FALL, INV8_RISE])}
+    texts = {key: deck(sample(seed), edges) for key, (seed, edges) in plan.items()}
+    results = run_many([Run(key, text) for key, text in texts.items()], kit, folder, 3)
+    out = {}
+    for result in results:
+        seed, edges = plan[result.key]
+        records = {int(record["point"]): record for record in result.records}
+        measured = [judge(records.get(number), point, result.folder / "deck.sp")
+                    for number, point in enumerate(points(sample(seed), edges))]
+        assert not [item.failure for item in measured if item.failure]
+        out[result.key] = (records, measured, texts[result.key])
+    return out
+
+
+def test_deck_sets_the_seed_before_the_netlist_and_never_resets(runs):
+    text = runs["first"][2]
+    lines = [line.strip() for line in text.splitlines() if not line.startswith("*")]
+    assert lines.index(".options seed=41000") < lines.index(".lib cornerMOSlv.lib mos_tt_mismatch")
+    assert not any(line.split()[:1] == ["reset"] for line in lines)
+    assert not any("rndseed" in line for line in lines)
+
+
+def test_mismatch_needs_a_seed():
+    with pytest.raises(ValueError, match="needs a seed"):
+        deck(ProcessPoint("nominal", "mos_tt_mismatch"), [INV8_RISE])
+
+
+@pytest.mark.spice
+def test_same_seed_same_figures_to_the_last_digit(runs):
+    assert runs["first"][0] == runs["again"][0]
+
+
+@pytest.mark.spice
+def test_other_seed_other_figures(runs):
+    first, other = runs["first"][1], runs["other"][1]
+    for number in range(3):
+        assert first[number].delay != other[number].delay
+        assert first[number].transition != other[number].transition
+
+
+@pytest.mark.spice
+def test_first_measurement_repeated_at_the_end(runs):
+    """alter keeps the draw: the deck's first point, run again after the other edge, is unchanged."""
+    records = runs["first"][0]
+    for name in ("tin", "tout", "ta", "tb"):
+        assert records[2][name] == records[0][name]
+    measured = runs["first"][1]
+    assert measured[2].delay == measured[0].delay
+    assert measured[2].transition == measured[0].transition
