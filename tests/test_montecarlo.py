@@ -5,7 +5,7 @@ from pathlib import Path
 import pandas as pd
 import pytest
 
-from egret.cells.montecarlo import (SET_STRIDE, MonteCarloError, all_seeds, measured_rows, read_sets,
+from egret.cells.montecarlo import (SET_COUNT, SET_STRIDE, MonteCarloError, all_seeds, measured_rows, read_sets,
                                     slowest_edges)
 from egret.cells.transient import Measured, Point
 from egret.config import ConfigError, Flow, load_flow
@@ -22,12 +22,13 @@ def flow():
 
 
 def flow_with(kit, sets):
-    settings = {"build": "build", "profile": {"ci": {"montecarlo": sets}}, "montecarlo": {"seed_base": 100}}
+    settings = {"build": "build", "profile": {"ci": {"montecarlo": sets}},
+                "montecarlo": {"seed_base": 100, "development_sets": [11]}}
     return Flow(ROOT, "ci", settings, CORNERS, kit)
 
 
 TRAINING = {"set": 1, "role": "training", "process": "tt", "vdd": 0.4, "temp": -40.0, "samples": 50}
-HELDOUT = {"set": 11, "role": "heldout", "corner": "sf_0p40V_m40C", "edges": "slowest", "samples": 200,
+HELDOUT = {"set": 21, "role": "heldout", "corner": "sf_0p40V_m40C", "edges": "slowest", "samples": 200,
            "bound_pct": 35.0}
 
 
@@ -44,6 +45,14 @@ def test_no_heldout_seed_is_a_training_seed(flow):
     assert training and heldout
     assert not training & heldout
 
+    # nor a seed of the sets run while the sigma model was chosen, or of the hand cross-check
+    development = {base + SET_STRIDE * number + sample for number in flow.section("montecarlo")["development_sets"]
+                   for sample in range(SET_STRIDE)}
+    assert not heldout & development
+    from test_sigma_cross import SAMPLES, SEED_BASE
+    assert SEED_BASE >= base + SET_COUNT * SET_STRIDE
+    assert not (training | heldout) & set(range(SEED_BASE, SEED_BASE + SAMPLES))
+
 
 def test_profiles_as_planned(flow):
     ci = read_sets(flow, "ci")
@@ -59,11 +68,12 @@ def test_profiles_as_planned(flow):
     assert {item.samples for item in release} == {200}
     assert {(item.corner, item.bound_pct) for item in release if item.role == "heldout"} \
         == {("sf_0p40V_m40C", 20.0), ("fs_0p60V_125C", 20.0)}
+    assert {item.number for item in release if item.role == "heldout"} == {21, 22}
 
 
 def test_seed_formula(kit):
     item = read_sets(flow_with(kit, [TRAINING, HELDOUT]))[1]
-    assert item.seed(100, 7) == 100 + 11 * SET_STRIDE + 7
+    assert item.seed(100, 7) == 100 + 21 * SET_STRIDE + 7
     assert item.point(100, 7).seed == item.seed(100, 7)
     assert item.point(100, 7).section == "mos_sf_mismatch"
 
@@ -73,6 +83,8 @@ def test_seed_formula(kit):
     ({"samples": 1}, "must be 2 to"),
     ({"role": "trained"}, "neither training nor heldout"),
     ({"process": "nokit"}, "unknown process"),
+    ({"set": -1}, "run from 0 to 49"),
+    ({"set": SET_COUNT}, "run from 0 to 49"),
 ])
 def test_bad_training_set(kit, change, message):
     with pytest.raises(ConfigError, match=message):
@@ -83,6 +95,18 @@ def test_set_without_samples(kit):
     entry = {key: value for key, value in TRAINING.items() if key != "samples"}
     with pytest.raises(ConfigError, match="no 'samples'"):
         read_sets(flow_with(kit, [entry]))
+
+
+def test_development_set_is_no_heldout_set(kit):
+    with pytest.raises(ConfigError, match="no held-out set"):
+        read_sets(flow_with(kit, [TRAINING, dict(HELDOUT, set=11)]))
+
+
+@pytest.mark.parametrize("key", ["corner", "bound_pct"])
+def test_heldout_set_without_a_key(kit, key):
+    entry = {name: value for name, value in HELDOUT.items() if name != key}
+    with pytest.raises(ConfigError, match=f"no '{key}'"):
+        read_sets(flow_with(kit, [TRAINING, entry]))
 
 
 def test_repeated_set_number(kit):

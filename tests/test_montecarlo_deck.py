@@ -1,3 +1,4 @@
+import os
 from pathlib import Path
 
 import pytest
@@ -8,6 +9,7 @@ from egret.devices.process import ProcessPoint
 from egret.spice.run import Run, run_many
 from inv8_edges import INV8_FALL, INV8_RISE
 
+JOBS = int(os.environ.get("EGRET_JOBS") or len(os.sched_getaffinity(0)))
 EXTRACTED = Path(__file__).resolve().parents[1] / "build" / "extracted"
 NETLIST = EXTRACTED / "sg13g2_inv_8.spice"
 TAU = 20e-9                              # inv_8 FO1 delay at tt, 0.40 V, -40 C
@@ -35,7 +37,7 @@ def runs(kit, tmp_path_factory):
             "again": (41000, [INV8_RISE, INV8_FALL, INV8_RISE]),
             "other": (41001, [INV8_RISE, INV8_FALL, INV8_RISE])}
     texts = {key: deck(sample(seed), edges) for key, (seed, edges) in plan.items()}
-    results = run_many([Run(key, text) for key, text in texts.items()], kit, folder, 3)
+    results = run_many([Run(key, text) for key, text in texts.items()], kit, folder, JOBS)
     out = {}
     for result in results:
         seed, edges = plan[result.key]
@@ -82,3 +84,23 @@ def test_first_measurement_repeated_at_the_end(runs):
     measured = runs["first"][1]
     assert measured[2].delay == measured[0].delay
     assert measured[2].transition == measured[0].transition
+
+
+@pytest.mark.spice
+def test_retry_window_at_the_same_step_measures_the_same(kit, tmp_path):
+    """A retried sample runs a window four times as long with four times the steps, and must agree."""
+    process = sample(41007)
+    subckt = read_subckt(NETLIST)
+    plan = points(process, [INV8_RISE, INV8_FALL])
+    runs = [Run(f"stretch{stretch}", deck_text("sg13g2_inv_8", NETLIST, subckt.ports, subckt.inputs, "Y", process,
+                                               plan, 1000 * stretch, float(stretch)))
+            for stretch in (1, 4)]
+    measured = {}
+    for result in run_many(runs, kit, tmp_path, JOBS):
+        records = {int(record["point"]): record for record in result.records}
+        measured[result.key] = [judge(records.get(number), point, result.folder / "deck.sp")
+                                for number, point in enumerate(plan)]
+    for first, stretched in zip(measured["stretch1"], measured["stretch4"]):
+        assert not first.failure and not stretched.failure
+        assert stretched.delay == pytest.approx(first.delay, rel=1e-3)
+        assert stretched.transition == pytest.approx(first.transition, rel=1e-3)

@@ -144,7 +144,8 @@ def test_fit_scale_refuses(predicted, measured):
 
 
 def test_models_round_trip(tmp_path):
-    models = SigmaModels({(INV8_RISE.key, "delay"): 1.25, (INV8_RISE.key, "transition"): 0.8})
+    keys = [(INV8_RISE.key, "delay"), (INV8_RISE.key, "transition")]
+    models = SigmaModels(dict(zip(keys, (1.25, 0.8))), dict(zip(keys, (0.01, 0.02))))
     models.save(tmp_path / "sigma.csv")
     back = SigmaModels.load(tmp_path / "sigma.csv")
     assert back.ratio(INV8_RISE.key, "delay", 0.1) == pytest.approx(sigma_over_mean(0.125), rel=1e-6)
@@ -152,8 +153,21 @@ def test_models_round_trip(tmp_path):
         back.ratio(INV8_FALL.key, "delay", 0.1)
 
 
-@pytest.mark.parametrize("text", ["edge_key,figure,scale\n", "edge_key,figure\na,delay\n",
-                                  "edge_key,figure,scale\na,delay,-1\n", "edge_key,figure,scale\na,delay,x\n"])
+@pytest.mark.parametrize("predictor, spread_expected", [(0.0079, 0.01), (0.0081, 1.25 * 0.0081), (1e-5, 0.01)])
+def test_floor_holds_where_the_stage_model_gives_almost_nothing(predictor, spread_expected):
+    models = SigmaModels({(INV8_RISE.key, "delay"): 1.25}, {(INV8_RISE.key, "delay"): 0.01})
+    assert models.spread(INV8_RISE.key, "delay", predictor) == pytest.approx(spread_expected, rel=1e-12)
+
+
+def test_models_need_a_floor_for_every_scale():
+    with pytest.raises(SigmaError, match="a scale and a floor"):
+        SigmaModels({(INV8_RISE.key, "delay"): 1.25}, {})
+
+
+@pytest.mark.parametrize("text", ["edge_key,figure,scale,floor\n", "edge_key,figure,scale\na,delay,1\n",
+                                  "edge_key,figure,scale,floor\na,delay,-1,0.01\n",
+                                  "edge_key,figure,scale,floor\na,delay,1,0\n",
+                                  "edge_key,figure,scale,floor\na,delay,x,0.01\n"])
 def test_models_refuse_garbled_files(tmp_path, text):
     (tmp_path / "sigma.csv").write_text(text)
     with pytest.raises((SigmaError, ValueError)):
@@ -163,3 +177,70 @@ def test_models_refuse_garbled_files(tmp_path, text):
 def test_models_missing(tmp_path):
     with pytest.raises(SigmaError, match="missing"):
         SigmaModels.load(tmp_path / "sigma.csv")
+
+
+# MODEL OF A PROFILE FROM THE SAMPLES
+
+@pytest.fixture
+def profile(kit, tmp_path, monkeypatch):
+    """A flow whose Monte Carlo holds one training set of inv_8 and whose stage model gives 0.1 and 0.2."""
+    import egret.cells.montecarlo as montecarlo
+    import egret.cells.speeds as speeds
+    import egret.cells.train as train
+    import egret.devices.sweep as sweep
+    import egret.model.sigma as sigma
+    from egret.cells.montecarlo import SampleSet
+    from egret.config import Flow
+    from egret.corners import Condition
+
+    item = SampleSet(1, "training", "tt", Condition(0.4, -40.0), 4)
+    monkeypatch.setattr(montecarlo, "read_sets", lambda flow: [item])
+    monkeypatch.setattr(train, "edges_of", lambda flow: [INV8_RISE])
+    monkeypatch.setattr(sweep, "load_fits", lambda path: pd.DataFrame(
+        columns=["condition", "point", "geometry", "ic_on", "n_ut", "vt0", "is", "id_half"]))
+    monkeypatch.setattr(speeds, "load_speeds", lambda path: {})
+    monkeypatch.setattr(sigma, "reference_predictors", lambda *args: {INV8_RISE.key: {"delay": 0.1,
+                                                                                      "transition": 0.2}})
+    flow = Flow(tmp_path, "ci", {"build": "build"}, [], kit)
+    (tmp_path / "build" / "cells").mkdir(parents=True)
+    return flow
+
+
+def write_samples(flow, delays, edge="rise", arc="A@-"):
+    rows = [{"set": 1, "role": "training", "condition": "0p40V_m40C", "process": "tt", "sample": number,
+             "seed": 41000 + number, "cell": "sg13g2_inv_8", "arc": arc, "edge": edge, "slew": 4e-8, "load": 1e-14,
+             "delay": delay, "transition": 2 * delay} for number, delay in enumerate(delays)]
+    pd.DataFrame(rows).to_csv(flow.build / "cells" / "mc.csv", index=False)
+
+
+def test_build_sigma_scales_measured_over_predicted(profile):
+    from egret.model.sigma import build_sigma
+    delays = [1.0e-8, 1.1e-8, 0.9e-8, 1.05e-8]
+    write_samples(profile, delays)
+    models = SigmaModels.load(build_sigma(profile))
+    s = float(np.std(np.log(delays), ddof=1))
+    assert models.scales[(INV8_RISE.key, "delay")] == pytest.approx(s / 0.1, rel=1e-6)
+    assert models.scales[(INV8_RISE.key, "transition")] == pytest.approx(s / 0.2, rel=1e-6)
+    assert models.floors[(INV8_RISE.key, "delay")] == pytest.approx(s, rel=1e-6)
+    table = pd.read_csv(profile.build / "models" / "sigma_sets.csv")
+    assert list(table.figure) == ["delay", "transition"] and list(table.samples) == [4, 4]
+
+
+def test_build_sigma_without_samples(profile):
+    from egret.model.sigma import build_sigma
+    with pytest.raises(SigmaError, match="mc.csv: missing"):
+        build_sigma(profile)
+
+
+def test_build_sigma_short_of_samples(profile):
+    from egret.model.sigma import build_sigma
+    write_samples(profile, [1.0e-8, 1.1e-8, 0.9e-8])
+    with pytest.raises(SigmaError, match="has 3 samples, 4 planned"):
+        build_sigma(profile)
+
+
+def test_build_sigma_with_an_unknown_arc_edge(profile):
+    from egret.model.sigma import build_sigma
+    write_samples(profile, [1.0e-8, 1.1e-8, 0.9e-8, 1.05e-8], arc="B@-")
+    with pytest.raises(SigmaError, match="unknown arc edges sg13g2_inv_8/B@-/rise"):
+        build_sigma(profile)

@@ -23,9 +23,9 @@ def header(kit):
 
 # HELD-OUT SIGMA
 
-HELDOUT = SampleSet(11, "heldout", "sf", Condition(0.4, -40.0), 200, "sf_0p40V_m40C", "slowest", 35.0)
-MODELS = SigmaModels({(edge.key, figure): 1.0 for edge in (INV8_RISE, INV8_FALL)
-                      for figure in ("delay", "transition")})
+HELDOUT = SampleSet(21, "heldout", "sf", Condition(0.4, -40.0), 200, "sf_0p40V_m40C", "slowest", 35.0)
+KEYS = [(edge.key, figure) for edge in (INV8_RISE, INV8_FALL) for figure in ("delay", "transition")]
+MODELS = SigmaModels({key: 1.0 for key in KEYS}, {key: 1e-3 for key in KEYS})
 
 
 def sets_table(ratios: dict, samples=200):
@@ -33,7 +33,7 @@ def sets_table(ratios: dict, samples=200):
     s = np.sqrt(np.log1p(0.1 ** 2))
     rows = []
     for (key, figure), ratio in ratios.items():
-        rows.append({"set": 11, "role": "heldout", "condition": "0p40V_m40C", "process": "sf", "edge_key": key,
+        rows.append({"set": 21, "role": "heldout", "condition": "0p40V_m40C", "process": "sf", "edge_key": key,
                      "figure": figure, "samples": samples, "spread": np.sqrt(np.log1p(ratio ** 2)),
                      "ratio": ratio, "predictor": s})
     return pd.DataFrame(rows)
@@ -122,6 +122,8 @@ def test_agrees_at_single_precision():
     assert agrees(7.645689, 7.64569)
     assert agrees(1.0 + 2 ** -21, 1.0)
     assert not agrees(1.0 + 2 ** -19, 1.0)
+    assert agrees(1.0 + 0.9e-5, 1.0, on_grid=False)
+    assert not agrees(1.0 + 1.1e-5, 1.0, on_grid=False)
 
 
 # LVF IN A WRITTEN LIBRARY
@@ -226,4 +228,5 @@ def test_opensta_value_unlike_the_file_fails(header, tmp_path, monkeypatch):
     monkeypatch.setattr(sigma_check, "parse_dcalc", doubled)
     verdict = judge_sta_sigma({"tt_0p80V_25C": path}, tmp_path / "sta")
     assert not verdict.passed
-    assert len(verdict.lines) == 4 and all("sigma(late)" in line for line in verdict.lines)
+    assert len(verdict.lines) == 8 and all("sigma(late)" in line for line in verdict.lines)
+    assert sum("last interval" in line for line in verdict.lines) == 4

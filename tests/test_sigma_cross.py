@@ -1,4 +1,5 @@
 import math
+import os
 from pathlib import Path
 
 import numpy as np
@@ -12,6 +13,7 @@ from egret.model.sigma import MISMATCH_FILE, pelgrom_coefficients, sigma_vt, spr
 from egret.spice.run import Run, run_many
 from inv8_edges import INV8_FALL
 
+JOBS = int(os.environ.get("EGRET_JOBS") or len(os.sched_getaffinity(0)))
 NETLIST = Path(__file__).resolve().parents[1] / "build" / "extracted" / "sg13g2_inv_8.spice"
 VDD, TEMP = 0.4, -40.0
 TAU = 20e-9                              # inv_8 FO1 delay at tt, 0.40 V, -40 C
@@ -42,7 +44,7 @@ def delay_spread(kit, folder) -> float:
         runs.append(Run(process.name, deck_text("sg13g2_inv_8", NETLIST, subckt.ports, subckt.inputs, "Y", process,
                                                 [point], 1000, 1.0)))
     delays = []
-    for result in run_many(runs, kit, folder, 4):
+    for result in run_many(runs, kit, folder, JOBS):
         records = {int(record["point"]): record for record in result.records}
         measured = judge(records.get(0), plans[result.key], result.folder / "deck.sp")
         assert not measured.failure, measured.failure

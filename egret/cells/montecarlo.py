@@ -14,6 +14,7 @@ from egret.devices.process import ProcessPoint, corner_point
 
 SAMPLE_ROUND = 3                         # the round column of a Monte Carlo point
 SET_STRIDE = 1000                        # seeds base + 1000 set + sample
+SET_COUNT = 50                           # set numbers 0 to 49, so every seed lies below base + 50000
 ROLES = ("training", "heldout")
 COLUMNS = ["set", "role", "condition", "process", "sample", "seed", "cell", "arc", "edge", "slew", "load",
            "delay", "transition"]
@@ -51,22 +52,29 @@ def read_sets(flow: Flow, profile: str | None = None) -> list[SampleSet]:
     if not entries:
         raise ConfigError(f"flow.toml: profile {profile} has no [[profile.{profile}.montecarlo]] set")
     corners = {corner.name: corner for corner in flow.corners} if profile == flow.profile else None
+    development = {int(number) for number in flow.section("montecarlo").get("development_sets", [])}
     sets = []
     for entry in entries:
         where = f"flow.toml: profile {profile}, Monte Carlo set {entry.get('set')}"
         try:
             number, role, samples = int(entry["set"]), entry["role"], int(entry["samples"])
+            if role not in ROLES:
+                raise ConfigError(f"{where}: role '{role}' is neither training nor heldout")
+            if role == "training":
+                process, condition = entry["process"], Condition(float(entry["vdd"]), float(entry["temp"]))
+                corner, edges, bound = None, "all", None
+            else:
+                corner, edges, bound = entry["corner"], entry.get("edges", "all"), float(entry["bound_pct"])
         except KeyError as error:
             raise ConfigError(f"{where}: no {error}") from None
-        if role not in ROLES:
-            raise ConfigError(f"{where}: role '{role}' is neither training nor heldout")
+        if not 0 <= number < SET_COUNT:
+            raise ConfigError(f"{where}: set numbers run from 0 to {SET_COUNT - 1}")
         if not 2 <= samples < SET_STRIDE:
             raise ConfigError(f"{where}: {samples} samples, must be 2 to {SET_STRIDE - 1} so that sets never share a seed")
-        if role == "training":
-            process, condition = entry["process"], Condition(float(entry["vdd"]), float(entry["temp"]))
-            corner, edges, bound = None, "all", None
-        else:
-            corner = entry["corner"]
+        if role == "heldout":
+            if number in development:
+                raise ConfigError(f"{where}: its draws were run while the sigma model was chosen, so it is no "
+                                  f"held-out set")
             process = corner.split("_")[0]
             if corners is not None:
                 if corner not in corners:
@@ -74,7 +82,6 @@ def read_sets(flow: Flow, profile: str | None = None) -> list[SampleSet]:
                 process, condition = corners[corner].process, corners[corner].condition
             else:
                 condition = None
-            edges, bound = entry.get("edges", "all"), float(entry["bound_pct"])
             if edges not in ("all", "slowest"):
                 raise ConfigError(f"{where}: edges '{edges}' is neither all nor slowest")
         if process not in PROCESSES:

@@ -194,9 +194,10 @@ def run_points(flow, points: list[Point], step: str, process_points: dict, extra
                 chunk = members[first:first + DECK_POINTS]
                 key = (f"{condition}/{cell}/{process}/r{round_}/d{first // DECK_POINTS}"
                        + (f"/retry{attempt}" if attempt else ""))
+                # A retry keeps the step of the first window, so a retried point is measured as finely
                 runs.append(Run(key, deck_text(cell, extracted / f"{cell}.spice", subckt.ports, subckt.inputs,
-                                               chunk[0].edge.output, process_points[process], chunk, steps,
-                                               stretch)))
+                                               chunk[0].edge.output, process_points[process], chunk,
+                                               round(steps * stretch), stretch)))
                 plans[key] = chunk
         still = []
         for result in run_many(runs, flow.kit, flow.build / "runs" / step, flow.jobs):

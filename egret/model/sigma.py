@@ -152,36 +152,50 @@ SET_COLUMNS = ["set", "role", "condition", "process", "edge_key", "figure", "sam
                "predictor"]
 
 
+MODEL_COLUMNS = ["edge_key", "figure", "scale", "floor"]
+
+
 class SigmaModels:
-    """Scale of each arc edge and figure, measured spread over the VT0 spread of the stage model."""
+    """Per arc edge and figure, s = max(scale x, floor): the scale is measured over predicted spread, and
+    the floor the least spread the edge showed at any training set.
 
-    def __init__(self, scales: dict):
+    The floor holds the mismatch that does not scale with gm/ID (factuo, w and l), and the spread of an
+    output that follows its input, which the stage model puts near zero."""
+
+    def __init__(self, scales: dict, floors: dict):
+        if set(scales) != set(floors):
+            raise SigmaError("sigma models need a scale and a floor for every arc edge and figure")
         self.scales = scales
+        self.floors = floors
 
-    def ratio(self, edge_key: str, figure: str, predictor: float) -> float:
+    def spread(self, edge_key: str, figure: str, predictor: float) -> float:
         if (edge_key, figure) not in self.scales:
             raise SigmaError(f"no sigma model for {edge_key} {figure}")
-        return sigma_over_mean(self.scales[(edge_key, figure)] * predictor)
+        return max(self.scales[(edge_key, figure)] * predictor, self.floors[(edge_key, figure)])
+
+    def ratio(self, edge_key: str, figure: str, predictor: float) -> float:
+        return sigma_over_mean(self.spread(edge_key, figure, predictor))
 
     def save(self, path: Path) -> None:
-        rows = [{"edge_key": key, "figure": figure, "scale": f"{scale:.6e}"}
-                for (key, figure), scale in sorted(self.scales.items())]
-        pd.DataFrame(rows, columns=["edge_key", "figure", "scale"]).to_csv(path, index=False)
+        rows = [{"edge_key": key, "figure": figure, "scale": f"{scale:.6e}",
+                 "floor": f"{self.floors[(key, figure)]:.6e}"} for (key, figure), scale in sorted(self.scales.items())]
+        pd.DataFrame(rows, columns=MODEL_COLUMNS).to_csv(path, index=False)
 
     @classmethod
     def load(cls, path: Path) -> "SigmaModels":
         if not path.exists():
             raise SigmaError(f"{path}: missing, run 'make models'")
         frame = pd.read_csv(path)
-        if list(frame.columns) != ["edge_key", "figure", "scale"] or frame.empty:
+        if list(frame.columns) != MODEL_COLUMNS or frame.empty:
             raise SigmaError(f"{path}: not a sigma model file")
-        scales = {}
+        scales, floors = {}, {}
         for row in frame.to_dict("records"):
-            scale = float(row["scale"])
-            if not (math.isfinite(scale) and scale > 0):
-                raise SigmaError(f"{path}: scale {row['scale']} of {row['edge_key']} is not positive")
-            scales[(row["edge_key"], row["figure"])] = scale
-        return cls(scales)
+            for name, store in (("scale", scales), ("floor", floors)):
+                value = float(row[name])
+                if not (math.isfinite(value) and value > 0):
+                    raise SigmaError(f"{path}: {name} {row[name]} of {row['edge_key']} is not positive")
+                store[(row["edge_key"], row["figure"])] = value
+        return cls(scales, floors)
 
 
 def reference_predictors(flow, devices: DeviceTable, coefficients: dict, speeds: dict, condition, process: str,
@@ -240,16 +254,17 @@ def build_sigma(flow) -> Path:
                              "predictor": spreads[key][figure]})
     table = pd.DataFrame(rows, columns=SET_COLUMNS)
     training = table[table.role == "training"]
-    scales = {}
+    scales, floors = {}, {}
     for key in sorted(edges):
         for figure in SIGMA_FIGURES:
             mine = training[(training.edge_key == key) & (training.figure == figure)]
             if mine.empty:
                 raise SigmaError(f"no training Monte Carlo set holds {key}")
             scales[(key, figure)] = fit_scale(mine.predictor, mine.spread)
+            floors[(key, figure)] = float(mine.spread.min())
     out = flow.build / "models"
     out.mkdir(parents=True, exist_ok=True)
     table.to_csv(out / "sigma_sets.csv", index=False, float_format="%.6e")
-    SigmaModels(scales).save(out / "sigma.csv")
+    SigmaModels(scales, floors).save(out / "sigma.csv")
     print(f"sigma: {len(scales)} models from {training['set'].nunique()} training sets")
     return out / "sigma.csv"

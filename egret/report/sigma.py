@@ -6,6 +6,7 @@ from pathlib import Path
 import numpy as np
 import pandas as pd
 
+from egret.liberty import grid
 from egret.liberty.read import KINDS, SIGMA_KINDS, parsed, read_arcs
 from egret.model.sigma import SIGMA_FIGURES, SigmaError, SigmaModels
 from egret.paths.sta import NOISE
@@ -18,6 +19,7 @@ SIGMA_OF = {"cell_rise": "ocv_sigma_cell_rise", "cell_fall": "ocv_sigma_cell_fal
             "rise_transition": "ocv_sigma_rise_transition", "fall_transition": "ocv_sigma_fall_transition"}
 AGREES = 2.0 ** -20                      # OpenSTA holds table values in single precision
 PRINTED = 1e-11                          # report_dcalc -digits 12, library units
+INTERPOLATED = 1e-5                      # OpenSTA's bilinear interpolation in single precision
 
 
 # HELD-OUT MONTE CARLO
@@ -130,8 +132,9 @@ def parse_dcalc(text: str) -> dict:
     return values
 
 
-def agrees(reported: float, written: float) -> bool:
-    return abs(reported - written) <= AGREES * abs(written) + PRINTED
+def agrees(reported: float, written: float, on_grid: bool = True) -> bool:
+    share = AGREES if on_grid else INTERPOLATED
+    return abs(reported - written) <= share * abs(written) + PRINTED
 
 
 def report_sigma(path: Path, work: Path, cell: str, input_pin: str, output_pin: str, slew: float,
@@ -155,8 +158,8 @@ def report_sigma(path: Path, work: Path, cell: str, input_pin: str, output_pin: 
 
 def judge_sta_sigma(libraries: dict, folder: Path, cell: str = "sg13g2_inv_8", row: int = 1,
                     column: int = 2) -> Verdict:
-    """OpenSTA's delay and slew sigma, early and late, of one arc at one index point of each table,
-    against the file."""
+    """OpenSTA's delay and slew of one arc with their early and late sigma, against the file: at one index
+    point of each table, and off the grid in both axes in its last interval, where OpenSTA interpolates."""
     if shutil.which("sta") is None:
         raise CheckError("OpenSTA (sta) is not on PATH")
     lines, passed = [], True
@@ -172,24 +175,29 @@ def judge_sta_sigma(libraries: dict, folder: Path, cell: str = "sg13g2_inv_8", r
         for kind in KINDS:
             edge = "rise" if "rise" in kind else "fall"
             figure = "Delay" if kind.startswith("cell_") else "Slew"
-            index_1, index_2, values = arc.tables[kind]
-            work = folder / corner / kind
-            reported = report_sigma(path, work, cell, arc.related_pin, arc.pin,
-                                    float(index_1[row] / scale["time"]), float(index_2[column] / scale["capacitance"]))
-            written_value = values[row, column] / scale["time"]
-            written_sigma = arc.sigma[SIGMA_OF[kind]][0][2][row, column] / scale["time"]
-            for name, expected in ((figure, written_value), (f"{figure} sigma(early)", written_sigma),
-                                   (f"{figure} sigma(late)", written_sigma)):
-                if (edge, name) not in reported:
-                    raise CheckError(f"{work / 'report_sigma.log'}: no '{name}' of the {edge} edge")
-                if not agrees(reported[(edge, name)], expected):
-                    faults.append(f"{kind} {name} {reported[(edge, name)]:.7g} reported, {expected:.7g} written")
+            index_1, index_2, values = (np.asarray(part) / unit for part, unit in
+                                        zip(arc.tables[kind], (scale["time"], scale["capacitance"], scale["time"])))
+            sigma = arc.sigma[SIGMA_OF[kind]][0][2] / scale["time"]
+            places = {"grid": (index_1[row], index_2[column]),
+                      "last interval": ((index_1[-2] + index_1[-1]) / 2, (index_2[-2] + index_2[-1]) / 2)}
+            for place, (slew, load) in places.items():
+                work = folder / corner / kind / place.replace(" ", "_")
+                reported = report_sigma(path, work, cell, arc.related_pin, arc.pin, float(slew), float(load))
+                expected_value = grid.bilinear(index_1, index_2, values, slew, load)
+                expected_sigma = grid.bilinear(index_1, index_2, sigma, slew, load)
+                for name, expected in ((figure, expected_value), (f"{figure} sigma(early)", expected_sigma),
+                                       (f"{figure} sigma(late)", expected_sigma)):
+                    if (edge, name) not in reported:
+                        raise CheckError(f"{work / 'report_sigma.log'}: no '{name}' of the {edge} edge")
+                    if not agrees(reported[(edge, name)], expected, place == "grid"):
+                        faults.append(f"{kind} {place} {name} {reported[(edge, name)]:.7g} reported, "
+                                      f"{expected:.7g} written")
         if faults:
             passed = False
             lines += [f"FAIL {corner} {cell}: {fault}" for fault in faults]
         else:
             lines.append(f"{corner} {cell} {arc.related_pin}->{arc.pin}: each table and its sigma, early and late, "
-                         f"as written at index ({row}, {column})")
+                         f"as written at index ({row}, {column}) and interpolated in the last interval")
     if not lines:
         raise CheckError("no library written, so OpenSTA read no sigma")
     return Verdict("OpenSTA reads the written sigma", passed, lines)

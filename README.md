@@ -1,6 +1,6 @@
 # egret-path
 
-egret-path writes Liberty timing models for IHP sg13g2 standard cells at supplies below 1 V, where the transistors of a switching gate sit in weak and moderate inversion. Every table comes from our own ngspice runs on the kit's PSP models and the layouts extracted by `signoff extract`. We fit the charge-based EKV quantities (IS, n, VT0, IC and gm/ID) to the kit's NMOS and PMOS, use them as features of a Gaussian-process regression trained on sampled transistor-level runs, correct it at each written corner with that corner's own runs, and let the corrected regression fill delay, slew and energy tables. A corner is written whole or not at all. When any arc edge misses its bound at an unseen point, the corner's library is not written, and `signoff/pending` lists the corner and every arc edge that missed, each with its measured error.
+egret-path writes Liberty timing models for IHP sg13g2 standard cells at supplies below 1 V, where the transistors of a switching gate sit in weak and moderate inversion. Every table comes from our own ngspice runs on the kit's PSP models and the layouts extracted by `signoff extract`. We fit the charge-based EKV quantities (IS, n, VT0, IC and gm/ID) to the kit's NMOS and PMOS, use them as features of a Gaussian-process regression trained on sampled transistor-level runs, correct it at each written corner with that corner's own runs, and let the corrected regression fill delay, slew and energy tables. Monte Carlo runs with the kit's mismatch give each arc edge a sigma, which every library carries as LVF tables. A corner is written whole or not at all. When any arc edge misses its bound at an unseen point, the corner's library is not written, and `signoff/pending` lists the corner and every arc edge that missed, each with its measured error.
 
 ## Set-up
 
@@ -16,7 +16,7 @@ Both create the Python environment in `.venv` on first use. The machine must pro
 | tool | used for |
 | --- | --- |
 | `ngspice` (ngspice-45, with the kit's OSDI models) | every simulation |
-| `sta` (OpenSTA 3.1) | timing the paths of `paths/` in `egret paths`, and reading the written Liberty in tests |
+| `sta` (OpenSTA 3.1) | timing the paths of `paths/` in `egret paths`, reading back the written sigma in `egret check`, and reading the written Liberty in tests |
 | `yosys` (with `yosys-abc`) | mapping `synth/small_design.v` onto every written library in `egret check`, and reading the written Liberty in tests |
 | `iverilog`, `vvp` | simulating the kit's Verilog models against our DC truth tables |
 | `signoff` | the project's sign-off |
@@ -40,17 +40,18 @@ Each step is a make target that reads the files of the step before. Results are 
 | `speeds` | `cells/speeds.csv` |
 | `train-runs` | `cells/points.csv`, `cells/train.csv`, `cells/failed.csv`, with the global points (round 0) and each written corner's own runs (round 1) |
 | `heldout-runs` | `cells/heldout.csv` (random points, range corners and `tests/cases/review_points.csv`) |
-| `models` | `models/CONDITION/*.json`, the global model of each arc edge with the correction of each corner at that condition |
-| `liberty` | `lib/egret_sg13g2_CORNER.lib` for each corner written, `lib/excluded.csv`, `lib/heldout_errors.csv` |
-| `check` | `reports/check.txt`, `reports/unseen.csv`, `reports/mapping/CORNER/` |
+| `mc-runs` | `cells/mc.csv`, Monte Carlo samples of the kit's mismatch at each set's reference point (`decks/cell_montecarlo.sp`), and `cells/mc_nominal.csv` |
+| `models` | `models/CONDITION/*.json`, the global model of each arc edge with the correction of each corner at that condition, and `models/sigma.csv` and `sigma_sets.csv`, the sigma model of each arc edge |
+| `liberty` | `lib/egret_sg13g2_CORNER.lib` for each corner written, with LVF sigma tables, `lib/sigma_CORNER.csv`, `lib/excluded.csv`, `lib/heldout_errors.csv` |
+| `check` | `reports/check.txt`, `reports/unseen.csv`, `reports/mapping/CORNER/`, `reports/sigma.csv`, `reports/sigma.md` with `reports/figures/sigma_ic.png`, and `reports/sigma_sta/` |
 | `transfer` | `reports/transfer.md` and `.csv`, the gate points judged on the global model alone, the corrected model and the written tables |
 | `paths` | `paths/CORNER/PATH.spef`, `.sdf` and OpenSTA logs, `reports/paths.txt`, `paths.csv`, `path_stages.csv`, `path_slew_costs.csv` and `paths.md` |
 | `cause` | `reports/cause_CONDITION.csv` (`make cause CONDITION=0p40V_m40C`) |
 | `score` | `cells/score_SEED.csv`, `reports/score_SEED.md`, a fresh random draw judged like the gate set (`make score SEED=9001`), a score and never a gate |
 | `refit` | refits one condition from `cells/train.csv` and rewrites the Liberty, with no training run (`make refit CONDITION=0p40V_m40C`, the planted fault's build) |
-| `samples` | copies the written sample libraries to `lib/`, which sign-off's `[[rebuilt]]` holds to the rebuilt ones, and the path report to `doc/paths.md` |
+| `samples` | copies the written sample libraries to `lib/`, which sign-off's `[[rebuilt]]` holds to the rebuilt ones, the path report to `doc/paths.md` and the sigma report to `doc/sigma.md` and `doc/figures/` |
 | `bench` | `bench/ledger.csv`, and prints runs and core-seconds per stage |
 
 `PROFILE=ci` (the default) builds the CI sample of the locked `egret_ci` limits. Seeds and counts are in `flow.toml`. `EGRET_JOBS` sets the number of parallel ngspice runs and fits (default: the cores this process may use), and each ngspice run uses one thread.
 
-The method and its measured figures are in `doc/method.md`, the timed paths in `doc/paths.md`, the run costs in `doc/budget.md` and the design review with the tests that cover it in `doc/design_review.rst`.
+The method and its measured figures are in `doc/method.md`, the timed paths in `doc/paths.md`, the per-arc sigma in `doc/sigma.md`, the run costs in `doc/budget.md` and the design review with the tests that cover it in `doc/design_review.rst`.

@@ -97,6 +97,125 @@ Each table template carries the index of the first table of its size, although e
 
 Pin capacitance is the charge drawn from the input source over each edge divided by VDD, with the pin's side state on the other inputs and 1 fF on the output. Leakage is the supply power of each input state at DC, at the corner itself.
 
+## Monte Carlo and per-arc sigma
+
+Mismatch comes from the kit's `mos_{p}_mismatch` sections of `cornerMOSlv.lib`, which draw delvto, factuo, w and l of every device instance with the Pelgrom scaling of `sg13g2_moslv_mod_mismatch.lib`. Every finger of the extracted netlists is its own instance and gets its own draw. One sample is one deck (`decks/cell_montecarlo.sp`): the cell once, `.options seed=N` ahead of the library line, and every arc edge of the cell at the reference point (input slew 2 τ of the set's process point, 10 fF) run by `alter`. The deck never uses `reset`. The unit tests run inv_8 at tt, 0.40 V, −40 °C and show that the same seed gives the same printed figures to the last digit, that another seed gives other figures, and that the deck's first point repeated at its end gives the same value (`tests/test_montecarlo_deck.py`). A sample whose measurement fails after the window retries stops the step, and no sample is dropped. A retry keeps the step of the first window (four times the window, four times the steps), and a point run both ways agrees within 0.1 % (`test_retry_window_at_the_same_step_measures_the_same`). Before that a retry kept 1000 steps, and a window 16 times as long moved sf slews by up to 10.6 %.
+
+| profile | set | role | process and condition | samples | arc edges |
+| --- | --- | --- | --- | ---: | --- |
+| CI | 1 | training | tt, 0.40 V, −40 °C | 50 | all 42 |
+| CI | 2 | training | tt, 1.20 V, 25 °C | 50 | all 42 |
+| CI | 21 | held out | sf_0p40V_m40C | 200 | the slowest of each cell |
+| release | 1, 3, 4, 5 | training | tt at 0.40 V (−40 and 25 °C), tt at 0.60 V, 125 °C, ss at 0.60 V, 25 °C | 200 | all 42 |
+| release | 21, 22 | held out | sf_0p40V_m40C, fs_0p60V_125C | 200 | all 42 |
+
+Seeds are 40000 + 1000·set + sample (`[montecarlo]` and `[[profile.NAME.montecarlo]]` in `flow.toml`). Set numbers run from 0 to 49 and a set holds fewer than 1000 samples, so no two sets share a seed. Sets 11 (seeds 51000 to 51199) and 13 (53000 to 53059) were run at sf_0p40V_m40C while the sigma model was being chosen, and `flow.toml` lists them as development sets, which no held-out set may be. `test_no_heldout_seed_is_a_training_seed` checks both profiles together, the development sets and the seeds of the hand cross-check below. The slowest arc edge of a cell is picked from a nominal run of every arc edge at the held-out corner's reference point. Every edge within 0.5 % of the cell's slowest is taken as well, so the choice never turns on the last digits of two near-equal delays. In the CI build that is one edge a cell, and the closest runner-up is 1.05 % below its cell's slowest.
+
+The spread s of a figure is the standard deviation of ln(figure) over the samples, and σ/μ = √(exp(s²) − 1). `test_spread_of_a_lognormal_sample_with_known_spread` checks the estimator on 20,000 lognormal draws with s = 0.25.
+
+### Sigma model
+
+The plan predicted s of an arc edge from x = gm/ID·σ(VT0) of the device the arc turns on, with gm/ID from the EKV curve at VGS = VDD and σ(VT0) = A_VT/√(W·L·fingers) from the kit's delvto coefficients (3.9 mV·µm for the NMOS and 2.2 mV·µm for the PMOS), and one scale per arc edge pooled over the training sets. That missed the arcs that pass through an inner stage. At sf the NMOS is slow and the PMOS fast, so each stage's share of the delay moves away from its share at tt.
+
+We therefore take the spread from the EKV stage model that the regression's estimates already use. Each stage's on device has its VT0 moved by ±0.5 mV, with its measured IC at VDD moved as the EKV law moves it, and the change of ln(switching time) and ln(slew) of the ramp model is multiplied by that device's σ(VT0) over its fingers and stack. The stages add in quadrature, because each device is drawn on its own. The switching time (input ramp start to output 50 %) carries the spread to the 50 %-to-50 % delay as s_delay = s_switching·(delay + slew/1.2)/delay, with the nominal delay from the global regression, so no corner correction enters the sigma model. For one stage whose drive sets the delay this is gm/ID·σ(VT0) again (`test_one_drive_limited_stage_is_gm_over_id_times_sigma_vt`).
+
+Per arc edge and figure the model is s = max(k·x, f). The scale k is the geometric mean of measured over predicted s over the training sets, and the floor f is the least s that the edge showed at any training set. The floor holds the mismatch that does not scale with gm/ID (factuo, w and l), and it holds an output that follows its input ramp. In weak inversion the current of a fast device grows exponentially along a slow input ramp, which sets a 20 % to 80 % time that a VT0 shift does not change, so the stage model gives such a slew almost no spread. In the CI build k lies between 1.11 and 1.86 on delay and 0.77 and 2.88 on slew, and f between 0.0064 and 0.024 on delay and 0.0025 and 0.028 on slew. The written σ/μ is √(exp(s²) − 1) at the corner's own x.
+
+We chose the model on the development sets alone: set 11, 200 samples of the six slowest arc edges, and the first 50 samples of the same seeds on all 18 arc edges of inv_8, nand3_1 and a21oi_2. The figures are errors of σ/μ against the samples.
+
+| model | set 11, worst of 12 figures | 48 development figures within 35 % | within 20 % | rms of ln(predicted/measured) |
+| --- | ---: | ---: | ---: | ---: |
+| the plan's x, scale and floor fitted exactly to the two sets | −72.1 % (nor2b_1 B_N@A0 rising slew) | | | |
+| the plan's x, geometric-mean scale | −65.5 % (the same) | | | |
+| stage model, geometric-mean scale | −31.9 % | 37 | 29 | 2.10 |
+| stage model, scale and floor fitted exactly, s² = (k·x)² + f² | −47.8 % | 41 | 32 | 0.39 |
+| stage model, s = max(k·x, f) (adopted) | −31.9 % | 40 | 30 | 0.34 |
+
+The first two rows were run on set 11 alone. The second-to-last form does best on the count within 35 %, but on the slowest edges, which the gate judges, it misses. The adopted form gives the slowest edges the same figures as the plain scale, because its floor does not reach them.
+
+### Held-out result
+
+The held-out set 21 (seeds 61000 to 61199) was run once, after the model was fixed. All twelve figures are within the CI bound of 35 % (CI build of the commit after 7ec78cd, `doc/sigma.md`).
+
+| arc edge, sf_0p40V_m40C | figure | measured σ/μ (200) | predicted | error |
+| --- | --- | ---: | ---: | ---: |
+| a21oi_2 A2@A11B10 fall | delay | 0.190 | 0.175 | −7.9 % |
+| | slew | 0.231 | 0.229 | −0.9 % |
+| inv_8 A fall | delay | 0.047 | 0.045 | −3.0 % |
+| | slew | 0.163 | 0.210 | +29.4 % |
+| mux2_1 S@A01A10 rise | delay | 0.273 | 0.278 | +2.1 % |
+| | slew | 0.320 | 0.363 | +13.4 % |
+| nand3_1 C@A1B1 fall | delay | 0.250 | 0.269 | +7.4 % |
+| | slew | 0.273 | 0.288 | +5.6 % |
+| nor2b_1 B_N@A0 rise | delay | 0.298 | 0.341 | +14.5 % |
+| | slew | 0.316 | 0.253 | −19.8 % |
+| xor2_1 A@B1 fall | delay | 0.292 | 0.292 | −0.3 % |
+| | slew | 0.335 | 0.331 | −1.2 % |
+
+The rms of ln(predicted/measured) over these twelve is 0.118. The plan set the bound of 35 % from a spread of the difference of about 0.09 from sampling alone, so the model adds error of its own, and 35 % lies about three standard deviations out, not four. nor2b_1 B_N@A0's rising slew came out at −31.9 % on set 11 and −19.8 % on set 21, from the same model, which is the size of the sampling noise.
+
+The hand cross-check (`tests/test_sigma_cross.py`) runs 50 samples of inv_8 falling at tt, 0.40 V, −40 °C with a 10 ns input into 300 fF, where the NMOS drive sets the delay, and a PSP sweep of one NMOS finger. gm/ID at VGS = VDS = 0.40 V is 32.4 /V and σ(VT0) of the eight fingers is 4.45 mV, so σ(VT0)·gm/ID is 0.144. The delay's s is 0.122, a ratio of 0.85, within the factor of 1.5.
+
+### LVF tables
+
+Every timing arc of every written library carries `ocv_sigma_cell_rise`, `ocv_sigma_cell_fall`, `ocv_sigma_rise_transition` and `ocv_sigma_fall_transition` with `sigma_type : early_and_late`, on its nominal table's index, holding the corner's σ/μ times the nominal table. An unconditional arc takes at each index point the greatest sigma of its states, which may belong to another state than its greatest delay. OpenSTA times the unconditional arc beside the conditional ones, so this errs on the side of more sigma. `egret check` confirms that every arc has its four tables, positive, and runs `sta/report_sigma.tcl` on inv_8 of each written library. OpenSTA 3.1 with `sta_pocv_mode normal` reports the delay and slew of each table and their early and late sigma at one index point and at the middle of the last interval in both axes, and they must equal the file to single precision (the interpolated ones to 10⁻⁵). With `sigma_type : early` alone OpenSTA 3.1 reports no delay sigma at all. Sign-off's liberty check reads every library with no warning, and its arcs check notes the sigma tables as not simulated.
+
+σ/μ written per arc edge and CI corner (the same build; `doc/sigma.md` is generated by `egret check` and holds this table with the run's time):
+
+| arc edge | typ_1p20V_25C delay | typ_1p20V_25C slew | ss_0p40V_m40C delay | ss_0p40V_m40C slew | sf_0p40V_m40C delay | sf_0p40V_m40C slew |
+| --- | ---: | ---: | ---: | ---: | ---: | ---: |
+| sg13g2_a21oi_2/A1@A21B10/fall | 0.0182 | 0.0176 | 0.1555 | 0.2470 | 0.1844 | 0.2293 |
+| sg13g2_a21oi_2/A1@A21B10/rise | 0.0112 | 0.0118 | 0.0606 | 0.1221 | 0.0248 | 0.0118 |
+| sg13g2_a21oi_2/A2@A11B10/fall | 0.0169 | 0.0175 | 0.1464 | 0.2461 | 0.1753 | 0.2285 |
+| sg13g2_a21oi_2/A2@A11B10/rise | 0.0120 | 0.0131 | 0.0704 | 0.1373 | 0.0289 | 0.0131 |
+| sg13g2_a21oi_2/B1@A10A20/fall | 0.0173 | 0.0129 | 0.1249 | 0.3405 | 0.1619 | 0.3155 |
+| sg13g2_a21oi_2/B1@A10A20/rise | 0.0117 | 0.0112 | 0.0621 | 0.1286 | 0.0246 | 0.0112 |
+| sg13g2_a21oi_2/B1@A10A21/fall | 0.0173 | 0.0132 | 0.1253 | 0.3443 | 0.1624 | 0.3190 |
+| sg13g2_a21oi_2/B1@A10A21/rise | 0.0112 | 0.0120 | 0.0619 | 0.1229 | 0.0254 | 0.0120 |
+| sg13g2_a21oi_2/B1@A11A20/fall | 0.0173 | 0.0182 | 0.1255 | 0.4106 | 0.1627 | 0.3798 |
+| sg13g2_a21oi_2/B1@A11A20/rise | 0.0128 | 0.0132 | 0.0728 | 0.1377 | 0.0300 | 0.0132 |
+| sg13g2_inv_8/A@-/fall | 0.0106 | 0.0026 | 0.0318 | 0.1546 | 0.0454 | 0.2103 |
+| sg13g2_inv_8/A@-/rise | 0.0064 | 0.0029 | 0.0116 | 0.0625 | 0.0172 | 0.0029 |
+| sg13g2_mux2_1/A0@A10S0/fall | 0.0198 | 0.0214 | 0.1858 | 0.4621 | 0.3311 | 0.4269 |
+| sg13g2_mux2_1/A0@A10S0/rise | 0.0199 | 0.0181 | 0.2462 | 0.2338 | 0.2886 | 0.3632 |
+| sg13g2_mux2_1/A0@A11S0/fall | 0.0183 | 0.0236 | 0.1825 | 0.5145 | 0.3225 | 0.4746 |
+| sg13g2_mux2_1/A0@A11S0/rise | 0.0201 | 0.0173 | 0.2462 | 0.2280 | 0.2928 | 0.3538 |
+| sg13g2_mux2_1/A1@A00S1/fall | 0.0200 | 0.0212 | 0.1920 | 0.4575 | 0.3441 | 0.4227 |
+| sg13g2_mux2_1/A1@A00S1/rise | 0.0172 | 0.0183 | 0.2121 | 0.2182 | 0.2477 | 0.3381 |
+| sg13g2_mux2_1/A1@A01S1/fall | 0.0187 | 0.0232 | 0.1882 | 0.5050 | 0.3350 | 0.4659 |
+| sg13g2_mux2_1/A1@A01S1/rise | 0.0171 | 0.0168 | 0.2082 | 0.2175 | 0.2483 | 0.3370 |
+| sg13g2_mux2_1/S@A00A11/fall | 0.0194 | 0.0237 | 0.1856 | 0.5167 | 0.3278 | 0.4766 |
+| sg13g2_mux2_1/S@A00A11/rise | 0.0179 | 0.0183 | 0.2206 | 0.2187 | 0.2578 | 0.3389 |
+| sg13g2_mux2_1/S@A01A10/fall | 0.0187 | 0.0232 | 0.2147 | 0.5047 | 0.3384 | 0.4657 |
+| sg13g2_mux2_1/S@A01A10/rise | 0.0160 | 0.0181 | 0.2115 | 0.2336 | 0.2784 | 0.3628 |
+| sg13g2_nand3_1/A@B1C1/fall | 0.0234 | 0.0226 | 0.2516 | 0.3108 | 0.2712 | 0.2882 |
+| sg13g2_nand3_1/A@B1C1/rise | 0.0221 | 0.0269 | 0.1096 | 0.2673 | 0.0448 | 0.0269 |
+| sg13g2_nand3_1/B@A1C1/fall | 0.0234 | 0.0226 | 0.2530 | 0.3108 | 0.2734 | 0.2882 |
+| sg13g2_nand3_1/B@A1C1/rise | 0.0209 | 0.0254 | 0.1088 | 0.2667 | 0.0445 | 0.0254 |
+| sg13g2_nand3_1/C@A1B1/fall | 0.0232 | 0.0226 | 0.2483 | 0.3108 | 0.2687 | 0.2882 |
+| sg13g2_nand3_1/C@A1B1/rise | 0.0188 | 0.0221 | 0.0998 | 0.2317 | 0.0409 | 0.0221 |
+| sg13g2_nor2b_1/A@B_N1/fall | 0.0285 | 0.0307 | 0.2492 | 0.5344 | 0.3050 | 0.4927 |
+| sg13g2_nor2b_1/A@B_N1/rise | 0.0161 | 0.0165 | 0.1070 | 0.1734 | 0.0309 | 0.0421 |
+| sg13g2_nor2b_1/B_N@A0/fall | 0.0172 | 0.0290 | 0.1791 | 0.4319 | 0.2676 | 0.3993 |
+| sg13g2_nor2b_1/B_N@A0/rise | 0.0157 | 0.0165 | 0.2016 | 0.1730 | 0.3413 | 0.2529 |
+| sg13g2_xor2_1/A@B0/fall | 0.0157 | 0.0225 | 0.1623 | 0.3812 | 0.2798 | 0.3529 |
+| sg13g2_xor2_1/A@B0/rise | 0.0151 | 0.0141 | 0.2195 | 0.1620 | 0.3558 | 0.3299 |
+| sg13g2_xor2_1/A@B1/fall | 0.0258 | 0.0243 | 0.2553 | 0.3568 | 0.2915 | 0.3305 |
+| sg13g2_xor2_1/A@B1/rise | 0.0157 | 0.0157 | 0.1116 | 0.1780 | 0.0321 | 0.0425 |
+| sg13g2_xor2_1/B@A0/fall | 0.0157 | 0.0224 | 0.1648 | 0.3799 | 0.2841 | 0.3517 |
+| sg13g2_xor2_1/B@A0/rise | 0.0169 | 0.0157 | 0.2107 | 0.1779 | 0.3450 | 0.3639 |
+| sg13g2_xor2_1/B@A1/fall | 0.0253 | 0.0243 | 0.2498 | 0.3570 | 0.2839 | 0.3307 |
+| sg13g2_xor2_1/B@A1/rise | 0.0143 | 0.0141 | 0.1009 | 0.1624 | 0.0290 | 0.0388 |
+
+![sigma/mu of delay and slew at the reference point against IC](figures/sigma_ic.png)
+
+### Where the sigma is weak
+
+- One σ/μ per arc edge and corner scales the whole table, but σ/μ moves across it. 50 samples of inv_8 falling at tt, 0.40 V, −40 °C (the seeds of set 1) gave a delay spread of 0.138 at (0.5 τ, 300 fF), 0.098 at (0.5 τ, 30 fF) and 0.079 at (0.5 τ, 10 fF) and at (2 τ, 100 fF), against 0.033 at the reference point. A slow input dilutes the mismatch with ramp time that does not vary. The written delay sigma is therefore up to four times short at fast edges into large loads. `flow:case:8.1` stays on the pending list with these figures.
+- Rising outputs at sf follow their input, and the floor stands in for a spread the stage model does not give. On the 50-sample development study the rising slews of inv_8, nand3_1 and a21oi_2 measured σ/μ of 0.007 to 0.040, and the floor puts them from −68 % to +127 % off (nand3_1 A@B1C1, 0.012 measured), where the plain scale wrote 0.0001 to 0.0008. nand3_1 A@B1C1's rising delay is 58 % high. The CI gate judges only the slowest arc edge of each cell and does not see these. They stand in `signoff/pending` as `flow:sigma:ci/sf_0p40V_m40C`, and the release's check of every arc edge at 20 % would fail on them (`flow:sigma:release/*`).
+- σ/μ times the nominal table is not the samples' standard deviation over the nominal. At sf the sample mean is 1.08 to 1.14 times the nominal run for five of the six held-out arc edges, and ln(figure) of nor2b_1 B_N@A0 is skewed (+0.53 on delay and +0.74 on slew on set 11). There the written delay sigma is 0.345 of nominal against a sample standard deviation of 0.412 of nominal, with an exact σ/μ. The held-out check compares σ/μ and cannot see this. OpenSTA 3.1 also reads `ocv_mean_shift_*` and `ocv_skewness_*` in its `skew_normal` mode, which we do not write.
+- ss_0p40V_m40C has no held-out set. Its x lies above both training sets, so its σ/μ (up to 0.53 on nor2b_1 A@B_N1's falling slew) is an extrapolation of the scale.
+
 ## Yosys mapping
 
 `egret check` maps `synth/small_design.v` (a 4-bit comparator with equal and greater outputs and a parity tree over both operands) onto every written library with `abc -liberty LIB -script synth/map.abc`, where the script runs ABC's classic mapper (`strash`, `map`, `topo`). Yosys's own script ends in `&nf`, which crashes on these six cells (ABC status B), because they hold no 2-input gate and no buffer. The mapped netlist is then proved equal to the source with `equiv_make`, `equiv_simple` and `equiv_status -assert`, with the cells modelled from the kit's own `sg13g2_stdcell_typ_1p20V_25C.lib` and not from the library under test, so that a wrong `function` in our library fails the proof instead of agreeing with itself. A library without sg13g2_nor2b_1 cannot map the design (ABC cannot match both phases of an AIG node). At typ_1p20V_25C the design maps onto 30 cells (a21oi_2 6, inv_8 9, nand3_1 1, nor2b_1 7, xor2_1 7) and is proved.
