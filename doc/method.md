@@ -73,7 +73,7 @@ Energy is the supply charge over the window times VDD. Internal energy subtracts
 
 ## Regression
 
-One Gaussian process per condition, arc edge and figure, with scikit-learn's anisotropic Matern kernel (ν = 2.5) plus white noise, features scaled to unit range, `random_state` 0, length scales of at least 0.05 and noise of at most 1 % of the target variance. The thirteen features are ln IC, n·UT, VT0, ln IS and the log of the drain current at VDS = VDD/2 of the device the edge turns on and of the one it turns off in the output stage, the log of the input slew over the output's RC time, ln(slew·I_on/(C_L + C_int)), the log of the input slew over the RC time of the first stage the input drives, ln(slew·I_on,1/C_1), and ln C_L. Dividing the slew by an RC time puts a slow process point and a fast one at the same feature value when the input is equally slow for both. For a single-stage arc edge the first stage is the output stage, and the second slew feature is held at zero. A copy of the first one would leave the two length scales free along a ridge of equal likelihood, where the optimiser stops at a point that depends on rounding. Each figure is fitted with two optimiser restarts, drawn as scikit-learn draws them. The likelihood and its gradient are our own (`egret/model/gp.py`), with scikit-learn's kernel, parameters and bounds, and the optimiser is SciPy's truncated Newton method (TNC) with at most 3000 evaluations a start. Neither calls BLAS, and every exp and log in the likelihood, the features, the physical estimates and the slew estimate's fit goes through the C library and not through NumPy's vectorised functions (`egret/model/portable.py`). Before commit be51b38 the optimiser was L-BFGS-B, whose SciPy build calls BLAS, on scikit-learn's likelihood, which calls LAPACK, and the slew estimate was fitted by `least_squares`, which calls LAPACK too. A rounding difference in any of them sent some fits to another local optimum (see Reproducibility). scikit-learn still conditions the final model on the chosen hyperparameters and makes the predictions, which moves a prediction by rounding only. A refit needs only `points.csv` and `train.csv`.
+One Gaussian process per condition, arc edge and figure, with scikit-learn's anisotropic Matern kernel (ν = 2.5) plus white noise, features scaled to unit range, `random_state` 0, length scales of at least 0.05 and noise of at most 1 % of the target variance. The thirteen features are ln IC, n·UT, VT0, ln IS and the log of the drain current at VDS = VDD/2 of the device the edge turns on and of the one it turns off in the output stage, the log of the input slew over the output's RC time, ln(slew·I_on/(C_L + C_int)), the log of the input slew over the RC time of the first stage the input drives, ln(slew·I_on,1/C_1), and ln C_L. Dividing the slew by an RC time puts a slow process point and a fast one at the same feature value when the input is equally slow for both. For a single-stage arc edge the first stage is the output stage, and the second slew feature is held at zero. A copy of the first one would leave the two length scales free along a ridge of equal likelihood, where the optimiser stops at a point that depends on rounding. Each figure is fitted from the default start and one restart, drawn as scikit-learn draws them. Up to commit 6050fc1 it took two restarts. Dropping one cut the fits' CPU time by about a quarter in the CI build and moved no gate figure: the worst delay and slew of the tables stayed 1.29 and 2.47 % at typ_1p20V_25C, 1.07 and 4.52 % at ss_0p40V_m40C and 1.20 and 4.53 % at sf_0p40V_m40C, of the twelve held-out sigma figures one moved, by 0.4 points, and the fault build still left 6 arc edges out at ss and 1 at sf. The global model alone left one more arc edge out at typ and at sf (22 and 41 of 42) than with two restarts. The likelihood and its gradient are our own (`egret/model/gp.py`), with scikit-learn's kernel, parameters and bounds, and the optimiser is SciPy's truncated Newton method (TNC) with at most 3000 evaluations a start. Neither calls BLAS, and every exp and log in the likelihood, the features, the physical estimates and the slew estimate's fit goes through the C library and not through NumPy's vectorised functions (`egret/model/portable.py`). Before commit be51b38 the optimiser was L-BFGS-B, whose SciPy build calls BLAS, on scikit-learn's likelihood, which calls LAPACK, and the slew estimate was fitted by `least_squares`, which calls LAPACK too. A rounding difference in any of them sent some fits to another local optimum (see Reproducibility). scikit-learn still conditions the final model on the chosen hyperparameters and makes the predictions, which moves a prediction by rounding only. A refit needs only `points.csv` and `train.csv`.
 
 Each written corner then gets a correction per arc edge and figure, fitted on that corner's own runs alone. It is a Gaussian process of the same kind in two inputs, ln(slew/τ) and ln C_L, both scaled to the training box, and it fits the residual of the global model's own target, the measured target less the global prediction. The corrected prediction is the global one plus the correction, carried back through the same target. The residual is taken on the target and not on the figure, because delay and energy change sign inside the box, and a ratio of figures has no log there (`test_correction_carries_a_negative_delay_and_energy`). The global model carries the EKV physics, and the correction holds only what the corner's runs show that it missed. A correction is refused at any process point but the one it was fitted at.
 
