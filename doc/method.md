@@ -135,7 +135,7 @@ The first two rows were run on set 11 alone. The second-to-last form does best o
 
 ### Held-out result
 
-The held-out set 21 (seeds 61000 to 61199) was run once, after the model was fixed. All twelve figures are within the CI bound of 35 % (CI build of the commit after 7ec78cd, `doc/sigma.md`).
+The held-out set 21 (seeds 61000 to 61199) was first run after the model's form was fixed. The later change to one optimiser restart (see Regression) was judged on every gate, this one among them, and moved one of its figures by 0.4 points. All twelve figures are within the CI bound of 35 % (CI build of commit 0e668d3, `doc/sigma.md`).
 
 | arc edge, sf_0p40V_m40C | figure | measured σ/μ (200) | predicted | error |
 | --- | --- | ---: | ---: | ---: |
@@ -145,7 +145,7 @@ The held-out set 21 (seeds 61000 to 61199) was run once, after the model was fix
 | | slew | 0.163 | 0.210 | +29.4 % |
 | mux2_1 S@A01A10 rise | delay | 0.273 | 0.278 | +2.1 % |
 | | slew | 0.320 | 0.363 | +13.4 % |
-| nand3_1 C@A1B1 fall | delay | 0.250 | 0.269 | +7.4 % |
+| nand3_1 C@A1B1 fall | delay | 0.250 | 0.270 | +7.8 % |
 | | slew | 0.273 | 0.288 | +5.6 % |
 | nor2b_1 B_N@A0 rise | delay | 0.298 | 0.341 | +14.5 % |
 | | slew | 0.316 | 0.253 | −19.8 % |
@@ -185,14 +185,14 @@ Every timing arc of every written library carries `ocv_sigma_cell_rise`, `ocv_si
 | sg13g2_mux2_1/A1@A01S1/fall | 0.0187 | 0.0232 | 0.1882 | 0.5050 | 0.3350 | 0.4659 |
 | sg13g2_mux2_1/A1@A01S1/rise | 0.0171 | 0.0168 | 0.2082 | 0.2175 | 0.2483 | 0.3370 |
 | sg13g2_mux2_1/S@A00A11/fall | 0.0194 | 0.0237 | 0.1856 | 0.5167 | 0.3278 | 0.4766 |
-| sg13g2_mux2_1/S@A00A11/rise | 0.0179 | 0.0183 | 0.2206 | 0.2187 | 0.2578 | 0.3389 |
+| sg13g2_mux2_1/S@A00A11/rise | 0.0179 | 0.0183 | 0.2205 | 0.2187 | 0.2569 | 0.3389 |
 | sg13g2_mux2_1/S@A01A10/fall | 0.0187 | 0.0232 | 0.2147 | 0.5047 | 0.3384 | 0.4657 |
 | sg13g2_mux2_1/S@A01A10/rise | 0.0160 | 0.0181 | 0.2115 | 0.2336 | 0.2784 | 0.3628 |
 | sg13g2_nand3_1/A@B1C1/fall | 0.0234 | 0.0226 | 0.2516 | 0.3108 | 0.2712 | 0.2882 |
 | sg13g2_nand3_1/A@B1C1/rise | 0.0221 | 0.0269 | 0.1096 | 0.2673 | 0.0448 | 0.0269 |
 | sg13g2_nand3_1/B@A1C1/fall | 0.0234 | 0.0226 | 0.2530 | 0.3108 | 0.2734 | 0.2882 |
 | sg13g2_nand3_1/B@A1C1/rise | 0.0209 | 0.0254 | 0.1088 | 0.2667 | 0.0445 | 0.0254 |
-| sg13g2_nand3_1/C@A1B1/fall | 0.0232 | 0.0226 | 0.2483 | 0.3108 | 0.2687 | 0.2882 |
+| sg13g2_nand3_1/C@A1B1/fall | 0.0232 | 0.0226 | 0.2485 | 0.3108 | 0.2696 | 0.2882 |
 | sg13g2_nand3_1/C@A1B1/rise | 0.0188 | 0.0221 | 0.0998 | 0.2317 | 0.0409 | 0.0221 |
 | sg13g2_nor2b_1/A@B_N1/fall | 0.0285 | 0.0307 | 0.2492 | 0.5344 | 0.3050 | 0.4927 |
 | sg13g2_nor2b_1/A@B_N1/rise | 0.0161 | 0.0165 | 0.1070 | 0.1734 | 0.0309 | 0.0421 |
