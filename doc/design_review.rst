@@ -24,7 +24,7 @@ First round
      - Monte Carlo at three points per arc edge cost 67 core-minutes in CI, the held-out run 133.
      - high
      - One reference point per arc edge, 50 samples at two conditions, 200 held out on the slowest edge of each cell.
-     - The CI sets in ``flow.toml`` (``test_profiles_as_planned``): 600 decks of 42 arc edges at the two training conditions and 1200 held-out decks of one edge, XXBENCHMC core-minutes of ngspice in the two-core bench (``doc/budget.md``).
+     - The CI sets in ``flow.toml`` (``test_profiles_as_planned``): 600 decks of 42 arc edges at the two training conditions and 1200 held-out decks of one edge, 18.3 core-minutes of ngspice in the two-core bench of 075ad86 (``doc/budget.md``).
    * - 3
      - A 20 % sigma gate fails on sampling noise (nor2b_1 at ss_0p40V_m40C, σ/μ 0.29).
      - high

@@ -49,11 +49,12 @@ def heldout_rows(rows: list[dict]) -> list[str]:
     return lines
 
 
-def plot(flow, sets_table: pd.DataFrame, edges: dict, target: Path) -> None:
+def plot(flow, sets_table: pd.DataFrame, heldout: list[dict], edges: dict, target: Path) -> None:
     devices = DeviceTable(load_fits(flow.build / "devices" / "ekv.csv"))
     table = sets_table.copy()
     table["ic"] = [devices.get(row.condition, row.process, geometry_name(edges[row.edge_key].on_device)).ic_on
                    for row in table.itertuples(index=False)]
+    predicted = {(row["set"], row["edge_key"], row["figure"]): row["predicted"] for row in heldout}
     figure = Figure(figsize=(7.5, 3.2))
     axes = figure.subplots(1, 2, sharey=True)
     for axis, name in zip(axes, ("delay", "transition")):
@@ -61,6 +62,10 @@ def plot(flow, sets_table: pd.DataFrame, edges: dict, target: Path) -> None:
         for (role, condition, process), group in mine.groupby(["role", "condition", "process"]):
             axis.scatter(group.ic, group.ratio, s=12, marker=MARKERS[role],
                          label=f"{process} {condition} ({role})")
+        held = mine[mine.role == "heldout"]
+        axis.scatter(held.ic, [predicted[(row.set, row.edge_key, name)] for row in held.itertuples(index=False)],
+                     s=28, marker="o", facecolors="none", edgecolors="black", linewidths=0.7,
+                     label="sigma model, held-out sets")
         axis.set_xscale("log")
         axis.set_xlabel("IC of the device the arc turns on, VGS = VDD")
         axis.set_title("delay" if name == "delay" else "slew")
@@ -77,7 +82,7 @@ def write_sigma_report(flow, sets: list, sets_table: pd.DataFrame, heldout: list
     corners = [corner.name for corner in flow.corners
                if (flow.build / "lib" / f"egret_sg13g2_{corner.name}.lib").exists()]
     by_key = {edge.key: edge for edge in edges}
-    plot(flow, sets_table, by_key, reports / "figures" / "sigma_ic.png")
+    plot(flow, sets_table, heldout, by_key, reports / "figures" / "sigma_ic.png")
     monte = flow.section("montecarlo")
     lines = [
         "# Per-arc sigma, Monte Carlo against the sigma model",

@@ -1,26 +1,30 @@
 # Budget
 
-CI must end within 60 minutes on two cores, on the AMD EPYC development host and on the slower Intel Xeon at 2.00 GHz alike. The plan budgets the full CI profile at 110 core-minutes, costed at the slower host's seconds. The CI profile now holds all six cells, the 42 conditional arc edges and the three timed paths at three written corners, trained on 32 global Sobol points per condition and on 4 box corners and 48 Sobol points per arc edge at each corner. The Monte Carlo is not built yet.
+CI must end within 60 minutes on two cores, on the AMD EPYC development host and on the slower Intel Xeon at 2.00 GHz alike. The plan budgets the full CI profile at 110 core-minutes, costed at the slower host's seconds. The CI profile holds all six cells, the 42 conditional arc edges and the three timed paths at three written corners, trained on 32 global Sobol points per condition and on 4 box corners and 48 Sobol points per arc edge at each corner, and the Monte Carlo: 50 samples of every arc edge at tt, 0.40 V, −40 °C and at tt, 1.20 V, 25 °C, and 200 held-out samples of the slowest arc edge of each cell at sf_0p40V_m40C.
 
 ## Measured run
 
-`make bench` on a fresh clone of commit a94d258, 2026-12-20, pinned to two cores with `taskset -c 0,1` (so two parallel jobs), empty `HOME`, on the development host, an AMD EPYC of family 25, model 1 (Zen 3, eight cores, one thread a core), whose OpenBLAS picks its Haswell kernels. A two-core clean-clone `.ci/run` of the same commit ran on two other cores at the same time. `make bench` removes `build/runs`, builds the CI sample with `make library` and prints the ledger in `build/bench/ledger.csv`. ngspice runs are counted by their wall time, each on one core, and Gaussian-process fits by their process CPU time.
+`make bench` on a fresh clone of commit 075ad86, 2026-12-20, pinned to two cores with `taskset -c 4,5` (so two parallel jobs), empty `HOME`, on the development host, an AMD EPYC of family 25, model 1 (Zen 3, eight cores, one thread a core), whose OpenBLAS picks its Haswell kernels. A two-core clean-clone `.ci/run` of the same commit ran on two other cores at the same time. `make bench` removes `build/runs`, builds the CI sample with `make library` and prints the ledger in `build/bench/ledger.csv`. ngspice runs are counted by their wall time, each on one core, and Gaussian-process fits by their process CPU time.
 
 | stage | kind | runs | core-seconds | core-minutes |
 | --- | --- | --- | --- | --- |
-| device sweeps | ngspice | 58 | 15.1 | 0.25 |
-| EKV playback | ngspice | 58 | 12.7 | 0.21 |
-| corner speeds | ngspice | 60 | 97.0 | 1.62 |
-| global training runs | ngspice | 276 | 513.2 | 8.55 |
-| corner runs | ngspice | 111 | 1212.4 | 20.21 |
-| regression and corrections | fit | 84 | 486.0 | 8.10 |
-| unseen points | ngspice | 46 | 221.4 | 3.69 |
-| pin capacitance and leakage | ngspice | 18 | 27.7 | 0.46 |
-| paths | ngspice | 9 | 94.7 | 1.58 |
-| paths | OpenSTA | 18 | 1.5 | 0.03 |
-| total | | | 2681.6 | 44.69 |
+| device sweeps | ngspice | 58 | 15.3 | 0.26 |
+| EKV playback | ngspice | 58 | 13.3 | 0.22 |
+| corner speeds | ngspice | 60 | 96.0 | 1.60 |
+| global training runs | ngspice | 276 | 436.7 | 7.28 |
+| corner runs | ngspice | 111 | 1131.2 | 18.85 |
+| Monte Carlo | ngspice | 1800 | 1090.0 | 18.17 |
+| Monte Carlo, nominal run of the held-out corner | ngspice | 6 | 6.5 | 0.11 |
+| regression, corrections and sigma model | fit | 84 | 234.0 | 3.90 |
+| unseen points | ngspice | 46 | 235.9 | 3.93 |
+| pin capacitance and leakage | ngspice | 18 | 27.4 | 0.46 |
+| paths | ngspice | 9 | 67.5 | 1.13 |
+| paths | OpenSTA | 18 | 1.1 | 0.02 |
+| total | | | 3354.9 | 55.91 |
 
-The 276 global decks hold 2688 transients (42 arc edges, 2 conditions, 32 points) at 0.19 core-seconds each with the deck loads, and the 111 corner decks 6549 (42 arc edges, 3 corners, 52 points less 3 kept away from gate points) at 0.185. A transient costs about 15 % more than before commit 8d7dadd, because the windows are now sized to the cell's own load and its edges take more steps. Each of the 84 fit tasks (an arc edge at a condition, three global figures and the corrections of the one or two corners at that condition) took 5.8 core-seconds, of which the 378 two-input corrections take about half.
+The 1800 Monte Carlo decks are 600 training decks, one a cell and sample, holding 4200 transients, and 1200 held-out decks of one transient each. By the median, a training deck took 0.41 (nor2b_1, four arc edges) to 2.5 core-seconds (mux2_1 at 1.20 V, twelve arc edges), and a held-out deck 0.21 (nor2b_1) to 0.53 (inv_8). The held-out decks cost 36 % of the Monte Carlo. The corner runs took 18.85 core-minutes here against 15.00 in the bench of 7ec78cd and 20.21 in that of a94d258, for the same 6549 transients, so a bench on two cores beside another two-core run moves a stage by up to a fifth.
+
+The regression takes one optimiser restart since commit 0e668d3. The bench of 7ec78cd, with two, measured 6.01 core-minutes of fits against 3.90 here, and its two-core CI run spent 352 s in sign-off's two fault entries against 288 s (`doc/method.md`, Regression).
 
 ## The slower host
 
@@ -29,17 +33,17 @@ An earlier issue measured the slower host's CI build at 1.64 times our core-seco
 | stage | plan (slower host) | this bench | projected on the slower host |
 | --- | --- | --- | --- |
 | device sweeps, playback and τ | 4 | 2.1 | 3.4 |
-| global training runs | 25 | 8.6 | 14.0 |
-| corner runs | 30 | 20.2 | 33.1 |
-| unseen points | 7 | 3.7 | 6.1 |
-| regression | 5 | 8.1 | 16.2 |
-| Monte Carlo | 25 | not built | |
-| Liberty, leakage, capacitance, paths and Yosys | 3 | 2.1, plus table refinement and `egret check` | 3.4 |
-| sign-off and both fault entries | 10 | about 14 in the two-core CI run below (about 7 minutes on two cores, 375 s of it the fault entries) | about 28 |
-| unit tests | 1 | 0.9 | 1.8 |
+| global training runs | 25 | 7.3 | 11.9 |
+| corner runs | 30 | 18.9 | 30.9 |
+| unseen points | 7 | 3.9 | 6.4 |
+| regression | 5 | 3.9 | 7.8 |
+| Monte Carlo and held-out Monte Carlo | 25 | 18.3 | 30.0 |
+| Liberty, leakage, capacitance, paths and Yosys | 3 | 1.6 of runs; the steps took 79 s on two cores in the CI run, at most 2.6 | 4.3 |
+| sign-off and both fault entries | 10 | about 11 in the two-core CI run below (about 330 s on two cores, 288 s of it the fault entries) | about 21 |
+| unit tests | 1 | 2.3 (68 s on two cores, 13 s of it the hand cross-check of the sigma) | 3.7 |
 
-The flow's stages project to 76.2 core-minutes on the slower host against their lines' 74, with sign-off and the unit tests to about 105, before the Monte Carlo. Three lines are over. The corner runs take 33.1 against 30, because a transient now costs more. The fits take 16.2 against 5, the global ones on 32 points and 378 corrections. And sign-off's two fault entries each refit 0.40 V, −40 °C with its corrections, which with the rest of sign-off comes to about 28 core-minutes there against 10. Cutting the global points from 64 to 32 brought the global runs and fits back within the whole, as the plan asked, but adding the Monte Carlo's 25 core-minutes would take CI to about 130 on the slower host, past the 120 that two cores give in an hour. The fit line and the faults' refits must be brought back by their own means first (one refit shared by both fault entries, or corrections that share hyperparameters across the three figures), and `signoff/pending` keeps the row `flow:budget:ci/lines` until then.
+The stages project to about 120 core-minutes on the slower host against the plan's 110, which is an hour on two cores with nothing left for installing the environment. Five lines are over. The Monte Carlo takes 30.0 against 25: its 5400 transients cost 0.20 core-seconds each here with the deck loads, about 0.33 there, against the plan's 0.27. The corner runs take 30.9 against 30, the fits 7.8 against 5, sign-off with its two fault refits about 21 against 10, and the unit tests 3.7 against 1. The global training runs and unseen points are under their lines by 13 and 0.6, and the sweeps by 0.6, which the rebalance within the total already spends. One optimiser restart instead of two brought the fits and the fault refits down by about a third, and no count of the profile was cut. `signoff/pending` keeps the row `flow:budget:ci/lines`.
 
 ## Whole CI run
 
-The clean-clone `.ci/run` of commit a94d258 with an empty `HOME`, pinned to two cores of the development host (`taskset -c 2,3`) while the bench above used two others, took 32.1 minutes of wall time (1923 s). That is the Python environment, 566 unit tests in 55 s, the CI sample (training and corner runs 14.3 minutes, fits 4.0, unseen points 2.2, Liberty, `egret check`, `egret paths` and `egret transfer` 1.5) and `signoff run signoff/egret_ci.toml`, which ended SIGNOFF PASS after 375 s for its two fault entries. At the slower host's 1.64 for ngspice and 2.0 for fits, with the fault entries scaled as fits, the same run would take about 58 minutes there, inside the hour by about two minutes.
+The clean-clone `.ci/run` of commit 075ad86 with an empty `HOME`, pinned to two cores of the development host (`taskset -c 2,3`) while the bench above used two others, took 36.6 minutes of wall time (2194 s). That is the Python environment, 659 unit tests in 68 s, the CI sample (training and corner runs 13.3 minutes, Monte Carlo 9.1, fits 2.0, unseen points 2.1, sweeps and τ 1.2, Liberty, `egret check`, `egret paths` and `egret transfer` 1.3) and `signoff run signoff/egret_ci.toml`, which ended SIGNOFF PASS after 288 s for its two fault entries. At the slower host's 1.64 for ngspice and 2.0 for fits, with the fault entries scaled as fits, the same run would take about 62 minutes there. With the training runs at the 654 s that the run of 7ec78cd measured beside its own bench (797 s here), it would take about 58. The hour is therefore at the edge of what these projections can tell apart, and only a run on the slower host can show it.
