@@ -5,9 +5,10 @@ import numpy as np
 from liberty.parser import parse_liberty
 
 from egret.liberty.header import LibertyError, read_header, unit_scale
+from egret.liberty.writer import SIGMA_TABLES
 
 KINDS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
-SIGMA_KINDS = ("ocv_sigma_cell_rise", "ocv_sigma_cell_fall", "ocv_sigma_rise_transition", "ocv_sigma_fall_transition")
+SIGMA_KINDS = tuple(SIGMA_TABLES)
 
 
 @dataclass

@@ -8,6 +8,7 @@ import pandas as pd
 
 from egret.liberty import grid
 from egret.liberty.read import KINDS, SIGMA_KINDS, parsed, read_arcs
+from egret.liberty.writer import SIGMA_TABLES
 from egret.model.sigma import SIGMA_FIGURES, SigmaError, SigmaModels
 from egret.paths.sta import NOISE
 from egret.report.check import CheckError, Verdict
@@ -15,8 +16,7 @@ from egret.report.check import CheckError, Verdict
 SCRIPT = Path(__file__).resolve().parents[2] / "sta" / "report_sigma.tcl"
 HEADING = re.compile(r"^(\S+) ([\^v]) -> (\S+) ([\^v])$")
 REPORTED = re.compile(r"^(Delay|Slew)( sigma\((early|late)\))? = (\S+)$")
-SIGMA_OF = {"cell_rise": "ocv_sigma_cell_rise", "cell_fall": "ocv_sigma_cell_fall",
-            "rise_transition": "ocv_sigma_rise_transition", "fall_transition": "ocv_sigma_fall_transition"}
+SIGMA_OF = {nominal: sigma for sigma, nominal in SIGMA_TABLES.items()}
 AGREES = 2.0 ** -20                      # OpenSTA holds table values in single precision
 PRINTED = 1e-11                          # report_dcalc -digits 12, library units
 INTERPOLATED = 1e-5                      # OpenSTA's bilinear interpolation in single precision
