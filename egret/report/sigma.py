@@ -105,10 +105,9 @@ def judge_lvf(libraries: dict) -> Verdict:
 
 # OPENSTA READS THE SIGMA BACK
 
-def one_cell_netlist(cell: str, input_pin: str, output_pin: str, others: list) -> str:
-    ties = "".join(f", .{pin}(1'b0)" for pin in others)
+def one_cell_netlist(cell: str, input_pin: str, output_pin: str) -> str:
     return (f"module one_cell (in, out);\n  input in;\n  output out;\n"
-            f"  {cell} u1 (.{input_pin}(in), .{output_pin}(out){ties});\nendmodule\n")
+            f"  {cell} u1 (.{input_pin}(in), .{output_pin}(out));\nendmodule\n")
 
 
 def parse_dcalc(text: str) -> dict:
@@ -141,7 +140,7 @@ def report_sigma(path: Path, work: Path, cell: str, input_pin: str, output_pin: 
                  load: float) -> dict:
     """OpenSTA's report_dcalc of one arc at one slew and load, in library units, parsed."""
     work.mkdir(parents=True, exist_ok=True)
-    (work / "one_cell.v").write_text(one_cell_netlist(cell, input_pin, output_pin, []))
+    (work / "one_cell.v").write_text(one_cell_netlist(cell, input_pin, output_pin))
     wrapper = work / "report_sigma.tcl"
     wrapper.write_text(f"set library {{{path}}}\nset netlist {{{work / 'one_cell.v'}}}\n"
                        f"set input_pin {input_pin}\nset output_pin {output_pin}\n"
