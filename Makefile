@@ -15,7 +15,7 @@ export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
 .PHONY: all library test unit extract sweeps fit arcs speeds train-runs heldout-runs mc-runs models liberty check paths \
-        transfer score cause refit samples signoff bench clean
+        transfer score cause study-settings refit samples signoff bench clean
 
 all: library
 
@@ -89,6 +89,10 @@ samples: library
 POINTS ?= 8
 score: library
 	$(RUN) score --seed $(SEED) --points $(POINTS)
+
+# Cost and figure change of the transient settings on a fixed sample (VARIANTS="keep gear" or empty for all)
+study-settings: arcs speeds
+	$(RUN) study-settings $(foreach variant,$(VARIANTS),--variant $(variant))
 
 # Error at the gate points split into its parts, for one condition (CONDITION=0p40V_m40C)
 cause: liberty

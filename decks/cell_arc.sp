@@ -1,7 +1,7 @@
 * egret arc transients: @CELL@ at VDD = @VDD@ V, @TEMP@ C, process point @POINT@
 @MODELS@
 .temp @TEMP@
-.options reltol=1e-4 abstol=1e-15 vntol=1e-7 itl4=100
+.options reltol=@RELTOL@ abstol=1e-15 vntol=1e-7 itl4=100 method=@METHOD@
 
 .include @NETLIST@
 
@@ -13,6 +13,7 @@ Cload @OUTPUT@ 0 1e-15
 
 .control
 set num_threads=1
+@SAVE@
 @POINTS@
 .endc
 .end

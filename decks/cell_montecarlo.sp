@@ -3,7 +3,7 @@
 .options seed=@SEED@
 .lib cornerMOSlv.lib @SECTION@
 .temp @TEMP@
-.options reltol=1e-4 abstol=1e-15 vntol=1e-7 itl4=100
+.options reltol=@RELTOL@ abstol=1e-15 vntol=1e-7 itl4=100 method=@METHOD@
 
 .include @NETLIST@
 
@@ -16,6 +16,7 @@ Cload @OUTPUT@ 0 1e-15
 * Every arc edge below shares the one draw: alter keeps it and reset would draw again, so reset is never used.
 .control
 set num_threads=1
+@SAVE@
 @POINTS@
 .endc
 .end

@@ -99,6 +99,20 @@ def step_score(flow, args):
     return run_score(flow, args.seed, args.points)
 
 
+def step_study(flow, args):
+    from egret.cells.study import VARIANTS, parse_variant, run_study
+    extra, names = {}, []
+    for text in args.variant or []:
+        if "=" in text:
+            extra.update(parse_variant(text))
+            names += list(parse_variant(text))
+        elif text in VARIANTS:
+            names.append(text)
+        else:
+            raise SystemExit(f"egret study-settings: unknown variant '{text}' ({', '.join(VARIANTS)})")
+    return run_study(flow, names or None, extra)
+
+
 def step_bench(flow, args):
     from egret.bench import summary
     print(summary(flow.build))
@@ -122,6 +136,7 @@ STEPS = {
     "speeds": step_speeds,
     "transfer": step_transfer,
     "score": step_score,
+    "study-settings": step_study,
 }
 
 
@@ -133,6 +148,7 @@ def main(argv=None) -> int:
     parser.add_argument("--condition", default=None)
     parser.add_argument("--seed", type=int, default=None)
     parser.add_argument("--points", type=int, default=8)
+    parser.add_argument("--variant", action="append")
     args = parser.parse_args(argv)
     flow = load_flow(args.root, args.profile)
     start = time.perf_counter()

@@ -4,8 +4,8 @@ from pathlib import Path
 import pandas as pd
 import pytest
 
-from egret.cells.montecarlo import (SET_COUNT, SET_STRIDE, MonteCarloError, all_seeds, measured_rows, read_sets,
-                                    slowest_edges)
+from egret.cells.montecarlo import (SET_COUNT, SET_STRIDE, MonteCarloError, all_seeds, copy_plan, copy_rows,
+                                    judge_copies, measured_rows, read_sets, slowest_edges)
 from egret.cells.transient import Measured, Point
 from egret.config import ConfigError, Flow, load_flow
 from egret.corners import Corner
@@ -174,3 +174,33 @@ def test_failed_sample_is_never_dropped(kit):
     assert rows[0]["seed"] == process.seed and rows[0]["delay"] == 1e-8
     with pytest.raises(MonteCarloError, match="1 measurements failed.*sample 4"):
         measured_rows(item, [good, bad], {process.name: process})
+
+
+# HELD-OUT SAMPLES AS COPIES OF THE CELL
+
+def test_copy_plan_ends_on_a_short_deck(kit):
+    item = read_sets(flow_with(kit, [dict(HELDOUT, samples=25)]))[0]
+    assert copy_plan(item, 10) == [(0, 10), (10, 10), (20, 5)]
+    assert copy_plan(item, 25) == [(0, 25)]
+    with pytest.raises(MonteCarloError, match="0 copies"):
+        copy_plan(item, 0)
+
+
+def copy_record(copy, **changes):
+    record = {"point": 0.0, "copy": float(copy), "stop": 1e-6, "reached": 1e-6, "tin": 55e-9, "tout": 97e-9,
+              "ta": 83e-9, "tb": 115e-9, "q": -8.3e-14, "i0": -3.6e-12, "iend": -4.1e-12, "vend": 0.0}
+    record.update(changes)
+    return record
+
+
+def test_copy_without_its_line_stops_the_step(kit):
+    item = read_sets(flow_with(kit, [HELDOUT]))[0]
+    point = Point("0p40V_m40C", 0.4, -40.0, "set21s030", INV8_FALL, 40e-9, 10e-15, 20e-9, 3, 30)
+    judged = judge_copies([copy_record(0), copy_record(2, tout=99e-9)], [point], 3, Path("deck.sp"))
+    assert [copy for copy, _ in judged] == [0, 1, 2]
+    assert judged[1][1].failure == "no completion line"
+    assert judged[2][1].delay == pytest.approx(44e-9)
+    with pytest.raises(MonteCarloError, match="1 measurements failed.*sample 31"):
+        copy_rows(item, judged, 30, 61030)
+    rows = copy_rows(item, [judged[0], judged[2]], 30, 61030)
+    assert [(row["sample"], row["seed"], row["copy"]) for row in rows] == [(30, 61030, 0), (32, 61030, 2)]

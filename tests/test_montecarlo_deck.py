@@ -7,6 +7,7 @@ from egret.cells.netlist import read_subckt
 from egret.cells.transient import Point, deck_text, judge
 from egret.devices.process import ProcessPoint
 from egret.spice.run import Run, run_many
+from flow_solver import SOLVER, STEPS
 from inv8_edges import INV8_FALL, INV8_RISE
 
 JOBS = int(os.environ.get("EGRET_JOBS") or len(os.sched_getaffinity(0)))
@@ -27,7 +28,7 @@ def points(process, edges):
 def deck(process, edges):
     subckt = read_subckt(NETLIST)
     return deck_text("sg13g2_inv_8", NETLIST, subckt.ports, subckt.inputs, "Y", process, points(process, edges),
-                     1000, 1.0)
+                     STEPS, 1.0, solver=SOLVER)
 
 
 @pytest.fixture(scope="module")
@@ -93,7 +94,7 @@ def test_retry_window_at_the_same_step_measures_the_same(kit, tmp_path):
     subckt = read_subckt(NETLIST)
     plan = points(process, [INV8_RISE, INV8_FALL])
     runs = [Run(f"stretch{stretch}", deck_text("sg13g2_inv_8", NETLIST, subckt.ports, subckt.inputs, "Y", process,
-                                               plan, 1000 * stretch, float(stretch)))
+                                               plan, STEPS * stretch, float(stretch), solver=SOLVER))
             for stretch in (1, 4)]
     measured = {}
     for result in run_many(runs, kit, tmp_path, JOBS):
@@ -104,3 +105,33 @@ def test_retry_window_at_the_same_step_measures_the_same(kit, tmp_path):
         assert not first.failure and not stretched.failure
         assert stretched.delay == pytest.approx(first.delay, rel=1e-3)
         assert stretched.transition == pytest.approx(first.transition, rel=1e-3)
+
+
+# COPIES OF THE CELL IN ONE DECK
+
+def copies_deck(process, edges, copies):
+    subckt = read_subckt(NETLIST)
+    return deck_text("sg13g2_inv_8", NETLIST, subckt.ports, subckt.inputs, "Y", process, points(process, edges),
+                     STEPS, 1.0, solver=SOLVER, copies=copies)
+
+
+def test_copies_only_of_a_mismatch_sample():
+    with pytest.raises(ValueError, match="differ only by their mismatch"):
+        copies_deck(ProcessPoint("tt", "mos_tt"), [INV8_RISE], 3)
+
+
+@pytest.mark.spice
+def test_first_copy_holds_the_one_cell_draw(kit, tmp_path, runs):
+    """Copy 0 of a deck repeats the one-cell deck of the same seed to the last digit, the others draw anew."""
+    result = run_many([Run("copies", copies_deck(sample(41000), [INV8_RISE, INV8_FALL, INV8_RISE], 3))], kit,
+                      tmp_path, 1)[0]
+    records = {(int(record["point"]), int(record["copy"])): record for record in result.records}
+    assert len(records) == 9
+    one = runs["first"][0]
+    for number in range(3):
+        for name in ("tin", "tout", "ta", "tb"):
+            assert records[(number, 0)][name] == one[number][name]
+        assert records[(number, 1)]["tout"] != one[number]["tout"]
+        assert records[(number, 2)]["tout"] not in (one[number]["tout"], records[(number, 1)]["tout"])
+    for copy in range(3):
+        assert records[(2, copy)]["tout"] == records[(0, copy)]["tout"]

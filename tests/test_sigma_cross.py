@@ -11,6 +11,7 @@ from egret.devices.process import ProcessPoint, corner_point
 from egret.devices.sweep import Geometry, read_sweep, sweep_deck
 from egret.model.sigma import MISMATCH_FILE, pelgrom_coefficients, sigma_vt, spread
 from egret.spice.run import Run, run_many
+from flow_solver import SOLVER, STEPS
 from inv8_edges import INV8_FALL
 
 JOBS = int(os.environ.get("EGRET_JOBS") or len(os.sched_getaffinity(0)))
@@ -42,7 +43,7 @@ def delay_spread(kit, folder) -> float:
         point = Point("0p40V_m40C", VDD, TEMP, process.name, INV8_FALL, SLEW, LOAD, TAU, 3, sample)
         plans[process.name] = point
         runs.append(Run(process.name, deck_text("sg13g2_inv_8", NETLIST, subckt.ports, subckt.inputs, "Y", process,
-                                                [point], 1000, 1.0)))
+                                                [point], STEPS, 1.0, solver=SOLVER)))
     delays = []
     for result in run_many(runs, kit, folder, JOBS):
         records = {int(record["point"]): record for record in result.records}

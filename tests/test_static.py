@@ -11,6 +11,7 @@ from egret.corners import Condition
 from egret.devices.process import corner_point
 from egret.liberty.build import lef_areas
 from egret.liberty.static import read_static, static_deck
+from flow_solver import SOLVER, STEPS
 from inv8_edges import INV8_FALL, INV8_RISE
 from egret.spice.run import Result, Run, SpiceError, run_many
 
@@ -218,7 +219,8 @@ def test_chain_tau_matches_the_cell_arc_delay(kit, inv8_static, tmp_path):
     points = [Point(CONDITION.name, VDD, CONDITION.temp, "tt", edge, tau, load, tau, 0, index)
               for index, edge in enumerate((INV8_RISE, INV8_FALL))]
     subckt = read_subckt(INV8)
-    text = deck_text("sg13g2_inv_8", INV8, subckt.ports, subckt.inputs, "Y", corner_point("tt"), points, 1000, 1.0)
+    text = deck_text("sg13g2_inv_8", INV8, subckt.ports, subckt.inputs, "Y", corner_point("tt"), points, STEPS, 1.0,
+                     solver=SOLVER)
     arc = run_many([Run("arc", text)], kit, tmp_path / "arc", 1)[0]
     records = {int(record["point"]): record for record in arc.records}
     rise, fall = (judge(records.get(number), item, arc.folder / "deck.sp") for number, item in enumerate(points))

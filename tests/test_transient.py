@@ -9,11 +9,13 @@ import pytest
 from egret.cells.arcs import write_arcs
 from egret.cells.edges import Stage, load_edges
 from egret.cells.netlist import read_subckt
-from egret.cells.transient import (INV8_C_INT, REFERENCE_LOAD, SETTLE_GUESSES, SETTLED, Point, deck_text,
-                                   guess_time, internal_energy, judge, run_points, timing, write_failed, write_measured)
+from egret.cells.transient import (INV8_C_INT, REFERENCE_LOAD, SETTLED, Point, SolverError, deck_text, guess_time,
+                                   internal_energy, judge, read_solver, run_points, save_line, timing, write_failed,
+                                   write_measured)
 from egret.config import Flow
 from egret.devices.process import corner_point
 from egret.model import features as feat
+from flow_solver import FLOW, SOLVER, STEPS
 from inv8_edges import INV8_FALL, INV8_RISE
 from egret.spice.run import Run, run_many
 
@@ -38,14 +40,15 @@ def point(edge, slew, load, tau=TAU, index=0):
 
 
 def flow_for(kit, root, retries):
-    settings = {"build": "build", "train": {"steps_per_run": 1000, "window_retries": retries}}
+    settings = {"build": "build", "train": {"steps_per_run": STEPS, "window_retries": retries},
+                "transient": FLOW["transient"]}
     return Flow(root, "ci", settings, [], kit)
 
 
 def run_deck(kit, folder, key, cell, netlist, points, edit=None):
     subckt = read_subckt(netlist)
     text = deck_text(cell, netlist, subckt.ports, subckt.inputs, points[0].edge.output, corner_point("tt"), points,
-                     1000, 1.0)
+                     STEPS, 1.0, solver=SOLVER)
     if edit is not None:
         text = edit(text)
     result = run_many([Run(key, text)], kit, folder, 1)[0]
@@ -300,11 +303,11 @@ def test_guess_time_grows_with_load_and_stack():
 
 def test_timing_stops_after_the_ramp():
     item = point(INV8_RISE, 600e-12, 20e-15)
-    start, ramp, stop = timing(item, 1.0)
+    start, ramp, stop = timing(item, 1.0, SOLVER.settle)
     assert (start, ramp) == (TAU, pytest.approx(1e-9))
     assert stop > start + ramp
-    assert stop - start - ramp == pytest.approx(SETTLE_GUESSES * guess_time(item))
-    assert timing(item, 4.0)[2] > stop
+    assert stop - start - ramp == pytest.approx(SOLVER.settle * guess_time(item))
+    assert timing(item, 4.0, SOLVER.settle)[2] > stop
 
 
 # DECKS OF AT MOST DECK_POINTS
@@ -332,3 +335,56 @@ def test_long_plan_is_split_into_decks_in_order(kit, monkeypatch, tmp_path):
                      for number, count in enumerate([transient.DECK_POINTS, transient.DECK_POINTS, 2])]
     assert [item.point.index for item in measured] == list(range(size))
     assert all(item.failure == "" for item in measured)
+
+
+# SOLVER SETTINGS
+
+SETTINGS = {"settle_guesses": 8.0, "timing_settle_guesses": 4.0, "step_guesses": 8.0, "reltol": 1e-4,
+            "method": "trap", "keep": "all"}
+
+
+def test_solver_as_written():
+    solver = read_solver(SETTINGS)
+    assert (solver.settle, solver.step_guesses, solver.reltol, solver.method, solver.keep) == (8.0, 8.0, 1e-4, "trap",
+                                                                                                "all")
+    assert read_solver(SETTINGS, timing_only=True).settle == 4.0
+
+
+@pytest.mark.parametrize("change, message", [
+    ({"reltol": 0.0101}, "between 0 and 0.01"), ({"reltol": 0.0}, "between 0 and 0.01"),
+    ({"settle_guesses": 0.0}, "not positive"), ({"settle_guesses": "eight"}, "could not convert"),
+    ({"step_guesses": -1.0}, "step_guesses -1.0 is not positive"),
+    ({"timing_settle_guesses": 0.0}, "timing_settle_guesses 0.0 is not positive"),
+    ({"method": "euler"}, "none of trap, gear"), ({"keep": "some"}, "none of all, measured")])
+def test_solver_refuses(change, message):
+    with pytest.raises(SolverError, match=message):
+        read_solver(dict(SETTINGS, **change), timing_only="timing_settle_guesses" in change)
+
+
+def test_solver_without_a_key():
+    settings = dict(SETTINGS)
+    del settings["method"]
+    with pytest.raises(SolverError, match="no 'method'"):
+        read_solver(settings)
+
+
+def test_saved_vectors():
+    assert save_line(["A", "B_N"], "Y", "all") == "save all"
+    assert save_line(["A", "B_N"], "Y", "measured") == "save v(a) v(b_n) v(y) vvdd#branch"
+    assert save_line(["A"], "Y", "measured", 2) == "save v(a_0) v(y_0) vvdd_0#branch v(a_1) v(y_1) vvdd_1#branch"
+
+
+@pytest.mark.spice
+def test_timing_run_ends_sooner_and_measures_the_same(kit, tmp_path):
+    """A run that keeps delay and slew alone ends its window sooner on the same time points, so both figures
+    agree to the last digit and its energy, which the shorter window cannot hold, is not kept."""
+    points = [point(INV8_RISE, 40e-12, 5e-15, index=0), point(INV8_FALL, 400e-12, 50e-15, index=1)]
+    flow = flow_for(kit, tmp_path, 0)
+    full = run_points(flow, points, "train", {"tt": corner_point("tt")}, EXTRACTED)
+    timing_only = run_points(flow, points, "heldout", {"tt": corner_point("tt")}, EXTRACTED, timing_only=True)
+    assert FLOW["transient"]["timing_settle_guesses"] < FLOW["transient"]["settle_guesses"]
+    for long, short in zip(full, timing_only):
+        assert not long.failure and not short.failure
+        assert short.window < long.window
+        assert (short.delay, short.transition) == (long.delay, long.transition)
+        assert math.isfinite(long.energy) and math.isnan(short.energy) and math.isnan(short.leak_end)

@@ -5,18 +5,20 @@ from pathlib import Path
 import pandas as pd
 
 from egret.cells.edges import ArcEdge
+from egret.cells.netlist import read_subckt
 from egret.cells.speeds import load_speeds
 from egret.cells.train import edges_of
-from egret.cells.transient import Point, run_points
+from egret.cells.transient import RETRY_STRETCH, Point, deck_text, judge, read_solver, run_points
 from egret.config import ConfigError, Flow
 from egret.corners import PROCESSES, Condition
 from egret.devices.process import ProcessPoint, corner_point
+from egret.spice.run import Run, run_many
 
 SAMPLE_ROUND = 3                         # the round column of a Monte Carlo point
 SET_STRIDE = 1000                        # seeds base + 1000 set + sample
 SET_COUNT = 50                           # set numbers 0 to 49, so every seed lies below base + 50000
 ROLES = ("training", "heldout")
-COLUMNS = ["set", "role", "condition", "process", "sample", "seed", "cell", "arc", "edge", "slew", "load",
+COLUMNS = ["set", "role", "condition", "process", "sample", "seed", "copy", "cell", "arc", "edge", "slew", "load",
            "delay", "transition"]
 
 
@@ -142,11 +144,81 @@ def measured_rows(item: SampleSet, measured, seeds: dict) -> list[dict]:
         first = failed[0]
         raise MonteCarloError(f"Monte Carlo {item.name}: {len(failed)} measurements failed, first "
                               f"{first.point.edge.key} sample {first.point.index}: {first.failure} ({first.deck})")
-    return [{"set": item.number, "role": item.role, "condition": item.condition.name, "process": item.process,
-             "sample": entry.point.index, "seed": seeds[entry.point.process].seed, "cell": entry.point.edge.cell,
-             "arc": entry.point.edge.arc, "edge": entry.point.edge.edge, "slew": entry.point.slew,
-             "load": entry.point.load, "delay": entry.delay, "transition": entry.transition}
-            for entry in measured]
+    return [sample_row(item, entry, entry.point.index, seeds[entry.point.process].seed, 0) for entry in measured]
+
+
+def sample_row(item: SampleSet, entry, sample: int, seed: int, copy: int) -> dict:
+    return {"set": item.number, "role": item.role, "condition": item.condition.name, "process": item.process,
+            "sample": sample, "seed": seed, "copy": copy, "cell": entry.point.edge.cell, "arc": entry.point.edge.arc,
+            "edge": entry.point.edge.edge, "slew": entry.point.slew, "load": entry.point.load, "delay": entry.delay,
+            "transition": entry.transition}
+
+
+def copy_plan(item: SampleSet, copies: int) -> list[tuple[int, int]]:
+    """First sample and count of each deck; a deck is seeded with its first sample's seed."""
+    if copies < 1:
+        raise MonteCarloError(f"Monte Carlo {item.name}: {copies} copies a deck")
+    return [(first, min(copies, item.samples - first)) for first in range(0, item.samples, copies)]
+
+
+def judge_copies(records: list[dict], points: list[Point], count: int, deck: Path) -> list[tuple[int, object]]:
+    """Every copy of every point of a deck, judged on its own completion line."""
+    by_copy = {(int(record["point"]), int(record["copy"])): record for record in records if "copy" in record}
+    return [(copy, judge(by_copy.get((number, copy)), point, deck))
+            for number, point in enumerate(points) for copy in range(count)]
+
+
+def copy_rows(item: SampleSet, judged: list, first: int, seed: int) -> list[dict]:
+    failed = [(copy, entry) for copy, entry in judged if entry.failure]
+    if failed:
+        copy, entry = failed[0]
+        raise MonteCarloError(f"Monte Carlo {item.name}: {len(failed)} measurements failed, first "
+                              f"{entry.point.edge.key} sample {first + copy}: {entry.failure} ({entry.deck})")
+    return [sample_row(item, entry, first + copy, seed, copy) for copy, entry in judged]
+
+
+def run_copies(flow: Flow, item: SampleSet, edges: list[ArcEdge], speeds: dict, copies: int) -> list[dict]:
+    """Samples of a held-out set as copies of the cell in one deck, which pays one model load for them all.
+
+    Copy c of the deck seeded with sample s's seed is sample s + c. Its draw follows the draws of the copies
+    before it in the deck, so only copy 0 repeats the draw of a one-cell deck."""
+    base = int(flow.section("montecarlo")["seed_base"])
+    settings = flow.section("train")
+    steps, retries = int(settings["steps_per_run"]), int(settings["window_retries"])
+    solver = read_solver(flow.section("transient"), timing_only=True)
+    extracted = flow.build / "extracted"
+    tau = speeds[(item.condition.name, item.process)]
+    slew, load = reference_point(flow, tau)
+    cells = {}
+    for edge in edges:
+        cells.setdefault(edge.cell, []).append(edge)
+    pending = [(cell, first, count) for cell in sorted(cells) for first, count in copy_plan(item, copies)]
+    rows = []
+    for attempt in range(retries + 1):
+        stretch = RETRY_STRETCH ** attempt
+        runs, plans = [], {}
+        for cell, first, count in pending:
+            process = item.point(base, first)
+            points = [Point(item.condition.name, item.condition.vdd, item.condition.temp, process.name, edge, slew,
+                            load, tau, SAMPLE_ROUND, first) for edge in cells[cell]]
+            subckt = read_subckt(extracted / f"{cell}.spice")
+            key = f"{item.condition.name}/{cell}/{item.name}/c{first:03d}" + (f"/retry{attempt}" if attempt else "")
+            runs.append(Run(key, deck_text(cell, extracted / f"{cell}.spice", subckt.ports, subckt.inputs,
+                                           points[0].edge.output, process, points, round(steps * stretch), stretch,
+                                           solver=solver, copies=count)))
+            plans[key] = (cell, first, count, points, process.seed)
+        still = []
+        for result in run_many(runs, flow.kit, flow.build / "runs" / "montecarlo", flow.jobs):
+            cell, first, count, points, seed = plans[result.key]
+            judged = judge_copies(result.records, points, count, result.folder / "deck.sp")
+            if any(entry.failure for _, entry in judged) and attempt < retries:
+                still.append((cell, first, count))
+                continue
+            rows += copy_rows(item, judged, first, seed)
+        pending = still
+        if not pending:
+            break
+    return sorted(rows, key=lambda row: (row["cell"], row["arc"], row["edge"], row["sample"]))
 
 
 def nominal_rows(flow: Flow, item: SampleSet, edges: list[ArcEdge], speeds: dict) -> list[dict]:
@@ -155,7 +227,8 @@ def nominal_rows(flow: Flow, item: SampleSet, edges: list[ArcEdge], speeds: dict
     process = corner_point(item.process)
     points = [Point(item.condition.name, item.condition.vdd, item.condition.temp, process.name, edge, slew, load,
                     tau, SAMPLE_ROUND, 0) for edge in edges]
-    measured = run_points(flow, points, "mc-nominal", {process.name: process}, flow.build / "extracted")
+    measured = run_points(flow, points, "mc-nominal", {process.name: process}, flow.build / "extracted",
+                          timing_only=True)
     failed = [entry for entry in measured if entry.failure]
     if failed:
         raise MonteCarloError(f"nominal reference run at {item.corner}: {failed[0].point.edge.key} "
@@ -177,9 +250,12 @@ def run_montecarlo(flow: Flow) -> Path:
             reference = nominal_rows(flow, item, edges, speeds)
             nominal += reference
             chosen = slowest_edges(pd.DataFrame(reference), edges, band)
-        points, processes = sample_points(flow, item, chosen, speeds)
-        measured = run_points(flow, points, "montecarlo", processes, flow.build / "extracted")
-        rows += measured_rows(item, measured, processes)
+        if item.role == "heldout":
+            rows += run_copies(flow, item, chosen, speeds, int(flow.section("montecarlo")["heldout_copies"]))
+        else:
+            points, processes = sample_points(flow, item, chosen, speeds)
+            measured = run_points(flow, points, "montecarlo", processes, flow.build / "extracted", timing_only=True)
+            rows += measured_rows(item, measured, processes)
         print(f"montecarlo {item.name} ({item.role}, {item.process} {item.condition.name}): "
               f"{item.samples} samples of {len(chosen)} arc edges")
     out = flow.build / "cells" / "mc.csv"

@@ -117,7 +117,7 @@ def run_heldout(flow: Flow) -> Path:
     speeds = load_speeds(flow.build / "cells" / "speeds.csv")
     edges = edges_of(flow)
     points = flow_gate_plan(flow, edges, speeds)
-    measured = run_points(flow, points, "heldout", process_map(flow), flow.build / "extracted")
+    measured = run_points(flow, points, "heldout", process_map(flow), flow.build / "extracted", timing_only=True)
     failed = write_failed(flow.build / "cells" / "failed.csv", measured, "heldout")
     write_measured(flow.build / "cells" / "heldout.csv", measured)
     if failed:

@@ -1,6 +1,6 @@
 import csv
 import math
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 import numpy as np
@@ -14,11 +14,48 @@ from egret.spice.run import Run, run_many
 INV8_WIDTH = {"nmos": 8 * 0.74e-6, "pmos": 8 * 1.12e-6}
 REFERENCE_LOAD = 10e-15                  # about one sg13g2_inv_8 input
 INV8_C_INT = 17.7e-15                    # inv_8's own output capacitance
-SETTLE_GUESSES = 8.0
 RETRY_STRETCH = 4.0
 TAIL = 0.1                               # share of the window averaged for the final state's leakage
 SETTLED = 0.02                           # share of VDD from the far rail at the window end, so energy is complete
 DECK_POINTS = 64                         # most points a deck, so that one cell's corner runs spread over workers
+METHODS = ("trap", "gear")
+KEEPS = ("all", "measured")
+
+
+class SolverError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Solver:
+    settle: float                        # delay guesses after the input ramp, to the window end
+    step_guesses: float                  # the same for the span whose steps set the largest time step
+    reltol: float
+    method: str
+    keep: str                            # all vectors, or the pins, the output and the supply current
+
+
+def read_solver(settings: dict, timing_only: bool = False) -> Solver:
+    """The settings of runs whose energy is used, or with timing_only of runs that keep only delay and slew."""
+    where = "flow.toml [transient]"
+    settle = "timing_settle_guesses" if timing_only else "settle_guesses"
+    try:
+        solver = Solver(float(settings[settle]), float(settings["step_guesses"]), float(settings["reltol"]),
+                        str(settings["method"]), str(settings["keep"]))
+    except KeyError as error:
+        raise SolverError(f"{where}: no {error}") from None
+    except (TypeError, ValueError) as error:
+        raise SolverError(f"{where}: {error}") from None
+    for name, value in ((settle, solver.settle), ("step_guesses", solver.step_guesses)):
+        if not (math.isfinite(value) and value > 0):
+            raise SolverError(f"{where}: {name} {value} is not positive")
+    if not (math.isfinite(solver.reltol) and 0 < solver.reltol < 0.01):
+        raise SolverError(f"{where}: reltol {solver.reltol} is not between 0 and 0.01")
+    if solver.method not in METHODS:
+        raise SolverError(f"{where}: method '{solver.method}' is none of {', '.join(METHODS)}")
+    if solver.keep not in KEEPS:
+        raise SolverError(f"{where}: keep '{solver.keep}' is none of {', '.join(KEEPS)}")
+    return solver
 
 
 @dataclass
@@ -71,10 +108,10 @@ def guess_time(point: Point) -> float:
     return inner + stage_guess(point.tau, point.edge, point.load + point.edge.c_int)
 
 
-def timing(point: Point, stretch: float) -> tuple[float, float, float]:
+def timing(point: Point, stretch: float, guesses: float) -> tuple[float, float, float]:
     start = point.tau
     ramp = point.slew / 0.6
-    stop = start + ramp + SETTLE_GUESSES * stretch * guess_time(point)
+    stop = start + ramp + guesses * stretch * guess_time(point)
     return start, ramp, stop
 
 
@@ -82,57 +119,102 @@ def source_lines(inputs: list[str]) -> str:
     return "\n".join(f"Vin_{pin} {pin} 0 pwl(0 0 1 0)" for pin in inputs)
 
 
-def point_lines(number: int, point: Point, inputs: list[str], steps: int, stretch: float) -> list[str]:
+def suffixes(copies: int) -> list[str]:
+    """Node suffix of each copy of the cell; a deck of one cell (copies 0) keeps the plain names."""
+    return [f"_{copy}" for copy in range(copies)] if copies else [""]
+
+
+def point_lines(number: int, point: Point, inputs: list[str], steps: int, stretch: float, solver: Solver,
+                copies: int = 0) -> list[str]:
+    """One transient; its largest step is a span of step_guesses over steps, so a window that ends sooner
+    after the output has settled keeps every time point up to its end."""
     vdd = point.vdd
-    start, ramp, stop = timing(point, stretch)
+    start, ramp, stop = timing(point, stretch, solver.settle)
+    step = timing(point, stretch, solver.step_guesses)[2] / steps
     side = dict(point.edge.side)
     rising_in = point.edge.input_edge == "rise"
     lines = []
-    for pin in inputs:
-        if pin == point.edge.pin:
-            low, high = (0.0, vdd) if rising_in else (vdd, 0.0)
-            wave = f"0 {low:.6g} {start:.6e} {low:.6g} {start + ramp:.6e} {high:.6g}"
-        else:
-            level = vdd * side[pin]
-            wave = f"0 {level:.6g} 1 {level:.6g}"
-        lines.append(f"alter @vin_{pin.lower()}[pwl] = [ {wave} ]")
-    lines.append(f"alter @cload[capacitance] = {point.load:.6e}")
-    lines.append(f"tran {stop / steps:.6e} {stop:.6e} 0 {stop / steps:.6e}")
+    for suffix in suffixes(copies):
+        for pin in inputs:
+            if pin == point.edge.pin:
+                low, high = (0.0, vdd) if rising_in else (vdd, 0.0)
+                wave = f"0 {low:.6g} {start:.6e} {low:.6g} {start + ramp:.6e} {high:.6g}"
+            else:
+                level = vdd * side[pin]
+                wave = f"0 {level:.6g} 1 {level:.6g}"
+            lines.append(f"alter @vin_{pin.lower()}{suffix}[pwl] = [ {wave} ]")
+        lines.append(f"alter @cload{suffix}[capacitance] = {point.load:.6e}")
+    lines.append(f"tran {step:.6e} {stop:.6e} 0 {step:.6e}")
     half, low20, high80 = 0.5 * vdd, 0.2 * vdd, 0.8 * vdd
-    out = point.edge.output.lower()
     in_dir = "rise" if rising_in else "fall"
     out_dir = point.edge.edge
     first, second = (low20, high80) if out_dir == "rise" else (high80, low20)
-    k = number
-    lines += [
-        f"meas tran tin_{k} when v({point.edge.pin.lower()})={half:.6g} {in_dir}=1",
-        f"meas tran tout_{k} when v({out})={half:.6g} {out_dir}=1",
-        f"meas tran ta_{k} when v({out})={first:.6g} {out_dir}=1",
-        f"meas tran tb_{k} when v({out})={second:.6g} {out_dir}=1",
-        f"meas tran q_{k} integ i(vvdd) from=0 to={stop:.6e}",
-        f"let steps_{k} = length(time)",
-        f"let reached_{k} = time[steps_{k} - 1]",
-        f"let i0_{k} = i(vvdd)[0]",
-        f"meas tran iend_{k} avg i(vvdd) from={stop * (1 - TAIL):.6e} to={stop:.6e}",
-        f"let vend_{k} = v({out})[steps_{k} - 1]",
-        f'echo "EGRET point={k} stop={stop:.6e} reached=$&reached_{k} tin=$&tin_{k} tout=$&tout_{k} '
-        f'ta=$&ta_{k} tb=$&tb_{k} q=$&q_{k} i0=$&i0_{k} iend=$&iend_{k} vend=$&vend_{k}"',
-        "destroy all",
-    ]
+    for copy, suffix in enumerate(suffixes(copies)):
+        k = f"{number}{suffix}"
+        out = point.edge.output.lower() + suffix
+        pin = point.edge.pin.lower() + suffix
+        supply = f"vvdd{suffix}"
+        label = f"point={number} copy={copy}" if copies else f"point={number}"
+        lines += [
+            f"meas tran tin_{k} when v({pin})={half:.6g} {in_dir}=1",
+            f"meas tran tout_{k} when v({out})={half:.6g} {out_dir}=1",
+            f"meas tran ta_{k} when v({out})={first:.6g} {out_dir}=1",
+            f"meas tran tb_{k} when v({out})={second:.6g} {out_dir}=1",
+            f"meas tran q_{k} integ i({supply}) from=0 to={stop:.6e}",
+            f"let steps_{k} = length(time)",
+            f"let reached_{k} = time[steps_{k} - 1]",
+            f"let i0_{k} = i({supply})[0]",
+            f"meas tran iend_{k} avg i({supply}) from={stop * (1 - TAIL):.6e} to={stop:.6e}",
+            f"let vend_{k} = v({out})[steps_{k} - 1]",
+            f'echo "EGRET {label} stop={stop:.6e} steps=$&steps_{k} reached=$&reached_{k} tin=$&tin_{k} '
+            f'tout=$&tout_{k} ta=$&ta_{k} tb=$&tb_{k} q=$&q_{k} i0=$&i0_{k} iend=$&iend_{k} vend=$&vend_{k}"',
+        ]
+    lines.append("destroy all")
     return lines
 
 
+def save_line(inputs: list[str], output: str, keep: str, copies: int = 0) -> str:
+    if keep == "all":
+        return "save all"
+    vectors = []
+    for suffix in suffixes(copies):
+        vectors += [f"v({pin.lower()}{suffix})" for pin in inputs] + [f"v({output.lower()}{suffix})",
+                                                                      f"vvdd{suffix}#branch"]
+    return "save " + " ".join(vectors)
+
+
+def copy_lines(cell: str, ports: list[str], inputs: list[str], output: str, vdd: float, copies: int) -> str:
+    """Each copy with its own supply source, input sources and load, the ground shared."""
+    lines = []
+    for suffix in suffixes(copies):
+        nodes = {port: ("VSS" if port.upper() == "VSS" else port + suffix) for port in ports}
+        lines += [f"Vvdd{suffix} {nodes['VDD']} 0 {vdd:.6g}"]
+        lines += [f"Vin_{pin}{suffix} {nodes[pin]} 0 pwl(0 0 1 0)" for pin in inputs]
+        lines += [f"Xcell{suffix} {' '.join(nodes[port] for port in ports)} {cell}",
+                  f"Cload{suffix} {nodes[output]} 0 1e-15"]
+    return "\n".join(lines)
+
+
 def deck_text(cell: str, netlist: Path, ports: list[str], inputs: list[str], output: str,
-              process: ProcessPoint, points: list[Point], steps: int, stretch: float) -> str:
+              process: ProcessPoint, points: list[Point], steps: int, stretch: float, *, solver: Solver,
+              copies: int = 0) -> str:
+    """One cell, or with copies that many copies of a mismatch sample's cell, each drawing its own mismatch."""
     body = []
     for number, point in enumerate(points):
-        body += point_lines(number, point, inputs, steps, stretch)
+        body += point_lines(number, point, inputs, steps, stretch, solver, copies)
     first = points[0]
-    common = dict(cell=cell, vdd=f"{first.vdd:.6g}", temp=f"{first.temp:g}", netlist=netlist,
-                  sources=source_lines(inputs), ports=" ".join(ports), output=output, points="\n".join(body))
+    common = dict(cell=cell, vdd=f"{first.vdd:.6g}", temp=f"{first.temp:g}", netlist=netlist, points="\n".join(body),
+                  reltol=f"{solver.reltol:g}", method=solver.method,
+                  save=save_line(inputs, output, solver.keep, copies))
+    if process.mismatch and process.seed is None:
+        raise ValueError(f"{process.name}: a mismatch sample needs a seed")
+    if copies:
+        if not process.mismatch:
+            raise ValueError(f"{process.name}: copies of a cell differ only by their mismatch draws")
+        return render("cell_montecarlo_copies.sp", section=process.section, seed=process.seed, copies=copies,
+                      copy_lines=copy_lines(cell, ports, inputs, output, first.vdd, copies), **common)
+    common.update(sources=source_lines(inputs), ports=" ".join(ports), output=output)
     if process.mismatch:
-        if process.seed is None:
-            raise ValueError(f"{process.name}: a mismatch sample needs a seed")
         return render("cell_montecarlo.sp", section=process.section, seed=process.seed, **common)
     return render("cell_arc.sp", point=process.name, models=process.model_lines(), **common)
 
@@ -168,14 +250,25 @@ def judge(record: dict | None, point: Point, deck: Path) -> Measured:
     return result
 
 
+def timing_of(measured: Measured) -> Measured:
+    return replace(measured, energy=math.nan, supply_energy=math.nan, leak_start=math.nan, leak_end=math.nan)
+
+
 def internal_energy(supply: float, leak_start: float, leak_end: float, switch: float, stop: float,
                     charged_load: float, vdd: float) -> float:
     return supply - leak_start * switch - leak_end * (stop - switch) - charged_load * vdd * vdd
 
 
-def run_points(flow, points: list[Point], step: str, process_points: dict, extracted: Path) -> list[Measured]:
+def run_points(flow, points: list[Point], step: str, process_points: dict, extracted: Path,
+               solver: Solver | None = None, steps: int | None = None, timing_only: bool = False) -> list[Measured]:
+    """Every point measured in decks of one cell, condition and process point.
+
+    With timing_only the window ends sooner and the energy is not kept, because the supply current is still
+    settling there although the output is. The study of the transient settings passes its own solver and step
+    count, the flow reads both from flow.toml."""
     settings = flow.section("train")
-    steps = int(settings["steps_per_run"])
+    solver = solver or read_solver(flow.section("transient"), timing_only)
+    steps = steps or int(settings["steps_per_run"])
     retries = int(settings["window_retries"])
     netlists = {}
     results: list[Measured] = []
@@ -197,13 +290,15 @@ def run_points(flow, points: list[Point], step: str, process_points: dict, extra
                 # A retry keeps the step of the first window, so a retried point is measured as finely
                 runs.append(Run(key, deck_text(cell, extracted / f"{cell}.spice", subckt.ports, subckt.inputs,
                                                chunk[0].edge.output, process_points[process], chunk,
-                                               round(steps * stretch), stretch)))
+                                               round(steps * stretch), stretch, solver=solver)))
                 plans[key] = chunk
         still = []
         for result in run_many(runs, flow.kit, flow.build / "runs" / step, flow.jobs):
             records = {int(record["point"]): record for record in result.records if "point" in record}
             for number, point in enumerate(plans[result.key]):
                 measured = judge(records.get(number), point, result.folder / "deck.sp")
+                if timing_only:
+                    measured = timing_of(measured)
                 if measured.failure and attempt < retries:
                     still.append(point)
                 else:

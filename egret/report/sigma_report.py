@@ -91,10 +91,12 @@ def write_sigma_report(flow, sets: list, sets_table: pd.DataFrame, heldout: list
         f"{time.strftime('%Y-%m-%d %H:%M UTC', time.gmtime())} on {run_name(flow.root)}. `make samples` copies it "
         "into doc/, so edit the generator, not this file.",
         "",
-        "Each sample is one ngspice deck with the kit's `mos_{p}_mismatch` section and `.options seed`, holding "
-        f"the cell once and measuring its arc edges at the reference point ({float(monte['reference_slew_tau']):g} "
-        f"tau input slew, {float(monte['reference_load_ff']):g} fF). sigma/mu is sqrt(exp(s^2) - 1) with s the "
-        "spread of ln(figure). The written LVF tables hold sigma/mu times the nominal table at every index point.",
+        "A training sample is one ngspice deck with the kit's `mos_{p}_mismatch` section and `.options seed`, "
+        "holding the cell once and measuring its arc edges at the reference point "
+        f"({float(monte['reference_slew_tau']):g} tau input slew, {float(monte['reference_load_ff']):g} fF). A "
+        f"held-out deck holds {int(monte['heldout_copies'])} copies of the cell, each drawing its own mismatch, seeded "
+        "with the seed of its first sample. sigma/mu is sqrt(exp(s^2) - 1) with s the spread of ln(figure). The "
+        "written LVF tables hold sigma/mu times the nominal table at every index point.",
         "",
         "## Monte Carlo sets",
         "",

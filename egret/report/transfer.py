@@ -136,7 +136,8 @@ def run_score(flow, seed: int, count: int) -> Path:
     near = near_training(flow, 2 * float(flow.section("check")["gate_distance"]))
     points = [point for point in plan if not near(point)]
     print(f"score: {len(plan) - len(points)} points kept away from training points")
-    measured = run_points(flow, points, f"score{seed}", process_map(flow), flow.build / "extracted")
+    measured = run_points(flow, points, f"score{seed}", process_map(flow), flow.build / "extracted",
+                          timing_only=True)
     failed = [item for item in measured if item.failure]
     if failed:
         raise RuntimeError(f"{len(failed)} score points failed, first {failed[0].deck}: {failed[0].failure}")

@@ -1,0 +1,76 @@
+import math
+
+import pytest
+
+from egret.cells.study import FIGURE_FLOOR, FIGURE_PCT, energy_change, parse_variant, spreads, worst_changes
+from egret.cells.transient import Measured, Point
+from inv8_edges import INV8_FALL, INV8_RISE
+
+
+def measured(index, delay, transition=1e-9, energy=1e-15, edge=INV8_RISE, load=10e-15):
+    point = Point("0p40V_m40C", 0.4, -40.0, "tt", edge, 40e-9, load, 20e-9, 1, index)
+    return Measured(point, delay=delay, transition=transition, energy=energy)
+
+
+def keyed(*items):
+    return {item.point.key: item for item in items}
+
+
+# FIGURE CHANGES
+
+def test_change_just_inside_and_just_past_the_bound():
+    base = keyed(measured(0, 1e-6))
+    inside = keyed(measured(0, 1e-6 * (1 + FIGURE_PCT / 100 * 0.99)))
+    past = keyed(measured(0, 1e-6 * (1 + FIGURE_PCT / 100 * 1.01)))
+    assert worst_changes(base, inside, "delay")[2]
+    assert not worst_changes(base, past, "delay")[2]
+
+
+def test_small_delay_within_the_floor():
+    base = keyed(measured(0, 10e-12))
+    assert worst_changes(base, keyed(measured(0, 10e-12 + 0.99 * FIGURE_FLOOR)), "delay")[2]
+    assert not worst_changes(base, keyed(measured(0, 10e-12 + 1.01 * FIGURE_FLOOR)), "delay")[2]
+
+
+@pytest.mark.parametrize("first, second", [(1.001, 1.005), (1.005, 1.001)])
+def test_worst_change_in_either_order(first, second):
+    base = keyed(measured(0, 1e-6), measured(1, 1e-6))
+    other = keyed(measured(0, first * 1e-6), measured(1, second * 1e-6))
+    pct, ps, holds = worst_changes(base, other, "delay")
+    assert pct == pytest.approx(0.5) and ps == pytest.approx(5000.0) and not holds
+
+
+def test_point_missing_from_a_variant_fails():
+    base = keyed(measured(0, 1e-6), measured(1, 1e-6))
+    assert worst_changes(base, keyed(measured(0, 1e-6)), "delay") == (math.inf, math.inf, False)
+    assert energy_change(base, keyed(measured(0, 1e-6))) == math.inf
+
+
+def test_energy_change_over_its_floor():
+    load, vdd = 10e-15, 0.4
+    floor = 0.01 * load * vdd ** 2
+    base = keyed(measured(0, 1e-6, energy=1e-19))
+    other = keyed(measured(0, 1e-6, energy=1e-19 + 0.5 * floor))
+    assert energy_change(base, other) == pytest.approx(50.0)
+
+
+def test_spread_per_arc_edge_and_figure():
+    items = [measured(0, 1e-6, transition=2e-9), measured(1, math.e * 1e-6, transition=2e-9),
+             measured(2, 1e-6, edge=INV8_FALL), measured(3, 1e-6, edge=INV8_FALL)]
+    result = spreads(items)
+    assert result[(INV8_RISE.key, "delay")] == pytest.approx(math.sqrt(0.5))
+    assert result[(INV8_RISE.key, "transition")] == 0.0
+    assert result[(INV8_FALL.key, "delay")] == 0.0
+
+
+# VARIANTS FROM THE COMMAND LINE
+
+def test_variant_as_written():
+    assert parse_variant("short=settle:3,steps:800,method:gear") == {
+        "short": {"settle": 3.0, "steps": 800, "method": "gear"}}
+
+
+@pytest.mark.parametrize("text", ["short", "=settle:3", "short=window:3", "short=steps:many"])
+def test_garbled_variant(text):
+    with pytest.raises(ValueError):
+        parse_variant(text)
