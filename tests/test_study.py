@@ -2,7 +2,9 @@ import math
 
 import pytest
 
-from egret.cells.study import FIGURE_FLOOR, FIGURE_PCT, energy_change, parse_variant, spreads, worst_changes
+from egret import bench
+from egret.cells.study import (FIGURE_FLOOR, FIGURE_PCT, energy_change, ledger_cost, ledger_rows, parse_variant, spreads,
+                               worst_changes)
 from egret.cells.transient import Measured, Point
 from inv8_edges import INV8_FALL, INV8_RISE
 
@@ -74,3 +76,14 @@ def test_variant_as_written():
 def test_garbled_variant(text):
     with pytest.raises(ValueError):
         parse_variant(text)
+
+
+# COST FROM THE LEDGER
+
+def test_cost_counts_only_the_rows_a_variant_added(tmp_path):
+    bench.record(tmp_path, "study-base", "ngspice", [("a", 2.0, False)])
+    before = len(ledger_rows(tmp_path))
+    bench.record(tmp_path, "study-base", "ngspice", [("a", 0.5, False), ("b/retry1", 0.25, False), ("c", 9.0, True)])
+    bench.record(tmp_path, "train", "ngspice", [("d", 4.0, False)])
+    assert ledger_cost(ledger_rows(tmp_path)[before:], {"study-base"}) == (0.75, 1)
+    assert ledger_rows(tmp_path / "none") == []

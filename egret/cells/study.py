@@ -69,13 +69,21 @@ def study_points(flow, edges, speeds):
     return points, samples, processes
 
 
-def ledger_cost(build: Path, stages: set[str]) -> tuple[float, int]:
+def ledger_rows(build: Path) -> list[dict]:
+    path = build / "bench" / "ledger.csv"
+    if not path.exists():
+        return []
+    with path.open() as handle:
+        return list(csv.DictReader(handle))
+
+
+def ledger_cost(rows: list[dict], stages: set[str]) -> tuple[float, int]:
+    """ngspice seconds and retried decks of the stages, over the ledger rows that one variant added."""
     seconds, retried = 0.0, 0
-    with (build / "bench" / "ledger.csv").open() as handle:
-        for row in csv.DictReader(handle):
-            if row["stage"] in stages and row["cached"] == "0":
-                seconds += float(row["seconds"])
-                retried += "retry" in row["key"]
+    for row in rows:
+        if row["stage"] in stages and row["cached"] == "0":
+            seconds += float(row["seconds"])
+            retried += "retry" in row["key"]
     return seconds, retried
 
 
@@ -131,9 +139,10 @@ def run_study(flow, only: list[str] | None = None, extra: dict | None = None) ->
         stages = {f"study-{name}", f"study-mc-{name}"}
         for stage in stages:
             shutil.rmtree(flow.build / "runs" / stage, ignore_errors=True)
+        before = len(ledger_rows(flow.build))
         arcs = run_points(flow, points, f"study-{name}", process_map(flow), flow.build / "extracted", solver, steps)
         monte = run_points(flow, samples, f"study-mc-{name}", processes, flow.build / "extracted", solver, steps)
-        seconds, retried = ledger_cost(flow.build, stages)
+        seconds, retried = ledger_cost(ledger_rows(flow.build)[before:], stages)
         failed = [item for item in arcs + monte if item.failure]
         results[name] = (arcs, monte, seconds, retried, failed)
         print(f"study {name}: {seconds:.1f} core-s, {len(failed)} failed, {retried} decks retried")
