@@ -15,7 +15,7 @@ export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
 .PHONY: all library test unit extract sweeps fit arcs speeds train-runs heldout-runs mc-runs models liberty check paths \
-        transfer score cause study-settings refit samples signoff bench clean
+        transfer score cause study-settings study-windows refit samples signoff bench clean
 
 all: library
 
@@ -93,6 +93,10 @@ score: library
 # Cost and figure change of the transient settings on a fixed sample (VARIANTS="keep gear" or empty for all)
 study-settings: arcs speeds
 	$(RUN) study-settings $(foreach variant,$(VARIANTS),--variant $(variant))
+
+# Cost of the Monte Carlo and gate runs with each timing window (GUESSES="2 3 4 6")
+study-windows: arcs speeds
+	$(RUN) study-windows --guesses $(GUESSES)
 
 # Error at the gate points split into its parts, for one condition (CONDITION=0p40V_m40C)
 cause: liberty

@@ -113,6 +113,13 @@ def step_study(flow, args):
     return run_study(flow, names or None, extra)
 
 
+def step_windows(flow, args):
+    from egret.cells.study import window_cost
+    if not args.guesses:
+        raise SystemExit("egret study-windows needs --guesses, for example --guesses 2 3 4 6")
+    return window_cost(flow, args.guesses)
+
+
 def step_bench(flow, args):
     from egret.bench import summary
     print(summary(flow.build))
@@ -137,6 +144,7 @@ STEPS = {
     "transfer": step_transfer,
     "score": step_score,
     "study-settings": step_study,
+    "study-windows": step_windows,
 }
 
 
@@ -149,6 +157,7 @@ def main(argv=None) -> int:
     parser.add_argument("--seed", type=int, default=None)
     parser.add_argument("--points", type=int, default=8)
     parser.add_argument("--variant", action="append")
+    parser.add_argument("--guesses", type=float, nargs="+")
     args = parser.parse_args(argv)
     flow = load_flow(args.root, args.profile)
     start = time.perf_counter()

@@ -3,11 +3,13 @@ from pathlib import Path
 
 import pytest
 
+from egret.cells.arcs import write_arcs
+from egret.cells.edges import load_edges
 from egret.cells.netlist import read_subckt
 from egret.cells.transient import Point, deck_text, judge
 from egret.devices.process import ProcessPoint
 from egret.spice.run import Run, run_many
-from flow_solver import SOLVER, STEPS
+from flow_solver import COPIES_SOLVER, SOLVER, STEPS
 from inv8_edges import INV8_FALL, INV8_RISE
 
 JOBS = int(os.environ.get("EGRET_JOBS") or len(os.sched_getaffinity(0)))
@@ -135,3 +137,31 @@ def test_first_copy_holds_the_one_cell_draw(kit, tmp_path, runs):
         assert records[(number, 2)]["tout"] not in (one[number]["tout"], records[(number, 1)]["tout"])
     for copy in range(3):
         assert records[(2, copy)]["tout"] == records[(0, copy)]["tout"]
+
+
+@pytest.mark.spice
+def test_first_of_ten_copies_of_a_two_stage_cell(kit, tmp_path):
+    """Ten copies share one time grid, so copy 0 of mux2_1 repeats its one-cell deck to a part in 10^4."""
+    write_arcs(["sg13g2_mux2_1"], EXTRACTED, 0.4, -40.0, kit, tmp_path / "arcs", 1)
+    edges = load_edges(tmp_path / "arcs" / "cells" / "arcs.json", EXTRACTED, ["sg13g2_mux2_1"])[:2]
+    netlist = EXTRACTED / "sg13g2_mux2_1.spice"
+    subckt = read_subckt(netlist)
+    process = sample(41000)
+    plan = [Point("0p40V_m40C", 0.4, -40.0, process.name, edge, 2 * TAU, 10e-15, TAU, 3, 0) for edge in edges]
+    texts = {copies: deck_text("sg13g2_mux2_1", netlist, subckt.ports, subckt.inputs, edges[0].output, process, plan,
+                               STEPS, 1.0, solver=COPIES_SOLVER, copies=copies) for copies in (0, 10)}
+    results = {result.key: result for result in run_many([Run(f"c{copies}", text) for copies, text in texts.items()],
+                                                          kit, tmp_path / "runs", JOBS)}
+    one = {int(record["point"]): judge(record, plan[int(record["point"])], Path("deck.sp"))
+           for record in results["c0"].records}
+    copies = [record for record in results["c10"].records]
+    assert len(copies) == 20
+    for record in copies:
+        number, copy = int(record["point"]), int(record["copy"])
+        measured = judge(record, plan[number], Path("deck.sp"))
+        assert not measured.failure and not one[number].failure
+        if copy == 0:
+            assert measured.delay == pytest.approx(one[number].delay, rel=1e-4)
+            assert measured.transition == pytest.approx(one[number].transition, rel=1e-4)
+        else:
+            assert abs(measured.delay / one[number].delay - 1) > 1e-3

@@ -40,7 +40,8 @@ def test_non_numeric_value_is_nan():
     ("", "load nothere.raw"),
     ("", "alter Vnone dc = 0.5"),
     ("", "wrdata out.txt v(nosuch)"),
-], ids=["unknown_subckt", "missing_raw_file", "alter_unknown_source", "unknown_vector"])
+    (".options method=gaer", ""),
+], ids=["unknown_subckt", "missing_raw_file", "alter_unknown_source", "unknown_vector", "unknown_method"])
 def test_ngspice_error_names_deck(kit, tmp_path, netlist, control):
     with pytest.raises(SpiceError, match=f"{tmp_path / 'broken' / 'deck.sp'}"):
         run_many([Run("broken", divider(control, netlist))], kit, tmp_path, 1)

@@ -1,10 +1,13 @@
 import math
+from pathlib import Path
 
 import pytest
 
 from egret import bench
-from egret.cells.study import (FIGURE_FLOOR, FIGURE_PCT, energy_change, ledger_cost, ledger_rows, parse_variant, spreads,
-                               worst_changes)
+from egret.cells.study import (FIGURE_PCT, energy_change, ledger_cost, ledger_rows, parse_variant, spreads,
+                               variant_settings, worst_changes)
+from egret.cells.transient import SolverError
+from egret.config import load_flow
 from egret.cells.transient import Measured, Point
 from inv8_edges import INV8_FALL, INV8_RISE
 
@@ -28,10 +31,9 @@ def test_change_just_inside_and_just_past_the_bound():
     assert not worst_changes(base, past, "delay")[2]
 
 
-def test_small_delay_within_the_floor():
+def test_small_delay_has_no_floor():
     base = keyed(measured(0, 10e-12))
-    assert worst_changes(base, keyed(measured(0, 10e-12 + 0.99 * FIGURE_FLOOR)), "delay")[2]
-    assert not worst_changes(base, keyed(measured(0, 10e-12 + 1.01 * FIGURE_FLOOR)), "delay")[2]
+    assert not worst_changes(base, keyed(measured(0, 10e-12 * (1 + FIGURE_PCT / 100 * 1.01))), "delay")[2]
 
 
 @pytest.mark.parametrize("first, second", [(1.001, 1.005), (1.005, 1.001)])
@@ -48,12 +50,13 @@ def test_point_missing_from_a_variant_fails():
     assert energy_change(base, keyed(measured(0, 1e-6))) == math.inf
 
 
-def test_energy_change_over_its_floor():
+def test_energy_change_over_energy_and_load():
     load, vdd = 10e-15, 0.4
-    floor = 0.01 * load * vdd ** 2
-    base = keyed(measured(0, 1e-6, energy=1e-19))
-    other = keyed(measured(0, 1e-6, energy=1e-19 + 0.5 * floor))
+    charge = load * vdd ** 2
+    base = keyed(measured(0, 1e-6, energy=-charge), measured(1, 1e-6, energy=0.0))
+    other = keyed(measured(0, 1e-6, energy=0.0), measured(1, 1e-6, energy=0.5 * charge))
     assert energy_change(base, other) == pytest.approx(50.0)
+    assert energy_change(other, base) == pytest.approx(100.0)
 
 
 def test_spread_per_arc_edge_and_figure():
@@ -72,10 +75,20 @@ def test_variant_as_written():
         "short": {"settle": 3.0, "steps": 800, "method": "gear"}}
 
 
-@pytest.mark.parametrize("text", ["short", "=settle:3", "short=window:3", "short=steps:many"])
+@pytest.mark.parametrize("text", ["short", "=settle:3", "short=window:3", "short=steps:many", "base=reltol:1e-3",
+                                  "fine=steps:100"])
 def test_garbled_variant(text):
     with pytest.raises(ValueError):
         parse_variant(text)
+
+
+@pytest.mark.parametrize("entries, error", [({"method": "Gear"}, SolverError), ({"keep": "anything"}, SolverError),
+                                            ({"reltol": 0.5}, SolverError), ({"steps": 0}, ValueError)])
+def test_variant_checked_as_the_flow_is(entries, error):
+    flow = load_flow(Path(__file__).resolve().parents[1], "ci")
+    assert variant_settings(flow, {"settle": 3.0})[0].settle == 3.0
+    with pytest.raises(error):
+        variant_settings(flow, entries)
 
 
 # COST FROM THE LEDGER

@@ -339,26 +339,32 @@ def test_long_plan_is_split_into_decks_in_order(kit, monkeypatch, tmp_path):
 
 # SOLVER SETTINGS
 
-SETTINGS = {"settle_guesses": 8.0, "timing_settle_guesses": 4.0, "step_guesses": 8.0, "reltol": 1e-4,
-            "method": "trap", "keep": "all"}
+SETTINGS = {"settle_guesses": 8.0, "timing_settle_guesses": 2.0, "copies_settle_guesses": 6.0, "step_guesses": 8.0,
+            "reltol": 1e-4, "method": "trap", "keep": "all"}
 
 
 def test_solver_as_written():
     solver = read_solver(SETTINGS)
     assert (solver.settle, solver.step_guesses, solver.reltol, solver.method, solver.keep) == (8.0, 8.0, 1e-4, "trap",
                                                                                                 "all")
-    assert read_solver(SETTINGS, timing_only=True).settle == 4.0
+    assert read_solver(SETTINGS, "timing_settle_guesses").settle == 2.0
+    assert read_solver(SETTINGS, "copies_settle_guesses").settle == 6.0
+    with pytest.raises(SolverError, match="no window 'settle'"):
+        read_solver(SETTINGS, "settle")
 
 
-@pytest.mark.parametrize("change, message", [
-    ({"reltol": 0.0101}, "between 0 and 0.01"), ({"reltol": 0.0}, "between 0 and 0.01"),
-    ({"settle_guesses": 0.0}, "not positive"), ({"settle_guesses": "eight"}, "could not convert"),
-    ({"step_guesses": -1.0}, "step_guesses -1.0 is not positive"),
-    ({"timing_settle_guesses": 0.0}, "timing_settle_guesses 0.0 is not positive"),
-    ({"method": "euler"}, "none of trap, gear"), ({"keep": "some"}, "none of all, measured")])
-def test_solver_refuses(change, message):
+@pytest.mark.parametrize("change, window, message", [
+    ({"reltol": 0.0101}, "settle_guesses", "between 0 and 0.01"), ({"reltol": 0.0}, "settle_guesses", "between 0 and"),
+    ({"settle_guesses": 0.0}, "settle_guesses", "not positive"),
+    ({"settle_guesses": "eight"}, "settle_guesses", "could not convert"),
+    ({"step_guesses": -1.0}, "settle_guesses", "step_guesses -1.0 is not positive"),
+    ({"timing_settle_guesses": 0.0}, "timing_settle_guesses", "timing_settle_guesses 0.0 is not positive"),
+    ({"copies_settle_guesses": -6.0}, "copies_settle_guesses", "copies_settle_guesses -6.0 is not positive"),
+    ({"method": "euler"}, "settle_guesses", "none of trap, gear"),
+    ({"keep": "some"}, "settle_guesses", "none of all, measured")])
+def test_solver_refuses(change, window, message):
     with pytest.raises(SolverError, match=message):
-        read_solver(dict(SETTINGS, **change), timing_only="timing_settle_guesses" in change)
+        read_solver(dict(SETTINGS, **change), window)
 
 
 def test_solver_without_a_key():

@@ -185,7 +185,7 @@ def run_copies(flow: Flow, item: SampleSet, edges: list[ArcEdge], speeds: dict, 
     base = int(flow.section("montecarlo")["seed_base"])
     settings = flow.section("train")
     steps, retries = int(settings["steps_per_run"]), int(settings["window_retries"])
-    solver = read_solver(flow.section("transient"), timing_only=True)
+    solver = read_solver(flow.section("transient"), "copies_settle_guesses")
     extracted = flow.build / "extracted"
     tau = speeds[(item.condition.name, item.process)]
     slew, load = reference_point(flow, tau)

@@ -17,7 +17,6 @@ CORNER_POINTS = 12                       # the four box corners and the first ei
 SIGMA_CELLS = ("sg13g2_inv_8", "sg13g2_nor2b_1", "sg13g2_xor2_1")
 SIGMA_SET = SampleSet(1, "training", "tt", Condition(0.40, -40.0), 50)
 FIGURE_PCT = 0.2                         # largest change of a delay or slew
-FIGURE_FLOOR = 0.08e-12                  # the gate's 2 ps floor scaled by 0.2 / 5
 SIGMA_COUNT = 200                        # held-out samples, whose sampling error a sigma change is judged against
 SIGMA_SHARE = 0.1
 
@@ -42,11 +41,17 @@ COLUMNS = ["variant", "transients", "failed", "retried", "time_points", "core_se
 FINE = "fine"                            # the converged run every variant is also compared with
 
 
+KEYS = {"settle": "settle_guesses", "step_guesses": "step_guesses", "reltol": "reltol", "method": "method",
+        "keep": "keep"}
+
+
 def parse_variant(text: str) -> dict:
     """A variant given on the command line, as name=key:value,key:value."""
     name, _, body = text.partition("=")
     if not name or not body:
         raise ValueError(f"variant '{text}' is not name=key:value,...")
+    if name in ("base", FINE):
+        raise ValueError(f"variant '{text}': {name} is the study's own reference")
     entries = {}
     for item in body.split(","):
         key, _, value = item.partition(":")
@@ -59,6 +64,18 @@ def parse_variant(text: str) -> dict:
         else:
             raise ValueError(f"variant '{text}': unknown setting '{key}'")
     return {name: entries}
+
+
+def variant_settings(flow, entries: dict) -> tuple:
+    """Solver and step count of a variant, checked as the flow's own settings are."""
+    settings = dict(flow.section("transient"))
+    for key, value in entries.items():
+        if key != "steps":
+            settings[KEYS[key]] = value
+    steps = int(entries.get("steps", flow.section("train")["steps_per_run"]))
+    if steps < 1:
+        raise ValueError(f"variant {entries}: {steps} steps")
+    return read_solver(settings), steps
 
 
 def study_points(flow, edges, speeds):
@@ -99,18 +116,19 @@ def worst_changes(base: dict, other: dict, figure: str) -> tuple[float, float, b
             return math.inf, math.inf, False
         pct, ps = change(getattr(other[key], figure), getattr(reference, figure))
         worst_pct, worst_ps = max(worst_pct, pct), max(worst_ps, ps)
-        holds &= pct <= FIGURE_PCT or ps <= FIGURE_FLOOR * 1e12
+        holds &= pct <= FIGURE_PCT
     return worst_pct, worst_ps, holds
 
 
 def energy_change(base: dict, other: dict) -> float:
-    """Worst change of internal energy, over the larger of the energy and a hundredth of the load's C V^2."""
+    """Worst change of internal energy, over the energy plus the load's C V^2, which keeps a scale where the
+    internal energy crosses zero."""
     worst = 0.0
     for key, reference in base.items():
         if key not in other:
             return math.inf
         point = reference.point
-        scale = max(abs(reference.energy), 0.01 * point.load * point.vdd ** 2)
+        scale = abs(reference.energy) + point.load * point.vdd ** 2
         worst = max(worst, abs(other[key].energy - reference.energy) / scale * 100)
     return worst
 
@@ -127,15 +145,11 @@ def run_study(flow, only: list[str] | None = None, extra: dict | None = None) ->
     speeds = load_speeds(flow.build / "cells" / "speeds.csv")
     edges = edges_of(flow)
     points, samples, processes = study_points(flow, edges, speeds)
-    base_solver = read_solver(flow.section("transient"))
-    base_steps = int(flow.section("train")["steps_per_run"])
     variants = dict(VARIANTS, **(extra or {}))
     names = ["base", FINE] + [name for name in (only or variants) if name not in ("base", FINE)]
     results = {}
     for name in names:
-        settings = dict(variants[name])
-        steps = settings.pop("steps", base_steps)
-        solver = replace(base_solver, **settings)
+        solver, steps = variant_settings(flow, variants[name])
         stages = {f"study-{name}", f"study-mc-{name}"}
         for stage in stages:
             shutil.rmtree(flow.build / "runs" / stage, ignore_errors=True)
@@ -181,7 +195,54 @@ def run_study(flow, only: list[str] | None = None, extra: dict | None = None) ->
         writer = csv.DictWriter(handle, fieldnames=COLUMNS)
         writer.writeheader()
         writer.writerows(rows)
-    print(f"bounds: delay and slew {FIGURE_PCT} % or {FIGURE_FLOOR * 1e12:.2f} ps, sigma {sigma_bound:.2f} %")
+    print(f"bounds: delay and slew {FIGURE_PCT} %, sigma {sigma_bound:.2f} %")
+    for row in rows:
+        print(" ".join(f"{key}={value}" for key, value in row.items()))
+    return out
+
+
+# WINDOWS OF THE FLOW'S TIMING RUNS
+
+WINDOW_STAGES = ("montecarlo", "mc-nominal", "heldout")
+
+
+def window_cost(flow, guesses: list[float]) -> Path:
+    """Cost of the Monte Carlo and gate runs of the CI build with each window, both timing windows set alike.
+
+    Each window builds in its own folder beside build/, from the extracted netlists, arcs and speeds of build/."""
+    from egret.cells.montecarlo import run_montecarlo
+    from egret.cells.train import run_heldout
+
+    rows = []
+    for value in guesses:
+        build = flow.root / f"{flow.settings['build']}_window{value:g}"
+        shutil.rmtree(build, ignore_errors=True)
+        (build / "cells").mkdir(parents=True)
+        shutil.copytree(flow.build / "extracted", build / "extracted")
+        for name in ("arcs.json", "speeds.csv"):
+            shutil.copy(flow.build / "cells" / name, build / "cells" / name)
+        settings = dict(flow.settings, build=build.name,
+                        transient=dict(flow.section("transient"), timing_settle_guesses=value,
+                                       copies_settle_guesses=value))
+        trial = replace(flow, settings=settings)
+        run_montecarlo(trial)
+        run_heldout(trial)
+        ledger = ledger_rows(build)
+        for kind, chosen in (("one-cell Monte Carlo", lambda row: row["stage"] in ("montecarlo", "mc-nominal")
+                              and "set21" not in row["key"]),
+                             ("held-out copies", lambda row: row["stage"] == "montecarlo" and "set21" in row["key"]),
+                             ("gate", lambda row: row["stage"] == "heldout")):
+            mine = [row for row in ledger if chosen(row)]
+            seconds, retried = ledger_cost(mine, set(WINDOW_STAGES))
+            rows.append({"guesses": value, "runs": kind, "decks": len(mine), "retried": retried,
+                         "core_seconds": f"{seconds:.1f}"})
+        shutil.rmtree(build)
+    out = flow.build / "reports" / "windows.csv"
+    out.parent.mkdir(parents=True, exist_ok=True)
+    with out.open("w", newline="") as handle:
+        writer = csv.DictWriter(handle, fieldnames=["guesses", "runs", "decks", "retried", "core_seconds"])
+        writer.writeheader()
+        writer.writerows(rows)
     for row in rows:
         print(" ".join(f"{key}={value}" for key, value in row.items()))
     return out

@@ -35,10 +35,17 @@ class Solver:
     keep: str                            # all vectors, or the pins, the output and the supply current
 
 
-def read_solver(settings: dict, timing_only: bool = False) -> Solver:
-    """The settings of runs whose energy is used, or with timing_only of runs that keep only delay and slew."""
+WINDOWS = ("settle_guesses", "timing_settle_guesses", "copies_settle_guesses")
+
+
+def read_solver(settings: dict, window: str = "settle_guesses") -> Solver:
+    """The settings of runs whose energy is used, or with another window key of runs that keep delay and slew alone
+    (timing_settle_guesses) and of decks of cell copies, which retry all their copies together
+    (copies_settle_guesses)."""
     where = "flow.toml [transient]"
-    settle = "timing_settle_guesses" if timing_only else "settle_guesses"
+    if window not in WINDOWS:
+        raise SolverError(f"{where}: no window '{window}' ({', '.join(WINDOWS)})")
+    settle = window
     try:
         solver = Solver(float(settings[settle]), float(settings["step_guesses"]), float(settings["reltol"]),
                         str(settings["method"]), str(settings["keep"]))
@@ -126,11 +133,12 @@ def suffixes(copies: int) -> list[str]:
 
 def point_lines(number: int, point: Point, inputs: list[str], steps: int, stretch: float, solver: Solver,
                 copies: int = 0) -> list[str]:
-    """One transient; its largest step is a span of step_guesses over steps, so a window that ends sooner
-    after the output has settled keeps every time point up to its end."""
+    """One transient; its largest step is the first window's span of step_guesses over its steps, so a window
+    that ends sooner after the output has settled keeps every time point up to its end, and a retried window
+    (stretch times as long, with stretch times the steps) keeps the step."""
     vdd = point.vdd
     start, ramp, stop = timing(point, stretch, solver.settle)
-    step = timing(point, stretch, solver.step_guesses)[2] / steps
+    step = timing(point, 1.0, solver.step_guesses)[2] * stretch / steps
     side = dict(point.edge.side)
     rising_in = point.edge.input_edge == "rise"
     lines = []
@@ -267,7 +275,8 @@ def run_points(flow, points: list[Point], step: str, process_points: dict, extra
     settling there although the output is. The study of the transient settings passes its own solver and step
     count, the flow reads both from flow.toml."""
     settings = flow.section("train")
-    solver = solver or read_solver(flow.section("transient"), timing_only)
+    solver = solver or read_solver(flow.section("transient"),
+                                   "timing_settle_guesses" if timing_only else "settle_guesses")
     steps = steps or int(settings["steps_per_run"])
     retries = int(settings["window_retries"])
     netlists = {}

@@ -15,12 +15,17 @@ MARKERS = {"training": "o", "heldout": "s"}
 
 def set_rows(flow, sets: list) -> list[str]:
     base = int(flow.section("montecarlo")["seed_base"])
-    lines = ["| set | role | process | condition | samples | seeds | arc edges |",
+    copies = int(flow.section("montecarlo")["heldout_copies"])
+    lines = ["| set | role | process | condition | samples | deck seeds | arc edges |",
              "| --- | --- | --- | --- | ---: | --- | --- |"]
     for item in sets:
         edges = "all" if item.edges == "all" else "slowest of each cell"
+        seeds = f"{item.seed(base, 0)} to {item.seed(base, item.samples - 1)}"
+        if item.role == "heldout":
+            last = (item.samples - 1) // copies * copies
+            seeds = f"{item.seed(base, 0)} to {item.seed(base, last)} in steps of {copies}, {copies} copies a deck"
         lines.append(f"| {item.number} | {item.role} | {item.process} | {item.condition.name} | {item.samples} | "
-                     f"{item.seed(base, 0)} to {item.seed(base, item.samples - 1)} | {edges} |")
+                     f"{seeds} | {edges} |")
     return lines
 
 

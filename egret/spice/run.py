@@ -14,7 +14,7 @@ from egret.kit import Kit
 
 FATAL = re.compile(
     r"(Error on line|fatal error|could not find|can't find|unknown subckt|Unknown model|"
-    r"no such file|not found|Could not find|unable to find|syntax error)",
+    r"no such file|not found|Could not find|unable to find|syntax error|unsupported)",
     re.IGNORECASE,
 )
 # a failed measure or an aborted transient belongs to one point, and the point's completion line judges it

@@ -65,9 +65,9 @@ Per condition, a scrambled Sobol sequence (seed 5107) draws 32 global points ove
 
 Every corner that the profile writes then gets its own corner runs at its own process point and condition, sf included: the four corners of the training box and the first 48 points of a second Sobol sequence (seed 6101) over the same box in slew and load, 52 per arc edge (`[corner_runs]` in `flow.toml`). The box corners lie outside the four range corners of the table, so those are bracketed. Corner runs keep the same distance from the gate points as the global points (the CI build dropped 3 of 6048 Sobol points). `points.csv` and `train.csv` carry the set in their `round` column, 0 for the global points and 1 for the corner runs. The CI build ran 9237 transients (42 arc edges, 2688 global and 6549 corner points) and none failed.
 
-The transient window is the input ramp plus eight delay guesses, and the step limit is a thousandth of the window. The guess adds up the stages of the arc edge. Each scales τ by the drive of its device turned on against inv_8's and by its load against the 27.7 fF that an inv_8 stage of the τ chain drives, the output stage's load being C_L plus the cell's own output capacitance and an internal stage's the load of its net. Up to commit b7a0e57 the guess scaled τ by (1 + C_L/10 fF) and left out the cell's own capacitance, so a window at a small load was up to 180 times the delay. At sf_0p40V_m40C 27 % of the corner runs then had a 20 % to 80 % edge of fewer than five time steps, some of about one, and those slews came out long. a21oi_2 B1@A10A20 rising at 0.4 τ and 0.8 fF measured 4.217 ns at 1000 steps, 3.754 ns at 10,000 and 3.746 ns at 50,000 (12.6 % long), and at the range corner (0.5 τ, 1 fF) 4.643 ns against 4.379 ns (6.0 %). With the new guess that range corner measures 4.407 ns (0.6 % long). A first form of the new guess left the internal stages out, and mux2_1's window then ended before its output settled in 43 training points (at 1.05 to 1.15 times the output's 80 % time). Delay and slew hardly moved, but the energy lost the rest of the supply charge, 11 points changed sign, and the sf library's mux2_1 rise_power tables held 53 negative entries. The internal stages brought mux2_1's windows back up by a median of 1.51 times, and since then a point counts only when its output is within 2 % of the far rail at the window end (10 % before). With both, no rise_power entry of any written library is negative, and the negative fall_power entries that remain are the signed internal energy of a falling output. Over the CI build's training and gate runs the fewest steps on an edge are 4.0 and the median 58, and the fewest are all sf rising edges at small loads, where the sf PMOS pulls up about three times faster than the guess. ss and tt had at least 4.3 and 5.8 steps an edge before, which is why an earlier rerun of 48 points at ss with ten times the step count moved no slew by more than 0.18 %. Decks hold at most 64 points, so that one cell's corner runs spread over the workers, and splitting them changed no measured figure.
+The transient window of a training or corner run is the input ramp plus eight delay guesses, and the step limit is a thousandth of that span. Runs that keep delay and slew alone end their window sooner on the same step (Transient settings, below). The guess adds up the stages of the arc edge. Each scales τ by the drive of its device turned on against inv_8's and by its load against the 27.7 fF that an inv_8 stage of the τ chain drives, the output stage's load being C_L plus the cell's own output capacitance and an internal stage's the load of its net. Up to commit b7a0e57 the guess scaled τ by (1 + C_L/10 fF) and left out the cell's own capacitance, so a window at a small load was up to 180 times the delay. At sf_0p40V_m40C 27 % of the corner runs then had a 20 % to 80 % edge of fewer than five time steps, some of about one, and those slews came out long. a21oi_2 B1@A10A20 rising at 0.4 τ and 0.8 fF measured 4.217 ns at 1000 steps, 3.754 ns at 10,000 and 3.746 ns at 50,000 (12.6 % long), and at the range corner (0.5 τ, 1 fF) 4.643 ns against 4.379 ns (6.0 %). With the new guess that range corner measures 4.407 ns (0.6 % long). A first form of the new guess left the internal stages out, and mux2_1's window then ended before its output settled in 43 training points (at 1.05 to 1.15 times the output's 80 % time). Delay and slew hardly moved, but the energy lost the rest of the supply charge, 11 points changed sign, and the sf library's mux2_1 rise_power tables held 53 negative entries. The internal stages brought mux2_1's windows back up by a median of 1.51 times, and since then a point counts only when its output is within 2 % of the far rail at the window end (10 % before). With both, no rise_power entry of any written library is negative, and the negative fall_power entries that remain are the signed internal energy of a falling output. Over the CI build's training and gate runs the fewest steps on an edge are 4.0 and the median 58, and the fewest are all sf rising edges at small loads, where the sf PMOS pulls up about three times faster than the guess. ss and tt had at least 4.3 and 5.8 steps an edge before, which is why an earlier rerun of 48 points at ss with ten times the step count moved no slew by more than 0.18 %. Decks hold at most 64 points, so that one cell's corner runs spread over the workers, and splitting them changed no measured figure.
 
-One deck (`decks/cell_arc.sp`) holds one cell at one condition and process point and runs its points with `alter`. The input is a straight ramp whose 20 % to 80 % time is the slew. Each point prints one completion line with the time its transient reached and its measures, with names unique to the point, because a failed `meas` leaves an older vector of the same name in place. A point whose line is missing, whose measure failed, whose transient stopped short or whose output is not within 2 % of the far rail at the window end is rerun with a window four times as long, up to three times, and is then written to `build/cells/failed.csv` with no value.
+One deck (`decks/cell_arc.sp`) holds one cell at one condition and process point and runs its points with `alter`. The input is a straight ramp whose 20 % to 80 % time is the slew. Each point prints one completion line with the time its transient reached and its measures, with names unique to the point, because a failed `meas` leaves an older vector of the same name in place. A point whose line is missing, whose measure failed, whose transient stopped short or whose output is not within 2 % of the far rail at the window end is rerun with a window four times as long and four times the steps, so on the first window's step, up to three times, and is then written to `build/cells/failed.csv` with no value.
 
 Energy is the supply charge over the window times VDD. Internal energy subtracts the leakage of the starting state up to the input's 50 % point and that of the final state after it (both read from the supply current at the window's ends), and the load's C·V² where the cell charges the load.
 
