@@ -481,3 +481,55 @@ One reviewer who had no part in the change read the issue, the plan's Monte Carl
      - ``test_bad_training_set``, ``test_heldout_set_without_a_key``, ``test_no_heldout_seed_is_a_training_seed``.
 
 The reviewer found sound: seeds that cannot collide, ``alter`` keeping the draw across decks of different content with the same seed, a slowest-edge choice 1.05 % from its runner-up against the 0.5 % band, the global model's nominal delay within 6.6 % of ngspice at sf's reference point, the estimator where the figures are near lognormal, OpenSTA 3.1 reading ``early_and_late`` and reporting no sigma for ``early`` alone, the held-out check reading no corner library (finding D5), and no sample dropped silently.
+
+Review of the CI budget change
+------------------------------
+
+One reviewer who had no part in the change read the issue, the change and the sign-off tool's help, and probed it in a clone of its own with copies decks of mux2_1, xor2_1, nand3_1 and a21oi_2 and a deck with a misspelt integration method. Its findings and what became of them:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 7 27 28
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - T1
+     - Held-out decks of ten copies draw anew for every copy but the first, so set 21 is in effect a new held-out set and its figures moved: mux2_1 S@A01A10 rising delay from +2.1 % to +18.9 % and slew from +13.4 % to +31.1 %, xor2_1 A@B1 falling delay from −0.3 % to −9.8 %.
+     - medium
+     - Written down as a new draw of set 21, both tables kept side by side, the bound unchanged. The model and the written sigma did not move.
+     - ``doc/method.md`` (Held-out result) and ``doc/sigma.md``.
+   * - T2
+     - The settings study added every earlier study run in ``bench/ledger.csv`` to a variant's cost, which is only ever appended to.
+     - medium
+     - A variant's cost counts the ledger rows that its own run added.
+     - ``test_cost_counts_only_the_rows_a_variant_added``.
+   * - T3
+     - At four guesses 14 of 120 held-out copies decks retried, each with all its copies, and a retry's step was not exactly the first window's, because the start and the ramp were not stretched.
+     - low
+     - A retry takes the first window's step exactly, and each kind of timing run takes the window of least measured cost (two guesses for one-cell decks, six for copies decks).
+     - ``test_retry_window_at_the_same_step_measures_the_same``, ``make study-windows`` (``doc/method.md``, Transient settings).
+   * - T4
+     - The test of copy 0 covered three copies of inv_8 under the energy window, where the shared time grid happens to be exact. With ten copies of mux2_1 copy 0 moves by 1.1·10⁻⁵.
+     - low
+     - Ten copies of mux2_1 under the copies window, copy 0 within 10⁻⁴ of the one-cell deck.
+     - ``test_first_of_ten_copies_of_a_two_stage_cell``.
+   * - T5
+     - Study variants bypassed the settings checks. ``method:Gear`` ran as trap after ngspice printed "unsupported integration method", ``keep:anything`` kept the measured vectors, ``steps:0`` fell back to the base and a variant named ``base`` replaced the reference.
+     - low
+     - Variants are checked by the flow's own reader, steps must be at least one, the two reference names are refused, and "unsupported" in a log is an ngspice error.
+     - ``test_variant_checked_as_the_flow_is``, ``test_garbled_variant``, ``test_ngspice_error_names_deck[unknown_method]``.
+   * - T6
+     - ``doc/method.md`` still gave every window as eight guesses and every sample as one deck with its own seed, and the sigma report listed every seed of set 21.
+     - low
+     - Both describe the timing windows and the copies decks, and the report lists the deck seeds.
+     - ``doc/method.md``, ``egret/report/sigma_report.py``.
+   * - T7
+     - The study let a change of up to 0.08 ps pass at any size, which can exceed 1 % of a small delay at 1.20 V.
+     - low
+     - The floor is gone and 0.2 % holds at every point.
+     - ``test_small_delay_has_no_floor``.
+
+The reviewer found sound: energy kept where it is used (training and corner runs) and not kept in gate, score and Monte Carlo runs, which nothing reads it from; copy seeds that cannot repeat a training or development seed; a missing copy line failing the step; and the single fault entry, whose ``egret check`` runs every verdict before it fails, so the arc misses print beside the playback failure (read from the code, not run).

@@ -105,8 +105,8 @@ def test_retry_window_at_the_same_step_measures_the_same(kit, tmp_path):
                                 for number, point in enumerate(plan)]
     for first, stretched in zip(measured["stretch1"], measured["stretch4"]):
         assert not first.failure and not stretched.failure
-        assert stretched.delay == pytest.approx(first.delay, rel=1e-3)
-        assert stretched.transition == pytest.approx(first.transition, rel=1e-3)
+        assert stretched.delay == pytest.approx(first.delay, rel=1e-6)
+        assert stretched.transition == pytest.approx(first.transition, rel=1e-6)
 
 
 # COPIES OF THE CELL IN ONE DECK

@@ -40,3 +40,10 @@ def test_cholesky_and_inverse_against_lapack():
 def test_cholesky_of_a_matrix_that_is_not_positive_definite_fails():
     with pytest.raises(np.linalg.LinAlgError, match="column 1"):
         portable.cholesky(np.array([[1.0, 2.0], [2.0, 1.0]]))
+
+
+def test_symmetric_exp_takes_each_pair_once_to_the_same_bits():
+    values = np.random.RandomState(3).uniform(-30.0, 2.0, (7, 7))
+    matrix = values + values.T
+    assert [value.hex() for value in portable.exp_symmetric(matrix).ravel().tolist()] == \
+        [value.hex() for value in portable.exp(matrix).ravel().tolist()]

@@ -40,7 +40,7 @@ def _negative_log_likelihood(theta: np.ndarray, X: np.ndarray, y: np.ndarray) ->
     parts = difference * difference
     squared = parts.sum(axis=2)
     distance = np.sqrt(squared)
-    decay = portable.exp(-SQRT5 * distance)
+    decay = portable.exp_symmetric(-SQRT5 * distance)
     matern = constant * (1.0 + SQRT5 * distance + (5.0 / 3.0) * squared) * decay
     covariance = matern.copy()
     covariance[np.diag_indices(size)] += noise + JITTER

@@ -15,6 +15,15 @@ def exp(values) -> np.ndarray:
     return _each(math.exp, values)
 
 
+def exp_symmetric(matrix: np.ndarray) -> np.ndarray:
+    """exp of a symmetric matrix, taken once for each pair and mirrored."""
+    upper = np.triu_indices(matrix.shape[0])
+    result = np.empty_like(matrix, dtype=float)
+    result[upper] = exp(matrix[upper])
+    result.T[upper] = result[upper]
+    return result
+
+
 def log(values) -> np.ndarray:
     array = np.asarray(values, dtype=float)
     if not np.all(array > 0.0):

@@ -39,7 +39,7 @@ Each step is a make target that reads the files of the step before. Results are 
 | `arcs` | `cells/arcs.json` |
 | `speeds` | `cells/speeds.csv` |
 | `train-runs` | `cells/points.csv`, `cells/train.csv`, `cells/failed.csv`, with the global points (round 0) and each written corner's own runs (round 1) |
-| `heldout-runs` | `cells/heldout.csv` (random points, range corners and `tests/cases/review_points.csv`) |
+| `heldout-runs` | `cells/heldout.csv` (random points, range corners and `tests/cases/review_points.csv`), delay and slew only, on a window too short for the energy |
 | `mc-runs` | `cells/mc.csv`, Monte Carlo samples of the kit's mismatch at each set's reference point (`decks/cell_montecarlo.sp`, and `decks/cell_montecarlo_copies.sp` for the held-out sets), and `cells/mc_nominal.csv` |
 | `models` | `models/CONDITION/*.json`, the global model of each arc edge with the correction of each corner at that condition, and `models/sigma.csv` and `sigma_sets.csv`, the sigma model of each arc edge |
 | `liberty` | `lib/egret_sg13g2_CORNER.lib` for each corner written, with LVF sigma tables, `lib/sigma_CORNER.csv`, `lib/excluded.csv`, `lib/heldout_errors.csv` |
@@ -47,6 +47,7 @@ Each step is a make target that reads the files of the step before. Results are 
 | `transfer` | `reports/transfer.md` and `.csv`, the gate points judged on the global model alone, the corrected model and the written tables |
 | `paths` | `paths/CORNER/PATH.spef`, `.sdf` and OpenSTA logs, `reports/paths.txt`, `paths.csv`, `path_stages.csv`, `path_slew_costs.csv` and `paths.md` |
 | `study-settings` | `reports/settings.csv`, the cost and the change of every figure under other transient settings on a fixed sample of arc edges and Monte Carlo draws (`make study-settings`) |
+| `study-windows` | `reports/windows.csv`, the cost of the Monte Carlo and gate runs with each timing window (`make study-windows GUESSES="2 3 4 6 8"`) |
 | `cause` | `reports/cause_CONDITION.csv` (`make cause CONDITION=0p40V_m40C`) |
 | `score` | `cells/score_SEED.csv`, `reports/score_SEED.md`, a fresh random draw judged like the gate set (`make score SEED=9001`), a score and never a gate |
 | `refit` | refits one condition from `cells/train.csv` and rewrites the Liberty, with no training run (`make refit CONDITION=0p40V_m40C`, the planted fault's build) |

@@ -71,6 +71,44 @@ One deck (`decks/cell_arc.sp`) holds one cell at one condition and process point
 
 Energy is the supply charge over the window times VDD. Internal energy subtracts the leakage of the starting state up to the input's 50 % point and that of the final state after it (both read from the supply current at the window's ends), and the load's C·V² where the cell charges the load.
 
+## Transient settings
+
+Every ngspice stage pays for its transients by the time point. The step limit, a thousandth of the span from the input's start to eight delay guesses after its ramp, sets every step. ngspice's truncation-error control adds almost none, so a transient's cost follows its time points, and the deck load of about 0.2 s is paid once a deck. `make study-settings` measures what each setting costs and what it moves. Its sample is every third of the 42 arc edges in key order at each CI corner, on the four box corners and the first eight Sobol points of the corner design (504 transients), and 50 Monte Carlo samples (the seeds of set 1, tt, 0.40 V, −40 °C) of the 14 arc edges of inv_8, nor2b_1 and xor2_1 at the reference point (700 transients). Each variant runs the whole sample and is compared with the flow's settings (base) and with a converged run of four times the steps and reltol 10⁻⁵ (fine). A variant may move no delay or slew by more than 0.2 % and no spread s by more than a tenth of its sampling error at 200 samples (0.50 %).
+
+| variant | time points | cost | worst delay change | worst slew change | worst s change | delay, slew against fine | energy change |
+| --- | ---: | ---: | ---: | ---: | ---: | ---: | ---: |
+| base: 1000 steps, reltol 10⁻⁴, trap, every vector, window of 8 guesses | 1014 | 1.00 | | | | 0.65 %, 0.97 % | |
+| fine: 4000 steps, reltol 10⁻⁵ | 4015 | 3.54 | 0.65 % | 0.96 % | 0.13 % | | 0.6 % |
+| only the measured vectors kept | 1014 | 1.03 | 0 | 0 | 0 | 0.65 %, 0.97 % | 0 |
+| reltol 3·10⁻⁴ | 1014 | 1.00 | 0.98 % | 0.18 % | 0.00 % | 1.22 %, 0.97 % | 0.6 % |
+| reltol 10⁻³ | 1014 | 1.05 | 1.72 % | 0.20 % | 0.06 % | 1.74 %, 0.96 % | 0.6 % |
+| gear | 1015 | 1.06 | 1.28 % | 0.84 % | 0.08 % | 1.92 %, 1.46 % | 0.8 % |
+| 500 steps | 515 | 0.61 | 4.25 % | 2.89 % | 0.31 % | 4.87 %, 3.89 % | 1.2 % |
+| 250 steps | 265 | 0.42 | 3.89 % | 11.76 % | 1.86 % | 4.51 %, 12.85 % | 2.6 % |
+| window of 4 guesses, same step | 589 | 0.71 | 0 | 0 | 0 | 0.65 %, 0.97 % | 18.2 % |
+| window of 3 guesses, same step | 484 | 0.67 | 0 | 0 | 0 | 0.65 %, 0.97 % | 29.4 % |
+| window of 2 guesses, same step | 398 | 0.64 | 0 | 0 | 0 | 0.65 %, 0.97 % | 49.5 % |
+| window and step span of 4 guesses, 500 steps | 515 | 0.65 | 0.08 % | 0.54 % | 0.16 % | 0.67 %, 0.89 % | 18.2 % |
+
+Cost is the variant's ngspice core-seconds over the base's (110.9 core-seconds), and the energy change is the worst change of internal energy over the energy plus the load's C·V². The figures are from `make study-settings` on the CI build of commit c8d67ea, 2026-12-21, four jobs on four cores of the development host.
+
+- Tolerance and integration method cost nothing here, because the step limit and not Newton's iterations sets the work, and they move delays by 1 % to 2 % at the slow sf and ss points, where the delay is a small part of the switching time.
+- Fewer steps save in proportion and move slews by 3 % to 12 %.
+- Keeping only the measured vectors saves nothing.
+- A shorter window on the same step keeps every time point up to its end, so delay, slew and spread come out the same to the last printed digit. The energy does not. Four guesses after a slow ramp the supply current is still well above the final state's leakage, although the output is within 2 % of its rail, and the leakage read from the last tenth of the window takes real switching charge with it, up to 18 % of the energy plus C·V² at four guesses and 50 % at two.
+
+The flow therefore keeps every setting for training and corner runs, whose energy the regression fits, and ends the window sooner where only delay and slew are kept: gate, score and Monte Carlo runs, whose energy is not written (`NaN` in `heldout.csv`). A point that has not settled at the shorter window's end is retried as before, on the same step. `make study-windows GUESSES="2 3 4 6 8"` measured the windows of these runs on the CI build of commit c8d67ea, 2026-12-21, four jobs on four cores of the development host, in ngspice core-seconds with the decks that needed a retry (606 one-cell Monte Carlo decks, 120 held-out decks and 46 gate decks on the first window).
+
+| window after the ramp | one-cell Monte Carlo decks | held-out copies decks | gate decks |
+| --- | ---: | ---: | ---: |
+| 2 guesses | 222 s, 19 retried | 146 s, 61 retried | 78 s, 6 retried |
+| 3 guesses | 255 s, 1 retried | 155 s, 44 retried | 86 s, 0 retried |
+| 4 guesses | 302 s, 0 retried | 127 s, 14 retried | 96 s, 0 retried |
+| 6 guesses | 367 s, 0 retried | 111 s, 0 retried | 100 s, 0 retried |
+| 8 guesses | 390 s, 0 retried | 109 s, 0 retried | 113 s, 0 retried |
+
+Decks of one cell cost least at two guesses, retries included. The held-out decks of ten copies cost least at six or eight guesses, the same within the spread of the measurement, because a copy that has not settled reruns all ten. `flow.toml` sets `timing_settle_guesses = 2` and `copies_settle_guesses = 6`. On the CI build every `train.csv` and `heldout.csv` delay and slew, every training Monte Carlo figure and the three libraries came out byte for byte the same as with eight guesses.
+
 ## Regression
 
 One Gaussian process per condition, arc edge and figure, with scikit-learn's anisotropic Matern kernel (ν = 2.5) plus white noise, features scaled to unit range, `random_state` 0, length scales of at least 0.05 and noise of at most 1 % of the target variance. The thirteen features are ln IC, n·UT, VT0, ln IS and the log of the drain current at VDS = VDD/2 of the device the edge turns on and of the one it turns off in the output stage, the log of the input slew over the output's RC time, ln(slew·I_on/(C_L + C_int)), the log of the input slew over the RC time of the first stage the input drives, ln(slew·I_on,1/C_1), and ln C_L. Dividing the slew by an RC time puts a slow process point and a fast one at the same feature value when the input is equally slow for both. For a single-stage arc edge the first stage is the output stage, and the second slew feature is held at zero. A copy of the first one would leave the two length scales free along a ridge of equal likelihood, where the optimiser stops at a point that depends on rounding. Each figure is fitted from the default start and one restart, drawn as scikit-learn draws them. Up to commit 6050fc1 it took two restarts. Dropping one cut the fits' CPU time by about a quarter in the CI build and moved no gate figure: the worst delay and slew of the tables stayed 1.29 and 2.47 % at typ_1p20V_25C, 1.07 and 4.52 % at ss_0p40V_m40C and 1.20 and 4.53 % at sf_0p40V_m40C, of the twelve held-out sigma figures one moved, by 0.4 points, and the fault build still left 6 arc edges out at ss and 1 at sf. The global model alone left one more arc edge out at typ and at sf (22 and 41 of 42) than with two restarts. The likelihood and its gradient are our own (`egret/model/gp.py`), with scikit-learn's kernel, parameters and bounds, and the optimiser is SciPy's truncated Newton method (TNC) with at most 3000 evaluations a start. Neither calls BLAS, and every exp and log in the likelihood, the features, the physical estimates and the slew estimate's fit goes through the C library and not through NumPy's vectorised functions (`egret/model/portable.py`). Before commit be51b38 the optimiser was L-BFGS-B, whose SciPy build calls BLAS, on scikit-learn's likelihood, which calls LAPACK, and the slew estimate was fitted by `least_squares`, which calls LAPACK too. A rounding difference in any of them sent some fits to another local optimum (see Reproducibility). scikit-learn still conditions the final model on the chosen hyperparameters and makes the predictions, which moves a prediction by rounding only. A refit needs only `points.csv` and `train.csv`.
@@ -99,7 +137,7 @@ Pin capacitance is the charge drawn from the input source over each edge divided
 
 ## Monte Carlo and per-arc sigma
 
-Mismatch comes from the kit's `mos_{p}_mismatch` sections of `cornerMOSlv.lib`, which draw delvto, factuo, w and l of every device instance with the Pelgrom scaling of `sg13g2_moslv_mod_mismatch.lib`. Every finger of the extracted netlists is its own instance and gets its own draw. One sample is one deck (`decks/cell_montecarlo.sp`): the cell once, `.options seed=N` ahead of the library line, and every arc edge of the cell at the reference point (input slew 2 τ of the set's process point, 10 fF) run by `alter`. The deck never uses `reset`. The unit tests run inv_8 at tt, 0.40 V, −40 °C and show that the same seed gives the same printed figures to the last digit, that another seed gives other figures, and that the deck's first point repeated at its end gives the same value (`tests/test_montecarlo_deck.py`). A sample whose measurement fails after the window retries stops the step, and no sample is dropped. A retry keeps the step of the first window (four times the window, four times the steps), and a point run both ways agrees within 0.1 % (`test_retry_window_at_the_same_step_measures_the_same`). Before that a retry kept 1000 steps, and a window 16 times as long moved sf slews by up to 10.6 %.
+Mismatch comes from the kit's `mos_{p}_mismatch` sections of `cornerMOSlv.lib`, which draw delvto, factuo, w and l of every device instance with the Pelgrom scaling of `sg13g2_moslv_mod_mismatch.lib`. Every finger of the extracted netlists is its own instance and gets its own draw. A training sample is one deck (`decks/cell_montecarlo.sp`): the cell once, `.options seed=N` ahead of the library line, and every arc edge of the cell at the reference point (input slew 2 τ of the set's process point, 10 fF) run by `alter`. The deck never uses `reset`. A held-out deck (`decks/cell_montecarlo_copies.sp`) holds ten copies of the cell, each with its own supply, input sources and load, seeded with the seed of its first sample. Every copy draws its own mismatch in netlist order, so copy 0 repeats the draw of a one-cell deck of that seed and copies 1 to 9 are new draws (`test_first_copy_holds_the_one_cell_draw`, `test_first_of_ten_copies_of_a_two_stage_cell`). A held-out deck runs one transient, and the model load of about 0.2 s, which cost as much as the transient, is paid once for ten samples. A failed copy reruns its whole deck, because the draws of the later copies depend on the earlier ones. The unit tests run inv_8 at tt, 0.40 V, −40 °C and show that the same seed gives the same printed figures to the last digit, that another seed gives other figures, and that the deck's first point repeated at its end gives the same value (`tests/test_montecarlo_deck.py`). A sample whose measurement fails after the window retries stops the step, and no sample is dropped. A retry keeps the step of the first window (four times the window, four times the steps), and a point run both ways agrees to a part in a million (`test_retry_window_at_the_same_step_measures_the_same`). Before that a retry kept 1000 steps, and a window 16 times as long moved sf slews by up to 10.6 %.
 
 | profile | set | role | process and condition | samples | arc edges |
 | --- | --- | --- | --- | ---: | --- |
@@ -109,7 +147,7 @@ Mismatch comes from the kit's `mos_{p}_mismatch` sections of `cornerMOSlv.lib`, 
 | release | 1, 3, 4, 5 | training | tt at 0.40 V (−40 and 25 °C), tt at 0.60 V, 125 °C, ss at 0.60 V, 25 °C | 200 | all 42 |
 | release | 21, 22 | held out | sf_0p40V_m40C, fs_0p60V_125C | 200 | all 42 |
 
-Seeds are 40000 + 1000·set + sample (`[montecarlo]` and `[[profile.NAME.montecarlo]]` in `flow.toml`). Set numbers run from 0 to 49 and a set holds fewer than 1000 samples, so no two sets share a seed. Sets 11 (seeds 51000 to 51199) and 13 (53000 to 53059) were run at sf_0p40V_m40C while the sigma model was being chosen, and `flow.toml` lists them as development sets, which no held-out set may be. `test_no_heldout_seed_is_a_training_seed` checks both profiles together, the development sets and the seeds of the hand cross-check below. The slowest arc edge of a cell is picked from a nominal run of every arc edge at the held-out corner's reference point. Every edge within 0.5 % of the cell's slowest is taken as well, so the choice never turns on the last digits of two near-equal delays. In the CI build that is one edge a cell, and the closest runner-up is 1.05 % below its cell's slowest.
+Seeds are 40000 + 1000·set + sample (`[montecarlo]` and `[[profile.NAME.montecarlo]]` in `flow.toml`), and a held-out deck takes the seed of its first sample, so set 21 seeds its decks with 61000, 61010 and so on to 61190. `mc.csv` names a draw by its seed and copy. Set numbers run from 0 to 49 and a set holds fewer than 1000 samples, so no two sets share a seed. Sets 11 (seeds 51000 to 51199) and 13 (53000 to 53059) were run at sf_0p40V_m40C while the sigma model was being chosen, and `flow.toml` lists them as development sets, which no held-out set may be. `test_no_heldout_seed_is_a_training_seed` checks both profiles together, the development sets and the seeds of the hand cross-check below. The slowest arc edge of a cell is picked from a nominal run of every arc edge at the held-out corner's reference point. Every edge within 0.5 % of the cell's slowest is taken as well, so the choice never turns on the last digits of two near-equal delays. In the CI build that is one edge a cell, and the closest runner-up is 1.05 % below its cell's slowest.
 
 The spread s of a figure is the standard deviation of ln(figure) over the samples, and σ/μ = √(exp(s²) − 1). `test_spread_of_a_lognormal_sample_with_known_spread` checks the estimator on 20,000 lognormal draws with s = 0.25.
 
@@ -135,24 +173,24 @@ The first two rows were run on set 11 alone. The second-to-last form does best o
 
 ### Held-out result
 
-The held-out set 21 (seeds 61000 to 61199) was first run after the model's form was fixed. The later change to one optimiser restart (see Regression) was judged on every gate, this one among them, and moved one of its figures by 0.4 points. All twelve figures are within the CI bound of 35 % (CI build of commit 0e668d3, `doc/sigma.md`).
+The held-out set 21 was first run after the model's form was fixed, with one deck a sample (seeds 61000 to 61199, CI build of commit 0e668d3). The later change to one optimiser restart (see Regression) was judged on every gate, this one among them, and moved one of its figures by 0.4 points. Since commit c8d67ea the set runs as decks of ten copies (Monte Carlo and per-arc sigma, above), so 180 of its 200 draws are new and only every tenth repeats an earlier one. The model and the written sigma are the same in both builds, and the measured side moved by the sampling noise of a new draw. All twelve figures are within the CI bound of 35 % in both (`doc/sigma.md`).
 
-| arc edge, sf_0p40V_m40C | figure | measured σ/μ (200) | predicted | error |
-| --- | --- | ---: | ---: | ---: |
-| a21oi_2 A2@A11B10 fall | delay | 0.190 | 0.175 | −7.9 % |
-| | slew | 0.231 | 0.229 | −0.9 % |
-| inv_8 A fall | delay | 0.047 | 0.045 | −3.0 % |
-| | slew | 0.163 | 0.210 | +29.4 % |
-| mux2_1 S@A01A10 rise | delay | 0.273 | 0.278 | +2.1 % |
-| | slew | 0.320 | 0.363 | +13.4 % |
-| nand3_1 C@A1B1 fall | delay | 0.250 | 0.270 | +7.8 % |
-| | slew | 0.273 | 0.288 | +5.6 % |
-| nor2b_1 B_N@A0 rise | delay | 0.298 | 0.341 | +14.5 % |
-| | slew | 0.316 | 0.253 | −19.8 % |
-| xor2_1 A@B1 fall | delay | 0.292 | 0.292 | −0.3 % |
-| | slew | 0.335 | 0.331 | −1.2 % |
+| arc edge, sf_0p40V_m40C | figure | predicted σ/μ | one-cell decks, measured (200) | error | copies, measured (200) | error |
+| --- | --- | ---: | ---: | ---: | ---: | ---: |
+| a21oi_2 A2@A11B10 fall | delay | 0.175 | 0.190 | −7.9 % | 0.190 | −7.7 % |
+| | slew | 0.229 | 0.231 | −0.9 % | 0.235 | −2.7 % |
+| inv_8 A fall | delay | 0.045 | 0.047 | −3.0 % | 0.046 | −2.1 % |
+| | slew | 0.210 | 0.163 | +29.4 % | 0.162 | +29.8 % |
+| mux2_1 S@A01A10 rise | delay | 0.278 | 0.273 | +2.1 % | 0.234 | +18.9 % |
+| | slew | 0.363 | 0.320 | +13.4 % | 0.277 | +31.1 % |
+| nand3_1 C@A1B1 fall | delay | 0.270 | 0.250 | +7.8 % | 0.248 | +8.9 % |
+| | slew | 0.288 | 0.273 | +5.6 % | 0.264 | +9.0 % |
+| nor2b_1 B_N@A0 rise | delay | 0.341 | 0.298 | +14.5 % | 0.296 | +15.4 % |
+| | slew | 0.253 | 0.316 | −19.8 % | 0.316 | −20.0 % |
+| xor2_1 A@B1 fall | delay | 0.292 | 0.292 | −0.3 % | 0.323 | −9.8 % |
+| | slew | 0.331 | 0.335 | −1.2 % | 0.378 | −12.6 % |
 
-The rms of ln(predicted/measured) over these twelve is 0.118. The plan set the bound of 35 % from a spread of the difference of about 0.09 from sampling alone, so the model adds error of its own, and 35 % lies about three standard deviations out, not four. nor2b_1 B_N@A0's rising slew came out at −31.9 % on set 11 and −19.8 % on set 21, from the same model, which is the size of the sampling noise.
+The rms of ln(predicted/measured) over the twelve is 0.118 on the one-cell draw and 0.156 on the copies draw. The plan set the bound of 35 % from a spread of the difference of about 0.09 from sampling alone, so the model adds error of its own, and on the copies draw 35 % (0.30 in ln) lies only about two of these standard deviations out. mux2_1's delay spread fell by 14 % between the two draws, about twice its standard error at 200 samples with the excess kurtosis these figures show, and nor2b_1 B_N@A0's rising slew came out at −31.9 % on the development set 11. Both are the size of the sampling noise. The rising slew of mux2_1 now sits 3.9 points inside the bound.
 
 The hand cross-check (`tests/test_sigma_cross.py`) runs 50 samples of inv_8 falling at tt, 0.40 V, −40 °C with a 10 ns input into 300 fF, where the NMOS drive sets the delay, and a PSP sweep of one NMOS finger. gm/ID at VGS = VDS = 0.40 V is 32.4 /V and σ(VT0) of the eight fingers is 4.45 mV, so σ(VT0)·gm/ID is 0.144. The delay's s is 0.122, a ratio of 0.85, within the factor of 1.5.
 
