@@ -49,7 +49,7 @@ First round
      - The slope-factor fault was argued, not shown.
      - high
      - Measure the fault before writing its entry.
-     - ``tests/faults/drop_slope_factor.patch`` and its ``[[fault]]`` entry in ``signoff/egret_ci.toml``, which refits 0.40 V, −40 °C from the stored runs (``make refit``, no training deck added) and requires ``egret check`` to fail on the playback. Measured on copies of the six-cell CI build with active learning (before finding H1), without and with the patch (table figures from ``heldout_errors.csv``, medians of the regression over every gate point): ss_0p40V_m40C worst delay 3.61 % and 6.10 %, worst slew 5.89 % and 29.57 %, median 0.22 % and 0.39 %, arc edges within the bound 37 and 26 of 42; sf_0p40V_m40C worst delay 9.15 % and 30.95 %, worst slew 16.78 % and 27.58 %, median 0.72 % and 3.05 %, arc edges within the bound 21 and 7 of 42; playback worst 17.3 % and 91.1 %. With the patch ``egret check`` fails the playback (all five geometries at 0.40 V) and the exclusions (26 arc edges missed with no pending row), so the fault is caught both ways. The sign-off run of the CI configuration passes its ``faults`` item. On a copy of the CI build of commit be51b38 (the fixed 64-point design of finding H1) the refit with the patch left 41 of 42 arc edges out at ss_0p40V_m40C (worst delay 22.62 %, worst slew 35.30 %) against 19 without it, and 42 at sf_0p40V_m40C (44.47 % and 56.73 %) against 41, with a playback worst of 91.1 %. ``egret check`` failed the playback and the exclusions (24 arc edges out with no pending row), and the CI sign-off passed its ``faults`` item. With the corner runs and corrections of 8d7dadd (32 global points, 4 + 48 corner points), measured on a copy of its CI build, the refit with the patch left 6 of 42 arc edges out at ss_0p40V_m40C (worst delay 1.31 %, worst slew 7.80 %, all rising slews of a21oi_2 and nand3_1) and 1 at sf_0p40V_m40C (a21oi_2 B1@A10A21 falling slew, 6.17 %), against 0 and 0 without it, with a playback worst of 91.1 %. Both corners were then left out, so ``egret check-arcs`` failed on the exclusions (7 arc edges out with no pending row), and the second entry, ``drop_slope_factor_arcs``, catches the fault on the arcs alone. The build of commit c6cfd0a gave the same counts. On four fresh random draws the corrected regression of the fault build missed 14, 10, 5 and 8 arc edges at the two 0.40 V corners together, against 6, 1, 5 and 6 without the fault, so on one draw in four the correction absorbed the fault (finding R17-2).
+     - ``tests/faults/drop_slope_factor.patch`` and its ``[[fault]]`` entry in ``signoff/egret_ci.toml``, which refits 0.40 V, −40 °C from the stored runs (``make refit``, no training deck added) and requires ``egret check`` to fail on the exclusions, with the playback failure printed beside them (on the playback alone before finding D2, and as one entry since commit be41b3f). Measured on copies of the six-cell CI build with active learning (before finding H1), without and with the patch (table figures from ``heldout_errors.csv``, medians of the regression over every gate point): ss_0p40V_m40C worst delay 3.61 % and 6.10 %, worst slew 5.89 % and 29.57 %, median 0.22 % and 0.39 %, arc edges within the bound 37 and 26 of 42; sf_0p40V_m40C worst delay 9.15 % and 30.95 %, worst slew 16.78 % and 27.58 %, median 0.72 % and 3.05 %, arc edges within the bound 21 and 7 of 42; playback worst 17.3 % and 91.1 %. With the patch ``egret check`` fails the playback (all five geometries at 0.40 V) and the exclusions (26 arc edges missed with no pending row), so the fault is caught both ways. The sign-off run of the CI configuration passes its ``faults`` item. On a copy of the CI build of commit be51b38 (the fixed 64-point design of finding H1) the refit with the patch left 41 of 42 arc edges out at ss_0p40V_m40C (worst delay 22.62 %, worst slew 35.30 %) against 19 without it, and 42 at sf_0p40V_m40C (44.47 % and 56.73 %) against 41, with a playback worst of 91.1 %. ``egret check`` failed the playback and the exclusions (24 arc edges out with no pending row), and the CI sign-off passed its ``faults`` item. With the corner runs and corrections of 8d7dadd (32 global points, 4 + 48 corner points), measured on a copy of its CI build, the refit with the patch left 6 of 42 arc edges out at ss_0p40V_m40C (worst delay 1.31 %, worst slew 7.80 %, all rising slews of a21oi_2 and nand3_1) and 1 at sf_0p40V_m40C (a21oi_2 B1@A10A21 falling slew, 6.17 %), against 0 and 0 without it, with a playback worst of 91.1 %. Both corners were then left out, so ``egret check-arcs`` failed on the exclusions (7 arc edges out with no pending row), and the second entry, ``drop_slope_factor_arcs``, catches the fault on the arcs alone. The build of commit c6cfd0a gave the same counts. On four fresh random draws the corrected regression of the fault build missed 14, 10, 5 and 8 arc edges at the two 0.40 V corners together, against 6, 1, 5 and 6 without the fault, so on one draw in four the correction absorbed the fault (finding R17-2).
    * - 8
      - The EKV 2.0 threshold mixed with the charge-based gm/ID law gave 22 to 34 % playback error.
      - medium
@@ -335,7 +335,7 @@ The plan's review of the change that trains every written corner on its own runs
    * - D2
      - The ``[[fault]]`` entry passes on the EKV playback alone, so a correction that absorbs the fault on the arcs would leave CI green.
      - high
-     - A second entry, ``drop_slope_factor_arcs``, plants the same patch, refits 0.40 V, −40 °C from the stored runs and runs ``egret check-arcs``, which judges the gate points and ties excluded parts to pending rows without the playback.
+     - A second entry, ``drop_slope_factor_arcs``, planted the same patch, refitted 0.40 V, −40 °C from the stored runs and ran ``egret check-arcs``, which judges the gate points and ties excluded parts to pending rows without the playback. Since commit be41b3f one entry refits once, runs ``egret check`` and expects the exclusion miss, which the arcs alone must show.
      - The entry in ``signoff/egret_ci.toml``, and finding 7 for the counts.
    * - D3
      - The CI budget does not hold on the slower host once every written corner has its own runs.

@@ -45,15 +45,14 @@ def read_solver(settings: dict, window: str = "settle_guesses") -> Solver:
     where = "flow.toml [transient]"
     if window not in WINDOWS:
         raise SolverError(f"{where}: no window '{window}' ({', '.join(WINDOWS)})")
-    settle = window
     try:
-        solver = Solver(float(settings[settle]), float(settings["step_guesses"]), float(settings["reltol"]),
+        solver = Solver(float(settings[window]), float(settings["step_guesses"]), float(settings["reltol"]),
                         str(settings["method"]), str(settings["keep"]))
     except KeyError as error:
         raise SolverError(f"{where}: no {error}") from None
     except (TypeError, ValueError) as error:
         raise SolverError(f"{where}: {error}") from None
-    for name, value in ((settle, solver.settle), ("step_guesses", solver.step_guesses)):
+    for name, value in ((window, solver.settle), ("step_guesses", solver.step_guesses)):
         if not (math.isfinite(value) and value > 0):
             raise SolverError(f"{where}: {name} {value} is not positive")
     if not (math.isfinite(solver.reltol) and 0 < solver.reltol < 0.01):

@@ -1,49 +1,72 @@
 # Budget
 
-CI must end within 60 minutes on two cores, on the AMD EPYC development host and on the slower Intel Xeon at 2.00 GHz alike. The plan budgets the full CI profile at 110 core-minutes, costed at the slower host's seconds. The CI profile holds all six cells, the 42 conditional arc edges and the three timed paths at three written corners, trained on 32 global Sobol points per condition and on 4 box corners and 48 Sobol points per arc edge at each corner, and the Monte Carlo: 50 samples of every arc edge at tt, 0.40 V, −40 °C and at tt, 1.20 V, 25 °C, and 200 held-out samples of the slowest arc edge of each cell at sf_0p40V_m40C.
+CI must end within 60 minutes on two cores, on the development host and on the slower Intel Xeon at 2.00 GHz (AVX-512, OpenBLAS SkylakeX kernels) alike. The plan budgets the CI profile at 110 core-minutes costed at the slower host's seconds, and the profile, sign-off and tests are held to 95 of them, so that the larger gate set and the sigma points that come next fit within 110. The CI profile holds all six cells, the 42 conditional arc edges and the three timed paths at three written corners, trained on 32 global Sobol points per condition and on 4 box corners and 48 Sobol points per arc edge at each corner, and the Monte Carlo: 50 samples of every arc edge at tt, 0.40 V, −40 °C and at tt, 1.20 V, 25 °C, and 200 held-out samples of the slowest arc edge of each cell at sf_0p40V_m40C, in decks of ten copies.
 
-## Measured run
-
-`make bench` on a fresh clone of commit 075ad86, 2026-12-20, pinned to two cores with `taskset -c 4,5` (so two parallel jobs), empty `HOME`, on the development host, an AMD EPYC of family 25, model 1 (Zen 3, eight cores, one thread a core), whose OpenBLAS picks its Haswell kernels. A two-core clean-clone `.ci/run` of the same commit ran on two other cores at the same time. `make bench` removes `build/runs`, builds the CI sample with `make library` and prints the ledger in `build/bench/ledger.csv`. ngspice runs are counted by their wall time, each on one core, and Gaussian-process fits by their process CPU time.
-
-| stage | kind | runs | core-seconds | core-minutes |
-| --- | --- | --- | --- | --- |
-| device sweeps | ngspice | 58 | 15.3 | 0.26 |
-| EKV playback | ngspice | 58 | 13.3 | 0.22 |
-| corner speeds | ngspice | 60 | 96.0 | 1.60 |
-| global training runs | ngspice | 276 | 436.7 | 7.28 |
-| corner runs | ngspice | 111 | 1131.2 | 18.85 |
-| Monte Carlo | ngspice | 1800 | 1090.0 | 18.17 |
-| Monte Carlo, nominal run of the held-out corner | ngspice | 6 | 6.5 | 0.11 |
-| regression, corrections and sigma model | fit | 84 | 234.0 | 3.90 |
-| unseen points | ngspice | 46 | 235.9 | 3.93 |
-| pin capacitance and leakage | ngspice | 18 | 27.4 | 0.46 |
-| paths | ngspice | 9 | 67.5 | 1.13 |
-| paths | OpenSTA | 18 | 1.1 | 0.02 |
-| total | | | 3354.9 | 55.91 |
-
-The 1800 Monte Carlo decks are 600 training decks, one a cell and sample, holding 4200 transients, and 1200 held-out decks of one transient each. By the median, a training deck took 0.41 (nor2b_1, four arc edges) to 2.5 core-seconds (mux2_1 at 1.20 V, twelve arc edges), and a held-out deck 0.21 (nor2b_1) to 0.53 (inv_8). The held-out decks cost 36 % of the Monte Carlo. The corner runs took 18.85 core-minutes here against 15.00 in the bench of 7ec78cd and 20.21 in that of a94d258, for the same 6549 transients, so a bench on two cores beside another two-core run moves a stage by up to a fifth.
-
-The regression takes one optimiser restart since commit 0e668d3. The bench of 7ec78cd, with two, measured 6.01 core-minutes of fits against 3.90 here, and its two-core CI run spent 352 s in sign-off's two fault entries against 288 s (`doc/method.md`, Regression).
+The development host of these runs is an AMD EPYC of family 26, model 2 (Zen 5), eight cores under KVM, whose environment sets OpenBLAS to its Haswell kernels. It is not the Zen 3 host of the earlier figures in this file's history, so no figure here is compared with those.
 
 ## The slower host
 
-An earlier issue measured the slower host's CI build at 1.64 times our core-seconds for ngspice and 2.0 times for fits, and we cost every line with those factors. We have no such host, so these figures are projections and not measurements.
+A clean-clone `.ci/run` of commit 24053f0 on two cores of the slower host, with other work on its other six cores, took 68.5 minutes. We ran the same commit the same way on the development host, 2026-12-21 (`taskset -c 0,1`, empty `HOME`, our own runs on the other six cores), and take the ratio of each step as that step's factor. The steps are cut at the `egret STEP ... in N s` lines of the log.
 
-| stage | plan (slower host) | this bench | projected on the slower host |
-| --- | --- | --- | --- |
-| device sweeps, playback and τ | 4 | 2.1 | 3.4 |
-| global training runs | 25 | 7.3 | 11.9 |
-| corner runs | 30 | 18.9 | 30.9 |
-| unseen points | 7 | 3.9 | 6.4 |
-| regression | 5 | 3.9 | 7.8 |
-| Monte Carlo and held-out Monte Carlo | 25 | 18.3 | 30.0 |
-| Liberty, leakage, capacitance, paths and Yosys | 3 | 1.6 of runs; the steps took 79 s on two cores in the CI run, at most 2.6 | 4.3 |
-| sign-off and both fault entries | 10 | about 11 in the two-core CI run below (about 330 s on two cores, 288 s of it the fault entries) | about 21 |
-| unit tests | 1 | 2.3 (68 s on two cores, 13 s of it the hand cross-check of the sigma) | 3.7 |
+| step on two cores | slower host (s) | development host (s) | factor |
+| --- | ---: | ---: | ---: |
+| environment, extraction and unit tests | 174 | 76 | 2.30 |
+| sweeps, fit, arcs and τ | 131 | 48 | 2.71 |
+| training and corner runs | 1296 | 436 | 2.97 |
+| Monte Carlo | 1057 | 329 | 3.21 |
+| models (global fits, corrections, sigma) | 331 | 83 | 3.99 |
+| gate runs | 252 | 72 | 3.50 |
+| Liberty, check, paths, transfer | 185 | 55 | 3.36 |
+| sign-off | 685 | 189 | 3.62 |
+| of it the fault entries | 604 | 173 | 3.49 |
+| whole run | 4111 | 1288 | 3.19 |
 
-The stages project to about 120 core-minutes on the slower host against the plan's 110, which is an hour on two cores with nothing left for installing the environment. Five lines are over. The Monte Carlo takes 30.0 against 25: its 5400 transients cost 0.20 core-seconds each here with the deck loads, about 0.33 there, against the plan's 0.27. The corner runs take 30.9 against 30, the fits 7.8 against 5, sign-off with its two fault refits about 21 against 10, and the unit tests 3.7 against 1. The global training runs and unseen points are under their lines by 13 and 0.6, and the sweeps by 0.6, which the rebalance within the total already spends. One optimiser restart instead of two brought the fits and the fault refits down by about a third, and no count of the profile was cut. `signoff/pending` keeps the row `flow:budget:ci/lines`.
+ngspice runs 3.0 to 3.5 times as long there and the Gaussian-process fits 4.0 times, so one factor for every ngspice stage would misplace a few core-minutes.
+
+## Measured run
+
+`make bench` on a fresh clone of commit 8289e03, 2026-12-21, pinned to two cores with `taskset -c 2,3` (so two parallel jobs), empty `HOME`, while a two-core clean-clone `.ci/run` of the same commit used cores 0 and 1. `make bench` removes `build/runs`, builds the CI sample with `make library` and prints the ledger in `build/bench/ledger.csv`. ngspice runs are counted by their wall time, each on one core, and fits by their process CPU time. The lines that the bench does not count (the Python of Liberty, check, paths and transfer, sign-off, the unit tests) are the user and system CPU time of the same commands run by themselves on two cores of the CI clone.
+
+| stage | plan (slower host) | this host, core-seconds | factor | slower host, core-minutes |
+| --- | ---: | ---: | ---: | ---: |
+| device sweeps, playback and τ (176 runs) | 4 | 61.0 | 2.71 | 2.8 |
+| global training runs (276 decks, 2688 transients) | 25 | 248.6 | 2.97 | 12.3 |
+| corner runs (111 decks, 6549 transients) | 30 | 528.2 | 2.97 | 26.2 |
+| gate runs (52 decks) | 7 | 76.4 | 3.50 | 4.5 |
+| regression, corrections and sigma model (84 fits) | 5 | 144.6 | 3.99 | 9.6 |
+| Monte Carlo (745 decks) | 25 | 304.0 | 3.21 | 16.3 |
+| Liberty, leakage, capacitance, paths and Yosys | 3 | 64.0 of runs and 27.1 of Python | 3.36 | 5.1 |
+| sign-off and its fault entry | 10 | 198.0 | 3.62 | 12.0 |
+| unit tests | 1 | 51.3 | 2.30 | 2.0 |
+| environment and extraction | | 38.5 s of wall time on about one core | 2.30 | 1.5 |
+| total | 110 | | | 92.0 |
+
+The profile, sign-off and tests come to about 92 core-minutes on the slower host against the 95 they are held to. Four lines stay past the plan's own: the fits (9.6 against 5), Liberty with paths and Yosys (5.1 against 3), sign-off (12.0 against 10) and the tests with the environment (3.5 against 1). The global training runs (12.7 under), the Monte Carlo (8.7), the corner runs (3.8), the gate runs (2.5) and the sweeps (1.2) pay for them, which is the rebalance within the total that the plan allows.
+
+The same commands spread by more than a tenth from run to run on this host. Sign-off measured 198.0 CPU-seconds here and 135.3 on the clone of commit c8d67ea, whose sign-off does the same work, and the corner runs took 601.3 core-seconds in the bench of c8d67ea against 528.2 here. With the lower sign-off figure the total is 88.2. The slower host itself was not available, so every figure in its column is a projection.
 
 ## Whole CI run
 
-The clean-clone `.ci/run` of commit 075ad86 with an empty `HOME`, pinned to two cores of the development host (`taskset -c 2,3`) while the bench above used two others, took 36.6 minutes of wall time (2194 s). That is the Python environment, 659 unit tests in 68 s, the CI sample (training and corner runs 13.3 minutes, Monte Carlo 9.1, fits 2.0, unseen points 2.1, sweeps and τ 1.2, Liberty, `egret check`, `egret paths` and `egret transfer` 1.3) and `signoff run signoff/egret_ci.toml`, which ended SIGNOFF PASS after 288 s for its two fault entries. At the slower host's 1.64 for ngspice and 2.0 for fits, with the fault entries scaled as fits, the same run would take about 62 minutes there. With the training runs at the 654 s that the run of 7ec78cd measured beside its own bench (797 s here), it would take about 58. The hour is therefore at the edge of what these projections can tell apart, and only a run on the slower host can show it.
+The clean-clone `.ci/run` of commit 8289e03 with an empty `HOME`, pinned to two cores of the development host (`taskset -c 0,1`) while the bench above used two others, took 968 s (16.1 minutes) and ended SIGNOFF PASS. Each step at its factor projects the run on the slower host.
+
+| step on two cores | development host (s) | projected on the slower host (s) |
+| --- | ---: | ---: |
+| environment, extraction and 698 unit tests | 73 | 168 |
+| sweeps, fit, arcs and τ | 40 | 108 |
+| training and corner runs | 399 | 1185 |
+| Monte Carlo | 157 | 504 |
+| models | 73 | 291 |
+| gate runs | 43 | 151 |
+| Liberty, check, paths, transfer | 60 | 202 |
+| sign-off with its one fault entry | 123 | 445 |
+| whole run | 968 | 3054 (50.9 minutes) |
+
+That is 50.9 minutes against the 60-minute limit and the 68.5 that the slower host measured before. The clean-clone run of commit c8d67ea, which differs only in taking each exp of the likelihood once a pair, took 1016 s here.
+
+## What changed the cost
+
+- Runs that keep delay and slew alone end their window sooner on the same time step (`doc/method.md`, Transient settings). The Monte Carlo fell from 329 s to 157 s of the two-core run and the gate runs from 72 s to 43 s, and no table, training figure or gate figure moved.
+- The held-out Monte Carlo runs ten samples a deck as copies of the cell, so 120 decks pay the model load instead of 1200.
+- One `[[fault]]` entry plants the patch and refits 0.40 V, −40 °C once, where two entries did it twice, side by side on the same two cores. Sign-off's fault item took 105 s here against 173 s.
+- The fits take the Matern kernel's exp once for each pair of points, as the matrix is symmetric, to the same bits (`test_fit_gives_the_same_bits_on_every_host` keeps the stored optimum), which cut a fit task by about a fifth in a profile of one mux2_1 arc edge.
+- Cutting counts came after these and was not needed. The first cut in the plan's order, 16 global points per condition instead of 32, was tried on the CI build and left ss_0p40V_m40C out (a21oi_2 A2@A11B10 falling slew 7.26 %, xor2_1 A@B1 falling slew 5.37 %) and sf_0p40V_m40C out (mux2_1 A0@A11S0 rising slew 5.89 %), so the profile keeps 32.
