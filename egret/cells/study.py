@@ -39,8 +39,6 @@ VARIANTS = {
 COLUMNS = ["variant", "transients", "failed", "retried", "time_points", "core_seconds", "cost_ratio", "delay_pct", "delay_ps",
            "slew_pct", "slew_ps", "sigma_pct", "passes", "fine_delay_pct", "fine_slew_pct", "energy_pct"]
 FINE = "fine"                            # the converged run every variant is also compared with
-
-
 KEYS = {"settle": "settle_guesses", "step_guesses": "step_guesses", "reltol": "reltol", "method": "method",
         "keep": "keep"}
 
@@ -55,7 +53,7 @@ def parse_variant(text: str) -> dict:
     entries = {}
     for item in body.split(","):
         key, _, value = item.partition(":")
-        if key in ("steps",):
+        if key == "steps":
             entries[key] = int(value)
         elif key in ("settle", "step_guesses", "reltol"):
             entries[key] = float(value)
