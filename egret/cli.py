@@ -104,8 +104,9 @@ def step_study(flow, args):
     extra, names = {}, []
     for text in args.variant or []:
         if "=" in text:
-            extra.update(parse_variant(text))
-            names += list(parse_variant(text))
+            variant = parse_variant(text)
+            extra.update(variant)
+            names += list(variant)
         elif text in VARIANTS:
             names.append(text)
         else:
