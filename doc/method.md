@@ -468,3 +468,5 @@ The gate set is 8 random points an arc edge and corner besides the range corners
 Every arc edge that a draw found out in the tables is a slew of a cell with an internal stage, mux2_1 or xor2_1 rising or sf xor2_1 A@B1 falling at large slews, except two a21oi_2 rising slews at ss just past the bound (5.29 % and 5.05 %). The misses repeat from draw to draw. ss xor2_1 B@A1 rising is out in every draw (7.9 % to 9.4 % at 30 τ to 52 τ in three of them), and sf xor2_1 A@B1 falling is 8.33 % off in two. A scan of ss xor2_1 B@A1 rising at 35 fF found the output slew flat up to 20 τ and 36 % higher at 60 τ, and the corrected regression −10.9 % off at 52 τ, where the bend moves with the load faster than 52 corner points resolve. So the gate set understates the error of these arc edges, and `signoff/pending` lists the draws' misses (`flow:draw:ci/...`). 64 global points (K3a) carried ss through both of its draws but not sf, and they do not fit the budget. Samples drawn from a wider cloud, `.param num_sigmas=0.4` or `0.6` after the `mos_tt_stat` line, stopped the EKV fit at 0.40 V, −40 °C: a high-VT sample (stat02, NMOS 0.55 µm) reached only 6 and 18 sweep points in moderate inversion below VDD + 0.2 V, fewer than the 20 that the fit needs. A sweep that reaches further was not tried.
 
 Levers of the plan that we did not measure: a gate-drain coupling term in the ramp model for the fast-input and small-load edge, and corner points placed just outside each range corner besides the box corners. A larger N was measured only downwards (K1b, K1c), because 48 already fills the corner-run line of the budget.
+
+The four new seeds that will judge the repair of the slew bend, with the four above, are written down here before their run: 27011, 27022, 27033 and 27044.
