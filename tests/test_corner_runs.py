@@ -1,4 +1,5 @@
 import math
+from dataclasses import replace
 from types import SimpleNamespace
 
 import numpy as np
@@ -6,7 +7,7 @@ import pandas as pd
 import pytest
 from inv8_edges import INV8_FALL, INV8_RISE
 
-from egret.cells.train import BOX_CORNERS, CORNER_SET, corner_plan, corner_unit
+from egret.cells.train import BOX_CORNERS, CORNER_SET, corner_plan, corner_points, corner_unit, staged_cells
 from egret.corners import Corner
 from egret.model.build import corner_runs
 from egret.report.transfer import corner_summary, run_score
@@ -16,16 +17,17 @@ CORNERS = [Corner("ss_0p40V_m40C", "ss", 0.4, -40.0), Corner("sf_0p40V_m40C", "s
 SPEEDS = {("0p40V_m40C", "ss"): 3.47e-7, ("0p40V_m40C", "sf"): 5.35e-8}
 
 
-def flow(points=8):
-    sections = {"train": TRAIN, "corner_runs": {"sobol_points": points, "sobol_seed": 6101},
+def flow(points=8, staged=12, corners=CORNERS):
+    sections = {"train": TRAIN, "corner_runs": {"sobol_points": points, "staged_points": staged,
+                                                "staged_below_vdd": 1.0, "sobol_seed": 6101},
                 "heldout": {"seed": 7331}}
-    return SimpleNamespace(section=sections.__getitem__, corners=CORNERS)
+    return SimpleNamespace(section=sections.__getitem__, corners=corners)
 
 
 # CORNER RUNS
 
 def test_corner_design_starts_with_the_box_corners():
-    unit = corner_unit(flow())
+    unit = corner_unit(flow(), 8)
     assert unit.shape == (4 + 8, 2)
     assert [tuple(row) for row in unit[:4]] == list(BOX_CORNERS)
     assert np.all((unit[4:] > 0.0) & (unit[4:] < 1.0))
@@ -45,7 +47,29 @@ def test_corner_plan_places_the_box_at_each_corners_own_tau():
 
 
 def test_corner_design_is_a_prefix_of_the_longer_one():
-    assert np.array_equal(corner_unit(flow(8))[:12], corner_unit(flow(16))[:12])
+    assert np.array_equal(corner_unit(flow(), 8), corner_unit(flow(), 16)[:12])
+
+
+def staged_edge(edge):
+    return replace(edge, cell="sg13g2_mux2_1", inner=(edge,))
+
+
+@pytest.mark.parametrize("vdd, staged_count", [(0.4, 12), (0.999, 12), (1.0, 8), (1.2, 8)])
+def test_cell_with_an_internal_stage_gets_the_denser_design_below_one_volt(vdd, staged_count):
+    corner = Corner("ss_test", "ss", vdd, -40.0)
+    edges = [INV8_RISE, staged_edge(INV8_FALL)]
+    staged = staged_cells(edges)
+    assert staged == {"sg13g2_mux2_1"}
+    assert corner_points(flow(), corner, "sg13g2_mux2_1", staged) == staged_count
+    assert corner_points(flow(), corner, INV8_RISE.cell, staged) == 8
+
+
+def test_denser_design_extends_the_same_sequence():
+    plan = corner_plan(flow(), [INV8_RISE, staged_edge(INV8_FALL)], SPEEDS)
+    ss = [point for point in plan if point.process == "ss"]
+    single = [(point.slew, point.load) for point in ss if point.edge is INV8_RISE]
+    staged = [(point.slew, point.load) for point in ss if point.edge.cell == "sg13g2_mux2_1"]
+    assert len(single) == 12 and len(staged) == 16 and staged[:12] == single
 
 
 # TRANSFER AND SCORE REPORTS

@@ -6,8 +6,9 @@ import pandas as pd
 import pytest
 from inv8_edges import INV8_FALL, INV8_RISE
 
-from egret.cells.gate import (GateError, check_review_names, gate_plan, near_gate, read_review_points, review_edges,
-                              too_close)
+from egret.cells.gate import (GateError, check_review_names, gate_plan, near_points, range_draw, read_review_points,
+                              review_edges, table_range, too_close)
+from egret.cells.transient import Point
 from egret.corners import Corner
 
 REVIEW = Path(__file__).resolve().parent / "cases" / "review_points.csv"
@@ -19,7 +20,7 @@ HEADER = "corner,cell,pin,edge,figure,slew_ns,load_pf\n"
 
 class Flow:
     corners = [SS, SF]
-    settings = {"heldout": {"points": 8, "seed": 7331},
+    settings = {"heldout": {"points": 8, "seed": 7331}, "check": {"gate_distance": 0.002},
                 "liberty": {"slew_min_tau": 0.5, "slew_max_tau": 60.0, "load_min_ff": 1.0, "load_max_ff": 300.0}}
 
     def section(self, name):
@@ -36,7 +37,8 @@ def review_file(tmp_path, text):
 
 def test_committed_review_points_in_seconds_and_farads():
     review = read_review_points(REVIEW)
-    assert len(review) == 7
+    assert len(review) == 190
+    assert review[review.line != ""].line.value_counts().tolist() == [10] * 18
     first = review.iloc[0]
     assert (first.corner, first.cell, first.pin, first.edge) == ("ss_0p40V_m40C", "sg13g2_inv_8", "A", "fall")
     assert first.slew == pytest.approx(4235.15e-9, rel=1e-12)
@@ -61,6 +63,14 @@ def test_garbled_review_points_fail(tmp_path, text, match):
         read_review_points(review_file(tmp_path, text))
 
 
+def test_line_that_changes_its_load_fails(tmp_path):
+    text = (HEADER.strip() + ",line\n" + "ss_0p40V_m40C,sg13g2_inv_8,A,fall,delay,4.0,0.1,a\n"
+            + "ss_0p40V_m40C,sg13g2_inv_8,A,fall,delay,8.0,0.1,a\n" + "ss_0p40V_m40C,sg13g2_inv_8,A,fall,delay,8.0,0.2,a\n")
+    with pytest.raises(GateError, match="line 'a' changes its corner, cell, pin, edge or load"):
+        read_review_points(review_file(tmp_path, text))
+    assert len(read_review_points(review_file(tmp_path, text.replace("0.2,a", "0.1,a")))) == 3
+
+
 def test_review_point_without_an_arc_edge_fails(tmp_path):
     review = read_review_points(review_file(tmp_path, HEADER + "sf_0p40V_m40C,sg13g2_inv_8,B,rise,delay,80,0.2\n"))
     with pytest.raises(GateError, match="review point 1: no arc edge sg13g2_inv_8 B rise"):
@@ -69,9 +79,9 @@ def test_review_point_without_an_arc_edge_fails(tmp_path):
 
 # GATE PLAN
 
-def plan():
+def plan(trained=()):
     review = read_review_points(REVIEW)
-    return gate_plan(Flow(), [INV8_FALL, INV8_RISE], TAU, review)
+    return gate_plan(Flow(), [INV8_FALL, INV8_RISE], TAU, review, list(trained))
 
 
 def test_range_corners_are_the_table_corners():
@@ -148,7 +158,7 @@ def test_other_cell_edge_is_matched_by_cell_pin_and_edge():
 # MISSPELT OR MISPLACED REVIEW POINTS
 
 CORNERS = {"typ_1p20V_25C", "ss_0p40V_m40C", "sf_0p40V_m40C"}
-CELLS = {"sg13g2_inv_8", "sg13g2_nand3_1"}
+CELLS = {"sg13g2_inv_8", "sg13g2_nand3_1", "sg13g2_mux2_1", "sg13g2_xor2_1", "sg13g2_nor2b_1"}
 
 
 def test_committed_review_points_name_known_corners_and_cells():
@@ -169,16 +179,76 @@ def test_review_point_outside_the_table_range_fails(tmp_path, slew_ns, load_pf):
     review = read_review_points(review_file(tmp_path, HEADER + f"ss_0p40V_m40C,sg13g2_inv_8,A,fall,delay,"
                                                                f"{slew_ns},{load_pf}\n"))
     with pytest.raises(GateError, match="review point 1: .* lies outside the table range of ss_0p40V_m40C"):
-        gate_plan(Flow(), [INV8_FALL, INV8_RISE], TAU, review)
+        gate_plan(Flow(), [INV8_FALL, INV8_RISE], TAU, review, [])
 
 
-# TRAINING KEPT AWAY FROM GATE POINTS
+# GATE POINTS KEPT AWAY FROM TRAINING POINTS
 
-def test_candidate_on_a_range_corner_is_near_and_one_away_is_not():
-    points = plan()
-    near = near_gate(points, Flow(), 0.004)
-    tau = TAU[("0p40V_m40C", "ss")]
-    assert near("0p40V_m40C", "ss", INV8_RISE.key, 60 * tau, 300e-15, tau)
-    assert near("0p40V_m40C", "ss", INV8_RISE.key, 60 * tau * np.exp(0.0039 * np.log(120)), 300e-15, tau)
-    assert not near("0p40V_m40C", "ss", INV8_RISE.key, 60 * tau * np.exp(0.0041 * np.log(120)), 300e-15, tau)
-    assert not near("0p40V_m40C", "tt", INV8_RISE.key, 60 * tau, 300e-15, tau)
+SS_TAU = TAU[("0p40V_m40C", "ss")]
+SLEW_SPAN = np.log(120.0)
+
+
+def trained_at(slew, load, edge=INV8_RISE, process="ss"):
+    return Point("0p40V_m40C", 0.4, -40.0, process, edge, slew, load, SS_TAU if process == "ss" else 53.5e-9, 1, 0)
+
+
+def first_random(points, edge=INV8_RISE, process="ss"):
+    return [point for point in points if point.round == 0 and point.edge == edge and point.process == process]
+
+
+def test_random_set_is_the_head_of_its_stream():
+    flow = Flow()
+    generator = np.random.default_rng([7331, 0, 1])
+    wanted = range_draw(generator, 8, table_range(flow, SS_TAU))
+    assert [(point.slew, point.load) for point in first_random(plan())] == wanted
+
+
+@pytest.mark.parametrize("offset, redrawn", [(0.0039, True), (0.0041, False), (-0.0039, True), (-0.0041, False)])
+def test_random_point_within_twice_the_distance_is_redrawn(offset, redrawn):
+    before = first_random(plan())
+    target = before[2]
+    trained = trained_at(target.slew * np.exp(offset * SLEW_SPAN), target.load)
+    after = first_random(plan([trained]))
+    assert len(after) == 8
+    kept = [(point.slew, point.load) for point in after]
+    if redrawn:
+        # the point is replaced by the ninth draw of its own stream and the others stay in place
+        generator = np.random.default_rng([7331, 0, 1])
+        ninth = range_draw(generator, 9, table_range(Flow(), SS_TAU))[8]
+        assert (target.slew, target.load) not in kept
+        assert kept == [(point.slew, point.load) for point in before if point is not target] + [ninth]
+    else:
+        assert kept == [(point.slew, point.load) for point in before]
+    # no other arc edge or process point moves
+    assert [(p.slew, p.load) for p in first_random(plan([trained]), INV8_FALL)] == \
+        [(p.slew, p.load) for p in first_random(plan(), INV8_FALL)]
+
+
+def test_training_point_of_another_group_moves_no_gate_point():
+    target = first_random(plan())[0]
+    others = [trained_at(target.slew, target.load, INV8_FALL), trained_at(target.slew, target.load, process="sf")]
+    assert [(p.slew, p.load) for p in plan(others)] == [(p.slew, p.load) for p in plan()]
+
+
+def test_review_point_moves_along_its_line_just_past_twice_the_distance():
+    review = [point for point in plan() if point.round == 2 and point.process == "ss"][0]
+    trained = trained_at(review.slew, review.load, review.edge)
+    moved = [point for point in plan([trained]) if point.round == 2 and point.process == "ss"][0]
+    assert moved.load == review.load
+    gap = abs(np.log(moved.slew / review.slew)) / SLEW_SPAN
+    assert 0.004 <= gap <= 0.004 + 1e-9
+    clear = trained_at(review.slew * np.exp(0.0041 * SLEW_SPAN), review.load, review.edge)
+    assert [point for point in plan([clear]) if point.round == 2 and point.process == "ss"][0].slew == review.slew
+
+
+def test_range_corner_next_to_a_training_point_fails():
+    trained = trained_at(60 * SS_TAU * np.exp(-0.0039 * SLEW_SPAN), 300e-15)
+    with pytest.raises(GateError, match=f"ss_0p40V_m40C/{INV8_RISE.key}: a training point lies within 0.004 of the range corner"):
+        plan([trained])
+
+
+def test_near_points_just_inside_and_outside():
+    near = near_points([trained_at(60 * SS_TAU, 300e-15)], Flow(), 0.004)
+    assert near("0p40V_m40C", "ss", INV8_RISE.key, 60 * SS_TAU * np.exp(-0.0039 * SLEW_SPAN), 300e-15, SS_TAU)
+    assert not near("0p40V_m40C", "ss", INV8_RISE.key, 60 * SS_TAU * np.exp(-0.0041 * SLEW_SPAN), 300e-15, SS_TAU)
+    assert not near("0p40V_m40C", "tt", INV8_RISE.key, 60 * SS_TAU, 300e-15, SS_TAU)

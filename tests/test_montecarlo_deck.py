@@ -1,4 +1,5 @@
 import os
+from dataclasses import replace
 from pathlib import Path
 
 import pytest
@@ -9,7 +10,7 @@ from egret.cells.netlist import read_subckt
 from egret.cells.transient import Point, deck_text, judge
 from egret.devices.process import ProcessPoint
 from egret.spice.run import Run, run_many
-from flow_solver import COPIES_SOLVER, SOLVER, STEPS
+from flow_solver import COPIES_SOLVER, SOLVER, STEPS, TIMING_SOLVER
 from inv8_edges import INV8_FALL, INV8_RISE
 
 JOBS = int(os.environ.get("EGRET_JOBS") or len(os.sched_getaffinity(0)))
@@ -165,3 +166,32 @@ def test_first_of_ten_copies_of_a_two_stage_cell(kit, tmp_path):
             assert measured.transition == pytest.approx(one[number].transition, rel=1e-4)
         else:
             assert abs(measured.delay / one[number].delay - 1) > 1e-3
+
+
+# A RETRY OFF THE FIRST WINDOW'S TIME GRID
+
+@pytest.mark.spice
+def test_retry_after_a_timestep_abort_at_the_ramp_corner_measures(kit, tmp_path):
+    """A score point at typ_1p20V_25C whose first window aborts where the ramp starts, and whose retry, on the
+    same step but with the ramp off the first grid, measures."""
+    netlist = EXTRACTED / "sg13g2_inv_8.spice"
+    subckt = read_subckt(netlist)
+    edge = replace(INV8_FALL, c_int=1.768981e-14)       # the extracted output capacitance sets the step
+    point = Point("1p20V_25C", 1.2, 25.0, "tt", edge, 6.123639884979909e-11, 2.0444912034152017e-15, 2.20525e-11, 3, 0)
+    other = replace(point, slew=1.812112754528827e-10, load=2.3906583527648053e-13, index=1)
+    plans = {1: [point, other], 4: [point]}
+    runs = [Run(f"stretch{stretch}", deck_text("sg13g2_inv_8", netlist, subckt.ports, subckt.inputs, "Y",
+                                               ProcessPoint("tt", "mos_tt"), plan, STEPS * stretch, float(stretch),
+                                               solver=TIMING_SOLVER))
+            for stretch, plan in plans.items()]
+    measured = {}
+    for result in run_many(runs, kit, tmp_path, JOBS):
+        records = {int(record["point"]): record for record in result.records}
+        plan = plans[int(result.key.removeprefix("stretch"))]
+        measured[result.key] = [judge(records.get(number), item, result.folder / "deck.sp")
+                                for number, item in enumerate(plan)]
+    first, second = measured["stretch1"]
+    assert first.failure and not second.failure
+    retried = measured["stretch4"][0]
+    assert not retried.failure
+    assert retried.delay > 0 and 0 < retried.transition < 2 * point.slew

@@ -12,7 +12,7 @@ import egret.liberty.static
 import egret.spice.run
 from egret.cells.edges import ArcEdge, geometry_name
 from egret.model import features as feat
-from egret.model.regress import CorrectionError, EdgeModel, fit_correction, fit_edge
+from egret.model.regress import CorrectionError, EdgeModel, correction_box, correction_inputs, fit_correction, fit_edge
 
 INV8_RISE = ArcEdge("sg13g2_inv_8", "A", "Y", (), "rise", "negative_unate", None, ("pmos", 1.12e-6, 1.3e-7),
                     ("nmos", 0.74e-6, 1.3e-7), 1, 8, "X1", 17.7e-15, 1, 8)
@@ -132,7 +132,7 @@ def test_refit_starts_no_simulation(monkeypatch):
 
 # CORNER CORRECTION
 
-BOX = np.log([[0.4, 0.8e-15], [75.0, 375e-15]])
+BOX = {"slew_min_tau": 0.4, "slew_max_tau": 75.0, "load_min_ff": 0.8, "load_max_ff": 375.0}
 
 
 def corner_frame(devices, tau: float):
@@ -210,3 +210,29 @@ def test_corrected_model_round_trips(tmp_path):
     after = loaded.predict(devices, "ss", INV8_RISE, picked.slew, picked["load"], corner="ss_1p20V_25C")
     for figure in feat.FIGURES:
         assert np.array_equal(before[figure], after[figure])
+
+
+# CORRECTION INPUTS
+
+def test_bend_coordinate_of_a_single_stage_edge_by_hand():
+    # one stage, so the output stage's gate sees the input ramp and the third input is ln(slew I / ((C_L + C_int) VDD))
+    devices = feat.DeviceTable(device_frame())
+    chain = feat.chain_of(devices, "1p20V_25C", "ss", INV8_RISE, 1.2)
+    inputs = correction_inputs(chain, INV8_RISE.c_int, 1.2, [40e-12, 400e-12], [10e-15, 2e-15], 22e-12)
+    current = chain.output.final
+    assert inputs[0, 0] == pytest.approx(math.log(40 / 22), rel=1e-12)
+    assert inputs[1, 1] == pytest.approx(math.log(2e-15), rel=1e-12)
+    assert inputs[0, 2] == pytest.approx(math.log(40e-12 * current / ((10e-15 + INV8_RISE.c_int) * 1.2)), rel=1e-9)
+    assert inputs[1, 2] - inputs[0, 2] == pytest.approx(math.log(10 * (10e-15 + INV8_RISE.c_int)
+                                                                  / (2e-15 + INV8_RISE.c_int)), rel=1e-9)
+
+
+def test_correction_box_holds_every_point_of_the_training_box():
+    devices = feat.DeviceTable(device_frame())
+    chain = feat.chain_of(devices, "1p20V_25C", "ss", INV8_RISE, 1.2)
+    box = correction_box(chain, INV8_RISE.c_int, 1.2, 22e-12, BOX)
+    slews = 22e-12 * np.geomspace(0.4, 75.0, 7)
+    loads = np.geomspace(0.8e-15, 375e-15, 7)
+    grid = correction_inputs(chain, INV8_RISE.c_int, 1.2, np.repeat(slews, 7), np.tile(loads, 7), 22e-12)
+    assert np.all(grid >= box[0] - 1e-12) and np.all(grid <= box[1] + 1e-12)
+    assert box[0] == pytest.approx(grid.min(axis=0), rel=1e-12) and box[1] == pytest.approx(grid.max(axis=0), rel=1e-12)

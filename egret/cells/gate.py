@@ -12,6 +12,8 @@ from egret.model import portable
 
 GATE_SETS = ("random", "range", "review")           # heldout.csv round 0, 1, 2
 REVIEW_COLUMNS = ["corner", "cell", "pin", "edge", "figure", "slew_ns", "load_pf"]
+MAX_REDRAWS = 100                   # draws past the count a random gate set may take
+LINE_MOVES = 50                     # half-reach steps a review point may move each way
 
 
 class GateError(ValueError):
@@ -50,6 +52,11 @@ def read_review_points(path: Path) -> pd.DataFrame:
             raise GateError(f"{path}:{number}: empty corner, cell or pin")
     frame["slew"] = frame.slew_ns.astype(float) * 1e-9
     frame["load"] = frame.load_pf.astype(float) * 1e-12
+    if "line" in frame.columns:
+        lines = frame[frame.line.str.strip() != ""]
+        for name, points in lines.groupby("line", sort=True):
+            if len(points[["corner", "cell", "pin", "edge", "load"]].drop_duplicates()) != 1:
+                raise GateError(f"{path}: line '{name}' changes its corner, cell, pin, edge or load")
     return frame
 
 
@@ -85,25 +92,65 @@ def range_draw(generator, count: int, limits: tuple[float, float, float, float])
             for u_slew, u_load in generator.random((count, 2))]
 
 
-def gate_plan(flow, edges: list[ArcEdge], speeds: dict, review: pd.DataFrame) -> list[Point]:
+def clear_draw(generator, count: int, limits: tuple, near) -> list[tuple[float, float]]:
+    """count pairs of the stream that lie clear of the training points, each near one replaced by the next."""
+    kept = []
+    for _ in range(count + MAX_REDRAWS):
+        slew, load = range_draw(generator, 1, limits)[0]
+        if not near(slew, load):
+            kept.append((slew, load))
+        if len(kept) == count:
+            return kept
+    raise GateError(f"{MAX_REDRAWS} redraws left fewer than {count} random gate points clear of the training points")
+
+
+def along_line(slew: float, load: float, limits: tuple, near, reach: float) -> float:
+    """The slew nearest to the given one on its line of constant load that lies clear of the training points."""
+    slew_low, slew_high = limits[:2]
+    step = reach / 2 * math.log(slew_high / slew_low)
+    candidates = [slew] + [slew * math.exp(sign * count * step) for count in range(1, LINE_MOVES + 1)
+                           for sign in (1, -1)]
+    for candidate in candidates:
+        if slew_low <= candidate <= slew_high and not near(candidate, load):
+            return candidate
+    raise GateError(f"no slew within {LINE_MOVES} moves of {slew:.4g} s at {load:.4g} F lies clear of the training "
+                    f"points")
+
+
+def gate_plan(flow, edges: list[ArcEdge], speeds: dict, review: pd.DataFrame, trained: list[Point]) -> list[Point]:
+    """Gate points of every corner and arc edge, placed after the training points and kept clear of them.
+
+    A random point within twice the check's distance of a training point of its group is replaced by the
+    next draw of its own stream, a review point moves along its line of constant load, and a range corner
+    cannot move, so one that close stops the plan."""
     settings = flow.section("heldout")
     count = int(settings["points"])
+    reach = 2 * float(flow.section("check")["gate_distance"])
+    near_training = near_points(trained, flow, reach)
     reviewed = review_edges(review, edges, flow.corners)
     points = []
     for corner_index, corner in enumerate(flow.corners):
         tau = speeds[(corner.condition.name, corner.process)]
-        slew_low, slew_high, load_low, load_high = table_range(flow, tau)
+        limits = table_range(flow, tau)
+        slew_low, slew_high, load_low, load_high = limits
 
         def point(edge, slew, load, gate, index):
             return Point(corner.condition.name, corner.vdd, corner.temp, corner.process, edge, slew, load, tau,
                          gate, index)
 
+        def near_of(edge):
+            return lambda slew, load: near_training(corner.condition.name, corner.process, edge.key, slew, load, tau)
+
         for edge_index, edge in enumerate(edges):
+            near = near_of(edge)
             generator = np.random.default_rng([int(settings["seed"]), corner_index, edge_index])
-            for index, (slew, load) in enumerate(range_draw(generator, count, table_range(flow, tau))):
+            for index, (slew, load) in enumerate(clear_draw(generator, count, limits, near)):
                 points.append(point(edge, slew, load, 0, index))
             for index, (slew, load) in enumerate([(slew_low, load_low), (slew_low, load_high),
                                                   (slew_high, load_low), (slew_high, load_high)]):
+                if near(slew, load):
+                    raise GateError(f"{corner.name}/{edge.key}: a training point lies within {reach} of the range "
+                                    f"corner ({slew:.4g} s, {load:.4g} F)")
                 points.append(point(edge, slew, load, 1, index))
         for number, edge, row in reviewed:
             if row["corner"] != corner.name:
@@ -111,17 +158,21 @@ def gate_plan(flow, edges: list[ArcEdge], speeds: dict, review: pd.DataFrame) ->
             if not (slew_low <= row["slew"] <= slew_high and load_low <= row["load"] <= load_high):
                 raise GateError(f"review point {number + 1}: {row['slew_ns']} ns, {row['load_pf']} pF lies outside "
                                 f"the table range of {corner.name}")
-            points.append(point(edge, row["slew"], row["load"], 2, number))
+            try:
+                slew = along_line(row["slew"], row["load"], limits, near_of(edge), reach)
+            except GateError as error:
+                raise GateError(f"review point {number + 1}, {edge.key}: {error}") from None
+            points.append(point(edge, slew, row["load"], 2, number))
     return points
 
 
-def flow_gate_plan(flow, edges: list[ArcEdge], speeds: dict) -> list[Point]:
+def flow_gate_plan(flow, edges: list[ArcEdge], speeds: dict, trained: list[Point]) -> list[Point]:
     """The gate plan of a flow, with review points that name a corner and cell of any profile."""
     review = read_review_points(flow.root / flow.section("heldout")["review_points"])
     profiles = flow.settings["profile"].values()
     corners = {corner.name for profile in profiles for corner in read_corners(flow.root / profile["limits"])}
     check_review_names(review, corners, {cell for profile in profiles for cell in profile["cells"]})
-    return gate_plan(flow, edges, speeds, review)
+    return gate_plan(flow, edges, speeds, review, trained)
 
 
 def planned_counts(plan: list[Point]) -> Counter:
@@ -134,18 +185,19 @@ def scaled(slew, load, tau: float, flow) -> np.ndarray:
                             portable.log(np.asarray(load, dtype=float) / load_low) / math.log(load_high / load_low)])
 
 
-def near_gate(plan: list[Point], flow, distance: float):
-    """A test of whether a candidate training point lies within distance of a gate point of its group."""
+def near_points(plan: list[Point], flow, distance: float):
+    """A test of whether a position lies within distance of a planned point of its group."""
     positions = {}
     for point in plan:
         key = (point.condition, point.process, point.edge.key)
         positions.setdefault(key, []).append(scaled(point.slew, point.load, point.tau, flow)[0])
+    positions = {key: np.array(value) for key, value in positions.items()}
 
     def near(condition: str, process: str, edge_key: str, slew: float, load: float, tau: float) -> bool:
-        gates = positions.get((condition, process, edge_key))
-        if not gates:
+        planned = positions.get((condition, process, edge_key))
+        if planned is None:
             return False
-        gap = np.hypot(*(np.array(gates) - scaled(slew, load, tau, flow)[0]).T)
+        gap = np.hypot(*(planned - scaled(slew, load, tau, flow)[0]).T)
         return bool(np.min(gap) < distance)
 
     return near

@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 
 from egret.cells.edges import ArcEdge, load_edges
-from egret.cells.gate import flow_gate_plan, near_gate
+from egret.cells.gate import flow_gate_plan
 from egret.cells.speeds import load_speeds
 from egret.cells.transient import Point, run_points, write_failed, write_measured
 from egret.config import Flow
@@ -60,41 +60,53 @@ def sobol_plan(flow: Flow, edges: list[ArcEdge], speeds: dict) -> list[Point]:
     return points
 
 
-def corner_unit(flow: Flow) -> np.ndarray:
-    """Unit (slew, load) design of every corner: the training box's corners, then the Sobol points."""
+def corner_unit(flow: Flow, count: int) -> np.ndarray:
+    """Unit (slew, load) design of a corner: the training box's corners, then count Sobol points."""
+    return np.vstack([np.array(BOX_CORNERS), sobol(count, 2, int(flow.section("corner_runs")["sobol_seed"]))])
+
+
+def staged_cells(edges: list[ArcEdge]) -> set[str]:
+    return {edge.cell for edge in edges if edge.inner}
+
+
+def corner_points(flow: Flow, corner, cell: str, staged: set[str]) -> int:
+    """Sobol points of a cell at a corner, more for a cell with an internal stage below the given supply."""
     settings = flow.section("corner_runs")
-    return np.vstack([np.array(BOX_CORNERS), sobol(int(settings["sobol_points"]), 2, int(settings["sobol_seed"]))])
+    if cell in staged and corner.vdd < float(settings["staged_below_vdd"]):
+        return int(settings["staged_points"])
+    return int(settings["sobol_points"])
 
 
 def corner_plan(flow: Flow, edges: list[ArcEdge], speeds: dict) -> list[Point]:
     settings = flow.section("train")
-    unit = corner_unit(flow)
+    staged = staged_cells(edges)
     points = []
     for corner in flow.corners:
         tau = speeds[(corner.condition.name, corner.process)]
-        places = [box_point(settings, tau, u_slew, u_load) for u_slew, u_load in unit]
         for edge in edges:
-            for index, (slew, load) in enumerate(places):
+            unit = corner_unit(flow, corner_points(flow, corner, edge.cell, staged))
+            for index, (u_slew, u_load) in enumerate(unit):
+                slew, load = box_point(settings, tau, u_slew, u_load)
                 points.append(Point(corner.condition.name, corner.vdd, corner.temp, corner.process, edge, slew, load,
                                     tau, CORNER_SET, index))
     return points
 
 
-def gate_guard(flow: Flow, edges: list[ArcEdge], speeds: dict):
-    """Training keeps twice the check's distance from every gate point, so the check never trips by chance."""
-    return near_gate(flow_gate_plan(flow, edges, speeds), flow, 2 * float(flow.section("check")["gate_distance"]))
+def training_plan(flow: Flow, edges: list[ArcEdge], speeds: dict) -> list[Point]:
+    """Global and corner points, which depend on seeds, counts and tau alone and are placed before the gate."""
+    return sobol_plan(flow, edges, speeds) + corner_plan(flow, edges, speeds)
+
+
+def planned_gate(flow: Flow, edges: list[ArcEdge], speeds: dict) -> list[Point]:
+    return flow_gate_plan(flow, edges, speeds, training_plan(flow, edges, speeds))
 
 
 def run_training(flow: Flow) -> Path:
     speeds = load_speeds(flow.build / "cells" / "speeds.csv")
     edges = edges_of(flow)
-    near = gate_guard(flow, edges, speeds)
     measured = []
     for step, plan in (("train", sobol_plan(flow, edges, speeds)), ("corner", corner_plan(flow, edges, speeds))):
-        points = [point for point in plan
-                  if not near(point.condition, point.process, point.edge.key, point.slew, point.load, point.tau)]
-        print(f"{step}: {len(plan) - len(points)} Sobol points kept away from gate points")
-        measured += run_points(flow, points, step, process_map(flow), flow.build / "extracted")
+        measured += run_points(flow, plan, step, process_map(flow), flow.build / "extracted")
     measured.sort(key=lambda item: item.point.key)
     write_points(flow.build / "cells" / "points.csv", [item.point for item in measured])
     write_measured(flow.build / "cells" / "train.csv", measured)
@@ -116,7 +128,7 @@ def write_points(path: Path, points: list[Point]) -> None:
 def run_heldout(flow: Flow) -> Path:
     speeds = load_speeds(flow.build / "cells" / "speeds.csv")
     edges = edges_of(flow)
-    points = flow_gate_plan(flow, edges, speeds)
+    points = planned_gate(flow, edges, speeds)
     measured = run_points(flow, points, "heldout", process_map(flow), flow.build / "extracted", timing_only=True)
     failed = write_failed(flow.build / "cells" / "failed.csv", measured, "heldout")
     write_measured(flow.build / "cells" / "heldout.csv", measured)

@@ -138,6 +138,11 @@ def point_lines(number: int, point: Point, inputs: list[str], steps: int, stretc
     vdd = point.vdd
     start, ramp, stop = timing(point, stretch, solver.settle)
     step = timing(point, 1.0, solver.step_guesses)[2] * stretch / steps
+
+    # ngspice can abort with a timestep too small where the ramp's first corner falls next to a time
+    # point, and on the same grid a retry aborts again, so a retry moves the ramp off the first grid
+    offset = 0.5 * step * (1.0 - 1.0 / stretch)
+    start, stop = start + offset, stop + offset
     side = dict(point.edge.side)
     rising_in = point.edge.input_edge == "rise"
     lines = []

@@ -8,9 +8,9 @@ import numpy as np
 import pandas as pd
 
 from egret.cells.edges import ArcEdge
-from egret.cells.gate import GATE_SETS, flow_gate_plan, planned_counts, table_range
+from egret.cells.gate import GATE_SETS, planned_counts, table_range
 from egret.cells.speeds import load_speeds
-from egret.cells.train import edges_of, process_map
+from egret.cells.train import edges_of, planned_gate, process_map
 from egret.config import Flow
 from egret.devices.sweep import load_fits
 from egret.liberty import grid
@@ -281,7 +281,7 @@ def build_liberty(flow: Flow) -> Path:
     devices = feat.DeviceTable(load_fits(flow.build / "devices" / "ekv.csv"))
     speeds = load_speeds(flow.build / "cells" / "speeds.csv")
     arcs_data = json.loads((flow.build / "cells" / "arcs.json").read_text())["cells"]
-    planned = planned_counts(flow_gate_plan(flow, edges_of(flow), speeds))
+    planned = planned_counts(planned_gate(flow, edges_of(flow), speeds))
     judged, excluded, grids = [], [], []
     lib = flow.build / "lib"
     lib.mkdir(parents=True, exist_ok=True)

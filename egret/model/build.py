@@ -1,4 +1,3 @@
-import math
 import time
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
@@ -7,7 +6,7 @@ import numpy as np
 import pandas as pd
 
 from egret import bench
-from egret.cells.train import BOX_CORNERS, CORNER_SET, GLOBAL_SET, edges_of
+from egret.cells.train import BOX_CORNERS, CORNER_SET, GLOBAL_SET, corner_points, edges_of, staged_cells
 from egret.config import Flow
 from egret.devices.sweep import load_fits
 from egret.model import features as feat
@@ -23,11 +22,9 @@ def load_training(path: Path) -> pd.DataFrame:
     return frame.sort_values(["condition", "edge_key", "process", "round", "index"]).reset_index(drop=True)
 
 
-def correction_box(flow: Flow) -> np.ndarray:
-    """The training box in the correction's inputs, ln(slew/tau) and ln load, low row first."""
+def training_box(flow: Flow) -> dict:
     settings = flow.section("train")
-    return np.array([[math.log(float(settings["slew_min_tau"])), math.log(float(settings["load_min_ff"]) * 1e-15)],
-                     [math.log(float(settings["slew_max_tau"])), math.log(float(settings["load_max_ff"]) * 1e-15)]])
+    return {name: float(settings[name]) for name in ("slew_min_tau", "slew_max_tau", "load_min_ff", "load_max_ff")}
 
 
 def corner_runs(rows: pd.DataFrame, corner, edge_key: str, least: int, failed: Path) -> pd.DataFrame:
@@ -58,13 +55,15 @@ def build_models(flow: Flow, only: str | None = None) -> Path:
     frame = load_training(flow.build / "cells" / "train.csv")
     fits = load_fits(flow.build / "devices" / "ekv.csv")
     settings = flow.section("regression")
-    box = correction_box(flow)
-    least = int(flow.section("corner_runs")["least_points"])
+    box = training_box(flow)
+    most_failed = int(flow.section("corner_runs")["most_failed"])
+    edges = edges_of(flow)
+    staged = staged_cells(edges)
     tasks = []
     for condition in flow.conditions:
         if only is not None and condition.name != only:
             continue
-        for edge in edges_of(flow):
+        for edge in edges:
             mine = frame[(frame.condition == condition.name) & (frame.edge_key == edge.key)]
             rows = mine[mine["round"] == GLOBAL_SET]
             if rows.empty:
@@ -73,6 +72,7 @@ def build_models(flow: Flow, only: str | None = None) -> Path:
             for corner in flow.corners:
                 if corner.condition != condition:
                     continue
+                least = len(BOX_CORNERS) + corner_points(flow, corner, edge.cell, staged) - most_failed
                 corner_rows = corner_runs(mine, corner, edge.key, least, flow.build / "cells" / "failed.csv")
                 corners.append((corner.name, corner.process, corner_rows))
             tasks.append((rows, corners, fits, edge, condition.name, condition.vdd, settings, box,

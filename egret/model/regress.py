@@ -14,9 +14,25 @@ class CorrectionError(KeyError):
     pass
 
 
-def correction_inputs(slew, load, tau: float) -> np.ndarray:
-    return np.column_stack([portable.log(np.atleast_1d(np.asarray(slew, dtype=float)) / tau),
-                            portable.log(np.atleast_1d(np.asarray(load, dtype=float)))])
+def correction_inputs(chain: feat.Chain, c_int: float, vdd: float, slew, load, tau: float) -> np.ndarray:
+    """ln(slew/tau), ln load and the bend coordinate, ln of the slew at the output stage's gate over its RC time.
+
+    The output slew leaves its RC floor where the bend coordinate is about constant, a line that runs
+    diagonally in slew and load, so the third input lets the correction follow the bend along one axis."""
+    slew = np.atleast_1d(np.asarray(slew, dtype=float))
+    load = np.atleast_1d(np.asarray(load, dtype=float))
+    gate_slew = feat.output_stage_input(chain, vdd, slew)[1]
+    return np.column_stack([portable.log(slew / tau), portable.log(load),
+                            portable.log(gate_slew * chain.output.final / ((load + c_int) * vdd))])
+
+
+def correction_box(chain: feat.Chain, c_int: float, vdd: float, tau: float, box: dict) -> np.ndarray:
+    """The training box in the correction's inputs, low row first, each input being monotonic in slew and load."""
+    slews = [box["slew_min_tau"] * tau, box["slew_max_tau"] * tau]
+    loads = [box["load_min_ff"] * 1e-15, box["load_max_ff"] * 1e-15]
+    corners = correction_inputs(chain, c_int, vdd, [slews[0], slews[0], slews[1], slews[1]],
+                                [loads[0], loads[1], loads[0], loads[1]], tau)
+    return np.vstack([corners.min(axis=0), corners.max(axis=0)])
 
 
 @dataclass
@@ -60,11 +76,12 @@ class EdgeModel:
                 corner: str | None = None) -> tuple[dict, dict]:
         """Predicted targets of the global model, with the corner's correction added when a corner is named."""
         X = feat.features(devices, self.condition, point, edge, slew, load)
-        estimates = self.estimates(feat.chain_of(devices, self.condition, point, edge, self.vdd), slew, load)
+        chain = feat.chain_of(devices, self.condition, point, edge, self.vdd)
+        estimates = self.estimates(chain, slew, load)
         means = {figure: self.models[figure].predict(X) for figure in figures}
         if corner is not None:
             correction = self.correction(corner, point)
-            inputs = correction_inputs(slew, load, correction.tau)
+            inputs = correction_inputs(chain, self.c_int, self.vdd, slew, load, correction.tau)
             means = {figure: mean + correction.models[figure].predict(inputs) for figure, mean in means.items()}
         return means, estimates
 
@@ -137,8 +154,8 @@ def fit_edge(rows, devices: feat.DeviceTable, edge: ArcEdge, condition: str, vdd
 
 
 def fit_correction(model: EdgeModel, rows, devices: feat.DeviceTable, edge: ArcEdge, process: str,
-                   settings: dict, box: np.ndarray, figures=feat.FIGURES) -> Correction:
-    """Gaussian process in ln(slew/tau) and ln load on the residual of the global model's target.
+                   settings: dict, box: dict, figures=feat.FIGURES) -> Correction:
+    """Gaussian process in ln(slew/tau), ln load and the bend coordinate on the residual of the global target.
 
     The residual is taken on the global target and not on the figure, because delay and energy change
     sign inside the training box and a ratio of figures has no log there."""
@@ -149,8 +166,10 @@ def fit_correction(model: EdgeModel, rows, devices: feat.DeviceTable, edge: ArcE
     tau = float(taus[0])
     slew, load = rows.slew.to_numpy(), rows["load"].to_numpy()
     X = feat.features(devices, model.condition, process, edge, slew, load)
-    estimates = model.estimates(feat.chain_of(devices, model.condition, process, edge, model.vdd), slew, load)
-    inputs = correction_inputs(slew, load, tau)
+    chain = feat.chain_of(devices, model.condition, process, edge, model.vdd)
+    estimates = model.estimates(chain, slew, load)
+    inputs = correction_inputs(chain, model.c_int, model.vdd, slew, load, tau)
+    bounds = correction_box(chain, model.c_int, model.vdd, tau, box)
     correction = Correction(process, tau)
     for figure in figures:
         measured = feat.to_target(figure, rows[figure].to_numpy(), estimates.get(figure), slew, estimates["energy"])
@@ -159,7 +178,7 @@ def fit_correction(model: EdgeModel, rows, devices: feat.DeviceTable, edge: ArcE
                                                 random_state=int(settings["random_state"]),
                                                 restarts=int(settings["restarts"]),
                                                 min_length_scale=float(settings["min_length_scale"]),
-                                                max_noise_share=float(settings["max_noise_share"]), bounds=box)
+                                                max_noise_share=float(settings["max_noise_share"]), bounds=bounds)
     return correction
 
 

@@ -379,9 +379,9 @@ def write_verdicts(verdicts: list[Verdict], target: Path, step: str) -> Path:
 def run_check(flow, arcs_only: bool = False) -> Path:
     """Every verdict of the build, or with arcs_only the gate points and the tie of excluded parts to
     pending rows alone, which is what a fault must reach without the EKV playback."""
-    from egret.cells.gate import flow_gate_plan, planned_counts
+    from egret.cells.gate import planned_counts
     from egret.cells.speeds import load_speeds
-    from egret.cells.train import edges_of
+    from egret.cells.train import edges_of, planned_gate
     from egret.devices.playback import judge_playback
     from egret.model.build import load_training
     from egret.report.mapping import judge_mapping
@@ -410,7 +410,7 @@ def run_check(flow, arcs_only: bool = False) -> Path:
         libraries[corner.name] = path if path.exists() else None
     edges = edges_of(flow)
     speeds = load_speeds(flow.build / "cells" / "speeds.csv")
-    planned = planned_counts(flow_gate_plan(flow, edges, speeds))
+    planned = planned_counts(planned_gate(flow, edges, speeds))
     verdict, table = judge_unseen(libraries, heldout, edges, flow.corners, excluded, planned,
                                   float(check["unseen_pct"]), float(check["unseen_ps"]))
     verdicts.append(verdict)
