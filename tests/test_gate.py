@@ -37,8 +37,8 @@ def review_file(tmp_path, text):
 
 def test_committed_review_points_in_seconds_and_farads():
     review = read_review_points(REVIEW)
-    assert len(review) == 190
-    assert review[review.line != ""].line.value_counts().tolist() == [10] * 18
+    assert len(review) == 430
+    assert review[review.line != ""].line.value_counts().tolist() == [10] * 42
     first = review.iloc[0]
     assert (first.corner, first.cell, first.pin, first.edge) == ("ss_0p40V_m40C", "sg13g2_inv_8", "A", "fall")
     assert first.slew == pytest.approx(4235.15e-9, rel=1e-12)

@@ -61,9 +61,9 @@ The Liberty writer adds an unconditional arc for each pin with side states (a21o
 
 ## Training runs
 
-Per condition, a scrambled Sobol sequence (seed 5107) draws 32 global points over the process point (tt, ss and ff take the first third of the unit range), the input slew and the load. The training box is wider than every written table, 0.4 τ to 75 τ of the process point's own τ and 0.8 fF to 375 fF, both on log scales, so that no training point lies on a range corner of a table and the corners are interpolated rather than extrapolated. Every arc edge of the condition uses the same 32 points, less any that lies within twice the gate distance of one of its gate points. No training point is chosen from a fitted value, so the points depend only on the seeds, the counts and τ. Before commit be51b38 three rounds of active learning added 48 points per arc edge, picked by the models' predictive spread. That spread follows the fitted hyperparameters, which move with the BLAS kernel, so two hosts trained on different points (see Reproducibility).
+Per condition, a scrambled Sobol sequence (seed 5107) draws 32 global points over the process point (tt, ss and ff take the first third of the unit range), the input slew and the load. The training box is wider than every written table, 0.4 τ to 75 τ of the process point's own τ and 0.8 fF to 375 fF, both on log scales, so that no training point lies on a range corner of a table and the corners are interpolated rather than extrapolated. Every arc edge of the condition uses the same 32 points. No training point is chosen from a fitted value, so the points depend only on the seeds, the counts and τ. Before commit be51b38 three rounds of active learning added 48 points per arc edge, picked by the models' predictive spread. That spread follows the fitted hyperparameters, which move with the BLAS kernel, so two hosts trained on different points (see Reproducibility).
 
-Every corner that the profile writes then gets its own corner runs at its own process point and condition, sf included: the four corners of the training box and the first 48 points of a second Sobol sequence (seed 6101) over the same box in slew and load, 52 per arc edge (`[corner_runs]` in `flow.toml`). The box corners lie outside the four range corners of the table, so those are bracketed. Corner runs keep the same distance from the gate points as the global points (the CI build dropped 3 of 6048 Sobol points). `points.csv` and `train.csv` carry the set in their `round` column, 0 for the global points and 1 for the corner runs. The CI build ran 9237 transients (42 arc edges, 2688 global and 6549 corner points) and none failed.
+Every corner that the profile writes then gets its own corner runs at its own process point and condition, sf included: the four corners of the training box and the first N points of a second Sobol sequence (seed 6101) over the same box in slew and load (`[corner_runs]` in `flow.toml`). N is 48, and 96 for every arc edge of a cell with an internal stage (mux2_1, xor2_1 and nor2b_1, those whose netlist puts a stage between some input and the output stage) at a corner below 1 V. The longer design starts with the shorter one. The box corners lie outside the four range corners of the table, so those are bracketed. Training points are drawn first and never move, and the gate points keep clear of them (Unseen points, below). `points.csv` and `train.csv` carry the set in their `round` column, 0 for the global points and 1 for the corner runs. The CI build of commit 5bc3dfa ran 11,544 transients (42 arc edges, 2688 global and 8856 corner points) and none failed. A correction needs all four box corners and all but at most 8 of its Sobol points.
 
 The transient window of a training or corner run is the input ramp plus eight delay guesses, and the step limit is a thousandth of that span. Runs that keep delay and slew alone end their window sooner on the same step (Transient settings, below). The guess adds up the stages of the arc edge. Each scales τ by the drive of its device turned on against inv_8's and by its load against the 27.7 fF that an inv_8 stage of the τ chain drives, the output stage's load being C_L plus the cell's own output capacitance and an internal stage's the load of its net. Up to commit b7a0e57 the guess scaled τ by (1 + C_L/10 fF) and left out the cell's own capacitance, so a window at a small load was up to 180 times the delay. At sf_0p40V_m40C 27 % of the corner runs then had a 20 % to 80 % edge of fewer than five time steps, some of about one, and those slews came out long. a21oi_2 B1@A10A20 rising at 0.4 τ and 0.8 fF measured 4.217 ns at 1000 steps, 3.754 ns at 10,000 and 3.746 ns at 50,000 (12.6 % long), and at the range corner (0.5 τ, 1 fF) 4.643 ns against 4.379 ns (6.0 %). With the new guess that range corner measures 4.407 ns (0.6 % long). A first form of the new guess left the internal stages out, and mux2_1's window then ended before its output settled in 43 training points (at 1.05 to 1.15 times the output's 80 % time). Delay and slew hardly moved, but the energy lost the rest of the supply charge, 11 points changed sign, and the sf library's mux2_1 rise_power tables held 53 negative entries. The internal stages brought mux2_1's windows back up by a median of 1.51 times, and since then a point counts only when its output is within 2 % of the far rail at the window end (10 % before). With both, no rise_power entry of any written library is negative, and the negative fall_power entries that remain are the signed internal energy of a falling output. Over the CI build's training and gate runs the fewest steps on an edge are 4.0 and the median 58, and the fewest are all sf rising edges at small loads, where the sf PMOS pulls up about three times faster than the guess. ss and tt had at least 4.3 and 5.8 steps an edge before, which is why an earlier rerun of 48 points at ss with ten times the step count moved no slew by more than 0.18 %. Decks hold at most 64 points, so that one cell's corner runs spread over the workers, and splitting them changed no measured figure.
 
@@ -113,7 +113,9 @@ Decks of one cell cost least at two guesses, retries included. The held-out deck
 
 One Gaussian process per condition, arc edge and figure, with scikit-learn's anisotropic Matern kernel (ν = 2.5) plus white noise, features scaled to unit range, `random_state` 0, length scales of at least 0.05 and noise of at most 1 % of the target variance. The thirteen features are ln IC, n·UT, VT0, ln IS and the log of the drain current at VDS = VDD/2 of the device the edge turns on and of the one it turns off in the output stage, the log of the input slew over the output's RC time, ln(slew·I_on/(C_L + C_int)), the log of the input slew over the RC time of the first stage the input drives, ln(slew·I_on,1/C_1), and ln C_L. Dividing the slew by an RC time puts a slow process point and a fast one at the same feature value when the input is equally slow for both. For a single-stage arc edge the first stage is the output stage, and the second slew feature is held at zero. A copy of the first one would leave the two length scales free along a ridge of equal likelihood, where the optimiser stops at a point that depends on rounding. Each figure is fitted from the default start and one restart, drawn as scikit-learn draws them. Up to commit 6050fc1 it took two restarts. Dropping one cut the fits' CPU time by about a quarter in the CI build and moved no gate figure: the worst delay and slew of the tables stayed 1.29 and 2.47 % at typ_1p20V_25C, 1.07 and 4.52 % at ss_0p40V_m40C and 1.20 and 4.53 % at sf_0p40V_m40C, of the twelve held-out sigma figures one moved, by 0.4 points, and the fault build still left 6 arc edges out at ss and 1 at sf. The global model alone left one more arc edge out at typ and at sf (22 and 41 of 42) than with two restarts. The likelihood and its gradient are our own (`egret/model/gp.py`), with scikit-learn's kernel, parameters and bounds, and the optimiser is SciPy's truncated Newton method (TNC) with at most 3000 evaluations a start. Neither calls BLAS, and every exp and log in the likelihood, the features, the physical estimates and the slew estimate's fit goes through the C library and not through NumPy's vectorised functions (`egret/model/portable.py`). Before commit be51b38 the optimiser was L-BFGS-B, whose SciPy build calls BLAS, on scikit-learn's likelihood, which calls LAPACK, and the slew estimate was fitted by `least_squares`, which calls LAPACK too. A rounding difference in any of them sent some fits to another local optimum (see Reproducibility). scikit-learn still conditions the final model on the chosen hyperparameters and makes the predictions, which moves a prediction by rounding only. A refit needs only `points.csv` and `train.csv`.
 
-Each written corner then gets a correction per arc edge and figure, fitted on that corner's own runs alone. It is a Gaussian process of the same kind in two inputs, ln(slew/τ) and ln C_L, both scaled to the training box, and it fits the residual of the global model's own target, the measured target less the global prediction. The corrected prediction is the global one plus the correction, carried back through the same target. The residual is taken on the target and not on the figure, because delay and energy change sign inside the box, and a ratio of figures has no log there (`test_correction_carries_a_negative_delay_and_energy`). The global model carries the EKV physics, and the correction holds only what the corner's runs show that it missed. A correction is refused at any process point but the one it was fitted at.
+Each written corner then gets a correction per arc edge and figure, fitted on that corner's own runs alone. It is a Gaussian process of the same kind in three inputs, ln(slew/τ), ln C_L and the bend coordinate, each scaled to the span it takes over the training box, and it fits the residual of the global model's own target, the measured target less the global prediction. The corrected prediction is the global one plus the correction, carried back through the same target. The residual is taken on the target and not on the figure, because delay and energy change sign inside the box, and a ratio of figures has no log there (`test_correction_carries_a_negative_delay_and_energy`). The global model carries the EKV physics, and the correction holds only what the corner's runs show that it missed. A correction is refused at any process point but the one it was fitted at.
+
+The bend coordinate is ln(s_gate·I/((C_L + C_int)·VDD)), the 20 % to 80 % time of the ramp at the output stage's gate (the input slew for a single-stage arc edge) over the output stage's RC time, both from the EKV stage model below, with I the net current of the output stage once its input has settled. The output slew leaves its RC floor and starts to follow its input at about a constant value of it. In ln slew and ln load that place runs diagonally, and at 0.40 V it moved by a factor of about 4 in slew between 1 fF and 30 fF (ss xor2_1 B@A1 rising). A kernel whose length scales lie along ln slew and ln load cannot follow a narrow diagonal ridge with 52 points, and the third input lets it lie along one axis. The coordinate depends only on the EKV fit, the slew and the load, so it is the same on every host.
 
 The targets are what a physical estimate misses:
 
@@ -284,11 +286,13 @@ The gate judges three sets of points per arc edge and corner, none of which ente
 
 | set | points | placed |
 | --- | --- | --- |
-| random | 8 | a NumPy generator seeded with 7331, the corner and the edge, uniform on the log scales of the table range |
+| random | 16 | a NumPy generator seeded with 7331, the corner and the edge, uniform on the log scales of the table range |
 | range | 4 | the corners of the table range, (0.5 τ, 1 fF), (0.5 τ, 300 fF), (60 τ, 1 fF) and (60 τ, 300 fF) |
-| review | as listed | `tests/cases/review_points.csv`, matched by corner, cell, pin and output edge |
+| review | as listed | `tests/cases/review_points.csv`, matched by corner, cell, pin and output edge, single points and lines |
 
-The Liberty writer and `egret check` interpolate each table bilinearly at these points and require every delay and slew within 5 % or 2 ps of ngspice, whichever is larger. `egret check` also compares each written unconditional arc at the four range corners, where every state of its pin is measured, with the greatest delay and the greatest slew over the states, so the gate covers all 54 arc edges written. `egret check` reads the written Liberty back for this, and it also fails when a gate point lies within 0.002 of a training point of the same condition, process point and arc edge, measured on the table range with both log axes scaled to 1. The gate plan is known before training, because it depends only on the corner speeds, the seeds and the review points, so training keeps twice that distance from every gate point of its group. A Sobol point that close is dropped for that arc edge (the six-cell CI build dropped none). Review points must name a corner of the specification and a cell of the flow and lie inside their corner's table range, or every step that reads them stops. `egret check` also compares `excluded.csv` with the judged figures in `build/lib/heldout_errors.csv`, so an arc edge that missed and is not listed, or one listed that did not miss, fails it.
+Sixteen random points find a miss that covers 17 % of a table (on its log scales) with a probability of 95 %, since 1 − 0.83¹⁶ = 0.95. Eight points, the count up to commit ab6bcef, needed 31 % for the same, and found a miss covering a tenth of a table with a probability of 57 %. A narrow miss along the slew bend covers less than that, so the review points add 18 lines of ten points each across the bend, at both 0.40 V corners, for mux2_1 A1, xor2_1 B and nor2b_1 B_N rising (the edges of the cells with an internal stage that the fresh draws found out most often), at 1.3 fF, 10 fF and 35 fF, with slews from 2 τ to 59 τ on a log scale. A review point is matched by pin, so a line covers every side state of its pin. Three single points hold the misses of the third review at a named point (ss mux2_1 A1 rising at 1277 ns and 1.3 fF and at 1016 ns and 1 fF, sf xor2_1 B rising at 39 ns and 25 fF).
+
+The Liberty writer and `egret check` interpolate each table bilinearly at these points and require every delay and slew within 5 % or 2 ps of ngspice, whichever is larger. `egret check` also compares each written unconditional arc at the four range corners, where every state of its pin is measured, with the greatest delay and the greatest slew over the states, so the gate covers all 54 arc edges written. `egret check` reads the written Liberty back for this, and it also fails when a gate point lies within 0.002 of a training point of the same condition, process point and arc edge, measured on the table range with both log axes scaled to 1. Training points are placed first and never move, because they depend only on the seeds, the counts and τ. The gate plan is placed after them and keeps twice the check's distance from every training point of its group. A random point that close is replaced by the next draw of its own stream, and a review point moves along its line of constant load, a quarter of a percent of the slew axis at a time, to the nearest slew that is clear. A range corner cannot move, so a training point that close to one stops the plan. Growing the random set or the review lines therefore never changes what is trained (`test_random_point_within_twice_the_distance_is_redrawn`, `test_review_point_moves_along_its_line_just_past_twice_the_distance`). The random set of a group is the head of its stream until a redraw, so the 16 points hold the 8 of earlier builds where none was redrawn. The CI build of commit 5bc3dfa redrew 53 of its 2016 random points and moved none of its 313 review points. Up to commit ab6bcef training dropped Sobol points near a gate point instead, so every growth of the gate set changed the training set. Review points must name a corner of the specification and a cell of the flow and lie inside their corner's table range, or every step that reads them stops. `egret check` also compares `excluded.csv` with the judged figures in `build/lib/heldout_errors.csv`, so an arc edge that missed and is not listed, or one listed that did not miss, fails it.
 
 A corner is written whole or not at all. OpenSTA 3.1 drops every path through a pin that has no timing arc and prints no warning (`tests/test_sta_missing_arc.py` keeps this on record), so a library with one arc left out would time a netlist cleanly with paths missing. A library with a cell left out cannot time any of the planned paths or map the small design, because each needs five of the six cells. When any arc edge misses, `build/lib/excluded.csv` names the corner with its worst miss and every arc edge that missed with its own, no library is written, and the sign-off configuration lists the corner without a `lib`. `egret check` compares these rows with `signoff/pending` edge by edge in both directions, so a new miss at a corner that is already out still fails it, and it requires the configuration's libraries to be exactly the ones written.
 
