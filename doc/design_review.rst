@@ -253,8 +253,8 @@ One reviewer who had no part in the change read issues 10 and 11, the plan and t
    * - G2
      - The distance rule can trip by chance, because training was drawn without regard to the gate plan (about 0.1 expected coincidences in a six-cell CI build and 1.1 to 1.4 in the release).
      - medium
-     - Training keeps twice the check's distance from every planned gate point of its group. Sobol points that close are dropped for that arc edge. Pool points that close were never picked while active learning ran (it was dropped with finding H1).
-     - ``test_candidate_on_a_range_corner_is_near_and_one_away_is_not``; the CI build prints the points kept away (0 with the fixed 64-point design).
+     - Up to commit ab6bcef training kept twice the check's distance from every planned gate point of its group and dropped Sobol points that close. Since then training is drawn first and never moves, and the gate keeps that distance from the training points instead (U1 below). Pool points that close were never picked while active learning ran (it was dropped with finding H1).
+     - ``test_random_point_within_twice_the_distance_is_redrawn``, ``test_review_point_moves_along_its_line_just_past_twice_the_distance``, ``test_range_corner_next_to_a_training_point_fails``; the held-out step prints the random points redrawn and the review points moved (53 and 0 in the CI build of commit bdfe6d7).
    * - G3
      - The rule compares only training points of the gate point's own process point, while the regression sees EKV features. At typ_1p20V_25C the nearest training point of 79 % of the gate points, in the delay model's metric, is a statistical sample.
      - medium
@@ -533,3 +533,43 @@ One reviewer who had no part in the change read the issue, the change and the si
      - ``test_small_delay_has_no_floor``.
 
 The reviewer found sound: energy kept where it is used (training and corner runs) and not kept in gate, score and Monte Carlo runs, which nothing reads it from; copy seeds that cannot repeat a training or development seed; a missing copy line failing the step; and the single fault entry, whose ``egret check`` runs every verdict before it fails, so the arc misses print beside the playback failure (read from the code, not run).
+
+Review of the slew-bend repair
+------------------------------
+
+Fresh random draws found written slews of the cells with an internal stage off ngspice by up to 9.4 % at both 0.40 V corners, where the output slew leaves its RC floor and follows its input, while the gate set of 8 random points passed. The repair adds a correction input along the bend and a denser corner design for those cells, grows the gate set and places it after training. The rows of the change:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 7 27 28
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - U1
+     - A gate set that is grown until fresh draws find nothing has no end. Eight random points find a miss covering a tenth of a table with a probability of only 0.57, a narrow miss along the bend less often, and while training kept away from the gate points every growth of the gate set changed the training set (E4 of the plan's review).
+     - medium
+     - The random set is 16 points an arc edge and corner, which find a miss covering 17 % of a table with 95 %. 42 review lines of ten points cross the bend of mux2_1, xor2_1 and nor2b_1 at three loads at both 0.40 V corners. Training is drawn first and never moves. A random gate point within twice the check's distance of a training point of its group is replaced by the next draw of its own stream, a review point moves along its line, and a range corner that close stops the plan.
+     - ``test_random_point_within_twice_the_distance_is_redrawn`` (just inside and just outside, each side), ``test_review_point_moves_along_its_line_just_past_twice_the_distance``, ``test_range_corner_next_to_a_training_point_fails``, ``test_random_set_is_the_head_of_its_stream``, ``test_line_that_changes_its_load_fails``; the gate in ``make test``. Judged on the old build's tables, the new gate set leaves both 0.40 V corners out and finds 19 of the 28 arc edges that the eight draws found out (``doc/method.md``, Slew bend).
+   * - U2
+     - The slew estimate of mux2_1 and xor2_1 bends where the measured slew does not (2.3 times the measured at 60 τ and 1 fF at ss), and the place of the miss runs diagonally in slew and load, which a correction along ln slew and ln load cannot follow with 52 points.
+     - high
+     - The correction takes a third input, the slew at the output stage's gate over its RC time from the EKV stage model, and every arc edge of a cell with an internal stage gets 96 Sobol corner points at a corner below 1 V instead of 48.
+     - The tries B0 to B8 on a development scan of 15,120 points (``doc/method.md``, Slew bend), eight fresh draws with no arc edge out at any corner, ``test_bend_coordinate_of_a_single_stage_edge_by_hand``, ``test_correction_box_holds_every_point_of_the_training_box``, ``test_cell_with_an_internal_stage_gets_the_denser_design_below_one_volt``, ``test_denser_design_extends_the_same_sequence``.
+   * - U3
+     - With the denser corner runs the refit with the slope-factor fault passed the gate, lines then ending at 59 τ, so the fault entry no longer caught the fault on the arcs. The corner runs carry most of what n = 1 takes from the global model.
+     - medium
+     - The review lines were extended to the table's edge at 60 τ and to every rising input of mux2_1, because the bend of mux2_1 lies at 20 τ to 60 τ and the draws had found mux2_1 A0 and S rising out. The fault build then leaves 3 arc edges out at (60 τ, 10 fF), at 5.03 % to 6.78 %, beside the playback and held-out sigma failures. These three points were placed knowing the fault.
+     - The ``[[fault]]`` entry of ``signoff/egret_ci.toml`` and sign-off's ``faults`` item; figures in ``doc/method.md`` (Slew bend).
+   * - U4
+     - ``least_points`` of 44 was a count for a 52-point design and would let the 100-point design lose more than half its points.
+     - low
+     - A correction needs its four box corners and all but ``most_failed`` (8) of the Sobol points planned for its cell and corner.
+     - ``test_corner_runs_just_short_of_the_least_count``, ``test_corner_runs_need_every_box_corner``.
+   * - U5
+     - A score point at typ_1p20V_25C aborted with a timestep too small where the ramp starts, and its retry, on the same time grid, aborted the same way and stopped the draw.
+     - low
+     - A retry starts its ramp (1 − 1/stretch)/2 of a step later, off the first window's grid.
+     - ``test_retry_after_a_timestep_abort_at_the_ramp_corner_measures``.
