@@ -323,15 +323,17 @@ Two hosts must write the same libraries. The ngspice runs already agree, so ever
 | decision | taken from | kept off rounding by |
 | --- | --- | --- |
 | training points | Sobol seed, count and τ | nothing fitted enters |
+| gate points redrawn or moved | distance to the planned training points | nothing fitted enters |
+| correction inputs | the EKV stage model's slew and RC time | C library's log, and a moved input moves a prediction by rounding only |
 | hyperparameters of each fit | TNC on our likelihood | no BLAS, exp and log from the C library, so the same bits under every kernel (`test_fit_gives_the_same_bits_on_every_host`) |
 | slew estimate a, b and p | TNC on our misfit | the same |
 | hyperparameters of each correction | TNC on the residual of the global model's mean at the corner runs | that mean formed without BLAS and with the C library's exp (`portable_mean`), from hyperparameters taken with the C library's exp (`test_portable_mean_is_scikit_learns_and_the_same_bits_on_every_host`) |
 | index points | the regression against bilinear interpolation at cell midpoints | a prediction moves by rounding only, and `grids.csv` keeps the least relative gap of any decision from its threshold (`decision_margin`) |
 | arc edges left out, corner written | judged ratio against 1 | the same predictions, read from the written tables |
 
-In the CI build of commit c6cfd0a the least decision margin of any table is 7.5·10⁻⁶ (typ_1p20V_25C, xor2_1 A@B1 falling energy), and the judged ratio closest to the bound is 0.906 (sf_0p40V_m40C, mux2_1 A0@A11S0 rising slew, 4.53 %). A prediction moves between hosts by the rounding of scikit-learn's conditioning and prediction, about 10⁻¹⁵ of its value, so no decision of this build is within reach of it.
+In the CI build of commit bdfe6d7 the least decision margin of any table is 3.8·10⁻⁵ (ss_0p40V_m40C, a21oi_2 A1@A21B10 rising slew), and the judged ratio closest to the bound is 0.765 (sf_0p40V_m40C, mux2_1 A1@A01S1 rising slew, 3.83 %). A prediction moves between hosts by the rounding of scikit-learn's conditioning and prediction, about 10⁻¹⁵ of its value, so no decision of this build is within reach of it.
 
-A correction's fit reads the global model's prediction at the corner runs. With scikit-learn's own predict there, a refit of the same runs under the Sandybridge kernel moved the correction targets by up to 1.7·10⁻¹² and every one of the 378 corrections to another optimum (length scales by up to 24 %), and all three libraries differed. The targets now subtract the global mean formed without BLAS (`portable_mean`), and a refit of the models and Liberty from the same runs under Haswell and under Sandybridge, 2026-12-20, wrote byte for byte the same 84 model files, `grids.csv`, `heldout_errors.csv`, `excluded.csv` and three libraries. That check shared its ngspice runs, which the two-kernel build below had shown to agree.
+A correction's fit reads the global model's prediction at the corner runs. With scikit-learn's own predict there, a refit of the same runs under the Sandybridge kernel moved the correction targets by up to 1.7·10⁻¹² and every one of the 378 corrections to another optimum (length scales by up to 24 %), and all three libraries differed. The targets now subtract the global mean formed without BLAS (`portable_mean`), and a refit of the models and Liberty from the same runs under Haswell and under Sandybridge, 2026-12-20, wrote byte for byte the same 84 model files, `grids.csv`, `heldout_errors.csv`, `excluded.csv` and three libraries. That check shared its ngspice runs, which the two-kernel build below had shown to agree. We repeated it on the CI build of commit bdfe6d7, with the bend coordinate as the corrections' third input, 2026-12-21: a refit of both conditions and the Liberty under Sandybridge wrote the same 84 model files and three libraries byte for byte as the build under the host's own Haswell kernels.
 
 We built the CI profile twice on the AMD EPYC development host, 2026-12-20, from the sources of commit be51b38, each in its own clone with its own ngspice runs. The host's OpenBLAS picks its Haswell kernels itself, so a build forced to Haswell would equal the plain one, and the second build was forced to Sandybridge (`OPENBLAS_CORETYPE=Sandybridge` in that one command only). Both builds wrote byte for byte the same `points.csv`, `speeds.csv`, `sweeps.csv`, `ekv.csv`, `playback.csv`, `train.csv`, `heldout.csv`, `heldout_errors.csv`, `grids.csv`, `excluded.csv`, model files, typ_1p20V_25C library and path reports. No ngspice figure differed, and the largest difference in every file is zero.
 
