@@ -567,7 +567,7 @@ Fresh random draws found written slews of the cells with an internal stage off n
      - ``least_points`` of 44 was a count for a 52-point design and would let the 100-point design lose more than half its points.
      - low
      - A correction needs its four box corners and all but ``most_failed`` (8) of the Sobol points planned for its cell and corner.
-     - ``test_corner_runs_just_short_of_the_least_count``, ``test_corner_runs_need_every_box_corner``.
+     - ``test_least_count_follows_the_planned_design``, ``test_corner_runs_just_short_of_the_least_count``, ``test_corner_runs_need_every_box_corner``.
    * - U5
      - A score point at typ_1p20V_25C aborted with a timestep too small where the ramp starts, and its retry, on the same time grid, aborted the same way and stopped the draw.
      - low

@@ -9,7 +9,7 @@ from inv8_edges import INV8_FALL, INV8_RISE
 
 from egret.cells.train import BOX_CORNERS, CORNER_SET, corner_plan, corner_points, corner_unit, staged_cells
 from egret.corners import Corner
-from egret.model.build import corner_runs
+from egret.model.build import corner_runs, least_points
 from egret.report.transfer import corner_summary, run_score
 
 TRAIN = {"slew_min_tau": 0.4, "slew_max_tau": 75.0, "load_min_ff": 0.8, "load_max_ff": 375.0}
@@ -19,7 +19,7 @@ SPEEDS = {("0p40V_m40C", "ss"): 3.47e-7, ("0p40V_m40C", "sf"): 5.35e-8}
 
 def flow(points=8, staged=12, corners=CORNERS):
     sections = {"train": TRAIN, "corner_runs": {"sobol_points": points, "staged_points": staged,
-                                                "staged_below_vdd": 1.0, "sobol_seed": 6101},
+                                                "staged_below_vdd": 1.0, "sobol_seed": 6101, "most_failed": 3},
                 "heldout": {"seed": 7331}}
     return SimpleNamespace(section=sections.__getitem__, corners=corners)
 
@@ -62,6 +62,12 @@ def test_cell_with_an_internal_stage_gets_the_denser_design_below_one_volt(vdd, 
     assert staged == {"sg13g2_mux2_1"}
     assert corner_points(flow(), corner, "sg13g2_mux2_1", staged) == staged_count
     assert corner_points(flow(), corner, INV8_RISE.cell, staged) == 8
+
+
+@pytest.mark.parametrize("vdd, cell, least", [(0.4, "sg13g2_mux2_1", 4 + 12 - 3), (0.4, "sg13g2_inv_8", 4 + 8 - 3),
+                                              (1.2, "sg13g2_mux2_1", 4 + 8 - 3)])
+def test_least_count_follows_the_planned_design(vdd, cell, least):
+    assert least_points(flow(), Corner("c", "ss", vdd, -40.0), cell, {"sg13g2_mux2_1"}) == least
 
 
 def test_denser_design_extends_the_same_sequence():

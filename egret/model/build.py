@@ -27,6 +27,12 @@ def training_box(flow: Flow) -> dict:
     return {name: float(settings[name]) for name in ("slew_min_tau", "slew_max_tau", "load_min_ff", "load_max_ff")}
 
 
+def least_points(flow: Flow, corner, cell: str, staged: set[str]) -> int:
+    """Fewest corner runs a correction is fitted on: every box corner and all but most_failed Sobol points."""
+    most_failed = int(flow.section("corner_runs")["most_failed"])
+    return len(BOX_CORNERS) + corner_points(flow, corner, cell, staged) - most_failed
+
+
 def corner_runs(rows: pd.DataFrame, corner, edge_key: str, least: int, failed: Path) -> pd.DataFrame:
     """A corner's own runs of one arc edge, which must hold the four box corners and at least least points."""
     mine = rows[(rows["round"] == CORNER_SET) & (rows.process == corner.process)]
@@ -56,7 +62,6 @@ def build_models(flow: Flow, only: str | None = None) -> Path:
     fits = load_fits(flow.build / "devices" / "ekv.csv")
     settings = flow.section("regression")
     box = training_box(flow)
-    most_failed = int(flow.section("corner_runs")["most_failed"])
     edges = edges_of(flow)
     staged = staged_cells(edges)
     tasks = []
@@ -72,7 +77,7 @@ def build_models(flow: Flow, only: str | None = None) -> Path:
             for corner in flow.corners:
                 if corner.condition != condition:
                     continue
-                least = len(BOX_CORNERS) + corner_points(flow, corner, edge.cell, staged) - most_failed
+                least = least_points(flow, corner, edge.cell, staged)
                 corner_rows = corner_runs(mine, corner, edge.key, least, flow.build / "cells" / "failed.csv")
                 corners.append((corner.name, corner.process, corner_rows))
             tasks.append((rows, corners, fits, edge, condition.name, condition.vdd, settings, box,
