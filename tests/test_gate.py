@@ -1,3 +1,4 @@
+from collections import Counter
 from dataclasses import replace
 from pathlib import Path
 
@@ -6,8 +7,8 @@ import pandas as pd
 import pytest
 from inv8_edges import INV8_FALL, INV8_RISE
 
-from egret.cells.gate import (GateError, check_review_names, gate_plan, near_points, range_draw, read_review_points,
-                              review_edges, table_range, too_close)
+from egret.cells.gate import (GateError, check_review_names, gate_plan, moves, near_points, range_draw,
+                              read_review_points, review_edges, table_range, too_close)
 from egret.cells.transient import Point
 from egret.corners import Corner
 
@@ -37,8 +38,9 @@ def review_file(tmp_path, text):
 
 def test_committed_review_points_in_seconds_and_farads():
     review = read_review_points(REVIEW)
-    assert len(review) == 430
-    assert review[review.line != ""].line.value_counts().tolist() == [10] * 42
+    assert len(review) == 514
+    assert review[review.line != ""].line.value_counts().tolist() == [12] * 42
+    assert review.slew.notna().sum() == 10 and review.slew_tau.notna().sum() == 504
     first = review.iloc[0]
     assert (first.corner, first.cell, first.pin, first.edge) == ("ss_0p40V_m40C", "sg13g2_inv_8", "A", "fall")
     assert first.slew == pytest.approx(4235.15e-9, rel=1e-12)
@@ -61,6 +63,23 @@ def test_missing_review_points_fail(tmp_path):
 def test_garbled_review_points_fail(tmp_path, text, match):
     with pytest.raises(GateError, match=match):
         read_review_points(review_file(tmp_path, text))
+
+
+@pytest.mark.parametrize("slews", [",", "4.0,2.0"])
+def test_review_point_needs_its_slew_once(tmp_path, slews):
+    text = "corner,cell,pin,edge,figure,slew_ns,slew_tau,load_pf\n" + f"ss_0p40V_m40C,sg13g2_inv_8,A,fall,delay,{slews},0.1\n"
+    with pytest.raises(GateError, match=":2: give the slew once, in slew_ns or in slew_tau"):
+        read_review_points(review_file(tmp_path, text))
+
+
+def test_review_point_in_tau_lands_on_the_table_edge(tmp_path):
+    text = ("corner,cell,pin,edge,figure,slew_ns,slew_tau,load_pf\n" + "ss_0p40V_m40C,sg13g2_inv_8,A,rise,delay,,60,0.01\n"
+            + "ss_0p40V_m40C,sg13g2_inv_8,A,rise,delay,,60.001,0.01\n")
+    review = read_review_points(review_file(tmp_path, text))
+    points = [point for point in gate_plan(Flow(), [INV8_RISE], TAU, review.iloc[:1], []) if point.round == 2]
+    assert [point.slew for point in points] == [table_range(Flow(), SS_TAU)[1]]
+    with pytest.raises(GateError, match="review point 2: .* lies outside the table range of ss_0p40V_m40C"):
+        gate_plan(Flow(), [INV8_RISE], TAU, review, [])
 
 
 def test_line_that_changes_its_load_fails(tmp_path):
@@ -211,6 +230,7 @@ def test_random_point_within_twice_the_distance_is_redrawn(offset, redrawn):
     after = first_random(plan([trained]))
     assert len(after) == 8
     kept = [(point.slew, point.load) for point in after]
+    assert moves(plan([trained]), plan()) == Counter(random=int(redrawn), review=0)
     if redrawn:
         # the point is replaced by the ninth draw of its own stream and the others stay in place
         generator = np.random.default_rng([7331, 0, 1])
@@ -231,12 +251,14 @@ def test_training_point_of_another_group_moves_no_gate_point():
 
 
 def test_review_point_moves_along_its_line_just_past_twice_the_distance():
+    # a training point 0.0003 above the review point on the slew axis, so moves of 0.002 up, 0.002 down and
+    # 0.004 up stay within 0.004 of it and 0.004 down is the first that clears it
     review = [point for point in plan() if point.round == 2 and point.process == "ss"][0]
-    trained = trained_at(review.slew, review.load, review.edge)
+    trained = trained_at(review.slew * np.exp(0.0003 * SLEW_SPAN), review.load, review.edge)
     moved = [point for point in plan([trained]) if point.round == 2 and point.process == "ss"][0]
     assert moved.load == review.load
-    gap = abs(np.log(moved.slew / review.slew)) / SLEW_SPAN
-    assert 0.004 <= gap <= 0.004 + 1e-9
+    assert np.log(moved.slew / review.slew) / SLEW_SPAN == pytest.approx(-0.004, abs=1e-9)
+    assert moves(plan([trained]), plan()) == Counter(random=0, review=1)
     clear = trained_at(review.slew * np.exp(0.0041 * SLEW_SPAN), review.load, review.edge)
     assert [point for point in plan([clear]) if point.round == 2 and point.process == "ss"][0].slew == review.slew
 

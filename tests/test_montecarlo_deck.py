@@ -7,7 +7,7 @@ import pytest
 from egret.cells.arcs import write_arcs
 from egret.cells.edges import load_edges
 from egret.cells.netlist import read_subckt
-from egret.cells.transient import Point, deck_text, judge
+from egret.cells.transient import Point, deck_text, judge, retry_shift
 from egret.devices.process import ProcessPoint
 from egret.spice.run import Run, run_many
 from flow_solver import COPIES_SOLVER, SOLVER, STEPS, TIMING_SOLVER
@@ -172,26 +172,33 @@ def test_first_of_ten_copies_of_a_two_stage_cell(kit, tmp_path):
 
 @pytest.mark.spice
 def test_retry_after_a_timestep_abort_at_the_ramp_corner_measures(kit, tmp_path):
-    """A score point at typ_1p20V_25C whose first window aborts where the ramp starts, and whose retry, on the
-    same step but with the ramp off the first grid, measures."""
+    """A score point at typ_1p20V_25C whose first window aborted here where the ramp starts (ngspice, timestep
+    too small), so its retry, on the same step, moves the ramp off the first grid. Whether the first window
+    aborts turns on rounding inside ngspice, so only the retry is held to a measurement."""
     netlist = EXTRACTED / "sg13g2_inv_8.spice"
     subckt = read_subckt(netlist)
     edge = replace(INV8_FALL, c_int=1.768981e-14)       # the extracted output capacitance sets the step
     point = Point("1p20V_25C", 1.2, 25.0, "tt", edge, 6.123639884979909e-11, 2.0444912034152017e-15, 2.20525e-11, 3, 0)
     other = replace(point, slew=1.812112754528827e-10, load=2.3906583527648053e-13, index=1)
-    plans = {1: [point, other], 4: [point]}
-    runs = [Run(f"stretch{stretch}", deck_text("sg13g2_inv_8", netlist, subckt.ports, subckt.inputs, "Y",
-                                               ProcessPoint("tt", "mos_tt"), plan, STEPS * stretch, float(stretch),
-                                               solver=TIMING_SOLVER))
-            for stretch, plan in plans.items()]
-    measured = {}
-    for result in run_many(runs, kit, tmp_path, JOBS):
-        records = {int(record["point"]): record for record in result.records}
-        plan = plans[int(result.key.removeprefix("stretch"))]
-        measured[result.key] = [judge(records.get(number), item, result.folder / "deck.sp")
-                                for number, item in enumerate(plan)]
-    first, second = measured["stretch1"]
-    assert first.failure and not second.failure
-    retried = measured["stretch4"][0]
+    text = deck_text("sg13g2_inv_8", netlist, subckt.ports, subckt.inputs, "Y", ProcessPoint("tt", "mos_tt"),
+                     [point, other], STEPS * 4, 4.0, solver=TIMING_SOLVER, shift=retry_shift(1, 3))
+    result = run_many([Run("retry", text)], kit, tmp_path, 1)[0]
+    records = {int(record["point"]): record for record in result.records}
+    retried = judge(records.get(0), point, result.folder / "deck.sp")
     assert not retried.failure
     assert retried.delay > 0 and 0 < retried.transition < 2 * point.slew
+
+
+@pytest.mark.parametrize("retries", [1, 3])
+def test_every_retry_moves_the_ramp_by_its_own_share_of_a_step(retries):
+    shares = [retry_shift(attempt, retries) for attempt in range(retries + 1)]
+    assert shares[0] == 0.0 and len(set(shares)) == retries + 1 and max(shares) < 1.0
+    point = Point("1p20V_25C", 1.2, 25.0, "tt", INV8_FALL, 60e-12, 2e-15, 22e-12, 3, 0)
+    subckt = read_subckt(EXTRACTED / "sg13g2_inv_8.spice")
+    waves = []
+    for attempt in range(retries + 1):
+        text = deck_text("sg13g2_inv_8", EXTRACTED / "sg13g2_inv_8.spice", subckt.ports, subckt.inputs, "Y",
+                         ProcessPoint("tt", "mos_tt"), [point], STEPS, 1.0, solver=TIMING_SOLVER,
+                         shift=retry_shift(attempt, retries))
+        waves.append(next(line for line in text.splitlines() if line.startswith("alter @vin_a[pwl]")))
+    assert len(set(waves)) == retries + 1

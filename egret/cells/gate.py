@@ -38,10 +38,15 @@ def read_review_points(path: Path) -> pd.DataFrame:
         raise GateError(f"{path}: no column {', '.join(absent)}")
     if frame.empty:
         raise GateError(f"{path}: no review point")
+    if "slew_tau" not in frame.columns:
+        frame["slew_tau"] = ""
     for number, row in enumerate(frame.to_dict("records"), 2):
         if row["edge"] not in ("rise", "fall") or row["figure"] not in ("delay", "transition"):
             raise GateError(f"{path}:{number}: edge must be rise or fall and figure delay or transition")
-        for column in ("slew_ns", "load_pf"):
+        slews = [column for column in ("slew_ns", "slew_tau") if row[column].strip()]
+        if len(slews) != 1:
+            raise GateError(f"{path}:{number}: give the slew once, in slew_ns or in slew_tau")
+        for column in slews + ["load_pf"]:
             try:
                 value = float(row[column])
             except ValueError:
@@ -50,7 +55,9 @@ def read_review_points(path: Path) -> pd.DataFrame:
                 raise GateError(f"{path}:{number}: {column} {value} is not positive")
         if not all(row[column].strip() for column in ("corner", "cell", "pin")):
             raise GateError(f"{path}:{number}: empty corner, cell or pin")
-    frame["slew"] = frame.slew_ns.astype(float) * 1e-9
+    # a slew in tau lands on the table's edge exactly, where one in ns would turn on the measured tau
+    frame["slew"] = [float(value) * 1e-9 if value.strip() else math.nan for value in frame.slew_ns]
+    frame["slew_tau"] = [float(value) if value.strip() else math.nan for value in frame.slew_tau]
     frame["load"] = frame.load_pf.astype(float) * 1e-12
     if "line" in frame.columns:
         lines = frame[frame.line.str.strip() != ""]
@@ -155,11 +162,12 @@ def gate_plan(flow, edges: list[ArcEdge], speeds: dict, review: pd.DataFrame, tr
         for number, edge, row in reviewed:
             if row["corner"] != corner.name:
                 continue
-            if not (slew_low <= row["slew"] <= slew_high and load_low <= row["load"] <= load_high):
-                raise GateError(f"review point {number + 1}: {row['slew_ns']} ns, {row['load_pf']} pF lies outside "
+            given = row["slew"] if math.isfinite(row["slew"]) else row["slew_tau"] * tau
+            if not (slew_low <= given <= slew_high and load_low <= row["load"] <= load_high):
+                raise GateError(f"review point {number + 1}: {given:.6g} s, {row['load_pf']} pF lies outside "
                                 f"the table range of {corner.name}")
             try:
-                slew = along_line(row["slew"], row["load"], limits, near_of(edge), reach)
+                slew = along_line(given, row["load"], limits, near_of(edge), reach)
             except GateError as error:
                 raise GateError(f"review point {number + 1}, {edge.key}: {error}") from None
             points.append(point(edge, slew, row["load"], 2, number))
@@ -173,6 +181,22 @@ def flow_gate_plan(flow, edges: list[ArcEdge], speeds: dict, trained: list[Point
     corners = {corner.name for profile in profiles for corner in read_corners(flow.root / profile["limits"])}
     check_review_names(review, corners, {cell for profile in profiles for cell in profile["cells"]})
     return gate_plan(flow, edges, speeds, review, trained)
+
+
+def moves(plan: list[Point], unguarded: list[Point]) -> Counter:
+    """Random points replaced and review points moved, against the same plan placed without training points."""
+    def random_sets(points):
+        groups = {}
+        for point in points:
+            if point.round == 0:
+                groups.setdefault((point.condition, point.process, point.edge.key), set()).add((point.slew, point.load))
+        return groups
+
+    free = random_sets(unguarded)
+    replaced = sum(len(kept - free.get(key, set())) for key, kept in random_sets(plan).items())
+    reviewed = [[point for point in points if point.round == 2] for points in (plan, unguarded)]
+    moved = sum(point.slew != other.slew for point, other in zip(*reviewed))
+    return Counter(random=replaced, review=moved)
 
 
 def planned_counts(plan: list[Point]) -> Counter:

@@ -8,7 +8,7 @@ from egret.cells.edges import ArcEdge
 from egret.cells.netlist import read_subckt
 from egret.cells.speeds import load_speeds
 from egret.cells.train import edges_of
-from egret.cells.transient import RETRY_STRETCH, Point, deck_text, judge, read_solver, run_points
+from egret.cells.transient import RETRY_STRETCH, Point, deck_text, judge, read_solver, retry_shift, run_points
 from egret.config import ConfigError, Flow
 from egret.corners import PROCESSES, Condition
 from egret.devices.process import ProcessPoint, corner_point
@@ -205,7 +205,7 @@ def run_copies(flow: Flow, item: SampleSet, edges: list[ArcEdge], speeds: dict, 
             key = f"{item.condition.name}/{cell}/{item.name}/c{first:03d}" + (f"/retry{attempt}" if attempt else "")
             runs.append(Run(key, deck_text(cell, extracted / f"{cell}.spice", subckt.ports, subckt.inputs,
                                            points[0].edge.output, process, points, round(steps * stretch), stretch,
-                                           solver=solver, copies=count)))
+                                           solver=solver, copies=count, shift=retry_shift(attempt, retries))))
             plans[key] = (cell, first, count, points, process.seed)
         still = []
         for result in run_many(runs, flow.kit, flow.build / "runs" / "montecarlo", flow.jobs):

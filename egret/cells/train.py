@@ -1,11 +1,10 @@
 import csv
-from collections import Counter
 from pathlib import Path
 
 import numpy as np
 
 from egret.cells.edges import ArcEdge, load_edges
-from egret.cells.gate import GATE_SETS, flow_gate_plan
+from egret.cells.gate import flow_gate_plan, moves
 from egret.cells.speeds import load_speeds
 from egret.cells.transient import Point, run_points, write_failed, write_measured
 from egret.config import Flow
@@ -130,9 +129,7 @@ def run_heldout(flow: Flow) -> Path:
     speeds = load_speeds(flow.build / "cells" / "speeds.csv")
     edges = edges_of(flow)
     points = planned_gate(flow, edges, speeds)
-    unguarded = flow_gate_plan(flow, edges, speeds, [])
-    moved = Counter(GATE_SETS[point.round] for point, free in zip(points, unguarded)
-                    if (point.slew, point.load) != (free.slew, free.load))
+    moved = moves(points, flow_gate_plan(flow, edges, speeds, []))
     print(f"heldout: {moved['random']} random points redrawn and {moved['review']} review points moved clear of "
           f"training points")
     measured = run_points(flow, points, "heldout", process_map(flow), flow.build / "extracted", timing_only=True)

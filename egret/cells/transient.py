@@ -114,6 +114,11 @@ def guess_time(point: Point) -> float:
     return inner + stage_guess(point.tau, point.edge, point.load + point.edge.c_int)
 
 
+def retry_shift(attempt: int, retries: int) -> float:
+    """Share of a step by which a retry moves its ramp, a different share for every retry."""
+    return attempt / (retries + 1)
+
+
 def timing(point: Point, stretch: float, guesses: float) -> tuple[float, float, float]:
     start = point.tau
     ramp = point.slew / 0.6
@@ -131,7 +136,7 @@ def suffixes(copies: int) -> list[str]:
 
 
 def point_lines(number: int, point: Point, inputs: list[str], steps: int, stretch: float, solver: Solver,
-                copies: int = 0) -> list[str]:
+                copies: int = 0, shift: float = 0.0) -> list[str]:
     """One transient; its largest step is the first window's span of step_guesses over its steps, so a window
     that ends sooner after the output has settled keeps every time point up to its end, and a retried window
     (stretch times as long, with stretch times the steps) keeps the step."""
@@ -140,9 +145,8 @@ def point_lines(number: int, point: Point, inputs: list[str], steps: int, stretc
     step = timing(point, 1.0, solver.step_guesses)[2] * stretch / steps
 
     # ngspice can abort with a timestep too small where the ramp's first corner falls next to a time
-    # point, and on the same grid a retry aborts again, so a retry moves the ramp off the first grid
-    offset = 0.5 * step * (1.0 - 1.0 / stretch)
-    start, stop = start + offset, stop + offset
+    # point, and on the same grid a retry aborts again, so a retry moves the ramp by a share of a step
+    start, stop = start + shift * step, stop + shift * step
     side = dict(point.edge.side)
     rising_in = point.edge.input_edge == "rise"
     lines = []
@@ -209,11 +213,11 @@ def copy_lines(cell: str, ports: list[str], inputs: list[str], output: str, vdd:
 
 def deck_text(cell: str, netlist: Path, ports: list[str], inputs: list[str], output: str,
               process: ProcessPoint, points: list[Point], steps: int, stretch: float, *, solver: Solver,
-              copies: int = 0) -> str:
+              copies: int = 0, shift: float = 0.0) -> str:
     """One cell, or with copies that many copies of a mismatch sample's cell, each drawing its own mismatch."""
     body = []
     for number, point in enumerate(points):
-        body += point_lines(number, point, inputs, steps, stretch, solver, copies)
+        body += point_lines(number, point, inputs, steps, stretch, solver, copies, shift)
     first = points[0]
     common = dict(cell=cell, vdd=f"{first.vdd:.6g}", temp=f"{first.temp:g}", netlist=netlist, points="\n".join(body),
                   reltol=f"{solver.reltol:g}", method=solver.method,
@@ -303,7 +307,8 @@ def run_points(flow, points: list[Point], step: str, process_points: dict, extra
                 # A retry keeps the step of the first window, so a retried point is measured as finely
                 runs.append(Run(key, deck_text(cell, extracted / f"{cell}.spice", subckt.ports, subckt.inputs,
                                                chunk[0].edge.output, process_points[process], chunk,
-                                               round(steps * stretch), stretch, solver=solver)))
+                                               round(steps * stretch), stretch, solver=solver,
+                                               shift=retry_shift(attempt, retries))))
                 plans[key] = chunk
         still = []
         for result in run_many(runs, flow.kit, flow.build / "runs" / step, flow.jobs):
