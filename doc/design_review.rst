@@ -254,7 +254,7 @@ One reviewer who had no part in the change read issues 10 and 11, the plan and t
      - The distance rule can trip by chance, because training was drawn without regard to the gate plan (about 0.1 expected coincidences in a six-cell CI build and 1.1 to 1.4 in the release).
      - medium
      - Up to commit ab6bcef training kept twice the check's distance from every planned gate point of its group and dropped Sobol points that close. Since then training is drawn first and never moves, and the gate keeps that distance from the training points instead (U1 below). Pool points that close were never picked while active learning ran (it was dropped with finding H1).
-     - ``test_random_point_within_twice_the_distance_is_redrawn``, ``test_review_point_moves_along_its_line_just_past_twice_the_distance``, ``test_range_corner_next_to_a_training_point_fails``; the held-out step prints the random points redrawn and the review points moved (53 and 0 in the CI build of commit bdfe6d7).
+     - ``test_random_point_within_twice_the_distance_is_redrawn``, ``test_review_point_moves_along_its_line_just_past_twice_the_distance``, ``test_range_corner_next_to_a_training_point_fails``; the held-out step prints the random points redrawn and the review points moved (5 and 0 in the CI build of commit 8234bc5).
    * - G3
      - The rule compares only training points of the gate point's own process point, while the regression sees EKV features. At typ_1p20V_25C the nearest training point of 79 % of the gate points, in the delay model's metric, is a statistical sample.
      - medium
@@ -551,18 +551,18 @@ Fresh random draws found written slews of the cells with an internal stage off n
    * - U1
      - A gate set that is grown until fresh draws find nothing has no end. Eight random points find a miss covering a tenth of a table with a probability of only 0.57, a narrow miss along the bend less often, and while training kept away from the gate points every growth of the gate set changed the training set (E4 of the plan's review).
      - medium
-     - The random set is 16 points an arc edge and corner, which find a miss covering 17 % of a table with 95 %. 42 review lines of ten points cross the bend of mux2_1, xor2_1 and nor2b_1 at three loads at both 0.40 V corners. Training is drawn first and never moves. A random gate point within twice the check's distance of a training point of its group is replaced by the next draw of its own stream, a review point moves along its line, and a range corner that close stops the plan.
-     - ``test_random_point_within_twice_the_distance_is_redrawn`` (just inside and just outside, each side), ``test_review_point_moves_along_its_line_just_past_twice_the_distance``, ``test_range_corner_next_to_a_training_point_fails``, ``test_random_set_is_the_head_of_its_stream``, ``test_line_that_changes_its_load_fails``; the gate in ``make test``. Judged on the old build's tables, the new gate set leaves both 0.40 V corners out and finds 19 of the 28 arc edges that the eight draws found out (``doc/method.md``, Slew bend).
+     - The random set is 16 points an arc edge and corner, which find a miss covering 17.1 % of a table with 95 %. 42 review lines of twelve points cross the bend of mux2_1, xor2_1 and nor2b_1 over the whole slew range at three loads at both 0.40 V corners. Training is drawn first and never moves. A random gate point within twice the check's distance of a training point of its group is replaced by the next draw of its own stream, a review point moves along its line, and a range corner that close stops the plan.
+     - ``test_random_point_within_twice_the_distance_is_redrawn`` (just inside and just outside, each side), ``test_review_point_moves_along_its_line_just_past_twice_the_distance``, ``test_range_corner_next_to_a_training_point_fails``, ``test_random_set_is_the_head_of_its_stream``, ``test_line_that_changes_its_load_fails``; ``test_review_point_in_tau_lands_on_the_table_edge``, ``test_review_point_needs_its_slew_once``; the gate in ``make test``. Judged on the old build's tables, the first set of lines finds 14 of the 28 arc edges that the eight draws found out, and the set as written 21, chosen after those draws were seen (``doc/method.md``, Slew bend).
    * - U2
      - The slew estimate of mux2_1 and xor2_1 bends where the measured slew does not (2.3 times the measured at 60 τ and 1 fF at ss), and the place of the miss runs diagonally in slew and load, which a correction along ln slew and ln load cannot follow with 52 points.
      - high
      - The correction takes a third input, the slew at the output stage's gate over its RC time from the EKV stage model, and every arc edge of a cell with an internal stage gets 96 Sobol corner points at a corner below 1 V instead of 48.
      - The tries B0 to B8 on a development scan of 15,120 points (``doc/method.md``, Slew bend), eight fresh draws with no arc edge out at any corner, ``test_bend_coordinate_of_a_single_stage_edge_by_hand``, ``test_correction_box_holds_every_point_of_the_training_box``, ``test_cell_with_an_internal_stage_gets_the_denser_design_below_one_volt``, ``test_denser_design_extends_the_same_sequence``.
    * - U3
-     - With the denser corner runs the refit with the slope-factor fault passed the gate, lines then ending at 59 τ, so the fault entry no longer caught the fault on the arcs. The corner runs carry most of what n = 1 takes from the global model.
+     - With the denser corner runs the refit with the slope-factor fault passed the gate, lines then ending at 59 τ, so the fault entry no longer caught the fault on the arcs. The corner runs carry most of what n = 1 takes from the global model, and the fault build's own development scan found its only miss at 0.40 V at (60 τ, 10 fF).
      - medium
-     - The review lines were extended to the table's edge at 60 τ and to every rising input of mux2_1, because the bend of mux2_1 lies at 20 τ to 60 τ and the draws had found mux2_1 A0 and S rising out. The fault build then leaves 3 arc edges out at (60 τ, 10 fF), at 5.03 % to 6.78 %, beside the playback and held-out sigma failures. These three points were placed knowing the fault.
-     - The ``[[fault]]`` entry of ``signoff/egret_ci.toml`` and sign-off's ``faults`` item; figures in ``doc/method.md`` (Slew bend).
+     - The review lines were widened to the table's slew range and to every rising input of mux2_1, because the bend of mux2_1 lies at 20 τ to 60 τ and the draws had found mux2_1 A0 and S rising out. The fault build then leaves 3 arc edges out at (60 τ, 10 fF), at 5.03 % to 6.78 %, beside the playback and held-out sigma failures. These three points were placed knowing the fault, so the catch on the arcs stands on the pending list as not shown with points chosen without that knowledge.
+     - The ``[[fault]]`` entry of ``signoff/egret_ci.toml`` and sign-off's ``faults`` item; ``flow:fault:ci/drop_slope_factor/arcs`` in ``signoff/pending``; figures in ``doc/method.md`` (Slew bend).
    * - U4
      - ``least_points`` of 44 was a count for a 52-point design and would let the 100-point design lose more than half its points.
      - low
@@ -571,5 +571,69 @@ Fresh random draws found written slews of the cells with an internal stage off n
    * - U5
      - A score point at typ_1p20V_25C aborted with a timestep too small where the ramp starts, and its retry, on the same time grid, aborted the same way and stopped the draw.
      - low
-     - A retry starts its ramp (1 − 1/stretch)/2 of a step later, off the first window's grid.
-     - ``test_retry_after_a_timestep_abort_at_the_ramp_corner_measures``.
+     - The k-th retry starts its ramp k/4 of a step later, off the grid of every earlier attempt, in training, gate, score and Monte Carlo runs alike.
+     - ``test_retry_after_a_timestep_abort_at_the_ramp_corner_measures``, ``test_every_retry_moves_the_ramp_by_its_own_share_of_a_step``.
+
+One reviewer who had no part in the change read the issue, the plan's sections on training, regression, gates and budgets, its review row E4 and the change, and probed the CI build in a clone of its own. Its findings and what became of them:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 7 27 28
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R27-1
+     - The budget was not measured again, although the corner runs grew by 35 % and the gate runs about twice.
+     - high
+     - Two-core bench and two-core clean-clone CI of the change, with the CPU model, in ``doc/budget.md``.
+     - ``doc/budget.md`` (U6 below).
+   * - R27-2
+     - The slope-factor fault is caught on the arcs only at three points placed after its own scan had shown where it misses, one of them at 1.005 of the bound.
+     - high
+     - Said plainly in ``doc/method.md`` and U3, and listed as not shown with points chosen without that knowledge. The entry stays, because it still fails a build with the fault.
+     - ``flow:fault:ci/drop_slope_factor/arcs`` in ``signoff/pending``.
+   * - R27-3
+     - The review lines started at 2 τ, while sf misses of xor2_1 A@B1 and mux2_1 S rising lay at 0.5 τ to 2.5 τ.
+     - medium
+     - Lines run from 0.5 τ to 60 τ with twelve points.
+     - ``tests/cases/review_points.csv``, ``test_committed_review_points_in_seconds_and_farads``.
+   * - R27-4
+     - "19 of 28" counted lines that were added after the draws of the new seeds had been seen on the old build.
+     - medium
+     - The first set of lines, placed before, is reported as the held-out figure (14 of 28, 5 of 13 of the new seeds), and the widened set's 21 of 28 is marked as chosen after.
+     - ``doc/method.md`` (Slew bend).
+   * - R27-5
+     - The held-out step compared the two plans point by point, so one redraw counted every later point of its group, and printed 53 where 5 points were redrawn.
+     - medium
+     - Redraws are counted per group as a set.
+     - ``moves`` in ``egret/cells/gate.py``, asserted in ``test_random_point_within_twice_the_distance_is_redrawn`` and ``test_review_point_moves_along_its_line_just_past_twice_the_distance``.
+   * - R27-6
+     - Line ends written in ns lay 3 ppm inside the table's slew edge, so a host whose τ came out a few ppm smaller would stop every step that reads the points.
+     - medium
+     - Line points give their slew in τ, and a point with both or neither slew is refused.
+     - ``test_review_point_in_tau_lands_on_the_table_edge``, ``test_review_point_needs_its_slew_once``.
+   * - R27-7
+     - The test of a review point moved along its line put the training point on the review point, so the move of two steps landed on the distance itself and rounding chose the side.
+     - low
+     - The training point sits 0.0003 of the slew axis off, so the first clear move is 0.004 down with a margin of 0.0003.
+     - ``test_review_point_moves_along_its_line_just_past_twice_the_distance``.
+   * - R27-8
+     - The retry test required the first window to abort, a rounding event inside ngspice that another host may not repeat, and the second and third retries moved the ramp to nearly the same place.
+     - low
+     - The test holds only the retried window to a measurement, and every retry moves by its own quarter of a step.
+     - ``test_retry_after_a_timestep_abort_at_the_ramp_corner_measures``, ``test_every_retry_moves_the_ramp_by_its_own_share_of_a_step``.
+   * - R27-9
+     - Figures in the notes did not match: the move step is 0.2 % of the slew axis, 1 − 0.83¹⁶ is 0.949, the old worst ss slew was 9.43 % in one table and 9.44 % in another, and the sigma report named a build with changes not yet committed.
+     - low
+     - Corrected. The two old figures come from two builds (K4 at commit c6cfd0a and its settings at commit bb0931e, which fits with one restart), and the samples and reports come from the clean-clone build of the final commit.
+     - ``doc/method.md``, ``doc/sigma.md``, ``doc/paths.md``.
+   * - R27-10
+     - The least corner count of a correction, now taken from the planned design, had no test of its own.
+     - low
+     - ``least_points`` in ``egret/model/build.py`` with a test.
+     - ``test_least_count_follows_the_planned_design``.
+
+The reviewer found sound: training that depends only on seeds, counts and τ and is no longer filtered against the gate, the random set as the head of its seeded stream with redraws from that stream, the bend coordinate rising with the slew everywhere and the correction box holding every point of a 60 × 60 grid over all 126 groups, decision margins far above rounding, and the tries, draws and transfer figures against their files.
