@@ -589,7 +589,7 @@ One reviewer who had no part in the change read the issue, the plan's sections o
      - The budget was not measured again, although the corner runs grew by 35 % and the gate runs about twice.
      - high
      - Two-core bench and two-core clean-clone CI of the change, with the CPU model, in ``doc/budget.md``.
-     - ``doc/budget.md`` (U6 below).
+     - ``doc/budget.md`` and row U6.
    * - R27-2
      - The slope-factor fault is caught on the arcs only at three points placed after its own scan had shown where it misses, one of them at 1.005 of the bound.
      - high

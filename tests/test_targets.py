@@ -16,7 +16,7 @@ from egret.model.regress import CorrectionError, EdgeModel, correction_box, corr
 
 INV8_RISE = ArcEdge("sg13g2_inv_8", "A", "Y", (), "rise", "negative_unate", None, ("pmos", 1.12e-6, 1.3e-7),
                     ("nmos", 0.74e-6, 1.3e-7), 1, 8, "X1", 17.7e-15, 1, 8)
-SETTINGS = {"restarts": 2, "random_state": 0, "min_length_scale": 0.05,
+SETTINGS = {"restarts": 2, "correction_restarts": 0, "random_state": 0, "min_length_scale": 0.05,
             "max_noise_share": 0.01}
 
 
@@ -236,3 +236,17 @@ def test_correction_box_holds_every_point_of_the_training_box():
     grid = correction_inputs(chain, INV8_RISE.c_int, 1.2, np.repeat(slews, 7), np.tile(loads, 7), 22e-12)
     assert np.all(grid >= box[0] - 1e-12) and np.all(grid <= box[1] + 1e-12)
     assert box[0] == pytest.approx(grid.min(axis=0), rel=1e-12) and box[1] == pytest.approx(grid.max(axis=0), rel=1e-12)
+
+
+def test_energy_correction_leaves_out_runs_without_energy():
+    devices = feat.DeviceTable(device_frame())
+    model = fit_edge(training_frame(devices), devices, INV8_RISE, "1p20V_25C", 1.2, SETTINGS)
+    rows = corner_frame(devices, 22e-12)
+    timing = rows.copy()
+    timing.loc[timing.index[-4:], "energy"] = np.nan
+    correction = fit_correction(model, timing, devices, INV8_RISE, "ss", SETTINGS, BOX)
+    assert len(correction.models["energy"].y) == len(rows) - 4
+    assert len(correction.models["delay"].y) == len(correction.models["transition"].y) == len(rows)
+    timing.loc[timing.index[0], "delay"] = np.nan
+    with pytest.raises(ValueError, match="a corner run without delay"):
+        fit_correction(model, timing, devices, INV8_RISE, "ss", SETTINGS, BOX)

@@ -104,9 +104,16 @@ def planned_gate(flow: Flow, edges: list[ArcEdge], speeds: dict) -> list[Point]:
 def run_training(flow: Flow) -> Path:
     speeds = load_speeds(flow.build / "cells" / "speeds.csv")
     edges = edges_of(flow)
-    measured = []
-    for step, plan in (("train", sobol_plan(flow, edges, speeds)), ("corner", corner_plan(flow, edges, speeds))):
-        measured += run_points(flow, plan, step, process_map(flow), flow.build / "extracted")
+    processes, extracted = process_map(flow), flow.build / "extracted"
+    measured = run_points(flow, sobol_plan(flow, edges, speeds), "train", processes, extracted)
+
+    # The points a denser design adds serve the delay and slew corrections alone, so their window ends when
+    # the output has settled and keeps no energy, and the energy correction stays on the common design
+    corners = corner_plan(flow, edges, speeds)
+    common = len(BOX_CORNERS) + int(flow.section("corner_runs")["sobol_points"])
+    measured += run_points(flow, [point for point in corners if point.index < common], "corner", processes, extracted)
+    measured += run_points(flow, [point for point in corners if point.index >= common], "corner_timing", processes,
+                           extracted, timing_only=True)
     measured.sort(key=lambda item: item.point.key)
     write_points(flow.build / "cells" / "points.csv", [item.point for item in measured])
     write_measured(flow.build / "cells" / "train.csv", measured)

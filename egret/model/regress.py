@@ -172,11 +172,16 @@ def fit_correction(model: EdgeModel, rows, devices: feat.DeviceTable, edge: ArcE
     bounds = correction_box(chain, model.c_int, model.vdd, tau, box)
     correction = Correction(process, tau)
     for figure in figures:
-        measured = feat.to_target(figure, rows[figure].to_numpy(), estimates.get(figure), slew, estimates["energy"])
-        residual = measured - model.models[figure].portable_mean(X)
-        correction.models[figure] = GPModel.fit(inputs, residual,
+        kept = np.isfinite(rows[figure].to_numpy())         # the denser design's added points keep no energy
+        if figure != "energy" and not kept.all():
+            raise ValueError(f"{model.condition}/{edge.key}: a corner run without {figure}")
+        estimate = estimates.get(figure)
+        estimate = estimate[kept] if np.ndim(estimate) else estimate
+        measured = feat.to_target(figure, rows[figure].to_numpy()[kept], estimate, slew[kept], estimates["energy"])
+        residual = measured - model.models[figure].portable_mean(X[kept])
+        correction.models[figure] = GPModel.fit(inputs[kept], residual,
                                                 random_state=int(settings["random_state"]),
-                                                restarts=int(settings["restarts"]),
+                                                restarts=int(settings["correction_restarts"]),
                                                 min_length_scale=float(settings["min_length_scale"]),
                                                 max_noise_share=float(settings["max_noise_share"]), bounds=bounds)
     return correction
