@@ -561,7 +561,7 @@ Fresh random draws found written slews of the cells with an internal stage off n
    * - U3
      - With the denser corner runs the refit with the slope-factor fault passed the gate, lines then ending at 59 τ, so the fault entry no longer caught the fault on the arcs. The corner runs carry most of what n = 1 takes from the global model, and the fault build's own development scan found its only miss at 0.40 V at (60 τ, 10 fF).
      - medium
-     - The review lines were widened to the table's slew range and to every rising input of mux2_1, because the bend of mux2_1 lies at 20 τ to 60 τ and the draws had found mux2_1 A0 and S rising out. The fault build then leaves 3 arc edges out at (60 τ, 10 fF), at 5.03 % to 6.78 %, beside the playback and held-out sigma failures. These three points were placed knowing the fault, so the catch on the arcs stands on the pending list as not shown with points chosen without that knowledge.
+     - The review lines were widened to the table's slew range and to every rising input of mux2_1, because the bend of mux2_1 lies at 20 τ to 60 τ and the draws had found mux2_1 A0 and S rising out. The fault build then left 3 arc edges out at (60 τ, 10 fF), at 5.03 % to 6.78 %, and with the corrections fitted from one start (commit 8472094) it leaves 1 out, sf mux2_1 A1@A01S1 rising slew at 5.04 %, beside the playback and held-out sigma failures. That point was placed knowing the fault, so the catch on the arcs stands on the pending list as not shown with points chosen without that knowledge.
      - The ``[[fault]]`` entry of ``signoff/egret_ci.toml`` and sign-off's ``faults`` item; ``flow:fault:ci/drop_slope_factor/arcs`` in ``signoff/pending``; figures in ``doc/method.md`` (Slew bend).
    * - U4
      - ``least_points`` of 44 was a count for a 52-point design and would let the 100-point design lose more than half its points.
@@ -591,7 +591,7 @@ One reviewer who had no part in the change read the issue, the plan's sections o
      - Two-core bench and two-core clean-clone CI of the change, with the CPU model, in ``doc/budget.md``.
      - ``doc/budget.md`` and row U6.
    * - R27-2
-     - The slope-factor fault is caught on the arcs only at three points placed after its own scan had shown where it misses, one of them at 1.005 of the bound.
+     - The slope-factor fault is caught on the arcs only at three points placed after its own scan had shown where it misses, one of them at 1.005 of the bound (since commit 8472094 at one point, 1.008 of the bound).
      - high
      - Said plainly in ``doc/method.md`` and U3, and listed as not shown with points chosen without that knowledge. The entry stays, because it still fails a build with the fault.
      - ``flow:fault:ci/drop_slope_factor/arcs`` in ``signoff/pending``.
