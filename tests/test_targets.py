@@ -238,15 +238,18 @@ def test_correction_box_holds_every_point_of_the_training_box():
     assert box[0] == pytest.approx(grid.min(axis=0), rel=1e-12) and box[1] == pytest.approx(grid.max(axis=0), rel=1e-12)
 
 
-def test_energy_correction_leaves_out_runs_without_energy():
+def test_added_points_serve_the_slew_correction_alone():
     devices = feat.DeviceTable(device_frame())
     model = fit_edge(training_frame(devices), devices, INV8_RISE, "1p20V_25C", 1.2, SETTINGS)
     rows = corner_frame(devices, 22e-12)
+    common = len(rows) - 4
     timing = rows.copy()
-    timing.loc[timing.index[-4:], "energy"] = np.nan
-    correction = fit_correction(model, timing, devices, INV8_RISE, "ss", SETTINGS, BOX)
-    assert len(correction.models["energy"].y) == len(rows) - 4
-    assert len(correction.models["delay"].y) == len(correction.models["transition"].y) == len(rows)
-    timing.loc[timing.index[0], "delay"] = np.nan
-    with pytest.raises(ValueError, match="a corner run without delay"):
+    timing.loc[timing.index[-4:], "energy"] = np.nan           # the added points keep no energy
+    correction = fit_correction(model, timing, devices, INV8_RISE, "ss", SETTINGS, BOX, common=common)
+    assert len(correction.models["energy"].y) == len(correction.models["delay"].y) == common
+    assert len(correction.models["transition"].y) == len(rows)
+    timing.loc[timing.index[0], "energy"] = np.nan
+    with pytest.raises(ValueError, match="a corner run without energy"):
+        fit_correction(model, timing, devices, INV8_RISE, "ss", SETTINGS, BOX, common=common)
+    with pytest.raises(ValueError, match="a corner run without energy"):
         fit_correction(model, timing, devices, INV8_RISE, "ss", SETTINGS, BOX)

@@ -47,12 +47,13 @@ def corner_runs(rows: pd.DataFrame, corner, edge_key: str, least: int, failed: P
 
 
 def fit_task(args):
-    rows, corners, fits, edge, condition, vdd, settings, box, path = args
+    rows, corners, fits, edge, condition, vdd, settings, box, common, path = args
     start = time.process_time()
     devices = feat.DeviceTable(fits)
     model = fit_edge(rows, devices, edge, condition, vdd, settings)
     for corner, process, corner_rows in corners:
-        model.corrections[corner] = fit_correction(model, corner_rows, devices, edge, process, settings, box)
+        model.corrections[corner] = fit_correction(model, corner_rows, devices, edge, process, settings, box,
+                                                   common=common)
     model.save(path)
     return f"{condition}/{edge.key}", time.process_time() - start
 
@@ -62,6 +63,7 @@ def build_models(flow: Flow, only: str | None = None) -> Path:
     fits = load_fits(flow.build / "devices" / "ekv.csv")
     settings = flow.section("regression")
     box = training_box(flow)
+    common = len(BOX_CORNERS) + int(flow.section("corner_runs")["sobol_points"])
     edges = edges_of(flow)
     staged = staged_cells(edges)
     tasks = []
@@ -80,7 +82,7 @@ def build_models(flow: Flow, only: str | None = None) -> Path:
                 least = least_points(flow, corner, edge.cell, staged)
                 corner_rows = corner_runs(mine, corner, edge.key, least, flow.build / "cells" / "failed.csv")
                 corners.append((corner.name, corner.process, corner_rows))
-            tasks.append((rows, corners, fits, edge, condition.name, condition.vdd, settings, box,
+            tasks.append((rows, corners, fits, edge, condition.name, condition.vdd, settings, box, common,
                           model_path(flow.build, condition.name, edge.key)))
     with ProcessPoolExecutor(max_workers=flow.jobs) as pool:
         written = list(pool.map(fit_task, tasks))

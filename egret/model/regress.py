@@ -154,11 +154,12 @@ def fit_edge(rows, devices: feat.DeviceTable, edge: ArcEdge, condition: str, vdd
 
 
 def fit_correction(model: EdgeModel, rows, devices: feat.DeviceTable, edge: ArcEdge, process: str,
-                   settings: dict, box: dict, figures=feat.FIGURES) -> Correction:
+                   settings: dict, box: dict, figures=feat.FIGURES, common: int | None = None) -> Correction:
     """Gaussian process in ln(slew/tau), ln load and the bend coordinate on the residual of the global target.
 
     The residual is taken on the global target and not on the figure, because delay and energy change
-    sign inside the training box and a ratio of figures has no log there."""
+    sign inside the training box and a ratio of figures has no log there. Rows from index common on are
+    the points a denser design adds, which hold the slew bend and serve the slew correction alone."""
     rows = rows.sort_values(["index"]).reset_index(drop=True)
     taus = sorted(set(rows.tau))
     if len(taus) != 1 or set(rows.process) != {process}:
@@ -171,9 +172,10 @@ def fit_correction(model: EdgeModel, rows, devices: feat.DeviceTable, edge: ArcE
     inputs = correction_inputs(chain, model.c_int, model.vdd, slew, load, tau)
     bounds = correction_box(chain, model.c_int, model.vdd, tau, box)
     correction = Correction(process, tau)
+    added = rows["index"].to_numpy() >= (len(rows) if common is None else common)
     for figure in figures:
-        kept = np.isfinite(rows[figure].to_numpy())         # the denser design's added points keep no energy
-        if figure != "energy" and not kept.all():
+        kept = ~added if figure != "transition" else np.ones(len(rows), dtype=bool)
+        if not np.all(np.isfinite(rows[figure].to_numpy()[kept])):
             raise ValueError(f"{model.condition}/{edge.key}: a corner run without {figure}")
         estimate = estimates.get(figure)
         estimate = estimate[kept] if np.ndim(estimate) else estimate
