@@ -556,13 +556,13 @@ Fresh random draws found written slews of the cells with an internal stage off n
    * - U2
      - The slew estimate of mux2_1 and xor2_1 bends where the measured slew does not (2.3 times the measured at 60 τ and 1 fF at ss), and the place of the miss runs diagonally in slew and load, which a correction along ln slew and ln load cannot follow with 52 points.
      - high
-     - The correction takes a third input, the slew at the output stage's gate over its RC time from the EKV stage model, and every arc edge of a cell with an internal stage gets 96 Sobol corner points at a corner below 1 V instead of 48.
+     - The correction takes a third input, the slew at the output stage's gate over its RC time from the EKV stage model, and every arc edge of a cell with an internal stage gets 96 Sobol corner points at a corner below 1 V instead of 48. The 48 added points run on the timing window and serve the slew correction alone.
      - The tries B0 to B8 on a development scan of 15,120 points (``doc/method.md``, Slew bend), eight fresh draws with no arc edge out at any corner, ``test_bend_coordinate_of_a_single_stage_edge_by_hand``, ``test_correction_box_holds_every_point_of_the_training_box``, ``test_cell_with_an_internal_stage_gets_the_denser_design_below_one_volt``, ``test_denser_design_extends_the_same_sequence``.
    * - U3
      - With the denser corner runs the refit with the slope-factor fault passed the gate, lines then ending at 59 τ, so the fault entry no longer caught the fault on the arcs. The corner runs carry most of what n = 1 takes from the global model, and the fault build's own development scan found its only miss at 0.40 V at (60 τ, 10 fF).
      - medium
-     - The review lines were widened to the table's slew range and to every rising input of mux2_1, because the bend of mux2_1 lies at 20 τ to 60 τ and the draws had found mux2_1 A0 and S rising out. The fault build then left 3 arc edges out at (60 τ, 10 fF), at 5.03 % to 6.78 %, and with the corrections fitted from one start (commit 8472094) it leaves 1 out, sf mux2_1 A1@A01S1 rising slew at 5.04 %, beside the playback and held-out sigma failures. That point was placed knowing the fault, so the catch on the arcs stands on the pending list as not shown with points chosen without that knowledge.
-     - The ``[[fault]]`` entry of ``signoff/egret_ci.toml`` and sign-off's ``faults`` item; ``flow:fault:ci/drop_slope_factor/arcs`` in ``signoff/pending``; figures in ``doc/method.md`` (Slew bend).
+     - The review lines were widened to the table's slew range and to every rising input of mux2_1, because the bend of mux2_1 lies at 20 τ to 60 τ and the draws had found mux2_1 A0 and S rising out. The fault build then left 3 arc edges out at (60 τ, 10 fF), at 5.03 % to 6.78 %. With the method as adopted (commit 1404c7e) it leaves 1 out at a random gate point instead, sf inv_8 A rising slew at 5.13 % (1.026 of the bound), and none at the review points, beside the playback and held-out sigma failures. The catch on the arcs rests on one point with a margin of 2.6 %.
+     - The ``[[fault]]`` entry of ``signoff/egret_ci.toml`` and sign-off's ``faults`` item; figures in ``doc/method.md`` (Slew bend).
    * - U4
      - ``least_points`` of 44 was a count for a 52-point design and would let the 100-point design lose more than half its points.
      - low
@@ -593,8 +593,8 @@ One reviewer who had no part in the change read the issue, the plan's sections o
    * - R27-2
      - The slope-factor fault is caught on the arcs only at three points placed after its own scan had shown where it misses, one of them at 1.005 of the bound (since commit 8472094 at one point, 1.008 of the bound).
      - high
-     - Said plainly in ``doc/method.md`` and U3, and listed as not shown with points chosen without that knowledge. The entry stays, because it still fails a build with the fault.
-     - ``flow:fault:ci/drop_slope_factor/arcs`` in ``signoff/pending``.
+     - Said plainly in ``doc/method.md`` and U3, and listed on the pending list while it held. With the method as adopted the fault build misses at a random gate point and at no review point, so the row went.
+     - The ``[[fault]]`` entry; ``doc/method.md`` (Slew bend).
    * - R27-3
      - The review lines started at 2 τ, while sf misses of xor2_1 A@B1 and mux2_1 S rising lay at 0.5 τ to 2.5 τ.
      - medium
