@@ -253,3 +253,20 @@ def test_added_points_serve_the_slew_correction_alone():
         fit_correction(model, timing, devices, INV8_RISE, "ss", SETTINGS, BOX, common=common)
     with pytest.raises(ValueError, match="a corner run without energy"):
         fit_correction(model, timing, devices, INV8_RISE, "ss", SETTINGS, BOX)
+
+
+def test_stage_chain_kept_per_device_table_and_process_point(tmp_path):
+    devices, model, rows = corrected_model()
+    picked = rows.iloc[:3]
+    first = model.predict(devices, "ss", INV8_RISE, picked.slew, picked["load"], corner="ss_1p20V_25C")
+    frame = device_frame()
+    frame["n_ut"] = frame["n_ut"] * 1.05
+    other = feat.DeviceTable(frame)
+    moved = model.predict(other, "ss", INV8_RISE, picked.slew, picked["load"], corner="ss_1p20V_25C")
+    model.save(tmp_path / "model.json")
+    fresh = EdgeModel.load(tmp_path / "model.json")
+    assert np.array_equal(moved["delay"], fresh.predict(other, "ss", INV8_RISE, picked.slew, picked["load"],
+                                                         corner="ss_1p20V_25C")["delay"])
+    assert not np.array_equal(first["delay"], moved["delay"])
+    again = model.predict(devices, "ss", INV8_RISE, picked.slew, picked["load"], corner="ss_1p20V_25C")
+    assert np.array_equal(first["delay"], again["delay"])

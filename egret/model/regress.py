@@ -63,6 +63,7 @@ class EdgeModel:
     slew_p: float
     models: dict = field(default_factory=dict)
     corrections: dict = field(default_factory=dict)          # corner name to Correction
+    chains: dict = field(default_factory=dict, repr=False, compare=False)   # stage chains by process point
 
     def estimates(self, chain: feat.Chain, slew, load) -> dict:
         return {
@@ -76,7 +77,10 @@ class EdgeModel:
                 corner: str | None = None) -> tuple[dict, dict]:
         """Predicted targets of the global model, with the corner's correction added when a corner is named."""
         X = feat.features(devices, self.condition, point, edge, slew, load)
-        chain = feat.chain_of(devices, self.condition, point, edge, self.vdd)
+        key = (id(devices), point)
+        if key not in self.chains:
+            self.chains[key] = (devices, feat.chain_of(devices, self.condition, point, edge, self.vdd))
+        chain = self.chains[key][1]
         estimates = self.estimates(chain, slew, load)
         means = {figure: self.models[figure].predict(X) for figure in figures}
         if corner is not None:
