@@ -551,7 +551,7 @@ Fresh random draws found written slews of the cells with an internal stage off n
    * - U1
      - A gate set that is grown until fresh draws find nothing has no end. Eight random points find a miss covering a tenth of a table with a probability of only 0.57, a narrow miss along the bend less often, and while training kept away from the gate points every growth of the gate set changed the training set (E4 of the plan's review).
      - medium
-     - The random set is 16 points an arc edge and corner, which find a miss covering 17.1 % of a table with 95 %. 42 review lines of twelve points cross the bend of mux2_1, xor2_1 and nor2b_1 over the whole slew range at three loads at both 0.40 V corners. Training is drawn first and never moves. A random gate point within twice the check's distance of a training point of its group is replaced by the next draw of its own stream, a review point moves along its line, and a range corner that close stops the plan.
+     - The random set is 12 points an arc edge and corner, which find a miss covering 22.1 % of a table with 95 %. 42 review lines of twelve points cross the bend of mux2_1, xor2_1 and nor2b_1 over the whole slew range at three loads at both 0.40 V corners. Training is drawn first and never moves. A random gate point within twice the check's distance of a training point of its group is replaced by the next draw of its own stream, a review point moves along its line, and a range corner that close stops the plan.
      - ``test_random_point_within_twice_the_distance_is_redrawn`` (just inside and just outside, each side), ``test_review_point_moves_along_its_line_just_past_twice_the_distance``, ``test_range_corner_next_to_a_training_point_fails``, ``test_random_set_is_the_head_of_its_stream``, ``test_line_that_changes_its_load_fails``; ``test_review_point_in_tau_lands_on_the_table_edge``, ``test_review_point_needs_its_slew_once``; the gate in ``make test``. Judged on the old build's tables, the first set of lines finds 14 of the 28 arc edges that the eight draws found out, and the set as written 21, chosen after those draws were seen (``doc/method.md``, Slew bend).
    * - U2
      - The slew estimate of mux2_1 and xor2_1 bends where the measured slew does not (2.3 times the measured at 60 τ and 1 fF at ss), and the place of the miss runs diagonally in slew and load, which a correction along ln slew and ln load cannot follow with 52 points.

@@ -16,7 +16,7 @@ from egret.model.regress import CorrectionError, EdgeModel, correction_box, corr
 
 INV8_RISE = ArcEdge("sg13g2_inv_8", "A", "Y", (), "rise", "negative_unate", None, ("pmos", 1.12e-6, 1.3e-7),
                     ("nmos", 0.74e-6, 1.3e-7), 1, 8, "X1", 17.7e-15, 1, 8)
-SETTINGS = {"restarts": 2, "correction_restarts": 0, "random_state": 0, "min_length_scale": 0.05,
+SETTINGS = {"restarts": 2, "random_state": 0, "min_length_scale": 0.05,
             "max_noise_share": 0.01}
 
 

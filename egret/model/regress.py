@@ -187,7 +187,7 @@ def fit_correction(model: EdgeModel, rows, devices: feat.DeviceTable, edge: ArcE
         residual = measured - model.models[figure].portable_mean(X[kept])
         correction.models[figure] = GPModel.fit(inputs[kept], residual,
                                                 random_state=int(settings["random_state"]),
-                                                restarts=int(settings["correction_restarts"]),
+                                                restarts=int(settings["restarts"]),
                                                 min_length_scale=float(settings["min_length_scale"]),
                                                 max_noise_share=float(settings["max_noise_share"]), bounds=bounds)
     return correction
