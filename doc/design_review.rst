@@ -49,7 +49,7 @@ First round
      - The slope-factor fault was argued, not shown.
      - high
      - Measure the fault before writing its entry.
-     - ``tests/faults/drop_slope_factor.patch`` and its ``[[fault]]`` entry in ``signoff/egret_ci.toml``, which refits 0.40 V, −40 °C from the stored runs (``make refit``, no training deck added) and requires ``egret check`` to fail on the exclusions, with the playback failure printed beside them (on the playback alone before finding D2, and as one entry since commit be41b3f). Measured on copies of the six-cell CI build with active learning (before finding H1), without and with the patch (table figures from ``heldout_errors.csv``, medians of the regression over every gate point): ss_0p40V_m40C worst delay 3.61 % and 6.10 %, worst slew 5.89 % and 29.57 %, median 0.22 % and 0.39 %, arc edges within the bound 37 and 26 of 42; sf_0p40V_m40C worst delay 9.15 % and 30.95 %, worst slew 16.78 % and 27.58 %, median 0.72 % and 3.05 %, arc edges within the bound 21 and 7 of 42; playback worst 17.3 % and 91.1 %. With the patch ``egret check`` fails the playback (all five geometries at 0.40 V) and the exclusions (26 arc edges missed with no pending row), so the fault is caught both ways. The sign-off run of the CI configuration passes its ``faults`` item. On a copy of the CI build of commit be51b38 (the fixed 64-point design of finding H1) the refit with the patch left 41 of 42 arc edges out at ss_0p40V_m40C (worst delay 22.62 %, worst slew 35.30 %) against 19 without it, and 42 at sf_0p40V_m40C (44.47 % and 56.73 %) against 41, with a playback worst of 91.1 %. ``egret check`` failed the playback and the exclusions (24 arc edges out with no pending row), and the CI sign-off passed its ``faults`` item. With the corner runs and corrections of 8d7dadd (32 global points, 4 + 48 corner points), measured on a copy of its CI build, the refit with the patch left 6 of 42 arc edges out at ss_0p40V_m40C (worst delay 1.31 %, worst slew 7.80 %, all rising slews of a21oi_2 and nand3_1) and 1 at sf_0p40V_m40C (a21oi_2 B1@A10A21 falling slew, 6.17 %), against 0 and 0 without it, with a playback worst of 91.1 %. Both corners were then left out, so ``egret check-arcs`` failed on the exclusions (7 arc edges out with no pending row), and the second entry, ``drop_slope_factor_arcs``, catches the fault on the arcs alone. The build of commit c6cfd0a gave the same counts. On four fresh random draws the corrected regression of the fault build missed 14, 10, 5 and 8 arc edges at the two 0.40 V corners together, against 6, 1, 5 and 6 without the fault, so on one draw in four the correction absorbed the fault (finding R17-2).
+     - ``tests/faults/drop_slope_factor.patch`` and its ``[[fault]]`` entry in ``signoff/egret_ci.toml``, which refits 0.40 V, −40 °C from the stored runs (``make refit``, no training deck added) and requires ``egret check-arcs`` to fail on the exclusions (on the playback alone before finding D2, as one entry on the whole ``egret check`` from commit be41b3f, and on the arcs alone since commit 5dbe303, while ``egret check`` of the fault build still fails its playback). Measured on copies of the six-cell CI build with active learning (before finding H1), without and with the patch (table figures from ``heldout_errors.csv``, medians of the regression over every gate point): ss_0p40V_m40C worst delay 3.61 % and 6.10 %, worst slew 5.89 % and 29.57 %, median 0.22 % and 0.39 %, arc edges within the bound 37 and 26 of 42; sf_0p40V_m40C worst delay 9.15 % and 30.95 %, worst slew 16.78 % and 27.58 %, median 0.72 % and 3.05 %, arc edges within the bound 21 and 7 of 42; playback worst 17.3 % and 91.1 %. With the patch ``egret check`` fails the playback (all five geometries at 0.40 V) and the exclusions (26 arc edges missed with no pending row), so the fault is caught both ways. The sign-off run of the CI configuration passes its ``faults`` item. On a copy of the CI build of commit be51b38 (the fixed 64-point design of finding H1) the refit with the patch left 41 of 42 arc edges out at ss_0p40V_m40C (worst delay 22.62 %, worst slew 35.30 %) against 19 without it, and 42 at sf_0p40V_m40C (44.47 % and 56.73 %) against 41, with a playback worst of 91.1 %. ``egret check`` failed the playback and the exclusions (24 arc edges out with no pending row), and the CI sign-off passed its ``faults`` item. With the corner runs and corrections of 8d7dadd (32 global points, 4 + 48 corner points), measured on a copy of its CI build, the refit with the patch left 6 of 42 arc edges out at ss_0p40V_m40C (worst delay 1.31 %, worst slew 7.80 %, all rising slews of a21oi_2 and nand3_1) and 1 at sf_0p40V_m40C (a21oi_2 B1@A10A21 falling slew, 6.17 %), against 0 and 0 without it, with a playback worst of 91.1 %. Both corners were then left out, so ``egret check-arcs`` failed on the exclusions (7 arc edges out with no pending row), and the second entry, ``drop_slope_factor_arcs``, catches the fault on the arcs alone. The build of commit c6cfd0a gave the same counts. On four fresh random draws the corrected regression of the fault build missed 14, 10, 5 and 8 arc edges at the two 0.40 V corners together, against 6, 1, 5 and 6 without the fault, so on one draw in four the correction absorbed the fault (finding R17-2).
    * - 8
      - The EKV 2.0 threshold mixed with the charge-based gm/ID law gave 22 to 34 % playback error.
      - medium
@@ -561,7 +561,7 @@ Fresh random draws found written slews of the cells with an internal stage off n
    * - U3
      - With the denser corner runs the refit with the slope-factor fault passed the gate, lines then ending at 59 τ, so the fault entry no longer caught the fault on the arcs. The corner runs carry most of what n = 1 takes from the global model, and the fault build's own development scan found its only miss at 0.40 V at (60 τ, 10 fF).
      - medium
-     - The review lines were widened to the table's slew range and to every rising input of mux2_1, because the bend of mux2_1 lies at 20 τ to 60 τ and the draws had found mux2_1 A0 and S rising out. The fault build then left 3 arc edges out at (60 τ, 10 fF), at 5.03 % to 6.78 %. With the method as adopted (commit 1404c7e) it leaves 1 out at a random gate point instead, sf inv_8 A rising slew at 5.13 % (1.026 of the bound), and none at the review points, beside the playback and held-out sigma failures. The catch on the arcs rests on one point with a margin of 2.6 %.
+     - The review lines were widened to the table's slew range and to every rising input of mux2_1, because the bend of mux2_1 lies at 20 τ to 60 τ and the draws had found mux2_1 A0 and S rising out. The fault build then left 3 arc edges out at (60 τ, 10 fF), at 5.03 % to 6.78 %. With the method as adopted (commit 39ab198) it leaves 1 out at a random gate point instead, sf inv_8 A rising slew at 5.13 % (1.026 of the bound), and none at the review points, beside the playback and held-out sigma failures. The catch on the arcs rests on one point with a margin of 2.6 %. The entry's command is now ``egret check-arcs``, which judges the gate points and the exclusions alone, so the entry fails only where the arcs show the fault.
      - The ``[[fault]]`` entry of ``signoff/egret_ci.toml`` and sign-off's ``faults`` item; figures in ``doc/method.md`` (Slew bend).
    * - U4
      - ``least_points`` of 44 was a count for a 52-point design and would let the 100-point design lose more than half its points.
@@ -573,6 +573,16 @@ Fresh random draws found written slews of the cells with an internal stage off n
      - low
      - The k-th retry starts its ramp k/4 of a step later, off the grid of every earlier attempt, in training, gate, score and Monte Carlo runs alike.
      - ``test_retry_after_a_timestep_abort_at_the_ramp_corner_measures``, ``test_every_retry_moves_the_ramp_by_its_own_share_of_a_step``.
+   * - U6
+     - The corner runs, the gate runs and the three-input corrections on 100 points took the two-core CI to 60.9 minutes projected on the slower host (commit f2ce855), past the 60 of the limit.
+     - high
+     - The added corner points run on the timing window and serve the slew correction alone, every fit starts once, 28 global points, 12 random gate points, the fault entry on the arcs alone, and the stage chain kept per process point. Each cut was judged on the development scan and the gate set first.
+     - ``make bench`` and the two-core clean-clone ``.ci/run`` of commit 39ab198 in ``doc/budget.md``: 103.4 core-minutes and 56.2 minutes projected on the slower host.
+   * - U7
+     - The third input of the corrections and the redraws of the gate set are new decisions that a host's rounding could move.
+     - medium
+     - The bend coordinate is formed with the C library's log from the EKV stage model, and a redraw depends only on the planned training points, which come from seeds, counts and τ.
+     - A refit of both conditions and the Liberty under the Sandybridge kernels wrote the same 84 model files and three libraries byte for byte as the host's Haswell build, on the CI builds of commits bdfe6d7, 8472094, 1404c7e and 39ab198 (``doc/method.md``, Reproducibility).
 
 One reviewer who had no part in the change read the issue, the plan's sections on training, regression, gates and budgets, its review row E4 and the change, and probed the CI build in a clone of its own. Its findings and what became of them:
 

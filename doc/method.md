@@ -63,7 +63,7 @@ The Liberty writer adds an unconditional arc for each pin with side states (a21o
 
 Per condition, a scrambled Sobol sequence (seed 5107) draws 28 global points over the process point (tt, ss and ff take the first third of the unit range), the input slew and the load. The training box is wider than every written table, 0.4 τ to 75 τ of the process point's own τ and 0.8 fF to 375 fF, both on log scales, so that no training point lies on a range corner of a table and the corners are interpolated rather than extrapolated. Every arc edge of the condition uses the same 28 points. No training point is chosen from a fitted value, so the points depend only on the seeds, the counts and τ. Before commit be51b38 three rounds of active learning added 48 points per arc edge, picked by the models' predictive spread. That spread follows the fitted hyperparameters, which move with the BLAS kernel, so two hosts trained on different points (see Reproducibility).
 
-Every corner that the profile writes then gets its own corner runs at its own process point and condition, sf included: the four corners of the training box and the first N points of a second Sobol sequence (seed 6101) over the same box in slew and load (`[corner_runs]` in `flow.toml`). N is 48, and 96 for every arc edge of a cell with an internal stage (mux2_1, xor2_1 and nor2b_1, those whose netlist puts a stage between some input and the output stage) at a corner below 1 V. The longer design starts with the shorter one, and the 48 points it adds serve the delay and slew corrections alone, so they run on the timing window of the gate runs (Transient settings), which moved 53 of their 2304 delays by at most 0.055 % and their slews by at most 0.003 % against the energy window. The box corners lie outside the four range corners of the table, so those are bracketed. Training points are drawn first and never move, and the gate points keep clear of them (Unseen points, below). `points.csv` and `train.csv` carry the set in their `round` column, 0 for the global points and 1 for the corner runs. The CI build of commit 1404c7e ran 11,208 transients (42 arc edges, 2352 global and 8856 corner points, 2304 of them on the timing window) and none failed. Up to commit 6388096 the global points were 32 a condition. With the corner runs carrying each written corner, 28 met the development scan of the Slew bend section below with no arc edge out (worst 0.93 of the bound against 0.95 with 32), while 24 left 2 out at typ_1p20V_25C and 1 at ss_0p40V_m40C, so the CI profile takes 28 to pay for the denser corner design. A correction needs all four box corners and all but at most 8 of its Sobol points.
+Every corner that the profile writes then gets its own corner runs at its own process point and condition, sf included: the four corners of the training box and the first N points of a second Sobol sequence (seed 6101) over the same box in slew and load (`[corner_runs]` in `flow.toml`). N is 48, and 96 for every arc edge of a cell with an internal stage (mux2_1, xor2_1 and nor2b_1, those whose netlist puts a stage between some input and the output stage) at a corner below 1 V. The longer design starts with the shorter one, and the 48 points it adds serve the delay and slew corrections alone, so they run on the timing window of the gate runs (Transient settings), which moved 53 of their 2304 delays by at most 0.055 % and their slews by at most 0.003 % against the energy window. The box corners lie outside the four range corners of the table, so those are bracketed. Training points are drawn first and never move, and the gate points keep clear of them (Unseen points, below). `points.csv` and `train.csv` carry the set in their `round` column, 0 for the global points and 1 for the corner runs. The CI build of commit 39ab198 ran 11,208 transients (42 arc edges, 2352 global and 8856 corner points, 2304 of them on the timing window) and none failed. Up to commit 6388096 the global points were 32 a condition. With the corner runs carrying each written corner, 28 met the development scan of the Slew bend section below with no arc edge out (worst 0.93 of the bound against 0.95 with 32), while 24 left 2 out at typ_1p20V_25C and 1 at ss_0p40V_m40C, so the CI profile takes 28 to pay for the denser corner design. A correction needs all four box corners and all but at most 8 of its Sobol points.
 
 The transient window of a training or corner run is the input ramp plus eight delay guesses, and the step limit is a thousandth of that span. Runs that keep delay and slew alone end their window sooner on the same step (Transient settings, below). The guess adds up the stages of the arc edge. Each scales τ by the drive of its device turned on against inv_8's and by its load against the 27.7 fF that an inv_8 stage of the τ chain drives, the output stage's load being C_L plus the cell's own output capacitance and an internal stage's the load of its net. Up to commit b7a0e57 the guess scaled τ by (1 + C_L/10 fF) and left out the cell's own capacitance, so a window at a small load was up to 180 times the delay. At sf_0p40V_m40C 27 % of the corner runs then had a 20 % to 80 % edge of fewer than five time steps, some of about one, and those slews came out long. a21oi_2 B1@A10A20 rising at 0.4 τ and 0.8 fF measured 4.217 ns at 1000 steps, 3.754 ns at 10,000 and 3.746 ns at 50,000 (12.6 % long), and at the range corner (0.5 τ, 1 fF) 4.643 ns against 4.379 ns (6.0 %). With the new guess that range corner measures 4.407 ns (0.6 % long). A first form of the new guess left the internal stages out, and mux2_1's window then ended before its output settled in 43 training points (at 1.05 to 1.15 times the output's 80 % time). Delay and slew hardly moved, but the energy lost the rest of the supply charge, 11 points changed sign, and the sf library's mux2_1 rise_power tables held 53 negative entries. The internal stages brought mux2_1's windows back up by a median of 1.51 times, and since then a point counts only when its output is within 2 % of the far rail at the window end (10 % before). With both, no rise_power entry of any written library is negative, and the negative fall_power entries that remain are the signed internal energy of a falling output. Over the CI build's training and gate runs the fewest steps on an edge are 4.0 and the median 58, and the fewest are all sf rising edges at small loads, where the sf PMOS pulls up about three times faster than the guess. ss and tt had at least 4.3 and 5.8 steps an edge before, which is why an earlier rerun of 48 points at ss with ten times the step count moved no slew by more than 0.18 %. Decks hold at most 64 points, so that one cell's corner runs spread over the workers, and splitting them changed no measured figure.
 
@@ -111,9 +111,9 @@ Decks of one cell cost least at two guesses, retries included. The held-out deck
 
 ## Regression
 
-One Gaussian process per condition, arc edge and figure, with scikit-learn's anisotropic Matern kernel (ν = 2.5) plus white noise, features scaled to unit range, `random_state` 0, length scales of at least 0.05 and noise of at most 1 % of the target variance. The thirteen features are ln IC, n·UT, VT0, ln IS and the log of the drain current at VDS = VDD/2 of the device the edge turns on and of the one it turns off in the output stage, the log of the input slew over the output's RC time, ln(slew·I_on/(C_L + C_int)), the log of the input slew over the RC time of the first stage the input drives, ln(slew·I_on,1/C_1), and ln C_L. Dividing the slew by an RC time puts a slow process point and a fast one at the same feature value when the input is equally slow for both. For a single-stage arc edge the first stage is the output stage, and the second slew feature is held at zero. A copy of the first one would leave the two length scales free along a ridge of equal likelihood, where the optimiser stops at a point that depends on rounding. Each figure is fitted from the default start and one restart, drawn as scikit-learn draws them. Up to commit 6050fc1 it took two restarts. Dropping one cut the fits' CPU time by about a quarter in the CI build and moved no gate figure: the worst delay and slew of the tables stayed 1.29 and 2.47 % at typ_1p20V_25C, 1.07 and 4.52 % at ss_0p40V_m40C and 1.20 and 4.53 % at sf_0p40V_m40C, of the twelve held-out sigma figures one moved, by 0.4 points, and the fault build still left 6 arc edges out at ss and 1 at sf. The global model alone left one more arc edge out at typ and at sf (22 and 41 of 42) than with two restarts. The likelihood and its gradient are our own (`egret/model/gp.py`), with scikit-learn's kernel, parameters and bounds, and the optimiser is SciPy's truncated Newton method (TNC) with at most 3000 evaluations a start. Neither calls BLAS, and every exp and log in the likelihood, the features, the physical estimates and the slew estimate's fit goes through the C library and not through NumPy's vectorised functions (`egret/model/portable.py`). Before commit be51b38 the optimiser was L-BFGS-B, whose SciPy build calls BLAS, on scikit-learn's likelihood, which calls LAPACK, and the slew estimate was fitted by `least_squares`, which calls LAPACK too. A rounding difference in any of them sent some fits to another local optimum (see Reproducibility). scikit-learn still conditions the final model on the chosen hyperparameters and makes the predictions, which moves a prediction by rounding only. A refit needs only `points.csv` and `train.csv`.
+One Gaussian process per condition, arc edge and figure, with scikit-learn's anisotropic Matern kernel (ν = 2.5) plus white noise, features scaled to unit range, `random_state` 0, length scales of at least 0.05 and noise of at most 1 % of the target variance. The thirteen features are ln IC, n·UT, VT0, ln IS and the log of the drain current at VDS = VDD/2 of the device the edge turns on and of the one it turns off in the output stage, the log of the input slew over the output's RC time, ln(slew·I_on/(C_L + C_int)), the log of the input slew over the RC time of the first stage the input drives, ln(slew·I_on,1/C_1), and ln C_L. Dividing the slew by an RC time puts a slow process point and a fast one at the same feature value when the input is equally slow for both. For a single-stage arc edge the first stage is the output stage, and the second slew feature is held at zero. A copy of the first one would leave the two length scales free along a ridge of equal likelihood, where the optimiser stops at a point that depends on rounding. Each figure is fitted from the default start alone. Up to commit 6050fc1 it took two restarts and up to commit f2ce855 one. Dropping the second cut the fits' CPU time by about a quarter in the CI build and moved no gate figure. Dropping the last, with the corner runs of the Slew bend section below in place, left the worst ratios of the development scan and the gate set where they were (0.93, 0.79 and 0.63 of the bound at ss, sf and typ), gave half of the predictions to the printed digit and moved the rest by up to 1.6 points, and cut the fits' CPU time by about a fifth. The likelihood and its gradient are our own (`egret/model/gp.py`), with scikit-learn's kernel, parameters and bounds, and the optimiser is SciPy's truncated Newton method (TNC) with at most 3000 evaluations a start. Neither calls BLAS, and every exp and log in the likelihood, the features, the physical estimates and the slew estimate's fit goes through the C library and not through NumPy's vectorised functions (`egret/model/portable.py`). Before commit be51b38 the optimiser was L-BFGS-B, whose SciPy build calls BLAS, on scikit-learn's likelihood, which calls LAPACK, and the slew estimate was fitted by `least_squares`, which calls LAPACK too. A rounding difference in any of them sent some fits to another local optimum (see Reproducibility). scikit-learn still conditions the final model on the chosen hyperparameters and makes the predictions, which moves a prediction by rounding only. A refit needs only `points.csv` and `train.csv`.
 
-Each written corner then gets a correction per arc edge and figure, fitted on that corner's own runs alone. It is a Gaussian process of the same kind in three inputs, ln(slew/τ), ln C_L and the bend coordinate, each scaled to the span it takes over the training box, and it fits the residual of the global model's own target, the measured target less the global prediction. The corrected prediction is the global one plus the correction, carried back through the same target. The residual is taken on the target and not on the figure, because delay and energy change sign inside the box, and a ratio of figures has no log there (`test_correction_carries_a_negative_delay_and_energy`). The global model carries the EKV physics, and the correction holds only what the corner's runs show that it missed. A correction is refused at any process point but the one it was fitted at. A correction is fitted from the default start alone. On the development scan below a restart moved no prediction by more than 0.07 points and took twice the CPU time. The points that the denser design adds hold the slew bend, so they serve the slew correction alone, and the delay and energy corrections are fitted on the common 52 points (the added points run on the timing window and keep no energy). On the development scan and the gate set this moved the worst delay from 1.91 % to 2.54 % at sf_0p40V_m40C and from 0.86 % to 1.08 % at ss_0p40V_m40C (0.51 and 0.22 of the bound), and it saves two fits of 100 points a correction.
+Each written corner then gets a correction per arc edge and figure, fitted on that corner's own runs alone. It is a Gaussian process of the same kind in three inputs, ln(slew/τ), ln C_L and the bend coordinate, each scaled to the span it takes over the training box, and it fits the residual of the global model's own target, the measured target less the global prediction. The corrected prediction is the global one plus the correction, carried back through the same target. The residual is taken on the target and not on the figure, because delay and energy change sign inside the box, and a ratio of figures has no log there (`test_correction_carries_a_negative_delay_and_energy`). The global model carries the EKV physics, and the correction holds only what the corner's runs show that it missed. A correction is refused at any process point but the one it was fitted at. On the development scan below a restart of the corrections moved no prediction by more than 0.07 points and took twice their CPU time. The points that the denser design adds hold the slew bend, so they serve the slew correction alone, and the delay and energy corrections are fitted on the common 52 points (the added points run on the timing window and keep no energy). On the development scan and the gate set this moved the worst delay from 1.91 % to 2.54 % at sf_0p40V_m40C and from 0.86 % to 1.08 % at ss_0p40V_m40C (0.51 and 0.22 of the bound), and it saves two fits of 100 points a correction.
 
 The bend coordinate is ln(s_gate·I/((C_L + C_int)·VDD)), the 20 % to 80 % time of the ramp at the output stage's gate (the input slew for a single-stage arc edge) over the output stage's RC time, both from the EKV stage model below, with I the net current of the output stage once its input has settled. The output slew leaves its RC floor and starts to follow its input at about a constant value of it. In ln slew and ln load that place runs diagonally, and at 0.40 V it moved by a factor of about 4 in slew between 1 fF and 30 fF (ss xor2_1 B@A1 rising). A kernel whose length scales lie along ln slew and ln load cannot follow a narrow diagonal ridge with 52 points, and the third input lets it lie along one axis. The coordinate depends only on the EKV fit, the slew and the load, so it is the same on every host.
 
@@ -292,27 +292,27 @@ The gate judges three sets of points per arc edge and corner, none of which ente
 
 Twelve random points find a miss that covers 22.1 % of a table (on its log scales) with a probability of 95 %, since 1 − (1 − 0.221)¹² = 0.95. Eight points, the count up to commit ab6bcef, needed 31 % for the same, and found a miss covering a tenth of a table with a probability of 57 %. We first took 16 points (17.1 %), and the budget brought them back to 12 (`doc/budget.md`). A narrow miss along the slew bend covers less than that, so the review points add 42 lines of twelve points each across the bend, at both 0.40 V corners, for the cells with an internal stage: mux2_1 A0, A1 and S rising, xor2_1 A rising and falling and B rising, and nor2b_1 B_N rising, the edges that fresh draws found out. Each line holds one load (1.3 fF, 10 fF or 35 fF) and runs over the whole slew range of the table, 0.5 τ to 60 τ on a log scale, because the bend of mux2_1 lies between 20 τ and 60 τ at small loads and sf misses of xor2_1 lay below 2.5 τ. Line points give their slew in τ (`slew_tau`), so their ends fall on the table's edges exactly whatever τ a host measures, where a slew in ns a few ppm inside the edge would stop the plan on a host whose τ came out a few ppm smaller. A review point is matched by pin, so a line covers every side state of its pin. Three single points hold the misses of the third review at a named point (ss mux2_1 A1 rising at 1277 ns and 1.3 fF and at 1016 ns and 1 fF, sf xor2_1 B rising at 39 ns and 25 fF).
 
-The Liberty writer and `egret check` interpolate each table bilinearly at these points and require every delay and slew within 5 % or 2 ps of ngspice, whichever is larger. `egret check` also compares each written unconditional arc at the four range corners, where every state of its pin is measured, with the greatest delay and the greatest slew over the states, so the gate covers all 54 arc edges written. `egret check` reads the written Liberty back for this, and it also fails when a gate point lies within 0.002 of a training point of the same condition, process point and arc edge, measured on the table range with both log axes scaled to 1. Training points are placed first and never move, because they depend only on the seeds, the counts and τ. The gate plan is placed after them and keeps twice the check's distance from every training point of its group. A random point that close is replaced by the next draw of its own stream, and a review point moves along its line of constant load, 0.2 % of the slew axis at a time, to the nearest slew that is clear. A range corner cannot move, so a training point that close to one stops the plan. Growing the random set or the review lines therefore never changes what is trained (`test_random_point_within_twice_the_distance_is_redrawn`, `test_review_point_moves_along_its_line_just_past_twice_the_distance`). The random set of a group is the head of its stream until a redraw, so the 12 points hold the 8 of earlier builds where none was redrawn. The CI build of commit f2ce855 redrew 5 of its 1512 random points and moved none of its 949 review points (one a side state). Up to commit ab6bcef training dropped Sobol points near a gate point instead, so every growth of the gate set changed the training set. Review points must name a corner of the specification and a cell of the flow and lie inside their corner's table range, or every step that reads them stops. `egret check` also compares `excluded.csv` with the judged figures in `build/lib/heldout_errors.csv`, so an arc edge that missed and is not listed, or one listed that did not miss, fails it.
+The Liberty writer and `egret check` interpolate each table bilinearly at these points and require every delay and slew within 5 % or 2 ps of ngspice, whichever is larger. `egret check` also compares each written unconditional arc at the four range corners, where every state of its pin is measured, with the greatest delay and the greatest slew over the states, so the gate covers all 54 arc edges written. `egret check` reads the written Liberty back for this, and it also fails when a gate point lies within 0.002 of a training point of the same condition, process point and arc edge, measured on the table range with both log axes scaled to 1. Training points are placed first and never move, because they depend only on the seeds, the counts and τ. The gate plan is placed after them and keeps twice the check's distance from every training point of its group. A random point that close is replaced by the next draw of its own stream, and a review point moves along its line of constant load, 0.2 % of the slew axis at a time, to the nearest slew that is clear. A range corner cannot move, so a training point that close to one stops the plan. Growing the random set or the review lines therefore never changes what is trained (`test_random_point_within_twice_the_distance_is_redrawn`, `test_review_point_moves_along_its_line_just_past_twice_the_distance`). The random set of a group is the head of its stream until a redraw, so the 12 points hold the 8 of earlier builds where none was redrawn. The CI build of commit 39ab198 redrew 5 of its 1512 random points and moved none of its 949 review points (one a side state). Up to commit ab6bcef training dropped Sobol points near a gate point instead, so every growth of the gate set changed the training set. Review points must name a corner of the specification and a cell of the flow and lie inside their corner's table range, or every step that reads them stops. `egret check` also compares `excluded.csv` with the judged figures in `build/lib/heldout_errors.csv`, so an arc edge that missed and is not listed, or one listed that did not miss, fails it.
 
 A corner is written whole or not at all. OpenSTA 3.1 drops every path through a pin that has no timing arc and prints no warning (`tests/test_sta_missing_arc.py` keeps this on record), so a library with one arc left out would time a netlist cleanly with paths missing. A library with a cell left out cannot time any of the planned paths or map the small design, because each needs five of the six cells. When any arc edge misses, `build/lib/excluded.csv` names the corner with its worst miss and every arc edge that missed with its own, no library is written, and the sign-off configuration lists the corner without a `lib`. `egret check` compares these rows with `signoff/pending` edge by edge in both directions, so a new miss at a corner that is already out still fails it, and it requires the configuration's libraries to be exactly the ones written.
 
 | corner | region of the turned-on device | written | worst delay | worst slew | arc edges that missed |
 | --- | --- | --- | --- | --- | --- |
-| typ_1p20V_25C | strong | yes | 1.30 % | 1.57 % | none |
+| typ_1p20V_25C | strong | yes | 1.17 % | 1.57 % | none |
 | ss_0p40V_m40C | weak | yes | 1.02 % | 3.99 % | none |
 | sf_0p40V_m40C | weak (fall), moderate (rise) | yes | 1.44 % | 3.76 % | none |
 
-The worst figures are over all three sets, from the CI build of commit f2ce855. The judged ratio closest to the bound is 0.799 (ss_0p40V_m40C, mux2_1 A1@A00S1 rising slew on the review line at 1.3 fF and 25 τ, 3.99 %), and sf has 0.753 (inv_8 A rising slew at a random point, 3.76 %). The CI build of commit c6cfd0a, before the bend coordinate and the denser corner design, passed its smaller gate set at 1.29 / 2.47 %, 1.07 / 4.52 % and 1.20 / 4.53 %, while fresh draws found it out at both 0.40 V corners (Corner runs, below). With the 64-point design alone (D64) typ_1p20V_25C was written at 4.35 % and 3.48 %, and ss and sf were left out with 19 and 41 arc edges missed. With active learning (commit c1ee5be) the figures were 1.78 % and 2.51 % at typ, 3.61 % and 5.89 % at ss with 5 rising slews out, and 9.15 % and 16.78 % at sf with 21 arc edges out.
+The worst figures are over all three sets, from the CI build of commit 39ab198. The judged ratio closest to the bound is 0.799 (ss_0p40V_m40C, mux2_1 A1@A00S1 rising slew on the review line at 1.3 fF and 25 τ, 3.99 %), and sf has 0.753 (inv_8 A rising slew at a random point, 3.76 %). The CI build of commit c6cfd0a, before the bend coordinate and the denser corner design, passed its smaller gate set at 1.29 / 2.47 %, 1.07 / 4.52 % and 1.20 / 4.53 %, while fresh draws found it out at both 0.40 V corners (Corner runs, below). With the 64-point design alone (D64) typ_1p20V_25C was written at 4.35 % and 3.48 %, and ss and sf were left out with 19 and 41 arc edges missed. With active learning (commit c1ee5be) the figures were 1.78 % and 2.51 % at typ, 3.61 % and 5.89 % at ss with 5 rising slews out, and 9.15 % and 16.78 % at sf with 21 arc edges out.
 
 ## What the EKV features carry
 
-`egret transfer` judges the gate set of every corner three ways: the global model alone, the corrected model point by point, and the written tables (`build/reports/transfer.md`). The global model answers at every process point through the EKV features alone, and at sf it has seen no run of a slow NMOS paired with a fast PMOS. Figures from the CI build of commit f2ce855 (28 global points, 4 + 48 or 4 + 96 corner points), worst delay and slew and the median over every delay and slew at the 672 to 1147 gate points of a corner:
+`egret transfer` judges the gate set of every corner three ways: the global model alone, the corrected model point by point, and the written tables (`build/reports/transfer.md`). The global model answers at every process point through the EKV features alone, and at sf it has seen no run of a slow NMOS paired with a fast PMOS. Figures from the CI build of commit 39ab198 (28 global points, 4 + 48 or 4 + 96 corner points), worst delay and slew and the median over every delay and slew at the 672 to 1147 gate points of a corner:
 
 | corner | trained globally | global model alone | written tables |
 | --- | --- | --- | --- |
-| typ_1p20V_25C | tt among 27 process points | 27 of 42 arc edges out, 36.38 / 24.50 %, median 0.59 % | 1.30 / 1.57 %, median 0.11 % |
-| ss_0p40V_m40C | ss among 27 process points | 34 of 42 out, 20.63 / 95.44 %, median 1.33 % | 1.02 / 3.99 %, median 0.06 % |
-| sf_0p40V_m40C | no | 42 of 42 out, 58.64 / 104.84 %, median 2.66 % | 1.44 / 3.76 %, median 0.12 % |
+| typ_1p20V_25C | tt among 27 process points | 26 of 42 arc edges out, 36.38 / 24.50 %, median 0.59 % | 1.17 / 1.57 %, median 0.11 % |
+| ss_0p40V_m40C | ss among 27 process points | 36 of 42 out, 20.63 / 60.65 %, median 1.34 % | 1.02 / 3.99 %, median 0.06 % |
+| sf_0p40V_m40C | no | 42 of 42 out, 58.64 / 104.84 %, median 2.68 % | 1.44 / 3.76 %, median 0.12 % |
 
 With 28 global points the EKV features place most points well (medians of 0.6 % to 2.7 %), but every corner has arc edges whose worst points, mostly at the range corners, miss by tens of percent, trained process point or not. At 64 points (D64) the global model alone wrote typ_1p20V_25C (4.35 / 3.48 %) and missed 19 arc edges at ss and 41 at sf. The transfer to sf is therefore no worse than the interpolation to ss at the same count, and neither reaches the 5 % bound without the corner's own runs, which every written corner now has.
 
@@ -331,9 +331,9 @@ Two hosts must write the same libraries. The ngspice runs already agree, so ever
 | index points | the regression against bilinear interpolation at cell midpoints | a prediction moves by rounding only, and `grids.csv` keeps the least relative gap of any decision from its threshold (`decision_margin`) |
 | arc edges left out, corner written | judged ratio against 1 | the same predictions, read from the written tables |
 
-In the CI build of commit 1404c7e the least decision margin of any table is 3.2·10⁻⁵ (ss_0p40V_m40C, inv_8 A rising delay), and the judged ratio closest to the bound is 0.799 (ss_0p40V_m40C, mux2_1 A1@A00S1 rising slew, 3.99 %). A prediction moves between hosts by the rounding of scikit-learn's conditioning and prediction, about 10⁻¹⁵ of its value, so no decision of this build is within reach of it.
+In the CI build of commit 39ab198 the least decision margin of any table is 3.3·10⁻⁵ (ss_0p40V_m40C, inv_8 A rising delay), and the judged ratio closest to the bound is 0.799 (ss_0p40V_m40C, mux2_1 A1@A00S1 rising slew, 3.99 %). A prediction moves between hosts by the rounding of scikit-learn's conditioning and prediction, about 10⁻¹⁵ of its value, so no decision of this build is within reach of it.
 
-A correction's fit reads the global model's prediction at the corner runs. With scikit-learn's own predict there, a refit of the same runs under the Sandybridge kernel moved the correction targets by up to 1.7·10⁻¹² and every one of the 378 corrections to another optimum (length scales by up to 24 %), and all three libraries differed. The targets now subtract the global mean formed without BLAS (`portable_mean`), and a refit of the models and Liberty from the same runs under Haswell and under Sandybridge, 2026-12-20, wrote byte for byte the same 84 model files, `grids.csv`, `heldout_errors.csv`, `excluded.csv` and three libraries. That check shared its ngspice runs, which the two-kernel build below had shown to agree. We repeated it on the CI builds of commits bdfe6d7, 8472094 and 1404c7e, with the bend coordinate as the corrections' third input, 2026-12-21: a refit of both conditions and the Liberty under Sandybridge wrote the same 84 model files and three libraries byte for byte as the build under the host's own Haswell kernels.
+A correction's fit reads the global model's prediction at the corner runs. With scikit-learn's own predict there, a refit of the same runs under the Sandybridge kernel moved the correction targets by up to 1.7·10⁻¹² and every one of the 378 corrections to another optimum (length scales by up to 24 %), and all three libraries differed. The targets now subtract the global mean formed without BLAS (`portable_mean`), and a refit of the models and Liberty from the same runs under Haswell and under Sandybridge, 2026-12-20, wrote byte for byte the same 84 model files, `grids.csv`, `heldout_errors.csv`, `excluded.csv` and three libraries. That check shared its ngspice runs, which the two-kernel build below had shown to agree. We repeated it on the CI builds of commits bdfe6d7, 8472094, 1404c7e and 39ab198, with the bend coordinate as the corrections' third input, 2026-12-21: a refit of both conditions and the Liberty under Sandybridge wrote the same 84 model files and three libraries byte for byte as the build under the host's own Haswell kernels.
 
 We built the CI profile twice on the AMD EPYC development host, 2026-12-20, from the sources of commit be51b38, each in its own clone with its own ngspice runs. The host's OpenBLAS picks its Haswell kernels itself, so a build forced to Haswell would equal the plain one, and the second build was forced to Sandybridge (`OPENBLAS_CORETYPE=Sandybridge` in that one command only). Both builds wrote byte for byte the same `points.csv`, `speeds.csv`, `sweeps.csv`, `ekv.csv`, `playback.csv`, `train.csv`, `heldout.csv`, `heldout_errors.csv`, `grids.csv`, `excluded.csv`, model files, typ_1p20V_25C library and path reports. No ngspice figure differed, and the largest difference in every file is zero.
 
@@ -492,19 +492,19 @@ The tries below refit only the corrections of the K4 build's global models on it
 | B7 | B3 with 96 Sobol points | 0 out, 0.73 | 0 out, 0.76 |
 | B8 | B3, 96 Sobol points for the cells with an internal stage, global models refitted on 16 global points | 2 out, 1.34 | 3 out, 2.33 |
 
-B1 lost the input slew where the internal stage holds the output stage's gate slew on a floor, so many points shared one value of the coordinate. The third input (B3) halved the misses and the doubled corner design (B4) took most of the rest, and together (B7) they left every arc edge within 0.76 of the bound. With the third input and 48 points every remaining miss was a rising slew of mux2_1 or xor2_1, so the denser design goes to the cells with an internal stage alone, and at typ_1p20V_25C, where B0 and B3 left no arc edge out (worst 0.98 and 0.57 of the bound), 24 Sobol points instead of 48 left 7 and 3 out, so typ keeps 48. Fewer global points (B8) did not pay for it. The adopted method is B3 with 96 points for the cells with an internal stage below 1 V and 48 elsewhere, the corrections fitted from one start, the delay and energy corrections on the common 52 points and 28 global points (Regression and Training runs above). The CI build of commit 1404c7e meets the development scan at every corner with no arc edge out (worst ratio 0.92 at ss, a21oi_2 A2@A11B10 rising slew at 3.75 τ and 1 fF, 0.76 at sf and 0.62 at typ). The scan was used to choose the method, so these are development figures and not held out.
+B1 lost the input slew where the internal stage holds the output stage's gate slew on a floor, so many points shared one value of the coordinate. The third input (B3) halved the misses and the doubled corner design (B4) took most of the rest, and together (B7) they left every arc edge within 0.76 of the bound. With the third input and 48 points every remaining miss was a rising slew of mux2_1 or xor2_1, so the denser design goes to the cells with an internal stage alone, and at typ_1p20V_25C, where B0 and B3 left no arc edge out (worst 0.98 and 0.57 of the bound), 24 Sobol points instead of 48 left 7 and 3 out, so typ keeps 48. Fewer global points (B8) did not pay for it. The adopted method is B3 with 96 points for the cells with an internal stage below 1 V and 48 elsewhere, every fit from one start, the delay and energy corrections on the common 52 points and 28 global points (Regression and Training runs above). The CI build of commit 39ab198 meets the development scan at every corner with no arc edge out (worst ratio 0.92 at ss, a21oi_2 A2@A11B10 rising slew at 3.75 τ and 1 fF, 0.76 at sf and 0.62 at typ). The scan was used to choose the method, so these are development figures and not held out.
 
 The eight draws judge it (`make score`, 8 points an arc edge and corner, the four seeds above and the four written down before the run in commit ca80d86). Arc edges out in the written tables:
 
 | build | gate set | typ_1p20V_25C | ss_0p40V_m40C | sf_0p40V_m40C |
 | --- | --- | --- | --- | --- |
 | K4 settings (commit bb0931e) | 8 random points, 7 review points, passed | 0 in all eight | 2, 1, 3, 2, 1, 0, 0, 1 (worst 9.44 %) | 2, 0, 2, 3, 3, 4, 1, 3 (worst 8.33 %) |
-| bend coordinate and 96 points (commit 1404c7e) | 12 random points, 42 review lines, passed | 0 in all eight | 0 in all eight (worst 3.76 %) | 0 in all eight (worst 3.32 %) |
+| bend coordinate and 96 points (commit 39ab198) | 12 random points, 42 review lines, passed | 0 in all eight | 0 in all eight (worst 3.76 %) | 0 in all eight (worst 3.32 %) |
 
 Seeds in the order 9001, 9002, 9151, 4243, 27011, 27022, 27033, 27044. The build of commit bb0931e fits with one restart where K4 took two, so its tables differ a little from K4's, and its worst ss slew on the same four seeds is 9.44 % against 9.43 %. The worst delay of the new draws is 2.06 % (sf_0p40V_m40C, 9151) and the worst slew 3.76 % (ss_0p40V_m40C, 27044). The build of commit 5bc3dfa, with 32 global points and every correction on all its points, had no arc edge out in the same eight draws either (worst delay 1.81 %, worst slew 4.06 %).
 
 The old gate set passed all 28 arc edges that its eight draws found out in the bb0931e build. We also judged that build's tables at the new gate points. The review lines were chosen in two steps. The first set (commit 5bc3dfa: mux2_1 A1, xor2_1 B and nor2b_1 B_N rising, 2 τ to 59 τ) was placed from the development scan and the third review before the draws of the new seeds were judged, and it finds 14 of the 28, 5 of the 13 of the new seeds alone. The set as written (commit 8234bc5) was widened after we had seen those draws, to every rising input of mux2_1, both edges of xor2_1 A and the whole slew range, so its 21 of 28 is not a held-out figure. It leaves 15 arc edges out and both 0.40 V corners with them, and it passes sf xor2_1 A@B1 rising (4243, 27011, 27022, 5.39 % to 5.96 %), sf mux2_1 S@A00A11 falling (27044, 5.41 %) and A0@A11S0 falling (27022, 5.01 %), and ss a21oi_2 A2@A11B10 and A1@A21B10 rising (9151 and 4243, 5.29 % and 5.05 %).
 
-With the slope-factor fault (n taken as 1) the refit of commit bdfe6d7 left 2 arc edges out at ss and 1 at sf, all at the review lines' last point (60 τ, 10 fF): ss mux2_1 A0@A11S0 rising slew +6.78 %, A1@A01S1 +5.07 % and sf mux2_1 A1@A01S1 +5.03 %. The fault build's own development scan had found (60 τ, 10 fF) its only miss at 0.40 V, and with the first set of lines the fault build had passed the gate, so the lines were widened knowing of it. With the method as adopted (commit 1404c7e) the refit with the fault leaves sf_0p40V_m40C out on one arc edge, inv_8 A rising slew at a random gate point (the tenth of its stream), 5.13 % (1.026 of the bound), and none at the review points. The development scan finds ss a21oi_2 B1@A11A20 rising slew out (1.17 of the bound), and in the eight draws the corrected regression of the fault build misses sf inv_8 A rising once (1.08). The corner runs and the bend coordinate thus absorb nearly all of the fault on the arcs, and the gate catches it at a point it chose without knowledge of the fault but by a narrow margin, while the EKV playback (−86 % to −91 %) and the held-out sigma (nor2b_1 B_N@A0 rising delay +80.4 % against 35 %) fail with it.
+With the slope-factor fault (n taken as 1) the refit of commit bdfe6d7 left 2 arc edges out at ss and 1 at sf, all at the review lines' last point (60 τ, 10 fF): ss mux2_1 A0@A11S0 rising slew +6.78 %, A1@A01S1 +5.07 % and sf mux2_1 A1@A01S1 +5.03 %. The fault build's own development scan had found (60 τ, 10 fF) its only miss at 0.40 V, and with the first set of lines the fault build had passed the gate, so the lines were widened knowing of it. With the method as adopted (commit 39ab198) the refit with the fault leaves sf_0p40V_m40C out on one arc edge, inv_8 A rising slew at a random gate point (the tenth of its stream), 5.13 % (1.026 of the bound), and none at the review points. The development scan finds ss a21oi_2 B1@A11A20 rising slew out (1.17 of the bound), and in the eight draws the corrected regression of the fault build misses sf inv_8 A rising once (1.08). The corner runs and the bend coordinate thus absorb nearly all of the fault on the arcs, and the gate catches it at a point it chose without knowledge of the fault but by a narrow margin, while the EKV playback (−86 % to −91 %) and the held-out sigma (nor2b_1 B_N@A0 rising delay +80.4 % against 35 %) fail with it.
 
 Levers of the plan that we did not measure: a gate-drain coupling term in the ramp model for the fast-input and small-load edge, and corner points placed just outside each range corner besides the box corners.
