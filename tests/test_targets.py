@@ -270,3 +270,12 @@ def test_stage_chain_kept_per_device_table_and_process_point(tmp_path):
     assert not np.array_equal(first["delay"], moved["delay"])
     again = model.predict(devices, "ss", INV8_RISE, picked.slew, picked["load"], corner="ss_1p20V_25C")
     assert np.array_equal(first["delay"], again["delay"])
+
+
+def test_without_a_common_design_every_run_serves_every_correction():
+    # indices that skip a failed point, so the last index is past the count of rows
+    devices = feat.DeviceTable(device_frame())
+    model = fit_edge(training_frame(devices), devices, INV8_RISE, "1p20V_25C", 1.2, SETTINGS)
+    rows = corner_frame(devices, 22e-12).drop(index=2)
+    correction = fit_correction(model, rows, devices, INV8_RISE, "ss", SETTINGS, BOX)
+    assert len(correction.models["delay"].y) == len(correction.models["energy"].y) == len(rows)

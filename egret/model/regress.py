@@ -176,7 +176,8 @@ def fit_correction(model: EdgeModel, rows, devices: feat.DeviceTable, edge: ArcE
     inputs = correction_inputs(chain, model.c_int, model.vdd, slew, load, tau)
     bounds = correction_box(chain, model.c_int, model.vdd, tau, box)
     correction = Correction(process, tau)
-    added = rows["index"].to_numpy() >= (len(rows) if common is None else common)
+    index = rows["index"].to_numpy()
+    added = np.zeros(len(rows), dtype=bool) if common is None else index >= common
     for figure in figures:
         kept = ~added if figure != "transition" else np.ones(len(rows), dtype=bool)
         if not np.all(np.isfinite(rows[figure].to_numpy()[kept])):
