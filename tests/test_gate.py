@@ -274,3 +274,13 @@ def test_near_points_just_inside_and_outside():
     assert near("0p40V_m40C", "ss", INV8_RISE.key, 60 * SS_TAU * np.exp(-0.0039 * SLEW_SPAN), 300e-15, SS_TAU)
     assert not near("0p40V_m40C", "ss", INV8_RISE.key, 60 * SS_TAU * np.exp(-0.0041 * SLEW_SPAN), 300e-15, SS_TAU)
     assert not near("0p40V_m40C", "tt", INV8_RISE.key, 60 * SS_TAU, 300e-15, SS_TAU)
+
+
+def test_gate_that_cannot_clear_the_training_points_stops():
+    from egret.cells.gate import along_line, clear_draw
+    limits = table_range(Flow(), SS_TAU)
+    with pytest.raises(GateError, match="100 redraws left fewer than 8 random gate points clear"):
+        clear_draw(np.random.default_rng(1), 8, limits, lambda slew, load: True)
+    with pytest.raises(GateError, match="no slew within 50 moves of"):
+        along_line(10 * SS_TAU, 1e-14, limits, lambda slew, load: True, 0.004)
+    assert len(clear_draw(np.random.default_rng(1), 8, limits, lambda slew, load: False)) == 8
