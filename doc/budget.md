@@ -43,7 +43,7 @@ ngspice runs 3.0 to 3.5 times as long there and the Gaussian-process fits 4.0 ti
 
 The profile, sign-off and tests come to about 103 core-minutes on the slower host against the 110 of the plan. The corner runs stay 7 core-minutes past their line, because the cells with an internal stage need 96 points below 1 V (`doc/method.md`, Slew bend), and the gate runs, the fits, Liberty with paths and Yosys, and the tests with the environment are past theirs by 1.5, 1.3, 1.7 and 2.6. The global training runs (12.5 under, at 28 points) and the Monte Carlo (6.4 under) pay for them, which is the rebalance within the total that the plan allows. About 6.6 core-minutes remain for the sigma points that come next.
 
-Stages that this change did not touch ran longer on this host today than in the bench of commit 8289e03 the same morning (Monte Carlo 347.3 against 304.0 core-seconds, sweeps, playback and τ 80.9 against 61.0), so the figures above lean to the high side by up to a tenth.
+Stages that this change did not touch ran longer on this host today than in the bench of commit 8289e03 the same morning (Monte Carlo 347.3 against 304.0 core-seconds, 14 % more, and sweeps, playback and τ 80.9 against 61.0), so the figures above lean to the high side.
 
 ## Whole CI run
 

@@ -503,7 +503,7 @@ The eight draws judge it (`make score`, 8 points an arc edge and corner, the fou
 
 Seeds in the order 9001, 9002, 9151, 4243, 27011, 27022, 27033, 27044. The build of commit bb0931e fits with one restart where K4 took two, so its tables differ a little from K4's, and its worst ss slew on the same four seeds is 9.44 % against 9.43 %. The worst delay of the new draws is 2.06 % (sf_0p40V_m40C, 9151) and the worst slew 3.76 % (ss_0p40V_m40C, 27044). The build of commit 5bc3dfa, with 32 global points and every correction on all its points, had no arc edge out in the same eight draws either (worst delay 1.81 %, worst slew 4.06 %).
 
-The old gate set passed all 28 arc edges that its eight draws found out in the bb0931e build. We also judged that build's tables at the new gate points. The review lines were chosen in two steps. The first set (commit 5bc3dfa: mux2_1 A1, xor2_1 B and nor2b_1 B_N rising, 2 τ to 59 τ) was placed from the development scan and the third review before the draws of the new seeds were judged, and it finds 14 of the 28, 5 of the 13 of the new seeds alone. The set as written (commit 8234bc5) was widened after we had seen those draws, to every rising input of mux2_1, both edges of xor2_1 A and the whole slew range, so its 21 of 28 is not a held-out figure. It leaves 15 arc edges out and both 0.40 V corners with them, and it passes sf xor2_1 A@B1 rising (4243, 27011, 27022, 5.39 % to 5.96 %), sf mux2_1 S@A00A11 falling (27044, 5.41 %) and A0@A11S0 falling (27022, 5.01 %), and ss a21oi_2 A2@A11B10 and A1@A21B10 rising (9151 and 4243, 5.29 % and 5.05 %).
+The old gate set passed all 28 arc edges that its eight draws found out in the bb0931e build. We also judged that build's tables at the new gate points. The review lines were chosen in two steps. The first set (commit 5bc3dfa: mux2_1 A1, xor2_1 B and nor2b_1 B_N rising, 2 τ to 59 τ) was placed from the development scan and the third review before the draws of the new seeds were judged, and the gate set of that commit (16 random points and the first lines) finds 14 of the 28, 5 of the 13 of the new seeds alone. The set as written (commit 8234bc5) was widened after we had seen those draws, to every rising input of mux2_1, both edges of xor2_1 A and the whole slew range, so its 21 of 28 is not a held-out figure. It leaves 15 arc edges out and both 0.40 V corners with them, and it passes sf xor2_1 A@B1 rising (4243, 27011, 27022, 5.39 % to 5.96 %), sf mux2_1 S@A00A11 falling (27044, 5.41 %) and A0@A11S0 falling (27022, 5.01 %), and ss a21oi_2 A2@A11B10 and A1@A21B10 rising (9151 and 4243, 5.29 % and 5.05 %).
 
 With the slope-factor fault (n taken as 1) the refit of commit bdfe6d7 left 2 arc edges out at ss and 1 at sf, all at the review lines' last point (60 τ, 10 fF): ss mux2_1 A0@A11S0 rising slew +6.78 %, A1@A01S1 +5.07 % and sf mux2_1 A1@A01S1 +5.03 %. The fault build's own development scan had found (60 τ, 10 fF) its only miss at 0.40 V, and with the first set of lines the fault build had passed the gate, so the lines were widened knowing of it. With the method as adopted (commit 39ab198) the refit with the fault leaves sf_0p40V_m40C out on one arc edge, inv_8 A rising slew at a random gate point (the tenth of its stream), 5.13 % (1.026 of the bound), and none at the review points. The development scan finds ss a21oi_2 B1@A11A20 rising slew out (1.17 of the bound), and in the eight draws the corrected regression of the fault build misses sf inv_8 A rising once (1.08). The corner runs and the bend coordinate thus absorb nearly all of the fault on the arcs, and the gate catches it at a point it chose without knowledge of the fault but by a narrow margin, while the EKV playback (−86 % to −91 %) and the held-out sigma (nor2b_1 B_N@A0 rising delay +80.4 % against 35 %) fail with it.
 
