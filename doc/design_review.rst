@@ -273,7 +273,7 @@ One reviewer who had no part in the change read issues 10 and 11, the plan and t
    * - G6
      - The fits are still over their line (the reviewer measured about 20 core-seconds per arc edge and condition on a loaded machine, against 12.9). Energy's two restarts take most of each final fit.
      - medium
-     - The fits went from 29.6 to 15.3 core-seconds in the two-core benchmark of the two-cell profile and measure 9.4 in that of the six-cell profile, where the training and fit lines together are within the plan (``doc/budget.md``). Energy keeps its two restarts, because one restart collapsed fits to noise in the plan's feasibility run.
+     - The fits went from 29.6 to 15.3 core-seconds in the two-core benchmark of the two-cell profile and measure 9.4 in that of the six-cell profile, where the training and fit lines together are within the plan (``doc/budget.md``). Energy kept two restarts then, because one restart collapsed fits to noise in the plan's feasibility run. Since commit 5dbe303 every fit starts once, and the noise bound of 1 % of the target's variance keeps a fit off the noise-only model. In the CI build of commit 39ab198, 10 of the 252 global fits and 12 of the 378 corrections sit at that bound, against 6 and 41 in the build of commit bb0931e with one restart.
      - ``make bench`` and ``doc/budget.md``.
    * - G7
      - The warm start decides the sf figures, and with the slope factor forced to 1 a warm refit from the clean build's ``warm.json`` and a cold refit lost different arc edges at sf (5 and 3). Both failed ``egret check`` on the playback (82 % to 91 %) and on the exclusions, while typ and ss stayed written.
