@@ -9,7 +9,8 @@ from egret.liberty.read import read_arcs
 from egret.liberty.writer import Arc, Cell, Leakage, Pin, Table, write_library
 from egret.model.sigma import SigmaModels, sigma_over_mean
 from egret.report.check import CheckError
-from egret.report.sigma import agrees, judge_heldout, judge_lvf, judge_sta_sigma, parse_dcalc
+from egret.report.sigma import judge_heldout, judge_lvf
+from egret.report.sigma_sta import agrees, judge_sta_sigma, parse_dcalc
 from inv8_edges import INV8_FALL, INV8_RISE
 
 SLEWS = [1.5e-10, 3e-10, 6e-10]          # s
@@ -219,7 +220,7 @@ def test_opensta_without_early_and_late_cannot_compare(header, tmp_path):
 
 def test_opensta_value_unlike_the_file_fails(header, tmp_path, monkeypatch):
     path = write(header, tmp_path / "lvf.lib", inverter())
-    import egret.report.sigma as sigma_check
+    import egret.report.sigma_sta as sigma_check
     real = sigma_check.parse_dcalc
 
     def doubled(text):
