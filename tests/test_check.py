@@ -10,22 +10,29 @@ import pytest
 from egret.cells.edges import ArcEdge
 from egret.corners import Corner
 from egret.kit import open_kit
+from egret.liberty.build import EXCLUDED_FIELDS
 from egret.liberty.grid import bilinear
 from egret.liberty.header import LibertyError, read_header
 from egret.liberty.read import ReadArc
 from egret.liberty.writer import Arc, Cell, Leakage, Pin, Table, write_library
 from egret.report.check import (CheckError, exclusion_keys, judge_exclusions, judge_misses, judge_signoff_corners,
-                                judge_slowest_states, judge_unseen, read_pending, slowest_states, worst_error)
+                                judge_slowest_states, judge_unseen, own_row, read_pending, slowest_states,
+                                worst_error)
 
 SF = "sf_0p40V_m40C"
-EXCLUDED_FIELDS = ["corner", "cell", "arc", "edge", "scope", "figure", "worst_pct", "worst_ps"]
 ARC_ROW = {"corner": SF, "cell": "sg13g2_nand3_1", "arc": "B@A1C1", "edge": "rise", "scope": "edge",
            "figure": "rise transition at a random point", "worst_pct": "5.28", "worst_ps": "412.5"}
 SECOND_ROW = dict(ARC_ROW, arc="C@A1B1", worst_pct="5.12", worst_ps="398.0")
 CELL_ROW = {"corner": SF, "cell": "*", "arc": "*", "edge": "*", "scope": "corner",
             "figure": "1 arc edges missed, worst sg13g2_nand3_1 B@A1C1 rise transition", "worst_pct": "5.28",
             "worst_ps": "412.5"}
+SIGMA_ROW = {"corner": SF, "cell": "sg13g2_nand3_1", "arc": "C@A1B1", "edge": "fall", "scope": "sigma",
+             "figure": "delay sigma at the switching point (25 tau, 2 fF)", "worst_pct": "38.52", "worst_ps": "",
+             "kind": "switching"}
+SIGMA_CORNER_ROW = dict(CELL_ROW, figure="1 held-out sigmas missed, worst sg13g2_nand3_1 C@A1B1 delay sigma at the "
+                                         "switching point (25 tau, 2 fF)", worst_pct="38.52", worst_ps="")
 ARC_KEY = f"flow:arc:ci/sg13g2_nand3_1/B@A1C1/rise/{SF}"
+SIGMA_KEY = f"flow:sigma:ci/sg13g2_nand3_1/C@A1B1/fall/switching/{SF}"
 SECOND_KEY = f"flow:arc:ci/sg13g2_nand3_1/C@A1B1/rise/{SF}"
 CELL_KEY = f"egret_ci:liberty:{SF}/present"
 
@@ -59,7 +66,7 @@ def test_exclusion_without_a_row_fails(tmp_path):
     assert verdict.lines == [f"FAIL {ARC_KEY} is left out of the library but has no pending row"]
 
 
-@pytest.mark.parametrize("extra", [SECOND_KEY, CELL_KEY])
+@pytest.mark.parametrize("extra", [SECOND_KEY, CELL_KEY, SIGMA_KEY])
 def test_extra_row_of_the_own_profile_fails(tmp_path, extra):
     verdict = judge(tmp_path, [ARC_ROW], [(ARC_KEY, left_out("5.28")), (extra, left_out("5.98"))])
     assert not verdict.passed
@@ -69,14 +76,16 @@ def test_extra_row_of_the_own_profile_fails(tmp_path, extra):
 @pytest.mark.parametrize("profile, config, other", [
     ("ci", "egret_ci", f"flow:arc:release/sg13g2_nand3_1/B@A1C1/rise/{SF}"),
     ("ci", "egret_ci", f"egret:liberty:{SF}/present"),
+    ("ci", "egret_ci", f"flow:sigma:release/sg13g2_nand3_1/C@A1B1/fall/switching/{SF}"),
     ("release", "egret", ARC_KEY),
-    ("release", "egret", CELL_KEY)])
+    ("release", "egret", CELL_KEY),
+    ("release", "egret", SIGMA_KEY)])
 def test_rows_of_the_other_profile_are_ignored(tmp_path, profile, config, other):
     extra = judge(tmp_path, [], [(other, left_out("5.28"))], profile, config)
     assert extra.passed and extra.lines == []
 
     # nor does the other profile's row answer for an own exclusion
-    row = CELL_ROW if ":liberty:" in other else ARC_ROW
+    row = CELL_ROW if ":liberty:" in other else SIGMA_ROW if ":sigma:" in other else ARC_ROW
     own = exclusion_keys(row, profile, config)[0]
     assert own != other
     missing = judge(tmp_path, [row], [(other, left_out("5.28"))], profile, config)
@@ -146,6 +155,35 @@ def test_corner_row_alone_does_not_answer_for_its_edges(tmp_path):
     verdict = judge(tmp_path, [CELL_ROW, ARC_ROW], [(CELL_KEY, left_out("5.28"))])
     assert not verdict.passed
     assert f"FAIL {ARC_KEY} is left out of the library but has no pending row" in verdict.lines
+
+
+def test_sigma_key():
+    assert exclusion_keys(SIGMA_ROW, "ci", "egret_ci") == [SIGMA_KEY]
+    assert exclusion_keys(dict(SIGMA_ROW, kind="middle"), "release", "egret") == [
+        f"flow:sigma:release/sg13g2_nand3_1/C@A1B1/fall/middle/{SF}"]
+    assert own_row(SIGMA_KEY, "ci", "egret_ci")
+    assert not own_row(SIGMA_KEY, "release", "egret")
+
+
+@pytest.mark.parametrize("row", [dict(SIGMA_ROW, kind=""), {key: value for key, value in SIGMA_ROW.items()
+                                                             if key != "kind"}])
+def test_sigma_row_without_a_kind_raises(row):
+    with pytest.raises(CheckError, match="sigma row of sg13g2_nand3_1 C@A1B1 names no kind of point"):
+        exclusion_keys(row, "ci", "egret_ci")
+
+
+@pytest.mark.parametrize("reason, passed", [
+    (None, False),
+    ("left out: delay sigma at the switching point off by 38.52 % against 200 samples", True),
+    ("left out: delay sigma at the switching point off by 38.54 % against 200 samples", False),
+    ("not built yet: delay sigma at the switching point off by 38.52 %", False)])
+def test_sigma_exclusion_against_its_pending_row(tmp_path, reason, passed):
+    rows = [SIGMA_CORNER_ROW, SIGMA_ROW]
+    listed = [(CELL_KEY, left_out("38.52"))] + ([(SIGMA_KEY, reason)] if reason else [])
+    verdict = judge(tmp_path, rows, listed)
+    assert verdict.passed is passed
+    if reason is None:
+        assert f"FAIL {SIGMA_KEY} is left out of the library but has no pending row" in verdict.lines
 
 
 def test_unknown_scope_raises():
@@ -337,7 +375,7 @@ EDGE_OUT = {"corner": CORNER.name, "cell": "egret_inv", "arc": "A@-", "edge": "r
 def test_review_point_at_a_corner_left_out():
     verdict, table = unseen({CORNER.name: None}, heldout(), excluded(CORNER_OUT, EDGE_OUT))
     assert verdict.passed
-    assert verdict.lines == [f"left out {CORNER.name}: 1 arc edges missed, no library written"]
+    assert verdict.lines == [f"left out {CORNER.name}: 1 arc edges and 0 held-out sigmas missed, no library written"]
     review = table[table.gate == "review"]
     assert len(review) == 4 and set(review.status) == {"left out"}
     assert review.worst_pct.isna().all()
@@ -458,7 +496,7 @@ def test_no_miss_and_no_row_passes():
 @pytest.mark.parametrize("rows, line", [
     ([CELL_ROW], "sg13g2_nand3_1/B@A1C1/rise missed but not in excluded.csv"),
     ([CELL_ROW, ARC_ROW, dict(ARC_ROW, edge="fall")], "sg13g2_nand3_1/B@A1C1/fall in excluded.csv but every figure passed"),
-    ([ARC_ROW], "1 arc edges missed but 0 corner rows")])
+    ([ARC_ROW], "1 arc edges and 0 held-out sigmas missed but 0 corner rows")])
 def test_excluded_that_differs_from_the_judged_figures_fails(rows, line):
     verdict = misses(JUDGED, rows)
     assert not verdict.passed
@@ -468,7 +506,7 @@ def test_excluded_that_differs_from_the_judged_figures_fails(rows, line):
 def test_corner_row_without_a_miss_fails():
     verdict = misses(JUDGED[1:], [dict(CELL_ROW, worst_pct="1.8")])
     assert not verdict.passed
-    assert verdict.lines == [f"FAIL {SF}: 0 arc edges missed but 1 corner rows"]
+    assert verdict.lines == [f"FAIL {SF}: 0 arc edges and 0 held-out sigmas missed but 1 corner rows"]
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -479,6 +517,20 @@ def test_corner_row_must_carry_the_worst_miss_in_both_orders(order):
     verdict = misses(judged, [CELL_ROW, ARC_ROW, second])
     assert not verdict.passed
     assert verdict.lines == [f"FAIL {SF}: corner row gives 5.28 %, the worst miss is 6.10 %"]
+
+
+def test_sigma_miss_alone_wants_a_corner_row():
+    verdict = misses(JUDGED[1:], [SIGMA_ROW])
+    assert not verdict.passed
+    assert verdict.lines == [f"FAIL {SF}: 0 arc edges and 1 held-out sigmas missed but 0 corner rows"]
+    assert misses(JUDGED[1:], [SIGMA_CORNER_ROW, SIGMA_ROW]).passed
+
+
+def test_corner_row_of_gate_and_sigma_misses_gives_the_gate():
+    assert misses(JUDGED, [CELL_ROW, ARC_ROW, SIGMA_ROW]).passed
+    verdict = misses(JUDGED, [dict(CELL_ROW, worst_pct="38.52"), ARC_ROW, SIGMA_ROW])
+    assert not verdict.passed
+    assert verdict.lines == [f"FAIL {SF}: corner row gives 38.52 %, the worst miss is 5.28 %"]
 
 
 def test_ratio_that_does_not_follow_from_the_error_fails():

@@ -5,9 +5,13 @@ import pandas as pd
 import pytest
 from inv8_edges import INV8_FALL, INV8_RISE
 
-from egret.liberty.build import conditional_pins, corner_misses, greatest_table, unconditional_sense, worst_row
+from egret.config import Flow
+from egret.corners import Corner
+from egret.liberty.build import (LVF_TABLES, conditional_pins, corner_misses, greatest_table, lvf, sigma_tables,
+                                 unconditional_sense, worst_row)
 from egret.liberty.grid import bilinear
 from egret.liberty.writer import Table
+from egret.model.sigma import SigmaModels
 
 
 def judged(ratios):
@@ -122,3 +126,52 @@ def test_unconditional_table_lies_on_or_above_every_state(states):
     # FIRST is the greater at (600 ps, 300 fF) and SECOND at (5 ps, 1 fF)
     assert written[1] == pytest.approx(FIRST.values[-1, -1], rel=1e-12, abs=0)
     assert written[0] == pytest.approx(SECOND.values[0, 0], rel=1e-12, abs=0)
+
+
+# SIGMA OF A CORNER
+
+@pytest.fixture
+def sigma_flow(kit, tmp_path):
+    """A build whose sigma model is trained at sf, 0.40 V, -40 C alone."""
+    (tmp_path / "build" / "models").mkdir(parents=True)
+    SigmaModels({("sf", "0p40V_m40C", edge.key, "delay", "output"): 1.0 for edge in (INV8_RISE, INV8_FALL)}) \
+        .save(tmp_path / "build" / "models" / "sigma.csv")
+    return Flow(tmp_path, "ci", {"build": "build"}, [], kit)
+
+
+# Neither another process at the trained condition nor the trained process elsewhere gets sigma
+@pytest.mark.parametrize("corner", [Corner("ss_0p40V_m40C", "ss", 0.4, -40.0),
+                                    Corner("sf_0p40V_25C", "sf", 0.4, 25.0)])
+def test_untrained_corner_has_no_lvf(sigma_flow, corner):
+    sigmas, ratios = sigma_tables(sigma_flow, corner, [INV8_RISE, INV8_FALL], {}, None)
+    assert sigmas == {INV8_RISE.key: {}, INV8_FALL.key: {}} and ratios == []
+    assert lvf(sigmas[INV8_RISE.key], sigmas[INV8_FALL.key]) is None
+
+
+# sigma/mu 0.1 at the faster input and 0.2 at the slower, and the reverse
+@pytest.mark.parametrize("fast, slow", [(0.1, 0.2), (0.2, 0.1)])
+def test_trained_corner_has_the_delay_sigma_alone(sigma_flow, monkeypatch, fast, slow):
+    import egret.liberty.build as build
+    spreads = {1e-11: np.sqrt(np.log1p(fast ** 2)), 4e-11: np.sqrt(np.log1p(slow ** 2))}
+    monkeypatch.setattr(build.EdgeModel, "load", classmethod(lambda cls, path: None))
+    monkeypatch.setattr(build, "model_spreads", lambda model, devices, coefficients, process, edge, slews, loads,
+                        corner: {"delay": {"output": np.vectorize(spreads.get)(slews)}})
+    nominal = Table([1e-11, 4e-11], [1e-15, 3e-15, 9e-15], np.array([[1.0, 2.0, 4.0], [3.0, 5.0, 7.0]]) * 1e-11)
+    tables = {edge.key: {"delay": nominal} for edge in (INV8_RISE, INV8_FALL)}
+    sigmas, ratios = sigma_tables(sigma_flow, Corner("sf_0p40V_m40C", "sf", 0.4, -40.0), [INV8_RISE, INV8_FALL],
+                                  tables, None)
+    assert {key: list(figures) for key, figures in sigmas.items()} == {INV8_RISE.key: ["delay"],
+                                                                        INV8_FALL.key: ["delay"]}
+    expected = np.array([[fast] * 3, [slow] * 3]) * nominal.values
+    assert np.allclose(sigmas[INV8_FALL.key]["delay"].values, expected, rtol=1e-12)
+    assert [(row["edge_key"], row["figure"]) for row in ratios] == [(INV8_RISE.key, "delay"), (INV8_FALL.key, "delay")]
+    assert (ratios[0]["least"], ratios[0]["greatest"]) == (pytest.approx(0.1), pytest.approx(0.2))
+    assert ratios[0]["spread_factor"] == pytest.approx(2.0)
+
+
+def test_lvf_writes_the_delay_sigma_alone():
+    delay, slew = Table([1e-11], [1e-15], np.array([[2e-12]])), Table([1e-11], [1e-15], np.array([[3e-12]]))
+    assert lvf({"delay": delay, "transition": slew}, {"delay": delay}) == {LVF_TABLES[("rise", "delay")]: delay,
+                                                                           LVF_TABLES[("fall", "delay")]: delay}
+    assert (LVF_TABLES[("rise", "delay")], LVF_TABLES[("fall", "delay")]) == ("ocv_sigma_cell_rise",
+                                                                              "ocv_sigma_cell_fall")

@@ -4,15 +4,20 @@ from pathlib import Path
 import pandas as pd
 import pytest
 
-from egret.cells.montecarlo import (SET_COUNT, SET_STRIDE, MonteCarloError, all_seeds, copy_plan, copy_rows,
-                                    judge_copies, measured_rows, read_sets, slowest_edges)
+import egret.cells.montecarlo as montecarlo
+from egret.cells.montecarlo import (SET_COUNT, SET_STRIDE, MonteCarloError, TablePoint, all_seeds, copy_plan,
+                                    copy_rows, judge_copies, nominal_rows, point_at, read_pairs, read_sets,
+                                    sample_points, set_pairs, table_points)
 from egret.cells.transient import Measured, Point
 from egret.config import ConfigError, Flow, load_flow
 from egret.corners import Corner
+from egret.devices.process import ProcessPoint
 from inv8_edges import INV8_FALL, INV8_RISE
 
 ROOT = Path(__file__).resolve().parents[1]
 CORNERS = [Corner("sf_0p40V_m40C", "sf", 0.4, -40.0)]
+POINTS = [{"kind": "fast", "slew_tau": 0.5, "load_ff": 300.0}, {"kind": "reference", "slew_tau": 2.0, "load_ff": 10.0},
+          {"kind": "middle", "slew_tau": 8.0, "load_ff": 30.0}, {"kind": "switching", "slew_tau": 25.0, "load_ff": 2.0}]
 
 
 @pytest.fixture(scope="module")
@@ -20,14 +25,15 @@ def flow():
     return load_flow(ROOT, "ci")
 
 
-def flow_with(kit, sets):
+def flow_with(kit, sets, points=POINTS, root=ROOT):
     settings = {"build": "build", "profile": {"ci": {"montecarlo": sets}},
-                "montecarlo": {"seed_base": 100, "development_sets": [11]}}
-    return Flow(ROOT, "ci", settings, CORNERS, kit)
+                "montecarlo": {"seed_base": 100, "development_sets": [11], "points": points,
+                               "training_kinds": ["fast", "reference"], "heldout_kinds": ["middle", "switching"]}}
+    return Flow(root, "ci", settings, CORNERS, kit)
 
 
 TRAINING = {"set": 1, "role": "training", "process": "tt", "vdd": 0.4, "temp": -40.0, "samples": 50}
-HELDOUT = {"set": 21, "role": "heldout", "corner": "sf_0p40V_m40C", "edges": "slowest", "samples": 200,
+HELDOUT = {"set": 24, "role": "heldout", "corner": "sf_0p40V_m40C", "edges": "pairs.csv", "samples": 200,
            "bound_pct": 35.0}
 
 
@@ -44,37 +50,90 @@ def test_no_heldout_seed_is_a_training_seed(flow):
     assert training and heldout
     assert not training & heldout
 
-    # nor a seed of the sets run while the sigma model was chosen, or of the hand cross-check
+    # nor a seed of the sets run while the sigma model was chosen, or of the hand cross-checks
     development = {base + SET_STRIDE * number + sample for number in flow.section("montecarlo")["development_sets"]
                    for sample in range(SET_STRIDE)}
     assert not heldout & development
-    from test_sigma_cross import SAMPLES, SEED_BASE
+    from test_sigma_cross import SAMPLES, SEED_BASE, SLOW_SAMPLES, SLOW_SEED_BASE
     assert SEED_BASE >= base + SET_COUNT * SET_STRIDE
-    assert not (training | heldout) & set(range(SEED_BASE, SEED_BASE + SAMPLES))
+    cross = set(range(SEED_BASE, SEED_BASE + SAMPLES)) | set(range(SLOW_SEED_BASE, SLOW_SEED_BASE + SLOW_SAMPLES))
+    assert not (training | heldout) & cross
 
 
 def test_profiles_as_planned(flow):
+    training_kinds, heldout_kinds = ("fast", "reference", "slow"), ("drive", "middle", "switching")
     ci = read_sets(flow, "ci")
-    assert [(item.role, item.process, item.condition.name, item.samples) for item in ci if item.role == "training"] \
-        == [("training", "tt", "0p40V_m40C", 50), ("training", "tt", "1p20V_25C", 50)]
-    heldout = [item for item in ci if item.role == "heldout"]
-    assert [(item.corner, item.samples, item.edges, item.bound_pct) for item in heldout] \
-        == [("sf_0p40V_m40C", 200, "slowest", 35.0)]
+    assert [(item.number, item.process, item.condition.name, item.samples, item.kinds) for item in ci
+            if item.role == "training"] \
+        == [(31, "ss", "0p40V_m40C", 12, training_kinds), (32, "sf", "0p40V_m40C", 12, training_kinds)]
+    assert [(item.number, item.corner, item.samples, item.edges, item.bound_pct, item.kinds) for item in ci
+            if item.role == "heldout"] \
+        == [(24, "sf_0p40V_m40C", 200, "tests/cases/sigma_heldout_ci.csv", 35.0, heldout_kinds)]
+
     release = read_sets(flow, "release")
-    assert sorted((item.process, item.condition and item.condition.name) for item in release
+    assert sorted((item.number, item.process, item.condition.name, item.kinds) for item in release
                   if item.role == "training") \
-        == sorted([("tt", "0p40V_m40C"), ("tt", "0p40V_25C"), ("tt", "0p60V_125C"), ("ss", "0p60V_25C")])
+        == [(1, "tt", "0p40V_m40C", training_kinds), (3, "tt", "0p40V_25C", training_kinds),
+            (4, "tt", "0p60V_125C", training_kinds), (5, "ss", "0p60V_25C", training_kinds),
+            (6, "sf", "0p40V_m40C", training_kinds), (7, "fs", "0p60V_125C", training_kinds)]
     assert {item.samples for item in release} == {200}
-    assert {(item.corner, item.bound_pct) for item in release if item.role == "heldout"} \
-        == {("sf_0p40V_m40C", 20.0), ("fs_0p60V_125C", 20.0)}
-    assert {item.number for item in release if item.role == "heldout"} == {21, 22}
+    assert {(item.number, item.corner, item.edges, item.bound_pct, item.kinds) for item in release
+            if item.role == "heldout"} \
+        == {(25, "sf_0p40V_m40C", "all", 20.0, heldout_kinds), (26, "fs_0p60V_125C", "all", 20.0, heldout_kinds)}
+
+    # CI pairs: every cell, every held-out kind, rising outputs among the slow kinds
+    pairs = pd.read_csv(ROOT / "tests" / "cases" / "sigma_heldout_ci.csv")
+    assert list(pairs.itertuples(index=False, name=None)) == [
+        ("sg13g2_inv_8", "A@-", "fall", "drive"), ("sg13g2_inv_8", "A@-", "rise", "middle"),
+        ("sg13g2_nand3_1", "C@A1B1", "fall", "switching"), ("sg13g2_a21oi_2", "A2@A11B10", "fall", "middle"),
+        ("sg13g2_a21oi_2", "B1@A10A20", "rise", "switching"), ("sg13g2_mux2_1", "S@A01A10", "rise", "switching"),
+        ("sg13g2_xor2_1", "A@B1", "rise", "middle"), ("sg13g2_nor2b_1", "B_N@A0", "rise", "drive")]
+    assert set(pairs.cell) == set(flow.cells)
+    assert set(pairs.kind) == set(heldout_kinds)
+    assert {"middle", "switching"} <= set(pairs[pairs.edge == "rise"].kind)
+
+
+@pytest.mark.skipif(not (ROOT / "build" / "cells" / "arcs.json").exists(), reason="needs the arcs of the build")
+def test_ci_pairs_are_arc_edges_of_the_profile(flow):
+    from egret.cells.train import edges_of
+    item = [item for item in read_sets(flow) if item.role == "heldout"][0]
+    assert len(set_pairs(flow, item, edges_of(flow))) == 8
 
 
 def test_seed_formula(kit):
-    item = read_sets(flow_with(kit, [TRAINING, HELDOUT]))[1]
-    assert item.seed(100, 7) == 100 + 21 * SET_STRIDE + 7
-    assert item.point(100, 7).seed == item.seed(100, 7)
-    assert item.point(100, 7).section == "mos_sf_mismatch"
+    training, heldout = read_sets(flow_with(kit, [TRAINING, HELDOUT]))
+    assert (training.draws, heldout.draws) == (2, 1)
+    assert heldout.seed(100, 7) == 100 + 24 * SET_STRIDE + 7
+    assert heldout.point(100, 7) == ProcessPoint("set24k0s007", "mos_sf_mismatch", heldout.seed(100, 7))
+    assert training.seed(100, 7, 1) == 100 + SET_STRIDE + SET_STRIDE // 2 + 7
+    assert training.point(100, 7, 1) == ProcessPoint("set01k1s007", "mos_tt_mismatch", training.seed(100, 7, 1))
+
+
+# Three kinds of 333 samples fill the set's thousand seeds but for one, in three runs of their own
+def test_every_kind_draws_from_its_own_stream(kit):
+    entry = dict(TRAINING, samples=333, kinds=["fast", "reference", "middle"])
+    item, heldout = read_sets(flow_with(kit, [entry, HELDOUT]))
+    streams = [{item.seed(100, sample, stream) for sample in range(333)} for stream in range(3)]
+    assert [min(seeds) - 100 - SET_STRIDE for seeds in streams] == [0, 333, 666]
+    assert all(len(seeds) == 333 for seeds in streams)
+    assert not (streams[0] & streams[1] or streams[1] & streams[2] or streams[0] & streams[2])
+    assert all_seeds([item, heldout], 100, "training") == streams[0] | streams[1] | streams[2]
+    assert max(all_seeds([item], 100, "training")) < 100 + 2 * SET_STRIDE
+    assert all_seeds([item, heldout], 100, "heldout") == {100 + 24 * SET_STRIDE + sample for sample in range(200)}
+
+
+@pytest.mark.parametrize("samples, kinds", [(500, 2), (250, 4)])
+def test_samples_times_kinds_at_the_limit(kit, samples, kinds):
+    entry = dict(TRAINING, samples=samples, kinds=[point["kind"] for point in POINTS][:kinds])
+    item = read_sets(flow_with(kit, [entry]))[0]
+    assert max(all_seeds([item], 100, "training")) == 100 + 2 * SET_STRIDE - 1
+
+
+@pytest.mark.parametrize("samples, kinds", [(501, 2), (251, 4)])
+def test_samples_times_kinds_past_the_limit(kit, samples, kinds):
+    entry = dict(TRAINING, samples=samples, kinds=[point["kind"] for point in POINTS][:kinds])
+    with pytest.raises(ConfigError, match=f"{samples} samples at each of {kinds} kinds of point overlap"):
+        read_sets(flow_with(kit, [entry]))
 
 
 @pytest.mark.parametrize("change, message", [
@@ -84,6 +143,8 @@ def test_seed_formula(kit):
     ({"process": "nokit"}, "unknown process"),
     ({"set": -1}, "run from 0 to 49"),
     ({"set": SET_COUNT}, "run from 0 to 49"),
+    ({"kinds": ["fastest"]}, "kinds of point \\['fastest'\\]"),
+    ({"kinds": []}, "kinds of point \\[\\]"),
 ])
 def test_bad_training_set(kit, change, message):
     with pytest.raises(ConfigError, match=message):
@@ -118,9 +179,21 @@ def test_heldout_corner_outside_the_limits(kit):
         read_sets(flow_with(kit, [TRAINING, dict(HELDOUT, corner="fs_0p60V_125C")]))
 
 
-def test_heldout_edges_word(kit):
-    with pytest.raises(ConfigError, match="neither all nor slowest"):
-        read_sets(flow_with(kit, [TRAINING, dict(HELDOUT, edges="fastest")]))
+@pytest.mark.parametrize("word", ["slowest", "pairs.txt", "pairs.csv.bak"])
+def test_heldout_edges_word(kit, word):
+    with pytest.raises(ConfigError, match="neither all nor a CSV"):
+        read_sets(flow_with(kit, [TRAINING, dict(HELDOUT, edges=word)]))
+
+
+def test_heldout_kind_unknown(kit):
+    with pytest.raises(ConfigError, match="kinds of point \\['middle', 'slow'\\]"):
+        read_sets(flow_with(kit, [TRAINING, dict(HELDOUT, kinds=["middle", "slow"])]))
+
+
+def test_kinds_default_to_the_role(kit):
+    training, heldout = read_sets(flow_with(kit, [TRAINING, dict(HELDOUT, edges="all")]))
+    assert training.kinds == ("fast", "reference") and heldout.kinds == ("middle", "switching")
+    assert read_sets(flow_with(kit, [dict(TRAINING, kinds=["middle"])]))[0].kinds == ("middle",)
 
 
 def test_profile_without_sets(kit):
@@ -128,38 +201,93 @@ def test_profile_without_sets(kit):
         read_sets(flow_with(kit, []))
 
 
-# SLOWEST ARC EDGE OF EACH CELL
+# KINDS OF TABLE POINT
 
-NAND_A = replace(INV8_FALL, cell="sg13g2_nand3_1", side=(("B", 1), ("C", 1)))
-NAND_B = replace(NAND_A, pin="B", side=(("A", 1), ("C", 1)))
-
-
-def nominal(delays):
-    return pd.DataFrame([{"cell": edge.cell, "arc": edge.arc, "edge": edge.edge, "delay": delay}
-                         for edge, delay in delays])
-
-
-@pytest.mark.parametrize("first, second", [(2.0e-9, 1.0e-9), (1.0e-9, 2.0e-9)])
-def test_slowest_either_order(first, second):
-    chosen = slowest_edges(nominal([(INV8_RISE, first), (INV8_FALL, second)]), [INV8_RISE, INV8_FALL], 0.5)
-    assert chosen == [INV8_RISE if first > second else INV8_FALL]
+def test_table_points_of_the_flow(flow):
+    points = table_points(flow)
+    assert list(points) == ["fast", "reference", "slow", "drive", "middle", "switching"]
+    assert points["drive"] == TablePoint("drive", 1.0, 100.0)
+    assert point_at(flow, "switching", 20e-9) == pytest.approx((500e-9, 2e-15), rel=1e-12)
+    assert point_at(flow, "fast", 20e-9) == pytest.approx((10e-9, 300e-15), rel=1e-12)
 
 
-def test_band_keeps_a_near_tie_and_drops_one_just_past_it():
-    edges = [INV8_RISE, INV8_FALL, NAND_A, NAND_B]
-    chosen = slowest_edges(nominal([(INV8_RISE, 1.0e-9), (INV8_FALL, 0.9951e-9), (NAND_A, 1.0e-9),
-                                    (NAND_B, 0.9949e-9)]), edges, 0.5)
-    assert chosen == [INV8_RISE, INV8_FALL, NAND_A]
+@pytest.mark.parametrize("point, message", [
+    ({"kind": "tiny", "slew_tau": 0.5}, "needs kind, slew_tau and load_ff"),
+    ({"slew_tau": 0.5, "load_ff": 300.0}, "needs kind, slew_tau and load_ff"),
+    ({"kind": "tiny", "slew_tau": "half", "load_ff": 300.0}, "needs kind, slew_tau and load_ff"),
+    ({"kind": "tiny", "slew_tau": 0.0, "load_ff": 300.0}, "not positive"),
+    ({"kind": "tiny", "slew_tau": 0.5, "load_ff": -1e-3}, "not positive"),
+    ({"kind": "fast", "slew_tau": 1.0, "load_ff": 30.0}, "repeats its kind"),
+])
+def test_bad_table_point(kit, point, message):
+    with pytest.raises(ConfigError, match=message):
+        table_points(flow_with(kit, [TRAINING], POINTS + [point]))
 
 
-def test_slowest_without_a_nominal_delay():
-    with pytest.raises(MonteCarloError, match="no nominal delay"):
-        slowest_edges(nominal([(INV8_RISE, 1e-9)]), [INV8_RISE, INV8_FALL], 0.5)
+def test_small_table_point_is_kept(kit):
+    point = {"kind": "tiny", "slew_tau": 1e-3, "load_ff": 1e-3}
+    assert table_points(flow_with(kit, [TRAINING], POINTS + [point]))["tiny"] == TablePoint("tiny", 1e-3, 1e-3)
 
 
-def test_slowest_that_is_not_positive():
-    with pytest.raises(MonteCarloError, match="not positive"):
-        slowest_edges(nominal([(INV8_RISE, -1e-9), (INV8_FALL, float("nan"))]), [INV8_RISE, INV8_FALL], 0.5)
+def test_flow_without_table_points(kit):
+    with pytest.raises(ConfigError, match="has no points"):
+        table_points(flow_with(kit, [TRAINING], []))
+
+
+# HELD-OUT PAIRS
+
+PAIRS = "cell,arc,edge,kind\nsg13g2_inv_8,A@-,fall,middle\nsg13g2_inv_8,A@-,fall,switching\n" \
+        "sg13g2_inv_8,A@-,rise,switching\n"
+
+
+def test_read_pairs(tmp_path):
+    (tmp_path / "pairs.csv").write_text(PAIRS)
+    assert read_pairs(tmp_path / "pairs.csv", [INV8_RISE, INV8_FALL], ("middle", "switching")) \
+        == [(INV8_FALL, "middle"), (INV8_FALL, "switching"), (INV8_RISE, "switching")]
+
+
+@pytest.mark.parametrize("text, message", [
+    (PAIRS.replace("kind\n", "point\n"), "columns"),
+    ("cell,arc,edge,kind\n", "columns"),
+    (PAIRS.replace("A@-,rise", "B@-,rise"), ":4: sg13g2_inv_8/B@-/rise is no arc edge"),
+    (PAIRS.replace("fall,middle", "fall,fast"), ":2: kind 'fast' is not one of"),
+    (PAIRS + "sg13g2_inv_8,A@-,fall,middle\n", "a pair repeats"),
+])
+def test_bad_pairs(tmp_path, text, message):
+    (tmp_path / "pairs.csv").write_text(text)
+    with pytest.raises(MonteCarloError, match=message):
+        read_pairs(tmp_path / "pairs.csv", [INV8_RISE, INV8_FALL], ("middle", "switching"))
+
+
+def test_pairs_missing(tmp_path):
+    with pytest.raises(MonteCarloError, match="held-out pairs missing"):
+        read_pairs(tmp_path / "pairs.csv", [INV8_RISE, INV8_FALL], ("middle", "switching"))
+
+
+def test_set_pairs_all_or_from_the_file(kit, tmp_path):
+    (tmp_path / "pairs.csv").write_text(PAIRS)
+    flow = flow_with(kit, [TRAINING, HELDOUT], root=tmp_path)
+    training, heldout = read_sets(flow)
+    assert set_pairs(flow, training, [INV8_RISE, INV8_FALL]) \
+        == [(INV8_RISE, "fast"), (INV8_RISE, "reference"), (INV8_FALL, "fast"), (INV8_FALL, "reference")]
+    assert len(set_pairs(flow, heldout, [INV8_RISE, INV8_FALL])) == 3
+
+
+# SAMPLES AT ONE KIND OF POINT
+
+def test_sample_points(kit):
+    flow = flow_with(kit, [dict(TRAINING, samples=3)])
+    item = read_sets(flow)[0]
+    speeds = {("0p40V_m40C", "tt"): 20e-9}
+    points, processes = sample_points(flow, item, [INV8_RISE, INV8_FALL], speeds)
+    assert [(point.process, point.edge, point.index) for point in points[:3]] \
+        == [("set01k0s000", INV8_RISE, 0), ("set01k0s000", INV8_FALL, 0), ("set01k0s001", INV8_RISE, 1)]
+    assert [(point.slew, point.load) for point in points] == [pytest.approx((40e-9, 10e-15))] * 6
+    assert processes["set01k0s002"].seed == 100 + SET_STRIDE + 2
+    fast, _ = sample_points(flow, item, [INV8_RISE], speeds, "fast")
+    assert [(point.slew, point.load) for point in fast] == [pytest.approx((10e-9, 300e-15))] * 3
+    with pytest.raises(MonteCarloError, match="no tau for tt at 0p40V_m40C"):
+        sample_points(flow, item, [INV8_RISE], {("0p40V_m40C", "ss"): 20e-9})
 
 
 # A FAILED SAMPLE STOPS THE STEP
@@ -169,14 +297,42 @@ def test_failed_sample_is_never_dropped(kit):
     process = item.point(100, 3)
     point = Point("0p40V_m40C", 0.4, -40.0, process.name, INV8_RISE, 40e-9, 10e-15, 20e-9, 3, 3)
     good = Measured(point, delay=1e-8, transition=2e-8)
-    bad = Measured(replace(point, index=4), failure="output at 0.2 V at the window end", deck="deck.sp")
-    rows = measured_rows(item, [good], {process.name: process})
-    assert rows[0]["seed"] == process.seed and rows[0]["delay"] == 1e-8
+    bad = Measured(point, failure="output at 0.2 V at the window end", deck="deck.sp")
+    rows = copy_rows(item, [(0, good)], 3, process.seed, ["reference"])
+    assert rows[0]["seed"] == process.seed and rows[0]["delay"] == 1e-8 and rows[0]["kind"] == "reference"
     with pytest.raises(MonteCarloError, match="1 measurements failed.*sample 4"):
-        measured_rows(item, [good, bad], {process.name: process})
+        copy_rows(item, [(0, good), (1, bad)], 3, process.seed, ["reference"])
 
 
-# HELD-OUT SAMPLES AS COPIES OF THE CELL
+def fake_nominal(monkeypatch, failure=""):
+    def run_points(flow, points, step, processes, extracted, timing_only):
+        assert step == "mc-nominal" and list(processes) == ["sf"] and timing_only
+        measured = [Measured(point, delay=1e-8 * (1 + point.index), transition=2e-8) for point in points]
+        measured[-1] = replace(measured[-1], failure=failure, deck="deck.sp")
+        return measured[::-1]
+    monkeypatch.setattr(montecarlo, "run_points", run_points)
+
+
+def test_nominal_rows_keep_the_kind_of_each_pair(kit, monkeypatch):
+    flow = flow_with(kit, [HELDOUT])
+    item = read_sets(flow)[0]
+    fake_nominal(monkeypatch)
+    rows = nominal_rows(flow, item, [(INV8_FALL, "middle"), (INV8_RISE, "switching")], {("0p40V_m40C", "sf"): 50e-9})
+    assert [(row["edge"], row["kind"], row["delay"]) for row in rows] \
+        == [("fall", "middle", 1e-8), ("rise", "switching", 2e-8)]
+    assert [(row["slew"], row["load"]) for row in rows] \
+        == [pytest.approx((400e-9, 30e-15)), pytest.approx((1250e-9, 2e-15))]
+
+
+def test_nominal_failure_stops_the_step(kit, monkeypatch):
+    flow = flow_with(kit, [HELDOUT])
+    fake_nominal(monkeypatch, "no completion line")
+    with pytest.raises(MonteCarloError, match="nominal run at sf_0p40V_m40C: sg13g2_inv_8/A@-/rise no completion"):
+        nominal_rows(flow, read_sets(flow)[0], [(INV8_FALL, "middle"), (INV8_RISE, "switching")],
+                     {("0p40V_m40C", "sf"): 50e-9})
+
+
+# SAMPLES AS COPIES OF THE CELL
 
 def test_copy_plan_ends_on_a_short_deck(kit):
     item = read_sets(flow_with(kit, [dict(HELDOUT, samples=25)]))[0]
@@ -186,21 +342,33 @@ def test_copy_plan_ends_on_a_short_deck(kit):
         copy_plan(item, 0)
 
 
-def copy_record(copy, **changes):
-    record = {"point": 0.0, "copy": float(copy), "stop": 1e-6, "reached": 1e-6, "tin": 55e-9, "tout": 97e-9,
-              "ta": 83e-9, "tb": 115e-9, "q": -8.3e-14, "i0": -3.6e-12, "iend": -4.1e-12, "vend": 0.0}
+def copy_record(copy, point=0, **changes):
+    record = {"point": float(point), "copy": float(copy), "stop": 1e-6, "reached": 1e-6, "tin": 55e-9,
+              "tout": 97e-9, "ta": 83e-9, "tb": 115e-9, "q": -8.3e-14, "i0": -3.6e-12, "iend": -4.1e-12, "vend": 0.0}
     record.update(changes)
     return record
 
 
 def test_copy_without_its_line_stops_the_step(kit):
     item = read_sets(flow_with(kit, [HELDOUT]))[0]
-    point = Point("0p40V_m40C", 0.4, -40.0, "set21s030", INV8_FALL, 40e-9, 10e-15, 20e-9, 3, 30)
+    point = Point("0p40V_m40C", 0.4, -40.0, "set24s030", INV8_FALL, 40e-9, 10e-15, 20e-9, 3, 30)
     judged = judge_copies([copy_record(0), copy_record(2, tout=99e-9)], [point], 3, Path("deck.sp"))
     assert [copy for copy, _ in judged] == [0, 1, 2]
     assert judged[1][1].failure == "no completion line"
     assert judged[2][1].delay == pytest.approx(44e-9)
     with pytest.raises(MonteCarloError, match="1 measurements failed.*sample 31"):
-        copy_rows(item, judged, 30, 61030)
-    rows = copy_rows(item, [judged[0], judged[2]], 30, 61030)
-    assert [(row["sample"], row["seed"], row["copy"]) for row in rows] == [(30, 61030, 0), (32, 61030, 2)]
+        copy_rows(item, judged, 30, 64030, ["middle"])
+    rows = copy_rows(item, [judged[0], judged[2]], 30, 64030, ["middle"])
+    assert [(row["sample"], row["seed"], row["copy"]) for row in rows] == [(30, 64030, 0), (32, 64030, 2)]
+
+
+def test_copy_rows_carry_the_kind_of_their_point(kit):
+    item = read_sets(flow_with(kit, [HELDOUT]))[0]
+    middle = Point("0p40V_m40C", 0.4, -40.0, "set24s030", INV8_FALL, 400e-9, 30e-15, 50e-9, 3, 30)
+    switching = replace(middle, slew=1250e-9, load=2e-15)
+    records = [copy_record(copy, point) for point in (0, 1) for copy in range(3)]
+    judged = judge_copies(records, [middle, switching], 3, Path("deck.sp"))
+    rows = copy_rows(item, judged, 30, 64030, ["middle", "switching"])
+    assert [(row["kind"], row["load"], row["copy"], row["sample"]) for row in rows] \
+        == [("middle", 30e-15, 0, 30), ("middle", 30e-15, 1, 31), ("middle", 30e-15, 2, 32),
+            ("switching", 2e-15, 0, 30), ("switching", 2e-15, 1, 31), ("switching", 2e-15, 2, 32)]

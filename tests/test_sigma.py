@@ -1,19 +1,26 @@
 import math
 from dataclasses import replace
+from pathlib import Path
 
 import numpy as np
 import pandas as pd
 import pytest
 
 from egret.cells.edges import geometry_name
-from egret.model.features import Device, DeviceTable
-from egret.model.sigma import (MISMATCH_FILE, SigmaError, SigmaModels, fit_scale, forward_ic, gm_over_id,
-                               pelgrom_coefficients, predictors, shifted, sigma_over_mean, sigma_vt, spread,
-                               vt_spreads)
+from egret.cells.montecarlo import SampleSet, TablePoint
+from egret.corners import Condition
+from egret.model.features import Device, DeviceTable, delay_estimate
+from egret.model.sigma import (MISMATCH_FILE, SCALE_LIMIT, SET_COLUMNS, SigmaError, SigmaModels, chain_with,
+                               condition_of, device_sigma, fit_models, fit_scales, forward_ic, gm_over_id,
+                               heldout_errors, model_spreads, pelgrom_coefficients, shifted, sigma_misses,
+                               sigma_over_mean, sigma_vt, skewness, spread, table_parts)
 from inv8_edges import INV8_FALL, INV8_RISE
 
+BUILD = Path(__file__).resolve().parents[1] / "build"
+COEFFICIENTS = {"nmos": 0.0039, "pmos": 0.0022}
 
-# ESTIMATOR
+
+# ESTIMATORS
 
 def test_spread_of_a_lognormal_sample_with_known_spread():
     generator = np.random.default_rng(2026)
@@ -33,16 +40,66 @@ def test_spread_refuses_bad_samples(values):
         spread(values)
 
 
+@pytest.mark.parametrize("logs, expected", [
+    ([0.0, 0.0, 3.0], math.sqrt(3)),      # m2 = 2, m3 = 2, g1 = 2 / 2^1.5, times sqrt(3 * 2) / 1
+    ([0.0, 0.0, 0.0, 4.0], 2.0),          # m2 = 3, m3 = 6, g1 = 6 / 3^1.5, times sqrt(4 * 3) / 2
+])
+def test_skewness_by_hand(logs, expected):
+    assert skewness(2e-9 * np.exp(logs)) == pytest.approx(expected, rel=1e-9)
+    assert skewness(2e-9 * np.exp(-np.array(logs))) == pytest.approx(-expected, rel=1e-9)
+
+
+def test_skewness_of_a_long_slow_tail():
+    generator = np.random.default_rng(7)
+    values = 1e-8 * np.exp(np.exp(generator.normal(0.0, 0.5, 400)))
+    assert skewness(values) > 0.5
+    assert skewness(1 / values) < -0.5
+
+
+@pytest.mark.parametrize("values", [[1e-9, 2e-9], [3e-9] * 3, [1e-9, 1e-9, 0.0]])
+def test_skewness_refuses(values):
+    with pytest.raises(SigmaError):
+        skewness(values)
+
+
+def test_skewness_refuses_many_equal_samples():
+    with pytest.raises(SigmaError):
+        skewness([1.7e-9] * 200)
+
+
+# The population spread of ln over (0, 0, d) is d sqrt(2) / 3, so the floor of 1e-9 lies at d = 2.12e-9
+@pytest.mark.parametrize("step, kept", [(2.2e-9, True), (2.0e-9, False)])
+def test_skewness_floor(step, kept):
+    values = np.exp([0.0, 0.0, step])
+    if kept:
+        assert skewness(values) == pytest.approx(math.sqrt(3), rel=1e-4)
+    else:
+        with pytest.raises(SigmaError, match="without spread"):
+            skewness(values)
+
+
 # PELGROM COEFFICIENTS FROM THE KIT
 
 def test_kit_coefficients(kit):
-    assert pelgrom_coefficients(kit.models / MISMATCH_FILE) == {"nmos": 0.0039, "pmos": 0.0022}
+    assert pelgrom_coefficients(kit.models / MISMATCH_FILE) == COEFFICIENTS
 
 
 def test_sigma_vt_by_hand():
     # inv_8 NMOS: eight fingers of 0.74 um by 0.13 um, each drawn on its own
     assert sigma_vt(0.0039, 0.74e-6, 0.13e-6, 8) == pytest.approx(0.0039 / math.sqrt(0.7696), rel=1e-9)
     assert sigma_vt(0.0039, 0.74e-6, 0.13e-6, 8) == pytest.approx(4.446e-3, rel=1e-3)
+
+
+def test_device_sigma_by_hand():
+    assert device_sigma(COEFFICIENTS, INV8_FALL, "on") == pytest.approx(4.446e-3, rel=1e-3)
+    assert device_sigma(COEFFICIENTS, INV8_FALL, "off") == pytest.approx(0.0022 / math.sqrt(1.12 * 0.13 * 8), rel=1e-9)
+    assert device_sigma(COEFFICIENTS, INV8_RISE, "on") == pytest.approx(2.038e-3, rel=1e-3)
+
+    # three NMOS in series of two fingers each, held by one PMOS finger
+    stacked = replace(INV8_FALL, stack=3, fingers=2, off_stack=1, off_fingers=1)
+    assert device_sigma(COEFFICIENTS, stacked, "on") == pytest.approx(0.0039 / math.sqrt(0.74 * 0.13 * 6), rel=1e-9)
+    assert device_sigma(COEFFICIENTS, stacked, "on") == pytest.approx(5.133e-3, rel=1e-3)
+    assert device_sigma(COEFFICIENTS, stacked, "off") == pytest.approx(5.766e-3, rel=1e-3)
 
 
 @pytest.mark.parametrize("text, message", [
@@ -62,7 +119,7 @@ def test_missing_mismatch_file(tmp_path):
         pelgrom_coefficients(tmp_path / MISMATCH_FILE)
 
 
-# GM/ID AND THE STAGE MODEL
+# GM/ID AND THE STAGE CHAIN
 
 def test_gm_over_id_limits():
     weak = Device(ic_on=1e-6, n_ut=0.03, vt0=0.45, specific_current=1e-6, id_half=1e-9)
@@ -83,94 +140,206 @@ def test_shift_moves_the_current_at_vdd_as_the_law_does():
     up = shifted(device, 1e-3, 0.4)
     assert up.vt0 == pytest.approx(0.471)
     assert math.log(device.ic_on / up.ic_on) / 1e-3 == pytest.approx(gm_over_id(device), rel=0.02)
-    assert shifted(device, -1e-3, 0.4).ic_on > device.ic_on
-
-
-def table_of(on: Device, off: Device) -> DeviceTable:
-    rows = []
-    for edge in (INV8_FALL,):
-        for geometry, device in ((geometry_name(edge.on_device), on), (geometry_name(edge.off_device), off)):
-            rows.append({"condition": "0p40V_m40C", "point": "tt", "geometry": geometry, "ic_on": device.ic_on,
-                         "n_ut": device.n_ut, "vt0": device.vt0, "is": device.specific_current,
-                         "id_half": device.id_half})
-    return DeviceTable(pd.DataFrame(rows))
+    assert up.id_half / device.id_half == pytest.approx(up.ic_on / device.ic_on, rel=1e-12)
+    down = shifted(device, -1e-3, 0.4)
+    assert down.ic_on > device.ic_on and down.id_half > device.id_half
 
 
 @pytest.fixture(scope="module")
 def weak_inverter():
     on, off = weak_device(1.5e-6), weak_device(1.0e-6)
-    return table_of(on, off), on
+    rows = [{"condition": "0p40V_m40C", "point": "tt", "geometry": geometry_name(device), "ic_on": fit.ic_on,
+             "n_ut": fit.n_ut, "vt0": fit.vt0, "is": fit.specific_current, "id_half": fit.id_half}
+            for device, fit in ((INV8_FALL.on_device, on), (INV8_FALL.off_device, off))]
+    return DeviceTable(pd.DataFrame(rows)), on
 
 
-def test_one_drive_limited_stage_is_gm_over_id_times_sigma_vt(weak_inverter):
-    """A fast input into a large load: the delay is the on device's drive, so s = gm/ID sigma(VT0)."""
+def stage_delay(table, moved=None, delta=0.0, slew=1e-12, load=300e-15):
+    chain = chain_with(table, "0p40V_m40C", "tt", INV8_FALL, 0.4, moved, delta)
+    return float(delay_estimate(chain, INV8_FALL.c_int, 0.4, slew, load))
+
+
+def test_on_device_sets_a_drive_limited_stage(weak_inverter):
+    """A fast input into a large load: d ln(delay) / d VT0 of the on device is its gm/ID."""
     table, on = weak_inverter
-    coefficients = {"nmos": 0.0039, "pmos": 0.0022}
-    switching, transition = vt_spreads(table, coefficients, "0p40V_m40C", "tt", INV8_FALL, 0.4, 1e-12, 300e-15)
-    expected = gm_over_id(on) * sigma_vt(0.0039, 0.74e-6, 0.13e-6, 8)
-    assert switching == pytest.approx(expected, rel=0.02)
-    assert transition == pytest.approx(expected, rel=0.02)
+    high, low = stage_delay(table, (0, "on"), 0.5e-3), stage_delay(table, (0, "on"), -0.5e-3)
+    assert math.log(high / low) / 1e-3 == pytest.approx(gm_over_id(on), rel=0.01)
+    assert stage_delay(table, (0, "off"), 1e-3) == pytest.approx(stage_delay(table), rel=1e-6)
 
 
-def test_slow_input_dilutes_the_switching_time(weak_inverter):
-    table, on = weak_inverter
-    coefficients = {"nmos": 0.0039, "pmos": 0.0022}
-    fast = vt_spreads(table, coefficients, "0p40V_m40C", "tt", INV8_FALL, 0.4, 1e-12, 10e-15)[0]
-    slow = vt_spreads(table, coefficients, "0p40V_m40C", "tt", INV8_FALL, 0.4, 100e-9, 10e-15)[0]
-    assert slow < 0.5 * fast
-
-
-def test_delay_carries_the_switching_spread(weak_inverter):
+@pytest.mark.parametrize("delta", [1e-3, -1e-3])
+def test_off_device_moves_the_switching_at_a_slow_input(weak_inverter, delta):
+    # A higher VT0 of the device turned off weakens the current holding the output, so the on device wins
+    # earlier. A higher VT0 of the on device delays it.
     table, _ = weak_inverter
-    coefficients = {"nmos": 0.0039, "pmos": 0.0022}
-    switching = vt_spreads(table, coefficients, "0p40V_m40C", "tt", INV8_FALL, 0.4, 12e-9, 10e-15)[0]
-    out = predictors(table, coefficients, "0p40V_m40C", "tt", INV8_FALL, 0.4, 12e-9, 10e-15, 5e-9)
-    assert out["delay"] == pytest.approx(switching * (5e-9 + 10e-9) / 5e-9, rel=1e-12)
-    with pytest.raises(SigmaError, match="not positive"):
-        predictors(table, coefficients, "0p40V_m40C", "tt", INV8_FALL, 0.4, 12e-9, 10e-15, -1e-9)
+    nominal = stage_delay(table, slew=1.2e-6, load=1e-15)
+    off = stage_delay(table, (0, "off"), delta, 1.2e-6, 1e-15)
+    on = stage_delay(table, (0, "on"), delta, 1.2e-6, 1e-15)
+    assert np.sign(off - nominal) == -np.sign(delta)
+    assert np.sign(on - nominal) == np.sign(delta)
 
 
-# SCALE AND MODELS
+# SPREAD FROM THE EDGE MODEL OF THE BUILD
 
-def test_fit_scale_is_the_geometric_mean():
-    assert fit_scale([0.1, 0.2], [0.15, 0.2]) == pytest.approx(math.sqrt(1.5 * 1.0), rel=1e-12)
+@pytest.fixture(scope="module")
+def inv8_model():
+    from egret.cells.speeds import load_speeds
+    from egret.model.regress import EdgeModel, model_path
+    path = model_path(BUILD, "0p40V_m40C", INV8_FALL.key)
+    if not path.exists():
+        pytest.skip("needs the inv_8 edge model of the build")
+    devices = DeviceTable(pd.read_csv(BUILD / "devices" / "ekv.csv"))
+    tau = load_speeds(BUILD / "cells" / "speeds.csv")[("0p40V_m40C", "tt")]
+    return EdgeModel.load(path), devices, tau
 
 
-@pytest.mark.parametrize("predicted, measured", [([], []), ([0.1], [0.1, 0.2]), ([0.1, 0.0], [0.1, 0.1]),
-                                                 ([0.1, float("nan")], [0.1, 0.1])])
-def test_fit_scale_refuses(predicted, measured):
+def test_model_spread_at_a_fast_input_is_gm_over_id_times_sigma_vt(inv8_model, kit):
+    model, devices, tau = inv8_model
+    coefficients = pelgrom_coefficients(kit.models / MISMATCH_FILE)
+    spreads = model_spreads(model, devices, coefficients, "tt", INV8_FALL, [0.5 * tau, 60 * tau],
+                            [300e-15, 1e-15])
+    assert {figure: list(parts) for figure, parts in spreads.items()} == {"delay": ["output"],
+                                                                           "transition": ["output"]}
+    delay, transition = spreads["delay"]["output"], spreads["transition"]["output"]
+    on = devices.get("0p40V_m40C", "tt", geometry_name(INV8_FALL.on_device))
+    expected = gm_over_id(on) * sigma_vt(0.0039, 0.74e-6, 0.13e-6, 8)
+    assert expected / 1.5 < delay[0] < 1.5 * expected
+    assert transition[1] < 0.1 * transition[0]
+    assert delay.shape == (2,)
+
+
+# SCALES
+
+PREDICTED = np.array([0.1, 0.05, 0.2, 0.3, 0.15])
+
+
+@pytest.mark.parametrize("ratios, expected", [
+    ([1.0, 2.0, 4.0], 2.0),
+    ([1.0, 2.0, 8.0, 4.0], math.sqrt(8.0)),
+    ([0.5, 8.0], 2.0),
+])
+def test_one_part_takes_the_geometric_mean(ratios, expected):
+    predicted = PREDICTED[:len(ratios)]
+    measured = predicted * ratios
+    assert fit_scales({"output": predicted}, measured) == {"output": pytest.approx(expected, rel=1e-12)}
+    assert fit_scales({"output": predicted[::-1]}, measured[::-1])["output"] == pytest.approx(expected, rel=1e-12)
+
+
+def synthetic(output_scale, inner_scale, factor=1.0):
+    """Parts whose share moves from the output stage to the inner ones across the points, and the spreads
+    they give at the scales named."""
+    output = np.array([0.10, 0.08, 0.05, 0.03, 0.02, 0.01])
+    inner = output[::-1].copy()
+    return {"output": output, "inner": inner}, factor * np.hypot(output_scale * output, inner_scale * inner)
+
+
+@pytest.mark.parametrize("output_scale, inner_scale", [(1.6, 0.5), (0.5, 1.6)])
+def test_two_parts_recover_their_scales(output_scale, inner_scale):
+    parts, measured = synthetic(output_scale, inner_scale)
+    assert fit_scales(parts, measured) == {"output": pytest.approx(output_scale, rel=1e-6),
+                                           "inner": pytest.approx(inner_scale, rel=1e-6)}
+
+
+@pytest.mark.parametrize("inner_scale, expected", [(19.0, 19.0), (21.0, SCALE_LIMIT)])
+def test_two_part_scale_just_inside_and_past_the_bound(inner_scale, expected):
+    parts, measured = synthetic(1.0, inner_scale)
+    assert fit_scales(parts, measured)["inner"] == pytest.approx(expected, rel=1e-6)
+
+
+@pytest.mark.parametrize("factor, expected", [(100.0, SCALE_LIMIT), (0.01, 1 / SCALE_LIMIT)])
+def test_two_part_scales_held_at_either_bound(factor, expected):
+    parts, measured = synthetic(1.0, 1.0, factor)
+    assert fit_scales(parts, measured) == {"output": pytest.approx(expected, rel=1e-6),
+                                           "inner": pytest.approx(expected, rel=1e-6)}
+
+
+GOOD = [0.1, 0.2]
+
+
+@pytest.mark.parametrize("parts, measured", [
+    ({"output": []}, []),
+    ({"output": [0.1]}, GOOD),
+    ({"output": GOOD, "inner": [0.1]}, GOOD),
+    ({"output": [0.1, float("nan")]}, GOOD),
+    ({"output": GOOD, "inner": [0.1, float("inf")]}, GOOD),
+    ({"output": GOOD}, [0.1, float("nan")]),
+    ({"output": GOOD}, [0.1, -0.1]),
+    ({"output": GOOD, "inner": GOOD}, [0.1, 0.0]),
+    ({"output": [0.1, 0.0]}, GOOD),
+    ({"output": [0.1, -0.2]}, GOOD),
+])
+def test_fit_scales_refuses(parts, measured):
     with pytest.raises(SigmaError):
-        fit_scale(predicted, measured)
+        fit_scales(parts, measured)
+
+
+# SIGMA MODELS
+
+SF, TT = ("sf", "0p40V_m40C"), ("tt", "0p40V_m40C")
+SCALES = {(*SF, INV8_RISE.key, "delay", "output"): 1.25, (*SF, INV8_RISE.key, "transition", "output"): 0.8}
 
 
 def test_models_round_trip(tmp_path):
-    keys = [(INV8_RISE.key, "delay"), (INV8_RISE.key, "transition")]
-    models = SigmaModels(dict(zip(keys, (1.25, 0.8))), dict(zip(keys, (0.01, 0.02))))
-    models.save(tmp_path / "sigma.csv")
+    SigmaModels(SCALES).save(tmp_path / "sigma.csv")
     back = SigmaModels.load(tmp_path / "sigma.csv")
-    assert back.ratio(INV8_RISE.key, "delay", 0.1) == pytest.approx(sigma_over_mean(0.125), rel=1e-6)
+    assert back.scales == pytest.approx(SCALES, rel=1e-6)
+    assert back.ratio(*SF, INV8_RISE.key, "delay", {"output": 0.1}) == pytest.approx(sigma_over_mean(0.125), rel=1e-6)
+    assert back.spread(*SF, INV8_RISE.key, "transition", {"output": [0.1, 0.2]}) \
+        == pytest.approx([0.08, 0.16], rel=1e-6)
     with pytest.raises(SigmaError, match="no sigma model"):
-        back.ratio(INV8_FALL.key, "delay", 0.1)
+        back.ratio(*SF, INV8_FALL.key, "delay", {"output": 0.1})
 
 
-@pytest.mark.parametrize("predictor, spread_expected", [(0.0079, 0.01), (0.0081, 1.25 * 0.0081), (1e-5, 0.01)])
-def test_floor_holds_where_the_stage_model_gives_almost_nothing(predictor, spread_expected):
-    models = SigmaModels({(INV8_RISE.key, "delay"): 1.25}, {(INV8_RISE.key, "delay"): 0.01})
-    assert models.spread(INV8_RISE.key, "delay", predictor) == pytest.approx(spread_expected, rel=1e-12)
+def test_two_part_spread_by_hand():
+    key = INV8_RISE.key
+    models = SigmaModels({(*SF, key, "delay", "output"): 2.0, (*SF, key, "delay", "inner"): 0.5})
+    # (2 x 0.1)^2 + (0.5 x 0.4)^2 = 0.08, and (2 x 0.3)^2 alone
+    assert models.spread(*SF, key, "delay", {"output": [0.1, 0.3], "inner": [0.4, 0.0]}) \
+        == pytest.approx([math.sqrt(0.08), 0.6], rel=1e-12)
+    single = SigmaModels({(*SF, key, "delay", "output"): 2.0})
+    with pytest.raises(SigmaError, match=r"no sigma model for .* \(inner\)"):
+        single.spread(*SF, key, "delay", {"output": 0.1, "inner": 0.4})
 
 
-def test_models_need_a_floor_for_every_scale():
-    with pytest.raises(SigmaError, match="a scale and a floor"):
-        SigmaModels({(INV8_RISE.key, "delay"): 1.25}, {})
+def test_trained_only_at_its_own_point():
+    models = SigmaModels(SCALES)
+    assert models.trained(*SF)
+    assert not models.trained(*TT)
+    assert not models.trained("sf", "0p40V_25C") and not models.trained("sf", "0p45V_m40C")
+    with pytest.raises(SigmaError, match="no sigma trained at tt 0p40V_m40C"):
+        models.spread(*TT, INV8_RISE.key, "delay", {"output": 0.1})
+    with pytest.raises(SigmaError, match="not a condition name"):
+        models.trained("sf", "0.40V_m40C")
 
 
-@pytest.mark.parametrize("text", ["edge_key,figure,scale,floor\n", "edge_key,figure,scale\na,delay,1\n",
-                                  "edge_key,figure,scale,floor\na,delay,-1,0.01\n",
-                                  "edge_key,figure,scale,floor\na,delay,1,0\n",
-                                  "edge_key,figure,scale,floor\na,delay,x,0.01\n"])
+@pytest.mark.parametrize("name, expected", [("0p40V_m40C", (0.4, -40.0)), ("1p20V_25C", (1.2, 25.0)),
+                                            ("0p60V_125C", (0.6, 125.0))])
+def test_condition_of(name, expected):
+    assert condition_of(name) == expected
+
+
+@pytest.mark.parametrize("name", ["0.40V_m40C", "0p40V", "0p40V_-40C", "0p40V_m40C_sf", ""])
+def test_condition_of_refuses(name):
+    with pytest.raises(SigmaError, match="not a condition name"):
+        condition_of(name)
+
+
+HEADER = "process,condition,edge_key,figure,part,scale\n"
+
+
+@pytest.mark.parametrize("text", [HEADER,
+                                  "condition,edge_key,figure,scale\n0p40V_m40C,a,delay,1\n",
+                                  "process,condition,edge_key,figure,part\nsf,0p40V_m40C,a,delay,output\n",
+                                  "condition,process,edge_key,figure,part,scale\n0p40V_m40C,sf,a,delay,output,1\n",
+                                  HEADER + "sf,0p40V_m40C,a,delay,output,-1\n",
+                                  HEADER + "sf,0p40V_m40C,a,delay,output,0\n",
+                                  HEADER + "sf,0p40V_m40C,a,delay,output,x\n",
+                                  HEADER + "sf,0p40V_m40C,a,delay,output,\n",
+                                  HEADER + "sf,0p40V_m40C,a,delay,stage,1\n",
+                                  HEADER + "sf,0.40V,a,delay,output,1\n"])
 def test_models_refuse_garbled_files(tmp_path, text):
     (tmp_path / "sigma.csv").write_text(text)
-    with pytest.raises((SigmaError, ValueError)):
+    with pytest.raises(ValueError):
         SigmaModels.load(tmp_path / "sigma.csv")
 
 
@@ -179,37 +348,77 @@ def test_models_missing(tmp_path):
         SigmaModels.load(tmp_path / "sigma.csv")
 
 
+# PARTS OF A TABLE ROW
+
+@pytest.mark.parametrize("inner, parts", [(0.03, {"output": 0.02, "inner": 0.03}), (math.nan, {"output": 0.02}),
+                                          ("", {"output": 0.02}), (None, {"output": 0.02})])
+def test_table_parts(inner, parts):
+    assert table_parts({"predictor_output": 0.02, "predictor_inner": inner}) == parts
+
+
+def test_table_parts_through_the_file(tmp_path):
+    rows = [dict.fromkeys(SET_COLUMNS, 1.0) | {"predictor_output": 0.02, "predictor_inner": inner}
+            for inner in (math.nan, 0.03)]
+    pd.DataFrame(rows, columns=SET_COLUMNS).to_csv(tmp_path / "sets.csv", index=False)
+    back = pd.read_csv(tmp_path / "sets.csv").to_dict("records")
+    assert [table_parts(row) for row in back] == [{"output": 0.02}, {"output": 0.02, "inner": 0.03}]
+
+
+@pytest.mark.parametrize("row", [{"predictor_inner": 0.03}, {"predictor_output": "x"}])
+def test_table_parts_refuses(row):
+    with pytest.raises((KeyError, ValueError)):
+        table_parts(row)
+
+
 # MODEL OF A PROFILE FROM THE SAMPLES
+
+def training_rows(process, factor, role="training"):
+    return [{"role": role, "process": process, "condition": "0p40V_m40C", "edge_key": INV8_RISE.key, "kind": kind,
+             "figure": figure, "spread": factor * 0.1, "predictor_output": 0.1, "predictor_inner": math.nan}
+            for kind in ("fast", "slow") for figure in ("delay", "transition")]
+
+
+def test_fit_models_at_each_training_point():
+    table = pd.DataFrame(training_rows("ss", 2.0) + training_rows("sf", 0.5) + training_rows("fs", 3.0, "heldout"),
+                         columns=SET_COLUMNS)
+    models = fit_models(table, [INV8_RISE.key])
+    assert models.points == [SF, ("ss", "0p40V_m40C")]
+    assert models.scales[("ss", "0p40V_m40C", INV8_RISE.key, "delay", "output")] == pytest.approx(2.0)
+    assert models.scales[(*SF, INV8_RISE.key, "transition", "output")] == pytest.approx(0.5)
+    assert len(models.scales) == 4
+    with pytest.raises(SigmaError, match="holds sg13g2_inv_8/A@-/fall"):
+        fit_models(table, [INV8_RISE.key, INV8_FALL.key])
+
 
 @pytest.fixture
 def profile(kit, tmp_path, monkeypatch):
-    """A flow whose Monte Carlo holds one training set of inv_8 and whose stage model gives 0.1 and 0.2."""
+    """A flow whose Monte Carlo holds one training set of inv_8 and whose edge model predicts 0.1 and 0.2."""
     import egret.cells.montecarlo as montecarlo
-    import egret.cells.speeds as speeds
     import egret.cells.train as train
     import egret.devices.sweep as sweep
+    import egret.model.regress as regress
     import egret.model.sigma as sigma
-    from egret.cells.montecarlo import SampleSet
     from egret.config import Flow
-    from egret.corners import Condition
 
-    item = SampleSet(1, "training", "tt", Condition(0.4, -40.0), 4)
+    item = SampleSet(1, "training", "tt", Condition(0.4, -40.0), 4, kinds=("reference",))
     monkeypatch.setattr(montecarlo, "read_sets", lambda flow: [item])
     monkeypatch.setattr(train, "edges_of", lambda flow: [INV8_RISE])
     monkeypatch.setattr(sweep, "load_fits", lambda path: pd.DataFrame(
         columns=["condition", "point", "geometry", "ic_on", "n_ut", "vt0", "is", "id_half"]))
-    monkeypatch.setattr(speeds, "load_speeds", lambda path: {})
-    monkeypatch.setattr(sigma, "reference_predictors", lambda *args: {INV8_RISE.key: {"delay": 0.1,
-                                                                                      "transition": 0.2}})
+    monkeypatch.setattr(regress.EdgeModel, "load", classmethod(lambda cls, path: None))
+    monkeypatch.setattr(sigma, "model_spreads", lambda *args: {"delay": {"output": np.array([0.1])},
+                                                               "transition": {"output": np.array([0.2])}})
     flow = Flow(tmp_path, "ci", {"build": "build"}, [], kit)
     (tmp_path / "build" / "cells").mkdir(parents=True)
+    pd.DataFrame(columns=montecarlo.NOMINAL_COLUMNS).to_csv(flow.build / "cells" / "mc_nominal.csv", index=False)
     return flow
 
 
-def write_samples(flow, delays, edge="rise", arc="A@-"):
+def write_samples(flow, delays, arc="A@-"):
     rows = [{"set": 1, "role": "training", "condition": "0p40V_m40C", "process": "tt", "sample": number,
-             "seed": 41000 + number, "cell": "sg13g2_inv_8", "arc": arc, "edge": edge, "slew": 4e-8, "load": 1e-14,
-             "delay": delay, "transition": 2 * delay} for number, delay in enumerate(delays)]
+             "seed": 41000 + number, "copy": number, "cell": "sg13g2_inv_8", "arc": arc, "edge": "rise",
+             "kind": "reference", "slew": 4e-8, "load": 1e-14, "delay": delay, "transition": 2 * delay}
+            for number, delay in enumerate(delays)]
     pd.DataFrame(rows).to_csv(flow.build / "cells" / "mc.csv", index=False)
 
 
@@ -219,11 +428,12 @@ def test_build_sigma_scales_measured_over_predicted(profile):
     write_samples(profile, delays)
     models = SigmaModels.load(build_sigma(profile))
     s = float(np.std(np.log(delays), ddof=1))
-    assert models.scales[(INV8_RISE.key, "delay")] == pytest.approx(s / 0.1, rel=1e-6)
-    assert models.scales[(INV8_RISE.key, "transition")] == pytest.approx(s / 0.2, rel=1e-6)
-    assert models.floors[(INV8_RISE.key, "delay")] == pytest.approx(s, rel=1e-6)
+    assert models.scales == {(*TT, INV8_RISE.key, "delay", "output"): pytest.approx(s / 0.1, rel=1e-6),
+                             (*TT, INV8_RISE.key, "transition", "output"): pytest.approx(s / 0.2, rel=1e-6)}
     table = pd.read_csv(profile.build / "models" / "sigma_sets.csv")
     assert list(table.figure) == ["delay", "transition"] and list(table.samples) == [4, 4]
+    assert list(table.kind) == ["reference"] * 2
+    assert list(table.predictor_output) == [0.1, 0.2] and table.predictor_inner.isna().all()
 
 
 def test_build_sigma_without_samples(profile):
@@ -235,12 +445,81 @@ def test_build_sigma_without_samples(profile):
 def test_build_sigma_short_of_samples(profile):
     from egret.model.sigma import build_sigma
     write_samples(profile, [1.0e-8, 1.1e-8, 0.9e-8])
-    with pytest.raises(SigmaError, match="has 3 samples, 4 planned"):
+    with pytest.raises(SigmaError, match="at the reference point has 3 samples, 4 planned"):
         build_sigma(profile)
 
 
 def test_build_sigma_with_an_unknown_arc_edge(profile):
     from egret.model.sigma import build_sigma
     write_samples(profile, [1.0e-8, 1.1e-8, 0.9e-8, 1.05e-8], arc="B@-")
-    with pytest.raises(SigmaError, match="unknown arc edges sg13g2_inv_8/B@-/rise"):
+    with pytest.raises(SigmaError, match="unknown arc edge sg13g2_inv_8/B@-/rise"):
         build_sigma(profile)
+
+
+# HELD-OUT PAIRS
+
+HELDOUT = SampleSet(24, "heldout", "sf", Condition(0.4, -40.0), 200, "sf_0p40V_m40C", "pairs.csv", 35.0,
+                    ("middle", "switching"))
+POINTS = {"middle": TablePoint("middle", 8.0, 30.0), "switching": TablePoint("switching", 25.0, 2.0)}
+MODELS = SigmaModels({(*SF, edge.key, figure, "output"): 1.0 for edge in (INV8_RISE, INV8_FALL)
+                      for figure in ("delay", "transition")})
+
+
+def heldout_table(ratios: dict, samples=200, predictor=None):
+    """Rows of (arc edge, kind, figure) whose model predicts sigma/mu 0.1, at the measured sigma/mu given."""
+    s = math.sqrt(math.log1p(0.1 ** 2)) if predictor is None else predictor
+    return pd.DataFrame([{"set": 24, "role": "heldout", "corner": "sf_0p40V_m40C", "edge_key": key, "kind": kind,
+                          "figure": figure, "samples": samples, "ratio": ratio, "predictor_output": s,
+                          "predictor_inner": math.nan}
+                         for (key, kind, figure), ratio in ratios.items()])
+
+
+@pytest.mark.parametrize("measured, passed", [(0.1 / 1.349, True), (0.1 / 1.351, False),
+                                              (0.1 / 0.651, True), (0.1 / 0.649, False)])
+def test_heldout_bound_both_senses(measured, passed):
+    errors = heldout_errors(heldout_table({(INV8_FALL.key, "middle", "delay"): measured}), MODELS, [HELDOUT])
+    row = errors.iloc[0]
+    assert row.predicted == pytest.approx(0.1, rel=1e-9)
+    assert row.error_pct == pytest.approx(100 * (0.1 - measured) / measured, rel=1e-9)
+    assert bool(row.passed) is passed
+
+
+def test_heldout_marks_the_written_figure():
+    table = heldout_table({(INV8_FALL.key, "middle", "delay"): 0.1, (INV8_FALL.key, "middle", "transition"): 0.1})
+    errors = heldout_errors(table, MODELS, [HELDOUT])
+    assert list(zip(errors.figure, errors.written)) == [("delay", True), ("transition", False)]
+
+
+def test_heldout_short_of_samples():
+    with pytest.raises(SigmaError, match="199 samples, 200 planned"):
+        heldout_errors(heldout_table({(INV8_FALL.key, "middle", "delay"): 0.1}, 199), MODELS, [HELDOUT])
+
+
+def test_heldout_set_without_rows():
+    with pytest.raises(SigmaError, match="no measured spread"):
+        heldout_errors(heldout_table({(INV8_FALL.key, "middle", "delay"): 0.1}), MODELS,
+                       [replace(HELDOUT, number=25)])
+
+
+@pytest.mark.parametrize("measured, predictor", [(math.nan, None), (0.0, None), (-0.1, None), (math.inf, None),
+                                                 (0.1, math.nan), (0.1, math.inf)])
+def test_heldout_refuses_a_ratio_that_is_not_finite(measured, predictor):
+    table = heldout_table({(INV8_FALL.key, "middle", "delay"): measured}, predictor=predictor)
+    with pytest.raises(SigmaError, match="at the middle point has sigma/mu"):
+        heldout_errors(table, MODELS, [HELDOUT])
+
+
+# A missed slew never names the pair, whether it missed by more than the delay or by less
+@pytest.mark.parametrize("delay, transition", [(0.06, 0.2), (0.2, 0.06)])
+def test_misses_count_only_the_written_figure(delay, transition):
+    table = heldout_table({(INV8_FALL.key, "middle", "delay"): delay, (INV8_FALL.key, "middle", "transition"):
+                           transition, (INV8_FALL.key, "switching", "delay"): 0.2,
+                           (INV8_FALL.key, "switching", "transition"): 0.1, (INV8_RISE.key, "middle", "delay"): 0.1,
+                           (INV8_RISE.key, "middle", "transition"): 0.3})
+    rows = sigma_misses("sf_0p40V_m40C", heldout_errors(table, MODELS, [HELDOUT]), POINTS)
+    assert [(row["edge"], row["kind"]) for row in rows] == [("fall", "middle"), ("fall", "switching")]
+    assert rows[0]["figure"] == "delay sigma at the middle point (8 tau, 30 fF)"
+    assert rows[0]["worst_pct"] == pytest.approx(100 * (0.1 - delay) / delay, abs=0.01)
+    assert rows[0]["ratio"] == pytest.approx(abs(0.1 - delay) / delay / 0.35, rel=1e-3)
+    assert rows[1]["worst_pct"] == pytest.approx(-50.0)
+    assert sigma_misses("fs_0p60V_125C", heldout_errors(table, MODELS, [HELDOUT]), POINTS) == []

@@ -1,16 +1,19 @@
+from dataclasses import replace
+from pathlib import Path
+
 import numpy as np
 import pandas as pd
 import pytest
 
-from egret.cells.montecarlo import SampleSet
+from egret.cells.montecarlo import SampleSet, TablePoint
 from egret.corners import Condition
+from egret.liberty.build import EXCLUDED_FIELDS, corner_misses
 from egret.liberty.header import LibertyError, read_header
 from egret.liberty.read import read_arcs
 from egret.liberty.writer import Arc, Cell, Leakage, Pin, Table, write_library
-from egret.model.sigma import SigmaModels, sigma_over_mean
+from egret.model.sigma import SET_COLUMNS, SIGMA_FIGURES, SigmaError, SigmaModels, heldout_errors, sigma_misses
 from egret.report.check import CheckError
 from egret.report.sigma import judge_heldout, judge_lvf
-from egret.report.sigma_sta import agrees, judge_sta_sigma, parse_dcalc
 from inv8_edges import INV8_FALL, INV8_RISE
 
 SLEWS = [1.5e-10, 3e-10, 6e-10]          # s
@@ -24,107 +27,216 @@ def header(kit):
 
 # HELD-OUT SIGMA
 
-HELDOUT = SampleSet(21, "heldout", "sf", Condition(0.4, -40.0), 200, "sf_0p40V_m40C", "slowest", 35.0)
-KEYS = [(edge.key, figure) for edge in (INV8_RISE, INV8_FALL) for figure in ("delay", "transition")]
-MODELS = SigmaModels({key: 1.0 for key in KEYS}, {key: 1e-3 for key in KEYS})
+SF = "sf_0p40V_m40C"
+TAU = 40e-12                             # s
+POINTS = {"drive": TablePoint("drive", 1.0, 100.0), "middle": TablePoint("middle", 8.0, 30.0),
+          "switching": TablePoint("switching", 25.0, 2.0)}
+EDGES = [INV8_FALL, INV8_RISE]
+HELDOUT = SampleSet(24, "heldout", "sf", Condition(0.4, -40.0), 200, SF, "all", 35.0, tuple(POINTS))
+SECOND = replace(HELDOUT, number=25, corner="fs_0p60V_125C")
+TRAINING = SampleSet(1, "training", "tt", Condition(0.4, -40.0), 50, kinds=("fast", "slow"))
+MODELS = SigmaModels({("sf", "0p40V_m40C", edge.key, figure, "output"): 1.0 for edge in EDGES
+                      for figure in SIGMA_FIGURES})
+PREDICTOR = np.sqrt(np.log1p(0.1 ** 2))  # sigma/mu 0.1 at scale 1
+WRITTEN = {SF: Path("egret_sg13g2_sf_0p40V_m40C.lib")}
+LEFT_OUT = {SF: None}
+NOTHING = pd.DataFrame(columns=EXCLUDED_FIELDS)
 
 
-def sets_table(ratios: dict, samples=200):
-    """Held-out rows whose model predicts sigma/mu 0.1 from predictor s with sigma_over_mean(s) = 0.1."""
-    s = np.sqrt(np.log1p(0.1 ** 2))
+def sets_table(errors=(), leave_out=(), samples=200):
+    """Held-out rows of both inverter edges at every kind of point, the model off by the given percent."""
+    errors = dict(errors)
     rows = []
-    for (key, figure), ratio in ratios.items():
-        rows.append({"set": 21, "role": "heldout", "condition": "0p40V_m40C", "process": "sf", "edge_key": key,
-                     "figure": figure, "samples": samples, "spread": np.sqrt(np.log1p(ratio ** 2)),
-                     "ratio": ratio, "predictor": s})
-    return pd.DataFrame(rows)
+    for edge in EDGES:
+        for kind, point in POINTS.items():
+            for figure in SIGMA_FIGURES:
+                if {(edge.edge, kind), (edge.edge, kind, figure)} & set(leave_out):
+                    continue
+                ratio = 0.1 / (1 + errors.get((edge.edge, kind, figure), 0.0) / 100)
+                rows.append({"set": 24, "role": "heldout", "condition": "0p40V_m40C", "process": "sf", "corner": SF,
+                             "edge_key": edge.key, "kind": kind, "slew": point.slew_tau * TAU,
+                             "load": point.load_ff * 1e-15, "figure": figure, "samples": samples,
+                             "spread": np.sqrt(np.log1p(ratio ** 2)), "ratio": ratio,
+                             "predictor_output": PREDICTOR, "predictor_inner": np.nan,
+                             "mean": 1e-10, "nominal": 1e-10, "mean_shift": 0.0, "skew": 0.0})
+    return pd.DataFrame(rows, columns=SET_COLUMNS)
 
 
-def both_figures(ratio_delay, ratio_transition=0.1):
-    return {(INV8_FALL.key, "delay"): ratio_delay, (INV8_FALL.key, "transition"): ratio_transition}
+def judged(errors=(), leave_out=()):
+    return heldout_errors(sets_table(errors, leave_out), MODELS, [HELDOUT])
 
 
-@pytest.mark.parametrize("measured, passed", [(0.1 / 1.349, True), (0.1 / 1.351, False),
-                                              (0.1 / 0.651, True), (0.1 / 0.649, False)])
-def test_heldout_bound_both_senses(measured, passed):
-    verdict, rows = judge_heldout(sets_table(both_figures(measured)), MODELS, [HELDOUT], [INV8_FALL])
+def gate(rise=0.5):
+    return pd.DataFrame([{"edge_key": edge.key, "edge": edge.edge, "gate": "random", "figure": "delay",
+                          "ratio": ratio, "worst_pct": 5 * ratio, "worst_ps": 100 * ratio, "passed": ratio <= 1}
+                         for edge, ratio in ((INV8_RISE, rise), (INV8_FALL, 0.5))])
+
+
+def listing(errors, rise=0.5):
+    """excluded.csv of the corner as the build writes it and the check reads it."""
+    rows = corner_misses(SF, gate(rise), EDGES, sigma_misses(SF, errors, POINTS))
+    return pd.DataFrame(rows, columns=EXCLUDED_FIELDS).astype(str)
+
+
+@pytest.mark.parametrize("error, passed", [(34.9, True), (35.1, False), (-34.9, True), (-35.1, False)])
+def test_heldout_bound_both_signs(error, passed):
+    errors = judged({("rise", "middle", "delay"): error})
+    row = errors[(errors.edge_key == INV8_RISE.key) & (errors.kind == "middle") & (errors.figure == "delay")].iloc[0]
+    assert row.predicted == pytest.approx(0.1, rel=1e-9)
+    assert row.error_pct == pytest.approx(error, rel=1e-9)
+    assert row.bound_pct == 35.0 and bool(row.passed) is passed
+    assert errors.passed.sum() == len(errors) - (not passed)
+
+    verdict = judge_heldout(errors, [HELDOUT], EDGES, NOTHING, WRITTEN)
     assert verdict.passed is passed
-    row = [row for row in rows if row["figure"] == "delay"][0]
-    assert row["predicted"] == pytest.approx(0.1, rel=1e-9)
-    assert row["error_pct"] == pytest.approx(100 * (0.1 - measured) / measured, rel=1e-9)
+    if not passed:
+        assert verdict.lines[0] == (f"FAIL {SF} {INV8_RISE.key} at the middle point: sigma off by {error:+.2f} %, "
+                                    f"and the corner is written")
 
 
-@pytest.mark.parametrize("first, second", [(0.09, 0.12), (0.12, 0.09)])
+def test_heldout_miss_at_a_corner_left_out_and_listed_passes():
+    errors = judged({("rise", "middle", "delay"): 35.1})
+    verdict = judge_heldout(errors, [HELDOUT], EDGES, listing(errors), LEFT_OUT)
+    assert verdict.passed, verdict.lines
+    assert verdict.lines[0] == f"left out {SF}: {INV8_RISE.key} at the middle point, sigma off by +35.10 %"
+
+
+def test_heldout_miss_not_in_excluded_fails():
+    errors = judged({("rise", "middle", "delay"): 35.1})
+    other = listing(judged({("rise", "switching", "delay"): 35.1}))
+    verdict = judge_heldout(errors, [HELDOUT], EDGES, other, LEFT_OUT)
+    assert not verdict.passed
+    assert verdict.lines[:2] == [
+        f"FAIL {SF} {INV8_RISE.key} at the middle point: sigma off by +35.10 %, not in excluded.csv",
+        f"FAIL {SF} {INV8_RISE.key} at the switching point: in excluded.csv but within the bound"]
+
+
+def test_heldout_listed_pair_that_passed_fails():
+    stale = listing(judged({("fall", "drive", "delay"): -40.0}))
+    verdict = judge_heldout(judged(), [HELDOUT], EDGES, stale, LEFT_OUT)
+    assert not verdict.passed
+    assert verdict.lines[0] == f"FAIL {SF} {INV8_FALL.key} at the drive point: in excluded.csv but within the bound"
+
+
+@pytest.mark.parametrize("first, second", [(20.0, -30.0), (-30.0, 20.0)])
 def test_heldout_reports_the_worst_either_order(first, second):
-    verdict, _ = judge_heldout(sets_table(both_figures(first, second)), MODELS, [HELDOUT], [INV8_FALL])
-    worst = "delay" if abs(0.1 / first - 1) > abs(0.1 / second - 1) else "transition"
-    assert f"worst {INV8_FALL.key} {worst}" in verdict.lines[-1]
+    errors = judged({("fall", "drive", "delay"): first, ("rise", "middle", "delay"): second,
+                     ("fall", "switching", "transition"): 2 * first, ("rise", "switching", "transition"): 2 * second})
+    verdict = judge_heldout(errors, [HELDOUT], EDGES, NOTHING, WRITTEN)
+    key, kind = (INV8_FALL.key, "drive") if first == -30.0 else (INV8_RISE.key, "middle")
+    slow = (INV8_FALL.key, "switching") if first == -30.0 else (INV8_RISE.key, "switching")
+    assert verdict.passed
+    assert verdict.lines[-2:] == [
+        f"{SF}: 6 written figures of 6 pairs, 0 past 35 %, worst {key} delay at the {kind} point -30.0 %",
+        f"not written, transition: 2 of 6 past 35 %, worst {slow[0]} at the {slow[1]} point -60.0 %"]
 
 
-def test_heldout_without_rows():
-    with pytest.raises(CheckError, match="no measured spread"):
-        judge_heldout(sets_table({}).reindex(columns=["set", "edge_key"]), MODELS, [HELDOUT], [INV8_FALL])
+# A slew past its bound is reported, but neither fails the check nor wants a row in excluded.csv
+def test_heldout_slew_miss_is_not_written():
+    errors = judged({("rise", "middle", "transition"): 80.0})
+    verdict = judge_heldout(errors, [HELDOUT], EDGES, NOTHING, WRITTEN)
+    assert verdict.passed, verdict.lines
+    assert verdict.lines[-1] == (f"not written, transition: 1 of 6 past 35 %, worst {INV8_RISE.key} at the "
+                                 f"middle point +80.0 %")
+    assert sigma_misses(SF, errors, POINTS) == []
 
 
-def test_heldout_missing_a_figure():
-    with pytest.raises(CheckError, match="0 rows"):
-        judge_heldout(sets_table({(INV8_FALL.key, "delay"): 0.1}), MODELS, [HELDOUT], [INV8_FALL])
+# The rising output that follows its input is wanted at every kind but the fastest
+@pytest.mark.parametrize("kinds", [tuple(POINTS), tuple(POINTS)[::-1]])
+def test_heldout_without_a_rising_output_at_the_fastest_kind(kinds):
+    item = replace(HELDOUT, kinds=kinds)
+    errors = heldout_errors(sets_table(leave_out=[("rise", "drive")]), MODELS, [item])
+    assert judge_heldout(errors, [item], EDGES, NOTHING, WRITTEN).passed
+    errors = heldout_errors(sets_table(leave_out=[("rise", "middle")]), MODELS, [item])
+    with pytest.raises(CheckError, match="no rising output at the middle point"):
+        judge_heldout(errors, [item], EDGES, NOTHING, WRITTEN)
 
 
-def test_heldout_missing_a_cell():
-    other = INV8_FALL.__class__(**{**INV8_FALL.__dict__, "cell": "sg13g2_nand3_1"})
-    with pytest.raises(CheckError, match="no arc edge of sg13g2_nand3_1"):
-        judge_heldout(sets_table(both_figures(0.1)), MODELS, [HELDOUT], [INV8_FALL, other])
+@pytest.mark.parametrize("leave_out, sets, edges, match", [
+    ((), [TRAINING], EDGES, "the profile has no held-out Monte Carlo set"),
+    ((), [HELDOUT, SECOND], EDGES, r"set25 \(fs_0p60V_125C\) has no judged pair"),
+    ((), [HELDOUT], EDGES + [replace(INV8_FALL, cell="sg13g2_nand3_1")], "set24: no pair of sg13g2_nand3_1"),
+    ([("rise", "switching"), ("fall", "switching")], [HELDOUT], EDGES,
+     r"kinds of point \['drive', 'middle'\], the set names \['drive', 'middle', 'switching'\]"),
+    ((), [replace(HELDOUT, kinds=("drive", "middle"))], EDGES,
+     r"kinds of point \['drive', 'middle', 'switching'\], the set names \['drive', 'middle'\]"),
+    ([("fall", "drive", "transition")], [HELDOUT], EDGES, r"A@-/fall', 'drive'\) has figures \['delay'\]"),
+    ([("rise", "switching")], [HELDOUT], EDGES, "no rising output at the switching point")])
+def test_heldout_refusals(leave_out, sets, edges, match):
+    errors = judged(leave_out=leave_out)
+    with pytest.raises(CheckError, match=match):
+        judge_heldout(errors, sets, edges, NOTHING, WRITTEN)
 
 
-def test_heldout_short_of_samples():
-    with pytest.raises(CheckError, match="199 samples"):
-        judge_heldout(sets_table(both_figures(0.1), samples=199), MODELS, [HELDOUT], [INV8_FALL])
+@pytest.mark.parametrize("table, sets, match", [
+    (sets_table(samples=199), [HELDOUT], "199 samples, 200 planned"),
+    (sets_table(), [HELDOUT, SECOND], r"set25 \(fs_0p60V_125C\) has no measured spread"),
+    (sets_table().replace({"edge_key": {INV8_FALL.key: "sg13g2_inv_8/A@-/high"}}), [HELDOUT],
+     "no sigma model for sg13g2_inv_8/A@-/high"),
+    (sets_table().replace({"process": {"sf": "fs"}}), [replace(HELDOUT, process="fs")],
+     "no sigma trained at fs 0p40V_m40C"),
+    (sets_table().assign(ratio=np.nan), [HELDOUT], "has sigma/mu nan measured"),
+    (sets_table().assign(ratio=0.0), [HELDOUT], "has sigma/mu 0.0 measured")])
+def test_heldout_errors_refusals(table, sets, match):
+    with pytest.raises(SigmaError, match=match):
+        heldout_errors(table, MODELS, sets)
 
 
-def test_profile_without_heldout_set():
-    training = SampleSet(1, "training", "tt", Condition(0.4, -40.0), 50)
-    with pytest.raises(CheckError, match="no held-out"):
-        judge_heldout(sets_table(both_figures(0.1)), MODELS, [training], [INV8_FALL])
+# EXCLUDED.CSV ROWS OF HELD-OUT SIGMA
+
+# The delay names the pair whether the slew beside it missed by more or by less
+@pytest.mark.parametrize("delay, transition", [(40.0, -52.346), (-52.346, 40.0)])
+def test_sigma_miss_names_the_delay_in_both_orders(delay, transition):
+    errors = judged({("rise", "switching", "delay"): delay, ("rise", "switching", "transition"): transition})
+    assert sigma_misses(SF, errors, POINTS) == [
+        {"corner": SF, "cell": "sg13g2_inv_8", "arc": "A@-", "edge": "rise", "scope": "sigma",
+         "figure": "delay sigma at the switching point (25 tau, 2 fF)", "worst_pct": round(delay, 2), "worst_ps": "",
+         "kind": "switching", "ratio": pytest.approx(abs(delay) / 35)}]
 
 
-# OPENSTA'S REPORT
-
-DCALC = """Library: lib
-Cell: sg13g2_inv_8
-A ^ -> Y v
-Delay = 240.716995
-Delay sigma(early) = 7.645689
-Delay sigma(late) = 7.645690
-Slew = 73.408401
-A v -> Y ^
-Delay = 206.009003
-Slew sigma(early) = 4.586190
-"""
+def test_sigma_misses_one_row_a_pair():
+    errors = judged({("rise", "middle", "delay"): 36.0, ("rise", "middle", "transition"): 37.0,
+                     ("fall", "drive", "delay"): -36.0, ("fall", "switching", "delay"): 34.0,
+                     ("rise", "switching", "transition"): 60.0})
+    rows = sigma_misses(SF, errors, POINTS)
+    assert [(row["edge"], row["kind"], row["worst_pct"]) for row in rows] == [("fall", "drive", -36.0),
+                                                                             ("rise", "middle", 36.0)]
+    assert sigma_misses("fs_0p60V_125C", errors, POINTS) == []
+    assert sigma_misses(SF, judged(), POINTS) == []
 
 
-def test_parse_dcalc():
-    values = parse_dcalc(DCALC)
-    assert values[("fall", "Delay")] == 240.716995
-    assert values[("fall", "Delay sigma(late)")] == 7.64569
-    assert values[("rise", "Delay")] == 206.009003
-    assert values[("rise", "Slew sigma(early)")] == 4.58619
-    assert ("rise", "Slew") not in values
+# CORNER ROW WITH HELD-OUT SIGMA
+
+@pytest.mark.parametrize("middle, switching, worst", [(40.0, -50.0, "switching"), (-50.0, 40.0, "middle")])
+def test_corner_row_of_sigma_misses_alone(middle, switching, worst):
+    errors = judged({("rise", "middle", "delay"): middle, ("rise", "switching", "delay"): switching})
+    rows = corner_misses(SF, gate(), EDGES, sigma_misses(SF, errors, POINTS))
+    assert [row["scope"] for row in rows] == ["corner", "sigma", "sigma"]
+    point = "(25 tau, 2 fF)" if worst == "switching" else "(8 tau, 30 fF)"
+    assert rows[0] == {"corner": SF, "cell": "*", "arc": "*", "edge": "*", "scope": "corner",
+                       "figure": f"2 held-out sigmas missed, worst sg13g2_inv_8 A@- delay sigma at the {worst} "
+                                 f"point {point}",
+                       "worst_pct": -50.0, "worst_ps": "", "kind": ""}
+    assert all("ratio" not in row for row in rows)
 
 
-def test_parse_dcalc_refuses_garbled_lines():
-    with pytest.raises(CheckError, match="unparsed"):
-        parse_dcalc("A ^ -> Y v\nDelay = 2.4O\n")
-    with pytest.raises(CheckError, match="before any arc heading"):
-        parse_dcalc("Delay = 2.4\n")
+def test_corner_row_of_gate_misses_alone():
+    rows = corner_misses(SF, gate(1.2), EDGES, [])
+    assert rows == corner_misses(SF, gate(1.2), EDGES)
+    assert [(row["scope"], row["kind"]) for row in rows] == [("corner", ""), ("edge", "")]
+    assert rows[0]["figure"] == "1 arc edges missed, worst sg13g2_inv_8 A@- rise delay at a random point"
+    assert corner_misses(SF, gate(), EDGES, []) == []
 
 
-def test_agrees_at_single_precision():
-    assert agrees(7.645689, 7.64569)
-    assert agrees(1.0 + 2 ** -21, 1.0)
-    assert not agrees(1.0 + 2 ** -19, 1.0)
-    assert agrees(1.0 + 0.9e-5, 1.0, on_grid=False)
-    assert not agrees(1.0 + 1.1e-5, 1.0, on_grid=False)
+# The corner row gives the gate's worst, whether the sigma miss is the greater or the lesser
+@pytest.mark.parametrize("rise", [1.2, 2.0])
+def test_corner_row_of_gate_and_sigma_misses(rise):
+    sigma = sigma_misses(SF, judged({("rise", "middle", "delay"): 50.0}), POINTS)
+    rows = corner_misses(SF, gate(rise), EDGES, sigma)
+    assert [row["scope"] for row in rows] == ["corner", "edge", "sigma"]
+    assert rows[0]["worst_pct"] == pytest.approx(5 * rise) and rows[0]["worst_ps"] == pytest.approx(100 * rise)
+    assert rows[0]["figure"] == ("1 arc edges missed, worst sg13g2_inv_8 A@- rise delay at a random point, and 1 "
+                                 "held-out sigmas")
 
 
 # LVF IN A WRITTEN LIBRARY
@@ -135,13 +247,16 @@ def table(base, step):
     return Table(list(SLEWS), list(LOADS), base * (1 + step * rows + 3.7 * step * columns + 0.3 * step * rows * columns))
 
 
-def inverter(sigma=True, scale=0.05):
+DELAY = ("cell_rise", "cell_fall")
+EVERY = DELAY + ("rise_transition", "fall_transition")
+
+
+def inverter(sigma=DELAY, scale=0.05):
+    """An inverter with the sigma tables of the nominal kinds named, the delay's alone as the build writes."""
     nominal = {"cell_rise": table(4e-11, 0.3), "cell_fall": table(3e-11, 0.25), "rise_transition": table(6e-11, 0.4),
                "fall_transition": table(5e-11, 0.35)}
-    lvf = None
-    if sigma:
-        lvf = {f"ocv_sigma_{name}": Table(t.index_1, t.index_2, scale * (1 + 0.1 * number) * t.values)
-               for number, (name, t) in enumerate(nominal.items())}
+    lvf = {f"ocv_sigma_{name}": Table(t.index_1, t.index_2, scale * (1 + 0.1 * number) * t.values)
+           for number, (name, t) in enumerate(nominal.items()) if name in sigma} or None
     arc = Arc("A", "negative_unate", None, nominal["cell_rise"], nominal["cell_fall"], nominal["rise_transition"],
               nominal["fall_transition"], table(1e-15, 0.1), table(9e-16, 0.1), lvf)
     return Cell("sg13g2_inv_8", 5.4432, [Pin("A", "input", 2e-15, 1.9e-15, 2.1e-15, None, None, None),
@@ -154,24 +269,52 @@ def write(header, path, cell):
     return path
 
 
+TRAINED = {"tt_0p80V_25C"}
+
+
 def test_lvf_written_and_read(header, tmp_path):
     path = write(header, tmp_path / "lvf.lib", inverter())
     arc = read_arcs(path)[0]
     written = arc.sigma["ocv_sigma_cell_fall"][0]
     assert written[3] == "early_and_late"
     assert np.allclose(written[2], 0.05 * 1.1 * arc.tables["cell_fall"][2], rtol=1e-5)
-    assert judge_lvf({"tt_0p80V_25C": path, "ss_0p40V_m40C": None}).passed
+    assert sorted(arc.sigma) == ["ocv_sigma_cell_fall", "ocv_sigma_cell_rise"]
+    verdict = judge_lvf({"tt_0p80V_25C": path, "ss_0p40V_m40C": None}, TRAINED)
+    assert verdict.passed, verdict.lines
+    assert verdict.lines == ["tt_0p80V_25C: 1 timing arcs, each with the sigma tables ocv_sigma_cell_rise, "
+                             "ocv_sigma_cell_fall"]
 
 
 def test_lvf_missing_fails(header, tmp_path):
-    verdict = judge_lvf({"tt_0p80V_25C": write(header, tmp_path / "plain.lib", inverter(sigma=False))})
+    verdict = judge_lvf({"tt_0p80V_25C": write(header, tmp_path / "plain.lib", inverter(sigma=()))}, TRAINED)
     assert not verdict.passed
     assert "ocv_sigma_cell_rise sigma types []" in verdict.lines[0]
 
 
+def test_lvf_with_a_slew_sigma_fails(header, tmp_path):
+    verdict = judge_lvf({"tt_0p80V_25C": write(header, tmp_path / "every.lib", inverter(EVERY))}, TRAINED)
+    assert not verdict.passed
+    assert verdict.lines == [
+        "FAIL tt_0p80V_25C: sg13g2_inv_8 A->Y: ocv_sigma_rise_transition written, but its figure's sigma is not",
+        "FAIL tt_0p80V_25C: sg13g2_inv_8 A->Y: ocv_sigma_fall_transition written, but its figure's sigma is not"]
+    assert judge_lvf({"tt_0p80V_25C": tmp_path / "every.lib"}, TRAINED, EVERY).passed
+
+
+@pytest.mark.parametrize("sigma, passed", [((), True), (DELAY, False), (("cell_fall",), False)])
+def test_lvf_of_an_untrained_corner(header, tmp_path, sigma, passed):
+    path = write(header, tmp_path / "lvf.lib", inverter(sigma))
+    verdict = judge_lvf({"tt_0p80V_25C": path}, {"sf_0p40V_m40C"})
+    assert verdict.passed is passed
+    if passed:
+        assert verdict.lines == ["tt_0p80V_25C: no sigma trained, no sigma table written"]
+    else:
+        assert verdict.lines[0].startswith("FAIL tt_0p80V_25C: no sigma is trained here, but the library carries "
+                                           "ocv_sigma_cell_fall")
+
+
 def test_lvf_with_no_library_written_cannot_run():
     with pytest.raises(CheckError, match="no library written"):
-        judge_lvf({"tt_0p80V_25C": None})
+        judge_lvf({"tt_0p80V_25C": None}, TRAINED)
 
 
 def test_sigma_type_missing_is_refused(header, tmp_path):
@@ -201,33 +344,3 @@ def test_writer_refuses_an_unknown_sigma_table(header, tmp_path):
     cell.arcs["Y"][0].sigma["ocv_sigma_rise_power"] = cell.arcs["Y"][0].sigma["ocv_sigma_cell_rise"]
     with pytest.raises(LibertyError, match="not an LVF sigma table"):
         write(header, tmp_path / "bad.lib", cell)
-
-
-@pytest.mark.parametrize("row, column", [(1, 2), (2, 3), (0, 0)])
-def test_opensta_reports_the_written_sigma(header, tmp_path, row, column):
-    path = write(header, tmp_path / "lvf.lib", inverter())
-    verdict = judge_sta_sigma({"tt_0p80V_25C": path}, tmp_path / "sta", row=row, column=column)
-    assert verdict.passed, verdict.lines
-
-
-def test_opensta_without_early_and_late_cannot_compare(header, tmp_path):
-    """With sigma_type early alone OpenSTA 3.1 reports no delay sigma, and the check stops."""
-    path = write(header, tmp_path / "lvf.lib", inverter())
-    path.write_text(path.read_text().replace("sigma_type : early_and_late;", "sigma_type : early;"))
-    with pytest.raises(CheckError, match="no 'Delay sigma\\(early\\)' of the rise edge"):
-        judge_sta_sigma({"tt_0p80V_25C": path}, tmp_path / "sta")
-
-
-def test_opensta_value_unlike_the_file_fails(header, tmp_path, monkeypatch):
-    path = write(header, tmp_path / "lvf.lib", inverter())
-    import egret.report.sigma_sta as sigma_check
-    real = sigma_check.parse_dcalc
-
-    def doubled(text):
-        return {key: 2 * value if "sigma(late)" in key[1] else value for key, value in real(text).items()}
-
-    monkeypatch.setattr(sigma_check, "parse_dcalc", doubled)
-    verdict = judge_sta_sigma({"tt_0p80V_25C": path}, tmp_path / "sta")
-    assert not verdict.passed
-    assert len(verdict.lines) == 8 and all("sigma(late)" in line for line in verdict.lines)
-    assert sum("last interval" in line for line in verdict.lines) == 4

@@ -23,6 +23,15 @@ SAMPLES = 50
 SEED_BASE = 90000                        # apart from every flow set
 NMOS = Geometry("nmos", 0.74e-6, 0.13e-6)
 
+# The passing slow edge is far beyond the flow's tables. At 60 tau (1.6 us), the slowest index point, the output
+# still lags its DC curve by about 80 mV of input, where the PMOS is already off, so sigma(delay) follows the
+# NMOS VT0 alone and comes out 1.9 times sigma(VM) over the ramp rate. That case stays in as a listed miss.
+SLOW_SLEW, SMALL_LOAD = 52e-6, 1e-15     # about 2000 tau of 26 ns
+TABLE_SLEW = 1.56e-6                     # 60 tau, the slowest index point
+SLOW_SAMPLES = 50
+SLOW_SEED_BASE = 91000                   # apart from every flow set and from SEED_BASE
+VM_STEP = 0.5e-3
+
 
 def gm_over_id_by_sweep(kit, folder) -> float:
     """gm/ID of one inv_8 NMOS finger at VGS = VDS = VDD, from a PSP sweep by central difference."""
@@ -63,3 +72,81 @@ def test_inv8_delay_sigma_against_gm_over_id_times_sigma_vt(kit, tmp_path):
     measured = delay_spread(kit, tmp_path / "samples")
     assert 25 < gm_over_id < 45
     assert 1 / 1.5 <= measured / expected <= 1.5, (measured, gm_over_id, sigma)
+
+
+def with_sweep(deck: str, vdd: float) -> str:
+    """The deck with a DC sweep of the input ahead of its transient, which keeps the sweep's mismatch draw."""
+    head, marker, tail = deck.partition("alter @vin_a[pwl]")
+    assert marker, "no input source alter in the deck"
+    sweep = [f"dc Vin_A 0 {vdd:.6g} {VM_STEP:g}",
+             f"meas dc vm when v(y)={vdd / 2:.6g} fall=1",
+             'echo "EGRET vm=$&vm"',
+             "destroy all"]
+    return head + "\n".join(sweep) + "\n" + marker + tail
+
+
+def switching_samples(kit, folder, slew: float) -> tuple[list[float], list[float], dict]:
+    """Delay and switching point of every sample, and the transient records of sample 0 with and without the sweep."""
+    subckt = read_subckt(NETLIST)
+    runs, plans = [], {}
+    for sample in range(SLOW_SAMPLES):
+        process = ProcessPoint(f"slow{sample:02d}", "mos_tt_mismatch", SLOW_SEED_BASE + sample)
+        point = Point("0p40V_m40C", VDD, TEMP, process.name, INV8_FALL, slew, SMALL_LOAD, TAU, 3, sample)
+        deck = deck_text("sg13g2_inv_8", NETLIST, subckt.ports, subckt.inputs, "Y", process, [point], STEPS, 1.0,
+                         solver=SOLVER)
+        plans[process.name] = point
+        runs.append(Run(process.name, with_sweep(deck, VDD)))
+        if sample == 0:
+            plans["plain"] = point
+            runs.append(Run("plain", deck))
+
+    delays, switching, first = [], [], {}
+    for result in run_many(runs, kit, folder, JOBS):
+        transient = {int(record["point"]): record for record in result.records if "point" in record}
+        measured = judge(transient.get(0), plans[result.key], result.folder / "deck.sp")
+        assert not measured.failure, f"{result.folder}: {measured.failure}"
+        if result.key in ("plain", "slow00"):
+            first[result.key] = transient[0]
+        if result.key == "plain":
+            continue
+        sweeps = [record["vm"] for record in result.records if "vm" in record]
+        assert len(sweeps) == 1 and math.isfinite(sweeps[0]), f"{result.folder}: no switching point"
+        delays.append(measured.delay)
+        switching.append(sweeps[0])
+    return delays, switching, first
+
+
+def switching_ratio(kit, folder, slew: float) -> float:
+    """sigma of the delay over sigma(VM) over the ramp rate, after the checks that the draw is kept and that
+    the output lags the switching point."""
+    delays, switching, first = switching_samples(kit, folder, slew)
+    rate = 0.6 * VDD / slew
+    sigma_vm = float(np.std(switching, ddof=1))
+
+    # same draw with and without the sweep
+    for name in ("tin", "tout"):
+        assert first["plain"][name] == first["slow00"][name], (name, first["plain"][name], first["slow00"][name])
+
+    # The output lags its DC curve, so it crosses VDD/2 only after the input has passed VM. A swapped edge
+    # fails here, because at this slew its spread also lies within the factor of 1.5.
+    lags = np.asarray(delays) - (np.asarray(switching) - VDD / 2) / rate
+    assert np.all(lags > 0), lags.min()
+    assert sigma_vm > 1e-3, sigma_vm
+    return float(np.std(delays, ddof=1)) / (sigma_vm / rate)
+
+
+@pytest.mark.spice
+def test_inv8_slow_edge_delay_sigma_against_switching_point(kit, tmp_path):
+    """Hand cross-check: sigma of inv_8's falling delay at a slow input into a small load, against sigma of its
+    switching point VM over the input ramp's rate, within a factor of 1.5."""
+    ratio = switching_ratio(kit, tmp_path / "slow", SLOW_SLEW)
+    assert 1 / 1.5 <= ratio <= 1.5, ratio
+
+
+@pytest.mark.spice
+@pytest.mark.xfail(strict=True, reason="listed miss flow:case:25.5: at 60 tau the output lags VM and the NMOS "
+                                       "VT0 sets sigma(delay), 1.9 times sigma(VM) over the ramp rate")
+def test_inv8_table_edge_delay_sigma_against_switching_point(kit, tmp_path):
+    """The same cross-check at the slowest index point, 60 tau into 1 fF."""
+    ratio = switching_ratio(kit, tmp_path / "table", TABLE_SLEW)
+    assert 1 / 1.5 <= ratio <= 1.5, ratio

@@ -18,12 +18,22 @@ SAMPLE_ROUND = 3                         # the round column of a Monte Carlo poi
 SET_STRIDE = 1000                        # seeds base + 1000 set + sample
 SET_COUNT = 50                           # set numbers 0 to 49, so every seed lies below base + 50000
 ROLES = ("training", "heldout")
-COLUMNS = ["set", "role", "condition", "process", "sample", "seed", "copy", "cell", "arc", "edge", "slew", "load",
-           "delay", "transition"]
+COLUMNS = ["set", "role", "condition", "process", "sample", "seed", "copy", "cell", "arc", "edge", "kind", "slew",
+           "load", "delay", "transition"]
+NOMINAL_COLUMNS = ["set", "condition", "process", "cell", "arc", "edge", "kind", "slew", "load", "delay",
+                   "transition"]
+PAIR_COLUMNS = ["cell", "arc", "edge", "kind"]
 
 
 class MonteCarloError(RuntimeError):
     pass
+
+
+@dataclass(frozen=True)
+class TablePoint:
+    kind: str
+    slew_tau: float
+    load_ff: float
 
 
 @dataclass(frozen=True)
@@ -34,18 +44,25 @@ class SampleSet:
     condition: Condition
     samples: int
     corner: str | None = None            # held-out sets name the corner they judge
-    edges: str = "all"                   # all, or slowest: each cell's slowest arc edge by its nominal delay
+    edges: str = "all"                   # all, or a CSV of (arc edge, kind of point) pairs
     bound_pct: float | None = None
+    kinds: tuple[str, ...] = ()          # kinds of table point every arc edge is sampled at, or the pairs' kinds
 
     @property
     def name(self) -> str:
         return f"set{self.number:02d}"
 
-    def seed(self, base: int, sample: int) -> int:
-        return base + SET_STRIDE * self.number + sample
+    @property
+    def draws(self) -> int:
+        """Independent streams of draws: one a kind of point for a training set, one for a held-out set."""
+        return len(self.kinds) if self.role == "training" and self.kinds else 1
 
-    def point(self, base: int, sample: int) -> ProcessPoint:
-        return ProcessPoint(f"{self.name}s{sample:03d}", f"mos_{self.process}_mismatch", self.seed(base, sample))
+    def seed(self, base: int, sample: int, stream: int = 0) -> int:
+        return base + SET_STRIDE * self.number + stream * (SET_STRIDE // self.draws) + sample
+
+    def point(self, base: int, sample: int, stream: int = 0) -> ProcessPoint:
+        return ProcessPoint(f"{self.name}k{stream}s{sample:03d}", f"mos_{self.process}_mismatch",
+                            self.seed(base, sample, stream))
 
 
 def read_sets(flow: Flow, profile: str | None = None) -> list[SampleSet]:
@@ -65,8 +82,10 @@ def read_sets(flow: Flow, profile: str | None = None) -> list[SampleSet]:
             if role == "training":
                 process, condition = entry["process"], Condition(float(entry["vdd"]), float(entry["temp"]))
                 corner, edges, bound = None, "all", None
+                kinds = tuple(entry.get("kinds", training_kinds(flow)))
             else:
                 corner, edges, bound = entry["corner"], entry.get("edges", "all"), float(entry["bound_pct"])
+                kinds = tuple(entry.get("kinds", heldout_kinds(flow)))
         except KeyError as error:
             raise ConfigError(f"{where}: no {error}") from None
         if not 0 <= number < SET_COUNT:
@@ -84,11 +103,18 @@ def read_sets(flow: Flow, profile: str | None = None) -> list[SampleSet]:
                 process, condition = corners[corner].process, corners[corner].condition
             else:
                 condition = None
-            if edges not in ("all", "slowest"):
-                raise ConfigError(f"{where}: edges '{edges}' is neither all nor slowest")
+            if edges != "all" and not edges.endswith(".csv"):
+                raise ConfigError(f"{where}: edges '{edges}' is neither all nor a CSV of arc edges and points")
         if process not in PROCESSES:
             raise ConfigError(f"{where}: unknown process '{process}'")
-        sets.append(SampleSet(number, role, process, condition, samples, corner, edges, bound))
+        if role == "training" and samples * len(kinds) > SET_STRIDE:
+            raise ConfigError(f"{where}: {samples} samples at each of {len(kinds)} kinds of point overlap the "
+                              f"next set's seeds")
+        points = table_points(flow)
+        unknown = [kind for kind in kinds if kind not in points]
+        if not kinds or unknown:
+            raise ConfigError(f"{where}: kinds of point {list(kinds)}, each must be one of {sorted(points)}")
+        sets.append(SampleSet(number, role, process, condition, samples, corner, edges, bound, kinds))
     numbers = [item.number for item in sets]
     if len(set(numbers)) != len(numbers):
         raise ConfigError(f"flow.toml: profile {profile} repeats a Monte Carlo set number: {numbers}")
@@ -96,20 +122,80 @@ def read_sets(flow: Flow, profile: str | None = None) -> list[SampleSet]:
 
 
 def all_seeds(sets: list[SampleSet], base: int, role: str) -> set[int]:
-    return {item.seed(base, sample) for item in sets if item.role == role for sample in range(item.samples)}
+    return {item.seed(base, sample, stream) for item in sets if item.role == role
+            for stream in range(item.draws) for sample in range(item.samples)}
 
 
-def reference_point(flow: Flow, tau: float) -> tuple[float, float]:
-    settings = flow.section("montecarlo")
-    return float(settings["reference_slew_tau"]) * tau, float(settings["reference_load_ff"]) * 1e-15
+def table_points(flow: Flow) -> dict[str, TablePoint]:
+    """Kinds of table point a Monte Carlo set samples, each at its input slew in tau and load in fF."""
+    entries = flow.section("montecarlo").get("points")
+    if not entries:
+        raise ConfigError("flow.toml: [montecarlo] has no points")
+    points = {}
+    for entry in entries:
+        try:
+            point = TablePoint(str(entry["kind"]), float(entry["slew_tau"]), float(entry["load_ff"]))
+        except (KeyError, TypeError, ValueError):
+            raise ConfigError(f"flow.toml: [montecarlo] point {entry!r} needs kind, slew_tau and load_ff") from None
+        if not (point.slew_tau > 0 and point.load_ff > 0) or point.kind in points:
+            raise ConfigError(f"flow.toml: [montecarlo] point {entry!r} is not positive or repeats its kind")
+        points[point.kind] = point
+    return points
 
 
-def sample_points(flow: Flow, item: SampleSet, edges: list[ArcEdge], speeds: dict) -> tuple[list[Point], dict]:
+def training_kinds(flow: Flow) -> list[str]:
+    return list(flow.section("montecarlo")["training_kinds"])
+
+
+def heldout_kinds(flow: Flow) -> list[str]:
+    return list(flow.section("montecarlo")["heldout_kinds"])
+
+
+def read_pairs(path: Path, edges: list[ArcEdge], kinds: tuple[str, ...]) -> list[tuple[ArcEdge, str]]:
+    """The (arc edge, kind of point) pairs of a held-out CSV, each arc edge one of the profile's."""
+    if not path.exists():
+        raise MonteCarloError(f"{path}: held-out pairs missing")
+    frame = pd.read_csv(path, dtype=str)
+    if list(frame.columns) != PAIR_COLUMNS or frame.empty:
+        raise MonteCarloError(f"{path}: columns {list(frame.columns)}, wanted {PAIR_COLUMNS}")
+    by_key = {edge.key: edge for edge in edges}
+    pairs = []
+    for number, row in enumerate(frame.to_dict("records"), 2):
+        key = f"{row['cell']}/{row['arc']}/{row['edge']}"
+        if key not in by_key:
+            raise MonteCarloError(f"{path}:{number}: {key} is no arc edge of the profile")
+        if row["kind"] not in kinds:
+            raise MonteCarloError(f"{path}:{number}: kind '{row['kind']}' is not one of {list(kinds)}")
+        pairs.append((by_key[key], row["kind"]))
+    if len(set(pairs)) != len(pairs):
+        raise MonteCarloError(f"{path}: a pair repeats")
+    return pairs
+
+
+def set_pairs(flow: Flow, item: SampleSet, edges: list[ArcEdge]) -> list[tuple[ArcEdge, str]]:
+    if item.edges == "all":
+        return [(edge, kind) for edge in edges for kind in item.kinds]
+    return read_pairs(flow.root / item.edges, edges, item.kinds)
+
+
+def sample_row(item: SampleSet, entry, sample: int, seed: int, copy: int) -> dict:
+    return {"set": item.number, "role": item.role, "condition": item.condition.name, "process": item.process,
+            "sample": sample, "seed": seed, "copy": copy, "cell": entry.point.edge.cell, "arc": entry.point.edge.arc,
+            "edge": entry.point.edge.edge, "kind": entry.kind, "slew": entry.point.slew, "load": entry.point.load,
+            "delay": entry.delay, "transition": entry.transition}
+
+
+def point_at(flow: Flow, kind: str, tau: float) -> tuple[float, float]:
+    point = table_points(flow)[kind]
+    return point.slew_tau * tau, point.load_ff * 1e-15
+
+
+def sample_points(flow: Flow, item: SampleSet, edges: list[ArcEdge], speeds: dict,
+                  kind: str = "reference") -> tuple[list[Point], dict]:
+    """One-cell decks of every sample at one kind of point, as the study of the transient settings runs them."""
     base = int(flow.section("montecarlo")["seed_base"])
-    if (item.condition.name, item.process) not in speeds:
-        raise MonteCarloError(f"Monte Carlo {item.name}: no tau for {item.process} at {item.condition.name}")
-    tau = speeds[(item.condition.name, item.process)]
-    slew, load = reference_point(flow, tau)
+    tau = set_tau(item, speeds)
+    slew, load = point_at(flow, kind, tau)
     points, processes = [], {}
     for sample in range(item.samples):
         process = item.point(base, sample)
@@ -119,39 +205,10 @@ def sample_points(flow: Flow, item: SampleSet, edges: list[ArcEdge], speeds: dic
     return points, processes
 
 
-def slowest_edges(nominal: pd.DataFrame, edges: list[ArcEdge], band_pct: float) -> list[ArcEdge]:
-    """Each cell's slowest arc edge by nominal delay, and every other edge within band_pct of it.
-
-    The band keeps the choice from turning on the last digits of two nearly equal delays."""
-    delays = {(row["cell"], row["arc"], row["edge"]): row["delay"] for row in nominal.to_dict("records")}
-    chosen = []
-    for cell in sorted({edge.cell for edge in edges}):
-        members = [edge for edge in edges if edge.cell == cell]
-        missing = [edge.key for edge in members if (edge.cell, edge.arc, edge.edge) not in delays]
-        if missing:
-            raise MonteCarloError(f"no nominal delay for {', '.join(missing)}")
-        slowest = max(delays[(edge.cell, edge.arc, edge.edge)] for edge in members)
-        if not slowest > 0:
-            raise MonteCarloError(f"{cell}: slowest nominal delay {slowest} is not positive")
-        chosen += [edge for edge in members
-                   if delays[(edge.cell, edge.arc, edge.edge)] >= slowest * (1 - band_pct / 100)]
-    return chosen
-
-
-def measured_rows(item: SampleSet, measured, seeds: dict) -> list[dict]:
-    failed = [entry for entry in measured if entry.failure]
-    if failed:
-        first = failed[0]
-        raise MonteCarloError(f"Monte Carlo {item.name}: {len(failed)} measurements failed, first "
-                              f"{first.point.edge.key} sample {first.point.index}: {first.failure} ({first.deck})")
-    return [sample_row(item, entry, entry.point.index, seeds[entry.point.process].seed, 0) for entry in measured]
-
-
-def sample_row(item: SampleSet, entry, sample: int, seed: int, copy: int) -> dict:
-    return {"set": item.number, "role": item.role, "condition": item.condition.name, "process": item.process,
-            "sample": sample, "seed": seed, "copy": copy, "cell": entry.point.edge.cell, "arc": entry.point.edge.arc,
-            "edge": entry.point.edge.edge, "slew": entry.point.slew, "load": entry.point.load, "delay": entry.delay,
-            "transition": entry.transition}
+def set_tau(item: SampleSet, speeds: dict) -> float:
+    if (item.condition.name, item.process) not in speeds:
+        raise MonteCarloError(f"Monte Carlo {item.name}: no tau for {item.process} at {item.condition.name}")
+    return speeds[(item.condition.name, item.process)]
 
 
 def copy_plan(item: SampleSet, copies: int) -> list[tuple[int, int]]:
@@ -161,6 +218,15 @@ def copy_plan(item: SampleSet, copies: int) -> list[tuple[int, int]]:
     return [(first, min(copies, item.samples - first)) for first in range(0, item.samples, copies)]
 
 
+@dataclass(frozen=True)
+class Sampled:
+    """A measurement of one copy, with the kind of point it was taken at."""
+    kind: str
+    point: Point
+    delay: float
+    transition: float
+
+
 def judge_copies(records: list[dict], points: list[Point], count: int, deck: Path) -> list[tuple[int, object]]:
     """Every copy of every point of a deck, judged on its own completion line."""
     by_copy = {(int(record["point"]), int(record["copy"])): record for record in records if "copy" in record}
@@ -168,17 +234,19 @@ def judge_copies(records: list[dict], points: list[Point], count: int, deck: Pat
             for number, point in enumerate(points) for copy in range(count)]
 
 
-def copy_rows(item: SampleSet, judged: list, first: int, seed: int) -> list[dict]:
+def copy_rows(item: SampleSet, judged: list, first: int, seed: int, kinds: list[str]) -> list[dict]:
     failed = [(copy, entry) for copy, entry in judged if entry.failure]
     if failed:
         copy, entry = failed[0]
         raise MonteCarloError(f"Monte Carlo {item.name}: {len(failed)} measurements failed, first "
                               f"{entry.point.edge.key} sample {first + copy}: {entry.failure} ({entry.deck})")
-    return [sample_row(item, entry, first + copy, seed, copy) for copy, entry in judged]
+    count = len(judged) // len(kinds)
+    return [sample_row(item, Sampled(kinds[number // count], entry.point, entry.delay, entry.transition), first + copy,
+                       seed, copy) for number, (copy, entry) in enumerate(judged)]
 
 
-def run_copies(flow: Flow, item: SampleSet, edges: list[ArcEdge], speeds: dict, copies: int) -> list[dict]:
-    """Samples of a held-out set as copies of the cell in one deck, which pays one model load for them all.
+def run_copies(flow: Flow, item: SampleSet, pairs: list[tuple[ArcEdge, str]], speeds: dict, copies: int) -> list[dict]:
+    """Samples of a set as copies of the cell in one deck, every pair of the cell in each deck.
 
     Copy c of the deck seeded with sample s's seed is sample s + c. Its draw follows the draws of the copies
     before it in the deck, so only copy 0 repeats the draw of a one-cell deck."""
@@ -187,81 +255,80 @@ def run_copies(flow: Flow, item: SampleSet, edges: list[ArcEdge], speeds: dict, 
     steps, retries = int(settings["steps_per_run"]), int(settings["window_retries"])
     solver = read_solver(flow.section("transient"), "copies_settle_guesses")
     extracted = flow.build / "extracted"
-    tau = speeds[(item.condition.name, item.process)]
-    slew, load = reference_point(flow, tau)
+    tau = set_tau(item, speeds)
+    # A training set draws every kind of point from its own stream of seeds, so that its kinds are
+    # independent samples and the scale fitted over them averages their sampling noise.
+    streams = {kind: number for number, kind in enumerate(item.kinds)} if item.draws > 1 else {}
     cells = {}
-    for edge in edges:
-        cells.setdefault(edge.cell, []).append(edge)
+    for edge, kind in pairs:
+        cells.setdefault((edge.cell, streams.get(kind, 0)), []).append((edge, kind))
     pending = [(cell, first, count) for cell in sorted(cells) for first, count in copy_plan(item, copies)]
     rows = []
     for attempt in range(retries + 1):
         stretch = RETRY_STRETCH ** attempt
         runs, plans = [], {}
-        for cell, first, count in pending:
-            process = item.point(base, first)
-            points = [Point(item.condition.name, item.condition.vdd, item.condition.temp, process.name, edge, slew,
-                            load, tau, SAMPLE_ROUND, first) for edge in cells[cell]]
+        for group, first, count in pending:
+            cell, stream = group
+            process = item.point(base, first, stream)
+            points = [Point(item.condition.name, item.condition.vdd, item.condition.temp, process.name, edge,
+                            *point_at(flow, kind, tau), tau, SAMPLE_ROUND, first) for edge, kind in cells[group]]
             subckt = read_subckt(extracted / f"{cell}.spice")
-            key = f"{item.condition.name}/{cell}/{item.name}/c{first:03d}" + (f"/retry{attempt}" if attempt else "")
+            key = (f"{item.condition.name}/{cell}/{item.name}/k{stream}c{first:03d}"
+                   + (f"/retry{attempt}" if attempt else ""))
             runs.append(Run(key, deck_text(cell, extracted / f"{cell}.spice", subckt.ports, subckt.inputs,
                                            points[0].edge.output, process, points, round(steps * stretch), stretch,
                                            solver=solver, copies=count, shift=retry_shift(attempt, retries))))
-            plans[key] = (cell, first, count, points, process.seed)
+            plans[key] = (group, first, count, points, process.seed)
         still = []
         for result in run_many(runs, flow.kit, flow.build / "runs" / "montecarlo", flow.jobs):
-            cell, first, count, points, seed = plans[result.key]
+            group, first, count, points, seed = plans[result.key]
             judged = judge_copies(result.records, points, count, result.folder / "deck.sp")
             if any(entry.failure for _, entry in judged) and attempt < retries:
-                still.append((cell, first, count))
+                still.append((group, first, count))
                 continue
-            rows += copy_rows(item, judged, first, seed)
+            rows += copy_rows(item, judged, first, seed, [kind for _, kind in cells[group]])
         pending = still
         if not pending:
             break
-    return sorted(rows, key=lambda row: (row["cell"], row["arc"], row["edge"], row["sample"]))
+    return sorted(rows, key=lambda row: (row["cell"], row["arc"], row["edge"], row["kind"], row["sample"]))
 
 
-def nominal_rows(flow: Flow, item: SampleSet, edges: list[ArcEdge], speeds: dict) -> list[dict]:
-    tau = speeds[(item.condition.name, item.process)]
-    slew, load = reference_point(flow, tau)
+def nominal_rows(flow: Flow, item: SampleSet, pairs: list[tuple[ArcEdge, str]], speeds: dict) -> list[dict]:
+    """The corner's own nominal run at every held-out pair, which the sample mean is compared with."""
+    tau = set_tau(item, speeds)
     process = corner_point(item.process)
-    points = [Point(item.condition.name, item.condition.vdd, item.condition.temp, process.name, edge, slew, load,
-                    tau, SAMPLE_ROUND, 0) for edge in edges]
+    points = [Point(item.condition.name, item.condition.vdd, item.condition.temp, process.name, edge,
+                    *point_at(flow, kind, tau), tau, SAMPLE_ROUND, number)
+              for number, (edge, kind) in enumerate(pairs)]
     measured = run_points(flow, points, "mc-nominal", {process.name: process}, flow.build / "extracted",
                           timing_only=True)
     failed = [entry for entry in measured if entry.failure]
     if failed:
-        raise MonteCarloError(f"nominal reference run at {item.corner}: {failed[0].point.edge.key} "
+        raise MonteCarloError(f"nominal run at {item.corner}: {failed[0].point.edge.key} "
                               f"{failed[0].failure} ({failed[0].deck})")
+    kinds = {number: kind for number, (_, kind) in enumerate(pairs)}
     return [{"set": item.number, "condition": item.condition.name, "process": item.process,
              "cell": entry.point.edge.cell, "arc": entry.point.edge.arc, "edge": entry.point.edge.edge,
-             "slew": slew, "load": load, "delay": entry.delay, "transition": entry.transition}
-            for entry in measured]
+             "kind": kinds[entry.point.index], "slew": entry.point.slew, "load": entry.point.load,
+             "delay": entry.delay, "transition": entry.transition}
+            for entry in sorted(measured, key=lambda entry: entry.point.index)]
 
 
 def run_montecarlo(flow: Flow) -> Path:
     speeds = load_speeds(flow.build / "cells" / "speeds.csv")
     edges = edges_of(flow)
-    band = float(flow.section("montecarlo")["slowest_band_pct"])
+    copies = int(flow.section("montecarlo")["copies"])
     rows, nominal = [], []
     for item in read_sets(flow):
-        chosen = edges
-        if item.edges == "slowest":
-            reference = nominal_rows(flow, item, edges, speeds)
-            nominal += reference
-            chosen = slowest_edges(pd.DataFrame(reference), edges, band)
+        pairs = set_pairs(flow, item, edges)
         if item.role == "heldout":
-            rows += run_copies(flow, item, chosen, speeds, int(flow.section("montecarlo")["heldout_copies"]))
-        else:
-            points, processes = sample_points(flow, item, chosen, speeds)
-            measured = run_points(flow, points, "montecarlo", processes, flow.build / "extracted", timing_only=True)
-            rows += measured_rows(item, measured, processes)
+            nominal += nominal_rows(flow, item, pairs, speeds)
+        rows += run_copies(flow, item, pairs, speeds, copies)
         print(f"montecarlo {item.name} ({item.role}, {item.process} {item.condition.name}): "
-              f"{item.samples} samples of {len(chosen)} arc edges")
+              f"{item.samples} samples of {len(pairs)} arc edges and points")
     out = flow.build / "cells" / "mc.csv"
     write_rows(out, rows, COLUMNS)
-    write_rows(flow.build / "cells" / "mc_nominal.csv", nominal,
-               ["set", "condition", "process", "cell", "arc", "edge", "slew", "load", "delay", "transition"])
+    write_rows(flow.build / "cells" / "mc_nominal.csv", nominal, NOMINAL_COLUMNS)
     return out
 
 

@@ -19,13 +19,14 @@ from egret.liberty.static import mean_leakage, run_static, when_of
 from egret.liberty.writer import Arc, Cell, Leakage, Pin, Table, write_library
 from egret.model import features as feat
 from egret.model.regress import EdgeModel, model_path
-from egret.model.sigma import MISMATCH_FILE, SIGMA_FIGURES, SigmaModels, pelgrom_coefficients, reference_predictors
+from egret.model.sigma import (MISMATCH_FILE, WRITTEN_FIGURES, SigmaModels, heldout_errors, model_spreads,
+                               pelgrom_coefficients, sigma_misses)
 from egret.report.check import worst_error
 
 TABLES = {"delay": ("cell_rise", "cell_fall"), "transition": ("rise_transition", "fall_transition"),
           "energy": ("rise_power", "fall_power")}
 FLOORS = {"delay": 1e-13, "transition": 1e-13, "energy": 1e-19}
-EXCLUDED_FIELDS = ["corner", "cell", "arc", "edge", "scope", "figure", "worst_pct", "worst_ps"]
+EXCLUDED_FIELDS = ["corner", "cell", "arc", "edge", "scope", "figure", "worst_pct", "worst_ps", "kind"]
 
 
 def lef_areas(path: Path) -> dict:
@@ -123,8 +124,10 @@ def worst_row(rows: pd.DataFrame) -> pd.Series:
     return rows.loc[rows.ratio.idxmax()]
 
 
-def corner_misses(corner: str, judged: pd.DataFrame, edges: list[ArcEdge]) -> list[dict]:
-    """The excluded.csv rows of one corner: none when every arc edge passed, else the corner and each miss."""
+def corner_misses(corner: str, judged: pd.DataFrame, edges: list[ArcEdge], sigma: list[dict] = ()) -> list[dict]:
+    """The excluded.csv rows of one corner: none when every arc edge and held-out sigma passed, else the
+    corner and each miss. The corner row gives the worst gate miss, or the worst sigma miss when the gate
+    missed nothing."""
     misses = []
     for edge in edges:
         rows = judged[judged.edge_key == edge.key]
@@ -136,14 +139,21 @@ def corner_misses(corner: str, judged: pd.DataFrame, edges: list[ArcEdge]) -> li
         misses.append({"corner": corner, "cell": edge.cell, "arc": edge.arc, "edge": edge.edge, "scope": "edge",
                        "figure": f"{miss.edge} {miss.figure} at a {miss.gate} point",
                        "worst_pct": round(float(miss.worst_pct), 2), "worst_ps": round(float(miss.worst_ps), 1),
-                       "ratio": float(miss.ratio)})
-    if not misses:
+                       "kind": "", "ratio": float(miss.ratio)})
+    sigma = list(sigma)
+    if not misses and not sigma:
         return []
-    worst = max(misses, key=lambda row: row["ratio"])
-    whole = {"corner": corner, "cell": "*", "arc": "*", "edge": "*", "scope": "corner",
-             "figure": f"{len(misses)} arc edges missed, worst {worst['cell']} {worst['arc']} {worst['figure']}",
-             "worst_pct": worst["worst_pct"], "worst_ps": worst["worst_ps"], "ratio": worst["ratio"]}
-    return [{key: value for key, value in row.items() if key != "ratio"} for row in [whole] + misses]
+    if misses:
+        worst = max(misses, key=lambda row: row["ratio"])
+        text = f"{len(misses)} arc edges missed, worst {worst['cell']} {worst['arc']} {worst['figure']}"
+        if sigma:
+            text += f", and {len(sigma)} held-out sigmas"
+    else:
+        worst = max(sigma, key=lambda row: row["ratio"])
+        text = f"{len(sigma)} held-out sigmas missed, worst {worst['cell']} {worst['arc']} {worst['figure']}"
+    whole = {"corner": corner, "cell": "*", "arc": "*", "edge": "*", "scope": "corner", "figure": text,
+             "worst_pct": worst["worst_pct"], "worst_ps": worst["worst_ps"], "kind": ""}
+    return [whole] + [{key: value for key, value in row.items() if key != "ratio"} for row in misses + sigma]
 
 
 def build_corner(flow: Flow, corner, header: dict, areas: dict, heldout: pd.DataFrame, devices, speeds,
@@ -159,16 +169,19 @@ def build_corner(flow: Flow, corner, header: dict, areas: dict, heldout: pd.Data
 
     # A corner is written whole or not at all, because OpenSTA 3.1 drops every
     # path through a pin without an arc and says nothing.
-    excluded = corner_misses(corner.name, pd.DataFrame(judged), edges)
+    excluded = corner_misses(corner.name, pd.DataFrame(judged), edges, heldout_sigma_misses(flow, corner.name))
     if excluded:
         return judged, excluded, grids, None
 
     by_arc: dict[tuple, list[ArcEdge]] = {}
     for edge in edges:
         by_arc.setdefault((edge.cell, edge.arc), []).append(edge)
-    sigmas, ratios = sigma_tables(flow, corner, edges, tables, devices, speeds)
+    sigmas, ratios = sigma_tables(flow, corner, edges, tables, devices)
     unconditional = unconditional_tables(edges, tables)
-    sigmas.update(unconditional_tables(edges, sigmas, SIGMA_FIGURES))
+    if ratios:
+        sigmas.update(unconditional_tables(edges, sigmas, WRITTEN_FIGURES))
+    else:
+        sigmas.update({key: {} for key in unconditional})
     tables.update(unconditional)
     grids += grid_rows(corner.name, unconditional)
     sides = {cell: {arc["pin"]: arc["side"] for arc in arcs_data[cell]["arcs"]} for cell in flow.cells}
@@ -183,25 +196,44 @@ def build_corner(flow: Flow, corner, header: dict, areas: dict, heldout: pd.Data
             f"Tables from the egret regression of condition {corner.condition.name}, profile {flow.profile}.")
     write_library(path, f"egret_sg13g2_{corner.name}", header, corner.name, corner.vdd, corner.temp,
                   table_range(flow, tau)[1], cells, note)
-    pd.DataFrame(ratios).to_csv(flow.build / "lib" / f"sigma_{corner.name}.csv", index=False, float_format="%.6g")
+    written = flow.build / "lib" / f"sigma_{corner.name}.csv"
+    if ratios:
+        pd.DataFrame(ratios).to_csv(written, index=False, float_format="%.6g")
+    elif written.exists():
+        written.unlink()
     return judged, excluded, grids, path
 
 
-def sigma_tables(flow: Flow, corner, edges: list[ArcEdge], tables: dict, devices, speeds) -> tuple[dict, list]:
-    """LVF sigma of each arc edge, its sigma/mu at the reference point times the nominal table."""
+def heldout_sigma_misses(flow: Flow, corner: str) -> list[dict]:
+    from egret.cells.montecarlo import read_sets, table_points
+
+    table = pd.read_csv(flow.build / "models" / "sigma_sets.csv")
+    models = SigmaModels.load(flow.build / "models" / "sigma.csv")
+    return sigma_misses(corner, heldout_errors(table, models, read_sets(flow)), table_points(flow))
+
+
+def sigma_tables(flow: Flow, corner, edges: list[ArcEdge], tables: dict, devices) -> tuple[dict, list]:
+    """LVF sigma of each arc edge at every index point of its nominal tables, from the sigma model there."""
     models = SigmaModels.load(flow.build / "models" / "sigma.csv")
     coefficients = pelgrom_coefficients(flow.kit.models / MISMATCH_FILE)
-    spreads = reference_predictors(flow, devices, coefficients, speeds, corner.condition, corner.process, edges)
     sigmas, ratios = {}, []
+    if not models.trained(corner.process, corner.condition.name):
+        return {edge.key: {} for edge in edges}, ratios
     for edge in edges:
+        model = EdgeModel.load(model_path(flow.build, corner.condition.name, edge.key))
         sigmas[edge.key] = {}
-        for figure in SIGMA_FIGURES:
-            ratio = models.ratio(edge.key, figure, spreads[edge.key][figure])
+        for figure in WRITTEN_FIGURES:
             nominal = tables[edge.key][figure]
+            slews, loads = np.meshgrid(np.asarray(nominal.index_1, dtype=float),
+                                       np.asarray(nominal.index_2, dtype=float), indexing="ij")
+            parts = model_spreads(model, devices, coefficients, corner.process, edge, slews, loads,
+                                  corner.name)[figure]
+            ratio = models.ratio(corner.process, corner.condition.name, edge.key, figure, parts)
             sigmas[edge.key][figure] = Table(list(nominal.index_1), list(nominal.index_2),
                                              ratio * np.asarray(nominal.values, dtype=float))
             ratios.append({"corner": corner.name, "edge_key": edge.key, "figure": figure,
-                           "predictor": spreads[edge.key][figure], "sigma_over_mean": ratio})
+                           "least": float(ratio.min()), "greatest": float(ratio.max()),
+                           "spread_factor": float(ratio.max() / ratio.min())})
     return sigmas, ratios
 
 
@@ -234,9 +266,13 @@ def unconditional_tables(edges: list[ArcEdge], tables: dict, figures=feat.FIGURE
     return out
 
 
+LVF_TABLES = {("rise", "delay"): "ocv_sigma_cell_rise", ("rise", "transition"): "ocv_sigma_rise_transition",
+              ("fall", "delay"): "ocv_sigma_cell_fall", ("fall", "transition"): "ocv_sigma_fall_transition"}
+
+
 def lvf(sigma_rise: dict, sigma_fall: dict) -> dict:
-    return {"ocv_sigma_cell_rise": sigma_rise["delay"], "ocv_sigma_rise_transition": sigma_rise["transition"],
-            "ocv_sigma_cell_fall": sigma_fall["delay"], "ocv_sigma_fall_transition": sigma_fall["transition"]}
+    return {LVF_TABLES[(edge, figure)]: sigma[figure] for edge, sigma in (("rise", sigma_rise), ("fall", sigma_fall))
+            for figure in WRITTEN_FIGURES if figure in sigma} or None
 
 
 def liberty_cell(cell: str, info: dict, written_arcs, tables, sigmas, static, areas) -> Cell:

@@ -55,6 +55,12 @@ def device_features(device: Device) -> list[float]:
 def features(table: DeviceTable, condition: str, point: str, edge: ArcEdge, slew, load) -> np.ndarray:
     on = table.get(condition, point, geometry_name(edge.on_device))
     off = table.get(condition, point, geometry_name(edge.off_device))
+    first = table.get(condition, point, geometry_name(edge.inner[0].on_device)) if edge.inner else None
+    return features_of(on, off, first, edge, slew, load)
+
+
+def features_of(on: Device, off: Device, first: Device | None, edge: ArcEdge, slew, load) -> np.ndarray:
+    """Feature rows from the output stage's on and off devices and the first internal stage's on device."""
     slew = np.atleast_1d(np.asarray(slew, dtype=float))
     load = np.atleast_1d(np.asarray(load, dtype=float))
     fixed = device_features(on) + device_features(off)
@@ -64,13 +70,12 @@ def features(table: DeviceTable, condition: str, point: str, edge: ArcEdge, slew
     # Input slew over the RC time of the output and of the first stage the input drives, so a
     # slow process point and a fast one meet at equal ratios. VDD is constant within a condition
     # and is left out.
-    rows[:, -3] = (portable.log(slew) + math.log(on_current(table, condition, point, edge))
+    rows[:, -3] = (portable.log(slew) + math.log(on.specific_current * on.ic_on * edge.fingers / edge.stack)
                    - portable.log(load + edge.c_int))
     if edge.inner:
-        first = edge.inner[0]
-        device = table.get(condition, point, geometry_name(first.on_device))
-        current = device.specific_current * device.ic_on * first.fingers / first.stack
-        rows[:, -2] = portable.log(slew) + math.log(current) - math.log(first.c_load)
+        stage = edge.inner[0]
+        current = first.specific_current * first.ic_on * stage.fingers / stage.stack
+        rows[:, -2] = portable.log(slew) + math.log(current) - math.log(stage.c_load)
     else:
         # A single-stage arc's first stage is its output stage. A copy of the output feature would
         # leave the two length scales free along a ridge of equal likelihood, where the optimiser

@@ -80,7 +80,10 @@ class EdgeModel:
         key = (id(devices), point)
         if key not in self.chains:
             self.chains[key] = (devices, feat.chain_of(devices, self.condition, point, edge, self.vdd))
-        chain = self.chains[key][1]
+        return self.targets_of(X, self.chains[key][1], point, slew, load, figures, corner)
+
+    def targets_of(self, X, chain: feat.Chain, point: str, slew, load, figures=feat.FIGURES,
+                   corner: str | None = None) -> tuple[dict, dict]:
         estimates = self.estimates(chain, slew, load)
         means = {figure: self.models[figure].predict(X) for figure in figures}
         if corner is not None:
@@ -92,6 +95,10 @@ class EdgeModel:
     def predict(self, devices: feat.DeviceTable, point: str, edge: ArcEdge, slew, load,
                 figures=feat.FIGURES, corner: str | None = None) -> dict:
         means, estimates = self.targets(devices, point, edge, slew, load, figures, corner)
+        return self.figures_of(means, estimates, slew)
+
+    @staticmethod
+    def figures_of(means: dict, estimates: dict, slew) -> dict:
         return {figure: feat.from_target(figure, mean, estimates[figure], slew, estimates["energy"])
                 for figure, mean in means.items()}
 

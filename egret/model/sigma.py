@@ -5,6 +5,7 @@ from pathlib import Path
 
 import numpy as np
 import pandas as pd
+from scipy.optimize import least_squares
 from scipy.special import lambertw
 
 from egret.cells.edges import ArcEdge, geometry_name
@@ -14,7 +15,12 @@ from egret.model.features import Device, DeviceTable
 MISMATCH_FILE = "sg13g2_moslv_mismatch.lib"
 PELGROM = re.compile(r"^\s*\.param\s+sg13g2_lv_(nmos|pmos)_delvto_mm\s*=\s*(\S+)\s*$")
 SIGMA_FIGURES = ("delay", "transition")
-VT_STEP = 1e-3                           # V, central difference of the stage model in VT0
+# The slew's sigma is modelled and judged but not written, because where an output follows a slow input the
+# VT0 model misses its spread by up to a factor of 3 (doc/sigma.md)
+WRITTEN_FIGURES = ("delay",)
+VT_STEP = 1e-3                           # V, central difference of the edge model in VT0
+SCALE_LIMIT = 20.0                       # a scale lies within a factor of 20 of one
+SKEW_FLOOR = 1e-9                        # spread of ln below which samples count as equal, far above rounding
 
 
 class SigmaError(ValueError):
@@ -74,197 +80,357 @@ def forward_ic(device: Device, gate: float) -> float:
 
 
 def shifted(device: Device, delta: float, vdd: float) -> Device:
-    """The device with VT0 raised by delta, its measured IC at VDD scaled as the EKV law moves."""
+    """The device with VT0 raised by delta, its measured IC at VDD and its current at VDD/2 scaled as the EKV
+    law moves them."""
     moved = dataclasses.replace(device, vt0=device.vt0 + delta)
-    return dataclasses.replace(moved, ic_on=device.ic_on * forward_ic(moved, vdd) / forward_ic(device, vdd))
+    share = forward_ic(moved, vdd) / forward_ic(device, vdd)
+    return dataclasses.replace(moved, ic_on=device.ic_on * share, id_half=device.id_half * share)
 
 
 def stages_of(edge: ArcEdge) -> list:
     return list(edge.inner) + [edge]
 
 
+ROLES = ("on", "off")
+
+
 def chain_with(devices: DeviceTable, condition: str, process: str, edge: ArcEdge, vdd: float,
-               moved: int | None = None, delta: float = 0.0) -> feat.Chain:
-    """The arc edge's stage chain, with the on device of stage moved shifted by delta in VT0."""
+               moved: tuple[int, str] | None = None, delta: float = 0.0) -> feat.Chain:
+    """The arc edge's stage chain, with the on or off device of one stage shifted by delta in VT0."""
     ramps = []
     for number, stage in enumerate(stages_of(edge)):
         on = devices.get(condition, process, geometry_name(stage.on_device))
         off = devices.get(condition, process, geometry_name(stage.off_device))
-        if number == moved:
+        if moved == (number, "on"):
             on = shifted(on, delta, vdd)
+        elif moved == (number, "off"):
+            off = shifted(off, delta, vdd)
         ramps.append(feat.ramp_between(on, off, stage, vdd, f"{condition}/{process}/{edge.key} stage {number}"))
     stages = stages_of(edge)
     return feat.Chain(tuple((ramp, stage.c_load) for ramp, stage in zip(ramps[:-1], stages[:-1])), ramps[-1])
 
 
-def stage_figures(chain: feat.Chain, edge: ArcEdge, vdd: float, slew: float, load: float) -> tuple[float, float]:
-    """Switching time (input ramp start to output 50 %) and output slew of the stage model."""
-    switching = float(feat.delay_estimate(chain, edge.c_int, vdd, slew, load))
-    transition = float(feat.ramp_slew(chain, edge.c_int, vdd, slew, load))
-    if not (switching > 0 and transition > 0):
-        raise SigmaError(f"{edge.key}: stage model gives switching time {switching} and slew {transition}")
-    return switching, transition
+def device_sigma(coefficients: dict, stage, role: str) -> float:
+    """Pelgrom sigma of the VT0 of a stage's on or off network, every finger and stacked device drawn alone."""
+    if role == "on":
+        (kind, width, length), count = stage.on_device, stage.fingers * stage.stack
+    else:
+        (kind, width, length), count = stage.off_device, stage.off_fingers * stage.off_stack
+    return sigma_vt(coefficients[kind], width, length, count)
 
 
-def vt_spreads(devices: DeviceTable, coefficients: dict, condition: str, process: str, edge: ArcEdge, vdd: float,
-               slew: float, load: float) -> tuple[float, float]:
-    """Spread of ln(switching time) and ln(slew) that the VT0 mismatch of the devices the arc turns on
-    gives in the EKV stage model, every stage on its own draw.
+def moved_figures(model, devices: DeviceTable, process: str, edge: ArcEdge, slew, load, corner: str | None,
+                  moved: tuple[int, str], delta: float) -> dict:
+    """Delay and slew of the edge model with one stage's on or off device shifted in VT0.
 
-    For one stage whose drive sets the delay this is gm/ID times sigma(VT0) of its on device."""
-    switching, transition = 0.0, 0.0
+    Devices are shifted stage by stage, not by geometry, because two stages may share a geometry and each
+    draws its own mismatch."""
+    condition, vdd, last = model.condition, model.vdd, len(edge.inner)
+    on = devices.get(condition, process, geometry_name(edge.on_device))
+    off = devices.get(condition, process, geometry_name(edge.off_device))
+    first = devices.get(condition, process, geometry_name(edge.inner[0].on_device)) if edge.inner else None
+    if moved == (last, "on"):
+        on = shifted(on, delta, vdd)
+    elif moved == (last, "off"):
+        off = shifted(off, delta, vdd)
+    elif edge.inner and moved == (0, "on"):
+        first = shifted(first, delta, vdd)
+    X = feat.features_of(on, off, first, edge, slew, load)
+    chain = chain_with(devices, condition, process, edge, vdd, moved, delta)
+    means, estimates = model.targets_of(X, chain, process, slew, load, SIGMA_FIGURES, corner)
+    return model.figures_of(means, estimates, slew)
+
+
+PARTS = ("output", "inner")
+
+
+def model_spreads(model, devices: DeviceTable, coefficients: dict, process: str, edge: ArcEdge, slew, load,
+                  corner: str | None = None) -> dict:
+    """Spread of ln(delay) and ln(slew) at every (slew, load) that the VT0 mismatch of every stage's on and
+    off network gives through the edge model, each network its own draw, so the parts add in quadrature.
+    The output stage's part and that of the internal stages are kept apart, as each takes its own scale.
+
+    The model's inputs are the EKV quantities of the devices and its estimate is the EKV stage model, so a
+    shift of VT0 moves both. At a fast input into a large load this is gm/ID times sigma(VT0) of the on
+    network, and at a slow input the off network moves the switching point as well."""
+    slew, load = np.broadcast_arrays(np.asarray(slew, dtype=float), np.asarray(load, dtype=float))
+    shape = slew.shape
+    slew, load = slew.ravel(), load.ravel()
+    total = {(figure, part): np.zeros(slew.size) for figure in SIGMA_FIGURES for part in PARTS}
+    last = len(edge.inner)
     for number, stage in enumerate(stages_of(edge)):
-        kind, width, length = stage.on_device
-        sigma = sigma_vt(coefficients[kind], width, length, stage.fingers * stage.stack)
-        high = stage_figures(chain_with(devices, condition, process, edge, vdd, number, VT_STEP / 2),
-                             edge, vdd, slew, load)
-        low = stage_figures(chain_with(devices, condition, process, edge, vdd, number, -VT_STEP / 2),
-                            edge, vdd, slew, load)
-        switching += (math.log(high[0] / low[0]) / VT_STEP * sigma) ** 2
-        transition += (math.log(high[1] / low[1]) / VT_STEP * sigma) ** 2
-    return math.sqrt(switching), math.sqrt(transition)
+        part = "output" if number == last else "inner"
+        for role in ROLES:
+            sigma = device_sigma(coefficients, stage, role)
+            high = moved_figures(model, devices, process, edge, slew, load, corner, (number, role), VT_STEP / 2)
+            low = moved_figures(model, devices, process, edge, slew, load, corner, (number, role), -VT_STEP / 2)
+            for figure in SIGMA_FIGURES:
+                if not (np.all(high[figure] > 0) and np.all(low[figure] > 0)):
+                    raise SigmaError(f"{edge.key}: the edge model gives a {figure} that is not positive")
+                total[(figure, part)] += (np.log(high[figure] / low[figure]) / VT_STEP * sigma) ** 2
+    kept = PARTS if edge.inner else PARTS[:1]
+    return {figure: {part: np.sqrt(total[(figure, part)]).reshape(shape) for part in kept}
+            for figure in SIGMA_FIGURES}
 
 
-def predictors(devices: DeviceTable, coefficients: dict, condition: str, process: str, edge: ArcEdge, vdd: float,
-               slew: float, load: float, delay: float) -> dict:
-    """The VT0 spreads of delay and slew at one point, the switching time's spread carried to the
-    50 %-to-50 % delay by the nominal delay, as the input ramp's share does not vary."""
-    if not delay > 0:
-        raise SigmaError(f"{condition}/{process}/{edge.key}: nominal delay {delay} is not positive")
-    switching, transition = vt_spreads(devices, coefficients, condition, process, edge, vdd, slew, load)
-    return {"delay": switching * (delay + slew / 1.2) / delay, "transition": transition}
+def fit_scales(parts: dict, measured) -> dict:
+    """Scale of each part, so that the parts in quadrature match the measured spreads in log over the
+    training points: the geometric mean of measured over predicted for one part, least squares for two,
+    each scale held within a factor of SCALE_LIMIT of one."""
+    measured = np.asarray(measured, dtype=float)
+    columns = {part: np.asarray(value, dtype=float) for part, value in parts.items()}
+    if not columns or set(columns) - set(PARTS):
+        raise SigmaError(f"parts {sorted(columns)}, each must be one of {list(PARTS)}")
+    if measured.size == 0 or any(value.shape != measured.shape for value in columns.values()):
+        raise SigmaError("no Monte Carlo point to fit, or predicted and measured spreads differ in number")
+    values = np.concatenate([measured] + list(columns.values()))
+    if not (np.all(np.isfinite(values)) and np.all(measured > 0)):
+        raise SigmaError("spreads must be finite and the measured ones positive")
+    if len(columns) == 1:
+        (part, predicted), = columns.items()
+        if not np.all(predicted > 0):
+            raise SigmaError("a predicted spread is not positive")
+        return {part: float(np.exp(np.mean(np.log(measured / predicted))))}
+    names = list(columns)
+    stack = np.array([columns[name] for name in names])
+
+    def misfit(logs):
+        return 0.5 * np.log(np.sum((np.exp(logs)[:, None] * stack) ** 2, axis=0)) - np.log(measured)
+
+    limit = math.log(SCALE_LIMIT)
+    best = least_squares(misfit, np.zeros(len(names)), bounds=(-limit, limit), method="trf")
+    if not best.success or not np.all(np.isfinite(best.x)):
+        raise SigmaError(f"the scales did not converge: {best.message}")
+    return {name: float(math.exp(value)) for name, value in zip(names, best.x)}
 
 
-def fit_scale(predicted, measured) -> float:
-    """Geometric mean of measured over predicted spread, each Monte Carlo set weighted alike."""
-    predicted, measured = np.asarray(predicted, dtype=float), np.asarray(measured, dtype=float)
-    if predicted.size == 0 or predicted.shape != measured.shape:
-        raise SigmaError("no Monte Carlo set to fit, or predicted and measured spreads differ in number")
-    if not (np.all(np.isfinite(predicted)) and np.all(np.isfinite(measured)) and np.all(predicted > 0)
-            and np.all(measured > 0)):
-        raise SigmaError("spreads must be finite and positive")
-    return float(np.exp(np.mean(np.log(measured / predicted))))
+def skewness(values) -> float:
+    """Sample skewness of ln(values), bias-corrected."""
+    values = np.asarray(values, dtype=float)
+    if not (np.all(np.isfinite(values)) and np.all(values > 0)):
+        raise SigmaError("a sample is not finite and positive, so its logarithm has no skewness")
+    logs = np.log(values)
+    count = logs.size
+    if count < 3:
+        raise SigmaError(f"{count} samples, a skewness needs three")
+    centred = logs - logs.mean()
+    moment2, moment3 = np.mean(centred ** 2), np.mean(centred ** 3)
+    if not moment2 > SKEW_FLOOR ** 2:
+        raise SigmaError("samples without spread have no skewness")
+    return float(math.sqrt(count * (count - 1)) / (count - 2) * moment3 / moment2 ** 1.5)
 
 
 # MODEL OF A PROFILE
 
-SET_COLUMNS = ["set", "role", "condition", "process", "edge_key", "figure", "samples", "spread", "ratio",
-               "predictor"]
+MODEL_COLUMNS = ["process", "condition", "edge_key", "figure", "part", "scale"]
+SET_COLUMNS = ["set", "role", "condition", "process", "corner", "edge_key", "kind", "slew", "load", "figure",
+               "samples", "spread", "ratio", "predictor_output", "predictor_inner", "mean", "nominal", "mean_shift",
+               "skew"]
 
 
-MODEL_COLUMNS = ["edge_key", "figure", "scale", "floor"]
+def condition_of(name: str) -> tuple[float, float]:
+    """VDD and temperature of a condition name such as 0p40V_m40C."""
+    match = re.fullmatch(r"([0-9]+)p([0-9]+)V_(m?)([0-9]+)C", name)
+    if not match:
+        raise SigmaError(f"'{name}' is not a condition name")
+    vdd = float(f"{match.group(1)}.{match.group(2)}")
+    return vdd, -float(match.group(4)) if match.group(3) else float(match.group(4))
+
+
+def table_parts(row: dict) -> dict:
+    parts = {"output": float(row["predictor_output"])}
+    inner = row.get("predictor_inner")
+    if inner is not None and not (isinstance(inner, float) and math.isnan(inner)) and str(inner) != "":
+        parts["inner"] = float(inner)
+    return parts
 
 
 class SigmaModels:
-    """Per arc edge and figure, s = max(scale x, floor): the scale is measured over predicted spread, and
-    the floor the least spread the edge showed at any training set.
+    """Per training point (process and condition), arc edge and figure, s at every index point is the parts
+    of the predictor in quadrature, each times its scale. A corner has sigma only where a training set ran at
+    its own process and condition."""
 
-    The floor holds the mismatch that does not scale with gm/ID (factuo, w and l), and the spread of an
-    output that follows its input, which the stage model puts near zero."""
-
-    def __init__(self, scales: dict, floors: dict):
-        if set(scales) != set(floors):
-            raise SigmaError("sigma models need a scale and a floor for every arc edge and figure")
+    def __init__(self, scales: dict):
         self.scales = scales
-        self.floors = floors
+        self.points = sorted({(process, condition) for process, condition, _, _, _ in scales})
 
-    def spread(self, edge_key: str, figure: str, predictor: float) -> float:
-        if (edge_key, figure) not in self.scales:
-            raise SigmaError(f"no sigma model for {edge_key} {figure}")
-        return max(self.scales[(edge_key, figure)] * predictor, self.floors[(edge_key, figure)])
+    def trained(self, process: str, condition: str) -> bool:
+        condition_of(condition)
+        return (process, condition) in self.points
 
-    def ratio(self, edge_key: str, figure: str, predictor: float) -> float:
-        return sigma_over_mean(self.spread(edge_key, figure, predictor))
+    def spread(self, process: str, condition: str, edge_key: str, figure: str, parts: dict):
+        if not self.trained(process, condition):
+            raise SigmaError(f"no sigma trained at {process} {condition}")
+        total = 0.0
+        for part, predictor in parts.items():
+            key = (process, condition, edge_key, figure, part)
+            if key not in self.scales:
+                raise SigmaError(f"no sigma model for {edge_key} {figure} ({part}) at {process} {condition}")
+            total = total + (self.scales[key] * np.asarray(predictor, dtype=float)) ** 2
+        return np.sqrt(total)
+
+    def ratio(self, process: str, condition: str, edge_key: str, figure: str, parts: dict):
+        spread = self.spread(process, condition, edge_key, figure, parts)
+        return np.sqrt(np.expm1(spread * spread))
 
     def save(self, path: Path) -> None:
-        rows = [{"edge_key": key, "figure": figure, "scale": f"{scale:.6e}",
-                 "floor": f"{self.floors[(key, figure)]:.6e}"} for (key, figure), scale in sorted(self.scales.items())]
+        rows = [{"process": process, "condition": condition, "edge_key": key, "figure": figure, "part": part,
+                 "scale": f"{scale:.6e}"}
+                for (process, condition, key, figure, part), scale in sorted(self.scales.items())]
         pd.DataFrame(rows, columns=MODEL_COLUMNS).to_csv(path, index=False)
 
     @classmethod
     def load(cls, path: Path) -> "SigmaModels":
         if not path.exists():
             raise SigmaError(f"{path}: missing, run 'make models'")
-        frame = pd.read_csv(path)
+        frame = pd.read_csv(path, dtype={"process": str, "condition": str})
         if list(frame.columns) != MODEL_COLUMNS or frame.empty:
             raise SigmaError(f"{path}: not a sigma model file")
-        scales, floors = {}, {}
+        scales = {}
         for row in frame.to_dict("records"):
-            for name, store in (("scale", scales), ("floor", floors)):
-                value = float(row[name])
-                if not (math.isfinite(value) and value > 0):
-                    raise SigmaError(f"{path}: {name} {row[name]} of {row['edge_key']} is not positive")
-                store[(row["edge_key"], row["figure"])] = value
-        return cls(scales, floors)
+            try:
+                value = float(row["scale"])
+            except ValueError:
+                raise SigmaError(f"{path}: scale '{row['scale']}' of {row['edge_key']} is not a number") from None
+            if not (math.isfinite(value) and value > 0):
+                raise SigmaError(f"{path}: scale {row['scale']} of {row['edge_key']} is not positive")
+            if row["figure"] not in SIGMA_FIGURES:
+                raise SigmaError(f"{path}: unknown figure '{row['figure']}' of {row['edge_key']}")
+            if row["part"] not in PARTS:
+                raise SigmaError(f"{path}: unknown part '{row['part']}' of {row['edge_key']}")
+            condition_of(row["condition"])
+            scales[(row["process"], row["condition"], row["edge_key"], row["figure"], row["part"])] = value
+        return cls(scales)
 
 
-def reference_predictors(flow, devices: DeviceTable, coefficients: dict, speeds: dict, condition, process: str,
-                         edges: list[ArcEdge]) -> dict:
-    """VT0 spreads of every arc edge at the reference point of one condition and process point, with the
-    nominal delay from the global model, which no corner correction enters."""
-    from egret.cells.montecarlo import reference_point
+def set_table(flow, samples: pd.DataFrame, nominal: pd.DataFrame, sets: list, edges: dict, devices: DeviceTable,
+              coefficients: dict) -> pd.DataFrame:
+    """Measured spread, mean and skewness of every set, arc edge and point, with the model's predictor there."""
     from egret.model.regress import EdgeModel, model_path
 
-    tau = speeds[(condition.name, process)]
-    slew, load = reference_point(flow, tau)
-    out = {}
-    for edge in edges:
-        model = EdgeModel.load(model_path(flow.build, condition.name, edge.key))
-        delay = float(model.predict(devices, process, edge, [slew], [load], figures=("delay",))["delay"][0])
-        out[edge.key] = predictors(devices, coefficients, condition.name, process, edge, condition.vdd, slew, load,
-                                   delay)
-    return out
+    rows = []
+    for item in sets:
+        mine = samples[samples["set"] == item.number]
+        if mine.empty:
+            raise SigmaError(f"no sample of Monte Carlo {item.name}")
+        for (key, kind), group in mine.groupby(["edge_key", "kind"], sort=True):
+            if key not in edges:
+                raise SigmaError(f"Monte Carlo {item.name} holds an unknown arc edge {key}")
+            if len(group) != item.samples:
+                raise SigmaError(f"Monte Carlo {item.name}: {key} at the {kind} point has {len(group)} samples, "
+                                 f"{item.samples} planned")
+            slew, load = float(group.slew.iloc[0]), float(group.load.iloc[0])
+            model = EdgeModel.load(model_path(flow.build, item.condition.name, key))
+            predictor = model_spreads(model, devices, coefficients, item.process, edges[key], [slew], [load],
+                                      item.corner)
+            base = nominal[(nominal["set"] == item.number) & (nominal.edge_key == key) & (nominal.kind == kind)]
+            if item.role == "heldout" and len(base) != 1:
+                raise SigmaError(f"Monte Carlo {item.name}: {len(base)} nominal runs of {key} at the {kind} point")
+            for figure in SIGMA_FIGURES:
+                measured = spread(group[figure])
+                mean = float(group[figure].mean())
+                value = float(base[figure].iloc[0]) if len(base) else math.nan
+                rows.append({"set": item.number, "role": item.role, "condition": item.condition.name,
+                             "process": item.process, "corner": item.corner or "", "edge_key": key, "kind": kind,
+                             "slew": slew, "load": load, "figure": figure, "samples": len(group),
+                             "spread": measured, "ratio": sigma_over_mean(measured),
+                             "predictor_output": float(predictor[figure]["output"][0]),
+                             "predictor_inner": float(predictor[figure]["inner"][0]) if edges[key].inner else math.nan,
+                             "mean": mean, "nominal": value,
+                             "mean_shift": mean / value - 1 if len(base) else math.nan,
+                             "skew": skewness(group[figure])})
+    return pd.DataFrame(rows, columns=SET_COLUMNS)
+
+
+def fit_models(table: pd.DataFrame, edges: list[str]) -> SigmaModels:
+    training = table[table.role == "training"]
+    if training.empty:
+        raise SigmaError("no training Monte Carlo set")
+    scales = {}
+    for (process, condition), mine in training.groupby(["process", "condition"], sort=True):
+        for key in sorted(edges):
+            for figure in SIGMA_FIGURES:
+                rows = mine[(mine.edge_key == key) & (mine.figure == figure)]
+                if rows.empty:
+                    raise SigmaError(f"no training Monte Carlo set at {process} {condition} holds {key}")
+                parts = {"output": rows.predictor_output.to_numpy()}
+                if rows.predictor_inner.notna().any():
+                    parts["inner"] = rows.predictor_inner.to_numpy()
+                for part, scale in fit_scales(parts, rows.spread.to_numpy()).items():
+                    scales[(process, condition, key, figure, part)] = scale
+    return SigmaModels(scales)
 
 
 def build_sigma(flow) -> Path:
     from egret.cells.montecarlo import read_sets
-    from egret.cells.speeds import load_speeds
     from egret.cells.train import edges_of
     from egret.devices.sweep import load_fits
 
-    path = flow.build / "cells" / "mc.csv"
-    if not path.exists():
-        raise SigmaError(f"{path}: missing, run 'make mc-runs'")
+    path, nominal_path = flow.build / "cells" / "mc.csv", flow.build / "cells" / "mc_nominal.csv"
+    for needed in (path, nominal_path):
+        if not needed.exists():
+            raise SigmaError(f"{needed}: missing, run 'make mc-runs'")
     samples = pd.read_csv(path)
     samples["edge_key"] = samples.cell + "/" + samples.arc + "/" + samples.edge
+    nominal = pd.read_csv(nominal_path)
+    nominal["edge_key"] = (nominal.cell + "/" + nominal.arc + "/" + nominal.edge) if len(nominal) else []
     devices = DeviceTable(load_fits(flow.build / "devices" / "ekv.csv"))
     coefficients = pelgrom_coefficients(flow.kit.models / MISMATCH_FILE)
-    speeds = load_speeds(flow.build / "cells" / "speeds.csv")
     edges = {edge.key: edge for edge in edges_of(flow)}
-    rows = []
-    for item in read_sets(flow):
-        mine = samples[samples["set"] == item.number]
-        if mine.empty:
-            raise SigmaError(f"{path}: no sample of Monte Carlo {item.name}")
-        keys = sorted(set(mine.edge_key))
-        unknown = [key for key in keys if key not in edges]
-        if unknown:
-            raise SigmaError(f"{path}: {item.name} holds unknown arc edges {', '.join(unknown)}")
-        spreads = reference_predictors(flow, devices, coefficients, speeds, item.condition, item.process,
-                                       [edges[key] for key in keys])
-        for key in keys:
-            group = mine[mine.edge_key == key]
-            if len(group) != item.samples:
-                raise SigmaError(f"{path}: {item.name} {key} has {len(group)} samples, {item.samples} planned")
-            for figure in SIGMA_FIGURES:
-                measured = spread(group[figure])
-                rows.append({"set": item.number, "role": item.role, "condition": item.condition.name,
-                             "process": item.process, "edge_key": key, "figure": figure, "samples": len(group),
-                             "spread": measured, "ratio": sigma_over_mean(measured),
-                             "predictor": spreads[key][figure]})
-    table = pd.DataFrame(rows, columns=SET_COLUMNS)
-    training = table[table.role == "training"]
-    scales, floors = {}, {}
-    for key in sorted(edges):
-        for figure in SIGMA_FIGURES:
-            mine = training[(training.edge_key == key) & (training.figure == figure)]
-            if mine.empty:
-                raise SigmaError(f"no training Monte Carlo set holds {key}")
-            scales[(key, figure)] = fit_scale(mine.predictor, mine.spread)
-            floors[(key, figure)] = float(mine.spread.min())
+    sets = read_sets(flow)
+    table = set_table(flow, samples, nominal, sets, edges, devices, coefficients)
+    models = fit_models(table, list(edges))
     out = flow.build / "models"
     out.mkdir(parents=True, exist_ok=True)
     table.to_csv(out / "sigma_sets.csv", index=False, float_format="%.6e")
-    SigmaModels(scales, floors).save(out / "sigma.csv")
-    print(f"sigma: {len(scales)} models from {training['set'].nunique()} training sets")
+    models.save(out / "sigma.csv")
+    print(f"sigma: {len(models.scales)} models from {len([item for item in sets if item.role == 'training'])} "
+          f"training sets")
     return out / "sigma.csv"
+
+
+# HELD-OUT PAIRS
+
+def heldout_errors(table: pd.DataFrame, models: SigmaModels, sets: list) -> pd.DataFrame:
+    """sigma/mu that the model predicts at every held-out pair against the pair's own samples."""
+    rows = []
+    for item in sets:
+        if item.role != "heldout":
+            continue
+        mine = table[table["set"] == item.number]
+        if mine.empty:
+            raise SigmaError(f"held-out Monte Carlo {item.name} ({item.corner}) has no measured spread")
+        for row in mine.to_dict("records"):
+            if int(row["samples"]) != item.samples:
+                raise SigmaError(f"{item.name}: {row['edge_key']} has {row['samples']} samples, {item.samples} "
+                                 f"planned")
+            predicted = float(models.ratio(item.process, item.condition.name, row["edge_key"], row["figure"],
+                                           table_parts(row)))
+            measured = float(row["ratio"])
+            if not (math.isfinite(measured) and measured > 0 and math.isfinite(predicted)):
+                raise SigmaError(f"{item.name}: {row['edge_key']} at the {row['kind']} point has sigma/mu {measured} "
+                                 f"measured and {predicted} predicted")
+            error = 100 * (predicted - measured) / measured
+            rows.append({**row, "measured": measured, "predicted": predicted, "error_pct": error,
+                         "bound_pct": item.bound_pct, "passed": bool(abs(error) <= item.bound_pct),
+                         "written": row["figure"] in WRITTEN_FIGURES})
+    return pd.DataFrame(rows)
+
+
+def sigma_misses(corner: str, errors: pd.DataFrame, points: dict) -> list[dict]:
+    """excluded.csv rows of the held-out pairs that missed at a corner, one an arc edge and point, its worst
+    figure named."""
+    if errors.empty:
+        return []
+    mine = errors[(errors.corner == corner) & ~errors.passed.astype(bool) & errors.written.astype(bool)]
+    rows = []
+    for (key, kind), group in mine.groupby(["edge_key", "kind"], sort=True):
+        worst = group.loc[group.error_pct.abs().idxmax()]
+        cell, arc, edge = key.split("/")
+        point = points[kind]
+        rows.append({"corner": corner, "cell": cell, "arc": arc, "edge": edge, "scope": "sigma",
+                     "figure": f"{worst.figure} sigma at the {kind} point ({point.slew_tau:g} tau, "
+                               f"{point.load_ff:g} fF)",
+                     "worst_pct": round(float(worst.error_pct), 2), "worst_ps": "", "kind": kind,
+                     "ratio": abs(float(worst.error_pct)) / float(worst.bound_pct)})
+    return rows

@@ -56,13 +56,17 @@ def exclusion_keys(row: dict, profile: str, config: str) -> list[str]:
         return [f"{config}:liberty:{row['corner']}/present"]
     if row["scope"] == "edge":
         return [f"flow:arc:{profile}/{row['cell']}/{row['arc']}/{row['edge']}/{row['corner']}"]
+    if row["scope"] == "sigma":
+        if not row.get("kind"):
+            raise CheckError(f"excluded.csv: sigma row of {row['cell']} {row['arc']} names no kind of point")
+        return [f"flow:sigma:{profile}/{row['cell']}/{row['arc']}/{row['edge']}/{row['kind']}/{row['corner']}"]
     raise CheckError(f"excluded.csv: unknown scope '{row['scope']}'")
 
 
 def own_row(key: str, profile: str, config: str) -> bool:
     first, _, rest = key.partition(":")
     if first == "flow":
-        return rest.startswith(f"arc:{profile}/")
+        return rest.startswith((f"arc:{profile}/", f"sigma:{profile}/"))
     return first == config
 
 
@@ -131,7 +135,8 @@ def judge_unseen(libraries: dict, heldout: pd.DataFrame, edges: list, corners: l
         out = excluded[excluded.corner == corner.name]
         if path is None:
             if (out.scope == "corner").any():
-                lines.append(f"left out {corner.name}: {len(out) - 1} arc edges missed, no library written")
+                lines.append(f"left out {corner.name}: {int((out.scope == 'edge').sum())} arc edges and "
+                             f"{int((out.scope == 'sigma').sum())} held-out sigmas missed, no library written")
                 rows = heldout[(heldout.condition == corner.condition.name) & (heldout.process == corner.process)]
                 for (edge_key, gate), group in rows.groupby([rows.cell + "/" + rows.arc + "/" + rows.edge,
                                                              "round"]):
@@ -281,10 +286,12 @@ def judge_misses(excluded: pd.DataFrame, judged: pd.DataFrame, corners: list, bo
         edges = out[out.scope == "edge"]
         have = set(edges.cell + "/" + edges.arc + "/" + edges.edge)
         whole = out[out.scope == "corner"]
+        sigma = out[out.scope == "sigma"]
         faults += [f"{key} missed but not in excluded.csv" for key in sorted(want - have)]
         faults += [f"{key} in excluded.csv but every figure passed" for key in sorted(have - want)]
-        if bool(want) != (len(whole) == 1):
-            faults.append(f"{len(want)} arc edges missed but {len(whole)} corner rows")
+        if (bool(want) or not sigma.empty) != (len(whole) == 1):
+            faults.append(f"{len(want)} arc edges and {len(sigma)} held-out sigmas missed but {len(whole)} "
+                          f"corner rows")
         elif want:
             worst = float(missed.loc[missed.ratio.idxmax(), "worst_pct"])
             if abs(float(whole.worst_pct.iloc[0]) - worst) > 0.01:
@@ -436,7 +443,7 @@ def run_check(flow, arcs_only: bool = False) -> Path:
 
     if not arcs_only:
         from egret.report.sigma import run_sigma_checks
-        verdicts += run_sigma_checks(flow, libraries, reports)
+        verdicts += run_sigma_checks(flow, libraries, reports, excluded)
 
     config_name = flow.signoff_config.stem
     verdicts.append(judge_exclusions(excluded_path, flow.root / "signoff" / "pending", flow.profile, config_name))

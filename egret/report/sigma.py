@@ -3,9 +3,9 @@ from pathlib import Path
 import numpy as np
 import pandas as pd
 
-from egret.liberty.read import KINDS, SIGMA_KINDS, read_arcs
+from egret.liberty.read import KINDS, read_arcs
 from egret.liberty.writer import SIGMA_TABLES
-from egret.model.sigma import SIGMA_FIGURES, SigmaError, SigmaModels
+from egret.model.sigma import SIGMA_FIGURES, SigmaError, SigmaModels, heldout_errors
 from egret.report.check import CheckError, Verdict
 
 SIGMA_OF = {nominal: sigma for sigma, nominal in SIGMA_TABLES.items()}
@@ -13,66 +13,100 @@ SIGMA_OF = {nominal: sigma for sigma, nominal in SIGMA_TABLES.items()}
 
 # HELD-OUT MONTE CARLO
 
-def judge_heldout(sets_table: pd.DataFrame, models: SigmaModels, sets: list, edges: list) -> tuple[Verdict, list]:
-    """sigma/mu that the model predicts at each held-out set's corner against the set's own samples."""
-    lines, rows, passed = [], [], True
+def judge_heldout(errors: pd.DataFrame, sets: list, edges: list, excluded: pd.DataFrame,
+                  libraries: dict) -> Verdict:
+    """Every held-out pair within its bound, or its corner left out with the pair in excluded.csv.
+
+    A held-out set must hold every cell, every kind of point it names, and a rising output at every kind
+    but the one with the fastest input, where a rising slew at sf follows its input."""
+    lines, passed = [], True
     heldout = [item for item in sets if item.role == "heldout"]
     if not heldout:
         raise CheckError("the profile has no held-out Monte Carlo set")
+    cells = {edge.cell for edge in edges}
+    sigma_rows = excluded[excluded.scope == "sigma"] if not excluded.empty else excluded
+    listed = {(row["corner"], f"{row['cell']}/{row['arc']}/{row['edge']}", row["kind"])
+              for row in sigma_rows.to_dict("records")}
     for item in heldout:
-        mine = sets_table[sets_table["set"] == item.number]
+        mine = errors[errors["set"] == item.number] if not errors.empty else errors
         if mine.empty:
-            raise CheckError(f"held-out Monte Carlo {item.name} ({item.corner}) has no measured spread")
-        wanted = {edge.key for edge in edges} if item.edges == "all" else None
-        keys = set(mine.edge_key)
-        if wanted is not None and keys != wanted:
-            raise CheckError(f"{item.name}: {len(keys)} arc edges measured, the profile has {len(wanted)}")
-        cells = {edge.cell for edge in edges}
-        covered = {key.split("/")[0] for key in keys}
+            raise CheckError(f"held-out Monte Carlo {item.name} ({item.corner}) has no judged pair")
+        covered = {key.split("/")[0] for key in mine.edge_key}
         if covered != cells:
-            raise CheckError(f"{item.name}: no arc edge of {', '.join(sorted(cells - covered))}")
-        for key in sorted(keys):
-            for figure in SIGMA_FIGURES:
-                row = mine[(mine.edge_key == key) & (mine.figure == figure)]
-                if len(row) != 1:
-                    raise CheckError(f"{item.name}: {len(row)} rows for {key} {figure}")
-                row = row.iloc[0]
-                if int(row["samples"]) != item.samples:
-                    raise CheckError(f"{item.name}: {key} has {row['samples']} samples, {item.samples} planned")
-                measured = float(row["ratio"])
-                predicted = models.ratio(key, figure, float(row["predictor"]))
-                error = 100 * (predicted - measured) / measured
-                ok = bool(abs(error) <= item.bound_pct)
-                passed &= ok
-                rows.append({"set": item.number, "corner": item.corner, "edge_key": key, "figure": figure,
-                             "samples": item.samples, "measured": measured, "predicted": predicted,
-                             "error_pct": error, "bound_pct": item.bound_pct, "passed": ok})
-                if not ok:
-                    lines.append(f"FAIL {item.corner} {key} {figure}: sigma/mu {predicted:.4f} predicted, "
-                                 f"{measured:.4f} from {item.samples} samples, {error:+.1f} % (bound {item.bound_pct:g} %)")
-        judged = [row for row in rows if row["set"] == item.number]
-        worst = max(judged, key=lambda row: abs(row["error_pct"]))
-        lines.append(f"{item.corner}: {len(judged)} figures of {len(keys)} arc edges, worst {worst['edge_key']} "
-                     f"{worst['figure']} {worst['error_pct']:+.1f} % (bound {item.bound_pct:g} %)")
-    return Verdict("sigma against held-out Monte Carlo", passed, lines), rows
+            raise CheckError(f"{item.name}: no pair of {', '.join(sorted(cells - covered)) or 'the profile'}")
+        kinds = set(mine.kind)
+        if kinds != set(item.kinds):
+            raise CheckError(f"{item.name}: kinds of point {sorted(kinds)}, the set names {sorted(item.kinds)}")
+        for key, group in mine.groupby(["edge_key", "kind"]):
+            if sorted(group.figure) != sorted(SIGMA_FIGURES):
+                raise CheckError(f"{item.name}: {key} has figures {sorted(group.figure)}")
+        by_slew = sorted(item.kinds, key=lambda kind: float(mine[mine.kind == kind].slew.iloc[0]))
+        for kind in by_slew[1:]:
+            rising = mine[(mine.kind == kind) & mine.edge_key.str.endswith("/rise")]
+            if rising.empty:
+                raise CheckError(f"{item.name}: no rising output at the {kind} point")
+        misses = mine[~mine.passed.astype(bool) & mine.written.astype(bool)]
+        unwritten = mine[~mine.written.astype(bool)]
+        want = {(item.corner, row.edge_key, row.kind) for row in misses.itertuples(index=False)}
+        have = {entry for entry in listed if entry[0] == item.corner}
+        for corner, key, kind in sorted(want):
+            pair = misses[(misses.edge_key == key) & (misses.kind == kind)]
+            worst = float(pair.error_pct.loc[pair.error_pct.abs().idxmax()])
+            if libraries.get(corner) is not None:
+                passed = False
+                lines.append(f"FAIL {corner} {key} at the {kind} point: sigma off by {worst:+.2f} %, and the "
+                             f"corner is written")
+            elif (corner, key, kind) not in have:
+                passed = False
+                lines.append(f"FAIL {corner} {key} at the {kind} point: sigma off by {worst:+.2f} %, not in "
+                             f"excluded.csv")
+            else:
+                lines.append(f"left out {corner}: {key} at the {kind} point, sigma off by {worst:+.2f} %")
+        for corner, key, kind in sorted(have - want):
+            passed = False
+            lines.append(f"FAIL {corner} {key} at the {kind} point: in excluded.csv but within the bound")
+        written = mine[mine.written.astype(bool)]
+        worst = written.loc[written.error_pct.abs().idxmax()]
+        lines.append(f"{item.corner}: {len(written)} written figures of {len(mine) // 2} pairs, {len(misses)} past "
+                     f"{item.bound_pct:g} %, worst {worst.edge_key} {worst.figure} at the {worst.kind} point "
+                     f"{worst.error_pct:+.1f} %")
+        for figure, group in unwritten.groupby("figure"):
+            worst = group.loc[group.error_pct.abs().idxmax()]
+            past = int((group.error_pct.abs() > item.bound_pct).sum())
+            lines.append(f"not written, {figure}: {past} of {len(group)} past {item.bound_pct:g} %, worst "
+                         f"{worst.edge_key} at the {worst.kind} point {worst.error_pct:+.1f} %")
+    return Verdict("sigma against held-out Monte Carlo", passed, lines)
 
 
 # LVF IN EVERY WRITTEN LIBRARY
 
-def judge_lvf(libraries: dict) -> Verdict:
-    """Every timing arc of every written library carries the four sigma tables, early_and_late, on its
-    nominal table's index, positive everywhere."""
+def judge_lvf(libraries: dict, trained: set, kinds: tuple = ("cell_rise", "cell_fall")) -> Verdict:
+    """Every timing arc of a written library whose corner has a trained sigma model carries the sigma tables of
+    the written figures, early_and_late, on its nominal table's index, positive everywhere, and no other sigma
+    table. A library of a corner without one carries no sigma table at all."""
     lines, passed, written = [], True, 0
     for corner, path in sorted(libraries.items()):
         if path is None:
             continue
         written += 1
+        if corner not in trained:
+            carried = sorted({name for arc in read_arcs(path) for name in (arc.sigma or {})})
+            if carried:
+                passed = False
+                lines.append(f"FAIL {corner}: no sigma is trained here, but the library carries {', '.join(carried)}")
+            else:
+                lines.append(f"{corner}: no sigma trained, no sigma table written")
+            continue
         arcs = read_arcs(path)
         faults = []
         for arc in arcs:
             where = f"{arc.cell} {arc.related_pin}->{arc.pin}" + (f" when {arc.when}" if arc.when else "")
             for kind in KINDS:
                 tables = (arc.sigma or {}).get(SIGMA_OF[kind], [])
+                if kind not in kinds:
+                    if tables:
+                        faults.append(f"{where}: {SIGMA_OF[kind]} written, but its figure's sigma is not")
+                    continue
                 if [table[3] for table in tables] != ["early_and_late"]:
                     faults.append(f"{where}: {SIGMA_OF[kind]} sigma types {[table[3] for table in tables]}")
                     continue
@@ -86,7 +120,7 @@ def judge_lvf(libraries: dict) -> Verdict:
             passed = False
             lines += [f"FAIL {corner}: {fault}" for fault in faults]
         else:
-            lines.append(f"{corner}: {len(arcs)} timing arcs, each with {len(SIGMA_KINDS)} sigma tables")
+            lines.append(f"{corner}: {len(arcs)} timing arcs, each with the sigma tables {', '.join(SIGMA_OF[kind] for kind in kinds)}")
     if not written:
         raise CheckError("no library written, so no LVF to judge")
     return Verdict("LVF in every written library", passed, lines)
@@ -101,19 +135,22 @@ def load_sets(path: Path) -> pd.DataFrame:
         raise CheckError(f"{path}: {error}") from None
 
 
-def run_sigma_checks(flow, libraries: dict, reports: Path) -> list[Verdict]:
+def run_sigma_checks(flow, libraries: dict, reports: Path, excluded: pd.DataFrame) -> list[Verdict]:
     from egret.cells.montecarlo import read_sets
     from egret.cells.train import edges_of
     from egret.report.sigma_report import write_sigma_report
     from egret.report.sigma_sta import judge_sta_sigma
 
-    try:
-        models = SigmaModels.load(flow.build / "models" / "sigma.csv")
-    except SigmaError as error:
-        raise CheckError(str(error)) from None
     sets, edges = read_sets(flow), edges_of(flow)
     table = load_sets(flow.build / "models" / "sigma_sets.csv")
-    verdict, rows = judge_heldout(table, models, sets, edges)
-    pd.DataFrame(rows).to_csv(reports / "sigma.csv", index=False, float_format="%.4g")
-    write_sigma_report(flow, sets, table, rows, edges)
-    return [verdict, judge_lvf(libraries), judge_sta_sigma(libraries, reports / "sigma_sta")]
+    try:
+        models = SigmaModels.load(flow.build / "models" / "sigma.csv")
+        errors = heldout_errors(table, models, sets)
+    except SigmaError as error:
+        raise CheckError(str(error)) from None
+    verdict = judge_heldout(errors, sets, edges, excluded, libraries)
+    errors.to_csv(reports / "sigma.csv", index=False, float_format="%.4g")
+    trained = {corner.name for corner in flow.corners if models.trained(corner.process, corner.condition.name)}
+    write_sigma_report(flow, sets, table, errors, edges, trained)
+    return [verdict, judge_lvf(libraries, trained),
+            judge_sta_sigma({name: path for name, path in libraries.items() if name in trained}, reports / "sigma_sta")]

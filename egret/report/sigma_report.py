@@ -8,6 +8,7 @@ from egret.cells.edges import geometry_name
 from egret.devices.sweep import load_fits
 from egret.model.features import DeviceTable
 from egret.paths.report import run_name
+from egret.model.sigma import WRITTEN_FIGURES
 from egret.report.check import CheckError
 
 MARKERS = {"training": "o", "heldout": "s"}
@@ -15,17 +16,25 @@ MARKERS = {"training": "o", "heldout": "s"}
 
 def set_rows(flow, sets: list) -> list[str]:
     base = int(flow.section("montecarlo")["seed_base"])
-    copies = int(flow.section("montecarlo")["heldout_copies"])
-    lines = ["| set | role | process | condition | samples | deck seeds | arc edges |",
+    copies = int(flow.section("montecarlo")["copies"])
+    lines = ["| set | role | process | condition | samples | deck seeds | arc edges and points |",
              "| --- | --- | --- | --- | ---: | --- | --- |"]
     for item in sets:
-        edges = "all" if item.edges == "all" else "slowest of each cell"
-        seeds = f"{item.seed(base, 0)} to {item.seed(base, item.samples - 1)}"
-        if item.role == "heldout":
-            last = (item.samples - 1) // copies * copies
-            seeds = f"{item.seed(base, 0)} to {item.seed(base, last)} in steps of {copies}, {copies} copies a deck"
+        where = f"every arc edge at {', '.join(item.kinds)}" if item.edges == "all" else f"the pairs of `{item.edges}`"
+        last = (item.samples - 1) // copies * copies
+        seeds = f"{item.seed(base, 0)} to {item.seed(base, last)} in steps of {copies}"
         lines.append(f"| {item.number} | {item.role} | {item.process} | {item.condition.name} | {item.samples} | "
-                     f"{seeds} | {edges} |")
+                     f"{seeds} | {where} |")
+    return lines
+
+
+def point_rows(flow) -> list[str]:
+    from egret.cells.montecarlo import heldout_kinds, table_points, training_kinds
+
+    roles = {**{kind: "training" for kind in training_kinds(flow)}, **{kind: "held out" for kind in heldout_kinds(flow)}}
+    lines = ["| kind | input slew (tau) | load (fF) | role |", "| --- | ---: | ---: | --- |"]
+    for point in table_points(flow).values():
+        lines.append(f"| {point.kind} | {point.slew_tau:g} | {point.load_ff:g} | {roles.get(point.kind, 'unused')} |")
     return lines
 
 
@@ -36,30 +45,38 @@ def written_rows(flow, corners: list[str]) -> list[str]:
         if not path.exists():
             raise CheckError(f"{path}: missing, run 'make liberty'")
         frames.append(pd.read_csv(path))
-    table = pd.concat(frames).pivot_table(index="edge_key", columns=["corner", "figure"], values="sigma_over_mean")
-    head = "| arc edge | " + " | ".join(f"{corner} delay | {corner} slew" for corner in corners) + " |"
-    lines = [head, "| --- |" + " ---: |" * (2 * len(corners))]
-    for key, row in table.iterrows():
-        cells = [f"{row[(corner, figure)]:.4f}" for corner in corners for figure in ("delay", "transition")]
+    if not frames:
+        return ["No library written."]
+    table = pd.concat(frames)
+    head = "| arc edge | " + " | ".join(f"{corner} {figure}" for corner in corners for figure in WRITTEN_FIGURES) + " |"
+    lines = [head, "| --- |" + " ---: |" * (len(WRITTEN_FIGURES) * len(corners))]
+    for key, group in table.groupby("edge_key"):
+        cells = []
+        for corner in corners:
+            for figure in WRITTEN_FIGURES:
+                row = group[(group.corner == corner) & (group.figure == figure)].iloc[0]
+                cells.append(f"{row.least:.3f} to {row.greatest:.3f}")
         lines.append(f"| {key} | " + " | ".join(cells) + " |")
     return lines
 
 
-def heldout_rows(rows: list[dict]) -> list[str]:
-    lines = ["| corner | arc edge | figure | measured | predicted | error | bound |",
-             "| --- | --- | --- | ---: | ---: | ---: | ---: |"]
-    for row in rows:
-        lines.append(f"| {row['corner']} | {row['edge_key']} | {row['figure']} | {row['measured']:.4f} | "
-                     f"{row['predicted']:.4f} | {row['error_pct']:+.1f} % | {row['bound_pct']:g} % |")
+def heldout_rows(errors: pd.DataFrame) -> list[str]:
+    lines = ["| corner | arc edge | point | figure | written | measured | predicted | error | bound | mean shift | "
+             "skew of ln |", "| --- | --- | --- | --- | --- | ---: | ---: | ---: | ---: | ---: | ---: |"]
+    for row in errors.sort_values(["edge_key", "kind", "figure"]).itertuples(index=False):
+        lines.append(f"| {row.corner} | {row.edge_key} | {row.kind} | {row.figure} | {'yes' if row.written else 'no'} | "
+                     f"{row.measured:.4f} | "
+                     f"{row.predicted:.4f} | {row.error_pct:+.1f} % | {row.bound_pct:g} % | "
+                     f"{100 * row.mean_shift:+.1f} % | {row.skew:+.2f} |")
     return lines
 
 
-def plot(flow, sets_table: pd.DataFrame, heldout: list[dict], edges: dict, target: Path) -> None:
+def plot(flow, sets_table: pd.DataFrame, errors: pd.DataFrame, edges: dict, target: Path) -> None:
     devices = DeviceTable(load_fits(flow.build / "devices" / "ekv.csv"))
     table = sets_table.copy()
     table["ic"] = [devices.get(row.condition, row.process, geometry_name(edges[row.edge_key].on_device)).ic_on
                    for row in table.itertuples(index=False)]
-    predicted = {(row["set"], row["edge_key"], row["figure"]): row["predicted"] for row in heldout}
+    predicted = {(row.set, row.edge_key, row.kind, row.figure): row.predicted for row in errors.itertuples(index=False)}
     figure = Figure(figsize=(7.5, 3.2))
     axes = figure.subplots(1, 2, sharey=True)
     for axis, name in zip(axes, ("delay", "transition")):
@@ -68,10 +85,11 @@ def plot(flow, sets_table: pd.DataFrame, heldout: list[dict], edges: dict, targe
             axis.scatter(group.ic, group.ratio, s=12, marker=MARKERS[role],
                          label=f"{process} {condition} ({role})")
         held = mine[mine.role == "heldout"]
-        axis.scatter(held.ic, [predicted[(row.set, row.edge_key, name)] for row in held.itertuples(index=False)],
+        axis.scatter(held.ic, [predicted[(row.set, row.edge_key, row.kind, name)] for row in held.itertuples(index=False)],
                      s=28, marker="o", facecolors="none", edgecolors="black", linewidths=0.7,
-                     label="sigma model, held-out sets")
+                     label="sigma model, held-out pairs")
         axis.set_xscale("log")
+        axis.set_yscale("log")
         axis.set_xlabel("IC of the device the arc turns on, VGS = VDD")
         axis.set_title("delay" if name == "delay" else "slew")
         axis.grid(True, which="both", linewidth=0.3)
@@ -82,13 +100,14 @@ def plot(flow, sets_table: pd.DataFrame, heldout: list[dict], edges: dict, targe
     figure.savefig(target, dpi=90)
 
 
-def write_sigma_report(flow, sets: list, sets_table: pd.DataFrame, heldout: list[dict], edges: list) -> Path:
+def write_sigma_report(flow, sets: list, sets_table: pd.DataFrame, errors: pd.DataFrame, edges: list,
+                       trained: set) -> Path:
     reports = flow.build / "reports"
-    corners = [corner.name for corner in flow.corners
-               if (flow.build / "lib" / f"egret_sg13g2_{corner.name}.lib").exists()]
+    corners = [corner.name for corner in flow.corners if corner.name in trained
+               and (flow.build / "lib" / f"egret_sg13g2_{corner.name}.lib").exists()]
     by_key = {edge.key: edge for edge in edges}
-    plot(flow, sets_table, heldout, by_key, reports / "figures" / "sigma_ic.png")
-    monte = flow.section("montecarlo")
+    plot(flow, sets_table, errors, by_key, reports / "figures" / "sigma_ic.png")
+    copies = int(flow.section("montecarlo")["copies"])
     lines = [
         "# Per-arc sigma, Monte Carlo against the sigma model",
         "",
@@ -96,28 +115,33 @@ def write_sigma_report(flow, sets: list, sets_table: pd.DataFrame, heldout: list
         f"{time.strftime('%Y-%m-%d %H:%M UTC', time.gmtime())} on {run_name(flow.root)}. `make samples` copies it "
         "into doc/, so edit the generator, not this file.",
         "",
-        "A training sample is one ngspice deck with the kit's `mos_{p}_mismatch` section and `.options seed`, "
-        "holding the cell once and measuring its arc edges at the reference point "
-        f"({float(monte['reference_slew_tau']):g} tau input slew, {float(monte['reference_load_ff']):g} fF). A "
-        f"held-out deck holds {int(monte['heldout_copies'])} copies of the cell, each drawing its own mismatch, seeded "
-        "with the seed of its first sample. sigma/mu is sqrt(exp(s^2) - 1) with s the spread of ln(figure). The "
-        "written LVF tables hold sigma/mu times the nominal table at every index point.",
+        f"A Monte Carlo deck holds {copies} copies of the cell, each drawing its own mismatch from the kit's "
+        "`mos_{p}_mismatch` section, seeded by `.options seed` with the seed of its first sample, and measures every "
+        "pair of the cell's arc edges and table points by `alter`. sigma/mu is sqrt(exp(s^2) - 1) with s the spread "
+        "of ln(figure). The sigma model gives s at every index point as a scale times the spread that the VT0 "
+        "mismatch of every stage's on and off network gives through the edge model, and the written LVF tables hold "
+        "sigma/mu there times the nominal table. The mean shift is the sample mean over the corner's own nominal "
+        "run, less one. The mean shift and skew are measured and not written.",
+        "",
+        "## Table points",
+        "",
+        *point_rows(flow),
         "",
         "## Monte Carlo sets",
         "",
         *set_rows(flow, sets),
         "",
-        "## Held-out sets",
+        "## Held-out pairs",
         "",
-        *heldout_rows(heldout),
+        *heldout_rows(errors),
         "",
-        "## sigma/mu written per arc edge and corner",
+        "## sigma/mu written per arc edge and corner, least to greatest over the table",
         "",
         *written_rows(flow, corners),
         "",
         "## sigma/mu against the inversion coefficient",
         "",
-        "![sigma/mu of delay and slew at the reference point against IC](figures/sigma_ic.png)",
+        "![sigma/mu of delay and slew at every Monte Carlo point against IC](figures/sigma_ic.png)",
         "",
     ]
     target = reports / "sigma.md"
