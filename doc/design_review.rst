@@ -647,3 +647,68 @@ One reviewer who had no part in the change read the issue, the plan's sections o
      - ``test_least_count_follows_the_planned_design``.
 
 The reviewer found sound: training that depends only on seeds, counts and τ and is no longer filtered against the gate, the random set as the head of its seeded stream with redraws from that stream, the bend coordinate rising with the slew everywhere and the correction box holding every point of a 60 × 60 grid over all 126 groups, decision margins far above rounding, and the tries, draws and transfer figures against their files.
+
+Review of the sigma over the table
+----------------------------------
+
+An independent Monte Carlo check of the written CI libraries found the LVF sigma, σ/μ of the reference point times the nominal table, too small on 14 of 54 figures and too large on 17, with σ/μ moving by a factor of 29 across one table. The change gives σ at every index point from the edge model's sensitivity to the VT0 of every stage's on and off network, trains it at each corner's own process and condition and judges it at held-out pairs over the table. The rows of the change:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 7 27 28
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - V1
+     - One σ/μ of the reference point scaled over the whole table writes the delay sigma of a fast edge into a large load up to four times short and that of a slow edge into a small load up to 14 times short (the independent check).
+     - high
+     - σ at every index point from the VT0 sensitivity of the edge model there, with the output stage and the internal stages scaled apart, fitted on three kinds of training point that span the table (0.5 τ into 300 fF, 2 τ into 10 fF, 60 τ into 1 fF).
+     - The held-out pairs of set 24 in ``egret check``; ``doc/method.md`` (Monte Carlo and per-arc sigma, tries D0 to D6).
+   * - V2
+     - The held-out check judged the slowest arc edge of each cell at the reference point, which the old model was fitted at, so it could not see a table that is wrong elsewhere (E1 of the plan's review).
+     - high
+     - A fixed sample of eight pairs at sf_0p40V_m40C, fresh seeds and 200 samples each: every cell, the drive-limited, middle and switching-point kinds away from every training point, an internal stage, the three-high stack and five rising outputs where the output follows its input. The release holds out every arc edge at the three kinds.
+     - ``tests/cases/sigma_heldout_ci.csv``, ``judge_heldout`` and its tests of a missing cell, kind or rising output; the release profile's sets 25 and 26.
+   * - V3
+     - Three training points at the old counts and every arc edge held out would take the Monte Carlo from 25 to about 100 core-minutes on the slower host (E1 of the plan's review).
+     - high
+     - 12 samples a kind at the two corners below 1 V, decks of ten copies, and eight held-out pairs at 200 samples. typ_1p20V_25C is written without LVF.
+     - Two-core ``make bench`` and two-core CI in ``doc/budget.md``; ``flow:sigma:ci/typ_1p20V_25C`` on the pending list.
+   * - V4
+     - A scale trained at tt carries an error of its own to sf that differs from arc edge to arc edge (standard deviation 0.15 in ln, xor2_1 A@B1 falling 36 % to 44 % high at six of eight points of the development scan).
+     - high
+     - Each corner's sigma is trained at its own process and condition, and a corner without a training set has no LVF.
+     - Tries D2 and D6 on the development scans; ``SigmaModels.trained`` with its tests; ``judge_lvf`` on a library without a trained model.
+   * - V5
+     - The three kinds of a training set and every cell shared the same ten draws, so a set with a low spread scaled every arc edge low at once (a21oi_2 and nand3_1 at 0.51 to 0.70 of the scan's spread, two held-out pairs missed).
+     - high
+     - Each kind draws from a stream of its own, so the scale averages three independent samples. The scale's standard error at 12 samples a kind is about 12 %.
+     - ``test_no_heldout_seed_is_a_training_seed`` over every stream and the tests of ``SampleSet.seed``; try D4 and D6.
+   * - V6
+     - Where an output follows a slow input its slew spread comes from a gain that the VT0 model does not move, and every model tried left 32 to 126 slew figures of the development scan past 35 %.
+     - high
+     - The slew's sigma is fitted, judged and reported but not written. The libraries carry ``ocv_sigma_cell_rise`` and ``ocv_sigma_cell_fall`` only.
+     - ``flow:sigma:ci/slew`` on the pending list, ``judge_lvf``, the not-written lines of the held-out verdict.
+   * - V7
+     - Mean shift and skewness written from held-out samples would be judged by nothing, and a shift with the wrong sign moves a late arrival by about a third of a stage delay with CI green (E3 of the plan's review).
+     - medium
+     - Both are measured at the held-out pairs against the corner's own nominal run and reported with their standard errors, and not written until a gate of their own exists.
+     - ``skewness`` and ``nominal_rows`` with their tests, the held-out table of ``doc/sigma.md``, ``flow:sigma:ci/moments`` on the pending list.
+   * - V8
+     - The read-back covered one unconditional arc of inv_8, so a swapped conditional sigma would pass.
+     - medium
+     - OpenSTA reads back xor2_1 A→X when B and xor2_1 A→X without a condition besides inv_8, matched by timing sense, at a grid point and in the last interval.
+     - ``tests/test_sigma_sta.py`` (a swap of the conditional and unconditional values fails).
+   * - V9
+     - The only hand check of a sigma was at a drive-limited point.
+     - medium
+     - A second check compares σ of the delay at a slow edge with σ(VM)/(dVin/dt) from a DC sweep under the same draw, within a factor of 1.5. At 60 τ, the slowest index point, the output still lags VM and the ratio is 1.92, which stays in as a listed miss.
+     - ``test_inv8_slow_edge_delay_sigma_against_switching_point``, ``test_inv8_table_edge_delay_sigma_against_switching_point`` (strict xfail), ``flow:case:25.5``.
+   * - V10
+     - A training sample of 12 per kind leaves a scale error of about 12 %, the model's shape about 8 % and 200 held-out samples 5 %, so 35 % lies about two standard deviations out and a few of 42 arc edges can miss at a given draw.
+     - medium
+     - Said plainly in ``doc/method.md``. On the development scan at sf 12 of 336 delay figures lie past 35 %, 11 of them high, which is what that noise and the scan's own 11 % give.
+     - ``doc/method.md`` (Development scans and tries).

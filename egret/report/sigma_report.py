@@ -22,8 +22,10 @@ def set_rows(flow, sets: list) -> list[str]:
     for item in sets:
         where = f"every arc edge at {', '.join(item.kinds)}" if item.edges == "all" else f"the pairs of `{item.edges}`"
         last = (item.samples - 1) // copies * copies
-        seeds = f"{item.seed(base, 0)} to {item.seed(base, last)} in steps of {copies}"
-        lines.append(f"| {item.number} | {item.role} | {item.process} | {item.condition.name} | {item.samples} | "
+        seeds = "; ".join(f"{item.seed(base, 0, stream)} to {item.seed(base, last, stream)}"
+                          for stream in range(item.draws)) + f" in steps of {copies}"
+        count = f"{item.samples} a kind" if item.draws > 1 else f"{item.samples}"
+        lines.append(f"| {item.number} | {item.role} | {item.process} | {item.condition.name} | {count} | "
                      f"{seeds} | {where} |")
     return lines
 

@@ -1,6 +1,6 @@
 # Budget
 
-CI must end within 60 minutes on two cores, on the development host and on the slower Intel Xeon at 2.00 GHz (AVX-512, OpenBLAS SkylakeX kernels) alike. The plan budgets the CI profile at 110 core-minutes costed at the slower host's seconds. The CI profile holds all six cells, the 42 conditional arc edges and the three timed paths at three written corners. It is trained on 28 global Sobol points per condition and, at each written corner and arc edge, on 4 box corners and 48 Sobol points, 96 for the cells with an internal stage below 1 V, of which the 48 added run on the timing window. The gate set holds 12 random points, the 4 range corners and the review points (42 lines of twelve) an arc edge and corner. The Monte Carlo holds 50 samples of every arc edge at tt, 0.40 V, −40 °C and at tt, 1.20 V, 25 °C, and 200 held-out samples of the slowest arc edge of each cell at sf_0p40V_m40C, in decks of ten copies.
+CI must end within 60 minutes on two cores, on the development host and on the slower Intel Xeon at 2.00 GHz (AVX-512, OpenBLAS SkylakeX kernels) alike. The plan budgets the CI profile at 110 core-minutes costed at the slower host's seconds. The CI profile holds all six cells, the 42 conditional arc edges and the three timed paths at three written corners. It is trained on 28 global Sobol points per condition and, at each written corner and arc edge, on 4 box corners and 48 Sobol points, 96 for the cells with an internal stage below 1 V, of which the 48 added run on the timing window. The gate set holds 12 random points, the 4 range corners and the review points (42 lines of twelve) an arc edge and corner. The Monte Carlo holds 12 samples of every arc edge at each of three kinds of table point, each kind on a stream of draws of its own, at ss_0p40V_m40C and at sf_0p40V_m40C, and 200 held-out samples of eight pairs of arc edge and table point at sf_0p40V_m40C, all in decks of ten copies.
 
 The development host of these runs is an AMD EPYC of family 26, model 2 (Zen 5), eight cores under KVM, whose environment sets OpenBLAS to its Haswell kernels. It is not the Zen 3 host of the earlier figures in this file's history, so no figure here is compared with those.
 
