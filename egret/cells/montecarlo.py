@@ -2,6 +2,7 @@ import csv
 from dataclasses import dataclass
 from pathlib import Path
 
+import numpy as np
 import pandas as pd
 
 from egret.cells.edges import ArcEdge
@@ -47,6 +48,9 @@ class SampleSet:
     edges: str = "all"                   # all, or a CSV of (arc edge, kind of point) pairs
     bound_pct: float | None = None
     kinds: tuple[str, ...] = ()          # kinds of table point every arc edge is sampled at, or the pairs' kinds
+    per_cell: int = 0                    # pairs a cell that a drawn held-out set takes
+    pair_seed: int = 0                   # seed of that draw, fixed before any sample is run
+    review: str = ""                     # CSV of pairs held out besides the draw, each a miss found off the gate
 
     @property
     def name(self) -> str:
@@ -60,9 +64,11 @@ class SampleSet:
     def seed(self, base: int, sample: int, stream: int = 0) -> int:
         return base + SET_STRIDE * self.number + stream * (SET_STRIDE // self.draws) + sample
 
-    def point(self, base: int, sample: int, stream: int = 0) -> ProcessPoint:
+    def point(self, base: int, sample: int, stream: int = 0, offset: int = 0) -> ProcessPoint:
+        """Process point of a deck whose first sample is sample, seeded offset further on, so that the decks
+        of different cells start from different seeds."""
         return ProcessPoint(f"{self.name}k{stream}s{sample:03d}", f"mos_{self.process}_mismatch",
-                            self.seed(base, sample, stream))
+                            self.seed(base, sample, stream) + offset)
 
 
 def read_sets(flow: Flow, profile: str | None = None) -> list[SampleSet]:
@@ -86,8 +92,12 @@ def read_sets(flow: Flow, profile: str | None = None) -> list[SampleSet]:
             else:
                 corner, edges, bound = entry["corner"], entry.get("edges", "all"), float(entry["bound_pct"])
                 kinds = tuple(entry.get("kinds", heldout_kinds(flow)))
+            per_cell, pair_seed = (int(entry["pairs_per_cell"]), int(entry["pair_seed"])) if edges == "draw" else (0, 0)
+            review = str(entry.get("review", "")) if role == "heldout" else ""
         except KeyError as error:
             raise ConfigError(f"{where}: no {error}") from None
+        except (TypeError, ValueError) as error:
+            raise ConfigError(f"{where}: {error}") from None
         if not 0 <= number < SET_COUNT:
             raise ConfigError(f"{where}: set numbers run from 0 to {SET_COUNT - 1}")
         if not 2 <= samples < SET_STRIDE:
@@ -103,27 +113,33 @@ def read_sets(flow: Flow, profile: str | None = None) -> list[SampleSet]:
                 process, condition = corners[corner].process, corners[corner].condition
             else:
                 condition = None
-            if edges != "all" and not edges.endswith(".csv"):
-                raise ConfigError(f"{where}: edges '{edges}' is neither all nor a CSV of arc edges and points")
+            if edges not in ("all", "draw") and not edges.endswith(".csv"):
+                raise ConfigError(f"{where}: edges '{edges}' is neither all, draw nor a CSV of arc edges and points")
+            if edges == "draw" and not 1 <= per_cell <= len(kinds):
+                raise ConfigError(f"{where}: {per_cell} pairs a cell, must be 1 to the {len(kinds)} kinds")
         if process not in PROCESSES:
             raise ConfigError(f"{where}: unknown process '{process}'")
-        if role == "training" and samples * len(kinds) > SET_STRIDE:
-            raise ConfigError(f"{where}: {samples} samples at each of {len(kinds)} kinds of point overlap the "
-                              f"next set's seeds")
+        streams = len(kinds) if role == "training" else 1
+        spread = len(flow.settings["profile"][profile].get("cells", []))
+        if (samples + spread - 1) * streams > SET_STRIDE:
+            raise ConfigError(f"{where}: {samples} samples and {spread} cell offsets in each of {streams} streams "
+                              f"overlap the next set's seeds")
         points = table_points(flow)
         unknown = [kind for kind in kinds if kind not in points]
         if not kinds or unknown:
             raise ConfigError(f"{where}: kinds of point {list(kinds)}, each must be one of {sorted(points)}")
-        sets.append(SampleSet(number, role, process, condition, samples, corner, edges, bound, kinds))
+        sets.append(SampleSet(number, role, process, condition, samples, corner, edges, bound, kinds, per_cell,
+                              pair_seed, review if role == "heldout" else ""))
     numbers = [item.number for item in sets]
     if len(set(numbers)) != len(numbers):
         raise ConfigError(f"flow.toml: profile {profile} repeats a Monte Carlo set number: {numbers}")
     return sets
 
 
-def all_seeds(sets: list[SampleSet], base: int, role: str) -> set[int]:
+def all_seeds(sets: list[SampleSet], base: int, role: str, cells: int = 1) -> set[int]:
+    """Every seed a set's decks can start from, the cell offsets of up to cells cells included."""
     return {item.seed(base, sample, stream) for item in sets if item.role == role
-            for stream in range(item.draws) for sample in range(item.samples)}
+            for stream in range(item.draws) for sample in range(item.samples + cells - 1)}
 
 
 def table_points(flow: Flow) -> dict[str, TablePoint]:
@@ -172,10 +188,51 @@ def read_pairs(path: Path, edges: list[ArcEdge], kinds: tuple[str, ...]) -> list
     return pairs
 
 
+def draw_pairs(edges: list[ArcEdge], kinds: tuple[str, ...], per_cell: int, seed: int) -> list[tuple[ArcEdge, str]]:
+    """per_cell pairs a cell: the kinds in turn over the cells, a rising output first and then the edges in
+    turn, each arc edge drawn with the seed among the cell's edges of that output edge."""
+    generator = np.random.default_rng(seed)
+    pairs = []
+    for number, cell in enumerate(sorted({edge.cell for edge in edges})):
+        for place in range(per_cell):
+            kind = kinds[(per_cell * number + place) % len(kinds)]
+            wanted = "rise" if place % 2 == 0 else "fall"
+            members = sorted((edge for edge in edges if edge.cell == cell and edge.edge == wanted),
+                             key=lambda edge: edge.key)
+            if not members:
+                raise MonteCarloError(f"{cell} has no arc edge with a {wanted} output to draw")
+            pairs.append((members[int(generator.integers(len(members)))], kind))
+    return pairs
+
+
 def set_pairs(flow: Flow, item: SampleSet, edges: list[ArcEdge]) -> list[tuple[ArcEdge, str]]:
     if item.edges == "all":
-        return [(edge, kind) for edge in edges for kind in item.kinds]
-    return read_pairs(flow.root / item.edges, edges, item.kinds)
+        pairs = [(edge, kind) for edge in edges for kind in item.kinds]
+    elif item.edges == "draw":
+        pairs = draw_pairs(edges, item.kinds, item.per_cell, item.pair_seed)
+    else:
+        pairs = read_pairs(flow.root / item.edges, edges, item.kinds)
+    if item.review:
+        pairs += [pair for pair in read_pairs(flow.root / item.review, edges, item.kinds) if pair not in pairs]
+    if item.role == "heldout":
+        coverage(item, pairs, {edge.cell for edge in edges})
+    return pairs
+
+
+def coverage(item: SampleSet, pairs: list[tuple[ArcEdge, str]], cells: set[str]) -> None:
+    """A held-out set holds every cell and every kind it names, and a rising output at every kind but the one
+    with the fastest input, where a rising slew at sf follows its input."""
+    missing = cells - {edge.cell for edge, _ in pairs}
+    if missing:
+        raise MonteCarloError(f"Monte Carlo {item.name}: no pair of {', '.join(sorted(missing))}")
+    kinds = {kind for _, kind in pairs}
+    if kinds != set(item.kinds):
+        raise MonteCarloError(f"Monte Carlo {item.name}: kinds of point {sorted(kinds)}, the set names "
+                              f"{sorted(item.kinds)}")
+    rising = {kind for edge, kind in pairs if edge.edge == "rise"}
+    lacking = [kind for kind in item.kinds if kind not in rising]
+    if len(lacking) > 1:
+        raise MonteCarloError(f"Monte Carlo {item.name}: no rising output at the {' and '.join(lacking)} points")
 
 
 def sample_row(item: SampleSet, entry, sample: int, seed: int, copy: int) -> dict:
@@ -258,7 +315,13 @@ def run_copies(flow: Flow, item: SampleSet, pairs: list[tuple[ArcEdge, str]], sp
     tau = set_tau(item, speeds)
     # A training set draws every kind of point from its own stream of seeds, so that its kinds are
     # independent samples and the scale fitted over them averages their sampling noise.
+    # Each cell's decks start one seed further on than the last cell's, inside the gap that the copies of a
+    # deck leave, so that no two cells share their draws.
     streams = {kind: number for number, kind in enumerate(item.kinds)} if item.draws > 1 else {}
+    names = sorted({edge.cell for edge, _ in pairs})
+    if len(names) > copies:
+        raise MonteCarloError(f"Monte Carlo {item.name}: {len(names)} cells, more than the {copies} copies a deck "
+                              f"that keep their seeds apart")
     cells = {}
     for edge, kind in pairs:
         cells.setdefault((edge.cell, streams.get(kind, 0)), []).append((edge, kind))
@@ -269,7 +332,7 @@ def run_copies(flow: Flow, item: SampleSet, pairs: list[tuple[ArcEdge, str]], sp
         runs, plans = [], {}
         for group, first, count in pending:
             cell, stream = group
-            process = item.point(base, first, stream)
+            process = item.point(base, first, stream, names.index(cell))
             points = [Point(item.condition.name, item.condition.vdd, item.condition.temp, process.name, edge,
                             *point_at(flow, kind, tau), tau, SAMPLE_ROUND, first) for edge, kind in cells[group]]
             subckt = read_subckt(extracted / f"{cell}.spice")

@@ -20,7 +20,7 @@ from egret.liberty.writer import Arc, Cell, Leakage, Pin, Table, write_library
 from egret.model import features as feat
 from egret.model.regress import EdgeModel, model_path
 from egret.model.sigma import (MISMATCH_FILE, WRITTEN_FIGURES, SigmaModels, heldout_errors, model_spreads,
-                               pelgrom_coefficients, sigma_misses)
+                               pelgrom_coefficients, sigma_corners, sigma_misses, table_coordinate)
 from egret.report.check import worst_error
 
 TABLES = {"delay": ("cell_rise", "cell_fall"), "transition": ("rise_transition", "fall_transition"),
@@ -214,11 +214,14 @@ def heldout_sigma_misses(flow: Flow, corner: str) -> list[dict]:
 
 def sigma_tables(flow: Flow, corner, edges: list[ArcEdge], tables: dict, devices) -> tuple[dict, list]:
     """LVF sigma of each arc edge at every index point of its nominal tables, from the sigma model there."""
+    from egret.cells.montecarlo import read_sets
+
     models = SigmaModels.load(flow.build / "models" / "sigma.csv")
     coefficients = pelgrom_coefficients(flow.kit.models / MISMATCH_FILE)
     sigmas, ratios = {}, []
-    if not models.trained(corner.process, corner.condition.name):
+    if corner.name not in sigma_corners([corner], models, read_sets(flow)):
         return {edge.key: {} for edge in edges}, ratios
+    tau = load_speeds(flow.build / "cells" / "speeds.csv")[(corner.condition.name, corner.process)]
     for edge in edges:
         model = EdgeModel.load(model_path(flow.build, corner.condition.name, edge.key))
         sigmas[edge.key] = {}
@@ -228,7 +231,8 @@ def sigma_tables(flow: Flow, corner, edges: list[ArcEdge], tables: dict, devices
                                        np.asarray(nominal.index_2, dtype=float), indexing="ij")
             parts = model_spreads(model, devices, coefficients, corner.process, edge, slews, loads,
                                   corner.name)[figure]
-            ratio = models.ratio(corner.process, corner.condition.name, edge.key, figure, parts)
+            ratio = models.ratio(corner.process, corner.condition.name, edge.key, figure, parts,
+                                 table_coordinate(slews, loads, tau))
             sigmas[edge.key][figure] = Table(list(nominal.index_1), list(nominal.index_2),
                                              ratio * np.asarray(nominal.values, dtype=float))
             ratios.append({"corner": corner.name, "edge_key": edge.key, "figure": figure,

@@ -21,6 +21,7 @@ WRITTEN_FIGURES = ("delay",)
 VT_STEP = 1e-3                           # V, central difference of the edge model in VT0
 SCALE_LIMIT = 20.0                       # a scale lies within a factor of 20 of one
 SKEW_FLOOR = 1e-9                        # spread of ln below which samples count as equal, far above rounding
+SHAPE_PCT = 35.0                         # a pooled scale missing its own training point by more is reshaped
 
 
 class SigmaError(ValueError):
@@ -186,18 +187,18 @@ def fit_scales(parts: dict, measured) -> dict:
     values = np.concatenate([measured] + list(columns.values()))
     if not (np.all(np.isfinite(values)) and np.all(measured > 0)):
         raise SigmaError("spreads must be finite and the measured ones positive")
+    limit = math.log(SCALE_LIMIT)
     if len(columns) == 1:
         (part, predicted), = columns.items()
         if not np.all(predicted > 0):
             raise SigmaError("a predicted spread is not positive")
-        return {part: float(np.exp(np.mean(np.log(measured / predicted))))}
+        return {part: float(np.exp(np.clip(np.mean(np.log(measured / predicted)), -limit, limit)))}
     names = list(columns)
     stack = np.array([columns[name] for name in names])
 
     def misfit(logs):
         return 0.5 * np.log(np.sum((np.exp(logs)[:, None] * stack) ** 2, axis=0)) - np.log(measured)
 
-    limit = math.log(SCALE_LIMIT)
     best = least_squares(misfit, np.zeros(len(names)), bounds=(-limit, limit), method="trf")
     if not best.success or not np.all(np.isfinite(best.x)):
         raise SigmaError(f"the scales did not converge: {best.message}")
@@ -220,10 +221,17 @@ def skewness(values) -> float:
     return float(math.sqrt(count * (count - 1)) / (count - 2) * moment3 / moment2 ** 1.5)
 
 
+def skew_standard_error(count: int) -> float:
+    """Standard error of the sample skewness of count normal draws."""
+    if count < 3:
+        raise SigmaError(f"{count} samples, a skewness needs three")
+    return math.sqrt(6.0 * count * (count - 1) / ((count - 2) * (count + 1) * (count + 3)))
+
+
 # MODEL OF A PROFILE
 
 MODEL_COLUMNS = ["process", "condition", "edge_key", "figure", "part", "scale"]
-SET_COLUMNS = ["set", "role", "condition", "process", "corner", "edge_key", "kind", "slew", "load", "figure",
+SET_COLUMNS = ["set", "role", "condition", "process", "corner", "edge_key", "kind", "slew", "load", "coordinate", "figure",
                "samples", "spread", "ratio", "predictor_output", "predictor_inner", "mean", "nominal", "mean_shift",
                "skew"]
 
@@ -237,6 +245,13 @@ def condition_of(name: str) -> tuple[float, float]:
     return vdd, -float(match.group(4)) if match.group(3) else float(match.group(4))
 
 
+def table_coordinate(slew, load, tau: float):
+    """Place of a point in the table for a shape, ln(load/1 fF). Where the pooled scale misses, it misses with
+    the load: a stack's internal node carries more of the spread into a small load than into a large one."""
+    slew = np.asarray(slew, dtype=float)
+    return np.log(np.asarray(load, dtype=float) / 1e-15) + 0.0 * slew
+
+
 def table_parts(row: dict) -> dict:
     parts = {"output": float(row["predictor_output"])}
     inner = row.get("predictor_inner")
@@ -245,20 +260,32 @@ def table_parts(row: dict) -> dict:
     return parts
 
 
+SHAPE_COLUMNS = ["process", "condition", "edge_key", "figure", "coordinate", "log_residual"]
+
+
+def shape_path(path: Path) -> Path:
+    return path.with_name(path.stem + "_shape.csv")
+
+
 class SigmaModels:
     """Per training point (process and condition), arc edge and figure, s at every index point is the parts
     of the predictor in quadrature, each times its scale. A corner has sigma only where a training set ran at
-    its own process and condition."""
+    its own process and condition.
 
-    def __init__(self, scales: dict):
+    Where the pooled scale misses one of its own training points by more than SHAPE_PCT, the model takes the
+    training points' log residuals as a shape along ln(load), interpolated between them and held beyond the
+    outer ones."""
+
+    def __init__(self, scales: dict, shapes: dict | None = None):
         self.scales = scales
+        self.shapes = shapes or {}
         self.points = sorted({(process, condition) for process, condition, _, _, _ in scales})
 
     def trained(self, process: str, condition: str) -> bool:
         condition_of(condition)
         return (process, condition) in self.points
 
-    def spread(self, process: str, condition: str, edge_key: str, figure: str, parts: dict):
+    def spread(self, process: str, condition: str, edge_key: str, figure: str, parts: dict, coordinate=None):
         if not self.trained(process, condition):
             raise SigmaError(f"no sigma trained at {process} {condition}")
         total = 0.0
@@ -267,10 +294,17 @@ class SigmaModels:
             if key not in self.scales:
                 raise SigmaError(f"no sigma model for {edge_key} {figure} ({part}) at {process} {condition}")
             total = total + (self.scales[key] * np.asarray(predictor, dtype=float)) ** 2
-        return np.sqrt(total)
+        spread = np.sqrt(total)
+        shape = self.shapes.get((process, condition, edge_key, figure))
+        if shape is not None:
+            if coordinate is None:
+                raise SigmaError(f"{edge_key} {figure} at {process} {condition} is reshaped and needs the point's "
+                                 f"place in the table")
+            spread = spread * np.exp(np.interp(np.asarray(coordinate, dtype=float), *shape))
+        return spread
 
-    def ratio(self, process: str, condition: str, edge_key: str, figure: str, parts: dict):
-        spread = self.spread(process, condition, edge_key, figure, parts)
+    def ratio(self, process: str, condition: str, edge_key: str, figure: str, parts: dict, coordinate=None):
+        spread = self.spread(process, condition, edge_key, figure, parts, coordinate)
         return np.sqrt(np.expm1(spread * spread))
 
     def save(self, path: Path) -> None:
@@ -278,11 +312,17 @@ class SigmaModels:
                  "scale": f"{scale:.6e}"}
                 for (process, condition, key, figure, part), scale in sorted(self.scales.items())]
         pd.DataFrame(rows, columns=MODEL_COLUMNS).to_csv(path, index=False)
+        knots = [{"process": process, "condition": condition, "edge_key": key, "figure": figure,
+                  "coordinate": f"{coordinate:.6e}", "log_residual": f"{residual:.6e}"}
+                 for (process, condition, key, figure), (coordinates, residuals) in sorted(self.shapes.items())
+                 for coordinate, residual in zip(coordinates, residuals)]
+        pd.DataFrame(knots, columns=SHAPE_COLUMNS).to_csv(shape_path(path), index=False)
 
     @classmethod
     def load(cls, path: Path) -> "SigmaModels":
-        if not path.exists():
-            raise SigmaError(f"{path}: missing, run 'make models'")
+        for needed in (path, shape_path(path)):
+            if not needed.exists():
+                raise SigmaError(f"{needed}: missing, run 'make models'")
         frame = pd.read_csv(path, dtype={"process": str, "condition": str})
         if list(frame.columns) != MODEL_COLUMNS or frame.empty:
             raise SigmaError(f"{path}: not a sigma model file")
@@ -300,19 +340,35 @@ class SigmaModels:
                 raise SigmaError(f"{path}: unknown part '{row['part']}' of {row['edge_key']}")
             condition_of(row["condition"])
             scales[(row["process"], row["condition"], row["edge_key"], row["figure"], row["part"])] = value
-        return cls(scales)
+        knots = pd.read_csv(shape_path(path), dtype={"process": str, "condition": str})
+        if list(knots.columns) != SHAPE_COLUMNS:
+            raise SigmaError(f"{shape_path(path)}: not a sigma shape file")
+        shapes = {}
+        for key, group in knots.groupby(["process", "condition", "edge_key", "figure"], sort=True):
+            values = group[["coordinate", "log_residual"]].to_numpy(dtype=float)
+            if len(values) < 2 or not np.all(np.isfinite(values)) or not np.all(np.diff(values[:, 0]) > 0):
+                raise SigmaError(f"{shape_path(path)}: the shape of {key[2]} {key[3]} needs two or more finite "
+                                 f"points in rising order")
+            if not any(scale_key[:4] == key for scale_key in scales):
+                raise SigmaError(f"{shape_path(path)}: a shape for {key[2]} {key[3]} without a scale")
+            shapes[key] = (tuple(values[:, 0]), tuple(values[:, 1]))
+        return cls(scales, shapes)
 
 
 def set_table(flow, samples: pd.DataFrame, nominal: pd.DataFrame, sets: list, edges: dict, devices: DeviceTable,
-              coefficients: dict) -> pd.DataFrame:
+              coefficients: dict, speeds: dict) -> pd.DataFrame:
     """Measured spread, mean and skewness of every set, arc edge and point, with the model's predictor there."""
     from egret.model.regress import EdgeModel, model_path
 
+    # A training set at a written corner's process and condition takes that corner's correction, as the
+    # library written there does, so that the scale is fitted on the predictor the tables use.
+    written = {(corner.process, corner.condition.name): corner.name for corner in flow.corners}
     rows = []
     for item in sets:
         mine = samples[samples["set"] == item.number]
         if mine.empty:
             raise SigmaError(f"no sample of Monte Carlo {item.name}")
+        corner = item.corner or written.get((item.process, item.condition.name))
         for (key, kind), group in mine.groupby(["edge_key", "kind"], sort=True):
             if key not in edges:
                 raise SigmaError(f"Monte Carlo {item.name} holds an unknown arc edge {key}")
@@ -321,8 +377,7 @@ def set_table(flow, samples: pd.DataFrame, nominal: pd.DataFrame, sets: list, ed
                                  f"{item.samples} planned")
             slew, load = float(group.slew.iloc[0]), float(group.load.iloc[0])
             model = EdgeModel.load(model_path(flow.build, item.condition.name, key))
-            predictor = model_spreads(model, devices, coefficients, item.process, edges[key], [slew], [load],
-                                      item.corner)
+            predictor = model_spreads(model, devices, coefficients, item.process, edges[key], [slew], [load], corner)
             base = nominal[(nominal["set"] == item.number) & (nominal.edge_key == key) & (nominal.kind == kind)]
             if item.role == "heldout" and len(base) != 1:
                 raise SigmaError(f"Monte Carlo {item.name}: {len(base)} nominal runs of {key} at the {kind} point")
@@ -331,8 +386,10 @@ def set_table(flow, samples: pd.DataFrame, nominal: pd.DataFrame, sets: list, ed
                 mean = float(group[figure].mean())
                 value = float(base[figure].iloc[0]) if len(base) else math.nan
                 rows.append({"set": item.number, "role": item.role, "condition": item.condition.name,
-                             "process": item.process, "corner": item.corner or "", "edge_key": key, "kind": kind,
+                             "process": item.process, "corner": corner or "", "edge_key": key, "kind": kind,
                              "slew": slew, "load": load, "figure": figure, "samples": len(group),
+                             "coordinate": float(table_coordinate(slew, load,
+                                                                  speeds[(item.condition.name, item.process)])),
                              "spread": measured, "ratio": sigma_over_mean(measured),
                              "predictor_output": float(predictor[figure]["output"][0]),
                              "predictor_inner": float(predictor[figure]["inner"][0]) if edges[key].inner else math.nan,
@@ -342,27 +399,55 @@ def set_table(flow, samples: pd.DataFrame, nominal: pd.DataFrame, sets: list, ed
     return pd.DataFrame(rows, columns=SET_COLUMNS)
 
 
-def fit_models(table: pd.DataFrame, edges: list[str]) -> SigmaModels:
+def at_bound(scale: float) -> bool:
+    """A scale the fit held at its bound, which the part it scales barely constrains."""
+    return abs(abs(math.log(scale)) - math.log(SCALE_LIMIT)) < 1e-6
+
+
+def fit_models(table: pd.DataFrame, edges: list[str], kinds: dict) -> SigmaModels:
+    """Scales of every training point; kinds names the kinds of point each training set number holds."""
     training = table[table.role == "training"]
     if training.empty:
         raise SigmaError("no training Monte Carlo set")
-    scales = {}
+    scales, shapes = {}, {}
     for (process, condition), mine in training.groupby(["process", "condition"], sort=True):
+        numbers = set(mine["set"])
+        wanted = {kind for number in numbers for kind in kinds[number]}
         for key in sorted(edges):
             for figure in SIGMA_FIGURES:
                 rows = mine[(mine.edge_key == key) & (mine.figure == figure)]
-                if rows.empty:
-                    raise SigmaError(f"no training Monte Carlo set at {process} {condition} holds {key}")
+                if set(rows.kind) != wanted:
+                    raise SigmaError(f"training at {process} {condition}: {key} {figure} holds the kinds "
+                                     f"{sorted(set(rows.kind))}, the sets name {sorted(wanted)}")
                 parts = {"output": rows.predictor_output.to_numpy()}
                 if rows.predictor_inner.notna().any():
                     parts["inner"] = rows.predictor_inner.to_numpy()
-                for part, scale in fit_scales(parts, rows.spread.to_numpy()).items():
+                fitted = fit_scales(parts, rows.spread.to_numpy())
+                for part, scale in fitted.items():
                     scales[(process, condition, key, figure, part)] = scale
-    return SigmaModels(scales)
+                shape = training_shape(parts, fitted, rows.spread.to_numpy(), rows.coordinate.to_numpy())
+                if shape is not None:
+                    shapes[(process, condition, key, figure)] = shape
+    return SigmaModels(scales, shapes)
+
+
+def training_shape(parts: dict, scales: dict, measured, coordinates) -> tuple | None:
+    """The log residuals of the pooled scales at their own training points, along ln(load), when one of them
+    misses sigma/mu by more than SHAPE_PCT; points at one load are averaged."""
+    pooled = np.sqrt(sum((scales[part] * np.asarray(value, dtype=float)) ** 2 for part, value in parts.items()))
+    measured = np.asarray(measured, dtype=float)
+    misses = np.sqrt(np.expm1(pooled ** 2)) / np.sqrt(np.expm1(measured ** 2)) - 1
+    if not np.any(np.abs(misses) > SHAPE_PCT / 100):
+        return None
+    residuals = pd.Series(np.log(measured / pooled)).groupby(np.round(np.asarray(coordinates, dtype=float), 9)).mean()
+    if len(residuals) < 2:
+        raise SigmaError("a shape needs training points at two places in the table")
+    return tuple(float(value) for value in residuals.index), tuple(float(value) for value in residuals.to_numpy())
 
 
 def build_sigma(flow) -> Path:
     from egret.cells.montecarlo import read_sets
+    from egret.cells.speeds import load_speeds
     from egret.cells.train import edges_of
     from egret.devices.sweep import load_fits
 
@@ -378,18 +463,28 @@ def build_sigma(flow) -> Path:
     coefficients = pelgrom_coefficients(flow.kit.models / MISMATCH_FILE)
     edges = {edge.key: edge for edge in edges_of(flow)}
     sets = read_sets(flow)
-    table = set_table(flow, samples, nominal, sets, edges, devices, coefficients)
-    models = fit_models(table, list(edges))
+    speeds = load_speeds(flow.build / "cells" / "speeds.csv")
+    table = set_table(flow, samples, nominal, sets, edges, devices, coefficients, speeds)
+    models = fit_models(table, list(edges), {item.number: item.kinds for item in sets})
     out = flow.build / "models"
     out.mkdir(parents=True, exist_ok=True)
     table.to_csv(out / "sigma_sets.csv", index=False, float_format="%.6e")
     models.save(out / "sigma.csv")
-    print(f"sigma: {len(models.scales)} models from {len([item for item in sets if item.role == 'training'])} "
-          f"training sets")
+    bound = sum(at_bound(scale) for scale in models.scales.values())
+    print(f"sigma: {len(models.scales)} scales from {len([item for item in sets if item.role == 'training'])} "
+          f"training sets, {bound} held at the bound of {SCALE_LIMIT:g}, {len(models.shapes)} reshaped")
     return out / "sigma.csv"
 
 
 # HELD-OUT PAIRS
+
+def sigma_corners(corners: list, models: SigmaModels, sets: list) -> set[str]:
+    """Corners whose libraries carry sigma: trained at their own process and condition, and judged by a
+    held-out set of their own."""
+    judged = {item.corner for item in sets if item.role == "heldout"}
+    return {corner.name for corner in corners
+            if corner.name in judged and models.trained(corner.process, corner.condition.name)}
+
 
 def heldout_errors(table: pd.DataFrame, models: SigmaModels, sets: list) -> pd.DataFrame:
     """sigma/mu that the model predicts at every held-out pair against the pair's own samples."""
@@ -405,7 +500,7 @@ def heldout_errors(table: pd.DataFrame, models: SigmaModels, sets: list) -> pd.D
                 raise SigmaError(f"{item.name}: {row['edge_key']} has {row['samples']} samples, {item.samples} "
                                  f"planned")
             predicted = float(models.ratio(item.process, item.condition.name, row["edge_key"], row["figure"],
-                                           table_parts(row)))
+                                           table_parts(row), float(row["coordinate"])))
             measured = float(row["ratio"])
             if not (math.isfinite(measured) and measured > 0 and math.isfinite(predicted)):
                 raise SigmaError(f"{item.name}: {row['edge_key']} at the {row['kind']} point has sigma/mu {measured} "

@@ -5,7 +5,7 @@ import pandas as pd
 
 from egret.liberty.read import KINDS, read_arcs
 from egret.liberty.writer import SIGMA_TABLES
-from egret.model.sigma import SIGMA_FIGURES, SigmaError, SigmaModels, heldout_errors
+from egret.model.sigma import SIGMA_FIGURES, SigmaError, SigmaModels, heldout_errors, sigma_corners
 from egret.report.check import CheckError, Verdict
 
 SIGMA_OF = {nominal: sigma for sigma, nominal in SIGMA_TABLES.items()}
@@ -13,8 +13,8 @@ SIGMA_OF = {nominal: sigma for sigma, nominal in SIGMA_TABLES.items()}
 
 # HELD-OUT MONTE CARLO
 
-def judge_heldout(errors: pd.DataFrame, sets: list, edges: list, excluded: pd.DataFrame,
-                  libraries: dict) -> Verdict:
+def judge_heldout(errors: pd.DataFrame, sets: list, edges: list, excluded: pd.DataFrame, libraries: dict,
+                  planned: dict | None = None) -> Verdict:
     """Every held-out pair within its bound, or its corner left out with the pair in excluded.csv.
 
     A held-out set must hold every cell, every kind of point it names, and a rising output at every kind
@@ -31,6 +31,14 @@ def judge_heldout(errors: pd.DataFrame, sets: list, edges: list, excluded: pd.Da
         mine = errors[errors["set"] == item.number] if not errors.empty else errors
         if mine.empty:
             raise CheckError(f"held-out Monte Carlo {item.name} ({item.corner}) has no judged pair")
+        if planned is not None:
+            if item.number not in planned:
+                raise CheckError(f"{item.name}: no planned pairs")
+            judged = {(row.edge_key, row.kind) for row in mine.itertuples(index=False)}
+            wanted = set(planned[item.number])
+            if judged != wanted:
+                raise CheckError(f"{item.name}: pairs judged and planned differ: "
+                                 f"{sorted(judged ^ wanted)[:4]}")
         covered = {key.split("/")[0] for key in mine.edge_key}
         if covered != cells:
             raise CheckError(f"{item.name}: no pair of {', '.join(sorted(cells - covered)) or 'the profile'}")
@@ -81,9 +89,9 @@ def judge_heldout(errors: pd.DataFrame, sets: list, edges: list, excluded: pd.Da
 # LVF IN EVERY WRITTEN LIBRARY
 
 def judge_lvf(libraries: dict, trained: set, kinds: tuple = ("cell_rise", "cell_fall")) -> Verdict:
-    """Every timing arc of a written library whose corner has a trained sigma model carries the sigma tables of
-    the written figures, early_and_late, on its nominal table's index, positive everywhere, and no other sigma
-    table. A library of a corner without one carries no sigma table at all."""
+    """Every timing arc of a written library whose corner has sigma (trained at the corner and judged by a
+    held-out set there) carries the sigma tables of the written figures, early_and_late, on its nominal table's
+    index, positive everywhere, and no other sigma table. A library of any other corner carries none."""
     lines, passed, written = [], True, 0
     for corner, path in sorted(libraries.items()):
         if path is None:
@@ -93,9 +101,10 @@ def judge_lvf(libraries: dict, trained: set, kinds: tuple = ("cell_rise", "cell_
             carried = sorted({name for arc in read_arcs(path) for name in (arc.sigma or {})})
             if carried:
                 passed = False
-                lines.append(f"FAIL {corner}: no sigma is trained here, but the library carries {', '.join(carried)}")
+                lines.append(f"FAIL {corner}: no sigma is trained and held out here, but the library carries "
+                             f"{', '.join(carried)}")
             else:
-                lines.append(f"{corner}: no sigma trained, no sigma table written")
+                lines.append(f"{corner}: no sigma trained and held out, no sigma table written")
             continue
         arcs = read_arcs(path)
         faults = []
@@ -136,7 +145,7 @@ def load_sets(path: Path) -> pd.DataFrame:
 
 
 def run_sigma_checks(flow, libraries: dict, reports: Path, excluded: pd.DataFrame) -> list[Verdict]:
-    from egret.cells.montecarlo import read_sets
+    from egret.cells.montecarlo import read_sets, set_pairs
     from egret.cells.train import edges_of
     from egret.report.sigma_report import write_sigma_report
     from egret.report.sigma_sta import judge_sta_sigma
@@ -148,9 +157,11 @@ def run_sigma_checks(flow, libraries: dict, reports: Path, excluded: pd.DataFram
         errors = heldout_errors(table, models, sets)
     except SigmaError as error:
         raise CheckError(str(error)) from None
-    verdict = judge_heldout(errors, sets, edges, excluded, libraries)
+    planned = {item.number: [(edge.key, kind) for edge, kind in set_pairs(flow, item, edges)]
+               for item in sets if item.role == "heldout"}
+    verdict = judge_heldout(errors, sets, edges, excluded, libraries, planned)
     errors.to_csv(reports / "sigma.csv", index=False, float_format="%.4g")
-    trained = {corner.name for corner in flow.corners if models.trained(corner.process, corner.condition.name)}
+    trained = sigma_corners(flow.corners, models, sets)
     write_sigma_report(flow, sets, table, errors, edges, trained)
     return [verdict, judge_lvf(libraries, trained),
             judge_sta_sigma({name: path for name, path in libraries.items() if name in trained}, reports / "sigma_sta")]

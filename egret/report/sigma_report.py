@@ -1,3 +1,4 @@
+import math
 import time
 from pathlib import Path
 
@@ -8,7 +9,7 @@ from egret.cells.edges import geometry_name
 from egret.devices.sweep import load_fits
 from egret.model.features import DeviceTable
 from egret.paths.report import run_name
-from egret.model.sigma import WRITTEN_FIGURES
+from egret.model.sigma import WRITTEN_FIGURES, skew_standard_error
 from egret.report.check import CheckError
 
 MARKERS = {"training": "o", "heldout": "s"}
@@ -63,13 +64,29 @@ def written_rows(flow, corners: list[str]) -> list[str]:
 
 
 def heldout_rows(errors: pd.DataFrame) -> list[str]:
-    lines = ["| corner | arc edge | point | figure | written | measured | predicted | error | bound | mean shift | "
-             "skew of ln |", "| --- | --- | --- | --- | --- | ---: | ---: | ---: | ---: | ---: | ---: |"]
+    lines = ["| corner | arc edge | point | figure | written | measured | predicted | error | bound | mean shift "
+             "(standard error) | skew of ln (standard error) |",
+             "| --- | --- | --- | --- | --- | ---: | ---: | ---: | ---: | ---: | ---: |"]
     for row in errors.sort_values(["edge_key", "kind", "figure"]).itertuples(index=False):
+        shift_error = 100 * row.measured / math.sqrt(row.samples)
+        skew_error = skew_standard_error(int(row.samples))
         lines.append(f"| {row.corner} | {row.edge_key} | {row.kind} | {row.figure} | {'yes' if row.written else 'no'} | "
-                     f"{row.measured:.4f} | "
-                     f"{row.predicted:.4f} | {row.error_pct:+.1f} % | {row.bound_pct:g} % | "
-                     f"{100 * row.mean_shift:+.1f} % | {row.skew:+.2f} |")
+                     f"{row.measured:.4f} | {row.predicted:.4f} | {row.error_pct:+.1f} % | {row.bound_pct:g} % | "
+                     f"{100 * row.mean_shift:+.1f} % ({shift_error:.1f} %) | {row.skew:+.2f} ({skew_error:.2f}) |")
+    return lines
+
+
+def scale_rows(flow) -> list[str]:
+    from egret.model.sigma import SigmaModels, at_bound
+
+    models = SigmaModels.load(flow.build / "models" / "sigma.csv")
+    held = sorted(key for key, scale in models.scales.items() if at_bound(scale))
+    if not held:
+        return ["No scale is held at its bound."]
+    lines = ["| process | condition | arc edge | figure | part | scale |", "| --- | --- | --- | --- | --- | ---: |"]
+    for process, condition, key, figure, part in held:
+        lines.append(f"| {process} | {condition} | {key} | {figure} | {part} | "
+                     f"{models.scales[(process, condition, key, figure, part)]:.3g} |")
     return lines
 
 
@@ -136,6 +153,12 @@ def write_sigma_report(flow, sets: list, sets_table: pd.DataFrame, errors: pd.Da
         "## Held-out pairs",
         "",
         *heldout_rows(errors),
+        "",
+        "## Scales held at their bound",
+        "",
+        "A two-part fit holds a scale at 1/20 or 20 where its part barely moves the spread at the training points.",
+        "",
+        *scale_rows(flow),
         "",
         "## sigma/mu written per arc edge and corner, least to greatest over the table",
         "",
