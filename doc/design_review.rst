@@ -651,7 +651,7 @@ The reviewer found sound: training that depends only on seeds, counts and τ and
 Review of the sigma over the table
 ----------------------------------
 
-An independent Monte Carlo check of the written CI libraries found the LVF sigma, σ/μ of the reference point times the nominal table, too small on 14 of 54 figures and too large on 17, with σ/μ moving by a factor of 29 across one table. The change gives σ at every index point from the edge model's sensitivity to the VT0 of every stage's on and off network, trains it at each corner's own process and condition and judges it at held-out pairs over the table. The rows of the change:
+An independent Monte Carlo check of the written CI libraries found the LVF sigma, σ/μ of the reference point times the nominal table, too small on 14 of 54 figures and too large on 17, with σ/μ moving by a factor of 29 across one table. The change gives σ at every index point from the edge model's sensitivity to the VT0 of every stage's on and off network, trains it at the corner's own process and condition and judges it at held-out pairs over the table. The rows of the change:
 
 .. list-table::
    :header-rows: 1
@@ -666,29 +666,29 @@ An independent Monte Carlo check of the written CI libraries found the LVF sigma
      - One σ/μ of the reference point scaled over the whole table writes the delay sigma of a fast edge into a large load up to four times short and that of a slow edge into a small load up to 14 times short (the independent check).
      - high
      - σ at every index point from the VT0 sensitivity of the edge model there, with the output stage and the internal stages scaled apart, fitted on three kinds of training point that span the table (0.5 τ into 300 fF, 2 τ into 10 fF, 60 τ into 1 fF).
-     - The held-out pairs of set 24 in ``egret check``; ``doc/method.md`` (Monte Carlo and per-arc sigma, tries D0 to D6).
+     - Set 27 in ``egret check``; ``doc/method.md`` (Monte Carlo and per-arc sigma, tries D0 to D7).
    * - V2
      - The held-out check judged the slowest arc edge of each cell at the reference point, which the old model was fitted at, so it could not see a table that is wrong elsewhere (E1 of the plan's review).
      - high
-     - A fixed sample of eight pairs at sf_0p40V_m40C, fresh seeds and 200 samples each: every cell, the drive-limited, middle and switching-point kinds away from every training point, an internal stage, the three-high stack and five rising outputs where the output follows its input. The release holds out every arc edge at the three kinds.
-     - ``tests/cases/sigma_heldout_ci.csv``, ``judge_heldout`` and its tests of a missing cell, kind or rising output; the release profile's sets 25 and 26.
+     - 18 pairs drawn by a rule and a seed fixed in ``flow.toml`` before the set ran, three a cell over five held-out kinds away from every training point, two of them off the table's diagonal, with a rising output at every kind, and two review pairs from a miss found off the gate. 200 samples each, fresh seeds. The release holds out every arc edge at the five kinds.
+     - ``draw_pairs``, ``coverage`` and ``judge_heldout`` with their tests of a missing cell, kind, rising output, dropped or extra pair; the release profile's sets 25 and 26.
    * - V3
      - Three training points at the old counts and every arc edge held out would take the Monte Carlo from 25 to about 100 core-minutes on the slower host (E1 of the plan's review).
      - high
-     - 12 samples a kind at the two corners below 1 V, decks of ten copies, and eight held-out pairs at 200 samples. typ_1p20V_25C is written without LVF.
-     - Two-core ``make bench`` and two-core CI in ``doc/budget.md``; ``flow:sigma:ci/typ_1p20V_25C`` on the pending list.
+     - 20 samples a kind at sf_0p40V_m40C alone, decks of ten copies, and 20 held-out pairs at 200 samples. ss_0p40V_m40C and typ_1p20V_25C are written without LVF.
+     - Two-core ``make bench`` and two-core CI in ``doc/budget.md``; ``flow:sigma:ci/sf_only`` on the pending list.
    * - V4
      - A scale trained at tt carries an error of its own to sf that differs from arc edge to arc edge (standard deviation 0.15 in ln, xor2_1 A@B1 falling 36 % to 44 % high at six of eight points of the development scan).
      - high
-     - Each corner's sigma is trained at its own process and condition, and a corner without a training set has no LVF.
-     - Tries D2 and D6 on the development scans; ``SigmaModels.trained`` with its tests; ``judge_lvf`` on a library without a trained model.
+     - The sigma is trained at the corner's own process and condition, and a corner without a training and a held-out set of its own has no LVF.
+     - Tries D2 and D7; ``SigmaModels.trained``, ``sigma_corners`` and ``judge_lvf`` with their tests.
    * - V5
      - The three kinds of a training set and every cell shared the same ten draws, so a set with a low spread scaled every arc edge low at once (a21oi_2 and nand3_1 at 0.51 to 0.70 of the scan's spread, two held-out pairs missed).
      - high
-     - Each kind draws from a stream of its own, so the scale averages three independent samples. The scale's standard error at 12 samples a kind is about 12 %.
-     - ``test_no_heldout_seed_is_a_training_seed`` over every stream and the tests of ``SampleSet.seed``; try D4 and D6.
+     - Each kind draws from a stream of its own and each cell's decks from a seed of their own, so the scale averages three independent samples. The scale's standard error at 20 samples a kind is about 9 %.
+     - The seed tests of ``tests/test_montecarlo.py`` over every stream and cell offset; tries D4 and D7.
    * - V6
-     - Where an output follows a slow input its slew spread comes from a gain that the VT0 model does not move, and every model tried left 32 to 126 slew figures of the development scan past 35 %.
+     - Where an output follows a slow input its slew spread comes from a gain that the VT0 model does not move, and every model tried left 32 of 210 to 194 of 336 slew figures of the development scans past 35 %.
      - high
      - The slew's sigma is fitted, judged and reported but not written. The libraries carry ``ocv_sigma_cell_rise`` and ``ocv_sigma_cell_fall`` only.
      - ``flow:sigma:ci/slew`` on the pending list, ``judge_lvf``, the not-written lines of the held-out verdict.
@@ -696,7 +696,7 @@ An independent Monte Carlo check of the written CI libraries found the LVF sigma
      - Mean shift and skewness written from held-out samples would be judged by nothing, and a shift with the wrong sign moves a late arrival by about a third of a stage delay with CI green (E3 of the plan's review).
      - medium
      - Both are measured at the held-out pairs against the corner's own nominal run and reported with their standard errors, and not written until a gate of their own exists.
-     - ``skewness`` and ``nominal_rows`` with their tests, the held-out table of ``doc/sigma.md``, ``flow:sigma:ci/moments`` on the pending list.
+     - ``skewness``, ``skew_standard_error`` and ``nominal_rows`` with their tests, the held-out table of ``doc/sigma.md``, ``flow:sigma:ci/moments`` on the pending list.
    * - V8
      - The read-back covered one unconditional arc of inv_8, so a swapped conditional sigma would pass.
      - medium
@@ -705,10 +705,94 @@ An independent Monte Carlo check of the written CI libraries found the LVF sigma
    * - V9
      - The only hand check of a sigma was at a drive-limited point.
      - medium
-     - A second check compares σ of the delay at a slow edge with σ(VM)/(dVin/dt) from a DC sweep under the same draw, within a factor of 1.5. At 60 τ, the slowest index point, the output still lags VM and the ratio is 1.92, which stays in as a listed miss.
+     - A second check compares σ of the delay at a slow edge with σ(VM)/(dVin/dt) from a DC sweep under the same draw, within a factor of 1.5. At 60 τ, the slowest index point, the output still lags VM and the ratio is 1.92, which stays in as a listed miss, and the passing point (about 2000 τ) was placed after a sweep of the slew.
      - ``test_inv8_slow_edge_delay_sigma_against_switching_point``, ``test_inv8_table_edge_delay_sigma_against_switching_point`` (strict xfail), ``flow:case:25.5``.
    * - V10
-     - A training sample of 12 per kind leaves a scale error of about 12 %, the model's shape about 8 % and 200 held-out samples 5 %, so 35 % lies about two standard deviations out and a few of 42 arc edges can miss at a given draw.
+     - The pooled scale of xor2_1 A@B1 and B@A1 rising missed its own fast training point by 48 % and 45 %, a miss that set 18 confirmed at 200 samples (+44.9 %) and that no held-out kind covered.
+     - high
+     - A pooled scale that misses one of its own training points by more than 35 % takes the training points' residuals as a shape along ln(load). The two arc edges stand in the held-out set as review pairs.
+     - ``training_shape`` and the shape tests of ``tests/test_sigma.py``; ``tests/cases/sigma_review_pairs.csv``.
+
+One reviewer who had no part in the change read the issue, the plan's section on Monte Carlo and per-arc sigma and its review rows E1 and E3, and the change at commit 3715e46 with its build and the development scans. Its findings and what became of them:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 7 27 28
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R25-1
+     - The training predictor left out the corner's correction that the written tables use, and the correction moves with VT0, so 19 of 252 training figures were fitted on a predictor up to 1.86 times off the written one.
+     - high
+     - A training set at a written corner's process and condition takes that corner's correction.
+     - ``test_build_sigma_takes_the_written_corner``.
+   * - R25-2
+     - The development scan's delay misses were put down to noise, against the rule that a miss found off the gate is a miss, and they clustered on arc edges.
+     - high
+     - The claim is gone. A fresh scan (set 17) was run after the fixes, its ten worst pairs were measured again with 200 samples (set 18), the one confirmed miss was brought in by the shape and stands in the held-out set as a review pair, and ``doc/method.md`` gives what set 17 still shows.
+     - Row V10; ``doc/method.md`` (Development scans and tries).
+   * - R25-3
+     - Set 24 had been judged under four tries, so it was no held-out set.
+     - high
+     - Set 24 is a development set, and the held-out set is set 27, run once after the model and its pairs were fixed.
+     - ``development_sets`` in ``flow.toml``; ``test_no_heldout_seed_is_a_training_seed``.
+   * - R25-4
+     - The held-out pairs were chosen after the development scans had been seen, and for three cells the passing twin of a failing pair was taken.
+     - high
+     - The pairs are drawn by ``draw_pairs`` with a seed fixed before set 27 ran.
+     - Row V2.
+   * - R25-5
+     - ss_0p40V_m40C carried LVF that nothing judged.
+     - high
+     - A library carries sigma only when its corner has a training and a held-out set of its own, and ``judge_lvf`` fails a library that carries sigma otherwise.
+     - ``sigma_corners``, ``judge_lvf`` tests; ``flow:sigma:ci/sf_only``.
+   * - R25-6
+     - The typ pending row said "not built yet" although a typ model had been built and missed.
      - medium
-     - Said plainly in ``doc/method.md``. On the development scan at sf 12 of 336 delay figures lie past 35 %, 11 of them high, which is what that noise and the scan's own 11 % give.
+     - The row gives the typ figures of the development scan.
+     - ``flow:sigma:ci/sf_only``.
+   * - R25-7
+     - Every training and held-out point lay on the table's diagonal.
+     - medium
+     - Two held-out kinds lie off it, light (1 τ, 2 fF) and heavy (25 τ, 100 fF).
+     - ``[montecarlo] points`` in ``flow.toml``; set 27.
+   * - R25-8
+     - All cells shared their draws within a stream, so the held-out pairs were correlated.
+     - medium
+     - Each cell's decks start at a seed of their own.
+     - The per-cell seed test of ``tests/test_montecarlo.py``.
+   * - R25-9
+     - Two-part fits sat at their bound unreported, and one-part scales were not bounded although the docstring said so.
+     - medium
+     - Both are bounded, and ``doc/sigma.md`` lists every scale at its bound (9 in the CI build, all of the slew, which is not written).
+     - ``at_bound`` tests; ``scale_rows``.
+   * - R25-10
+     - A dropped held-out pair or training kind went unnoticed.
+     - medium
+     - ``judge_heldout`` compares the judged pairs with the planned ones, and ``fit_models`` requires every training kind.
+     - Tests of a dropped and an extra pair and of a missing kind.
+   * - R25-11
+     - The passing point of the second cross-check was placed after a sweep, beyond the table.
+     - low
+     - Said in ``doc/method.md`` (Hand cross-checks).
+     - ``doc/method.md``.
+   * - R25-12
+     - The moments were reported without their standard errors.
+     - low
+     - ``doc/sigma.md`` gives both standard errors, and the odd sign of inv_8's mean shift is noted.
+     - ``skew_standard_error`` test; ``doc/sigma.md``.
+   * - R25-13
+     - Several figures and citations in the notes did not match their files.
+     - low
+     - Corrected in ``doc/method.md``, ``README.md``, ``flow.toml`` and the pending list.
+     - ``doc/method.md``.
+   * - R25-14
+     - With 12 samples a kind the 35 % bound sat about two standard deviations out.
+     - low
+     - 20 samples a kind at one corner put it at about 2.6, and ``doc/method.md`` gives the chance of a false miss over the 20 pairs.
      - ``doc/method.md`` (Development scans and tries).
+
+The reviewer found sound: the per-kind seed streams and their limits, writing the delay's sigma alone with the slew's miss listed, the read-back of conditional arcs matched by sense, a written-figure miss leaving the corner out with its pairs in ``excluded.csv``, the moments measured against the corner's own nominal run and not written, and the figures of the held-out table against their files.

@@ -4,8 +4,9 @@ import numpy as np
 import pandas as pd
 import pytest
 from inv8_edges import INV8_FALL, INV8_RISE
+from test_montecarlo import HELDOUT, TRAINING, flow_with
+from test_sigma import write_speeds
 
-from egret.config import Flow
 from egret.corners import Corner
 from egret.liberty.build import (LVF_TABLES, conditional_pins, corner_misses, greatest_table, lvf, sigma_tables,
                                  unconditional_sense, worst_row)
@@ -130,13 +131,17 @@ def test_unconditional_table_lies_on_or_above_every_state(states):
 
 # SIGMA OF A CORNER
 
+SF_CORNER = Corner("sf_0p40V_m40C", "sf", 0.4, -40.0)
+
+
 @pytest.fixture
 def sigma_flow(kit, tmp_path):
-    """A build whose sigma model is trained at sf, 0.40 V, -40 C alone."""
+    """A build whose sigma model is trained at sf, 0.40 V, -40 C alone, and held out there."""
     (tmp_path / "build" / "models").mkdir(parents=True)
     SigmaModels({("sf", "0p40V_m40C", edge.key, "delay", "output"): 1.0 for edge in (INV8_RISE, INV8_FALL)}) \
         .save(tmp_path / "build" / "models" / "sigma.csv")
-    return Flow(tmp_path, "ci", {"build": "build"}, [], kit)
+    write_speeds(tmp_path / "build", {("0p40V_m40C", "sf"): 2e-11})
+    return flow_with(kit, [HELDOUT], root=tmp_path)
 
 
 # Neither another process at the trained condition nor the trained process elsewhere gets sigma
@@ -146,6 +151,12 @@ def test_untrained_corner_has_no_lvf(sigma_flow, corner):
     sigmas, ratios = sigma_tables(sigma_flow, corner, [INV8_RISE, INV8_FALL], {}, None)
     assert sigmas == {INV8_RISE.key: {}, INV8_FALL.key: {}} and ratios == []
     assert lvf(sigmas[INV8_RISE.key], sigmas[INV8_FALL.key]) is None
+
+
+def test_trained_corner_without_a_heldout_set_has_no_lvf(sigma_flow):
+    sigma_flow.settings["profile"]["ci"]["montecarlo"] = [TRAINING]
+    sigmas, ratios = sigma_tables(sigma_flow, SF_CORNER, [INV8_RISE, INV8_FALL], {}, None)
+    assert sigmas == {INV8_RISE.key: {}, INV8_FALL.key: {}} and ratios == []
 
 
 # sigma/mu 0.1 at the faster input and 0.2 at the slower, and the reverse
@@ -158,15 +169,38 @@ def test_trained_corner_has_the_delay_sigma_alone(sigma_flow, monkeypatch, fast,
                         corner: {"delay": {"output": np.vectorize(spreads.get)(slews)}})
     nominal = Table([1e-11, 4e-11], [1e-15, 3e-15, 9e-15], np.array([[1.0, 2.0, 4.0], [3.0, 5.0, 7.0]]) * 1e-11)
     tables = {edge.key: {"delay": nominal} for edge in (INV8_RISE, INV8_FALL)}
-    sigmas, ratios = sigma_tables(sigma_flow, Corner("sf_0p40V_m40C", "sf", 0.4, -40.0), [INV8_RISE, INV8_FALL],
-                                  tables, None)
+    sigmas, ratios = sigma_tables(sigma_flow, SF_CORNER, [INV8_RISE, INV8_FALL], tables, None)
     assert {key: list(figures) for key, figures in sigmas.items()} == {INV8_RISE.key: ["delay"],
                                                                         INV8_FALL.key: ["delay"]}
     expected = np.array([[fast] * 3, [slow] * 3]) * nominal.values
-    assert np.allclose(sigmas[INV8_FALL.key]["delay"].values, expected, rtol=1e-12)
+    assert np.allclose(sigmas[INV8_FALL.key]["delay"].values, expected, rtol=1e-12, atol=0)
     assert [(row["edge_key"], row["figure"]) for row in ratios] == [(INV8_RISE.key, "delay"), (INV8_FALL.key, "delay")]
     assert (ratios[0]["least"], ratios[0]["greatest"]) == (pytest.approx(0.1), pytest.approx(0.2))
     assert ratios[0]["spread_factor"] == pytest.approx(2.0)
+
+
+def test_trained_corner_without_speeds(sigma_flow):
+    (sigma_flow.build / "cells" / "speeds.csv").unlink()
+    with pytest.raises(FileNotFoundError, match="run 'make speeds' first"):
+        sigma_tables(sigma_flow, SF_CORNER, [INV8_RISE, INV8_FALL], {}, None)
+
+
+# Twice the spread at 1 fF, falling to none of it at 9 fF, so at 3 fF the shape lies halfway in ln(load)
+def test_reshaped_sigma_follows_the_load(sigma_flow, monkeypatch):
+    import egret.liberty.build as build
+    spread = np.sqrt(np.log1p(0.1 ** 2))
+    scales = {("sf", "0p40V_m40C", edge.key, "delay", "output"): 1.0 for edge in (INV8_RISE, INV8_FALL)}
+    shapes = {("sf", "0p40V_m40C", edge.key, "delay"): ((0.0, np.log(9.0)), (np.log(2.0), 0.0))
+              for edge in (INV8_RISE, INV8_FALL)}
+    SigmaModels(scales, shapes).save(sigma_flow.build / "models" / "sigma.csv")
+    monkeypatch.setattr(build.EdgeModel, "load", classmethod(lambda cls, path: None))
+    monkeypatch.setattr(build, "model_spreads", lambda model, devices, coefficients, process, edge, slews, loads,
+                        corner: {"delay": {"output": np.full(slews.shape, spread)}})
+    nominal = Table([1e-11, 4e-11], [1e-15, 3e-15, 9e-15], np.ones((2, 3)) * 1e-11)
+    tables = {edge.key: {"delay": nominal} for edge in (INV8_RISE, INV8_FALL)}
+    sigmas, _ = sigma_tables(sigma_flow, SF_CORNER, [INV8_RISE, INV8_FALL], tables, None)
+    row = np.sqrt(np.expm1((spread * np.array([2.0, np.sqrt(2.0), 1.0])) ** 2)) * 1e-11
+    assert np.allclose(sigmas[INV8_RISE.key]["delay"].values, [row, row], rtol=1e-6, atol=0)
 
 
 def test_lvf_writes_the_delay_sigma_alone():

@@ -1,13 +1,12 @@
 from dataclasses import replace
 from pathlib import Path
 
-import pandas as pd
 import pytest
 
 import egret.cells.montecarlo as montecarlo
 from egret.cells.montecarlo import (SET_COUNT, SET_STRIDE, MonteCarloError, TablePoint, all_seeds, copy_plan,
-                                    copy_rows, judge_copies, nominal_rows, point_at, read_pairs, read_sets,
-                                    sample_points, set_pairs, table_points)
+                                    copy_rows, coverage, draw_pairs, judge_copies, nominal_rows, point_at,
+                                    read_pairs, read_sets, run_copies, sample_points, set_pairs, table_points)
 from egret.cells.transient import Measured, Point
 from egret.config import ConfigError, Flow, load_flow
 from egret.corners import Corner
@@ -25,8 +24,9 @@ def flow():
     return load_flow(ROOT, "ci")
 
 
-def flow_with(kit, sets, points=POINTS, root=ROOT):
-    settings = {"build": "build", "profile": {"ci": {"montecarlo": sets}},
+def flow_with(kit, sets, points=POINTS, root=ROOT, cells=1):
+    names = [f"sg13g2_cell{number}" for number in range(cells)]
+    settings = {"build": "build", "profile": {"ci": {"montecarlo": sets, "cells": names}},
                 "montecarlo": {"seed_base": 100, "development_sets": [11], "points": points,
                                "training_kinds": ["fast", "reference"], "heldout_kinds": ["middle", "switching"]}}
     return Flow(root, "ci", settings, CORNERS, kit)
@@ -35,6 +35,12 @@ def flow_with(kit, sets, points=POINTS, root=ROOT):
 TRAINING = {"set": 1, "role": "training", "process": "tt", "vdd": 0.4, "temp": -40.0, "samples": 50}
 HELDOUT = {"set": 24, "role": "heldout", "corner": "sf_0p40V_m40C", "edges": "pairs.csv", "samples": 200,
            "bound_pct": 35.0}
+DRAWN = dict(HELDOUT, edges="draw", pairs_per_cell=1, pair_seed=7)
+
+
+def cell_edges(cells, pins=("A", "B", "C", "D")):
+    """A rising and a falling output of every pin of every cell named."""
+    return [replace(edge, cell=cell, pin=pin) for cell in cells for pin in pins for edge in (INV8_RISE, INV8_FALL)]
 
 
 # SEEDS
@@ -44,8 +50,9 @@ def test_no_heldout_seed_is_a_training_seed(flow):
     training, heldout = set(), set()
     for profile in ("ci", "release"):
         sets = read_sets(flow, profile)
-        training |= all_seeds(sets, base, "training")
-        heldout |= all_seeds(sets, base, "heldout")
+        cells = len(flow.settings["profile"][profile]["cells"])
+        training |= all_seeds(sets, base, "training", cells)
+        heldout |= all_seeds(sets, base, "heldout", cells)
         assert any(item.role == "heldout" for item in sets)
     assert training and heldout
     assert not training & heldout
@@ -61,14 +68,14 @@ def test_no_heldout_seed_is_a_training_seed(flow):
 
 
 def test_profiles_as_planned(flow):
-    training_kinds, heldout_kinds = ("fast", "reference", "slow"), ("drive", "middle", "switching")
+    training_kinds = ("fast", "reference", "slow")
+    heldout_kinds = ("drive", "middle", "switching", "light", "heavy")
     ci = read_sets(flow, "ci")
     assert [(item.number, item.process, item.condition.name, item.samples, item.kinds) for item in ci
-            if item.role == "training"] \
-        == [(31, "ss", "0p40V_m40C", 12, training_kinds), (32, "sf", "0p40V_m40C", 12, training_kinds)]
-    assert [(item.number, item.corner, item.samples, item.edges, item.bound_pct, item.kinds) for item in ci
-            if item.role == "heldout"] \
-        == [(24, "sf_0p40V_m40C", 200, "tests/cases/sigma_heldout_ci.csv", 35.0, heldout_kinds)]
+            if item.role == "training"] == [(34, "sf", "0p40V_m40C", 20, training_kinds)]
+    assert [(item.number, item.corner, item.samples, item.edges, item.bound_pct, item.kinds, item.per_cell,
+             item.pair_seed) for item in ci if item.role == "heldout"] \
+        == [(27, "sf_0p40V_m40C", 200, "draw", 35.0, heldout_kinds, 3, 25027)]
 
     release = read_sets(flow, "release")
     assert sorted((item.number, item.process, item.condition.name, item.kinds) for item in release
@@ -81,23 +88,35 @@ def test_profiles_as_planned(flow):
             if item.role == "heldout"} \
         == {(25, "sf_0p40V_m40C", "all", 20.0, heldout_kinds), (26, "fs_0p60V_125C", "all", 20.0, heldout_kinds)}
 
-    # CI pairs: every cell, every held-out kind, rising outputs among the slow kinds
-    pairs = pd.read_csv(ROOT / "tests" / "cases" / "sigma_heldout_ci.csv")
-    assert list(pairs.itertuples(index=False, name=None)) == [
-        ("sg13g2_inv_8", "A@-", "fall", "drive"), ("sg13g2_inv_8", "A@-", "rise", "middle"),
-        ("sg13g2_nand3_1", "C@A1B1", "fall", "switching"), ("sg13g2_a21oi_2", "A2@A11B10", "fall", "middle"),
-        ("sg13g2_a21oi_2", "B1@A10A20", "rise", "switching"), ("sg13g2_mux2_1", "S@A01A10", "rise", "switching"),
-        ("sg13g2_xor2_1", "A@B1", "rise", "middle"), ("sg13g2_nor2b_1", "B_N@A0", "rise", "drive")]
-    assert set(pairs.cell) == set(flow.cells)
-    assert set(pairs.kind) == set(heldout_kinds)
-    assert {"middle", "switching"} <= set(pairs[pairs.edge == "rise"].kind)
+
+XOR2_REVIEW = [replace(INV8_RISE, cell="sg13g2_xor2_1", pin=pin, side=((other, 1),))
+               for pin, other in (("A", "B"), ("B", "A"))]
+
+
+# Drawn CI pairs: every cell, every held-out kind, and a rising output at every kind. Here the draw already
+# holds xor2_1 A@B1 rise at the drive point, so one review pair is added.
+def test_ci_draw_covers_the_profile(flow):
+    item = [item for item in read_sets(flow) if item.role == "heldout"][0]
+    edges = cell_edges(flow.cells) + XOR2_REVIEW
+    pairs = set_pairs(flow, item, edges)
+    assert pairs[:18] == draw_pairs(edges, item.kinds, 3, 25027)
+    assert (XOR2_REVIEW[0], "drive") in pairs[:18] and pairs[18:] == [(XOR2_REVIEW[1], "drive")]
+    assert {edge.cell for edge, _ in pairs} == set(flow.cells)
+    assert {kind for _, kind in pairs} == set(item.kinds)
+    assert {kind for edge, kind in pairs if edge.edge == "rise"} == set(item.kinds)
 
 
 @pytest.mark.skipif(not (ROOT / "build" / "cells" / "arcs.json").exists(), reason="needs the arcs of the build")
 def test_ci_pairs_are_arc_edges_of_the_profile(flow):
     from egret.cells.train import edges_of
     item = [item for item in read_sets(flow) if item.role == "heldout"][0]
-    assert len(set_pairs(flow, item, edges_of(flow))) == 8
+    edges = edges_of(flow)
+    pairs = set_pairs(flow, item, edges)
+    assert len(pairs) == 20 and all(edge in edges for edge, _ in pairs)
+    assert [(edge.key, kind) for edge, kind in pairs[18:]] == [("sg13g2_xor2_1/A@B1/rise", "drive"),
+                                                               ("sg13g2_xor2_1/B@A1/rise", "drive")]
+    assert {edge.cell for edge, _ in pairs} == set(flow.cells)
+    assert {kind for edge, kind in pairs if edge.edge == "rise"} == set(item.kinds)
 
 
 def test_seed_formula(kit):
@@ -122,18 +141,31 @@ def test_every_kind_draws_from_its_own_stream(kit):
     assert all_seeds([item, heldout], 100, "heldout") == {100 + 24 * SET_STRIDE + sample for sample in range(200)}
 
 
-@pytest.mark.parametrize("samples, kinds", [(500, 2), (250, 4)])
-def test_samples_times_kinds_at_the_limit(kit, samples, kinds):
+# Every cell's decks start one seed further on, so a set's streams hold samples + cells - 1 seeds each
+@pytest.mark.parametrize("samples, kinds, cells", [(500, 2, 1), (250, 4, 1), (495, 2, 6), (245, 4, 6)])
+def test_seed_spread_at_the_limit(kit, samples, kinds, cells):
     entry = dict(TRAINING, samples=samples, kinds=[point["kind"] for point in POINTS][:kinds])
-    item = read_sets(flow_with(kit, [entry]))[0]
-    assert max(all_seeds([item], 100, "training")) == 100 + 2 * SET_STRIDE - 1
+    item = read_sets(flow_with(kit, [entry], cells=cells))[0]
+    seeds = all_seeds([item], 100, "training", cells)
+    assert len(seeds) == SET_STRIDE and max(seeds) == 100 + 2 * SET_STRIDE - 1
 
 
-@pytest.mark.parametrize("samples, kinds", [(501, 2), (251, 4)])
-def test_samples_times_kinds_past_the_limit(kit, samples, kinds):
+@pytest.mark.parametrize("samples, kinds, cells", [(501, 2, 1), (251, 4, 1), (496, 2, 6), (246, 4, 6)])
+def test_seed_spread_past_the_limit(kit, samples, kinds, cells):
     entry = dict(TRAINING, samples=samples, kinds=[point["kind"] for point in POINTS][:kinds])
-    with pytest.raises(ConfigError, match=f"{samples} samples at each of {kinds} kinds of point overlap"):
-        read_sets(flow_with(kit, [entry]))
+    with pytest.raises(ConfigError, match=f"{samples} samples and {cells} cell offsets in each of {kinds} streams"):
+        read_sets(flow_with(kit, [entry], cells=cells))
+
+
+# A held-out set draws from one stream whatever its kinds
+@pytest.mark.parametrize("samples, passed", [(995, True), (996, False)])
+def test_heldout_seed_spread(kit, samples, passed):
+    flow = flow_with(kit, [dict(DRAWN, samples=samples)], cells=6)
+    if passed:
+        assert max(all_seeds(read_sets(flow), 100, "heldout", 6)) == 100 + 25 * SET_STRIDE - 1
+    else:
+        with pytest.raises(ConfigError, match="996 samples and 6 cell offsets in each of 1 streams"):
+            read_sets(flow)
 
 
 @pytest.mark.parametrize("change, message", [
@@ -179,10 +211,34 @@ def test_heldout_corner_outside_the_limits(kit):
         read_sets(flow_with(kit, [TRAINING, dict(HELDOUT, corner="fs_0p60V_125C")]))
 
 
-@pytest.mark.parametrize("word", ["slowest", "pairs.txt", "pairs.csv.bak"])
+@pytest.mark.parametrize("word", ["slowest", "drawn", "pairs.txt", "pairs.csv.bak"])
 def test_heldout_edges_word(kit, word):
-    with pytest.raises(ConfigError, match="neither all nor a CSV"):
+    with pytest.raises(ConfigError, match="neither all, draw nor a CSV"):
         read_sets(flow_with(kit, [TRAINING, dict(HELDOUT, edges=word)]))
+
+
+@pytest.mark.parametrize("per_cell", [1, 2])
+def test_pairs_per_cell_within_the_kinds(kit, per_cell):
+    item = read_sets(flow_with(kit, [dict(DRAWN, pairs_per_cell=per_cell)]))[0]
+    assert (item.edges, item.per_cell, item.pair_seed, item.kinds) == ("draw", per_cell, 7, ("middle", "switching"))
+
+
+@pytest.mark.parametrize("per_cell", [0, 3])
+def test_pairs_per_cell_past_the_kinds(kit, per_cell):
+    with pytest.raises(ConfigError, match=f"{per_cell} pairs a cell, must be 1 to the 2 kinds"):
+        read_sets(flow_with(kit, [dict(DRAWN, pairs_per_cell=per_cell)]))
+
+
+@pytest.mark.parametrize("key", ["pairs_per_cell", "pair_seed"])
+def test_draw_without_a_key(kit, key):
+    entry = {name: value for name, value in DRAWN.items() if name != key}
+    with pytest.raises(ConfigError, match=f"no '{key}'"):
+        read_sets(flow_with(kit, [entry]))
+
+
+def test_draw_with_a_garbled_count(kit):
+    with pytest.raises(ValueError, match="three"):
+        read_sets(flow_with(kit, [dict(DRAWN, pairs_per_cell="three")]))
 
 
 def test_heldout_kind_unknown(kit):
@@ -205,8 +261,9 @@ def test_profile_without_sets(kit):
 
 def test_table_points_of_the_flow(flow):
     points = table_points(flow)
-    assert list(points) == ["fast", "reference", "slow", "drive", "middle", "switching"]
+    assert list(points) == ["fast", "reference", "slow", "drive", "middle", "switching", "light", "heavy"]
     assert points["drive"] == TablePoint("drive", 1.0, 100.0)
+    assert (points["light"], points["heavy"]) == (TablePoint("light", 1.0, 2.0), TablePoint("heavy", 25.0, 100.0))
     assert point_at(flow, "switching", 20e-9) == pytest.approx((500e-9, 2e-15), rel=1e-12)
     assert point_at(flow, "fast", 20e-9) == pytest.approx((10e-9, 300e-15), rel=1e-12)
 
@@ -271,6 +328,115 @@ def test_set_pairs_all_or_from_the_file(kit, tmp_path):
     assert set_pairs(flow, training, [INV8_RISE, INV8_FALL]) \
         == [(INV8_RISE, "fast"), (INV8_RISE, "reference"), (INV8_FALL, "fast"), (INV8_FALL, "reference")]
     assert len(set_pairs(flow, heldout, [INV8_RISE, INV8_FALL])) == 3
+
+
+# DRAWN PAIRS
+
+CELLS = [f"sg13g2_cell{number}" for number in (5, 3, 0, 4, 1, 2)]
+TABLE_POINTS = table_points(load_flow(ROOT, "ci"))
+KINDS = ("drive", "middle", "switching", "light", "heavy")
+
+
+def test_draw_is_fixed_by_its_seed():
+    edges = cell_edges(CELLS)
+    pairs = draw_pairs(edges, KINDS, 3, 25027)
+    assert draw_pairs(edges[::-1], KINDS, 3, 25027) == pairs
+    assert draw_pairs(edges, KINDS, 3, 25028) != pairs
+
+
+def test_draw_takes_the_kinds_in_turn():
+    pairs = draw_pairs(cell_edges(CELLS), KINDS, 3, 25027)
+    assert [edge.cell for edge, _ in pairs] == [cell for cell in sorted(CELLS) for _ in range(3)]
+    assert [kind for _, kind in pairs] == [KINDS[place % 5] for place in range(18)]
+    assert {kind for _, kind in pairs} == set(KINDS)
+    assert [edge.edge for edge, _ in pairs] == ["rise", "fall", "rise"] * 6
+    assert len({edge.pin for edge, _ in pairs}) > 1
+
+
+# One pair a cell wants a rising output alone, two want a falling one as well
+def test_draw_refuses_a_cell_without_the_output_edge():
+    edges = [edge for edge in cell_edges(CELLS) if edge.cell != "sg13g2_cell3" or edge.edge == "rise"]
+    assert len(draw_pairs(edges, KINDS, 1, 25027)) == 6
+    with pytest.raises(MonteCarloError, match="sg13g2_cell3 has no arc edge with a fall output"):
+        draw_pairs(edges, KINDS, 2, 25027)
+    with pytest.raises(MonteCarloError, match="sg13g2_cell3 has no arc edge with a rise output"):
+        draw_pairs([edge for edge in edges if edge.cell != "sg13g2_cell3"] + [replace(INV8_FALL, cell="sg13g2_cell3")],
+                   KINDS, 1, 25027)
+
+
+def test_set_pairs_of_a_drawn_set(kit):
+    flow = flow_with(kit, [DRAWN])
+    item = read_sets(flow)[0]
+    assert set_pairs(flow, item, cell_edges(CELLS)) == draw_pairs(cell_edges(CELLS), ("middle", "switching"), 1, 7)
+
+
+# REVIEW PAIRS
+
+def review_set(kit, tmp_path, text):
+    (tmp_path / "review.csv").write_text("cell,arc,edge,kind\n" + text)
+    flow = flow_with(kit, [dict(DRAWN, review="review.csv")], root=tmp_path)
+    return flow, read_sets(flow)[0]
+
+
+def pair_line(edge, kind):
+    return f"{edge.cell},{edge.arc},{edge.edge},{kind}\n"
+
+
+# A drawn pair named again is kept once
+def test_review_pairs_follow_the_draw(kit, tmp_path):
+    edges = cell_edges(CELLS)
+    drawn = draw_pairs(edges, ("middle", "switching"), 1, 7)
+    extra = next((edge, "middle") for edge in edges if (edge, "middle") not in drawn)
+    flow, item = review_set(kit, tmp_path, pair_line(*extra) + pair_line(*drawn[3]))
+    assert item.review == "review.csv"
+    assert set_pairs(flow, item, edges) == drawn + [extra]
+
+
+@pytest.mark.parametrize("line, message", [("sg13g2_cell0,E@-,rise,middle\n", "sg13g2_cell0/E@-/rise is no arc edge"),
+                                           ("sg13g2_cell0,A@-,rise,drive\n", "kind 'drive' is not one of")])
+def test_review_pair_refused(kit, tmp_path, line, message):
+    flow, item = review_set(kit, tmp_path, line)
+    with pytest.raises(MonteCarloError, match=message):
+        set_pairs(flow, item, cell_edges(CELLS))
+
+
+# COVERAGE OF A HELD-OUT SET
+
+NAND3_RISE = replace(INV8_RISE, cell="sg13g2_nand3_1")
+
+
+@pytest.fixture
+def drawn_set(kit):
+    return read_sets(flow_with(kit, [DRAWN]))[0]
+
+
+# The middle point has the faster input of the two
+def test_coverage_without_a_rising_output_at_one_kind(drawn_set):
+    coverage(drawn_set, [(INV8_FALL, "middle"), (INV8_RISE, "switching")], {"sg13g2_inv_8"}, TABLE_POINTS)
+
+
+@pytest.mark.parametrize("pairs, cells, message", [
+    ([(INV8_RISE, "middle"), (INV8_RISE, "switching")], {"sg13g2_inv_8", "sg13g2_nand3_1"},
+     "no pair of sg13g2_nand3_1"),
+    ([(INV8_RISE, "middle")], {"sg13g2_inv_8"}, r"kinds of point \['middle'\], the set names"),
+    ([(INV8_RISE, "middle"), (INV8_RISE, "switching"), (INV8_RISE, "drive")], {"sg13g2_inv_8"},
+     r"kinds of point \['drive', 'middle', 'switching'\]"),
+    ([(INV8_FALL, "middle"), (INV8_FALL, "switching")], {"sg13g2_inv_8"},
+     "no rising output at the switching points"),
+])
+def test_coverage_refused(drawn_set, pairs, cells, message):
+    with pytest.raises(MonteCarloError, match=message):
+        coverage(drawn_set, pairs, cells, TABLE_POINTS)
+
+
+# A held-out file short of a cell is refused, a training set takes every arc edge
+def test_set_pairs_checks_the_coverage(kit, tmp_path):
+    (tmp_path / "pairs.csv").write_text(PAIRS)
+    flow = flow_with(kit, [TRAINING, HELDOUT], root=tmp_path)
+    training, heldout = read_sets(flow)
+    assert len(set_pairs(flow, training, [INV8_RISE, INV8_FALL, NAND3_RISE])) == 6
+    with pytest.raises(MonteCarloError, match="set24: no pair of sg13g2_nand3_1"):
+        set_pairs(flow, heldout, [INV8_RISE, INV8_FALL, NAND3_RISE])
 
 
 # SAMPLES AT ONE KIND OF POINT
@@ -372,3 +538,51 @@ def test_copy_rows_carry_the_kind_of_their_point(kit):
     assert [(row["kind"], row["load"], row["copy"], row["sample"]) for row in rows] \
         == [("middle", 30e-15, 0, 30), ("middle", 30e-15, 1, 31), ("middle", 30e-15, 2, 32),
             ("switching", 2e-15, 0, 30), ("switching", 2e-15, 1, 31), ("switching", 2e-15, 2, 32)]
+
+
+def capture_decks(monkeypatch):
+    """Seeds of the decks run_copies would run, each with its cell."""
+    decks = []
+    monkeypatch.setattr(montecarlo, "read_solver", lambda settings, window: None)
+    monkeypatch.setattr(montecarlo, "read_subckt", lambda path: type("Subckt", (), {"ports": [], "inputs": []}))
+    monkeypatch.setattr(montecarlo, "deck_text", lambda cell, path, ports, inputs, output, process, *args, **kwargs:
+                        decks.append((cell, process.seed)) or "")
+    monkeypatch.setattr(montecarlo, "run_many", lambda runs, kit, folder, jobs: [])
+    return decks
+
+
+def copies_flow(kit, tmp_path, cells):
+    flow = flow_with(kit, [dict(TRAINING, samples=25)], root=tmp_path, cells=cells)
+    flow.settings["train"] = {"steps_per_run": 100, "window_retries": 0}
+    flow.settings["transient"] = {}
+    return flow
+
+
+def test_cell_decks_start_from_seeds_of_their_own(kit, tmp_path, monkeypatch):
+    decks = capture_decks(monkeypatch)
+    flow = copies_flow(kit, tmp_path, 3)
+    item = read_sets(flow)[0]
+    pairs = [(edge, kind) for edge in cell_edges(CELLS[:3], ("A",)) for kind in item.kinds]
+    assert run_copies(flow, item, pairs, {("0p40V_m40C", "tt"): 20e-9}, 10) == []
+
+    # three cells, two streams and decks at samples 0, 10 and 20
+    seeds = [seed for _, seed in decks]
+    assert len(seeds) == len(set(seeds)) == 3 * 2 * 3
+    assert set(seeds) <= all_seeds([item], 100, "training", 3)
+    offsets = {cell: {seed - 100 - SET_STRIDE for name, seed in decks if name == cell} for cell in sorted(CELLS[:3])}
+    assert list(offsets.values()) == [{0, 10, 20, 500, 510, 520}, {1, 11, 21, 501, 511, 521},
+                                      {2, 12, 22, 502, 512, 522}]
+
+
+@pytest.mark.parametrize("cells, copies", [(3, 3), (4, 3)])
+def test_more_cells_than_copies_a_deck(kit, tmp_path, monkeypatch, cells, copies):
+    decks = capture_decks(monkeypatch)
+    flow = copies_flow(kit, tmp_path, cells)
+    item = read_sets(flow)[0]
+    pairs = [(edge, "fast") for edge in cell_edges(CELLS[:cells], ("A",))]
+    if cells <= copies:
+        run_copies(flow, item, pairs, {("0p40V_m40C", "tt"): 20e-9}, copies)
+        assert len({seed for _, seed in decks}) == len(decks) == cells * 9
+    else:
+        with pytest.raises(MonteCarloError, match="4 cells, more than the 3 copies a deck"):
+            run_copies(flow, item, pairs, {("0p40V_m40C", "tt"): 20e-9}, copies)

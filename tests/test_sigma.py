@@ -8,12 +8,14 @@ import pytest
 
 from egret.cells.edges import geometry_name
 from egret.cells.montecarlo import SampleSet, TablePoint
-from egret.corners import Condition
+from egret.corners import Condition, Corner
 from egret.model.features import Device, DeviceTable, delay_estimate
-from egret.model.sigma import (MISMATCH_FILE, SCALE_LIMIT, SET_COLUMNS, SigmaError, SigmaModels, chain_with,
-                               condition_of, device_sigma, fit_models, fit_scales, forward_ic, gm_over_id,
-                               heldout_errors, model_spreads, pelgrom_coefficients, shifted, sigma_misses,
-                               sigma_over_mean, sigma_vt, skewness, spread, table_parts)
+from egret.model.sigma import (MISMATCH_FILE, SCALE_LIMIT, SET_COLUMNS, SHAPE_COLUMNS, SHAPE_PCT, SigmaError,
+                               SigmaModels, at_bound, chain_with, condition_of, device_sigma, fit_models, fit_scales,
+                               forward_ic, gm_over_id, heldout_errors, model_spreads, pelgrom_coefficients,
+                               shape_path, shifted, sigma_corners, sigma_misses, sigma_over_mean, sigma_vt,
+                               skew_standard_error, skewness, spread, table_coordinate, table_parts,
+                               training_shape)
 from inv8_edges import INV8_FALL, INV8_RISE
 
 BUILD = Path(__file__).resolve().parents[1] / "build"
@@ -60,6 +62,17 @@ def test_skewness_of_a_long_slow_tail():
 def test_skewness_refuses(values):
     with pytest.raises(SigmaError):
         skewness(values)
+
+
+def test_skew_standard_error_by_hand():
+    assert skew_standard_error(200) == pytest.approx(math.sqrt(6 * 200 * 199 / (198 * 201 * 203)), rel=1e-12)
+    assert skew_standard_error(200) == pytest.approx(0.1719, abs=1e-4)
+    assert skew_standard_error(3) == pytest.approx(math.sqrt(1.5), rel=1e-12)
+
+
+def test_skew_standard_error_refuses_two_samples():
+    with pytest.raises(SigmaError, match="2 samples"):
+        skew_standard_error(2)
 
 
 def test_skewness_refuses_many_equal_samples():
@@ -225,6 +238,20 @@ def test_one_part_takes_the_geometric_mean(ratios, expected):
     assert fit_scales({"output": predicted[::-1]}, measured[::-1])["output"] == pytest.approx(expected, rel=1e-12)
 
 
+@pytest.mark.parametrize("ratio, expected", [(19.0, 19.0), (21.0, SCALE_LIMIT), (1 / 19.0, 1 / 19.0),
+                                             (1 / 21.0, 1 / SCALE_LIMIT)])
+def test_one_part_scale_just_inside_and_past_the_bound(ratio, expected):
+    scale = fit_scales({"output": PREDICTED}, ratio * PREDICTED)["output"]
+    assert scale == pytest.approx(expected, rel=1e-12)
+    assert at_bound(scale) is (ratio != expected)
+
+
+@pytest.mark.parametrize("scale, held", [(SCALE_LIMIT, True), (1 / SCALE_LIMIT, True), (19.99, False),
+                                         (1 / 19.99, False), (1.0, False)])
+def test_at_bound(scale, held):
+    assert at_bound(scale) is held
+
+
 def synthetic(output_scale, inner_scale, factor=1.0):
     """Parts whose share moves from the output stage to the inner ones across the points, and the spreads
     they give at the scales named."""
@@ -249,8 +276,9 @@ def test_two_part_scale_just_inside_and_past_the_bound(inner_scale, expected):
 @pytest.mark.parametrize("factor, expected", [(100.0, SCALE_LIMIT), (0.01, 1 / SCALE_LIMIT)])
 def test_two_part_scales_held_at_either_bound(factor, expected):
     parts, measured = synthetic(1.0, 1.0, factor)
-    assert fit_scales(parts, measured) == {"output": pytest.approx(expected, rel=1e-6),
-                                           "inner": pytest.approx(expected, rel=1e-6)}
+    scales = fit_scales(parts, measured)
+    assert scales == {"output": pytest.approx(expected, rel=1e-6), "inner": pytest.approx(expected, rel=1e-6)}
+    assert at_bound(scales["output"]) and at_bound(scales["inner"])
 
 
 GOOD = [0.1, 0.2]
@@ -286,8 +314,22 @@ def test_models_round_trip(tmp_path):
     assert back.ratio(*SF, INV8_RISE.key, "delay", {"output": 0.1}) == pytest.approx(sigma_over_mean(0.125), rel=1e-6)
     assert back.spread(*SF, INV8_RISE.key, "transition", {"output": [0.1, 0.2]}) \
         == pytest.approx([0.08, 0.16], rel=1e-6)
+    assert back.shapes == {}
     with pytest.raises(SigmaError, match="no sigma model"):
         back.ratio(*SF, INV8_FALL.key, "delay", {"output": 0.1})
+
+
+# 20 is held at the bound, 19 is not
+def test_scale_rows_list_the_scales_at_the_bound(kit, tmp_path):
+    from egret.config import Flow
+    from egret.report.sigma_report import scale_rows
+    flow = Flow(tmp_path, "ci", {"build": "build"}, [], kit)
+    (flow.build / "models").mkdir(parents=True)
+    SigmaModels({(*SF, INV8_RISE.key, "delay", "output"): 19.0, (*SF, INV8_RISE.key, "delay", "inner"): SCALE_LIMIT,
+                 (*SF, INV8_FALL.key, "delay", "output"): 1.0}).save(flow.build / "models" / "sigma.csv")
+    assert scale_rows(flow)[2:] == [f"| sf | 0p40V_m40C | {INV8_RISE.key} | delay | inner | 20 |"]
+    SigmaModels(SCALES).save(flow.build / "models" / "sigma.csv")
+    assert scale_rows(flow) == ["No scale is held at its bound."]
 
 
 def test_two_part_spread_by_hand():
@@ -312,6 +354,18 @@ def test_trained_only_at_its_own_point():
         models.trained("sf", "0.40V_m40C")
 
 
+# sf is trained and held out, ss trained alone, and fs held out alone
+def test_sigma_corners_are_trained_and_held_out():
+    models = SigmaModels(SCALES | {("ss", "0p40V_m40C", INV8_RISE.key, "delay", "output"): 1.0})
+    corners = [Corner("sf_0p40V_m40C", "sf", 0.4, -40.0), Corner("ss_0p40V_m40C", "ss", 0.4, -40.0),
+               Corner("fs_0p60V_125C", "fs", 0.6, 125.0), Corner("sf_0p40V_25C", "sf", 0.4, 25.0)]
+    sets = [replace(HELDOUT, corner=corner.name) for corner in corners if corner.process != "ss"] \
+        + [SampleSet(32, "training", "ss", Condition(0.4, -40.0), 20, kinds=("fast",))]
+    assert sigma_corners(corners, models, sets) == {"sf_0p40V_m40C"}
+    assert sigma_corners(corners, models, sets[1:]) == set()
+    assert sigma_corners(corners[1:], models, sets) == set()
+
+
 @pytest.mark.parametrize("name, expected", [("0p40V_m40C", (0.4, -40.0)), ("1p20V_25C", (1.2, 25.0)),
                                             ("0p60V_125C", (0.6, 125.0))])
 def test_condition_of(name, expected):
@@ -325,6 +379,7 @@ def test_condition_of_refuses(name):
 
 
 HEADER = "process,condition,edge_key,figure,part,scale\n"
+SHAPE_HEADER = ",".join(SHAPE_COLUMNS) + "\n"
 
 
 @pytest.mark.parametrize("text", [HEADER,
@@ -339,6 +394,7 @@ HEADER = "process,condition,edge_key,figure,part,scale\n"
                                   HEADER + "sf,0.40V,a,delay,output,1\n"])
 def test_models_refuse_garbled_files(tmp_path, text):
     (tmp_path / "sigma.csv").write_text(text)
+    (tmp_path / "sigma_shape.csv").write_text(SHAPE_HEADER)
     with pytest.raises(ValueError):
         SigmaModels.load(tmp_path / "sigma.csv")
 
@@ -346,6 +402,98 @@ def test_models_refuse_garbled_files(tmp_path, text):
 def test_models_missing(tmp_path):
     with pytest.raises(SigmaError, match="missing"):
         SigmaModels.load(tmp_path / "sigma.csv")
+
+
+# SHAPE ALONG THE LOAD
+
+# ln(load / 1 fF) whatever the slew
+def test_table_coordinate_by_hand():
+    slews, loads = np.meshgrid([1e-11, 4e-11], [1e-15, 3e-15, 1e-13], indexing="ij")
+    expected = [[0.0, 1.098612, 4.605170]] * 2
+    assert np.allclose(table_coordinate(slews, loads, 2e-11), expected, atol=1e-6)
+    assert np.allclose(table_coordinate([1e-11, 4e-11], 3e-14, 2e-11), [3.401197] * 2, atol=1e-6)
+
+
+SHAPED = SigmaModels(SCALES, {(*SF, INV8_RISE.key, "delay"): ((1.0, 3.0), (0.5, -0.1))})
+
+
+# At both knots, a quarter of the way between them, and held below and above them
+def test_shape_at_and_between_its_knots():
+    coordinates = [1.0, 3.0, 1.5, 0.0, 5.0]
+    residuals = [0.5, -0.1, 0.35, 0.5, -0.1]
+    spreads = SHAPED.spread(*SF, INV8_RISE.key, "delay", {"output": [0.1] * 5}, coordinates)
+    assert spreads == pytest.approx(0.125 * np.exp(residuals), rel=1e-12)
+    assert SHAPED.ratio(*SF, INV8_RISE.key, "delay", {"output": 0.1}, 3.0) \
+        == pytest.approx(sigma_over_mean(0.125 * math.exp(-0.1)), rel=1e-12)
+    assert SHAPED.spread(*SF, INV8_RISE.key, "transition", {"output": 0.1}) == pytest.approx(0.08, rel=1e-12)
+
+
+def test_reshaped_model_needs_the_coordinate():
+    with pytest.raises(SigmaError, match="is reshaped and needs the point's place in the table"):
+        SHAPED.ratio(*SF, INV8_RISE.key, "delay", {"output": 0.1})
+
+
+def test_shape_round_trip(tmp_path):
+    SHAPED.save(tmp_path / "sigma.csv")
+    assert shape_path(tmp_path / "sigma.csv") == tmp_path / "sigma_shape.csv"
+    assert list(pd.read_csv(tmp_path / "sigma_shape.csv").columns) == SHAPE_COLUMNS
+    back = SigmaModels.load(tmp_path / "sigma.csv")
+    (key, (coordinates, residuals)), = back.shapes.items()
+    assert key == (*SF, INV8_RISE.key, "delay")
+    assert coordinates == pytest.approx((1.0, 3.0), rel=1e-6) and residuals == pytest.approx((0.5, -0.1), rel=1e-6)
+
+
+KNOT = f"sf,0p40V_m40C,{INV8_RISE.key},delay,"
+FALL_KNOT = f"sf,0p40V_m40C,{INV8_FALL.key},delay,"
+ORDER = "two or more finite points in rising order"
+
+
+@pytest.mark.parametrize("text, message", [
+    (None, "sigma_shape.csv: missing"),
+    ("process,condition,edge_key,figure,log_residual\n", "not a sigma shape file"),
+    (SHAPE_HEADER + KNOT + "1.0,0.5\n", ORDER),
+    (SHAPE_HEADER + KNOT + "1.0,0.5\n" + KNOT + "nan,-0.1\n", ORDER),
+    (SHAPE_HEADER + KNOT + "1.0,0.5\n" + KNOT + "3.0,inf\n", ORDER),
+    (SHAPE_HEADER + KNOT + "1.0,0.5\n" + KNOT + "3.0,\n", ORDER),
+    (SHAPE_HEADER + KNOT + "3.0,0.5\n" + KNOT + "1.0,-0.1\n", ORDER),
+    (SHAPE_HEADER + KNOT + "1.0,0.5\n" + KNOT + "1.0,-0.1\n", ORDER),
+    (SHAPE_HEADER + KNOT + "1.0,0.5\n" + KNOT + "3.0,x\n", "not a number"),
+    (SHAPE_HEADER + FALL_KNOT + "1.0,0.5\n" + FALL_KNOT + "3.0,-0.1\n", "without a scale"),
+])
+def test_shape_file_refusals(tmp_path, text, message):
+    SigmaModels(SCALES).save(tmp_path / "sigma.csv")
+    if text is None:
+        (tmp_path / "sigma_shape.csv").unlink()
+    else:
+        (tmp_path / "sigma_shape.csv").write_text(text)
+    with pytest.raises(ValueError, match=message):
+        SigmaModels.load(tmp_path / "sigma.csv")
+
+
+def measured_at(miss):
+    """Spread whose sigma/mu the pooled spread of 0.1 misses by the fraction given."""
+    return math.sqrt(math.log1p((sigma_over_mean(0.1) / (1 + miss)) ** 2))
+
+
+# The pooled spread is 0.1 at every point and misses the last by the fraction given, over or under
+@pytest.mark.parametrize("miss, reshaped", [(SHAPE_PCT / 100 - 1e-3, False), (SHAPE_PCT / 100 + 1e-3, True),
+                                            (-SHAPE_PCT / 100 + 1e-3, False), (-SHAPE_PCT / 100 - 1e-3, True)])
+def test_training_shape_past_its_limit(miss, reshaped):
+    measured = [0.1, 0.1, measured_at(miss)]
+    shape = training_shape({"output": [0.1] * 3}, {"output": 1.0}, measured, [0.0, 2.0, 4.0])
+    if not reshaped:
+        assert shape is None
+    else:
+        assert shape[0] == (0.0, 2.0, 4.0)
+        assert shape[1] == pytest.approx((0.0, 0.0, math.log(measured[2] / 0.1)), abs=1e-12)
+
+
+def test_training_shape_averages_the_points_at_one_load():
+    shape = training_shape({"output": [0.1] * 3}, {"output": 1.0}, [0.2, 0.15, 0.1], [1.0, 1.0, 3.0])
+    assert shape[0] == (1.0, 3.0)
+    assert shape[1] == pytest.approx((math.log(3.0) / 2, 0.0), abs=1e-12)
+    with pytest.raises(SigmaError, match="training points at two places"):
+        training_shape({"output": [0.1] * 3}, {"output": 1.0}, [0.2, 0.15, 0.1], [1.0, 1.0, 1.0])
 
 
 # PARTS OF A TABLE ROW
@@ -372,22 +520,51 @@ def test_table_parts_refuses(row):
 
 # MODEL OF A PROFILE FROM THE SAMPLES
 
-def training_rows(process, factor, role="training"):
-    return [{"role": role, "process": process, "condition": "0p40V_m40C", "edge_key": INV8_RISE.key, "kind": kind,
-             "figure": figure, "spread": factor * 0.1, "predictor_output": 0.1, "predictor_inner": math.nan}
-            for kind in ("fast", "slow") for figure in ("delay", "transition")]
+def training_rows(number, process, factor, role="training", kinds=("fast", "slow")):
+    return [{"set": number, "role": role, "process": process, "condition": "0p40V_m40C", "edge_key": INV8_RISE.key,
+             "kind": kind, "figure": figure, "spread": factor * 0.1, "predictor_output": 0.1,
+             "predictor_inner": math.nan}
+            for kind in kinds for figure in ("delay", "transition")]
+
+
+TRAINED_KINDS = {31: ("fast", "slow"), 32: ("fast", "slow")}
+
+
+# The delay spread is 0.1 at the fast point and 0.4 at the slow one, so the pooled 0.2 misses both
+def test_fit_models_stores_a_shape():
+    rows = training_rows(32, "sf", 1.0)
+    for row in rows:
+        row["coordinate"] = {"fast": 0.0, "slow": 3.0}[row["kind"]]
+        if (row["kind"], row["figure"]) == ("slow", "delay"):
+            row["spread"] = 0.4
+    models = fit_models(pd.DataFrame(rows, columns=SET_COLUMNS), [INV8_RISE.key], TRAINED_KINDS)
+    assert models.scales[(*SF, INV8_RISE.key, "delay", "output")] == pytest.approx(2.0, rel=1e-12)
+    (key, (coordinates, residuals)), = models.shapes.items()
+    assert key == (*SF, INV8_RISE.key, "delay") and coordinates == (0.0, 3.0)
+    assert residuals == pytest.approx((-math.log(2.0), math.log(2.0)), rel=1e-12)
+    assert models.spread(*SF, INV8_RISE.key, "delay", {"output": [0.1, 0.1]}, [0.0, 3.0]) \
+        == pytest.approx([0.1, 0.4], rel=1e-12)
 
 
 def test_fit_models_at_each_training_point():
-    table = pd.DataFrame(training_rows("ss", 2.0) + training_rows("sf", 0.5) + training_rows("fs", 3.0, "heldout"),
-                         columns=SET_COLUMNS)
-    models = fit_models(table, [INV8_RISE.key])
+    table = pd.DataFrame(training_rows(31, "ss", 2.0) + training_rows(32, "sf", 0.5)
+                         + training_rows(27, "fs", 3.0, "heldout"), columns=SET_COLUMNS)
+    models = fit_models(table, [INV8_RISE.key], TRAINED_KINDS)
     assert models.points == [SF, ("ss", "0p40V_m40C")]
     assert models.scales[("ss", "0p40V_m40C", INV8_RISE.key, "delay", "output")] == pytest.approx(2.0)
     assert models.scales[(*SF, INV8_RISE.key, "transition", "output")] == pytest.approx(0.5)
     assert len(models.scales) == 4
-    with pytest.raises(SigmaError, match="holds sg13g2_inv_8/A@-/fall"):
-        fit_models(table, [INV8_RISE.key, INV8_FALL.key])
+    with pytest.raises(SigmaError, match=r"sg13g2_inv_8/A@-/fall delay holds the kinds \[\]"):
+        fit_models(table, [INV8_RISE.key, INV8_FALL.key], TRAINED_KINDS)
+
+
+# A figure short of a kind, or holding one its set does not name, is refused
+@pytest.mark.parametrize("kinds, held", [(("fast",), r"\['fast'\]"), (("fast", "slow", "reference"),
+                                                                     r"\['fast', 'reference', 'slow'\]")])
+def test_fit_models_refuses_the_wrong_kinds(kinds, held):
+    table = pd.DataFrame(training_rows(32, "sf", 0.5, kinds=kinds), columns=SET_COLUMNS)
+    with pytest.raises(SigmaError, match=f"delay holds the kinds {held}, the sets name \\['fast', 'slow'\\]"):
+        fit_models(table, [INV8_RISE.key], TRAINED_KINDS)
 
 
 @pytest.fixture
@@ -411,7 +588,17 @@ def profile(kit, tmp_path, monkeypatch):
     flow = Flow(tmp_path, "ci", {"build": "build"}, [], kit)
     (tmp_path / "build" / "cells").mkdir(parents=True)
     pd.DataFrame(columns=montecarlo.NOMINAL_COLUMNS).to_csv(flow.build / "cells" / "mc_nominal.csv", index=False)
+    write_speeds(flow.build, {("0p40V_m40C", "tt"): 2e-11})
     return flow
+
+
+def write_speeds(build, taus):
+    """speeds.csv of a build, tau at each condition and process given."""
+    rows = [{"condition": condition, "vdd": condition_of(condition)[0], "temp": condition_of(condition)[1],
+             "point": process, "tau": tau, "fall": tau, "rise": tau, "window": 1e-6}
+            for (condition, process), tau in taus.items()]
+    (build / "cells").mkdir(parents=True, exist_ok=True)
+    pd.DataFrame(rows).to_csv(build / "cells" / "speeds.csv", index=False)
 
 
 def write_samples(flow, delays, arc="A@-"):
@@ -434,11 +621,36 @@ def test_build_sigma_scales_measured_over_predicted(profile):
     assert list(table.figure) == ["delay", "transition"] and list(table.samples) == [4, 4]
     assert list(table.kind) == ["reference"] * 2
     assert list(table.predictor_output) == [0.1, 0.2] and table.predictor_inner.isna().all()
+    assert list(table.coordinate) == pytest.approx([math.log(10.0)] * 2, rel=1e-6)
+    assert models.shapes == {}
+
+
+# A training set at a written corner's process and condition takes that corner's correction
+@pytest.mark.parametrize("corners, named", [([Corner("tt_0p40V_m40C", "tt", 0.4, -40.0)], "tt_0p40V_m40C"),
+                                            ([Corner("tt_0p40V_25C", "tt", 0.4, 25.0)], None)])
+def test_build_sigma_takes_the_written_corner(profile, monkeypatch, corners, named):
+    import egret.model.sigma as sigma
+    seen = []
+    monkeypatch.setattr(sigma, "model_spreads", lambda *args: seen.append(args[7]) or
+                        {"delay": {"output": np.array([0.1])}, "transition": {"output": np.array([0.2])}})
+    write_samples(profile, [1.0e-8, 1.1e-8, 0.9e-8, 1.05e-8])
+    sigma.build_sigma(replace(profile, corners=corners))
+    assert seen == [named]
+    table = pd.read_csv(profile.build / "models" / "sigma_sets.csv", keep_default_na=False)
+    assert list(table.corner) == [named or ""] * 2
 
 
 def test_build_sigma_without_samples(profile):
     from egret.model.sigma import build_sigma
     with pytest.raises(SigmaError, match="mc.csv: missing"):
+        build_sigma(profile)
+
+
+def test_build_sigma_without_speeds(profile):
+    from egret.model.sigma import build_sigma
+    write_samples(profile, [1.0e-8, 1.1e-8, 0.9e-8, 1.05e-8])
+    (profile.build / "cells" / "speeds.csv").unlink()
+    with pytest.raises(FileNotFoundError, match="speeds.csv: run 'make speeds' first"):
         build_sigma(profile)
 
 
@@ -469,8 +681,8 @@ def heldout_table(ratios: dict, samples=200, predictor=None):
     """Rows of (arc edge, kind, figure) whose model predicts sigma/mu 0.1, at the measured sigma/mu given."""
     s = math.sqrt(math.log1p(0.1 ** 2)) if predictor is None else predictor
     return pd.DataFrame([{"set": 24, "role": "heldout", "corner": "sf_0p40V_m40C", "edge_key": key, "kind": kind,
-                          "figure": figure, "samples": samples, "ratio": ratio, "predictor_output": s,
-                          "predictor_inner": math.nan}
+                          "coordinate": math.log(POINTS[kind].load_ff), "figure": figure, "samples": samples,
+                          "ratio": ratio, "predictor_output": s, "predictor_inner": math.nan}
                          for (key, kind, figure), ratio in ratios.items()])
 
 

@@ -55,8 +55,8 @@ def sets_table(errors=(), leave_out=(), samples=200):
                 ratio = 0.1 / (1 + errors.get((edge.edge, kind, figure), 0.0) / 100)
                 rows.append({"set": 24, "role": "heldout", "condition": "0p40V_m40C", "process": "sf", "corner": SF,
                              "edge_key": edge.key, "kind": kind, "slew": point.slew_tau * TAU,
-                             "load": point.load_ff * 1e-15, "figure": figure, "samples": samples,
-                             "spread": np.sqrt(np.log1p(ratio ** 2)), "ratio": ratio,
+                             "load": point.load_ff * 1e-15, "coordinate": np.log(point.load_ff), "figure": figure,
+                             "samples": samples, "spread": np.sqrt(np.log1p(ratio ** 2)), "ratio": ratio,
                              "predictor_output": PREDICTOR, "predictor_inner": np.nan,
                              "mean": 1e-10, "nominal": 1e-10, "mean_shift": 0.0, "skew": 0.0})
     return pd.DataFrame(rows, columns=SET_COLUMNS)
@@ -152,6 +152,21 @@ def test_heldout_without_a_rising_output_at_the_fastest_kind(kinds):
         judge_heldout(errors, [item], EDGES, NOTHING, WRITTEN)
 
 
+PLANNED = [(edge.key, kind) for edge in EDGES for kind in POINTS]
+
+
+def test_heldout_judges_the_planned_pairs():
+    assert judge_heldout(judged(), [HELDOUT], EDGES, NOTHING, WRITTEN, {24: PLANNED[::-1]}).passed
+
+
+# A planned pair left unjudged, and a judged pair that was never planned
+@pytest.mark.parametrize("leave_out, planned", [([("fall", "drive")], PLANNED), ((), PLANNED[1:])])
+def test_heldout_refuses_pairs_off_the_plan(leave_out, planned):
+    with pytest.raises(CheckError, match=r"set24: pairs judged and planned differ: \[\('sg13g2_inv_8/A@-/fall', "
+                                          r"'drive'\)\]"):
+        judge_heldout(judged(leave_out=leave_out), [HELDOUT], EDGES, NOTHING, WRITTEN, {24: planned})
+
+
 @pytest.mark.parametrize("leave_out, sets, edges, match", [
     ((), [TRAINING], EDGES, "the profile has no held-out Monte Carlo set"),
     ((), [HELDOUT, SECOND], EDGES, r"set25 \(fs_0p60V_125C\) has no judged pair"),
@@ -180,6 +195,16 @@ def test_heldout_refusals(leave_out, sets, edges, match):
 def test_heldout_errors_refusals(table, sets, match):
     with pytest.raises(SigmaError, match=match):
         heldout_errors(table, MODELS, sets)
+
+
+# The mean shift's standard error is 100 sigma/mu / sqrt(200), 0.57 % at 0.08 and 0.71 % at 0.1
+def test_heldout_rows_carry_the_standard_errors():
+    from egret.report.sigma_report import heldout_rows
+    lines = heldout_rows(judged({("rise", "middle", "delay"): 25.0}))
+    assert len(lines) == 2 + 12
+    middle = [line for line in lines if f"{INV8_RISE.key} | middle | delay" in line][0]
+    assert middle.endswith("| 0.0800 | 0.1000 | +25.0 % | 35 % | +0.0 % (0.6 %) | +0.00 (0.17) |")
+    assert lines[2].endswith("| +0.0 % (0.7 %) | +0.00 (0.17) |")
 
 
 # EXCLUDED.CSV ROWS OF HELD-OUT SIGMA
@@ -277,7 +302,7 @@ def test_lvf_written_and_read(header, tmp_path):
     arc = read_arcs(path)[0]
     written = arc.sigma["ocv_sigma_cell_fall"][0]
     assert written[3] == "early_and_late"
-    assert np.allclose(written[2], 0.05 * 1.1 * arc.tables["cell_fall"][2], rtol=1e-5)
+    assert np.allclose(written[2], 0.05 * 1.1 * arc.tables["cell_fall"][2], rtol=1e-5, atol=0)
     assert sorted(arc.sigma) == ["ocv_sigma_cell_fall", "ocv_sigma_cell_rise"]
     verdict = judge_lvf({"tt_0p80V_25C": path, "ss_0p40V_m40C": None}, TRAINED)
     assert verdict.passed, verdict.lines
@@ -306,10 +331,10 @@ def test_lvf_of_an_untrained_corner(header, tmp_path, sigma, passed):
     verdict = judge_lvf({"tt_0p80V_25C": path}, {"sf_0p40V_m40C"})
     assert verdict.passed is passed
     if passed:
-        assert verdict.lines == ["tt_0p80V_25C: no sigma trained, no sigma table written"]
+        assert verdict.lines == ["tt_0p80V_25C: no sigma trained and held out, no sigma table written"]
     else:
-        assert verdict.lines[0].startswith("FAIL tt_0p80V_25C: no sigma is trained here, but the library carries "
-                                           "ocv_sigma_cell_fall")
+        assert verdict.lines[0].startswith("FAIL tt_0p80V_25C: no sigma is trained and held out here, but the "
+                                           "library carries ocv_sigma_cell_fall")
 
 
 def test_lvf_with_no_library_written_cannot_run():

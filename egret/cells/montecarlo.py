@@ -215,13 +215,18 @@ def set_pairs(flow: Flow, item: SampleSet, edges: list[ArcEdge]) -> list[tuple[A
     if item.review:
         pairs += [pair for pair in read_pairs(flow.root / item.review, edges, item.kinds) if pair not in pairs]
     if item.role == "heldout":
-        coverage(item, pairs, {edge.cell for edge in edges})
+        coverage(item, pairs, {edge.cell for edge in edges}, table_points(flow))
     return pairs
 
 
-def coverage(item: SampleSet, pairs: list[tuple[ArcEdge, str]], cells: set[str]) -> None:
+def fastest_kind(kinds, points: dict) -> str:
+    """The kind with the fastest input, the load breaking a tie, where a rising output need not follow its input."""
+    return min(kinds, key=lambda kind: (points[kind].slew_tau, -points[kind].load_ff, kind))
+
+
+def coverage(item: SampleSet, pairs: list[tuple[ArcEdge, str]], cells: set[str], points: dict) -> None:
     """A held-out set holds every cell and every kind it names, and a rising output at every kind but the one
-    with the fastest input, where a rising slew at sf follows its input."""
+    with the fastest input, as a rising slew at sf follows its input."""
     missing = cells - {edge.cell for edge, _ in pairs}
     if missing:
         raise MonteCarloError(f"Monte Carlo {item.name}: no pair of {', '.join(sorted(missing))}")
@@ -230,8 +235,8 @@ def coverage(item: SampleSet, pairs: list[tuple[ArcEdge, str]], cells: set[str])
         raise MonteCarloError(f"Monte Carlo {item.name}: kinds of point {sorted(kinds)}, the set names "
                               f"{sorted(item.kinds)}")
     rising = {kind for edge, kind in pairs if edge.edge == "rise"}
-    lacking = [kind for kind in item.kinds if kind not in rising]
-    if len(lacking) > 1:
+    lacking = [kind for kind in item.kinds if kind not in rising and kind != fastest_kind(item.kinds, points)]
+    if lacking:
         raise MonteCarloError(f"Monte Carlo {item.name}: no rising output at the {' and '.join(lacking)} points")
 
 

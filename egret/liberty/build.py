@@ -221,7 +221,10 @@ def sigma_tables(flow: Flow, corner, edges: list[ArcEdge], tables: dict, devices
     sigmas, ratios = {}, []
     if corner.name not in sigma_corners([corner], models, read_sets(flow)):
         return {edge.key: {} for edge in edges}, ratios
-    tau = load_speeds(flow.build / "cells" / "speeds.csv")[(corner.condition.name, corner.process)]
+    speeds = load_speeds(flow.build / "cells" / "speeds.csv")
+    if (corner.condition.name, corner.process) not in speeds:
+        raise ValueError(f"speeds.csv: no tau at {corner.process} {corner.condition.name}")
+    tau = speeds[(corner.condition.name, corner.process)]
     for edge in edges:
         model = EdgeModel.load(model_path(flow.build, corner.condition.name, edge.key))
         sigmas[edge.key] = {}

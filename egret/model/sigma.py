@@ -15,8 +15,8 @@ from egret.model.features import Device, DeviceTable
 MISMATCH_FILE = "sg13g2_moslv_mismatch.lib"
 PELGROM = re.compile(r"^\s*\.param\s+sg13g2_lv_(nmos|pmos)_delvto_mm\s*=\s*(\S+)\s*$")
 SIGMA_FIGURES = ("delay", "transition")
-# The slew's sigma is modelled and judged but not written, because where an output follows a slow input the
-# VT0 model misses its spread by up to a factor of 3 (doc/sigma.md)
+# The slew's sigma is modelled and judged but not written, because where an output follows a slow input its
+# spread comes from a gain that the VT0 model does not move
 WRITTEN_FIGURES = ("delay",)
 VT_STEP = 1e-3                           # V, central difference of the edge model in VT0
 SCALE_LIMIT = 20.0                       # a scale lies within a factor of 20 of one
@@ -345,7 +345,10 @@ class SigmaModels:
             raise SigmaError(f"{shape_path(path)}: not a sigma shape file")
         shapes = {}
         for key, group in knots.groupby(["process", "condition", "edge_key", "figure"], sort=True):
-            values = group[["coordinate", "log_residual"]].to_numpy(dtype=float)
+            try:
+                values = group[["coordinate", "log_residual"]].to_numpy(dtype=float)
+            except ValueError:
+                raise SigmaError(f"{shape_path(path)}: a value of the shape of {key[2]} {key[3]} is not a number") from None
             if len(values) < 2 or not np.all(np.isfinite(values)) or not np.all(np.diff(values[:, 0]) > 0):
                 raise SigmaError(f"{shape_path(path)}: the shape of {key[2]} {key[3]} needs two or more finite "
                                  f"points in rising order")
@@ -353,6 +356,12 @@ class SigmaModels:
                 raise SigmaError(f"{shape_path(path)}: a shape for {key[2]} {key[3]} without a scale")
             shapes[key] = (tuple(values[:, 0]), tuple(values[:, 1]))
         return cls(scales, shapes)
+
+
+def set_speed(speeds: dict, item) -> float:
+    if (item.condition.name, item.process) not in speeds:
+        raise SigmaError(f"speeds.csv: no tau at {item.process} {item.condition.name}")
+    return speeds[(item.condition.name, item.process)]
 
 
 def set_table(flow, samples: pd.DataFrame, nominal: pd.DataFrame, sets: list, edges: dict, devices: DeviceTable,
@@ -388,8 +397,7 @@ def set_table(flow, samples: pd.DataFrame, nominal: pd.DataFrame, sets: list, ed
                 rows.append({"set": item.number, "role": item.role, "condition": item.condition.name,
                              "process": item.process, "corner": corner or "", "edge_key": key, "kind": kind,
                              "slew": slew, "load": load, "figure": figure, "samples": len(group),
-                             "coordinate": float(table_coordinate(slew, load,
-                                                                  speeds[(item.condition.name, item.process)])),
+                             "coordinate": float(table_coordinate(slew, load, set_speed(speeds, item))),
                              "spread": measured, "ratio": sigma_over_mean(measured),
                              "predictor_output": float(predictor[figure]["output"][0]),
                              "predictor_inner": float(predictor[figure]["inner"][0]) if edges[key].inner else math.nan,
@@ -439,6 +447,8 @@ def training_shape(parts: dict, scales: dict, measured, coordinates) -> tuple | 
     misses = np.sqrt(np.expm1(pooled ** 2)) / np.sqrt(np.expm1(measured ** 2)) - 1
     if not np.any(np.abs(misses) > SHAPE_PCT / 100):
         return None
+    if not np.all(np.isfinite(np.asarray(coordinates, dtype=float))):
+        raise SigmaError("a training point has no place in the table")
     residuals = pd.Series(np.log(measured / pooled)).groupby(np.round(np.asarray(coordinates, dtype=float), 9)).mean()
     if len(residuals) < 2:
         raise SigmaError("a shape needs training points at two places in the table")

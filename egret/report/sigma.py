@@ -48,8 +48,9 @@ def judge_heldout(errors: pd.DataFrame, sets: list, edges: list, excluded: pd.Da
         for key, group in mine.groupby(["edge_key", "kind"]):
             if sorted(group.figure) != sorted(SIGMA_FIGURES):
                 raise CheckError(f"{item.name}: {key} has figures {sorted(group.figure)}")
-        by_slew = sorted(item.kinds, key=lambda kind: float(mine[mine.kind == kind].slew.iloc[0]))
-        for kind in by_slew[1:]:
+        fastest = min(item.kinds, key=lambda kind: (float(mine[mine.kind == kind].slew.iloc[0]),
+                                                     -float(mine[mine.kind == kind].load.iloc[0]), kind))
+        for kind in [kind for kind in item.kinds if kind != fastest]:
             rising = mine[(mine.kind == kind) & mine.edge_key.str.endswith("/rise")]
             if rising.empty:
                 raise CheckError(f"{item.name}: no rising output at the {kind} point")

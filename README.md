@@ -40,7 +40,7 @@ Each step is a make target that reads the files of the step before. Results are 
 | `speeds` | `cells/speeds.csv` |
 | `train-runs` | `cells/points.csv`, `cells/train.csv`, `cells/failed.csv`, with the global points (round 0) and each written corner's own runs (round 1) |
 | `heldout-runs` | `cells/heldout.csv` (random points, range corners and `tests/cases/review_points.csv`), delay and slew only, on a window too short for the energy |
-| `mc-runs` | `cells/mc.csv`, Monte Carlo samples of the kit's mismatch at each set's reference point (`decks/cell_montecarlo.sp`, and `decks/cell_montecarlo_copies.sp` for the held-out sets), and `cells/mc_nominal.csv` |
+| `mc-runs` | `cells/mc.csv`, Monte Carlo samples of the kit's mismatch at each set's pairs of arc edge and table point in decks of cell copies (`decks/cell_montecarlo_copies.sp`), and `cells/mc_nominal.csv`, the held-out corner's nominal run at each held-out pair |
 | `models` | `models/CONDITION/*.json`, the global model of each arc edge with the correction of each corner at that condition, and `models/sigma.csv` and `sigma_sets.csv`, the sigma model of each arc edge |
 | `liberty` | `lib/egret_sg13g2_CORNER.lib` for each corner written, with LVF delay sigma where the corner has a sigma model, `lib/sigma_CORNER.csv`, `lib/excluded.csv`, `lib/heldout_errors.csv` |
 | `check` | `reports/check.txt`, `reports/unseen.csv`, `reports/mapping/CORNER/`, `reports/sigma.csv`, `reports/sigma.md` with `reports/figures/sigma_ic.png`, and `reports/sigma_sta/` |

@@ -139,9 +139,9 @@ Pin capacitance is the charge drawn from the input source over each edge divided
 
 ## Monte Carlo and per-arc sigma
 
-Mismatch comes from the kit's `mos_{p}_mismatch` sections of `cornerMOSlv.lib`, which draw delvto, factuo, w and l of every device instance with the Pelgrom scaling of `sg13g2_moslv_mod_mismatch.lib`. Every finger of the extracted netlists is its own instance and gets its own draw. A Monte Carlo deck (`decks/cell_montecarlo_copies.sp`) holds up to ten copies of the cell, each with its own supply, input sources and load, and is seeded by `.options seed` ahead of the library line with the seed of its first sample. Every copy draws its own mismatch in netlist order, so copy 0 repeats the draw of a one-cell deck of that seed and copies 1 to 9 are new draws (`test_first_copy_holds_the_one_cell_draw`, `test_first_of_ten_copies_of_a_two_stage_cell`). The deck measures every pair of the cell's arc edges and table points by `alter`, so all the pairs of a deck see the same draws, and it never uses `reset`. A failed copy reruns its whole deck, because the draws of the later copies depend on the earlier ones, and a sample whose measurement fails after the window retries stops the step. No sample is dropped. The unit tests show that the same seed gives the same printed figures to the last digit, that another seed gives other figures, and that the deck's first point repeated at its end gives the same value (`tests/test_montecarlo_deck.py`).
+Mismatch comes from the kit's `mos_{p}_mismatch` sections of `cornerMOSlv.lib`, which draw delvto, factuo, w and l of every device instance with the Pelgrom scaling of `sg13g2_moslv_mod_mismatch.lib`. Every finger of the extracted netlists is its own instance and gets its own draw. A Monte Carlo deck (`decks/cell_montecarlo_copies.sp`) holds up to ten copies of the cell, each with its own supply, input sources and load, and is seeded by `.options seed` ahead of the library line. Every copy draws its own mismatch in netlist order, so copy 0 repeats the draw of a one-cell deck of that seed and copies 1 to 9 are new draws (`test_first_copy_holds_the_one_cell_draw`, `test_first_of_ten_copies_of_a_two_stage_cell`). The deck measures every pair of the cell's arc edges and table points by `alter`, so all the pairs of a deck see the same draws, and it never uses `reset`. A failed copy reruns its whole deck, because the draws of the later copies depend on the earlier ones, and a sample whose measurement fails after the window retries stops the step. No sample is dropped. The unit tests show that the same seed gives the same printed figures to the last digit, that another seed gives other figures, and that the deck's first point repeated at its end gives the same value (`tests/test_montecarlo_deck.py`).
 
-The sigma is a function of the table point. A fast edge into a large load is drive-limited and carries the weak-inversion current spread straight into the delay, while a slow edge into a small load switches where the ramp crosses the stage's switching point. In the CI build the written σ/μ of delay moves by up to a factor of 22 across one table (sf inv_8 A rising), which is why the sets sample kinds of table point:
+The sigma is a function of the table point. A fast edge into a large load is drive-limited and carries the weak-inversion current spread straight into the delay, while a slow edge into a small load switches where the ramp crosses the stage's switching point. In the CI build the written σ/μ of delay at sf_0p40V_m40C moves by up to a factor of 22 across one table (inv_8 A rising), so the sets sample kinds of table point:
 
 | kind | input slew (τ) | load (fF) | role |
 | --- | ---: | ---: | --- |
@@ -151,86 +151,115 @@ The sigma is a function of the table point. A fast edge into a large load is dri
 | drive | 1 | 100 | held out, drive-limited |
 | middle | 8 | 30 | held out |
 | switching | 25 | 2 | held out, switching point |
+| light | 1 | 2 | held out, fast edge into a small load |
+| heavy | 25 | 100 | held out, slow edge into a large load |
 
 | profile | set | role | process and condition | samples | arc edges and points |
 | --- | --- | --- | --- | ---: | --- |
-| CI | 31 | training | ss, 0.40 V, −40 °C | 12 a kind | all 42 at fast, reference and slow |
-| CI | 32 | training | sf, 0.40 V, −40 °C | 12 a kind | all 42 at fast, reference and slow |
-| CI | 24 | held out | sf_0p40V_m40C | 200 | the 8 pairs of `tests/cases/sigma_heldout_ci.csv` |
-| release | 1, 3, 4, 5 | training | tt at 0.40 V (−40 and 25 °C), tt at 0.60 V, 125 °C, ss at 0.60 V, 25 °C | 200 a kind | all 42 at fast, reference and slow |
-| release | 25, 26 | held out | sf_0p40V_m40C, fs_0p60V_125C | 200 | all 42 at drive, middle and switching |
+| CI | 34 | training | sf, 0.40 V, −40 °C | 20 a kind | all 42 at fast, reference and slow |
+| CI | 27 | held out | sf_0p40V_m40C | 200 | 18 drawn pairs and the 2 review pairs of `tests/cases/sigma_review_pairs.csv` |
+| release | 1, 3 to 7 | training | tt at 0.40 V (−40 and 25 °C), tt at 0.60 V, 125 °C, ss at 0.60 V, 25 °C, sf at 0.40 V, −40 °C, fs at 0.60 V, 125 °C | 200 a kind | all 42 at fast, reference and slow |
+| release | 25, 26 | held out | sf_0p40V_m40C, fs_0p60V_125C | 200 | all 42 at the five held-out kinds |
 
-Seeds are 40000 + 1000·set + sample (`[montecarlo]` and `[[profile.NAME.montecarlo]]` in `flow.toml`). A training set draws each kind of point from a stream of its own, which starts 1000/3 seeds further on, so its three kinds are independent samples and a scale fitted over them averages their sampling error. Within one stream every arc edge of a cell sees the same draws, and so does every cell, because the decks of all cells start at the same seed. Set numbers run from 0 to 49, so no two sets share a seed. Sets 11, 13, 14, 15 and 16 were run while the sigma model was being chosen, and set 21 had been judged against the earlier model, so `flow.toml` lists them as development sets, which no held-out set may be. `test_no_heldout_seed_is_a_training_seed` checks both profiles together with every stream, the development sets and the seeds of the hand cross-checks.
+Seeds are 40000 + 1000·set + sample (`[montecarlo]` and `[[profile.NAME.montecarlo]]` in `flow.toml`). A training set draws each kind of point from a stream of its own, which starts 1000/3 seeds further on, so its three kinds are independent samples and a scale fitted over them averages their sampling error. A deck starts at the seed of its first sample plus the index of its cell, inside the gap that its ten copies leave, so no two cells share their draws. Set numbers run from 0 to 49, so no two sets share a seed. Sets 11, 13 to 19, 21, 24 and 31 to 33 were run or judged while the sigma model was chosen, and `flow.toml` lists them as development sets, which no held-out set may be. `test_no_heldout_seed_is_a_training_seed` checks both profiles with every stream and cell offset, the development sets and the seeds of the hand cross-checks.
 
 The spread s of a figure is the standard deviation of ln(figure) over the samples, and σ/μ = √(exp(s²) − 1).
 
 ### Sigma model
 
-The predictor of s at a point is the spread that the VT0 mismatch of every stage's on and off network gives through the arc edge's own model. Each network's VT0 is moved by ±0.5 mV, with its measured IC at VDD and its current at VDD/2 moved as the EKV law moves them, and the change of ln(delay) and ln(slew) of the edge model (the regression with the corner's correction, whose inputs are the EKV quantities and whose estimate is the EKV stage model) is multiplied by that network's Pelgrom σ(VT0) over its fingers and stack (3.9 mV·µm for the NMOS and 2.2 mV·µm for the PMOS). The networks add in quadrature, because each device is drawn on its own. Devices are moved stage by stage and not by geometry, because two stages of a cell may share a geometry. At a fast input into 300 fF this is gm/ID·σ(VT0) of the on network within 1 % on inv_8 (`test_sigma.py`), and at a slow input the off network moves the switching point as well.
+The predictor of s at a point is the spread that the VT0 mismatch of every stage's on and off network gives through the arc edge's own model, the regression with the corner's correction, whose inputs are the EKV quantities and whose estimate is the EKV stage model. Each network's VT0 is moved by ±0.5 mV, with its measured IC at VDD and its current at VDD/2 moved as the EKV law moves them. The change of ln(delay) and ln(slew) is multiplied by that network's Pelgrom σ(VT0) over its fingers and stack (3.9 mV·µm for the NMOS and 2.2 mV·µm for the PMOS), and the networks add in quadrature, because each device is drawn on its own. Devices are moved stage by stage and not by geometry, because two stages of a cell may share a geometry. At a fast input into 300 fF the inv_8 falling delay's predictor is gm/ID·σ(VT0) of its NMOS within the test's factor of 1.5 (0.143 against 0.143, `test_sigma.py`), and at a slow input the off network moves the switching point as well.
 
-The output stage's part and the internal stages' part keep their own scale, so s² = (k_out·x_out)² + (k_in·x_in)², and a single-stage arc edge has k_out alone. The scales are fitted per arc edge, figure and training set to the three training kinds in log, by the geometric mean for one part and by bounded least squares for two (each within a factor of 20 of one). A corner has sigma only where a training set ran at its own process and condition, and σ/μ = √(exp(s²) − 1) is written at every index point of the nominal delay table.
+The output stage's part and the internal stages' part keep their own scale, so s² = (k_out·x_out)² + (k_in·x_in)², and a single-stage arc edge has k_out alone. The scales are fitted per arc edge and figure to the three training kinds in log, by the geometric mean for one part and by bounded least squares for two, each within a factor of 20 of one. In the CI build 9 of 120 scales sit at that bound, all of them two-part fits of the slew, which is not written, and `doc/sigma.md` lists them. Where the pooled scales miss one of their own training points by more than 35 %, the model takes the three log residuals as a shape along ln(load), interpolated between them and held beyond the outer ones. In the CI build this reshapes 2 delay models, xor2_1 A@B1 and B@A1 rising, where the rising output charges through two PMOS in series and the measured spread over the predictor is about twice as large at 10 fF as at 300 fF. A corner has sigma only where a training set ran at its own process and condition and a held-out set judges it, and σ/μ = √(exp(s²) − 1) is written at every index point of the nominal delay table.
 
-Only the delay's sigma is written (`ocv_sigma_cell_rise` and `ocv_sigma_cell_fall`). The slew's is fitted, judged and reported the same way but left out of the libraries, because where an output follows a slow input its spread comes from a gain that the VT0 model does not move. On the development scan of set 15 below, 87 of 336 slew figures missed 35 %, half of them high and half low, against 12 of 336 delay figures. The pending row `flow:sigma:ci/slew` names the held-out miss.
-
-The budget holds training sets at the two CI corners below 1 V, so typ_1p20V_25C is written without LVF (`flow:sigma:ci/typ_1p20V_25C`). ss_0p40V_m40C has its own training set and no held-out set.
+Only the delay's sigma is written (`ocv_sigma_cell_rise` and `ocv_sigma_cell_fall`). The slew's is fitted, judged and reported the same way but left out of the libraries, because where an output follows a slow input its spread comes from a gain that the VT0 model does not move, and 7 of the 20 held-out slew figures miss 35 % (`flow:sigma:ci/slew`). The budget holds one corner with a training and a held-out set, so ss_0p40V_m40C and typ_1p20V_25C are written without LVF (`flow:sigma:ci/ss_0p40V_m40C`, `flow:sigma:ci/typ_1p20V_25C`).
 
 ### Development scans and tries
 
-Three development scans ran 40 samples at all six kinds of point and the two corners of the table that no set uses (60 τ into 300 fF, 0.5 τ into 1 fF) for all 42 arc edges, 2026-12-21 on the build of commit 2915a8b: set 14 at tt, 0.40 V, −40 °C, set 15 at sf, 0.40 V, −40 °C and set 16 at tt, 1.20 V, 25 °C. They chose the method and are not held out. A figure's error is predicted over measured σ/μ less one, and at 40 samples the measured side alone has a standard error of about 11 %.
+Four development scans ran 40 samples at several points of all 42 arc edges with every point on the same draws, 2026-12-21 on the build of commit 2915a8b: set 14 at tt, 0.40 V, −40 °C, set 15 and set 17 at sf, 0.40 V, −40 °C, and set 16 at tt, 1.20 V, 25 °C. Sets 14 to 16 hold the three training kinds, drive, middle and switching, and the two other corners of the table (60 τ into 300 fF, 0.5 τ into 1 fF). Set 17 adds light and heavy and was run after the review below. Set 18 measured ten pairs again with 200 samples. The development runs drop a failed copy, so a few figures rest on 39 samples and inv_8 A falling at the drive point of set 16 on 30. A figure's error is predicted over measured σ/μ less one. At 40 samples the measured side has a standard error of about 11 %, and because all points of an arc edge share the scan's draws, that error moves an arc edge's figures together.
 
-| try | training | set 15 (sf), delay figures past 35 % of 336 | slew figures past 35 % | CI held-out set 24, worst delay |
-| --- | --- | ---: | ---: | --- |
+| try | training | scan, delay figures past 35 % | slew figures past 35 % | held-out run, worst delay |
+| --- | --- | --- | --- | --- |
 | D0 | earlier model, σ/μ of the reference point times the nominal table | | | the independent check: 14 of 54 figures too small, 17 too large |
-| D1 | EKV stage model only, one scale trained at tt, 0.40 V | 19 | 194 | |
-| D2 | edge model, one scale, 20 samples at tt, 0.40 V with the three kinds on the same draws | 22 | 69 | 12 pairs, delays within (worst +33.1 %), one slew −92.1 % |
-| D3 | edge model trained on set 14's three training kinds, the slew's spread blended toward a floor where the output follows its input | 29 | 95 | |
-| D4 | edge model, trained at sf and ss, 10 samples on the same draws | | | 2 of 8 past, −37.8 % and −36.2 % |
-| D5 | D4 with two parts and independent streams, 8 samples a kind at ss, sf and tt at 1.20 V | 13 (set 16, tt 1.20 V: 46) | 98 | 8 pairs all within, worst +31.8 % |
-| D6 | D5 at ss and sf alone, 12 samples a kind (adopted) | 12 | 87 | 8 pairs all within, worst +23.7 % |
+| D1 | EKV stage model only, one scale trained at tt, 0.40 V | set 15: 19 of 336 | 194 of 336 | |
+| D2 | edge model, one scale, 20 samples at tt, 0.40 V with the three kinds on the same draws | set 15: 22 of 336 | 69 of 336 | set 24 (12 pairs): delays within, worst +33.1 %, one slew −92.1 % |
+| D3 | edge model trained on set 14's three kinds, the slew's spread blended toward a floor where the output follows its input | set 15: 29 of 336 | 95 of 336 | |
+| D4 | edge model, trained at sf and ss, 10 samples on the same draws | | | set 24 (8 pairs): 2 past, −37.8 % and −36.2 % |
+| D5 | D4 with two parts and a stream a kind, 8 samples a kind at ss, sf and tt at 1.20 V | set 15: 13 of 336, set 16 (typ): 46 of 336 | 98 of 336 | set 24: within, worst +31.8 % |
+| D6 | D5 at ss and sf alone, 12 samples a kind | set 15: 12 of 336 | 87 of 336 | set 24: within, worst +23.7 % |
+| D7 | D6 with the tables' own correction in the training predictor, 20 samples a kind at sf alone, a seed a cell, and the shape along the load (adopted) | set 15: 12 of 336, set 17: 31 of 420 | 78 of 336 | set 27 (20 pairs, first run): within, worst −28.8 % |
 
 - A scale trained at tt carries a fixed error of its own to sf, and it differs from arc edge to arc edge. The spread of ln(measured over predicted) at sf less that at tt, taken over the eight points of each arc edge, ranges from −0.26 (nor2b_1 B_N@A0 rising) to +0.38 (nand3_1 A@B1C1 rising and nor2b_1 B_N@A0 falling) with a standard deviation of 0.15 over the 42 arc edges, so D2 misses sf on whole arc edges (xor2_1 A@B1 falling +36 % to +44 % at six of its eight points).
-- Within one corner the edge model's predictor follows the measured delay spread over the table: trained on set 15's own three training kinds, its other five points have a q90 error of 16 %. D4 lost that to the draw: its ten sf samples happened to have 0.51 to 0.70 of the spread of the 40-sample scan on a21oi_2 and nand3_1 at every kind, because the three kinds and every cell shared the same ten draws. D5 gives every kind its own stream.
-- Set 16 puts D5's typ figures at q90 38 % on delay, and the delay of mux2_1 changes its mix of stages over the table at 1.20 V. Its 8 samples a kind are too few there, and the budget does not hold more, so typ is written without LVF.
-- No slew model that we tried came within 35 % where the output follows its input: the stage model's VT0 sensitivity, the edge model's, the load elasticity of the nominal table and a floor weighted by its slew elasticity all left between 32 of 210 (trained on set 15's own training kinds) and 126 of 336 (trained at tt) slew figures past 35 % on set 15.
+- Within one corner the edge model's predictor follows the measured delay spread over the table. Trained on set 15's own three training kinds, its other five points have a q90 error of 13 %.
+- D4 lost that to the draw. Its ten sf samples happened to have 0.51 to 0.70 of the spread of the 40-sample scan on a21oi_2 and nand3_1 at every kind, because the three kinds and every cell shared the same ten draws. D5 gives every kind its own stream, and D7 every cell its own seed.
+- Set 24 was judged under D2, D4, D5 and D6, so it is a development set, and its pairs were chosen by kind after the scans had been seen. The held-out set of D7 is set 27, drawn by a rule and a seed fixed before it ran.
+- D6 fitted the training points without the corner's correction and wrote the tables with it, and the correction moves with VT0 through its bend coordinate. D7 fits on the predictor that the tables use.
+- Set 16 puts D5's typ figures at q90 38 % on delay, and the delay of mux2_1 changes its mix of stages over the table at 1.20 V. The budget holds no typ set of its own.
+- No slew model that we tried came within 35 % where the output follows its input: the stage model's VT0 sensitivity, the edge model's, the load elasticity of the nominal table and a floor weighted by its slew elasticity all left between 32 of 210 (trained on set 15's own training kinds) and 194 of 336 (D1) slew figures past 35 %.
 
-Training noise sets the margin. A scale fitted over three independent streams of 12 samples has a standard error of about 12 % in s, the edge model's shape across the table adds about 8 % within a corner, and 200 held-out samples add 5 %, so the 35 % bound is about two of these standard deviations out, and a few of 42 arc edges can miss at a given draw. On set 15, D6's 12 delay figures past 35 % are what that noise and the scan's own 11 % give (median error 10.5 %, q90 26.4 %, 11 of the 12 high, worst +56 % on xor2_1 A@B1 rising at the fast point). None of the scan's figures is a held-out result.
+Set 17 put 30 of D7's 420 delay figures past 35 % before the shape was added. They clustered on a few arc edges, as the scan's shared draws make them, and set 18 measured the ten worst again with 200 samples. Nine were within 35 % (xor2_1 A@B1 falling at the drive point −3.4 % where set 17 had +48 %), and one was a miss: xor2_1 A@B1 rising at the fast point, +44.9 %. That is a training kind, where the pooled scale missed its own training point by +48 %, and xor2_1 B@A1 rising did the same by +45 %. The shape along the load brings xor2_1 A@B1 rising at the fast point to −2.3 % on set 18, and the two XOR arc edges stand in set 27 as review pairs at the drive point. The worst delay of set 18 under D7 is −34.1 % (nor2b_1 B_N@A0 falling at the light point), 0.9 points inside the bound. Set 17 still has 31 delay figures past 35 %, none of them confirmed by set 18.
+
+Training noise sets the margin. A scale fitted over three independent streams of 20 samples has a standard error of about 9 % in s, the edge model's shape across the table adds about 8 % within a corner, and 200 held-out samples add 5 %, so the 35 % bound lies about 2.6 standard deviations out. Over the 20 pairs of set 27 that is about a 17 % chance that a fresh draw of the training set would put one pair past the bound.
 
 ### Held-out result
 
-Set 24 was first run on the CI build after D6 was fixed, with its pairs chosen by kind before: every cell, the drive-limited, middle and switching-point kinds, an internal stage (mux2_1 S, nor2b_1 B_N), the three-high stack of nand3_1, and five rising outputs at the middle or switching kind, where a rising output at sf follows its input. The pairs were fixed after the development scans had been seen. A pair's delay missing 35 % leaves sf_0p40V_m40C out whole, with the pair, its point and its error on the pending list. The slew figures are judged and reported but gate nothing, because no slew sigma is written.
+Set 27 ran once, on the CI build of commit af5840e, after D7 and the pairs were fixed. The pairs come from `draw_pairs` (seed 25027 in `flow.toml`): three a cell, the held-out kinds in turn over the cells, a rising output first and then the edges in turn, each arc edge drawn among the cell's edges of that output edge. Every cell, every kind and a rising output at every kind are in the draw, which covers the three-high stack of nand3_1 and internal stages of mux2_1 and nor2b_1. The two review pairs are the XOR arc edges of set 18. A pair's delay missing 35 % leaves sf_0p40V_m40C out whole, with the pair, its point and its error on the pending list. The slew figures are judged and reported but gate nothing, because no slew sigma is written.
 
 | arc edge at sf_0p40V_m40C | point | figure | measured σ/μ | predicted | error | mean shift | skew of ln |
 | --- | --- | --- | ---: | ---: | ---: | ---: | ---: |
-| a21oi_2 A2@A11B10 fall | middle | delay | 0.162 | 0.181 | +11.1 % | −0.7 % | +0.28 |
-| | | slew (not written) | 0.246 | 0.203 | −17.5 % | −1.1 % | −0.03 |
-| a21oi_2 B1@A10A20 rise | switching | delay | 0.083 | 0.074 | −11.3 % | 0.0 % | −0.64 |
-| | | slew (not written) | 0.010 | 0.010 | +6.5 % | 0.0 % | −0.40 |
-| inv_8 A fall | drive | delay | 0.140 | 0.122 | −13.0 % | −5.1 % | +0.11 |
-| | | slew (not written) | 0.181 | 0.181 | −0.1 % | −6.5 % | +0.02 |
-| inv_8 A rise | middle | delay | 0.020 | 0.024 | +20.2 % | −0.7 % | −0.17 |
-| | | slew (not written) | 0.005 | 0.003 | −43.3 % | +0.2 % | −0.17 |
-| mux2_1 S@A01A10 rise | switching | delay | 0.128 | 0.126 | −1.6 % | +2.6 % | +0.57 |
-| | | slew (not written) | 0.326 | 0.342 | +4.8 % | +8.8 % | +0.19 |
-| nand3_1 C@A1B1 fall | switching | delay | 0.093 | 0.082 | −11.8 % | +2.7 % | +0.78 |
-| | | slew (not written) | 0.247 | 0.246 | −0.5 % | +13.5 % | +0.36 |
-| nor2b_1 B_N@A0 rise | drive | delay | 0.238 | 0.254 | +6.9 % | +4.7 % | +0.53 |
-| | | slew (not written) | 0.109 | 0.085 | −22.2 % | +1.9 % | +0.05 |
-| xor2_1 A@B1 rise | middle | delay | 0.035 | 0.043 | +23.7 % | +0.3 % | −0.12 |
-| | | slew (not written) | 0.061 | 0.070 | +14.3 % | +1.8 % | +1.09 |
+| a21oi_2 A2@A11B10 rise | switching | delay | 0.051 | 0.040 | −22.6 % | −0.0 % | +0.05 |
+|  |  | slew (not written) | 0.011 | 0.010 | −13.2 % | +0.1 % | +0.01 |
+| a21oi_2 B1@A10A20 fall | middle | delay | 0.114 | 0.102 | −10.7 % | −0.6 % | +0.73 |
+|  |  | slew (not written) | 0.321 | 0.282 | −12.0 % | −1.6 % | +0.19 |
+| a21oi_2 B1@A10A20 rise | drive | delay | 0.048 | 0.058 | +20.3 % | +0.3 % | +0.00 |
+|  |  | slew (not written) | 0.077 | 0.114 | +49.2 % | +0.5 % | −0.05 |
+| inv_8 A@- fall | heavy | delay | 0.024 | 0.023 | −4.7 % | −1.3 % | −0.28 |
+|  |  | slew (not written) | 0.049 | 0.061 | +24.8 % | −1.8 % | +0.86 |
+| inv_8 A@- rise | drive | delay | 0.012 | 0.013 | +2.0 % | −0.3 % | +0.16 |
+|  |  | slew (not written) | 0.034 | 0.044 | +30.1 % | −0.7 % | +0.29 |
+| inv_8 A@- rise | light | delay | 0.015 | 0.016 | +4.7 % | −0.5 % | −0.01 |
+|  |  | slew (not written) | 0.008 | 0.006 | −26.5 % | +0.5 % | +0.00 |
+| mux2_1 A0@A10S0 rise | light | delay | 0.280 | 0.205 | −26.6 % | +6.0 % | +0.00 |
+|  |  | slew (not written) | 0.338 | 0.286 | −15.5 % | +8.0 % | −0.06 |
+| mux2_1 A0@A10S0 rise | middle | delay | 0.184 | 0.131 | −28.8 % | +3.8 % | +0.32 |
+|  |  | slew (not written) | 0.274 | 0.154 | −43.9 % | +7.6 % | +0.07 |
+| mux2_1 S@A00A11 fall | switching | delay | 0.065 | 0.054 | −16.6 % | +0.4 % | −0.15 |
+|  |  | slew (not written) | 0.347 | 0.253 | −27.1 % | +9.1 % | +0.22 |
+| nand3_1 A@B1C1 fall | drive | delay | 0.267 | 0.307 | +15.2 % | +8.2 % | +0.08 |
+|  |  | slew (not written) | 0.267 | 0.288 | +7.9 % | +8.3 % | +0.06 |
+| nand3_1 A@B1C1 rise | heavy | delay | 0.036 | 0.035 | −3.0 % | −0.4 % | −0.24 |
+|  |  | slew (not written) | 0.009 | 0.001 | −93.5 % | +0.0 % | +0.04 |
+| nand3_1 C@A1B1 rise | middle | delay | 0.040 | 0.031 | −22.2 % | −0.2 % | −0.13 |
+|  |  | slew (not written) | 0.009 | 0.001 | −85.5 % | +0.0 % | +0.26 |
+| nor2b_1 A@B_N1 fall | light | delay | 0.268 | 0.261 | −2.7 % | +6.7 % | +0.37 |
+|  |  | slew (not written) | 0.484 | 0.214 | −55.7 % | +11.5 % | −0.16 |
+| nor2b_1 A@B_N1 rise | heavy | delay | 0.036 | 0.029 | −19.5 % | +0.5 % | −0.26 |
+|  |  | slew (not written) | 0.029 | 0.015 | −50.1 % | +0.2 % | +1.10 |
+| nor2b_1 B_N@A0 rise | switching | delay | 0.086 | 0.093 | +8.7 % | +1.3 % | +0.22 |
+|  |  | slew (not written) | 0.216 | 0.022 | −89.9 % | +17.2 % | +1.90 |
+| xor2_1 A@B0 rise | drive | delay | 0.253 | 0.272 | +7.6 % | +4.6 % | +0.45 |
+|  |  | slew (not written) | 0.110 | 0.087 | −20.7 % | +2.0 % | −0.02 |
+| xor2_1 A@B1 rise | drive | delay | 0.111 | 0.111 | −0.0 % | +2.3 % | −0.10 |
+|  |  | slew (not written) | 0.127 | 0.153 | +21.0 % | +2.4 % | −0.16 |
+| xor2_1 A@B1 rise | switching | delay | 0.074 | 0.079 | +7.0 % | −0.3 % | −0.21 |
+|  |  | slew (not written) | 0.012 | 0.016 | +31.8 % | +0.3 % | +0.66 |
+| xor2_1 B@A1 fall | middle | delay | 0.265 | 0.262 | −1.3 % | +7.6 % | +0.09 |
+|  |  | slew (not written) | 0.336 | 0.376 | +12.0 % | +9.9 % | −0.11 |
+| xor2_1 B@A1 rise | drive | delay | 0.090 | 0.090 | −1.0 % | +0.9 % | −0.07 |
+|  |  | slew (not written) | 0.107 | 0.128 | +20.4 % | +1.3 % | −0.08 |
 
-All eight delay figures are within 35 %, the worst 11.3 points inside. The closest slew is inv_8 A rising at the middle point, −43.3 %. The mean shift is the sample mean over the corner's own nominal run at the same point, less one, and its standard error at 200 samples is σ/μ/√200, at most 2.3 % here. The skewness of ln(figure) has a standard error of about √(6/200) = 0.17. Both are measured and significant on several pairs (nand3_1 C@A1B1's slew mean is 13.5 % above the nominal run, xor2_1 A@B1's slew skew is +1.09), and LVF can hold them as `ocv_mean_shift_*` and `ocv_skewness_*`. They are not written, because no gate of their own judges them yet (`flow:sigma:ci/moments`).
+All 20 delay figures are within 35 %, the worst 6.2 points inside (mux2_1 A0@A10S0 rising at the middle point). 7 of the 20 slew figures are past it, the worst nand3_1 A@B1C1 rising at the heavy point, −93.5 %. The mean shift is the sample mean over the corner's own nominal run at the same point, less one, with a standard error of σ/μ/√200, at most 3.4 % here. The skewness of ln(figure) has a standard error of 0.17 at 200 samples for normal draws. Both are significant on several pairs (nand3_1 A@B1C1's falling delay mean is 8.2 % above the nominal run, nor2b_1 B_N@A0's rising slew skew is +1.90), and LVF can hold them as `ocv_mean_shift_*` and `ocv_skewness_*`. They are not written, because no gate of their own judges them yet (`flow:sigma:ci/moments`). inv_8 A falling at the heavy point has a delay mean 1.3 % below the nominal run (standard error 0.17 %), where a lognormal spread around the nominal would put it above. We have not traced why.
 
 ### Hand cross-checks
 
 `tests/test_sigma_cross.py` holds two. The first runs 50 samples of inv_8 falling at tt, 0.40 V, −40 °C with a 10 ns input into 300 fF, where the NMOS drive sets the delay, and a PSP sweep of one NMOS finger. gm/ID at VGS = VDS = 0.40 V is 32.4 /V and σ(VT0) of the eight fingers is 4.45 mV, so σ(VT0)·gm/ID is 0.144. The delay's s is 0.122, a ratio of 0.85, within the factor of 1.5.
 
-The second compares σ of the delay at a slow edge with σ(VM)/(dVin/dt), where VM is the input voltage at which the output crosses VDD/2 in a DC sweep run in the same deck ahead of the transient, so under the same draw (the transient of seed 91000 gives the same tin and tout with and without the sweep). 50 samples of inv_8 falling at tt, 0.40 V, −40 °C into 1 fF with an input of 52 µs (about 2000 τ) give σ(delay) = 628 ns against σ(VM)/(dVin/dt) = 504 ns (σ(VM) = 2.33 mV), a ratio of 1.25. Every sample's delay exceeds (VM − VDD/2)/(dVin/dt), so the output lags its DC curve, which a swapped edge would not. At 60 τ, the slowest index point, the output still lags by about 80 mV of input, where the PMOS is already off, and σ(delay) follows the NMOS VT0 alone: the ratio is 1.92, and that case stays in as a listed miss (`flow:case:25.5`). The ratio falls towards one as the slew grows (1.73 at 200 τ, 1.47 at 600 τ, 1.36 at 1000 τ).
+The second compares σ of the delay at a slow edge with σ(VM)/(dVin/dt), where VM is the input voltage at which the output crosses VDD/2 in a DC sweep run in the same deck ahead of the transient, so under the same draw (the transient of seed 91000 gives the same tin and tout with and without the sweep). It was first run at 60 τ into 1 fF, the slowest index point, where the ratio is 1.92: the output still lags its DC curve by about 80 mV of input, where the PMOS is already off, and σ(delay) follows the NMOS VT0 alone (σ(delay)·dVin/dt = 4.47 mV against σ(VT0) = 4.45 mV). That case stays in as a listed miss (`flow:case:25.5`). A sweep of the slew on the same 50 seeds gave 1.73 at 200 τ, 1.47 at 600 τ, 1.36 at 1000 τ and 1.25 at 2000 τ, and the passing check was then placed at 52 µs (about 2000 τ), beyond the table: σ(delay) = 628 ns against σ(VM)/(dVin/dt) = 504 ns (σ(VM) = 2.33 mV). Every sample's delay exceeds (VM − VDD/2)/(dVin/dt), so the output lags its DC curve, which a swapped edge would not.
 
 ### LVF tables
 
-Every timing arc of a library whose corner has a trained sigma model carries `ocv_sigma_cell_rise` and `ocv_sigma_cell_fall` with `sigma_type : early_and_late` on its nominal table's index, holding σ at every index point. A library of a corner without one carries no sigma table. An unconditional arc takes at each index point the greatest sigma of its states, which may belong to another state than its greatest delay, so it errs on the side of more sigma. `egret check` confirms the tables and runs `sta/report_sigma.tcl` with `sta_pocv_mode normal` on three arcs of each library with sigma: inv_8 A→Y, xor2_1 A→X when B and xor2_1 A→X without a condition. OpenSTA 3.1 prints every arc set between the two pins and no `when`, so an arc is matched by its timing sense, which is unique among them (negative_unate, positive_unate and non_unate). Its delay and early and late delay sigma at one index point and at the middle of the last interval in both axes must equal the file to single precision (the interpolated ones to 10⁻⁵). OpenSTA reads a library with delay sigma alone without a warning and reports no slew sigma.
+Every timing arc of a library whose corner has sigma carries `ocv_sigma_cell_rise` and `ocv_sigma_cell_fall` with `sigma_type : early_and_late` on its nominal table's index, holding σ at every index point. A library of any other corner carries no sigma table. An unconditional arc takes at each index point the greatest sigma of its states, which may belong to another state than its greatest delay, so it errs on the side of more sigma. `egret check` confirms the tables and runs `sta/report_sigma.tcl` with `sta_pocv_mode normal` on three arcs of each library with sigma: inv_8 A→Y, xor2_1 A→X when B and xor2_1 A→X without a condition. OpenSTA 3.1 prints every arc set between the two pins and no `when`, so an arc is matched by its timing sense, which is unique among them (negative_unate, positive_unate and non_unate). Its delay and early and late delay sigma at one index point and at the middle of the last interval in both axes must equal the file to single precision (the interpolated ones to 10⁻⁵). OpenSTA reads a library with delay sigma alone without a warning and reports no slew sigma.
 
-σ/μ of delay over each written table of the CI build lies between 0.014 and 0.55 at sf_0p40V_m40C and between 0.012 and 0.70 at ss_0p40V_m40C, and `doc/sigma.md`, which `egret check` generates, gives the range of every arc edge.
+σ/μ of delay over the written tables of the CI build lies between 0.012 and 0.55 at sf_0p40V_m40C, and `doc/sigma.md`, which `egret check` generates, gives the range of every arc edge.
 
 ![sigma/mu of delay and slew at every Monte Carlo point against IC](figures/sigma_ic.png)
 
