@@ -21,7 +21,14 @@ def set_rows(flow, sets: list) -> list[str]:
     lines = ["| set | role | process | condition | samples | deck seeds | arc edges and points |",
              "| --- | --- | --- | --- | ---: | --- | --- |"]
     for item in sets:
-        where = f"every arc edge at {', '.join(item.kinds)}" if item.edges == "all" else f"the pairs of `{item.edges}`"
+        if item.edges == "all":
+            where = f"every arc edge at {', '.join(item.kinds)}"
+        elif item.edges == "draw":
+            where = f"{item.per_cell} pairs a cell drawn with seed {item.pair_seed}"
+        else:
+            where = f"the pairs of `{item.edges}`"
+        if item.review:
+            where += f", and the review pairs of `{item.review}`"
         last = (item.samples - 1) // copies * copies
         seeds = "; ".join(f"{item.seed(base, 0, stream)} to {item.seed(base, last, stream)}"
                           for stream in range(item.draws)) + f" in steps of {copies}"
@@ -135,12 +142,15 @@ def write_sigma_report(flow, sets: list, sets_table: pd.DataFrame, errors: pd.Da
         "into doc/, so edit the generator, not this file.",
         "",
         f"A Monte Carlo deck holds {copies} copies of the cell, each drawing its own mismatch from the kit's "
-        "`mos_{p}_mismatch` section, seeded by `.options seed` with the seed of its first sample, and measures every "
+        "`mos_{p}_mismatch` section, seeded by `.options seed` with the seed of its first sample plus its cell's index, "
+        "and measures every "
         "pair of the cell's arc edges and table points by `alter`. sigma/mu is sqrt(exp(s^2) - 1) with s the spread "
-        "of ln(figure). The sigma model gives s at every index point as a scale times the spread that the VT0 "
-        "mismatch of every stage's on and off network gives through the edge model, and the written LVF tables hold "
-        "sigma/mu there times the nominal table. The mean shift is the sample mean over the corner's own nominal "
-        "run, less one. The mean shift and skew are measured and not written.",
+        "of ln(figure). The sigma model gives s at every index point from the spread that the VT0 mismatch of every "
+        "stage's on and off network gives through the edge model, the output stage and the internal stages each "
+        "with a scale of its own, and a shape along ln(load) where the pooled scales miss a training point by more "
+        "than 35 %. The written LVF tables hold sigma of the delay at every index point of a corner that is trained "
+        "and held out. The mean shift is the sample mean over the corner's own nominal run, less one. The mean shift "
+        "and skew are measured and not written.",
         "",
         "## Table points",
         "",
