@@ -14,7 +14,7 @@ export MKL_NUM_THREADS := 1
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
-.PHONY: all library test unit extract sweeps fit arcs speeds train-runs heldout-runs mc-runs models liberty check paths \
+.PHONY: all library test unit built extract sweeps fit arcs speeds train-runs heldout-runs mc-runs models liberty check paths \
         transfer score cause study-settings study-windows refit samples signoff bench clean
 
 all: library
@@ -104,12 +104,15 @@ cause: liberty
 
 # TESTS AND SIGN-OFF
 unit: $(VENV)/stamp extract
-	$(VENV)/bin/python -m pytest -q tests
+	$(VENV)/bin/python -m pytest -q -m "not built" tests
+
+built: library
+	$(VENV)/bin/python -m pytest -q -m built tests
 
 signoff: library
 	signoff run $(CONFIG)
 
-test: unit library
+test: unit library built
 	@echo "== signoff/pending"; cat signoff/pending
 	signoff run $(CONFIG)
 

@@ -106,7 +106,7 @@ def test_ci_draw_covers_the_profile(flow):
     assert {kind for edge, kind in pairs if edge.edge == "rise"} == set(item.kinds)
 
 
-@pytest.mark.skipif(not (ROOT / "build" / "cells" / "arcs.json").exists(), reason="needs the arcs of the build")
+@pytest.mark.built
 def test_ci_pairs_are_arc_edges_of_the_profile(flow):
     from egret.cells.train import edges_of
     item = [item for item in read_sets(flow) if item.role == "heldout"][0]

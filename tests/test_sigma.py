@@ -199,13 +199,12 @@ def inv8_model():
     from egret.cells.speeds import load_speeds
     from egret.model.regress import EdgeModel, model_path
     path = model_path(BUILD, "0p40V_m40C", INV8_FALL.key)
-    if not path.exists():
-        pytest.skip("needs the inv_8 edge model of the build")
     devices = DeviceTable(pd.read_csv(BUILD / "devices" / "ekv.csv"))
     tau = load_speeds(BUILD / "cells" / "speeds.csv")[("0p40V_m40C", "tt")]
     return EdgeModel.load(path), devices, tau
 
 
+@pytest.mark.built
 def test_model_spread_at_a_fast_input_is_gm_over_id_times_sigma_vt(inv8_model, kit):
     model, devices, tau = inv8_model
     coefficients = pelgrom_coefficients(kit.models / MISMATCH_FILE)
