@@ -75,7 +75,7 @@ def test_profiles_as_planned(flow):
             if item.role == "training"] == [(34, "sf", "0p40V_m40C", 20, training_kinds)]
     assert [(item.number, item.corner, item.samples, item.edges, item.bound_pct, item.kinds, item.per_cell,
              item.pair_seed) for item in ci if item.role == "heldout"] \
-        == [(27, "sf_0p40V_m40C", 200, "draw", 35.0, heldout_kinds, 3, 25027)]
+        == [(28, "sf_0p40V_m40C", 200, "draw", 35.0, heldout_kinds, 2, 25027)]
 
     release = read_sets(flow, "release")
     assert sorted((item.number, item.process, item.condition.name, item.kinds) for item in release
@@ -93,14 +93,18 @@ XOR2_REVIEW = [replace(INV8_RISE, cell="sg13g2_xor2_1", pin=pin, side=((other, 1
                for pin, other in (("A", "B"), ("B", "A"))]
 
 
-# Drawn CI pairs: every cell, every held-out kind, and a rising output at every kind. Here the draw already
-# holds xor2_1 A@B1 rise at the drive point, so one review pair is added.
-def test_ci_draw_covers_the_profile(flow):
+# Drawn CI pairs: every cell, every held-out kind, and a rising output at every kind, with the review pairs
+# appended where the draw does not hold them already
+def ci_pairs(flow, edges):
     item = [item for item in read_sets(flow) if item.role == "heldout"][0]
-    edges = cell_edges(flow.cells) + XOR2_REVIEW
-    pairs = set_pairs(flow, item, edges)
-    assert pairs[:18] == draw_pairs(edges, item.kinds, 3, 25027)
-    assert (XOR2_REVIEW[0], "drive") in pairs[:18] and pairs[18:] == [(XOR2_REVIEW[1], "drive")]
+    drawn = draw_pairs(edges, item.kinds, 2, 25027)
+    review = [(edge, kind) for edge, kind in read_pairs(flow.root / item.review, edges, item.kinds)]
+    return item, set_pairs(flow, item, edges), drawn, review
+
+
+def test_ci_draw_covers_the_profile(flow):
+    item, pairs, drawn, review = ci_pairs(flow, cell_edges(flow.cells) + XOR2_REVIEW)
+    assert pairs == drawn + [pair for pair in review if pair not in drawn]
     assert {edge.cell for edge, _ in pairs} == set(flow.cells)
     assert {kind for _, kind in pairs} == set(item.kinds)
     assert {kind for edge, kind in pairs if edge.edge == "rise"} == set(item.kinds)
@@ -109,12 +113,12 @@ def test_ci_draw_covers_the_profile(flow):
 @pytest.mark.built
 def test_ci_pairs_are_arc_edges_of_the_profile(flow):
     from egret.cells.train import edges_of
-    item = [item for item in read_sets(flow) if item.role == "heldout"][0]
     edges = edges_of(flow)
-    pairs = set_pairs(flow, item, edges)
-    assert len(pairs) == 20 and all(edge in edges for edge, _ in pairs)
-    assert [(edge.key, kind) for edge, kind in pairs[18:]] == [("sg13g2_xor2_1/A@B1/rise", "drive"),
-                                                               ("sg13g2_xor2_1/B@A1/rise", "drive")]
+    item, pairs, drawn, review = ci_pairs(flow, edges)
+    assert all(edge in edges for edge, _ in pairs) and len(drawn) == 12
+    assert [(edge.key, kind) for edge, kind in review] == [("sg13g2_xor2_1/A@B1/rise", "drive"),
+                                                           ("sg13g2_xor2_1/B@A1/rise", "drive")]
+    assert pairs == drawn + [pair for pair in review if pair not in drawn]
     assert {edge.cell for edge, _ in pairs} == set(flow.cells)
     assert {kind for edge, kind in pairs if edge.edge == "rise"} == set(item.kinds)
 
