@@ -85,68 +85,81 @@ def with_sweep(deck: str, vdd: float) -> str:
     return head + "\n".join(sweep) + "\n" + marker + tail
 
 
-def switching_samples(kit, folder, slew: float) -> tuple[list[float], list[float], dict]:
-    """Delay and switching point of every sample, and the transient records of sample 0 with and without the sweep."""
+SLEWS = (SLOW_SLEW, TABLE_SLEW)
+
+
+def switching_samples(kit, folder) -> tuple[dict, list[float], dict]:
+    """Delays at both slews and the switching point of every sample, one deck a sample, and the transient records
+    of sample 0 with and without the sweep."""
     subckt = read_subckt(NETLIST)
     runs, plans = [], {}
     for sample in range(SLOW_SAMPLES):
         process = ProcessPoint(f"slow{sample:02d}", "mos_tt_mismatch", SLOW_SEED_BASE + sample)
-        point = Point("0p40V_m40C", VDD, TEMP, process.name, INV8_FALL, slew, SMALL_LOAD, TAU, 3, sample)
-        deck = deck_text("sg13g2_inv_8", NETLIST, subckt.ports, subckt.inputs, "Y", process, [point], STEPS, 1.0,
+        points = [Point("0p40V_m40C", VDD, TEMP, process.name, INV8_FALL, slew, SMALL_LOAD, TAU, 3, sample)
+                  for slew in SLEWS]
+        deck = deck_text("sg13g2_inv_8", NETLIST, subckt.ports, subckt.inputs, "Y", process, points, STEPS, 1.0,
                          solver=SOLVER)
-        plans[process.name] = point
+        plans[process.name] = points
         runs.append(Run(process.name, with_sweep(deck, VDD)))
         if sample == 0:
-            plans["plain"] = point
+            plans["plain"] = points
             runs.append(Run("plain", deck))
 
-    delays, switching, first = [], [], {}
+    delays, switching, first = {slew: [] for slew in SLEWS}, [], {}
     for result in run_many(runs, kit, folder, JOBS):
         transient = {int(record["point"]): record for record in result.records if "point" in record}
-        measured = judge(transient.get(0), plans[result.key], result.folder / "deck.sp")
-        assert not measured.failure, f"{result.folder}: {measured.failure}"
+        measured = [judge(transient.get(number), point, result.folder / "deck.sp")
+                    for number, point in enumerate(plans[result.key])]
+        assert not any(entry.failure for entry in measured), f"{result.folder}: {measured}"
         if result.key in ("plain", "slow00"):
-            first[result.key] = transient[0]
+            first[result.key] = transient
         if result.key == "plain":
             continue
         sweeps = [record["vm"] for record in result.records if "vm" in record]
         assert len(sweeps) == 1 and math.isfinite(sweeps[0]), f"{result.folder}: no switching point"
-        delays.append(measured.delay)
+        for slew, entry in zip(SLEWS, measured):
+            delays[slew].append(entry.delay)
         switching.append(sweeps[0])
     return delays, switching, first
 
 
-def switching_ratio(kit, folder, slew: float) -> float:
+@pytest.fixture(scope="module")
+def switching(kit, tmp_path_factory):
+    return switching_samples(kit, tmp_path_factory.mktemp("slow"))
+
+
+def switching_ratio(switching, slew: float) -> float:
     """sigma of the delay over sigma(VM) over the ramp rate, after the checks that the draw is kept and that
     the output lags the switching point."""
-    delays, switching, first = switching_samples(kit, folder, slew)
+    delays, switching_points, first = switching
     rate = 0.6 * VDD / slew
-    sigma_vm = float(np.std(switching, ddof=1))
+    sigma_vm = float(np.std(switching_points, ddof=1))
 
     # same draw with and without the sweep
-    for name in ("tin", "tout"):
-        assert first["plain"][name] == first["slow00"][name], (name, first["plain"][name], first["slow00"][name])
+    for number in range(len(SLEWS)):
+        for name in ("tin", "tout"):
+            assert first["plain"][number][name] == first["slow00"][number][name], (number, name)
 
     # The output lags its DC curve, so it crosses VDD/2 only after the input has passed VM. A swapped edge
     # fails here, because at this slew its spread also lies within the factor of 1.5.
-    lags = np.asarray(delays) - (np.asarray(switching) - VDD / 2) / rate
+    lags = np.asarray(delays[slew]) - (np.asarray(switching_points) - VDD / 2) / rate
     assert np.all(lags > 0), lags.min()
     assert sigma_vm > 1e-3, sigma_vm
-    return float(np.std(delays, ddof=1)) / (sigma_vm / rate)
+    return float(np.std(delays[slew], ddof=1)) / (sigma_vm / rate)
 
 
 @pytest.mark.spice
-def test_inv8_slow_edge_delay_sigma_against_switching_point(kit, tmp_path):
+def test_inv8_slow_edge_delay_sigma_against_switching_point(switching):
     """Hand cross-check: sigma of inv_8's falling delay at a slow input into a small load, against sigma of its
     switching point VM over the input ramp's rate, within a factor of 1.5."""
-    ratio = switching_ratio(kit, tmp_path / "slow", SLOW_SLEW)
+    ratio = switching_ratio(switching, SLOW_SLEW)
     assert 1 / 1.5 <= ratio <= 1.5, ratio
 
 
 @pytest.mark.spice
 @pytest.mark.xfail(strict=True, reason="listed miss flow:case:25.5: at 60 tau the output lags VM and the NMOS "
                                        "VT0 sets sigma(delay), 1.9 times sigma(VM) over the ramp rate")
-def test_inv8_table_edge_delay_sigma_against_switching_point(kit, tmp_path):
+def test_inv8_table_edge_delay_sigma_against_switching_point(switching):
     """The same cross-check at the slowest index point, 60 tau into 1 fF."""
-    ratio = switching_ratio(kit, tmp_path / "table", TABLE_SLEW)
+    ratio = switching_ratio(switching, TABLE_SLEW)
     assert 1 / 1.5 <= ratio <= 1.5, ratio

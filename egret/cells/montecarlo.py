@@ -188,15 +188,17 @@ def read_pairs(path: Path, edges: list[ArcEdge], kinds: tuple[str, ...]) -> list
     return pairs
 
 
-def draw_pairs(edges: list[ArcEdge], kinds: tuple[str, ...], per_cell: int, seed: int) -> list[tuple[ArcEdge, str]]:
-    """per_cell pairs a cell: the kinds in turn over the cells, a rising output first and then the edges in
-    turn, each arc edge drawn with the seed among the cell's edges of that output edge."""
+def draw_pairs(edges: list[ArcEdge], kinds: tuple[str, ...], per_cell: int, seed: int,
+               fastest: str | None = None) -> list[tuple[ArcEdge, str]]:
+    """per_cell pairs a cell, the kinds in turn over the cells, each arc edge drawn with the seed among the cell's
+    edges of one output edge: a falling output at the fastest kind and a rising one at every other, where a
+    rising slew at sf follows its input."""
     generator = np.random.default_rng(seed)
     pairs = []
     for number, cell in enumerate(sorted({edge.cell for edge in edges})):
         for place in range(per_cell):
             kind = kinds[(per_cell * number + place) % len(kinds)]
-            wanted = "rise" if place % 2 == 0 else "fall"
+            wanted = "fall" if kind == fastest else "rise"
             members = sorted((edge for edge in edges if edge.cell == cell and edge.edge == wanted),
                              key=lambda edge: edge.key)
             if not members:
@@ -209,7 +211,7 @@ def set_pairs(flow: Flow, item: SampleSet, edges: list[ArcEdge]) -> list[tuple[A
     if item.edges == "all":
         pairs = [(edge, kind) for edge in edges for kind in item.kinds]
     elif item.edges == "draw":
-        pairs = draw_pairs(edges, item.kinds, item.per_cell, item.pair_seed)
+        pairs = draw_pairs(edges, item.kinds, item.per_cell, item.pair_seed, fastest_kind(item.kinds, table_points(flow)))
     else:
         pairs = read_pairs(flow.root / item.edges, edges, item.kinds)
     if item.review:

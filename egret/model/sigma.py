@@ -378,32 +378,40 @@ def set_table(flow, samples: pd.DataFrame, nominal: pd.DataFrame, sets: list, ed
         if mine.empty:
             raise SigmaError(f"no sample of Monte Carlo {item.name}")
         corner = item.corner or written.get((item.process, item.condition.name))
-        for (key, kind), group in mine.groupby(["edge_key", "kind"], sort=True):
+        for key, pairs in mine.groupby("edge_key", sort=True):
             if key not in edges:
                 raise SigmaError(f"Monte Carlo {item.name} holds an unknown arc edge {key}")
-            if len(group) != item.samples:
-                raise SigmaError(f"Monte Carlo {item.name}: {key} at the {kind} point has {len(group)} samples, "
-                                 f"{item.samples} planned")
-            slew, load = float(group.slew.iloc[0]), float(group.load.iloc[0])
+            groups = list(pairs.groupby("kind", sort=True))
+            points = [(float(group.slew.iloc[0]), float(group.load.iloc[0])) for _, group in groups]
+
+            # one model evaluation over every point of the arc edge
             model = EdgeModel.load(model_path(flow.build, item.condition.name, key))
-            predictor = model_spreads(model, devices, coefficients, item.process, edges[key], [slew], [load], corner)
-            base = nominal[(nominal["set"] == item.number) & (nominal.edge_key == key) & (nominal.kind == kind)]
-            if item.role == "heldout" and len(base) != 1:
-                raise SigmaError(f"Monte Carlo {item.name}: {len(base)} nominal runs of {key} at the {kind} point")
-            for figure in SIGMA_FIGURES:
-                measured = spread(group[figure])
-                mean = float(group[figure].mean())
-                value = float(base[figure].iloc[0]) if len(base) else math.nan
-                rows.append({"set": item.number, "role": item.role, "condition": item.condition.name,
-                             "process": item.process, "corner": corner or "", "edge_key": key, "kind": kind,
-                             "slew": slew, "load": load, "figure": figure, "samples": len(group),
-                             "coordinate": float(table_coordinate(slew, load, set_speed(speeds, item))),
-                             "spread": measured, "ratio": sigma_over_mean(measured),
-                             "predictor_output": float(predictor[figure]["output"][0]),
-                             "predictor_inner": float(predictor[figure]["inner"][0]) if edges[key].inner else math.nan,
-                             "mean": mean, "nominal": value,
-                             "mean_shift": mean / value - 1 if len(base) else math.nan,
-                             "skew": skewness(group[figure])})
+            predictor = model_spreads(model, devices, coefficients, item.process, edges[key],
+                                      [slew for slew, _ in points], [load for _, load in points], corner)
+            for place, (kind, group) in enumerate(groups):
+                if len(group) != item.samples:
+                    raise SigmaError(f"Monte Carlo {item.name}: {key} at the {kind} point has {len(group)} samples, "
+                                     f"{item.samples} planned")
+                slew, load = points[place]
+                base = nominal[(nominal["set"] == item.number) & (nominal.edge_key == key) & (nominal.kind == kind)]
+                if item.role == "heldout" and len(base) != 1:
+                    raise SigmaError(f"Monte Carlo {item.name}: {len(base)} nominal runs of {key} at the {kind} "
+                                     f"point")
+                for figure in SIGMA_FIGURES:
+                    measured = spread(group[figure])
+                    mean = float(group[figure].mean())
+                    value = float(base[figure].iloc[0]) if len(base) else math.nan
+                    rows.append({"set": item.number, "role": item.role, "condition": item.condition.name,
+                                 "process": item.process, "corner": corner or "", "edge_key": key, "kind": kind,
+                                 "slew": slew, "load": load, "figure": figure, "samples": len(group),
+                                 "coordinate": float(table_coordinate(slew, load, set_speed(speeds, item))),
+                                 "spread": measured, "ratio": sigma_over_mean(measured),
+                                 "predictor_output": float(predictor[figure]["output"][place]),
+                                 "predictor_inner": (float(predictor[figure]["inner"][place]) if edges[key].inner
+                                                     else math.nan),
+                                 "mean": mean, "nominal": value,
+                                 "mean_shift": mean / value - 1 if len(base) else math.nan,
+                                 "skew": skewness(group[figure])})
     return pd.DataFrame(rows, columns=SET_COLUMNS)
 
 
