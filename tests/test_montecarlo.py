@@ -75,7 +75,7 @@ def test_profiles_as_planned(flow):
             if item.role == "training"] == [(34, "sf", "0p40V_m40C", 20, training_kinds)]
     assert [(item.number, item.corner, item.samples, item.edges, item.bound_pct, item.kinds, item.per_cell,
              item.pair_seed) for item in ci if item.role == "heldout"] \
-        == [(28, "sf_0p40V_m40C", 200, "draw", 35.0, heldout_kinds, 2, 25027)]
+        == [(30, "sf_0p40V_m40C", 200, "draw", 35.0, heldout_kinds, 1, 25027)]
 
     release = read_sets(flow, "release")
     assert sorted((item.number, item.process, item.condition.name, item.kinds) for item in release
@@ -97,7 +97,7 @@ XOR2_REVIEW = [replace(INV8_RISE, cell="sg13g2_xor2_1", pin=pin, side=((other, 1
 # appended where the draw does not hold them already
 def ci_pairs(flow, edges):
     item = [item for item in read_sets(flow) if item.role == "heldout"][0]
-    drawn = draw_pairs(edges, item.kinds, 2, 25027)
+    drawn = draw_pairs(edges, item.kinds, 1, 25027, "drive")
     review = [(edge, kind) for edge, kind in read_pairs(flow.root / item.review, edges, item.kinds)]
     return item, set_pairs(flow, item, edges), drawn, review
 
@@ -115,7 +115,7 @@ def test_ci_pairs_are_arc_edges_of_the_profile(flow):
     from egret.cells.train import edges_of
     edges = edges_of(flow)
     item, pairs, drawn, review = ci_pairs(flow, edges)
-    assert all(edge in edges for edge, _ in pairs) and len(drawn) == 12
+    assert all(edge in edges for edge, _ in pairs) and len(drawn) == 6
     assert [(edge.key, kind) for edge, kind in review] == [("sg13g2_xor2_1/A@B1/rise", "drive"),
                                                            ("sg13g2_xor2_1/B@A1/rise", "drive")]
     assert pairs == drawn + [pair for pair in review if pair not in drawn]
@@ -349,20 +349,27 @@ def test_draw_is_fixed_by_its_seed():
 
 
 def test_draw_takes_the_kinds_in_turn():
-    pairs = draw_pairs(cell_edges(CELLS), KINDS, 3, 25027)
+    pairs = draw_pairs(cell_edges(CELLS), KINDS, 3, 25027, "drive")
     assert [edge.cell for edge, _ in pairs] == [cell for cell in sorted(CELLS) for _ in range(3)]
     assert [kind for _, kind in pairs] == [KINDS[place % 5] for place in range(18)]
     assert {kind for _, kind in pairs} == set(KINDS)
-    assert [edge.edge for edge, _ in pairs] == ["rise", "fall", "rise"] * 6
+    assert [edge.edge for edge, _ in pairs] == ["fall" if KINDS[place % 5] == "drive" else "rise" for place in range(18)]
     assert len({edge.pin for edge, _ in pairs}) > 1
 
 
-# One pair a cell wants a rising output alone, two want a falling one as well
+# A falling output at the fastest kind, a rising one elsewhere, and with no fastest kind every output rises
+def test_draw_output_edge_follows_the_kind():
+    edges = cell_edges(CELLS)
+    assert {edge.edge for edge, _ in draw_pairs(edges, KINDS, 3, 25027)} == {"rise"}
+    pairs = draw_pairs(edges, KINDS, 3, 25027, "light")
+    assert {kind for edge, kind in pairs if edge.edge == "fall"} == {"light"}
+
+
 def test_draw_refuses_a_cell_without_the_output_edge():
     edges = [edge for edge in cell_edges(CELLS) if edge.cell != "sg13g2_cell3" or edge.edge == "rise"]
-    assert len(draw_pairs(edges, KINDS, 1, 25027)) == 6
+    assert len(draw_pairs(edges, KINDS, 1, 25027, "middle")) == 6
     with pytest.raises(MonteCarloError, match="sg13g2_cell3 has no arc edge with a fall output"):
-        draw_pairs(edges, KINDS, 2, 25027)
+        draw_pairs(edges, KINDS, 1, 25027, "light")
     with pytest.raises(MonteCarloError, match="sg13g2_cell3 has no arc edge with a rise output"):
         draw_pairs([edge for edge in edges if edge.cell != "sg13g2_cell3"] + [replace(INV8_FALL, cell="sg13g2_cell3")],
                    KINDS, 1, 25027)
@@ -371,7 +378,8 @@ def test_draw_refuses_a_cell_without_the_output_edge():
 def test_set_pairs_of_a_drawn_set(kit):
     flow = flow_with(kit, [DRAWN])
     item = read_sets(flow)[0]
-    assert set_pairs(flow, item, cell_edges(CELLS)) == draw_pairs(cell_edges(CELLS), ("middle", "switching"), 1, 7)
+    assert set_pairs(flow, item, cell_edges(CELLS)) == draw_pairs(cell_edges(CELLS), ("middle", "switching"), 1, 7,
+                                                                  "middle")
 
 
 # REVIEW PAIRS
@@ -389,7 +397,7 @@ def pair_line(edge, kind):
 # A drawn pair named again is kept once
 def test_review_pairs_follow_the_draw(kit, tmp_path):
     edges = cell_edges(CELLS)
-    drawn = draw_pairs(edges, ("middle", "switching"), 1, 7)
+    drawn = draw_pairs(edges, ("middle", "switching"), 1, 7, "middle")
     extra = next((edge, "middle") for edge in edges if (edge, "middle") not in drawn)
     flow, item = review_set(kit, tmp_path, pair_line(*extra) + pair_line(*drawn[3]))
     assert item.review == "review.csv"
