@@ -157,11 +157,11 @@ The sigma is a function of the table point. A fast edge into a large load is dri
 | profile | set | role | process and condition | samples | arc edges and points |
 | --- | --- | --- | --- | ---: | --- |
 | CI | 34 | training | sf, 0.40 V, −40 °C | 20 a kind | all 42 at fast, reference and slow |
-| CI | 28 | held out | sf_0p40V_m40C | 200 | 12 drawn pairs and the review pairs of `tests/cases/sigma_review_pairs.csv` that the draw does not hold |
+| CI | 30 | held out | sf_0p40V_m40C | 200 | 6 drawn pairs and the 2 review pairs of `tests/cases/sigma_review_pairs.csv` |
 | release | 1, 3 to 7 | training | tt at 0.40 V (−40 and 25 °C), tt at 0.60 V, 125 °C, ss at 0.60 V, 25 °C, sf at 0.40 V, −40 °C, fs at 0.60 V, 125 °C | 200 a kind | all 42 at fast, reference and slow |
 | release | 25, 26 | held out | sf_0p40V_m40C, fs_0p60V_125C | 200 | all 42 at the five held-out kinds |
 
-Seeds are 40000 + 1000·set + sample (`[montecarlo]` and `[[profile.NAME.montecarlo]]` in `flow.toml`). A training set draws each kind of point from a stream of its own, which starts 1000/3 seeds further on, so its three kinds are independent samples and a scale fitted over them averages their sampling error. A deck starts at the seed of its first sample plus the index of its cell, inside the gap that its ten copies leave, so no two cells share their draws. Set numbers run from 0 to 49, so no two sets share a seed. Sets 11, 13 to 19, 21, 24, 27 and 31 to 33 were run or judged while the sigma model was chosen, and `flow.toml` lists them as development sets, which no held-out set may be. `test_no_heldout_seed_is_a_training_seed` checks both profiles with every stream and cell offset, the development sets and the seeds of the hand cross-checks.
+Seeds are 40000 + 1000·set + sample (`[montecarlo]` and `[[profile.NAME.montecarlo]]` in `flow.toml`). A training set draws each kind of point from a stream of its own, which starts 1000/3 seeds further on, so its three kinds are independent samples and a scale fitted over them averages their sampling error. A deck starts at the seed of its first sample plus the index of its cell, inside the gap that its ten copies leave, so no two cells share their draws. Set numbers run from 0 to 49, so no two sets share a seed. Sets 11, 13 to 19, 21, 24, 27 to 29, 31 to 33 and 35 were run or judged while the sigma model was chosen, and `flow.toml` lists them as development sets, which no held-out set may be. `test_no_heldout_seed_is_a_training_seed` checks both profiles with every stream and cell offset, the development sets and the seeds of the hand cross-checks.
 
 The spread s of a figure is the standard deviation of ln(figure) over the samples, and σ/μ = √(exp(s²) − 1).
 
@@ -171,7 +171,7 @@ The predictor of s at a point is the spread that the VT0 mismatch of every stage
 
 The output stage's part and the internal stages' part keep their own scale, so s² = (k_out·x_out)² + (k_in·x_in)², and a single-stage arc edge has k_out alone. The scales are fitted per arc edge and figure to the three training kinds in log, by the geometric mean for one part and by bounded least squares for two, each within a factor of 20 of one. In the CI build 9 of 120 scales sit at that bound, all of them two-part fits of the slew, which is not written, and `doc/sigma.md` lists them. Where the pooled scales miss one of their own training points by more than 35 %, the model takes the three log residuals as a shape along ln(load), interpolated between them and held beyond the outer ones. In the CI build this reshapes 2 delay models, xor2_1 A@B1 and B@A1 rising, where the rising output charges through two PMOS in series and the measured spread over the predictor is about twice as large at 10 fF as at 300 fF. A corner has sigma only where a training set ran at its own process and condition and a held-out set judges it, and σ/μ = √(exp(s²) − 1) is written at every index point of the nominal delay table.
 
-Only the delay's sigma is written (`ocv_sigma_cell_rise` and `ocv_sigma_cell_fall`). The slew's is fitted, judged and reported the same way but left out of the libraries, because where an output follows a slow input its spread comes from a gain that the VT0 model does not move, and 4 of the 13 held-out slew figures miss 35 % (`flow:sigma:ci/slew`). The budget holds one corner with a training and a held-out set, so ss_0p40V_m40C and typ_1p20V_25C are written without LVF (`flow:sigma:ci/ss_0p40V_m40C`, `flow:sigma:ci/typ_1p20V_25C`).
+Only the delay's sigma is written (`ocv_sigma_cell_rise` and `ocv_sigma_cell_fall`). The slew's is fitted, judged and reported the same way but left out of the libraries, because where an output follows a slow input its spread comes from a gain that the VT0 model does not move, and 3 of the 8 held-out slew figures miss 35 % (`flow:sigma:ci/slew`). The budget holds one corner with a training and a held-out set, so ss_0p40V_m40C and typ_1p20V_25C are written without LVF (`flow:sigma:ci/ss_0p40V_m40C`, `flow:sigma:ci/typ_1p20V_25C`).
 
 ### Development scans and tries
 
@@ -186,7 +186,7 @@ Four development scans ran 40 samples at several points of all 42 arc edges with
 | D4 | edge model, trained at sf and ss, 10 samples on the same draws | | | set 24 (8 pairs): 2 past, −37.8 % and −36.2 % |
 | D5 | D4 with two parts and a stream a kind, 8 samples a kind at ss, sf and tt at 1.20 V | set 15: 13 of 336, set 16 (typ): 46 of 336 | 98 of 336 | set 24: within, worst +31.8 % |
 | D6 | D5 at ss and sf alone, 12 samples a kind | set 15: 12 of 336 | 87 of 336 | set 24: within, worst +23.7 % |
-| D7 | D6 with the tables' own correction in the training predictor, 20 samples a kind at sf alone, a seed a cell, and the shape along the load (adopted) | set 15: 12 of 336, set 17: 31 of 420 | 78 of 336 | set 27 (20 pairs): within, worst −28.8 %; set 28 (13 pairs): within, worst +17.0 % |
+| D7 | D6 with the tables' own correction in the training predictor, 20 samples a kind at sf alone, a seed a cell, and the shape along the load (adopted) | set 15: 12 of 336, set 17: 31 of 420 | 78 of 336 | set 30 (8 pairs): within, worst −25.6 % |
 
 - A scale trained at tt carries a fixed error of its own to sf, and it differs from arc edge to arc edge. The spread of ln(measured over predicted) at sf less that at tt, taken over the eight points of each arc edge, ranges from −0.26 (nor2b_1 B_N@A0 rising) to +0.38 (nand3_1 A@B1C1 rising and nor2b_1 B_N@A0 falling) with a standard deviation of 0.15 over the 42 arc edges, so D2 misses sf on whole arc edges (xor2_1 A@B1 falling +36 % to +44 % at six of its eight points).
 - Within one corner the edge model's predictor follows the measured delay spread over the table. Trained on set 15's own three training kinds, its other five points have a q90 error of 13 %.
@@ -198,50 +198,48 @@ Four development scans ran 40 samples at several points of all 42 arc edges with
 
 Set 17 put 30 of D7's 420 delay figures past 35 % before the shape was added. They clustered on a few arc edges, as the scan's shared draws make them, and set 18 measured the ten worst again with 200 samples. Nine were within 35 % (xor2_1 A@B1 falling at the drive point −3.4 % where set 17 had +48 %), and one was a miss: xor2_1 A@B1 rising at the fast point, +44.9 %. That is a training kind, where the pooled scale missed its own training point by +48 %, and xor2_1 B@A1 rising did the same by +45 %. The shape along the load brings xor2_1 A@B1 rising at the fast point to −2.3 % on set 18, and the two XOR arc edges stand in the held-out set as review pairs at the drive point. The worst delay of set 18 under D7 is −34.1 % (nor2b_1 B_N@A0 falling at the light point), 0.9 points inside the bound. Set 17 still has 31 delay figures past 35 %, none of them confirmed by set 18.
 
-Training noise sets the margin. A scale fitted over three independent streams of 20 samples has a standard error of about 9 % in s, the edge model's shape across the table adds about 8 % within a corner, and 200 held-out samples add 5 %, so the 35 % bound lies about 2.6 standard deviations out. Over the 13 pairs of set 28 that is about an 11 % chance that a fresh draw of the training set would put one pair past the bound.
+Training noise sets the margin. A scale fitted over three independent streams of 20 samples has a standard error of about 9 % in s, the edge model's shape across the table adds about 8 % within a corner, and 200 held-out samples add 5 %, so the 35 % bound lies about 2.6 standard deviations out. Over the 8 pairs of set 30 that is about a 7 % chance that a fresh draw of the training set would put one pair past the bound.
 
 ### Held-out result
 
-Set 28 ran once, on the CI build of commit 8d14481 (the model of commit af5840e), after D7 and the pairs were fixed. The pairs come from `draw_pairs` (seed 25027 in `flow.toml`): two a cell, the held-out kinds in turn over the cells, a rising output first and then a falling one, each arc edge drawn among the cell's edges of that output edge. Every cell, every kind and a rising output at every kind are in the draw, which covers the three-high stack of nand3_1 and the internal stage of mux2_1. The two review pairs are the XOR arc edges of set 18, one of which the draw holds already. A pair's delay missing 35 % leaves sf_0p40V_m40C out whole, with the pair, its point and its error on the pending list. The slew figures are judged and reported but gate nothing, because no slew sigma is written.
+Set 30 ran once, on the CI build of commit 19ac557, after D7 and the pairs were fixed. The pairs come from `draw_pairs` (seed 25027 in `flow.toml`): one a cell, the held-out kinds in turn over the cells, each arc edge drawn among the cell's edges of one output edge, a falling output at the kind with the fastest input (drive) and a rising one at every other kind, where a rising slew at sf follows its input. The two review pairs are the XOR arc edges of set 18 at the drive point. Every cell, every kind and a rising output at every kind are in the set, which covers the internal stage of mux2_1. A pair's delay missing 35 % leaves sf_0p40V_m40C out whole, with the pair, its point and its error on the pending list. The slew figures are judged and reported but gate nothing, because no slew sigma is written.
 
 | arc edge at sf_0p40V_m40C | point | figure | measured σ/μ | predicted | error | mean shift | skew of ln |
 | --- | --- | --- | ---: | ---: | ---: | ---: | ---: |
-| a21oi_2 B1@A10A20 fall | middle | delay | 0.122 | 0.102 | −16.9 % | +0.5 % | +0.68 |
-|  |  | slew (not written) | 0.341 | 0.282 | −17.3 % | +1.7 % | +0.11 |
-| a21oi_2 B1@A10A20 rise | drive | delay | 0.049 | 0.058 | +17.0 % | −0.1 % | +0.31 |
-|  |  | slew (not written) | 0.078 | 0.114 | +45.7 % | −0.1 % | +0.25 |
-| inv_8 A@- fall | light | delay | 0.061 | 0.060 | −1.0 % | −2.9 % | +0.57 |
-|  |  | slew (not written) | 0.168 | 0.202 | +20.6 % | −7.6 % | +0.18 |
-| inv_8 A@- rise | switching | delay | 0.054 | 0.062 | +15.2 % | −1.6 % | −0.31 |
-|  |  | slew (not written) | 0.005 | 0.003 | −27.2 % | +0.2 % | −0.36 |
-| mux2_1 A0@A10S0 fall | drive | delay | 0.409 | 0.390 | −4.5 % | +8.1 % | −0.20 |
-|  |  | slew (not written) | 0.439 | 0.353 | −19.6 % | +8.6 % | −0.28 |
-| mux2_1 A0@A11S0 rise | heavy | delay | 0.098 | 0.082 | −16.3 % | +1.4 % | +0.66 |
-|  |  | slew (not written) | 0.204 | 0.232 | +13.7 % | +4.4 % | +0.48 |
-| nand3_1 A@B1C1 fall | switching | delay | 0.088 | 0.080 | −9.6 % | +0.4 % | −0.16 |
-|  |  | slew (not written) | 0.173 | 0.165 | −5.2 % | +6.6 % | +0.57 |
-| nand3_1 C@A1B1 rise | middle | delay | 0.035 | 0.031 | −11.0 % | −0.0 % | −0.38 |
-|  |  | slew (not written) | 0.009 | 0.001 | −86.5 % | +0.0 % | +0.19 |
-| nor2b_1 A@B_N1 fall | heavy | delay | 0.257 | 0.227 | −11.9 % | +3.3 % | +0.82 |
-|  |  | slew (not written) | 0.526 | 0.412 | −21.6 % | +6.6 % | +0.18 |
-| nor2b_1 A@B_N1 rise | light | delay | 0.036 | 0.034 | −4.9 % | −0.1 % | −0.07 |
-|  |  | slew (not written) | 0.084 | 0.039 | −54.1 % | +0.0 % | +0.57 |
-| xor2_1 A@B1 rise | drive | delay | 0.097 | 0.111 | +14.3 % | +1.3 % | −0.08 |
-|  |  | slew (not written) | 0.110 | 0.153 | +39.4 % | +1.3 % | −0.09 |
-| xor2_1 B@A1 fall | middle | delay | 0.259 | 0.262 | +0.9 % | +12.7 % | −0.03 |
-|  |  | slew (not written) | 0.329 | 0.376 | +14.2 % | +16.5 % | −0.21 |
-| xor2_1 B@A1 rise | drive | delay | 0.097 | 0.090 | −7.5 % | +1.3 % | −0.05 |
-|  |  | slew (not written) | 0.115 | 0.128 | +11.7 % | +1.9 % | −0.05 |
+| a21oi_2 B1@A10A20 fall | drive | delay | 0.262 | 0.267 | +1.9 % | +1.9 % | −0.03 |
+|  |  | slew (not written) | 0.284 | 0.277 | −2.2 % | +2.0 % | −0.09 |
+| inv_8 A@- rise | middle | delay | 0.020 | 0.021 | +10.1 % | −0.4 % | +0.11 |
+|  |  | slew (not written) | 0.005 | 0.004 | −16.7 % | +0.2 % | −0.10 |
+| mux2_1 A1@A00S1 rise | switching | delay | 0.100 | 0.074 | −25.6 % | +1.8 % | +0.38 |
+|  |  | slew (not written) | 0.294 | 0.174 | −40.8 % | +13.6 % | +0.55 |
+| nand3_1 A@B1C1 rise | light | delay | 0.032 | 0.032 | −1.0 % | −0.3 % | −0.02 |
+|  |  | slew (not written) | 0.011 | 0.007 | −37.5 % | +0.4 % | +0.23 |
+| nor2b_1 A@B_N1 rise | heavy | delay | 0.036 | 0.029 | −19.9 % | +0.3 % | +0.01 |
+|  |  | slew (not written) | 0.026 | 0.015 | −43.7 % | +0.4 % | +0.46 |
+| xor2_1 A@B1 rise | drive | delay | 0.100 | 0.111 | +11.1 % | +1.9 % | +0.30 |
+|  |  | slew (not written) | 0.114 | 0.153 | +34.5 % | +1.9 % | +0.20 |
+| xor2_1 B@A0 fall | drive | delay | 0.463 | 0.516 | +11.5 % | +9.3 % | +0.07 |
+|  |  | slew (not written) | 0.493 | 0.508 | +3.2 % | +9.8 % | −0.02 |
+| xor2_1 B@A1 rise | drive | delay | 0.103 | 0.090 | −13.2 % | +2.1 % | +0.01 |
+|  |  | slew (not written) | 0.124 | 0.128 | +3.2 % | +2.7 % | +0.08 |
 
-All 13 delay figures are within 35 %, the worst 18.0 points inside (a21oi_2 B1@A10A20 rising at the drive point, +17.0 %). 4 of the 13 slew figures are past it, the worst nand3_1 C@A1B1 rising at the middle point, −86.5 %. The mean shift is the sample mean over the corner's own nominal run at the same point, less one, with a standard error of σ/μ/√200, at most 3.7 % here. The skewness of ln(figure) has a standard error of 0.17 at 200 samples for normal draws. Both are significant on several pairs (xor2_1 B@A1's falling delay mean is 12.7 % above the nominal run, nor2b_1 A@B_N1's falling delay skew is +0.82), and LVF can hold them as `ocv_mean_shift_*` and `ocv_skewness_*`. They are not written, because no gate of their own judges them yet (`flow:sigma:ci/moments`). inv_8 A falling at the light point has a delay mean 2.9 % below the nominal run (standard error 0.4 %), where a lognormal spread around the nominal would put it above. We have not traced why.
+All 8 delay figures are within 35 %, the worst 9.4 points inside (mux2_1 A1@A00S1 rising at the switching point, −25.6 %). 3 of the 8 slew figures are past it, the worst nor2b_1 A@B_N1 rising at the heavy point, −43.7 %. The mean shift is the sample mean over the corner's own nominal run at the same point, less one, with a standard error of σ/μ/√200, at most 3.5 % here. The skewness of ln(figure) has a standard error of 0.17 at 200 samples for normal draws. Both are significant on some pairs (xor2_1 B@A0's falling delay mean is 9.3 % above the nominal run with a standard error of 3.3 %, mux2_1 A1@A00S1's rising slew mean 13.6 % above with 2.1 %, and its skew +0.55), and LVF can hold them as `ocv_mean_shift_*` and `ocv_skewness_*`. They are not written, because no gate of their own judges them yet (`flow:sigma:ci/moments`).
 
-Set 27, three drawn pairs a cell with the same review pairs, ran once on the build of commit af5840e before the count was cut to two a cell for the budget. Its 20 delay figures were all within 35 % (worst −28.8 %, mux2_1 A0@A10S0 rising at the middle point), and 7 of its 20 slew figures were past. Since it had been judged, it is a development set now.
+Three earlier held-out sets ran once each under D7 and are development sets now:
+
+| set | pairs | training | delay figures past 35 % | worst delay | slew figures past 35 % |
+| --- | --- | --- | ---: | --- | ---: |
+| 27 | three drawn a cell and the two review pairs (20) | set 34, 20 samples a kind | 0 of 20 | −28.8 %, mux2_1 A0@A10S0 rising at the middle point | 7 of 20 |
+| 28 | two drawn a cell and the review pair the draw lacked (13) | set 34 | 0 of 13 | +17.0 %, a21oi_2 B1@A10A20 rising at the drive point | 4 of 13 |
+| 29 | the 8 pairs of set 30's rule | set 35, 16 samples a kind | 0 of 8 | −29.3 %, inv_8 A rising at the middle point | 3 of 8 |
+
+The counts fell for the two-core hour (Budget). Set 35's 16 samples a kind let training noise reshape the falling delays of nand3_1 B and C, which then missed the 40-sample scans by up to +112 % at 0.5 τ into 1 fF (44 of set 17's 420 delay figures past 35 % against D7's 31 at 20 samples), so the flow went back to set 34.
 
 ### Hand cross-checks
 
 `tests/test_sigma_cross.py` holds two. The first runs 50 samples of inv_8 falling at tt, 0.40 V, −40 °C with a 10 ns input into 300 fF, where the NMOS drive sets the delay, and a PSP sweep of one NMOS finger. gm/ID at VGS = VDS = 0.40 V is 32.4 /V and σ(VT0) of the eight fingers is 4.45 mV, so σ(VT0)·gm/ID is 0.144. The delay's s is 0.122, a ratio of 0.85, within the factor of 1.5.
 
-The second compares σ of the delay at a slow edge with σ(VM)/(dVin/dt), where VM is the input voltage at which the output crosses VDD/2 in a DC sweep run in the same deck ahead of the transient, so under the same draw (the transient of seed 91000 gives the same tin and tout with and without the sweep). It was first run at 60 τ into 1 fF, the slowest index point, where the ratio is 1.92: the output still lags its DC curve by about 80 mV of input, where the PMOS is already off, and σ(delay) follows the NMOS VT0 alone (σ(delay)·dVin/dt = 4.47 mV against σ(VT0) = 4.45 mV). That case stays in as a listed miss (`flow:case:25.5`). A sweep of the slew on the same 50 seeds gave 1.73 at 200 τ, 1.47 at 600 τ, 1.36 at 1000 τ and 1.25 at 2000 τ, and the passing check was then placed at 52 µs (about 2000 τ), beyond the table: σ(delay) = 628 ns against σ(VM)/(dVin/dt) = 504 ns (σ(VM) = 2.33 mV). Every sample's delay exceeds (VM − VDD/2)/(dVin/dt), so the output lags its DC curve, which a swapped edge would not.
+The second compares σ of the delay at a slow edge with σ(VM)/(dVin/dt), where VM is the input voltage at which the output crosses VDD/2 in a DC sweep run in the same deck ahead of the transient, so under the same draw (the transient of seed 91000 gives the same tin and tout with and without the sweep). The two slews below run in one deck a sample after its one sweep. It was first run at 60 τ into 1 fF, the slowest index point, where the ratio is 1.92: the output still lags its DC curve by about 80 mV of input, where the PMOS is already off, and σ(delay) follows the NMOS VT0 alone (σ(delay)·dVin/dt = 4.47 mV against σ(VT0) = 4.45 mV). That case stays in as a listed miss (`flow:case:25.5`). A sweep of the slew on the same 50 seeds gave 1.73 at 200 τ, 1.47 at 600 τ, 1.36 at 1000 τ and 1.25 at 2000 τ, and the passing check was then placed at 52 µs (about 2000 τ), beyond the table: σ(delay) = 628 ns against σ(VM)/(dVin/dt) = 504 ns (σ(VM) = 2.33 mV). Every sample's delay exceeds (VM − VDD/2)/(dVin/dt), so the output lags its DC curve, which a swapped edge would not.
 
 ### LVF tables
 
