@@ -1,6 +1,6 @@
 # Budget
 
-CI must end within 60 minutes on two cores, on the development host and on the slower Intel Xeon at 2.00 GHz (AVX-512, OpenBLAS SkylakeX kernels) alike. The plan budgets the CI profile at 110 core-minutes costed at the slower host's seconds. The CI profile holds all six cells, the 42 conditional arc edges and the three timed paths at three written corners. It is trained on 28 global Sobol points per condition and, at each written corner and arc edge, on 4 box corners and 48 Sobol points, 96 for the cells with an internal stage below 1 V, of which the 48 added run on the timing window. The gate set holds 12 random points, the 4 range corners and the review points (42 lines of twelve) an arc edge and corner. The Monte Carlo holds 12 samples of every arc edge at each of three kinds of table point, each kind on a stream of draws of its own, at ss_0p40V_m40C and at sf_0p40V_m40C, and 200 held-out samples of eight pairs of arc edge and table point at sf_0p40V_m40C, all in decks of ten copies.
+CI must end within 60 minutes on two cores, on the development host and on the slower Intel Xeon at 2.00 GHz (AVX-512, OpenBLAS SkylakeX kernels) alike. The plan budgets the CI profile at 110 core-minutes costed at the slower host's seconds. The CI profile holds all six cells, the 42 conditional arc edges and the three timed paths at three written corners. It is trained on 28 global Sobol points per condition and, at each written corner and arc edge, on 4 box corners and 48 Sobol points, 96 for the cells with an internal stage below 1 V, of which the 48 added run on the timing window. The gate set holds 12 random points, the 4 range corners and the review points (42 lines of twelve) an arc edge and corner. The Monte Carlo holds 20 samples of every arc edge at each of three kinds of table point, each kind on a stream of draws of its own, at sf_0p40V_m40C, and 200 held-out samples of eight pairs of arc edge and table point there, all in decks of ten copies.
 
 The development host of these runs is an AMD EPYC of family 26, model 2 (Zen 5), eight cores under KVM, whose environment sets OpenBLAS to its Haswell kernels. It is not the Zen 3 host of the earlier figures in this file's history, so no figure here is compared with those.
 
@@ -25,47 +25,52 @@ ngspice runs 3.0 to 3.5 times as long there and the Gaussian-process fits 4.0 ti
 
 ## Measured run
 
-`make bench` on a fresh clone of commit 39ab198, 2026-12-21, pinned to two cores with `taskset -c 2,3` (so two parallel jobs), empty `HOME`, while a two-core clean-clone `.ci/run` of the same commit used cores 0 and 1 and nothing else ran. `make bench` removes `build/runs`, builds the CI sample with `make library` and prints the ledger in `build/bench/ledger.csv`. ngspice runs are counted by their wall time, each on one core, and fits by their process CPU time. The lines that the bench does not count (the Python of Liberty, check, paths and transfer, sign-off, the unit tests) are the user and system CPU time of the same commands run by themselves on two cores of the CI clone.
+`make bench` on a fresh clone of commit 453fc75, 2026-12-21, pinned to two cores with `taskset -c 2,3` (so two parallel jobs), empty `HOME`, while a two-core clean-clone `.ci/run` of the same commit used cores 0 and 1 and nothing else ran. `make bench` removes `build/runs`, builds the CI sample with `make library` and prints the ledger in `build/bench/ledger.csv`. ngspice runs are counted by their wall time, each on one core, and fits by their process CPU time. The lines that the bench does not count (the Python of Liberty, check, paths and transfer, sign-off, the unit tests) are the user and system CPU time of the same commands run by themselves on two cores of the CI clone.
 
 | stage | plan (slower host) | this host, core-seconds | factor | slower host, core-minutes |
 | --- | ---: | ---: | ---: | ---: |
-| device sweeps, playback and τ (176 runs) | 4 | 80.9 | 2.71 | 3.7 |
-| global training runs (240 decks, 2352 transients) | 25 | 252.7 | 2.97 | 12.5 |
-| corner runs (111 decks, 6552 transients, and 38 timing-window decks, 2304 transients) | 30 | 746.5 | 2.97 | 37.0 |
-| gate runs (80 decks, 2965 transients) | 7 | 146.4 | 3.50 | 8.5 |
-| regression, corrections and sigma model (84 fits) | 5 | 94.1 | 3.99 | 6.3 |
-| Monte Carlo (745 decks) | 25 | 347.3 | 3.21 | 18.6 |
-| Liberty, leakage, capacitance, paths and Yosys | 3 | 60.2 of runs and 23.0 of Python | 3.36 | 4.7 |
-| sign-off and its fault entry | 10 | 140.3 | 3.62 | 8.5 |
-| unit tests | 1 | 54.4 | 2.30 | 2.1 |
+| device sweeps, playback and τ (176 runs) | 4 | 76.1 | 2.71 | 3.4 |
+| global training runs (240 decks, 2352 transients) | 25 | 245.5 | 2.97 | 12.2 |
+| corner runs (111 decks, 6552 transients, and 38 timing-window decks, 2304 transients) | 30 | 701.5 | 2.97 | 34.7 |
+| gate runs (80 decks, 2965 transients) | 7 | 156.8 | 3.50 | 9.1 |
+| regression, corrections and sigma model (84 fits) | 5 | 110.6 | 3.99 | 7.4 |
+| Monte Carlo (36 training and 120 held-out decks of ten copies, 4120 samples, and 6 nominal decks) | 25 | 370.5 | 3.21 | 19.8 |
+| Liberty, leakage, capacitance, paths and Yosys | 3 | 63.9 of runs and 20.9 of Python | 3.36 | 4.7 |
+| sign-off and its fault entry | 10 | 152.8 | 3.62 | 9.2 |
+| unit tests and the tests that read the build | 1 | 87.4 | 2.30 | 3.4 |
 | environment and extraction | | about 40 s of wall time on about one core | 2.30 | 1.5 |
-| total | 110 | | | 103.4 |
+| total | 110 | | | 105.4 |
 
-The profile, sign-off and tests come to about 103 core-minutes on the slower host against the 110 of the plan. The corner runs stay 7 core-minutes past their line, because the cells with an internal stage need 96 points below 1 V (`doc/method.md`, Slew bend), and the gate runs, the fits, Liberty with paths and Yosys, and the tests with the environment are past theirs by 1.5, 1.3, 1.7 and 2.6. The global training runs (12.5 under, at 28 points) and the Monte Carlo (6.4 under) pay for them, which is the rebalance within the total that the plan allows. About 6.6 core-minutes remain for the sigma points that come next.
-
-Stages that this change did not touch ran longer on this host today than in the bench of commit 8289e03 the same morning (Monte Carlo 347.3 against 304.0 core-seconds, 14 % more, and sweeps, playback and τ 80.9 against 61.0), so the figures above lean to the high side.
+The profile, sign-off and tests come to about 105 core-minutes on the slower host against the 110 of the plan. The Monte Carlo holds 20 samples at each of three kinds of table point for every arc edge at sf_0p40V_m40C (2520 samples) and 200 held-out samples of eight pairs (1600), and it stays inside its line of 25. Stages that this change did not touch ran slower on this host than in the bench of commit 39ab198 the same morning (global training 245.5 against 252.7 core-seconds, the corner runs 701.5 against 746.5, the gate runs 156.8 against 146.4), so this bench is of the same day's speed to within about 5 %.
 
 ## Whole CI run
 
-The clean-clone `.ci/run` of commit 39ab198 with an empty `HOME`, pinned to two cores of the development host (`taskset -c 0,1`) while the bench above used two others, took 1091 s (18.2 minutes) and ended SIGNOFF PASS. Each step at its factor projects the run on the slower host.
+The clean-clone `.ci/run` of commit 453fc75 with an empty `HOME`, pinned to two cores of the development host (`taskset -c 0,1`) while the bench above used two others, took 1146 s (19.1 minutes) and ended SIGNOFF PASS. Each step at its factor projects the run on the slower host.
 
 | step on two cores | development host (s) | projected on the slower host (s) |
 | --- | ---: | ---: |
-| environment, extraction and 725 unit tests | 90 | 207 |
-| sweeps, fit, arcs and τ | 52 | 141 |
-| training and corner runs | 503 | 1494 |
-| Monte Carlo | 174 | 559 |
-| models | 47 | 188 |
-| gate runs | 78 | 273 |
-| Liberty, check, paths, transfer | 56 | 188 |
-| sign-off with its one fault entry | 90 | 326 |
-| whole run | 1091 | 3375 (56.2 minutes) |
+| environment, extraction and 950 unit tests | 109 | 251 |
+| sweeps, fit, arcs and τ | 54 | 146 |
+| training and corner runs | 478 | 1420 |
+| Monte Carlo | 192 | 616 |
+| models | 62 | 247 |
+| gate runs | 81 | 284 |
+| Liberty, check, paths, transfer | 60 | 202 |
+| the 2 tests that read the build, and sign-off with its one fault entry | 110 | 398 |
+| whole run | 1146 | 3564 (59.4 minutes) |
 
-That is 56.2 minutes against the 60-minute limit. The same run of commit f2ce855 (12 random gate points, every fit with one restart, the fault entry on the whole `egret check`) took 1159 s and projected to 60.9 minutes, and that of commit 8472094 (32 global points, 16 random gate points) 1196 s. The run of commit 8289e03 before this change took 968 s (50.9 minutes projected).
+That is 59.4 minutes against the 60-minute limit, a margin of 0.6 minutes. The run of commit 39ab198 before this change took 1091 s and projected to 56.2 minutes, with its training and corner runs at 503 s against 478 s here. The Monte Carlo step grew by 18 s, the models by 15 s (the fits ran slower, and the sigma model's predictor takes about 3 s), the tests by 19 s and sign-off by 20 s (its fault entry refits the sigma model and writes the sf LVF as well). The runs of this change's earlier commits show what the counts cost: commit a29f510 (training at 20 samples a kind, 20 held-out pairs) took 1067 s on a faster hour of the host (training and corner runs 400 s) and projected to 55.6 minutes, and commit 9ef77ee (13 held-out pairs) took 1206 s with its training and corner runs at 489 s and projected to 62.5 minutes. The held-out set was cut to eight pairs for that, and the slow cross-checks share their decks.
 
 ## What changed the cost
 
-The repair of the slew bend (`doc/method.md`, Slew bend) added 2304 corner runs, a larger gate set and three-input corrections on 100 points, and paid for them as follows, each measured on the development scan and the gate set before it was taken:
+The sigma over the table (`doc/method.md`, Monte Carlo and per-arc sigma) replaced 4200 one-cell training samples at the reference point and 1200 held-out samples with 2520 training samples at three kinds of point and 1600 held-out samples, all in decks of ten copies, and measured each count before it was taken:
+
+- Training runs at the one corner that writes LVF, sf_0p40V_m40C, and not at tt at two conditions. ss_0p40V_m40C and typ_1p20V_25C are written without LVF.
+- 20 samples a kind. 16 a kind let training noise reshape two nand3_1 delay models (`doc/method.md`, set 29).
+- Eight held-out pairs, one drawn a cell and two review pairs, instead of 20 or 13, for the two-core hour.
+- The predictor is evaluated once an arc edge over all its points, which took the sigma model from about 7 s to 3 s, and the two slow cross-checks share one deck a sample, which took the unit tests' slowest test from 19 s to 13 s on two cores.
+
+The repair of the slew bend (`doc/method.md`, Slew bend) before it added 2304 corner runs, a larger gate set and three-input corrections on 100 points, and paid for them as follows, each measured on the development scan and the gate set before it was taken:
 
 - The 48 corner points that the denser design adds run on the timing window of the gate runs, at about half the cost of a point on the energy window, and serve the slew correction alone, so the delay and energy corrections stay on the common 52 points.
 - Every fit starts once. The corrections' restart had moved no prediction by more than 0.07 points, and the global fits' restart moved none of the worst figures. The fits fell from 328.7 core-seconds (one restart, every correction on all its points, bench of commit bdfe6d7) to 94.1.
