@@ -179,12 +179,6 @@ def test_trained_corner_has_the_delay_sigma_alone(sigma_flow, monkeypatch, fast,
     assert ratios[0]["spread_factor"] == pytest.approx(2.0)
 
 
-def test_trained_corner_without_speeds(sigma_flow):
-    (sigma_flow.build / "cells" / "speeds.csv").unlink()
-    with pytest.raises(FileNotFoundError, match="run 'make speeds' first"):
-        sigma_tables(sigma_flow, SF_CORNER, [INV8_RISE, INV8_FALL], {}, None)
-
-
 # Twice the spread at 1 fF, falling to none of it at 9 fF, so at 3 fF the shape lies halfway in ln(load)
 def test_reshaped_sigma_follows_the_load(sigma_flow, monkeypatch):
     import egret.liberty.build as build

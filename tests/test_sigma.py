@@ -405,12 +405,11 @@ def test_models_missing(tmp_path):
 
 # SHAPE ALONG THE LOAD
 
-# ln(load / 1 fF) whatever the slew
 def test_table_coordinate_by_hand():
-    slews, loads = np.meshgrid([1e-11, 4e-11], [1e-15, 3e-15, 1e-13], indexing="ij")
+    loads = np.meshgrid([1e-11, 4e-11], [1e-15, 3e-15, 1e-13], indexing="ij")[1]
     expected = [[0.0, 1.098612, 4.605170]] * 2
-    assert np.allclose(table_coordinate(slews, loads, 2e-11), expected, atol=1e-6)
-    assert np.allclose(table_coordinate([1e-11, 4e-11], 3e-14, 2e-11), [3.401197] * 2, atol=1e-6)
+    assert np.allclose(table_coordinate(loads), expected, atol=1e-6)
+    assert table_coordinate(3e-14) == pytest.approx(3.401197, abs=1e-6)
 
 
 SHAPED = SigmaModels(SCALES, {(*SF, INV8_RISE.key, "delay"): ((1.0, 3.0), (0.5, -0.1))})
@@ -642,14 +641,6 @@ def test_build_sigma_takes_the_written_corner(profile, monkeypatch, corners, nam
 def test_build_sigma_without_samples(profile):
     from egret.model.sigma import build_sigma
     with pytest.raises(SigmaError, match="mc.csv: missing"):
-        build_sigma(profile)
-
-
-def test_build_sigma_without_speeds(profile):
-    from egret.model.sigma import build_sigma
-    write_samples(profile, [1.0e-8, 1.1e-8, 0.9e-8, 1.05e-8])
-    (profile.build / "cells" / "speeds.csv").unlink()
-    with pytest.raises(FileNotFoundError, match="speeds.csv: run 'make speeds' first"):
         build_sigma(profile)
 
 

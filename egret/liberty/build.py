@@ -221,10 +221,6 @@ def sigma_tables(flow: Flow, corner, edges: list[ArcEdge], tables: dict, devices
     sigmas, ratios = {}, []
     if corner.name not in sigma_corners([corner], models, read_sets(flow)):
         return {edge.key: {} for edge in edges}, ratios
-    speeds = load_speeds(flow.build / "cells" / "speeds.csv")
-    if (corner.condition.name, corner.process) not in speeds:
-        raise ValueError(f"speeds.csv: no tau at {corner.process} {corner.condition.name}")
-    tau = speeds[(corner.condition.name, corner.process)]
     for edge in edges:
         model = EdgeModel.load(model_path(flow.build, corner.condition.name, edge.key))
         sigmas[edge.key] = {}
@@ -235,7 +231,7 @@ def sigma_tables(flow: Flow, corner, edges: list[ArcEdge], tables: dict, devices
             parts = model_spreads(model, devices, coefficients, corner.process, edge, slews, loads,
                                   corner.name)[figure]
             ratio = models.ratio(corner.process, corner.condition.name, edge.key, figure, parts,
-                                 table_coordinate(slews, loads, tau))
+                                 table_coordinate(loads))
             sigmas[edge.key][figure] = Table(list(nominal.index_1), list(nominal.index_2),
                                              ratio * np.asarray(nominal.values, dtype=float))
             ratios.append({"corner": corner.name, "edge_key": edge.key, "figure": figure,

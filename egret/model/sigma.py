@@ -245,11 +245,10 @@ def condition_of(name: str) -> tuple[float, float]:
     return vdd, -float(match.group(4)) if match.group(3) else float(match.group(4))
 
 
-def table_coordinate(slew, load, tau: float):
+def table_coordinate(load):
     """Place of a point in the table for a shape, ln(load/1 fF). Where the pooled scale misses, it misses with
     the load: a stack's internal node carries more of the spread into a small load than into a large one."""
-    slew = np.asarray(slew, dtype=float)
-    return np.log(np.asarray(load, dtype=float) / 1e-15) + 0.0 * slew
+    return np.log(np.asarray(load, dtype=float) / 1e-15)
 
 
 def table_parts(row: dict) -> dict:
@@ -358,14 +357,8 @@ class SigmaModels:
         return cls(scales, shapes)
 
 
-def set_speed(speeds: dict, item) -> float:
-    if (item.condition.name, item.process) not in speeds:
-        raise SigmaError(f"speeds.csv: no tau at {item.process} {item.condition.name}")
-    return speeds[(item.condition.name, item.process)]
-
-
 def set_table(flow, samples: pd.DataFrame, nominal: pd.DataFrame, sets: list, edges: dict, devices: DeviceTable,
-              coefficients: dict, speeds: dict) -> pd.DataFrame:
+              coefficients: dict) -> pd.DataFrame:
     """Measured spread, mean and skewness of every set, arc edge and point, with the model's predictor there."""
     from egret.model.regress import EdgeModel, model_path
 
@@ -404,7 +397,7 @@ def set_table(flow, samples: pd.DataFrame, nominal: pd.DataFrame, sets: list, ed
                     rows.append({"set": item.number, "role": item.role, "condition": item.condition.name,
                                  "process": item.process, "corner": corner or "", "edge_key": key, "kind": kind,
                                  "slew": slew, "load": load, "figure": figure, "samples": len(group),
-                                 "coordinate": float(table_coordinate(slew, load, set_speed(speeds, item))),
+                                 "coordinate": float(table_coordinate(load)),
                                  "spread": measured, "ratio": sigma_over_mean(measured),
                                  "predictor_output": float(predictor[figure]["output"][place]),
                                  "predictor_inner": (float(predictor[figure]["inner"][place]) if edges[key].inner
@@ -465,7 +458,6 @@ def training_shape(parts: dict, scales: dict, measured, coordinates) -> tuple | 
 
 def build_sigma(flow) -> Path:
     from egret.cells.montecarlo import read_sets
-    from egret.cells.speeds import load_speeds
     from egret.cells.train import edges_of
     from egret.devices.sweep import load_fits
 
@@ -481,8 +473,7 @@ def build_sigma(flow) -> Path:
     coefficients = pelgrom_coefficients(flow.kit.models / MISMATCH_FILE)
     edges = {edge.key: edge for edge in edges_of(flow)}
     sets = read_sets(flow)
-    speeds = load_speeds(flow.build / "cells" / "speeds.csv")
-    table = set_table(flow, samples, nominal, sets, edges, devices, coefficients, speeds)
+    table = set_table(flow, samples, nominal, sets, edges, devices, coefficients)
     models = fit_models(table, list(edges), {item.number: item.kinds for item in sets})
     out = flow.build / "models"
     out.mkdir(parents=True, exist_ok=True)
