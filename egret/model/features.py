@@ -70,12 +70,12 @@ def features_of(on: Device, off: Device, first: Device | None, edge: ArcEdge, sl
     # Input slew over the RC time of the output and of the first stage the input drives, so a
     # slow process point and a fast one meet at equal ratios. VDD is constant within a condition
     # and is left out.
-    rows[:, -3] = (portable.log(slew) + math.log(on.specific_current * on.ic_on * edge.fingers / edge.stack)
+    rows[:, -3] = (portable.log(slew) + math.log(drive_current(on, edge.fingers, edge.stack))
                    - portable.log(load + edge.c_int))
     if edge.inner:
         stage = edge.inner[0]
-        current = first.specific_current * first.ic_on * stage.fingers / stage.stack
-        rows[:, -2] = portable.log(slew) + math.log(current) - math.log(stage.c_load)
+        rows[:, -2] = (portable.log(slew) + math.log(drive_current(first, stage.fingers, stage.stack))
+                       - math.log(stage.c_load))
     else:
         # A single-stage arc's first stage is its output stage. A copy of the output feature would
         # leave the two length scales free along a ridge of equal likelihood, where the optimiser
@@ -85,9 +85,9 @@ def features_of(on: Device, off: Device, first: Device | None, edge: ArcEdge, sl
     return rows
 
 
-def on_current(table: DeviceTable, condition: str, point: str, edge: ArcEdge) -> float:
-    on = table.get(condition, point, geometry_name(edge.on_device))
-    return on.specific_current * on.ic_on * edge.fingers / edge.stack
+def drive_current(device: Device, fingers: int, stack: int) -> float:
+    """Current of a stage's network at VDD, its fingers in parallel and its devices in series."""
+    return device.specific_current * device.ic_on * fingers / stack
 
 
 def inversion_coefficient(device: Device, gate) -> np.ndarray:
