@@ -351,7 +351,7 @@ The plan's review of the change that trains every written corner on its own runs
      - With sf_0p40V_m40C left out, CI's held-out sigma check at sf would compare nothing, so it would either fail as a check that cannot run or pass empty.
      - medium
      - The held-out sigma check judges the sigma model at its held-out corner whether or not that corner's tables are written, because the sigma model takes its nominal delay from the global model and no corner correction enters it.
-     - The held-out check in ``egret check`` reads ``build/models/sigma_sets.csv`` and never the corner's library. ``judge_heldout`` stops on a held-out set with no measured spread (``test_heldout_without_rows``), a missing figure, a cell without an arc edge or a short sample count, and ``test_profile_without_heldout_set`` refuses a profile with no held-out set.
+     - The held-out check in ``egret check`` reads ``build/models/sigma_sets.csv`` and never the corner's library. ``heldout_errors`` stops on a held-out set with no measured spread or a short sample count (``test_heldout_errors_refusals``). ``judge_heldout`` stops on a profile with no held-out set, a missing figure or pairs other than the planned ones (``test_heldout_refusals``, ``test_heldout_refuses_pairs_off_the_plan``). ``coverage`` refuses drawn pairs without a cell (``test_coverage_refused``).
 
 Review of the corner runs as built
 ----------------------------------

@@ -441,6 +441,30 @@ def test_coverage_refused(drawn_set, pairs, cells, message):
         coverage(drawn_set, pairs, cells, TABLE_POINTS)
 
 
+# The rising output that follows its input is wanted at every kind but the one with the fastest input, the heavier
+# load breaking a tie of slews; the kinds are given in both orders
+SPREAD_POINTS = {"drive": TablePoint("drive", 1.0, 100.0), "middle": TablePoint("middle", 8.0, 30.0),
+                 "switching": TablePoint("switching", 25.0, 2.0), "light": TablePoint("light", 1.0, 2.0)}
+
+
+@pytest.mark.parametrize("kinds", [("drive", "middle", "switching"), ("switching", "middle", "drive")])
+def test_coverage_without_a_rising_output_at_the_fastest_kind(drawn_set, kinds):
+    item = replace(drawn_set, kinds=kinds)
+    rising = [(INV8_RISE, "middle"), (INV8_RISE, "switching")]
+    coverage(item, [(INV8_FALL, "drive")] + rising, {"sg13g2_inv_8"}, SPREAD_POINTS)
+    with pytest.raises(MonteCarloError, match="no rising output at the middle points"):
+        coverage(item, [(INV8_FALL, "middle"), (INV8_RISE, "drive"), (INV8_RISE, "switching")], {"sg13g2_inv_8"},
+                 SPREAD_POINTS)
+
+
+@pytest.mark.parametrize("kinds", [("drive", "light"), ("light", "drive")])
+def test_coverage_tie_of_slews_goes_to_the_heavier_load(drawn_set, kinds):
+    item = replace(drawn_set, kinds=kinds)
+    coverage(item, [(INV8_FALL, "drive"), (INV8_RISE, "light")], {"sg13g2_inv_8"}, SPREAD_POINTS)
+    with pytest.raises(MonteCarloError, match="no rising output at the light points"):
+        coverage(item, [(INV8_RISE, "drive"), (INV8_FALL, "light")], {"sg13g2_inv_8"}, SPREAD_POINTS)
+
+
 # A held-out file short of a cell is refused, a training set takes every arc edge
 def test_set_pairs_checks_the_coverage(kit, tmp_path):
     (tmp_path / "pairs.csv").write_text(PAIRS)

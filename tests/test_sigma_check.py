@@ -40,6 +40,8 @@ MODELS = SigmaModels({("sf", "0p40V_m40C", edge.key, figure, "output"): 1.0 for 
 PREDICTOR = np.sqrt(np.log1p(0.1 ** 2))  # sigma/mu 0.1 at scale 1
 WRITTEN = {SF: Path("egret_sg13g2_sf_0p40V_m40C.lib")}
 LEFT_OUT = {SF: None}
+PLANNED = [(edge.key, kind) for edge in EDGES for kind in POINTS]
+PLAN = {24: PLANNED}
 NOTHING = pd.DataFrame(columns=EXCLUDED_FIELDS)
 
 
@@ -87,7 +89,7 @@ def test_heldout_bound_both_signs(error, passed):
     assert row.bound_pct == 35.0 and bool(row.passed) is passed
     assert errors.passed.sum() == len(errors) - (not passed)
 
-    verdict = judge_heldout(errors, [HELDOUT], EDGES, NOTHING, WRITTEN)
+    verdict = judge_heldout(errors, [HELDOUT], PLAN, NOTHING, WRITTEN)
     assert verdict.passed is passed
     if not passed:
         assert verdict.lines[0] == (f"FAIL {SF} {INV8_RISE.key} at the middle point: sigma off by {error:+.2f} %, "
@@ -96,7 +98,7 @@ def test_heldout_bound_both_signs(error, passed):
 
 def test_heldout_miss_at_a_corner_left_out_and_listed_passes():
     errors = judged({("rise", "middle", "delay"): 35.1})
-    verdict = judge_heldout(errors, [HELDOUT], EDGES, listing(errors), LEFT_OUT)
+    verdict = judge_heldout(errors, [HELDOUT], PLAN, listing(errors), LEFT_OUT)
     assert verdict.passed, verdict.lines
     assert verdict.lines[0] == f"left out {SF}: {INV8_RISE.key} at the middle point, sigma off by +35.10 %"
 
@@ -104,7 +106,7 @@ def test_heldout_miss_at_a_corner_left_out_and_listed_passes():
 def test_heldout_miss_not_in_excluded_fails():
     errors = judged({("rise", "middle", "delay"): 35.1})
     other = listing(judged({("rise", "switching", "delay"): 35.1}))
-    verdict = judge_heldout(errors, [HELDOUT], EDGES, other, LEFT_OUT)
+    verdict = judge_heldout(errors, [HELDOUT], PLAN, other, LEFT_OUT)
     assert not verdict.passed
     assert verdict.lines[:2] == [
         f"FAIL {SF} {INV8_RISE.key} at the middle point: sigma off by +35.10 %, not in excluded.csv",
@@ -113,7 +115,7 @@ def test_heldout_miss_not_in_excluded_fails():
 
 def test_heldout_listed_pair_that_passed_fails():
     stale = listing(judged({("fall", "drive", "delay"): -40.0}))
-    verdict = judge_heldout(judged(), [HELDOUT], EDGES, stale, LEFT_OUT)
+    verdict = judge_heldout(judged(), [HELDOUT], PLAN, stale, LEFT_OUT)
     assert not verdict.passed
     assert verdict.lines[0] == f"FAIL {SF} {INV8_FALL.key} at the drive point: in excluded.csv but within the bound"
 
@@ -122,7 +124,7 @@ def test_heldout_listed_pair_that_passed_fails():
 def test_heldout_reports_the_worst_either_order(first, second):
     errors = judged({("fall", "drive", "delay"): first, ("rise", "middle", "delay"): second,
                      ("fall", "switching", "transition"): 2 * first, ("rise", "switching", "transition"): 2 * second})
-    verdict = judge_heldout(errors, [HELDOUT], EDGES, NOTHING, WRITTEN)
+    verdict = judge_heldout(errors, [HELDOUT], PLAN, NOTHING, WRITTEN)
     key, kind = (INV8_FALL.key, "drive") if first == -30.0 else (INV8_RISE.key, "middle")
     slow = (INV8_FALL.key, "switching") if first == -30.0 else (INV8_RISE.key, "switching")
     assert verdict.passed
@@ -134,29 +136,15 @@ def test_heldout_reports_the_worst_either_order(first, second):
 # A slew past its bound is reported, but neither fails the check nor wants a row in excluded.csv
 def test_heldout_slew_miss_is_not_written():
     errors = judged({("rise", "middle", "transition"): 80.0})
-    verdict = judge_heldout(errors, [HELDOUT], EDGES, NOTHING, WRITTEN)
+    verdict = judge_heldout(errors, [HELDOUT], PLAN, NOTHING, WRITTEN)
     assert verdict.passed, verdict.lines
     assert verdict.lines[-1] == (f"not written, transition: 1 of 6 past 35 %, worst {INV8_RISE.key} at the "
                                  f"middle point +80.0 %")
     assert sigma_misses(SF, errors, POINTS) == []
 
 
-# The rising output that follows its input is wanted at every kind but the fastest
-@pytest.mark.parametrize("kinds", [tuple(POINTS), tuple(POINTS)[::-1]])
-def test_heldout_without_a_rising_output_at_the_fastest_kind(kinds):
-    item = replace(HELDOUT, kinds=kinds)
-    errors = heldout_errors(sets_table(leave_out=[("rise", "drive")]), MODELS, [item])
-    assert judge_heldout(errors, [item], EDGES, NOTHING, WRITTEN).passed
-    errors = heldout_errors(sets_table(leave_out=[("rise", "middle")]), MODELS, [item])
-    with pytest.raises(CheckError, match="no rising output at the middle point"):
-        judge_heldout(errors, [item], EDGES, NOTHING, WRITTEN)
-
-
-PLANNED = [(edge.key, kind) for edge in EDGES for kind in POINTS]
-
-
 def test_heldout_judges_the_planned_pairs():
-    assert judge_heldout(judged(), [HELDOUT], EDGES, NOTHING, WRITTEN, {24: PLANNED[::-1]}).passed
+    assert judge_heldout(judged(), [HELDOUT], {24: PLANNED[::-1]}, NOTHING, WRITTEN).passed
 
 
 # A planned pair left unjudged, and a judged pair that was never planned
@@ -164,23 +152,18 @@ def test_heldout_judges_the_planned_pairs():
 def test_heldout_refuses_pairs_off_the_plan(leave_out, planned):
     with pytest.raises(CheckError, match=r"set24: pairs judged and planned differ: \[\('sg13g2_inv_8/A@-/fall', "
                                           r"'drive'\)\]"):
-        judge_heldout(judged(leave_out=leave_out), [HELDOUT], EDGES, NOTHING, WRITTEN, {24: planned})
+        judge_heldout(judged(leave_out=leave_out), [HELDOUT], {24: planned}, NOTHING, WRITTEN)
 
 
-@pytest.mark.parametrize("leave_out, sets, edges, match", [
-    ((), [TRAINING], EDGES, "the profile has no held-out Monte Carlo set"),
-    ((), [HELDOUT, SECOND], EDGES, r"set25 \(fs_0p60V_125C\) has no judged pair"),
-    ((), [HELDOUT], EDGES + [replace(INV8_FALL, cell="sg13g2_nand3_1")], "set24: no pair of sg13g2_nand3_1"),
-    ([("rise", "switching"), ("fall", "switching")], [HELDOUT], EDGES,
-     r"kinds of point \['drive', 'middle'\], the set names \['drive', 'middle', 'switching'\]"),
-    ((), [replace(HELDOUT, kinds=("drive", "middle"))], EDGES,
-     r"kinds of point \['drive', 'middle', 'switching'\], the set names \['drive', 'middle'\]"),
-    ([("fall", "drive", "transition")], [HELDOUT], EDGES, r"A@-/fall', 'drive'\) has figures \['delay'\]"),
-    ([("rise", "switching")], [HELDOUT], EDGES, "no rising output at the switching point")])
-def test_heldout_refusals(leave_out, sets, edges, match):
+@pytest.mark.parametrize("leave_out, sets, plan, match", [
+    ((), [TRAINING], PLAN, "the profile has no held-out Monte Carlo set"),
+    ((), [HELDOUT, SECOND], {24: PLANNED, 25: PLANNED}, r"set25 \(fs_0p60V_125C\) has no judged pair"),
+    ((), [HELDOUT], {25: PLANNED}, "set24: no planned pairs"),
+    ([("fall", "drive", "transition")], [HELDOUT], PLAN, r"A@-/fall', 'drive'\) has figures \['delay'\]")])
+def test_heldout_refusals(leave_out, sets, plan, match):
     errors = judged(leave_out=leave_out)
     with pytest.raises(CheckError, match=match):
-        judge_heldout(errors, sets, edges, NOTHING, WRITTEN)
+        judge_heldout(errors, sets, plan, NOTHING, WRITTEN)
 
 
 @pytest.mark.parametrize("table, sets, match", [

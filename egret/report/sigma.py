@@ -13,17 +13,17 @@ SIGMA_OF = {nominal: sigma for sigma, nominal in SIGMA_TABLES.items()}
 
 # HELD-OUT MONTE CARLO
 
-def judge_heldout(errors: pd.DataFrame, sets: list, edges: list, excluded: pd.DataFrame, libraries: dict,
-                  planned: dict | None = None) -> Verdict:
+def judge_heldout(errors: pd.DataFrame, sets: list, planned: dict, excluded: pd.DataFrame,
+                  libraries: dict) -> Verdict:
     """Every held-out pair within its bound, or its corner left out with the pair in excluded.csv.
 
-    A held-out set must hold every cell, every kind of point it names, and a rising output at every kind
-    but the one with the fastest input, where a rising slew at sf follows its input."""
+    The pairs judged are the pairs planned for the set, each with both figures. The plan's cover of every cell,
+    every kind of point and a rising output where one is wanted is checked where the pairs are drawn
+    (montecarlo.coverage)."""
     lines, passed = [], True
     heldout = [item for item in sets if item.role == "heldout"]
     if not heldout:
         raise CheckError("the profile has no held-out Monte Carlo set")
-    cells = {edge.cell for edge in edges}
     sigma_rows = excluded[excluded.scope == "sigma"] if not excluded.empty else excluded
     listed = {(row["corner"], f"{row['cell']}/{row['arc']}/{row['edge']}", row["kind"])
               for row in sigma_rows.to_dict("records")}
@@ -31,29 +31,15 @@ def judge_heldout(errors: pd.DataFrame, sets: list, edges: list, excluded: pd.Da
         mine = errors[errors["set"] == item.number] if not errors.empty else errors
         if mine.empty:
             raise CheckError(f"held-out Monte Carlo {item.name} ({item.corner}) has no judged pair")
-        if planned is not None:
-            if item.number not in planned:
-                raise CheckError(f"{item.name}: no planned pairs")
-            judged = {(row.edge_key, row.kind) for row in mine.itertuples(index=False)}
-            wanted = set(planned[item.number])
-            if judged != wanted:
-                raise CheckError(f"{item.name}: pairs judged and planned differ: "
-                                 f"{sorted(judged ^ wanted)[:4]}")
-        covered = {key.split("/")[0] for key in mine.edge_key}
-        if covered != cells:
-            raise CheckError(f"{item.name}: no pair of {', '.join(sorted(cells - covered)) or 'the profile'}")
-        kinds = set(mine.kind)
-        if kinds != set(item.kinds):
-            raise CheckError(f"{item.name}: kinds of point {sorted(kinds)}, the set names {sorted(item.kinds)}")
+        if item.number not in planned:
+            raise CheckError(f"{item.name}: no planned pairs")
+        judged = {(row.edge_key, row.kind) for row in mine.itertuples(index=False)}
+        wanted = set(planned[item.number])
+        if judged != wanted:
+            raise CheckError(f"{item.name}: pairs judged and planned differ: {sorted(judged ^ wanted)[:4]}")
         for key, group in mine.groupby(["edge_key", "kind"]):
             if sorted(group.figure) != sorted(SIGMA_FIGURES):
                 raise CheckError(f"{item.name}: {key} has figures {sorted(group.figure)}")
-        fastest = min(item.kinds, key=lambda kind: (float(mine[mine.kind == kind].slew.iloc[0]),
-                                                     -float(mine[mine.kind == kind].load.iloc[0]), kind))
-        for kind in [kind for kind in item.kinds if kind != fastest]:
-            rising = mine[(mine.kind == kind) & mine.edge_key.str.endswith("/rise")]
-            if rising.empty:
-                raise CheckError(f"{item.name}: no rising output at the {kind} point")
         misses = mine[~mine.passed.astype(bool) & mine.written.astype(bool)]
         unwritten = mine[~mine.written.astype(bool)]
         want = {(item.corner, row.edge_key, row.kind) for row in misses.itertuples(index=False)}
@@ -146,7 +132,7 @@ def load_sets(path: Path) -> pd.DataFrame:
 
 
 def run_sigma_checks(flow, libraries: dict, reports: Path, excluded: pd.DataFrame) -> list[Verdict]:
-    from egret.cells.montecarlo import read_sets, set_pairs
+    from egret.cells.montecarlo import MonteCarloError, read_sets, set_pairs
     from egret.cells.train import edges_of
     from egret.report.sigma_report import write_sigma_report
     from egret.report.sigma_sta import judge_sta_sigma
@@ -158,9 +144,12 @@ def run_sigma_checks(flow, libraries: dict, reports: Path, excluded: pd.DataFram
         errors = heldout_errors(table, models, sets)
     except SigmaError as error:
         raise CheckError(str(error)) from None
-    planned = {item.number: [(edge.key, kind) for edge, kind in set_pairs(flow, item, edges)]
-               for item in sets if item.role == "heldout"}
-    verdict = judge_heldout(errors, sets, edges, excluded, libraries, planned)
+    try:
+        planned = {item.number: [(edge.key, kind) for edge, kind in set_pairs(flow, item, edges)]
+                   for item in sets if item.role == "heldout"}
+    except MonteCarloError as error:
+        raise CheckError(str(error)) from None
+    verdict = judge_heldout(errors, sets, planned, excluded, libraries)
     errors.to_csv(reports / "sigma.csv", index=False, float_format="%.4g")
     trained = sigma_corners(flow.corners, models, sets)
     write_sigma_report(flow, sets, table, errors, edges, trained)
