@@ -218,8 +218,8 @@ Cases from the issues
    * - 3c
      - With ``set_case_analysis`` on a side input OpenSTA 3.1 takes a pin's delay from the arc whose ``when`` holds but its output slew from the greatest of all the pin's arcs. A review probe on the typ_1p20V_25C library (xor2_1 with B low driving an inv_8) handed on 0.158 ns where the active arc gives 0.088 ns, and the inv_8 after it took 47.1 ps instead of 37.3 ps.
      - medium
-     - None in the library, because every state needs its arc. The paths measure the cost against ngspice, and the bound stays. The arcs from the held side inputs count as well, taken at zero input slew. In the CI build of commit 2a63f31 (typ_1p20V_25C, ``doc/paths.md``) the greatest slew cost the next stage at most 5.3 % of its delay (a21oi_2 B1 falling into mux2_1 A0, p6), and the paths stayed within 3 %. xor2_1 A under B low, the last stage of p5, carried a falling slew 71 % over ngspice's to the output port.
-     - ``test_output_slew_is_the_greatest_of_all_arcs`` and ``test_output_slew_counts_the_held_input_arcs`` keep the behaviour on record, and ``egret paths`` writes the cost of every stage to ``path_slew_costs.csv`` and ``doc/paths.md``.
+     - None in the library, because every state needs its arc. The arcs from the held side inputs count as well, taken at zero input slew. ``sta/case_analysis.tcl`` disables every arc that case analysis disables by constant, so each slew follows the active arc (row P34).
+     - ``test_output_slew_is_the_greatest_of_all_arcs`` and ``test_output_slew_counts_the_held_input_arcs`` keep the behaviour on record, ``test_disabled_constant_arcs_leave_the_active_slew`` and ``test_output_slew_is_the_active_arc_by_hand`` the repair, and ``egret paths`` writes every stage's slews to ``path_slew_costs.csv`` and ``doc/paths.md``.
    * - 3d
      - The unconditional tables were refined from the greatest of the state regressions on their own index, so between points they fell up to 0.84 % below a written conditional table (xor2_1 B cell_fall).
      - low
@@ -796,3 +796,21 @@ One reviewer who had no part in the change read the issue, the plan's section on
      - ``doc/method.md`` (Development scans and tries).
 
 The reviewer found sound: the per-kind seed streams and their limits, writing the delay's sigma alone with the slew's miss listed, the read-back of conditional arcs matched by sense, a written-figure miss leaving the corner out with its pairs in ``excluded.csv``, the moments measured against the corner's own nominal run and not written, and the figures of the held-out table against their files.
+
+Repairs
+-------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 7 27 26
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - P34
+     - Paths with held xor2_1 side inputs in a row missed 10 % at both 0.40 V corners (r2 +31.3 % at sf) through OpenSTA's greatest-slew rule.
+     - high
+     - ``disable_constant_arcs`` after the SDC.
+     - r2 and s6 in the path gate.

@@ -5,6 +5,8 @@ read_liberty $library
 read_verilog $netlist
 link_design $top
 read_sdc $sdc
+source [file join [file dirname [info script]] case_analysis.tcl]
+puts "DISABLED [disable_constant_arcs]"
 if {[info exists sdf_in]} {
   read_sdf $sdf_in
 } elseif {$spef ne ""} {

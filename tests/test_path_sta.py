@@ -36,10 +36,11 @@ def liberty_cells():
     return {str(cell.args[0]).strip('"'): cell for cell in library.get_groups("cell")}
 
 
-def arc_tables(cell, output, related):
+def arc_tables(cell, output, related, when=None):
     pin = [group for group in cell.get_groups("pin") if str(group.args[0]).strip('"') == output][0]
     timing = [group for group in pin.get_groups("timing")
-              if str(group["related_pin"]).strip('"') == related and group.get("when") is None]
+              if str(group["related_pin"]).strip('"') == related
+              and (None if group.get("when") is None else str(group["when"]).strip('"')) == when]
     assert len(timing) == 1
     return {kind: timing[0].get_groups(kind)[0] for kind in ("cell_rise", "cell_fall", "rise_transition",
                                                              "fall_transition")}
@@ -90,6 +91,24 @@ def test_stage_arrivals_match_a_lookup_by_hand(tmp_path, launch):
     # the other edge's tables give another answer, so a swapped edge cannot pass
     other = hand_stages("fall" if launch == "rise" else "rise")
     assert abs(other[1] - second) > 0.05 * second
+
+
+# p6's a21oi_2 u2 switches on B1 with A1 low and A2 high. Its B1 arc with A1 high and A2 low
+# gives a falling slew on Y 15 % wider, which OpenSTA 3.1 would take as the greatest of the
+# pin's arcs without sta/case_analysis.tcl.
+@pytest.mark.spice
+def test_output_slew_is_the_active_arc_by_hand(tmp_path):
+    run = run_sta(tmp_path, settings(tmp_path, top="p6"))
+    assert run.disabled > 0
+    cells = liberty_cells()
+    a21oi, mux = cells["sg13g2_a21oi_2"], cells["sg13g2_mux2_1"]
+    slew_in = run.pin("fall", "u2/B1").slew("rise")
+    load = pin_cap(mux, "A0", "fall")
+    active = lookup(arc_tables(a21oi, "Y", "B1", "!A1&A2")["fall_transition"], slew_in, load)
+    assert run.pin("fall", "u2/Y").slew("fall") == pytest.approx(active, abs=2e-6)
+
+    other = lookup(arc_tables(a21oi, "Y", "B1", "A1&!A2")["fall_transition"], slew_in, load)
+    assert other > 1.05 * active
 
 
 @pytest.mark.spice

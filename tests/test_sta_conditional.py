@@ -99,3 +99,41 @@ def test_output_slew_counts_the_held_input_arcs(tmp_path, side_b, delay, cond_de
     measured, rise, fall = a_to_y(tmp_path, side_b, cond_default_arcs, "side_slews.lib")
     assert measured == pytest.approx(delay, abs=1e-6)
     assert rise == pytest.approx(slew, abs=1e-6) and fall == pytest.approx(slew, abs=1e-6)
+
+
+# ARCS DISABLED UNDER CASE ANALYSIS
+
+DISABLED = re.compile(r"^DISABLED (\d+)$", re.MULTILINE)
+
+
+def repaired(folder, side_b, library):
+    returncode, output = run_sta(folder, {"library": library, "side_b": side_b, "cond_default_arcs": 1,
+                                          "disable_constant": 1})
+    assert returncode == 0, output
+    assert "Warning" not in output and "Error" not in output
+    reports = REPORT.findall(output)
+    assert len(reports) == 1, output
+    return int(DISABLED.findall(output)[0]), [float(value) for value in reports[0][2:]]
+
+
+# sta/case_analysis.tcl leaves the active arc alone on the pin, so the slew follows the
+# delay: the smaller conditional slew with B high and the greater with B low, in both
+# libraries, the held input's 0.09 ns and the unconditional 0.04 ns gone.
+@pytest.mark.spice
+@pytest.mark.parametrize("library, disabled", [("cond_slews.lib", 2), ("side_slews.lib", 3)])
+@pytest.mark.parametrize("side_b, delay, slew", [(1, WHEN_B, SLEW_WHEN_B), (0, WHEN_NOT_B, SLEW_WHEN_NOT_B)])
+def test_disabled_constant_arcs_leave_the_active_slew(tmp_path, library, disabled, side_b, delay, slew):
+    count, (measured, rise, fall) = repaired(tmp_path, side_b, library)
+    assert count == disabled
+    assert measured == pytest.approx(delay, abs=1e-6)
+    assert rise == pytest.approx(slew, abs=1e-6) and fall == pytest.approx(slew, abs=1e-6)
+
+
+@pytest.mark.spice
+def test_disabling_before_a_design_stops_sta(tmp_path):
+    wrapper = tmp_path / "run.tcl"
+    script = Path(__file__).resolve().parent.parent / "sta" / "case_analysis.tcl"
+    wrapper.write_text(f"source {script}\nputs \"DISABLED [disable_constant_arcs]\"\n")
+    result = subprocess.run(["sta", "-no_init", "-exit", str(wrapper)], capture_output=True, text=True, timeout=60)
+    assert result.returncode != 0
+    assert "DISABLED" not in result.stdout

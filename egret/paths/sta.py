@@ -13,6 +13,7 @@ POINT = re.compile(r"^POINT launch=(rise|fall) (pin|port)=(\S+) arrival=(\S+)(.*
 FIELD = re.compile(r"(\w+)=(\S+)")
 PIN_FIELDS = ("rise_arrival", "fall_arrival", "rise_slew", "fall_slew")
 NOISE = re.compile(r"\b(Warning|Error)\b", re.IGNORECASE)
+DISABLED = re.compile(r"^DISABLED (\d+)$", re.MULTILINE)
 
 
 @dataclass
@@ -39,6 +40,7 @@ class Point:
 class StaRun:
     points: list[Point]
     log: str
+    disabled: int = 0                    # arcs turned off by sta/case_analysis.tcl
 
     def launch(self, edge: str) -> list[Point]:
         return [point for point in self.points if point.launch == edge]
@@ -108,8 +110,11 @@ def run_sta(folder: Path, settings: dict, name: str = "time_path", build: Path |
         raise PathError(f"{wrapper}: OpenSTA printed {len(noisy)} warnings or errors, first: {noisy[0]}")
     if f"TIMED {settings['top']}" not in log:
         raise PathError(f"{wrapper}: OpenSTA did not finish the script")
+    disabled = DISABLED.findall(log)
+    if len(disabled) != 1:
+        raise PathError(f"{wrapper}: {len(disabled)} lines of arcs disabled under case analysis, not one")
     points = parse_points(log)
     for launch in ("rise", "fall"):
         if not any(point.launch == launch for point in points):
             raise PathError(f"{wrapper}: no {launch} launch reported")
-    return StaRun(points, log)
+    return StaRun(points, log, int(disabled[0]))

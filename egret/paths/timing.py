@@ -12,7 +12,7 @@ from egret.paths.wires import nets_of, pin_node, spef_text, spice_lines, spice_n
 from egret.spice.deck import render
 from egret.spice.run import Run, run_many
 
-PATHS = ("p5", "p6", "p8")
+PATHS = ("p5", "p6", "p8", "r2", "s6")
 INPUT_SLEW_TAU = 2.0                     # 20-80 input slew, in tau of the corner
 OUTPUT_LOAD = 10e-15                     # F on every output port
 WINDOW_ARRIVALS = 3.0                    # transient window after the input ramp, in OpenSTA path delays
@@ -226,6 +226,8 @@ def time_corner(flow, path: TimedPath, cells: dict, corner, library: Path, slew:
     spef.write_text(spef_text(path, nets, cells))
     settings = sta_settings(flow.root, path, library, spef, folder / f"{path.name}.sdf", slew)
     sta = run_sta(folder, settings, path.name, flow.build)
+    if path.constants and not sta.disabled:
+        raise PathError(f"{folder / path.name}.log: side inputs held, but no arc disabled under case analysis")
     sdf_read_back(folder, settings, sta, flow.build)
     return nets, sta
 

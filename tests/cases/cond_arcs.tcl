@@ -1,5 +1,6 @@
-# The caller sets library (cond_arcs.lib or cond_slews.lib), side_b (0 or 1) and
-# cond_default_arcs (0 or 1), then sources this file.
+# The caller sets library (cond_arcs.lib, cond_slews.lib or side_slews.lib), side_b (0 or 1),
+# cond_default_arcs (0 or 1) and optionally disable_constant (1 to run sta/case_analysis.tcl),
+# then sources this file.
 set folder [file dirname [file normalize [info script]]]
 
 if {!$cond_default_arcs} {
@@ -14,6 +15,10 @@ create_clock -name virtual -period 1
 set_input_delay 0 -clock virtual [get_ports A]
 set_output_delay 0 -clock virtual [get_ports Y]
 set_case_analysis $side_b [get_ports B]
+if {[info exists disable_constant] && $disable_constant} {
+  source [file join $folder .. .. sta case_analysis.tcl]
+  puts "DISABLED [disable_constant_arcs]"
+}
 
 # A TO Y ARRIVAL AND Y SLEW
 set path_end [lindex [find_timing_paths -from [get_ports A] -to [get_ports Y] -path_delay max] 0]
