@@ -262,6 +262,8 @@ Each path of `paths/` is a structural Verilog netlist with its SDC. The switchin
 | p5 | inv_8 A, nand3_1 A@B1C1, nor2b_1 A@B_N1, a21oi_2 A1@A21B10, xor2_1 A@B0 |
 | p6 | nand3_1 B@A1C1, a21oi_2 B1@A10A21, mux2_1 A0@A11S0, xor2_1 B@A1, nor2b_1 B_N@A0, inv_8 A |
 | p8 | xor2_1 A@B1, mux2_1 S@A00A11, nand3_1 C@A1B1, inv_8 A, a21oi_2 A2@A11B10, nor2b_1 A@B_N1, mux2_1 A1@A00S1, xor2_1 B@A0 |
+| r2 | nand3_1 A@B1C1, xor2_1 A@B0, inv_8 A, xor2_1 B@A0, xor2_1 A@B1 |
+| s6 | xor2_1 A@B0, xor2_1 B@A0, nand3_1 B@A1C1, a21oi_2 A2@A11B10, nor2b_1 A@B_N1 |
 
 In p8 the inv_8 output also drives a nand3_1 and an xor2_1 whose outputs go to the ports `side1` and `side2`. `egret paths` traces each netlist from `in` to `out` through the arcs of `arcs.json` and refuses a side input that no case analysis holds or a state that no arc sensitises. Every sink of a signal net is reached by its own 100 µm of Metal2, with 2.53519 Ω and 0.169121 fF a micron from the Metal2 row of the layer RC table of the ihp-sg13g2 platform in OpenROAD-flow-scripts (a copy is in `tests/fixtures/`). Each wire is four π sections, written as SPEF for OpenSTA and placed as the same resistors and capacitors in the ngspice top level, which is generated from the same netlist with the extracted cells of the libraries. The input is a straight ramp of 2 τ of the corner (20 to 80 %), and each output port carries 10 fF, both as the SDC states them.
 
@@ -269,9 +271,9 @@ In p8 the inv_8 output also drives a nand3_1 and an xor2_1 whose outputs go to t
 
 The gate is 10 % of the path delay, for each path, launch and written corner. A path whose cell or conditional arc is out of a corner's library is not timed there, and its pending row must name the part's row. A written corner where a path cannot be timed fails the step. Stage errors compare OpenSTA's arrival at each cell output with the ngspice crossing at the same node. They are reported and not gated.
 
-OpenSTA 3.1 takes a pin's delay from the arc whose `when` holds, but its output slew from the greatest of all arcs into the pin. The arcs whose `when` is false count, and so do the arcs from the held side inputs, at the zero slew of a held port. `egret paths` sets each stage's greatest slew against the active arc's, both looked up in our tables, and gives what the difference costs the next stage's delay (`doc/paths.md`). `sta/time_path.tcl` leaves `sta_cond_default_arcs_enabled` at 1, because at 0 OpenSTA finds no path through p5 or p8.
+OpenSTA 3.1 takes a pin's delay from the arc whose `when` holds, but its output slew from the greatest of all arcs into the pin. The arcs whose `when` is false count, and so do the arcs from the held side inputs, at the zero slew of a held port (`tests/test_sta_conditional.py`). Below 1 V those arcs can be several times slower than the active one. `sta/time_path.tcl` therefore sources `sta/case_analysis.tcl` after the SDC and runs `disable_constant_arcs`, which disables with `set_disable_timing` every arc that case analysis has already disabled by constant, so that each slew follows the active arc and no delay moves. The README states the same for a user. `egret paths` refuses a run that reports no disabled arc on a path with held side inputs, and `doc/paths.md` sets each stage's slew in OpenSTA against the active arc's and the greatest of all arcs from our tables, with what the greatest would cost the next stage. At both 0.40 V corners OpenSTA's slew equals the active arc's, and at typ_1p20V_25C it lies 0.3 % to 3.5 % below it, where OpenSTA drives the wire's effective capacitance. `sta/time_path.tcl` leaves `sta_cond_default_arcs_enabled` at 1, because at 0 OpenSTA finds no path through p5 or p8.
 
-With all three CI corners written, the paths are timed in weak and moderate inversion too. In the CI build of commit c6cfd0a (`doc/paths.md`) every path and launch is within the 10 % gate at every corner: worst +2.97 % at typ_1p20V_25C (strong inversion), −8.25 % at ss_0p40V_m40C (p8 rising launch, weak) and +5.66 % at sf_0p40V_m40C (p6 falling launch, weak). Stage by stage the errors are larger, with medians of the cell delay error of 3.9 % at typ (strong), 5.3 % at ss (weak), and at sf 3.1 % on moderate and 5.6 % on weak stages, and worst cases of 11.1 %, 20.7 % and 32.7 %. The worst stage at both 0.40 V corners is the same one, and the greatest-slew rule causes it. In p6's falling launch the held side input of a21oi_2 B1@A10A21 gives OpenSTA a falling slew of 1732 ns at ss where the active arc gives 686 ns (ngspice 736 ns), and 475 ns against 179 ns at sf (ngspice 178 ns). The next stage, mux2_1 A0@A11S0, then comes out 20.7 % slow at ss and 32.7 % at sf, of which the slew difference alone accounts for 26.8 % and 37.0 % of its ngspice delay. At typ the same stage costs 5.4 %. The greatest slew into that pin is 1.56 times the active arc's at typ, 2.53 times at ss and 2.66 times at sf, so the rule costs more below 1 V. The path errors stay within the gate because the other stages of p6 run a little fast, so a path with two such stages in a row could miss.
+r2 and s6 put several xor2_1 stages with a held side input in a row, where the greatest slew of all arcs is up to 2.6 times the active arc's at 0.40 V. In the CI build of commit f52cc11 (`doc/paths.md`) every path and launch is within the 10 % gate at every corner: worst −3.52 % at typ_1p20V_25C (p5 rising launch, strong inversion), −8.46 % at ss_0p40V_m40C (p8 rising launch, weak) and −6.01 % at sf_0p40V_m40C (r2 falling launch). Stage by stage the errors are larger. The median cell delay error is 4.0 % at typ (strong), 5.6 % at ss (weak), and at sf 3.1 % on moderate and 4.2 % on weak stages, with worst cases of −12.0 %, −20.4 % and −18.1 %. The cell delays run fast on average below 1 V (−5.2 % at ss and −5.9 % on the moderate stages at sf), which sets the sign of the path errors there.
 
 ## Unseen points and the corner left out
 
