@@ -28,8 +28,8 @@ First round
    * - 3
      - A 20 % sigma gate fails on sampling noise (nor2b_1 at ss_0p40V_m40C, σ/μ 0.29).
      - high
-     - Spread of ln(figure), pooled model, 35 % in CI and 20 % at release.
-     - The held-out sigma check in ``egret check`` (``test_heldout_bound_both_senses``, ``test_heldout_reports_the_worst_either_order`` and the refusals beside them in ``tests/test_sigma_check.py``) and ``test_spread_of_a_lognormal_sample_with_known_spread``. The CI build's twelve held-out figures at sf_0p40V_m40C are within 35 %, worst −31.9 % (``doc/method.md``). The release's 20 % is not built yet and stands under ``flow:sigma:release/*``.
+     - Spread of ln(figure) and a pooled model. The bound is the specification's 5 %, judged past the bootstrap 95 % interval of the held-out Monte Carlo sigma, so that the held-out sampling is left out (row P35).
+     - The held-out sigma check in ``egret check`` (``test_heldout_bound_both_signs``, ``test_heldout_bound_both_senses``, ``test_heldout_reports_the_worst_either_order``, ``test_error_past_the_interval`` and the refusals beside them in ``tests/test_sigma_check.py``), ``test_bootstrap_interval_of_a_normal_sample`` and ``test_spread_of_a_lognormal_sample_with_known_spread``. 7 of the 13 held-out delay pairs of set 37 miss, worst −25.7 %, so sf_0p40V_m40C carries no LVF (``doc/method.md``). The release is not built yet and stands under ``flow:sigma:release/*``.
    * - 4
      - One deck per point paid a model load each, an 80 ns window could not hold a 52 µs fall, and the arc count was short.
      - medium
@@ -710,7 +710,7 @@ An independent Monte Carlo check of the written CI libraries found the LVF sigma
    * - V10
      - The pooled scale of xor2_1 A@B1 and B@A1 rising missed its own fast training point by 48 % and 45 %, a miss that set 18 confirmed at 200 samples (+44.9 %) and that no held-out kind covered.
      - high
-     - A pooled scale that misses one of its own training points by more than 35 % takes the training points' residuals as a shape along ln(load). The two arc edges stand in the held-out set as review pairs.
+     - The training points' residuals are a shape along ln(load), now at every arc edge (row P35). The two arc edges stand in the held-out set as review pairs.
      - ``training_shape`` and the shape tests of ``tests/test_sigma.py``; ``tests/cases/sigma_review_pairs.csv``.
 
 One reviewer who had no part in the change read the issue, the plan's section on Monte Carlo and per-arc sigma and its review rows E1 and E3, and the change at commit 3715e46 with its build and the development scans. Its findings and what became of them:
@@ -792,7 +792,7 @@ One reviewer who had no part in the change read the issue, the plan's section on
    * - R25-14
      - With 12 samples a kind the 35 % bound sat about two standard deviations out.
      - low
-     - 20 samples a kind at one corner put it at about 2.6, and ``doc/method.md`` gives the chance of a false miss over the 20 pairs.
+     - 20 samples a kind at one corner. Under the 5 % bound of row P35 those 20 samples are what misses, and ``doc/method.md`` gives the measurement.
      - ``doc/method.md`` (Development scans and tries).
 
 The reviewer found sound: the per-kind seed streams and their limits, writing the delay's sigma alone with the slew's miss listed, the read-back of conditional arcs matched by sense, a written-figure miss leaving the corner out with its pairs in ``excluded.csv``, the moments measured against the corner's own nominal run and not written, and the figures of the held-out table against their files.
@@ -814,3 +814,8 @@ Repairs
      - high
      - ``disable_constant_arcs`` after the SDC.
      - r2 and s6 in the path gate.
+   * - P35
+     - Written sf sigma missed Monte Carlo by up to 42 %, under a 35 % gate.
+     - high
+     - Bound 5 % past the interval, LVF withheld on a miss, shape through every training point.
+     - Set 37 with the survey's pairs.

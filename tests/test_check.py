@@ -178,8 +178,8 @@ def test_sigma_row_without_a_kind_raises(row):
     ("left out: delay sigma at the switching point off by 38.54 % against 200 samples", False),
     ("not built yet: delay sigma at the switching point off by 38.52 %", False)])
 def test_sigma_exclusion_against_its_pending_row(tmp_path, reason, passed):
-    rows = [SIGMA_CORNER_ROW, SIGMA_ROW]
-    listed = [(CELL_KEY, left_out("38.52"))] + ([(SIGMA_KEY, reason)] if reason else [])
+    rows = [SIGMA_ROW]
+    listed = [(SIGMA_KEY, reason)] if reason else []
     verdict = judge(tmp_path, rows, listed)
     assert verdict.passed is passed
     if reason is None:
@@ -327,6 +327,16 @@ def test_unseen_points_met(library):
     assert len(table) == 12
     assert sorted(set(table.gate)) == ["random", "range", "review"]
     assert table.ratio.max() < 1e-3
+
+
+# A held-out sigma miss withholds the LVF and leaves the corner written; a corner row does not
+def test_unseen_points_of_a_corner_with_a_sigma_miss(library):
+    sigma = dict(SIGMA_ROW, corner=CORNER.name)
+    verdict, _ = unseen({CORNER.name: library}, heldout(), excluded(sigma))
+    assert verdict.passed, verdict.lines
+    verdict, _ = unseen({CORNER.name: library}, heldout(), excluded(dict(SIGMA_CORNER_ROW, corner=CORNER.name), sigma))
+    assert not verdict.passed
+    assert verdict.lines == [f"FAIL {CORNER.name}: written although excluded.csv leaves it out"]
 
 
 def test_unseen_points_missed(library):
@@ -496,7 +506,7 @@ def test_no_miss_and_no_row_passes():
 @pytest.mark.parametrize("rows, line", [
     ([CELL_ROW], "sg13g2_nand3_1/B@A1C1/rise missed but not in excluded.csv"),
     ([CELL_ROW, ARC_ROW, dict(ARC_ROW, edge="fall")], "sg13g2_nand3_1/B@A1C1/fall in excluded.csv but every figure passed"),
-    ([ARC_ROW], "1 arc edges and 0 held-out sigmas missed but 0 corner rows")])
+    ([ARC_ROW], "1 arc edges missed but 0 corner rows")])
 def test_excluded_that_differs_from_the_judged_figures_fails(rows, line):
     verdict = misses(JUDGED, rows)
     assert not verdict.passed
@@ -506,7 +516,7 @@ def test_excluded_that_differs_from_the_judged_figures_fails(rows, line):
 def test_corner_row_without_a_miss_fails():
     verdict = misses(JUDGED[1:], [dict(CELL_ROW, worst_pct="1.8")])
     assert not verdict.passed
-    assert verdict.lines == [f"FAIL {SF}: 0 arc edges and 0 held-out sigmas missed but 1 corner rows"]
+    assert verdict.lines == [f"FAIL {SF}: 0 arc edges missed but 1 corner rows"]
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -519,11 +529,12 @@ def test_corner_row_must_carry_the_worst_miss_in_both_orders(order):
     assert verdict.lines == [f"FAIL {SF}: corner row gives 5.28 %, the worst miss is 6.10 %"]
 
 
-def test_sigma_miss_alone_wants_a_corner_row():
-    verdict = misses(JUDGED[1:], [SIGMA_ROW])
+# A held-out sigma miss withholds the corner's LVF and leaves the corner written, so it wants no corner row
+def test_sigma_miss_alone_wants_no_corner_row():
+    assert misses(JUDGED[1:], [SIGMA_ROW]).passed
+    verdict = misses(JUDGED[1:], [SIGMA_CORNER_ROW, SIGMA_ROW])
     assert not verdict.passed
-    assert verdict.lines == [f"FAIL {SF}: 0 arc edges and 1 held-out sigmas missed but 0 corner rows"]
-    assert misses(JUDGED[1:], [SIGMA_CORNER_ROW, SIGMA_ROW]).passed
+    assert verdict.lines == [f"FAIL {SF}: 0 arc edges missed but 1 corner rows"]
 
 
 def test_corner_row_of_gate_and_sigma_misses_gives_the_gate():

@@ -180,7 +180,7 @@ def test_trained_corner_has_the_delay_sigma_alone(sigma_flow, monkeypatch, fast,
 
 
 # Twice the spread at 1 fF, falling to none of it at 9 fF, so at 3 fF the shape lies halfway in ln(load)
-def test_reshaped_sigma_follows_the_load(sigma_flow, monkeypatch):
+def test_sigma_shape_follows_the_load(sigma_flow, monkeypatch):
     import egret.liberty.build as build
     spread = np.sqrt(np.log1p(0.1 ** 2))
     scales = {("sf", "0p40V_m40C", edge.key, "delay", "output"): 1.0 for edge in (INV8_RISE, INV8_FALL)}
@@ -195,6 +195,10 @@ def test_reshaped_sigma_follows_the_load(sigma_flow, monkeypatch):
     sigmas, _ = sigma_tables(sigma_flow, SF_CORNER, [INV8_RISE, INV8_FALL], tables, None)
     row = np.sqrt(np.expm1((spread * np.array([2.0, np.sqrt(2.0), 1.0])) ** 2)) * 1e-11
     assert np.allclose(sigmas[INV8_RISE.key]["delay"].values, [row, row], rtol=1e-6, atol=0)
+
+    # a held-out miss at the corner withholds every table
+    withheld, ratios = sigma_tables(sigma_flow, SF_CORNER, [INV8_RISE, INV8_FALL], tables, None, withheld=True)
+    assert withheld == {INV8_RISE.key: {}, INV8_FALL.key: {}} and ratios == []
 
 
 def test_lvf_writes_the_delay_sigma_alone():

@@ -6,7 +6,8 @@ import pytest
 import egret.cells.montecarlo as montecarlo
 from egret.cells.montecarlo import (SET_COUNT, SET_STRIDE, MonteCarloError, TablePoint, all_seeds, copy_plan,
                                     copy_rows, coverage, draw_pairs, judge_copies, nominal_rows, point_at,
-                                    read_pairs, read_sets, run_copies, sample_points, set_pairs, table_points)
+                                    read_pairs, read_sets, review_kinds, run_copies, sample_points, set_pairs,
+                                    table_points)
 from egret.cells.transient import Measured, Point
 from egret.config import ConfigError, Flow, load_flow
 from egret.corners import Corner
@@ -24,11 +25,12 @@ def flow():
     return load_flow(ROOT, "ci")
 
 
-def flow_with(kit, sets, points=POINTS, root=ROOT, cells=1):
+def flow_with(kit, sets, points=POINTS, root=ROOT, cells=1, review_kinds=()):
     names = [f"sg13g2_cell{number}" for number in range(cells)]
     settings = {"build": "build", "profile": {"ci": {"montecarlo": sets, "cells": names}},
                 "montecarlo": {"seed_base": 100, "development_sets": [11], "points": points,
-                               "training_kinds": ["fast", "reference"], "heldout_kinds": ["middle", "switching"]}}
+                               "training_kinds": ["fast", "reference"], "heldout_kinds": ["middle", "switching"],
+                               "review_kinds": list(review_kinds)}}
     return Flow(root, "ci", settings, CORNERS, kit)
 
 
@@ -75,7 +77,7 @@ def test_profiles_as_planned(flow):
             if item.role == "training"] == [(34, "sf", "0p40V_m40C", 20, training_kinds)]
     assert [(item.number, item.corner, item.samples, item.edges, item.bound_pct, item.kinds, item.per_cell,
              item.pair_seed) for item in ci if item.role == "heldout"] \
-        == [(30, "sf_0p40V_m40C", 200, "draw", 35.0, heldout_kinds, 1, 25027)]
+        == [(37, "sf_0p40V_m40C", 200, "draw", 5.0, heldout_kinds, 1, 25027)]
 
     release = read_sets(flow, "release")
     assert sorted((item.number, item.process, item.condition.name, item.kinds) for item in release
@@ -86,11 +88,16 @@ def test_profiles_as_planned(flow):
     assert {item.samples for item in release} == {200}
     assert {(item.number, item.corner, item.edges, item.bound_pct, item.kinds) for item in release
             if item.role == "heldout"} \
-        == {(25, "sf_0p40V_m40C", "all", 20.0, heldout_kinds), (26, "fs_0p60V_125C", "all", 20.0, heldout_kinds)}
+        == {(25, "sf_0p40V_m40C", "all", 5.0, heldout_kinds), (26, "fs_0p60V_125C", "all", 5.0, heldout_kinds)}
 
 
 XOR2_REVIEW = [replace(INV8_RISE, cell="sg13g2_xor2_1", pin=pin, side=((other, 1),))
                for pin, other in (("A", "B"), ("B", "A"))]
+# the misses of the table-edge survey at sf_0p40V_m40C, falling and rising outputs
+ISSUE_REVIEW = [replace(INV8_FALL, cell="sg13g2_xor2_1", pin=pin, side=((other, 0),))
+                for pin, other in (("A", "B"), ("B", "A"))] + [
+    replace(INV8_RISE, cell="sg13g2_mux2_1", pin="A0", side=(("A1", 1), ("S", 0))),
+    replace(INV8_FALL, cell="sg13g2_a21oi_2", pin="B1", side=(("A1", 0), ("A2", 0)))]
 
 
 # Drawn CI pairs: every cell, every held-out kind, and a rising output at every kind, with the review pairs
@@ -98,16 +105,18 @@ XOR2_REVIEW = [replace(INV8_RISE, cell="sg13g2_xor2_1", pin=pin, side=((other, 1
 def ci_pairs(flow, edges):
     item = [item for item in read_sets(flow) if item.role == "heldout"][0]
     drawn = draw_pairs(edges, item.kinds, 1, 25027, "drive")
-    review = [(edge, kind) for edge, kind in read_pairs(flow.root / item.review, edges, item.kinds)]
+    review = [(edge, kind) for edge, kind in read_pairs(flow.root / item.review, edges,
+                                                         item.kinds + tuple(review_kinds(flow)))]
     return item, set_pairs(flow, item, edges), drawn, review
 
 
 def test_ci_draw_covers_the_profile(flow):
-    item, pairs, drawn, review = ci_pairs(flow, cell_edges(flow.cells) + XOR2_REVIEW)
+    item, pairs, drawn, review = ci_pairs(flow, cell_edges(flow.cells) + XOR2_REVIEW + ISSUE_REVIEW)
     assert pairs == drawn + [pair for pair in review if pair not in drawn]
     assert {edge.cell for edge, _ in pairs} == set(flow.cells)
-    assert {kind for _, kind in pairs} == set(item.kinds)
-    assert {kind for edge, kind in pairs if edge.edge == "rise"} == set(item.kinds)
+    assert {kind for _, kind in drawn} == set(item.kinds)
+    assert {kind for _, kind in pairs} == set(item.kinds) | {"slow_light", "slow_light_a0", "fast_light"}
+    assert set(item.kinds) <= {kind for edge, kind in pairs if edge.edge == "rise"}
 
 
 @pytest.mark.built
@@ -116,11 +125,14 @@ def test_ci_pairs_are_arc_edges_of_the_profile(flow):
     edges = edges_of(flow)
     item, pairs, drawn, review = ci_pairs(flow, edges)
     assert all(edge in edges for edge, _ in pairs) and len(drawn) == 6
-    assert [(edge.key, kind) for edge, kind in review] == [("sg13g2_xor2_1/A@B1/rise", "drive"),
-                                                           ("sg13g2_xor2_1/B@A1/rise", "drive")]
+    assert [(edge.key, kind) for edge, kind in review] == [
+        ("sg13g2_xor2_1/A@B1/rise", "drive"), ("sg13g2_xor2_1/B@A1/rise", "drive"),
+        ("sg13g2_xor2_1/B@A0/fall", "slow_light"), ("sg13g2_mux2_1/A0@A11S0/rise", "slow_light_a0"),
+        ("sg13g2_xor2_1/A@B0/fall", "slow_light"), ("sg13g2_a21oi_2/B1@A10A20/fall", "fast_light"),
+        ("sg13g2_inv_8/A@-/rise", "slow_light")]
     assert pairs == drawn + [pair for pair in review if pair not in drawn]
     assert {edge.cell for edge, _ in pairs} == set(flow.cells)
-    assert {kind for edge, kind in pairs if edge.edge == "rise"} == set(item.kinds)
+    assert set(item.kinds) <= {kind for edge, kind in pairs if edge.edge == "rise"}
 
 
 def test_seed_formula(kit):
@@ -265,8 +277,10 @@ def test_profile_without_sets(kit):
 
 def test_table_points_of_the_flow(flow):
     points = table_points(flow)
-    assert list(points) == ["fast", "reference", "slow", "drive", "middle", "switching", "light", "heavy"]
+    assert list(points) == ["fast", "reference", "slow", "drive", "middle", "switching", "light", "heavy",
+                            "slow_light", "slow_light_a0", "fast_light"]
     assert points["drive"] == TablePoint("drive", 1.0, 100.0)
+    assert points["fast_light"] == TablePoint("fast_light", 0.745411, 1.62939)
     assert (points["light"], points["heavy"]) == (TablePoint("light", 1.0, 2.0), TablePoint("heavy", 25.0, 100.0))
     assert point_at(flow, "switching", 20e-9) == pytest.approx((500e-9, 2e-15), rel=1e-12)
     assert point_at(flow, "fast", 20e-9) == pytest.approx((10e-9, 300e-15), rel=1e-12)
@@ -384,10 +398,14 @@ def test_set_pairs_of_a_drawn_set(kit):
 
 # REVIEW PAIRS
 
-def review_set(kit, tmp_path, text):
+def review_set(kit, tmp_path, text, review_kinds=()):
     (tmp_path / "review.csv").write_text("cell,arc,edge,kind\n" + text)
-    flow = flow_with(kit, [dict(DRAWN, review="review.csv")], root=tmp_path)
+    flow = flow_with(kit, [dict(DRAWN, review="review.csv")], POINTS + [LATE], root=tmp_path,
+                     review_kinds=review_kinds)
     return flow, read_sets(flow)[0]
+
+
+LATE = {"kind": "late", "slew_tau": 50.0, "load_ff": 1.5}
 
 
 def pair_line(edge, kind):
@@ -410,6 +428,27 @@ def test_review_pair_refused(kit, tmp_path, line, message):
     flow, item = review_set(kit, tmp_path, line)
     with pytest.raises(MonteCarloError, match=message):
         set_pairs(flow, item, cell_edges(CELLS))
+
+
+# A review pair may take a kind of its own, which no drawn pair takes
+def test_review_pair_at_a_review_kind(kit, tmp_path):
+    edges = cell_edges(CELLS)
+    drawn = draw_pairs(edges, ("middle", "switching"), 1, 7, "middle")
+    late = (edges[1], "late")
+    flow, item = review_set(kit, tmp_path, pair_line(*late), review_kinds=["late"])
+    assert item.kinds == ("middle", "switching")
+    assert set_pairs(flow, item, edges) == drawn + [late]
+
+    flow, item = review_set(kit, tmp_path, pair_line(*late))
+    with pytest.raises(MonteCarloError, match="kind 'late' is not one of"):
+        set_pairs(flow, item, edges)
+
+
+def test_review_kind_that_is_no_point_is_refused(kit, tmp_path):
+    edges = cell_edges(CELLS)
+    flow, item = review_set(kit, tmp_path, pair_line(edges[1], "late"), review_kinds=["late", "later"])
+    with pytest.raises(ConfigError, match=r"review kinds \['later'\] are no kinds of point"):
+        set_pairs(flow, item, edges)
 
 
 # COVERAGE OF A HELD-OUT SET
@@ -439,6 +478,14 @@ def test_coverage_without_a_rising_output_at_one_kind(drawn_set):
 def test_coverage_refused(drawn_set, pairs, cells, message):
     with pytest.raises(MonteCarloError, match=message):
         coverage(drawn_set, pairs, cells, TABLE_POINTS)
+
+
+# A review kind beside the set's own kinds, but never in place of one
+def test_coverage_with_a_review_kind(drawn_set):
+    pairs = [(INV8_RISE, "middle"), (INV8_RISE, "switching"), (INV8_FALL, "slow_light")]
+    coverage(drawn_set, pairs, {"sg13g2_inv_8"}, TABLE_POINTS, ("slow_light",))
+    with pytest.raises(MonteCarloError, match=r"kinds of point \['middle', 'slow_light'\]"):
+        coverage(drawn_set, pairs[::2], {"sg13g2_inv_8"}, TABLE_POINTS, ("slow_light",))
 
 
 # The rising output that follows its input is wanted at every kind but the one with the fastest input, the heavier

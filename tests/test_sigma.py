@@ -10,7 +10,7 @@ from egret.cells.edges import geometry_name
 from egret.cells.montecarlo import SampleSet, TablePoint
 from egret.corners import Condition, Corner
 from egret.model.features import Device, DeviceTable, delay_estimate
-from egret.model.sigma import (MISMATCH_FILE, SCALE_LIMIT, SET_COLUMNS, SHAPE_COLUMNS, SHAPE_PCT, SigmaError,
+from egret.model.sigma import (MISMATCH_FILE, SCALE_LIMIT, SET_COLUMNS, SHAPE_COLUMNS, SigmaError,
                                SigmaModels, at_bound, chain_with, condition_of, device_sigma, fit_models, fit_scales,
                                forward_ic, gm_over_id, heldout_errors, model_spreads, pelgrom_coefficients,
                                shape_path, shifted, sigma_corners, sigma_misses, sigma_over_mean, sigma_vt,
@@ -427,7 +427,7 @@ def test_shape_at_and_between_its_knots():
 
 
 def test_reshaped_model_needs_the_coordinate():
-    with pytest.raises(SigmaError, match="is reshaped and needs the point's place in the table"):
+    with pytest.raises(SigmaError, match="has a shape and needs the point's place in the table"):
         SHAPED.ratio(*SF, INV8_RISE.key, "delay", {"output": 0.1})
 
 
@@ -473,25 +473,29 @@ def measured_at(miss):
     return math.sqrt(math.log1p((sigma_over_mean(0.1) / (1 + miss)) ** 2))
 
 
-# The pooled spread is 0.1 at every point and misses the last by the fraction given, over or under
-@pytest.mark.parametrize("miss, reshaped", [(SHAPE_PCT / 100 - 1e-3, False), (SHAPE_PCT / 100 + 1e-3, True),
-                                            (-SHAPE_PCT / 100 + 1e-3, False), (-SHAPE_PCT / 100 - 1e-3, True)])
-def test_training_shape_past_its_limit(miss, reshaped):
+# The shape passes the model through every training point, however small the pooled scale's miss there,
+# over or under
+@pytest.mark.parametrize("miss", [1e-3, -1e-3, 0.35, -0.35])
+def test_training_shape_through_every_point(miss):
     measured = [0.1, 0.1, measured_at(miss)]
     shape = training_shape({"output": [0.1] * 3}, {"output": 1.0}, measured, [0.0, 2.0, 4.0])
-    if not reshaped:
-        assert shape is None
-    else:
-        assert shape[0] == (0.0, 2.0, 4.0)
-        assert shape[1] == pytest.approx((0.0, 0.0, math.log(measured[2] / 0.1)), abs=1e-12)
+    assert shape[0] == (0.0, 2.0, 4.0)
+    assert shape[1] == pytest.approx((0.0, 0.0, math.log(measured[2] / 0.1)), abs=1e-12)
+    model = SigmaModels({(*SF, INV8_RISE.key, "delay", "output"): 1.0}, {(*SF, INV8_RISE.key, "delay"): shape})
+    assert model.spread(*SF, INV8_RISE.key, "delay", {"output": [0.1] * 3}, [0.0, 2.0, 4.0]) \
+        == pytest.approx(measured, rel=1e-12)
+
+
+def test_training_shape_refuses_a_point_without_its_place():
+    with pytest.raises(SigmaError, match="no place in the table"):
+        training_shape({"output": [0.1] * 3}, {"output": 1.0}, [0.1, 0.1, 0.2], [0.0, math.nan, 4.0])
 
 
 def test_training_shape_averages_the_points_at_one_load():
     shape = training_shape({"output": [0.1] * 3}, {"output": 1.0}, [0.2, 0.15, 0.1], [1.0, 1.0, 3.0])
     assert shape[0] == (1.0, 3.0)
     assert shape[1] == pytest.approx((math.log(3.0) / 2, 0.0), abs=1e-12)
-    with pytest.raises(SigmaError, match="training points at two places"):
-        training_shape({"output": [0.1] * 3}, {"output": 1.0}, [0.2, 0.15, 0.1], [1.0, 1.0, 1.0])
+    assert training_shape({"output": [0.1] * 3}, {"output": 1.0}, [0.2, 0.15, 0.1], [1.0, 1.0, 1.0]) is None
 
 
 # PARTS OF A TABLE ROW
@@ -518,10 +522,13 @@ def test_table_parts_refuses(row):
 
 # MODEL OF A PROFILE FROM THE SAMPLES
 
+PLACES = {"fast": 0.0, "reference": 1.5, "slow": 3.0}    # ln(load / 1 fF) of each training kind
+
+
 def training_rows(number, process, factor, role="training", kinds=("fast", "slow")):
     return [{"set": number, "role": role, "process": process, "condition": "0p40V_m40C", "edge_key": INV8_RISE.key,
-             "kind": kind, "figure": figure, "spread": factor * 0.1, "predictor_output": 0.1,
-             "predictor_inner": math.nan}
+             "kind": kind, "figure": figure, "spread": factor * 0.1, "coordinate": PLACES[kind],
+             "predictor_output": 0.1, "predictor_inner": math.nan}
             for kind in kinds for figure in ("delay", "transition")]
 
 
@@ -537,9 +544,10 @@ def test_fit_models_stores_a_shape():
             row["spread"] = 0.4
     models = fit_models(pd.DataFrame(rows, columns=SET_COLUMNS), [INV8_RISE.key], TRAINED_KINDS)
     assert models.scales[(*SF, INV8_RISE.key, "delay", "output")] == pytest.approx(2.0, rel=1e-12)
-    (key, (coordinates, residuals)), = models.shapes.items()
-    assert key == (*SF, INV8_RISE.key, "delay") and coordinates == (0.0, 3.0)
+    coordinates, residuals = models.shapes[(*SF, INV8_RISE.key, "delay")]
+    assert coordinates == (0.0, 3.0)
     assert residuals == pytest.approx((-math.log(2.0), math.log(2.0)), rel=1e-12)
+    assert models.shapes[(*SF, INV8_RISE.key, "transition")] == ((0.0, 3.0), (0.0, 0.0))
     assert models.spread(*SF, INV8_RISE.key, "delay", {"output": [0.1, 0.1]}, [0.0, 3.0]) \
         == pytest.approx([0.1, 0.4], rel=1e-12)
 
@@ -660,7 +668,7 @@ def test_build_sigma_with_an_unknown_arc_edge(profile):
 
 # HELD-OUT PAIRS
 
-HELDOUT = SampleSet(24, "heldout", "sf", Condition(0.4, -40.0), 200, "sf_0p40V_m40C", "pairs.csv", 35.0,
+HELDOUT = SampleSet(24, "heldout", "sf", Condition(0.4, -40.0), 200, "sf_0p40V_m40C", "pairs.csv", 5.0,
                     ("middle", "switching"))
 POINTS = {"middle": TablePoint("middle", 8.0, 30.0), "switching": TablePoint("switching", 25.0, 2.0)}
 MODELS = SigmaModels({(*SF, edge.key, figure, "output"): 1.0 for edge in (INV8_RISE, INV8_FALL)
@@ -668,21 +676,24 @@ MODELS = SigmaModels({(*SF, edge.key, figure, "output"): 1.0 for edge in (INV8_R
 
 
 def heldout_table(ratios: dict, samples=200, predictor=None):
-    """Rows of (arc edge, kind, figure) whose model predicts sigma/mu 0.1, at the measured sigma/mu given."""
+    """Rows of (arc edge, kind, figure) whose model predicts sigma/mu 0.1, at the measured sigma/mu given, on a
+    nominal of 1 s and an interval of the sample sigma alone, so the error judged is the error against it."""
     s = math.sqrt(math.log1p(0.1 ** 2)) if predictor is None else predictor
     return pd.DataFrame([{"set": 24, "role": "heldout", "corner": "sf_0p40V_m40C", "edge_key": key, "kind": kind,
                           "coordinate": math.log(POINTS[kind].load_ff), "figure": figure, "samples": samples,
-                          "ratio": ratio, "predictor_output": s, "predictor_inner": math.nan}
+                          "ratio": ratio, "sigma": ratio, "sigma_low": ratio, "sigma_high": ratio, "nominal": 1.0,
+                          "predictor_output": s, "predictor_inner": math.nan}
                          for (key, kind, figure), ratio in ratios.items()])
 
 
-@pytest.mark.parametrize("measured, passed", [(0.1 / 1.349, True), (0.1 / 1.351, False),
-                                              (0.1 / 0.651, True), (0.1 / 0.649, False)])
+@pytest.mark.parametrize("measured, passed", [(0.1 / 1.049, True), (0.1 / 1.051, False),
+                                              (0.1 / 0.951, True), (0.1 / 0.949, False)])
 def test_heldout_bound_both_senses(measured, passed):
     errors = heldout_errors(heldout_table({(INV8_FALL.key, "middle", "delay"): measured}), MODELS, [HELDOUT])
     row = errors.iloc[0]
     assert row.predicted == pytest.approx(0.1, rel=1e-9)
     assert row.error_pct == pytest.approx(100 * (0.1 - measured) / measured, rel=1e-9)
+    assert row.judged_pct == pytest.approx(row.error_pct, rel=1e-9)
     assert bool(row.passed) is passed
 
 
@@ -722,6 +733,6 @@ def test_misses_count_only_the_written_figure(delay, transition):
     assert [(row["edge"], row["kind"]) for row in rows] == [("fall", "middle"), ("fall", "switching")]
     assert rows[0]["figure"] == "delay sigma at the middle point (8 tau, 30 fF)"
     assert rows[0]["worst_pct"] == pytest.approx(100 * (0.1 - delay) / delay, abs=0.01)
-    assert rows[0]["ratio"] == pytest.approx(abs(0.1 - delay) / delay / 0.35, rel=1e-3)
+    assert rows[0]["ratio"] == pytest.approx(abs(0.1 - delay) / delay / 0.05, rel=1e-3)
     assert rows[1]["worst_pct"] == pytest.approx(-50.0)
     assert sigma_misses("fs_0p60V_125C", heldout_errors(table, MODELS, [HELDOUT]), POINTS) == []

@@ -167,6 +167,16 @@ def heldout_kinds(flow: Flow) -> list[str]:
     return list(flow.section("montecarlo")["heldout_kinds"])
 
 
+def review_kinds(flow: Flow) -> list[str]:
+    """Kinds of point that only review pairs take, each a miss found off the gate at its own place."""
+    kinds = list(flow.section("montecarlo").get("review_kinds", []))
+    points = table_points(flow)
+    unknown = [kind for kind in kinds if kind not in points]
+    if unknown:
+        raise ConfigError(f"flow.toml: [montecarlo] review kinds {unknown} are no kinds of point")
+    return kinds
+
+
 def read_pairs(path: Path, edges: list[ArcEdge], kinds: tuple[str, ...]) -> list[tuple[ArcEdge, str]]:
     """The (arc edge, kind of point) pairs of a held-out CSV, each arc edge one of the profile's."""
     if not path.exists():
@@ -214,10 +224,11 @@ def set_pairs(flow: Flow, item: SampleSet, edges: list[ArcEdge]) -> list[tuple[A
         pairs = draw_pairs(edges, item.kinds, item.per_cell, item.pair_seed, fastest_kind(item.kinds, table_points(flow)))
     else:
         pairs = read_pairs(flow.root / item.edges, edges, item.kinds)
+    review = tuple(kind for kind in review_kinds(flow) if kind not in item.kinds) if item.review else ()
     if item.review:
-        pairs += [pair for pair in read_pairs(flow.root / item.review, edges, item.kinds) if pair not in pairs]
+        pairs += [pair for pair in read_pairs(flow.root / item.review, edges, item.kinds + review) if pair not in pairs]
     if item.role == "heldout":
-        coverage(item, pairs, {edge.cell for edge in edges}, table_points(flow))
+        coverage(item, pairs, {edge.cell for edge in edges}, table_points(flow), review)
     return pairs
 
 
@@ -226,14 +237,16 @@ def fastest_kind(kinds, points: dict) -> str:
     return min(kinds, key=lambda kind: (points[kind].slew_tau, -points[kind].load_ff, kind))
 
 
-def coverage(item: SampleSet, pairs: list[tuple[ArcEdge, str]], cells: set[str], points: dict) -> None:
-    """A held-out set holds every cell and every kind it names, and a rising output at every kind but the one
-    with the fastest input, as a rising slew at sf follows its input."""
+def coverage(item: SampleSet, pairs: list[tuple[ArcEdge, str]], cells: set[str], points: dict,
+             review: tuple[str, ...] = ()) -> None:
+    """A held-out set holds every cell and every kind it names, besides them only the kinds of its review pairs,
+    and a rising output at every kind it names but the one with the fastest input, as a rising slew at sf follows
+    its input."""
     missing = cells - {edge.cell for edge, _ in pairs}
     if missing:
         raise MonteCarloError(f"Monte Carlo {item.name}: no pair of {', '.join(sorted(missing))}")
     kinds = {kind for _, kind in pairs}
-    if kinds != set(item.kinds):
+    if not set(item.kinds) <= kinds <= set(item.kinds) | set(review):
         raise MonteCarloError(f"Monte Carlo {item.name}: kinds of point {sorted(kinds)}, the set names "
                               f"{sorted(item.kinds)}")
     rising = {kind for edge, kind in pairs if edge.edge == "rise"}

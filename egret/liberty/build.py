@@ -125,9 +125,9 @@ def worst_row(rows: pd.DataFrame) -> pd.Series:
 
 
 def corner_misses(corner: str, judged: pd.DataFrame, edges: list[ArcEdge], sigma: list[dict] = ()) -> list[dict]:
-    """The excluded.csv rows of one corner: none when every arc edge and held-out sigma passed, else the
-    corner and each miss. The corner row gives the worst gate miss, or the worst sigma miss when the gate
-    missed nothing."""
+    """The excluded.csv rows of one corner: a row for each held-out sigma that missed, and when an arc edge
+    missed at a gate point, the corner with its worst miss and each arc edge that missed. A sigma miss withholds
+    the corner's LVF, not the corner."""
     misses = []
     for edge in edges:
         rows = judged[judged.edge_key == edge.key]
@@ -140,20 +140,14 @@ def corner_misses(corner: str, judged: pd.DataFrame, edges: list[ArcEdge], sigma
                        "figure": f"{miss.edge} {miss.figure} at a {miss.gate} point",
                        "worst_pct": round(float(miss.worst_pct), 2), "worst_ps": round(float(miss.worst_ps), 1),
                        "kind": "", "ratio": float(miss.ratio)})
-    sigma = list(sigma)
-    if not misses and not sigma:
-        return []
-    if misses:
-        worst = max(misses, key=lambda row: row["ratio"])
-        text = f"{len(misses)} arc edges missed, worst {worst['cell']} {worst['arc']} {worst['figure']}"
-        if sigma:
-            text += f", and {len(sigma)} held-out sigmas"
-    else:
-        worst = max(sigma, key=lambda row: row["ratio"])
-        text = f"{len(sigma)} held-out sigmas missed, worst {worst['cell']} {worst['arc']} {worst['figure']}"
-    whole = {"corner": corner, "cell": "*", "arc": "*", "edge": "*", "scope": "corner", "figure": text,
+    sigma = [{key: value for key, value in row.items() if key != "ratio"} for row in sigma]
+    if not misses:
+        return sigma
+    worst = max(misses, key=lambda row: row["ratio"])
+    whole = {"corner": corner, "cell": "*", "arc": "*", "edge": "*", "scope": "corner",
+             "figure": f"{len(misses)} arc edges missed, worst {worst['cell']} {worst['arc']} {worst['figure']}",
              "worst_pct": worst["worst_pct"], "worst_ps": worst["worst_ps"], "kind": ""}
-    return [whole] + [{key: value for key, value in row.items() if key != "ratio"} for row in misses + sigma]
+    return [whole] + [{key: value for key, value in row.items() if key != "ratio"} for row in misses] + sigma
 
 
 def build_corner(flow: Flow, corner, header: dict, areas: dict, heldout: pd.DataFrame, devices, speeds,
@@ -170,13 +164,13 @@ def build_corner(flow: Flow, corner, header: dict, areas: dict, heldout: pd.Data
     # A corner is written whole or not at all, because OpenSTA 3.1 drops every
     # path through a pin without an arc and says nothing.
     excluded = corner_misses(corner.name, pd.DataFrame(judged), edges, heldout_sigma_misses(flow, corner.name))
-    if excluded:
+    if any(row["scope"] != "sigma" for row in excluded):
         return judged, excluded, grids, None
 
     by_arc: dict[tuple, list[ArcEdge]] = {}
     for edge in edges:
         by_arc.setdefault((edge.cell, edge.arc), []).append(edge)
-    sigmas, ratios = sigma_tables(flow, corner, edges, tables, devices)
+    sigmas, ratios = sigma_tables(flow, corner, edges, tables, devices, withheld=bool(excluded))
     unconditional = unconditional_tables(edges, tables)
     if ratios:
         sigmas.update(unconditional_tables(edges, sigmas, WRITTEN_FIGURES))
@@ -212,14 +206,16 @@ def heldout_sigma_misses(flow: Flow, corner: str) -> list[dict]:
     return sigma_misses(corner, heldout_errors(table, models, read_sets(flow)), table_points(flow))
 
 
-def sigma_tables(flow: Flow, corner, edges: list[ArcEdge], tables: dict, devices) -> tuple[dict, list]:
-    """LVF sigma of each arc edge at every index point of its nominal tables, from the sigma model there."""
+def sigma_tables(flow: Flow, corner, edges: list[ArcEdge], tables: dict, devices,
+                 withheld: bool = False) -> tuple[dict, list]:
+    """LVF sigma of each arc edge at every index point of its nominal tables, from the sigma model there, or
+    none where the corner has no sigma or a held-out sigma missed."""
     from egret.cells.montecarlo import read_sets
 
     models = SigmaModels.load(flow.build / "models" / "sigma.csv")
     coefficients = pelgrom_coefficients(flow.kit.models / MISMATCH_FILE)
     sigmas, ratios = {}, []
-    if corner.name not in sigma_corners([corner], models, read_sets(flow)):
+    if withheld or corner.name not in sigma_corners([corner], models, read_sets(flow)):
         return {edge.key: {} for edge in edges}, ratios
     for edge in edges:
         model = EdgeModel.load(model_path(flow.build, corner.condition.name, edge.key))

@@ -147,7 +147,7 @@ def judge_unseen(libraries: dict, heldout: pd.DataFrame, edges: list, corners: l
                 passed = False
                 lines.append(f"FAIL {corner.name}: neither written nor left out")
             continue
-        if not out.empty:
+        if not out[out.scope != "sigma"].empty:
             passed = False
             lines.append(f"FAIL {corner.name}: written although excluded.csv leaves it out")
             continue
@@ -286,12 +286,10 @@ def judge_misses(excluded: pd.DataFrame, judged: pd.DataFrame, corners: list, bo
         edges = out[out.scope == "edge"]
         have = set(edges.cell + "/" + edges.arc + "/" + edges.edge)
         whole = out[out.scope == "corner"]
-        sigma = out[out.scope == "sigma"]
         faults += [f"{key} missed but not in excluded.csv" for key in sorted(want - have)]
         faults += [f"{key} in excluded.csv but every figure passed" for key in sorted(have - want)]
-        if (bool(want) or not sigma.empty) != (len(whole) == 1):
-            faults.append(f"{len(want)} arc edges and {len(sigma)} held-out sigmas missed but {len(whole)} "
-                          f"corner rows")
+        if bool(want) != (len(whole) == 1):
+            faults.append(f"{len(want)} arc edges missed but {len(whole)} corner rows")
         elif want:
             worst = float(missed.loc[missed.ratio.idxmax(), "worst_pct"])
             if abs(float(whole.worst_pct.iloc[0]) - worst) > 0.01:

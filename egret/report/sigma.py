@@ -5,7 +5,7 @@ import pandas as pd
 
 from egret.liberty.read import KINDS, read_arcs
 from egret.liberty.writer import SIGMA_TABLES
-from egret.model.sigma import SIGMA_FIGURES, SigmaError, SigmaModels, heldout_errors, sigma_corners
+from egret.model.sigma import INTERVAL, SIGMA_FIGURES, WRITTEN_FIGURES, SigmaError, SigmaModels, heldout_errors, sigma_corners
 from egret.report.check import CheckError, Verdict
 
 SIGMA_OF = {nominal: sigma for sigma, nominal in SIGMA_TABLES.items()}
@@ -15,7 +15,7 @@ SIGMA_OF = {nominal: sigma for sigma, nominal in SIGMA_TABLES.items()}
 
 def judge_heldout(errors: pd.DataFrame, sets: list, planned: dict, excluded: pd.DataFrame,
                   libraries: dict) -> Verdict:
-    """Every held-out pair within its bound, or its corner left out with the pair in excluded.csv.
+    """Every held-out pair within its bound, or the pair in excluded.csv and its corner's LVF withheld.
 
     The pairs judged are the pairs planned for the set, each with both figures. The plan's cover of every cell,
     every kind of point and a rising output where one is wanted is checked where the pairs are drawn
@@ -44,32 +44,37 @@ def judge_heldout(errors: pd.DataFrame, sets: list, planned: dict, excluded: pd.
         unwritten = mine[~mine.written.astype(bool)]
         want = {(item.corner, row.edge_key, row.kind) for row in misses.itertuples(index=False)}
         have = {entry for entry in listed if entry[0] == item.corner}
+        library = libraries.get(item.corner)
+        carried = sorted({name for arc in read_arcs(library) for name in (arc.sigma or {})}) if library else []
+        if want and carried:
+            passed = False
+            lines.append(f"FAIL {item.corner}: {len(want)} held-out sigmas missed, but the library carries "
+                         f"{', '.join(carried)}")
         for corner, key, kind in sorted(want):
             pair = misses[(misses.edge_key == key) & (misses.kind == kind)]
-            worst = float(pair.error_pct.loc[pair.error_pct.abs().idxmax()])
-            if libraries.get(corner) is not None:
+            worst = float(pair.judged_pct.loc[pair.judged_pct.abs().idxmax()])
+            if (corner, key, kind) not in have:
                 passed = False
-                lines.append(f"FAIL {corner} {key} at the {kind} point: sigma off by {worst:+.2f} %, and the "
-                             f"corner is written")
-            elif (corner, key, kind) not in have:
-                passed = False
-                lines.append(f"FAIL {corner} {key} at the {kind} point: sigma off by {worst:+.2f} %, not in "
-                             f"excluded.csv")
+                lines.append(f"FAIL {corner} {key} at the {kind} point: sigma off by {worst:+.2f} % past its "
+                             f"interval, not in excluded.csv")
             else:
-                lines.append(f"left out {corner}: {key} at the {kind} point, sigma off by {worst:+.2f} %")
+                lines.append(f"withheld at {corner}: {key} at the {kind} point, sigma off by {worst:+.2f} % past "
+                             f"its interval")
         for corner, key, kind in sorted(have - want):
             passed = False
             lines.append(f"FAIL {corner} {key} at the {kind} point: in excluded.csv but within the bound")
         written = mine[mine.written.astype(bool)]
-        worst = written.loc[written.error_pct.abs().idxmax()]
-        lines.append(f"{item.corner}: {len(written)} written figures of {len(mine) // 2} pairs, {len(misses)} past "
-                     f"{item.bound_pct:g} %, worst {worst.edge_key} {worst.figure} at the {worst.kind} point "
-                     f"{worst.error_pct:+.1f} %")
+        worst = written.loc[written.judged_pct.abs().idxmax()]
+        lines.append(f"{item.corner}: {len(written)} {' and '.join(WRITTEN_FIGURES)} figures of {len(mine) // 2} pairs, "
+                     f"{len(misses)} past "
+                     f"{item.bound_pct:g} % beyond the {100 * INTERVAL:g} % interval, worst {worst.edge_key} "
+                     f"{worst.figure} at the {worst.kind} point {worst.judged_pct:+.1f} % "
+                     f"({worst.error_pct:+.1f} % against the sample sigma)")
         for figure, group in unwritten.groupby("figure"):
-            worst = group.loc[group.error_pct.abs().idxmax()]
-            past = int((group.error_pct.abs() > item.bound_pct).sum())
+            worst = group.loc[group.judged_pct.abs().idxmax()]
+            past = int((group.judged_pct.abs() > item.bound_pct).sum())
             lines.append(f"not written, {figure}: {past} of {len(group)} past {item.bound_pct:g} %, worst "
-                         f"{worst.edge_key} at the {worst.kind} point {worst.error_pct:+.1f} %")
+                         f"{worst.edge_key} at the {worst.kind} point {worst.judged_pct:+.1f} %")
     return Verdict("sigma against held-out Monte Carlo", passed, lines)
 
 
@@ -88,10 +93,10 @@ def judge_lvf(libraries: dict, trained: set, kinds: tuple = ("cell_rise", "cell_
             carried = sorted({name for arc in read_arcs(path) for name in (arc.sigma or {})})
             if carried:
                 passed = False
-                lines.append(f"FAIL {corner}: no sigma is trained and held out here, but the library carries "
-                             f"{', '.join(carried)}")
+                lines.append(f"FAIL {corner}: no sigma is trained and held within its bound here, but the library "
+                             f"carries {', '.join(carried)}")
             else:
-                lines.append(f"{corner}: no sigma trained and held out, no sigma table written")
+                lines.append(f"{corner}: no sigma trained and held within its bound, no sigma table written")
             continue
         arcs = read_arcs(path)
         faults = []
@@ -120,6 +125,40 @@ def judge_lvf(libraries: dict, trained: set, kinds: tuple = ("cell_rise", "cell_
     if not written:
         raise CheckError("no library written, so no LVF to judge")
     return Verdict("LVF in every written library", passed, lines)
+
+
+def judge_written(errors: pd.DataFrame, libraries: dict, trained: set, edges: list) -> Verdict:
+    """The written LVF of each held-out pair, interpolated at its point, against the pair's Monte Carlo sigma
+    interval under the set's bound."""
+    from egret.liberty.grid import bilinear
+    from egret.model.sigma import past_interval
+
+    by_key = {edge.key: edge for edge in edges}
+    lines, passed, judged = [], True, 0
+    for corner in sorted(trained):
+        path = libraries.get(corner)
+        if path is None:
+            continue
+        arcs = {(arc.cell, arc.related_pin, arc.when): arc for arc in read_arcs(path)}
+        mine = errors[(errors.corner == corner) & errors.written.astype(bool) & (errors.figure == "delay")]
+        for row in mine.itertuples(index=False):
+            edge = by_key[row.edge_key]
+            arc = arcs.get((edge.cell, edge.pin, edge.when))
+            tables = (arc.sigma or {}).get(SIGMA_OF[f"cell_{edge.edge}"], []) if arc is not None else []
+            if len(tables) != 1:
+                raise CheckError(f"{path}: {edge.key} carries {len(tables)} {SIGMA_OF[f'cell_{edge.edge}']} tables")
+            index_1, index_2, values, _ = tables[0]
+            written = float(bilinear(index_1, index_2, values, row.slew, row.load))
+            error = past_interval(written, row.sigma_low, row.sigma_high)
+            judged += 1
+            mark = "pass" if abs(error) <= row.bound_pct else "FAIL"
+            passed &= mark == "pass"
+            lines.append(f"{mark} {corner} {edge.key} at the {row.kind} point: written {written * 1e9:.4g} ns, "
+                         f"Monte Carlo {row.sigma * 1e9:.4g} ns ({row.sigma_low * 1e9:.4g} to "
+                         f"{row.sigma_high * 1e9:.4g}), {error:+.1f} % past the interval (bound {row.bound_pct:g} %)")
+    if not judged:
+        lines.append("no LVF written, so none judged at the held-out pairs")
+    return Verdict("written LVF at the held-out pairs", passed, lines)
 
 
 def load_sets(path: Path) -> pd.DataFrame:
@@ -151,7 +190,16 @@ def run_sigma_checks(flow, libraries: dict, reports: Path, excluded: pd.DataFram
         raise CheckError(str(error)) from None
     verdict = judge_heldout(errors, sets, planned, excluded, libraries)
     errors.to_csv(reports / "sigma.csv", index=False, float_format="%.4g")
-    trained = sigma_corners(flow.corners, models, sets)
+    # A corner with a held-out sigma miss is written without LVF.
+    missed = set(errors[~errors.passed.astype(bool) & errors.written.astype(bool)].corner)
+    trained = sigma_corners(flow.corners, models, sets) - missed
     write_sigma_report(flow, sets, table, errors, edges, trained)
-    return [verdict, judge_lvf(libraries, trained),
-            judge_sta_sigma({name: path for name, path in libraries.items() if name in trained}, reports / "sigma_sta")]
+    with_lvf = {name: path for name, path in libraries.items() if name in trained and path is not None}
+    withheld = sorted(name for name in missed if libraries.get(name) is not None)
+    if with_lvf or not withheld:
+        read = judge_sta_sigma(with_lvf, reports / "sigma_sta")
+    else:
+        read = Verdict("OpenSTA reads the written sigma", True,
+                       [f"{name}: LVF withheld for its held-out sigma misses, so no library carries sigma to read"
+                        for name in withheld])
+    return [verdict, judge_lvf(libraries, trained), judge_written(errors, libraries, trained, edges), read]

@@ -9,7 +9,7 @@ from egret.cells.edges import geometry_name
 from egret.devices.sweep import load_fits
 from egret.model.features import DeviceTable
 from egret.paths.report import run_name
-from egret.model.sigma import WRITTEN_FIGURES, skew_standard_error
+from egret.model.sigma import BOOTSTRAP, INTERVAL, WRITTEN_FIGURES, skew_standard_error
 from egret.report.check import CheckError
 
 MARKERS = {"training": "o", "heldout": "s"}
@@ -39,9 +39,10 @@ def set_rows(flow, sets: list) -> list[str]:
 
 
 def point_rows(flow) -> list[str]:
-    from egret.cells.montecarlo import heldout_kinds, table_points, training_kinds
+    from egret.cells.montecarlo import heldout_kinds, review_kinds, table_points, training_kinds
 
-    roles = {**{kind: "training" for kind in training_kinds(flow)}, **{kind: "held out" for kind in heldout_kinds(flow)}}
+    roles = {**{kind: "training" for kind in training_kinds(flow)}, **{kind: "held out" for kind in heldout_kinds(flow)},
+             **{kind: "held out, review pairs" for kind in review_kinds(flow)}}
     lines = ["| kind | input slew (tau) | load (fF) | role |", "| --- | ---: | ---: | --- |"]
     for point in table_points(flow).values():
         lines.append(f"| {point.kind} | {point.slew_tau:g} | {point.load_ff:g} | {roles.get(point.kind, 'unused')} |")
@@ -56,7 +57,7 @@ def written_rows(flow, corners: list[str]) -> list[str]:
             raise CheckError(f"{path}: missing, run 'make liberty'")
         frames.append(pd.read_csv(path))
     if not frames:
-        return ["No library written."]
+        return ["No library carries LVF."]
     table = pd.concat(frames)
     head = "| arc edge | " + " | ".join(f"{corner} {figure}" for corner in corners for figure in WRITTEN_FIGURES) + " |"
     lines = [head, "| --- |" + " ---: |" * (len(WRITTEN_FIGURES) * len(corners))]
@@ -71,14 +72,17 @@ def written_rows(flow, corners: list[str]) -> list[str]:
 
 
 def heldout_rows(errors: pd.DataFrame) -> list[str]:
-    lines = ["| corner | arc edge | point | figure | written | measured | predicted | error | bound | mean shift "
-             "(standard error) | skew of ln (standard error) |",
-             "| --- | --- | --- | --- | --- | ---: | ---: | ---: | ---: | ---: | ---: |"]
+    lines = ["| corner | arc edge | point | figure | written | measured sigma/mu | Monte Carlo sigma, 95 % interval "
+             "(ns) | model sigma (ns) | error | past the interval | bound | mean shift (standard error) | skew of ln "
+             "(standard error) |",
+             "| --- | --- | --- | --- | --- | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: |"]
     for row in errors.sort_values(["edge_key", "kind", "figure"]).itertuples(index=False):
         shift_error = 100 * row.measured / math.sqrt(row.samples)
         skew_error = skew_standard_error(int(row.samples))
         lines.append(f"| {row.corner} | {row.edge_key} | {row.kind} | {row.figure} | {'yes' if row.written else 'no'} | "
-                     f"{row.measured:.4f} | {row.predicted:.4f} | {row.error_pct:+.1f} % | {row.bound_pct:g} % | "
+                     f"{row.measured:.4f} | {row.sigma * 1e9:.4g} ({row.sigma_low * 1e9:.4g} to "
+                     f"{row.sigma_high * 1e9:.4g}) | {row.predicted_sigma * 1e9:.4g} | {row.error_pct:+.1f} % | "
+                     f"{row.judged_pct:+.1f} % | {row.bound_pct:g} % | "
                      f"{100 * row.mean_shift:+.1f} % ({shift_error:.1f} %) | {row.skew:+.2f} ({skew_error:.2f}) |")
     return lines
 
@@ -147,10 +151,13 @@ def write_sigma_report(flow, sets: list, sets_table: pd.DataFrame, errors: pd.Da
         "pair of the cell's arc edges and table points by `alter`. sigma/mu is sqrt(exp(s^2) - 1) with s the spread "
         "of ln(figure). The sigma model gives s at every index point from the spread that the VT0 mismatch of every "
         "stage's on and off network gives through the edge model, the output stage and the internal stages each "
-        "with a scale of its own, and a shape along ln(load) where the pooled scales miss a training point by more "
-        "than 35 %. The written LVF tables hold sigma of the delay at every index point of a corner that is trained "
-        "and held out. The mean shift is the sample mean over the corner's own nominal run, less one. The mean shift "
-        "and skew are measured and not written.",
+        "with a scale of its own, times a shape along ln(load) that takes the model through every training point. "
+        "At a held-out pair the model's sigma, its sigma/mu times the corner's nominal run there, is set against the "
+        f"sample standard deviation of the pair's figure and its percentile bootstrap {100 * INTERVAL:g} % interval "
+        f"({BOOTSTRAP} resamples). The error judged is the least that the interval allows, and the bound is the "
+        "set's. A corner's library carries LVF tables, the delay's sigma at every index point, only when every "
+        "held-out delay figure meets the bound. The mean shift is the sample mean over the corner's own nominal run, "
+        "less one. The mean shift and skew are measured and not written.",
         "",
         "## Table points",
         "",

@@ -1,6 +1,6 @@
 # egret-path
 
-egret-path writes Liberty timing models for IHP sg13g2 standard cells at supplies below 1 V, where the transistors of a switching gate sit in weak and moderate inversion. Every table comes from our own ngspice runs on the kit's PSP models and the layouts extracted by `signoff extract`. We fit the charge-based EKV quantities (IS, n, VT0, IC and gm/ID) to the kit's NMOS and PMOS, use them as features of a Gaussian-process regression trained on sampled transistor-level runs, correct it at each written corner with that corner's own runs, and let the corrected regression fill delay, slew and energy tables. Monte Carlo runs with the kit's mismatch, trained at each corner's own process and condition, give each arc edge a delay sigma at every index point, which the libraries of the corners below 1 V carry as LVF tables. A corner is written whole or not at all. When any arc edge misses its bound at an unseen point, the corner's library is not written, and `signoff/pending` lists the corner and every arc edge that missed, each with its measured error.
+egret-path writes Liberty timing models for IHP sg13g2 standard cells at supplies below 1 V, where the transistors of a switching gate sit in weak and moderate inversion. Every table comes from our own ngspice runs on the kit's PSP models and the layouts extracted by `signoff extract`. We fit the charge-based EKV quantities (IS, n, VT0, IC and gm/ID) to the kit's NMOS and PMOS, use them as features of a Gaussian-process regression trained on sampled transistor-level runs, correct it at each written corner with that corner's own runs, and let the corrected regression fill delay, slew and energy tables. Monte Carlo runs with the kit's mismatch, trained at each corner's own process and condition, give each arc edge a delay sigma at every index point. A corner's library carries them as LVF tables only when the sigma meets its 5 % bound at every held-out Monte Carlo pair, and otherwise carries no LVF, with each pair that missed on `signoff/pending`. A corner is written whole or not at all. When any arc edge misses its bound at an unseen point, the corner's library is not written, and `signoff/pending` lists the corner and every arc edge that missed, each with its measured error.
 
 ## Set-up
 
@@ -53,7 +53,7 @@ Each step is a make target that reads the files of the step before. Results are 
 | `heldout-runs` | `cells/heldout.csv` (random points, range corners and `tests/cases/review_points.csv`), delay and slew only, on a window too short for the energy |
 | `mc-runs` | `cells/mc.csv`, Monte Carlo samples of the kit's mismatch at each set's pairs of arc edge and table point in decks of cell copies (`decks/cell_montecarlo_copies.sp`), and `cells/mc_nominal.csv`, the held-out corner's nominal run at each held-out pair |
 | `models` | `models/CONDITION/*.json`, the global model of each arc edge with the correction of each corner at that condition, and `models/sigma.csv` and `sigma_sets.csv`, the sigma model of each arc edge |
-| `liberty` | `lib/egret_sg13g2_CORNER.lib` for each corner written, with LVF delay sigma where the corner has a sigma model, `lib/sigma_CORNER.csv`, `lib/excluded.csv`, `lib/heldout_errors.csv` |
+| `liberty` | `lib/egret_sg13g2_CORNER.lib` for each corner written, with LVF delay sigma where the corner has a sigma model that meets its held-out bound, `lib/sigma_CORNER.csv`, `lib/excluded.csv`, `lib/heldout_errors.csv` |
 | `check` | `reports/check.txt`, `reports/unseen.csv`, `reports/mapping/CORNER/`, `reports/sigma.csv`, `reports/sigma.md` with `reports/figures/sigma_ic.png`, and `reports/sigma_sta/` |
 | `transfer` | `reports/transfer.md` and `.csv`, the gate points judged on the global model alone, the corrected model and the written tables |
 | `paths` | `paths/CORNER/PATH.spef`, `.sdf` and OpenSTA logs, `reports/paths.txt`, `paths.csv`, `path_stages.csv`, `path_slew_costs.csv` and `paths.md` |
