@@ -141,7 +141,7 @@ Pin capacitance is the charge drawn from the input source over each edge divided
 
 Mismatch comes from the kit's `mos_{p}_mismatch` sections of `cornerMOSlv.lib`, which draw delvto, factuo, w and l of every device instance with the Pelgrom scaling of `sg13g2_moslv_mod_mismatch.lib`. Every finger of the extracted netlists is its own instance and gets its own draw. A Monte Carlo deck (`decks/cell_montecarlo_copies.sp`) holds up to ten copies of the cell, each with its own supply, input sources and load, and is seeded by `.options seed` ahead of the library line. Every copy draws its own mismatch in netlist order, so copy 0 repeats the draw of a one-cell deck of that seed and copies 1 to 9 are new draws (`test_first_copy_holds_the_one_cell_draw`, `test_first_of_ten_copies_of_a_two_stage_cell`). The deck measures every pair of the cell's arc edges and table points by `alter`, so all the pairs of a deck see the same draws, and it never uses `reset`. A failed copy reruns its whole deck, because the draws of the later copies depend on the earlier ones, and a sample whose measurement fails after the window retries stops the step. No sample is dropped. The unit tests show that the same seed gives the same printed figures to the last digit, that another seed gives other figures, and that the deck's first point repeated at its end gives the same value (`tests/test_montecarlo_deck.py`).
 
-The sigma is a function of the table point. A fast edge into a large load is drive-limited and carries the weak-inversion current spread straight into the delay, while a slow edge into a small load switches where the ramp crosses the stage's switching point. In the CI build the written σ/μ of delay at sf_0p40V_m40C moves by up to a factor of 22 across one table (inv_8 A rising), so the sets sample kinds of table point:
+The sigma is a function of the table point. A fast edge into a large load is drive-limited and carries the weak-inversion current spread straight into the delay, while a slow edge into a small load switches where the ramp crosses the stage's switching point. In the CI build the Monte Carlo σ/μ of inv_8 A's rising delay at sf_0p40V_m40C is 0.020 at the middle point and 0.152 at the slow_light point of set 37, so the sets sample kinds of table point:
 
 | kind | input slew (τ) | load (fF) | role |
 | --- | ---: | ---: | --- |
@@ -153,15 +153,18 @@ The sigma is a function of the table point. A fast edge into a large load is dri
 | switching | 25 | 2 | held out, switching point |
 | light | 1 | 2 | held out, fast edge into a small load |
 | heavy | 25 | 100 | held out, slow edge into a large load |
+| slow_light | 52.5695 | 1.62939 | held out, review pairs only, the middle of the last slew and the first load interval of the sf_0p40V_m40C tables |
+| slow_light_a0 | 45.1389 | 1.62939 | the same for mux2_1 A0@A11S0, whose last slew interval starts lower |
+| fast_light | 0.745411 | 1.62939 | held out, review pairs only, the middle of the first slew and the first load interval |
 
 | profile | set | role | process and condition | samples | arc edges and points |
 | --- | --- | --- | --- | ---: | --- |
 | CI | 34 | training | sf, 0.40 V, −40 °C | 20 a kind | all 42 at fast, reference and slow |
-| CI | 30 | held out | sf_0p40V_m40C | 200 | 6 drawn pairs and the 2 review pairs of `tests/cases/sigma_review_pairs.csv` |
+| CI | 37 | held out | sf_0p40V_m40C | 200 | 6 drawn pairs and the 7 review pairs of `tests/cases/sigma_review_pairs.csv` |
 | release | 1, 3 to 7 | training | tt at 0.40 V (−40 and 25 °C), tt at 0.60 V, 125 °C, ss at 0.60 V, 25 °C, sf at 0.40 V, −40 °C, fs at 0.60 V, 125 °C | 200 a kind | all 42 at fast, reference and slow |
 | release | 25, 26 | held out | sf_0p40V_m40C, fs_0p60V_125C | 200 | all 42 at the five held-out kinds |
 
-Seeds are 40000 + 1000·set + sample (`[montecarlo]` and `[[profile.NAME.montecarlo]]` in `flow.toml`). A training set draws each kind of point from a stream of its own, which starts 1000/3 seeds further on, so its three kinds are independent samples and a scale fitted over them averages their sampling error. A deck starts at the seed of its first sample plus the index of its cell, inside the gap that its ten copies leave, so no two cells share their draws. Set numbers run from 0 to 49, so no two sets share a seed. Sets 11, 13 to 19, 21, 24, 27 to 29, 31 to 33 and 35 were run or judged while the sigma model was chosen, and `flow.toml` lists them as development sets, which no held-out set may be. `test_no_heldout_seed_is_a_training_seed` checks both profiles with every stream and cell offset, the development sets and the seeds of the hand cross-checks.
+Seeds are 40000 + 1000·set + sample (`[montecarlo]` and `[[profile.NAME.montecarlo]]` in `flow.toml`). A training set draws each kind of point from a stream of its own, which starts 1000/3 seeds further on, so its three kinds are independent samples and a scale fitted over them averages their sampling error. A deck starts at the seed of its first sample plus the index of its cell, inside the gap that its ten copies leave, so no two cells share their draws. Set numbers run from 0 to 49, so no two sets share a seed. Sets 11, 13 to 19, 21, 24, 27 to 33, 35, 36 and 38 were run or judged while the sigma model was chosen, and `flow.toml` lists them as development sets, which no held-out set may be. `test_no_heldout_seed_is_a_training_seed` checks both profiles with every stream and cell offset, the development sets and the seeds of the hand cross-checks.
 
 The spread s of a figure is the standard deviation of ln(figure) over the samples, and σ/μ = √(exp(s²) − 1).
 
@@ -169,9 +172,15 @@ The spread s of a figure is the standard deviation of ln(figure) over the sample
 
 The predictor of s at a point is the spread that the VT0 mismatch of every stage's on and off network gives through the arc edge's own model, the regression with the corner's correction, whose inputs are the EKV quantities and whose estimate is the EKV stage model. Each network's VT0 is moved by ±0.5 mV, with its measured IC at VDD and its current at VDD/2 moved as the EKV law moves them. The change of ln(delay) and ln(slew) is multiplied by that network's Pelgrom σ(VT0) over its fingers and stack (3.9 mV·µm for the NMOS and 2.2 mV·µm for the PMOS), and the networks add in quadrature, because each device is drawn on its own. Devices are moved stage by stage and not by geometry, because two stages of a cell may share a geometry. At a fast input into 300 fF the inv_8 falling delay's predictor is gm/ID·σ(VT0) of its NMOS within the test's factor of 1.5 (0.143 against 0.143, `test_sigma.py`), and at a slow input the off network moves the switching point as well.
 
-The output stage's part and the internal stages' part keep their own scale, so s² = (k_out·x_out)² + (k_in·x_in)², and a single-stage arc edge has k_out alone. The scales are fitted per arc edge and figure to the three training kinds in log, by the geometric mean for one part and by bounded least squares for two, each within a factor of 20 of one. In the CI build 9 of 120 scales sit at that bound, all of them two-part fits of the slew, which is not written, and `doc/sigma.md` lists them. Where the pooled scales miss one of their own training points by more than 35 %, the model takes the three log residuals as a shape along ln(load), interpolated between them and held beyond the outer ones. In the CI build this reshapes 2 delay models, xor2_1 A@B1 and B@A1 rising, where the rising output charges through two PMOS in series and the measured spread over the predictor is about twice as large at 10 fF as at 300 fF. A corner has sigma only where a training set ran at its own process and condition and a held-out set judges it, and σ/μ = √(exp(s²) − 1) is written at every index point of the nominal delay table.
+The output stage's part and the internal stages' part keep their own scale, so s² = (k_out·x_out)² + (k_in·x_in)², and a single-stage arc edge has k_out alone. The scales are fitted per arc edge and figure to the three training kinds in log, by the geometric mean for one part and by bounded least squares for two, each within a factor of 20 of one. In the CI build 9 of 120 scales sit at that bound, all of them two-part fits of the slew, which is not written, and `doc/sigma.md` lists them. The model then takes the log residuals of the pooled scales at the three training kinds as a shape along ln(load), interpolated between them and held beyond the outer ones, so that it passes through every training point. The pooled scales alone missed their own training points by up to 48 % (xor2_1 A@B1 rising at the fast kind) and the measured spread of mux2_1 A0@A11S0 rising at its slow kind was 1.42 times theirs. A corner has sigma only where a training set ran at its own process and condition and a held-out set judges it, and σ/μ = √(exp(s²) − 1) is written at every index point of the nominal delay table only when every held-out delay pair of the corner meets the bound (Held-out bound).
 
-Only the delay's sigma is written (`ocv_sigma_cell_rise` and `ocv_sigma_cell_fall`). The slew's is fitted, judged and reported the same way but left out of the libraries, because where an output follows a slow input its spread comes from a gain that the VT0 model does not move, and 3 of the 8 held-out slew figures miss 35 % (`flow:sigma:ci/slew`). The budget holds one corner with a training and a held-out set, so ss_0p40V_m40C and typ_1p20V_25C are written without LVF (`flow:sigma:ci/ss_0p40V_m40C`, `flow:sigma:ci/typ_1p20V_25C`).
+Only the delay's sigma can be written (`ocv_sigma_cell_rise` and `ocv_sigma_cell_fall`). The slew's is fitted, judged and reported the same way but left out of the libraries, because where an output follows a slow input its spread comes from a gain that the VT0 model does not move, and 11 of the 13 held-out slew figures of set 37 miss the bound (`flow:sigma:ci/slew`). The budget holds one corner with a training and a held-out set, so ss_0p40V_m40C and typ_1p20V_25C are written without LVF (`flow:sigma:ci/ss_0p40V_m40C`, `flow:sigma:ci/typ_1p20V_25C`).
+
+### Held-out bound
+
+The LVF sigma is a value of the library, and its transistor-level reference is the Monte Carlo of the kit's mismatch, so it takes the specification's bound for unseen points, 5 %. At a held-out pair the model's sigma is its σ/μ at the point times the corner's own nominal run there, and the measured one is the sample standard deviation of the pair's 200 delays. To leave the held-out sampling out, the measured sigma carries its percentile bootstrap 95 % interval (2000 resamples from a fixed seed), and the error judged is the least that the interval allows, zero inside it. No class of arcs has a wider bound. `test_bootstrap_interval_of_a_normal_sample` holds the interval of a normal sample of 200 at about ±10 %, as 1.96/√(2·199) gives.
+
+A pair whose delay sigma misses the bound is not written, and its corner carries no LVF at all, because OpenSTA takes an arc without a sigma table as one without variation, so a library with sigma on part of its arcs would understate a path's sigma without a word. The corner's tables are written all the same. `excluded.csv` and the pending list name each pair that missed, with its error. Where LVF is written, `egret check` also reads the written table at each held-out pair, interpolated as OpenSTA does, and judges it against the same interval and bound.
 
 ### Development scans and tries
 
@@ -186,7 +195,8 @@ Four development scans ran 40 samples at several points of all 42 arc edges with
 | D4 | edge model, trained at sf and ss, 10 samples on the same draws | | | set 24 (8 pairs): 2 past, −37.8 % and −36.2 % |
 | D5 | D4 with two parts and a stream a kind, 8 samples a kind at ss, sf and tt at 1.20 V | set 15: 13 of 336, set 16 (typ): 46 of 336 | 98 of 336 | set 24: within, worst +31.8 % |
 | D6 | D5 at ss and sf alone, 12 samples a kind | set 15: 12 of 336 | 87 of 336 | set 24: within, worst +23.7 % |
-| D7 | D6 with the tables' own correction in the training predictor, 20 samples a kind at sf alone, a seed a cell, and the shape along the load (adopted) | set 15: 12 of 336, set 17: 31 of 420 | 78 of 336 | set 30 (8 pairs): within, worst −25.6 % |
+| D7 | D6 with the tables' own correction in the training predictor, 20 samples a kind at sf alone, a seed a cell, and the shape along the load where a training point missed 35 % | set 15: 12 of 336, set 17: 31 of 420 | 78 of 336 | set 30 (8 pairs): within 35 %, worst −25.6 %; at 5 % past the interval (13 pairs) 6 past, worst −28.7 % |
+| D8 | D7 with the shape at every arc edge, through every training point (adopted) | | | at 5 % past the interval: set 30, 6 of 13 past, worst −26.6 %; trained on set 38's 200 samples a kind, 3 of 13, worst +8.5 % |
 
 - A scale trained at tt carries a fixed error of its own to sf, and it differs from arc edge to arc edge. The spread of ln(measured over predicted) at sf less that at tt, taken over the eight points of each arc edge, ranges from −0.26 (nor2b_1 B_N@A0 rising) to +0.38 (nand3_1 A@B1C1 rising and nor2b_1 B_N@A0 falling) with a standard deviation of 0.15 over the 42 arc edges, so D2 misses sf on whole arc edges (xor2_1 A@B1 falling +36 % to +44 % at six of its eight points).
 - Within one corner the edge model's predictor follows the measured delay spread over the table. Trained on set 15's own three training kinds, its other five points have a q90 error of 13 %.
@@ -198,42 +208,42 @@ Four development scans ran 40 samples at several points of all 42 arc edges with
 
 Set 17 put 30 of D7's 420 delay figures past 35 % before the shape was added. They clustered on a few arc edges, as the scan's shared draws make them, and set 18 measured the ten worst again with 200 samples. Nine were within 35 % (xor2_1 A@B1 falling at the drive point −3.4 % where set 17 had +48 %), and one was a miss: xor2_1 A@B1 rising at the fast point, +44.9 %. That is a training kind, where the pooled scale missed its own training point by +48 %, and xor2_1 B@A1 rising did the same by +45 %. The shape along the load brings xor2_1 A@B1 rising at the fast point to −2.3 % on set 18, and the two XOR arc edges stand in the held-out set as review pairs at the drive point. The worst delay of set 18 under D7 is −34.1 % (nor2b_1 B_N@A0 falling at the light point), 0.9 points inside the bound. Set 17 still has 31 delay figures past 35 %, none of them confirmed by set 18.
 
-Training noise sets the margin. A scale fitted over three independent streams of 20 samples has a standard error of about 9 % in s, the edge model's shape across the table adds about 8 % within a corner, and 200 held-out samples add 5 %, so the 35 % bound lies about 2.6 standard deviations out. Over the 8 pairs of set 30 that is about a 7 % chance that a fresh draw of the training set would put one pair past the bound.
+Training noise decides the result at the 5 % bound. A spread over 20 samples has a standard error of about 16 % for normal draws, and more for the heavy tails below 1 V. xor2_1 B@A0 falling at the slow kind gave 0.058 over training set 34's 20 samples, and 0.092 and 0.096 over the 200 of development sets 36 and 38 at the same point. The shape passes such an error on to every point near its training point. Set 36 ran xor2_1 A@B0 and B@A0 falling and mux2_1 A0@A11S0 rising at the slow, slow_light and slow_light_a0 points, and set 38 the three training kinds of all 42 arc edges, each with 200 samples. Trained on set 38, D8 puts 3 of set 30's 13 delay pairs past the bound (worst +8.5 %, inv_8 A rising at the slow_light point) and 1 of set 37's (+5.1 %, the same pair), where set 34's 20 samples a kind leave 6 and 7. The set 37 figure is a probe taken after the gate had judged the set, never a gate. The model form thus carries up to about 9 % past the interval, and the CI's 20 samples a kind carry the rest. Set 38 took 109 core-minutes of ngspice on the slower host against a Monte Carlo line of 25 (`doc/budget.md`), so the CI profile writes no LVF (`flow:sigma:ci/sf_0p40V_m40C`). The release profile trains 200 samples a kind.
 
 ### Held-out result
 
-Set 30 ran once, on the CI build of commit 19ac557, after D7 and the pairs were fixed. The pairs come from `draw_pairs` (seed 25027 in `flow.toml`): one a cell, the held-out kinds in turn over the cells, each arc edge drawn among the cell's edges of one output edge, a falling output at the kind with the fastest input (drive) and a rising one at every other kind, where a rising slew at sf follows its input. The two review pairs are the XOR arc edges of set 18 at the drive point. Every cell, every kind and a rising output at every kind are in the set, which covers the internal stage of mux2_1. A pair's delay missing 35 % leaves sf_0p40V_m40C out whole, with the pair, its point and its error on the pending list. The slew figures are judged and reported but gate nothing, because no slew sigma is written.
+Set 37 ran once, on the CI build of commit cdfee90, after D8 and the pairs were fixed. The pairs come from `draw_pairs` (seed 25027 in `flow.toml`): one a cell, the held-out kinds in turn over the cells, each arc edge drawn among the cell's edges of one output edge, a falling output at the kind with the fastest input (drive) and a rising one at every other kind, where a rising slew at sf follows its input. The review pairs are the two XOR arc edges of set 18 at the drive point and the five misses of an independent survey of the tables' edges at sf_0p40V_m40C, at the slow_light, slow_light_a0 and fast_light points. Every cell and every held-out kind are in the set, with a rising output at every kind but drive. The model's sigma is σ/μ times the corner's nominal run at the point. The error is the model's sigma over the Monte Carlo sigma less one, and the error judged is the least one within the 95 % interval.
 
-| arc edge at sf_0p40V_m40C | point | figure | measured σ/μ | predicted | error | mean shift | skew of ln |
-| --- | --- | --- | ---: | ---: | ---: | ---: | ---: |
-| a21oi_2 B1@A10A20 fall | drive | delay | 0.262 | 0.267 | +1.9 % | +1.9 % | −0.03 |
-|  |  | slew (not written) | 0.284 | 0.277 | −2.2 % | +2.0 % | −0.09 |
-| inv_8 A@- rise | middle | delay | 0.020 | 0.021 | +10.1 % | −0.4 % | +0.11 |
-|  |  | slew (not written) | 0.005 | 0.004 | −16.7 % | +0.2 % | −0.10 |
-| mux2_1 A1@A00S1 rise | switching | delay | 0.100 | 0.074 | −25.6 % | +1.8 % | +0.38 |
-|  |  | slew (not written) | 0.294 | 0.174 | −40.8 % | +13.6 % | +0.55 |
-| nand3_1 A@B1C1 rise | light | delay | 0.032 | 0.032 | −1.0 % | −0.3 % | −0.02 |
-|  |  | slew (not written) | 0.011 | 0.007 | −37.5 % | +0.4 % | +0.23 |
-| nor2b_1 A@B_N1 rise | heavy | delay | 0.036 | 0.029 | −19.9 % | +0.3 % | +0.01 |
-|  |  | slew (not written) | 0.026 | 0.015 | −43.7 % | +0.4 % | +0.46 |
-| xor2_1 A@B1 rise | drive | delay | 0.100 | 0.111 | +11.1 % | +1.9 % | +0.30 |
-|  |  | slew (not written) | 0.114 | 0.153 | +34.5 % | +1.9 % | +0.20 |
-| xor2_1 B@A0 fall | drive | delay | 0.463 | 0.516 | +11.5 % | +9.3 % | +0.07 |
-|  |  | slew (not written) | 0.493 | 0.508 | +3.2 % | +9.8 % | −0.02 |
-| xor2_1 B@A1 rise | drive | delay | 0.103 | 0.090 | −13.2 % | +2.1 % | +0.01 |
-|  |  | slew (not written) | 0.124 | 0.128 | +3.2 % | +2.7 % | +0.08 |
+| arc edge at sf_0p40V_m40C | point | figure | measured σ/μ | Monte Carlo σ, 95 % interval (ns) | model σ (ns) | error | judged | mean shift | skew of ln |
+| --- | --- | --- | ---: | ---: | ---: | ---: | ---: | ---: | ---: |
+| a21oi_2 B1@A10A20 fall | drive | delay | 0.297 | 173.5 (150.1 to 195.3) | 141.1 | −18.7 % | −6.0 % | +3.0 % | +0.22 |
+| | fast_light | delay | 0.178 | 12.45 (10.78 to 14.02) | 10.42 | −16.3 % | −3.3 % | +1.8 % | +0.54 |
+| inv_8 A rise | middle | delay | 0.020 | 3.799 (3.444 to 4.126) | 4.354 | +14.6 % | +5.5 % | −0.4 % | −0.02 |
+| | slow_light | delay | 0.152 | 24.03 (21.74 to 26.09) | 24.22 | +0.8 % | 0.0 % | −2.4 % | −0.35 |
+| mux2_1 A0@A11S0 rise | slow_light_a0 | delay | 0.072 | 132.8 (120.3 to 145.2) | 110.3 | −16.9 % | −8.3 % | +0.5 % | −0.05 |
+| mux2_1 A1@A00S1 rise | switching | delay | 0.087 | 109.0 (97.25 to 119.1) | 92.09 | −15.5 % | −5.3 % | +2.3 % | +0.26 |
+| nand3_1 A@B1C1 rise | light | delay | 0.034 | 1.382 (1.266 to 1.493) | 1.369 | −1.0 % | 0.0 % | +0.1 % | −0.01 |
+| nor2b_1 A@B_N1 rise | heavy | delay | 0.036 | 34.23 (30.91 to 37.63) | 25.06 | −26.8 % | −18.9 % | +0.1 % | −0.10 |
+| xor2_1 A@B0 fall | slow_light | delay | 0.085 | 81.72 (74.63 to 88.40) | 56.28 | −31.1 % | −24.6 % | +0.4 % | −0.19 |
+| xor2_1 A@B1 rise | drive | delay | 0.098 | 19.68 (17.75 to 21.46) | 22.06 | +12.1 % | +2.8 % | +2.6 % | −0.28 |
+| xor2_1 B@A0 fall | drive | delay | 0.458 | 577.6 (492.1 to 654.2) | 520.0 | −10.0 % | 0.0 % | +17.3 % | +0.14 |
+| | slow_light | delay | 0.086 | 75.51 (67.34 to 83.48) | 50.02 | −33.8 % | −25.7 % | −0.3 % | −0.08 |
+| xor2_1 B@A1 rise | drive | delay | 0.098 | 19.54 (17.61 to 21.31) | 17.65 | −9.7 % | 0.0 % | +2.0 % | −0.27 |
 
-All 8 delay figures are within 35 %, the worst 9.4 points inside (mux2_1 A1@A00S1 rising at the switching point, −25.6 %). 3 of the 8 slew figures are past it, the worst nor2b_1 A@B_N1 rising at the heavy point, −43.7 %. The mean shift is the sample mean over the corner's own nominal run at the same point, less one, with a standard error of σ/μ/√200, at most 3.5 % here. The skewness of ln(figure) has a standard error of 0.17 at 200 samples for normal draws. Both are significant on some pairs (xor2_1 B@A0's falling delay mean is 9.3 % above the nominal run with a standard error of 3.3 %, mux2_1 A1@A00S1's rising slew mean 13.6 % above with 2.1 %, and its skew +0.55), and LVF can hold them as `ocv_mean_shift_*` and `ocv_skewness_*`. They are not written, because no gate of their own judges them yet (`flow:sigma:ci/moments`).
+7 of the 13 delay pairs miss the 5 % bound, the worst xor2_1 B@A0 falling at the slow_light point (−25.7 % past its interval, −33.8 % against the sample sigma), so sf_0p40V_m40C is written without LVF and the pending list names the seven pairs. The model's sigma is too small at 6 of the 7. 11 of the 13 slew figures miss as well, the worst at the same pair (−44.7 %), and `doc/sigma.md` gives them. The a21oi_2 B1@A10A20 pair at the fast_light point passes here (−3.3 %) where the survey measured −23.6 % (−11.1 % past its interval). The Monte Carlo sigma there was 10.5 ns over the 200 samples of development set 30 and 12.45 ns over set 37's, against the survey's 13.9 ns, so that pair's spread moves with the draw by more than its interval allows.
 
-Three earlier held-out sets ran once each under D7 and are development sets now:
+The mean shift is the sample mean over the corner's own nominal run at the same point, less one, with a standard error of σ/μ/√200, at most 3.2 % here. The skewness of ln(figure) has a standard error of 0.17 at 200 samples for normal draws. Both are significant on some pairs (xor2_1 B@A0's falling delay mean is 17.3 % above the nominal run at the drive point with a standard error of 3.2 %, and the skew of mux2_1 A0@A11S0's rising slew at the slow_light_a0 point is +1.16), and LVF can hold them as `ocv_mean_shift_*` and `ocv_skewness_*`. They are not written, because no gate of their own judges them yet (`flow:sigma:ci/moments`).
+
+Earlier held-out sets ran once each under D7 and are development sets now:
 
 | set | pairs | training | delay figures past 35 % | worst delay | slew figures past 35 % |
 | --- | --- | --- | ---: | --- | ---: |
 | 27 | three drawn a cell and the two review pairs (20) | set 34, 20 samples a kind | 0 of 20 | −28.8 %, mux2_1 A0@A10S0 rising at the middle point | 7 of 20 |
 | 28 | two drawn a cell and the review pair the draw lacked (13) | set 34 | 0 of 13 | +17.0 %, a21oi_2 B1@A10A20 rising at the drive point | 4 of 13 |
 | 29 | the 8 pairs of set 30's rule | set 35, 16 samples a kind | 0 of 8 | −29.3 %, inv_8 A rising at the middle point | 3 of 8 |
+| 30 | 6 drawn and 2 review pairs, then the 5 review pairs of the survey (13) | set 34 | 0 of 8 | −25.6 %, mux2_1 A1@A00S1 rising at the switching point | 3 of 8 |
 
-The counts fell for the two-core hour (Budget). Set 35's 16 samples a kind let training noise reshape the falling delays of nand3_1 B and C, which then missed the 40-sample scans by up to +112 % at 0.5 τ into 1 fF (44 of set 17's 420 delay figures past 35 % against D7's 31 at 20 samples), so the flow went back to set 34.
+Set 30 was then judged at the 5 % bound with the survey's pairs while D8 was chosen, which makes it a development set. Set 35's 16 samples a kind let training noise reshape the falling delays of nand3_1 B and C, which then missed the 40-sample scans by up to +112 % at 0.5 τ into 1 fF (44 of set 17's 420 delay figures past 35 % against D7's 31 at 20 samples), so the flow went back to set 34.
 
 ### Hand cross-checks
 
