@@ -1,6 +1,6 @@
 # Budget
 
-CI must end within 60 minutes on two cores, on the development host and on the slower Intel Xeon at 2.00 GHz (AVX-512, OpenBLAS SkylakeX kernels) alike. The plan budgets the CI profile at 110 core-minutes costed at the slower host's seconds. The CI profile holds all six cells, the 42 conditional arc edges and the three timed paths at three written corners. It is trained on 28 global Sobol points per condition and, at each written corner and arc edge, on 4 box corners and 48 Sobol points, 96 for the cells with an internal stage below 1 V, of which the 48 added run on the timing window. The gate set holds 12 random points, the 4 range corners and the review points (42 lines of twelve) an arc edge and corner. The Monte Carlo holds 20 samples of every arc edge at each of three kinds of table point, each kind on a stream of draws of its own, at sf_0p40V_m40C, and 200 held-out samples of eight pairs of arc edge and table point there, all in decks of ten copies.
+CI must end within 60 minutes on two cores, on the development host and on the slower Intel Xeon at 2.00 GHz (AVX-512, OpenBLAS SkylakeX kernels) alike. The plan budgets the CI profile at 110 core-minutes costed at the slower host's seconds. The CI profile holds all six cells, the 42 conditional arc edges and the five timed paths at three written corners. It is trained on 28 global Sobol points per condition and, at each written corner and arc edge, on 4 box corners and 48 Sobol points, 96 for the cells with an internal stage below 1 V, of which the 48 added run on the timing window. The gate set holds 12 random points, the 4 range corners and the review points (42 lines of twelve) an arc edge and corner. The Monte Carlo holds 20 samples of every arc edge at each of three kinds of table point, each kind on a stream of draws of its own, at sf_0p40V_m40C, and 200 held-out samples of thirteen pairs of arc edge and table point there, all in decks of ten copies.
 
 The development host of these runs is an AMD EPYC of family 26, model 2 (Zen 5), eight cores under KVM, whose environment sets OpenBLAS to its Haswell kernels. It is not the Zen 3 host of the earlier figures in this file's history, so no figure here is compared with those.
 
@@ -23,6 +23,23 @@ A clean-clone `.ci/run` of commit 24053f0 on two cores of the slower host, with 
 
 ngspice runs 3.0 to 3.5 times as long there and the Gaussian-process fits 4.0 times, so one factor for every ngspice stage would misplace a few core-minutes.
 
+## Whole CI run on the slower host
+
+The machine of these two runs is itself an Intel Xeon at 2.00 GHz (family 6, model 85, AVX-512, OpenBLAS SkylakeX kernels, eight cores under KVM), so they need no factor. Each is a clean-clone `.ci/run` with an empty `HOME`, pinned to two cores with `taskset -c 0,1`, 2026-12-21, while our own runs used the other six cores for part of the time. Commit a72bffa adds the paths r2 and s6, and commit d34d277 adds the five held-out sigma pairs of the table-edge survey on top of it. Both ended SIGNOFF PASS.
+
+| step on two cores | a72bffa (s) | d34d277 (s) |
+| --- | ---: | ---: |
+| sweeps, fit, arcs and τ | 133 | 127 |
+| training and corner runs | 1433 | 1388 |
+| Monte Carlo | 518 | 661 |
+| models | 209 | 211 |
+| gate runs | 237 | 210 |
+| Liberty, check, paths, transfer | 171 | 167 |
+| environment, extraction, unit tests, the tests that read the build and sign-off | 590 | 572 |
+| whole run | 3291 (54.9 minutes) | 3335 (55.6 minutes) |
+
+The five pairs add 1000 samples to the decks that the held-out set already ran, and the Monte Carlo grew by 143 s. The step of Liberty, check, paths and transfer took 171 s with five paths, where the projection of 453fc75 below gave 202 s with three. The margin is 4.4 minutes. The 200-sample training set that the sigma needs to meet its bound (development set 38, `doc/method.md`) took 109 core-minutes of ngspice on this host, so it does not fit in the CI profile.
+
 ## Measured run
 
 `make bench` on a fresh clone of commit 453fc75, 2026-12-21, pinned to two cores with `taskset -c 2,3` (so two parallel jobs), empty `HOME`, while a two-core clean-clone `.ci/run` of the same commit used cores 0 and 1 and nothing else ran. `make bench` removes `build/runs`, builds the CI sample with `make library` and prints the ledger in `build/bench/ledger.csv`. ngspice runs are counted by their wall time, each on one core, and fits by their process CPU time. The lines that the bench does not count (the Python of Liberty, check, paths and transfer, sign-off, the unit tests) are the user and system CPU time of the same commands run by themselves on two cores of the CI clone.
@@ -43,7 +60,7 @@ ngspice runs 3.0 to 3.5 times as long there and the Gaussian-process fits 4.0 ti
 
 The profile, sign-off and tests come to about 105 core-minutes on the slower host against the 110 of the plan. The Monte Carlo holds 20 samples at each of three kinds of table point for every arc edge at sf_0p40V_m40C (2520 samples) and 200 held-out samples of eight pairs (1600), and it stays inside its line of 25. Stages that this change did not touch ran slower on this host than in the bench of commit 39ab198 the same morning (global training 245.5 against 252.7 core-seconds, the corner runs 701.5 against 746.5, the gate runs 156.8 against 146.4), so this bench is of the same day's speed to within about 5 %.
 
-## Whole CI run
+## Whole CI run on the development host
 
 The clean-clone `.ci/run` of commit 453fc75 with an empty `HOME`, pinned to two cores of the development host (`taskset -c 0,1`) while the bench above used two others, took 1146 s (19.1 minutes) and ended SIGNOFF PASS. Each step at its factor projects the run on the slower host.
 
