@@ -224,8 +224,9 @@ def set_pairs(flow: Flow, item: SampleSet, edges: list[ArcEdge]) -> list[tuple[A
         pairs = draw_pairs(edges, item.kinds, item.per_cell, item.pair_seed, fastest_kind(item.kinds, table_points(flow)))
     else:
         pairs = read_pairs(flow.root / item.edges, edges, item.kinds)
-    review = tuple(kind for kind in review_kinds(flow) if kind not in item.kinds) if item.review else ()
+    review = ()
     if item.review:
+        review = tuple(kind for kind in review_kinds(flow) if kind not in item.kinds)
         pairs += [pair for pair in read_pairs(flow.root / item.review, edges, item.kinds + review) if pair not in pairs]
     if item.role == "heldout":
         coverage(item, pairs, {edge.cell for edge in edges}, table_points(flow), review)

@@ -49,8 +49,8 @@ def write_report(flow, target: Path, table: pd.DataFrame, stages: pd.DataFrame, 
         f"{run_name(flow.root)}. `make samples` copies it into doc/, so edit the generator, not this file.",
         "",
         f"The {len(table.path.unique())} paths of `paths/` are timed in OpenSTA with the written Liberty, the "
-        "netlist, its SDC and a SPEF, with the arcs that case analysis disables turned off by `sta/case_analysis.tcl`, and run at "
-        "transistor level in ngspice from the same netlist and the same wires. "
+        "netlist, its SDC and a SPEF, with the arcs that case analysis disables turned off by "
+        "`sta/case_analysis.tcl`, and run at transistor level in ngspice from the same netlist and the same wires. "
         f"The input is a straight ramp of {INPUT_SLEW_TAU:g} tau (20 to 80 %) of the corner, every output port "
         f"carries {OUTPUT_LOAD * 1e15:g} fF, and every sink of a net is reached by {WIRE_UM:g} um of Metal2 "
         f"({METAL2_OHM_PER_UM:g} ohm and {METAL2_FF_PER_UM:g} fF a micron, in {SEGMENTS} pi sections). "

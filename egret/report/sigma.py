@@ -5,10 +5,16 @@ import pandas as pd
 
 from egret.liberty.read import KINDS, read_arcs
 from egret.liberty.writer import SIGMA_TABLES
-from egret.model.sigma import INTERVAL, SIGMA_FIGURES, WRITTEN_FIGURES, SigmaError, SigmaModels, heldout_errors, sigma_corners
+from egret.model.sigma import (INTERVAL, SIGMA_FIGURES, WRITTEN_FIGURES, SigmaError, SigmaModels, heldout_errors,
+                               sigma_corners)
 from egret.report.check import CheckError, Verdict
 
 SIGMA_OF = {nominal: sigma for sigma, nominal in SIGMA_TABLES.items()}
+
+
+def carried_sigma(path: Path) -> list[str]:
+    """Names of the sigma tables that a written library carries on any arc."""
+    return sorted({name for arc in read_arcs(path) for name in (arc.sigma or {})})
 
 
 # HELD-OUT MONTE CARLO
@@ -45,7 +51,7 @@ def judge_heldout(errors: pd.DataFrame, sets: list, planned: dict, excluded: pd.
         want = {(item.corner, row.edge_key, row.kind) for row in misses.itertuples(index=False)}
         have = {entry for entry in listed if entry[0] == item.corner}
         library = libraries.get(item.corner)
-        carried = sorted({name for arc in read_arcs(library) for name in (arc.sigma or {})}) if library else []
+        carried = carried_sigma(library) if library else []
         if want and carried:
             passed = False
             lines.append(f"FAIL {item.corner}: {len(want)} held-out sigmas missed, but the library carries "
@@ -65,8 +71,8 @@ def judge_heldout(errors: pd.DataFrame, sets: list, planned: dict, excluded: pd.
             lines.append(f"FAIL {corner} {key} at the {kind} point: in excluded.csv but within the bound")
         written = mine[mine.written.astype(bool)]
         worst = written.loc[written.judged_pct.abs().idxmax()]
-        lines.append(f"{item.corner}: {len(written)} {' and '.join(WRITTEN_FIGURES)} figures of {len(mine) // 2} pairs, "
-                     f"{len(misses)} past "
+        figures = " and ".join(WRITTEN_FIGURES)
+        lines.append(f"{item.corner}: {len(written)} {figures} figures of {len(mine) // 2} pairs, {len(misses)} past "
                      f"{item.bound_pct:g} % beyond the {100 * INTERVAL:g} % interval, worst {worst.edge_key} "
                      f"{worst.figure} at the {worst.kind} point {worst.judged_pct:+.1f} % "
                      f"({worst.error_pct:+.1f} % against the sample sigma)")
@@ -90,7 +96,7 @@ def judge_lvf(libraries: dict, trained: set, kinds: tuple = ("cell_rise", "cell_
             continue
         written += 1
         if corner not in trained:
-            carried = sorted({name for arc in read_arcs(path) for name in (arc.sigma or {})})
+            carried = carried_sigma(path)
             if carried:
                 passed = False
                 lines.append(f"FAIL {corner}: no sigma is trained and held within its bound here, but the library "

@@ -41,7 +41,8 @@ def set_rows(flow, sets: list) -> list[str]:
 def point_rows(flow) -> list[str]:
     from egret.cells.montecarlo import heldout_kinds, review_kinds, table_points, training_kinds
 
-    roles = {**{kind: "training" for kind in training_kinds(flow)}, **{kind: "held out" for kind in heldout_kinds(flow)},
+    roles = {**{kind: "training" for kind in training_kinds(flow)},
+             **{kind: "held out" for kind in heldout_kinds(flow)},
              **{kind: "held out, review pairs" for kind in review_kinds(flow)}}
     lines = ["| kind | input slew (tau) | load (fF) | role |", "| --- | ---: | ---: | --- |"]
     for point in table_points(flow).values():
