@@ -11,6 +11,7 @@ from egret.cells.gate import (GateError, check_review_names, gate_plan, moves, n
                               read_review_points, review_edges, table_range, too_close)
 from egret.cells.transient import Point
 from egret.corners import Corner
+from egret.cells.drive import RAMP_DRIVE
 
 REVIEW = Path(__file__).resolve().parent / "cases" / "review_points.csv"
 SS = Corner("ss_0p40V_m40C", "ss", 0.40, -40.0)
@@ -208,7 +209,7 @@ SLEW_SPAN = np.log(120.0)
 
 
 def trained_at(slew, load, edge=INV8_RISE, process="ss"):
-    return Point("0p40V_m40C", 0.4, -40.0, process, edge, slew, load, SS_TAU if process == "ss" else 53.5e-9, 1, 0)
+    return Point("0p40V_m40C", 0.4, -40.0, process, edge, slew, load, SS_TAU if process == "ss" else 53.5e-9, 1, 0, drive=RAMP_DRIVE)
 
 
 def first_random(points, edge=INV8_RISE, process="ss"):

@@ -7,6 +7,7 @@ from liberty.types import select_cell, select_pin, select_timing_group
 
 from egret.kit import open_kit
 from egret.liberty.header import LibertyError, read_header
+from egret.cells.drive import Drive, Edge, Wave
 from egret.liberty.writer import Arc, Cell, Leakage, Pin, Table, sdf_cond, write_library
 
 TRANSITIONS = [1.5e-10, 3e-10, 6e-10]  # s
@@ -48,9 +49,16 @@ def cells():
     return [inverter, aoi]
 
 
-def write(header, path, library_cells=None, note="Corner tt at 0.80 V."):
+RISE = Edge((1e-10, 4e-10), (Wave((0.0, 0.2, 0.5, 0.8, 1.0), (0.0, 0.3, 0.8, 1.3, 3.1)),
+                              Wave((0.0, 0.2, 0.5, 0.8, 1.0), (0.0, 0.35, 0.85, 1.35, 2.1))))
+FALL = Edge((2e-10, 5e-10), (Wave((0.0, 0.2, 0.5, 0.8, 1.0), (0.0, 0.2, 0.7, 1.2, 2.2)),
+                              Wave((0.0, 0.2, 0.5, 0.8, 1.0), (0.0, 0.25, 0.75, 1.25, 1.6))))
+WAVEFORM = Drive("inv_8 chain", RISE, FALL)
+
+
+def write(header, path, library_cells=None, note="Corner tt at 0.80 V.", waveform=None):
     write_library(path, "egret_tt_0p80V_25C", header, "tt_0p80V_25C", 0.8, 25.0, 1.5e-9,
-                  cells() if library_cells is None else library_cells, note)
+                  cells() if library_cells is None else library_cells, note, waveform)
     return path
 
 
@@ -105,6 +113,79 @@ def test_output_is_deterministic(header, tmp_path):
     first = write(header, tmp_path / "first.lib").read_bytes()
     second = write(header, tmp_path / "second.lib").read_bytes()
     assert first == second
+
+
+# DRIVER WAVEFORM
+
+@pytest.fixture
+def driven(header, tmp_path):
+    return write(header, tmp_path / "driven.lib", waveform=WAVEFORM)
+
+
+def test_ramp_library_carries_no_driver_waveform(library):
+    assert "driver_waveform" not in library.read_text()
+
+
+def waveforms_of(path):
+    parsed = parse_liberty(path.read_text())
+    return {str(group["driver_waveform_name"]).strip('"'): group
+            for group in parsed.get_groups("normalized_driver_waveform")}
+
+
+def test_driver_waveform_has_a_row_at_every_table_slew_and_wave(driven):
+    waveforms = waveforms_of(driven)
+    assert sorted(waveforms) == ["egret_fall", "egret_rise"]
+    rise = waveforms["egret_rise"]
+    # the tables' 0.15, 0.3 and 0.6 ns and the waves' 0.1, 0.2, 0.4 and 0.5 ns
+    assert np.allclose(rise.get_array("index_1"), [[0.1, 0.15, 0.2, 0.3, 0.4, 0.5, 0.6]])
+    assert np.allclose(rise.get_array("index_2"), [[0.0, 0.2, 0.5, 0.8, 1.0]])
+    values = rise.get_array("values")
+    assert values[0, 4] == pytest.approx(0.1 * 3.1)                 # the first wave
+    assert values[6, 1] == pytest.approx(0.6 * 0.35)                # past the last, its shape
+    assert waveforms["egret_fall"].get_array("values")[5, 2] == pytest.approx(0.5 * 0.75)
+
+
+@pytest.mark.parametrize("row", range(7))
+def test_each_driver_waveform_row_is_the_edge_at_its_slew(driven, row):
+    for name, edge in (("egret_rise", RISE), ("egret_fall", FALL)):
+        group = waveforms_of(driven)[name]
+        slew = np.ravel(group.get_array("index_1"))[row] * 1e-9
+        times = group.get_array("values")[row] * 1e-9
+        assert list(times) == pytest.approx([float(edge.time_at(level, slew)) for level in edge.levels], rel=1e-5)
+        assert np.interp(0.8, edge.levels, times) - np.interp(0.2, edge.levels, times) == pytest.approx(slew,
+                                                                                                      rel=1e-5)
+
+
+def test_every_input_pin_names_both_waveforms(driven):
+    parsed = parse_liberty(driven.read_text())
+    for cell in ("egret_inv", "egret_a21oi"):
+        for pin in select_cell(parsed, cell).get_groups("pin"):
+            named = (pin.get("driver_waveform_rise"), pin.get("driver_waveform_fall"))
+            if pin["direction"] == "input":
+                assert [str(name).strip('"') for name in named] == ["egret_rise", "egret_fall"]
+            else:
+                assert named == (None, None)
+
+
+def test_edges_of_other_levels_are_refused(header, tmp_path):
+    other = Drive("inv_8 chain", RISE, Edge((1e-10,), (Wave((0.0, 0.2, 0.8, 1.0), (0.0, 0.3, 1.3, 2.0)),)))
+    with pytest.raises(LibertyError, match="share their levels"):
+        write(header, tmp_path / "other.lib", waveform=other)
+
+
+@pytest.mark.spice
+def test_opensta_yosys_and_abc_read_the_driver_waveform(driven, tmp_path):
+    script = tmp_path / "read.tcl"
+    script.write_text(f"read_liberty {driven}\nreport_lib_cell egret_tt_0p80V_25C/egret_a21oi\n")
+    result = subprocess.run(["sta", "-no_init", "-exit", str(script)], capture_output=True, text=True, timeout=60)
+    output = result.stdout + result.stderr
+    assert result.returncode == 0 and "Warning" not in output and "Error" not in output, output
+    result = subprocess.run(["yosys", "-p", f"read_liberty -lib {driven}"], capture_output=True, text=True,
+                            timeout=60)
+    assert result.returncode == 0 and "warning" not in (result.stdout + result.stderr).lower(), result.stdout
+    result = subprocess.run(["yosys-abc", "-c", f"read_lib -v {driven}"], capture_output=True, text=True,
+                            cwd=tmp_path, timeout=60)
+    assert result.returncode == 0 and "only 2 cell classes" in result.stdout + result.stderr, result.stdout
 
 
 # TOOLS

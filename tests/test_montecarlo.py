@@ -12,7 +12,9 @@ from egret.cells.transient import Measured, Point
 from egret.config import ConfigError, Flow, load_flow
 from egret.corners import Corner
 from egret.devices.process import ProcessPoint
+from egret.cells.drive import RAMP_DRIVE
 from inv8_edges import INV8_FALL, INV8_RISE
+from drives import write_ramp_drives
 
 ROOT = Path(__file__).resolve().parents[1]
 CORNERS = [Corner("sf_0p40V_m40C", "sf", 0.4, -40.0)]
@@ -544,7 +546,7 @@ def test_sample_points(kit):
 def test_failed_sample_is_never_dropped(kit):
     item = read_sets(flow_with(kit, [TRAINING]))[0]
     process = item.point(100, 3)
-    point = Point("0p40V_m40C", 0.4, -40.0, process.name, INV8_RISE, 40e-9, 10e-15, 20e-9, 3, 3)
+    point = Point("0p40V_m40C", 0.4, -40.0, process.name, INV8_RISE, 40e-9, 10e-15, 20e-9, 3, 3, drive=RAMP_DRIVE)
     good = Measured(point, delay=1e-8, transition=2e-8)
     bad = Measured(point, failure="output at 0.2 V at the window end", deck="deck.sp")
     rows = copy_rows(item, [(0, good)], 3, process.seed, ["reference"])
@@ -600,7 +602,7 @@ def copy_record(copy, point=0, **changes):
 
 def test_copy_without_its_line_stops_the_step(kit):
     item = read_sets(flow_with(kit, [HELDOUT]))[0]
-    point = Point("0p40V_m40C", 0.4, -40.0, "set24s030", INV8_FALL, 40e-9, 10e-15, 20e-9, 3, 30)
+    point = Point("0p40V_m40C", 0.4, -40.0, "set24s030", INV8_FALL, 40e-9, 10e-15, 20e-9, 3, 30, drive=RAMP_DRIVE)
     judged = judge_copies([copy_record(0), copy_record(2, tout=99e-9)], [point], 3, Path("deck.sp"))
     assert [copy for copy, _ in judged] == [0, 1, 2]
     assert judged[1][1].failure == "no completion line"
@@ -613,7 +615,7 @@ def test_copy_without_its_line_stops_the_step(kit):
 
 def test_copy_rows_carry_the_kind_of_their_point(kit):
     item = read_sets(flow_with(kit, [HELDOUT]))[0]
-    middle = Point("0p40V_m40C", 0.4, -40.0, "set24s030", INV8_FALL, 400e-9, 30e-15, 50e-9, 3, 30)
+    middle = Point("0p40V_m40C", 0.4, -40.0, "set24s030", INV8_FALL, 400e-9, 30e-15, 50e-9, 3, 30, drive=RAMP_DRIVE)
     switching = replace(middle, slew=1250e-9, load=2e-15)
     records = [copy_record(copy, point) for point in (0, 1) for copy in range(3)]
     judged = judge_copies(records, [middle, switching], 3, Path("deck.sp"))
@@ -638,6 +640,7 @@ def copies_flow(kit, tmp_path, cells):
     flow = flow_with(kit, [dict(TRAINING, samples=25)], root=tmp_path, cells=cells)
     flow.settings["train"] = {"steps_per_run": 100, "window_retries": 0}
     flow.settings["transient"] = {}
+    write_ramp_drives(flow.build, [("0p40V_m40C", "tt")])
     return flow
 
 

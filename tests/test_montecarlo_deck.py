@@ -10,6 +10,7 @@ from egret.cells.netlist import read_subckt
 from egret.cells.transient import Point, deck_text, judge, retry_shift
 from egret.devices.process import ProcessPoint
 from egret.spice.run import Run, run_many
+from egret.cells.drive import RAMP_DRIVE
 from flow_solver import COPIES_SOLVER, SOLVER, STEPS, TIMING_SOLVER
 from inv8_edges import INV8_FALL, INV8_RISE
 
@@ -24,7 +25,7 @@ def sample(seed: int) -> ProcessPoint:
 
 
 def points(process, edges):
-    return [Point("0p40V_m40C", 0.4, -40.0, process.name, edge, 2 * TAU, 10e-15, TAU, 3, number)
+    return [Point("0p40V_m40C", 0.4, -40.0, process.name, edge, 2 * TAU, 10e-15, TAU, 3, number, drive=RAMP_DRIVE)
             for number, edge in enumerate(edges)]
 
 
@@ -148,7 +149,7 @@ def test_first_of_ten_copies_of_a_two_stage_cell(kit, tmp_path):
     netlist = EXTRACTED / "sg13g2_mux2_1.spice"
     subckt = read_subckt(netlist)
     process = sample(41000)
-    plan = [Point("0p40V_m40C", 0.4, -40.0, process.name, edge, 2 * TAU, 10e-15, TAU, 3, 0) for edge in edges]
+    plan = [Point("0p40V_m40C", 0.4, -40.0, process.name, edge, 2 * TAU, 10e-15, TAU, 3, 0, drive=RAMP_DRIVE) for edge in edges]
     texts = {copies: deck_text("sg13g2_mux2_1", netlist, subckt.ports, subckt.inputs, edges[0].output, process, plan,
                                STEPS, 1.0, solver=COPIES_SOLVER, copies=copies) for copies in (0, 10)}
     results = {result.key: result for result in run_many([Run(f"c{copies}", text) for copies, text in texts.items()],
@@ -178,7 +179,7 @@ def test_retry_after_a_timestep_abort_at_the_ramp_corner_measures(kit, tmp_path)
     netlist = EXTRACTED / "sg13g2_inv_8.spice"
     subckt = read_subckt(netlist)
     edge = replace(INV8_FALL, c_int=1.768981e-14)       # the extracted output capacitance sets the step
-    point = Point("1p20V_25C", 1.2, 25.0, "tt", edge, 6.123639884979909e-11, 2.0444912034152017e-15, 2.20525e-11, 3, 0)
+    point = Point("1p20V_25C", 1.2, 25.0, "tt", edge, 6.123639884979909e-11, 2.0444912034152017e-15, 2.20525e-11, 3, 0, drive=RAMP_DRIVE)
     other = replace(point, slew=1.812112754528827e-10, load=2.3906583527648053e-13, index=1)
     text = deck_text("sg13g2_inv_8", netlist, subckt.ports, subckt.inputs, "Y", ProcessPoint("tt", "mos_tt"),
                      [point, other], STEPS * 4, 4.0, solver=TIMING_SOLVER, shift=retry_shift(1, 3))
@@ -193,7 +194,7 @@ def test_retry_after_a_timestep_abort_at_the_ramp_corner_measures(kit, tmp_path)
 def test_every_retry_moves_the_ramp_by_its_own_share_of_a_step(retries):
     shares = [retry_shift(attempt, retries) for attempt in range(retries + 1)]
     assert shares[0] == 0.0 and len(set(shares)) == retries + 1 and max(shares) < 1.0
-    point = Point("1p20V_25C", 1.2, 25.0, "tt", INV8_FALL, 60e-12, 2e-15, 22e-12, 3, 0)
+    point = Point("1p20V_25C", 1.2, 25.0, "tt", INV8_FALL, 60e-12, 2e-15, 22e-12, 3, 0, drive=RAMP_DRIVE)
     subckt = read_subckt(EXTRACTED / "sg13g2_inv_8.spice")
     waves = []
     for attempt in range(retries + 1):

@@ -53,6 +53,16 @@ def test_p5_netlist_and_constants():
     assert read_constants(PATHS / "p5.sdc") == {"tie_hi": 1, "tie_lo": 0}
 
 
+@pytest.mark.parametrize("name, stages", [
+    ("x4", [("sg13g2_a21oi_2", "B1@A10A20"), ("sg13g2_nand3_1", "B@A1C1")] * 4),
+    ("x1", [("sg13g2_inv_8", "A@-"), ("sg13g2_nand3_1", "A@B1C1")] * 3),
+])
+def test_chains_of_inverting_stages(name, stages):
+    path = load(name)
+    assert [(stage.cell, stage.arc) for stage in path.stages] == stages
+    assert [stage.instance for stage in path.stages] == [f"u{number}" for number in range(1, len(stages) + 1)]
+
+
 def test_constants_in_braces(tmp_path):
     sdc = written(tmp_path, "set_case_analysis 1 [get_ports {tie_hi side}]\n"
                             "# set_case_analysis 1 [get_ports ignored]\n"

@@ -4,8 +4,10 @@ from dataclasses import replace
 import numpy as np
 import pandas as pd
 import pytest
+from drives import ramp_drives
 from inv8_edges import INV8_FALL, INV8_RISE
 
+from egret.cells.drive import Edge, Wave
 from egret.cells.edges import Stage, geometry_name
 from egret.model import features as feat
 
@@ -22,7 +24,7 @@ def table(on, off):
     for geometry, part in ((geometry_name(INV8_RISE.on_device), on), (geometry_name(INV8_RISE.off_device), off)):
         rows.append({"condition": "0p40V_m40C", "point": "tt", "geometry": geometry, "ic_on": part.ic_on,
                      "n_ut": part.n_ut, "vt0": part.vt0, "is": part.specific_current, "id_half": part.id_half})
-    return feat.DeviceTable(pd.DataFrame(rows))
+    return feat.DeviceTable(pd.DataFrame(rows), ramp_drives(pd.DataFrame(rows)))
 
 
 # EKV LAW
@@ -67,9 +69,10 @@ def test_fast_ramp_is_half_the_charge_over_the_final_current():
 
 
 def test_balanced_devices_switch_at_midswing():
-    both = feat.DeviceTable(pd.DataFrame([
+    frame = pd.DataFrame([
         {"condition": "0p40V_m40C", "point": "tt", "geometry": geometry_name(edge.on_device), "ic_on": 0.5,
-         "n_ut": N_UT, "vt0": 0.3, "is": 2e-6, "id_half": 1e-8} for edge in (INV8_RISE, INV8_FALL)]))
+         "n_ut": N_UT, "vt0": 0.3, "is": 2e-6, "id_half": 1e-8} for edge in (INV8_RISE, INV8_FALL)])
+    both = feat.DeviceTable(frame, ramp_drives(frame))
     ramp = feat.ramp_of(both, "0p40V_m40C", "tt", INV8_RISE, VDD)
     start = ramp.share[int(np.argmax(ramp.charge > 0))]
     assert start == pytest.approx(0.5, abs=2e-3)
@@ -121,8 +124,9 @@ def test_an_instant_inner_stage_hands_on_a_step_at_the_input_midpoint():
     on = off = device(vt0=0.3, ic_on=0.3)
     edge = replace(INV8_RISE, inner=(inner_stage(),))
     chain = feat.chain_of(table(on, off), "0p40V_m40C", "tt", edge, VDD)
-    fast = feat.Chain(((feat.Ramp(chain.inner[0][0].share, chain.inner[0][0].charge * 1e6,
-                                  chain.inner[0][0].final * 1e6), 5e-15),), chain.output)
+    inner = chain.inner[0][0]
+    fast = feat.Chain(((replace(inner, charges=(inner.charge * 1e6,), final=inner.final * 1e6), 5e-15),),
+                      chain.output)
     slew, load = 60e-9, 30e-15
     start, gate_slew = feat.output_stage_input(fast, VDD, slew)
     assert gate_slew < 1e-3 * slew
@@ -163,3 +167,42 @@ def test_first_stage_feature_uses_the_stage_the_input_drives():
     assert staged[names.index("log_slew_over_rc")] == single[names.index("log_slew_over_rc")]
     output = math.log(slew * 3e-6 * 0.3 * INV8_RISE.fingers / (load + INV8_RISE.c_int))
     assert single[names.index("log_slew_over_rc")] == pytest.approx(output, rel=1e-12)
+
+
+# AN INPUT EDGE OF SEVERAL WAVES
+
+TAILED = Wave((0.0, 0.2, 0.5, 0.8, 0.95, 1.0), (0.0, 0.35, 0.85, 1.35, 1.9, 3.2))
+SHORT = Wave((0.0, 0.2, 0.5, 0.8, 0.95, 1.0), (0.0, 0.3, 0.8, 1.3, 1.6, 1.8))
+
+
+def stage_of(edge):
+    on, off = device(vt0=0.25, ic_on=0.3), device(vt0=0.35)
+    return feat.ramp_between(on, off, INV8_RISE, VDD, "test", edge)
+
+
+def test_a_wave_of_the_edge_sets_the_time_at_its_own_slew():
+    both = stage_of(Edge((10e-9, 40e-9), (TAILED, SHORT)))
+    load = 20e-15
+    for slew, wave in ((10e-9, TAILED), (40e-9, SHORT)):
+        alone = stage_of(Edge((slew,), (wave,)))
+        assert feat.ramp_time(both, INV8_RISE.c_int, VDD, slew, load) == pytest.approx(
+            feat.ramp_time(alone, INV8_RISE.c_int, VDD, slew, load), rel=1e-12)
+
+
+def test_between_two_waves_the_time_lies_between_theirs():
+    both = stage_of(Edge((10e-9, 40e-9), (TAILED, SHORT)))
+    tailed, short = stage_of(Edge((1.0,), (TAILED,))), stage_of(Edge((1.0,), (SHORT,)))
+    slew, load = 25e-9, 20e-15
+    times = sorted(float(feat.ramp_time(ramp, INV8_RISE.c_int, VDD, slew, load)) for ramp in (tailed, short))
+    middle = float(feat.ramp_time(both, INV8_RISE.c_int, VDD, slew, load))
+    assert times[0] < middle < times[1]
+    assert middle == pytest.approx(0.5 * (times[0] + times[1]), rel=1e-12)
+
+
+def test_outside_its_waves_the_nearest_wave_holds():
+    both = stage_of(Edge((10e-9, 40e-9), (TAILED, SHORT)))
+    for slew, wave in ((2e-9, TAILED), (200e-9, SHORT)):
+        alone = stage_of(Edge((1.0,), (wave,)))
+        assert feat.ramp_time(both, INV8_RISE.c_int, VDD, slew, 5e-15) == pytest.approx(
+            feat.ramp_time(alone, INV8_RISE.c_int, VDD, slew, 5e-15), rel=1e-12)
+

@@ -9,13 +9,14 @@ import pytest
 from egret.cells.edges import geometry_name
 from egret.cells.montecarlo import SampleSet, TablePoint
 from egret.corners import Condition, Corner
-from egret.model.features import Device, DeviceTable, delay_estimate
+from egret.model.features import Device, DeviceTable, delay_estimate, device_table
 from egret.model.sigma import (MISMATCH_FILE, SCALE_LIMIT, SET_COLUMNS, SHAPE_COLUMNS, SigmaError,
                                SigmaModels, at_bound, chain_with, condition_of, device_sigma, fit_models, fit_scales,
                                forward_ic, gm_over_id, heldout_errors, model_spreads, pelgrom_coefficients,
                                shape_path, shifted, sigma_corners, sigma_misses, sigma_over_mean, sigma_vt,
                                skew_standard_error, skewness, spread, table_coordinate, table_parts,
                                training_shape)
+from drives import ramp_drives, write_ramp_drives
 from inv8_edges import INV8_FALL, INV8_RISE
 
 BUILD = Path(__file__).resolve().parents[1] / "build"
@@ -164,7 +165,7 @@ def weak_inverter():
     rows = [{"condition": "0p40V_m40C", "point": "tt", "geometry": geometry_name(device), "ic_on": fit.ic_on,
              "n_ut": fit.n_ut, "vt0": fit.vt0, "is": fit.specific_current, "id_half": fit.id_half}
             for device, fit in ((INV8_FALL.on_device, on), (INV8_FALL.off_device, off))]
-    return DeviceTable(pd.DataFrame(rows)), on
+    return DeviceTable(pd.DataFrame(rows), ramp_drives(pd.DataFrame(rows))), on
 
 
 def stage_delay(table, moved=None, delta=0.0, slew=1e-12, load=300e-15):
@@ -199,7 +200,7 @@ def inv8_model():
     from egret.cells.speeds import load_speeds
     from egret.model.regress import EdgeModel, model_path
     path = model_path(BUILD, "0p40V_m40C", INV8_FALL.key)
-    devices = DeviceTable(pd.read_csv(BUILD / "devices" / "ekv.csv"))
+    devices = device_table(BUILD)
     tau = load_speeds(BUILD / "cells" / "speeds.csv")[("0p40V_m40C", "tt")]
     return EdgeModel.load(path), devices, tau
 
@@ -595,6 +596,7 @@ def profile(kit, tmp_path, monkeypatch):
     (tmp_path / "build" / "cells").mkdir(parents=True)
     pd.DataFrame(columns=montecarlo.NOMINAL_COLUMNS).to_csv(flow.build / "cells" / "mc_nominal.csv", index=False)
     write_speeds(flow.build, {("0p40V_m40C", "tt"): 2e-11})
+    write_ramp_drives(flow.build, [("0p40V_m40C", "tt")])
     return flow
 
 

@@ -11,6 +11,7 @@ from egret.devices.process import ProcessPoint, corner_point
 from egret.devices.sweep import Geometry, read_sweep, sweep_deck
 from egret.model.sigma import MISMATCH_FILE, pelgrom_coefficients, sigma_vt, spread
 from egret.spice.run import Run, run_many
+from egret.cells.drive import RAMP_DRIVE
 from flow_solver import SOLVER, STEPS
 from inv8_edges import INV8_FALL
 
@@ -49,7 +50,7 @@ def delay_spread(kit, folder) -> float:
     runs, plans = [], {}
     for sample in range(SAMPLES):
         process = ProcessPoint(f"cross{sample:02d}", "mos_tt_mismatch", SEED_BASE + sample)
-        point = Point("0p40V_m40C", VDD, TEMP, process.name, INV8_FALL, SLEW, LOAD, TAU, 3, sample)
+        point = Point("0p40V_m40C", VDD, TEMP, process.name, INV8_FALL, SLEW, LOAD, TAU, 3, sample, drive=RAMP_DRIVE)
         plans[process.name] = point
         runs.append(Run(process.name, deck_text("sg13g2_inv_8", NETLIST, subckt.ports, subckt.inputs, "Y", process,
                                                 [point], STEPS, 1.0, solver=SOLVER)))
@@ -95,7 +96,7 @@ def switching_samples(kit, folder) -> tuple[dict, list[float], dict]:
     runs, plans = [], {}
     for sample in range(SLOW_SAMPLES):
         process = ProcessPoint(f"slow{sample:02d}", "mos_tt_mismatch", SLOW_SEED_BASE + sample)
-        points = [Point("0p40V_m40C", VDD, TEMP, process.name, INV8_FALL, slew, SMALL_LOAD, TAU, 3, sample)
+        points = [Point("0p40V_m40C", VDD, TEMP, process.name, INV8_FALL, slew, SMALL_LOAD, TAU, 3, sample, drive=RAMP_DRIVE)
                   for slew in SLEWS]
         deck = deck_text("sg13g2_inv_8", NETLIST, subckt.ports, subckt.inputs, "Y", process, points, STEPS, 1.0,
                          solver=SOLVER)

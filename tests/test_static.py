@@ -14,6 +14,7 @@ from egret.liberty.static import read_static, static_deck
 from flow_solver import SOLVER, STEPS
 from inv8_edges import INV8_FALL, INV8_RISE
 from egret.spice.run import Result, Run, SpiceError, run_many
+from egret.cells.drive import RAMP_DRIVE
 
 EXTRACTED = Path(__file__).resolve().parents[1] / "build" / "extracted"
 INV8 = EXTRACTED / "sg13g2_inv_8.spice"
@@ -216,7 +217,7 @@ def test_chain_tau_matches_the_cell_arc_delay(kit, inv8_static, tmp_path):
 
     # load the output with one inv_8 input and drive it with a chain stage's slew
     load = (inv8_static.rise_capacitance["A"] + inv8_static.fall_capacitance["A"]) / 2
-    points = [Point(CONDITION.name, VDD, CONDITION.temp, "tt", edge, tau, load, tau, 0, index)
+    points = [Point(CONDITION.name, VDD, CONDITION.temp, "tt", edge, tau, load, tau, 0, index, drive=RAMP_DRIVE)
               for index, edge in enumerate((INV8_RISE, INV8_FALL))]
     subckt = read_subckt(INV8)
     text = deck_text("sg13g2_inv_8", INV8, subckt.ports, subckt.inputs, "Y", corner_point("tt"), points, STEPS, 1.0,

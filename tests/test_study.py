@@ -9,11 +9,12 @@ from egret.cells.study import (FIGURE_PCT, energy_change, ledger_cost, ledger_ro
 from egret.cells.transient import SolverError
 from egret.config import load_flow
 from egret.cells.transient import Measured, Point
+from egret.cells.drive import RAMP_DRIVE
 from inv8_edges import INV8_FALL, INV8_RISE
 
 
 def measured(index, delay, transition=1e-9, energy=1e-15, edge=INV8_RISE, load=10e-15):
-    point = Point("0p40V_m40C", 0.4, -40.0, "tt", edge, 40e-9, load, 20e-9, 1, index)
+    point = Point("0p40V_m40C", 0.4, -40.0, "tt", edge, 40e-9, load, 20e-9, 1, index, drive=RAMP_DRIVE)
     return Measured(point, delay=delay, transition=transition, energy=energy)
 
 

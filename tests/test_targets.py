@@ -12,6 +12,8 @@ import egret.liberty.static
 import egret.spice.run
 from egret.cells.edges import ArcEdge, geometry_name
 from egret.model import features as feat
+from drives import ramp_drives
+from egret.cells.drive import RAMP, RAMP_EDGE
 from egret.model.regress import CorrectionError, EdgeModel, correction_box, correction_inputs, fit_correction, fit_edge
 
 INV8_RISE = ArcEdge("sg13g2_inv_8", "A", "Y", (), "rise", "negative_unate", None, ("pmos", 1.12e-6, 1.3e-7),
@@ -25,12 +27,12 @@ SETTINGS = {"restarts": 2, "random_state": 0, "min_length_scale": 0.05,
 def test_negative_delay_round_trips():
     slew, load, scale = 476e-9, 1e-15, INV8_RISE.c_int * 0.4 ** 2
     share = np.linspace(0.0, 1.0, 1001)
-    ramp = feat.Ramp(share, 2e-7 * np.maximum(share - 0.3, 0.0), 2e-7)
+    ramp = feat.Ramp(share, (2e-7 * np.maximum(share - 0.3, 0.0),), 2e-7, RAMP_EDGE)
     estimate = feat.delay_estimate(feat.Chain((), ramp), INV8_RISE.c_int, 0.4, slew, load)
     assert estimate < slew / 1.2
-    target = feat.to_target("delay", -36.4e-9, estimate, slew, scale)
+    target = feat.to_target("delay", -36.4e-9, estimate, slew, scale, RAMP.half)
     assert np.isfinite(target)
-    assert feat.from_target("delay", target, estimate, slew, scale) == pytest.approx(-36.4e-9, rel=1e-12)
+    assert feat.from_target("delay", target, estimate, slew, scale, RAMP.half) == pytest.approx(-36.4e-9, rel=1e-12)
 
 
 # SLEW ESTIMATE
@@ -120,7 +122,7 @@ def test_refit_starts_no_simulation(monkeypatch):
     monkeypatch.setattr(subprocess, "run", refuse)
     monkeypatch.setattr(subprocess, "Popen", refuse)
 
-    devices = feat.DeviceTable(device_frame())
+    devices = feat.DeviceTable(device_frame(), ramp_drives(device_frame()))
     rows = training_frame(devices)
     model = fit_edge(rows, devices, INV8_RISE, "1p20V_25C", 1.2, SETTINGS)
     assert calls == []
@@ -156,7 +158,7 @@ def corner_frame(devices, tau: float):
 
 
 def corrected_model(rows=None, held=()):
-    devices = feat.DeviceTable(device_frame())
+    devices = feat.DeviceTable(device_frame(), ramp_drives(device_frame()))
     model = fit_edge(training_frame(devices), devices, INV8_RISE, "1p20V_25C", 1.2, SETTINGS)
     rows = corner_frame(devices, 22e-12) if rows is None else rows
     fitted = rows.drop(index=list(held))
@@ -166,7 +168,7 @@ def corrected_model(rows=None, held=()):
 
 def test_correction_carries_a_negative_delay_and_energy():
     # the -0.08 fJ point and the first point of negative delay are held out of the fit and predicted
-    devices = feat.DeviceTable(device_frame())
+    devices = feat.DeviceTable(device_frame(), ramp_drives(device_frame()))
     rows = corner_frame(devices, 22e-12)
     negative = rows[rows.delay < 0]
     review = rows.index[-1]
@@ -193,7 +195,7 @@ def test_correction_of_another_corner_is_refused():
 
 
 def test_correction_refuses_rows_of_two_process_points():
-    devices = feat.DeviceTable(device_frame())
+    devices = feat.DeviceTable(device_frame(), ramp_drives(device_frame()))
     model = fit_edge(training_frame(devices), devices, INV8_RISE, "1p20V_25C", 1.2, SETTINGS)
     rows = corner_frame(devices, 22e-12)
     rows.loc[3, "process"] = "ff"
@@ -216,7 +218,7 @@ def test_corrected_model_round_trips(tmp_path):
 
 def test_bend_coordinate_of_a_single_stage_edge_by_hand():
     # one stage, so the output stage's gate sees the input ramp and the third input is ln(slew I / ((C_L + C_int) VDD))
-    devices = feat.DeviceTable(device_frame())
+    devices = feat.DeviceTable(device_frame(), ramp_drives(device_frame()))
     chain = feat.chain_of(devices, "1p20V_25C", "ss", INV8_RISE, 1.2)
     inputs = correction_inputs(chain, INV8_RISE.c_int, 1.2, [40e-12, 400e-12], [10e-15, 2e-15], 22e-12)
     current = chain.output.final
@@ -228,7 +230,7 @@ def test_bend_coordinate_of_a_single_stage_edge_by_hand():
 
 
 def test_correction_box_holds_every_point_of_the_training_box():
-    devices = feat.DeviceTable(device_frame())
+    devices = feat.DeviceTable(device_frame(), ramp_drives(device_frame()))
     chain = feat.chain_of(devices, "1p20V_25C", "ss", INV8_RISE, 1.2)
     box = correction_box(chain, INV8_RISE.c_int, 1.2, 22e-12, BOX)
     slews = 22e-12 * np.geomspace(0.4, 75.0, 7)
@@ -239,7 +241,7 @@ def test_correction_box_holds_every_point_of_the_training_box():
 
 
 def test_added_points_serve_the_slew_correction_alone():
-    devices = feat.DeviceTable(device_frame())
+    devices = feat.DeviceTable(device_frame(), ramp_drives(device_frame()))
     model = fit_edge(training_frame(devices), devices, INV8_RISE, "1p20V_25C", 1.2, SETTINGS)
     rows = corner_frame(devices, 22e-12)
     common = len(rows) - 4
@@ -261,7 +263,7 @@ def test_stage_chain_kept_per_device_table_and_process_point(tmp_path):
     first = model.predict(devices, "ss", INV8_RISE, picked.slew, picked["load"], corner="ss_1p20V_25C")
     frame = device_frame()
     frame["n_ut"] = frame["n_ut"] * 1.05
-    other = feat.DeviceTable(frame)
+    other = feat.DeviceTable(frame, ramp_drives(frame))
     moved = model.predict(other, "ss", INV8_RISE, picked.slew, picked["load"], corner="ss_1p20V_25C")
     model.save(tmp_path / "model.json")
     fresh = EdgeModel.load(tmp_path / "model.json")
@@ -274,7 +276,7 @@ def test_stage_chain_kept_per_device_table_and_process_point(tmp_path):
 
 def test_without_a_common_design_every_run_serves_every_correction():
     # indices that skip a failed point, so the last index is past the count of rows
-    devices = feat.DeviceTable(device_frame())
+    devices = feat.DeviceTable(device_frame(), ramp_drives(device_frame()))
     model = fit_edge(training_frame(devices), devices, INV8_RISE, "1p20V_25C", 1.2, SETTINGS)
     rows = corner_frame(devices, 22e-12).drop(index=2)
     correction = fit_correction(model, rows, devices, INV8_RISE, "ss", SETTINGS, BOX)

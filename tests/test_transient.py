@@ -18,6 +18,7 @@ from egret.model import features as feat
 from flow_solver import FLOW, SOLVER, STEPS
 from inv8_edges import INV8_FALL, INV8_RISE
 from egret.spice.run import Run, run_many
+from egret.cells.drive import RAMP_DRIVE
 
 EXTRACTED = Path(__file__).resolve().parents[1] / "build" / "extracted"
 CELLS = ["sg13g2_inv_8", "sg13g2_nand3_1"]
@@ -36,7 +37,7 @@ def edges(kit, tmp_path_factory):
 
 
 def point(edge, slew, load, tau=TAU, index=0):
-    return Point(CONDITION, VDD, TEMP, "tt", edge, slew, load, tau, 0, index)
+    return Point(CONDITION, VDD, TEMP, "tt", edge, slew, load, tau, 0, index, drive=RAMP_DRIVE)
 
 
 def flow_for(kit, root, retries):
@@ -240,9 +241,9 @@ def test_negative_supply_energy_keeps_its_sign(kit, edges, tmp_path):
 
     scale = fall.c_int * VDD ** 2
     for value in (item.supply_energy, item.energy):
-        target = feat.to_target("energy", value, None, 10e-12, scale)
+        target = feat.to_target("energy", value, None, 10e-12, scale, 1 / 1.2)
         assert target < 0
-        assert feat.from_target("energy", target, None, 10e-12, scale) == pytest.approx(value, rel=1e-12)
+        assert feat.from_target("energy", target, None, 10e-12, scale, 1 / 1.2) == pytest.approx(value, rel=1e-12)
 
 
 def test_final_leakage_is_not_read_from_a_ringing_sample(kit, edges, tmp_path):

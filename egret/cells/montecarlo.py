@@ -5,11 +5,13 @@ from pathlib import Path
 import numpy as np
 import pandas as pd
 
+from egret.cells.drive import load_drives
 from egret.cells.edges import ArcEdge
 from egret.cells.netlist import read_subckt
 from egret.cells.speeds import load_speeds
 from egret.cells.train import edges_of
-from egret.cells.transient import RETRY_STRETCH, Point, deck_text, judge, read_solver, retry_shift, run_points
+from egret.cells.transient import (RETRY_STRETCH, Point, deck_text, driven, judge, read_solver, retry_shift,
+                                   run_points)
 from egret.config import ConfigError, Flow
 from egret.corners import PROCESSES, Condition
 from egret.devices.process import ProcessPoint, corner_point
@@ -334,6 +336,7 @@ def run_copies(flow: Flow, item: SampleSet, pairs: list[tuple[ArcEdge, str]], sp
     solver = read_solver(flow.section("transient"), "copies_settle_guesses")
     extracted = flow.build / "extracted"
     tau = set_tau(item, speeds)
+    drives = load_drives(flow.build / "cells" / "drives.csv")
     # A training set draws every kind of point from its own stream of seeds, so that its kinds are
     # independent samples and the scale fitted over them averages their sampling noise.
     # Each cell's decks start one seed further on than the last cell's, inside the gap that the copies of a
@@ -354,8 +357,9 @@ def run_copies(flow: Flow, item: SampleSet, pairs: list[tuple[ArcEdge, str]], sp
         for group, first, count in pending:
             cell, stream = group
             process = item.point(base, first, stream, names.index(cell))
-            points = [Point(item.condition.name, item.condition.vdd, item.condition.temp, process.name, edge,
-                            *point_at(flow, kind, tau), tau, SAMPLE_ROUND, first) for edge, kind in cells[group]]
+            points = driven([Point(item.condition.name, item.condition.vdd, item.condition.temp, process.name, edge,
+                                   *point_at(flow, kind, tau), tau, SAMPLE_ROUND, first)
+                             for edge, kind in cells[group]], drives, item.process)
             subckt = read_subckt(extracted / f"{cell}.spice")
             key = (f"{item.condition.name}/{cell}/{item.name}/k{stream}c{first:03d}"
                    + (f"/retry{attempt}" if attempt else ""))

@@ -3,6 +3,7 @@ from pathlib import Path
 
 import numpy as np
 
+from egret.cells.drive import run_drives
 from egret.config import Flow
 from egret.devices.process import all_points
 from egret.spice.deck import render
@@ -96,6 +97,7 @@ def run_speeds(flow: Flow) -> Path:
             condition, point, (fall, rise), window = found[key]
             writer.writerow([condition.name, condition.vdd, condition.temp, point.name,
                              f"{(fall + rise) / 2:.6e}", f"{fall:.6e}", f"{rise:.6e}", f"{window:.3e}"])
+    run_drives(flow, load_speeds(out), flow.conditions, points)
     return out
 
 

@@ -5,6 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
+from egret.cells.drive import Drive, DriveError, Edge, load_drives
 from egret.cells.edges import ArcEdge
 from egret.cells.netlist import read_subckt
 from egret.devices.process import ProcessPoint
@@ -76,10 +77,17 @@ class Point:
     tau: float
     round: int = 0
     index: int = 0
+    drive: Drive | None = None           # input edges, set by the runner from the condition and process point
 
     @property
     def key(self) -> tuple:
         return (self.condition, self.edge.key, self.process, self.round, self.index)
+
+    @property
+    def wave(self) -> Edge:
+        if self.drive is None:
+            raise DriveError(f"{self.condition}/{self.process}/{self.edge.key}: point has no input edge")
+        return self.drive.wave(self.edge.input_edge)
 
 
 @dataclass
@@ -121,7 +129,7 @@ def retry_shift(attempt: int, retries: int) -> float:
 
 def timing(point: Point, stretch: float, guesses: float) -> tuple[float, float, float]:
     start = point.tau
-    ramp = point.slew / 0.6
+    ramp = point.slew * float(point.wave.span(point.slew))
     stop = start + ramp + guesses * stretch * guess_time(point)
     return start, ramp, stop
 
@@ -141,7 +149,7 @@ def point_lines(number: int, point: Point, inputs: list[str], steps: int, stretc
     that ends sooner after the output has settled keeps every time point up to its end, and a retried window
     (stretch times as long, with stretch times the steps) keeps the step."""
     vdd = point.vdd
-    start, ramp, stop = timing(point, stretch, solver.settle)
+    start, _, stop = timing(point, stretch, solver.settle)
     step = timing(point, 1.0, solver.step_guesses)[2] * stretch / steps
 
     # ngspice can abort with a timestep too small where the ramp's first corner falls next to a time
@@ -154,7 +162,7 @@ def point_lines(number: int, point: Point, inputs: list[str], steps: int, stretc
         for pin in inputs:
             if pin == point.edge.pin:
                 low, high = (0.0, vdd) if rising_in else (vdd, 0.0)
-                wave = f"0 {low:.6g} {start:.6e} {low:.6g} {start + ramp:.6e} {high:.6g}"
+                wave = f"0 {low:.6g} {point.wave.pwl(start, point.slew, low, high)}"
             else:
                 level = vdd * side[pin]
                 wave = f"0 {level:.6g} 1 {level:.6g}"
@@ -275,9 +283,24 @@ def internal_energy(supply: float, leak_start: float, leak_end: float, switch: f
     return supply - leak_start * switch - leak_end * (stop - switch) - charged_load * vdd * vdd
 
 
+def driven(points: list[Point], drives: dict, process: str | None = None) -> list[Point]:
+    """The points with the input edges of their condition and process point, or of the process point named.
+    A point that already has its edges keeps them."""
+    out = []
+    for point in points:
+        if point.drive is not None:
+            out.append(point)
+            continue
+        key = (point.condition, process or point.process)
+        if key not in drives:
+            raise DriveError(f"no input edge for {key[0]}/{key[1]} in drives.csv")
+        out.append(replace(point, drive=drives[key]))
+    return out
+
+
 def run_points(flow, points: list[Point], step: str, process_points: dict, extracted: Path,
                solver: Solver | None = None, steps: int | None = None, timing_only: bool = False) -> list[Measured]:
-    """Every point measured in decks of one cell, condition and process point.
+    """Every point measured in decks of one cell, condition and process point, on its own input edge.
 
     With timing_only the window ends sooner and the energy is not kept, because the supply current is still
     settling there although the output is. The study of the transient settings passes its own solver and step
@@ -290,6 +313,8 @@ def run_points(flow, points: list[Point], step: str, process_points: dict, extra
     netlists = {}
     results: list[Measured] = []
     pending = list(points)
+    if any(point.drive is None for point in points):
+        pending = driven(points, load_drives(flow.build / "cells" / "drives.csv"))
     for attempt in range(retries + 1):
         stretch = RETRY_STRETCH ** attempt
         groups: dict[tuple, list[Point]] = {}

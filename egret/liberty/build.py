@@ -7,12 +7,12 @@ from pathlib import Path
 import numpy as np
 import pandas as pd
 
+from egret.cells.drive import RAMP_DRIVE
 from egret.cells.edges import ArcEdge
 from egret.cells.gate import GATE_SETS, planned_counts, table_range
 from egret.cells.speeds import load_speeds
 from egret.cells.train import edges_of, planned_gate, process_map
 from egret.config import Flow
-from egret.devices.sweep import load_fits
 from egret.liberty import grid
 from egret.liberty.header import read_header
 from egret.liberty.static import mean_leakage, run_static, when_of
@@ -188,8 +188,9 @@ def build_corner(flow: Flow, corner, header: dict, areas: dict, heldout: pd.Data
     path.parent.mkdir(parents=True, exist_ok=True)
     note = (f"Corner {corner.name}: process {corner.process}, {corner.vdd:g} V, {corner.temp:g} C.\n"
             f"Tables from the egret regression of condition {corner.condition.name}, profile {flow.profile}.")
+    drive = devices.drive(corner.condition.name, corner.process)
     write_library(path, f"egret_sg13g2_{corner.name}", header, corner.name, corner.vdd, corner.temp,
-                  table_range(flow, tau)[1], cells, note)
+                  table_range(flow, tau)[1], cells, note, drive if drive.source != RAMP_DRIVE.source else None)
     written = flow.build / "lib" / f"sigma_{corner.name}.csv"
     if ratios:
         pd.DataFrame(ratios).to_csv(written, index=False, float_format="%.6g")
@@ -313,7 +314,7 @@ def build_liberty(flow: Flow) -> Path:
     areas = lef_areas(flow.kit.lef)
     heldout = pd.read_csv(flow.build / "cells" / "heldout.csv")
     heldout["edge_key"] = heldout.cell + "/" + heldout.arc + "/" + heldout.edge
-    devices = feat.DeviceTable(load_fits(flow.build / "devices" / "ekv.csv"))
+    devices = feat.device_table(flow.build)
     speeds = load_speeds(flow.build / "cells" / "speeds.csv")
     arcs_data = json.loads((flow.build / "cells" / "arcs.json").read_text())["cells"]
     planned = planned_counts(planned_gate(flow, edges_of(flow), speeds))

@@ -5,6 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
+from egret.cells.drive import EDGES, Drive
 from egret.liberty.header import LibertyError, unit_scale
 
 TIMING_SENSES = ("positive_unate", "negative_unate", "non_unate")
@@ -180,7 +181,36 @@ def check_cell(cell: Cell) -> None:
                     raise LibertyError(f"{where}: sigma is not positive everywhere")
 
 
-def write_cell(out: Writer, cell: Cell) -> None:
+def write_waveforms(out: Writer, drive: Drive, slews: list[float]) -> None:
+    """A normalized_driver_waveform for each edge, its voltage the share of the swing from the starting rail, with a
+    row at every slew of the tables and of the edges' own waves. A reader that takes the nearest row and one that
+    interpolates between rows then drive the same edge at every index point."""
+    slews = sorted(set(slews) | {slew for edge in EDGES for slew in drive.wave(edge).slews})
+    levels = drive.wave(EDGES[0]).levels
+    if any(drive.wave(edge).levels != levels for edge in EDGES):
+        raise LibertyError("the rising and falling input edges must share their levels")
+    template = f"egret_driver_{len(slews)}x{len(levels)}"
+    out.open(f"lu_table_template ({template})")
+    out.attribute("variable_1", "input_net_transition")
+    out.attribute("variable_2", "normalized_voltage")
+    out.line(f"index_1 ({out.row(slews, out.scale['time'])});")
+    out.line(f"index_2 (\"{', '.join(number(level) for level in levels)}\");")
+    out.close()
+    for edge in EDGES:
+        found = drive.wave(edge)
+        out.open(f"normalized_driver_waveform ({template})")
+        out.attribute("driver_waveform_name", f'"egret_{edge}"')
+        out.line(f"index_1 ({out.row(slews, out.scale['time'])});")
+        out.line(f"index_2 (\"{', '.join(number(level) for level in levels)}\");")
+        texts = [out.row([float(found.time_at(level, slew)) for level in levels], out.scale["time"]) for slew in slews]
+        out.line("values ( \\")
+        for position, text in enumerate(texts):
+            out.line(f"  {text}" + (", \\" if position < len(texts) - 1 else " \\"))
+        out.line(");")
+        out.close()
+
+
+def write_cell(out: Writer, cell: Cell, waveform: Drive | None = None) -> None:
     scale = out.scale
     out.open(f"cell ({cell.name})")
     out.attribute("area", number(cell.area))
@@ -194,6 +224,9 @@ def write_cell(out: Writer, cell: Cell) -> None:
     for pin in cell.pins:
         out.open(f"pin ({pin.name})")
         out.attribute("direction", pin.direction)
+        if waveform is not None and pin.direction == "input":
+            for edge in EDGES:
+                out.attribute(f"driver_waveform_{edge}", f'"egret_{edge}"')
         if pin.function is not None:
             out.attribute("function", f'"{pin.function}"')
         for name in ("capacitance", "rise_capacitance", "fall_capacitance", "max_capacitance", "min_capacitance"):
@@ -247,7 +280,8 @@ def sdf_cond(when: str) -> str:
 
 
 def write_library(path: Path, name: str, header: dict, corner_name: str, vdd: float, temp: float,
-                  default_max_transition: float, cells: list[Cell], note: str) -> None:
+                  default_max_transition: float, cells: list[Cell], note: str,
+                  waveform: Drive | None = None) -> None:
     path = Path(path)
     scale = unit_scale(header)
     if "*/" in note:
@@ -305,8 +339,12 @@ def write_library(path: Path, name: str, header: dict, corner_name: str, vdd: fl
         out.line(f"index_2 ({out.row(table.index_2, scale['capacitance'])});")
         out.close()
 
+    if waveform is not None:
+        write_waveforms(out, waveform, [slew for cell in cells for _, _, table in cell_tables(cell)
+                                        for slew in table.index_1])
+
     for cell in cells:
-        write_cell(out, cell)
+        write_cell(out, cell, waveform)
     out.close()
 
     path.write_text("\n".join(out.lines) + "\n")

@@ -6,6 +6,7 @@ import numpy as np
 import pandas as pd
 
 from egret import bench
+from egret.cells.drive import load_drives
 from egret.cells.train import BOX_CORNERS, CORNER_SET, GLOBAL_SET, corner_points, edges_of, staged_cells
 from egret.config import Flow
 from egret.devices.sweep import load_fits
@@ -47,9 +48,9 @@ def corner_runs(rows: pd.DataFrame, corner, edge_key: str, least: int, failed: P
 
 
 def fit_task(args):
-    rows, corners, fits, edge, condition, vdd, settings, box, common, path = args
+    rows, corners, fits, drives, edge, condition, vdd, settings, box, common, path = args
     start = time.process_time()
-    devices = feat.DeviceTable(fits)
+    devices = feat.DeviceTable(fits, drives)
     model = fit_edge(rows, devices, edge, condition, vdd, settings)
     for corner, process, corner_rows in corners:
         model.corrections[corner] = fit_correction(model, corner_rows, devices, edge, process, settings, box,
@@ -61,6 +62,7 @@ def fit_task(args):
 def build_models(flow: Flow, only: str | None = None) -> Path:
     frame = load_training(flow.build / "cells" / "train.csv")
     fits = load_fits(flow.build / "devices" / "ekv.csv")
+    drives = load_drives(flow.build / "cells" / "drives.csv")
     settings = flow.section("regression")
     box = training_box(flow)
     common = len(BOX_CORNERS) + int(flow.section("corner_runs")["sobol_points"])
@@ -82,7 +84,7 @@ def build_models(flow: Flow, only: str | None = None) -> Path:
                 least = least_points(flow, corner, edge.cell, staged)
                 corner_rows = corner_runs(mine, corner, edge.key, least, flow.build / "cells" / "failed.csv")
                 corners.append((corner.name, corner.process, corner_rows))
-            tasks.append((rows, corners, fits, edge, condition.name, condition.vdd, settings, box, common,
+            tasks.append((rows, corners, fits, drives, edge, condition.name, condition.vdd, settings, box, common,
                           model_path(flow.build, condition.name, edge.key)))
     with ProcessPoolExecutor(max_workers=flow.jobs) as pool:
         written = list(pool.map(fit_task, tasks))

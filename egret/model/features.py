@@ -5,6 +5,7 @@ import numpy as np
 from scipy.optimize import minimize
 from scipy.special import lambertw
 
+from egret.cells.drive import Drive, Edge, load_drives, stage_edge
 from egret.cells.edges import ArcEdge, geometry_name
 from egret.model import portable
 
@@ -33,18 +34,33 @@ class Device:
 
 
 class DeviceTable:
-    def __init__(self, frame):
+    """EKV fits of every device, and the input edges that drive the stages, by condition and process point."""
+
+    def __init__(self, frame, drives: dict):
         self.devices = {}
         for row in frame.to_dict("records"):
             self.devices[(row["condition"], row["point"], row["geometry"])] = Device(
                 float(row["ic_on"]), float(row["n_ut"]), float(row["vt0"]), float(row["is"]),
                 float(row["id_half"]))
+        self.drives = drives
+
+    def drive(self, condition: str, point: str) -> Drive:
+        try:
+            return self.drives[(condition, point)]
+        except KeyError:
+            raise FeatureError(f"no input edge for {condition}/{point}") from None
 
     def get(self, condition: str, point: str, geometry: str) -> Device:
         try:
             return self.devices[(condition, point, geometry)]
         except KeyError:
             raise FeatureError(f"no EKV fit for {condition}/{point}/{geometry}") from None
+
+
+def device_table(build) -> DeviceTable:
+    from egret.devices.sweep import load_fits
+
+    return DeviceTable(load_fits(build / "devices" / "ekv.csv"), load_drives(build / "cells" / "drives.csv"))
 
 
 def device_features(device: Device) -> list[float]:
@@ -101,10 +117,20 @@ def inversion_coefficient(device: Device, gate) -> np.ndarray:
 
 @dataclass(frozen=True)
 class Ramp:
-    """Charge an arc edge delivers to its output while the input ramps, per unit of ramp time."""
-    share: np.ndarray                    # share of the input ramp elapsed
-    charge: np.ndarray                   # C, integral of the net current over the share
-    final: float                         # A, net current once the ramp has ended
+    """Charge a stage delivers to its output while its input edge moves, per unit of the edge's duration, for each
+    wave its input edge was measured with."""
+    share: np.ndarray                    # share of the input edge's duration elapsed
+    charges: tuple[np.ndarray, ...]      # C, integral of the net current over the share, a row a wave
+    final: float                         # A, net current once the edge has ended
+    edge: Edge
+
+    @property
+    def charge(self) -> np.ndarray:
+        """The charge of the first wave, all of it on a ramp."""
+        return self.charges[0]
+
+    def half(self, slew):
+        return self.edge.half(slew)
 
 
 @dataclass(frozen=True)
@@ -113,24 +139,32 @@ class Chain:
     inner: tuple[tuple[Ramp, float], ...]    # ramp and load of each internal stage, input first
     output: Ramp
 
+    def half(self, slew):
+        """Time from the start of the arc's input edge to its 50 % point, over its 20-80 time."""
+        return (self.inner[0][0] if self.inner else self.output).half(slew)
+
 
 def stage_ramp(table: DeviceTable, condition: str, point: str, stage, vdd: float, what: str) -> Ramp:
     on = table.get(condition, point, geometry_name(stage.on_device))
     off = table.get(condition, point, geometry_name(stage.off_device))
-    return ramp_between(on, off, stage, vdd, f"{condition}/{point}/{what}")
+    edge = table.drive(condition, point).wave(stage_edge(stage.on_device))
+    return ramp_between(on, off, stage, vdd, f"{condition}/{point}/{what}", edge)
 
 
-def ramp_between(on: Device, off: Device, stage, vdd: float, what: str) -> Ramp:
+def ramp_between(on: Device, off: Device, stage, vdd: float, what: str, edge: Edge) -> Ramp:
     pull = on.specific_current * stage.fingers / stage.stack
     hold = off.specific_current * stage.off_fingers / stage.off_stack
     share = np.linspace(0.0, 1.0, RAMP_STEPS + 1)
-    net = np.maximum(pull * inversion_coefficient(on, share * vdd)
-                     - hold * inversion_coefficient(off, (1 - share) * vdd), 0.0)
-    charge = np.concatenate([[0.0], np.cumsum((net[1:] + net[:-1]) / (2 * RAMP_STEPS))])
+    charges = []
+    for wave in edge.waves:
+        level = wave.level_at(share)
+        net = np.maximum(pull * inversion_coefficient(on, level * vdd)
+                         - hold * inversion_coefficient(off, (1 - level) * vdd), 0.0)
+        charges.append(np.concatenate([[0.0], np.cumsum((net[1:] + net[:-1]) / (2 * RAMP_STEPS))]))
     final = float(pull * inversion_coefficient(on, vdd) - hold * inversion_coefficient(off, 0.0))
     if not final > 0:
         raise FeatureError(f"{what}: the device turned on never wins")
-    return Ramp(share, charge, final)
+    return Ramp(share, tuple(charges), final, edge)
 
 
 def ramp_of(table: DeviceTable, condition: str, point: str, edge: ArcEdge, vdd: float) -> Ramp:
@@ -143,14 +177,34 @@ def chain_of(table: DeviceTable, condition: str, point: str, edge: ArcEdge, vdd:
     return Chain(inner, ramp_of(table, condition, point, edge, vdd))
 
 
-def ramp_time(ramp: Ramp, c_int: float, vdd: float, slew, load, level: float = 0.5):
-    """Time from the start of the input ramp until the output has moved by level of its swing."""
-    duration = np.asarray(slew, dtype=float) / 0.6
-    needed = level * (np.asarray(load, dtype=float) + c_int) * vdd
+def wave_time(share: np.ndarray, charge: np.ndarray, final: float, span: float, slew, needed):
+    duration = slew * span
     during = needed / duration
-    inside = np.interp(during, ramp.charge, ramp.share) * duration
-    after = duration + (needed - ramp.charge[-1] * duration) / ramp.final
-    return np.where(during <= ramp.charge[-1], inside, after)
+    inside = np.interp(during, charge, share) * duration
+    after = duration + (needed - charge[-1] * duration) / final
+    return np.where(during <= charge[-1], inside, after)
+
+
+def ramp_time(ramp: Ramp, c_int: float, vdd: float, slew, load, level: float = 0.5):
+    """Time from the start of the input edge until the output has moved by level of its swing.
+
+    Each wave gives a time, and between the slews of two waves the time is interpolated linearly in slew, as the
+    edge itself is; outside them the nearest wave's holds."""
+    slew = np.asarray(slew, dtype=float)
+    needed = level * (np.asarray(load, dtype=float) + c_int) * vdd
+    edge = ramp.edge
+    times = [wave_time(ramp.share, charge, ramp.final, wave.span, slew, needed)
+             for charge, wave in zip(ramp.charges, edge.waves)]
+    if len(times) == 1:
+        return times[0]
+    slews = np.asarray(edge.slews)
+    upper = np.clip(np.searchsorted(slews, slew), 1, len(slews) - 1)
+    lower = upper - 1
+    weight = np.clip((slew - slews[lower]) / (slews[upper] - slews[lower]), 0.0, 1.0)
+    stacked = np.stack(np.broadcast_arrays(*times))
+    first = np.take_along_axis(stacked, np.broadcast_to(lower, stacked.shape[1:])[None], axis=0)[0]
+    second = np.take_along_axis(stacked, np.broadcast_to(upper, stacked.shape[1:])[None], axis=0)[0]
+    return (1.0 - weight) * first + weight * second
 
 
 def stage_slew(ramp: Ramp, c_load: float, vdd: float, slew, load):
@@ -158,15 +212,17 @@ def stage_slew(ramp: Ramp, c_load: float, vdd: float, slew, load):
 
 
 def output_stage_input(chain: Chain, vdd: float, slew) -> tuple[np.ndarray, np.ndarray]:
-    """Start and 20-80 time of the ramp at the output stage's gate, from the start of the input ramp.
+    """Start and 20-80 time of the edge at the output stage's gate, from the start of the input edge.
 
-    Each internal net is taken as a straight ramp of its own 20-80 time, centred on its 50 % point."""
+    Each internal net is taken as an edge of the next stage's input shape with its own 20-80 time and
+    its own 50 % point."""
     start = np.zeros(np.shape(slew))
     slew = np.asarray(slew, dtype=float)
-    for ramp, c_load in chain.inner:
+    following = [ramp for ramp, _ in chain.inner[1:]] + [chain.output]
+    for (ramp, c_load), after in zip(chain.inner, following):
         middle = ramp_time(ramp, c_load, vdd, slew, 0.0)
         slew = stage_slew(ramp, c_load, vdd, slew, 0.0)
-        start = start + middle - slew / 1.2
+        start = start + middle - slew * after.half(slew)
     return start, slew
 
 
@@ -216,17 +272,18 @@ def fit_slew_estimate(ramp_slews, slew, transition) -> tuple[float, float, float
     return math.exp(best.x[0]), math.exp(best.x[1]), float(best.x[2])
 
 
-def to_target(figure: str, value, estimate, slew, scale):
+def to_target(figure: str, value, estimate, slew, scale, half):
+    """The fitted target; half is the input edge's time from its start to 50 % over its 20-80 time."""
     if figure == "delay":
-        return portable.log((np.asarray(value) + np.asarray(slew) / 1.2) / estimate)
+        return portable.log((np.asarray(value) + np.asarray(slew) * half) / estimate)
     if figure == "transition":
         return portable.log(np.asarray(value) / estimate)
     return np.asarray(value) / scale
 
 
-def from_target(figure: str, target, estimate, slew, scale):
+def from_target(figure: str, target, estimate, slew, scale, half):
     if figure == "delay":
-        return portable.exp(target) * estimate - np.asarray(slew) / 1.2
+        return portable.exp(target) * estimate - np.asarray(slew) * half
     if figure == "transition":
         return portable.exp(target) * estimate
     return np.asarray(target) * scale

@@ -71,6 +71,7 @@ class EdgeModel:
             "transition": feat.slew_estimate(self.slew_a, self.slew_b, self.slew_p, chain, self.c_int, self.vdd,
                                              slew, load),
             "energy": self.c_int * self.vdd ** 2,
+            "half": chain.half(slew),
         }
 
     def targets(self, devices: feat.DeviceTable, point: str, edge: ArcEdge, slew, load, figures=feat.FIGURES,
@@ -99,7 +100,7 @@ class EdgeModel:
 
     @staticmethod
     def figures_of(means: dict, estimates: dict, slew) -> dict:
-        return {figure: feat.from_target(figure, mean, estimates[figure], slew, estimates["energy"])
+        return {figure: feat.from_target(figure, mean, estimates[figure], slew, estimates["energy"], estimates["half"])
                 for figure, mean in means.items()}
 
     def correction(self, corner: str, point: str) -> Correction:
@@ -155,8 +156,9 @@ def fit_edge(rows, devices: feat.DeviceTable, edge: ArcEdge, condition: str, vdd
     model = EdgeModel(condition, edge.key, vdd, edge.c_int, slew_a, slew_b, slew_p)
     estimates = {"delay": delays, "transition": feat.knee(slew_a * ramp_slews, slew_b * gate_slews, slew_p)}
     scale = edge.c_int * vdd ** 2
+    half = np.array([float(chains[point].half(s)) for point, s in zip(rows.process, slew)])
     for figure in figures:
-        target = feat.to_target(figure, rows[figure].to_numpy(), estimates.get(figure), slew, scale)
+        target = feat.to_target(figure, rows[figure].to_numpy(), estimates.get(figure), slew, scale, half)
         model.models[figure] = GPModel.fit(X, target, random_state=int(settings["random_state"]),
                                            restarts=int(settings["restarts"]),
                                            min_length_scale=float(settings["min_length_scale"]),
@@ -191,7 +193,8 @@ def fit_correction(model: EdgeModel, rows, devices: feat.DeviceTable, edge: ArcE
             raise ValueError(f"{model.condition}/{edge.key}: a corner run without {figure}")
         estimate = estimates.get(figure)
         estimate = estimate[kept] if np.ndim(estimate) else estimate
-        measured = feat.to_target(figure, rows[figure].to_numpy()[kept], estimate, slew[kept], estimates["energy"])
+        measured = feat.to_target(figure, rows[figure].to_numpy()[kept], estimate, slew[kept], estimates["energy"],
+                                  estimates["half"][kept])
         residual = measured - model.models[figure].portable_mean(X[kept])
         correction.models[figure] = GPModel.fit(inputs[kept], residual,
                                                 random_state=int(settings["random_state"]),

@@ -8,9 +8,10 @@ import pandas as pd
 from scipy.optimize import least_squares
 from scipy.special import lambertw
 
+from egret.cells.drive import stage_edge
 from egret.cells.edges import ArcEdge, geometry_name
 from egret.model import features as feat
-from egret.model.features import Device, DeviceTable
+from egret.model.features import Device, DeviceTable, device_table
 
 MISMATCH_FILE = "sg13g2_moslv_mismatch.lib"
 PELGROM = re.compile(r"^\s*\.param\s+sg13g2_lv_(nmos|pmos)_delvto_mm\s*=\s*(\S+)\s*$")
@@ -130,7 +131,8 @@ def chain_with(devices: DeviceTable, condition: str, process: str, edge: ArcEdge
             on = shifted(on, delta, vdd)
         elif moved == (number, "off"):
             off = shifted(off, delta, vdd)
-        ramps.append(feat.ramp_between(on, off, stage, vdd, f"{condition}/{process}/{edge.key} stage {number}"))
+        wave = devices.drive(condition, process).wave(stage_edge(stage.on_device))
+        ramps.append(feat.ramp_between(on, off, stage, vdd, f"{condition}/{process}/{edge.key} stage {number}", wave))
     stages = stages_of(edge)
     return feat.Chain(tuple((ramp, stage.c_load) for ramp, stage in zip(ramps[:-1], stages[:-1])), ramps[-1])
 
@@ -480,7 +482,6 @@ def training_shape(parts: dict, scales: dict, measured, coordinates) -> tuple | 
 def build_sigma(flow) -> Path:
     from egret.cells.montecarlo import read_sets
     from egret.cells.train import edges_of
-    from egret.devices.sweep import load_fits
 
     path, nominal_path = flow.build / "cells" / "mc.csv", flow.build / "cells" / "mc_nominal.csv"
     for needed in (path, nominal_path):
@@ -490,7 +491,7 @@ def build_sigma(flow) -> Path:
     samples["edge_key"] = samples.cell + "/" + samples.arc + "/" + samples.edge
     nominal = pd.read_csv(nominal_path)
     nominal["edge_key"] = (nominal.cell + "/" + nominal.arc + "/" + nominal.edge) if len(nominal) else []
-    devices = DeviceTable(load_fits(flow.build / "devices" / "ekv.csv"))
+    devices = device_table(flow.build)
     coefficients = pelgrom_coefficients(flow.kit.models / MISMATCH_FILE)
     edges = {edge.key: edge for edge in edges_of(flow)}
     sets = read_sets(flow)

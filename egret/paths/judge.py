@@ -185,10 +185,9 @@ def slew_costs(path: TimedPath, corner: str, sta: StaRun, stage_rows: list, arcs
 def stage_regions(flow, paths: list[TimedPath]) -> dict:
     from egret.cells.edges import geometry_name
     from egret.cells.train import edges_of
-    from egret.devices.sweep import load_fits
-    from egret.model.features import DeviceTable
+    from egret.model.features import device_table
 
-    devices = DeviceTable(load_fits(flow.build / "devices" / "ekv.csv"))
+    devices = device_table(flow.build)
     edges = {edge.key: edge for edge in edges_of(flow)}
     regions = {}
     for corner in flow.corners:

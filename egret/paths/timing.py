@@ -3,6 +3,7 @@ import math
 from dataclasses import dataclass
 from pathlib import Path
 
+from egret.cells.drive import Drive, load_drives
 from egret.cells.netlist import read_subckt
 from egret.cells.transient import RETRY_STRETCH
 from egret.devices.process import corner_point
@@ -12,7 +13,7 @@ from egret.paths.wires import nets_of, pin_node, spef_text, spice_lines, spice_n
 from egret.spice.deck import render
 from egret.spice.run import Run, run_many
 
-PATHS = ("p5", "p6", "p8", "r2", "s6")
+PATHS = ("p5", "p6", "p8", "r2", "s6", "x4", "x1")
 INPUT_SLEW_TAU = 2.0                     # 20-80 input slew, in tau of the corner
 OUTPUT_LOAD = 10e-15                     # F on every output port
 WINDOW_ARRIVALS = 3.0                    # transient window after the input ramp, in OpenSTA path delays
@@ -79,13 +80,14 @@ def missing_parts(path: TimedPath, arcs: list | None, corner: str, profile: str,
 
 # SPICE
 
-def launch_lines(number: int, launch: str, probes: list[Probe], vdd: float, slew: float, stop: float) -> list[str]:
-    ramp = slew / 0.6
-    start = ramp
+def launch_lines(number: int, launch: str, probes: list[Probe], vdd: float, slew: float, stop: float,
+                 drive: Drive) -> list[str]:
+    wave = drive.wave(launch)
+    start = slew * float(wave.span(slew))
     low, high = (0.0, vdd) if launch == "rise" else (vdd, 0.0)
     half, low20, high80 = 0.5 * vdd, 0.2 * vdd, 0.8 * vdd
     lines = [
-        f"alter @vin[pwl] = [ 0 {low:.6g} {start:.6e} {low:.6g} {start + ramp:.6e} {high:.6g} ]",
+        f"alter @vin[pwl] = [ 0 {low:.6g} {wave.pwl(start, slew, low, high)} ]",
         f"tran {stop / STEPS:.6e} {stop:.6e} 0 {stop / STEPS:.6e}",
     ]
     fields = [f"launch={number}", f"stop={stop:.6e}", f"reached=$&reached_{number}", f"vend=$&vend_{number}"]
@@ -109,7 +111,8 @@ def launch_lines(number: int, launch: str, probes: list[Probe], vdd: float, slew
     return lines
 
 
-def deck_text(path: TimedPath, nets, cells: dict, extracted: Path, corner, slew: float, stops: dict) -> str:
+def deck_text(path: TimedPath, nets, cells: dict, extracted: Path, corner, slew: float, stops: dict,
+              drive: Drive) -> str:
     subckts = {cell: read_subckt(extracted / f"{cell}.spice") for cell in path.cells}
     ties = [f"V{port} {port} 0 {corner.vdd * level:.6g}" for port, level in sorted(path.constants.items())]
     instances = []
@@ -129,7 +132,7 @@ def deck_text(path: TimedPath, nets, cells: dict, extracted: Path, corner, slew:
     launches = []
     probes = probes_of(path)
     for number, launch in enumerate(("rise", "fall")):
-        launches += launch_lines(number, launch, probes, corner.vdd, slew, stops[launch])
+        launches += launch_lines(number, launch, probes, corner.vdd, slew, stops[launch], drive)
     process = corner_point(corner.process)
     return render("path_transient.sp", top=path.name, corner=corner.name, vdd=f"{corner.vdd:.6g}",
                   temp=f"{corner.temp:g}", point=process.name, models=process.model_lines(),
@@ -156,16 +159,19 @@ def spice_failure(record: dict | None, probes: list[Probe], vdd: float, final_ed
 def run_spice(flow, timed: list[tuple[TimedPath, list, object, float, StaRun]], cells: dict) -> dict:
     """ngspice records of every (path, corner), both launches, with the window stretched on a failure."""
     retries = int(flow.section("train")["window_retries"])
+    drives = load_drives(flow.build / "cells" / "drives.csv")
     records = {}
     pending = list(timed)
     for attempt in range(retries + 1):
         stretch = RETRY_STRETCH ** attempt
         runs, plans = [], {}
         for path, nets, corner, slew, sta in pending:
-            stops = {launch: 2 * slew / 0.6 + WINDOW_ARRIVALS * stretch * sta.pin(launch, OUTPUT_PORT).arrival * 1e-9
+            drive = drives[(corner.condition.name, corner.process)]
+            stops = {launch: 2 * slew * float(drive.wave(launch).span(slew))
+                     + WINDOW_ARRIVALS * stretch * sta.pin(launch, OUTPUT_PORT).arrival * 1e-9
                      for launch in ("rise", "fall")}
             key = f"{corner.name}/{path.name}" + (f"/retry{attempt}" if attempt else "")
-            runs.append(Run(key, deck_text(path, nets, cells, flow.build / "extracted", corner, slew, stops)))
+            runs.append(Run(key, deck_text(path, nets, cells, flow.build / "extracted", corner, slew, stops, drive)))
             plans[key] = (path, nets, corner, slew, sta)
         still = []
         for result in run_many(runs, flow.kit, flow.build / "runs" / "paths", flow.jobs):

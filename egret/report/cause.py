@@ -5,7 +5,6 @@ import pandas as pd
 
 from egret.cells.gate import GATE_SETS
 from egret.cells.train import edges_of
-from egret.devices.sweep import load_fits
 from egret.model import features as feat
 from egret.model.regress import EdgeModel, model_path
 
@@ -26,8 +25,10 @@ def explain_point(model: EdgeModel, devices, edge, process: str, slew: float, lo
     for figure in FIGURES:
         gp = model.models[figure]
         mean, std = gp.predict(X, return_std=True)
-        truth = feat.to_target(figure, measured[figure], estimates[figure], slew, estimates["energy"])
-        predicted = float(feat.from_target(figure, mean, estimates[figure], slew, estimates["energy"])[0])
+        truth = feat.to_target(figure, measured[figure], estimates[figure], slew, estimates["energy"],
+                               estimates["half"])
+        predicted = float(feat.from_target(figure, mean, estimates[figure], slew, estimates["energy"],
+                                           estimates["half"])[0])
         row.update({
             f"{figure}_model_pct": 100 * (predicted - measured[figure]) / abs(measured[figure]),
             f"{figure}_estimate_pct": 100 * float(np.exp(-truth) - 1),
@@ -39,7 +40,7 @@ def explain_point(model: EdgeModel, devices, edge, process: str, slew: float, lo
 
 
 def explain(flow, condition: str) -> Path:
-    devices = feat.DeviceTable(load_fits(flow.build / "devices" / "ekv.csv"))
+    devices = feat.device_table(flow.build)
     heldout = pd.read_csv(flow.build / "cells" / "heldout.csv")
     edges = {edge.key: edge for edge in edges_of(flow)}
     corners = [corner for corner in flow.corners if corner.condition.name == condition]

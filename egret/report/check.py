@@ -327,10 +327,9 @@ def region(ic: float) -> str:
 
 def label_regions(table: pd.DataFrame, flow, edges) -> pd.DataFrame:
     from egret.cells.edges import geometry_name
-    from egret.devices.sweep import load_fits
-    from egret.model.features import DeviceTable
+    from egret.model.features import device_table
 
-    devices = DeviceTable(load_fits(flow.build / "devices" / "ekv.csv"))
+    devices = device_table(flow.build)
     by_key = {edge.key: edge for edge in edges}
     for edge in edges:
         # an unconditional arc takes the region of its states' output stage, which they share

@@ -6,8 +6,7 @@ import pandas as pd
 from matplotlib.figure import Figure
 
 from egret.cells.edges import geometry_name
-from egret.devices.sweep import load_fits
-from egret.model.features import DeviceTable
+from egret.model.features import device_table
 from egret.paths.report import run_name
 from egret.model.sigma import BOOTSTRAP, INTERVAL, WRITTEN_FIGURES, skew_standard_error
 from egret.report.check import CheckError
@@ -103,7 +102,7 @@ def scale_rows(flow) -> list[str]:
 
 
 def plot(flow, sets_table: pd.DataFrame, errors: pd.DataFrame, edges: dict, target: Path) -> None:
-    devices = DeviceTable(load_fits(flow.build / "devices" / "ekv.csv"))
+    devices = device_table(flow.build)
     table = sets_table.copy()
     table["ic"] = [devices.get(row.condition, row.process, geometry_name(edges[row.edge_key].on_device)).ic_on
                    for row in table.itertuples(index=False)]

@@ -7,7 +7,6 @@ from egret.cells.gate import GATE_SETS, range_draw, scaled, table_range
 from egret.cells.speeds import load_speeds
 from egret.cells.train import edges_of, process_map
 from egret.cells.transient import Point, run_points, write_measured
-from egret.devices.sweep import load_fits
 from egret.liberty.grid import bilinear
 from egret.liberty.read import read_arcs
 from egret.model import features as feat
@@ -20,7 +19,7 @@ SCORE_SET = 3                           # round of a score draw, beside the gate
 
 def point_errors(flow, points: pd.DataFrame) -> pd.DataFrame:
     """Error of the global model alone, of the corrected model and of the written table at each measured point."""
-    devices = feat.DeviceTable(load_fits(flow.build / "devices" / "ekv.csv"))
+    devices = feat.device_table(flow.build)
     check = flow.section("check")
     rows = []
     for corner in flow.corners:

@@ -1,6 +1,6 @@
 # egret-path
 
-egret-path writes Liberty timing models for IHP sg13g2 standard cells at supplies below 1 V, where the transistors of a switching gate sit in weak and moderate inversion. Every table comes from our own ngspice runs on the kit's PSP models and the layouts extracted by `signoff extract`. We fit the charge-based EKV quantities (IS, n, VT0, IC and gm/ID) to the kit's NMOS and PMOS, use them as features of a Gaussian-process regression trained on sampled transistor-level runs, correct it at each written corner with that corner's own runs, and let the corrected regression fill delay, slew and energy tables. Monte Carlo runs with the kit's mismatch, trained at each corner's own process and condition, give each arc edge a delay sigma at every index point. A corner's library carries them as LVF tables only when the sigma meets its 5 % bound at every held-out Monte Carlo pair, and otherwise carries no LVF, with each pair that missed on `signoff/pending`. A corner is written whole or not at all. When any arc edge misses its bound at an unseen point, the corner's library is not written, and `signoff/pending` lists the corner and every arc edge that missed, each with its measured error.
+egret-path writes Liberty timing models for IHP sg13g2 standard cells at supplies below 1 V, where the transistors of a switching gate sit in weak and moderate inversion. Every table comes from our own ngspice runs on the kit's PSP models and the layouts extracted by `signoff extract`. We fit the charge-based EKV quantities (IS, n, VT0, IC and gm/ID) to the kit's NMOS and PMOS, use them as features of a Gaussian-process regression trained on sampled transistor-level runs, correct it at each written corner with that corner's own runs, and let the corrected regression fill delay, slew and energy tables. Below 1 V every run drives the cell's input with the edge that a chain of sg13g2_inv_8 makes at the same condition and process point, loaded on every node so that the edge has the run's slew, because in weak inversion the tail of a real edge sets much of the next stage's delay. Those libraries carry the edge as `normalized_driver_waveform` (`egret_rise` and `egret_fall`, named on every input pin), so OpenSTA's slews and sign-off's reruns mean the same edge. The kit's own conditions keep the straight ramp of the kit's tables and write no driver waveform. Monte Carlo runs with the kit's mismatch, trained at each corner's own process and condition, give each arc edge a delay sigma at every index point. A corner's library carries them as LVF tables only when the sigma meets its 5 % bound at every held-out Monte Carlo pair, and otherwise carries no LVF, with each pair that missed on `signoff/pending`. A corner is written whole or not at all. When any arc edge misses its bound at an unseen point, the corner's library is not written, and `signoff/pending` lists the corner and every arc edge that missed, each with its measured error.
 
 ## Set-up
 
@@ -48,7 +48,7 @@ Each step is a make target that reads the files of the step before. Results are 
 | `sweeps` | `devices/sweeps.csv` |
 | `fit` | `devices/ekv.csv`, `reports/playback.csv` |
 | `arcs` | `cells/arcs.json` |
-| `speeds` | `cells/speeds.csv` |
+| `speeds` | `cells/speeds.csv` (τ, the FO1 delay of sg13g2_inv_8) and `cells/drives.csv` (the rising and falling input edges of each condition and process point, a wave a load of the inv_8 chain below 1 V and the straight ramp elsewhere) |
 | `train-runs` | `cells/points.csv`, `cells/train.csv`, `cells/failed.csv`, with the global points (round 0) and each written corner's own runs (round 1) |
 | `heldout-runs` | `cells/heldout.csv` (random points, range corners and `tests/cases/review_points.csv`), delay and slew only, on a window too short for the energy |
 | `mc-runs` | `cells/mc.csv`, Monte Carlo samples of the kit's mismatch at each set's pairs of arc edge and table point in decks of cell copies (`decks/cell_montecarlo_copies.sp`), and `cells/mc_nominal.csv`, the held-out corner's nominal run at each held-out pair |
