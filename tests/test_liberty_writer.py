@@ -173,27 +173,18 @@ def test_edges_of_other_levels_are_refused(header, tmp_path):
         write(header, tmp_path / "other.lib", waveform=other)
 
 
-@pytest.mark.spice
-def test_opensta_yosys_and_abc_read_the_driver_waveform(driven, tmp_path):
-    script = tmp_path / "read.tcl"
-    script.write_text(f"read_liberty {driven}\nreport_lib_cell egret_tt_0p80V_25C/egret_a21oi\n")
-    result = subprocess.run(["sta", "-no_init", "-exit", str(script)], capture_output=True, text=True, timeout=60)
-    output = result.stdout + result.stderr
-    assert result.returncode == 0 and "Warning" not in output and "Error" not in output, output
-    result = subprocess.run(["yosys", "-p", f"read_liberty -lib {driven}"], capture_output=True, text=True,
-                            timeout=60)
-    assert result.returncode == 0 and "warning" not in (result.stdout + result.stderr).lower(), result.stdout
-    result = subprocess.run(["yosys-abc", "-c", f"read_lib -v {driven}"], capture_output=True, text=True,
-                            cwd=tmp_path, timeout=60)
-    assert result.returncode == 0 and "only 2 cell classes" in result.stdout + result.stderr, result.stdout
-
-
 # TOOLS
 
+@pytest.fixture(params=["ramp", "driver waveform"])
+def either(request, header, tmp_path):
+    """A library on straight ramps and one that carries a driver waveform."""
+    return write(header, tmp_path / "either.lib", waveform=WAVEFORM if request.param == "driver waveform" else None)
+
+
 @pytest.mark.spice
-def test_opensta_reads_library(library, tmp_path):
+def test_opensta_reads_library(either, tmp_path):
     script = tmp_path / "read.tcl"
-    script.write_text(f"read_liberty {library}\nreport_lib_cell egret_tt_0p80V_25C/egret_a21oi\n")
+    script.write_text(f"read_liberty {either}\nreport_lib_cell egret_tt_0p80V_25C/egret_a21oi\n")
     result = subprocess.run(["sta", "-no_init", "-exit", str(script)], capture_output=True, text=True, timeout=60)
     output = result.stdout + result.stderr
     assert result.returncode == 0, output
@@ -203,8 +194,8 @@ def test_opensta_reads_library(library, tmp_path):
 
 
 @pytest.mark.spice
-def test_yosys_reads_library(library):
-    result = subprocess.run(["yosys", "-p", f"read_liberty -lib {library}"], capture_output=True, text=True, timeout=60)
+def test_yosys_reads_library(either):
+    result = subprocess.run(["yosys", "-p", f"read_liberty -lib {either}"], capture_output=True, text=True, timeout=60)
     output = result.stdout + result.stderr
     assert result.returncode == 0, output
     assert "warning" not in output.lower()
@@ -223,9 +214,9 @@ def test_templates_carry_an_index_of_their_size(library):
 
 
 @pytest.mark.spice
-def test_abc_reads_library(library, tmp_path):
+def test_abc_reads_library(either, tmp_path):
     # ABC's Liberty reader crashed (signal 11) on templates without an index
-    result = subprocess.run(["yosys-abc", "-c", f"read_lib -v {library}"], capture_output=True, text=True,
+    result = subprocess.run(["yosys-abc", "-c", f"read_lib -v {either}"], capture_output=True, text=True,
                             cwd=tmp_path, timeout=60)
     output = result.stdout + result.stderr
     assert result.returncode == 0, output
