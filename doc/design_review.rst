@@ -819,3 +819,8 @@ Repairs
      - high
      - Bound 5 % past the interval, LVF withheld on a miss, shape through every training point.
      - Set 37 with the survey's pairs.
+   * - P38
+     - Inverting chains x4 and x1 timed 11.9 % fast at 0.40 V, because ramp tables lack a real edge's tail.
+     - high
+     - Below 1 V, runs use the inv_8 chain's edge, written as ``normalized_driver_waveform``.
+     - x4 and x1 in the path gate, ``tests/test_drive.py``.

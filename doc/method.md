@@ -59,21 +59,31 @@ The Liberty writer adds an unconditional arc for each pin with side states (a21o
 | 0.40 V, −40 °C | 26.2 ns | 347 ns | 3.87 ns | 53.5 ns | 37.6 ns |
 | 1.20 V, 25 °C | 22.1 ps | 26.5 ps | 17.2 ps | 21.1 ps | 21.8 ps |
 
+## Input edge
+
+Below 1 V every run drives the switching input with the edge that a cell output makes, scaled to the run's slew, and not with a straight ramp. In weak inversion a stage's current grows by a factor of e for every n·UT of input swing until the input reaches its rail, so the last few percent of an edge set much of the next stage's delay. In the CI build of commit 316791c the edges of the chain below reach 99 % of their swing 1.03 to 1.29 of their 20 % to 80 % time after their 50 % point at 0.40 V, −40 °C, except sf rising (0.72 to 1.03), where a straight ramp takes 0.82. A nand3_1 on a node of 100 fF at tt, 0.40 V, −40 °C, driven by a straight ramp of the edge's 20 % to 80 % time, switches 7.7 % early against the chain itself, and 0.8 % early on the measured edge (`test_measured_edge_drives_a_small_gate_as_the_chain_does`).
+
+The edge comes from a chain of three sg13g2_inv_8 at the run's condition and process point (`egret/cells/drive.py` on `decks/inv_chain.sp`), every node loaded by the same capacitance and the last node by no gate. Its rising and falling edges are measured at 1 % to 99 % of the swing between the node's settled levels, closed to the rails along their outermost segments, and scaled so that the 20 % to 80 % time is the unit. The loads are 0, 10, 30, 100 and 300 fF (`[drive]` in `flow.toml`), which give 20 % to 80 % times from 0.32 τ to 0.43 τ at no load up to 3.3 τ to 10.8 τ at 300 fF. Beyond 300 fF the shape holds, and 1 pF and 3 pF moved no level by more than 0.042 of a slew. The shape changes with the slew most at sf rising, where the 99 % point moves from 1.03 to 0.72 slews after the 50 % point, so the edge at a slew between two measured ones takes the absolute time at each level by linear interpolation in slew, and below the first or above the last the nearest shape is scaled.
+
+The last node carries no gate, because a gate there kicks the node back through its Miller capacitance as its own output swings, and that part of the edge belongs to the receiving cell. With an inv_8 there, the falling edge at sf_0p40V_m40C has a shoulder between 70 % and 90 % of its swing that a cell driving a wire and a small gate does not make. Leaving the receiver's kick out makes a stage on a lightly loaded node switch early against the chain. A nand3_1 on 10 fF comes out 4.7 % fast, which is kept as a listed miss (`flow:case:drive_10fF`).
+
+Each corner process point (tt, ss, ff and every written corner's) gets its own edges, and a statistical sample takes those of tt at its condition. At the kit's own conditions (1.20 V in the CI profile) every run keeps the straight ramp, because the kit's tables carry no driver waveform, so their slews mean a ramp's, and sign-off's reference check compares our tables with them at the same slews. The paths at typ_1p20V_25C stay within 4.4 % on the ramp. Capacitance runs keep a straight ramp at every condition, because the charge over a full swing does not depend on its shape. A library below 1 V carries both edges as `normalized_driver_waveform` (Liberty, below).
+
 ## Training runs
 
 Per condition, a scrambled Sobol sequence (seed 5107) draws 28 global points over the process point (tt, ss and ff take the first third of the unit range), the input slew and the load. The training box is wider than every written table, 0.4 τ to 75 τ of the process point's own τ and 0.8 fF to 375 fF, both on log scales, so that no training point lies on a range corner of a table and the corners are interpolated rather than extrapolated. Every arc edge of the condition uses the same 28 points. No training point is chosen from a fitted value, so the points depend only on the seeds, the counts and τ. Before commit be51b38 three rounds of active learning added 48 points per arc edge, picked by the models' predictive spread. That spread follows the fitted hyperparameters, which move with the BLAS kernel, so two hosts trained on different points (see Reproducibility).
 
 Every corner that the profile writes then gets its own corner runs at its own process point and condition, sf included: the four corners of the training box and the first N points of a second Sobol sequence (seed 6101) over the same box in slew and load (`[corner_runs]` in `flow.toml`). N is 48, and 96 for every arc edge of a cell with an internal stage (mux2_1, xor2_1 and nor2b_1, those whose netlist puts a stage between some input and the output stage) at a corner below 1 V. The longer design starts with the shorter one, and the 48 points it adds serve the delay and slew corrections alone, so they run on the timing window of the gate runs (Transient settings), which moved 53 of their 2304 delays by at most 0.055 % and their slews by at most 0.003 % against the energy window. The box corners lie outside the four range corners of the table, so those are bracketed. Training points are drawn first and never move, and the gate points keep clear of them (Unseen points, below). `points.csv` and `train.csv` carry the set in their `round` column, 0 for the global points and 1 for the corner runs. The CI build of commit 39ab198 ran 11,208 transients (42 arc edges, 2352 global and 8856 corner points, 2304 of them on the timing window) and none failed. Up to commit 6388096 the global points were 32 a condition. With the corner runs carrying each written corner, 28 met the development scan of the Slew bend section below with no arc edge out (worst 0.93 of the bound against 0.95 with 32), while 24 left 2 out at typ_1p20V_25C and 1 at ss_0p40V_m40C, so the CI profile takes 28 to pay for the denser corner design. A correction needs all four box corners and all but at most 8 of its Sobol points.
 
-The transient window of a training or corner run is the input ramp plus eight delay guesses, and the step limit is a thousandth of that span. Runs that keep delay and slew alone end their window sooner on the same step (Transient settings, below). The guess adds up the stages of the arc edge. Each scales τ by the drive of its device turned on against inv_8's and by its load against the 27.7 fF that an inv_8 stage of the τ chain drives, the output stage's load being C_L plus the cell's own output capacitance and an internal stage's the load of its net. Up to commit b7a0e57 the guess scaled τ by (1 + C_L/10 fF) and left out the cell's own capacitance, so a window at a small load was up to 180 times the delay. At sf_0p40V_m40C 27 % of the corner runs then had a 20 % to 80 % edge of fewer than five time steps, some of about one, and those slews came out long. a21oi_2 B1@A10A20 rising at 0.4 τ and 0.8 fF measured 4.217 ns at 1000 steps, 3.754 ns at 10,000 and 3.746 ns at 50,000 (12.6 % long), and at the range corner (0.5 τ, 1 fF) 4.643 ns against 4.379 ns (6.0 %). With the new guess that range corner measures 4.407 ns (0.6 % long). A first form of the new guess left the internal stages out, and mux2_1's window then ended before its output settled in 43 training points (at 1.05 to 1.15 times the output's 80 % time). Delay and slew hardly moved, but the energy lost the rest of the supply charge, 11 points changed sign, and the sf library's mux2_1 rise_power tables held 53 negative entries. The internal stages brought mux2_1's windows back up by a median of 1.51 times, and since then a point counts only when its output is within 2 % of the far rail at the window end (10 % before). With both, no rise_power entry of any written library is negative, and the negative fall_power entries that remain are the signed internal energy of a falling output. Over the CI build's training and gate runs the fewest steps on an edge are 4.0 and the median 58, and the fewest are all sf rising edges at small loads, where the sf PMOS pulls up about three times faster than the guess. ss and tt had at least 4.3 and 5.8 steps an edge before, which is why an earlier rerun of 48 points at ss with ten times the step count moved no slew by more than 0.18 %. Decks hold at most 64 points, so that one cell's corner runs spread over the workers, and splitting them changed no measured figure.
+The transient window of a training or corner run is the input edge plus eight delay guesses, and the step limit is a thousandth of that span. Runs that keep delay and slew alone end their window sooner on the same step (Transient settings, below). The guess adds up the stages of the arc edge. Each scales τ by the drive of its device turned on against inv_8's and by its load against the 27.7 fF that an inv_8 stage of the τ chain drives, the output stage's load being C_L plus the cell's own output capacitance and an internal stage's the load of its net. Up to commit b7a0e57 the guess scaled τ by (1 + C_L/10 fF) and left out the cell's own capacitance, so a window at a small load was up to 180 times the delay. At sf_0p40V_m40C 27 % of the corner runs then had a 20 % to 80 % edge of fewer than five time steps, some of about one, and those slews came out long. a21oi_2 B1@A10A20 rising at 0.4 τ and 0.8 fF measured 4.217 ns at 1000 steps, 3.754 ns at 10,000 and 3.746 ns at 50,000 (12.6 % long), and at the range corner (0.5 τ, 1 fF) 4.643 ns against 4.379 ns (6.0 %). With the new guess that range corner measures 4.407 ns (0.6 % long). A first form of the new guess left the internal stages out, and mux2_1's window then ended before its output settled in 43 training points (at 1.05 to 1.15 times the output's 80 % time). Delay and slew hardly moved, but the energy lost the rest of the supply charge, 11 points changed sign, and the sf library's mux2_1 rise_power tables held 53 negative entries. The internal stages brought mux2_1's windows back up by a median of 1.51 times, and since then a point counts only when its output is within 2 % of the far rail at the window end (10 % before). With both, no rise_power entry of any written library is negative, and the negative fall_power entries that remain are the signed internal energy of a falling output. Over the CI build's training and gate runs the fewest steps on an edge are 4.0 and the median 58, and the fewest are all sf rising edges at small loads, where the sf PMOS pulls up about three times faster than the guess. ss and tt had at least 4.3 and 5.8 steps an edge before, which is why an earlier rerun of 48 points at ss with ten times the step count moved no slew by more than 0.18 %. Decks hold at most 64 points, so that one cell's corner runs spread over the workers, and splitting them changed no measured figure.
 
-One deck (`decks/cell_arc.sp`) holds one cell at one condition and process point and runs its points with `alter`. The input is a straight ramp whose 20 % to 80 % time is the slew. Each point prints one completion line with the time its transient reached and its measures, with names unique to the point, because a failed `meas` leaves an older vector of the same name in place. A point whose line is missing, whose measure failed, whose transient stopped short or whose output is not within 2 % of the far rail at the window end is rerun with a window four times as long and four times the steps, so on the first window's step, up to three times, and is then written to `build/cells/failed.csv` with no value. A retry also starts its ramp later by k/4 of a step at its k-th attempt, off the time grid of every earlier attempt. ngspice aborted a score point at typ_1p20V_25C (inv_8 A@-/fall at 61 ps and 2.0 fF) with a timestep too small just where the ramp starts, and on the same grid the retry aborted again and stopped the step (`test_retry_after_a_timestep_abort_at_the_ramp_corner_measures`).
+One deck (`decks/cell_arc.sp`) holds one cell at one condition and process point and runs its points with `alter`. The input is the run's input edge (Input edge, above), scaled so that its 20 % to 80 % time is the slew, a straight ramp at the kit's conditions. Each point prints one completion line with the time its transient reached and its measures, with names unique to the point, because a failed `meas` leaves an older vector of the same name in place. A point whose line is missing, whose measure failed, whose transient stopped short or whose output is not within 2 % of the far rail at the window end is rerun with a window four times as long and four times the steps, so on the first window's step, up to three times, and is then written to `build/cells/failed.csv` with no value. A retry also starts its ramp later by k/4 of a step at its k-th attempt, off the time grid of every earlier attempt. ngspice aborted a score point at typ_1p20V_25C (inv_8 A@-/fall at 61 ps and 2.0 fF) with a timestep too small just where the ramp starts, and on the same grid the retry aborted again and stopped the step (`test_retry_after_a_timestep_abort_at_the_ramp_corner_measures`).
 
 Energy is the supply charge over the window times VDD. Internal energy subtracts the leakage of the starting state up to the input's 50 % point and that of the final state after it (both read from the supply current at the window's ends), and the load's C·V² where the cell charges the load.
 
 ## Transient settings
 
-Every ngspice stage pays for its transients by the time point. The step limit, a thousandth of the span from the input's start to eight delay guesses after its ramp, sets every step. ngspice's truncation-error control adds almost none, so a transient's cost follows its time points, and the deck load of about 0.2 s is paid once a deck. `make study-settings` measures what each setting costs and what it moves. Its sample is every third of the 42 arc edges in key order at each CI corner, on the four box corners and the first eight Sobol points of the corner design (504 transients), and 50 Monte Carlo samples (the seeds of set 1, tt, 0.40 V, −40 °C) of the 14 arc edges of inv_8, nor2b_1 and xor2_1 at the reference point (700 transients). Each variant runs the whole sample and is compared with the flow's settings (base) and with a converged run of four times the steps and reltol 10⁻⁵ (fine). A variant may move no delay or slew by more than 0.2 % and no spread s by more than a tenth of its sampling error at 200 samples (0.50 %).
+Every ngspice stage pays for its transients by the time point. The step limit, a thousandth of the span from the input's start to eight delay guesses after its edge, sets every step. ngspice's truncation-error control adds almost none, so a transient's cost follows its time points, and the deck load of about 0.2 s is paid once a deck. `make study-settings` measures what each setting costs and what it moves. Its sample is every third of the 42 arc edges in key order at each CI corner, on the four box corners and the first eight Sobol points of the corner design (504 transients), and 50 Monte Carlo samples (the seeds of set 1, tt, 0.40 V, −40 °C) of the 14 arc edges of inv_8, nor2b_1 and xor2_1 at the reference point (700 transients). Each variant runs the whole sample and is compared with the flow's settings (base) and with a converged run of four times the steps and reltol 10⁻⁵ (fine). A variant may move no delay or slew by more than 0.2 % and no spread s by more than a tenth of its sampling error at 200 samples (0.50 %).
 
 | variant | time points | cost | worst delay change | worst slew change | worst s change | delay, slew against fine | energy change |
 | --- | ---: | ---: | ---: | ---: | ---: | ---: | ---: |
@@ -99,7 +109,7 @@ Cost is the variant's ngspice core-seconds over the base's (110.9 core-seconds),
 
 The flow therefore keeps every setting for training and corner runs, whose energy the regression fits, and ends the window sooner where only delay and slew are kept: gate, score and Monte Carlo runs, whose energy is not written (`NaN` in `heldout.csv`). A point that has not settled at the shorter window's end is retried as before, on the same step. `make study-windows GUESSES="2 3 4 6 8"` measured the windows of these runs on the CI build of commit c8d67ea, 2026-12-21, four jobs on four cores of the development host, in ngspice core-seconds with the decks that needed a retry (606 one-cell Monte Carlo decks, 120 held-out decks and 46 gate decks on the first window).
 
-| window after the ramp | one-cell Monte Carlo decks | held-out copies decks | gate decks |
+| window after the input edge | one-cell Monte Carlo decks | held-out copies decks | gate decks |
 | --- | ---: | ---: | ---: |
 | 2 guesses | 222 s, 19 retried | 146 s, 61 retried | 78 s, 6 retried |
 | 3 guesses | 255 s, 1 retried | 155 s, 44 retried | 86 s, 0 retried |
@@ -119,13 +129,13 @@ The bend coordinate is ln(s_gate·I/((C_L + C_int)·VDD)), the 20 % to 80 % time
 
 The targets are what a physical estimate misses:
 
-- delay: ln((delay + slew/1.2)/t_ramp), where t_ramp is the time from the start of the input ramp until the output has moved half its swing in the ramp model below,
+- delay: ln((delay + h·slew)/t_ramp), where h·slew is the input edge's time from its start to its 50 % point (h = 1/1.2 for a straight ramp) and t_ramp the time from the start of the input edge until the output has moved half its swing in the ramp model below,
 - slew: ln(slew_out/s_est), with s_est = ((a·s_ramp)^p + (b·s_gate)^p)^(1/p), where s_ramp is the 20 % to 80 % time of the ramp model, s_gate the 20 % to 80 % time at the output stage's gate (the input slew for a single-stage arc edge), and a, b and p are fitted per condition and arc edge,
 - energy: internal energy over C_int·VDD², signed and linear.
 
-The ramp model integrates the net current into the output while the input ramps. The device turned on carries IS·IC(u·VDD) and the device turned off IS·IC((1 − u)·VDD), where u is the share of the ramp elapsed and IC follows the charge-based EKV law (2q + ln q = (VG − VT0)/(n·UT), IC = q² + q) with the fitted IS, n·UT and VT0. Each is scaled by its parallel fingers over its stack depth, and the device turned off takes these from the arc's other edge. The law has no mobility reduction, so IC is capped at the value measured at VDD. The net current is counted where it is positive, and after the ramp it stays at its final value. The output reaches level x of its swing when the integrated charge reaches x·(C_L + C_int)·VDD. For a fast input this reduces to 0.5·(C_L + C_int)·VDD/I_on, the estimate of the first slice. For a slow input it places the switching point where the two devices balance, plus the lag that the weak-inversion current needs to move the charge. At 0.40 V that balance point moves far from mid-swing. It lies at 0.36 of the falling input swing for sg13g2_inv_8 rising at sf and at 0.47 at tt, and at 60 τ and 1 fF the output's 50 % point follows after about 2·n·UT more of input swing.
+The ramp model integrates the net current into the output while the input edge moves. The device turned on carries IS·IC(u·VDD) and the device turned off IS·IC((1 − u)·VDD), where u is the share of its swing that the input edge has covered and IC follows the charge-based EKV law (2q + ln q = (VG − VT0)/(n·UT), IC = q² + q) with the fitted IS, n·UT and VT0. Each is scaled by its parallel fingers over its stack depth, and the device turned off takes these from the arc's other edge. The law has no mobility reduction, so IC is capped at the value measured at VDD. The net current is counted where it is positive, and after the edge it stays at its final value. Each measured shape of the input edge gives a time, and between the slews of two shapes the time is interpolated linearly in slew, as the edge itself is. The output reaches level x of its swing when the integrated charge reaches x·(C_L + C_int)·VDD. For a fast input this reduces to 0.5·(C_L + C_int)·VDD/I_on, the estimate of the first slice. For a slow input it places the switching point where the two devices balance, plus the lag that the weak-inversion current needs to move the charge. At 0.40 V that balance point moves far from mid-swing. It lies at 0.36 of the falling input swing for sg13g2_inv_8 rising at sf and at 0.47 at tt, and at 60 τ and 1 fF the output's 50 % point follows after about 2·n·UT more of input swing.
 
-An arc edge with internal stages runs the ramp model stage by stage. Each stage uses its own devices, stack and fingers, and its load C_1 is the wire capacitance of its net, 1 fF per µm of device width on the net and 1.6 fF per µm of gate width that the net drives (the sg13g2_inv_8 input capacitance at typ_1p20V_25C over its gate width). The internal net is then taken as a straight ramp of its own 20 % to 80 % time, centred on its 50 % point, and drives the next stage. Without this the estimate of mux2_1, xor2_1 and nor2b_1 assumed that the input drove the output stage directly. It was then off by up to 87 % on delay and up to 949 % on slew at ss_0p40V_m40C, and with the chain the spread of ln(figure/estimate) over the training runs at 0.40 V, −40 °C fell from 0.24–0.58 to 0.08–0.17 on delay and from 0.68–1.04 to 0.07–0.28 on slew for these arc edges, about what the single-stage arc edges show (0.02–0.25 and 0.11–0.36).
+An arc edge with internal stages runs the ramp model stage by stage. Each stage uses its own devices, stack and fingers, and its load C_1 is the wire capacitance of its net, 1 fF per µm of device width on the net and 1.6 fF per µm of gate width that the net drives (the sg13g2_inv_8 input capacitance at typ_1p20V_25C over its gate width). The internal net is then taken as an input edge of the next stage's kind (rising or falling) with its own 20 % to 80 % time and 50 % point, and drives the next stage. Without this the estimate of mux2_1, xor2_1 and nor2b_1 assumed that the input drove the output stage directly. It was then off by up to 87 % on delay and up to 949 % on slew at ss_0p40V_m40C, and with the chain the spread of ln(figure/estimate) over the training runs at 0.40 V, −40 °C fell from 0.24–0.58 to 0.08–0.17 on delay and from 0.68–1.04 to 0.07–0.28 on slew for these arc edges, about what the single-stage arc edges show (0.02–0.25 and 0.11–0.36).
 
 C_int is the extracted wire capacitance on the output net plus 1 fF per µm of device width on it. The drain current at VDS = VDD/2 has been a feature since the first slice. An earlier version of this page said it was tried and not used, which was wrong.
 
@@ -136,6 +146,8 @@ The header (units, thresholds, `slew_derate_from_library`, `default_max_capacita
 Each table template carries the index of the first table of its size, although every table gives its own. ABC's Liberty reader (`read_lib` in Yosys's ABC) stops with a segmentation fault on a template without an index, which is how our first six-cell library failed to map.
 
 Pin capacitance is the charge drawn from the input source over each edge divided by VDD, with the pin's side state on the other inputs and 1 fF on the output. Leakage is the supply power of each input state at DC, at the corner itself.
+
+A library below 1 V carries its input edges as two `normalized_driver_waveform` groups, `egret_rise` and `egret_fall`, and every input pin names both with `driver_waveform_rise` and `driver_waveform_fall`. The normalized voltage is the share of the swing from the rail the edge starts at. Each group has a row at every slew of the library's tables and of the measured shapes, so a reader that scales the nearest row and one that interpolates between rows drive the same edge at every index point. Sign-off's arcs check scales the nearest row, which between the measured shapes alone differed from our interpolation by up to 8 % of a slew, and with these rows its decks in the CI build of commit 316791c drove the edge of our own decks to within 7·10⁻⁶ of a slew. OpenSTA 3.1, Yosys and ABC read the groups without a warning (`test_opensta_reads_library`, `test_yosys_reads_library` and `test_abc_reads_library`, each on a library with and without them). OpenSTA's default delay calculation does not use them, and they state which edge the library's slews mean. A library at the kit's conditions carries none.
 
 ## Monte Carlo and per-arc sigma
 
@@ -212,27 +224,27 @@ Training noise decides the result at the 5 % bound. A spread over 20 samples has
 
 ### Held-out result
 
-Set 37 ran once, on the CI build of commit cdfee90, after D8 and the pairs were fixed. The pairs come from `draw_pairs` (seed 25027 in `flow.toml`): one a cell, the held-out kinds in turn over the cells, each arc edge drawn among the cell's edges of one output edge, a falling output at the kind with the fastest input (drive) and a rising one at every other kind, where a rising slew at sf follows its input. The review pairs are the two XOR arc edges of set 18 at the drive point and the five misses of an independent survey of the tables' edges at sf_0p40V_m40C, at the slow_light, slow_light_a0 and fast_light points. Every cell and every held-out kind are in the set, with a rising output at every kind but drive. The model's sigma is σ/μ times the corner's nominal run at the point. The error is the model's sigma over the Monte Carlo sigma less one, and the error judged is the least one within the 95 % interval.
+Set 37 was fixed with D8 and its pairs and first ran on the CI build of commit cdfee90. Since commit 316791c its runs at sf_0p40V_m40C are driven by the inv_8 chain's input edge like every other run there, and the figures below are from the CI build of that commit. The pairs come from `draw_pairs` (seed 25027 in `flow.toml`): one a cell, the held-out kinds in turn over the cells, each arc edge drawn among the cell's edges of one output edge, a falling output at the kind with the fastest input (drive) and a rising one at every other kind, where a rising slew at sf follows its input. The review pairs are the two XOR arc edges of set 18 at the drive point and the five misses of an independent survey of the tables' edges at sf_0p40V_m40C, at the slow_light, slow_light_a0 and fast_light points. Every cell and every held-out kind are in the set, with a rising output at every kind but drive. The model's sigma is σ/μ times the corner's nominal run at the point. The error is the model's sigma over the Monte Carlo sigma less one, and the error judged is the least one within the 95 % interval.
 
 | arc edge at sf_0p40V_m40C | point | figure | measured σ/μ | Monte Carlo σ, 95 % interval (ns) | model σ (ns) | error | judged | mean shift | skew of ln |
 | --- | --- | --- | ---: | ---: | ---: | ---: | ---: | ---: | ---: |
-| a21oi_2 B1@A10A20 fall | drive | delay | 0.297 | 173.5 (150.1 to 195.3) | 141.1 | −18.7 % | −6.0 % | +3.0 % | +0.22 |
-| | fast_light | delay | 0.178 | 12.45 (10.78 to 14.02) | 10.42 | −16.3 % | −3.3 % | +1.8 % | +0.54 |
-| inv_8 A rise | middle | delay | 0.020 | 3.799 (3.444 to 4.126) | 4.354 | +14.6 % | +5.5 % | −0.4 % | −0.02 |
-| | slow_light | delay | 0.152 | 24.03 (21.74 to 26.09) | 24.22 | +0.8 % | 0.0 % | −2.4 % | −0.35 |
-| mux2_1 A0@A11S0 rise | slow_light_a0 | delay | 0.072 | 132.8 (120.3 to 145.2) | 110.3 | −16.9 % | −8.3 % | +0.5 % | −0.05 |
-| mux2_1 A1@A00S1 rise | switching | delay | 0.087 | 109.0 (97.25 to 119.1) | 92.09 | −15.5 % | −5.3 % | +2.3 % | +0.26 |
-| nand3_1 A@B1C1 rise | light | delay | 0.034 | 1.382 (1.266 to 1.493) | 1.369 | −1.0 % | 0.0 % | +0.1 % | −0.01 |
-| nor2b_1 A@B_N1 rise | heavy | delay | 0.036 | 34.23 (30.91 to 37.63) | 25.06 | −26.8 % | −18.9 % | +0.1 % | −0.10 |
-| xor2_1 A@B0 fall | slow_light | delay | 0.085 | 81.72 (74.63 to 88.40) | 56.28 | −31.1 % | −24.6 % | +0.4 % | −0.19 |
-| xor2_1 A@B1 rise | drive | delay | 0.098 | 19.68 (17.75 to 21.46) | 22.06 | +12.1 % | +2.8 % | +2.6 % | −0.28 |
-| xor2_1 B@A0 fall | drive | delay | 0.458 | 577.6 (492.1 to 654.2) | 520.0 | −10.0 % | 0.0 % | +17.3 % | +0.14 |
-| | slow_light | delay | 0.086 | 75.51 (67.34 to 83.48) | 50.02 | −33.8 % | −25.7 % | −0.3 % | −0.08 |
-| xor2_1 B@A1 rise | drive | delay | 0.098 | 19.54 (17.61 to 21.31) | 17.65 | −9.7 % | 0.0 % | +2.0 % | −0.27 |
+| a21oi_2 B1@A10A20 fall | drive | delay | 0.299 | 173.3 (149.9 to 195.1) | 141.8 | −18.2 % | −5.4 % | +3.0 % | +0.22 |
+| | fast_light | delay | 0.183 | 12.43 (10.76 to 14) | 11.63 | −6.4 % | 0.0 % | +1.8 % | +0.52 |
+| inv_8 A rise | middle | delay | 0.022 | 4.525 (4.102 to 4.912) | 5.284 | +16.8 % | +7.6 % | −0.5 % | −0.01 |
+| | slow_light | delay | 0.128 | 22.97 (20.78 to 24.94) | 23.44 | +2.0 % | 0.0 % | −2.2 % | −0.27 |
+| mux2_1 A0@A11S0 rise | slow_light_a0 | delay | 0.077 | 120.5 (108.6 to 132.7) | 100.8 | −16.3 % | −7.2 % | +1.0 % | +0.17 |
+| mux2_1 A1@A00S1 rise | switching | delay | 0.101 | 109.9 (98.36 to 120) | 94.02 | −14.4 % | −4.4 % | +2.7 % | +0.24 |
+| nand3_1 A@B1C1 rise | light | delay | 0.045 | 2.099 (1.926 to 2.264) | 2.04 | −2.8 % | 0.0 % | +0.3 % | +0.07 |
+| nor2b_1 A@B_N1 rise | heavy | delay | 0.044 | 47.71 (43.1 to 52.46) | 36.83 | −22.8 % | −14.6 % | +0.1 % | −0.10 |
+| xor2_1 A@B0 fall | slow_light | delay | 0.088 | 88.33 (80.7 to 95.52) | 61.39 | −30.5 % | −23.9 % | +0.4 % | −0.17 |
+| xor2_1 A@B1 rise | drive | delay | 0.092 | 19.61 (17.68 to 21.39) | 21.59 | +10.1 % | +0.9 % | +2.5 % | −0.26 |
+| xor2_1 B@A0 fall | drive | delay | 0.454 | 577.9 (492.4 to 654.5) | 523.1 | −9.5 % | 0.0 % | +17.2 % | +0.15 |
+| | slow_light | delay | 0.088 | 80.67 (71.94 to 89.17) | 54 | −33.1 % | −24.9 % | −0.4 % | −0.07 |
+| xor2_1 B@A1 rise | drive | delay | 0.094 | 19.68 (17.77 to 21.48) | 17.06 | −13.3 % | −4.0 % | +2.0 % | −0.24 |
 
-7 of the 13 delay pairs miss the 5 % bound, the worst xor2_1 B@A0 falling at the slow_light point (−25.7 % past its interval, −33.8 % against the sample sigma), so sf_0p40V_m40C is written without LVF and the pending list names the seven pairs. The model's sigma is too small at 6 of the 7. 11 of the 13 slew figures miss as well, the worst at the same pair (−44.7 %), and `doc/sigma.md` gives them. The a21oi_2 B1@A10A20 pair at the fast_light point passes here (−3.3 %) where the survey measured −23.6 % (−11.1 % past its interval). The Monte Carlo sigma there was 10.5 ns over the 200 samples of development set 30 and 12.45 ns over set 37's, against the survey's 13.9 ns, so that pair's spread moves with the draw by more than its interval allows.
+6 of the 13 delay pairs miss the 5 % bound, the worst xor2_1 B@A0 falling at the slow_light point (−24.9 % past its interval, −33.1 % against the sample sigma), so sf_0p40V_m40C is written without LVF and the pending list names the six pairs. The model's sigma is too small at 5 of the 6. 7 of the 13 slew figures miss as well, the worst a21oi_2 B1@A10A20 falling at the fast_light point (−49.1 %), and `doc/sigma.md` gives them. The a21oi_2 B1@A10A20 delay pair at the fast_light point passes (−6.4 % against the sample sigma, within its interval) where the survey measured −23.6 % (−11.1 % past its interval). On straight ramps the Monte Carlo sigma there was 10.5 ns over the 200 samples of development set 30 and 12.45 ns over set 37's (CI build of commit cdfee90), against the survey's 13.9 ns, so that pair's spread moves with the draw by more than its interval allows.
 
-The mean shift is the sample mean over the corner's own nominal run at the same point, less one, with a standard error of σ/μ/√200, at most 3.2 % here. The skewness of ln(figure) has a standard error of 0.17 at 200 samples for normal draws. Both are significant on some pairs (xor2_1 B@A0's falling delay mean is 17.3 % above the nominal run at the drive point with a standard error of 3.2 %, and the skew of mux2_1 A0@A11S0's rising slew at the slow_light_a0 point is +1.16), and LVF can hold them as `ocv_mean_shift_*` and `ocv_skewness_*`. They are not written, because no gate of their own judges them yet (`flow:sigma:ci/moments`).
+The mean shift is the sample mean over the corner's own nominal run at the same point, less one, with a standard error of σ/μ/√200, at most 3.2 % here. The skewness of ln(figure) has a standard error of 0.17 at 200 samples for normal draws. Both are significant on some pairs (xor2_1 B@A0's falling delay mean is 17.2 % above the nominal run at the drive point with a standard error of 3.2 %, and the skew of its falling slew at the slow_light point is +1.19), and LVF can hold them as `ocv_mean_shift_*` and `ocv_skewness_*`. They are not written, because no gate of their own judges them yet (`flow:sigma:ci/moments`).
 
 Earlier held-out sets ran once each under D7 and are development sets now:
 
@@ -274,16 +286,18 @@ Each path of `paths/` is a structural Verilog netlist with its SDC. The switchin
 | p8 | xor2_1 A@B1, mux2_1 S@A00A11, nand3_1 C@A1B1, inv_8 A, a21oi_2 A2@A11B10, nor2b_1 A@B_N1, mux2_1 A1@A00S1, xor2_1 B@A0 |
 | r2 | nand3_1 A@B1C1, xor2_1 A@B0, inv_8 A, xor2_1 B@A0, xor2_1 A@B1 |
 | s6 | xor2_1 A@B0, xor2_1 B@A0, nand3_1 B@A1C1, a21oi_2 A2@A11B10, nor2b_1 A@B_N1 |
+| x4 | a21oi_2 B1@A10A20 and nand3_1 B@A1C1, four times |
+| x1 | inv_8 A and nand3_1 A@B1C1, three times |
 
-In p8 the inv_8 output also drives a nand3_1 and an xor2_1 whose outputs go to the ports `side1` and `side2`. `egret paths` traces each netlist from `in` to `out` through the arcs of `arcs.json` and refuses a side input that no case analysis holds or a state that no arc sensitises. Every sink of a signal net is reached by its own 100 µm of Metal2, with 2.53519 Ω and 0.169121 fF a micron from the Metal2 row of the layer RC table of the ihp-sg13g2 platform in OpenROAD-flow-scripts (a copy is in `tests/fixtures/`). Each wire is four π sections, written as SPEF for OpenSTA and placed as the same resistors and capacitors in the ngspice top level, which is generated from the same netlist with the extracted cells of the libraries. The input is a straight ramp of 2 τ of the corner (20 to 80 %), and each output port carries 10 fF, both as the SDC states them.
+In p8 the inv_8 output also drives a nand3_1 and an xor2_1 whose outputs go to the ports `side1` and `side2`. `egret paths` traces each netlist from `in` to `out` through the arcs of `arcs.json` and refuses a side input that no case analysis holds or a state that no arc sensitises. Every sink of a signal net is reached by its own 100 µm of Metal2, with 2.53519 Ω and 0.169121 fF a micron from the Metal2 row of the layer RC table of the ihp-sg13g2 platform in OpenROAD-flow-scripts (a copy is in `tests/fixtures/`). Each wire is four π sections, written as SPEF for OpenSTA and placed as the same resistors and capacitors in the ngspice top level, which is generated from the same netlist with the extracted cells of the libraries. The input is the library's own input edge (Input edge, above) of 2 τ of the corner (20 to 80 %), a straight ramp at typ_1p20V_25C, and each output port carries 10 fF, both as the SDC states them.
 
-`sta/time_path.tcl` reads the Liberty, the netlist, the SDC and the SPEF, and prints the arrival at every pin of the rising and the falling launch with the pin's slews. It writes SDF, and a second OpenSTA run times the path from the SDF alone, which must give the same arrival at `out` within 20 fs. Any warning or error from OpenSTA fails the step. OpenSTA 3.1 writes every arc of a pin to SDF, and without a condition the conditional arcs overwrite one another on reading back, which moves the arrival of p6 (`test_sdf_without_conditions_moves_the_arrival`), so the writer gives each conditional arc an `sdf_cond` beside its `when`. ngspice runs both launches in one deck and measures the 50 % crossing and the 20 to 80 % slew at every pin of the path. The window is three OpenSTA path delays after the input ramp, stretched fourfold up to three times when a crossing is missing or the output has not settled.
+`sta/time_path.tcl` reads the Liberty, the netlist, the SDC and the SPEF, and prints the arrival at every pin of the rising and the falling launch with the pin's slews. It writes SDF, and a second OpenSTA run times the path from the SDF alone, which must give the same arrival at `out` within 20 fs. Any warning or error from OpenSTA fails the step. OpenSTA 3.1 writes every arc of a pin to SDF, and without a condition the conditional arcs overwrite one another on reading back, which moves the arrival of p6 (`test_sdf_without_conditions_moves_the_arrival`), so the writer gives each conditional arc an `sdf_cond` beside its `when`. ngspice runs both launches in one deck and measures the 50 % crossing and the 20 to 80 % slew at every pin of the path. The window is three OpenSTA path delays after the input edge, stretched fourfold up to three times when a crossing is missing or the output has not settled.
 
 The gate is 10 % of the path delay, for each path, launch and written corner. A path whose cell or conditional arc is out of a corner's library is not timed there, and its pending row must name the part's row. A written corner where a path cannot be timed fails the step. Stage errors compare OpenSTA's arrival at each cell output with the ngspice crossing at the same node. They are reported and not gated.
 
 OpenSTA 3.1 takes a pin's delay from the arc whose `when` holds, but its output slew from the greatest of all arcs into the pin. The arcs whose `when` is false count, and so do the arcs from the held side inputs, at the zero slew of a held port (`tests/test_sta_conditional.py`). Below 1 V those arcs can be several times slower than the active one. `sta/time_path.tcl` therefore sources `sta/case_analysis.tcl` after the SDC and runs `disable_constant_arcs`, which disables with `set_disable_timing` every arc that case analysis has already disabled by constant, so that each slew follows the active arc and no delay moves. The README states the same for a user. `egret paths` refuses a run that reports no disabled arc on a path with held side inputs, and `doc/paths.md` sets each stage's slew in OpenSTA against the active arc's and the greatest of all arcs from our tables, with what the greatest would cost the next stage. At both 0.40 V corners OpenSTA's slew equals the active arc's, and at typ_1p20V_25C it lies 0.3 % to 3.5 % below it, where OpenSTA drives the wire's effective capacitance. `sta/time_path.tcl` leaves `sta_cond_default_arcs_enabled` at 1, because at 0 OpenSTA finds no path through p5 or p8.
 
-r2 and s6 put several xor2_1 stages with a held side input in a row, where the greatest slew of all arcs is up to 2.6 times the active arc's at 0.40 V. In the CI build of commit f52cc11 (`doc/paths.md`) every path and launch is within the 10 % gate at every corner: worst −3.52 % at typ_1p20V_25C (p5 rising launch, strong inversion), −8.46 % at ss_0p40V_m40C (p8 rising launch, weak) and −6.01 % at sf_0p40V_m40C (r2 falling launch). Stage by stage the errors are larger. The median cell delay error is 4.0 % at typ (strong), 5.6 % at ss (weak), and at sf 3.1 % on moderate and 4.2 % on weak stages, with worst cases of −12.0 %, −20.4 % and −18.1 %. The cell delays run fast on average below 1 V (−5.2 % at ss and −5.9 % on the moderate stages at sf), which sets the sign of the path errors there.
+r2 and s6 put several xor2_1 stages with a held side input in a row, where the greatest slew of all arcs is up to 2.6 times the active arc's at 0.40 V. x4 and x1 are chains of inverting stages, in which every stage after the first is driven by another cell's edge. They carry the input edge from cell to cell, which the tables take from the inv_8 chain (Input edge, above). In the CI build of commit 316791c (`doc/paths.md`) every path and launch is within the 10 % gate at every corner: worst −4.35 % at typ_1p20V_25C (x4 rising launch, strong inversion), +9.15 % at ss_0p40V_m40C (x4 falling launch, weak) and +4.01 % at sf_0p40V_m40C (p5 falling launch). The margin at ss is thin, and on the safe side, since the paths time slow there. Stage by stage the errors are larger. The median cell delay error is −3.0 % at typ (strong), +1.5 % at ss (weak), and at sf +0.6 % on moderate and +1.1 % on weak stages, with worst cases of −12.0 %, +19.5 % and −16.7 %. At ss the cell delays run slow on average (+2.9 %), most of all a nand3_1 A stage after the inv_8 that the input port drives in x1 (+19.5 %) and the a21oi_2 B1 stages after a falling nand3_1 edge of 16 τ in x4 (+12.5 %). There the driving cell's own edge and the inv_8 chain's edge of the same 20 % to 80 % time drive the next stage differently, and we have not measured which part of its shape makes the difference.
 
 ## Unseen points and the corner left out
 
@@ -303,11 +317,11 @@ A corner is written whole or not at all. OpenSTA 3.1 drops every path through a 
 
 | corner | region of the turned-on device | written | worst delay | worst slew | arc edges that missed |
 | --- | --- | --- | --- | --- | --- |
-| typ_1p20V_25C | strong | yes | 1.17 % | 1.57 % | none |
-| ss_0p40V_m40C | weak | yes | 1.02 % | 3.99 % | none |
-| sf_0p40V_m40C | weak (fall), moderate (rise) | yes | 1.44 % | 3.76 % | none |
+| typ_1p20V_25C | strong | yes | 1.17 % | 1.54 % | none |
+| ss_0p40V_m40C | weak | yes | 1.34 % | 1.99 % | none |
+| sf_0p40V_m40C | weak (fall), moderate (rise) | yes | 3.00 % | 1.26 % | none |
 
-The worst figures are over all three sets, from the CI build of commit 39ab198. The judged ratio closest to the bound is 0.799 (ss_0p40V_m40C, mux2_1 A1@A00S1 rising slew on the review line at 1.3 fF and 25 τ, 3.99 %), and sf has 0.753 (inv_8 A rising slew at a random point, 3.76 %). The CI build of commit c6cfd0a, before the bend coordinate and the denser corner design, passed its smaller gate set at 1.29 / 2.47 %, 1.07 / 4.52 % and 1.20 / 4.53 %, while fresh draws found it out at both 0.40 V corners (Corner runs, below). With the 64-point design alone (D64) typ_1p20V_25C was written at 4.35 % and 3.48 %, and ss and sf were left out with 19 and 41 arc edges missed. With active learning (commit c1ee5be) the figures were 1.78 % and 2.51 % at typ, 3.61 % and 5.89 % at ss with 5 rising slews out, and 9.15 % and 16.78 % at sf with 21 arc edges out.
+The worst figures are over all three sets, from the CI build of commit 316791c, whose 0.40 V corners run on the inv_8 chain's input edge. The judged ratio closest to the bound is 0.600 (sf_0p40V_m40C, xor2_1 A@B1 falling delay on the review line at 1.3 fF and 4.41 τ, 3.00 %), and ss has 0.397 (mux2_1 S@A00A11 rising slew on the review line at 10 fF and 60 τ, 1.99 %). The CI build of commit c6cfd0a, before the bend coordinate and the denser corner design, passed its smaller gate set at 1.29 / 2.47 %, 1.07 / 4.52 % and 1.20 / 4.53 %, while fresh draws found it out at both 0.40 V corners (Corner runs, below). With the 64-point design alone (D64) typ_1p20V_25C was written at 4.35 % and 3.48 %, and ss and sf were left out with 19 and 41 arc edges missed. With active learning (commit c1ee5be) the figures were 1.78 % and 2.51 % at typ, 3.61 % and 5.89 % at ss with 5 rising slews out, and 9.15 % and 16.78 % at sf with 21 arc edges out.
 
 ## What the EKV features carry
 
