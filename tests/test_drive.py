@@ -31,7 +31,7 @@ def record(high=0.4, low=0.0, back=0.4, unit=TT_TAU, **changes):
     fields = {"high": high, "low": low, "back": back}
     for number, time in enumerate(crossings(unit, 2.5 * unit)):
         fields[f"fall_{number}"] = time
-    for number, time in enumerate(crossings(unit, 16 * unit)):
+    for number, time in enumerate(crossings(unit, 13 * unit)):
         fields[f"rise_{number}"] = time
     fields.update(changes)
     return fields
@@ -172,7 +172,7 @@ def test_record_of_a_full_swing_gives_both_edges():
     ({"back": 0.37}, "rail to rail"),
     ({"high": math.nan}, "no settled level high"),
     ({"rise_4": math.nan}, "rise edge missed a level"),
-    ({f"fall_{len(MEASURED) - 1}": 15.6 * TT_TAU}, "tail runs past its window"),
+    ({f"fall_{len(MEASURED) - 1}": 12.9 * TT_TAU}, "tail runs past its window"),
 ])
 def test_bad_record_fails(changes, message):
     with pytest.raises(DriveError, match=message):
@@ -214,9 +214,9 @@ def test_garbled_drives_fail(tmp_path, edit, message):
 
 # A SECOND SIMULATION OF THE MEASURED EDGE
 
-def stage_delay(kit, folder, key, load: float, source: str) -> float:
-    """Delay of a nand3_1 whose A input sits on n3 of the loaded chain, as n3 falls and the nand3_1 output rises
-    into the same load; n3 is driven by the chain or by a source."""
+def stage_deck(load: float, source: str) -> str:
+    """A nand3_1 whose A input sits on n3 of the loaded chain, as n3 falls and the nand3_1 output rises into the
+    same load; n3 is driven by the chain or by a source."""
     chain = [f"X{stage} n{stage} n{stage - 1} VDD VSS sg13g2_inv_8" for stage in range(1, 4)]
     chain += [f"Cload{stage} n{stage} 0 {load:.6e}" for stage in range(1, 5)]
     chain += [f".include {EXTRACTED / 'sg13g2_nand3_1.spice'}", "X4 n4 n3 VDD VDD VDD VSS sg13g2_nand3_1"]
@@ -228,16 +228,19 @@ def stage_delay(kit, folder, key, load: float, source: str) -> float:
              "meas tran t_in when v(n3)=0.2 fall=1",
              "meas tran t_out when v(n4)=0.2 rise=1",
              'echo "EGRET t_out=$&t_out t_in=$&t_in"']
-    text = render("inv_chain.sp", vdd="0.4", temp="-40", point=point.name, models=point.model_lines(),
+    return render("inv_chain.sp", vdd="0.4", temp="-40", point=point.name, models=point.model_lines(),
                   netlist=EXTRACTED / "sg13g2_inv_8.spice", t0=f"{2 * unit:.4e}", t1=f"{2 * unit + 1e-9:.4e}",
                   t2=f"{100 * unit:.4e}", t3=f"{100 * unit + 1e-9:.4e}", chain="\n".join(chain),
                   points="\n".join(lines))
-    fields = run_many([Run(key, text)], kit, folder, 1)[0].records[-1]
-    return fields["t_out"] - fields["t_in"]
+
+
+def delays(results) -> dict:
+    return {result.key: result.records[-1]["t_out"] - result.records[-1]["t_in"] for result in results}
 
 
 @pytest.mark.parametrize("load", [
-    pytest.param(10e-15, marks=pytest.mark.xfail(strict=True, reason="listed miss flow:case:drive_10fF: the edge is "
+    pytest.param(10e-15, marks=pytest.mark.xfail(strict=True, raises=AssertionError,
+                                                 reason="listed miss flow:case:drive_10fF: the edge is "
                                                  "measured without a gate on the node, and at 10 fF the nand3_1's own "
                                                  "Miller kick on its input is 4.7 % of its delay")),
     100e-15,
@@ -246,14 +249,17 @@ def test_measured_edge_drives_a_small_gate_as_the_chain_does(kit, tmp_path, load
     """A nand3_1 on the measured node at 0.40 V, driven by the chain, by the edge measured without it and by a
     straight ramp of the same 20-80 time; the measured edge agrees within 2 % and the ramp does not."""
     unit = TT_TAU * (1 + load / 28e-15)
-    measured = run_many([Run("edge", edge_deck(corner_point("tt"), COLD, EXTRACTED / "sg13g2_inv_8.spice", unit,
-                                                load))], kit, tmp_path / "edge", 1)[0]
-    slew, wave = edges_of_run(measured.records[-1], 0.4, unit, "edge")["fall"]
+    first = {result.key: result for result in run_many(
+        [Run("edge", edge_deck(corner_point("tt"), COLD, EXTRACTED / "sg13g2_inv_8.spice", unit, load)),
+         Run("chain", stage_deck(load, ""))], kit, tmp_path, 2)}
+    slew, wave = edges_of_run(first["edge"].records[-1], 0.4, unit, "edge")["fall"]
+    chained = delays([first["chain"]])["chain"]
 
-    chained = stage_delay(kit, tmp_path / "chain", "chain", load, "")
     start = 4 * unit
-    shaped = stage_delay(kit, tmp_path / "shaped", "shaped", load, f"0 0.4 {wave.pwl(start, slew, 0.4, 0.0)}")
-    ramped = stage_delay(kit, tmp_path / "ramped", "ramped", load, f"0 0.4 {RAMP.pwl(start, slew, 0.4, 0.0)}")
+    second = delays(run_many([Run("shaped", stage_deck(load, f"0 0.4 {wave.pwl(start, slew, 0.4, 0.0)}")),
+                              Run("ramped", stage_deck(load, f"0 0.4 {RAMP.pwl(start, slew, 0.4, 0.0)}"))],
+                             kit, tmp_path, 2))
+    shaped, ramped = second["shaped"], second["ramped"]
     print(f"load {load * 1e15:g} fF: stage delay {chained:.4e} s in the chain, {shaped / chained - 1:+.2%} on the "
           f"measured edge, {ramped / chained - 1:+.2%} on the ramp")
     assert abs(shaped / chained - 1) < 0.02

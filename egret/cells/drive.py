@@ -12,8 +12,8 @@ from egret.spice.run import Run, SpiceError, run_many
 # and takes the Miller kick of its neighbours, so each end is closed to its rail along the outermost segment.
 MEASURED = (0.01, 0.02, 0.05, 0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9, 0.95, 0.98, 0.99)
 CHAIN_STAGES = 3                         # measured at the output of the last
-HALF_WINDOW_UNITS = 15.0                 # a unit is tau scaled by the load, about one stage delay
-STEPS_PER_UNIT = 100
+HALF_WINDOW_UNITS = 12.0                 # a unit is tau scaled by the load, about one stage delay
+STEPS_PER_UNIT = 50                      # 100 moved no level by more than 0.01 of a slew
 INPUT_SLEW_UNITS = 2.0
 TAU_LOAD = 28e-15                        # an inv_8 input and its own output, the load that sets tau
 STAT_EDGES = "tt"                        # a statistical sample takes the edges of its condition's tt
