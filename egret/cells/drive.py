@@ -219,16 +219,19 @@ def edge_of(measured: list[tuple[float, Wave]], where: str) -> Edge:
 
 
 def run_drives(flow, speeds: dict, conditions: list, points: list) -> Path:
-    """Edges of the loaded inv_8 chain at each condition below below_vdd and each corner process point, those of
-    tt for a statistical sample, and the ramp at every other condition."""
+    """Edges of the loaded inv_8 chain at each condition below below_vdd and each corner process point that trains
+    or is written there, those of tt for a statistical sample, and the ramp at every other condition."""
     settings = flow.section("drive")
     below = float(settings["below_vdd"])
     loads = [float(load) * 1e-15 for load in settings["loads_ff"]]
     if not loads or any(second <= first for first, second in zip(loads, loads[1:])) or loads[0] < 0:
         raise DriveError(f"flow.toml [drive]: loads_ff {settings['loads_ff']} must rise from zero or more")
     netlist = flow.build / "extracted" / "sg13g2_inv_8.spice"
+    training = set(flow.section("process")["training_corners"]) | {STAT_EDGES}
+    used = {condition.name: training | {corner.process for corner in flow.corners if corner.condition == condition}
+            for condition in conditions}
     measured = [(condition, point) for condition in conditions if condition.vdd < below
-                for point in points if point.is_corner]
+                for point in points if point.is_corner and point.name in used[condition.name]]
     runs, plans = [], {}
     for condition, point in measured:
         tau = speeds[(condition.name, point.name)]
@@ -263,6 +266,8 @@ def run_drives(flow, speeds: dict, conditions: list, points: list) -> Path:
             for point in points:
                 if condition.vdd >= below:
                     drive = RAMP_DRIVE
+                elif point.is_corner and point.name not in used[condition.name]:
+                    continue
                 else:
                     drive = drives[(condition.name, point.name if point.is_corner else STAT_EDGES)]
                 for edge in EDGES:

@@ -16,8 +16,8 @@ from egret.spice.run import Run, run_many
 PATHS = ("p5", "p6", "p8", "r2", "s6", "x4", "x1")
 INPUT_SLEW_TAU = 2.0                     # 20-80 input slew, in tau of the corner
 OUTPUT_LOAD = 10e-15                     # F on every output port
-WINDOW_ARRIVALS = 3.0                    # transient window after the input ramp, in OpenSTA path delays
-STEPS = 4000
+WINDOW_ARRIVALS = 3.0                    # transient window after the input edge, in OpenSTA path delays
+STEPS = 2000                             # against 4000, x4's output crossing at ss moved by 1.5e-5 of its arrival
 SDF_TOLERANCE_NS = 2e-5                  # six SDF decimals, summed over the arcs of a path
 # OpenSTA keeps delays in single precision, so an arrival of microseconds at 0.40 V rounds by a
 # picosecond or more between two timings. Sixteen single-precision roundings of the arrival are allowed.
