@@ -823,4 +823,4 @@ Repairs
      - Inverting chains x4 and x1 timed 11.9 % fast at 0.40 V, because ramp tables lack a real edge's tail.
      - high
      - Below 1 V, runs use the inv_8 chain's edge, written as ``normalized_driver_waveform``.
-     - x4 and x1 in the path gate, ``tests/test_drive.py``.
+     - The path gate, ``tests/test_drive.py``.

@@ -1,6 +1,6 @@
 # Budget
 
-CI must end within 60 minutes on two cores, on the development host and on the slower Intel Xeon at 2.00 GHz (AVX-512, OpenBLAS SkylakeX kernels) alike. The plan budgets the CI profile at 110 core-minutes costed at the slower host's seconds. The CI profile holds all six cells, the 42 conditional arc edges and the five timed paths at three written corners. It is trained on 28 global Sobol points per condition and, at each written corner and arc edge, on 4 box corners and 48 Sobol points, 96 for the cells with an internal stage below 1 V, of which the 48 added run on the timing window. The gate set holds 12 random points, the 4 range corners and the review points (42 lines of twelve) an arc edge and corner. The Monte Carlo holds 20 samples of every arc edge at each of three kinds of table point, each kind on a stream of draws of its own, at sf_0p40V_m40C, and 200 held-out samples of thirteen pairs of arc edge and table point there, all in decks of ten copies.
+CI must end within 60 minutes on two cores, on the development host and on the slower Intel Xeon at 2.00 GHz (AVX-512, OpenBLAS SkylakeX kernels) alike. The plan budgets the CI profile at 110 core-minutes costed at the slower host's seconds. The CI profile holds all six cells, the 42 conditional arc edges and the seven timed paths at three written corners, and below 1 V it measures the input edges of the inv_8 chain at five loads for every corner process point. It is trained on 28 global Sobol points per condition and, at each written corner and arc edge, on 4 box corners and 48 Sobol points, 96 for the cells with an internal stage below 1 V, of which the 48 added run on the timing window. The gate set holds 12 random points, the 4 range corners and the review points (42 lines of twelve) an arc edge and corner. The Monte Carlo holds 20 samples of every arc edge at each of three kinds of table point, each kind on a stream of draws of its own, at sf_0p40V_m40C, and 200 held-out samples of thirteen pairs of arc edge and table point there, all in decks of ten copies.
 
 The development host of these runs is an AMD EPYC of family 26, model 2 (Zen 5), eight cores under KVM, whose environment sets OpenBLAS to its Haswell kernels. It is not the Zen 3 host of the earlier figures in this file's history, so no figure here is compared with those.
 
@@ -39,6 +39,23 @@ The machine of these two runs is itself an Intel Xeon at 2.00 GHz (family 6, mod
 | whole run | 3291 (54.9 minutes) | 3335 (55.6 minutes) |
 
 The five pairs add 1000 samples to the decks that the held-out set already ran, and the Monte Carlo grew by 143 s. The step of Liberty, check, paths and transfer took 171 s with five paths, where the projection of 453fc75 below gave 202 s with three. The margin is 4.4 minutes. The 200-sample training set that the sigma needs to meet its bound (development set 38, `doc/method.md`) took 109 core-minutes of ngspice on this host, so it does not fit in the CI profile.
+
+## The input edge, measured on a third host
+
+Commit dd1e72d drives every run below 1 V with the inv_8 chain's input edge, measures those edges at five loads, and times the paths x4 and x1 besides the five before. We measured it against commit 8dc4a00, the last one run on the slower host, on a third machine, an AMD EPYC of family 23, model 49 (Zen 2, eight cores under KVM), 2026-12-22. Both were clean-clone `.ci/run`s with an empty `HOME`, run at the same time and pinned to cores 0 and 1 and to cores 2 and 3, with nothing else running. Each step's time on the slower host is that of d34d277 there (above) times the ratio of the two commits here. 8dc4a00 differs from d34d277 only in review mends that change no run.
+
+| step on two cores | 8dc4a00 here (s) | dd1e72d here (s) | ratio | d34d277 on the slower host (s) | dd1e72d projected there (s) |
+| --- | ---: | ---: | ---: | ---: | ---: |
+| sweeps, fit, arcs, τ and the input edges | 63.4 | 71.3 | 1.125 | 127 | 143 |
+| training and corner runs | 694.2 | 737.7 | 1.063 | 1388 | 1475 |
+| Monte Carlo | 359.4 | 388.8 | 1.082 | 661 | 715 |
+| models | 87.3 | 89.0 | 1.019 | 211 | 215 |
+| gate runs | 117.1 | 128.4 | 1.096 | 210 | 230 |
+| Liberty, check, paths, transfer | 87.7 | 78.9 | 0.900 | 167 | 150 |
+| environment, extraction, unit tests, the tests that read the build and sign-off | 289.9 | 305.9 | 1.055 | 572 | 604 |
+| whole run | 1699 | 1800 | 1.059 | 3335 | 3532 (58.9 minutes) |
+
+Both ended SIGNOFF PASS. The ngspice steps grow by 6 % to 10 %, all of it below 1 V, where every transient follows the measured edge (its 17 breakpoints against a ramp's 2 cost 3.5 % in a 64-point corner deck at ss). The margin is 1.1 minutes. An hour earlier the same host ran 8dc4a00 side by side with 64a8398, whose path decks still took 4000 steps and which measured edges at fs too, at 1568 s and 1710 s, which projected 60.6 minutes and led to the two cuts below. 8dc4a00 took 1568 s and 1699 s in the two hours, so a whole run here moves by 8 % between hours, and only the ratio of two runs side by side carries over.
 
 ## Measured run
 
@@ -95,6 +112,11 @@ The repair of the slew bend (`doc/method.md`, Slew bend) before it added 2304 co
 - 12 random gate points instead of the 16 first taken. Review lines of twelve points stay, because lines of eight or ten found fewer of the old misses (16 and 19 of 28 against 21).
 - The fault entry runs `egret check-arcs`, which judges the gate points and the exclusions alone, instead of the whole `egret check`, twice a sign-off.
 - The stage chain of an arc edge is kept per device table and process point, so the Liberty step and the checks build it once.
+
+The input edge below 1 V (`doc/method.md`, Input edge) added about 6 % to every run there and two timed paths, and paid for part of it as follows, each measured before it was taken:
+
+- The chain's edges run at 50 steps a unit of their window, where 100 moved no level by more than 0.01 of a slew, and only at the process points that train or are written at the condition.
+- The path decks take 2000 steps a launch instead of 4000, which moved no path delay by more than 0.002 %. The paths step with seven paths took 45.8 s against 52.9 s with five.
 
 Earlier changes:
 

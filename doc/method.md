@@ -61,7 +61,7 @@ The Liberty writer adds an unconditional arc for each pin with side states (a21o
 
 ## Input edge
 
-Below 1 V every run drives the switching input with the edge that a cell output makes, scaled to the run's slew, and not with a straight ramp. In weak inversion a stage's current grows by a factor of e for every n·UT of input swing until the input reaches its rail, so the last few percent of an edge set much of the next stage's delay. In the CI build of commit 316791c the edges of the chain below reach 99 % of their swing 1.03 to 1.29 of their 20 % to 80 % time after their 50 % point at 0.40 V, −40 °C, except sf rising (0.72 to 1.03), where a straight ramp takes 0.82. A nand3_1 on a node of 100 fF at tt, 0.40 V, −40 °C, driven by a straight ramp of the edge's 20 % to 80 % time, switches 7.7 % early against the chain itself, and 0.8 % early on the measured edge (`test_measured_edge_drives_a_small_gate_as_the_chain_does`).
+Below 1 V every run drives the switching input with the edge that a cell output makes, scaled to the run's slew, and not with a straight ramp. In weak inversion a stage's current grows by a factor of e for every n·UT of input swing until the input reaches its rail, so the last few percent of an edge set much of the next stage's delay. In the CI build of commit dd1e72d the edges of the chain below reach 99 % of their swing 1.03 to 1.29 of their 20 % to 80 % time after their 50 % point at 0.40 V, −40 °C, except sf rising (0.72 to 1.03), where a straight ramp takes 0.82. A nand3_1 on a node of 100 fF at tt, 0.40 V, −40 °C, driven by a straight ramp of the edge's 20 % to 80 % time, switches 7.7 % early against the chain itself, and 0.8 % early on the measured edge (`test_measured_edge_drives_a_small_gate_as_the_chain_does`).
 
 The edge comes from a chain of three sg13g2_inv_8 at the run's condition and process point (`egret/cells/drive.py` on `decks/inv_chain.sp`), every node loaded by the same capacitance and the last node by no gate. Its rising and falling edges are measured at 1 % to 99 % of the swing between the node's settled levels, closed to the rails along their outermost segments, and scaled so that the 20 % to 80 % time is the unit. The loads are 0, 10, 30, 100 and 300 fF (`[drive]` in `flow.toml`), which give 20 % to 80 % times from 0.32 τ to 0.43 τ at no load up to 3.3 τ to 10.8 τ at 300 fF. Beyond 300 fF the shape holds, and 1 pF and 3 pF moved no level by more than 0.042 of a slew. The shape changes with the slew most at sf rising, where the 99 % point moves from 1.03 to 0.72 slews after the 50 % point, so the edge at a slew between two measured ones takes the absolute time at each level by linear interpolation in slew, and below the first or above the last the nearest shape is scaled.
 
@@ -147,7 +147,7 @@ Each table template carries the index of the first table of its size, although e
 
 Pin capacitance is the charge drawn from the input source over each edge divided by VDD, with the pin's side state on the other inputs and 1 fF on the output. Leakage is the supply power of each input state at DC, at the corner itself.
 
-A library below 1 V carries its input edges as two `normalized_driver_waveform` groups, `egret_rise` and `egret_fall`, and every input pin names both with `driver_waveform_rise` and `driver_waveform_fall`. The normalized voltage is the share of the swing from the rail the edge starts at. Each group has a row at every slew of the library's tables and of the measured shapes, so a reader that scales the nearest row and one that interpolates between rows drive the same edge at every index point. Sign-off's arcs check scales the nearest row, which between the measured shapes alone differed from our interpolation by up to 8 % of a slew, and with these rows its decks in the CI build of commit 316791c drove the edge of our own decks to within 7·10⁻⁶ of a slew. OpenSTA 3.1, Yosys and ABC read the groups without a warning (`test_opensta_reads_library`, `test_yosys_reads_library` and `test_abc_reads_library`, each on a library with and without them). OpenSTA's default delay calculation does not use them, and they state which edge the library's slews mean. A library at the kit's conditions carries none.
+A library below 1 V carries its input edges as two `normalized_driver_waveform` groups, `egret_rise` and `egret_fall`, and every input pin names both with `driver_waveform_rise` and `driver_waveform_fall`. The normalized voltage is the share of the swing from the rail the edge starts at. Each group has a row at every slew of the library's tables and of the measured shapes, so a reader that scales the nearest row and one that interpolates between rows drive the same edge at every index point. Sign-off's arcs check scales the nearest row, which between the measured shapes alone differed from our interpolation by up to 8 % of a slew, and with these rows the 26 switching inputs of its arcs decks at both 0.40 V corners, in the clean-clone CI build of commit dd1e72d, follow the edge of our own decks to within 1.0·10⁻⁵ of a slew. OpenSTA 3.1, Yosys and ABC read the groups without a warning (`test_opensta_reads_library`, `test_yosys_reads_library` and `test_abc_reads_library`, each on a library with and without them). OpenSTA's default delay calculation does not use them, and they state which edge the library's slews mean. A library at the kit's conditions carries none.
 
 ## Monte Carlo and per-arc sigma
 
@@ -224,25 +224,25 @@ Training noise decides the result at the 5 % bound. A spread over 20 samples has
 
 ### Held-out result
 
-Set 37 was fixed with D8 and its pairs and first ran on the CI build of commit cdfee90. Since commit 316791c its runs at sf_0p40V_m40C are driven by the inv_8 chain's input edge like every other run there, and the figures below are from the CI build of that commit. The pairs come from `draw_pairs` (seed 25027 in `flow.toml`): one a cell, the held-out kinds in turn over the cells, each arc edge drawn among the cell's edges of one output edge, a falling output at the kind with the fastest input (drive) and a rising one at every other kind, where a rising slew at sf follows its input. The review pairs are the two XOR arc edges of set 18 at the drive point and the five misses of an independent survey of the tables' edges at sf_0p40V_m40C, at the slow_light, slow_light_a0 and fast_light points. Every cell and every held-out kind are in the set, with a rising output at every kind but drive. The model's sigma is σ/μ times the corner's nominal run at the point. The error is the model's sigma over the Monte Carlo sigma less one, and the error judged is the least one within the 95 % interval.
+Set 37 was fixed with D8 and its pairs and first ran on the CI build of commit cdfee90. Since commit 316791c its runs at sf_0p40V_m40C are driven by the inv_8 chain's input edge like every other run there, and the figures below are from the CI build of commit dd1e72d. The pairs come from `draw_pairs` (seed 25027 in `flow.toml`): one a cell, the held-out kinds in turn over the cells, each arc edge drawn among the cell's edges of one output edge, a falling output at the kind with the fastest input (drive) and a rising one at every other kind, where a rising slew at sf follows its input. The review pairs are the two XOR arc edges of set 18 at the drive point and the five misses of an independent survey of the tables' edges at sf_0p40V_m40C, at the slow_light, slow_light_a0 and fast_light points. Every cell and every held-out kind are in the set, with a rising output at every kind but drive. The model's sigma is σ/μ times the corner's nominal run at the point. The error is the model's sigma over the Monte Carlo sigma less one, and the error judged is the least one within the 95 % interval.
 
 | arc edge at sf_0p40V_m40C | point | figure | measured σ/μ | Monte Carlo σ, 95 % interval (ns) | model σ (ns) | error | judged | mean shift | skew of ln |
 | --- | --- | --- | ---: | ---: | ---: | ---: | ---: | ---: | ---: |
-| a21oi_2 B1@A10A20 fall | drive | delay | 0.299 | 173.3 (149.9 to 195.1) | 141.8 | −18.2 % | −5.4 % | +3.0 % | +0.22 |
-| | fast_light | delay | 0.183 | 12.43 (10.76 to 14) | 11.63 | −6.4 % | 0.0 % | +1.8 % | +0.52 |
-| inv_8 A rise | middle | delay | 0.022 | 4.525 (4.102 to 4.912) | 5.284 | +16.8 % | +7.6 % | −0.5 % | −0.01 |
-| | slow_light | delay | 0.128 | 22.97 (20.78 to 24.94) | 23.44 | +2.0 % | 0.0 % | −2.2 % | −0.27 |
-| mux2_1 A0@A11S0 rise | slow_light_a0 | delay | 0.077 | 120.5 (108.6 to 132.7) | 100.8 | −16.3 % | −7.2 % | +1.0 % | +0.17 |
-| mux2_1 A1@A00S1 rise | switching | delay | 0.101 | 109.9 (98.36 to 120) | 94.02 | −14.4 % | −4.4 % | +2.7 % | +0.24 |
-| nand3_1 A@B1C1 rise | light | delay | 0.045 | 2.099 (1.926 to 2.264) | 2.04 | −2.8 % | 0.0 % | +0.3 % | +0.07 |
-| nor2b_1 A@B_N1 rise | heavy | delay | 0.044 | 47.71 (43.1 to 52.46) | 36.83 | −22.8 % | −14.6 % | +0.1 % | −0.10 |
-| xor2_1 A@B0 fall | slow_light | delay | 0.088 | 88.33 (80.7 to 95.52) | 61.39 | −30.5 % | −23.9 % | +0.4 % | −0.17 |
-| xor2_1 A@B1 rise | drive | delay | 0.092 | 19.61 (17.68 to 21.39) | 21.59 | +10.1 % | +0.9 % | +2.5 % | −0.26 |
+| a21oi_2 B1@A10A20 fall | drive | delay | 0.299 | 173.3 (149.9 to 195.1) | 138.6 | −20.0 % | −7.6 % | +3.0 % | +0.22 |
+| | fast_light | delay | 0.183 | 12.43 (10.76 to 14) | 11.01 | −11.4 % | 0.0 % | +1.8 % | +0.52 |
+| inv_8 A rise | middle | delay | 0.022 | 4.525 (4.103 to 4.913) | 5.289 | +16.9 % | +7.7 % | −0.5 % | −0.01 |
+| | slow_light | delay | 0.128 | 22.97 (20.78 to 24.94) | 23.43 | +2.0 % | 0.0 % | −2.1 % | −0.27 |
+| mux2_1 A0@A11S0 rise | slow_light_a0 | delay | 0.078 | 121.7 (109.7 to 134) | 101.7 | −16.4 % | −7.4 % | +1.0 % | +0.16 |
+| mux2_1 A1@A00S1 rise | switching | delay | 0.101 | 109.7 (98.13 to 119.9) | 93.49 | −14.8 % | −4.7 % | +2.7 % | +0.24 |
+| nand3_1 A@B1C1 rise | light | delay | 0.045 | 2.1 (1.927 to 2.264) | 2.041 | −2.8 % | 0.0 % | +0.3 % | +0.07 |
+| nor2b_1 A@B_N1 rise | heavy | delay | 0.044 | 47.72 (43.1 to 52.46) | 36.89 | −22.7 % | −14.4 % | +0.1 % | −0.10 |
+| xor2_1 A@B0 fall | slow_light | delay | 0.088 | 88.33 (80.7 to 95.51) | 61.45 | −30.4 % | −23.9 % | +0.4 % | −0.17 |
+| xor2_1 A@B1 rise | drive | delay | 0.092 | 19.61 (17.68 to 21.39) | 21.58 | +10.0 % | +0.9 % | +2.5 % | −0.26 |
 | xor2_1 B@A0 fall | drive | delay | 0.454 | 577.9 (492.4 to 654.5) | 523.1 | −9.5 % | 0.0 % | +17.2 % | +0.15 |
-| | slow_light | delay | 0.088 | 80.67 (71.94 to 89.17) | 54 | −33.1 % | −24.9 % | −0.4 % | −0.07 |
+| | slow_light | delay | 0.088 | 80.67 (71.94 to 89.16) | 54.07 | −33.0 % | −24.8 % | −0.4 % | −0.07 |
 | xor2_1 B@A1 rise | drive | delay | 0.094 | 19.68 (17.77 to 21.48) | 17.06 | −13.3 % | −4.0 % | +2.0 % | −0.24 |
 
-6 of the 13 delay pairs miss the 5 % bound, the worst xor2_1 B@A0 falling at the slow_light point (−24.9 % past its interval, −33.1 % against the sample sigma), so sf_0p40V_m40C is written without LVF and the pending list names the six pairs. The model's sigma is too small at 5 of the 6. 7 of the 13 slew figures miss as well, the worst a21oi_2 B1@A10A20 falling at the fast_light point (−49.1 %), and `doc/sigma.md` gives them. The a21oi_2 B1@A10A20 delay pair at the fast_light point passes (−6.4 % against the sample sigma, within its interval) where the survey measured −23.6 % (−11.1 % past its interval). On straight ramps the Monte Carlo sigma there was 10.5 ns over the 200 samples of development set 30 and 12.45 ns over set 37's (CI build of commit cdfee90), against the survey's 13.9 ns, so that pair's spread moves with the draw by more than its interval allows.
+6 of the 13 delay pairs miss the 5 % bound, the worst xor2_1 B@A0 falling at the slow_light point (−24.8 % past its interval, −33.0 % against the sample sigma), so sf_0p40V_m40C is written without LVF and the pending list names the six pairs. The model's sigma is too small at 5 of the 6. 8 of the 13 slew figures miss as well, the worst at the same pair (−40.2 %), and `doc/sigma.md` gives them. The a21oi_2 B1@A10A20 delay pair at the fast_light point passes (−11.4 % against the sample sigma, within its interval) where the survey measured −23.6 % (−11.1 % past its interval). On straight ramps the Monte Carlo sigma there was 10.5 ns over the 200 samples of development set 30 and 12.45 ns over set 37's (CI build of commit cdfee90), against the survey's 13.9 ns, so that pair's spread moves with the draw by more than its interval allows.
 
 The mean shift is the sample mean over the corner's own nominal run at the same point, less one, with a standard error of σ/μ/√200, at most 3.2 % here. The skewness of ln(figure) has a standard error of 0.17 at 200 samples for normal draws. Both are significant on some pairs (xor2_1 B@A0's falling delay mean is 17.2 % above the nominal run at the drive point with a standard error of 3.2 %, and the skew of its falling slew at the slow_light point is +1.19), and LVF can hold them as `ocv_mean_shift_*` and `ocv_skewness_*`. They are not written, because no gate of their own judges them yet (`flow:sigma:ci/moments`).
 
@@ -291,13 +291,13 @@ Each path of `paths/` is a structural Verilog netlist with its SDC. The switchin
 
 In p8 the inv_8 output also drives a nand3_1 and an xor2_1 whose outputs go to the ports `side1` and `side2`. `egret paths` traces each netlist from `in` to `out` through the arcs of `arcs.json` and refuses a side input that no case analysis holds or a state that no arc sensitises. Every sink of a signal net is reached by its own 100 µm of Metal2, with 2.53519 Ω and 0.169121 fF a micron from the Metal2 row of the layer RC table of the ihp-sg13g2 platform in OpenROAD-flow-scripts (a copy is in `tests/fixtures/`). Each wire is four π sections, written as SPEF for OpenSTA and placed as the same resistors and capacitors in the ngspice top level, which is generated from the same netlist with the extracted cells of the libraries. The input is the library's own input edge (Input edge, above) of 2 τ of the corner (20 to 80 %), a straight ramp at typ_1p20V_25C, and each output port carries 10 fF, both as the SDC states them.
 
-`sta/time_path.tcl` reads the Liberty, the netlist, the SDC and the SPEF, and prints the arrival at every pin of the rising and the falling launch with the pin's slews. It writes SDF, and a second OpenSTA run times the path from the SDF alone, which must give the same arrival at `out` within 20 fs. Any warning or error from OpenSTA fails the step. OpenSTA 3.1 writes every arc of a pin to SDF, and without a condition the conditional arcs overwrite one another on reading back, which moves the arrival of p6 (`test_sdf_without_conditions_moves_the_arrival`), so the writer gives each conditional arc an `sdf_cond` beside its `when`. ngspice runs both launches in one deck and measures the 50 % crossing and the 20 to 80 % slew at every pin of the path. The window is three OpenSTA path delays after the input edge, stretched fourfold up to three times when a crossing is missing or the output has not settled.
+`sta/time_path.tcl` reads the Liberty, the netlist, the SDC and the SPEF, and prints the arrival at every pin of the rising and the falling launch with the pin's slews. It writes SDF, and a second OpenSTA run times the path from the SDF alone, which must give the same arrival at `out` within 20 fs. Any warning or error from OpenSTA fails the step. OpenSTA 3.1 writes every arc of a pin to SDF, and without a condition the conditional arcs overwrite one another on reading back, which moves the arrival of p6 (`test_sdf_without_conditions_moves_the_arrival`), so the writer gives each conditional arc an `sdf_cond` beside its `when`. ngspice runs both launches in one deck, each on at most 2000 steps, and measures the 50 % crossing and the 20 to 80 % slew at every pin of the path. Against 4000 steps no path delay of the CI build moved by more than 0.002 % and no stage delay by more than 0.33 %, but a first stage at sf_0p40V_m40C whose edge spans few steps of the long window measures its slew up to 3.6 % differently (x1, 22.4 ns), so stage slews there carry that resolution. The window is three OpenSTA path delays after the input edge, stretched fourfold up to three times when a crossing is missing or the output has not settled.
 
 The gate is 10 % of the path delay, for each path, launch and written corner. A path whose cell or conditional arc is out of a corner's library is not timed there, and its pending row must name the part's row. A written corner where a path cannot be timed fails the step. Stage errors compare OpenSTA's arrival at each cell output with the ngspice crossing at the same node. They are reported and not gated.
 
 OpenSTA 3.1 takes a pin's delay from the arc whose `when` holds, but its output slew from the greatest of all arcs into the pin. The arcs whose `when` is false count, and so do the arcs from the held side inputs, at the zero slew of a held port (`tests/test_sta_conditional.py`). Below 1 V those arcs can be several times slower than the active one. `sta/time_path.tcl` therefore sources `sta/case_analysis.tcl` after the SDC and runs `disable_constant_arcs`, which disables with `set_disable_timing` every arc that case analysis has already disabled by constant, so that each slew follows the active arc and no delay moves. The README states the same for a user. `egret paths` refuses a run that reports no disabled arc on a path with held side inputs, and `doc/paths.md` sets each stage's slew in OpenSTA against the active arc's and the greatest of all arcs from our tables, with what the greatest would cost the next stage. At both 0.40 V corners OpenSTA's slew equals the active arc's, and at typ_1p20V_25C it lies 0.3 % to 3.5 % below it, where OpenSTA drives the wire's effective capacitance. `sta/time_path.tcl` leaves `sta_cond_default_arcs_enabled` at 1, because at 0 OpenSTA finds no path through p5 or p8.
 
-r2 and s6 put several xor2_1 stages with a held side input in a row, where the greatest slew of all arcs is up to 2.6 times the active arc's at 0.40 V. x4 and x1 are chains of inverting stages, in which every stage after the first is driven by another cell's edge. They carry the input edge from cell to cell, which the tables take from the inv_8 chain (Input edge, above). In the CI build of commit 316791c (`doc/paths.md`) every path and launch is within the 10 % gate at every corner: worst −4.35 % at typ_1p20V_25C (x4 rising launch, strong inversion), +9.15 % at ss_0p40V_m40C (x4 falling launch, weak) and +4.01 % at sf_0p40V_m40C (p5 falling launch). The margin at ss is thin, and on the safe side, since the paths time slow there. Stage by stage the errors are larger. The median cell delay error is −3.0 % at typ (strong), +1.5 % at ss (weak), and at sf +0.6 % on moderate and +1.1 % on weak stages, with worst cases of −12.0 %, +19.5 % and −16.7 %. At ss the cell delays run slow on average (+2.9 %), most of all a nand3_1 A stage after the inv_8 that the input port drives in x1 (+19.5 %) and the a21oi_2 B1 stages after a falling nand3_1 edge of 16 τ in x4 (+12.5 %). There the driving cell's own edge and the inv_8 chain's edge of the same 20 % to 80 % time drive the next stage differently, and we have not measured which part of its shape makes the difference.
+r2 and s6 put several xor2_1 stages with a held side input in a row, where the greatest slew of all arcs is up to 2.6 times the active arc's at 0.40 V. x4 and x1 are chains of inverting stages, in which every stage after the first is driven by another cell's edge. They carry the input edge from cell to cell, which the tables take from the inv_8 chain (Input edge, above). In the CI build of commit dd1e72d (`doc/paths.md`) every path and launch is within the 10 % gate at every corner: worst −4.35 % at typ_1p20V_25C (x4 rising launch, strong inversion), +9.15 % at ss_0p40V_m40C (x4 falling launch, weak) and +4.02 % at sf_0p40V_m40C (p5 falling launch). The margin at ss is thin, and on the safe side, since the paths time slow there. Stage by stage the errors are larger. The median cell delay error is −3.0 % at typ (strong), +1.5 % at ss (weak), and at sf +0.6 % on moderate and +1.0 % on weak stages, with worst cases of −12.0 %, +19.5 % and −16.6 %. At ss the cell delays run slow on average (+2.9 %), most of all a nand3_1 A stage after the inv_8 that the input port drives in x1 (+19.5 %) and the a21oi_2 B1 stages after a falling nand3_1 edge of 16 τ in x4 (+12.4 %). There the driving cell's own edge and the inv_8 chain's edge of the same 20 % to 80 % time drive the next stage differently, and we have not measured which part of its shape makes the difference.
 
 ## Unseen points and the corner left out
 
@@ -318,10 +318,10 @@ A corner is written whole or not at all. OpenSTA 3.1 drops every path through a 
 | corner | region of the turned-on device | written | worst delay | worst slew | arc edges that missed |
 | --- | --- | --- | --- | --- | --- |
 | typ_1p20V_25C | strong | yes | 1.17 % | 1.54 % | none |
-| ss_0p40V_m40C | weak | yes | 1.34 % | 1.99 % | none |
-| sf_0p40V_m40C | weak (fall), moderate (rise) | yes | 3.00 % | 1.26 % | none |
+| ss_0p40V_m40C | weak | yes | 1.36 % | 2.36 % | none |
+| sf_0p40V_m40C | weak (fall), moderate (rise) | yes | 2.93 % | 2.04 % | none |
 
-The worst figures are over all three sets, from the CI build of commit 316791c, whose 0.40 V corners run on the inv_8 chain's input edge. The judged ratio closest to the bound is 0.600 (sf_0p40V_m40C, xor2_1 A@B1 falling delay on the review line at 1.3 fF and 4.41 τ, 3.00 %), and ss has 0.397 (mux2_1 S@A00A11 rising slew on the review line at 10 fF and 60 τ, 1.99 %). The CI build of commit c6cfd0a, before the bend coordinate and the denser corner design, passed its smaller gate set at 1.29 / 2.47 %, 1.07 / 4.52 % and 1.20 / 4.53 %, while fresh draws found it out at both 0.40 V corners (Corner runs, below). With the 64-point design alone (D64) typ_1p20V_25C was written at 4.35 % and 3.48 %, and ss and sf were left out with 19 and 41 arc edges missed. With active learning (commit c1ee5be) the figures were 1.78 % and 2.51 % at typ, 3.61 % and 5.89 % at ss with 5 rising slews out, and 9.15 % and 16.78 % at sf with 21 arc edges out.
+The worst figures are over all three sets, from the CI build of commit dd1e72d, whose 0.40 V corners run on the inv_8 chain's input edge. The judged ratio closest to the bound is 0.586 (sf_0p40V_m40C, xor2_1 A@B1 falling delay on the review line at 1.3 fF and 4.41 τ, 2.93 %), and ss has 0.473 (mux2_1 S@A00A11 rising slew on the review line at 10 fF and 60 τ, 2.36 %). The CI build of commit c6cfd0a, before the bend coordinate and the denser corner design, passed its smaller gate set at 1.29 / 2.47 %, 1.07 / 4.52 % and 1.20 / 4.53 %, while fresh draws found it out at both 0.40 V corners (Corner runs, below). With the 64-point design alone (D64) typ_1p20V_25C was written at 4.35 % and 3.48 %, and ss and sf were left out with 19 and 41 arc edges missed. With active learning (commit c1ee5be) the figures were 1.78 % and 2.51 % at typ, 3.61 % and 5.89 % at ss with 5 rising slews out, and 9.15 % and 16.78 % at sf with 21 arc edges out.
 
 ## What the EKV features carry
 
