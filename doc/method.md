@@ -267,7 +267,7 @@ The second compares σ of the delay at a slow edge with σ(VM)/(dVin/dt), where 
 
 Every timing arc of a library whose corner has sigma carries `ocv_sigma_cell_rise` and `ocv_sigma_cell_fall` with `sigma_type : early_and_late` on its nominal table's index, holding σ at every index point. A library of any other corner carries no sigma table. An unconditional arc takes at each index point the greatest sigma of its states, which may belong to another state than its greatest delay, so it errs on the side of more sigma. `egret check` confirms the tables and runs `sta/report_sigma.tcl` with `sta_pocv_mode normal` on three arcs of each library with sigma: inv_8 A→Y, xor2_1 A→X when B and xor2_1 A→X without a condition. OpenSTA 3.1 prints every arc set between the two pins and no `when`, so an arc is matched by its timing sense, which is unique among them (negative_unate, positive_unate and non_unate). Its delay and early and late delay sigma at one index point and at the middle of the last interval in both axes must equal the file to single precision (the interpolated ones to 10⁻⁵). OpenSTA reads a library with delay sigma alone without a warning and reports no slew sigma.
 
-σ/μ of delay over the written tables of the CI build lies between 0.012 and 0.55 at sf_0p40V_m40C, and `doc/sigma.md`, which `egret check` generates, gives the range of every arc edge.
+No library of the CI build carries LVF, because held-out delay pairs of sf_0p40V_m40C miss the bound (`flow:sigma:ci/sf_0p40V_m40C`).
 
 ![sigma/mu of delay and slew at every Monte Carlo point against IC](figures/sigma_ic.png)
 
