@@ -115,6 +115,14 @@ class Writer:
         self.depth -= 1
         self.line("}")
 
+    def template(self, group: str, name: str, variables: tuple[str, str], indexes: tuple[str, str]) -> None:
+        self.open(f"{group} ({name})")
+        self.attribute("variable_1", variables[0])
+        self.attribute("variable_2", variables[1])
+        self.line(f"index_1 ({indexes[0]});")
+        self.line(f"index_2 ({indexes[1]});")
+        self.close()
+
     def row(self, values, unit: float) -> str:
         return '"' + ", ".join(number(value / unit) for value in values) + '"'
 
@@ -190,18 +198,14 @@ def write_waveforms(out: Writer, drive: Drive, slews: list[float]) -> None:
     if any(drive.wave(edge).levels != levels for edge in EDGES):
         raise LibertyError("the rising and falling input edges must share their levels")
     template = f"egret_driver_{len(slews)}x{len(levels)}"
-    out.open(f"lu_table_template ({template})")
-    out.attribute("variable_1", "input_net_transition")
-    out.attribute("variable_2", "normalized_voltage")
-    out.line(f"index_1 ({out.row(slews, out.scale['time'])});")
-    out.line(f"index_2 (\"{', '.join(number(level) for level in levels)}\");")
-    out.close()
+    indexes = (out.row(slews, out.scale["time"]), out.row(levels, 1.0))
+    out.template("lu_table_template", template, ("input_net_transition", "normalized_voltage"), indexes)
     for edge in EDGES:
         found = drive.wave(edge)
         out.open(f"normalized_driver_waveform ({template})")
         out.attribute("driver_waveform_name", f'"egret_{edge}"')
-        out.line(f"index_1 ({out.row(slews, out.scale['time'])});")
-        out.line(f"index_2 (\"{', '.join(number(level) for level in levels)}\");")
+        out.line(f"index_1 ({indexes[0]});")
+        out.line(f"index_2 ({indexes[1]});")
         texts = [out.row([float(found.time_at(level, slew)) for level in levels], out.scale["time"]) for slew in slews]
         out.line("values ( \\")
         for position, text in enumerate(texts):
@@ -325,19 +329,13 @@ def write_library(path: Path, name: str, header: dict, corner_name: str, vdd: fl
     out.attribute("default_max_transition", number(default_max_transition / scale["time"]))
 
     for (rows, columns), table in sorted(delay_sizes.items()):
-        out.open(f"lu_table_template (egret_delay_{rows}x{columns})")
-        out.attribute("variable_1", "input_net_transition")
-        out.attribute("variable_2", "total_output_net_capacitance")
-        out.line(f"index_1 ({out.row(table.index_1, scale['time'])});")
-        out.line(f"index_2 ({out.row(table.index_2, scale['capacitance'])});")
-        out.close()
+        out.template("lu_table_template", f"egret_delay_{rows}x{columns}",
+                     ("input_net_transition", "total_output_net_capacitance"),
+                     (out.row(table.index_1, scale["time"]), out.row(table.index_2, scale["capacitance"])))
     for (rows, columns), table in sorted(power_sizes.items()):
-        out.open(f"power_lut_template (egret_power_{rows}x{columns})")
-        out.attribute("variable_1", "input_transition_time")
-        out.attribute("variable_2", "total_output_net_capacitance")
-        out.line(f"index_1 ({out.row(table.index_1, scale['time'])});")
-        out.line(f"index_2 ({out.row(table.index_2, scale['capacitance'])});")
-        out.close()
+        out.template("power_lut_template", f"egret_power_{rows}x{columns}",
+                     ("input_transition_time", "total_output_net_capacitance"),
+                     (out.row(table.index_1, scale["time"]), out.row(table.index_2, scale["capacitance"])))
 
     if waveform is not None:
         write_waveforms(out, waveform, [slew for cell in cells for _, _, table in cell_tables(cell)
