@@ -126,7 +126,7 @@ class Ramp:
 
     @property
     def charge(self) -> np.ndarray:
-        """The charge of the first wave, all of it on a ramp."""
+        """The first wave's charge, the only one of a straight ramp."""
         return self.charges[0]
 
     def half(self, slew):
