@@ -63,7 +63,7 @@ The Liberty writer adds an unconditional arc for each pin with side states (a21o
 
 Below 1 V every run drives the switching input with the edge that a cell output makes, scaled to the run's slew, and not with a straight ramp. In weak inversion a stage's current grows by a factor of e for every n·UT of input swing until the input reaches its rail, so the last few percent of an edge set much of the next stage's delay. In the CI build of commit dd1e72d the edges of the chain below reach 99 % of their swing 1.03 to 1.29 of their 20 % to 80 % time after their 50 % point at 0.40 V, −40 °C, except sf rising (0.72 to 1.03), where a straight ramp takes 0.82. A nand3_1 on a node of 100 fF at tt, 0.40 V, −40 °C, driven by a straight ramp of the edge's 20 % to 80 % time, switches 7.7 % early against the chain itself, and 0.8 % early on the measured edge (`test_measured_edge_drives_a_small_gate_as_the_chain_does`).
 
-The edge comes from a chain of three sg13g2_inv_8 at the run's condition and process point (`egret/cells/drive.py` on `decks/inv_chain.sp`), every node loaded by the same capacitance and the last node by no gate. Its rising and falling edges are measured at 1 % to 99 % of the swing between the node's settled levels, closed to the rails along their outermost segments, and scaled so that the 20 % to 80 % time is the unit. The loads are 0, 10, 30, 100 and 300 fF (`[drive]` in `flow.toml`), which give 20 % to 80 % times from 0.32 τ to 0.43 τ at no load up to 3.3 τ to 10.8 τ at 300 fF. Beyond 300 fF the shape holds, and 1 pF and 3 pF moved no level by more than 0.042 of a slew. The shape changes with the slew most at sf rising, where the 99 % point moves from 1.03 to 0.72 slews after the 50 % point, so the edge at a slew between two measured ones takes the absolute time at each level by linear interpolation in slew, and below the first or above the last the nearest shape is scaled.
+The edge comes from a chain of three sg13g2_inv_8 at the run's condition and process point (`egret/cells/drive.py` on `decks/inv_chain.sp`), every node loaded by the same capacitance and the last node by no gate. Its rising and falling edges are measured at 1 % to 99 % of the swing between the node's settled levels, closed to the rails along their outermost segments, and scaled so that the 20 % to 80 % time is the unit. The loads are 0, 10, 30, 100 and 300 fF (`[drive]` in `flow.toml`), which give 20 % to 80 % times from 0.32 τ to 0.43 τ at no load up to 3.3 τ to 10.8 τ at 300 fF. Beyond 300 fF the shape holds from 10 % of the swing on, where 1 pF and 3 pF moved no level by more than 0.039 of a slew, while the first few percent of sf's slowly starting rising edge begin up to 0.43 of a slew earlier at 3 pF. The shape changes with the slew most at sf rising, where the 99 % point moves from 1.03 to 0.72 slews after the 50 % point, so the edge at a slew between two measured ones takes the absolute time at each level by linear interpolation in slew, and below the first or above the last the nearest shape is scaled.
 
 The last node carries no gate, because a gate there kicks the node back through its Miller capacitance as its own output swings, and that part of the edge belongs to the receiving cell. With an inv_8 there, the falling edge at sf_0p40V_m40C has a shoulder between 70 % and 90 % of its swing that a cell driving a wire and a small gate does not make. Leaving the receiver's kick out makes a stage on a lightly loaded node switch early against the chain. A nand3_1 on 10 fF comes out 4.7 % fast, which is kept as a listed miss (`flow:case:drive_10fF`).
 
