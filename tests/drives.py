@@ -17,7 +17,7 @@ def write_ramp_drives(build: Path, keys) -> Path:
         writer.writerow(["condition", "point", "edge", "source", "slew", "levels", "times"])
         for condition, point in keys:
             for edge in EDGES:
-                wave = RAMP_DRIVE.wave(edge).waves[0]
+                wave = RAMP_DRIVE.edge(edge).waves[0]
                 writer.writerow([condition, point, edge, "ramp", "1", " ".join(map(str, wave.levels)),
                                  " ".join(map(str, wave.times))])
     return path

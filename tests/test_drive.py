@@ -153,9 +153,9 @@ def test_stage_edge_follows_the_device_turned_on():
 
 def test_drive_picks_its_edge():
     drive = Drive("inv_8 chain", EDGE, RAMP_EDGE)
-    assert drive.wave("rise") is EDGE and drive.wave("fall") is RAMP_EDGE
+    assert drive.edge("rise") is EDGE and drive.edge("fall") is RAMP_EDGE
     with pytest.raises(DriveError):
-        drive.wave("up")
+        drive.edge("up")
 
 
 # RECORDS OF THE CHAIN RUN

@@ -122,10 +122,10 @@ class Drive:
     rise: Edge
     fall: Edge
 
-    def wave(self, edge: str) -> Edge:
-        if edge not in EDGES:
-            raise DriveError(f"no input edge '{edge}'")
-        return self.rise if edge == "rise" else self.fall
+    def edge(self, direction: str) -> Edge:
+        if direction not in EDGES:
+            raise DriveError(f"no input edge '{direction}'")
+        return self.rise if direction == "rise" else self.fall
 
 
 RAMP_DRIVE = Drive("ramp", RAMP_EDGE, RAMP_EDGE)
@@ -271,7 +271,7 @@ def run_drives(flow, speeds: dict, conditions: list, points: list) -> Path:
                 else:
                     drive = drives[(condition.name, point.name if point.is_corner else STAT_EDGES)]
                 for edge in EDGES:
-                    found = drive.wave(edge)
+                    found = drive.edge(edge)
                     for slew, wave in zip(found.slews, found.waves):
                         writer.writerow([condition.name, point.name, edge, drive.source, f"{slew:.9g}",
                                          " ".join(f"{level:.9g}" for level in wave.levels),

@@ -87,7 +87,7 @@ class Point:
     def wave(self) -> Edge:
         if self.drive is None:
             raise DriveError(f"{self.condition}/{self.process}/{self.edge.key}: point has no input edge")
-        return self.drive.wave(self.edge.input_edge)
+        return self.drive.edge(self.edge.input_edge)
 
 
 @dataclass

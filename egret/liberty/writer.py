@@ -193,15 +193,15 @@ def write_waveforms(out: Writer, drive: Drive, slews: list[float]) -> None:
     """A normalized_driver_waveform for each edge, its voltage the share of the swing from the starting rail, with a
     row at every slew of the tables and of the edges' own waves. A reader that takes the nearest row and one that
     interpolates between rows then drive the same edge at every index point."""
-    slews = sorted(set(slews) | {slew for edge in EDGES for slew in drive.wave(edge).slews})
-    levels = drive.wave(EDGES[0]).levels
-    if any(drive.wave(edge).levels != levels for edge in EDGES):
+    slews = sorted(set(slews) | {slew for edge in EDGES for slew in drive.edge(edge).slews})
+    levels = drive.edge(EDGES[0]).levels
+    if any(drive.edge(edge).levels != levels for edge in EDGES):
         raise LibertyError("the rising and falling input edges must share their levels")
     template = f"egret_driver_{len(slews)}x{len(levels)}"
     indexes = (out.row(slews, out.scale["time"]), out.row(levels, 1.0))
     out.template("lu_table_template", template, ("input_net_transition", "normalized_voltage"), indexes)
     for edge in EDGES:
-        found = drive.wave(edge)
+        found = drive.edge(edge)
         out.open(f"normalized_driver_waveform ({template})")
         out.attribute("driver_waveform_name", f'"egret_{edge}"')
         out.line(f"index_1 ({indexes[0]});")

@@ -147,7 +147,7 @@ class Chain:
 def stage_ramp(table: DeviceTable, condition: str, point: str, stage, vdd: float, what: str) -> Ramp:
     on = table.get(condition, point, geometry_name(stage.on_device))
     off = table.get(condition, point, geometry_name(stage.off_device))
-    edge = table.drive(condition, point).wave(stage_edge(stage.on_device))
+    edge = table.drive(condition, point).edge(stage_edge(stage.on_device))
     return ramp_between(on, off, stage, vdd, f"{condition}/{point}/{what}", edge)
 
 

@@ -131,8 +131,8 @@ def chain_with(devices: DeviceTable, condition: str, process: str, edge: ArcEdge
             on = shifted(on, delta, vdd)
         elif moved == (number, "off"):
             off = shifted(off, delta, vdd)
-        wave = devices.drive(condition, process).wave(stage_edge(stage.on_device))
-        ramps.append(feat.ramp_between(on, off, stage, vdd, f"{condition}/{process}/{edge.key} stage {number}", wave))
+        shape = devices.drive(condition, process).edge(stage_edge(stage.on_device))
+        ramps.append(feat.ramp_between(on, off, stage, vdd, f"{condition}/{process}/{edge.key} stage {number}", shape))
     stages = stages_of(edge)
     return feat.Chain(tuple((ramp, stage.c_load) for ramp, stage in zip(ramps[:-1], stages[:-1])), ramps[-1])
 

@@ -82,7 +82,7 @@ def missing_parts(path: TimedPath, arcs: list | None, corner: str, profile: str,
 
 def launch_lines(number: int, launch: str, probes: list[Probe], vdd: float, slew: float, stop: float,
                  drive: Drive) -> list[str]:
-    wave = drive.wave(launch)
+    wave = drive.edge(launch)
     start = slew * float(wave.span(slew))
     low, high = (0.0, vdd) if launch == "rise" else (vdd, 0.0)
     half, low20, high80 = 0.5 * vdd, 0.2 * vdd, 0.8 * vdd
@@ -167,7 +167,7 @@ def run_spice(flow, timed: list[tuple[TimedPath, list, object, float, StaRun]], 
         runs, plans = [], {}
         for path, nets, corner, slew, sta in pending:
             drive = drives[(corner.condition.name, corner.process)]
-            stops = {launch: 2 * slew * float(drive.wave(launch).span(slew))
+            stops = {launch: 2 * slew * float(drive.edge(launch).span(slew))
                      + WINDOW_ARRIVALS * stretch * sta.pin(launch, OUTPUT_PORT).arrival * 1e-9
                      for launch in ("rise", "fall")}
             key = f"{corner.name}/{path.name}" + (f"/retry{attempt}" if attempt else "")
