@@ -10,7 +10,7 @@ from egret.cells.transient import Point, deck_text, judge
 from egret.corners import Condition
 from egret.devices.process import corner_point
 from egret.liberty.build import lef_areas
-from egret.liberty.static import read_static, static_deck
+from egret.liberty.static import capacitance_lines, read_static, static_deck
 from flow_solver import SOLVER, STEPS
 from inv8_edges import INV8_FALL, INV8_RISE
 from egret.spice.run import Result, Run, SpiceError, run_many
@@ -30,9 +30,9 @@ CHAIN_WINDOW = 2e-9
 
 @pytest.fixture(scope="module")
 def inv8_static(kit, tmp_path_factory):
-    deck = static_deck("sg13g2_inv_8", INV8, corner_point("tt"), CONDITION, TAU, {"A": {}})
+    deck = static_deck("sg13g2_inv_8", INV8, corner_point("tt"), CONDITION, (2 * TAU,), RAMP_DRIVE, {"A": {}})
     result = run_many([Run("static", deck)], kit, tmp_path_factory.mktemp("static"), 1)[0]
-    return read_static(result, ["A"], VDD)
+    return read_static(result, ["A"], VDD, 1)
 
 
 def run_records(kit, folder, key, deck):
@@ -90,7 +90,7 @@ def test_pin_capacitance_in_the_gate_band(inv8_static):
 def test_pin_capacitance_matches_a_resistor_charge(inv8_static, inv8_resistor):
     # The 63.2 % time depends on the drive, because a slow input edge lets the output deliver its Miller
     # charge before the crossing (5 kOhm reads about 32 fF). The resistor is sized so RC is near the
-    # static deck's 73 ps ramp.
+    # 73 ps ramp of the capacitance run.
     rc_rise, rc_fall = inv8_resistor
     assert inv8_static.rise_capacitance["A"] == pytest.approx(rc_rise, rel=0.25)
     assert inv8_static.fall_capacitance["A"] == pytest.approx(rc_fall, rel=0.25)
@@ -133,15 +133,39 @@ def test_leakage_with_input_low_matches_the_devices(kit, inv8_static, tmp_path):
     assert power == pytest.approx(expected, rel=0.3)
 
 
+def test_capacitance_window_spans_the_slew_thresholds():
+    slew = 3e-9
+    lines = capacitance_lines(["A", "B"], {"A": {"B": 1}, "B": {"A": 0}}, VDD, (slew,), RAMP_DRIVE)
+    windows = [re.search(r"integ i\((\w+)\) from=(\S+) to=(\S+)", line) for line in lines if " integ " in line]
+    assert [match.group(1) for match in windows] == ["vin_a", "vin_a", "vin_b", "vin_b"]
+    start = 0.1 * slew
+    for match in windows:
+        assert float(match.group(2)) == pytest.approx(start + 0.2 / 0.6 * slew, rel=1e-6)
+        assert float(match.group(3)) == pytest.approx(start + 0.8 / 0.6 * slew, rel=1e-6)
+    edges = [line for line in lines if line.startswith("alter @vin_a[pwl]") and "e-" in line]
+    assert edges[0].split()[4:6] == ["0", "0"] and edges[0].split()[-2] == "1.2"
+    assert edges[1].split()[4:6] == ["0", "1.2"] and edges[1].split()[-2] == "0"
+    assert "alter @vin_b[pwl] = [ 0 1.2 1 1.2 ]" in lines and "alter @vin_a[pwl] = [ 0 0 1 0 ]" in lines
+
+
 # GARBLED STATIC RECORDS
+
+SWING = 0.6 * VDD
+
 
 def fake_result(folder, records):
     return Result("1p20V_25C/sg13g2_inv_8", folder, [], 0.0, False, records)
 
 
+def cap_record(pin: int, slew: int, edge: int, q: float) -> dict:
+    return {"cap": float(pin), "slew": float(slew), "edge": float(edge), "stop": 1.76e-10, "reached": 1.76e-10,
+            "q": q}
+
+
 def static_records(**changes):
     records = {"leak0": {"leak": 0.0, "i": -2.5e-10}, "leak1": {"leak": 1.0, "i": -3.6e-10},
-               "cap": {"cap": 0.0, "stop": 1.76e-8, "reached": 1.76e-8, "qr": -2.85e-14, "qf": 2.86e-14}}
+               "rise0": cap_record(0, 0, 0, -1.71e-14), "fall0": cap_record(0, 0, 1, 1.72e-14),
+               "rise1": cap_record(0, 1, 0, -1.81e-14), "fall1": cap_record(0, 1, 1, 1.92e-14)}
     for name, change in changes.items():
         if change is None:
             del records[name]
@@ -151,56 +175,65 @@ def static_records(**changes):
 
 
 def test_read_static_complete(tmp_path):
-    static = read_static(fake_result(tmp_path, static_records()), ["A"], VDD)
-    assert static.rise_capacitance == {"A": pytest.approx(2.85e-14 / VDD)}
-    assert static.fall_capacitance == {"A": pytest.approx(2.86e-14 / VDD)}
+    static = read_static(fake_result(tmp_path, static_records()), ["A"], VDD, 2)
+    assert static.rise_capacitance == {"A": pytest.approx((1.71e-14 + 1.81e-14) / 2 / SWING)}
+    assert static.fall_capacitance == {"A": pytest.approx((1.72e-14 + 1.92e-14) / 2 / SWING)}
     assert static.leakage == [({"A": 0}, pytest.approx(VDD * 2.5e-10)), ({"A": 1}, pytest.approx(VDD * 3.6e-10))]
+
+
+def test_read_static_takes_each_slew_and_edge_by_its_number(tmp_path):
+    records = static_records()
+    swapped = list(reversed(records[2:])) + records[:2]
+    assert read_static(fake_result(tmp_path, swapped), ["A"], VDD, 2) == \
+        read_static(fake_result(tmp_path, records), ["A"], VDD, 2)
 
 
 def test_read_static_orders_vectors_by_their_number(tmp_path):
     records = [{"leak": float(number), "i": -(number + 1) * 1e-10} for number in (3, 1, 0, 2)]
-    records += [{"cap": float(number), "stop": 1e-8, "reached": 1e-8, "qr": -1e-14, "qf": 1e-14} for number in (1, 0)]
-    static = read_static(fake_result(tmp_path, records), ["A", "B"], VDD)
+    records += [cap_record(pin, 0, edge, (-1e-14, 1e-14)[edge]) for pin in (1, 0) for edge in (1, 0)]
+    static = read_static(fake_result(tmp_path, records), ["A", "B"], VDD, 1)
     assert [vector for vector, _ in static.leakage] == [{"A": 0, "B": 0}, {"A": 0, "B": 1}, {"A": 1, "B": 0},
                                                          {"A": 1, "B": 1}]
     assert [power for _, power in static.leakage] == pytest.approx([VDD * 1e-10 * n for n in (1, 2, 3, 4)])
 
 
-STOP_LIMIT = 1.76e-8 * (1 - 1e-4)
+STOP_LIMIT = 1.76e-10 * (1 - 1e-4)
 
 
 @pytest.mark.parametrize("changes, cause", [
     ({"leak1": None}, "no leakage for vector 1"),
     ({"leak0": {"i": math.nan}}, "no leakage for vector 0"),
     ({"leak1": {"leak": 0.0}}, "no leakage for vector 1"),
-    ({"cap": None}, "no capacitance measure for pin A"),
-    ({"cap": {"qr": math.nan}}, "no capacitance measure for pin A"),
-    ({"cap": {"qf": math.nan}}, "no capacitance measure for pin A"),
-    ({"cap": {"reached": math.nan}}, "no capacitance measure for pin A"),
-    ({"cap": {"reached": STOP_LIMIT * (1 - 1e-6)}}, "capacitance transient of pin A stopped early"),
+    ({"rise1": None}, "no rise capacitance measure for pin A at slew 1"),
+    ({"fall0": {"slew": 2.0}}, "no fall capacitance measure for pin A at slew 0"),
+    ({"rise0": {"q": math.nan}}, "no rise capacitance measure for pin A at slew 0"),
+    ({"fall1": {"q": math.nan}}, "no fall capacitance measure for pin A at slew 1"),
+    ({"rise0": {"reached": math.nan}}, "no rise capacitance measure for pin A at slew 0"),
+    ({"fall1": {"reached": STOP_LIMIT * (1 - 1e-6)}}, "fall capacitance transient of pin A at slew 1 stopped early"),
     ({"leak0": {"i": 0.0}}, " W in vector 0"),
     ({"leak1": {"i": 1e-10}}, "supply delivers -1.200e-10 W in vector 1"),
-    ({"cap": {"qr": 2.85e-14}}, "pin A charge has the wrong sign"),
-    ({"cap": {"qf": -2.86e-14}}, "pin A charge has the wrong sign"),
-    ({"cap": {"qr": 0.0}}, "pin A charge has the wrong sign"),
+    ({"rise0": {"q": 1.71e-14}}, "pin A rise charge has the wrong sign at slew 0"),
+    ({"fall1": {"q": -1.92e-14}}, "pin A fall charge has the wrong sign at slew 1"),
+    ({"rise1": {"q": 0.0}}, "pin A rise charge has the wrong sign at slew 1"),
 ])
 def test_read_static_garbled_raises(tmp_path, changes, cause):
     deck = str(tmp_path / "deck.sp")
     with pytest.raises(SpiceError, match=re.escape(deck) + ".*" + re.escape(cause)):
-        read_static(fake_result(tmp_path, static_records(**changes)), ["A"], VDD)
+        read_static(fake_result(tmp_path, static_records(**changes)), ["A"], VDD, 2)
 
 
-@pytest.mark.parametrize("index, name", [(0, "i"), (2, "stop")])
+@pytest.mark.parametrize("index, name", [(0, "i"), (2, "stop"), (5, "q")])
 def test_read_static_missing_field_raises(tmp_path, index, name):
     records = static_records()
     del records[index][name]
     with pytest.raises(SpiceError, match=re.escape(str(tmp_path / "deck.sp"))):
-        read_static(fake_result(tmp_path, records), ["A"], VDD)
+        read_static(fake_result(tmp_path, records), ["A"], VDD, 2)
 
 
 def test_read_static_limits_just_inside(tmp_path):
-    changes = {"cap": {"reached": STOP_LIMIT * (1 + 1e-6), "qr": -1e-20, "qf": 1e-20}, "leak0": {"i": -1e-15}}
-    static = read_static(fake_result(tmp_path, static_records(**changes)), ["A"], VDD)
+    changes = {"fall1": {"reached": STOP_LIMIT * (1 + 1e-6), "q": 1e-20}, "rise0": {"q": -1e-20},
+               "leak0": {"i": -1e-15}}
+    static = read_static(fake_result(tmp_path, static_records(**changes)), ["A"], VDD, 2)
     assert static.rise_capacitance["A"] > 0 and static.fall_capacitance["A"] > 0
     assert static.leakage[0][1] == pytest.approx(VDD * 1e-15)
 

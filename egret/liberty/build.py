@@ -179,7 +179,9 @@ def build_corner(flow: Flow, corner, header: dict, areas: dict, heldout: pd.Data
     tables.update(unconditional)
     grids += grid_rows(corner.name, unconditional)
     sides = {cell: {arc["pin"]: arc["side"] for arc in arcs_data[cell]["arcs"]} for cell in flow.cells}
-    statics = run_static(flow, corner, flow.cells, process_map(flow)[corner.process], tau, sides)
+    drive = devices.drive(corner.condition.name, corner.process)
+    statics = run_static(flow, corner, flow.cells, process_map(flow)[corner.process], axes(flow, tau)[0], drive,
+                         sides)
     cells = []
     for cell in flow.cells:
         written_arcs = [(arc, members) for (arc_cell, arc), members in sorted(by_arc.items()) if arc_cell == cell]
@@ -188,7 +190,6 @@ def build_corner(flow: Flow, corner, header: dict, areas: dict, heldout: pd.Data
     path.parent.mkdir(parents=True, exist_ok=True)
     note = (f"Corner {corner.name}: process {corner.process}, {corner.vdd:g} V, {corner.temp:g} C.\n"
             f"Tables from the egret regression of condition {corner.condition.name}, profile {flow.profile}.")
-    drive = devices.drive(corner.condition.name, corner.process)
     write_library(path, f"egret_sg13g2_{corner.name}", header, corner.name, corner.vdd, corner.temp,
                   table_range(flow, tau)[1], cells, note, drive if drive.source != RAMP_DRIVE.source else None)
     written = flow.build / "lib" / f"sigma_{corner.name}.csv"

@@ -4,13 +4,15 @@ from dataclasses import dataclass
 
 import numpy as np
 
+from egret.cells.drive import EDGES
 from egret.cells.netlist import read_subckt
 from egret.spice.deck import render
 from egret.spice.run import Run, SpiceError, run_many
 
 CAP_LOAD = 1e-15
-CAP_SLEW_TAUS = 2.0
-CAP_SETTLE_TAUS = 400.0
+CAP_LEVELS = (0.2, 0.8)                  # the library's slew thresholds
+CAP_START = 0.1                          # edge start after the operating point, in slews
+CAP_STEPS = 100                          # against 400, no capacitance moved by more than 0.09 %
 
 
 @dataclass
@@ -30,46 +32,56 @@ def leakage_lines(inputs, vdd) -> list[str]:
     return lines
 
 
-def capacitance_lines(inputs, sides: dict, vdd: float, tau: float) -> list[str]:
-    lines = []
-    ramp = CAP_SLEW_TAUS * tau / 0.6
-    half = CAP_SETTLE_TAUS * tau
-    start, stop = tau, 2 * half
+def capacitance_lines(inputs, sides: dict, vdd: float, slews, drive) -> list[str]:
+    """Each pin's charge between the slew thresholds of its rising and falling edge, at every index slew, each
+    edge from the operating point of the level it leaves."""
+    low, high = CAP_LEVELS
+    # The leakage's tolerances stop a transient at its first step when the edge is a few picoseconds long, so
+    # the edges run at those of the arc decks.
+    lines = ["option reltol=1e-4 abstol=1e-15"]
     for number, pin in enumerate(inputs):
         for other in inputs:
-            if other == pin:
-                wave = (f"0 0 {start:.6e} 0 {start + ramp:.6e} {vdd:.6g} {half:.6e} {vdd:.6g} "
-                        f"{half + ramp:.6e} 0")
-            else:
+            if other != pin:
                 level = vdd * sides[pin].get(other, 0)
-                wave = f"0 {level:.6g} 1 {level:.6g}"
-            lines.append(f"alter @vin_{other.lower()}[pwl] = [ {wave} ]")
-        lines += [
-            f"tran {stop / 4000:.6e} {stop:.6e} 0 {stop / 4000:.6e}",
-            f"meas tran qr_{number} integ i(vin_{pin.lower()}) from=0 to={half:.6e}",
-            f"meas tran qf_{number} integ i(vin_{pin.lower()}) from={half:.6e} to={stop:.6e}",
-            f"let steps_{number} = length(time)",
-            f"let reached_{number} = time[steps_{number} - 1]",
-            f'echo "EGRET cap={number} stop={stop:.6e} reached=$&reached_{number} qr=$&qr_{number} qf=$&qf_{number}"',
-        ]
+                lines.append(f"alter @vin_{other.lower()}[pwl] = [ 0 {level:.6g} 1 {level:.6g} ]")
+        for index, slew in enumerate(slews):
+            for direction in EDGES:
+                edge = drive.edge(direction)
+                start = CAP_START * slew
+                first, second = (start + float(edge.time_at(share, slew)) for share in (low, high))
+                stop = second + CAP_START * slew
+                rails = (0.0, vdd) if direction == "rise" else (vdd, 0.0)
+                name = f"{number}_{index}_{direction}"
+                lines += [
+                    f"alter @vin_{pin.lower()}[pwl] = [ 0 {rails[0]:.6g} {edge.pwl(start, slew, *rails)} ]",
+                    f"tran {stop / CAP_STEPS:.6e} {stop:.6e} 0 {stop / CAP_STEPS:.6e}",
+                    f"meas tran q_{name} integ i(vin_{pin.lower()}) from={first:.6e} to={second:.6e}",
+                    f"let reached_{name} = time[length(time) - 1]",
+                    f'echo "EGRET cap={number} slew={index} edge={EDGES.index(direction)} stop={stop:.6e} '
+                    f'reached=$&reached_{name} q=$&q_{name}"',
+                    "destroy all",
+                ]
     return lines
 
 
-def static_deck(cell, netlist, process, corner, tau, sides) -> str:
+def static_deck(cell, netlist, process, corner, slews, drive, sides) -> str:
     subckt = read_subckt(netlist)
     inputs = subckt.inputs
     sources = "\n".join(f"Vin_{pin} {pin} 0 pwl(0 0 1 0)" for pin in inputs)
-    body = leakage_lines(inputs, corner.vdd) + capacitance_lines(inputs, sides, corner.vdd, tau)
+    body = leakage_lines(inputs, corner.vdd) + capacitance_lines(inputs, sides, corner.vdd, slews, drive)
     return render("cell_static.sp", cell=cell, vdd=f"{corner.vdd:.6g}", temp=f"{corner.temp:g}",
                   point=process.name, models=process.model_lines(), netlist=netlist, sources=sources,
                   ports=" ".join(subckt.ports), output=subckt.outputs[0], load=f"{CAP_LOAD:.3e}",
                   points="\n".join(body))
 
 
-def read_static(result, inputs, vdd) -> Static:
+def read_static(result, inputs, vdd, slews: int) -> Static:
+    """Leakage of every input vector, and each pin's capacitance, the charge between the slew thresholds over
+    that part of the swing, as the mean over the index slews."""
     deck = result.folder / "deck.sp"
     leaks = {int(record["leak"]): record for record in result.records if "leak" in record}
-    caps = {int(record["cap"]): record for record in result.records if "cap" in record}
+    caps = {(int(record["cap"]), int(record["slew"]), int(record["edge"])): record
+            for record in result.records if "cap" in record and "slew" in record and "edge" in record}
     leakage = []
     for number, bits in enumerate(itertools.product((0, 1), repeat=len(inputs))):
         record = leaks.get(number)
@@ -79,31 +91,38 @@ def read_static(result, inputs, vdd) -> Static:
         if power <= 0:
             raise SpiceError(f"{deck}: supply delivers {power:.3e} W in vector {number}")
         leakage.append((dict(zip(inputs, bits)), power))
-    rise, fall = {}, {}
+    swing = (CAP_LEVELS[1] - CAP_LEVELS[0]) * vdd
+    found = {direction: {} for direction in EDGES}
     for number, pin in enumerate(inputs):
-        record = caps.get(number)
-        if record is None or any(not math.isfinite(record.get(name, math.nan))
-                                 for name in ("qr", "qf", "reached", "stop")):
-            raise SpiceError(f"{deck}: no capacitance measure for pin {pin}")
-        if record["reached"] < record["stop"] * (1 - 1e-4):
-            raise SpiceError(f"{deck}: capacitance transient of pin {pin} stopped early")
-        # the source's branch current is negative while it charges the pin
-        rise[pin] = -record["qr"] / vdd
-        fall[pin] = record["qf"] / vdd
-        if rise[pin] <= 0 or fall[pin] <= 0:
-            raise SpiceError(f"{deck}: pin {pin} charge has the wrong sign ({rise[pin]:.3e}, {fall[pin]:.3e} F)")
-    return Static(rise, fall, leakage)
+        for side, direction in enumerate(EDGES):
+            values = []
+            for index in range(slews):
+                record = caps.get((number, index, side))
+                if record is None or any(not math.isfinite(record.get(name, math.nan))
+                                         for name in ("q", "reached", "stop")):
+                    raise SpiceError(f"{deck}: no {direction} capacitance measure for pin {pin} at slew {index}")
+                if record["reached"] < record["stop"] * (1 - 1e-4):
+                    raise SpiceError(f"{deck}: {direction} capacitance transient of pin {pin} at slew {index} "
+                                     f"stopped early")
+                # the source's branch current is negative while it charges the pin
+                value = (-record["q"] if direction == "rise" else record["q"]) / swing
+                if value <= 0:
+                    raise SpiceError(f"{deck}: pin {pin} {direction} charge has the wrong sign at slew {index} "
+                                     f"({value:.3e} F)")
+                values.append(value)
+            found[direction][pin] = float(np.mean(values))
+    return Static(found["rise"], found["fall"], leakage)
 
 
-def run_static(flow, corner, cells: list[str], process, tau: float, sides_by_cell: dict) -> dict:
+def run_static(flow, corner, cells: list[str], process, slews, drive, sides_by_cell: dict) -> dict:
     extracted = flow.build / "extracted"
-    runs = [Run(f"{corner.name}/{cell}", static_deck(cell, extracted / f"{cell}.spice", process, corner, tau,
-                                                      sides_by_cell[cell])) for cell in cells]
+    runs = [Run(f"{corner.name}/{cell}", static_deck(cell, extracted / f"{cell}.spice", process, corner, slews,
+                                                      drive, sides_by_cell[cell])) for cell in cells]
     out = {}
     for result in run_many(runs, flow.kit, flow.build / "runs" / "static", flow.jobs):
         cell = result.key.split("/", 1)[1]
         inputs = read_subckt(extracted / f"{cell}.spice").inputs
-        out[cell] = read_static(result, inputs, corner.vdd)
+        out[cell] = read_static(result, inputs, corner.vdd, len(slews))
     return out
 
 

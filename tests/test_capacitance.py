@@ -1,0 +1,117 @@
+from pathlib import Path
+
+import pytest
+
+from egret.cells.drive import RAMP_DRIVE
+from egret.corners import Condition
+from egret.devices.process import corner_point
+from egret.liberty.static import read_static, static_deck
+from egret.spice.run import Run, run_many
+
+EXTRACTED = Path(__file__).resolve().parents[1] / "build" / "extracted"
+COLD = Condition(0.4, -40.0)
+VDD = COLD.vdd
+TAUS = {"ss": 347e-9, "sf": 53.5e-9}     # inv_8 FO1 delay at 0.40 V, -40 C
+WIRE = 16.9e-15                          # 100 um of Metal2, as on every path net
+RECEIVER_LOAD = 10e-15
+SIDES = {"B1": {"A1": 0, "A2": 0}, "A1": {"A2": 1, "B1": 0}, "A2": {"A1": 1, "B1": 0}}
+
+# the stage of path x5 that OpenSTA timed 5.8 % slow (ss, on its wire), and the pin alone at sf, where its
+# charge between the slew thresholds at this slew is 1.7 times that of its rising edge
+CASES = {"ss": ("fall", WIRE), "sf": ("fall", 0.0)}
+
+
+def stage_deck(process: str, load: str) -> str:
+    """A nand3_1 whose B input swings on a 2 tau ramp, its output driving the wire and either an a21oi_2 B1
+    (through a sensing source, its output on 10 fF) or a capacitor."""
+    point = corner_point(process)
+    edge, wire = CASES[process]
+    tau = TAUS[process]
+    start, ramp, stop = 2 * tau, 2 * tau / 0.6, 200 * tau
+    first, last = (VDD, 0.0) if edge == "fall" else (0.0, VDD)
+    low, high = (0.8, 0.2) if edge == "fall" else (0.2, 0.8)
+    if load == "gate":
+        receiver = (f".include {EXTRACTED / 'sg13g2_a21oi_2.spice'}\n"
+                    f"Vsense n b1 0\nXrx y VSS VSS b1 VDD VSS sg13g2_a21oi_2\nCrx y 0 {RECEIVER_LOAD:.6e}")
+        charge = f"meas tran q integ i(vsense) from=0 to={stop:.6e}"
+    else:
+        receiver, charge = f"Cpin n 0 {load}", "let q = 0"
+    return f"""* nand3_1 B into a wire and {load}
+{point.model_lines()}
+.temp {COLD.temp:g}
+.options reltol=1e-4 abstol=1e-15 vntol=1e-7
+.include {EXTRACTED / 'sg13g2_nand3_1.spice'}
+Vvdd VDD 0 {VDD:g}
+Vvss VSS 0 0
+Vin in 0 pwl(0 {last:g} {start:.6e} {last:g} {start + ramp:.6e} {first:g})
+Xdrv n VDD in VDD VDD VSS sg13g2_nand3_1
+Cwire n 0 {wire:.6e}
+{receiver}
+.control
+set num_threads=1
+tran {stop / 20000:.6e} {stop:.6e} 0 {stop / 20000:.6e}
+meas tran t_in when v(in)={VDD / 2:g}
+meas tran t_half when v(n)={VDD / 2:g} {edge}=1
+meas tran t_first when v(n)={low * VDD:g} {edge}=1
+meas tran t_last when v(n)={high * VDD:g} {edge}=1
+{charge}
+echo "EGRET t_half=$&t_half t_in=$&t_in t_first=$&t_first t_last=$&t_last q=$&q"
+.endc
+.end
+"""
+
+
+def timing(record) -> tuple[float, float]:
+    return record["t_half"] - record["t_in"], record["t_last"] - record["t_first"]
+
+
+def stage(kit, folder, process: str):
+    """Delay and slew of the driver into the real gate, and into capacitors of the pin's capacitance at the
+    driver's own slew (its edge and the other) and of the charge over the swing."""
+    edge = CASES[process][0]
+    gate = run_many([Run("gate", stage_deck(process, "gate"))], kit, folder, 1)[0].records[-1]
+    delay, slew = timing(gate)
+    over_swing = abs(gate["q"]) / VDD
+    deck = static_deck("sg13g2_a21oi_2", EXTRACTED / "sg13g2_a21oi_2.spice", corner_point(process), COLD,
+                       (slew,), RAMP_DRIVE, SIDES)
+    static = read_static(run_many([Run("static", deck)], kit, folder, 1)[0], ["A1", "A2", "B1"], VDD, 1)
+    written = {"rise": static.rise_capacitance["B1"], "fall": static.fall_capacitance["B1"]}
+    other = "rise" if edge == "fall" else "fall"
+    lumped = {result.key: timing(result.records[-1]) for result in run_many(
+        [Run("written", stage_deck(process, f"{written[edge]:.6e}")),
+         Run("other", stage_deck(process, f"{written[other]:.6e}")),
+         Run("swing", stage_deck(process, f"{over_swing:.6e}"))], kit, folder, 3)}
+    return (delay, slew), lumped
+
+
+@pytest.fixture(scope="module")
+def stages(kit, tmp_path_factory):
+    return {process: stage(kit, tmp_path_factory.mktemp(f"capacitance_{process}"), process) for process in CASES}
+
+
+@pytest.mark.spice
+@pytest.mark.parametrize("process", sorted(CASES))
+def test_written_capacitance_gives_the_driver_its_slew(stages, process):
+    """Into a capacitor of the pin's charge between the slew thresholds the driver's 20-80 time is that into the
+    gate within 3 % (1.0 % at ss, 1.8 % at sf), and into the charge over the swing it is not (+5.9 %, -12.5 %)."""
+    (delay, slew), lumped = stages[process]
+    assert lumped["written"][1] == pytest.approx(slew, rel=0.03)
+    assert abs(lumped["swing"][1] / slew - 1) > 0.03
+
+
+@pytest.mark.spice
+def test_other_edge_misses_the_slew(stages):
+    """At ss the pin's rising and falling charge differ by 3 % at this slew, so the sf case holds the swapped
+    edge (-28 %)."""
+    (delay, slew), lumped = stages["sf"]
+    assert abs(lumped["other"][1] / slew - 1) > 0.03
+
+
+@pytest.mark.spice
+def test_written_capacitance_gives_the_path_stage_its_delay(stages):
+    """The x5 stage at ss: the driver's delay into the wire and the gate within 3 % (+2.0 %), where the charge over
+    the swing gives +6.1 %. The pin alone at sf takes its charge mid-edge, where no capacitor gives both delay
+    and slew, and the written one makes the delay 27 % long."""
+    (delay, slew), lumped = stages["ss"]
+    assert lumped["written"][0] == pytest.approx(delay, rel=0.03)
+    assert lumped["swing"][0] > 1.03 * delay
