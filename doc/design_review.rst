@@ -824,3 +824,8 @@ Repairs
      - high
      - Below 1 V, runs use the inv_8 chain's edge, written as ``normalized_driver_waveform``.
      - The path gate, ``tests/test_drive.py``.
+   * - P42
+     - Chain x5 timed 10.8 % slow at ss: pin capacitance was the charge over the swing, which drivers see mostly late.
+     - high
+     - Capacitance is the charge between the slew thresholds, averaged over index slews.
+     - The path gate, ``tests/test_capacitance.py``.

@@ -67,7 +67,7 @@ The edge comes from a chain of three sg13g2_inv_8 at the run's condition and pro
 
 The last node carries no gate, because a gate there kicks the node back through its Miller capacitance as its own output swings, and that part of the edge belongs to the receiving cell. With an inv_8 there, the falling edge at sf_0p40V_m40C has a shoulder between 70 % and 90 % of its swing that a cell driving a wire and a small gate does not make. Leaving the receiver's kick out makes a stage on a lightly loaded node switch early against the chain. A nand3_1 on 10 fF comes out 4.7 % fast, which is kept as a listed miss (`flow:case:drive_10fF`).
 
-Each corner process point (tt, ss, ff and every written corner's) gets its own edges, and a statistical sample takes those of tt at its condition. At the kit's own conditions (1.20 V in the CI profile) every run keeps the straight ramp, because the kit's tables carry no driver waveform, so their slews mean a ramp's, and sign-off's reference check compares our tables with them at the same slews. The paths at typ_1p20V_25C stay within 4.4 % on the ramp. Capacitance runs keep a straight ramp at every condition, because the charge over a full swing does not depend on its shape. A library below 1 V carries both edges as `normalized_driver_waveform` (Liberty, below).
+Each corner process point (tt, ss, ff and every written corner's) gets its own edges, and a statistical sample takes those of tt at its condition. At the kit's own conditions (1.20 V in the CI profile) every run keeps the straight ramp, because the kit's tables carry no driver waveform, so their slews mean a ramp's, and sign-off's reference check compares our tables with them at the same slews. Capacitance runs drive the same edges as the arcs (Liberty, below). A library below 1 V carries both edges as `normalized_driver_waveform` (Liberty, below).
 
 ## Training runs
 
@@ -145,7 +145,7 @@ The header (units, thresholds, `slew_derate_from_library`, `default_max_capacita
 
 Each table template carries the index of the first table of its size, although every table gives its own. ABC's Liberty reader (`read_lib` in Yosys's ABC) stops with a segmentation fault on a template without an index, which is how our first six-cell library failed to map.
 
-Pin capacitance is the charge drawn from the input source over each edge divided by VDD, with the pin's side state on the other inputs and 1 fF on the output. Leakage is the supply power of each input state at DC, at the corner itself.
+Pin capacitance is the charge that the input source delivers while the pin passes from 20 % to 80 % of its swing, the library's slew thresholds, divided by that 60 % of the swing. Each edge runs at every slew of the table index, with the corner's input edge (a straight ramp at the kit's conditions), the pin's side state on the other inputs and 1 fF on the output, from the operating point of the level it leaves, and the library carries the mean over the slews (`egret/liberty/static.py`). A driving cell's table gives its delay and slew into a capacitor, and this is the capacitor that takes the gate's charge over the part of the edge where the driver's slew is measured. A gate takes its charge unevenly, because its channel inverts late in the edge and its output's Miller charge arrives as the output switches. Where the output switches after the input has passed its thresholds, the charge between them is well below the charge over the whole swing, and where it switches within them, it can exceed it. In the CI build of commit 40c89cd the written values are 0.65 to 0.92 of the charge over the swing at ss_0p40V_m40C (median 0.76), 0.65 to 1.07 at sf_0p40V_m40C (0.89) and 0.86 to 1.06 at typ_1p20V_25C (0.97). In `tests/test_capacitance.py` a nand3_1 drives an a21oi_2 B1 at 0.40 V, −40 °C. Into a capacitor of the pin's charge between the slew thresholds at the driver's own slew, the driver's slew is that into the gate within 1.0 % at ss on a path's wire and 1.8 % at sf on the pin alone, where the charge over the swing gives +5.9 % and −12.5 %, and at ss the driver's delay is within 2.0 % (+6.1 %). No single capacitor gives both when the pin takes its charge mid-edge, and on the pin alone at sf the driver's delay comes out 27 % long (17 % with the charge over the swing). At typ_1p20V_25C the written capacitances of the six cells' 14 input pins lie at a median of 1.03 of the kit's own rise and fall capacitance (0.85 to 1.28), where the charge over the swing lies at 1.07 (0.85 to 1.46). Sign-off compares a pin's capacitance with its charge over the swing, which this definition leaves by up to a factor of 1.54 (nor2b_1 B_N rising at sf_0p40V_m40C), so the configurations declare capacitance in `[models] differs`, and `tests/test_capacitance.py` stands in for that comparison. Leakage is the supply power of each input state at DC, at the corner itself.
 
 A library below 1 V carries its input edges as two `normalized_driver_waveform` groups, `egret_rise` and `egret_fall`, and every input pin names both with `driver_waveform_rise` and `driver_waveform_fall`. The normalized voltage is the share of the swing from the rail the edge starts at. Each group has a row at every slew of the library's tables and of the measured shapes, so a reader that scales the nearest row and one that interpolates between rows drive the same edge at every index point. Sign-off's arcs check scales the nearest row, which between the measured shapes alone differed from our interpolation by up to 8 % of a slew, and with these rows the 26 switching inputs of its arcs decks at both 0.40 V corners, in the clean-clone CI build of commit dd1e72d, follow the edge of our own decks to within 1.0·10⁻⁵ of a slew. OpenSTA 3.1, Yosys and ABC read the groups without a warning (`test_opensta_reads_library`, `test_yosys_reads_library` and `test_abc_reads_library`, each on a library with and without them). OpenSTA's default delay calculation does not use them, and they state which edge the library's slews mean. A library at the kit's conditions carries none.
 
@@ -288,6 +288,7 @@ Each path of `paths/` is a structural Verilog netlist with its SDC. The switchin
 | s6 | xor2_1 A@B0, xor2_1 B@A0, nand3_1 B@A1C1, a21oi_2 A2@A11B10, nor2b_1 A@B_N1 |
 | x4 | a21oi_2 B1@A10A20 and nand3_1 B@A1C1, four times |
 | x1 | inv_8 A and nand3_1 A@B1C1, three times |
+| x5 | nand3_1 B@A1C1 and a21oi_2 B1@A10A20, four times |
 
 In p8 the inv_8 output also drives a nand3_1 and an xor2_1 whose outputs go to the ports `side1` and `side2`. `egret paths` traces each netlist from `in` to `out` through the arcs of `arcs.json` and refuses a side input that no case analysis holds or a state that no arc sensitises. Every sink of a signal net is reached by its own 100 µm of Metal2, with 2.53519 Ω and 0.169121 fF a micron from the Metal2 row of the layer RC table of the ihp-sg13g2 platform in OpenROAD-flow-scripts (a copy is in `tests/fixtures/`). Each wire is four π sections, written as SPEF for OpenSTA and placed as the same resistors and capacitors in the ngspice top level, which is generated from the same netlist with the extracted cells of the libraries. The input is the library's own input edge (Input edge, above) of 2 τ of the corner (20 to 80 %), a straight ramp at typ_1p20V_25C, and each output port carries 10 fF, both as the SDC states them.
 
@@ -297,7 +298,7 @@ The gate is 10 % of the path delay, for each path, launch and written corner. A 
 
 OpenSTA 3.1 takes a pin's delay from the arc whose `when` holds, but its output slew from the greatest of all arcs into the pin. The arcs whose `when` is false count, and so do the arcs from the held side inputs, at the zero slew of a held port (`tests/test_sta_conditional.py`). Below 1 V those arcs can be several times slower than the active one. `sta/time_path.tcl` therefore sources `sta/case_analysis.tcl` after the SDC and runs `disable_constant_arcs`, which disables with `set_disable_timing` every arc that case analysis has already disabled by constant, so that each slew follows the active arc and no delay moves. The README states the same for a user. `egret paths` refuses a run that reports no disabled arc on a path with held side inputs, and `doc/paths.md` sets each stage's slew in OpenSTA against the active arc's and the greatest of all arcs from our tables, with what the greatest would cost the next stage. At both 0.40 V corners OpenSTA's slew equals the active arc's, and at typ_1p20V_25C it lies 0.3 % to 3.5 % below it, where OpenSTA drives the wire's effective capacitance. `sta/time_path.tcl` leaves `sta_cond_default_arcs_enabled` at 1, because at 0 OpenSTA finds no path through p5 or p8.
 
-r2 and s6 put several xor2_1 stages with a held side input in a row, where the greatest slew of all arcs is up to 2.6 times the active arc's at 0.40 V. x4 and x1 are chains of inverting stages, in which every stage after the first is driven by another cell's edge. They carry the input edge from cell to cell, which the tables take from the inv_8 chain (Input edge, above). In the CI build of commit dd1e72d (`doc/paths.md`) every path and launch is within the 10 % gate at every corner: worst −4.35 % at typ_1p20V_25C (x4 rising launch, strong inversion), +9.15 % at ss_0p40V_m40C (x4 falling launch, weak) and +4.02 % at sf_0p40V_m40C (p5 falling launch). The margin at ss is thin, and on the safe side, since the paths time slow there. Stage by stage the errors are larger. The median cell delay error is −3.0 % at typ (strong), +1.5 % at ss (weak), and at sf +0.6 % on moderate and +1.0 % on weak stages, with worst cases of −12.0 %, +19.5 % and −16.6 %. At ss the cell delays run slow on average (+2.9 %), most of all a nand3_1 A stage after the inv_8 that the input port drives in x1 (+19.5 %) and the a21oi_2 B1 stages after a falling nand3_1 edge of 16 τ in x4 (+12.4 %). There the driving cell's own edge and the inv_8 chain's edge of the same 20 % to 80 % time drive the next stage differently, and we have not measured which part of its shape makes the difference.
+r2 and s6 put several xor2_1 stages with a held side input in a row, where the greatest slew of all arcs is up to 2.6 times the active arc's at 0.40 V. x4, x1 and x5 are chains of inverting stages, in which every stage after the first is driven by another cell's edge and every stage but the last drives another cell's pin. In the CI build of commit 40c89cd (`doc/paths.md`) every path and launch is within the 10 % gate at every corner: worst −4.24 % and +5.67 % at typ_1p20V_25C (x4 rising and x1 falling launch, strong inversion), −9.58 % and +6.09 % at ss_0p40V_m40C (x1 and x5 rising, weak) and −6.07 % and +3.91 % at sf_0p40V_m40C (x1 and x5 rising). The margin of x1's rising launch at ss is thin, on the fast side. Stage by stage the errors are larger. The median cell delay error is −3.1 % at typ (strong), −0.5 % at ss (weak), and at sf −0.3 % on moderate and +0.9 % on weak stages, with worst cases of +18.0 %, −15.8 % and −20.9 %. A first stage, which the library's own edge drives, so that only its load is not the tables' capacitor, is within 0.3 % on average at ss (1.2 % at sf). The worst later stages at 0.40 V are inv_8 stages driven by the slow edge of a weak cell (x1 at ss, r2 and p6 at sf), which OpenSTA times 14 % to 21 % fast. There the inv_8's own Miller charge, which its input takes as its output swings, holds back the edge at its input, and the tables' ideal source leaves that out (Input edge, above). At typ the worst is the nand3_1 A stage that drives an inv_8 in x1 (+18.0 %).
 
 ## Unseen points and the corner left out
 
