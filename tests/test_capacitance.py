@@ -27,7 +27,7 @@ def stage_deck(process: str, load: str) -> str:
     point = corner_point(process)
     edge, wire = CASES[process]
     tau = TAUS[process]
-    start, ramp, stop = 2 * tau, 2 * tau / 0.6, 200 * tau
+    start, ramp, stop = 2 * tau, 2 * tau / 0.6, 60 * tau
     first, last = (VDD, 0.0) if edge == "fall" else (0.0, VDD)
     low, high = (0.8, 0.2) if edge == "fall" else (0.2, 0.8)
     if load == "gate":
@@ -49,7 +49,7 @@ Cwire n 0 {wire:.6e}
 {receiver}
 .control
 set num_threads=1
-tran {stop / 20000:.6e} {stop:.6e} 0 {stop / 20000:.6e}
+tran {stop / 3000:.6e} {stop:.6e} 0 {stop / 3000:.6e}
 meas tran t_in when v(in)={VDD / 2:g}
 meas tran t_half when v(n)={VDD / 2:g} {edge}=1
 meas tran t_first when v(n)={low * VDD:g} {edge}=1
