@@ -93,7 +93,7 @@ def stages(kit, tmp_path_factory):
 @pytest.mark.parametrize("process", sorted(CASES))
 def test_written_capacitance_gives_the_driver_its_slew(stages, process):
     """Into a capacitor of the pin's charge between the slew thresholds the driver's 20-80 time is that into the
-    gate within 3 % (1.0 % at ss, 1.8 % at sf), and into the charge over the swing it is not (+5.9 %, -12.5 %)."""
+    gate within 3 % (1.0 % at ss, 1.8 % at sf), and into the charge over the swing it is not (+5.8 %, -12.7 %)."""
     (delay, slew), lumped = stages[process]
     assert lumped["written"][1] == pytest.approx(slew, rel=0.03)
     assert abs(lumped["swing"][1] / slew - 1) > 0.03
@@ -102,14 +102,14 @@ def test_written_capacitance_gives_the_driver_its_slew(stages, process):
 @pytest.mark.spice
 def test_other_edge_misses_the_slew(stages):
     """At ss the pin's rising and falling charge differ by 3 % at this slew, so the sf case holds the swapped
-    edge (-28 %)."""
+    edge (-28.5 %)."""
     (delay, slew), lumped = stages["sf"]
     assert abs(lumped["other"][1] / slew - 1) > 0.03
 
 
 @pytest.mark.spice
 def test_written_capacitance_gives_the_path_stage_its_delay(stages):
-    """The x5 stage at ss: the driver's delay into the wire and the gate within 3 % (+2.0 %), where the charge over
+    """The x5 stage at ss: the driver's delay into the wire and the gate within 3 % (+2.1 %), where the charge over
     the swing gives +6.1 %. The pin alone at sf takes its charge mid-edge, where no capacitor gives both delay
     and slew, and the written one makes the delay 27 % long."""
     (delay, slew), lumped = stages["ss"]

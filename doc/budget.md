@@ -57,6 +57,23 @@ Commit dd1e72d drives every run below 1 V with the inv_8 chain's input edge, mea
 
 Both ended SIGNOFF PASS. The ngspice steps grow by 6 % to 10 %, all of it below 1 V, where every transient follows the measured edge (its 17 breakpoints against a ramp's 2 cost 3.5 % in a 64-point corner deck at ss). The margin is 1.1 minutes. An hour earlier the same host ran 8dc4a00 side by side with 64a8398, whose path decks still took 4000 steps and which measured edges at fs too, at 1568 s and 1710 s, which projected 60.6 minutes and led to the two cuts below. 8dc4a00 took 1568 s and 1699 s in the two hours, so a whole run here moves by 8 % between hours, and only the ratio of two runs side by side carries over.
 
+## Pin capacitance and path x5, measured on a fourth host
+
+Commit d893382 runs each pin's capacitance at every slew of its corner's index instead of once over the whole swing, times path x5 besides the seven before, and adds `tests/test_capacitance.py`. We measured it against commit b8776e5 on an AMD EPYC of family 25, model 1 (Zen 3, eight cores under KVM), 2026-12-22, as above: clean-clone `.ci/run`s with an empty `HOME`, side by side on cores 0 and 1 and on cores 2 and 3, with nothing else running. b8776e5 differs from dd1e72d only in review mends that change no run, so each step's time on the slower host is the projection of dd1e72d there (above) times the ratio of the two commits here.
+
+| step on two cores | b8776e5 here (s) | d893382 here (s) | ratio | dd1e72d projected there (s) | d893382 projected there (s) |
+| --- | ---: | ---: | ---: | ---: | ---: |
+| sweeps, fit, arcs, τ and the input edges | 70.1 | 67.5 | 0.963 | 143 | 138 |
+| training and corner runs | 647.9 | 650.5 | 1.004 | 1475 | 1481 |
+| Monte Carlo | 302.9 | 300.6 | 0.992 | 715 | 709 |
+| models | 66.2 | 66.3 | 1.002 | 215 | 215 |
+| gate runs | 107.3 | 108.9 | 1.015 | 230 | 233 |
+| Liberty, check, paths, transfer | 75.2 | 79.1 | 1.052 | 150 | 158 |
+| environment, extraction, unit tests, the tests that read the build and sign-off | 289.4 | 288.1 | 0.996 | 604 | 602 |
+| whole run | 1559 | 1561 | 1.001 | 3532 | 3536 (58.9 minutes) |
+
+Both ended SIGNOFF PASS. The paths step grew from 43.3 s to 48.7 s with x5, and the Liberty step, which now runs 16 edges of 100 steps a pin where it ran one transient of 4000 steps, from 19.4 s to 19.6 s. Sign-off's arcs check, which no longer simulates capacitance, fell from 25 s to 23 s. The steps that this change does not touch moved by −3.7 % to +1.5 %, which is the noise of a pair. The margin is 1.1 minutes. Half an hour earlier, commit 9ea4a55 against b8776e5 took 1643 s and 1609 s and projected 60.1 minutes. Its capacitance test then ran windows of 200 τ at 20000 steps, 10.9 s on two cores, which d893382 cut to 2.7 s, and the rest of the difference between the two pairs is the noise of a pair (the unit tests of b8776e5 took 102.7 s in the first and 88.3 s in the second).
+
 ## Measured run
 
 `make bench` on a fresh clone of commit 453fc75, 2026-12-21, pinned to two cores with `taskset -c 2,3` (so two parallel jobs), empty `HOME`, while a two-core clean-clone `.ci/run` of the same commit used cores 0 and 1 and nothing else ran. `make bench` removes `build/runs`, builds the CI sample with `make library` and prints the ledger in `build/bench/ledger.csv`. ngspice runs are counted by their wall time, each on one core, and fits by their process CPU time. The lines that the bench does not count (the Python of Liberty, check, paths and transfer, sign-off, the unit tests) are the user and system CPU time of the same commands run by themselves on two cores of the CI clone.
@@ -112,6 +129,11 @@ The repair of the slew bend (`doc/method.md`, Slew bend) before it added 2304 co
 - 12 random gate points instead of the 16 first taken. Review lines of twelve points stay, because lines of eight or ten found fewer of the old misses (16 and 19 of 28 against 21).
 - The fault entry runs `egret check-arcs`, which judges the gate points and the exclusions alone, instead of the whole `egret check`, twice a sign-off.
 - The stage chain of an arc edge is kept per device table and process point, so the Liberty step and the checks build it once.
+
+Pin capacitance between the slew thresholds (`doc/method.md`, Liberty) and path x5 were paid for as follows, each measured before it was taken:
+
+- Each pin's edges run at 100 steps, where 400 moved no capacitance by more than 0.09 %, and cost the Liberty step about as much as the one transient of 4000 steps over 800 τ that they replace.
+- The capacitance test runs windows of 60 τ at 3000 steps, which moved no delay or slew into the gate or the written capacitor by more than 0.002 %.
 
 The input edge below 1 V (`doc/method.md`, Input edge) added about 6 % to every run there and two timed paths, and paid for part of it as follows, each measured before it was taken:
 

@@ -145,7 +145,7 @@ The header (units, thresholds, `slew_derate_from_library`, `default_max_capacita
 
 Each table template carries the index of the first table of its size, although every table gives its own. ABC's Liberty reader (`read_lib` in Yosys's ABC) stops with a segmentation fault on a template without an index, which is how our first six-cell library failed to map.
 
-Pin capacitance is the charge that the input source delivers while the pin passes from 20 % to 80 % of its swing, the library's slew thresholds, divided by that 60 % of the swing. Each edge runs at every slew of the table index, with the corner's input edge (a straight ramp at the kit's conditions), the pin's side state on the other inputs and 1 fF on the output, from the operating point of the level it leaves, and the library carries the mean over the slews (`egret/liberty/static.py`). A driving cell's table gives its delay and slew into a capacitor, and this is the capacitor that takes the gate's charge over the part of the edge where the driver's slew is measured. A gate takes its charge unevenly, because its channel inverts late in the edge and its output's Miller charge arrives as the output switches. Where the output switches after the input has passed its thresholds, the charge between them is well below the charge over the whole swing, and where it switches within them, it can exceed it. In the CI build of commit 40c89cd the written values are 0.65 to 0.92 of the charge over the swing at ss_0p40V_m40C (median 0.76), 0.65 to 1.07 at sf_0p40V_m40C (0.89) and 0.86 to 1.06 at typ_1p20V_25C (0.97). In `tests/test_capacitance.py` a nand3_1 drives an a21oi_2 B1 at 0.40 V, −40 °C. Into a capacitor of the pin's charge between the slew thresholds at the driver's own slew, the driver's slew is that into the gate within 1.0 % at ss on a path's wire and 1.8 % at sf on the pin alone, where the charge over the swing gives +5.9 % and −12.5 %, and at ss the driver's delay is within 2.0 % (+6.1 %). No single capacitor gives both when the pin takes its charge mid-edge, and on the pin alone at sf the driver's delay comes out 27 % long (17 % with the charge over the swing). At typ_1p20V_25C the written capacitances of the six cells' 14 input pins lie at a median of 1.03 of the kit's own rise and fall capacitance (0.85 to 1.28), where the charge over the swing lies at 1.07 (0.85 to 1.46). Sign-off compares a pin's capacitance with its charge over the swing, which this definition leaves by up to a factor of 1.54 (nor2b_1 B_N rising at sf_0p40V_m40C), so the configurations declare capacitance in `[models] differs`, and `tests/test_capacitance.py` stands in for that comparison. Leakage is the supply power of each input state at DC, at the corner itself.
+Pin capacitance is the charge that the input source delivers while the pin passes from 20 % to 80 % of its swing, the library's slew thresholds, divided by that 60 % of the swing. Each edge runs at every slew of the table index, with the corner's input edge (a straight ramp at the kit's conditions), the pin's side state on the other inputs and 1 fF on the output, from the operating point of the level it leaves, and the library carries the mean over the slews (`egret/liberty/static.py`). A driving cell's table gives its delay and slew into a capacitor, and this is the capacitor that takes the gate's charge over the part of the edge where the driver's slew is measured. A gate takes its charge unevenly, because its channel inverts late in the edge and its output's Miller charge arrives as the output switches. Where the output switches after the input has passed its thresholds, the charge between them is well below the charge over the whole swing, and where it switches within them, it can exceed it. In the CI build of commit 40c89cd the written values are 0.65 to 0.92 of the charge over the swing at ss_0p40V_m40C (median 0.76), 0.65 to 1.07 at sf_0p40V_m40C (0.89) and 0.86 to 1.06 at typ_1p20V_25C (0.97). In `tests/test_capacitance.py` a nand3_1 drives an a21oi_2 B1 at 0.40 V, −40 °C. Into a capacitor of the pin's charge between the slew thresholds at the driver's own slew, the driver's slew is that into the gate within 1.0 % at ss on a path's wire and 1.8 % at sf on the pin alone, where the charge over the swing gives +5.8 % and −12.7 %, and at ss the driver's delay is within 2.1 % (+6.1 %). No single capacitor gives both when the pin takes its charge mid-edge, and on the pin alone at sf the driver's delay comes out 27 % long (16.5 % with the charge over the swing). At typ_1p20V_25C the written capacitances of the six cells' 14 input pins lie at a median of 1.03 of the kit's own rise and fall capacitance (0.85 to 1.28), where the charge over the swing lies at 1.07 (0.85 to 1.46). Sign-off compares a pin's capacitance with its charge over the swing, which this definition leaves by up to a factor of 1.54 (nor2b_1 B_N rising at sf_0p40V_m40C), so the configurations declare capacitance in `[models] differs`, and `tests/test_capacitance.py` stands in for that comparison. Leakage is the supply power of each input state at DC, at the corner itself.
 
 A library below 1 V carries its input edges as two `normalized_driver_waveform` groups, `egret_rise` and `egret_fall`, and every input pin names both with `driver_waveform_rise` and `driver_waveform_fall`. The normalized voltage is the share of the swing from the rail the edge starts at. Each group has a row at every slew of the library's tables and of the measured shapes, so a reader that scales the nearest row and one that interpolates between rows drive the same edge at every index point. Sign-off's arcs check scales the nearest row, which between the measured shapes alone differed from our interpolation by up to 8 % of a slew, and with these rows the 26 switching inputs of its arcs decks at both 0.40 V corners, in the clean-clone CI build of commit dd1e72d, follow the edge of our own decks to within 1.0·10⁻⁵ of a slew. OpenSTA 3.1, Yosys and ABC read the groups without a warning (`test_opensta_reads_library`, `test_yosys_reads_library` and `test_abc_reads_library`, each on a library with and without them). OpenSTA's default delay calculation does not use them, and they state which edge the library's slews mean. A library at the kit's conditions carries none.
 
