@@ -75,7 +75,7 @@ def static_deck(cell, netlist, process, corner, slews, drive, sides) -> str:
                   points="\n".join(body))
 
 
-def read_static(result, inputs, vdd, slews: int) -> Static:
+def read_static(result, inputs, vdd, slew_count: int) -> Static:
     """Leakage of every input vector, and each pin's capacitance, the charge between the slew thresholds over
     that part of the swing, as the mean over the index slews."""
     deck = result.folder / "deck.sp"
@@ -96,7 +96,7 @@ def read_static(result, inputs, vdd, slews: int) -> Static:
     for number, pin in enumerate(inputs):
         for side, direction in enumerate(EDGES):
             values = []
-            for index in range(slews):
+            for index in range(slew_count):
                 record = caps.get((number, index, side))
                 if record is None or any(not math.isfinite(record.get(name, math.nan))
                                          for name in ("q", "reached", "stop")):
