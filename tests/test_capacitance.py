@@ -16,20 +16,17 @@ WIRE = 16.9e-15                          # 100 um of Metal2, as on every path ne
 RECEIVER_LOAD = 10e-15
 SIDES = {"B1": {"A1": 0, "A2": 0}, "A1": {"A2": 1, "B1": 0}, "A2": {"A1": 1, "B1": 0}}
 
-# the stage of path x5 that OpenSTA timed 5.8 % slow (ss, on its wire), and the pin alone at sf, where its
-# charge between the slew thresholds at this slew is 1.7 times that of its rising edge
-CASES = {"ss": ("fall", WIRE), "sf": ("fall", 0.0)}
+# The pin falls in both: on its wire at ss, the stage of path x5 that OpenSTA timed 5.8 % slow, and alone at
+# sf, where its charge between the slew thresholds at this slew is 1.7 times that of its rising edge.
+WIRES = {"ss": WIRE, "sf": 0.0}
 
 
 def stage_deck(process: str, load: str) -> str:
-    """A nand3_1 whose B input swings on a 2 tau ramp, its output driving the wire and either an a21oi_2 B1
+    """A nand3_1 whose B input rises on a 2 tau ramp, its output falling into the wire and either an a21oi_2 B1
     (through a sensing source, its output on 10 fF) or a capacitor."""
     point = corner_point(process)
-    edge, wire = CASES[process]
     tau = TAUS[process]
     start, ramp, stop = 2 * tau, 2 * tau / 0.6, 60 * tau
-    first, last = (VDD, 0.0) if edge == "fall" else (0.0, VDD)
-    low, high = (0.8, 0.2) if edge == "fall" else (0.2, 0.8)
     if load == "gate":
         receiver = (f".include {EXTRACTED / 'sg13g2_a21oi_2.spice'}\n"
                     f"Vsense n b1 0\nXrx y VSS VSS b1 VDD VSS sg13g2_a21oi_2\nCrx y 0 {RECEIVER_LOAD:.6e}")
@@ -43,17 +40,17 @@ def stage_deck(process: str, load: str) -> str:
 .include {EXTRACTED / 'sg13g2_nand3_1.spice'}
 Vvdd VDD 0 {VDD:g}
 Vvss VSS 0 0
-Vin in 0 pwl(0 {last:g} {start:.6e} {last:g} {start + ramp:.6e} {first:g})
+Vin in 0 pwl(0 0 {start:.6e} 0 {start + ramp:.6e} {VDD:g})
 Xdrv n VDD in VDD VDD VSS sg13g2_nand3_1
-Cwire n 0 {wire:.6e}
+Cwire n 0 {WIRES[process]:.6e}
 {receiver}
 .control
 set num_threads=1
 tran {stop / 3000:.6e} {stop:.6e} 0 {stop / 3000:.6e}
 meas tran t_in when v(in)={VDD / 2:g}
-meas tran t_half when v(n)={VDD / 2:g} {edge}=1
-meas tran t_first when v(n)={low * VDD:g} {edge}=1
-meas tran t_last when v(n)={high * VDD:g} {edge}=1
+meas tran t_half when v(n)={VDD / 2:g} fall=1
+meas tran t_first when v(n)={0.8 * VDD:g} fall=1
+meas tran t_last when v(n)={0.2 * VDD:g} fall=1
 {charge}
 echo "EGRET t_half=$&t_half t_in=$&t_in t_first=$&t_first t_last=$&t_last q=$&q"
 .endc
@@ -67,30 +64,27 @@ def timing(record) -> tuple[float, float]:
 
 def stage(kit, folder, process: str):
     """Delay and slew of the driver into the real gate, and into capacitors of the pin's capacitance at the
-    driver's own slew (its edge and the other) and of the charge over the swing."""
-    edge = CASES[process][0]
+    driver's own slew (its falling edge and its rising one) and of the charge over the swing."""
     gate = run_many([Run("gate", stage_deck(process, "gate"))], kit, folder, 1)[0].records[-1]
     delay, slew = timing(gate)
     over_swing = abs(gate["q"]) / VDD
     deck = static_deck("sg13g2_a21oi_2", EXTRACTED / "sg13g2_a21oi_2.spice", corner_point(process), COLD,
                        (slew,), RAMP_DRIVE, SIDES)
     static = read_static(run_many([Run("static", deck)], kit, folder, 1)[0], ["A1", "A2", "B1"], VDD, 1)
-    written = {"rise": static.rise_capacitance["B1"], "fall": static.fall_capacitance["B1"]}
-    other = "rise" if edge == "fall" else "fall"
     lumped = {result.key: timing(result.records[-1]) for result in run_many(
-        [Run("written", stage_deck(process, f"{written[edge]:.6e}")),
-         Run("other", stage_deck(process, f"{written[other]:.6e}")),
+        [Run("written", stage_deck(process, f"{static.fall_capacitance['B1']:.6e}")),
+         Run("other", stage_deck(process, f"{static.rise_capacitance['B1']:.6e}")),
          Run("swing", stage_deck(process, f"{over_swing:.6e}"))], kit, folder, 3)}
     return (delay, slew), lumped
 
 
 @pytest.fixture(scope="module")
 def stages(kit, tmp_path_factory):
-    return {process: stage(kit, tmp_path_factory.mktemp(f"capacitance_{process}"), process) for process in CASES}
+    return {process: stage(kit, tmp_path_factory.mktemp(f"capacitance_{process}"), process) for process in WIRES}
 
 
 @pytest.mark.spice
-@pytest.mark.parametrize("process", sorted(CASES))
+@pytest.mark.parametrize("process", sorted(WIRES))
 def test_written_capacitance_gives_the_driver_its_slew(stages, process):
     """Into a capacitor of the pin's charge between the slew thresholds the driver's 20-80 time is that into the
     gate within 3 % (1.0 % at ss, 1.8 % at sf), and into the charge over the swing it is not (+5.8 %, -12.7 %)."""

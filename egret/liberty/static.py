@@ -37,7 +37,7 @@ def capacitance_lines(inputs, sides: dict, vdd: float, slews, drive) -> list[str
     edge from the operating point of the level it leaves."""
     low, high = CAP_LEVELS
     # The leakage's tolerances stop a transient at its first step when the edge is a few picoseconds long, so
-    # the edges run at those of the arc decks.
+    # the edges run at those of the path and chain decks.
     lines = ["option reltol=1e-4 abstol=1e-15"]
     for number, pin in enumerate(inputs):
         for other in inputs:
