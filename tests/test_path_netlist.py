@@ -57,6 +57,8 @@ def test_p5_netlist_and_constants():
     ("x4", [("sg13g2_a21oi_2", "B1@A10A20"), ("sg13g2_nand3_1", "B@A1C1")] * 4),
     ("x1", [("sg13g2_inv_8", "A@-"), ("sg13g2_nand3_1", "A@B1C1")] * 3),
     ("x5", [("sg13g2_nand3_1", "B@A1C1"), ("sg13g2_a21oi_2", "B1@A10A20")] * 4),
+    ("x1e", [("sg13g2_inv_8", "A@-"), ("sg13g2_nand3_1", "A@B1C1")] * 4),
+    ("x1f", [("sg13g2_nand3_1", "A@B1C1"), ("sg13g2_inv_8", "A@-")] * 4),
 ])
 def test_chains_of_inverting_stages(name, stages):
     path = load(name)

@@ -13,7 +13,7 @@ from egret.paths.wires import nets_of, pin_node, spef_text, spice_lines, spice_n
 from egret.spice.deck import render
 from egret.spice.run import Run, run_many
 
-PATHS = ("p5", "p6", "p8", "r2", "s6", "x4", "x1", "x5")
+PATHS = ("p5", "p6", "p8", "r2", "s6", "x4", "x1", "x5", "x1e", "x1f")
 INPUT_SLEW_TAU = 2.0                     # 20-80 input slew, in tau of the corner
 OUTPUT_LOAD = 10e-15                     # F on every output port
 WINDOW_ARRIVALS = 3.0                    # transient window after the input edge, in OpenSTA path delays
