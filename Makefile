@@ -14,7 +14,7 @@ export MKL_NUM_THREADS := 1
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
-.PHONY: all library test unit built extract sweeps fit arcs speeds train-runs heldout-runs mc-runs models liberty check paths \
+.PHONY: all library test unit built extract sweeps fit arcs speeds train-runs heldout-runs mc-runs models liberty check paths kit-paths \
         transfer score cause study-settings study-windows refit samples signoff bench clean
 
 all: library
@@ -84,6 +84,11 @@ samples: library
 	mkdir -p doc/figures
 	cp build/reports/sigma.md doc/sigma.md
 	cp build/reports/figures/sigma_ic.png doc/figures/sigma_ic.png
+
+# The paths timed with the kit's own libraries at their corners, beside ngspice; not run in CI
+kit-paths: extract arcs
+	$(RUN) kit-paths
+	cp build/reports/kit_paths.md doc/kit_paths.md
 
 # A fresh random draw over every corner's table range (SEED=N, POINTS=8 an arc edge), a score and no gate
 POINTS ?= 8

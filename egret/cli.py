@@ -80,6 +80,11 @@ def step_paths(flow, args):
     return run_paths(flow)
 
 
+def step_kit_paths(flow, args):
+    from egret.paths.kit import run_kit_paths
+    return run_kit_paths(flow)
+
+
 def step_cause(flow, args):
     from egret.report.cause import explain
     if not args.condition:
@@ -135,6 +140,7 @@ STEPS = {
     "liberty": step_liberty,
     "models": step_models,
     "paths": step_paths,
+    "kit-paths": step_kit_paths,
     "arcs": step_arcs,
     "train-runs": step_train,
     "heldout-runs": step_heldout,

@@ -1,11 +1,12 @@
 import math
 from pathlib import Path
+from types import SimpleNamespace
 
 import pandas as pd
 import pytest
 
 from egret.paths.design import PathError, read_constants, read_verilog, trace
-from egret.paths.judge import compare, error_pct, judge_paths, pending_match
+from egret.paths.judge import INV8_CHAIN, compare, error_pct, judge_paths, path_class, pending_match
 from egret.paths.report import histogram
 from egret.paths.sta import Point, StaRun
 from egret.paths.timing import probes_of, spice_failure
@@ -22,24 +23,63 @@ def p5():
 
 # PATH GATE
 
-def table(errors):
+def table(errors, kind="", bound=10.0):
     return pd.DataFrame([{"path": "p5", "corner": "typ_1p20V_25C", "launch": "rise", "sta_ns": 1 + error / 100,
-                          "spice_ns": 1.0, "error_pct": error} for error in errors])
+                          "spice_ns": 1.0, "error_pct": error, "path_class": kind, "bound_pct": bound}
+                         for error in errors])
 
 
 @pytest.mark.parametrize("error", [9.99, -9.99, 0.0])
 def test_path_within_bound_passes(error):
-    assert judge_paths(table([error]), 10.0).passed
+    assert judge_paths(table([error])).passed
 
 
-@pytest.mark.parametrize("error", [10.01, -10.01])
+@pytest.mark.parametrize("error", [10.01, -10.01, math.nan])
 def test_path_just_past_bound_fails(error):
-    verdict = judge_paths(table([1.0, error]), 10.0)
+    verdict = judge_paths(table([1.0, error]))
     assert not verdict.passed and verdict.lines[1].startswith("MISS")
+    assert verdict.lines[0].startswith("pass")
+
+
+@pytest.mark.parametrize("error, passed", [(19.99, True), (-19.99, True), (20.01, False), (-20.01, False)])
+def test_inv8_chain_takes_its_class_bound(error, passed):
+    verdict = judge_paths(table([error], INV8_CHAIN, 20.0))
+    assert verdict.passed == passed
+    assert verdict.lines[0].endswith("(bound 20 %, inv_8 chain)")
+
+
+@pytest.mark.parametrize("kind, bound", [("", 20.0), (INV8_CHAIN, 10.0), ("wide chain", 10.0)])
+def test_bound_that_is_not_its_class_raises(kind, bound):
+    with pytest.raises(PathError, match="bound"):
+        judge_paths(table([1.0], kind, bound))
 
 
 def test_no_timed_path_fails():
-    assert not judge_paths(table([]), 10.0).passed
+    assert not judge_paths(table([])).passed
+
+
+@pytest.mark.parametrize("name, kind", [("x1", INV8_CHAIN), ("x1e", INV8_CHAIN), ("x1f", INV8_CHAIN), ("x5", ""),
+                                        ("x4", ""), ("r2", ""), ("p6", ""), ("p8", "")])
+def test_class_of_each_path(name, kind):
+    path = trace(read_verilog(ROOT / "paths" / f"{name}.v"), read_constants(ROOT / "paths" / f"{name}.sdc"), CELLS)
+    assert path_class(path) == kind
+
+
+def chain(cells):
+    return SimpleNamespace(stages=[SimpleNamespace(cell=cell) for cell in cells])
+
+
+@pytest.mark.parametrize("cells, kind", [
+    (["sg13g2_inv_8", "sg13g2_nand3_1"] * 2, INV8_CHAIN),
+    (["sg13g2_nand3_1", "sg13g2_inv_8"] * 2, INV8_CHAIN),
+    (["sg13g2_xor2_1", "sg13g2_inv_8", "sg13g2_mux2_1", "sg13g2_inv_8", "sg13g2_nor2b_1"], INV8_CHAIN),
+    (["sg13g2_inv_8", "sg13g2_nand3_1", "sg13g2_inv_8"], ""),
+    (["sg13g2_inv_8", "sg13g2_nand3_1", "sg13g2_inv_8", "sg13g2_a21oi_2"], ""),
+    (["sg13g2_inv_8", "sg13g2_nand3_1", "sg13g2_nand3_1", "sg13g2_inv_8"], ""),
+    (["sg13g2_inv_8"] * 4, ""),
+])
+def test_class_needs_alternating_inv_8_and_unit_drive(cells, kind):
+    assert path_class(chain(cells)) == kind
 
 
 def test_error_is_signed_against_ngspice():

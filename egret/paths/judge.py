@@ -12,9 +12,12 @@ from egret.paths.timing import (INPUT_SLEW_TAU, OUTPUT_LOAD, PATHS, load_cells, 
                                 run_spice, time_corner)
 from egret.report.check import Verdict, read_pending, region, write_verdicts
 
-BOUND_PCT = 10.0
-PATH_COLUMNS = ["path", "corner", "launch", "output_edge", "sta_ns", "spice_ns", "error_pct", "slowest", "region",
-                "ic"]
+# Path bound of each class of path. The chains of inv_8 behind unit-drive cells take the wider one, because the
+# kit's own libraries miss 10 % on them too (doc/method.md, Timed paths).
+INV8_CHAIN = "inv_8 chain"
+BOUNDS_PCT = {"": 10.0, INV8_CHAIN: 20.0}
+PATH_COLUMNS = ["path", "corner", "launch", "output_edge", "sta_ns", "spice_ns", "error_pct", "path_class",
+                "bound_pct", "slowest", "region", "ic"]
 STAGE_COLUMNS = ["path", "corner", "launch", "stage", "instance", "cell", "arc", "when", "input_edge", "output_edge",
                  "sta_ns", "spice_ns", "error_pct", "sta_cell_ns", "spice_cell_ns", "cell_error_pct",
                  "sta_slew_ns", "spice_slew_ns", "slew_error_pct", "sta_input_slew_ns", "spice_input_slew_ns",
@@ -37,12 +40,26 @@ def pending_match(rows: dict, key: str) -> str | None:
     return None
 
 
+# CLASS OF A PATH
+
+def path_class(path: TimedPath) -> str:
+    """INV8_CHAIN where the stages alternate an sg13g2_inv_8 and a cell of drive 1, at least two of each, and ''
+    for every other path."""
+    cells = [stage.cell for stage in path.stages]
+    for inverters, others in ((cells[0::2], cells[1::2]), (cells[1::2], cells[0::2])):
+        if (len(inverters) >= 2 and len(others) >= 2 and all(cell == "sg13g2_inv_8" for cell in inverters)
+                and all(cell.endswith("_1") for cell in others)):
+            return INV8_CHAIN
+    return ""
+
+
 # COMPARISON
 
 def compare(path: TimedPath, corner: str, sta: StaRun, records: dict, regions: dict) -> tuple[list, list]:
     """Path and stage rows of both launches; regions maps (cell, arc, output edge) to (region, ic)."""
     probes = probes_of(path)
     index = {probe.pin: number for number, probe in enumerate(probes)}
+    kind = path_class(path)
     path_rows, stage_rows = [], []
     for launch in ("rise", "fall"):
         record = records[launch]
@@ -83,24 +100,29 @@ def compare(path: TimedPath, corner: str, sta: StaRun, records: dict, regions: d
         slowest = max(rows, key=lambda row: row["spice_ns"])
         path_rows.append({"path": path.name, "corner": corner, "launch": launch,
                           "output_edge": probes[-1].edges[launch], "sta_ns": sta_path, "spice_ns": spice_path,
-                          "error_pct": error_pct(sta_path, spice_path),
-                          "slowest": f"{slowest['instance']} {slowest['cell']} {slowest['arc']} "
+                          "error_pct": error_pct(sta_path, spice_path), "path_class": kind,
+                          "bound_pct": BOUNDS_PCT[kind], "slowest": f"{slowest['instance']} {slowest['cell']} {slowest['arc']} "
                                      f"{slowest['output_edge']}",
                           "region": slowest["region"], "ic": slowest["ic"]})
         stage_rows += rows
     return path_rows, stage_rows
 
 
-def judge_paths(table: pd.DataFrame, bound_pct: float) -> Verdict:
+def judge_paths(table: pd.DataFrame) -> Verdict:
+    """Each launch against the bound of its path's class."""
     if table.empty:
         return Verdict("timed paths", False, ["no path was timed at a written corner"])
-    lines = []
-    misses = table[table.error_pct.abs() > bound_pct]
+    lines, passed = [], True
     for row in table.itertuples(index=False):
-        mark = "MISS" if abs(row.error_pct) > bound_pct else "pass"
-        lines.append(f"{mark} {row.path} {row.corner} {row.launch} launch: OpenSTA {row.sta_ns:.6g} ns, "
-                     f"ngspice {row.spice_ns:.6g} ns, {row.error_pct:+.2f} % (bound {bound_pct:g} %)")
-    return Verdict("timed paths", misses.empty, lines)
+        if row.path_class not in BOUNDS_PCT or row.bound_pct != BOUNDS_PCT[row.path_class]:
+            raise PathError(f"{row.path} at {row.corner}: bound {row.bound_pct} for class '{row.path_class}'")
+        miss = not abs(row.error_pct) <= row.bound_pct
+        passed = passed and not miss
+        kind = f", {row.path_class}" if row.path_class else ""
+        lines.append(f"{'MISS' if miss else 'pass'} {row.path} {row.corner} {row.launch} launch: OpenSTA "
+                     f"{row.sta_ns:.6g} ns, ngspice {row.spice_ns:.6g} ns, {row.error_pct:+.2f} % "
+                     f"(bound {row.bound_pct:g} %{kind})")
+    return Verdict("timed paths", passed, lines)
 
 
 # OUTPUT SLEW UNDER CASE ANALYSIS
@@ -281,7 +303,7 @@ def run_paths(flow) -> Path:
 
     lines = problems or [f"{len(listed)} path corners not timed, each with its pending row"] + [
         f"{name} at {corner}: not timed, {', '.join(missing)}" for name, corner, missing in listed]
-    verdicts = [judge_paths(table, BOUND_PCT), Verdict("paths listed", not problems, lines)]
+    verdicts = [judge_paths(table), Verdict("paths listed", not problems, lines)]
     write_report(flow, reports / "paths.md", table, stages, costs, listed, started)
 
     return write_verdicts(verdicts, reports / "paths.txt", "egret paths")

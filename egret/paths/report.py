@@ -56,18 +56,21 @@ def write_report(flow, target: Path, table: pd.DataFrame, stages: pd.DataFrame, 
         f"carries {OUTPUT_LOAD * 1e15:g} fF, and every sink of a net is reached by {WIRE_UM:g} um of Metal2 "
         f"({METAL2_OHM_PER_UM:g} ohm and {METAL2_FF_PER_UM:g} fF a micron, in {SEGMENTS} pi sections). "
         "Delays run from the 50 % crossing of the input port to the 50 % crossing of the output port. "
-        "The gate is 10 % of the path delay at every written corner.",
+        "The gate is 10 % of the path delay at every written corner, and 20 % on the chains in which an inv_8 "
+        "and a cell of drive 1 alternate (`doc/method.md`, Timed paths).",
         "",
         "## Paths",
         "",
-        "| path | corner | launch | output edge | OpenSTA (ns) | ngspice (ns) | error | slowest stage | region |",
-        "| --- | --- | --- | --- | ---: | ---: | ---: | --- | --- |",
+        "| path | corner | launch | output edge | OpenSTA (ns) | ngspice (ns) | error | bound | slowest stage | "
+        "region |",
+        "| --- | --- | --- | --- | ---: | ---: | ---: | ---: | --- | --- |",
     ]
     for row in table.itertuples(index=False):
         lines.append(f"| {row.path} | {row.corner} | {row.launch} | {row.output_edge} | {row.sta_ns:.4g} | "
-                     f"{row.spice_ns:.4g} | {row.error_pct:+.2f} % | {row.slowest} | {row.region} |")
+                     f"{row.spice_ns:.4g} | {row.error_pct:+.2f} % | {row.bound_pct:g} % | {row.slowest} | "
+                     f"{row.region} |")
     if table.empty:
-        lines.append("| none timed | | | | | | | | |")
+        lines.append("| none timed | | | | | | | | | |")
 
     lines += ["", "## Paths not timed", ""]
     if listed:

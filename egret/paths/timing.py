@@ -156,10 +156,12 @@ def spice_failure(record: dict | None, probes: list[Probe], vdd: float, final_ed
     return ""
 
 
-def run_spice(flow, timed: list[tuple[TimedPath, list, object, float, StaRun]], cells: dict) -> dict:
-    """ngspice records of every (path, corner), both launches, with the window stretched on a failure."""
+def run_spice(flow, timed: list[tuple[TimedPath, list, object, float, StaRun]], cells: dict,
+              drives: dict | None = None) -> dict:
+    """ngspice records of every (path, corner), both launches, with the window stretched on a failure. Drives are
+    keyed by condition name and process point, the profile's own where none are given."""
     retries = int(flow.section("train")["window_retries"])
-    drives = load_drives(flow.build / "cells" / "drives.csv")
+    drives = drives if drives is not None else load_drives(flow.build / "cells" / "drives.csv")
     records = {}
     pending = list(timed)
     for attempt in range(retries + 1):
@@ -224,7 +226,8 @@ def sdf_read_back(folder: Path, settings: dict, timed: StaRun, build: Path | Non
     return back
 
 
-def time_corner(flow, path: TimedPath, cells: dict, corner, library: Path, slew: float) -> tuple:
+def time_corner(flow, path: TimedPath, cells: dict, corner, library: Path, slew: float,
+                read_back: bool = True) -> tuple:
     folder = flow.build / "paths" / corner.name
     folder.mkdir(parents=True, exist_ok=True)
     nets = nets_of(path, cells)
@@ -234,7 +237,8 @@ def time_corner(flow, path: TimedPath, cells: dict, corner, library: Path, slew:
     sta = run_sta(folder, settings, path.name, flow.build)
     if path.constants and not sta.disabled:
         raise PathError(f"{folder / path.name}.log: side inputs held, but no arc disabled under case analysis")
-    sdf_read_back(folder, settings, sta, flow.build)
+    if read_back:
+        sdf_read_back(folder, settings, sta, flow.build)
     return nets, sta
 
 
