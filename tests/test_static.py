@@ -14,7 +14,7 @@ from egret.liberty.static import capacitance_lines, read_static, static_deck
 from flow_solver import SOLVER, STEPS
 from inv8_edges import INV8_FALL, INV8_RISE
 from egret.spice.run import Result, Run, SpiceError, run_many
-from egret.cells.drive import RAMP_DRIVE
+from egret.cells.drive import EDGES, RAMP_DRIVE
 
 EXTRACTED = Path(__file__).resolve().parents[1] / "build" / "extracted"
 INV8 = EXTRACTED / "sg13g2_inv_8.spice"
@@ -133,15 +133,21 @@ def test_leakage_with_input_low_matches_the_devices(kit, inv8_static, tmp_path):
     assert power == pytest.approx(expected, rel=0.3)
 
 
-def test_capacitance_window_spans_the_slew_thresholds():
+def test_capacitance_windows_span_the_delay_and_slew_thresholds_and_the_edge():
     slew = 3e-9
     lines = capacitance_lines(["A", "B"], {"A": {"B": 1}, "B": {"A": 0}}, VDD, (slew,), RAMP_DRIVE)
-    windows = [re.search(r"integ i\((\w+)\) from=(\S+) to=(\S+)", line) for line in lines if " integ " in line]
-    assert [match.group(1) for match in windows] == ["vin_a", "vin_a", "vin_b", "vin_b"]
+    windows = [re.search(r"meas tran (\w)_\S+ integ i\((\w+)\) from=(\S+) to=(\S+)", line) for line in lines
+               if " integ " in line]
+    assert [(match.group(1), match.group(2)) for match in windows] == \
+        [(window, source) for source in ("vin_a", "vin_b") for _ in EDGES for window in "hqe"]
     start = 0.1 * slew
+    shares = {"h": (0.0, 0.5), "q": (0.2, 0.8), "e": (0.0, 1.0)}
     for match in windows:
-        assert float(match.group(2)) == pytest.approx(start + 0.2 / 0.6 * slew, rel=1e-6)
-        assert float(match.group(3)) == pytest.approx(start + 0.8 / 0.6 * slew, rel=1e-6)
+        low, high = shares[match.group(1)]
+        assert float(match.group(3)) == pytest.approx(start + low / 0.6 * slew, rel=1e-6)
+        assert float(match.group(4)) == pytest.approx(start + high / 0.6 * slew, rel=1e-6)
+    stops = [float(line.split()[2]) for line in lines if line.startswith("tran ")]
+    assert stops == pytest.approx([start + slew / 0.6 + start] * 4, rel=1e-6)
     edges = [line for line in lines if line.startswith("alter @vin_a[pwl]") and "e-" in line]
     assert edges[0].split()[4:6] == ["0", "0"] and edges[0].split()[-2] == "1.2"
     assert edges[1].split()[4:6] == ["0", "1.2"] and edges[1].split()[-2] == "0"
@@ -157,9 +163,11 @@ def fake_result(folder, records):
     return Result("1p20V_25C/sg13g2_inv_8", folder, [], 0.0, False, records)
 
 
-def cap_record(pin: int, slew: int, edge: int, q: float) -> dict:
+def cap_record(pin: int, slew: int, edge: int, q: float, h: float | None = None, e: float | None = None) -> dict:
+    """The charges of the three windows, the one between the slew thresholds the greatest over its swing unless
+    given."""
     return {"cap": float(pin), "slew": float(slew), "edge": float(edge), "stop": 1.76e-10, "reached": 1.76e-10,
-            "q": q}
+            "q": q, "h": 0.9 * q * 0.5 / 0.6 if h is None else h, "e": 0.9 * q / 0.6 if e is None else e}
 
 
 def static_records(**changes):
@@ -179,6 +187,18 @@ def test_read_static_complete(tmp_path):
     assert static.rise_capacitance == {"A": pytest.approx((1.71e-14 + 1.81e-14) / 2 / SWING)}
     assert static.fall_capacitance == {"A": pytest.approx((1.72e-14 + 1.92e-14) / 2 / SWING)}
     assert static.leakage == [({"A": 0}, pytest.approx(VDD * 2.5e-10)), ({"A": 1}, pytest.approx(VDD * 3.6e-10))]
+
+
+@pytest.mark.parametrize("first, second", [("h", "e"), ("e", "h")])
+def test_read_static_takes_the_greatest_window_at_each_slew(tmp_path, first, second):
+    # at slew 0 one window leads the one between the slew thresholds, at slew 1 the other
+    swings = {"h": 0.5 * VDD, "q": SWING, "e": VDD}
+    records = static_records(rise0={first: -1.2 * 1.71e-14 / SWING * swings[first]},
+                             rise1={second: -1.1 * 1.81e-14 / SWING * swings[second]},
+                             fall0={second: 1.3 * 1.72e-14 / SWING * swings[second]})
+    static = read_static(fake_result(tmp_path, records), ["A"], VDD, 2)
+    assert static.rise_capacitance == {"A": pytest.approx((1.2 * 1.71e-14 + 1.1 * 1.81e-14) / 2 / SWING)}
+    assert static.fall_capacitance == {"A": pytest.approx((1.3 * 1.72e-14 + 1.92e-14) / 2 / SWING)}
 
 
 def test_read_static_takes_each_slew_and_edge_by_its_number(tmp_path):
@@ -215,6 +235,10 @@ STOP_LIMIT = 1.76e-10 * (1 - 1e-4)
     ({"rise0": {"q": 1.71e-14}}, "pin A rise charge has the wrong sign at slew 0"),
     ({"fall1": {"q": -1.92e-14}}, "pin A fall charge has the wrong sign at slew 1"),
     ({"rise1": {"q": 0.0}}, "pin A rise charge has the wrong sign at slew 1"),
+    ({"fall0": {"h": math.nan}}, "no fall capacitance measure for pin A at slew 0"),
+    ({"rise1": {"e": math.inf}}, "no rise capacitance measure for pin A at slew 1"),
+    ({"rise0": {"h": 1e-16}}, "pin A rise charge has the wrong sign at slew 0 (-1.667e-16 F from 0 to 0.5"),
+    ({"fall1": {"e": -1e-16}}, "pin A fall charge has the wrong sign at slew 1 (-8.333e-17 F from 0 to 1"),
 ])
 def test_read_static_garbled_raises(tmp_path, changes, cause):
     deck = str(tmp_path / "deck.sp")
@@ -222,7 +246,7 @@ def test_read_static_garbled_raises(tmp_path, changes, cause):
         read_static(fake_result(tmp_path, static_records(**changes)), ["A"], VDD, 2)
 
 
-@pytest.mark.parametrize("index, name", [(0, "i"), (2, "stop"), (5, "q")])
+@pytest.mark.parametrize("index, name", [(0, "i"), (2, "stop"), (5, "q"), (3, "h"), (4, "e")])
 def test_read_static_missing_field_raises(tmp_path, index, name):
     records = static_records()
     del records[index][name]
@@ -231,7 +255,8 @@ def test_read_static_missing_field_raises(tmp_path, index, name):
 
 
 def test_read_static_limits_just_inside(tmp_path):
-    changes = {"fall1": {"reached": STOP_LIMIT * (1 + 1e-6), "q": 1e-20}, "rise0": {"q": -1e-20},
+    changes = {"fall1": {"reached": STOP_LIMIT * (1 + 1e-6), "q": 1e-20, "h": 1e-20, "e": 1e-20},
+               "rise0": {"q": -1e-20, "h": -1e-20, "e": -1e-20},
                "leak0": {"i": -1e-15}}
     static = read_static(fake_result(tmp_path, static_records(**changes)), ["A"], VDD, 2)
     assert static.rise_capacitance["A"] > 0 and static.fall_capacitance["A"] > 0

@@ -10,7 +10,8 @@ from egret.spice.deck import render
 from egret.spice.run import Run, SpiceError, run_many
 
 CAP_LOAD = 1e-15
-CAP_LEVELS = (0.2, 0.8)                  # the library's slew thresholds
+# Windows of the input edge, as shares of the swing: the delay threshold, the slew thresholds, the whole edge
+CAP_WINDOWS = {"h": (0.0, 0.5), "q": (0.2, 0.8), "e": (0.0, 1.0)}
 CAP_START = 0.1                          # edge start after the operating point, in slews
 CAP_STEPS = 100                          # against 400, no capacitance moved by more than 0.09 %
 
@@ -33,9 +34,8 @@ def leakage_lines(inputs, vdd) -> list[str]:
 
 
 def capacitance_lines(inputs, sides: dict, vdd: float, slews, drive) -> list[str]:
-    """Each pin's charge between the slew thresholds of its rising and falling edge, at every index slew, each
-    edge from the operating point of the level it leaves."""
-    low, high = CAP_LEVELS
+    """Each pin's charge over each window of its rising and falling edge, at every index slew, each edge from the
+    operating point of the level it leaves."""
     # The leakage's tolerances stop a transient at its first step when the edge is a few picoseconds long, so
     # the edges run at those of the path and chain decks.
     lines = ["option reltol=1e-4 abstol=1e-15"]
@@ -48,17 +48,22 @@ def capacitance_lines(inputs, sides: dict, vdd: float, slews, drive) -> list[str
             for direction in EDGES:
                 edge = drive.edge(direction)
                 start = CAP_START * slew
-                first, second = (start + float(edge.time_at(share, slew)) for share in (low, high))
-                stop = second + CAP_START * slew
+                stop = start + float(edge.time_at(1.0, slew)) + CAP_START * slew
                 rails = (0.0, vdd) if direction == "rise" else (vdd, 0.0)
                 name = f"{number}_{index}_{direction}"
                 lines += [
                     f"alter @vin_{pin.lower()}[pwl] = [ 0 {rails[0]:.6g} {edge.pwl(start, slew, *rails)} ]",
                     f"tran {stop / CAP_STEPS:.6e} {stop:.6e} 0 {stop / CAP_STEPS:.6e}",
-                    f"meas tran q_{name} integ i(vin_{pin.lower()}) from={first:.6e} to={second:.6e}",
+                ]
+                for window, shares in CAP_WINDOWS.items():
+                    first, second = (start + float(edge.time_at(share, slew)) for share in shares)
+                    lines.append(f"meas tran {window}_{name} integ i(vin_{pin.lower()}) from={first:.6e} "
+                                 f"to={second:.6e}")
+                lines += [
                     f"let reached_{name} = time[length(time) - 1]",
                     f'echo "EGRET cap={number} slew={index} edge={EDGES.index(direction)} stop={stop:.6e} '
-                    f'reached=$&reached_{name} q=$&q_{name}"',
+                    f'reached=$&reached_{name} ' + " ".join(f"{window}=$&{window}_{name}" for window in CAP_WINDOWS)
+                    + '"',
                     "destroy all",
                 ]
     return lines
@@ -76,8 +81,9 @@ def static_deck(cell, netlist, process, corner, slews, drive, sides) -> str:
 
 
 def read_static(result, inputs, vdd, slew_count: int) -> Static:
-    """Leakage of every input vector, and each pin's capacitance, the charge between the slew thresholds over
-    that part of the swing, as the mean over the index slews."""
+    """Leakage of every input vector, and each pin's capacitance: at each index slew the greatest charge over a
+    window of the edge (to the delay threshold, between the slew thresholds, the whole edge) over that part of
+    the swing, as the mean over the slews."""
     deck = result.folder / "deck.sp"
     leaks = {int(record["leak"]): record for record in result.records if "leak" in record}
     caps = {(int(record["cap"]), int(record["slew"]), int(record["edge"])): record
@@ -91,7 +97,6 @@ def read_static(result, inputs, vdd, slew_count: int) -> Static:
         if power <= 0:
             raise SpiceError(f"{deck}: supply delivers {power:.3e} W in vector {number}")
         leakage.append((dict(zip(inputs, bits)), power))
-    swing = (CAP_LEVELS[1] - CAP_LEVELS[0]) * vdd
     found = {direction: {} for direction in EDGES}
     for number, pin in enumerate(inputs):
         for side, direction in enumerate(EDGES):
@@ -99,17 +104,20 @@ def read_static(result, inputs, vdd, slew_count: int) -> Static:
             for index in range(slew_count):
                 record = caps.get((number, index, side))
                 if record is None or any(not math.isfinite(record.get(name, math.nan))
-                                         for name in ("q", "reached", "stop")):
+                                         for name in ("reached", "stop", *CAP_WINDOWS)):
                     raise SpiceError(f"{deck}: no {direction} capacitance measure for pin {pin} at slew {index}")
                 if record["reached"] < record["stop"] * (1 - 1e-4):
                     raise SpiceError(f"{deck}: {direction} capacitance transient of pin {pin} at slew {index} "
                                      f"stopped early")
-                # the source's branch current is negative while it charges the pin
-                value = (-record["q"] if direction == "rise" else record["q"]) / swing
-                if value <= 0:
-                    raise SpiceError(f"{deck}: pin {pin} {direction} charge has the wrong sign at slew {index} "
-                                     f"({value:.3e} F)")
-                values.append(value)
+                windows = []
+                for window, (low, high) in CAP_WINDOWS.items():
+                    # the source's branch current is negative while it charges the pin
+                    value = (-record[window] if direction == "rise" else record[window]) / ((high - low) * vdd)
+                    if value <= 0:
+                        raise SpiceError(f"{deck}: pin {pin} {direction} charge has the wrong sign at slew {index} "
+                                         f"({value:.3e} F from {low:g} to {high:g} of the swing)")
+                    windows.append(value)
+                values.append(max(windows))
             found[direction][pin] = float(np.mean(values))
     return Static(found["rise"], found["fall"], leakage)
 
