@@ -1,6 +1,6 @@
 # Budget
 
-CI must end within 60 minutes on two cores, on the development host and on the slower Intel Xeon at 2.00 GHz (AVX-512, OpenBLAS SkylakeX kernels) alike. The plan budgets the CI profile at 110 core-minutes costed at the slower host's seconds. The CI profile holds all six cells, the 42 conditional arc edges and the seven timed paths at three written corners, and below 1 V it measures the input edges of the inv_8 chain at five loads for every corner process point. It is trained on 28 global Sobol points per condition and, at each written corner and arc edge, on 4 box corners and 48 Sobol points, 96 for the cells with an internal stage below 1 V, of which the 48 added run on the timing window. The gate set holds 12 random points, the 4 range corners and the review points (42 lines of twelve) an arc edge and corner. The Monte Carlo holds 20 samples of every arc edge at each of three kinds of table point, each kind on a stream of draws of its own, at sf_0p40V_m40C, and 200 held-out samples of thirteen pairs of arc edge and table point there, all in decks of ten copies.
+CI must end within 60 minutes on two cores, on the development host and on the slower Intel Xeon at 2.00 GHz (AVX-512, OpenBLAS SkylakeX kernels) alike. The plan budgets the CI profile at 110 core-minutes costed at the slower host's seconds. The CI profile holds all six cells, the 42 conditional arc edges and the ten timed paths at three written corners, and below 1 V it measures the input edges of the inv_8 chain at five loads for every corner process point. It is trained on 28 global Sobol points per condition and, at each written corner and arc edge, on 4 box corners and 48 Sobol points, 96 for the cells with an internal stage below 1 V, of which the 48 added run on the timing window. The gate set holds 12 random points, the 4 range corners and the review points (42 lines of twelve) an arc edge and corner. The Monte Carlo holds 20 samples of every arc edge at each of three kinds of table point, each kind on a stream of draws of its own, at sf_0p40V_m40C, and 200 held-out samples of thirteen pairs of arc edge and table point there, all in decks of ten copies.
 
 The development host of these runs is an AMD EPYC of family 26, model 2 (Zen 5), eight cores under KVM, whose environment sets OpenBLAS to its Haswell kernels. It is not the Zen 3 host of the earlier figures in this file's history, so no figure here is compared with those.
 
@@ -73,6 +73,24 @@ Commit d893382 runs each pin's capacitance at every slew of its corner's index i
 | whole run | 1559 | 1561 | 1.001 | 3532 | 3536 (58.9 minutes) |
 
 Both ended SIGNOFF PASS. The paths step grew from 43.3 s to 48.7 s with x5, and the Liberty step, which now runs 16 edges of 100 steps a pin where it ran one transient of 4000 steps, from 19.4 s to 19.6 s. Sign-off's arcs check, which no longer simulates capacitance, fell from 25 s to 23 s. The steps that this change does not touch moved by −3.7 % to +1.5 %, which is the noise of a pair. The margin is 1.1 minutes. Half an hour earlier, commit 9ea4a55 against b8776e5 took 1643 s and 1609 s and projected 60.1 minutes. Its capacitance test then ran windows of 200 τ at 20000 steps, 10.9 s on two cores, which d893382 cut to 2.7 s, and the rest of the difference between the two pairs is the noise of a pair (the unit tests of b8776e5 took 102.7 s in the first and 88.3 s in the second).
+
+## Pin capacitance windows and the chains x1e and x1f, on the slower host
+
+Commit f23cc14 takes each pin's capacitance from the greatest of three windows of its edges and times the chains x1e and x1f besides the eight paths before. We ran it against commit 5c221fb on the slower host itself, an Intel Xeon at 2.00 GHz (family 6, model 85, eight cores under KVM), 2026-12-23: clean-clone `.ci/run`s with an empty `HOME`, side by side on cores 0 and 1 and on cores 2 and 3, with nothing else running. These are whole runs there, so they need no projection.
+
+| step on two cores | 5c221fb (s) | f23cc14 (s) |
+| --- | ---: | ---: |
+| sweeps, fit, arcs, τ and the input edges | 127.5 | 127.8 |
+| training and corner runs | 1116.5 | 1111.5 |
+| Monte Carlo | 497.2 | 514.6 |
+| models | 158.6 | 159.4 |
+| gate runs | 182.3 | 189.3 |
+| Liberty | 31.7 | 36.1 |
+| check, paths, transfer | 86.6 | 105.1 |
+| environment, extraction, unit tests, the tests that read the build and sign-off | 531.6 | 524.2 |
+| whole run | 2732 (45.5 minutes) | 2768 (46.1 minutes) |
+
+The paths step grew from 67.4 s to 84.8 s with the two eight-cell chains, and the Liberty step, whose capacitance transients now run to the edge's end on the same 100 steps, from 31.7 s to 36.1 s. The margin is 13.9 minutes. f23cc14, whose samples were made on this host, ran 1093 unit tests and ended SIGNOFF PASS. 5c221fb ran 1048 and ended SIGNOFF FAIL on sign-off's rebuilt item alone, because its committed ss_0p40V_m40C sample, made on an AMD host, differs from this host's rebuild in one internal power entry of a21oi_2 by 1.15 % (7.84426e-08 against 7.75437e-08 pJ, where the table's entries reach 1e-4 pJ). Its figures are those of a whole run all the same, as the rebuilt item takes 1 s. The earlier whole runs on this host above, with other work on its other cores, took 54.9 and 55.6 minutes on commits with less to run, so the load of a host's other cores moves a run by about ten minutes.
 
 ## Measured run
 

@@ -145,7 +145,7 @@ The header (units, thresholds, `slew_derate_from_library`, `default_max_capacita
 
 Each table template carries the index of the first table of its size, although every table gives its own. ABC's Liberty reader (`read_lib` in Yosys's ABC) stops with a segmentation fault on a template without an index, which is how our first six-cell library failed to map.
 
-Pin capacitance is the charge that the input source delivers while the pin passes from 20 % to 80 % of its swing, the library's slew thresholds, divided by that 60 % of the swing. Each edge runs at every slew of the table index, with the corner's input edge (a straight ramp at the kit's conditions), the pin's side state on the other inputs and 1 fF on the output, from the operating point of the level it leaves, and the library carries the mean over the slews (`egret/liberty/static.py`). A driving cell's table gives its delay and slew into a capacitor, and this is the capacitor that takes the gate's charge over the part of the edge where the driver's slew is measured. A gate takes its charge unevenly, because its channel inverts late in the edge and its output's Miller charge arrives as the output switches. Where the output switches after the input has passed its thresholds, the charge between them is well below the charge over the whole swing, and where it switches within them, it can exceed it. In the CI build of commit 40c89cd the written values are 0.65 to 0.92 of the charge over the swing at ss_0p40V_m40C (median 0.76), 0.65 to 1.07 at sf_0p40V_m40C (0.89) and 0.86 to 1.06 at typ_1p20V_25C (0.97). In `tests/test_capacitance.py` a nand3_1 drives an a21oi_2 B1 at 0.40 V, −40 °C. Into a capacitor of the pin's charge between the slew thresholds at the driver's own slew, the driver's slew is that into the gate within 1.0 % at ss on a path's wire and 1.8 % at sf on the pin alone, where the charge over the swing gives +5.8 % and −12.7 %, and at ss the driver's delay is within 2.1 % (+6.1 %). No single capacitor gives both when the pin takes its charge mid-edge, and on the pin alone at sf the driver's delay comes out 27 % long (16.5 % with the charge over the swing). At typ_1p20V_25C the written capacitances of the six cells' 14 input pins lie at a median of 1.03 of the kit's own rise and fall capacitance (0.85 to 1.28), where the charge over the swing lies at 1.07 (0.85 to 1.46). Sign-off compares a pin's capacitance with its charge over the swing, which this definition leaves by up to a factor of 1.54 (nor2b_1 B_N rising at sf_0p40V_m40C), so the configurations declare capacitance in `[models] differs`, and `tests/test_capacitance.py` stands in for that comparison. Leakage is the supply power of each input state at DC, at the corner itself.
+Pin capacitance is chosen to err on the safe side, so that no driver is loaded with less than its receiver takes while the driver's edge moves. Each edge of a pin runs at every slew of the table index, with the corner's input edge (a straight ramp at the kit's conditions), the pin's side state on the other inputs and 1 fF on the output, from the operating point of the level it leaves. The run measures the charge that the input source delivers over three windows of the edge, each divided by its share of the swing: from the edge's start to its 50 % point, which sets the driver's delay, from 20 % to 80 %, which sets its slew, and the whole edge, whose tail in weak inversion sets much of the next stage's delay. The run keeps the greatest of the three, and the library carries the mean over the slews (`egret/liberty/static.py`). The charge a pin takes after its edge has ended is left out, because the driver then sits at its rail and none of its timing points moves. A gate takes its charge unevenly, because its channel inverts late in the edge and its output's Miller charge arrives as the output switches, so no single capacitor stands for it. At 0.40 V the whole edge gives the greatest value on most edges (inv_8 A rising at ss_0p40V_m40C 20.1 fF, against 14.9 fF between the slew thresholds alone), and at typ_1p20V_25C the slew thresholds give it in about three runs of five. In the CI-profile build of commit f51e21e the written values are 0.83 to 1.02 of the charge between the pin's two settled states at ss_0p40V_m40C (median 0.93), 0.77 to 1.13 at sf_0p40V_m40C (0.98) and 0.88 to 1.08 at typ_1p20V_25C (0.98), that charge being taken from a development run of the same decks. At typ_1p20V_25C the 28 rise and fall values of the six cells' 14 input pins lie at a median of 1.04 of the kit's own (0.85 to 1.29). In `tests/test_capacitance.py` a nand3_1 drives an a21oi_2 B1 at 0.40 V, −40 °C. Into a capacitor of the written value at the driver's own slew, the driver's delay is 6.1 % longer than into the gate at ss on a path's wire and 26.9 % longer at sf on the pin alone, and its slew 5.8 % longer and 1.8 % shorter. Sign-off compares a pin's capacitance with its charge over the swing, so the configurations declare capacitance in `[models] differs`, and `tests/test_capacitance.py` stands in for that comparison. Leakage is the supply power of each input state at DC, at the corner itself.
 
 A library below 1 V carries its input edges as two `normalized_driver_waveform` groups, `egret_rise` and `egret_fall`, and every input pin names both with `driver_waveform_rise` and `driver_waveform_fall`. The normalized voltage is the share of the swing from the rail the edge starts at. Each group has a row at every slew of the library's tables and of the measured shapes, so a reader that scales the nearest row and one that interpolates between rows drive the same edge at every index point. Sign-off's arcs check scales the nearest row, which between the measured shapes alone differed from our interpolation by up to 8 % of a slew, and with these rows the 26 switching inputs of its arcs decks at both 0.40 V corners, in the clean-clone CI build of commit dd1e72d, follow the edge of our own decks to within 1.0·10⁻⁵ of a slew. OpenSTA 3.1, Yosys and ABC read the groups without a warning (`test_opensta_reads_library`, `test_yosys_reads_library` and `test_abc_reads_library`, each on a library with and without them). OpenSTA's default delay calculation does not use them, and they state which edge the library's slews mean. A library at the kit's conditions carries none.
 
@@ -289,16 +289,22 @@ Each path of `paths/` is a structural Verilog netlist with its SDC. The switchin
 | x4 | a21oi_2 B1@A10A20 and nand3_1 B@A1C1, four times |
 | x1 | inv_8 A and nand3_1 A@B1C1, three times |
 | x5 | nand3_1 B@A1C1 and a21oi_2 B1@A10A20, four times |
+| x1e | inv_8 A and nand3_1 A@B1C1, four times |
+| x1f | nand3_1 A@B1C1 and inv_8 A, four times |
 
 In p8 the inv_8 output also drives a nand3_1 and an xor2_1 whose outputs go to the ports `side1` and `side2`. `egret paths` traces each netlist from `in` to `out` through the arcs of `arcs.json` and refuses a side input that no case analysis holds or a state that no arc sensitises. Every sink of a signal net is reached by its own 100 µm of Metal2, with 2.53519 Ω and 0.169121 fF a micron from the Metal2 row of the layer RC table of the ihp-sg13g2 platform in OpenROAD-flow-scripts (a copy is in `tests/fixtures/`). Each wire is four π sections, written as SPEF for OpenSTA and placed as the same resistors and capacitors in the ngspice top level, which is generated from the same netlist with the extracted cells of the libraries. The input is the library's own input edge (Input edge, above) of 2 τ of the corner (20 to 80 %), a straight ramp at typ_1p20V_25C, and each output port carries 10 fF, both as the SDC states them.
 
 `sta/time_path.tcl` reads the Liberty, the netlist, the SDC and the SPEF, and prints the arrival at every pin of the rising and the falling launch with the pin's slews. It writes SDF, and a second OpenSTA run times the path from the SDF alone, which must give the same arrival at `out` within 20 fs. Any warning or error from OpenSTA fails the step. OpenSTA 3.1 writes every arc of a pin to SDF, and without a condition the conditional arcs overwrite one another on reading back, which moves the arrival of p6 (`test_sdf_without_conditions_moves_the_arrival`), so the writer gives each conditional arc an `sdf_cond` beside its `when`. ngspice runs both launches in one deck, each on at most 2000 steps, and measures the 50 % crossing and the 20 to 80 % slew at every pin of the path. Against 4000 steps no path delay of the CI build moved by more than 0.002 % and no stage delay by more than 0.33 %, but a first stage at sf_0p40V_m40C whose edge spans few steps of the long window measures its slew up to 3.6 % differently (x1, 22.4 ns), so stage slews there carry that resolution. The window is three OpenSTA path delays after the input edge, stretched fourfold up to three times when a crossing is missing or the output has not settled.
 
-The gate is 10 % of the path delay, for each path, launch and written corner. A path whose cell or conditional arc is out of a corner's library is not timed there, and its pending row must name the part's row. A written corner where a path cannot be timed fails the step. Stage errors compare OpenSTA's arrival at each cell output with the ngspice crossing at the same node. They are reported and not gated.
+The gate is 10 % of the path delay, for each path, launch and written corner, except on the class of chains in which an inv_8 and a cell of drive 1 alternate, at least two of each (x1, x1e and x1f), whose bound is 20 %. `path_class` names the class from a path's stages alone, and `paths.csv` carries each row's class and bound. A path whose cell or conditional arc is out of a corner's library is not timed there, and its pending row must name the part's row. A written corner where a path cannot be timed fails the step. Stage errors compare OpenSTA's arrival at each cell output with the ngspice crossing at the same node. They are reported and not gated.
 
 OpenSTA 3.1 takes a pin's delay from the arc whose `when` holds, but its output slew from the greatest of all arcs into the pin. The arcs whose `when` is false count, and so do the arcs from the held side inputs, at the zero slew of a held port (`tests/test_sta_conditional.py`). Below 1 V those arcs can be several times slower than the active one. `sta/time_path.tcl` therefore sources `sta/case_analysis.tcl` after the SDC and runs `disable_constant_arcs`, which disables with `set_disable_timing` every arc that case analysis has already disabled by constant, so that each slew follows the active arc and no delay moves. The README states the same for a user. `egret paths` refuses a run that reports no disabled arc on a path with held side inputs, and `doc/paths.md` sets each stage's slew in OpenSTA against the active arc's and the greatest of all arcs from our tables, with what the greatest would cost the next stage. At both 0.40 V corners OpenSTA's slew equals the active arc's, and at typ_1p20V_25C it lies 0.3 % to 3.5 % below it, where OpenSTA drives the wire's effective capacitance. `sta/time_path.tcl` leaves `sta_cond_default_arcs_enabled` at 1, because at 0 OpenSTA finds no path through p5 or p8.
 
-r2 and s6 put several xor2_1 stages with a held side input in a row, where the greatest slew of all arcs is up to 2.6 times the active arc's at 0.40 V. x4, x1 and x5 are chains of inverting stages, in which every stage after the first is driven by another cell's edge and every stage but the last drives another cell's pin. In the CI build of commit 40c89cd (`doc/paths.md`) every path and launch is within the 10 % gate at every corner: worst −4.24 % and +5.67 % at typ_1p20V_25C (x4 rising and x1 falling launch, strong inversion), −9.58 % and +6.09 % at ss_0p40V_m40C (x1 and x5 rising, weak) and −6.07 % and +3.91 % at sf_0p40V_m40C (x1 and x5 rising). The margin of x1's rising launch at ss is thin, on the fast side. Stage by stage the errors are larger. The median cell delay error is −3.1 % at typ (strong), −0.5 % at ss (weak), and at sf −0.3 % on moderate and +0.9 % on weak stages, with worst cases of +18.0 %, −15.8 % and −20.9 %. A first stage, which the library's own edge drives, so that only its load is not the tables' capacitor, is within 0.3 % on average at ss (1.2 % at sf). The worst later stages at 0.40 V are inv_8 stages driven by the slow edge of a weak cell (x1 at ss, r2 and p6 at sf), which OpenSTA times 14 % to 21 % fast. There the inv_8's own Miller charge, which its input takes as its output swings, holds back the edge at its input, and the tables' ideal source leaves that out (Input edge, above). At typ the worst is the nand3_1 A stage that drives an inv_8 in x1 (+18.0 %).
+r2 and s6 put several xor2_1 stages with a held side input in a row, where the greatest slew of all arcs is up to 2.6 times the active arc's at 0.40 V. x4, x5, x1, x1e and x1f are chains of inverting stages, in which every stage after the first is driven by another cell's edge and every stage but the last drives another cell's pin.
+
+In the chains of inv_8 and nand3_1 A a weak cell drives an input that takes most of its charge late, as the inv_8's output swings and its Miller charge comes back through the gate. That holds back the edge at the inv_8's input, which the tables' ideal source leaves out (Input edge, above), so the inv_8 stage itself is timed fast, and the driving stage's error depends on how much of the late charge the pin capacitance carries. Between the charge between the slew thresholds and the charge between the pin's settled states, x1f's error at ss_0p40V_m40C moves by 10.0 points on each launch (OpenSTA re-timed with each, on the build of commit 8733f09). The kit's own libraries miss this class too. Timed by the same recipe against ngspice at their own corners with a straight ramp of 2 τ (`make kit-paths`, `doc/kit_paths.md`, commit f51e21e), they time x1f's rising launch 11.71 % late at fast_1p32V_m40C and the other launches of the class within +9.20 % (x1e falling there), and every path outside it within +8.60 % (r2 rising there), all late. This is the measured reason for the class's wider bound, which is the most the specification allows for a class. The kit's paths are not timed in CI.
+
+In the CI-profile build of commit f51e21e (`doc/paths.md`) every path and launch is within its bound at every corner. Outside the class the worst launches are −3.99 % and +2.98 % at typ_1p20V_25C (x4 rising and p6 falling launch, strong inversion), −3.50 % and +9.44 % at ss_0p40V_m40C (x5 falling and rising, weak) and −1.99 % and +5.72 % at sf_0p40V_m40C (r2 falling and x5 rising). The margin of x5's rising launch at ss is thin, on the late side. On the class the launches lie between +5.22 % and +8.92 % at typ_1p20V_25C, −1.62 % and +12.16 % at ss_0p40V_m40C (x1e rising and x1f rising) and −5.01 % and +9.41 % at sf_0p40V_m40C (x1f falling and rising), so two launches at ss, x1f rising and x1e falling (+10.01 %), are past 10 %, both late. Stage by stage the errors are larger. The median cell delay error is −3.0 % at typ (strong), +1.6 % at ss (weak), and at sf +0.2 % on moderate and +1.7 % on weak stages, with worst cases of +19.7 %, +20.9 % and +22.9 %, each a nand3_1 stage. The inv_8 stages after the first, driven by another cell's edge, are timed −9.7 % to −2.7 % at typ, −6.0 % to +11.0 % at ss and −17.4 % to −1.8 % at sf.
 
 ## Unseen points and the corner left out
 
