@@ -22,16 +22,15 @@ WIRES = {"ss": WIRE, "sf": 0.0}
 
 def stage_deck(process: str, load: str) -> str:
     """A nand3_1 whose B input rises on a 2 tau ramp, its output falling into the wire and either an a21oi_2 B1
-    (through a sensing source, its output on 10 fF) or a capacitor."""
+    (its output on 10 fF) or a capacitor."""
     point = corner_point(process)
     tau = TAUS[process]
     start, ramp, stop = 2 * tau, 2 * tau / 0.6, 60 * tau
     if load == "gate":
         receiver = (f".include {EXTRACTED / 'sg13g2_a21oi_2.spice'}\n"
-                    f"Vsense n b1 0\nXrx y VSS VSS b1 VDD VSS sg13g2_a21oi_2\nCrx y 0 {RECEIVER_LOAD:.6e}")
-        charge = f"meas tran q integ i(vsense) from=0 to={stop:.6e}"
+                    f"Xrx y VSS VSS n VDD VSS sg13g2_a21oi_2\nCrx y 0 {RECEIVER_LOAD:.6e}")
     else:
-        receiver, charge = f"Cpin n 0 {load}", "let q = 0"
+        receiver = f"Cpin n 0 {load}"
     return f"""* nand3_1 B into a wire and {load}
 {point.model_lines()}
 .temp {COLD.temp:g}
@@ -50,8 +49,7 @@ meas tran t_in when v(in)={VDD / 2:g}
 meas tran t_half when v(n)={VDD / 2:g} fall=1
 meas tran t_first when v(n)={0.8 * VDD:g} fall=1
 meas tran t_last when v(n)={0.2 * VDD:g} fall=1
-{charge}
-echo "EGRET t_half=$&t_half t_in=$&t_in t_first=$&t_first t_last=$&t_last q=$&q"
+echo "EGRET t_half=$&t_half t_in=$&t_in t_first=$&t_first t_last=$&t_last"
 .endc
 .end
 """

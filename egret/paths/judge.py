@@ -101,7 +101,8 @@ def compare(path: TimedPath, corner: str, sta: StaRun, records: dict, regions: d
         path_rows.append({"path": path.name, "corner": corner, "launch": launch,
                           "output_edge": probes[-1].edges[launch], "sta_ns": sta_path, "spice_ns": spice_path,
                           "error_pct": error_pct(sta_path, spice_path), "path_class": kind,
-                          "bound_pct": BOUNDS_PCT[kind], "slowest": f"{slowest['instance']} {slowest['cell']} {slowest['arc']} "
+                          "bound_pct": BOUNDS_PCT[kind],
+                          "slowest": f"{slowest['instance']} {slowest['cell']} {slowest['arc']} "
                                      f"{slowest['output_edge']}",
                           "region": slowest["region"], "ic": slowest["ic"]})
         stage_rows += rows
