@@ -34,11 +34,11 @@ def test_kit_library_at_its_own_condition(tmp_path):
     ("  nom_temperature : 25;\n  nom_voltage : 1.08;\n", "nom_voltage is 1.08, not 1.2"),
     ("  nom_temperature : 125;\n  nom_voltage : 1.2;\n", "nom_temperature is 125, not 25"),
     ("  nom_voltage : 1.2;\n", "nom_temperature is missing"),
-    ("  nom_temperature : 25;\n  nom_voltage : high;\n", None),
+    ("  nom_temperature : 25;\n  nom_voltage : high;\n", "nom_voltage is high, not 1.2"),
 ])
 def test_kit_library_missing_or_at_another_condition_fails(tmp_path, header, words):
     kit = fake_kit(tmp_path, header)
-    with pytest.raises((PathError, ValueError), match=words):
+    with pytest.raises(PathError, match=words):
         kit_corner(kit, "typ_1p20V_25C", "tt", 1.20, 25.0)
 
 
