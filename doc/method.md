@@ -302,7 +302,7 @@ OpenSTA 3.1 takes a pin's delay from the arc whose `when` holds, but its output 
 
 r2 and s6 put several xor2_1 stages with a held side input in a row, where the greatest slew of all arcs is up to 2.6 times the active arc's at 0.40 V. x4, x5, x1, x1e and x1f are chains of inverting stages, in which every stage after the first is driven by another cell's edge and every stage but the last drives another cell's pin.
 
-In the chains of inv_8 and nand3_1 A a weak cell drives an input that takes most of its charge late, as the inv_8's output swings and its Miller charge comes back through the gate. That holds back the edge at the inv_8's input, which the tables' ideal source leaves out (Input edge, above), so the inv_8 stage itself is timed fast, and the driving stage's error depends on how much of the late charge the pin capacitance carries. Between the charge between the slew thresholds and the charge between the pin's settled states, x1f's error at ss_0p40V_m40C moves by 10.0 points on each launch (OpenSTA re-timed with each, on the build of commit 8733f09). The kit's own libraries miss this class too. Timed by the same recipe against ngspice at their own corners with a straight ramp of 2 τ (`make kit-paths`, `doc/kit_paths.md`, commit f51e21e), they time x1f's rising launch 11.71 % late at fast_1p32V_m40C and the other launches of the class within +9.20 % (x1e falling there), and every path outside it within +8.60 % (r2 rising there), all late. This is the measured reason for the class's wider bound, which is the most the specification allows for a class. The kit's paths are not timed in CI.
+In the chains of inv_8 and nand3_1 A a weak cell drives an input that takes most of its charge late, as the inv_8's output swings and its Miller charge comes back through the gate. That holds back the edge at the inv_8's input, which the tables' ideal source leaves out (Input edge, above), so the inv_8 stage itself is timed fast, and the driving stage's error depends on how much of the late charge the pin capacitance carries. Between the charge between the slew thresholds and the charge between the pin's settled states, x1f's error at ss_0p40V_m40C moves by 10.0 points on each launch (OpenSTA re-timed with each, on the build of commit 8733f09). The kit's own libraries miss this class too. Timed by the same recipe against ngspice at their own corners with a straight ramp of 2 τ (`make kit-paths`, `doc/kit_paths.md`, commit 90f78e0), they time x1f's rising launch 11.71 % late at fast_1p32V_m40C and the other launches of the class within +9.20 % (x1e falling there), and every path outside it within +8.60 % (r2 rising there), all late. This is the measured reason for the class's wider bound, which is the most the specification allows for a class. The kit's paths are not timed in CI.
 
 In the CI-profile build of commit f51e21e (`doc/paths.md`) every path and launch is within its bound at every corner. Outside the class the worst launches are −3.99 % and +2.98 % at typ_1p20V_25C (x4 rising and p6 falling launch, strong inversion), −3.50 % and +9.44 % at ss_0p40V_m40C (x5 falling and rising, weak) and −1.99 % and +5.72 % at sf_0p40V_m40C (r2 falling and x5 rising). The margin of x5's rising launch at ss is thin, on the late side. On the class the launches lie between +5.22 % and +8.92 % at typ_1p20V_25C, −1.62 % and +12.16 % at ss_0p40V_m40C (x1e rising and x1f rising) and −5.01 % and +9.41 % at sf_0p40V_m40C (x1f falling and rising), so two launches at ss, x1f rising and x1e falling (+10.01 %), are past 10 %, both late. Stage by stage the errors are larger. The median cell delay error is −3.0 % at typ (strong), +1.6 % at ss (weak), and at sf +0.2 % on moderate and +1.7 % on weak stages, with worst cases of +19.7 %, +20.9 % and +22.9 %, each a nand3_1 stage. The inv_8 stages after the first, driven by another cell's edge, are timed −9.7 % to −2.7 % at typ, −6.0 % to +11.0 % at ss and −17.4 % to −1.8 % at sf.
 
